@@ -1,0 +1,38 @@
+# petring: the main job, the tests, and single bench runs.
+#   make lock                      the locked loop at typical: its figures and docs/lock.png
+#   make test                      what CI runs: pytest, then the whole sign-off
+#   make sim BENCH=vco CORNER=ss   one bench at one corner through signoff
+#   make tuning                    docs/tuning.png from the oscillator bench at typical
+#   make beh                       the behavioural loop around the real loop filter
+PY      ?= python3
+CONFIG  := signoff/petring.toml
+BENCH   ?= vco
+CORNER  ?= tt
+SIMDIR   = build/signoff/petring.sim.$(1)/spec/$(1)/tt
+
+.PHONY: lock test pytest signoff sim tuning beh setup
+
+setup:
+	$(PY) -m pip install -q -r requirements.txt
+
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PY) benches/plots.py lock $(call SIMDIR,loop) docs/lock.png
+
+tuning:
+	signoff sim $(CONFIG) vco --corner tt
+	$(PY) benches/plots.py tuning $(call SIMDIR,vco) docs/tuning.png
+
+test: pytest signoff
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+beh:
+	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp

@@ -1,0 +1,115 @@
+"""Edge-based measurements on simulated waveforms: crossings, frequency, phase error, duty, spur.
+
+Every figure the benches print about time comes from here, so that the pytest cases in
+tests/test_measure.py can check it on synthetic edges of known period, phase and spur.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation between samples)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    f = v[idx] / (v[idx] - v[idx + 1])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, level, t0=None, t1=None, both=False):
+    """Mean frequency from crossings inside [t0, t1]: (n-1) / (last - first) over rising edges, or,
+    with both, over rising and falling edges as half periods (for a symmetric differential signal)."""
+    e = crossings(t, v, level)
+    if both:
+        e = np.sort(np.concatenate([e, crossings(t, v, level, rising=False)]))
+    if t0 is not None:
+        e = e[e >= t0]
+    if t1 is not None:
+        e = e[e <= t1]
+    if len(e) < 3:
+        raise ValueError(f"too few edges ({len(e)}) to measure a frequency")
+    return (len(e) - 1) / (e[-1] - e[0]) / (2 if both else 1)
+
+
+def pair_edges(ref_edges, fb_edges):
+    """For each reference edge, the nearest feedback edge; returns (ref, fb - ref) arrays.
+
+    A reference edge whose nearest feedback edge lies more than half a reference period away has
+    no partner (a slipped or missing edge): it is reported as NaN so that a mean over it fails.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    fb_edges = np.asarray(fb_edges, float)
+    if len(ref_edges) < 2 or len(fb_edges) == 0:
+        raise ValueError("too few edges to pair")
+    tref = np.median(np.diff(ref_edges))
+    j = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1) if len(fb_edges) > 1 \
+        else np.zeros(len(ref_edges), int)
+    cand = np.stack([fb_edges[np.maximum(j - 1, 0)], fb_edges[j]])
+    err = cand - ref_edges
+    k = np.argmin(np.abs(err), axis=0)
+    e = err[k, np.arange(len(ref_edges))]
+    e[np.abs(e) > tref / 2] = np.nan
+    return ref_edges, e
+
+
+def phase_error(t, ref, fb, level):
+    """Per-reference-cycle phase error fb - ref (s), at rising crossings of level."""
+    return pair_edges(crossings(t, ref, level), crossings(t, fb, level))
+
+
+def window_mean(err, first, last):
+    """Mean of err over cycles first..last (1-based, inclusive); NaN anywhere is an error."""
+    w = np.asarray(err[first - 1:last], float)
+    if len(w) != last - first + 1:
+        raise ValueError(f"only {len(w)} cycles where {last - first + 1} were needed")
+    if np.isnan(w).any():
+        raise ValueError("a cycle in the window has no feedback edge (slip or missing edge)")
+    return float(w.mean())
+
+
+def duty(t, v, level, t0=None, t1=None):
+    """Mean duty cycle (share of each period above level), over whole periods in [t0, t1]."""
+    r = crossings(t, v, level, True)
+    f = crossings(t, v, level, False)
+    if t0 is not None:
+        r, f = r[r >= t0], f[f >= t0]
+    if t1 is not None:
+        r, f = r[r <= t1], f[f <= t1]
+    if len(r) < 2:
+        raise ValueError("too few edges for a duty cycle")
+    highs = []
+    for a, b in zip(r[:-1], r[1:]):
+        fall = f[(f > a) & (f < b)]
+        if len(fall) != 1:
+            raise ValueError("not one falling edge inside a period")
+        highs.append((fall[0] - a) / (b - a))
+    return float(np.mean(highs))
+
+
+def spur_dbc(ripple_amplitude_v, kvco_hz_per_v, fref_hz):
+    """Reference spur of a sinusoidal control ripple: narrow-band FM, beta = Kvco A / fref.
+
+    The spur at fref offset is beta/2 relative to the carrier: 20 log10(Kvco A / (2 fref)).
+    """
+    beta = kvco_hz_per_v * ripple_amplitude_v / fref_hz
+    return 20 * np.log10(beta / 2)
+
+
+def tone_amplitude(t, v, f, t0, t1):
+    """Amplitude of the component of v at frequency f over [t0, t1] (whole periods), by projection."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    n = int(np.floor((t1 - t0) * f))
+    if n < 1:
+        raise ValueError("window shorter than one period")
+    t1 = t0 + n / f
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    w = 2 * np.pi * f
+    c = np.trapezoid(vv * np.cos(w * tt), tt) * 2 / (t1 - t0)
+    s = np.trapezoid(vv * np.sin(w * tt), tt) * 2 / (t1 - t0)
+    return float(np.hypot(c, s))

@@ -1,0 +1,274 @@
+"""Pump bench: UP and DN currents of cp against its output, 0 to vdd, with bias at the default code.
+
+Deck: bias (iref 10 uA from an ideal source vdd -> iref, bias_en = 1, code 8) feeding cp; two
+copies of the pair in one deck, one held at up = 1 / dn = 0, one at up = 0 / dn = 1, their outputs
+swept together by a DC source in two sweeps out from 0.35 V (down to 0, up to vdd). Iup is the
+current the first copy pushes into its output source, Idn the current the second pulls out of its own.
+Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.
+
+Figure (stdout, one line per run or per seed):
+    mismatch_pct = max over out 0.2-0.5 V of |Iup - Idn| / ((Iup + Idn) / 2) * 100
+The curves are kept in the run folder (pump_curves.dat: out, Iup, Idn) for the loop model.
+
+--seeds A-B: for each seed a copy of the block netlist in which every transistor line gets
+delvtrand drawn from numpy.random.default_rng(seed), normal, sigma = vth_sigma / sqrt(nfin * m);
+both copies share the subcircuits, so they carry the same draw. Seeded runs sweep 0.2 to 0.5 V in
+0.05 V steps only. One figure line per seed.
+
+--tran (design run, not a signoff bench): bias + cp + lf, 30 ps coincident up/dn pulses at 500 MHz,
+out starting at 0.35 V; prints icp_ua, net_charge_fc (per cycle, last 5 cycles), spo_ps.
+
+Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run
+folder is $SIGNOFF_DIR. By hand: python3 benches/pump.py --corner ss --temp 125 [--dir D].
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+STEP = 0.005          # output sweep step, V
+SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
+TIMEOUT = 240         # wall-clock guard on one ngspice run, s: a time-out fails the bench
+LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
+
+
+OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
+* abstol: with the large-m stacks the default 1 pA current tolerance costs tens of Newton
+* iterations a point; rshunt: 1 nA/V on every node holds nodes between two off devices (-40 C)
+"""
+
+
+def pair(tag: str, bias: str = "bias", cp: str = "cp") -> str:
+    """Two bias + cp pairs: UP held on in the first (out1), DN in the second (out2), both on sw."""
+    return f"""iiref1{tag} vdd iref1{tag} 10u
+iiref2{tag} vdd iref2{tag} 10u
+xb1{tag} iref1{tag} hi 0 0 0 hi ncp1{tag} ndac1{tag} vmid1{tag} vdd vss {bias}
+xb2{tag} iref2{tag} hi 0 0 0 hi ncp2{tag} ndac2{tag} vmid2{tag} vdd vss {bias}
+vnd1{tag} ndac1{tag} 0 {{0.6*vdd}}
+vnd2{tag} ndac2{tag} 0 {{0.6*vdd}}
+xc1{tag} hi 0 0 hi ncp1{tag} 0 hi vmid1{tag} out1{tag} vdd vss {cp}
+xc2{tag} 0 hi hi 0 ncp2{tag} 0 hi vmid2{tag} out2{tag} vdd vss {cp}
+vo1{tag} out1{tag} sw 0
+vo2{tag} out2{tag} sw 0
+"""
+
+
+def dc_deck(header: str, cells: str, vdd: float, lo: float = 0.0, hi: float | None = None,
+            step: float = STEP, pairs: list[tuple[str, str, str]] | None = None) -> str:
+    """The bench deck; the sweep runs lo to hi (default 0 to vdd: numbers, as ngspice's dc wants).
+
+    pairs: (tag, bias subckt, cp subckt) for each bench pair; one pair of the plain cells by default.
+    """
+    hi = vdd if hi is None else hi
+    pairs = pairs or [("", "bias", "cp")]
+    body = "".join(pair(*p) for p in pairs)
+    vecs = " ".join(f"i(vo1{t}) i(vo2{t})" for t, _, _ in pairs)
+    # two sweeps out from the middle of the range, each from a well-behaved operating point
+    # (a single sweep 0 -> vdd failed to converge near vdd at -40 C, in the bias's iref node)
+    mid = round((LO + HI) / 2 / step) * step
+    sweep = (f"dc vsw {mid:.4f} {lo:.4f} {-step:g}\nwrdata pump_raw_lo.dat {vecs}\n"
+             f"dc vsw {mid:.4f} {hi:.4f} {step:g}\nwrdata pump_raw_hi.dat {vecs}\n")
+    return header + cells + f"""
+* ---- pump bench: pairs of bias + cp, UP held on in the first of each, DN in the second ----
+{OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vsw sw 0 0
+{body}.control
+{sweep}.endc
+.end
+"""
+
+
+def mismatch(workdir: Path, k: int = 0) -> tuple[float, np.ndarray]:
+    """Mismatch of bench pair k (columns of pump_raw.dat in wrdata's x y x y order)."""
+    raw = np.vstack([np.loadtxt(workdir / f"pump_raw_{h}.dat", ndmin=2) for h in ("lo", "hi")])
+    raw = raw[np.argsort(raw[:, 0], kind="stable")]
+    raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # the middle point once
+    if raw.shape[1] < 4 * k + 4:
+        raise RuntimeError(f"pump_raw.dat has no columns for pair {k}")
+    v, iup, idn = raw[:, 0], raw[:, 4 * k + 1], -raw[:, 4 * k + 3]
+    sel = (v >= LO - 1e-9) & (v <= HI + 1e-9)
+    if sel.sum() < 7 or v[sel].min() > LO + 1e-6 or v[sel].max() < HI - 1e-6:
+        raise RuntimeError("no sweep points in 0.2-0.5 V")
+    mean = (iup[sel] + idn[sel]) / 2
+    if (mean <= 0).any():
+        raise RuntimeError("pump current not positive inside 0.2-0.5 V")
+    mm = np.max(np.abs(iup[sel] - idn[sel]) / mean) * 100
+    return float(mm), np.column_stack([v, iup, idn])
+
+
+def header_vdd(header: str) -> float:
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
+    if not m:
+        raise RuntimeError("no vdd parameter in the header")
+    return float(m.group(1))
+
+
+def header_param(header: str, name: str) -> float:
+    m = re.search(r"\b%s\s*=\s*([0-9.eE+-]+)" % re.escape(name), header, re.I)
+    if not m:
+        raise RuntimeError(f"no {name} parameter in the header")
+    return float(m.group(1))
+
+
+def _num(s: str) -> float:
+    m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)", s)
+    if not m:
+        raise RuntimeError(f"cannot read device parameter value {s!r}")
+    return float(m.group(1))
+
+
+def seeded(cells: str, seed: int, vth_sigma: float) -> tuple[str, int]:
+    """The netlist with delvtrand on every transistor line (lines starting n/N inside .subckt)."""
+    rng = np.random.default_rng(seed)
+    # join continuation lines so that one device is one line
+    lines = []
+    for line in cells.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out, count = [], 0
+    for line in lines:
+        body, sep, comment = line.partition("$")
+        if re.match(r"^\s*n\w*\s", body, re.I):
+            toks = body.split()
+            params = {k.lower(): v for k, _, v in (t.partition("=") for t in toks if "=" in t)}
+            fins = _num(params.get("nfin", "1")) * _num(params.get("m", "1"))
+            dv = rng.normal(0.0, vth_sigma / np.sqrt(fins))
+            body = body.rstrip() + f" delvtrand={dv:.6e} "
+            count += 1
+        out.append(body + sep + comment)
+    return "\n".join(out) + "\n", count
+
+
+def tran_deck(header: str, cells: str, vdd: float, vout: float = 0.35, tstop: float = 20e-9,
+               x_kick: float = 0.02) -> str:
+    """Pump switching 30 ps coincident up/dn pulses at 500 MHz into the loop filter, out near vout.
+
+    The filter starts at vout (.ic on both capacitors); the replica node x starts x_kick above it, so
+    the amplifier loop starts from an error and its settling shows in ng. A third bias + cp pair,
+    held at up = 1 with its output on a source at vout, gives Icp in the same run.
+    """
+    return header + cells + f"""
+* ---- pump transient: bias + cp + lf, coincident 30 ps pulses at 500 MHz ----
+{OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vup up 0 pulse(0 {vdd} 1n 10p 10p 20p 2n)
+vupb upb 0 pulse({vdd} 0 1n 10p 10p 20p 2n)
+iiref vdd iref 10u
+xb iref hi 0 0 0 hi ncp ndac vmid vdd vss bias
+vnd ndac 0 {{0.6*vdd}}
+xc up upb up upb ncp 0 hi vmid outc vdd vss cp
+vm outc out 0
+xlf out vss lf
+iiref3 vdd iref3 10u
+xb3 iref3 hi 0 0 0 hi ncp3 ndac3 vmid3 vdd vss bias
+vnd3 ndac3 0 {{0.6*vdd}}
+xc3 hi 0 0 hi ncp3 0 hi vmid3 out3 vdd vss cp
+vo3 out3 0 {vout}
+.ic v(out)={vout} v(xlf.nz)={vout} v(xc.x)={vout + x_kick}
+.options method=trap
+.control
+tran 0.5p {tstop:g} 0 0.5p
+let icp = -i(vo3)
+meas tran icp_a avg icp from=0.5n to=1n
+meas tran q_a integ i(vm) from={tstop - 10e-9:g} to={tstop:g}
+wrdata pump_tran.dat v(out) v(xc.ng) v(xc.x) i(vm)
+.endc
+.end
+"""
+
+
+def renamed(net: str, suffix: str) -> str:
+    """Every subcircuit of net renamed NAME + suffix, so that several seeds share one deck."""
+    return re.sub(r"^(\.subckt\s+)(\w+)", lambda m: m.group(1) + m.group(2) + suffix, net, flags=re.M | re.I)
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--seeds", default=None, help="A-B: fixed-seed mismatch run")
+    ap.add_argument("--tran", action="store_true", help="design run: loop transient into lf at out = 0.35 V")
+    ap.add_argument("--group", type=int, default=1, help="seeds per ngspice run (default 1: a 5-seed deck timed out at 240 s)")
+    ap.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR or a new temp folder)")
+    a = ap.parse_args()
+
+    if a.dir:
+        work = Path(a.dir)
+    elif "SIGNOFF_DIR" in os.environ:
+        work = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        work = Path(tempfile.mkdtemp(prefix="pump-"))
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"pump: run folder {work}", file=sys.stderr)
+
+    header = spice.header(a.corner, a.temp)
+    cells = spice.cells(["bias", "cp"])
+    vdd = header_vdd(header)
+    t0 = time.time()
+
+    if a.tran:
+        # design run (not a signoff bench): cells bias, cp, lf
+        cells = spice.cells(["bias", "cp", "lf"])
+        log = spice.run(tran_deck(header, cells, vdd), work, "pump_tran", timeout=TIMEOUT * 2)
+        f = spice.figures(log)
+        if "icp_a" not in f or "q_a" not in f:
+            raise RuntimeError("pump transient: a measurement is missing from the log")
+        d = np.loadtxt(work / "pump_tran.dat", ndmin=2)
+        t, ng = d[:, 0], d[:, 3]
+        ends = [np.interp(k * 2e-9 + 0.9e-9, t, ng) for k in range(int(t[-1] / 2e-9))]
+        qc = f["q_a"] / 5                                  # net charge per cycle, last 5 cycles
+        print(f"icp_ua = {f['icp_a'] * 1e6:.2f}")
+        print(f"net_charge_fc = {qc * 1e15:.4f}")
+        print(f"spo_ps = {qc / f['icp_a'] * 1e12:.4f}")
+        print("ng before each pulse (mV): " + " ".join(f"{e * 1e3:.2f}" for e in ends), file=sys.stderr)
+    elif a.seeds is None:
+        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT)
+        mm, curves = mismatch(work)
+        np.savetxt(work / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
+        print(f"mismatch_pct = {mm:.4f}")
+    else:
+        m = re.fullmatch(r"(\d+)-(\d+)", a.seeds)
+        seeds = range(int(m.group(1)), int(m.group(2)) + 1) if m else [int(s) for s in a.seeds.split(",")]
+        sigma = header_param(header, "vth_sigma")
+        res = []
+        for g in range(0, len(seeds), a.group):
+            group = list(seeds)[g:g + a.group]
+            sw = work / f"seeds{group[0]:02d}-{group[-1]:02d}"
+            nets, pairs = [], []
+            for s in group:
+                net, n = seeded(cells, s, sigma)
+                nets.append(renamed(net, f"_s{s}"))
+                pairs.append((f"_s{s}", f"bias_s{s}", f"cp_s{s}"))
+            deck = dc_deck(header, "".join(nets), vdd, LO, HI, SEED_STEP, pairs)
+            spice.run(deck, sw, "pump", timeout=TIMEOUT)
+            for k, s in enumerate(group):
+                mm, curves = mismatch(sw, k)
+                np.savetxt(sw / f"pump_curves_s{s:02d}.dat", curves, header=f"seed {s}: out_V Iup_A Idn_A",
+                           fmt="%.6e")
+                res.append(mm)
+                print(f"mismatch_pct = {mm:.4f}", flush=True)
+                print(f"pump: seed {s} ({n} devices) mismatch {mm:.3f} %", file=sys.stderr)
+        r = np.array(res)
+        print(f"pump: seeds {len(r)}: worst {r.max():.3f} %, mean {r.mean():.3f} %, rms {np.sqrt((r**2).mean()):.3f} %",
+              file=sys.stderr)
+    print(f"pump: {time.time() - t0:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

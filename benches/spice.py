@@ -1,0 +1,121 @@
+"""Running ngspice on petring's decks: corner headers, one run folder a run, figures out.
+
+Under `signoff` a command bench gets its header ($SIGNOFF_HEADER) and the listed cells
+($SIGNOFF_NETLIST) from the tool; `header()` below is only for design runs outside it, and reads
+the corners from the locked limits file so that both see the same models, supply and parameters.
+Every run is one ngspice process with one thread, in its own folder.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIMITS = ROOT / "signoff" / "petring.limits.toml"
+BLOCKS = ["pfd", "cp", "lf", "bias", "v2i", "ring", "ls", "div", "buf"]
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed, aborted or printed an error."""
+
+
+def corners() -> dict[str, dict]:
+    with open(LIMITS, "rb") as f:
+        spec = tomllib.load(f)
+    return {c["name"]: c for c in spec["corner"]}
+
+
+def header(corner: str = "tt", temp: float | None = None, **params) -> str:
+    """The lines signoff would put in $SIGNOFF_HEADER for this corner (design runs only)."""
+    if "SIGNOFF_HEADER" in os.environ and temp is None and not params:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    c = corners()[corner]
+    p = dict(c["params"])
+    p.update(params)
+    lines = [f"* {corner}", f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILE[c['process']]}",
+             f".temp {c['temp'] if temp is None else temp}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in p.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cells(names=BLOCKS) -> str:
+    """The block subcircuits, read from spice/ (under signoff: $SIGNOFF_NETLIST)."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "spice" / f"{n}.sp").read_text() for n in names)
+
+
+def replace_subckts(text: str, stubs: dict[str, str]) -> str:
+    """The cell text with the named subcircuits swapped for bench stubs (each a whole .subckt)."""
+    out, skip = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in stubs:
+            skip = True
+            out.append(stubs[words[1].lower()].rstrip())
+            continue
+        if skip:
+            if words and words[0].lower().startswith(".ends"):
+                skip = False
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def vdd(corner: str = "tt") -> float:
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner]["vdd"])
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+"""
+
+_ERR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
+                  r"doAnalyses: TRAN:|simulation\(s\) aborted)", re.I)
+_FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run(deck: str, workdir: Path | str, name: str = "deck", timeout: float | None = None) -> str:
+    """Run one deck in workdir with one thread; return the log. Raises SimError on any failure.
+
+    ngspice can abort a transient and still exit 0, so the log is read for errors too.
+    """
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT.format(pdk=PDK_ROOT))
+    (wd / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True,
+                       timeout=timeout, env=env)
+    log = p.stdout + p.stderr
+    (wd / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if _ERR.search(l) and "warning" not in l.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{wd / name}.sp: exit {p.returncode}; " + " | ".join(bad[:5]))
+    return log
+
+
+def figures(log: str) -> dict[str, float]:
+    """`name = number` lines of a log (the form signoff reads), last value of each name."""
+    out = {}
+    for line in log.splitlines():
+        m = _FIG.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def read_wrdata(path: Path | str):
+    """Columns of an ngspice `wrdata` file as a numpy array (x y x y ... pairs kept as written)."""
+    import numpy as np
+    return np.loadtxt(path)

@@ -1,0 +1,209 @@
+"""Oscillator bench `vco`: bias, v2i, ring, ls and div on transistors at one corner and temperature.
+
+The frequency against control voltage of every band is measured in two transistor runs:
+ 1. DC: bias + v2i + ring, the control swept 0 to vdd for each band (alter of the band pins):
+    the ring's control current ictl(band, vctrl), read through a 0 V source at the ring's input.
+    The ring's input is an NMOS diode, so its DC operating point carries the same current as when
+    it oscillates.
+ 2. Transient: the ring with the level shifter as its load, fed by an ideal current source stepped
+    through levels that span every ictl of run 1; the ring's frequency f(ictl) from both zero
+    crossings of outp - outn over the last part of each step.
+f(band, vctrl) = f(ictl(band, vctrl)), interpolated on the monotonic f(ictl). Rows are judged over
+vctrl 0.2 to 0.5 V; the table goes 0 to vdd (DR-6) and is written to vco_table.csv in the run folder.
+ 3. Divider headroom (DR-10): the highest frequency at which ls and div divide right in every mode,
+    against the ring's highest frequency (band 15, vctrl = vdd).
+ 4. The V-to-I pole (second review, case 1): AC from vctrl to ictl into the ring, band 8, at vctrl
+    0.2, 0.35 and 0.5 V; the lowest -3 dB frequency. The loop model takes it into the phase margin.
+
+Prints fmin_ghz, fmax_ghz, overlap_pct (one line per adjacent pair), div_headroom_pct and
+v2i_pole_mhz, and only those.
+Run by hand: python3 benches/vco.py --corner ss --temp 125
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BANDS = range(16)
+VSTEP = 0.025          # V, DC sweep step of the control voltage
+ROW_LO, ROW_HI = 0.2, 0.5
+
+
+def band_bits(b):
+    return [(b >> i) & 1 for i in range(4)]
+
+
+def dc_deck(hdr, cells, vdd):
+    """ictl(vctrl) for every band in one ngspice run."""
+    lines = ["petring vco bench: ictl against vctrl, every band", hdr, cells,
+             f"vsup vdd 0 {vdd}",
+             "iiref vdd iref 10u",
+             f"ven bias_en 0 {vdd}",
+             # default pump code 8 (icp3): the pump's mirror is not part of this bench
+             "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
+             "vsettle settle 0 0",
+             "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
+             # the pump's PMOS diode stands in at ncp so the bias block sees its real load
+             "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",
+             "vctl vctrl 0 0",
+             "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
+             "xv2i vctrl b0 b1 b2 b3 ndac settle ictl vdd 0 v2i",
+             "vmeas ictl ictl_r 0",
+             "xring ictl_r outp outn vdd 0 ring",
+             ".options reltol=1e-5 abstol=1e-10 rshunt=1e9",
+             ".control"]
+    for b in BANDS:
+        for i, bit in enumerate(band_bits(b)):
+            lines.append(f"alter vb{i} dc={vdd if bit else 0}")
+        lines.append(f"dc vctl 0 {vdd:.4f} {VSTEP}")
+        lines.append(f"wrdata ictl_b{b}.txt i(vmeas)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_deck(hdr, cells, vdd, points):
+    """Small-signal vctrl -> ictl into the ring's input, band 8, at each control voltage."""
+    lines = ["petring vco bench: vctrl to ictl pole", hdr, cells,
+             f"vsup vdd 0 {vdd}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
+             "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}", "vsettle settle 0 0",
+             "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
+             "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",
+             "vctl vctrl 0 dc 0.35 ac 1",
+             "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", f"vb3 b3 0 {vdd}",
+             "xv2i vctrl b0 b1 b2 b3 ndac settle ictl vdd 0 v2i",
+             "vmeas ictl ictl_r 0",
+             "xring ictl_r outp outn vdd 0 ring",
+             ".options reltol=1e-5 abstol=1e-10 rshunt=1e9",
+             ".control"]
+    for k, v in enumerate(points):
+        lines += [f"alter vctl dc={v}", "ac dec 40 1e5 1e11",
+                  f"wrdata ac{k}.txt mag(i(vmeas))"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pole_hz(path):
+    """-3 dB frequency of a low-pass magnitude response, relative to its lowest-frequency value."""
+    d = np.loadtxt(path)
+    f, m = d[:, 0], d[:, 1]
+    below = np.nonzero(m < m[0] / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise SystemExit(f"vco: no -3 dB point below {f[-1]:.3g} Hz in {path}")
+    i = below[0]
+    return float(np.exp(np.interp(m[0] / np.sqrt(2), [m[i], m[i - 1]],
+                                  [np.log(f[i]), np.log(f[i - 1])])))
+
+
+def ring_deck(hdr, cells, vdd, levels, t_step):
+    """The ring's frequency against an ideal control current, stepped through levels."""
+    pwl = []
+    for k, i in enumerate(levels):
+        t0 = k * t_step
+        pwl += [f"{t0 + (50e-12 if k else 0):.4e} {i:.6e}", f"{t0 + t_step:.4e} {i:.6e}"]
+    t_end = len(levels) * t_step
+    return "\n".join([
+        "petring vco bench: ring frequency against ictl", hdr, cells,
+        f"vsup vdd 0 {vdd}",
+        f"ictl vdd ictl pwl({' '.join(pwl)})",
+        "xring ictl outp outn vdd 0 ring",
+        "xls outp outn ck vdd 0 ls",
+        "cck ck 0 3f",                   # the divider's and buffer's inputs and their wire
+        "cwp outp 0 {wire_block*wire_ring}", "cwn outn 0 {wire_block*wire_ring}",
+        "cwi ictl 0 {wire_block*wire_ring}",
+        # a 20 uA, 20 ps kick so the ring leaves its symmetric DC point at once
+        "ikick 0 outp pulse(0 20u 10p 5p 5p 20p 1)",
+        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+        ".control",
+        f"tran 1p {t_end:.4e} 0 1p",
+        "wrdata ring.txt v(outp)-v(outn) i(vsup)",
+        ".endc", ".end"]) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--workdir", default=None)
+    args = ap.parse_args()
+    under_signoff = "SIGNOFF_DIR" in os.environ
+    wd = Path(os.environ["SIGNOFF_DIR"] if under_signoff else
+              (args.workdir or f"/tmp/runs/vco/{args.corner}_{args.temp}"))
+    hdr = spice.header(args.corner, args.temp)
+    cells = spice.cells()
+    vdd = spice.vdd(args.corner)
+
+    # 1. ictl against vctrl, every band
+    spice.run(dc_deck(hdr, cells, vdd), wd / "dc", "dc")
+    vctrl = None
+    ictl = []
+    for b in BANDS:
+        d = np.loadtxt(wd / "dc" / f"ictl_b{b}.txt")
+        vctrl = d[:, 0]
+        ictl.append(np.abs(d[:, 1]))
+    ictl = np.array(ictl)
+
+    # 2. f(ictl) of the ring, over the whole span of run 1
+    lo, hi = ictl.min(), ictl.max()
+    levels = np.linspace(max(lo, 1e-6) * 0.97, hi * 1.03, 18)
+    t_step = 4.0e-9
+    spice.run(ring_deck(hdr, cells, vdd, levels, t_step), wd / "ring", "ring")
+    r = np.loadtxt(wd / "ring" / "ring.txt")
+    t, vd = r[:, 0], r[:, 1]
+    fr = []
+    for k in range(len(levels)):
+        fr.append(measure.frequency(t, vd, 0.0, k * t_step + 1.2e-9, (k + 1) * t_step - 10e-12,
+                                    both=True))
+    fr = np.array(fr)
+    if np.any(np.diff(fr) <= 0):
+        raise SystemExit(f"vco: ring frequency not monotonic in ictl: {fr}")
+    f = np.interp(ictl, levels, fr)               # f[band, vctrl index]
+
+    # table for the model (0 to vdd, DR-6)
+    with open(wd / "vco_table.csv", "w") as fh:
+        fh.write("vctrl_v," + ",".join(f"band{b}_hz" for b in BANDS) + "," +
+                 ",".join(f"band{b}_ictl_a" for b in BANDS) + "\n")
+        for j, v in enumerate(vctrl):
+            fh.write(f"{v:.4f}," + ",".join(f"{f[b, j]:.6e}" for b in BANDS) + "," +
+                     ",".join(f"{ictl[b, j]:.6e}" for b in BANDS) + "\n")
+    np.savetxt(wd / "ring_f_vs_ictl.txt", np.column_stack([levels, fr]), header="ictl_A freq_Hz")
+
+    def fat(b, v):
+        return float(np.interp(v, vctrl, f[b]))
+
+    out = [f"fmin_ghz = {fat(0, ROW_LO) / 1e9:.4f}", f"fmax_ghz = {fat(15, ROW_HI) / 1e9:.4f}"]
+    for b in range(15):
+        ov = (fat(b, ROW_HI) / fat(b + 1, ROW_LO) - 1) * 100
+        out.append(f"overlap_pct = {ov:.3f}")
+
+    # 3. divider headroom against the ring's top: band 15, vctrl = vdd
+    f_top = float(f[15, -1])
+    import div_char
+    f_pass = div_char.max_pass_ghz(hdr, cells, wd / "div") * 1e9
+    out.append(f"div_headroom_pct = {(f_pass / f_top - 1) * 100:.2f}")
+
+    # 4. the V-to-I pole
+    pts = [0.2, 0.35, 0.5]
+    spice.run(ac_deck(hdr, cells, vdd, pts), wd / "ac", "ac")
+    poles = [pole_hz(wd / "ac" / f"ac{k}.txt") for k in range(len(pts))]
+    out.append(f"v2i_pole_mhz = {min(poles) / 1e6:.1f}")
+    with open(wd / "vco_summary.txt", "w") as fh:
+        fh.write(f"ring top {f_top / 1e9:.4f} GHz, ls+div pass {f_pass / 1e9:.4f} GHz\n")
+        fh.write("v2i pole at vctrl 0.2/0.35/0.5 V: " +
+                 " ".join(f"{p / 1e6:.1f}" for p in poles) + " MHz\n")
+        for b in BANDS:
+            kv = (fat(b, ROW_HI) - fat(b, ROW_LO)) / (ROW_HI - ROW_LO)
+            fh.write(f"band {b}: f(0.2) {fat(b, ROW_LO)/1e9:.4f} f(0.35) {fat(b, 0.35)/1e9:.4f} "
+                     f"f(0.5) {fat(b, ROW_HI)/1e9:.4f} GHz, Kvco {kv/1e9:.3f} GHz/V\n")
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()

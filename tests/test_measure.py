@@ -1,0 +1,77 @@
+"""The benches' measurement code on synthetic edges of known period, phase, duty and spur."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+
+def square(t, f, phase_s=0.0, duty=0.5, rise=10e-12, vdd=0.7):
+    """A trapezoidal clock: rising edge centred at phase_s + k/f, 10 ps edges."""
+    x = ((t - phase_s) * f + 0.5 * rise * f) % 1.0
+    up = np.clip(x / (rise * f), 0, 1)
+    down = np.clip((x - duty) / (rise * f), 0, 1)
+    return vdd * (up - down)
+
+
+T = np.arange(0, 40e-9, 0.25e-12)
+
+
+def test_frequency_of_known_clock():
+    v = square(T, 4.0e9)
+    assert measure.frequency(T, v, 0.35, 2e-9, 38e-9) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_frequency_from_both_edges_of_a_differential_signal():
+    t = np.arange(0, 3e-9, 0.25e-12)
+    v = 0.2 * np.sin(2 * np.pi * 1.5e9 * t + 0.3)
+    assert measure.frequency(t, v, 0.0, 0.2e-9, 2.9e-9, both=True) == pytest.approx(1.5e9, rel=1e-4)
+
+
+def test_frequency_resolves_80_ppm():
+    # the lock-point search needs 0.2 mV x 1.6 GHz/V = 0.32 MHz at 4 GHz
+    a = measure.frequency(T, square(T, 4.0e9), 0.35, 2e-9, 38e-9)
+    b = measure.frequency(T, square(T, 4.0e9 * (1 + 80e-6)), 0.35, 2e-9, 38e-9)
+    assert (b - a) / a == pytest.approx(80e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("offset", [-37e-12, -3e-12, 0.0, 5e-12, 120e-12])
+def test_phase_error_of_known_offset(offset):
+    ref = square(T, 500e6, 0.3e-9)
+    fb = square(T, 500e6, 0.3e-9 + offset)
+    _, err = measure.phase_error(T, ref, fb, 0.35)
+    assert measure.window_mean(err, 5, 15) == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_missing_feedback_edge_fails_the_window():
+    ref = square(T, 500e6, 0.3e-9)
+    fb = square(T, 500e6, 0.3e-9 + 2e-12)
+    fb[(T > 10.2e-9) & (T < 12.2e-9)] = 0.0   # one divider edge swallowed
+    _, err = measure.phase_error(T, ref, fb, 0.35)
+    with pytest.raises(ValueError):
+        measure.window_mean(err, 1, 19)
+
+
+def test_window_too_short_fails():
+    ref = square(T, 500e6, 0.3e-9)
+    _, err = measure.phase_error(T, ref, ref, 0.35)
+    with pytest.raises(ValueError):
+        measure.window_mean(err, 15, 40)
+
+
+@pytest.mark.parametrize("d", [0.48, 0.5, 0.52])
+def test_duty_of_known_clock(d):
+    v = square(T, 4.0e9, duty=d)
+    assert measure.duty(T, v, 0.35, 1e-9, 39e-9) == pytest.approx(d, abs=1e-3)
+
+
+def test_spur_of_known_ripple():
+    # a 500 MHz ripple of 1 mV on a 1.5 GHz/V oscillator: beta = 3e-3, spur = 20 log10(1.5e-3)
+    t = np.arange(0, 20e-9, 1e-12)
+    ripple = 0.35 + 1e-3 * np.sin(2 * np.pi * 500e6 * t + 0.4)
+    a = measure.tone_amplitude(t, ripple, 500e6, 2e-9, 18e-9)
+    assert a == pytest.approx(1e-3, rel=1e-3)
+    assert measure.spur_dbc(a, 1.5e9, 500e6) == pytest.approx(20 * np.log10(1.5e-3), abs=0.01)

@@ -1,0 +1,58 @@
+# petring — how the blocks meet
+
+The ports and their order are the architecture's (petring architecture and budgets, "Blocks and
+ports"). This page fixes what flows on each port, so that every block can be designed and benched
+alone. The figures are those of the first cut; the
+block files say what they were designed to.
+
+## Supplies, levels, loads
+
+- `vdd` 0.70 V at tt (0.665 V ss, 0.735 V ff), `vss` 0. Every control pin is a static CMOS level,
+  0 or vdd.
+- Every net inside a block carries `{wire_local}` to vss, times `{wire_pump}` in `cp` and
+  `{wire_ring}` in `ring`. Every net of `spice/petring.sp` carries `{wire_block}`, times the
+  multiplier of the pump or ring block it touches.
+- Ideal resistors are `{...*res_scale}`, ideal capacitors `{...*cap_scale}`.
+
+## Currents between blocks
+
+Bias is distributed as currents, not gate voltages, so that no two blocks depend on each other's
+device sizes.
+
+| port | direction and value |
+|---|---|
+| `iref` | 10 µA pushed into `bias` from outside (an ideal source `vdd → iref`), into an NMOS diode |
+| `ncp` | `bias` sinks I_ncp = 2.5 µA × (16 + icp code) out of the diode-connected PMOS that `cp` holds at `ncp`: 60 µA at the default code 8; 0 when `bias_en` = 0 |
+| `ndac` | `bias` sinks 10 µA out of the diode-connected PMOS that `v2i` holds at `ndac`; 0 when `bias_en` = 0 |
+| `vmid` | `bias` drives ≈ vdd/2 with a Thévenin resistance ≤ 2 kΩ (it precharges the filter through `cp`) |
+| `ictl` | `v2i` sources ictl (PMOS) into the NMOS diode that `ring` holds at `ictl` |
+
+## Block behaviour
+
+- `pfd`: rising edges of `ref` and `fb`. `up` is high from a ref edge to the reset, `dn` from an fb
+  edge to the reset; `upb`, `dnb` are their complements. Both rise for a short coincident reset pulse
+  (20–60 ps) when the edges coincide. `rst_n` = 0 holds `up` = `dn` = 0. `near` = 1 when the last
+  ref/fb edge pair lay within ±25 ps, registered on each ref edge.
+- `cp`: Icp = (10/3) × I_ncp, 200 µA at the default code. `up` = 1 (`upb` = 0) sources Icp into `out`,
+  `dn` = 1 (`dnb` = 0) sinks it. `pre` = 1 ties `out` to `vmid` and opens both switches; `pump_en` = 0
+  opens both switches.
+- `lf`: R = 2.4 kΩ in series with C1 = 25 pF, in parallel with C2 = 1 pF, from `out` to `vss`.
+- `v2i`: ictl = I_step × (N_base + band) + vctrl / R0, linear in vctrl from 0.1 to 0.6 V at 0.665 V.
+  As built: I_step ≈ 65 µA, N_base ≈ 11.4 (a 740 µA base, so ictl never falls under the ring's
+  0.72 mA floor), R0 = 1.6 kΩ × res_scale (spice/v2i.sp, its header).
+  The DAC's gate line is low-passed (pole ≤ 0.5 MHz); `settle` = 1 shorts its resistor.
+  Band code b = 8·b3 + 4·b2 + 2·b1 + b0.
+- `ring`: frequency rises with ictl, ≈ 2.7 GHz/mA, 4.0 GHz near 1.45 mA at tt (2.2 at ss 125 °C, 3.4 at
+  ff −40 °C); it stops below about 0.6 mA, and its useful range is 0.7 to 2.6 mA.
+  `outp`, `outn`: differential, swinging down from vdd by the replica-held swing.
+- `ls`: `inp`, `inn` from the ring to a full-swing CMOS `ck` (rising edge of `ck` follows `inp`
+  rising).
+- `div`: `fb` = `ck` ÷ 6 (sel1 sel0 = 00), ÷ 7 (01), ÷ 8 (10); 11 is not a mode (the logic refuses it)
+  and divides by 8. A new ratio is taken only at the terminal count. `div_rst_n` = 0 holds `fb` low.
+  One rising `fb` edge per divided period.
+- `buf`: `ck` to `clk_out`, a tapered inverter chain into the serializer's 20 fF.
+
+## Timing
+
+Reference 500 MHz. Output 3.0, 3.5, 4.0 GHz (÷6, ÷7, ÷8). The ring's highest frequency (band 15,
+vctrl = vdd) sets the speed the level shifter and divider must pass with 10 % headroom.

@@ -1,0 +1,28 @@
+# petring — the project's review table
+
+Each finding of the design review of the plan (petring design review, DR-1 to DR-10) and each case of
+the second review (issue 4) is owed a run or a test. This table names it, or says which part it waits
+for. "Built" means the part exists in this repository; the figures are in the README's table of results,
+each with its run.
+
+## First review (DR-1 to DR-10)
+
+| finding | what covers it | state |
+|---|---|---|
+| DR-1 trim law counted N twice | `bias` trims the pump as 16 + code units, the same linear law as the band DAC's (16 + band at the lock point), so Icp follows I_ictl(band) and not N. The run owed, `model` bw_mhz and pm_deg for each mode at ss and ff, needs the loop model | not built yet: model |
+| DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 % (comment at the top of spice/v2i.sp); `vco` overlap_pct for every pair at every corner and at −40 and 125 °C. The cocotb sweep of the target across one band step on the ss band table and the `model` cold start at ss need the logic and the model | part built: band plan and `vco`; not built yet: logic, model |
+| DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic's whole search from mid-scale on every mode write; cocotb cases 6→8 and 8→6, `model` relock_us for the six changes | not built yet: logic, model |
+| DR-4 lock flag without phase; stopped fb read as locked | `pfd` has the `near` output (edges within ±τw, registered on each ref edge), measured by benches/pfd_char.py. The cocotb cases "steady 40 ps offset: lock stays low" and "fb stops while locked: lol within 1 µs" need the logic | part built: `near`; not built yet: logic |
+| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl by bracketed secant search on the transistor oscillator to ≤ 0.2 mV, `.ic` on C1 and C2, the reference edge placed on the feedback edge) and prints spe_drift_ps for the `loop_settled` row. The run with C1 started ±2 mV off has not been run | built: `loop`; not run yet: the ±2 mV case |
+| DR-6 model tables stopped at 0.2–0.5 V | `vco` writes f(band, vctrl) from 0 to vdd (vco_table.csv in its run folder); `pump` sweeps the output from 0 to vdd. The model's clamp to the measured curves and the closing run started 1 ns off need the model | part built: benches; not built yet: model |
+| DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
+| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot need the model | part built: filter; not built yet: model |
+| DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks in moderate inversion; `pump_seeds` over seeds 1–30 at tt | built |
+| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C | built |
+
+## Second review (issue 4)
+
+| case | what covers it | state |
+|---|---|---|
+| 1. phase margin computed without the V-to-I pole | benches/v2i_char.py measures the small-signal pole from vctrl to ictl at tt, ss, ff; budget ≥ 200 MHz. The model must carry the measured pole into pm_deg | part built: measurement; not built yet: model |
+| 2. the DAC's slow filter active during a relock search | rule: `settle` = 1 from the start of every search until the pump closes, mode writes included (for the logic). benches/v2i_char.py steps the band 7 → 8 at transistor level with the filter active and with `settle` released after the step | part built: measurement; not built yet: logic, model |
