@@ -4,13 +4,16 @@
 #   make sim BENCH=vco CORNER=ss   one bench at one corner through signoff
 #   make tuning                    docs/tuning.png from the oscillator bench at typical
 #   make beh                       the behavioural loop around the real loop filter
+#   make wire-report               docs/wire-report.md: margins at tt with pump and ring wires doubled
 PY      ?= python3
 CONFIG  := signoff/petring.toml
 BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/petring.sim.$(1)/spec/$(1)/tt
 
-.PHONY: lock test pytest signoff sim tuning beh setup
+WIRE_BENCHES := vco pump
+
+.PHONY: lock test pytest signoff sim tuning beh setup wire-report
 
 setup:
 	$(PY) -m pip install -q -r requirements.txt
@@ -36,3 +39,8 @@ sim:
 
 beh:
 	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp
+
+wire-report:
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --out build/wire1
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --at wire_pump=2 --at wire_ring=2 --out build/wire2
+	$(PY) benches/wire_report.py build/wire1 build/wire2 > docs/wire-report.md

@@ -2,8 +2,8 @@
 
 What it runs, in order (all on the corner's transistors, one ngspice process at a time):
  1. The lock point (DR-5). Oscillator runs of the top level with the control node forced by a
-    source, no reference, and the PFD and pump replaced by stubs that keep their loads (the PFD's
-    gate load on fb, the pump's diode at ncp): the oscillator path itself is the transistor netlist.
+    source, no reference, the pump off (pump_en = 0) and the PFD replaced by a stub that keeps its
+    gate load on ref and fb: everything else is the transistor netlist of the locked run.
     First the band nearest 4.0 GHz at vctrl = 0.35 V; then secant steps on vctrl, and a last run on
     the far side of the estimate, until two runs bracket 4.0 GHz within 0.2 mV. vctrl is the linear
     interpolation inside that bracket. Each run measures the ck frequency over its last 3 ns.
@@ -14,7 +14,9 @@ Prints spe_ps (|mean fb - ref edge offset| over cycles 31-40), spe_drift_ps (|me
 mean over 31-40|) and power_mw (supply power over cycles 31-40, the 20 fF clock load included), and
 only those. Writes lock_trace.csv (cycle, time, phase error, vctrl) in the run folder for the plot.
 
-By hand: python3 benches/loop.py --corner tt [--workdir DIR]
+By hand: python3 benches/loop.py --corner tt [--workdir DIR] [--c1-offset-mv 2]
+(--c1-offset-mv starts C1 that far off the lock point: the design review's DR-5 run, in which spe_ps
+must move by under 1 ps or loop_settled must fail.)
 """
 from __future__ import annotations
 
@@ -80,7 +82,8 @@ def ring_kick(vdd):
     return {"xtop.outp": vdd, "xtop.outn": vdd - 0.3}
 
 
-# The oscillator runs hold the PFD in reset and the pump idle: they stand in as their loads.
+# The oscillator runs hold the PFD in reset, standing in as its load; the pump is the real one with
+# pump_en = 0, so that the bias block (and through it the band DAC) sees the pump's own diode at ncp.
 STUBS = {
     "pfd": """.subckt pfd ref fb rst_n up upb dn dnb near vdd vss
 * bench stub: the PFD held in reset, kept only as its gate load on ref and fb (7 fins each, as in pfd)
@@ -94,11 +97,6 @@ rsub upb vdd 1k
 rsdb dnb vdd 1k
 rsn near vss 1k
 .ends pfd
-""",
-    "cp": """.subckt cp up upb dn dnb ncp pre pump_en vmid out vdd vss
-* bench stub: the pump idle, kept only as the diode that loads the bias block at ncp
-nsd ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2
-.ends cp
 """,
 }
 
@@ -170,7 +168,7 @@ def lock_point(osc):
     raise SystemExit("loop: no 0.2 mV bracket of the lock point after 12 oscillator runs")
 
 
-def locked_run(hdr, cells, vdd, band, vlock, fb_edges, wd):
+def locked_run(hdr, cells, vdd, band, vlock, fb_edges, wd, c1_offset=0.0):
     t_rel_min = 2.5e-9                 # the ring is at full swing within 2 ns of its kick
     late = fb_edges[fb_edges > t_rel_min + 1.0e-9]
     # the first feedback edge after the ring has settled; past the run's end, extrapolate at fref
@@ -181,7 +179,7 @@ def locked_run(hdr, cells, vdd, band, vlock, fb_edges, wd):
     rst = f"vrst rst_n 0 pwl(0 0 {t_a - 1e-9:.6e} 0 {t_a - 1e-9 + 20e-12:.6e} {vdd})"
     lines = controls(vdd, band, rst_n=rst, pump_en=1, ref=ref)
     ics = ring_kick(vdd)
-    ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock})
+    ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
     d = deck(hdr, cells, lines, ics, f"1p {t_end:.4e} 0 1p",
              ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)"])
     spice.run(d, wd / "locked", "locked")
@@ -208,6 +206,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--c1-offset-mv", type=float, default=0.0)
     args = ap.parse_args()
     wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/loop/{args.corner}")
     hdr, cells, vdd = spice.header(args.corner), spice.cells(), spice.vdd(args.corner)
@@ -217,7 +216,7 @@ def main():
         fh.write(f"band {band} vctrl {vlock:.6f} V f {f:.6e} Hz after {osc.n} oscillator runs\n")
         for b, v, fr in osc.log:
             fh.write(f"  band {b:2d} vctrl {v:.6f} f {fr:.6e}\n")
-    spe, drift, p = locked_run(hdr, cells, vdd, band, vlock, edges, wd)
+    spe, drift, p = locked_run(hdr, cells, vdd, band, vlock, edges, wd, args.c1_offset_mv * 1e-3)
     print(f"spe_ps = {spe * 1e12:.3f}")
     print(f"spe_drift_ps = {drift * 1e12:.3f}")
     print(f"power_mw = {p * 1e3:.4f}")

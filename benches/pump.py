@@ -1,9 +1,17 @@
 """Pump bench: UP and DN currents of cp against its output, 0 to vdd, with bias at the default code.
 
 Deck: bias (iref 10 uA from an ideal source vdd -> iref, bias_en = 1, code 8) feeding cp; two
-copies of the pair in one deck, one held at up = 1 / dn = 0, one at up = 0 / dn = 1, their outputs
-swept together by a DC source in two sweeps out from 0.35 V (down to 0, up to vdd). Iup is the
-current the first copy pushes into its output source, Idn the current the second pulls out of its own.
+copies of the pair in one deck, one held at up = 1 / dn = 0, one at up = 1 / dn = 1, their outputs
+swept together by a DC source. Iup is the current the first copy pushes into its output source; the
+second gives the net Iup - Idn with both switches on, and Idn = Iup - net. (The pump steers each
+source to the replica node x while its pulse is low, so a static DN-alone state would push the
+UP current into x and move the amplifier: the net with both on is the mismatch itself.) The sweep runs out from 0.35 V in four parts:
+0.35 -> 0.15 and 0.35 -> 0.55 V (the row's range with a margin: these must converge, or the bench
+fails), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop model needs, DR-6). Where an
+outer part does not converge, the table stops there: the bench says so on stderr and in
+pump_table.txt, and signoff/pending lists it; the row's figure does not depend on it.
+The operating point at 0.35 V must carry the designed pump current within 25 % (10/3 x 60 uA):
+a false operating point (ngspice's last fallback can settle on one) fails the bench.
 Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.
 
 Figure (stdout, one line per run or per seed):
@@ -13,7 +21,7 @@ The curves are kept in the run folder (pump_curves.dat: out, Iup, Idn) for the l
 --seeds A-B: for each seed a copy of the block netlist in which every transistor line gets
 delvtrand drawn from numpy.random.default_rng(seed), normal, sigma = vth_sigma / sqrt(nfin * m);
 both copies share the subcircuits, so they carry the same draw. Seeded runs sweep 0.2 to 0.5 V in
-0.05 V steps only. One figure line per seed.
+0.05 V steps only, from the unseeded operating point given as .nodeset. One figure line per seed.
 
 --tran (design run, not a signoff bench): bias + cp + lf, 30 ps coincident up/dn pulses at 500 MHz,
 out starting at 0.35 V; prints icp_ua, net_charge_fc (per cycle, last 5 cycles), spo_ps.
@@ -39,7 +47,9 @@ import spice  # noqa: E402
 STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
 TIMEOUT = 240         # wall-clock guard on one ngspice run, s: a time-out fails the bench
+TIMEOUT_OUTER = 150   # the same for the sweep above 0.55 V; its time-out stops the table there
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
+ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
 
 
 OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
@@ -49,7 +59,7 @@ OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
 
 
 def pair(tag: str, bias: str = "bias", cp: str = "cp") -> str:
-    """Two bias + cp pairs: UP held on in the first (out1), DN in the second (out2), both on sw."""
+    """Two bias + cp pairs: UP alone on in the first (out1), UP and DN on in the second (out2)."""
     return f"""iiref1{tag} vdd iref1{tag} 10u
 iiref2{tag} vdd iref2{tag} 10u
 xb1{tag} iref1{tag} hi 0 0 0 hi ncp1{tag} ndac1{tag} vmid1{tag} vdd vss {bias}
@@ -57,14 +67,15 @@ xb2{tag} iref2{tag} hi 0 0 0 hi ncp2{tag} ndac2{tag} vmid2{tag} vdd vss {bias}
 vnd1{tag} ndac1{tag} 0 {{0.6*vdd}}
 vnd2{tag} ndac2{tag} 0 {{0.6*vdd}}
 xc1{tag} hi 0 0 hi ncp1{tag} 0 hi vmid1{tag} out1{tag} vdd vss {cp}
-xc2{tag} 0 hi hi 0 ncp2{tag} 0 hi vmid2{tag} out2{tag} vdd vss {cp}
+xc2{tag} hi 0 hi 0 ncp2{tag} 0 hi vmid2{tag} out2{tag} vdd vss {cp}
 vo1{tag} out1{tag} sw 0
 vo2{tag} out2{tag} sw 0
 """
 
 
 def dc_deck(header: str, cells: str, vdd: float, lo: float = 0.0, hi: float | None = None,
-            step: float = STEP, pairs: list[tuple[str, str, str]] | None = None) -> str:
+            step: float = STEP, pairs: list[tuple[str, str, str]] | None = None,
+            only: tuple[str, ...] = ("lo", "hi", "xlo")) -> str:
     """The bench deck; the sweep runs lo to hi (default 0 to vdd: numbers, as ngspice's dc wants).
 
     pairs: (tag, bias subckt, cp subckt) for each bench pair; one pair of the plain cells by default.
@@ -73,13 +84,19 @@ def dc_deck(header: str, cells: str, vdd: float, lo: float = 0.0, hi: float | No
     pairs = pairs or [("", "bias", "cp")]
     body = "".join(pair(*p) for p in pairs)
     vecs = " ".join(f"i(vo1{t}) i(vo2{t})" for t, _, _ in pairs)
-    # two sweeps out from the middle of the range, each from a well-behaved operating point
-    # (a single sweep 0 -> vdd failed to converge near vdd at -40 C, in the bias's iref node)
+    # sweeps out from the middle of the range, each part from the end of the one before; the row's
+    # range first (a single sweep 0 -> vdd failed to converge near vdd at -40 C)
     mid = round((LO + HI) / 2 / step) * step
-    sweep = (f"dc vsw {mid:.4f} {lo:.4f} {-step:g}\nwrdata pump_raw_lo.dat {vecs}\n"
-             f"dc vsw {mid:.4f} {hi:.4f} {step:g}\nwrdata pump_raw_hi.dat {vecs}\n")
+    core_lo, core_hi = max(lo, LO - 0.05), min(hi, HI + 0.05)
+    parts = [("lo", mid, core_lo, -step), ("hi", mid, core_hi, step)]
+    if lo < core_lo - 1e-9:
+        parts.append(("xlo", core_lo, lo, -step))
+    if hi > core_hi + 1e-9:
+        parts.append(("xhi", core_hi, hi, step))
+    sweep = "".join(f"dc vsw {a:.4f} {b:.4f} {st:g}\nwrdata pump_raw_{n}.dat {vecs}\n"
+                    for n, a, b, st in parts if n in only)
     return header + cells + f"""
-* ---- pump bench: pairs of bias + cp, UP held on in the first of each, DN in the second ----
+* ---- pump bench: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second ----
 {OPTIONS}vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
@@ -90,14 +107,47 @@ vsw sw 0 0
 """
 
 
-def mismatch(workdir: Path, k: int = 0) -> tuple[float, np.ndarray]:
-    """Mismatch of bench pair k (columns of pump_raw.dat in wrdata's x y x y order)."""
-    raw = np.vstack([np.loadtxt(workdir / f"pump_raw_{h}.dat", ndmin=2) for h in ("lo", "hi")])
+def _part(workdir: Path, name: str, start: float, end: float):
+    """One sweep part's data, or None when the part did not reach its end (or was not written)."""
+    f = workdir / f"pump_raw_{name}.dat"
+    if not f.exists():
+        return None
+    d = np.loadtxt(f, ndmin=2)
+    if len(d) < 2 or abs(d[0, 0] - start) > 1e-6 or abs(d[-1, 0] - end) > 1e-6:
+        return None
+    return d
+
+
+def mismatch(workdir: Path, k: int = 0, vdd: float | None = None,
+             core: tuple[float, float] = (LO - 0.05, HI + 0.05)) -> tuple[float, np.ndarray]:
+    """Mismatch of bench pair k (columns of pump_raw_*.dat in wrdata's x y x y order).
+
+    The row's parts (lo, hi) must be complete; the outer parts (xlo, xhi) join the table when
+    they are complete, and their absence is written to pump_table.txt.
+    """
+    mid = round((LO + HI) / 2 / STEP) * STEP
+    parts = [_part(workdir, "lo", mid, core[0]), _part(workdir, "hi", mid, core[1])]
+    if any(p is None for p in parts):
+        raise RuntimeError(f"the sweep over the row's range ({core[0]:.2f}-{core[1]:.2f} V) "
+                           "did not complete")
+    note = []
+    if vdd is not None:
+        for name, a, b in (("xlo", LO - 0.05, 0.0), ("xhi", HI + 0.05, vdd)):
+            d = _part(workdir, name, a, b)
+            if d is None:
+                note.append(f"{name}: the sweep {a:.2f} -> {b:.3f} V did not converge; "
+                            f"the table stops at {a:.2f} V")
+            else:
+                parts.append(d)
+        (workdir / "pump_table.txt").write_text(("\n".join(note) or "table complete, 0 to vdd") + "\n")
+        for n in note:
+            print(f"pump: {n}", file=sys.stderr)
+    raw = np.vstack(parts)
     raw = raw[np.argsort(raw[:, 0], kind="stable")]
     raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # the middle point once
     if raw.shape[1] < 4 * k + 4:
         raise RuntimeError(f"pump_raw.dat has no columns for pair {k}")
-    v, iup, idn = raw[:, 0], raw[:, 4 * k + 1], -raw[:, 4 * k + 3]
+    v, iup, idn = raw[:, 0], raw[:, 4 * k + 1], raw[:, 4 * k + 1] - raw[:, 4 * k + 3]
     sel = (v >= LO - 1e-9) & (v <= HI + 1e-9)
     if sel.sum() < 7 or v[sel].min() > LO + 1e-6 or v[sel].max() < HI - 1e-6:
         raise RuntimeError("no sweep points in 0.2-0.5 V")
@@ -192,9 +242,45 @@ wrdata pump_tran.dat v(out) v(xc.ng) v(xc.x) i(vm)
 """
 
 
-def renamed(net: str, suffix: str) -> str:
-    """Every subcircuit of net renamed NAME + suffix, so that several seeds share one deck."""
-    return re.sub(r"^(\.subckt\s+)(\w+)", lambda m: m.group(1) + m.group(2) + suffix, net, flags=re.M | re.I)
+def seed_deck(header: str, cells: str, vdd: float, nodeset: str = "", analysis: str = "") -> str:
+    """One bench pair, swept once over the row's range 0.2 -> 0.5 V (or the given analysis)."""
+    analysis = analysis or (f"dc vsw {LO:.4f} {HI:.4f} {SEED_STEP:g}\n"
+                            "wrdata pump_raw_seed.dat i(vo1) i(vo2)\n")
+    return header + cells + f"""
+* ---- pump bench, seeded run: one bias + cp pair of each kind, swept over 0.2-0.5 V ----
+{OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vsw sw 0 {LO}
+{pair("")}{nodeset}.control
+{analysis}.endc
+.end
+"""
+
+
+def nominal_nodeset(header: str, cells: str, vdd: float, work: Path) -> str:
+    """The unseeded operating point at the sweep's first point, as .nodeset lines for the seeds.
+
+    Without it every seed's operating point took about 4,000 Newton iterations (gmin stepping).
+    Only circuit nodes are set; the devices' internal nodes follow.
+    """
+    d = work / "nominal"
+    spice.run(seed_deck(header, cells, vdd, analysis="op\nset filetype=ascii\nwrite op.raw\n"),
+              d, "nominal", timeout=TIMEOUT)
+    lines = (d / "op.raw").read_text().splitlines()
+    nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    iv = lines.index("Variables:")
+    names = [l.split()[1] for l in lines[iv + 1:iv + 1 + nv]]
+    ival = lines.index("Values:")
+    vals = [float(l.split()[-1]) for l in lines[ival + 1:ival + 1 + nv]]
+    sets = [f"{n}={v:.6g}" for n, v in zip(names, vals)
+            if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")]
+    if len(sets) < 50:
+        raise RuntimeError(f"nominal operating point: only {len(sets)} nodes read")
+    out = []
+    for k in range(0, len(sets), 8):
+        out.append(".nodeset " + " ".join(sets[k:k + 8]))
+    return "\n".join(out) + "\n"
 
 
 def main() -> int:
@@ -203,7 +289,6 @@ def main() -> int:
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--seeds", default=None, help="A-B: fixed-seed mismatch run")
     ap.add_argument("--tran", action="store_true", help="design run: loop transient into lf at out = 0.35 V")
-    ap.add_argument("--group", type=int, default=1, help="seeds per ngspice run (default 1: a 5-seed deck timed out at 240 s)")
     ap.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR or a new temp folder)")
     a = ap.parse_args()
 
@@ -237,32 +322,46 @@ def main() -> int:
         print(f"spo_ps = {qc / f['icp_a'] * 1e12:.4f}")
         print("ng before each pulse (mV): " + " ".join(f"{e * 1e3:.2f}" for e in ends), file=sys.stderr)
     elif a.seeds is None:
-        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT)
-        mm, curves = mismatch(work)
+        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT, strict=False)
+        # the part above 0.55 V in a run of its own: near vdd the UP source collapses and at -40 C
+        # the sweep stalls there; a stall must not take the row's range with it
+        try:
+            spice.run(dc_deck(header, cells, vdd, only=("xhi",)), work, "pump_xhi",
+                      timeout=TIMEOUT_OUTER, strict=False)
+        except spice.SimError as e:
+            print(f"pump: outer sweep above 0.55 V: {e}", file=sys.stderr)
+        mm, curves = mismatch(work, 0, vdd)
+        icp = float(np.interp(0.35, curves[:, 0], curves[:, 1]))
+        if not 0.75 * ICP_DESIGN < icp < 1.25 * ICP_DESIGN:
+            raise RuntimeError(f"Iup at 0.35 V is {icp * 1e6:.1f} uA, not near the designed "
+                               f"{ICP_DESIGN * 1e6:.0f} uA: a false operating point")
         np.savetxt(work / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
         print(f"mismatch_pct = {mm:.4f}")
     else:
         m = re.fullmatch(r"(\d+)-(\d+)", a.seeds)
         seeds = range(int(m.group(1)), int(m.group(2)) + 1) if m else [int(s) for s in a.seeds.split(",")]
         sigma = header_param(header, "vth_sigma")
+        nodeset = nominal_nodeset(header, cells, vdd, work)
         res = []
-        for g in range(0, len(seeds), a.group):
-            group = list(seeds)[g:g + a.group]
-            sw = work / f"seeds{group[0]:02d}-{group[-1]:02d}"
-            nets, pairs = [], []
-            for s in group:
-                net, n = seeded(cells, s, sigma)
-                nets.append(renamed(net, f"_s{s}"))
-                pairs.append((f"_s{s}", f"bias_s{s}", f"cp_s{s}"))
-            deck = dc_deck(header, "".join(nets), vdd, LO, HI, SEED_STEP, pairs)
-            spice.run(deck, sw, "pump", timeout=TIMEOUT)
-            for k, s in enumerate(group):
-                mm, curves = mismatch(sw, k)
-                np.savetxt(sw / f"pump_curves_s{s:02d}.dat", curves, header=f"seed {s}: out_V Iup_A Idn_A",
-                           fmt="%.6e")
-                res.append(mm)
-                print(f"mismatch_pct = {mm:.4f}", flush=True)
-                print(f"pump: seed {s} ({n} devices) mismatch {mm:.3f} %", file=sys.stderr)
+        for sd in seeds:
+            sw = work / f"seed{sd:02d}"
+            net, n = seeded(cells, sd, sigma)
+            spice.run(seed_deck(header, net, vdd, nodeset), sw, "pump", timeout=TIMEOUT)
+            d = np.loadtxt(sw / "pump_raw_seed.dat", ndmin=2)
+            if len(d) != round((HI - LO) / SEED_STEP) + 1 or abs(d[0, 0] - LO) > 1e-6 \
+                    or abs(d[-1, 0] - HI) > 1e-6:
+                raise RuntimeError(f"seed {sd}: the sweep over 0.2-0.5 V did not complete")
+            v, iup, idn = d[:, 0], d[:, 1], d[:, 1] - d[:, 3]
+            icp = float(np.interp(0.35, v, iup))
+            if icp < 0.25 * ICP_DESIGN:         # the bias's own mismatch moves Icp by tens of %
+                raise RuntimeError(f"seed {sd}: Iup at 0.35 V is {icp * 1e6:.1f} uA: a false "
+                                   "operating point")
+            mm = float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100)
+            np.savetxt(sw / f"pump_curves_s{sd:02d}.dat", np.column_stack([v, iup, idn]),
+                       header=f"seed {sd}: out_V Iup_A Idn_A", fmt="%.6e")
+            res.append(mm)
+            print(f"mismatch_pct = {mm:.4f}", flush=True)
+            print(f"pump: seed {sd} ({n} devices) mismatch {mm:.3f} %", file=sys.stderr)
         r = np.array(res)
         print(f"pump: seeds {len(r)}: worst {r.max():.3f} %, mean {r.mean():.3f} %, rms {np.sqrt((r**2).mean()):.3f} %",
               file=sys.stderr)

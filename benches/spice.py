@@ -85,22 +85,28 @@ _ERR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matri
 _FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-def run(deck: str, workdir: Path | str, name: str = "deck", timeout: float | None = None) -> str:
+def run(deck: str, workdir: Path | str, name: str = "deck", timeout: float | None = None,
+        strict: bool = True) -> str:
     """Run one deck in workdir with one thread; return the log. Raises SimError on any failure.
 
-    ngspice can abort a transient and still exit 0, so the log is read for errors too.
+    ngspice can abort a transient and still exit 0, so the log is read for errors too. With
+    strict=False an error in the log is returned to the caller, who must judge what the run wrote
+    (a time-out or a crash still raises).
     """
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT.format(pdk=PDK_ROOT))
     (wd / f"{name}.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True,
-                       timeout=timeout, env=env)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True,
+                           timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{wd / name}.sp: no result within {timeout} s") from e
     log = p.stdout + p.stderr
     (wd / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if _ERR.search(l) and "warning" not in l.lower()]
-    if p.returncode != 0 or bad:
+    if p.returncode != 0 and p.returncode != 1 or (strict and (p.returncode != 0 or bad)):
         raise SimError(f"{wd / name}.sp: exit {p.returncode}; " + " | ".join(bad[:5]))
     return log
 

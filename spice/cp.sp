@@ -6,82 +6,145 @@
 * ncp. UP sources are copies of that stack 10/3 as wide: Icp = (10/3) I_ncp = 200 uA at code 8.
 * The replica (UP copy -> always-on switches -> x -> always-on switches -> DN copy) carries Icp all
 * the time; the amplifier moves the DN gate line ng until x = out, so Idn = Iup at every out.
-* Matching (DR-9): each UP and DN source is a stack of 12 series l=20n slvt devices, 240 fins wide
-* = 2880 fins of gate, at about 10 uA per fin-equivalent (moderate inversion, gm/Id about 8-9):
-* sigma(dI/I) of one main/replica pair about 0.45 %, about 0.65 % for UP and DN together.
+* Matching (DR-9): each UP and DN source is a stack of 24 series l=20n slvt devices, 480 fins wide
+* = 11,520 fins of gate. The first cut (12 x 240, 2,880 fins) gave sigma about 1.1 % over seeds 1-30
+* (worst 2.42 %); at the same W/L (same headroom and gm/Id) twice the length and twice the width
+* halve each stack's threshold spread under the mismatch rule (20 mV / sqrt(fins) per device).
 * Amplifier: two stages. PMOS-input pair (lvt, weak inversion, 1600 fins of gate each) on an NMOS
 * slvt stacked mirror, then an NMOS common-source stack against a PMOS source, driving ng directly;
 * Miller rz-cc from ng to o1. Loop: x integrates on cx (second integrator); rz gives the zero.
 * Loop stability has NOT been checked by a transient yet (see the design notes).
-* Switch nodes ua2, db2: while up = dn = 0 the link devices tie them to each other and to x (held
-* at out), so they sit at out when a pulse begins (no charge sharing) and the off switches see no
-* drain-source voltage (no leakage). The link opens whenever either pulse is high, so the DC
-* states up=1/dn=0 and up=0/dn=1 measure the true UP and DN currents.
+* Switch nodes ua2, db2: each source is steered to out while its pulse is high and to x (held at
+* out) while it is low, so the switch nodes never float (no charge sharing) and the off switches see
+* no drain-source voltage (no leakage). At rest both sources flow into x, and the amplifier balances
+* x with both currents in: the replica and the main sources together. A static state with one pulse
+* high pushes the other source's current into x; the pump bench therefore measures Iup with UP alone
+* on and the net Iup - Idn with both on.
 * pre = 1 ties out to vmid and opens both switches (via en); pump_en = 0 opens both switches.
 .subckt cp up upb dn dnb ncp pre pump_en vmid out vdd vss
 
 * ---- PMOS current sources: diode stack at ncp, UP main, UP replica ----
-npd1 pd1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=18   $ diode stack: 72 fins wide x 12 = 3/10 of an UP source; bias sinks I_ncp here
-npd2 pd2 ncp pd1 vdd pmos_slvt l=20n nfin=4 m=18
-npd3 pd3 ncp pd2 vdd pmos_slvt l=20n nfin=4 m=18
-npd4 pd4 ncp pd3 vdd pmos_slvt l=20n nfin=4 m=18
-npd5 pd5 ncp pd4 vdd pmos_slvt l=20n nfin=4 m=18
-npd6 pd6 ncp pd5 vdd pmos_slvt l=20n nfin=4 m=18
-npd7 pd7 ncp pd6 vdd pmos_slvt l=20n nfin=4 m=18
-npd8 pd8 ncp pd7 vdd pmos_slvt l=20n nfin=4 m=18
-npd9 pd9 ncp pd8 vdd pmos_slvt l=20n nfin=4 m=18
-npd10 pd10 ncp pd9 vdd pmos_slvt l=20n nfin=4 m=18
-npd11 pd11 ncp pd10 vdd pmos_slvt l=20n nfin=4 m=18
-npd12 ncp ncp pd11 vdd pmos_slvt l=20n nfin=4 m=18
-npu1 pu1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=60   $ UP source: 240 fins x 12 series = 2880 fins of gate (DR-9), 200 uA at code 8
-npu2 pu2 ncp pu1 vdd pmos_slvt l=20n nfin=4 m=60
-npu3 pu3 ncp pu2 vdd pmos_slvt l=20n nfin=4 m=60
-npu4 pu4 ncp pu3 vdd pmos_slvt l=20n nfin=4 m=60
-npu5 pu5 ncp pu4 vdd pmos_slvt l=20n nfin=4 m=60
-npu6 pu6 ncp pu5 vdd pmos_slvt l=20n nfin=4 m=60
-npu7 pu7 ncp pu6 vdd pmos_slvt l=20n nfin=4 m=60
-npu8 pu8 ncp pu7 vdd pmos_slvt l=20n nfin=4 m=60
-npu9 pu9 ncp pu8 vdd pmos_slvt l=20n nfin=4 m=60
-npu10 pu10 ncp pu9 vdd pmos_slvt l=20n nfin=4 m=60
-npu11 pu11 ncp pu10 vdd pmos_slvt l=20n nfin=4 m=60
-npu12 ua ncp pu11 vdd pmos_slvt l=20n nfin=4 m=60
-npr1 pr1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=60   $ UP replica source: identical to the UP source
-npr2 pr2 ncp pr1 vdd pmos_slvt l=20n nfin=4 m=60
-npr3 pr3 ncp pr2 vdd pmos_slvt l=20n nfin=4 m=60
-npr4 pr4 ncp pr3 vdd pmos_slvt l=20n nfin=4 m=60
-npr5 pr5 ncp pr4 vdd pmos_slvt l=20n nfin=4 m=60
-npr6 pr6 ncp pr5 vdd pmos_slvt l=20n nfin=4 m=60
-npr7 pr7 ncp pr6 vdd pmos_slvt l=20n nfin=4 m=60
-npr8 pr8 ncp pr7 vdd pmos_slvt l=20n nfin=4 m=60
-npr9 pr9 ncp pr8 vdd pmos_slvt l=20n nfin=4 m=60
-npr10 pr10 ncp pr9 vdd pmos_slvt l=20n nfin=4 m=60
-npr11 pr11 ncp pr10 vdd pmos_slvt l=20n nfin=4 m=60
-npr12 ra ncp pr11 vdd pmos_slvt l=20n nfin=4 m=60
+npd1 pd1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=36           $ diode stack: 144 fins wide x 24 series = 3/10 of an UP source (same W/L 6 as before); bias sinks I_ncp here
+npd2 pd2 ncp pd1 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd3 pd3 ncp pd2 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd4 pd4 ncp pd3 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd5 pd5 ncp pd4 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd6 pd6 ncp pd5 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd7 pd7 ncp pd6 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd8 pd8 ncp pd7 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd9 pd9 ncp pd8 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
+npd10 pd10 ncp pd9 vdd pmos_slvt l=20n nfin=4 m=36         $ as npd1
+npd11 pd11 ncp pd10 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd12 pd12 ncp pd11 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd13 pd13 ncp pd12 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd14 pd14 ncp pd13 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd15 pd15 ncp pd14 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd16 pd16 ncp pd15 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd17 pd17 ncp pd16 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd18 pd18 ncp pd17 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd19 pd19 ncp pd18 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd20 pd20 ncp pd19 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd21 pd21 ncp pd20 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd22 pd22 ncp pd21 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd23 pd23 ncp pd22 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
+npd24 ncp ncp pd23 vdd pmos_slvt l=20n nfin=4 m=36         $ as npd1
+npu1 pu1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=120          $ UP source: 480 fins x 24 series = 11,520 fins of gate; W/L 20 as the 12 x 240 first cut (same headroom), sigma of the stack half of it
+npu2 pu2 ncp pu1 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu3 pu3 ncp pu2 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu4 pu4 ncp pu3 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu5 pu5 ncp pu4 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu6 pu6 ncp pu5 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu7 pu7 ncp pu6 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu8 pu8 ncp pu7 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu9 pu9 ncp pu8 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
+npu10 pu10 ncp pu9 vdd pmos_slvt l=20n nfin=4 m=120        $ as npu1
+npu11 pu11 ncp pu10 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu12 pu12 ncp pu11 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu13 pu13 ncp pu12 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu14 pu14 ncp pu13 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu15 pu15 ncp pu14 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu16 pu16 ncp pu15 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu17 pu17 ncp pu16 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu18 pu18 ncp pu17 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu19 pu19 ncp pu18 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu20 pu20 ncp pu19 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu21 pu21 ncp pu20 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu22 pu22 ncp pu21 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu23 pu23 ncp pu22 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
+npu24 ua ncp pu23 vdd pmos_slvt l=20n nfin=4 m=120         $ as npu1
+npr1 pr1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=120          $ UP replica source: identical to the UP source
+npr2 pr2 ncp pr1 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr3 pr3 ncp pr2 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr4 pr4 ncp pr3 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr5 pr5 ncp pr4 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr6 pr6 ncp pr5 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr7 pr7 ncp pr6 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr8 pr8 ncp pr7 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr9 pr9 ncp pr8 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
+npr10 pr10 ncp pr9 vdd pmos_slvt l=20n nfin=4 m=120        $ as npr1
+npr11 pr11 ncp pr10 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr12 pr12 ncp pr11 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr13 pr13 ncp pr12 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr14 pr14 ncp pr13 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr15 pr15 ncp pr14 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr16 pr16 ncp pr15 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr17 pr17 ncp pr16 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr18 pr18 ncp pr17 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr19 pr19 ncp pr18 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr20 pr20 ncp pr19 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr21 pr21 ncp pr20 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr22 pr22 ncp pr21 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr23 pr23 ncp pr22 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
+npr24 ra ncp pr23 vdd pmos_slvt l=20n nfin=4 m=120         $ as npr1
 * ---- NMOS current sinks: DN main, DN replica; gate line ng from the amplifier ----
-ndn1 dn1 ng vss vss nmos_slvt l=20n nfin=4 m=60   $ DN sink: 240 fins x 12 series = 2880 fins of gate (DR-9)
-ndn2 dn2 ng dn1 vss nmos_slvt l=20n nfin=4 m=60
-ndn3 dn3 ng dn2 vss nmos_slvt l=20n nfin=4 m=60
-ndn4 dn4 ng dn3 vss nmos_slvt l=20n nfin=4 m=60
-ndn5 dn5 ng dn4 vss nmos_slvt l=20n nfin=4 m=60
-ndn6 dn6 ng dn5 vss nmos_slvt l=20n nfin=4 m=60
-ndn7 dn7 ng dn6 vss nmos_slvt l=20n nfin=4 m=60
-ndn8 dn8 ng dn7 vss nmos_slvt l=20n nfin=4 m=60
-ndn9 dn9 ng dn8 vss nmos_slvt l=20n nfin=4 m=60
-ndn10 dn10 ng dn9 vss nmos_slvt l=20n nfin=4 m=60
-ndn11 dn11 ng dn10 vss nmos_slvt l=20n nfin=4 m=60
-ndn12 db ng dn11 vss nmos_slvt l=20n nfin=4 m=60
-ndr1 dr1 ng vss vss nmos_slvt l=20n nfin=4 m=60   $ DN replica sink: identical to the DN sink
-ndr2 dr2 ng dr1 vss nmos_slvt l=20n nfin=4 m=60
-ndr3 dr3 ng dr2 vss nmos_slvt l=20n nfin=4 m=60
-ndr4 dr4 ng dr3 vss nmos_slvt l=20n nfin=4 m=60
-ndr5 dr5 ng dr4 vss nmos_slvt l=20n nfin=4 m=60
-ndr6 dr6 ng dr5 vss nmos_slvt l=20n nfin=4 m=60
-ndr7 dr7 ng dr6 vss nmos_slvt l=20n nfin=4 m=60
-ndr8 dr8 ng dr7 vss nmos_slvt l=20n nfin=4 m=60
-ndr9 dr9 ng dr8 vss nmos_slvt l=20n nfin=4 m=60
-ndr10 dr10 ng dr9 vss nmos_slvt l=20n nfin=4 m=60
-ndr11 dr11 ng dr10 vss nmos_slvt l=20n nfin=4 m=60
-ndr12 rb ng dr11 vss nmos_slvt l=20n nfin=4 m=60
+ndn1 dn1 ng vss vss nmos_slvt l=20n nfin=4 m=120           $ DN sink: 480 fins x 24 series = 11,520 fins of gate, W/L as the first cut
+ndn2 dn2 ng dn1 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn3 dn3 ng dn2 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn4 dn4 ng dn3 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn5 dn5 ng dn4 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn6 dn6 ng dn5 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn7 dn7 ng dn6 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn8 dn8 ng dn7 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn9 dn9 ng dn8 vss nmos_slvt l=20n nfin=4 m=120           $ as ndn1
+ndn10 dn10 ng dn9 vss nmos_slvt l=20n nfin=4 m=120         $ as ndn1
+ndn11 dn11 ng dn10 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn12 dn12 ng dn11 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn13 dn13 ng dn12 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn14 dn14 ng dn13 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn15 dn15 ng dn14 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn16 dn16 ng dn15 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn17 dn17 ng dn16 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn18 dn18 ng dn17 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn19 dn19 ng dn18 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn20 dn20 ng dn19 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn21 dn21 ng dn20 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn22 dn22 ng dn21 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn23 dn23 ng dn22 vss nmos_slvt l=20n nfin=4 m=120        $ as ndn1
+ndn24 db ng dn23 vss nmos_slvt l=20n nfin=4 m=120          $ as ndn1
+ndr1 dr1 ng vss vss nmos_slvt l=20n nfin=4 m=120           $ DN replica sink: identical to the DN sink
+ndr2 dr2 ng dr1 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr3 dr3 ng dr2 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr4 dr4 ng dr3 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr5 dr5 ng dr4 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr6 dr6 ng dr5 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr7 dr7 ng dr6 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr8 dr8 ng dr7 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr9 dr9 ng dr8 vss nmos_slvt l=20n nfin=4 m=120           $ as ndr1
+ndr10 dr10 ng dr9 vss nmos_slvt l=20n nfin=4 m=120         $ as ndr1
+ndr11 dr11 ng dr10 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr12 dr12 ng dr11 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr13 dr13 ng dr12 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr14 dr14 ng dr13 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr15 dr15 ng dr14 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr16 dr16 ng dr15 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr17 dr17 ng dr16 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr18 dr18 ng dr17 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr19 dr19 ng dr18 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr20 dr20 ng dr19 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr21 dr21 ng dr20 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr22 dr22 ng dr21 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr23 dr23 ng dr22 vss nmos_slvt l=20n nfin=4 m=120        $ as ndr1
+ndr24 rb ng dr23 vss nmos_slvt l=20n nfin=4 m=120          $ as ndr1
 
 * ---- enable and switch devices: main path and its always-on replica ----
 nue ua2 enb ua vdd pmos_lvt l=20n nfin=4 m=24     $ UP enable, static gate: 96 fins keeps its drop near 15 mV
@@ -93,11 +156,15 @@ nrus x vss ra2 vdd pmos_lvt l=20n nfin=4 m=12     $ replica of nus, always on
 nrde rb2 vdd rb vss nmos_lvt l=20n nfin=4 m=24    $ replica of nde, always on
 nrds x vdd rb2 vss nmos_lvt l=20n nfin=4 m=12     $ replica of nds, always on
 
-* ---- discharge (link) devices: while up = dn = 0, ua2 -- db2 -- x ----
-nlkn ua2 idle db2 vss nmos_lvt l=20n nfin=4 m=16  $ carries Icp from the UP source into the DN sink while idle; lvt: off in the DC up-only/dn-only states, slvt leaked 0.25 % of Icp at ss 125 C
-nlkp ua2 idleb db2 vdd pmos_lvt l=20n nfin=4 m=16 $ complement: passes 0.2-0.5 V either way; 64 fins each keep the idle drop small
-ntxn db2 idle x vss nmos_lvt l=20n nfin=2         $ pins the linked nodes to x; carries only the UP-DN difference
-ntxp db2 idleb x vdd pmos_lvt l=20n nfin=2        $ complement
+* ---- discharge (steering) devices: each source is always on, steered to out or to x ----
+* While a pulse is low its source's current flows into x, which the amplifier holds at out, through
+* a device the size of the output switch and driven by the complementary pulse: the switch node sits
+* at the same voltage whichever way its current goes, so nothing is left on it to share with out when
+* the pulse begins. (A link between the two switch nodes, open whenever either pulse was high, left
+* the idle branch's node floating during a one-sided pulse: its source discharged it and out paid the
+* charge back, so UP and DN charge nearly cancelled; see the design notes.)
+nusd ua2 up x vdd pmos_lvt l=20n nfin=4 m=12       $ UP dump: the complement of nus (gate up, on while up = 0), same 48 fins, same drop
+ndsd db2 dnb x vss nmos_lvt l=20n nfin=4 m=12      $ DN dump: the complement of nds (gate dnb, on while dn = 0), same 48 fins
 ca ua2 vdd {2f*cap_scale}                          $ absorbs the upb edge coupled through nus
 cb db2 vss {2f*cap_scale}                          $ absorbs the dn edge coupled through nds
 
@@ -107,21 +174,15 @@ nprp out preb vmid vdd pmos_lvt l=20n nfin=4 m=2  $ complement
 
 * ---- static control logic (minimum devices) ----
 npe_p peb pump_en vdd vdd pmos_lvt l=20n nfin=2   $ peb = not pump_en
-npe_n peb pump_en vss vss nmos_lvt l=20n nfin=2
+npe_n peb pump_en vss vss nmos_lvt l=20n nfin=2              $ as npe_p
 nen_pa en1 peb vdd vdd pmos_lvt l=20n nfin=2      $ en = nor(peb, pre): pump on and not precharging
-nen_pb en pre en1 vdd pmos_lvt l=20n nfin=2
-nen_na en peb vss vss nmos_lvt l=20n nfin=2
-nen_nb en pre vss vss nmos_lvt l=20n nfin=2
+nen_pb en pre en1 vdd pmos_lvt l=20n nfin=2                  $ as nen_pa
+nen_na en peb vss vss nmos_lvt l=20n nfin=2                  $ as nen_pa
+nen_nb en pre vss vss nmos_lvt l=20n nfin=2                  $ as nen_pa
 nenb_p enb en vdd vdd pmos_lvt l=20n nfin=2       $ enb = not en
-nenb_n enb en vss vss nmos_lvt l=20n nfin=2
+nenb_n enb en vss vss nmos_lvt l=20n nfin=2                  $ as nenb_p
 npb_p preb pre vdd vdd pmos_lvt l=20n nfin=2      $ preb = not pre
-npb_n preb pre vss vss nmos_lvt l=20n nfin=2
-nid_pa id1 up vdd vdd pmos_lvt l=20n nfin=2       $ idle = nor(up, dn): both pulses low
-nid_pb idle dn id1 vdd pmos_lvt l=20n nfin=2
-nid_na idle up vss vss nmos_lvt l=20n nfin=1
-nid_nb idle dn vss vss nmos_lvt l=20n nfin=1
-nidb_p idleb idle vdd vdd pmos_lvt l=20n nfin=2   $ idleb = not idle
-nidb_n idleb idle vss vss nmos_lvt l=20n nfin=2
+npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 
 * ---- error amplifier: two stages, x against out, output ng ----
 * Stage 1: PMOS pair, NMOS stacked mirror; the mirror diode sits on the out side, the output o1 on
@@ -131,37 +192,37 @@ nidb_n idleb idle vss vss nmos_lvt l=20n nfin=2
 * a follower ran short at 125 C, see the design notes). x up -> o1 down -> ng up -> more DN replica.
 * Sources copy the UP density from ncp: 4 series devices, 4 fins wide per 10 uA.
 nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=1   $ tail source: 4 fins x 4 series, 10 uA
-nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=4 m=1
-nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=4 m=1
-nat4 tl ncp at3 vdd pmos_slvt l=20n nfin=4 m=1
+nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=4 m=1              $ as nat1
+nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=4 m=1              $ as nat1
+nat4 tl ncp at3 vdd pmos_slvt l=20n nfin=4 m=1               $ as nat1
 na1a s1 x tl vdd pmos_lvt l=20n nfin=4 m=200     $ input (x): 800 fins x 2 series = 1600 fins of gate, weak inversion (offset sigma about 0.7 mV); lvt keeps the tail node high enough at low out
-na1b o1 x s1 vdd pmos_lvt l=20n nfin=4 m=200
+na1b o1 x s1 vdd pmos_lvt l=20n nfin=4 m=200                 $ as na1a
 na2a s2 out tl vdd pmos_lvt l=20n nfin=4 m=200   $ input (out): as na1a
-na2b o1d out s2 vdd pmos_lvt l=20n nfin=4 m=200
+na2b o1d out s2 vdd pmos_lvt l=20n nfin=4 m=200              $ as na2a
 nml1 ml1 o1d vss vss nmos_slvt l=20n nfin=4 m=50   $ mirror load diode (out side): 200 fins x 8 series = 1600 fins of gate, slvt keeps o1d low (about 0.11 V at ss 125 C) under the pair's drains
-nml2 ml2 o1d ml1 vss nmos_slvt l=20n nfin=4 m=50
-nml3 ml3 o1d ml2 vss nmos_slvt l=20n nfin=4 m=50
-nml4 ml4 o1d ml3 vss nmos_slvt l=20n nfin=4 m=50
-nml5 ml5 o1d ml4 vss nmos_slvt l=20n nfin=4 m=50
-nml6 ml6 o1d ml5 vss nmos_slvt l=20n nfin=4 m=50
-nml7 ml7 o1d ml6 vss nmos_slvt l=20n nfin=4 m=50
-nml8 o1d o1d ml7 vss nmos_slvt l=20n nfin=4 m=50
+nml2 ml2 o1d ml1 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml3 ml3 o1d ml2 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml4 ml4 o1d ml3 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml5 ml5 o1d ml4 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml6 ml6 o1d ml5 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml7 ml7 o1d ml6 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
+nml8 o1d o1d ml7 vss nmos_slvt l=20n nfin=4 m=50             $ as nml1
 nmo1 mo1 o1d vss vss nmos_slvt l=20n nfin=4 m=50   $ mirror load output (x side, o1): identical to the diode
-nmo2 mo2 o1d mo1 vss nmos_slvt l=20n nfin=4 m=50
-nmo3 mo3 o1d mo2 vss nmos_slvt l=20n nfin=4 m=50
-nmo4 mo4 o1d mo3 vss nmos_slvt l=20n nfin=4 m=50
-nmo5 mo5 o1d mo4 vss nmos_slvt l=20n nfin=4 m=50
-nmo6 mo6 o1d mo5 vss nmos_slvt l=20n nfin=4 m=50
-nmo7 mo7 o1d mo6 vss nmos_slvt l=20n nfin=4 m=50
-nmo8 o1 o1d mo7 vss nmos_slvt l=20n nfin=4 m=50
+nmo2 mo2 o1d mo1 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo3 mo3 o1d mo2 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo4 mo4 o1d mo3 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo5 mo5 o1d mo4 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo6 mo6 o1d mo5 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo7 mo7 o1d mo6 vss nmos_slvt l=20n nfin=4 m=50             $ as nmo1
+nmo8 o1 o1d mo7 vss nmos_slvt l=20n nfin=4 m=50              $ as nmo1
 ncs1 cs1 o1 vss vss nmos_slvt l=20n nfin=4 m=100  $ stage 2 common source: 400 fins x 4 series, 4x the mirror's width over length: 20 uA at o1 = o1d
-ncs2 cs2 o1 cs1 vss nmos_slvt l=20n nfin=4 m=100
-ncs3 cs3 o1 cs2 vss nmos_slvt l=20n nfin=4 m=100
-ncs4 ng o1 cs3 vss nmos_slvt l=20n nfin=4 m=100
+ncs2 cs2 o1 cs1 vss nmos_slvt l=20n nfin=4 m=100             $ as ncs1
+ncs3 cs3 o1 cs2 vss nmos_slvt l=20n nfin=4 m=100             $ as ncs1
+ncs4 ng o1 cs3 vss nmos_slvt l=20n nfin=4 m=100              $ as ncs1
 nfs1 fs1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=2   $ stage 2 source: 8 fins x 4 series, 20 uA; high output resistance for the stage's gain
-nfs2 fs2 ncp fs1 vdd pmos_slvt l=20n nfin=4 m=2
-nfs3 fs3 ncp fs2 vdd pmos_slvt l=20n nfin=4 m=2
-nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=2
+nfs2 fs2 ncp fs1 vdd pmos_slvt l=20n nfin=4 m=2              $ as nfs1
+nfs3 fs3 ncp fs2 vdd pmos_slvt l=20n nfin=4 m=2              $ as nfs1
+nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=2               $ as nfs1
 rz o1 oz {5k*res_scale}                           $ Miller zero: puts a zero below the loop crossover
 cc oz ng {2p*cap_scale}                           $ Miller capacitor: stage 1 integrates (gm1/cc), splits the ng pole out
 cx x vss {2p*cap_scale}                           $ replica node: the second integrator of the loop (DN replica gm into cx)
@@ -179,6 +240,18 @@ cw_pd8 pd8 vss {wire_local*wire_pump}
 cw_pd9 pd9 vss {wire_local*wire_pump}
 cw_pd10 pd10 vss {wire_local*wire_pump}
 cw_pd11 pd11 vss {wire_local*wire_pump}
+cw_pd12 pd12 vss {wire_local*wire_pump}
+cw_pd13 pd13 vss {wire_local*wire_pump}
+cw_pd14 pd14 vss {wire_local*wire_pump}
+cw_pd15 pd15 vss {wire_local*wire_pump}
+cw_pd16 pd16 vss {wire_local*wire_pump}
+cw_pd17 pd17 vss {wire_local*wire_pump}
+cw_pd18 pd18 vss {wire_local*wire_pump}
+cw_pd19 pd19 vss {wire_local*wire_pump}
+cw_pd20 pd20 vss {wire_local*wire_pump}
+cw_pd21 pd21 vss {wire_local*wire_pump}
+cw_pd22 pd22 vss {wire_local*wire_pump}
+cw_pd23 pd23 vss {wire_local*wire_pump}
 cw_pu1 pu1 vss {wire_local*wire_pump}
 cw_pu2 pu2 vss {wire_local*wire_pump}
 cw_pu3 pu3 vss {wire_local*wire_pump}
@@ -190,6 +263,18 @@ cw_pu8 pu8 vss {wire_local*wire_pump}
 cw_pu9 pu9 vss {wire_local*wire_pump}
 cw_pu10 pu10 vss {wire_local*wire_pump}
 cw_pu11 pu11 vss {wire_local*wire_pump}
+cw_pu12 pu12 vss {wire_local*wire_pump}
+cw_pu13 pu13 vss {wire_local*wire_pump}
+cw_pu14 pu14 vss {wire_local*wire_pump}
+cw_pu15 pu15 vss {wire_local*wire_pump}
+cw_pu16 pu16 vss {wire_local*wire_pump}
+cw_pu17 pu17 vss {wire_local*wire_pump}
+cw_pu18 pu18 vss {wire_local*wire_pump}
+cw_pu19 pu19 vss {wire_local*wire_pump}
+cw_pu20 pu20 vss {wire_local*wire_pump}
+cw_pu21 pu21 vss {wire_local*wire_pump}
+cw_pu22 pu22 vss {wire_local*wire_pump}
+cw_pu23 pu23 vss {wire_local*wire_pump}
 cw_pr1 pr1 vss {wire_local*wire_pump}
 cw_pr2 pr2 vss {wire_local*wire_pump}
 cw_pr3 pr3 vss {wire_local*wire_pump}
@@ -201,6 +286,18 @@ cw_pr8 pr8 vss {wire_local*wire_pump}
 cw_pr9 pr9 vss {wire_local*wire_pump}
 cw_pr10 pr10 vss {wire_local*wire_pump}
 cw_pr11 pr11 vss {wire_local*wire_pump}
+cw_pr12 pr12 vss {wire_local*wire_pump}
+cw_pr13 pr13 vss {wire_local*wire_pump}
+cw_pr14 pr14 vss {wire_local*wire_pump}
+cw_pr15 pr15 vss {wire_local*wire_pump}
+cw_pr16 pr16 vss {wire_local*wire_pump}
+cw_pr17 pr17 vss {wire_local*wire_pump}
+cw_pr18 pr18 vss {wire_local*wire_pump}
+cw_pr19 pr19 vss {wire_local*wire_pump}
+cw_pr20 pr20 vss {wire_local*wire_pump}
+cw_pr21 pr21 vss {wire_local*wire_pump}
+cw_pr22 pr22 vss {wire_local*wire_pump}
+cw_pr23 pr23 vss {wire_local*wire_pump}
 cw_dn1 dn1 vss {wire_local*wire_pump}
 cw_dn2 dn2 vss {wire_local*wire_pump}
 cw_dn3 dn3 vss {wire_local*wire_pump}
@@ -212,6 +309,18 @@ cw_dn8 dn8 vss {wire_local*wire_pump}
 cw_dn9 dn9 vss {wire_local*wire_pump}
 cw_dn10 dn10 vss {wire_local*wire_pump}
 cw_dn11 dn11 vss {wire_local*wire_pump}
+cw_dn12 dn12 vss {wire_local*wire_pump}
+cw_dn13 dn13 vss {wire_local*wire_pump}
+cw_dn14 dn14 vss {wire_local*wire_pump}
+cw_dn15 dn15 vss {wire_local*wire_pump}
+cw_dn16 dn16 vss {wire_local*wire_pump}
+cw_dn17 dn17 vss {wire_local*wire_pump}
+cw_dn18 dn18 vss {wire_local*wire_pump}
+cw_dn19 dn19 vss {wire_local*wire_pump}
+cw_dn20 dn20 vss {wire_local*wire_pump}
+cw_dn21 dn21 vss {wire_local*wire_pump}
+cw_dn22 dn22 vss {wire_local*wire_pump}
+cw_dn23 dn23 vss {wire_local*wire_pump}
 cw_dr1 dr1 vss {wire_local*wire_pump}
 cw_dr2 dr2 vss {wire_local*wire_pump}
 cw_dr3 dr3 vss {wire_local*wire_pump}
@@ -223,6 +332,18 @@ cw_dr8 dr8 vss {wire_local*wire_pump}
 cw_dr9 dr9 vss {wire_local*wire_pump}
 cw_dr10 dr10 vss {wire_local*wire_pump}
 cw_dr11 dr11 vss {wire_local*wire_pump}
+cw_dr12 dr12 vss {wire_local*wire_pump}
+cw_dr13 dr13 vss {wire_local*wire_pump}
+cw_dr14 dr14 vss {wire_local*wire_pump}
+cw_dr15 dr15 vss {wire_local*wire_pump}
+cw_dr16 dr16 vss {wire_local*wire_pump}
+cw_dr17 dr17 vss {wire_local*wire_pump}
+cw_dr18 dr18 vss {wire_local*wire_pump}
+cw_dr19 dr19 vss {wire_local*wire_pump}
+cw_dr20 dr20 vss {wire_local*wire_pump}
+cw_dr21 dr21 vss {wire_local*wire_pump}
+cw_dr22 dr22 vss {wire_local*wire_pump}
+cw_dr23 dr23 vss {wire_local*wire_pump}
 cw_at1 at1 vss {wire_local*wire_pump}
 cw_at2 at2 vss {wire_local*wire_pump}
 cw_at3 at3 vss {wire_local*wire_pump}
@@ -261,9 +382,6 @@ cw_en1 en1 vss {wire_local*wire_pump}
 cw_enb enb vss {wire_local*wire_pump}
 cw_peb peb vss {wire_local*wire_pump}
 cw_preb preb vss {wire_local*wire_pump}
-cw_idle idle vss {wire_local*wire_pump}
-cw_idleb idleb vss {wire_local*wire_pump}
-cw_id1 id1 vss {wire_local*wire_pump}
 cw_o1 o1 vss {wire_local*wire_pump}
 cw_o1d o1d vss {wire_local*wire_pump}
 cw_s1 s1 vss {wire_local*wire_pump}

@@ -39,7 +39,46 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## cp
 
-CP_NOTES
+- **Hot corners, out near 0.2 V: Idn short by up to 10 %.** Cause: the first amplifier's PMOS pair
+  sat a few mV above out at 125 °C and its output could not rise far enough to drive the DN gate;
+  with a follower the output had to swing 80 mV, pushing the first stage out of saturation. Fix: a
+  second gain stage (NMOS stack against a PMOS source from ncp) drives ng directly, Miller
+  compensated: x − out under 1 mV over 0.2–0.5 V; pump.mismatch_pct 0.08 % at tt.
+- **Leakage of the link devices at 125 °C** (0.25 % of mismatch). Fix: lvt in place of slvt.
+- **Seeds over the limit: worst 2.42 % over seeds 1–30, four seeds above 2 %** (benches/pump.py
+  --seeds 1-30 on the first cut: 12 series devices × 240 fins, 2,880 fins of gate a source;
+  σ ≈ 1.1 %, against DR-9's 0.7 % budget). Cause: the main/replica pairs of sources; the review's
+  2,000–4,000 fins of gate were too few at this gm/Id. Fix: 24 series × 480 fins (11,520 fins of
+  gate) at the same W/L, so the same headroom and gm/Id: worst 0.87 %, every seed under 0.9 %.
+- **The seeded run took 41–70 s a seed.** Cause: every operating point went through gmin stepping
+  (about 4,000 Newton iterations), three times a seed. Fix: the unseeded operating point is given to
+  each seed as .nodeset and one sweep covers 0.2–0.5 V: about 8 s a seed.
+- **At −40 °C the sweep above about 0.6 V does not converge** (open; "trouble with node iref1").
+  Near vdd the UP source collapses and the amplifier loop rails. The row's range converges at every
+  point; the part above 0.55 V runs as its own ngspice process with its own time limit, and where it
+  stalls the table for the model stops there (pump_table.txt in the run folder; signoff/pending).
+- **ngspice's last operating-point fallback settled on a false state at −40 °C** (the bias's 10 µA
+  had not charged its 2 pF: Icp 0.2 µA). Fix: the bench fails unless the operating point carries
+  the designed pump current within 25 %.
+- **The first locked loop drifted 27 ps off and kept drifting** (benches/loop.py at tt on the pump
+  of round 2: spe_ps 26.9, spe_drift_ps 6.6; vctrl moved 0.01 mV a cycle for 25 ps of error where
+  0.19 mV was due). Cause: the link that carried each source's current into the other while idle was
+  switched by a gate idle = NOR(up, dn), tens of ps slow; an UP-only pulse shorter than that sent its
+  charge into the DN sink. A pump-only transient (ideal complementary pulses, out held at 0.35 V)
+  gave 0.20 fC a cycle for 25 ps of UP lead, against 5 fC. Fix, first step: the NOR built into the
+  pass path (series devices gated straight by the pulses): 1.61 fC.
+- **Still a third of the charge: the idle branch's switch node floated.** With the link open for a
+  one-sided pulse, the other branch's node had no path: its source discharged it (db2 fell from 353
+  to 113 mV in 25 ps) and out paid the charge back when that branch closed, so UP and DN charge
+  nearly cancelled. Cause: the link steered current only when both pulses were low. Fix: current
+  steering, as the discharge devices of the reference pump intend: each source is always on and
+  goes to out while its pulse is high and to the replica node x (held at out) while it is low,
+  through a device of the output switch's size driven by the complementary pulse. The same
+  transient: −0.29, 4.85 and 9.91 fC a cycle for 0, 25 and 50 ps of UP lead (206 µA a unit of
+  error, linear). Because a static one-sided state now pushes the other source's current into x,
+  the pump bench measures Iup with UP alone on and the net Iup − Idn with both on.
+- **The amplifier loop's stability has not been simulated on its own** (open): the locked run of
+  the whole loop is the only transient it has seen.
 
 ## bias
 
