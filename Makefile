@@ -43,4 +43,4 @@ beh:
 wire-report:
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --out build/wire1
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --at wire_pump=2 --at wire_ring=2 --out build/wire2
-	$(PY) benches/wire_report.py build/wire1 build/wire2 > docs/wire-report.md
+	$(PY) benches/wire_report.py build/wire1 build/wire2 "commit $$(git rev-parse --short HEAD)" > docs/wire-report.md

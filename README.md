@@ -23,6 +23,19 @@ What it owes is the specification (petring specification); its check is the lock
 
 RESULTS_TABLE
 
+## What is built, and what is not yet
+
+All nine blocks are transistor circuits on the ASAP7 kit (the loop filter is ideal R and C, as the
+specification says), one flat subcircuit a file with the reason for each size beside it; the top
+level wires them with the specification's wire loads. The whole loop locks at 4.0 GHz at every
+corner. Not built yet: the loop model, the calibration logic and its flow, the spur, supply and duty
+benches, the datasheet. Every row and deliverable not met or not built stands in `signoff/pending`
+with its reason. How the blocks meet: `docs/interfaces.md`; each design failure met, with cause and
+fix: `docs/design-notes.md`; the review findings and what covers each: `docs/review.md`; margins with
+the pump's and the ring's wire loads doubled: `docs/wire-report.md`.
+
+![tuning](docs/tuning.png) ![lock](docs/lock.png)
+
 ## Set-up and the two commands
 
 On a fresh machine with the tools below, from a clone of this repository:

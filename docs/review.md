@@ -24,5 +24,5 @@ each with its run.
 
 | case | what covers it | state |
 |---|---|---|
-| 1. phase margin computed without the V-to-I pole | benches/v2i_char.py measures the small-signal pole from vctrl to ictl at tt, ss, ff; budget ≥ 200 MHz. The model must carry the measured pole into pm_deg | part built: measurement; not built yet: model |
-| 2. the DAC's slow filter active during a relock search | rule: `settle` = 1 from the start of every search until the pump closes, mode writes included (for the logic). benches/v2i_char.py steps the band 7 → 8 at transistor level with the filter active and with `settle` released after the step | part built: measurement; not built yet: logic, model |
+| 1. phase margin computed without the V-to-I pole | The case held for the plan: no budget set the pole. Now a project row, `v2i_pole` (signoff/petring.toml): the `vco` bench measures the lowest −3 dB frequency from vctrl to ictl into the ring (band 8, vctrl 0.2/0.35/0.5 V) at every corner and at −40 and 125 °C, at least 200 MHz. The lowest seen is 354 MHz at ss 125 °C (benches/vco.py by hand, ss 125 °C), about 2.3° at 14 MHz, not the case's 10°. The model must still take the measured pole into pm_deg | fixed at the circuit and row; not built yet: model (pending `review2_case1_pm_with_pole`) |
+| 2. the DAC's slow filter active during a relock search | The case held for the plan: nothing tied `settle` to the search. Rule for the logic: `settle` = 1 from the start of every search until the pump closes, mode writes included. At transistor level (benches/v2i_char.py, tt 25 °C, band 7 → 8 into the ring's input devices) the feared kick did not appear: with the filter active ictl is within 0.5 % after 0.078 µs and the gate line moves 0.24 mV (the series drain switches keep the step off it). Releasing `settle` itself moves ictl by about 0.5 %, decaying in 0.6–0.8 µs (gate leakage through the filter resistor): the logic should release it as the pump closes, as the rule says, and the model must carry that drift | part built: measurement; not built yet: logic, model (pending `review2_case2_settle_rule`) |
