@@ -20,11 +20,13 @@ setup:
 
 lock:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PY) benches/plots.py lock $(call SIMDIR,loop) docs/lock.png
+	$(PY) benches/plots.py lock $(call SIMDIR,loop) docs/lock.png \
+	  "make lock (signoff sim loop, tt), commit $$(git rev-parse --short HEAD)"
 
 tuning:
-	signoff sim $(CONFIG) vco --corner tt
-	$(PY) benches/plots.py tuning $(call SIMDIR,vco) docs/tuning.png
+	signoff sim $(CONFIG) vco --corner tt --at temp=25
+	$(PY) benches/plots.py tuning build/signoff/petring.sim.vco/spec/vco/tt_temp_25.0 docs/tuning.png \
+	  "make tuning (signoff sim vco, tt 25 C), commit $$(git rev-parse --short HEAD)"
 
 test: pytest signoff
 

@@ -1,8 +1,8 @@
 """The committed plots, drawn from a bench's run folder.
 
-  python3 benches/plots.py lock   RUN_DIR docs/lock.png     (the loop bench: vctrl, phase error)
-  python3 benches/plots.py tuning RUN_DIR docs/tuning.png   (the vco bench: f against vctrl, all bands)
-Each plot names its run folder in a footnote; the docs say which run made the folder.
+  python3 benches/plots.py lock   RUN_DIR docs/lock.png   [LABEL]  (the loop bench: vctrl, phase error)
+  python3 benches/plots.py tuning RUN_DIR docs/tuning.png [LABEL]  (the vco bench: f against vctrl)
+Each plot names the run that made it in a footnote: LABEL, or else the run folder.
 """
 from __future__ import annotations
 
@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock(run: Path, out: Path):
+def lock(run: Path, out: Path, label: str):
     tr = np.genfromtxt(run / "lock_trace.csv", delimiter=",", names=True)
     vc = np.loadtxt(run / "vctrl_trace.txt")
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
@@ -31,12 +31,12 @@ def lock(run: Path, out: Path):
     b.set_xlabel("time from the aligned edge (ns)")
     b.legend(fontsize=7)
     a.set_xlim(-2, 82)
-    fig.text(0.01, 0.005, f"run: {run}", fontsize=6)
+    fig.text(0.01, 0.005, f"run: {label}", fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=110)
 
 
-def tuning(run: Path, out: Path):
+def tuning(run: Path, out: Path, label: str):
     d = np.genfromtxt(run / "vco_table.csv", delimiter=",", names=True)
     fig, a = plt.subplots(figsize=(6.4, 4.8))
     for b in range(16):
@@ -46,13 +46,14 @@ def tuning(run: Path, out: Path):
         a.axhline(f, color="k", lw=0.5, ls=":")
     a.set_xlabel("vctrl (V)")
     a.set_ylabel("output frequency (GHz)")
-    a.set_title("petring oscillator, 16 bands (shaded: 0.2-0.5 V, where rows are judged)")
+    a.set_title("petring oscillator, 16 bands, tt 25 C (shaded: rows judged over 0.2-0.5 V)", fontsize=10)
     a.legend(title="band", fontsize=7)
-    fig.text(0.01, 0.005, f"run: {run}", fontsize=6)
+    fig.text(0.01, 0.005, f"run: {label}", fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=110)
 
 
 if __name__ == "__main__":
     kind, run, out = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
-    {"lock": lock, "tuning": tuning}[kind](run, out)
+    label = sys.argv[4] if len(sys.argv) > 4 else str(run)
+    {"lock": lock, "tuning": tuning}[kind](run, out, label)

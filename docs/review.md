@@ -13,12 +13,12 @@ each with its run.
 | DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 % (comment at the top of spice/v2i.sp); `vco` overlap_pct for every pair at every corner and at −40 and 125 °C. The cocotb sweep of the target across one band step on the ss band table and the `model` cold start at ss need the logic and the model | part built: band plan and `vco`; not built yet: logic, model |
 | DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic's whole search from mid-scale on every mode write; cocotb cases 6→8 and 8→6, `model` relock_us for the six changes | not built yet: logic, model |
 | DR-4 lock flag without phase; stopped fb read as locked | `pfd` has the `near` output (edges within ±τw, registered on each ref edge), measured by benches/pfd_char.py. The cocotb cases "steady 40 ps offset: lock stays low" and "fb stops while locked: lol within 1 µs" need the logic | part built: `near`; not built yet: logic |
-| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl by bracketed secant search on the transistor oscillator to ≤ 0.2 mV, `.ic` on C1 and C2, the reference edge placed on the feedback edge) and prints spe_drift_ps for the `loop_settled` row. The run with C1 started ±2 mV off has not been run | built: `loop`; not run yet: the ±2 mV case |
+| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl by bracketed secant search on the transistor oscillator to ≤ 0.2 mV, `.ic` on C1 and C2, the reference edge placed on the feedback edge) and prints spe_drift_ps for the `loop_settled` row, met at every corner (README, the sign-off run of commit 6058ee1 in a clean clone). The run with C1 started 2 mV off (`benches/loop.py --c1-offset-mv 2`) has not been run | built: `loop`; not run yet: the 2 mV case (pending `dr5_c1_offset_run`) |
 | DR-6 model tables stopped at 0.2–0.5 V | `vco` writes f(band, vctrl) from 0 to vdd (vco_table.csv in its run folder); `pump` sweeps the output from 0 to vdd. The model's clamp to the measured curves and the closing run started 1 ns off need the model | part built: benches; not built yet: model |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
 | DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot need the model | part built: filter; not built yet: model |
-| DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks in moderate inversion; `pump_seeds` over seeds 1–30 at tt | built |
-| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C | built |
+| DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks; the review's 2,000–4,000 fins of gate gave σ ≈ 1.1 % and a worst seed of 2.42 %, so the stacks are 24 × 480 fins (11,520 fins of gate) at the same W/L; `pump_seeds` over seeds 1–30 at every corner (the sign-off run of commit 6058ee1 in a clean clone) | built |
+| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone) | built |
 
 ## Second review (issue 4)
 
