@@ -23,8 +23,8 @@ What it owes is the specification (petring specification); its check is the lock
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
 6058ee1 in a clean clone, 2026-12-20 (verdict SIGNOFF OPEN: all that failed is on `signoff/pending`).
-Each cell is the worst value at that corner; the oscillator and pump rows are judged at −40 and
-125 °C at each corner, the loop rows at the corner's own temperature. "schematic": transistor
+Each cell is the worst value at that corner; the oscillator rows and pump_mismatch are judged at
+−40 and 125 °C at each corner, pump_mismatch_seeds and the loop rows at the corner's own temperature. "schematic": transistor
 netlists, pre-layout, with the specification's wire loads. Nothing here comes from a model yet.
 
 | row | limit | tt | ss | ff | judged on |
