@@ -5,8 +5,8 @@ copies of the pair in one deck, one held at up = 1 / dn = 0, one at up = 1 / dn 
 swept together by a DC source. Iup is the current the first copy pushes into its output source; the
 second gives the net Iup - Idn with both switches on, and Idn = Iup - net. (The pump steers each
 source to the replica node x while its pulse is low, so a static DN-alone state would push the
-UP current into x and move the amplifier: the net with both on is the mismatch itself.) The sweep runs out from 0.35 V in four parts:
-0.35 -> 0.15 and 0.35 -> 0.55 V (the row's range with a margin: these must converge, or the bench
+UP current into x and move the amplifier: the net with both on is the mismatch itself.)
+The sweep runs out from 0.35 V in four parts: 0.35 -> 0.15 and 0.35 -> 0.55 V (the row's range with a margin: these must converge, or the bench
 fails), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop model needs, DR-6). Where an
 outer part does not converge, the table stops there: the bench says so on stderr and in
 pump_table.txt, and signoff/pending lists it; the row's figure does not depend on it.
@@ -50,6 +50,8 @@ TIMEOUT = 240         # wall-clock guard on one ngspice run, s: a time-out fails
 TIMEOUT_OUTER = 150   # the same for the sweep above 0.55 V; its time-out stops the table there
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
+MID = 0.35            # the sweep starts here and runs outward
+CORE = (LO - 0.05, HI + 0.05)   # the row's range with a margin: must converge
 
 
 OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
@@ -58,41 +60,30 @@ OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
 """
 
 
-def pair(tag: str, bias: str = "bias", cp: str = "cp") -> str:
+def pair() -> str:
     """Two bias + cp pairs: UP alone on in the first (out1), UP and DN on in the second (out2)."""
-    return f"""iiref1{tag} vdd iref1{tag} 10u
-iiref2{tag} vdd iref2{tag} 10u
-xb1{tag} iref1{tag} hi 0 0 0 hi ncp1{tag} ndac1{tag} vmid1{tag} vdd vss {bias}
-xb2{tag} iref2{tag} hi 0 0 0 hi ncp2{tag} ndac2{tag} vmid2{tag} vdd vss {bias}
-vnd1{tag} ndac1{tag} 0 {{0.6*vdd}}
-vnd2{tag} ndac2{tag} 0 {{0.6*vdd}}
-xc1{tag} hi 0 0 hi ncp1{tag} 0 hi vmid1{tag} out1{tag} vdd vss {cp}
-xc2{tag} hi 0 hi 0 ncp2{tag} 0 hi vmid2{tag} out2{tag} vdd vss {cp}
-vo1{tag} out1{tag} sw 0
-vo2{tag} out2{tag} sw 0
+    return """iiref1 vdd iref1 10u
+iiref2 vdd iref2 10u
+xb1 iref1 hi 0 0 0 hi ncp1 ndac1 vmid1 vdd vss bias
+xb2 iref2 hi 0 0 0 hi ncp2 ndac2 vmid2 vdd vss bias
+vnd1 ndac1 0 {0.6*vdd}
+vnd2 ndac2 0 {0.6*vdd}
+xc1 hi 0 0 hi ncp1 0 hi vmid1 out1 vdd vss cp
+xc2 hi 0 hi 0 ncp2 0 hi vmid2 out2 vdd vss cp
+vo1 out1 sw 0
+vo2 out2 sw 0
 """
 
 
-def dc_deck(header: str, cells: str, vdd: float, lo: float = 0.0, hi: float | None = None,
-            step: float = STEP, pairs: list[tuple[str, str, str]] | None = None,
-            only: tuple[str, ...] = ("lo", "hi", "xlo")) -> str:
-    """The bench deck; the sweep runs lo to hi (default 0 to vdd: numbers, as ngspice's dc wants).
-
-    pairs: (tag, bias subckt, cp subckt) for each bench pair; one pair of the plain cells by default.
-    """
-    hi = vdd if hi is None else hi
-    pairs = pairs or [("", "bias", "cp")]
-    body = "".join(pair(*p) for p in pairs)
-    vecs = " ".join(f"i(vo1{t}) i(vo2{t})" for t, _, _ in pairs)
-    # sweeps out from the middle of the range, each part from the end of the one before; the row's
-    # range first (a single sweep 0 -> vdd failed to converge near vdd at -40 C)
-    mid = round((LO + HI) / 2 / step) * step
-    core_lo, core_hi = max(lo, LO - 0.05), min(hi, HI + 0.05)
-    parts = [("lo", mid, core_lo, -step), ("hi", mid, core_hi, step)]
-    if lo < core_lo - 1e-9:
-        parts.append(("xlo", core_lo, lo, -step))
-    if hi > core_hi + 1e-9:
-        parts.append(("xhi", core_hi, hi, step))
+def dc_deck(header: str, cells: str, vdd: float, only: tuple[str, ...] = ("lo", "hi", "xlo")) -> str:
+    """The bench deck: the parts of the sweep named in `only` (lo, hi: the row's range; xlo, xhi:
+    the rest of 0 to vdd), each part starting where the one before it ended."""
+    vecs = "i(vo1) i(vo2)"
+    # sweeps out from the middle of the range, the row's range first (a single sweep 0 -> vdd
+    # failed to converge near vdd at -40 C)
+    mid = MID
+    parts = [("lo", mid, CORE[0], -STEP), ("hi", mid, CORE[1], STEP),
+             ("xlo", CORE[0], 0.0, -STEP), ("xhi", CORE[1], vdd, STEP)]
     sweep = "".join(f"dc vsw {a:.4f} {b:.4f} {st:g}\nwrdata pump_raw_{n}.dat {vecs}\n"
                     for n, a, b, st in parts if n in only)
     return header + cells + f"""
@@ -101,7 +92,7 @@ def dc_deck(header: str, cells: str, vdd: float, lo: float = 0.0, hi: float | No
 vss vss 0 0
 vhi hi 0 {vdd}
 vsw sw 0 0
-{body}.control
+{pair()}.control
 {sweep}.endc
 .end
 """
@@ -118,44 +109,43 @@ def _part(workdir: Path, name: str, start: float, end: float):
     return d
 
 
-def mismatch(workdir: Path, k: int = 0, vdd: float | None = None,
-             core: tuple[float, float] = (LO - 0.05, HI + 0.05)) -> tuple[float, np.ndarray]:
-    """Mismatch of bench pair k (columns of pump_raw_*.dat in wrdata's x y x y order).
+def mismatch_pct(iup: np.ndarray, idn: np.ndarray) -> float:
+    """The row's figure: largest |Iup - Idn| / mean, in %, over the points given."""
+    mean = (iup + idn) / 2
+    if (mean <= 0).any():
+        raise RuntimeError("pump current not positive inside 0.2-0.5 V")
+    return float(np.max(np.abs(iup - idn) / mean) * 100)
+
+
+def mismatch(workdir: Path, vdd: float) -> tuple[float, np.ndarray]:
+    """Mismatch over 0.2-0.5 V and the table (out, Iup, Idn) from the pump_raw_*.dat parts.
 
     The row's parts (lo, hi) must be complete; the outer parts (xlo, xhi) join the table when
     they are complete, and their absence is written to pump_table.txt.
     """
-    mid = round((LO + HI) / 2 / STEP) * STEP
-    parts = [_part(workdir, "lo", mid, core[0]), _part(workdir, "hi", mid, core[1])]
+    parts = [_part(workdir, "lo", MID, CORE[0]), _part(workdir, "hi", MID, CORE[1])]
     if any(p is None for p in parts):
-        raise RuntimeError(f"the sweep over the row's range ({core[0]:.2f}-{core[1]:.2f} V) "
+        raise RuntimeError(f"the sweep over the row's range ({CORE[0]:.2f}-{CORE[1]:.2f} V) "
                            "did not complete")
     note = []
-    if vdd is not None:
-        for name, a, b in (("xlo", LO - 0.05, 0.0), ("xhi", HI + 0.05, vdd)):
-            d = _part(workdir, name, a, b)
-            if d is None:
-                note.append(f"{name}: the sweep {a:.2f} -> {b:.3f} V did not converge; "
-                            f"the table stops at {a:.2f} V")
-            else:
-                parts.append(d)
-        (workdir / "pump_table.txt").write_text(("\n".join(note) or "table complete, 0 to vdd") + "\n")
-        for n in note:
-            print(f"pump: {n}", file=sys.stderr)
+    for name, a, b in (("xlo", CORE[0], 0.0), ("xhi", CORE[1], vdd)):
+        d = _part(workdir, name, a, b)
+        if d is None:
+            note.append(f"{name}: the sweep {a:.2f} -> {b:.3f} V did not converge; "
+                        f"the table stops at {a:.2f} V")
+        else:
+            parts.append(d)
+    (workdir / "pump_table.txt").write_text(("\n".join(note) or "table complete, 0 to vdd") + "\n")
+    for n in note:
+        print(f"pump: {n}", file=sys.stderr)
     raw = np.vstack(parts)
     raw = raw[np.argsort(raw[:, 0], kind="stable")]
     raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # the middle point once
-    if raw.shape[1] < 4 * k + 4:
-        raise RuntimeError(f"pump_raw.dat has no columns for pair {k}")
-    v, iup, idn = raw[:, 0], raw[:, 4 * k + 1], raw[:, 4 * k + 1] - raw[:, 4 * k + 3]
+    v, iup, idn = raw[:, 0], raw[:, 1], raw[:, 1] - raw[:, 3]
     sel = (v >= LO - 1e-9) & (v <= HI + 1e-9)
     if sel.sum() < 7 or v[sel].min() > LO + 1e-6 or v[sel].max() < HI - 1e-6:
         raise RuntimeError("no sweep points in 0.2-0.5 V")
-    mean = (iup[sel] + idn[sel]) / 2
-    if (mean <= 0).any():
-        raise RuntimeError("pump current not positive inside 0.2-0.5 V")
-    mm = np.max(np.abs(iup[sel] - idn[sel]) / mean) * 100
-    return float(mm), np.column_stack([v, iup, idn])
+    return mismatch_pct(iup[sel], idn[sel]), np.column_stack([v, iup, idn])
 
 
 def header_vdd(header: str) -> float:
@@ -252,7 +242,7 @@ def seed_deck(header: str, cells: str, vdd: float, nodeset: str = "", analysis: 
 vss vss 0 0
 vhi hi 0 {vdd}
 vsw sw 0 {LO}
-{pair("")}{nodeset}.control
+{pair()}{nodeset}.control
 {analysis}.endc
 .end
 """
@@ -330,7 +320,7 @@ def main() -> int:
                       timeout=TIMEOUT_OUTER, strict=False)
         except spice.SimError as e:
             print(f"pump: outer sweep above 0.55 V: {e}", file=sys.stderr)
-        mm, curves = mismatch(work, 0, vdd)
+        mm, curves = mismatch(work, vdd)
         icp = float(np.interp(0.35, curves[:, 0], curves[:, 1]))
         if not 0.75 * ICP_DESIGN < icp < 1.25 * ICP_DESIGN:
             raise RuntimeError(f"Iup at 0.35 V is {icp * 1e6:.1f} uA, not near the designed "
@@ -356,7 +346,7 @@ def main() -> int:
             if icp < 0.25 * ICP_DESIGN:         # the bias's own mismatch moves Icp by tens of %
                 raise RuntimeError(f"seed {sd}: Iup at 0.35 V is {icp * 1e6:.1f} uA: a false "
                                    "operating point")
-            mm = float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100)
+            mm = mismatch_pct(iup, idn)
             np.savetxt(sw / f"pump_curves_s{sd:02d}.dat", np.column_stack([v, iup, idn]),
                        header=f"seed {sd}: out_V Iup_A Idn_A", fmt="%.6e")
             res.append(mm)

@@ -106,7 +106,8 @@ def run(deck: str, workdir: Path | str, name: str = "deck", timeout: float | Non
     log = p.stdout + p.stderr
     (wd / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if _ERR.search(l) and "warning" not in l.lower()]
-    if p.returncode != 0 and p.returncode != 1 or (strict and (p.returncode != 0 or bad)):
+    crashed = p.returncode not in (0, 1)          # a signal or an abort, never a judged result
+    if crashed or (strict and (p.returncode != 0 or bad)):
         raise SimError(f"{wd / name}.sp: exit {p.returncode}; " + " | ".join(bad[:5]))
     return log
 

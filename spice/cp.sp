@@ -13,7 +13,8 @@
 * Amplifier: two stages. PMOS-input pair (lvt, weak inversion, 1600 fins of gate each) on an NMOS
 * slvt stacked mirror, then an NMOS common-source stack against a PMOS source, driving ng directly;
 * Miller rz-cc from ng to o1. Loop: x integrates on cx (second integrator); rz gives the zero.
-* Loop stability has NOT been checked by a transient yet (see the design notes).
+* Loop stability: not simulated on its own; the locked whole-loop runs (benches/loop.py at tt, ss,
+* ff) are the only transients it has seen, and they settle (see the design notes).
 * Switch nodes ua2, db2: each source is steered to out while its pulse is high and to x (held at
 * out) while it is low, so the switch nodes never float (no charge sharing) and the off switches see
 * no drain-source voltage (no leakage). At rest both sources flow into x, and the amplifier balances

@@ -15,10 +15,12 @@ them; run folders were local and are not kept. The block files carry the reasons
   tolerance, so every timepoint iterated to the limit; the pump alone took 35 iterations a timepoint
   with all its inputs static. Fix: `abstol=1e-10` (100 pA, 5e-7 of the pump current) in every deck:
   2.4 iterations a timepoint, about 20 s per ns for the 623-device top level.
-- **Lock-point search cost 2.5 min an oscillator run.** Cause: the idle PFD and pump were in the
-  deck. Fix: the oscillator runs replace them by stubs that keep their loads (the PFD's gate load on
-  ref and fb, the pump's diode at ncp); secant steps close a 0.2 mV bracket in five to seven runs of
-  5 ns, about 1 min each.
+- **Lock-point search cost 2.5 min an oscillator run.** Cause: the idle PFD was in the deck, and
+  every run went through a full bisection. Fix: the oscillator runs replace the PFD by a stub that
+  keeps its gate load on ref and fb, and secant steps close a 0.2 mV bracket: four to six runs of
+  5 ns (sign-off run of commit 6058ee1). A first version also replaced the pump by a plain PMOS diode
+  at ncp; it is the real pump with pump_en = 0 now, so that the bias block, and through it the band
+  DAC, sees the pump's own diode (at 4 GHz, 0.05 % of DAC current is about 1.6 MHz).
 - **Oscillator bench: the ring stopped at the low end of the round-1 band plan** (no edges at
   0.30 mA). Cause: the round-1 DAC base (300 µA) sat below the ring's floor (about 0.6 mA). Fix: the
   round-2 plan keeps ictl at 0.74 mA or more at every corner.
