@@ -6,7 +6,7 @@ frequency, the highest input frequency at which fb is right in all three modes. 
 bench reuses it with its own corner header and netlist; nothing here names a corner.
 
 "Right" means: one ls + div, released from reset, runs ratio 6, then 7, then 8 (sel changed
-between terminal counts), and its fb periods read exactly 6 6 7 7 8 8 input periods (each
+early in a period), and its fb periods read exactly 6 6 7 7 8 8 input periods (each
 within a quarter period): every edge counted, none swallowed, each new ratio taken at the
 terminal count, and the first fb edge within FIRST_BY cycles of the release.
 
@@ -28,10 +28,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 SWING = 0.25          # V, the smallest replica-held ring swing: the hardest input for ls
-# One ls + div runs the three ratios in turn, switching sel between terminal counts (cycles after
-# the reset release): 6 from the start, 7 from cycle 9.5, 8 from cycle 23.5. fb rises near cycles
+# One ls + div runs the three ratios in turn (cycles after the reset release): 6 from the start,
+# 7 from cycle 9.5, 8 from cycle 21.5. div samples sel at q0's fall, mid-period, and takes it at the
+# next terminal count (q0's rise, near cycles 1, 7, 13, 20, 27, 35, 43); each sel edge comes about
+# two cycles after a q0 rise, before the fall that samples it. fb rises near cycles
 # 2, 8, 14, 21, 28, 36, 44: its periods must read exactly 6 6 7 7 8 8 input cycles.
-SEL_AT = [(0.0, 0, 0), (9.5, 1, 0), (23.5, 0, 1)]   # (cycle, sel0, sel1)
+SEL_AT = [(0.0, 0, 0), (9.5, 1, 0), (21.5, 0, 1)]   # (cycle, sel0, sel1)
 EXPECT = [6, 6, 7, 7, 8, 8]
 END_CYCLES = 47       # run length after the release
 FIRST_BY = 5          # the first fb edge within this many cycles of the release

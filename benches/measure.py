@@ -35,17 +35,52 @@ def frequency(t, v, level, t0=None, t1=None, both=False):
     return (len(e) - 1) / (e[-1] - e[0]) / (2 if both else 1)
 
 
+def frequency_fit(edges, t0, t1):
+    """Frequency from the least-squares line through the rising-edge times inside [t0, t1] against
+    their count: less sensitive to one edge's interpolation error than (n-1) / (last - first)."""
+    e = np.asarray(edges, float)
+    e = e[(e >= t0) & (e <= t1)]
+    if len(e) < 4:
+        raise ValueError(f"too few edges ({len(e)}) in {t0:.4g}-{t1:.4g} s for a fitted frequency")
+    k = np.arange(len(e), dtype=float)
+    period = np.polyfit(k, e - e[0], 1)[0]
+    return float(1.0 / period)
+
+
+def ck_per_fb(ck_edges, fb_edges, n=None):
+    """Number of ck rising edges in each feedback period [fb_i, fb_i+1). With n given, raises
+    ValueError unless every period holds n (a slipped, missing or extra divider edge)."""
+    ck = np.asarray(ck_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if len(fb) < 2:
+        raise ValueError("fewer than two feedback edges: no feedback period to count")
+    counts = [int(c) for c in np.diff(np.searchsorted(ck, fb))]
+    if n is not None:
+        bad = [(i + 1, c) for i, c in enumerate(counts) if c != n]
+        if bad:
+            raise ValueError(f"feedback periods not holding {n} ck periods (period, count): {bad[:5]}")
+    return counts
+
+
 def pair_edges(ref_edges, fb_edges):
     """For each reference edge, the nearest feedback edge; returns (ref, fb - ref) arrays.
 
     A reference edge whose nearest feedback edge lies more than half a reference period away has
     no partner (a slipped or missing edge): it is reported as NaN so that a mean over it fails.
+    More than one feedback edge within half a reference period of a reference edge (feedback at
+    a multiple of the reference rate, a divider that skips counts) raises ValueError: the nearest
+    of them would read a small error where the loop is wrong (FC-2).
     """
     ref_edges = np.asarray(ref_edges, float)
     fb_edges = np.asarray(fb_edges, float)
     if len(ref_edges) < 2 or len(fb_edges) == 0:
         raise ValueError("too few edges to pair")
     tref = np.median(np.diff(ref_edges))
+    n_near = np.searchsorted(fb_edges, ref_edges + tref / 2) - np.searchsorted(fb_edges, ref_edges - tref / 2)
+    if (n_near > 1).any():
+        k = int(np.argmax(n_near > 1))
+        raise ValueError(f"{int(n_near[k])} feedback edges within half a reference period of "
+                         f"reference edge {k + 1}: feedback not at the reference rate")
     j = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1) if len(fb_edges) > 1 \
         else np.zeros(len(ref_edges), int)
     cand = np.stack([fb_edges[np.maximum(j - 1, 0)], fb_edges[j]])

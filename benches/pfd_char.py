@@ -45,13 +45,21 @@ def pwl_clock(rises, vdd, t_end):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
 
 
-def deck(corner, temp, ref_rises, fb_pwl, t_end, rstn_at=1e-9, extra="", rstn_pwl=None):
+def deck(corner, temp, ref_rises, fb_pwl, t_end, rstn_at=1e-9, extra="", rstn_pwl=None,
+         hdr=None, cells=None, tmax=1e-12):
+    """The bench deck; hdr and cells, when given, are the header and netlist text to use (the
+    parameter bench passes signoff's), otherwise they are made for corner and temp; tmax is the
+    largest time step."""
     vdd = spice.vdd(corner)
+    if hdr is None:
+        hdr = spice.header(corner, temp=temp)
+    if cells is None:
+        cells = spice.cells(["pfd"])
     if rstn_pwl is None:
         rstn_pwl = f"0 0 {rstn_at:.4e} 0 {rstn_at + EDGE:.4e} {vdd}"
     return f"""* pfd_char: {corner} {temp} C
-{spice.header(corner, temp=temp)}
-{spice.cells(["pfd"])}
+{hdr}
+{cells}
 vdd vdd 0 {vdd}
 vref ref 0 pwl({pwl_clock(ref_rises, vdd, t_end)})
 vfb fb 0 pwl({fb_pwl})
@@ -71,7 +79,7 @@ cwref ref 0 {{wire_block}}
 cwfb fb 0 {{wire_block}}
 {extra}
 .option method=trap
-.tran 0.5p {t_end:.4e} 0 1p
+.tran 0.5p {t_end:.4e} 0 {tmax:g}
 .control
 run
 wrdata wave.txt v(up) v(upb) v(dn) v(dnb) v(near) i(vdd)
@@ -107,15 +115,15 @@ def pulse(t, v, level, lo, hi):
     return r, f
 
 
-def sweep(corner, temp, offsets, workdir, name):
+def sweep(corner, temp, offsets, workdir, name, hdr=None, cells=None, tmax=1e-12):
     """One transient: an aligned cycle, then one cycle per offset. Returns rows per offset."""
     vdd = spice.vdd(corner)
     n = len(offsets) + 1
     ref_rises = [T0 + k * T for k in range(n)]
     fb_rises = [T0 + k * T + (offsets[k - 1] if k else 0.0) for k in range(n)]
     t_end = T0 + n * T
-    log = spice.run(deck(corner, temp, ref_rises, pwl_clock(fb_rises, vdd, t_end), t_end),
-                    workdir, name)
+    log = spice.run(deck(corner, temp, ref_rises, pwl_clock(fb_rises, vdd, t_end), t_end,
+                         hdr=hdr, cells=cells, tmax=tmax), workdir, name)
     t, w = load(Path(workdir) / "wave.txt")
     h = vdd / 2
     rows = []

@@ -17,22 +17,33 @@ import numpy as np  # noqa: E402
 
 
 def lock(run: Path, out: Path, label: str):
+    """The `loop` bench's locked run (benches/wholeloop.py): vctrl and the phase error of each
+    reference cycle from the 10 ps start, with the windows the bench judges shaded."""
     tr = np.genfromtxt(run / "lock_trace.csv", delimiter=",", names=True)
     vc = np.loadtxt(run / "vctrl_trace.txt")
-    fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    summary = (run / "loop_summary.txt").read_text().strip() if (run / "loop_summary.txt").exists() else ""
+    tref = 2e-9
     t0 = tr["t_s"][0]
-    a.plot((vc[:, 0] - t0) * 1e9, vc[:, 1] * 1e3, lw=0.6)
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    a.plot((vc[:, 0] - t0) / tref + 1, vc[:, 1] * 1e3, lw=0.6)
     a.set_ylabel("vctrl (mV)")
-    a.set_title("petring locked run, divide by 8, 4.0 GHz")
-    b.plot((tr["t_s"] - t0) * 1e9, tr["phase_error_s"] * 1e12, "o-", ms=3)
-    b.axvspan(20 * 2, 30 * 2, color="0.9", label="cycles 21-30")
-    b.axvspan(30 * 2, 40 * 2, color="0.8", label="cycles 31-40")
+    a.set_title("petring locked run from 10 ps of phase error (feedback late),\n"
+                "divide by 8, 4.0 GHz", fontsize=10)
+    b.plot(tr["cycle"], tr["phase_error_s"] * 1e12, "o-", ms=3, lw=0.8)
+    b.axhline(0, color="k", lw=0.5)
+    b.axhline(tr["phase_error_s"][0] * 0.5e12, color="r", lw=0.6, ls="--",
+              label="half the start (cycles 9-11 must be below)")
+    b.axvspan(8.5, 11.5, color="0.93", label="cycles 9-11")
+    b.axvspan(20.5, 30.5, color="0.88", label="cycles 21-30")
+    b.axvspan(30.5, 40.5, color="0.8", label="cycles 31-40 (spe)")
     b.set_ylabel("fb - ref (ps)")
-    b.set_xlabel("time from the aligned edge (ns)")
+    b.set_xlabel("reference cycle")
     b.legend(fontsize=7)
-    a.set_xlim(-2, 82)
+    a.set_xlim(0, 41)
     fig.text(0.01, 0.005, f"run: {label}", fontsize=6)
-    fig.tight_layout()
+    if summary:
+        fig.text(0.01, 0.025, summary[:160], fontsize=5)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=110)
 
 

@@ -6,10 +6,10 @@ swept together by a DC source. Iup is the current the first copy pushes into its
 second gives the net Iup - Idn with both switches on, and Idn = Iup - net. (The pump steers each
 source to the replica node x while its pulse is low, so a static DN-alone state would push the
 UP current into x and move the amplifier: the net with both on is the mismatch itself.)
-The sweep runs out from 0.35 V in four parts: 0.35 -> 0.15 and 0.35 -> 0.55 V (the row's range with a margin: these must converge, or the bench
-fails), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop model needs, DR-6). Where an
-outer part does not converge, the table stops there: the bench says so on stderr and in
-pump_table.txt, and signoff/pending lists it; the row's figure does not depend on it.
+The sweep runs out from 0.35 V in four parts of one ngspice run: 0.35 -> 0.15 and 0.35 -> 0.55 V
+(the row's range with a margin), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop
+model needs, DR-6; FC-8: near vdd the UP source runs out of headroom and the DN floor of Icp/8
+remains). Every part must reach its end, or the bench fails: the table always spans 0 to vdd.
 The operating point at 0.35 V must carry the designed pump current within 25 % (10/3 x 60 uA):
 a false operating point (ngspice's last fallback can settle on one) fails the bench.
 Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.
@@ -47,7 +47,6 @@ import spice  # noqa: E402
 STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
 TIMEOUT = 240         # wall-clock guard on one ngspice run, s: a time-out fails the bench
-TIMEOUT_OUTER = 150   # the same for the sweep above 0.55 V; its time-out stops the table there
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
 MID = 0.35            # the sweep starts here and runs outward
@@ -75,7 +74,7 @@ vo2 out2 sw 0
 """
 
 
-def dc_deck(header: str, cells: str, vdd: float, only: tuple[str, ...] = ("lo", "hi", "xlo")) -> str:
+def dc_deck(header: str, cells: str, vdd: float, only: tuple[str, ...] = ("lo", "hi", "xlo", "xhi")) -> str:
     """The bench deck: the parts of the sweep named in `only` (lo, hi: the row's range; xlo, xhi:
     the rest of 0 to vdd), each part starting where the one before it ended."""
     vecs = "i(vo1) i(vo2)"
@@ -118,26 +117,18 @@ def mismatch_pct(iup: np.ndarray, idn: np.ndarray) -> float:
 
 
 def mismatch(workdir: Path, vdd: float) -> tuple[float, np.ndarray]:
-    """Mismatch over 0.2-0.5 V and the table (out, Iup, Idn) from the pump_raw_*.dat parts.
+    """Mismatch over 0.2-0.5 V and the table (out, Iup, Idn), 0 to vdd, from the four parts.
 
-    The row's parts (lo, hi) must be complete; the outer parts (xlo, xhi) join the table when
-    they are complete, and their absence is written to pump_table.txt.
+    Every part must be complete (reach its end point); one that is not fails the bench.
     """
-    parts = [_part(workdir, "lo", MID, CORE[0]), _part(workdir, "hi", MID, CORE[1])]
-    if any(p is None for p in parts):
-        raise RuntimeError(f"the sweep over the row's range ({CORE[0]:.2f}-{CORE[1]:.2f} V) "
-                           "did not complete")
-    note = []
-    for name, a, b in (("xlo", CORE[0], 0.0), ("xhi", CORE[1], vdd)):
+    parts = []
+    for name, a, b in (("lo", MID, CORE[0]), ("hi", MID, CORE[1]), ("xlo", CORE[0], 0.0),
+                       ("xhi", CORE[1], vdd)):
         d = _part(workdir, name, a, b)
         if d is None:
-            note.append(f"{name}: the sweep {a:.2f} -> {b:.3f} V did not converge; "
-                        f"the table stops at {a:.2f} V")
-        else:
-            parts.append(d)
-    (workdir / "pump_table.txt").write_text(("\n".join(note) or "table complete, 0 to vdd") + "\n")
-    for n in note:
-        print(f"pump: {n}", file=sys.stderr)
+            raise RuntimeError(f"the sweep part {name}, {a:.2f} -> {b:.3f} V, did not complete")
+        parts.append(d)
+    (workdir / "pump_table.txt").write_text("table complete, 0 to vdd\n")
     raw = np.vstack(parts)
     raw = raw[np.argsort(raw[:, 0], kind="stable")]
     raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # the middle point once
@@ -312,20 +303,17 @@ def main() -> int:
         print(f"spo_ps = {qc / f['icp_a'] * 1e12:.4f}")
         print("ng before each pulse (mV): " + " ".join(f"{e * 1e3:.2f}" for e in ends), file=sys.stderr)
     elif a.seeds is None:
-        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT, strict=False)
-        # the part above 0.55 V in a run of its own: near vdd the UP source collapses and at -40 C
-        # the sweep stalls there; a stall must not take the row's range with it
-        try:
-            spice.run(dc_deck(header, cells, vdd, only=("xhi",)), work, "pump_xhi",
-                      timeout=TIMEOUT_OUTER, strict=False)
-        except spice.SimError as e:
-            print(f"pump: outer sweep above 0.55 V: {e}", file=sys.stderr)
+        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT)
         mm, curves = mismatch(work, vdd)
         icp = float(np.interp(0.35, curves[:, 0], curves[:, 1]))
         if not 0.75 * ICP_DESIGN < icp < 1.25 * ICP_DESIGN:
             raise RuntimeError(f"Iup at 0.35 V is {icp * 1e6:.1f} uA, not near the designed "
                                f"{ICP_DESIGN * 1e6:.0f} uA: a false operating point")
         np.savetxt(work / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
+        print(f"pump: at out = vdd ({vdd:.3f} V) Iup {curves[-1, 1] * 1e6:.2f} uA, Idn "
+              f"{curves[-1, 2] * 1e6:.2f} uA; at 0.6 V Iup "
+              f"{np.interp(0.6, curves[:, 0], curves[:, 1]) * 1e6:.2f} uA, Idn "
+              f"{np.interp(0.6, curves[:, 0], curves[:, 2]) * 1e6:.2f} uA", file=sys.stderr)
         print(f"mismatch_pct = {mm:.4f}")
     else:
         m = re.fullmatch(r"(\d+)-(\d+)", a.seeds)

@@ -35,14 +35,16 @@ import spice  # noqa: E402
 BANDS = range(16)
 VSTEP = 0.025          # V, DC sweep step of the control voltage
 ROW_LO, ROW_HI = 0.2, 0.5
+RING_STEP = 4.0e-9     # s, length of each ictl level of the ring run
+RING_SETTLE = 1.2e-9   # s, the start of each level that the frequency is not read over
 
 
 def band_bits(b):
     return [(b >> i) & 1 for i in range(4)]
 
 
-def dc_deck(hdr, cells, vdd):
-    """ictl(vctrl) for every band in one ngspice run."""
+def dc_deck(hdr, cells, vdd, vstep=VSTEP):
+    """ictl(vctrl) for every band in one ngspice run, vctrl from 0 in steps of vstep."""
     lines = ["petring vco bench: ictl against vctrl, every band", hdr, cells,
              f"vsup vdd 0 {vdd}",
              "iiref vdd iref 10u",
@@ -63,7 +65,7 @@ def dc_deck(hdr, cells, vdd):
     for b in BANDS:
         for i, bit in enumerate(band_bits(b)):
             lines.append(f"alter vb{i} dc={vdd if bit else 0}")
-        lines.append(f"dc vctl 0 {vdd:.4f} {VSTEP}")
+        lines.append(f"dc vctl 0 {vdd:.4f} {vstep}")
         lines.append(f"wrdata ictl_b{b}.txt i(vmeas)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -127,6 +129,45 @@ def ring_deck(hdr, cells, vdd, levels, t_step):
         ".endc", ".end"]) + "\n"
 
 
+def tuning(hdr, cells, vdd, wd, vstep=VSTEP, t_step=RING_STEP, settle=RING_SETTLE):
+    """Runs 1 and 2 in wd/dc and wd/ring: (vctrl grid, ictl[band, j], f[band, j], levels, f(levels)).
+
+    f[band, j] is the ring's frequency at band and vctrl[j], interpolated on the ring's f(ictl);
+    t_step is the length of each ictl level of run 2, settle the start of it that is not read.
+    """
+    # 1. ictl against vctrl, every band
+    spice.run(dc_deck(hdr, cells, vdd, vstep), wd / "dc", "dc")
+    vctrl = None
+    ictl = []
+    for b in BANDS:
+        d = np.loadtxt(wd / "dc" / f"ictl_b{b}.txt")
+        vctrl = d[:, 0]
+        ictl.append(np.abs(d[:, 1]))
+    ictl = np.array(ictl)
+
+    # 2. f(ictl) of the ring, over the whole span of run 1
+    lo, hi = ictl.min(), ictl.max()
+    levels = np.linspace(max(lo, 1e-6) * 0.97, hi * 1.03, 18)
+    spice.run(ring_deck(hdr, cells, vdd, levels, t_step), wd / "ring", "ring")
+    r = np.loadtxt(wd / "ring" / "ring.txt")
+    t, vd = r[:, 0], r[:, 1]
+    fr = []
+    for k in range(len(levels)):
+        fr.append(measure.frequency(t, vd, 0.0, k * t_step + settle, (k + 1) * t_step - 10e-12,
+                                    both=True))
+    fr = np.array(fr)
+    if np.any(np.diff(fr) <= 0):
+        raise SystemExit(f"vco: ring frequency not monotonic in ictl: {fr}")
+    f = np.interp(ictl, levels, fr)               # f[band, vctrl index]
+    return vctrl, ictl, f, levels, fr
+
+
+def v2i_poles(hdr, cells, vdd, wd, points=(0.2, 0.35, 0.5)):
+    """The -3 dB frequency from vctrl to ictl (band 8) at each control voltage, in Hz (run in wd)."""
+    spice.run(ac_deck(hdr, cells, vdd, points), wd, "ac")
+    return [pole_hz(wd / f"ac{k}.txt") for k in range(len(points))]
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -140,31 +181,7 @@ def main():
     cells = spice.cells()
     vdd = spice.vdd(args.corner)
 
-    # 1. ictl against vctrl, every band
-    spice.run(dc_deck(hdr, cells, vdd), wd / "dc", "dc")
-    vctrl = None
-    ictl = []
-    for b in BANDS:
-        d = np.loadtxt(wd / "dc" / f"ictl_b{b}.txt")
-        vctrl = d[:, 0]
-        ictl.append(np.abs(d[:, 1]))
-    ictl = np.array(ictl)
-
-    # 2. f(ictl) of the ring, over the whole span of run 1
-    lo, hi = ictl.min(), ictl.max()
-    levels = np.linspace(max(lo, 1e-6) * 0.97, hi * 1.03, 18)
-    t_step = 4.0e-9
-    spice.run(ring_deck(hdr, cells, vdd, levels, t_step), wd / "ring", "ring")
-    r = np.loadtxt(wd / "ring" / "ring.txt")
-    t, vd = r[:, 0], r[:, 1]
-    fr = []
-    for k in range(len(levels)):
-        fr.append(measure.frequency(t, vd, 0.0, k * t_step + 1.2e-9, (k + 1) * t_step - 10e-12,
-                                    both=True))
-    fr = np.array(fr)
-    if np.any(np.diff(fr) <= 0):
-        raise SystemExit(f"vco: ring frequency not monotonic in ictl: {fr}")
-    f = np.interp(ictl, levels, fr)               # f[band, vctrl index]
+    vctrl, ictl, f, levels, fr = tuning(hdr, cells, vdd, wd)
 
     # table for the model (0 to vdd, DR-6)
     with open(wd / "vco_table.csv", "w") as fh:
@@ -190,9 +207,7 @@ def main():
     out.append(f"div_headroom_pct = {(f_pass / f_top - 1) * 100:.2f}")
 
     # 4. the V-to-I pole
-    pts = [0.2, 0.35, 0.5]
-    spice.run(ac_deck(hdr, cells, vdd, pts), wd / "ac", "ac")
-    poles = [pole_hz(wd / "ac" / f"ac{k}.txt") for k in range(len(pts))]
+    poles = v2i_poles(hdr, cells, vdd, wd / "ac")
     out.append(f"v2i_pole_mhz = {min(poles) / 1e6:.1f}")
     with open(wd / "vco_summary.txt", "w") as fh:
         fh.write(f"ring top {f_top / 1e9:.4f} GHz, ls+div pass {f_pass / 1e9:.4f} GHz\n")

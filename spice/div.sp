@@ -1,16 +1,36 @@
 * div: static CMOS divide by 6 (sel1 sel0 = 00), 7 (01), 8 (10 and 11).
-* A synchronous switched Johnson counter q0..q3, all flops on ck, one complex gate in the loop:
-*   d1 = q0, d2 = q1, d3 = q2, d0 = not(q3.m78 + q2.m67)            (AOI22)
+* A synchronous switched Johnson counter q0..q3, all flops on ck, one complex gate a flop input:
+*   d0 = not(q3.m78 + q2.m67)                                (AOI22, the mode gate)
+*   d1 = q0,  d2 = q1.(q0 + q2),  d3 = q2                    (d2: AOI21 on the flops' complements)
 *   /8: m78 = 1, m67 = 0: d0 = not q3, 8 states 0000 1000 1100 1110 1111 0111 0011 0001
 *   /7: m78 = 1, m67 = 1: d0 = not(q2 + q3), 7 states (1111 skipped)
 *   /6: m78 = 0, m67 = 1: d0 = not q2, 6 states 1000 1100 1110 0111 0011 0001
+* Self-correcting: d2 = q1 on every legal state (q1 = 1 there only in 1100 1110 1111 0111, which all
+* have q0 or q2 set), and it clears q2 behind a lone 1 (01x0, x101), which breaks the second Johnson
+* cycle (0100 1010 1101 0110 1011 0101 0010 1001) a plain counter keeps. Enumerating the 16 states:
+* each reaches its mode's cycle within 5 ck cycles at /8 and 2 at /6 and /7, and no illegal state
+* cycles even if the mode changes at every q0 rise (benches/div_modes.py repeats the enumeration and
+* starts the transistors in each illegal state). The complements are the slave nodes s10 s11 s12
+* (s1x = not qx, one NOR ahead of qx), so d2 is one gate and no inverter is added.
 * The critical path is flop clock-to-q, one AOI22 and the setup of flop 0; there is no carry chain.
-* Every mode passes through 1000 (q0 rising) once a period: that is the terminal count. The mode
-* flops (m78 = sel0 or sel1, m67 = not sel1) are clocked by q0 rising, so a new ratio is taken at
-* 1000 and is settled two ck cycles before the first state that reads it (1110).
+* Every mode passes through 1000 (q0 rising) once a period: that is the terminal count; q0 falls
+* 3 (/6, /7) or 4 (/8) ck cycles later, mid-period.
+* Mode register (FC-4): sel0 and sel1 themselves are registered, decoded only after the flops:
+*   latch F (open while q0 is high, or in reset) and latch G (open while q0 is low) sample sel at
+*   q0's fall, the mid-period point; latch H (open while q0 is high) takes G at q0's rise, the
+*   terminal count. So sel is sampled at one safe point and taken at the next terminal count: an F
+*   that closes on a moving sel has the whole low half of q0's period (3 or 4 ck periods) to settle
+*   before H opens, and H's output moves only just after a q0 rise, two ck cycles before the first
+*   state that reads it (1110). Decoded after H: m67 = not sel1, m78 = sel0 or sel1: every pair of
+*   register bits is a legal mode, so no capture, half-old or half-new, can stop the counter.
+*   Order of the latch clocks (gate delays after the q0 edge): H on q0/q0b closes first at q0's fall
+*   and G on q0b/q0d opens one gate later; at q0's rise G closes before F, on ca/cab (NAND then
+*   inverter), opens. F is open in reset, G is open while q0 is low (reset holds q0 low): the first
+*   q0 rise after div_rst_n rises loads sel as it stood at the release.
 * fb = q0 retimed by flop f on ck: one rising edge a period, delay from ck = one clock-to-q.
 * div_rst_n = 0 clears q0..q3 and fb (master and slave of each flop); after release the first ck
-* edge gives 1000 and the next raises fb.
+* edge gives 1000 and the next raises fb. The mode latches have no reset: any state of theirs decodes
+* to a legal mode and the first q0 rise loads them.
 * Flop: transmission-gate master-slave, master transparent while ck is low; clocked (tristate)
 * keepers, so no gate fights a keeper; NAND (rst_n) in the master, NOR (rst) in the slave.
 .subckt div ck sel0 sel1 div_rst_n fb vdd vss
@@ -32,6 +52,13 @@ ngp1 gp q3 vdd vdd pmos_lvt l=20n nfin=3       $ PMOS (q3 | m78) over (q2 | m67)
 ngp2 gp m78 vdd vdd pmos_lvt l=20n nfin=3      $ as ngp1
 ngp3 d0 q2 gp vdd pmos_lvt l=20n nfin=3        $ as ngp1
 ngp4 d0 m67 gp vdd pmos_lvt l=20n nfin=3       $ as ngp1
+* ---- d2 = q1.(q0 + q2) = not(s11 + s10.s12): the self-correcting term, off the critical loop ----
+nha1 d2 s12 ha vss nmos_lvt l=20n nfin=2        $ s10.s12 branch, 2-stack: 2 fins each; d2 has a NOR delay of slack over d0
+nha2 ha s10 vss vss nmos_lvt l=20n nfin=2       $ as nha1
+nhb d2 s11 vss vss nmos_lvt l=20n nfin=1        $ s11 alone pulls d2 low: 1 fin matches the 2-fin 2-stack
+nhp1 hp s11 vdd vdd pmos_lvt l=20n nfin=2       $ PMOS s11 over (s10 | s12): 2 fins each, d2 only drives flop 2's master transmission gate
+nhp2 d2 s10 hp vdd pmos_lvt l=20n nfin=2        $ as nhp1
+nhp3 d2 s12 hp vdd pmos_lvt l=20n nfin=2        $ as nhp1
 * ---- flop 0: d0 -> q0 ----
 nt0n m10 ckb d0 vss nmos_lvt l=20n nfin=2      $ master gate, 2+2 fins: fast enough for the loop path, small clock load
 nt0p m10 ckd d0 vdd pmos_lvt l=20n nfin=2      $ as nt0n
@@ -53,7 +80,7 @@ nl0p1 lp0 q0 vdd vdd pmos_lvt l=20n nfin=1     $ slave keeper, on while ck is lo
 nl0p2 s10 ckd lp0 vdd pmos_lvt l=20n nfin=1    $ as nl0p1
 nl0n2 s10 ckb ln0 vss nmos_lvt l=20n nfin=1    $ as nl0p1
 nl0n1 ln0 q0 vss vss nmos_lvt l=20n nfin=1     $ as nl0p1
-* ---- flop 1: q0 -> q1 (same sizes as flop 0) ----
+* ---- flop 1: q0 -> q1 (same sizes as flop 0); q1 itself only holds the slave, s11 is read ----
 nt1n m11 ckb q0 vss nmos_lvt l=20n nfin=2      $ as flop 0
 nt1p m11 ckd q0 vdd pmos_lvt l=20n nfin=2      $ as flop 0
 na1n1 m21 m11 xa1 vss nmos_lvt l=20n nfin=2    $ as flop 0
@@ -74,9 +101,9 @@ nl1p1 lp1 q1 vdd vdd pmos_lvt l=20n nfin=1     $ as flop 0
 nl1p2 s11 ckd lp1 vdd pmos_lvt l=20n nfin=1    $ as flop 0
 nl1n2 s11 ckb ln1 vss nmos_lvt l=20n nfin=1    $ as flop 0
 nl1n1 ln1 q1 vss vss nmos_lvt l=20n nfin=1     $ as flop 0
-* ---- flop 2: q1 -> q2 ----
-nt2n m12 ckb q1 vss nmos_lvt l=20n nfin=2      $ as flop 0
-nt2p m12 ckd q1 vdd pmos_lvt l=20n nfin=2      $ as flop 0
+* ---- flop 2: d2 -> q2 ----
+nt2n m12 ckb d2 vss nmos_lvt l=20n nfin=2      $ as flop 0
+nt2p m12 ckd d2 vdd pmos_lvt l=20n nfin=2      $ as flop 0
 na2n1 m22 m12 xa2 vss nmos_lvt l=20n nfin=2    $ as flop 0
 na2n2 xa2 rstn vss vss nmos_lvt l=20n nfin=2   $ as flop 0
 na2p1 m22 m12 vdd vdd pmos_lvt l=20n nfin=2    $ as flop 0
@@ -137,90 +164,120 @@ nlfp1 lpf fb vdd vdd pmos_lvt l=20n nfin=1     $ as flop 0
 nlfp2 s1f ckd lpf vdd pmos_lvt l=20n nfin=1    $ as flop 0
 nlfn2 s1f ckb lnf vss nmos_lvt l=20n nfin=1    $ as flop 0
 nlfn1 lnf fb vss vss nmos_lvt l=20n nfin=1     $ as flop 0
-* ---- mode register: m78 = sel0 or sel1, m67 = not sel1, clocked by q0 rising ----
-nq0bn q0b q0 vss vss nmos_lvt l=20n nfin=1     $ q0b for the mode flops: once a period, 1 fin
-nq0bp q0b q0 vdd vdd pmos_lvt l=20n nfin=1     $ as nq0bn
-nsn1 n78 sel0 vss vss nmos_lvt l=20n nfin=1    $ NOR(sel0, sel1): static input decode, 1 fin
-nsn2 n78 sel1 vss vss nmos_lvt l=20n nfin=1    $ as nsn1
-nsp1 ysn sel0 vdd vdd pmos_lvt l=20n nfin=1    $ as nsn1
-nsp2 n78 sel1 ysn vdd pmos_lvt l=20n nfin=1    $ as nsn1
-nson d78 n78 vss vss nmos_lvt l=20n nfin=1     $ d78 = sel0 or sel1, 1 fin
-nsop d78 n78 vdd vdd pmos_lvt l=20n nfin=1     $ as nson
-nsin d67 sel1 vss vss nmos_lvt l=20n nfin=1    $ d67 = not sel1, 1 fin
-nsip d67 sel1 vdd vdd pmos_lvt l=20n nfin=1    $ as nsin
-* flop a: d78 -> m78 (master transparent while q0 is low); all 1 fin, it moves once a period
-ntan m1a q0b d78 vss nmos_lvt l=20n nfin=1     $ master gate, 1 fin
-ntap m1a q0 d78 vdd pmos_lvt l=20n nfin=1      $ as ntan
-nian m2a m1a vss vss nmos_lvt l=20n nfin=1     $ master inverter
-niap m2a m1a vdd vdd pmos_lvt l=20n nfin=1     $ as nian
-nkap1 kpa m2a vdd vdd pmos_lvt l=20n nfin=1    $ master keeper, on while q0 is high
-nkap2 m1a q0b kpa vdd pmos_lvt l=20n nfin=1    $ as nkap1
-nkan2 m1a q0 kna vss nmos_lvt l=20n nfin=1     $ as nkap1
-nkan1 kna m2a vss vss nmos_lvt l=20n nfin=1    $ as nkap1
-nsan s1a q0 m2a vss nmos_lvt l=20n nfin=1      $ slave gate, open while q0 is high
-nsap s1a q0b m2a vdd pmos_lvt l=20n nfin=1     $ as nsan
-njan m78 s1a vss vss nmos_lvt l=20n nfin=1     $ slave inverter, drives the AOI22 mode inputs (static during counting)
-njap m78 s1a vdd vdd pmos_lvt l=20n nfin=1     $ as njan
-nlap1 lpa m78 vdd vdd pmos_lvt l=20n nfin=1    $ slave keeper, on while q0 is low
-nlap2 s1a q0 lpa vdd pmos_lvt l=20n nfin=1     $ as nlap1
-nlan2 s1a q0b lna vss nmos_lvt l=20n nfin=1    $ as nlap1
-nlan1 lna m78 vss vss nmos_lvt l=20n nfin=1    $ as nlap1
-* flop b: d67 -> m67, as flop a
-ntbn m1b q0b d67 vss nmos_lvt l=20n nfin=1     $ as flop a
-ntbp m1b q0 d67 vdd pmos_lvt l=20n nfin=1      $ as flop a
-nibn m2b m1b vss vss nmos_lvt l=20n nfin=1     $ as flop a
-nibp m2b m1b vdd vdd pmos_lvt l=20n nfin=1     $ as flop a
-nkbp1 kpb m2b vdd vdd pmos_lvt l=20n nfin=1    $ as flop a
-nkbp2 m1b q0b kpb vdd pmos_lvt l=20n nfin=1    $ as flop a
-nkbn2 m1b q0 knb vss nmos_lvt l=20n nfin=1     $ as flop a
-nkbn1 knb m2b vss vss nmos_lvt l=20n nfin=1    $ as flop a
-nsbn s1b q0 m2b vss nmos_lvt l=20n nfin=1      $ as flop a
-nsbp s1b q0b m2b vdd pmos_lvt l=20n nfin=1     $ as flop a
-njbn m67 s1b vss vss nmos_lvt l=20n nfin=1     $ as flop a
-njbp m67 s1b vdd vdd pmos_lvt l=20n nfin=1     $ as flop a
-nlbp1 lpb m67 vdd vdd pmos_lvt l=20n nfin=1    $ as flop a
-nlbp2 s1b q0 lpb vdd pmos_lvt l=20n nfin=1     $ as flop a
-nlbn2 s1b q0b lnb vss nmos_lvt l=20n nfin=1    $ as flop a
-nlbn1 lnb m67 vss vss nmos_lvt l=20n nfin=1    $ as flop a
+* ---- mode register: sel sampled at q0's fall, taken at q0's rise (terminal count), decoded after ----
+* all 1 fin unless said: these move once a period, two ck cycles before they are read
+nqbn q0b q0 vss vss nmos_lvt l=20n nfin=2       $ q0b: drives 8 latch gates, ca and q0d: 2 fins keep its edge near q0's
+nqbp q0b q0 vdd vdd pmos_lvt l=20n nfin=2       $ as nqbn
+nqdn q0d q0b vss vss nmos_lvt l=20n nfin=1      $ q0d: G's second phase, 4 gates: 1 fin
+nqdp q0d q0b vdd vdd pmos_lvt l=20n nfin=1      $ as nqdn
+ncan1 ca q0b xc vss nmos_lvt l=20n nfin=1       $ ca = NAND(q0b, rstn) = q0 or rst: F's open phase, a NAND after q0b so F opens after G closes
+ncan2 xc rstn vss vss nmos_lvt l=20n nfin=1     $ as ncan1
+ncap1 ca q0b vdd vdd pmos_lvt l=20n nfin=1      $ as ncan1
+ncap2 ca rstn vdd vdd pmos_lvt l=20n nfin=1     $ as ncan1
+ncbn cab ca vss vss nmos_lvt l=20n nfin=1       $ cab = not ca: F's second phase, 4 gates
+ncbp cab ca vdd vdd pmos_lvt l=20n nfin=1       $ as ncbn
+* latch F0: sel0 -> f0 = not sel0, open while ca is high (q0 high or reset)
+ntf0n fi0 ca sel0 vss nmos_lvt l=20n nfin=1     $ input gate: sel is static between writes, 1 fin
+ntf0p fi0 cab sel0 vdd pmos_lvt l=20n nfin=1    $ as ntf0n
+nif0n f0 fi0 vss vss nmos_lvt l=20n nfin=1      $ latch inverter, drives G0's gate and F0's keeper
+nif0p f0 fi0 vdd vdd pmos_lvt l=20n nfin=1      $ as nif0n
+nkf0p1 kf0p f0 vdd vdd pmos_lvt l=20n nfin=1    $ keeper, on while F0 is closed (ca low): it only holds
+nkf0p2 fi0 ca kf0p vdd pmos_lvt l=20n nfin=1    $ as nkf0p1
+nkf0n2 fi0 cab kf0n vss nmos_lvt l=20n nfin=1   $ as nkf0p1
+nkf0n1 kf0n f0 vss vss nmos_lvt l=20n nfin=1    $ as nkf0p1
+* latch G0: f0 -> g0 = sel0 as sampled, open while q0 is low (q0b high); with F0 a flop on q0's fall
+ntg0n gi0 q0b f0 vss nmos_lvt l=20n nfin=1      $ as ntf0n
+ntg0p gi0 q0d f0 vdd pmos_lvt l=20n nfin=1      $ as ntf0n
+nig0n g0 gi0 vss vss nmos_lvt l=20n nfin=1      $ as nif0n
+nig0p g0 gi0 vdd vdd pmos_lvt l=20n nfin=1      $ as nif0n
+nkg0p1 kg0p g0 vdd vdd pmos_lvt l=20n nfin=1    $ keeper, on while q0 is high
+nkg0p2 gi0 q0b kg0p vdd pmos_lvt l=20n nfin=1   $ as nkg0p1
+nkg0n2 gi0 q0d kg0n vss nmos_lvt l=20n nfin=1   $ as nkg0p1
+nkg0n1 kg0n g0 vss vss nmos_lvt l=20n nfin=1    $ as nkg0p1
+* latch H0: g0 -> r0b = not sel0 as registered, open while q0 is high; with G0 a flop on q0's rise
+nth0n hi0 q0 g0 vss nmos_lvt l=20n nfin=1       $ as ntf0n; on q0 itself so that H closes before G opens
+nth0p hi0 q0b g0 vdd pmos_lvt l=20n nfin=1      $ as ntf0n
+nih0n r0b hi0 vss vss nmos_lvt l=20n nfin=1     $ drives the m78 NAND
+nih0p r0b hi0 vdd vdd pmos_lvt l=20n nfin=1     $ as nih0n
+nkh0p1 kh0p r0b vdd vdd pmos_lvt l=20n nfin=1   $ keeper, on while q0 is low
+nkh0p2 hi0 q0 kh0p vdd pmos_lvt l=20n nfin=1    $ as nkh0p1
+nkh0n2 hi0 q0b kh0n vss nmos_lvt l=20n nfin=1   $ as nkh0p1
+nkh0n1 kh0n r0b vss vss nmos_lvt l=20n nfin=1   $ as nkh0p1
+* latches F1, G1, H1: sel1, as F0 G0 H0; H1's inverter is m67 = not sel1 as registered
+ntf1n fi1 ca sel1 vss nmos_lvt l=20n nfin=1     $ as F0
+ntf1p fi1 cab sel1 vdd pmos_lvt l=20n nfin=1    $ as F0
+nif1n f1 fi1 vss vss nmos_lvt l=20n nfin=1      $ as F0
+nif1p f1 fi1 vdd vdd pmos_lvt l=20n nfin=1      $ as F0
+nkf1p1 kf1p f1 vdd vdd pmos_lvt l=20n nfin=1    $ as F0
+nkf1p2 fi1 ca kf1p vdd pmos_lvt l=20n nfin=1    $ as F0
+nkf1n2 fi1 cab kf1n vss nmos_lvt l=20n nfin=1   $ as F0
+nkf1n1 kf1n f1 vss vss nmos_lvt l=20n nfin=1    $ as F0
+ntg1n gi1 q0b f1 vss nmos_lvt l=20n nfin=1      $ as G0
+ntg1p gi1 q0d f1 vdd pmos_lvt l=20n nfin=1      $ as G0
+nig1n g1 gi1 vss vss nmos_lvt l=20n nfin=1      $ as G0
+nig1p g1 gi1 vdd vdd pmos_lvt l=20n nfin=1      $ as G0
+nkg1p1 kg1p g1 vdd vdd pmos_lvt l=20n nfin=1    $ as G0
+nkg1p2 gi1 q0b kg1p vdd pmos_lvt l=20n nfin=1   $ as G0
+nkg1n2 gi1 q0d kg1n vss nmos_lvt l=20n nfin=1   $ as G0
+nkg1n1 kg1n g1 vss vss nmos_lvt l=20n nfin=1    $ as G0
+nth1n hi1 q0 g1 vss nmos_lvt l=20n nfin=1       $ as H0
+nth1p hi1 q0b g1 vdd pmos_lvt l=20n nfin=1      $ as H0
+nih1n m67 hi1 vss vss nmos_lvt l=20n nfin=2     $ m67 drives the AOI22 (2+3 fins) and the NAND: 2 fins
+nih1p m67 hi1 vdd vdd pmos_lvt l=20n nfin=2     $ as nih1n
+nkh1p1 kh1p m67 vdd vdd pmos_lvt l=20n nfin=1   $ as H0
+nkh1p2 hi1 q0 kh1p vdd pmos_lvt l=20n nfin=1    $ as H0
+nkh1n2 hi1 q0b kh1n vss nmos_lvt l=20n nfin=1   $ as H0
+nkh1n1 kh1n m67 vss vss nmos_lvt l=20n nfin=1   $ as H0
+* decode after the register: m78 = sel0 or sel1 = NAND(r0b, m67)
+nmdn1 m78 r0b xm vss nmos_lvt l=20n nfin=2      $ drives the AOI22's mode inputs (2+3 fins): 2 fins each in the stack
+nmdn2 xm m67 vss vss nmos_lvt l=20n nfin=2      $ as nmdn1
+nmdp1 m78 r0b vdd vdd pmos_lvt l=20n nfin=1     $ NAND pull-up, static during counting: 1 fin
+nmdp2 m78 m67 vdd vdd pmos_lvt l=20n nfin=1     $ as nmdp1
 * ---- local wire load on every internal net ----
 cw_ckb ckb vss {wire_local}
 cw_ckd ckd vss {wire_local}
 cw_rst rst vss {wire_local}
 cw_rstn rstn vss {wire_local}
 cw_d0 d0 vss {wire_local}
+cw_q3 q3 vss {wire_local}
 cw_ga ga vss {wire_local}
+cw_m78 m78 vss {wire_local}
+cw_q2 q2 vss {wire_local}
 cw_gb gb vss {wire_local}
+cw_m67 m67 vss {wire_local}
 cw_gp gp vss {wire_local}
+cw_d2 d2 vss {wire_local}
+cw_s12 s12 vss {wire_local}
+cw_ha ha vss {wire_local}
+cw_s10 s10 vss {wire_local}
+cw_s11 s11 vss {wire_local}
+cw_hp hp vss {wire_local}
 cw_m10 m10 vss {wire_local}
 cw_m20 m20 vss {wire_local}
 cw_xa0 xa0 vss {wire_local}
 cw_kp0 kp0 vss {wire_local}
 cw_kn0 kn0 vss {wire_local}
-cw_s10 s10 vss {wire_local}
 cw_yp0 yp0 vss {wire_local}
+cw_q0 q0 vss {wire_local}
 cw_lp0 lp0 vss {wire_local}
 cw_ln0 ln0 vss {wire_local}
-cw_q0 q0 vss {wire_local}
 cw_m11 m11 vss {wire_local}
 cw_m21 m21 vss {wire_local}
 cw_xa1 xa1 vss {wire_local}
 cw_kp1 kp1 vss {wire_local}
 cw_kn1 kn1 vss {wire_local}
-cw_s11 s11 vss {wire_local}
 cw_yp1 yp1 vss {wire_local}
+cw_q1 q1 vss {wire_local}
 cw_lp1 lp1 vss {wire_local}
 cw_ln1 ln1 vss {wire_local}
-cw_q1 q1 vss {wire_local}
 cw_m12 m12 vss {wire_local}
 cw_m22 m22 vss {wire_local}
 cw_xa2 xa2 vss {wire_local}
 cw_kp2 kp2 vss {wire_local}
 cw_kn2 kn2 vss {wire_local}
-cw_s12 s12 vss {wire_local}
 cw_yp2 yp2 vss {wire_local}
 cw_lp2 lp2 vss {wire_local}
 cw_ln2 ln2 vss {wire_local}
-cw_q2 q2 vss {wire_local}
 cw_m13 m13 vss {wire_local}
 cw_m23 m23 vss {wire_local}
 cw_xa3 xa3 vss {wire_local}
@@ -230,7 +287,6 @@ cw_s13 s13 vss {wire_local}
 cw_yp3 yp3 vss {wire_local}
 cw_lp3 lp3 vss {wire_local}
 cw_ln3 ln3 vss {wire_local}
-cw_q3 q3 vss {wire_local}
 cw_m1f m1f vss {wire_local}
 cw_m2f m2f vss {wire_local}
 cw_xaf xaf vss {wire_local}
@@ -241,24 +297,32 @@ cw_ypf ypf vss {wire_local}
 cw_lpf lpf vss {wire_local}
 cw_lnf lnf vss {wire_local}
 cw_q0b q0b vss {wire_local}
-cw_n78 n78 vss {wire_local}
-cw_ysn ysn vss {wire_local}
-cw_d78 d78 vss {wire_local}
-cw_d67 d67 vss {wire_local}
-cw_m1a m1a vss {wire_local}
-cw_m2a m2a vss {wire_local}
-cw_kpa kpa vss {wire_local}
-cw_kna kna vss {wire_local}
-cw_s1a s1a vss {wire_local}
-cw_lpa lpa vss {wire_local}
-cw_lna lna vss {wire_local}
-cw_m78 m78 vss {wire_local}
-cw_m1b m1b vss {wire_local}
-cw_m2b m2b vss {wire_local}
-cw_kpb kpb vss {wire_local}
-cw_knb knb vss {wire_local}
-cw_s1b s1b vss {wire_local}
-cw_lpb lpb vss {wire_local}
-cw_lnb lnb vss {wire_local}
-cw_m67 m67 vss {wire_local}
+cw_q0d q0d vss {wire_local}
+cw_ca ca vss {wire_local}
+cw_xc xc vss {wire_local}
+cw_cab cab vss {wire_local}
+cw_fi0 fi0 vss {wire_local}
+cw_f0 f0 vss {wire_local}
+cw_kf0p kf0p vss {wire_local}
+cw_kf0n kf0n vss {wire_local}
+cw_gi0 gi0 vss {wire_local}
+cw_g0 g0 vss {wire_local}
+cw_kg0p kg0p vss {wire_local}
+cw_kg0n kg0n vss {wire_local}
+cw_hi0 hi0 vss {wire_local}
+cw_r0b r0b vss {wire_local}
+cw_kh0p kh0p vss {wire_local}
+cw_kh0n kh0n vss {wire_local}
+cw_fi1 fi1 vss {wire_local}
+cw_f1 f1 vss {wire_local}
+cw_kf1p kf1p vss {wire_local}
+cw_kf1n kf1n vss {wire_local}
+cw_gi1 gi1 vss {wire_local}
+cw_g1 g1 vss {wire_local}
+cw_kg1p kg1p vss {wire_local}
+cw_kg1n kg1n vss {wire_local}
+cw_hi1 hi1 vss {wire_local}
+cw_kh1p kh1p vss {wire_local}
+cw_kh1n kh1n vss {wire_local}
+cw_xm xm vss {wire_local}
 .ends div

@@ -75,3 +75,75 @@ def test_spur_of_known_ripple():
     a = measure.tone_amplitude(t, ripple, 500e6, 2e-9, 18e-9)
     assert a == pytest.approx(1e-3, rel=1e-3)
     assert measure.spur_dbc(a, 1.5e9, 500e6) == pytest.approx(20 * np.log10(1.5e-3), abs=0.01)
+
+
+def clock_from_rises(t, rises, high=1e-9, edge=10e-12, vdd=0.7):
+    """A clock whose rising edges cross vdd/2 at the given times, high for `high` after each."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
+        down = np.clip((t - (r + high - edge / 2)) / edge, 0, 1)
+        v += vdd * (up - down)
+    return v
+
+
+T80 = np.arange(0, 84e-9, 0.5e-12)
+REF_RISES = 1.3e-9 + 2e-9 * np.arange(40)
+
+
+def phase_step_errors():
+    """fb on ref for cycles 1-20, then 100 ps late from cycle 21 on (FC-2)."""
+    fb_rises = REF_RISES + np.where(np.arange(40) >= 20, 100e-12, 0.0)
+    ref = clock_from_rises(T80, REF_RISES)
+    fb = clock_from_rises(T80, fb_rises)
+    return measure.phase_error(T80, ref, fb, 0.35)
+
+
+def test_phase_step_each_cycle():
+    _, err = phase_step_errors()
+    assert len(err) == 40
+    assert err[:20] == pytest.approx(np.zeros(20), abs=0.05e-12)
+    assert err[20:] == pytest.approx(np.full(20, 100e-12), abs=0.05e-12)
+
+
+@pytest.mark.parametrize("first,last,mean_ps", [
+    (1, 10, 0.0), (11, 20, 0.0), (21, 30, 100.0), (31, 40, 100.0),
+    (20, 21, 50.0), (16, 25, 50.0), (1, 1, 0.0), (21, 21, 100.0)])
+def test_phase_step_window_means(first, last, mean_ps):
+    # an off-by-one window reads 10 ps over 11-20 or 21-30; one stuck on the first cycles reads 0
+    _, err = phase_step_errors()
+    assert measure.window_mean(err, first, last) == pytest.approx(mean_ps * 1e-12, abs=0.05e-12)
+
+
+def test_feedback_at_twice_the_reference_rate_raises():
+    # fb at 1 GHz with an edge on every reference edge: the nearest edge alone would read 0 ps
+    ref = clock_from_rises(T80, REF_RISES)
+    fb = clock_from_rises(T80, 1.3e-9 + 1e-9 * np.arange(80), high=0.5e-9)
+    with pytest.raises(ValueError):
+        measure.phase_error(T80, ref, fb, 0.35)
+
+
+def test_one_extra_feedback_edge_raises():
+    fb_rises = np.sort(np.concatenate([REF_RISES + 3e-12, [REF_RISES[25] + 0.6e-9]]))
+    ref = clock_from_rises(T80, REF_RISES)
+    fb = clock_from_rises(T80, fb_rises, high=0.3e-9)
+    with pytest.raises(ValueError):
+        measure.phase_error(T80, ref, fb, 0.35)
+
+
+def test_ck_periods_per_feedback_period():
+    ck = 0.3e-9 + 250e-12 * np.arange(200)
+    fb = ck[::8] + 40e-12                       # a divider delay of 40 ps
+    assert measure.ck_per_fb(ck, fb, 8) == [8] * (len(fb) - 1)
+    slipped = np.concatenate([fb[:10], fb[10:] + 250e-12])   # one period of 9 ck periods
+    assert measure.ck_per_fb(ck, slipped)[9] == 9
+    with pytest.raises(ValueError):
+        measure.ck_per_fb(ck, slipped, 8)
+
+
+def test_fitted_frequency_of_known_edges():
+    e = 1e-9 + np.arange(40) / 4.0003e9
+    e = e + 0.02e-12 * np.sin(np.arange(40))        # interpolation-sized noise on each edge
+    assert measure.frequency_fit(e, 2e-9, 9e-9) == pytest.approx(4.0003e9, rel=10e-6)
+    with pytest.raises(ValueError):
+        measure.frequency_fit(e, 2e-9, 2.5e-9)

@@ -1,0 +1,332 @@
+"""The loop model's parameter file, measured on the transistor blocks at one corner.
+
+measure_all(corner, wd) runs every block bench the model needs at the corner's own temperature,
+through spice.header() and spice.cells() (under signoff: $SIGNOFF_HEADER and $SIGNOFF_NETLIST), and
+returns the parameter file of the model's README ("Parameter file"), also written to wd/params.json:
+
+  vco    f(band, vctrl), the ck frequency (the ring's), every band, vctrl 0 to vdd (DR-6):
+         benches/vco.py runs 1 and 2 (DC ictl(band, vctrl), transient f(ictl) of the ring into ls),
+         on a grid whose last point is vdd itself
+  pump   Iup and Idn against the output 0 to vdd at code 8: benches/pump.py's deck and table;
+         Icp (UP current) at vmid for every trim code 0..15: one DC run, alter of the icp pins,
+         the output at vdd/2 +- 5 mV, interpolated at vmid
+  lf     R, C1, C2 as simulated: the values ngspice gives the lf instance at this corner (its
+         res_scale, cap_scale), checked against the AC impedance of the same instance
+  pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window
+         (benches/pfd_char.py's sweep and edge search, to 2 ps steps)
+  div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py)
+  v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
+         (benches/vco.py's AC deck)
+  vmid   the bias block's vmid, in the same DC run as the trim codes
+  trim   the logic's reset trim table, code = band (DR-1: Icp as 16 + code units follows the band
+         DAC's N_base + band at the lock point; the logic holds the same table)
+
+Any failed simulation, a table that does not reach vdd, or a figure that cannot be read raises:
+the command exits non-zero. Each part's run time goes to stderr and to wd/params_times.txt.
+
+    python3 benches/params.py --corner tt --out tests/cases/params_tt.json   (make cases)
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import div_char  # noqa: E402
+import pfd_char  # noqa: E402
+import pump  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+FREF = 500e6
+CODES = range(16)
+VCO_POINTS = 28          # vctrl grid: 0 to vdd in 28 steps (25 mV at tt, the oscillator bench's step)
+# The ring's frequency settles after each step of ictl with a time constant of 0.7-1.3 ns (its
+# replica loop). Read over 1.2-4 ns of 4 ns levels (the oscillator bench) it is 0.3-1.9 % low at tt;
+# over 4-6 ns of 6 ns levels within 0.11 % of 8 ns levels read over 5.5-8 ns (design run, tt).
+RING_STEP, RING_SETTLE = 6e-9, 4e-9
+CODE_SPAN, CODE_STEP = 0.005, 0.01  # V: the trim-code run reads the output at vdd/2 +- 5 mV (0.7 s a point)
+PFD_COARSE_PS = (-60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60)
+PFD_FINE_PS = 2          # fine steps around each near edge: edges to +-1 ps
+DIV_F_GHZ = 4.0          # the divider's delay is read at the ÷8 output frequency
+TIMEOUT = 600            # s, wall-clock guard on one ngspice run: a time-out fails the bench
+
+
+def _header_value(hdr: str, pattern: str, what: str) -> float:
+    m = re.search(pattern, hdr, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"params: no {what} in the header")
+    return float(m.group(1))
+
+
+def header_temp(hdr: str) -> float:
+    if "SIGNOFF_TEMP" in os.environ and not re.search(r"^\s*\.temp\b", hdr, re.M | re.I):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return _header_value(hdr, r"^\s*\.temp\s+([-+0-9.eE]+)", ".temp line")
+
+
+# ---- vco: f(band, vctrl), 0 to vdd ----
+
+def measure_vco(hdr, cells, vdd, wd):
+    vctrl, ictl, f, levels, fr = vco.tuning(hdr, cells, vdd, wd, vstep=vdd / VCO_POINTS,
+                                            t_step=RING_STEP, settle=RING_SETTLE)
+    np.savetxt(wd / "ring_f_vs_ictl.txt", np.column_stack([levels, fr]), header="ictl_A freq_Hz")
+    if len(vctrl) != VCO_POINTS + 1 or abs(vctrl[0]) > 1e-9 or abs(vctrl[-1] - vdd) > 1e-6:
+        raise RuntimeError(f"params: vco grid {vctrl[0]:.4f}..{vctrl[-1]:.4f} V in {len(vctrl)} "
+                           f"points, not 0..{vdd} in {VCO_POINTS + 1}")
+    if ictl.min() < levels[0] or ictl.max() > levels[-1]:
+        raise RuntimeError("params: ictl outside the ring run's levels")
+    for b in vco.BANDS:
+        if np.any(np.diff(f[b]) <= 0):
+            raise RuntimeError(f"params: band {b}: f not rising with vctrl")
+    return {"vctrl_v": [round(float(v), 6) for v in vctrl],
+            "f_hz": [[float(f"{x:.6e}") for x in f[b]] for b in vco.BANDS]}
+
+
+# ---- pump: the table at code 8 (benches/pump.py), Icp at vmid for every code, vmid, lf ----
+
+def measure_pump_table(hdr, cells, vdd, wd):
+    """Iup, Idn against out 0 to vdd at code 8: benches/pump.py's deck in its parts."""
+    spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT, strict=False)
+    spice.run(pump.dc_deck(hdr, cells, vdd, only=("xhi",)), wd, "pump_xhi", timeout=TIMEOUT,
+              strict=False)
+    _, curves = pump.mismatch(wd, vdd)
+    v = curves[:, 0]
+    if v[0] > 1e-6 or v[-1] < vdd - 1e-6:
+        raise RuntimeError(f"params: the pump table covers {v[0]:.3f}..{v[-1]:.3f} V, not 0..{vdd} "
+                           f"({(wd / 'pump_table.txt').read_text().strip()})")
+    return curves
+
+
+def code_deck(hdr, cells, vdd, vmid_guess):
+    """Bias + cp with UP alone on, out on a source near vmid, the trim code swept 0..15 in one DC
+    run (its four bits from behavioural sources); lf alone on an AC current source."""
+    lo, hi = vmid_guess - CODE_SPAN, vmid_guess + CODE_SPAN
+    bits = "".join(f"bc{b} c{b} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {2 ** b}) - "
+                   f"2 * floor((v(code) + 0.5) / {2 ** (b + 1)}))\n" for b in range(4))
+    return hdr + cells + f"""
+* ---- trim codes: bias + cp, UP alone on (up = 1, dn = 0), out on a source near vmid ----
+* One DC run, the code the outer sweep: a new operating point from scratch costs about 7 s (gmin
+* stepping through the pump's stacks), a step of the sweep about 0.7 s.
+{pump.OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vsw sw 0 {vmid_guess:.4f}
+iiref vdd iref 10u
+vcode code 0 0
+{bits}xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias
+vnd ndac 0 {{0.6*vdd}}
+xc hi 0 0 hi ncp 0 hi vmid out vdd vss cp
+vo out sw 0
+* ---- the loop filter alone, from an AC current source: its element values as simulated ----
+ilf 0 lfo dc 0 ac 1
+xlf lfo 0 lf
+rlfdc lfo 0 1e12
+.control
+op
+print @r.xlf.r1[resistance] @c.xlf.c1[capacitance] @c.xlf.c2[capacitance]
+* from 100 kHz: below it the 1 GOhm rshunt of the pump's options on the filter's nodes shows (1e-3 at 10 kHz)
+ac dec 10 1e5 1e10
+wrdata lf_ac.dat v(lfo)
+dc vsw {lo:.4f} {hi:.4f} {CODE_STEP} vcode 0 {len(CODES) - 1} 1
+wrdata codes.dat i(vo) v(vmid) v(code)
+.endc
+.end
+"""
+
+
+def lf_impedance(r, c1, c2, f):
+    s = 2j * np.pi * np.asarray(f)
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def measure_codes(hdr, cells, vdd, wd):
+    """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
+    log = spice.run(code_deck(hdr, cells, vdd, round(vdd / 2, 4)), wd, "codes", timeout=TIMEOUT)
+    vals = {}
+    for key, name in (("r", "resistance"), ("c1", "capacitance"), ("c2", "capacitance")):
+        elem = {"r": "r.xlf.r1", "c1": "c.xlf.c1", "c2": "c.xlf.c2"}[key]
+        m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(elem), name), log, re.I)
+        if not m:
+            raise RuntimeError(f"params: lf {elem} not printed by ngspice")
+        vals[key] = float(m.group(1))
+    # the values against the instance's own impedance (catches any element the names miss)
+    d = np.loadtxt(wd / "lf_ac.dat", ndmin=2)
+    f, z = d[:, 0], d[:, 1] + 1j * d[:, 2]
+    zm = lf_impedance(vals["r"], vals["c1"], vals["c2"], f)
+    err = float(np.max(np.abs(z / zm - 1)))
+    if err > 1e-3:
+        raise RuntimeError(f"params: lf impedance differs from R, C1, C2 by {err * 100:.2f} %")
+    icp, vmids = [], []
+    d = np.loadtxt(wd / "codes.dat", ndmin=2)
+    n = round(2 * CODE_SPAN / CODE_STEP) + 1
+    if d.shape[0] != n * len(CODES):
+        raise RuntimeError(f"params: the code run has {d.shape[0]} points, not {n * len(CODES)}")
+    for code in CODES:
+        v, i, vm, c = (d[code * n:(code + 1) * n, k] for k in (0, 1, 3, 5))
+        if np.any(np.abs(c - code) > 1e-6):
+            raise RuntimeError(f"params: the code run's rows for code {code} read code {c}")
+        vmid = float(np.mean(vm))
+        if np.ptp(vm) > 1e-4:
+            raise RuntimeError(f"params: vmid moves {np.ptp(vm) * 1e3:.2f} mV with out at code {code}")
+        if not v[0] <= vmid <= v[-1]:
+            raise RuntimeError(f"params: vmid {vmid:.4f} V outside the code run's sweep")
+        icp.append(float(np.interp(vmid, v, i)))
+        vmids.append(vmid)
+    if np.ptp(vmids) > 1e-4:
+        raise RuntimeError("params: vmid moves with the trim code")
+    return {"r_ohm": vals["r"], "c1_f": vals["c1"], "c2_f": vals["c2"]}, icp, float(np.mean(vmids)), err
+
+
+# ---- pfd: reset pulse and near window ----
+
+def measure_pfd(corner, temp, hdr, cells, wd):
+    rows, _, _ = pfd_char.sweep(corner, temp, [x * 1e-12 for x in PFD_COARSE_PS], wd / "coarse",
+                                "coarse", hdr=hdr, cells=cells)
+    z = [r for r in rows if abs(r["off"]) < 1e-15][0]
+    if not (np.isfinite(z["up"]) and np.isfinite(z["dn"])):
+        raise RuntimeError("params: pfd: no coincident pulse at zero offset")
+    if not z["near"]:
+        raise RuntimeError("params: pfd: near = 0 at zero offset")
+    fine = []
+    for side in (-1, +1):
+        e = pfd_char.edge(rows, side)
+        if not np.isfinite(e):
+            raise RuntimeError(f"params: pfd: no near edge on the {'early' if side < 0 else 'late'} "
+                               f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
+        c0 = round(e * 1e12)
+        fine += [x * 1e-12 for x in range(c0 - 6, c0 + 7, PFD_FINE_PS)]
+    frows, _, _ = pfd_char.sweep(corner, temp, fine, wd / "fine", "fine", hdr=hdr, cells=cells)
+    frows = frows + [z]
+    hi, lo = pfd_char.edge(frows, +1), pfd_char.edge(frows, -1)
+    if not (np.isfinite(hi) and np.isfinite(lo)):
+        raise RuntimeError("params: pfd: the fine sweep lost a near edge")
+    return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
+            "near_lo_s": float(f"{-lo:.4e}"), "near_hi_s": float(f"{hi:.4e}")}
+
+
+# ---- the whole file ----
+
+def git_state() -> str:
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=HERE.parent,
+                             capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches"],
+                               cwd=HERE.parent, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git"
+    return f"commit {rev}" + (" with uncommitted changes in spice/ or benches/" if dirty else "")
+
+
+def measure_all(corner: str, wd: Path) -> dict:
+    """Measure every parameter of the loop model at this corner (its own temperature) in wd."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    hdr = spice.header(corner)
+    cells = spice.cells()
+    vdd = spice.vdd(corner)
+    temp = header_temp(hdr)
+    times = {}
+
+    def timed(name, fn, *a):
+        t0 = time.time()
+        out = fn(*a)
+        times[name] = time.time() - t0
+        print(f"params: {corner} {name}: {times[name]:.1f} s", file=sys.stderr, flush=True)
+        return out
+
+    vco_tab = timed("vco", measure_vco, hdr, cells, vdd, wd / "vco")
+    curves = timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump")
+    lf, icp, vmid, lf_err = timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes")
+    icp8 = float(np.interp(vmid, curves[:, 0], curves[:, 1]))
+    if abs(icp[8] / icp8 - 1) > 0.01:
+        raise RuntimeError(f"params: Icp at code 8 reads {icp[8] * 1e6:.2f} uA in the code run and "
+                           f"{icp8 * 1e6:.2f} uA in the pump table: one operating point is false")
+    pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
+    div = timed("div", div_char.characterise, hdr, cells, wd / "div", DIV_F_GHZ)
+    poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
+    cmd = f"python3 benches/params.py --corner {corner}"
+    p = {
+        "corner": corner, "process": spice.corners()[corner]["process"], "vdd": vdd, "temp": temp,
+        "run": f"{cmd} ({git_state()}), corner {corner} at {temp:g} C, from the transistor benches",
+        "fref_hz": FREF,
+        "vco": vco_tab,
+        "pump": {"vout_v": [round(float(x), 6) for x in curves[:, 0]],
+                 "iup_a": [float(f"{x:.6e}") for x in curves[:, 1]],
+                 "idn_a": [float(f"{x:.6e}") for x in curves[:, 2]],
+                 "icp_code_a": [float(f"{x:.6e}") for x in icp]},
+        "lf": lf,
+        "pfd": pfd,
+        "div": {"delay_s": float(f"{div['ck_fb_delay_ps'] * 1e-12:.4e}")},
+        "v2i": {"pole_hz": float(f"{min(poles):.4e}")},
+        "vmid_v": round(vmid, 6),
+        "trim": {"table": list(CODES)},
+    }
+    (wd / "params.json").write_text(json.dumps(p, indent=1) + "\n")
+    with open(wd / "params_times.txt", "w") as fh:
+        for k, v in times.items():
+            fh.write(f"{k} {v:.1f} s\n")
+        fh.write(f"total {sum(times.values()):.1f} s\n")
+        fh.write(f"lf impedance check: largest error {lf_err:.2e}\n")
+        fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
+        fh.write(f"div at {DIV_F_GHZ} GHz: " + ", ".join(f"{k} {v:.4g}" for k, v in div.items()) + "\n")
+    print(f"params: {corner} total {sum(times.values()):.1f} s", file=sys.stderr, flush=True)
+    return p
+
+
+def summary(p: dict) -> str:
+    """Key figures of a parameter file, one line each."""
+    v = np.array(p["vco"]["vctrl_v"])
+    f = np.array(p["vco"]["f_hz"])
+    sel = (v >= 0.2 - 1e-9) & (v <= 0.5 + 1e-9)
+    kv = [np.polyfit(v[sel], f[b, sel], 1)[0] for b in range(16)]
+    pu = p["pump"]
+    return "\n".join([
+        f"corner {p['corner']} ({p['temp']:g} C, {p['vdd']} V)",
+        f"f band 0 at 0 V {f[0, 0] / 1e9:.3f} GHz, band 15 at vdd {f[15, -1] / 1e9:.3f} GHz",
+        f"Kvco (fit 0.2-0.5 V) {min(kv) / 1e9:.3f} to {max(kv) / 1e9:.3f} GHz/V",
+        f"Icp at vmid: code 0 {pu['icp_code_a'][0] * 1e6:.1f}, code 8 {pu['icp_code_a'][8] * 1e6:.1f}, "
+        f"code 15 {pu['icp_code_a'][15] * 1e6:.1f} uA",
+        f"pump table {pu['vout_v'][0]:.3f}..{pu['vout_v'][-1]:.3f} V, Idn at vdd "
+        f"{pu['idn_a'][-1] * 1e6:.1f} uA, Iup at vdd {pu['iup_a'][-1] * 1e6:.1f} uA",
+        f"lf R {p['lf']['r_ohm']:.1f} ohm, C1 {p['lf']['c1_f'] * 1e12:.2f} pF, C2 {p['lf']['c2_f'] * 1e12:.3f} pF",
+        f"pfd reset {p['pfd']['reset_s'] * 1e12:.1f} ps, near -{p['pfd']['near_lo_s'] * 1e12:.1f}"
+        f"..+{p['pfd']['near_hi_s'] * 1e12:.1f} ps",
+        f"div delay {p['div']['delay_s'] * 1e12:.1f} ps, v2i pole {p['v2i']['pole_hz'] / 1e6:.1f} MHz, "
+        f"vmid {p['vmid_v']:.4f} V",
+    ])
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--out", default=None, help="also write the file here, with its 'generated' key")
+    ap.add_argument("--workdir", default=None)
+    a = ap.parse_args()
+    wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or f"/tmp/runs/params/{a.corner}")
+    p = measure_all(a.corner, wd / "params")
+    if a.out:
+        cmd = f"python3 benches/params.py --corner {a.corner} --out {a.out}"
+        out = {"generated": f"generated by benches/params.py at corner {a.corner} from the transistor "
+                            f"benches ({cmd}, make cases); do not edit"}
+        out.update(p)
+        Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
+    print(summary(p), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, RuntimeError, ValueError, OSError) as e:
+        print(f"params: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,572 @@
+"""Whole-loop benches `loop` and `step`: the transistor deck of spice/petring.sp at divide-by-8, 4.0 GHz.
+
+benches/pll.py calls run_loop(corner, wd) and run_step(corner, wd). Every run is one ngspice process
+of the whole top level (every block from spice.cells(), the header from spice.header()), one thread.
+
+The lock point (both benches find it themselves; benches share no results):
+  Oscillator runs of the top level with vctrl forced by a source, no reference, the pump off
+  (pump_en = 0) and the PFD replaced by a stub that keeps its gate load on ref and fb: everything
+  else is the transistor netlist of the locked run. Each run holds vctrl on a few plateaus and reads
+  the ck frequency on each by a least-squares line through its rising edges, on a settled window
+  only: the first plateau is read from T_SETTLE on (the ring settles over 2-5 ns after its kick,
+  FC-1), a later one from PLATEAU_SETTLE after its vctrl step. The window's two halves must agree
+  within SETTLED_PPM or the bench fails.
+  1. Band: the corner's first guess (FIRST_BAND) at vctrl 0.35 V; the band nearest 4.0 GHz at
+     0.35 V is taken (at most MAX_BAND_RUNS runs).
+  2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate from the band run
+     and K_EST, each later one a secant through the two points nearest 4.0 GHz that lie at least
+     0.5 mV apart. Done when the two plateaus bracket 4.0 GHz (at most MAX_BRACKET_RUNS runs);
+     vlock is linear inside that bracket. (A plateau after a vctrl step of 25 mV was still moving
+     after 2 ns, the V-to-I's pole: steps here are 0.2 mV only.)
+The locked run (`loop`):
+  The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
+  until 1 ns before the first reference edge, which is placed START_ERR (10 ps) before the feedback
+  edge that the bracketing run gave at that time: feedback late by 10 ps (FC-1). 40 reference
+  cycles. The bench fails unless the phase error has fallen below half its measured start by
+  cycles 9-11 (their mean) and every feedback period holds N ck periods; the measured start must
+  lie within START_TOL of 10 ps.
+  Prints spe_ps (|mean fb - ref| over cycles 31-40), spe_drift_ps (|mean 21-30 - mean 31-40|, DR-5)
+  and power_mw (supply power over cycles 31-40, the 20 fF clock load included). Writes
+  lock_trace.csv (cycle, time, phase error, vctrl) and vctrl_trace.txt for benches/plots.py lock.
+The step run (`step`):
+  The same deck started in lock (the first STEP_PRE reference edges on the feedback edges), then
+  every later reference edge delayed by 100 ps: the reference late, fb leads (phase error -100 ps
+  at the step), 40 cycles from the step. The model (model/step.py) runs on a reduced parameter set
+  measured here at the corner: the lock band's f(vctrl) from the bracketing runs and a run around
+  the lock point, the pump table near the lock point (bias + cp DC run), R, C1, C2 as simulated, the
+  PFD reset width, the divider delay and the V-to-I pole. error_pct = max over the 40 cycles of
+  |model - transistors| / 100 ps * 100, each side taken relative to its own error before the step.
+
+Time step: DT (tmax of every transient), chosen by the recorded check of the design notes
+("Whole loop and benches": SPE and the step trace at 1 ps against the chosen step, tt).
+
+By hand: python3 benches/wholeloop.py loop --corner tt [--workdir D] [--dt 1e-12] [--c1-offset-mv 2]
+(--c1-offset-mv starts C1 that far off the lock point: the design review's DR-5 run at ss, in which
+spe_ps must move by under 1 ps or loop_settled must fail.)
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+FREF = 500e6
+TREF = 1 / FREF
+NDIV = 8
+F_TARGET = NDIV * FREF
+DT = 2e-12              # s, tmax of every transient: the recorded time-step check (design notes)
+V_TOL = 0.2e-3          # V, lock-point bracket (DR-5)
+CYCLES = 40
+START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
+START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
+STEP = 100e-12          # s, the step bench's reference delay
+STEP_PRE = 3            # reference edges in lock before the step
+K_EST = 1.7e9           # Hz/V, first guess of the oscillator gain (only until two points are known)
+FIRST_BAND = {"tt": 8, "ss": 11, "ff": 6}   # first guess; the search checks it (sign-off of 6058ee1)
+BAND_V = (0.35,)        # V, the band run's plateau
+BAND_LOG_STEP = 0.044   # ln f between neighbouring bands (the band plan's step), for the next guess
+MAX_BAND_RUNS = 4
+MAX_BRACKET_RUNS = 5
+T_SETTLE = 4.0e-9       # s, start of the first plateau's window after the ring's kick (FC-1)
+PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.5e-9}      # s, after the 0.2 mV step between plateaus
+WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9}            # s, the window each plateau is read over
+SETTLED_PPM = 60.0      # the two halves of a window must agree within this (0.2 mV = 80 ppm)
+T_REL_MIN = 4.5e-9      # s, the first reference edge comes no earlier (the ring has settled)
+TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
+
+
+def controls(vdd, band, *, rst_n, pump_en, ref, vctrl=None):
+    b = [(band >> i) & 1 for i in range(4)]
+    v = lambda x: vdd if x else 0  # noqa: E731
+    lines = [
+        f"vsup vdd 0 {vdd}",
+        "iiref vdd iref 10u",                       # the 10 uA reference current, from the supply
+        f"vbias_en bias_en 0 {vdd}",
+        "vsettle settle 0 0",                       # DAC filter active, as when locked
+        "vpre pre 0 0",
+        f"vpump_en pump_en 0 {v(pump_en)}",
+        *(f"vb{i} b{i} 0 {v(b[i])}" for i in range(4)),
+        "vicp0 icp0 0 0", "vicp1 icp1 0 0", "vicp2 icp2 0 0", f"vicp3 icp3 0 {vdd}",  # default code 8
+        "vsel0 sel0 0 0", f"vsel1 sel1 0 {vdd}",    # divide by 8
+        # divider held in reset for the first 0.2 ns so that its state is defined
+        f"vdivr div_rst_n 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+        rst_n,
+        ref,
+        "cload clk_out 0 20f",                      # the serializer's clock load
+        "xtop ref iref rst_n bias_en settle pre pump_en b0 b1 b2 b3 icp0 icp1 icp2 icp3 "
+        "sel0 sel1 div_rst_n clk_out fb near vctrl vdd 0 petring",
+    ]
+    if vctrl is not None:
+        lines.append(vctrl)
+    return lines
+
+
+def pwl(name, a, b, points):
+    """A PWL source over (t, v) points, one point a continuation line."""
+    body = "\n".join(f"+ {t:.6e} {v:.6f}" for t, v in points)
+    return f"{name} {a} {b} pwl(\n{body} )"
+
+
+def clock_pwl(name, node, rises, vdd, t_end, edge=20e-12):
+    """A 50 % clock whose rising edges cross vdd/2 at the given times (20 ps edges)."""
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r - edge / 2, 0.0), (r + edge / 2, vdd),
+                (r + TREF / 2 - edge / 2, vdd), (r + TREF / 2 + edge / 2, 0.0)]
+    pts.append((t_end, 0.0))
+    return pwl(name, node, 0, pts)
+
+
+def deck(hdr, cells, lines, ics, t_end, saves, dt):
+    return "\n".join([
+        "petring whole-loop bench", hdr, cells,
+        f".include {spice.ROOT / 'spice' / 'petring.sp'}",
+        *lines,
+        ".ic " + " ".join(f"v({k})={v:.6f}" for k, v in ics.items()),
+        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+        ".control",
+        "set wr_singlescale",
+        f"tran {dt:.3e} {t_end:.4e} 0 {dt:.3e}",
+        f"wrdata out.txt {' '.join(saves)}",
+        ".endc", ".end"]) + "\n"
+
+
+def ring_kick(vdd):
+    # a defined differential start for the ring (its DC point is symmetric)
+    return {"xtop.outp": vdd, "xtop.outn": vdd - 0.3}
+
+
+# The oscillator runs hold the PFD in reset, standing in as its load; the pump is the real one with
+# pump_en = 0, so that the bias block (and through it the band DAC) sees the pump's own diode at ncp.
+STUBS = {
+    "pfd": """.subckt pfd ref fb rst_n up upb dn dnb near vdd vss
+* bench stub: the PFD held in reset, kept only as its gate load on ref and fb (7 fins each, as in pfd)
+nsfp fbl fb vdd vdd pmos_lvt l=20n nfin=3
+nsfn fbl fb vss vss nmos_lvt l=20n nfin=4
+nsrp refl ref vdd vdd pmos_lvt l=20n nfin=3
+nsrn refl ref vss vss nmos_lvt l=20n nfin=4
+rsu up vss 1k
+rsd dn vss 1k
+rsub upb vdd 1k
+rsdb dnb vdd 1k
+rsn near vss 1k
+.ends pfd
+""",
+}
+
+
+class Oscillator:
+    """The whole top level as an oscillator: vctrl forced on plateaus, PFD in reset, pump off."""
+
+    def __init__(self, hdr, cells, vdd, wd, dt):
+        self.hdr, self.vdd, self.wd, self.dt = hdr, vdd, Path(wd), dt
+        self.cells = spice.replace_subckts(cells, STUBS)
+        self.n = 0
+        self.sim_s = 0.0
+        self.log = []          # (run, band, vctrl, f, half-window difference in ppm)
+
+    def run(self, band, levels, kind):
+        """One run holding vctrl at each of `levels` in turn; returns ([f], fb edges, windows)."""
+        self.n += 1
+        settle, win = PLATEAU_SETTLE[kind], WINDOW[kind]
+        pts, windows, t = [], [], 0.0
+        for i, v in enumerate(levels):
+            t0 = T_SETTLE if i == 0 else t + settle
+            if i:
+                pts.append((t + 20e-12, v))          # a 20 ps step to the next level
+            else:
+                pts.append((0.0, v))
+            windows.append((t0, t0 + win))
+            t = t0 + win
+            pts.append((t, v))
+        t_end = t + 20e-12
+        lines = controls(self.vdd, band, rst_n="vrst rst_n 0 0", pump_en=0, ref="vref ref 0 0",
+                         vctrl=pwl("vforce", "vctrl", 0, pts))
+        d = deck(self.hdr, self.cells, lines, ring_kick(self.vdd), t_end,
+                 ["v(xtop.ck)", "v(fb)"], self.dt)
+        rd = self.wd / f"osc{self.n:02d}"
+        spice.run(d, rd, "osc", timeout=TIMEOUT)
+        self.sim_s += t_end
+        w = np.loadtxt(rd / "out.txt")
+        tt, ck, fb = w[:, 0], w[:, 1], w[:, 2]
+        edges = measure.crossings(tt, ck, self.vdd / 2)
+        fs = []
+        for v, (a, b) in zip(levels, windows):
+            f = measure.frequency_fit(edges, a, b)
+            h = 0.5 * (a + b)
+            d_ppm = (measure.frequency_fit(edges, h, b) / measure.frequency_fit(edges, a, h) - 1) * 1e6
+            self.log.append((self.n, band, v, f, d_ppm))
+            if abs(d_ppm) > SETTLED_PPM:
+                raise RuntimeError(f"wholeloop: oscillator run {self.n} (band {band}, vctrl {v:.6f} V): "
+                                   f"the window {a * 1e9:.1f}-{b * 1e9:.1f} ns is not settled, its halves "
+                                   f"differ by {d_ppm:.0f} ppm (limit {SETTLED_PPM:.0f})")
+            fs.append(f)
+        self.ck_edges = edges
+        return fs, measure.crossings(tt, fb, self.vdd / 2), windows
+
+
+def lock_point(osc, corner):
+    """Band nearest 4.0 GHz at 0.35 V, then vctrl bracketed within V_TOL. Returns a dict."""
+    band = FIRST_BAND.get(corner, 8)
+    seen = {}
+    for _ in range(MAX_BAND_RUNS):
+        fs, _, _ = osc.run(band, BAND_V, "band")
+        seen[band] = fs
+        step = int(np.round(np.log(F_TARGET / fs[0]) / BAND_LOG_STEP))
+        nxt = int(np.clip(band + step, 0, 15))
+        if nxt == band or nxt in seen:
+            break
+        band = nxt
+    else:
+        raise RuntimeError(f"wholeloop: no band settled in {MAX_BAND_RUNS} band runs")
+    band = min(seen, key=lambda b: abs(np.log(seen[b][0] / F_TARGET)))
+    va, fa = BAND_V[0], seen[band][0]
+    pts = [(va, fa)]
+    v = va + (F_TARGET - fa) / K_EST
+    for _ in range(MAX_BRACKET_RUNS):
+        if not 0.0 < v < osc.vdd:
+            raise RuntimeError(f"wholeloop: band {band} does not reach {F_TARGET / 1e9} GHz in 0 to vdd")
+        lv = (v - V_TOL / 2, v + V_TOL / 2)
+        fs, fb_edges, windows = osc.run(band, lv, "bracket")
+        pts += list(zip(lv, fs))
+        if fs[0] < F_TARGET <= fs[1]:
+            vlock = lv[0] + (F_TARGET - fs[0]) * (lv[1] - lv[0]) / (fs[1] - fs[0])
+            return dict(band=band, vlock=float(vlock), bracket=(lv, fs), fb_edges=fb_edges,
+                        ck_edges=osc.ck_edges, windows=windows, points=sorted(pts), band_runs=seen)
+        # secant through the two points nearest the target that lie at least 0.5 mV apart
+        near = sorted(pts, key=lambda p: abs(p[1] - F_TARGET))
+        p0 = near[0]
+        p1 = next((p for p in near[1:] if abs(p[0] - p0[0]) >= 0.5e-3), None)
+        if p1 is None or p1[1] == p0[1]:
+            raise RuntimeError("wholeloop: no second point for a secant step")
+        k = (p1[1] - p0[1]) / (p1[0] - p0[0])
+        if k <= 0:
+            raise RuntimeError(f"wholeloop: band {band}: frequency does not rise with vctrl")
+        v = p0[0] + (F_TARGET - p0[1]) / k
+    raise RuntimeError(f"wholeloop: no {V_TOL * 1e3:.1f} mV bracket of the lock point after "
+                       f"{MAX_BRACKET_RUNS} bracketing runs")
+
+
+def write_lock_point(wd, lp, osc, t_search):
+    with open(wd / "lock_point.txt", "w") as fh:
+        fh.write(f"band {lp['band']} vctrl {lp['vlock']:.6f} V after {osc.n} oscillator runs "
+                 f"({osc.sim_s * 1e9:.1f} ns simulated, {t_search:.0f} s), time step {osc.dt:.2e} s\n")
+        fh.write("run band vctrl_v f_hz settled_ppm (second half against first half of the window)\n")
+        for n, b, v, f, d in osc.log:
+            fh.write(f"{n:3d} {b:4d} {v:.6f} {f:.6e} {d:+.1f}\n")
+
+
+def first_ref_edge(fb_edges):
+    """The first feedback edge of the bracketing run after T_REL_MIN (extrapolated at fref if none)."""
+    late = fb_edges[fb_edges > T_REL_MIN]
+    if len(late):
+        return float(late[0])
+    if not len(fb_edges):
+        raise RuntimeError("wholeloop: the oscillator run gave no fb edge")
+    return float(fb_edges[-1] + np.ceil((T_REL_MIN - fb_edges[-1]) * FREF) * TREF)
+
+
+def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offset=0.0):
+    """The whole loop from the lock point: reference edges at `rises`; returns the waveforms."""
+    t_end = rises[-1] + 0.5 * TREF
+    ref = clock_pwl("vref", "ref", rises, vdd, t_end)
+    # the PFD leaves reset 1 ns before the first reference edge (fb's last edge is 2 ns before it)
+    t_r = t_fb - 1e-9
+    rst = f"vrst rst_n 0 pwl(0 0 {t_r:.6e} 0 {t_r + 20e-12:.6e} {vdd})"
+    lines = controls(vdd, band, rst_n=rst, pump_en=1, ref=ref)
+    ics = ring_kick(vdd)
+    ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
+    d = deck(hdr, cells, lines, ics, t_end, ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], dt)
+    spice.run(d, wd / name, name, timeout=TIMEOUT)
+    w = np.loadtxt(wd / name / "out.txt")
+    return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5])
+
+
+def edge_errors(w, vdd, t_first):
+    """Per-reference-cycle fb - ref from the first reference edge on, and the ck count check."""
+    ref_e = measure.crossings(w["t"], w["ref"], vdd / 2)
+    fb_e = measure.crossings(w["t"], w["fb"], vdd / 2)
+    ck_e = measure.crossings(w["t"], w["ck"], vdd / 2)
+    ref_e = ref_e[ref_e >= t_first - 50e-12]
+    ref_e, err = measure.pair_edges(ref_e, fb_e)
+    counts = measure.ck_per_fb(ck_e, fb_e[fb_e >= t_first - TREF / 2])
+    return ref_e, err, counts
+
+
+def write_trace(wd, w, ref_e, err, name="lock_trace.csv"):
+    with open(wd / name, "w") as fh:
+        fh.write("cycle,t_s,phase_error_s,vctrl_v\n")
+        for k, (te, e) in enumerate(zip(ref_e, err), start=1):
+            fh.write(f"{k},{te:.6e},{e:.6e},{np.interp(te, w['t'], w['vctrl']):.6f}\n")
+    np.savetxt(wd / "vctrl_trace.txt", np.column_stack([w["t"][::10], w["vctrl"][::10]]),
+               header="t_s vctrl_v")
+
+
+def find_lock(corner, wd, dt):
+    hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
+    t0 = time.time()
+    osc = Oscillator(hdr, cells, vdd, wd, dt)
+    lp = lock_point(osc, corner)
+    write_lock_point(wd, lp, osc, time.time() - t0)
+    print(f"wholeloop: {corner}: band {lp['band']} vlock {lp['vlock']:.6f} V, {osc.n} oscillator "
+          f"runs, {time.time() - t0:.0f} s", file=sys.stderr)
+    return hdr, cells, vdd, lp, osc
+
+
+def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True) -> dict:
+    """One locked run from the lock point lp with the 10 ps start; its figures, or a raise."""
+    t_fb = first_ref_edge(lp["fb_edges"])
+    t_a = t_fb - START_ERR
+    rises = t_a + TREF * np.arange(CYCLES + 1)
+    t1 = time.time()
+    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, name, dt, c1_offset)
+    ref_e, err, counts = edge_errors(w, vdd, t_a)
+    if trace:
+        write_trace(wd, w, ref_e, err)
+    t_run = time.time() - t1
+    e0 = err[0]
+    m911 = measure.window_mean(err, 9, 11)
+    m2130 = measure.window_mean(err, 21, 30)
+    m3140 = measure.window_mean(err, 31, 40)
+    i0, i1 = np.searchsorted(w["t"], [ref_e[30], ref_e[30] + 10 * TREF])
+    tt, ii = w["t"][i0:i1], w["isup"][i0:i1]
+    # vsup's current is negative when it delivers power; the ideal iref source is fed from vdd too
+    p = -np.trapezoid(ii, tt) / (tt[-1] - tt[0]) * vdd
+    summary = (f"{corner}: band {lp['band']}, vlock {lp['vlock']:.6f} V, C1 offset {c1_offset * 1e3:+.2f} mV: "
+               f"start {e0 * 1e12:+.3f} ps, cycles 9-11 {m911 * 1e12:+.3f} ps, 21-30 "
+               f"{m2130 * 1e12:+.3f} ps, 31-40 {m3140 * 1e12:+.3f} ps; ck periods a fb period "
+               f"{min(counts)}-{max(counts)} over {len(counts)}; locked run {t_run:.0f} s, "
+               f"time step {dt:.2e} s")
+    with open(wd / "loop_summary.txt", "a") as fh:
+        fh.write(summary + "\n")
+    print(f"wholeloop: {summary}", file=sys.stderr)
+    if abs(e0 - START_ERR) > START_TOL:
+        raise RuntimeError(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
+                           f"{START_ERR * 1e12:+.0f} +- {START_TOL * 1e12:.0f} ps")
+    if not abs(m911) < 0.5 * abs(e0):
+        raise RuntimeError(f"wholeloop: the error did not halve by cycles 9-11 "
+                           f"({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there)")
+    if any(c != NDIV for c in counts):
+        raise RuntimeError(f"wholeloop: a feedback period does not hold {NDIV} ck periods: {counts}")
+    return dict(spe_ps=abs(m3140) * 1e12, spe_drift_ps=abs(m2130 - m3140) * 1e12, power_mw=p * 1e3)
+
+
+def run_loop(corner: str, wd: Path, dt: float = DT, c1_offset: float = 0.0) -> dict:
+    """The `loop` bench at one corner; raises unless the loop corrects its 10 ps start (FC-1)."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "loop_summary.txt").unlink(missing_ok=True)
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    return locked(corner, hdr, cells, vdd, lp, wd, "locked", dt, c1_offset)
+
+
+def run_dr5(corner: str, wd: Path, offsets_mv, dt: float = DT) -> dict:
+    """The design review's DR-5 run: one lock point, then the locked run with C1 started at each
+    offset (mV); spe_ps of each and its move from the first (give 0 first)."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "loop_summary.txt").unlink(missing_ok=True)
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    out, base = {}, None
+    for mv in offsets_mv:
+        tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
+        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", dt, mv * 1e-3, trace=base is None)
+        out[f"spe_ps_c1_{tag}"] = r["spe_ps"]
+        out[f"spe_drift_ps_c1_{tag}"] = r["spe_drift_ps"]
+        if base is None:
+            base = r["spe_ps"]
+        else:
+            out[f"spe_move_ps_c1_{tag}"] = r["spe_ps"] - base
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# step: parameters measured at the corner for the model, and the comparison
+
+
+K_SPAN = 0.06          # V: the lock-point runs' points within this of vlock give the local gain
+VCO_SPAN = 0.1          # V: the model's oscillator line reaches this far each side of vlock
+PUMP_PARTS = ("lo", "hi")   # benches/pump.py's sweep over 0.15-0.55 V, the step's vctrl excursion
+
+
+def kvco_local(lp):
+    """Least-squares slope of f(vctrl) through the lock band's search points near vlock (Hz/V)."""
+    pts = np.array([p for p in lp["points"] if abs(p[0] - lp["vlock"]) <= K_SPAN])
+    if len(pts) < 3 or np.ptp(pts[:, 0]) < 5e-3:
+        raise RuntimeError(f"wholeloop: the search points near vlock span {np.ptp(pts[:, 0]) * 1e3:.2f} mV: "
+                           "too little for the oscillator gain")
+    return float(np.polyfit(pts[:, 0], pts[:, 1], 1)[0])
+
+
+def div_delay(ck_edges, fb_edges):
+    """ck rising edge to the fb rising edge it makes, median over the bracketing run's fb edges."""
+    d = []
+    for f in fb_edges[fb_edges > T_SETTLE]:
+        before = ck_edges[ck_edges < f]
+        if len(before):
+            d.append(f - before[-1])
+    if len(d) < 2:
+        raise RuntimeError("wholeloop: no fb edge to read the divider delay from")
+    return float(np.median(d))
+
+
+LF_ELEMS = {"r_ohm": ("r.xlf.r1", "resistance"), "c1_f": ("c.xlf.c1", "capacitance"),
+            "c2_f": ("c.xlf.c2", "capacitance")}
+
+
+def lf_values(hdr, cells, wd):
+    """R, C1, C2 of the lf instance as ngspice sets them at this corner (res_scale, cap_scale)."""
+    d = "\n".join(["petring lf values", hdr, cells, "ilf 0 lfo dc 0", "xlf lfo 0 lf",
+                    "rlfdc lfo 0 1e12", ".control", "op",
+                    "print " + " ".join(f"@{e}[{q}]" for e, q in LF_ELEMS.values()),
+                    ".endc", ".end"]) + "\n"
+    log = spice.run(d, wd / "lf", "lf", timeout=TIMEOUT)
+    out = {}
+    for key, (e, q) in LF_ELEMS.items():
+        m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(e), q), log, re.I)
+        if not m:
+            raise RuntimeError(f"wholeloop: lf {e} not printed by ngspice")
+        out[key] = float(m.group(1))
+    return out
+
+
+def pump_table(hdr, cells, vdd, wd):
+    """Iup, Idn at code 8 against the output over 0.15-0.55 V (benches/pump.py's deck and reader)."""
+    import pump
+    spice.run(pump.dc_deck(hdr, cells, vdd, only=PUMP_PARTS), wd / "pump", "pump", timeout=TIMEOUT)
+    parts = [pump._part(wd / "pump", "lo", pump.MID, pump.CORE[0]),
+             pump._part(wd / "pump", "hi", pump.MID, pump.CORE[1])]
+    if any(x is None for x in parts):
+        raise RuntimeError(f"wholeloop: the pump sweep over {pump.CORE[0]}-{pump.CORE[1]} V did not complete")
+    raw = np.vstack([parts[0][::-1], parts[1][1:]])          # ascending, the middle point once
+    if np.any(np.diff(raw[:, 0]) <= 0):
+        raise RuntimeError("wholeloop: the pump sweep's points are not ascending")
+    # columns as benches/pump.py writes them: out, Iup (UP alone on), out, Iup - Idn (both on)
+    return {"vout_v": [float(x) for x in raw[:, 0]], "iup_a": [float(x) for x in raw[:, 1]],
+            "idn_a": [float(x) for x in raw[:, 1] - raw[:, 3]]}
+
+
+def pfd_reset(corner, hdr, cells, wd):
+    """The coincident UP/DN pulse at zero offset (benches/pfd_char.py's sweep, one cycle)."""
+    import pfd_char
+    rows, _, _ = pfd_char.sweep(corner, None, [0.0], wd / "pfd", "pfd", hdr=hdr, cells=cells)
+    r = rows[0]
+    if not (np.isfinite(r["up"]) and np.isfinite(r["dn"])):
+        raise RuntimeError("wholeloop: pfd: no coincident pulse at zero offset")
+    return 0.5 * (r["up"] + r["dn"])
+
+
+def v2i_pole(hdr, cells, vdd, band, vlock, wd):
+    """Lowest -3 dB frequency of vctrl -> ictl at the lock band and vlock (benches/vco.py's AC deck,
+    its band-8 pins set to the lock band)."""
+    import vco
+    d = vco.ac_deck(hdr, cells, vdd, (vlock,))
+    for i in range(4):
+        old = f"vb{i} b{i} 0 {vdd if i == 3 else 0}"
+        if old not in d:
+            raise RuntimeError(f"wholeloop: benches/vco.py's AC deck has no line '{old}'")
+        d = d.replace(old, f"vb{i} b{i} 0 {vdd if (band >> i) & 1 else 0}")
+    spice.run(d, wd / "v2i", "v2i", timeout=TIMEOUT)
+    return vco.pole_hz(wd / "v2i" / "ac0.txt")
+
+
+def step_params(corner, hdr, cells, vdd, lp, wd):
+    """The model's reduced parameter set (model/README.md), measured here at this corner."""
+    k = kvco_local(lp)
+    vl = lp["vlock"]
+    vv = [vl - VCO_SPAN, vl, vl + VCO_SPAN]
+    return {
+        "corner": corner, "vdd": vdd, "fref_hz": FREF,
+        "run": f"benches/wholeloop.py step, {corner}: the lock band as a line through the lock point "
+               f"with the gain of the search points within {K_SPAN * 1e3:.0f} mV",
+        "vco": {"band": lp["band"], "vctrl_v": vv, "f_hz": [[F_TARGET + k * (v - vl) for v in vv]]},
+        "pump": pump_table(hdr, cells, vdd, wd),
+        "lf": lf_values(hdr, cells, wd),
+        "pfd": {"reset_s": pfd_reset(corner, hdr, cells, wd)},
+        "div": {"delay_s": div_delay(lp["ck_edges"], lp["fb_edges"])},
+        "v2i": {"pole_hz": v2i_pole(hdr, cells, vdd, lp["band"], vl, wd)},
+    }
+
+
+def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
+    """The `step` bench at one corner: the transistor loop's answer to a 100 ps reference step
+    against the model's on parameters measured here; error_pct and the parts of the comparison."""
+    from model.step import step_response
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    t_start = time.time()
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    t1 = time.time()
+    params = step_params(corner, hdr, cells, vdd, lp, wd)
+    (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    t2 = time.time()
+    t_fb = first_ref_edge(lp["fb_edges"])
+    k = np.arange(STEP_PRE + CYCLES)
+    rises = t_fb + TREF * k + np.where(k >= STEP_PRE, STEP, 0.0)   # reference late from the step on
+    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "step", dt)
+    ref_e, err, counts = edge_errors(w, vdd, t_fb)
+    write_trace(wd, w, ref_e, err, "step_trace.csv")
+    t3 = time.time()
+    if any(c != NDIV for c in counts):
+        raise RuntimeError(f"wholeloop: a feedback period does not hold {NDIV} ck periods: {counts}")
+    if len(err) < STEP_PRE + CYCLES or np.isnan(err[:STEP_PRE + CYCLES]).any():
+        raise RuntimeError("wholeloop: step run: a reference edge without its fb edge")
+    e_pre = measure.window_mean(err, 1, STEP_PRE)
+    tr = err[STEP_PRE:STEP_PRE + CYCLES] - e_pre
+    m = step_response(params, 0, lp["vlock"], n_div=NDIV, step_s=STEP, cycles=CYCLES, full=True)
+    mo = np.asarray(m["errors"]) - m["e0"]
+    diff = mo - tr
+    err_pct = float(np.max(np.abs(diff)) / STEP * 100)
+    with open(wd / "step_compare.csv", "w") as fh:
+        fh.write("cycle,transistor_s,model_s,difference_s\n")
+        for i, (a, b_) in enumerate(zip(tr, mo), start=1):
+            fh.write(f"{i},{a:.6e},{b_:.6e},{b_ - a:.6e}\n")
+    summary = (f"reference stepped {STEP * 1e12:.0f} ps late after {STEP_PRE} locked cycles; "
+               f"transistor error before the step {e_pre * 1e12:+.3f} ps, model static error "
+               f"{m['e0'] * 1e12:+.3f} ps; first cycle {tr[0] * 1e12:+.2f} / {mo[0] * 1e12:+.2f} ps "
+               f"(transistor / model); worst difference at cycle {int(np.argmax(np.abs(diff))) + 1}; "
+               f"Kvco {kvco_local(lp) / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
+               f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
+               f"{params['div']['delay_s'] * 1e12:.1f} ps; search {t1 - t_start:.0f} s, parameters "
+               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {dt:.2e} s")
+    (wd / "step_summary.txt").write_text(summary + "\n")
+    print(f"wholeloop: {corner}: {summary}", file=sys.stderr)
+    return dict(error_pct=err_pct, first_cycle_ps=float(tr[0] * 1e12),
+                worst_cycle=int(np.argmax(np.abs(diff))) + 1)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("bench", choices=["loop", "step"])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--workdir", default=None)
+    ap.add_argument("--dt", type=float, default=DT)
+    ap.add_argument("--c1-offset-mv", type=float, nargs="+", default=[0.0],
+                    help="C1's start off the lock point; several values: one search, a locked run "
+                         "for each, and the moves of spe_ps from the first (DR-5: 0 2 -2)")
+    args = ap.parse_args()
+    wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
+    if args.bench == "loop" and len(args.c1_offset_mv) > 1:
+        r = run_dr5(args.corner, wd, args.c1_offset_mv, args.dt)
+    elif args.bench == "loop":
+        r = run_loop(args.corner, wd, args.dt, args.c1_offset_mv[0] * 1e-3)
+    else:
+        r = run_step(args.corner, wd, args.dt)
+    for k, v in r.items():
+        print(f"{k} = {v:.4f}")
+
+
+if __name__ == "__main__":
+    main()

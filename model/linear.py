@@ -1,0 +1,86 @@
+"""The small-signal loop for each mode after trim: loop bandwidth fc and phase margin.
+
+For mode N (6, 7, 8), as the logic leaves the loop:
+  band   the search's choice: f(band, vmid) nearest N fref (DR-2)
+  vlock  f(band, vlock) = N fref on that band's table
+  Kvco   the slope of the table at vlock (Hz/V)
+  Icp    (Iup + Idn)/2 at vlock, scaled to the trim code table[band] (DR-1)
+  Z(s)   R in series with C1, C2 across:  Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2)))
+  L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Tref/2) * exp(-s t_div) / (1 + s/(2 pi f_v2i))
+with exp(-s Tref/2) the PFD's sampling delay, t_div the divider's delay (ck edge to fb edge, a plain
+delay in the loop) and f_v2i the V-to-I pole (second review, case 1).
+fc is the unity-gain frequency of |L| (it falls monotonically), pm = 180 + angle L(j 2 pi fc).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model.loop import lock_vctrl, search_band
+from model.params import load
+
+MODES = (6, 7, 8)
+
+
+def open_loop(s, icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
+    """L(s) as above (s may be an array)."""
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    lag = 1.0 if math.isinf(f_v2i) else 1.0 / (1 + s / (2 * math.pi * f_v2i))
+    return icp / (2 * math.pi) * z * 2 * math.pi * kvco / (n * s) * np.exp(-s * (tref / 2 + t_div)) * lag
+
+
+def phase_deg(f, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
+    """Angle of L(j 2 pi f) in degrees, unwrapped: -180 + zero - pole - delays - V-to-I pole."""
+    w = 2 * math.pi * f
+    cs = c1 * c2 / (c1 + c2)
+    a = -math.pi + math.atan(w * r * c1) - math.atan(w * r * cs) - w * (tref / 2 + t_div)
+    if not math.isinf(f_v2i):
+        a -= math.atan(f / f_v2i)
+    return math.degrees(a)
+
+
+def fc_pm(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
+    """(fc in Hz, pm in degrees) of L."""
+    def lg(f):
+        return math.log(abs(open_loop(2j * math.pi * f, icp, kvco, n, r, c1, c2, tref, t_div, f_v2i)))
+    fc = math.exp(brentq(lambda lf: lg(math.exp(lf)), math.log(1e3), math.log(1e10), xtol=1e-12))
+    return fc, 180.0 + phase_deg(fc, r, c1, c2, tref, t_div, f_v2i)
+
+
+def loop_figures(params) -> list[dict]:
+    """For each mode: {mode, band, vctrl, kvco_hz_per_v, icp_a, code, bw_hz, pm_deg}.
+    Raises ValueError when the chosen band cannot reach N fref inside its table."""
+    p = load(params)
+    out = []
+    for n in MODES:
+        band = search_band(p, n)
+        v = lock_vctrl(p, band, n)
+        if v is None:
+            raise ValueError(f"mode /{n}: band {band} does not reach {n * p.fref_hz / 1e9:.3f} GHz "
+                             f"in its table")
+        code = p.trim_code(band)
+        icp = 0.5 * float(p.iup_a(v, code) + p.idn_a(v, code))
+        kv = p.kvco(band, v)
+        fc, pm = fc_pm(icp, kv, n, p.r_ohm, p.c1_f, p.c2_f, 1 / p.fref_hz, p.div_delay_s,
+                       p.v2i_pole_hz)
+        out.append(dict(mode=n, band=band, vctrl=v, kvco_hz_per_v=kv, icp_a=icp, code=code,
+                        bw_hz=fc, pm_deg=pm))
+    return out
+
+
+def main(argv=None):
+    """python3 -m model.linear PARAMS.json: the small-signal figures of each mode."""
+    import argparse
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("params")
+    a = ap.parse_args(argv)
+    for r in loop_figures(a.params):
+        print(f"/{r['mode']}: band {r['band']:2d} code {r['code']:2d} vctrl {r['vctrl']:.4f} V "
+              f"Kvco {r['kvco_hz_per_v'] / 1e9:.3f} GHz/V Icp {r['icp_a'] * 1e6:.1f} uA "
+              f"fc {r['bw_hz'] / 1e6:.2f} MHz pm {r['pm_deg']:.1f} deg")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,367 @@
+"""The edge-by-edge loop: reference, PFD, pump, filter, V-to-I pole, oscillator and divider.
+
+State between edges (SI units):
+  v2  vctrl, the pump output, across C2
+  v1  the voltage on C1, behind R
+  vl  the oscillator's control after the V-to-I pole:  dvl/dt = wv (v2 - vl),  wv = 2 pi f_v2i
+  th  the oscillator's phase in ck cycles:            dth/dt = f(band, clamp(vl, 0, vdd))
+
+  C2 dv2/dt = i - (v2 - v1)/R,   C1 dv1/dt = (v2 - v1)/R,
+with i the pump current, constant between two events. The linear part dx/dt = A x + B i is solved
+exactly on its eigenvectors: the charge mode (lambda 0: v2 = v1 = vl), the filter's pole
+(lambda = -p, p = (C1 + C2)/(R C1 C2)) and the V-to-I pole (lambda = -wv); the phase is the integral
+of f(vl(t)) with vl(t) in closed form, by Gauss-Legendre quadrature, and a divider edge is the root
+of th(t) = the count's end (safeguarded Newton). No fine time steps: an interval ends at the next
+event (reference edge, feedback edge, end of the PFD reset, end of the run) or after Tref/8, and
+while a pump current flows after the time in which it would move vctrl by 10 mV (the pump current is
+re-read from its table at the interval's start, so it follows vctrl near the rails, FC-8).
+
+Events:
+  reference edges at k/fref (+ a step for k >= step_k);
+  the PFD: a reference edge sets UP, a feedback edge sets DN; when both are set, both stay on for
+    reset_s after the later edge and then clear (both currents flow during the reset: the pump's
+    mismatch acts there). An edge that arrives while its own side is set or during the reset is lost,
+    as in the flip-flop PFD. The pair's offset e = t_fb - t_ref is the phase error of that reference
+    edge; `near` for it is  -near_lo <= e <= near_hi  (registered at the reference edge; a feedback
+    edge later than near_hi reads not near);
+  pump: i = UP Iup(v2) - DN Idn(v2) from the tables (scaled to the trim code); pump_en = 0 opens both
+    switches (i = 0); pre = 1 holds v2 = v1 = vmid;
+  divider: an edge leaves fb div.delay_s after the oscillator's phase crosses the end of the count of
+    N ck cycles; a new N is taken at the terminal count; div_rst_n = 0 holds fb low and clears the
+    count (a count of N starts at the release).
+Deterministic: nothing is random (the seed of the Plant only places the initial phase).
+"""
+from __future__ import annotations
+
+import math
+from collections import deque
+
+import numpy as np
+
+from model.params import DEFAULT_CODE, Params, load
+
+GL_X, GL_W = np.polynomial.legendre.leggauss(6)
+DV_MAX = 10e-3          # V: a pump current is re-read at least every 10 mV of vctrl
+SUBSTEPS = 8            # intervals a reference period at least
+T_EPS = 1e-18           # s: events closer than this are one instant
+
+
+class Loop:
+    """The loop at one band, trim code and divide ratio; controls may change between runs."""
+
+    def __init__(self, params, band: int, n_div: int = 8, code: int = DEFAULT_CODE, v0=None,
+                 t0: float = 0.0):
+        self.p = p = load(params)
+        self.band, self.code, self.n = int(band), int(code), int(n_div)
+        self.n_next = None
+        self.pump_en, self.pre, self.bias_en, self.div_run = True, False, True, True
+        self.tref = 1.0 / p.fref_hz
+        # ---- the filter and the V-to-I pole on their eigenvectors ----
+        r, c1, c2 = p.r_ohm, p.c1_f, p.c2_f
+        wv = 2 * math.pi * p.v2i_pole_hz
+        pf = (c1 + c2) / (r * c1 * c2)
+        if abs(wv - pf) < 1e-3 * pf:          # equal poles: move the V-to-I pole by 0.1 % (not met yet)
+            wv = pf * 1.001
+        self.A = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                           [1 / (r * c1), -1 / (r * c1), 0.0],
+                           [wv, 0.0, -wv]])
+        self.B = np.array([1 / c2, 0.0, 0.0])
+        self.lam = np.array([0.0, -pf, -wv])
+        self.V = np.array([[1.0, c1, 0.0],
+                           [1.0, -c2, 0.0],
+                           [1.0, wv * c1 / (wv - pf), 1.0]])
+        self.Vi = np.linalg.inv(self.V)
+        self.VB = self.Vi @ self.B
+        # ---- state ----
+        v0 = p.vmid_v if v0 is None else float(v0)
+        if v0 is None:
+            raise ValueError("Loop: no starting vctrl and no vmid_v in the parameter file")
+        self.t = float(t0)
+        self.x = np.array([v0, v0, v0])
+        self.th = 0.0
+        self.th_next = float(self.n)
+        self.fbq: deque = deque()
+        self.hold = None                  # offset of a forced fb (test hook), s
+        self.hold_k = 0                   # its next reference edge
+        self.fb_stopped = False
+        self.t_release = None             # last release of `settle` (None: settle = 1 or no drift)
+        # ---- reference ----
+        self.ref_k = max(0, math.ceil(self.t * self.p.fref_hz - 1e-9))
+        self.step_k, self.step_s = None, 0.0
+        # ---- PFD ----
+        self.up = self.dn = False
+        self.reset_until = None
+        self.t_dn = None
+        self.pair_k = None                # index of the reference edge waiting for its fb
+        # ---- records ----
+        self.ref_t: list = []             # reference edge times
+        self.err: list = []               # fb - ref of each reference edge's pair (nan: none)
+        self.near_rec: list = []          # near of each reference edge (None: not decided yet)
+        self.v_at_ref: list = []          # vctrl at each reference edge
+        self.fb_t: list = []              # fb edges that left the divider (or the hook)
+        self.n_at_ref: list = []
+        self.vmin = self.vmax = v0        # range of vctrl seen at the ends of the intervals
+
+    # ---------------------------------------------------------------- reference
+    def ref_time(self, k: int) -> float:
+        t = k * self.tref
+        if self.step_k is not None and k >= self.step_k:
+            t += self.step_s
+        return t
+
+    # ---------------------------------------------------------------- closed forms
+    def _modal(self, i):
+        return self.Vi @ self.x, self.VB * i
+
+    def _states(self, s, z0, u):
+        """x at times s (array, from the interval's start) for pump current u (modal)."""
+        s = np.atleast_1d(s)
+        e = np.exp(np.outer(s, self.lam))
+        phi = np.empty_like(e)
+        phi[:, 0] = s
+        phi[:, 1:] = np.expm1(np.outer(s, self.lam[1:])) / self.lam[1:]
+        z = e * z0 + phi * u
+        return z @ self.V.T
+
+    def _freq(self, vl, s=0.0):
+        """f(band, vl) at times s after the interval's start; after a release of `settle` the
+        ictl drift of the parameter file, if it gives one: f (1 + d (1 - exp(-(t - t_rel)/tau)))."""
+        if not self.bias_en:
+            return np.zeros_like(vl)
+        f = self.p.f_hz(self.band, vl)
+        if self.t_release is not None and self.p.settle_step:
+            age = self.t - self.t_release + np.asarray(s)
+            f = f * (1.0 + self.p.settle_step * -np.expm1(-age / self.p.settle_tau_s))
+        return f
+
+    def _dtheta(self, s, z0, u):
+        """Phase advance (ck cycles) over [0, s] of the interval."""
+        if s <= 0:
+            return 0.0
+        nodes = 0.5 * s * (GL_X + 1.0)
+        vl = self._states(nodes, z0, u)[:, 2]
+        return 0.5 * s * float(GL_W @ self._freq(vl, nodes))
+
+    def _crossing(self, h, z0, u, target):
+        """Time s in (0, h] at which the phase advance reaches target (it does by h)."""
+        lo, hi = 0.0, h
+        f0 = float(self._freq(self._states(0.0, z0, u)[:, 2])[0])
+        s = min(max(target / f0, 0.0), h) if f0 > 0 else 0.5 * h
+        for _ in range(60):
+            g = self._dtheta(s, z0, u) - target
+            if g > 0:
+                hi = s
+            else:
+                lo = s
+            if abs(g) < 1e-12 or hi - lo < 1e-17:
+                break
+            fs = float(self._freq(self._states(s, z0, u)[:, 2], s)[0])
+            sn = s - g / fs if fs > 0 else 0.5 * (lo + hi)
+            s = sn if lo < sn < hi else 0.5 * (lo + hi)
+        return s
+
+    # ---------------------------------------------------------------- pump
+    def current(self) -> float:
+        if self.pre or not self.pump_en or not self.bias_en:
+            return 0.0
+        v = self.x[0]
+        i = 0.0
+        if self.up:
+            i += float(self.p.iup_a(v, self.code))
+        if self.dn:
+            i -= float(self.p.idn_a(v, self.code))
+        return i
+
+    # ---------------------------------------------------------------- events
+    def _next_fb(self) -> float:
+        if self.fb_stopped:
+            return math.inf
+        if self.hold is not None:
+            return self.ref_time(self.hold_k) + self.hold
+        return self.fbq[0] if self.fbq else math.inf
+
+    def set_hold(self, offset):
+        """Test hook: fb forced to every reference edge + offset from now on (None: the divider)."""
+        self.fbq.clear()
+        if offset is None:
+            self.hold = None
+            self.th_next = self.th + self.n           # the divider counts on from here
+            return
+        self.hold = float(offset)
+        k = math.floor((self.t - self.hold) / self.tref) - 1
+        while self.ref_time(k) + self.hold <= self.t + T_EPS:
+            k += 1
+        self.hold_k = k
+
+    def _ref_edge(self, t):
+        self.ref_k += 1
+        self.ref_t.append(t)
+        self.v_at_ref.append(float(self.x[0]))
+        self.n_at_ref.append(self.n)
+        self.err.append(math.nan)
+        self.near_rec.append(None)
+        idx = len(self.ref_t) - 1
+        if self.reset_until is not None or self.up:
+            self.near_rec[idx] = False        # edge lost: no pair for it
+            return
+        self.up = True
+        if self.dn:                           # fb came first: the pair closes now
+            e = self.t_dn - t
+            self._close(idx, e, t)
+        else:
+            self.pair_k = idx
+
+    def _fb_edge(self, t):
+        self.fb_t.append(t)
+        if self.reset_until is not None or self.dn:
+            return                            # edge lost
+        self.dn, self.t_dn = True, t
+        if self.up and self.pair_k is not None:
+            idx = self.pair_k
+            self._close(idx, t - self.ref_t[idx], t)
+
+    def _close(self, idx, e, t):
+        self.err[idx] = e
+        lo, hi = self.p.near_lo_s, self.p.near_hi_s
+        self.near_rec[idx] = bool(lo is not None and hi is not None and -lo <= e <= hi)
+        self.pair_k = None
+        self.reset_until = t + self.p.reset_s
+
+    def _end_reset(self):
+        self.up = self.dn = False
+        self.reset_until = None
+
+    # ---------------------------------------------------------------- run
+    def run_until(self, t_end: float):
+        """Advance the loop to t_end; every event at or before t_end is processed."""
+        while True:
+            # events due now
+            while True:
+                if self.reset_until is not None and self.reset_until <= self.t + T_EPS:
+                    self._end_reset()
+                    continue
+                tr = self.ref_time(self.ref_k)
+                if tr <= self.t + T_EPS:
+                    self._ref_edge(tr)
+                    continue
+                tf = self._next_fb()
+                if tf <= self.t + T_EPS:
+                    if self.hold is not None:
+                        self.hold_k += 1
+                    else:
+                        self.fbq.popleft()
+                    self._fb_edge(tf)
+                    continue
+                break
+            if self.t >= t_end - T_EPS:
+                return
+            if self.pre:
+                vm = self.p.vmid_v
+                self.x[0] = self.x[1] = vm
+            i = self.current()
+            h = self.tref / SUBSTEPS
+            if i != 0.0:
+                h = min(h, DV_MAX * self.p.c2_f / abs(i))
+            te = min(self.t + h, t_end, self.ref_time(self.ref_k), self._next_fb(),
+                     self.reset_until if self.reset_until is not None else math.inf)
+            z0, u = self._modal(i)
+            # the divider: does the phase reach the end of the count inside the interval?
+            counting = self.div_run and self.bias_en
+            while True:
+                h = te - self.t
+                dth = self._dtheta(h, z0, u)
+                if counting and self.th + dth >= self.th_next:
+                    s = self._crossing(h, z0, u, self.th_next - self.th)
+                    tc = self.t + s
+                    if self.hold is None and not self.fb_stopped:
+                        self.fbq.append(tc + self.p.div_delay_s)
+                    if self.n_next is not None:       # new ratio at the terminal count
+                        self.n, self.n_next = self.n_next, None
+                    th_c = self.th_next
+                    self.th_next += self.n
+                    if tc + self.p.div_delay_s < te:
+                        te = tc + self.p.div_delay_s
+                    # the phase at te, from the crossing on
+                    dth = (th_c - self.th) + self._dtheta(te - self.t, z0, u) - self._dtheta(s, z0, u)
+                    if self.th + dth >= self.th_next:     # a second count inside (not expected)
+                        continue
+                break
+            self.x = self._states(te - self.t, z0, u)[0]
+            self.vmin, self.vmax = min(self.vmin, self.x[0]), max(self.vmax, self.x[0])
+            self.th += dth
+            self.t = te
+
+    # ---------------------------------------------------------------- controls
+    def set_ratio(self, n: int):
+        """A new divide ratio, taken at the next terminal count (at once while the divider is held)."""
+        if not self.div_run:
+            self.n = int(n)
+            self.th_next = self.th + self.n
+        else:
+            self.n_next = int(n)
+
+    def set_settle(self, settle: bool):
+        """settle = 1 shorts the band DAC's filter resistor; its release starts the ictl drift."""
+        if settle:
+            self.t_release = None
+        elif self.t_release is None:
+            self.t_release = self.t
+
+    def set_div_run(self, run: bool):
+        if run and not self.div_run:
+            if self.n_next is not None:
+                self.n, self.n_next = self.n_next, None
+            self.th_next = self.th + self.n
+        if not run:
+            self.fbq.clear()
+        self.div_run = bool(run)
+
+    def align(self, e0: float = 0.0):
+        """Place the divider so that fb's next edge comes e0 after the next reference edge, with the
+        oscillator at its present control (exact when the loop rests: vl constant)."""
+        t1 = self.ref_time(self.ref_k) + e0 - self.p.div_delay_s
+        if t1 < self.t:
+            raise ValueError("Loop.align: that edge would be in the past; start the loop earlier")
+        f = float(self._freq(np.array([self.x[2]]))[0])
+        self.th_next = self.th + f * (t1 - self.t)
+        self.fbq.clear()
+
+    # ---------------------------------------------------------------- records
+    def errors(self) -> np.ndarray:
+        return np.array(self.err)
+
+    def near_now(self) -> bool:
+        """near as registered at the last reference edge whose pair is decided by now: a pair still
+        open at ref + near_hi reads not near; before that the register holds the previous value."""
+        for i in range(len(self.ref_t) - 1, -1, -1):
+            n = self.near_rec[i]
+            if n is not None:
+                return n
+            hi = self.p.near_hi_s or 0.0
+            if self.t > self.ref_t[i] + hi:
+                return False
+        return False
+
+    def last_error(self) -> float:
+        """fb - ref of the last reference edge whose pair has closed (nan before the first)."""
+        for e in reversed(self.err):
+            if not math.isnan(e):
+                return e
+        return math.nan
+
+    @property
+    def vctrl(self) -> float:
+        return float(self.x[0])
+
+
+def lock_vctrl(p: Params, band: int, n_div: int) -> float | None:
+    """Control voltage at which `band` gives n_div * fref (None if the band cannot reach it)."""
+    return p.v_for_f(band, n_div * p.fref_hz)
+
+
+def search_band(p: Params, n_div: int) -> int:
+    """The band the search ends on: f at vmid nearest n_div * fref (DR-2: nearest, never the
+    highest not above)."""
+    vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
+    target = n_div * p.fref_hz
+    return int(np.argmin([abs(p.f_hz(b, vm) - target) for b in range(p.n_bands)]))

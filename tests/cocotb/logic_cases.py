@@ -1,0 +1,497 @@
+"""The logic's cocotb bench: petring_logic closed around the loop model's plant, in Icarus and in
+Verilator (run by tests/cocotb/run.py; benches/logic.py counts the failures).
+
+Every case asserts a figure and reports it (harness.report). The band tables are
+tests/cases/params_<corner>.json, written by `make cases` from the transistor benches; a case whose
+file is missing fails. Limits: cold lock within 3 us of reset release, relock within 1.5 us of the
+mode write, loss of lock within 1 us of fb stopping (petring specification, "Binding rows";
+architecture, "Budgets"; design review DR-2, DR-3, DR-4).
+"""
+from __future__ import annotations
+
+import math
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (A_BAND, A_CONTROL, A_COUNT, A_ICP, A_MODE, A_STATUS, A_TRIM, CTRL_BAND_OVR,
+                     CTRL_ICP_OVR, CTRL_START, RATIO, SEQ_SEARCH, ST_BADMODE, ST_BUSY, ST_LOCK,
+                     TREF_PS, Rig, load_params, nearest_bands, pin_int, report, scaled, vmid_f)
+
+SIM = os.environ.get("PETRING_SIM", "")
+COLD_LOCK_PS = 3_000_000
+RELOCK_PS = 1_500_000
+LOL_PS = 1_000_000
+CLK_CAL_PS = 2 * TREF_PS
+
+OUTPUTS = ("clk_cal", "band", "icp", "sel", "pre", "pump_en", "bias_en", "settle", "div_rst_n",
+           "lock", "lol", "cal_fail", "busy", "reg_rdata")
+
+
+def window_s(params):
+    return max(params["pfd"]["near_lo_s"], params["pfd"]["near_hi_s"])
+
+
+async def cold_lock(rig, limit_ps=COLD_LOCK_PS + 1_000_000):
+    """Reset, release, wait for lock. Returns (lock time from release in ps or None, |error| s)."""
+    await rig.reset()
+    t = await rig.wait_for("lock", 1, limit_ps)
+    if t is None:
+        return None, math.nan
+    return t - rig.release_ps, rig.error_at(t)
+
+
+async def relock(rig, mode, limit_ps=RELOCK_PS + 1_000_000):
+    """Write MODE; returns (relock time ps or None, |error| at lock s, lock fell within one clk_cal).
+    rig.last_split holds (preset and search, close to lock) in ps."""
+    t_w = await rig.write(A_MODE, mode)
+    await Timer(3 * CLK_CAL_PS, unit="ps")
+    i = rig.rec.index(t_w + CLK_CAL_PS + TREF_PS)   # first read after the edge that follows the write
+    fell = rig.rec.pins["lock"][i] == 0
+    t = await rig.wait_for("lock", 1, limit_ps)
+    if t is None:
+        return None, math.nan, fell
+    t_close = rig.rec.first("pump_en", 1, after_ps=t_w + 2 * CLK_CAL_PS)
+    rig.last_split = (t_close - t_w, t - t_close)
+    return t - t_w, rig.error_at(t), fell
+
+
+def band_ok(rig, params, n_div):
+    ok_bands, _ = nearest_bands(params, n_div)
+    return rig.rec.pins["band"][-1] in ok_bands, ok_bands
+
+
+# ---------------------------------------------------------------- reset (Icarus: four-state)
+@cocotb.test(skip=(SIM != "icarus"))
+async def reset_no_x(dut):
+    """After reset is asserted no output is X or Z, in reset and through a cold start."""
+    p = load_params("tt")
+    dut.rst_n.value = 0
+    dut.ref_clk.value = 0
+    await Timer(1, unit="ps")
+    bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+    rig = Rig(dut, p)
+    checked = 0
+
+    def watch(r, pins):
+        nonlocal checked
+        for n in OUTPUTS:
+            if not getattr(dut, n).value.is_resolvable:
+                bad.append(f"{n} at {r.now_ps()} ps")
+        checked += 1
+    rig.observers.append(watch)
+    await rig.reset()
+    await Timer(2_500_000, unit="ps")
+    rig.stop()
+    report("reset_no_x", not bad and checked > 1000,
+           f"{len(OUTPUTS)} outputs checked at {checked} reference periods from reset: "
+           + (f"unknown: {bad[:5]}" if bad else "no X or Z"))
+
+
+# ---------------------------------------------------------------- cold start at each corner
+async def _cold(dut, corner):
+    p = load_params(corner)
+    rig = Rig(dut, p)
+    t, err = await cold_lock(rig)
+    rig.stop()
+    okb, bands = band_ok(rig, p, 8)
+    w = window_s(p)
+    ok = t is not None and t <= COLD_LOCK_PS and err <= w and okb and rig.rec.pins["cal_fail"][-1] == 0
+    report(f"cold_start_{corner}", ok,
+           f"lock {t / 1e6 if t else float('nan'):.3f} us after reset (limit 3), |phase error| over "
+           f"the 16 edges before lock {err * 1e12:.1f} ps (near window {w * 1e12:.0f} ps), band "
+           f"{rig.rec.pins['band'][-1]} (nearest {bands})")
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await _cold(dut, "tt")
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    await _cold(dut, "ss")
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    await _cold(dut, "ff")
+
+
+# ---------------------------------------------------------------- the six mode changes
+SIX = ((2, 0), (0, 1), (1, 2), (2, 1), (1, 0), (0, 2))   # 8->6, 6->7, 7->8, 8->7, 7->6, 6->8
+
+
+async def _six(dut, corner):
+    p = load_params(corner)
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    figs, ok = [], t is not None
+    for old, new in SIX:
+        if not ok:
+            break
+        tr, err, fell = await relock(rig, new)
+        okb, bands = band_ok(rig, p, RATIO[new])
+        this = (tr is not None and tr <= RELOCK_PS and fell and err <= window_s(p) and okb
+                and pin_int(dut.sel, "sel") == new)
+        ok = ok and this
+        split = (f" (preset+search {rig.last_split[0] / 1e3:.0f} ns, close to lock "
+                 f"{rig.last_split[1] / 1e3:.0f} ns)") if tr else ""
+        figs.append(f"{RATIO[old]}->{RATIO[new]} {tr / 1e6 if tr else float('nan'):.3f} us{split} "
+                    f"band {rig.rec.pins['band'][-1]} err {err * 1e12:.1f} ps"
+                    + ("" if this else " (FAIL)"))
+    rig.stop()
+    report(f"mode_changes_{corner}", ok, "relock (limit 1.5 us): " + "; ".join(figs)
+           if figs else "no cold lock")
+
+
+@cocotb.test()
+async def mode_changes_tt(dut):
+    await _six(dut, "tt")
+
+
+@cocotb.test()
+async def mode_changes_ss(dut):
+    await _six(dut, "ss")
+
+
+@cocotb.test()
+async def mode_changes_ff(dut):
+    await _six(dut, "ff")
+
+
+# ---------------------------------------------------------------- DR-2: target across one band step
+@cocotb.test()
+async def dr2_target_sweep_ss(dut):
+    """The ss table scaled so that the /8 target walks across one band step at vmid, in 9 points:
+    each cold start must keep a nearest band and lock."""
+    p0 = load_params("ss")
+    target = 8 * p0["fref_hz"]
+    _, errs = nearest_bands(p0, 8)
+    b = min(range(15), key=lambda k: abs(vmid_f(p0, k) / target - 1))
+    if vmid_f(p0, b) > target and b > 0:
+        b -= 1                                      # the step [b, b+1] that holds the target
+    fb0, fb1 = vmid_f(p0, b), vmid_f(p0, b + 1)
+    figs, ok = [], True
+    for i in range(9):
+        # scaled table: band b at vmid sits at target * (fb0/fb1)^(i/8) ... band b+1 above target
+        s = (target / fb1) * (fb1 / fb0) ** (i / 8.0)
+        p = scaled(p0, s)
+        rig = Rig(dut, p, seed=1 + i)
+        t, _ = await cold_lock(rig)
+        rig.stop()
+        okb, bands = band_ok(rig, p, 8)
+        kept = rig.rec.pins["band"][-1]
+        this = t is not None and t <= COLD_LOCK_PS and okb
+        ok = ok and this
+        pos = vmid_f(p, b) / target - 1
+        figs.append(f"band {b} at {pos * 100:+.2f} %: kept {kept} (nearest {bands}), "
+                    f"lock {t / 1e6 if t else float('nan'):.2f} us" + ("" if this else " FAIL"))
+    report("dr2_target_sweep_ss", ok, f"target across bands {b}-{b + 1}: " + "; ".join(figs))
+
+
+# ---------------------------------------------------------------- DR-3: /6 <-> /8 on the ss table
+@cocotb.test()
+async def dr3_six_eight_ss(dut):
+    p = load_params("ss")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    figs, ok = [], t is not None
+    for new in (0, 2):
+        if not ok:
+            break
+        tr, err, fell = await relock(rig, new)
+        okb, bands = band_ok(rig, p, RATIO[new])
+        this = tr is not None and tr <= RELOCK_PS and fell and okb and rig.rec.pins["cal_fail"][-1] == 0
+        ok = ok and this
+        figs.append(f"to /{RATIO[new]}: {tr / 1e6 if tr else float('nan'):.3f} us, band "
+                    f"{rig.rec.pins['band'][-1]} (nearest {bands})")
+    rig.stop()
+    report("dr3_six_eight_ss", ok, "relock (limit 1.5 us), from /8: " + "; ".join(figs))
+
+
+# ---------------------------------------------------------------- DR-4
+@cocotb.test()
+async def dr4_offset_40ps(dut):
+    """fb held 40 ps after every reference edge (right count, never near) on the widest measured
+    near window: lock must stay low."""
+    ps = {c: load_params(c) for c in ("tt", "ss", "ff")}
+    corner = max(ps, key=lambda c: window_s(ps[c]))
+    p = ps[corner]
+    rig = Rig(dut, p)
+    rig.plant.hold_offset(40e-12)
+    await rig.reset()
+    await Timer(COLD_LOCK_PS + 500_000, unit="ps")
+    cnt = await rig.read(A_COUNT)
+    rig.stop()
+    rose = rig.rec.first("lock", 1)
+    tf = rig.rec.first("cal_fail", 1)
+    report("dr4_offset_40ps", rose is None,
+           f"search count {cnt >> 8} (of 68), band {rig.rec.pins['band'][-1]}; "
+           f"near window +-{window_s(p) * 1e12:.0f} ps ({corner}, widest measured), fb 40 ps late: "
+           + ("lock stayed low for 3.5 us" if rose is None else f"lock rose at {rose / 1e6:.3f} us")
+           + (f", cal_fail at {(tf - rig.release_ps) / 1e6:.2f} us" if tf else ""))
+
+
+@cocotb.test()
+async def dr4_fb_stops(dut):
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    if t is None:
+        rig.stop()
+        report("dr4_fb_stops", False, "no cold lock")
+    await Timer(200_000, unit="ps")
+    t_stop = rig.now_ps()
+    rig.plant.stop_fb()
+    t_lol = await rig.wait_for("lol", 1, LOL_PS + 500_000)
+    await Timer(2 * CLK_CAL_PS, unit="ps")
+    lock_now = rig.rec.pins["lock"][-1]
+    rig.stop()
+    d = None if t_lol is None else t_lol - t_stop
+    report("dr4_fb_stops", d is not None and d <= LOL_PS and lock_now == 0,
+           f"fb stopped while locked: lol after {d / 1e3 if d else float('nan'):.0f} ns "
+           f"(limit 1000), lock {lock_now}")
+
+
+# ---------------------------------------------------------------- calibration that cannot succeed
+@cocotb.test()
+async def unreachable_above_range(dut):
+    """Every band 40 % slow (the tt table x 0.6): the target lies above band 15. The search's kept
+    count is out of tolerance: cal_fail, lock low (the specification's case)."""
+    p = scaled(load_params("tt"), 0.6)
+    rig = Rig(dut, p)
+    await rig.reset()
+    await Timer(COLD_LOCK_PS, unit="ps")
+    rig.stop()
+    tf = rig.rec.first("cal_fail", 1)
+    rose = rig.rec.first("lock", 1)
+    report("unreachable_above_range", tf is not None and rose is None,
+           f"table x 0.6: cal_fail {'at %.2f us' % ((tf - rig.release_ps) / 1e6) if tf else 'never'}, "
+           f"lock {'never rose' if rose is None else 'rose'}, band {rig.rec.pins['band'][-1]}")
+
+
+@cocotb.test()
+async def unreachable_flat_tuning(dut):
+    """Every band's tuning about vmid cut to 2 % of the measured one and the table moved so that the
+    nearest band sits 2 % below the /8 target at vmid: the kept count is within tolerance, but the
+    band cannot reach. No lock within the time-out: cal_fail, lock low."""
+    p0 = load_params("tt")
+    target = 8 * p0["fref_hz"]
+    b = min(range(16), key=lambda k: abs(vmid_f(p0, k) / target - 1))
+    p = scaled(p0, target / 1.02 / vmid_f(p0, b), tuning=0.02)
+    rig = Rig(dut, p)
+    await rig.reset()
+    await Timer(COLD_LOCK_PS + 500_000, unit="ps")
+    rig.stop()
+    tf = rig.rec.first("cal_fail", 1)
+    rose = rig.rec.first("lock", 1)
+    report("unreachable_flat_tuning", tf is not None and rose is None,
+           f"band {rig.rec.pins['band'][-1]} 2 % below target, tuning x 0.02: cal_fail "
+           f"{'at %.2f us' % ((tf - rig.release_ps) / 1e6) if tf else 'never'}, lock "
+           f"{'never rose' if rose is None else 'rose'}")
+
+
+# ---------------------------------------------------------------- second review, case 2
+@cocotb.test()
+async def settle_rule(dut):
+    """settle = 1 from the start of every search until the pump closes, mode writes included: a
+    cold start, a /6 write, a /7 write during that search, then a /8 write."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    writes = []
+    if t is not None:
+        writes.append(await rig.write(A_MODE, 0))
+        await Timer(300_000, unit="ps")               # inside the /6 search
+        writes.append(await rig.write(A_MODE, 1))
+        await Timer(3 * CLK_CAL_PS, unit="ps")       # past the edge where lock falls
+        await rig.wait_for("lock", 1, RELOCK_PS)
+        writes.append(await rig.write(A_MODE, 2))
+        await Timer(3 * CLK_CAL_PS, unit="ps")
+        await rig.wait_for("lock", 1, RELOCK_PS)
+    await Timer(100_000, unit="ps")
+    rig.stop()
+    r = rig.rec.pins
+    bad = []
+    n_band = n_close = 0
+    for i in range(1, len(rig.rec.t_ps)):
+        if r["bias_en"][i] == 0:
+            continue
+        if r["band"][i] != r["band"][i - 1]:
+            n_band += 1
+            if not (r["settle"][i] and r["settle"][i - 1]):
+                bad.append(f"band moved with settle 0 at {rig.rec.t_ps[i]} ps")
+        if r["pump_en"][i] and r["settle"][i]:
+            bad.append(f"settle 1 with the pump closed at {rig.rec.t_ps[i]} ps")
+        if not r["pump_en"][i] and not r["cal_fail"][i] and not r["settle"][i]:
+            bad.append(f"settle 0 with the pump open at {rig.rec.t_ps[i]} ps")
+        if r["settle"][i - 1] and not r["settle"][i]:
+            n_close += 1
+            if not (r["pump_en"][i] and not r["pump_en"][i - 1]):
+                bad.append(f"settle fell without the pump closing at {rig.rec.t_ps[i]} ps")
+    for tw in writes:
+        i = rig.rec.index(tw + CLK_CAL_PS + TREF_PS)
+        if i >= len(rig.rec.t_ps) or not r["settle"][i] or r["lock"][i]:
+            bad.append(f"mode write at {tw} ps: settle not 1 or lock not 0 one clk_cal later")
+    ok = t is not None and len(writes) == 3 and not bad and n_close >= 3
+    report("settle_rule", ok, f"{len(rig.rec.t_ps)} periods, {n_band} band moves, {n_close} closes, "
+           f"{len(writes)} mode writes (one during a search): "
+           + ("settle held as the rule says" if not bad else "; ".join(bad[:4])))
+
+
+# ---------------------------------------------------------------- bad input
+@cocotb.test()
+async def undefined_mode(dut):
+    """MODE = 3 is refused: the ratio stays, lock stays, STATUS.bad_mode is set (write 1 clears it);
+    a valid write afterwards works."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    notes, ok = [], t is not None
+    if ok:
+        t_w = await rig.write(A_MODE, 3)
+        await Timer(1_000_000, unit="ps")
+        i = rig.rec.index(t_w)
+        stayed = all(v == 1 for v in rig.rec.pins["lock"][i:]) and all(
+            v == 2 for v in rig.rec.pins["sel"][i:])
+        mode = await rig.read(A_MODE)
+        st = await rig.read(A_STATUS)
+        await rig.write(A_STATUS, ST_BADMODE)
+        st2 = await rig.read(A_STATUS)
+        tr, _, _ = await relock(rig, 1)
+        ok = (stayed and mode == 2 and bool(st & ST_BADMODE) and not st2 & ST_BADMODE
+              and tr is not None and tr <= RELOCK_PS and pin_int(dut.sel, "sel") == 1)
+        notes = [f"lock and sel held 1 us: {stayed}", f"MODE read {mode}",
+                 f"bad_mode set {bool(st & ST_BADMODE)}, cleared {not st2 & ST_BADMODE}",
+                 f"then /7 relock {tr / 1e6 if tr else float('nan'):.3f} us"]
+    rig.stop()
+    report("undefined_mode", ok, "; ".join(notes) if notes else "no cold lock")
+
+
+@cocotb.test()
+async def restart_mid_search(dut):
+    """A mode write during a search restarts it cleanly from band 8; twice in a row."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    await rig.reset()
+    seen = False
+    for _ in range(400):                              # wait for the cold start's search
+        st = await rig.read(A_STATUS)
+        if (st >> 8) & 0xF == SEQ_SEARCH:
+            seen = True
+            break
+    notes, ok = [], seen
+    if seen:
+        await Timer(100_000, unit="ps")
+        t1 = await rig.write(A_MODE, 0)
+        await Timer(200_000, unit="ps")
+        i1 = rig.rec.index(t1 + 2 * CLK_CAL_PS + TREF_PS)
+        back8 = rig.rec.pins["band"][i1] == 8
+        t2 = await rig.write(A_MODE, 1)
+        await Timer(3 * CLK_CAL_PS, unit="ps")
+        t = await rig.wait_for("lock", 1, RELOCK_PS + 500_000)
+        tr = None if t is None else t - t2
+        okb, bands = band_ok(rig, p, 7)
+        ok = (back8 and tr is not None and tr <= RELOCK_PS and okb
+              and pin_int(dut.sel, "sel") == 1 and rig.rec.pins["cal_fail"][-1] == 0)
+        notes = [f"band back to 8 after the first write: {back8}",
+                 f"second write (/7) to lock {tr / 1e6 if tr else float('nan'):.3f} us",
+                 f"band {rig.rec.pins['band'][-1]} (nearest {bands})"]
+    rig.stop()
+    report("restart_mid_search", ok, "; ".join(notes) if notes else "search state never seen")
+
+
+# ---------------------------------------------------------------- registers
+@cocotb.test()
+async def registers(dut):
+    """Reset values, read-back, the trim table, band and icp override reaching the pins."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    await rig.reset()
+    bad = []
+
+    async def expect(addr, want, mask=0xFFFF, what=""):
+        got = await rig.read(addr)
+        if got & mask != want:
+            bad.append(f"{what or hex(addr)}: read {got:#06x}, want {want:#06x} (mask {mask:#06x})")
+        return got
+    await Timer(100_000, unit="ps")
+    await expect(A_CONTROL, 0, what="CONTROL reset")
+    await expect(A_MODE, 2, what="MODE reset")
+    await expect(A_STATUS, (1 << 8) | ST_BUSY, what="STATUS in the bias wait")
+    await expect(A_BAND, 0x0808, what="BAND reset")
+    await expect(A_ICP, 0x0808, what="ICP reset")
+    for k, a in enumerate(A_TRIM):
+        want = sum(((4 * k + j) & 0xF) << (4 * j) for j in range(4))
+        await expect(a, want, what=f"TRIM{k} reset")
+    for a in (0x6, 0x7, 0xC, 0xD, 0xE, 0xF):
+        await expect(a, 0, what=f"unmapped {a:#x}")
+    t = await rig.wait_for("lock", 1, COLD_LOCK_PS)
+    if t is None:
+        bad.append("no cold lock")
+    else:
+        b = rig.rec.pins["band"][-1]
+        await expect(A_STATUS, ST_LOCK | (6 << 8), what="STATUS locked")
+        await expect(A_BAND, b, mask=0x000F, what="BAND read-back")
+        await expect(A_ICP, b, mask=0x000F, what="ICP read-back (trim[b] = b)")
+        cnt = await rig.read(A_COUNT)
+        if abs((cnt >> 8) - 68) > 3 or abs((cnt & 0xFF) - 32) > 1:
+            bad.append(f"COUNT {cnt:#06x}: kept count or lock-window count out of range")
+        # trim entry for band b set to b + 2, band override on b, re-run: no search, icp = b + 2
+        k, j = divmod(b, 4)
+        old = await rig.read(A_TRIM[k])
+        new = (old & ~(0xF << 4 * j)) | (((b + 2) & 0xF) << 4 * j)
+        await rig.write(A_TRIM[k], new)
+        await expect(A_TRIM[k], new, what="TRIM written")
+        await rig.write(A_BAND, b)
+        t_w = await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_START)
+        await expect(A_CONTROL, CTRL_BAND_OVR, what="CONTROL read (start reads 0)")
+        if rig.rec.pins["lock"][-1]:
+            bad.append("lock did not fall on CONTROL.start")
+        t = await rig.wait_for("lock", 1, RELOCK_PS)
+        i = rig.rec.index(t_w)
+        if any(v != b for v in rig.rec.pins["band"][i:]):
+            bad.append("band left the override value (a search ran)")
+        if t is None:
+            bad.append("no lock on the override band")
+        if rig.rec.pins["icp"][-1] != (b + 2) & 0xF:
+            bad.append(f"icp {rig.rec.pins['icp'][-1]} after trim, want {(b + 2) & 0xF}")
+        await rig.write(A_ICP, 3)
+        await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR)
+        await Timer(3 * CLK_CAL_PS, unit="ps")
+        if pin_int(dut.icp, "icp") != 3:
+            bad.append("icp override did not reach the pin")
+        await expect(A_ICP, 0x0303, what="ICP override read-back")
+        await rig.write(A_CONTROL, 0)
+        await Timer(3 * CLK_CAL_PS, unit="ps")
+        if pin_int(dut.icp, "icp") != (b + 2) & 0xF:
+            bad.append("icp did not return to the trim value")
+    rig.stop()
+    report("registers", not bad, "reset values, read-back, trim table and overrides: "
+           + ("all as the map says" if not bad else "; ".join(bad[:4])))
+
+
+# ---------------------------------------------------------------- the search over the whole range
+@cocotb.test()
+async def search_sweep_tt(dut):
+    """The tt table scaled by 25 factors that walk the /8 target from band 14 to band 1 at vmid
+    (13 band steps, landing at many fractions of a step): each search must keep a nearest band
+    (within the 1.5 % count resolution) with its count in tolerance. Lock is not awaited here."""
+    p0 = load_params("tt")
+    target = 8 * p0["fref_hz"]
+    s_lo, s_hi = target / vmid_f(p0, 14), target / vmid_f(p0, 1)
+    figs, ok = [], True
+    for i in range(25):
+        s = s_lo * (s_hi / s_lo) ** (i / 24.0)
+        p = scaled(p0, s)
+        rig = Rig(dut, p, seed=1 + i)
+        await rig.reset()
+        t = await rig.wait_for("pump_en", 1, 2_000_000)
+        rig.stop()
+        okb, bands = band_ok(rig, p, 8)
+        this = t is not None and okb and rig.rec.pins["cal_fail"][-1] == 0
+        ok = ok and this
+        figs.append(f"x{s:.3f}: {rig.rec.pins['band'][-1]}" + ("" if this else f" FAIL (nearest {bands})"))
+    report("search_sweep_tt", ok, f"25 targets (table x {s_lo:.3f} to x {s_hi:.3f}), band kept: " + ", ".join(figs))

@@ -1,0 +1,291 @@
+"""The loop model (model/) on parameter sets written here: its small-signal step response against the
+closed-form sampled loop, its refusal of a band table that is not monotonic, its filter update
+against a fine numerical integration, and the plant's divider controls."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+from scipy.linalg import expm
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import linear, loop, params, plant, step  # noqa: E402
+
+VDD = 0.7
+FREF = 500e6
+
+
+def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False):
+    """A synthetic parameter set: 16 bands 4.4 % apart, f rising with vctrl (exactly linear with
+    linear_f), a pump whose UP and DN currents fall off near vdd and near 0, the plan's filter."""
+    v = np.round(np.linspace(0.0, VDD, 29), 6)
+    rows = []
+    for b in range(16):
+        if linear_f:
+            rows.append((3.5e9 * 1.044 ** (b - 8) + kvco * (v - 0.35)).tolist())
+        else:
+            rows.append((2.6e9 * 1.044 ** b * (0.86 + 0.45 * v - 0.08 * v * v)).tolist())
+    if linear_f:
+        iup = np.full_like(v, icp * (1 + mismatch / 2))
+        idn = np.full_like(v, icp * (1 - mismatch / 2))
+    else:
+        iup = np.maximum(icp * (1 - np.exp(-(VDD - v) / 0.06)), 1e-6)
+        idn = np.maximum(icp * (1 - np.exp(-v / 0.06)), 5e-6)
+    return {"corner": "synthetic", "vdd": VDD, "fref_hz": FREF, "run": "tests/test_model.py",
+            "vco": {"vctrl_v": v.tolist(), "f_hz": rows},
+            "pump": {"vout_v": v.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
+                     "icp_code_a": [icp / 24 * (16 + c) for c in range(16)]},
+            "lf": {"r_ohm": 2.4e3, "c1_f": 25e-12, "c2_f": 1e-12},
+            "pfd": {"reset_s": 30e-12, "near_lo_s": 25e-12, "near_hi_s": 25e-12},
+            "div": {"delay_s": 50e-12}, "v2i": {"pole_hz": 500e6}, "vmid_v": VDD / 2,
+            "trim": {"table": list(range(16))}}
+
+
+# ---------------------------------------------------------------- (1) small-signal step response
+def sampled_loop_step(p, kvco, icp, n, step_s, cycles):
+    """The closed form of the linearised loop in the z-domain: the state [dv2, dv1, dvl, Phi]
+    (Phi = integral of dvl) sampled just before each divider crossing, the pump charge Icp * e_k an
+    impulse into C2 at each reference edge, the fb edge's deviation -Kvco Phi / (N fref).
+    Transition matrices by scipy's expm (independent of the model's eigenvector solution)."""
+    r, c1, c2 = p["lf"]["r_ohm"], p["lf"]["c1_f"], p["lf"]["c2_f"]
+    wv = 2 * math.pi * p["v2i"]["pole_hz"]
+    d = p["div"]["delay_s"]
+    T = 1 / p["fref_hz"]
+    A = np.array([[-1 / (r * c2), 1 / (r * c2), 0, 0],
+                  [1 / (r * c1), -1 / (r * c1), 0, 0],
+                  [wv, 0, -wv, 0],
+                  [0, 0, 1, 0]])
+    Ed, Erest = expm(A * d), expm(A * (T - d))
+    s = np.zeros(4)
+    out = []
+    for k in range(1, cycles + 1):
+        tau = -kvco * s[3] / (n * p["fref_hz"])      # fb edge deviation
+        e = tau - step_s                             # fb - ref, reference late by step_s
+        out.append(e)
+        s = Ed @ s
+        s[0] += icp * e / c2                         # charge at the reference edge
+        s = Erest @ s
+    return np.array(out)
+
+
+def test_small_step_against_closed_form_sampled_loop():
+    kv, icp, n = 1.6e9, 200e-6, 8
+    p = param_set(kvco=kv, icp=icp, linear_f=True)
+    step_s = 1e-12
+    got = step.step_response(p, 8, 0.35, n_div=n, step_s=step_s, cycles=40, full=True)
+    model = got["errors"] - got["e0"]
+    ref = sampled_loop_step(p, kv, icp, n, step_s, 40)
+    # tolerance: 0.1 % of the step on every cycle (the model's pulses have their width, the closed
+    # form's are impulses at the reference edge; by hand the two differed by 1.7e-5 of a 1 ps step,
+    # 1.7e-3 of a 100 ps one)
+    assert np.max(np.abs(model - ref)) <= 1e-3 * step_s, np.abs(model - ref).max()
+    # and it is a real response: the first cycle reads the step, later ones correct it
+    assert model[0] == pytest.approx(-step_s, rel=1e-3)
+    assert abs(model[10]) < 0.5 * step_s
+
+
+# ---------------------------------------------------------------- (2) non-monotonic band tables
+def test_table_not_monotonic_in_vctrl_is_refused():
+    p = param_set()
+    row = p["vco"]["f_hz"][5]
+    row[12] = row[11] * 0.999                          # band 5 falls between points 11 and 12
+    with pytest.raises(ValueError, match=r"not monotonic in vctrl: band 5, from vctrl 0\.2750 V"):
+        params.load(p)
+
+
+def test_table_not_monotonic_in_band_is_refused():
+    p = param_set()
+    b8 = p["vco"]["f_hz"][8]
+    # band 9 just above band 8 below point 20 and just under it from there (still rising in vctrl)
+    p["vco"]["f_hz"][9] = [f * (1.005 if j < 20 else 0.9999) for j, f in enumerate(b8)]
+    with pytest.raises(ValueError, match=r"not monotonic in band: at vctrl 0\.5000 V band 8"):
+        params.load(p)
+
+
+def test_reduced_parameter_file_is_accepted_and_checked():
+    """The step bench's file: one band, a few points near the lock point, no trim or near."""
+    full = param_set(linear_f=True)
+    v = [0.30, 0.32, 0.34, 0.36, 0.38, 0.40]
+    red = {"fref_hz": FREF, "vdd": VDD, "lf": full["lf"], "pfd": {"reset_s": 30e-12},
+           "div": {"delay_s": 50e-12}, "v2i": {"pole_hz": 500e6},
+           "vco": {"vctrl_v": v, "f_hz": [[3.5e9 + 1.6e9 * (x - 0.35) + 500e6 * 0 for x in v]]},
+           "pump": {"vout_v": v, "iup_a": [200e-6] * 6, "idn_a": [200e-6] * 6}}
+    red["vco"]["f_hz"][0] = [4.0e9 + 1.6e9 * (x - 0.35) for x in v]
+    e = step.step_response(red, 8, 0.35, n_div=8, step_s=100e-12, cycles=40)
+    assert e.shape == (40,) and e[0] == pytest.approx(-100e-12, abs=1e-12)
+    red["vco"]["f_hz"][0][3] = red["vco"]["f_hz"][0][2]
+    with pytest.raises(ValueError, match="band 0"):
+        step.step_response(red, 8, 0.35)
+
+
+# ---------------------------------------------------------------- (3) filter update
+def test_filter_update_against_fine_integration():
+    """Closed-form update of C2, C1, the V-to-I lag and the phase over a sequence of constant pump
+    currents, against solve_ivp (DOP853, rtol 1e-11) of the same equations."""
+    p = params.load(param_set())
+    L = loop.Loop(p, band=8, n_div=8, v0=0.35)
+    r, c1, c2, wv = p.r_ohm, p.c1_f, p.c2_f, 2 * math.pi * p.v2i_pole_hz
+    seq = [(37e-12, 210e-6), (400e-12, 0.0), (30e-12, -3e-6), (1.2e-9, 0.0), (900e-12, -190e-6),
+           (2e-9, 0.0), (250e-12, 150e-6)]
+    x = np.array([0.35, 0.33, 0.34])
+    L.x = x.copy()
+    th = 0.0
+
+    def rhs(t, y, i):
+        v2, v1, vl, _ = y
+        return [(i - (v2 - v1) / r) / c2, (v2 - v1) / (r * c1), wv * (v2 - vl),
+                float(p.f_hz(8, vl))]
+
+    y = np.concatenate([x, [0.0]])
+    for h, i in seq:
+        z0, u = L._modal(i)
+        th += L._dtheta(h, z0, u)
+        L.x = L._states(h, z0, u)[0]
+        sol = solve_ivp(rhs, (0, h), y, args=(i,), method="DOP853", rtol=1e-11,
+                        atol=[1e-13, 1e-13, 1e-13, 1e-9], max_step=h / 200)
+        y = sol.y[:, -1]
+        assert np.max(np.abs(L.x - y[:3])) < 1e-9          # V
+        assert abs(th - y[3]) < 1e-5                         # ck cycles (2.5 fs at 4 GHz)
+
+
+# ---------------------------------------------------------------- small-signal loop, plant
+def test_open_loop_by_hand_nominal():
+    """The plan's nominal loop (R 2.4 k, C1 25 p, C2 1 p, Icp 200 uA, Kvco 1.6 GHz/V, /8):
+    fc = Icp R Kvco / (2 pi N) = 15.3 MHz before C2 and the delays; with them about 14.6 MHz and
+    62.5 deg (sampling delay only), 60 deg with a 354 MHz V-to-I pole and 50 ps of divider."""
+    fc, pm = linear.fc_pm(200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9)
+    assert fc == pytest.approx(14.6e6, rel=0.01) and pm == pytest.approx(62.5, abs=0.3)
+    fc, pm = linear.fc_pm(200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9, 50e-12, 354e6)
+    assert 14e6 < fc < 15e6 and 59 < pm < 61
+    # the magnitude is 1 at fc
+    s = 2j * math.pi * fc
+    assert abs(linear.open_loop(s, 200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9, 50e-12, 354e6)) \
+        == pytest.approx(1.0, rel=1e-9)
+
+
+def test_plant_divider_controls():
+    pl = plant.Plant(param_set())
+    pl.set_controls(bias_en=1)
+    assert pl.advance(50e-9) == []                       # divider held: fb low
+    pl.set_controls(div_rst_n=1, sel=2)
+    e = np.diff(pl.advance(100e-9))
+    f8 = params.load(param_set()).f_hz(8, VDD / 2)
+    assert np.allclose(e, 8 / f8, rtol=1e-9)             # /8 at vmid, pump off
+    pl.set_controls(sel=0)                               # /6 from the next terminal count
+    e = np.diff(pl.advance(150e-9))
+    assert e[0] == pytest.approx(8 / f8, rel=1e-9) or e[0] == pytest.approx(6 / f8, rel=1e-9)
+    assert np.allclose(e[1:], 6 / f8, rtol=1e-9)
+
+
+def test_relock_from_vdd_runs():
+    """FC-8: from vctrl at vdd with the synthetic pump (DN falls to 5 uA at vdd) the loop returns."""
+    r = step.relock_from_vdd(param_set(), 8, t_max=1.5e-6)
+    assert r["locked"] and r["t_lock_s"] < 1.5e-6
+
+
+# ---------------------------------------------------------------- events against fine stepping
+def fine_stepped(p, band, n, code, v0, e0, t0, t_end, dt):
+    """The same loop by brute force: RK4 on a dt grid (split at the reference, feedback and reset
+    events), pump current re-read every step, PFD and divider as in the model's docstring."""
+    T = 1 / p.fref_hz
+    r, c1, c2, wv = p.r_ohm, p.c1_f, p.c2_f, 2 * math.pi * p.v2i_pole_hz
+    y = np.array([v0, v0, v0, 0.0])
+    th_next = p.f_hz(band, v0) * (e0 - p.div_delay_s - t0)
+    t, k, fbq, up, dn, reset_until, t_ref, t_dn, errs = t0, 0, [], False, False, None, None, None, []
+
+    def deriv(y, i):
+        return np.array([(i - (y[0] - y[1]) / r) / c2, (y[0] - y[1]) / (r * c1),
+                         wv * (y[0] - y[2]), float(p.f_hz(band, y[2]))])
+
+    while t < t_end:
+        evs = [k * T] + fbq[:1] + ([reset_until] if reset_until is not None else [])
+        te = min([e for e in evs if e > t] + [t + dt])
+        h = te - t
+        i = (float(p.iup_a(y[0], code)) if up else 0.0) - (float(p.idn_a(y[0], code)) if dn else 0.0)
+        k1 = deriv(y, i)
+        k2 = deriv(y + h / 2 * k1, i)
+        k3 = deriv(y + h / 2 * k2, i)
+        k4 = deriv(y + h * k3, i)
+        yn = y + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        if yn[3] >= th_next > y[3]:
+            fbq.append(t + (th_next - y[3]) / (yn[3] - y[3]) * h + p.div_delay_s)
+            th_next += n
+        y, t = yn, te
+        if reset_until is not None and reset_until <= t:
+            up = dn = False
+            reset_until = None
+        if k * T <= t:
+            tr, k = k * T, k + 1
+            if reset_until is None and not up:
+                up = True
+                if dn:
+                    errs.append(t_dn - tr)
+                    reset_until = tr + p.reset_s
+                else:
+                    t_ref = tr
+            else:
+                errs.append(math.nan)
+        if fbq and fbq[0] <= t:
+            tf = fbq.pop(0)
+            if reset_until is None and not dn:
+                dn, t_dn = True, tf
+                if up:
+                    errs.append(tf - t_ref)
+                    reset_until = tf + p.reset_s
+    return np.array(errs)
+
+
+@pytest.mark.parametrize("dv, e0", [(0.0, 300e-12), (0.05, -500e-12)])
+def test_edge_by_edge_against_fine_stepping(dv, e0):
+    """Large errors (300 ps late, 500 ps early with vctrl 50 mV high), nonlinear tables, pump
+    current following vctrl: 12 cycles of the model against RK4 at 1 ps steps, within 0.5 ps
+    (by hand over 30 cycles at 0.5 ps steps: 0.06 and 0.22 ps apart)."""
+    p = params.load(param_set())
+    n, band = 8, loop.search_band(p, 8)
+    v0 = loop.lock_vctrl(p, band, n) + dv
+    T = 1 / p.fref_hz
+    L = loop.Loop(p, band, n, code=band, v0=v0, t0=-T / 2)
+    L.align(e0)
+    L.run_until(11.5 * T)
+    ref = fine_stepped(p, band, n, band, v0, e0, -T / 2, 11.5 * T, 1e-12)
+    got = L.errors()
+    assert len(got) == len(ref) == 12
+    assert np.max(np.abs(got - ref)) < 0.5e-12, np.abs(got - ref).max()
+
+
+def test_plant_near_and_hooks():
+    """near from the PFD pair: a forced fb 40 ps late reads not near, 10 ps late near; a stopped fb
+    reads not near (the DR-4 cases' hooks)."""
+    pl = plant.Plant(param_set())
+    pl.set_controls(bias_en=1, div_rst_n=1)
+    pl.hold_offset(40e-12)
+    pl.advance(20e-9)
+    assert not pl.near and pl.phase_error_s == pytest.approx(40e-12, abs=1e-15)
+    pl.hold_offset(10e-12)
+    pl.advance(40e-9)
+    assert pl.near and pl.phase_error_s == pytest.approx(10e-12, abs=1e-15)
+    pl.hold_offset(-20e-12)
+    pl.advance(60e-9)
+    assert pl.near and pl.phase_error_s == pytest.approx(-20e-12, abs=1e-15)
+    pl.stop_fb()
+    assert pl.advance(80e-9) == []
+    assert not pl.near
+
+
+def test_settle_release_drift_moves_the_lock_point():
+    """With v2i.settle_step = +0.5 % (tau 0.2 us) the loop ends where f(band, v) (1.005) = N fref."""
+    d = param_set()
+    d["v2i"].update(settle_step=0.005, settle_tau_s=0.2e-6)
+    p = params.load(d)
+    band = loop.search_band(p, 8)
+    v0 = loop.lock_vctrl(p, band, 8)
+    T = 1 / p.fref_hz
+    L = loop.Loop(p, band, 8, code=band, v0=v0, t0=-T / 2)
+    L.align(0.0)
+    L.set_settle(False)
+    L.run_until(2.5e-6)
+    v_new = p.v_for_f(band, 8 * p.fref_hz / 1.005)
+    assert L.vctrl == pytest.approx(v_new, abs=0.2e-3)
+    assert abs(L.last_error()) < 2e-12
