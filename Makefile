@@ -56,3 +56,12 @@ wire-report: setup
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --out build/wire1
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --at wire_pump=2 --at wire_ring=2 --out build/wire2
 	$(PY) benches/wire_report.py build/wire1 build/wire2 "commit $$(git rev-parse --short HEAD)" > docs/wire-report.md
+
+# DR-5 (design review): one lock point at ss, then the locked run with C1 started 0, +2 and -2 mV off;
+# prints spe_ps of each and its move (recorded in docs/review.md)
+dr5: setup
+	$(PY) benches/wholeloop.py loop --corner ss --c1-offset-mv 0 2 -2 --workdir build/dr5
+
+# The model's parameter files for the logic's bench, measured on the transistor benches (generated)
+cases: setup
+	for c in tt ss ff; do $(PY) benches/params.py --corner $$c --out tests/cases/params_$$c.json || exit 1; done

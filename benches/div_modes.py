@@ -5,11 +5,11 @@ ideal 4 GHz ck (15 ps edges) with 1.5 fF on fb, one ngspice process a run:
 
 1. Mode changes. For each of the six changes (6->7, 6->8, 7->6, 7->8, 8->6, 8->7; ratio 8 is
    sel1 sel0 = 10) div is released from reset at the old ratio and its sel edge (both bits
-   together, 20 ps ramps) is placed at one of 11 positions: 10 positions 25 ps apart across the ck
+   together, 20 ps ramps) is placed at one of 12 positions: 10 positions 25 ps apart across the ck
    period in which q0 first falls (from 100 ps before that ck edge to 125 ps after it: div samples
-   sel at q0's fall, so this sweep crosses its sampling instant at every corner), and one 20 ps
-   before the ck edge of the second terminal count, the review's failing case (sel rising 17-27 ps
-   before a q0 edge). Bound: the fb periods read N_old once or twice, then N_new: the new ratio
+   sel at q0's fall, so this sweep crosses its sampling instant at every corner), and 5 and 10 ps
+   after the ck edge of the second terminal count, the review's failing case (sel rising 17-27 ps
+   before a q0 edge; there the divider before this repair stopped, tt, 6->8). Bound: the fb periods read N_old once or twice, then N_new: the new ratio
    holds from the second terminal count after the sel edge at the latest. Each run lasts
    2 N_old + N_new + 1.6 ck periods from the first ck edge, so that the latest allowed change still
    shows one whole period at N_new and its closing fb edge.
@@ -33,6 +33,7 @@ or `--only ic8` runs a subset while designing.
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -55,7 +56,7 @@ MAX_STEP = 5e-12
 CODE = {6: (0, 0), 7: (1, 0), 8: (0, 1)}          # ratio -> (sel0, sel1)
 CHANGES = [(6, 7), (6, 8), (7, 6), (7, 8), (8, 6), (8, 7)]
 SWEEP_PS = [-100 + 25 * j for j in range(10)]      # sel edge against the ck edge where q0 falls
-TC_PS = -20                                        # sel edge against the second terminal count
+TC_PS = [5, 10]                                    # sel edges against the second terminal count
 # The legal cycle of q0 q1 q2 q3 at each ratio (spice/div.sp, header); every other state is illegal.
 LEGAL = {6: ["1000", "1100", "1110", "0111", "0011", "0001"],
          7: ["1000", "1100", "1110", "0111", "0011", "0001", "0000"],
@@ -155,7 +156,8 @@ def change_cases():
     for n_old, n_new in CHANGES:
         for ps in SWEEP_PS:
             yield (n_old, n_new, f"q0fall{ps:+04d}ps", _edge(Q0_FALL[n_old]) + ps * 1e-12)
-        yield (n_old, n_new, f"tc{TC_PS:+04d}ps", _edge(n_old) + TC_PS * 1e-12)
+        for ps in TC_PS:
+            yield (n_old, n_new, f"tc{ps:+04d}ps", _edge(n_old) + ps * 1e-12)
 
 
 def run_change(hdr, cells, vdd, wd, n_old, n_new, tag, t_sel):
@@ -204,13 +206,14 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=None)
-    ap.add_argument("--workdir", default="div_modes_runs")
+    ap.add_argument("--workdir", default=None, help="run folder (under signoff: $SIGNOFF_DIR)")
     ap.add_argument("--only", default=None, help="a subset: '6-8' (one change) or 'ic8' (one ratio's starts)")
     a = ap.parse_args()
     hdr = spice.header(a.corner, a.temp)
     cells = spice.cells(["div"])
     vdd = _vdd(hdr)
-    wd = Path(a.workdir)
+    wd = Path(os.environ["SIGNOFF_DIR"] if "SIGNOFF_DIR" in os.environ else
+              (a.workdir or f"/tmp/runs/div_modes/{a.corner}"))
     t = time.time()
     fails, runs = 0, 0
     for n_old, n_new, tag, t_sel in change_cases():

@@ -14,7 +14,7 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          res_scale, cap_scale), checked against the AC impedance of the same instance
   pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window
          (benches/pfd_char.py's sweep and edge search, to 2 ps steps)
-  div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py)
+  div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
   vmid   the bias block's vmid, in the same DC run as the trim codes
@@ -57,7 +57,16 @@ RING_STEP, RING_SETTLE = 6e-9, 4e-9
 CODE_SPAN, CODE_STEP = 0.005, 0.01  # V: the trim-code run reads the output at vdd/2 +- 5 mV (0.7 s a point)
 PFD_COARSE_PS = (-60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60)
 PFD_FINE_PS = 2          # fine steps around each near edge: edges to +-1 ps
-DIV_F_GHZ = 4.0          # the divider's delay is read at the ÷8 output frequency
+# PFD runs at a 2 ps largest step: the reset pulse reads 0.26 ps (0.9 %) longer than at 1 ps
+# (pfd_char.py's step), 1.9 ps longer at 5 ps; the near flags of the coarse sweep are the same (tt).
+PFD_TMAX = 2e-12
+DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequency
+# ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7, 9.7, 17.7; the delay is
+# the mean of the last two. At tt every edge, the first included, read 31.125 ps at a 1 ps step and
+# 31.101 ps at 0.5 ps; benches/div_char.py's 40-cycle run at 0.5 ps read 31.1 ps (design runs).
+DIV_CYCLES = 18
+DIV_TMAX = 1e-12
+IREV_MAX = 0.5e-6        # A: a pump current the wrong way at a rail, up to this, is written as 0
 TIMEOUT = 600            # s, wall-clock guard on one ngspice run: a time-out fails the bench
 
 
@@ -88,7 +97,7 @@ def measure_vco(hdr, cells, vdd, wd):
     for b in vco.BANDS:
         if np.any(np.diff(f[b]) <= 0):
             raise RuntimeError(f"params: band {b}: f not rising with vctrl")
-    return {"vctrl_v": [round(float(v), 6) for v in vctrl],
+    return {"vctrl_v": [round(float(v), 6) + 0.0 for v in vctrl],
             "f_hz": [[float(f"{x:.6e}") for x in f[b]] for b in vco.BANDS]}
 
 
@@ -101,6 +110,12 @@ def measure_pump_table(hdr, cells, vdd, wd):
               strict=False)
     _, curves = pump.mismatch(wd, vdd)
     v = curves[:, 0]
+    # at the rails a switch may pass a few nA the wrong way (Idn at 0 V, Iup at vdd): the table
+    # gives each switch's current, and the model takes none below 0, so these are written as 0
+    rev = curves[:, 1:].min()
+    if rev < -IREV_MAX:
+        raise RuntimeError(f"params: a pump current reads {rev * 1e6:.2f} uA the wrong way")
+    curves[:, 1:] = np.maximum(curves[:, 1:], 0.0)
     if v[0] > 1e-6 or v[-1] < vdd - 1e-6:
         raise RuntimeError(f"params: the pump table covers {v[0]:.3f}..{v[-1]:.3f} V, not 0..{vdd} "
                            f"({(wd / 'pump_table.txt').read_text().strip()})")
@@ -191,7 +206,7 @@ def measure_codes(hdr, cells, vdd, wd):
 
 def measure_pfd(corner, temp, hdr, cells, wd):
     rows, _, _ = pfd_char.sweep(corner, temp, [x * 1e-12 for x in PFD_COARSE_PS], wd / "coarse",
-                                "coarse", hdr=hdr, cells=cells)
+                                "coarse", hdr=hdr, cells=cells, tmax=PFD_TMAX)
     z = [r for r in rows if abs(r["off"]) < 1e-15][0]
     if not (np.isfinite(z["up"]) and np.isfinite(z["dn"])):
         raise RuntimeError("params: pfd: no coincident pulse at zero offset")
@@ -205,13 +220,41 @@ def measure_pfd(corner, temp, hdr, cells, wd):
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
         c0 = round(e * 1e12)
         fine += [x * 1e-12 for x in range(c0 - 6, c0 + 7, PFD_FINE_PS)]
-    frows, _, _ = pfd_char.sweep(corner, temp, fine, wd / "fine", "fine", hdr=hdr, cells=cells)
+    frows, _, _ = pfd_char.sweep(corner, temp, fine, wd / "fine", "fine", hdr=hdr, cells=cells,
+                                 tmax=PFD_TMAX)
     frows = frows + [z]
     hi, lo = pfd_char.edge(frows, +1), pfd_char.edge(frows, -1)
     if not (np.isfinite(hi) and np.isfinite(lo)):
         raise RuntimeError("params: pfd: the fine sweep lost a near edge")
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
             "near_lo_s": float(f"{-lo:.4e}"), "near_hi_s": float(f"{hi:.4e}")}
+
+
+# ---- div: ck edge to fb edge ----
+
+def measure_div(hdr, cells, vdd, wd):
+    """ls + div driven as benches/div_char.py drives them (the ring's smallest swing), /8."""
+    T = 1e-9 / DIV_F_GHZ
+    deck = "\n".join([
+        hdr, cells, "vdd vdd 0 {vdd}", div_char._drive(DIV_F_GHZ, vdd),
+        f"vrst rstn 0 pwl(0 0 {div_char.T_REL} 0 {div_char.T_REL + 20e-12} {vdd})",
+        "vs0 s0 0 0", f"vs1 s1 0 {vdd}",
+        "xls inp inn ck vdd 0 ls", f"cck ck 0 {div_char.C_CK}",
+        "xdiv ck s0 s1 rstn fb vdd 0 div", f"cfb fb 0 {div_char.C_FB}",
+        ".options method=trap " + div_char.OPTIONS,
+        f".tran 0.5p {div_char.T_REL + DIV_CYCLES * T:.6g} 0 {DIV_TMAX:g}",
+        ".control", "run", "wrdata ck.dat v(ck) v(fb)", ".endc", ".end"]) + "\n"
+    spice.run(deck, wd, "div", timeout=TIMEOUT)
+    d = np.loadtxt(wd / "ck.dat")
+    t, ck, fb = d[:, 0], d[:, 1], d[:, 3]
+    r = div_char._rising(t, ck, vdd / 2)
+    e = div_char._rising(t, fb, vdd / 2)
+    if len(e) != 3:
+        raise RuntimeError(f"params: div: {len(e)} fb edges in {DIV_CYCLES} ck cycles at /8, not 3")
+    dly = np.array([x - r[r < x].max() for x in e[1:]])
+    if np.ptp(dly) > 1e-12:
+        raise RuntimeError(f"params: div: the delays {dly * 1e12} ps differ by more than 1 ps")
+    return float(dly.mean())
 
 
 # ---- the whole file ----
@@ -252,7 +295,7 @@ def measure_all(corner: str, wd: Path) -> dict:
         raise RuntimeError(f"params: Icp at code 8 reads {icp[8] * 1e6:.2f} uA in the code run and "
                            f"{icp8 * 1e6:.2f} uA in the pump table: one operating point is false")
     pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
-    div = timed("div", div_char.characterise, hdr, cells, wd / "div", DIV_F_GHZ)
+    div = timed("div", measure_div, hdr, cells, vdd, wd / "div")
     poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
     cmd = f"python3 benches/params.py --corner {corner}"
     p = {
@@ -260,13 +303,13 @@ def measure_all(corner: str, wd: Path) -> dict:
         "run": f"{cmd} ({git_state()}), corner {corner} at {temp:g} C, from the transistor benches",
         "fref_hz": FREF,
         "vco": vco_tab,
-        "pump": {"vout_v": [round(float(x), 6) for x in curves[:, 0]],
+        "pump": {"vout_v": [round(float(x), 6) + 0.0 for x in curves[:, 0]],   # + 0.0: no -0.0
                  "iup_a": [float(f"{x:.6e}") for x in curves[:, 1]],
                  "idn_a": [float(f"{x:.6e}") for x in curves[:, 2]],
                  "icp_code_a": [float(f"{x:.6e}") for x in icp]},
         "lf": lf,
         "pfd": pfd,
-        "div": {"delay_s": float(f"{div['ck_fb_delay_ps'] * 1e-12:.4e}")},
+        "div": {"delay_s": float(f"{div:.4e}")},
         "v2i": {"pole_hz": float(f"{min(poles):.4e}")},
         "vmid_v": round(vmid, 6),
         "trim": {"table": list(CODES)},
@@ -278,7 +321,7 @@ def measure_all(corner: str, wd: Path) -> dict:
         fh.write(f"total {sum(times.values()):.1f} s\n")
         fh.write(f"lf impedance check: largest error {lf_err:.2e}\n")
         fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
-        fh.write(f"div at {DIV_F_GHZ} GHz: " + ", ".join(f"{k} {v:.4g}" for k, v in div.items()) + "\n")
+        fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps\n")
     print(f"params: {corner} total {sum(times.values()):.1f} s", file=sys.stderr, flush=True)
     return p
 

@@ -20,6 +20,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -35,7 +36,61 @@ def main():
     args = ap.parse_args()
     wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
     wd.mkdir(parents=True, exist_ok=True)
-    raise SystemExit(f"pll.py {args.bench}: not built yet")
+    {"model": bench_model, "loop": bench_loop, "step": bench_step}[args.bench](args.corner, wd)
+
+
+def info(text):
+    """A plain line for the log (never of the form `name = number`, which signoff would judge)."""
+    print(text.replace(" = ", ": "), flush=True)
+
+
+def bench_model(corner, wd):
+    import logic
+    import params
+    from model import linear
+    from model import step as model_step
+    t0 = time.time()
+    p = params.measure_all(corner, wd)                       # writes wd/params.json
+    t1 = time.time()
+    figs = linear.loop_figures(p)
+    for f in figs:
+        info(f"mode /{f['mode']}: band {f['band']}, trim code {f['code']}, lock vctrl "
+             f"{f['vctrl']:.4f} V, Kvco {f['kvco_hz_per_v'] / 1e9:.3f} GHz/V, Icp {f['icp_a'] * 1e6:.1f} uA, "
+             f"fc {f['bw_hz'] / 1e6:.2f} MHz, phase margin {f['pm_deg']:.1f} deg")
+    # FC-8: the model closed from vctrl at vdd in each mode must still pull back and lock
+    for n in (6, 7, 8):
+        r = model_step.relock_from_vdd(p, n)
+        t = f"{r['t_lock_s'] * 1e6:.3f} us" if r["locked"] else "no lock within 3 us"
+        info(f"FC-8, mode /{n} closed from vctrl at vdd: {t} (vctrl lowest {r['v_min']:.3f} V)")
+    t2 = time.time()
+    cl = logic.closed_loop(wd / "params.json", wd / "closed_loop")
+    t3 = time.time()
+    info(f"run time: parameters {t1 - t0:.0f} s, small-signal and FC-8 runs {t2 - t1:.0f} s, "
+         f"RTL with the model in Icarus {t3 - t2:.0f} s")
+    for f in figs:
+        print(f"bw_mhz = {f['bw_hz'] / 1e6:.4f}")
+    for f in figs:
+        print(f"pm_deg = {f['pm_deg']:.3f}")
+    print(f"cold_lock_us = {cl['cold_lock_s'] * 1e6:.4f}")
+    for change, t in cl["relock_s"].items():
+        info(f"relock {change}: {t * 1e6:.4f} us")
+    for t in cl["relock_s"].values():
+        print(f"relock_us = {t * 1e6:.4f}")
+
+
+def bench_loop(corner, wd):
+    import wholeloop
+    r = wholeloop.run_loop(corner, wd)
+    for k in ("spe_ps", "spe_drift_ps", "power_mw"):
+        print(f"{k} = {r[k]:.4f}")
+
+
+def bench_step(corner, wd):
+    import wholeloop
+    r = wholeloop.run_step(corner, wd)
+    info(f"step: first cycle {r['first_cycle_ps']:.2f} ps (transistors), worst difference at cycle "
+         f"{r['worst_cycle']}")
+    print(f"error_pct = {r['error_pct']:.4f}")
 
 
 if __name__ == "__main__":

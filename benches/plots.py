@@ -27,8 +27,8 @@ def lock(run: Path, out: Path, label: str):
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     a.plot((vc[:, 0] - t0) / tref + 1, vc[:, 1] * 1e3, lw=0.6)
     a.set_ylabel("vctrl (mV)")
-    a.set_title("petring locked run from 10 ps of phase error (feedback late),\n"
-                "divide by 8, 4.0 GHz", fontsize=10)
+    a.set_title("petring locked run from 10 ps of phase error (feedback late), divide by 8, "
+                f"4.0 GHz\nrun: {label}", fontsize=9)
     b.plot(tr["cycle"], tr["phase_error_s"] * 1e12, "o-", ms=3, lw=0.8)
     b.axhline(0, color="k", lw=0.5)
     b.axhline(tr["phase_error_s"][0] * 0.5e12, color="r", lw=0.6, ls="--",
@@ -40,10 +40,9 @@ def lock(run: Path, out: Path, label: str):
     b.set_xlabel("reference cycle")
     b.legend(fontsize=7)
     a.set_xlim(0, 41)
-    fig.text(0.01, 0.005, f"run: {label}", fontsize=6)
     if summary:
-        fig.text(0.01, 0.025, summary[:160], fontsize=5)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+        fig.text(0.01, 0.005, summary.splitlines()[-1][:200], fontsize=4.5)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(out, dpi=110)
 
 

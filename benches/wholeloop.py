@@ -66,7 +66,7 @@ FREF = 500e6
 TREF = 1 / FREF
 NDIV = 8
 F_TARGET = NDIV * FREF
-DT = 2e-12              # s, tmax of every transient: the recorded time-step check (design notes)
+DT = 3e-12              # s, tmax of every transient: the recorded time-step check (design notes)
 V_TOL = 0.2e-3          # V, lock-point bracket (DR-5)
 CYCLES = 40
 START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
@@ -84,6 +84,8 @@ PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.5e-9}      # s, after the 0.2 mV ste
 WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9}            # s, the window each plateau is read over
 SETTLED_PPM = 60.0      # the two halves of a window must agree within this (0.2 mV = 80 ppm)
 T_REL_MIN = 4.5e-9      # s, the first reference edge comes no earlier (the ring has settled)
+RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check chose it with DT
+OPTIONS = ".options method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
 TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
 
 
@@ -135,7 +137,7 @@ def deck(hdr, cells, lines, ics, t_end, saves, dt):
         f".include {spice.ROOT / 'spice' / 'petring.sp'}",
         *lines,
         ".ic " + " ".join(f"v({k})={v:.6f}" for k, v in ics.items()),
-        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+        OPTIONS.format(reltol=RELTOL),
         ".control",
         "set wr_singlescale",
         f"tran {dt:.3e} {t_end:.4e} 0 {dt:.3e}",
@@ -262,7 +264,7 @@ def lock_point(osc, corner):
 def write_lock_point(wd, lp, osc, t_search):
     with open(wd / "lock_point.txt", "w") as fh:
         fh.write(f"band {lp['band']} vctrl {lp['vlock']:.6f} V after {osc.n} oscillator runs "
-                 f"({osc.sim_s * 1e9:.1f} ns simulated, {t_search:.0f} s), time step {osc.dt:.2e} s\n")
+                 f"({osc.sim_s * 1e9:.1f} ns simulated, {t_search:.0f} s), time step {osc.dt:.2e} s, reltol {RELTOL:g}\n")
         fh.write("run band vctrl_v f_hz settled_ppm (second half against first half of the window)\n")
         for n, b, v, f, d in osc.log:
             fh.write(f"{n:3d} {b:4d} {v:.6f} {f:.6e} {d:+.1f}\n")
@@ -348,7 +350,7 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True)
                f"start {e0 * 1e12:+.3f} ps, cycles 9-11 {m911 * 1e12:+.3f} ps, 21-30 "
                f"{m2130 * 1e12:+.3f} ps, 31-40 {m3140 * 1e12:+.3f} ps; ck periods a fb period "
                f"{min(counts)}-{max(counts)} over {len(counts)}; locked run {t_run:.0f} s, "
-               f"time step {dt:.2e} s")
+               f"time step {dt:.2e} s, reltol {RELTOL:g}")
     with open(wd / "loop_summary.txt", "a") as fh:
         fh.write(summary + "\n")
     print(f"wholeloop: {summary}", file=sys.stderr)
@@ -540,7 +542,7 @@ def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
                f"Kvco {kvco_local(lp) / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
                f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
                f"{params['div']['delay_s'] * 1e12:.1f} ps; search {t1 - t_start:.0f} s, parameters "
-               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {dt:.2e} s")
+               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {dt:.2e} s, reltol {RELTOL:g}")
     (wd / "step_summary.txt").write_text(summary + "\n")
     print(f"wholeloop: {corner}: {summary}", file=sys.stderr)
     return dict(error_pct=err_pct, first_cycle_ps=float(tr[0] * 1e12),
@@ -552,12 +554,15 @@ def main():
     ap.add_argument("bench", choices=["loop", "step"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
-    ap.add_argument("--dt", type=float, default=DT)
+    ap.add_argument("--dt", type=float, default=DT, help="tmax of every transient (s)")
+    ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol of every run")
     ap.add_argument("--c1-offset-mv", type=float, nargs="+", default=[0.0],
                     help="C1's start off the lock point; several values: one search, a locked run "
                          "for each, and the moves of spe_ps from the first (DR-5: 0 2 -2)")
     args = ap.parse_args()
     wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
+    global RELTOL
+    RELTOL = args.reltol
     if args.bench == "loop" and len(args.c1_offset_mv) > 1:
         r = run_dr5(args.corner, wd, args.c1_offset_mv, args.dt)
     elif args.bench == "loop":

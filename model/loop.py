@@ -28,7 +28,9 @@ Events:
     switches (i = 0); pre = 1 holds v2 = v1 = vmid;
   divider: an edge leaves fb div.delay_s after the oscillator's phase crosses the end of the count of
     N ck cycles; a new N is taken at the terminal count; div_rst_n = 0 holds fb low and clears the
-    count (a count of N starts at the release).
+    count (a count of N starts at the release);
+  settle: from its release f is multiplied by 1 + d (1 - exp(-t/tau)), the drift of ictl that the
+    parameter file gives (v2i.settle_step d, settle_tau_s tau; none if absent).
 Deterministic: nothing is random (the seed of the Plant only places the initial phase).
 """
 from __future__ import annotations

@@ -3,13 +3,15 @@
 //                [1] band_ovr  [2] icp_ovr (1: the pins take BAND / ICP below)          reset 0
 //   0x1 MODE     [1:0] divide ratio: 0 = /6, 1 = /7, 2 = /8. A write of 3 is refused: the
 //                ratio stays and STATUS.bad_mode is set. A valid write re-runs the search. reset 2
-//   0x2 STATUS   [0] lock [1] lol [2] cal_fail [3] busy [4] bad_mode [11:8] sequencer state;
-//                lol and bad_mode are sticky, cleared by writing 1 to them                 reset 0
+//   0x2 STATUS   [0] lock [1] lol [2] cal_fail [3] busy [4] bad_mode [11:8] sequencer state
+//                (0 reset, 1 bias wait, 2 preset, 3 search, 4 trim, 5 lock detect, 6 locked,
+//                7 failed); lol and bad_mode are sticky, cleared by writing 1 to them      reset 0
 //   0x3 BAND     read [3:0] band on the pins, [11:8] override value; write [3:0] override  reset 8
 //   0x4 ICP      read [3:0] icp on the pins, [11:8] override value; write [3:0] override   reset 8
 //   0x5 COUNT    read [7:0] last fb count, [15:8] count kept by the last search            reset 0
 //   0x8-0xB TRIM four 4-bit entries each, band 4k+j at bits [4j+3:4j] of register 0x8+k;
-//                reset entry b = b: Icp legs 16 + b track the DAC's 16 + b (DR-1)
+//                reset entry b = b: the pump as 16 + b units follows ictl at the lock point,
+//                16 + b units of the band DAC (DR-1)
 // Unlisted addresses read 0 and ignore writes. Read data is registered: valid the cycle after re.
 `timescale 1ns/1ps
 module petring_regs #(

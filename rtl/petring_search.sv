@@ -2,14 +2,17 @@
 // and the band kept is the one whose count is nearest the expected count, never "the highest band
 // not above".
 //   Decisions 1-3: successive approximation of bits 3, 2, 1 on short windows (COARSE reference
-//     cycles, 4.2 % a count). A wrong call there needs the trial band within about a count of the
-//     target, so the band of decision 4 is at most a band or two from the nearest one.
+//     cycles, 4.2 % a count). A call there can go wrong only for a trial band within about a count
+//     of the target (a slip); that band then comes back as decision 5's.
 //   Decision 4: bit 0 (band b4) on a long window (FINE reference cycles: one count is 1.47 %, the
-//     1.5 % the architecture asks of the last decisions). Its signed error d = count - FINE says
-//     how far b4 lies from the target: about d / STEP bands (STEP: the band plan's step, 4.4 %,
-//     in counts of FINE).
-//   Decision 5: the band that d points to, (|d| + 1) / STEP bands from b4 (at least 1, at most 3;
-//     down when b4 runs fast, up when slow), on the long window. The nearer of the two long counts is kept.
+//     1.5 % the architecture asks of the last decisions).
+//   Decision 5: b4's neighbour toward the target (b4 - 1 when b4 runs fast, b4 + 1 when slow), on
+//     the long window.
+//   Kept: the nearest of b4, b5 and the band beyond b5 (b5 + (b5 - b4)), whose count is taken as the
+//     straight continuation of the two long counts (2 c5 - c4). The band beyond can only win when
+//     both long counts lie on one side of the target, which is what a slip leaves; the step between
+//     the two long counts is the local band step, so no fixed step (they run 3 to 8 % from the top
+//     band to the bottom one) is assumed. Ties keep a measured band, then the lower one.
 // A count is of fb edges in a window of W reference cycles, so the expected count is W at every
 // ratio (fb = f_ck / N = f_ref at lock). The kept count is `final_count`; ok says it is within TOL.
 `timescale 1ns/1ps
@@ -19,7 +22,6 @@ module petring_search #(
   parameter int COARSE = 24,  // reference cycles, decisions 1-3 (48 ns)
   parameter int FINE   = 68,  // reference cycles, decisions 4-5 (136 ns, one count = 1.47 %)
   parameter int TOL    = 3,   // counts of FINE: beyond this the kept band cannot be trusted to lock
-  parameter int STEP   = 3,   // counts of FINE a band step (4.4 % of 68)
   parameter int T_BAND = 1    // clk_cal cycles of wait after a band change; with the pin register
                               // and the window's start, 8 ns from the band pin to win, 12 ns to the
                               // first fb edge counted (the DAC filter is shorted by settle)
@@ -37,6 +39,11 @@ module petring_search #(
   output logic          ok,           // final count within TOL of FINE
   output logic [CW-1:0] final_count
 );
+  localparam int XW = CW + 3;         // width of the extrapolated count, offset by 2^CW
+  localparam logic [CW-1:0] C_COARSE = CW'(COARSE);
+  localparam logic [CW-1:0] C_FINE   = CW'(FINE);
+  localparam logic [XW-1:0] X_FINE   = XW'(FINE + (1 << CW));
+
   typedef enum logic [1:0] {S_IDLE, S_WAIT, S_MEAS} sstate_t;
   sstate_t       st;
   logic [2:0]    dec;        // decision 0..4
@@ -47,26 +54,26 @@ module petring_search #(
   logic          pass;       // this band runs at or below the target
   logic [CW:0]   err_now;    // |count - FINE| of this window (long windows only)
   logic [CW:0]   err4;       // |count4 - FINE|
-  logic [CW:0]   err_kept;   // error of the band kept
-  logic [1:0]    jump;       // bands from decision 4's band to decision 5's
-  logic [4:0]    up5, dn5;   // decision 5's band, up or down, before clamping (one bit of room)
-
-  localparam logic [CW-1:0] C_COARSE = CW'(COARSE);
-  localparam logic [CW-1:0] C_FINE   = CW'(FINE);
+  logic [XW-1:0] est_off;    // 2 c5 - c4 + 2^CW: the band beyond's count, extrapolated (>= 1)
+  logic [XW-1:0] err_b;      // |extrapolated count - FINE|
+  logic [5:0]    bb_off;     // 2 b5 - b4 + 16: the band beyond, offset (exists for 16..31)
+  logic          bb_ok;      // the band beyond exists (0..15)
+  logic          keep_b;     // keep the band beyond
+  logic          keep_5;     // keep decision 5's band (else decision 4's)
 
   function automatic logic [CW:0] absdiff(input logic [CW-1:0] a, input logic [CW-1:0] b);
     return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
   endfunction
 
-  assign pass     = (dec < 3'd3) ? (win_count <= C_COARSE) : (win_count <= C_FINE);
-  assign err_now  = absdiff(win_count, C_FINE);
-  assign err4     = absdiff(count4, C_FINE);
-  assign err_kept = (err_now < err4) ? err_now : err4;
-  // (|d| + 1) / STEP bands, at least 1, at most 3 (a coarse slip moves b4 by a band or two)
-  assign jump     = (err_now + 1'b1 < (CW+1)'(2 * STEP)) ? 2'd1 :
-                    (err_now + 1'b1 < (CW+1)'(3 * STEP)) ? 2'd2 : 2'd3;
-  assign up5      = {1'b0, band} + {3'd0, jump};
-  assign dn5      = {1'b0, band} - {3'd0, jump};
+  assign pass    = (dec < 3'd3) ? (win_count <= C_COARSE) : (win_count <= C_FINE);
+  assign err_now = absdiff(win_count, C_FINE);
+  assign err4    = absdiff(count4, C_FINE);
+  assign est_off = {2'b00, win_count, 1'b0} + XW'(1 << CW) - {3'b000, count4};
+  assign err_b   = (est_off >= X_FINE) ? est_off - X_FINE : X_FINE - est_off;
+  assign bb_off  = {1'b0, band, 1'b0} + 6'd16 - {2'b00, band4};
+  assign bb_ok   = (bb_off >= 6'd16) && (bb_off <= 6'd31);
+  assign keep_b  = bb_ok && (err_b < XW'(err_now)) && (err_b < XW'(err4));
+  assign keep_5  = (err_now < err4) || (err_now == err4 && band < band4);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -113,29 +120,32 @@ module petring_search #(
                 if (pass) res <= band;
                 band <= (pass ? band : res) | (4'd4 >> dec);
               end
-              3'd3: begin                     // bit 0 on a long window
+              3'd3: begin                     // bit 0 on a long window; b4 is odd (>= 1)
                 band4  <= band;
                 count4 <= win_count;
-                if (win_count <= C_FINE) begin    // slow (or exact): decision 5 above
-                  if (band == 4'd15) begin        // nothing above band 15: it is kept
-                    st          <= S_IDLE;
-                    done        <= 1'b1;
-                    ok          <= (err_now <= (CW+1)'(TOL));
-                    final_count <= win_count;
-                  end else band <= up5[4] ? 4'd15 : up5[3:0];
-                end else begin                    // fast: decision 5 below (b4 is odd: >= 1)
-                  band <= dn5[4] ? 4'd0 : dn5[3:0];
+                if (pass && band == 4'd15) begin   // slow at band 15: nothing above, it is kept
+                  st          <= S_IDLE;
+                  done        <= 1'b1;
+                  ok          <= (err_now <= (CW+1)'(TOL));
+                  final_count <= win_count;
+                end else begin
+                  band <= pass ? band + 4'd1 : band - 4'd1;
                 end
               end
-              default: begin                  // decision 5: keep the nearer of the two
-                st          <= S_IDLE;
-                done        <= 1'b1;
-                ok          <= (err_kept <= (CW+1)'(TOL));
-                // on a tie keep the lower band (at or below target: it reaches with vctrl rising)
-                if (err_now < err4 || (err_now == err4 && band < band4)) begin
+              default: begin                  // decision 5 done: keep the nearest of three
+                st   <= S_IDLE;
+                done <= 1'b1;
+                if (keep_b) begin
+                  band        <= bb_off[3:0];
+                  ok          <= (err_b <= XW'(TOL));
+                  final_count <= (est_off < XW'(1 << CW)) ? '0 :
+                                 (est_off >= XW'(2 << CW)) ? '1 : est_off[CW-1:0];
+                end else if (keep_5) begin
+                  ok          <= (err_now <= (CW+1)'(TOL));
                   final_count <= win_count;
                 end else begin
                   band        <= band4;
+                  ok          <= (err4 <= (CW+1)'(TOL));
                   final_count <= count4;
                 end
               end

@@ -13,7 +13,12 @@
 `timescale 1ns/1ps
 module petring_seq #(
   parameter int T_BIAS    = 200,  // clk_cal cycles: 0.8 us, the bias allocation of the cold start
-  parameter int T_PRE     = 16,   // clk_cal cycles: vctrl onto vmid before the first count
+  parameter int T_PRE     = 16,   // clk_cal cycles (64 ns) before the first count. By hand, not
+                                  // simulated: pre ties out to vmid through about 2 kOhm (switch
+                                  // and vmid's divider), C1 follows through R with about 110 ns, so
+                                  // out is within 25 % of C1's offset at the first short count and
+                                  // within 2 % at the long counts (>= 0.3 us on); the model presets
+                                  // at once
   parameter int T_TRIM    = 2,    // clk_cal cycles: icp reaches its pin before the pump closes
   parameter int T_LOCK_TO = 250,  // clk_cal cycles: 1 us from closing (or losing lock) to cal_fail
   parameter int T_DIVRST  = 2     // clk_cal cycles of div_rst_n low on CONTROL.start

@@ -6,12 +6,13 @@
 *   /7: m78 = 1, m67 = 1: d0 = not(q2 + q3), 7 states (1111 skipped)
 *   /6: m78 = 0, m67 = 1: d0 = not q2, 6 states 1000 1100 1110 0111 0011 0001
 * Self-correcting: d2 = q1 on every legal state (q1 = 1 there only in 1100 1110 1111 0111, which all
-* have q0 or q2 set), and it clears q2 behind a lone 1 (01x0, x101), which breaks the second Johnson
-* cycle (0100 1010 1101 0110 1011 0101 0010 1001) a plain counter keeps. Enumerating the 16 states:
-* each reaches its mode's cycle within 5 ck cycles at /8 and 2 at /6 and /7, and no illegal state
-* cycles even if the mode changes at every q0 rise (benches/div_modes.py repeats the enumeration and
-* starts the transistors in each illegal state). The complements are the slave nodes s10 s11 s12
-* (s1x = not qx, one NOR ahead of qx), so d2 is one gate and no inverter is added.
+* have q0 or q2 set); it differs only in 0100 and 0101 (q1 a lone 1), where it clears q2, and so it
+* breaks the second Johnson cycle (0100 1010 1101 0110 1011 0101 0010 1001) a plain counter keeps.
+* A Python enumeration of these equations over the 16 states (run while designing, not kept as a
+* bench): each state reaches its mode's cycle within 5 ck cycles at /8 and 2 at /6 and /7, and no
+* illegal state cycles even if the mode changes at every q0 rise. benches/div_modes.py starts the
+* transistors in each illegal state. The complements are the slave nodes s10 s11 s12 (s1x = not qx,
+* one NOR ahead of qx), so d2 is one gate and no inverter is added.
 * The critical path is flop clock-to-q, one AOI22 and the setup of flop 0; there is no carry chain.
 * Every mode passes through 1000 (q0 rising) once a period: that is the terminal count; q0 falls
 * 3 (/6, /7) or 4 (/8) ck cycles later, mid-period.
@@ -23,9 +24,11 @@
 *   before H opens, and H's output moves only just after a q0 rise, two ck cycles before the first
 *   state that reads it (1110). Decoded after H: m67 = not sel1, m78 = sel0 or sel1: every pair of
 *   register bits is a legal mode, so no capture, half-old or half-new, can stop the counter.
-*   Order of the latch clocks (gate delays after the q0 edge): H on q0/q0b closes first at q0's fall
-*   and G on q0b/q0d opens one gate later; at q0's rise G closes before F, on ca/cab (NAND then
-*   inverter), opens. F is open in reset, G is open while q0 is low (reset holds q0 low): the first
+*   Order of the latch clocks (gate delays after the q0 edge): at q0's fall H (q0/q0b, 0 and 1)
+*   closes before G (q0b/q0d, 1 and 2) opens; at q0's rise G is shut (at 2) when F (ca/cab, a NAND
+*   and an inverter: 2 and 3) starts to open, and F's new value still has F's gate and inverter to
+*   pass. At q0's fall F closes a gate or two after G opens: sel may pass F and G then, which moves
+*   G only at q0's fall, with H shut. F is open in reset, G is open while q0 is low (reset holds q0 low): the first
 *   q0 rise after div_rst_n rises loads sel as it stood at the release.
 * fb = q0 retimed by flop f on ck: one rising edge a period, delay from ck = one clock-to-q.
 * div_rst_n = 0 clears q0..q3 and fb (master and slave of each flop); after release the first ck

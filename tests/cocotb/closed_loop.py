@@ -32,7 +32,7 @@ async def closed_loop(dut):
     res = {"params": os.environ["PETRING_PARAMS"], "run": p.get("run", ""),
            "cold_lock_s": (t - rig.release_ps) * 1e-12, "cold_band": rig.rec.pins["band"][-1],
            "cold_error_s": rig.error_at(t), "relock_s": {}, "preset_search_s": {}, "close_to_lock_s": {},
-           "band": {}, "nearest": {}, "error_s": {}}
+           "band": {}, "acceptable": {}, "error_s": {}}
     trace = None
     for old, new in SIX:
         key = f"{RATIO[old]}->{RATIO[new]}"
@@ -47,7 +47,7 @@ async def closed_loop(dut):
         res["preset_search_s"][key] = (t_close - t_w) * 1e-12
         res["close_to_lock_s"][key] = (t - t_close) * 1e-12
         res["band"][key] = rig.rec.pins["band"][-1]
-        res["nearest"][key] = nearest_bands(p, RATIO[new])[0]
+        res["acceptable"][key] = nearest_bands(p, RATIO[new])[0]
         res["error_s"][key] = rig.error_at(t)
         if key == "6->8":
             await Timer(300_000, unit="ps")

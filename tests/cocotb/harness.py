@@ -239,13 +239,26 @@ def vmid_f(params, band):
     return float(np.interp(params["vmid_v"], v, params["vco"]["f_hz"][band]))
 
 
-def nearest_bands(params, n_div, slack=0.015):
-    """Bands whose frequency at vmid is within `slack` (the search's count resolution) of the
-    nearest band's error from n_div * fref: the bands a correct search may keep."""
+COUNT_ERR = 0.015         # the search's last counts resolve 1.5 % (one count of 68)
+
+
+def nearest_bands(params, n_div):
+    """The bands a correct search may keep for the target n_div * fref, by the design review's
+    DR-2 budget: the nearest band at vmid is at most half a band step off, and the search may add
+    one count error (1.5 %); so a band is acceptable when its error at vmid is within half the step
+    that brackets the target plus 1.5 %. Outside the table only the end band is acceptable.
+    Returns (acceptable bands, errors of every band at vmid)."""
     target = n_div * params["fref_hz"]
-    errs = [abs(vmid_f(params, b) / target - 1) for b in range(16)]
-    best = min(errs)
-    return [b for b in range(16) if errs[b] <= best + slack], errs
+    fm = [vmid_f(params, b) for b in range(16)]
+    errs = [f / target - 1 for f in fm]
+    if target <= fm[0]:
+        return [0], errs
+    if target >= fm[15]:
+        return [15], errs
+    lo = max(b for b in range(16) if fm[b] <= target)
+    step = fm[lo + 1] / fm[lo] - 1
+    ok = [b for b in range(16) if abs(errs[b]) <= step / 2 + COUNT_ERR]
+    return ok, errs
 
 
 def scaled(params, factor, tuning=None):

@@ -101,7 +101,7 @@ async def _cold(dut, corner):
     report(f"cold_start_{corner}", ok,
            f"lock {t / 1e6 if t else float('nan'):.3f} us after reset (limit 3), |phase error| over "
            f"the 16 edges before lock {err * 1e12:.1f} ps (near window {w * 1e12:.0f} ps), band "
-           f"{rig.rec.pins['band'][-1]} (nearest {bands})")
+           f"{rig.rec.pins['band'][-1]} (acceptable {bands}) at vctrl {rig.rec.vctrl[-1]:.3f} V")
 
 
 @cocotb.test()
@@ -164,19 +164,19 @@ async def mode_changes_ff(dut):
 # ---------------------------------------------------------------- DR-2: target across one band step
 @cocotb.test()
 async def dr2_target_sweep_ss(dut):
-    """The ss table scaled so that the /8 target walks across one band step at vmid, in 9 points:
-    each cold start must keep a nearest band and lock."""
+    """The ss table scaled so that the /8 target walks across one band step at vmid, from band b
+    to band b + 1, in 11 points (more of them just under b + 1, DR-2's failing case): each cold
+    start must keep an acceptable band (harness.nearest_bands: DR-2's budget) and lock."""
     p0 = load_params("ss")
     target = 8 * p0["fref_hz"]
-    _, errs = nearest_bands(p0, 8)
     b = min(range(15), key=lambda k: abs(vmid_f(p0, k) / target - 1))
     if vmid_f(p0, b) > target and b > 0:
         b -= 1                                      # the step [b, b+1] that holds the target
     fb0, fb1 = vmid_f(p0, b), vmid_f(p0, b + 1)
     figs, ok = [], True
-    for i in range(9):
-        # scaled table: band b at vmid sits at target * (fb0/fb1)^(i/8) ... band b+1 above target
-        s = (target / fb1) * (fb1 / fb0) ** (i / 8.0)
+    for i, x in enumerate((0.0, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 0.97, 0.99, 1.0)):
+        # scaled table: the target sits at fraction x of the way from band b to band b + 1
+        s = target / (fb0 * (fb1 / fb0) ** x)
         p = scaled(p0, s)
         rig = Rig(dut, p, seed=1 + i)
         t, _ = await cold_lock(rig)
@@ -185,10 +185,11 @@ async def dr2_target_sweep_ss(dut):
         kept = rig.rec.pins["band"][-1]
         this = t is not None and t <= COLD_LOCK_PS and okb
         ok = ok and this
-        pos = vmid_f(p, b) / target - 1
-        figs.append(f"band {b} at {pos * 100:+.2f} %: kept {kept} (nearest {bands}), "
-                    f"lock {t / 1e6 if t else float('nan'):.2f} us" + ("" if this else " FAIL"))
-    report("dr2_target_sweep_ss", ok, f"target across bands {b}-{b + 1}: " + "; ".join(figs))
+        figs.append(f"x {x:.2f}: kept {kept} (acceptable {bands}), lock "
+                    f"{t / 1e6 if t else float('nan'):.2f} us at vctrl {rig.rec.vctrl[-1]:.3f} V"
+                    + ("" if this else " FAIL"))
+    report("dr2_target_sweep_ss", ok, f"target from band {b} (x 0) to band {b + 1} (x 1), step "
+           f"{(fb1 / fb0 - 1) * 100:.2f} %: " + "; ".join(figs))
 
 
 # ---------------------------------------------------------------- DR-3: /6 <-> /8 on the ss table
@@ -206,7 +207,7 @@ async def dr3_six_eight_ss(dut):
         this = tr is not None and tr <= RELOCK_PS and fell and okb and rig.rec.pins["cal_fail"][-1] == 0
         ok = ok and this
         figs.append(f"to /{RATIO[new]}: {tr / 1e6 if tr else float('nan'):.3f} us, band "
-                    f"{rig.rec.pins['band'][-1]} (nearest {bands})")
+                    f"{rig.rec.pins['band'][-1]} (acceptable {bands})")
     rig.stop()
     report("dr3_six_eight_ss", ok, "relock (limit 1.5 us), from /8: " + "; ".join(figs))
 
@@ -398,7 +399,7 @@ async def restart_mid_search(dut):
               and pin_int(dut.sel, "sel") == 1 and rig.rec.pins["cal_fail"][-1] == 0)
         notes = [f"band back to 8 after the first write: {back8}",
                  f"second write (/7) to lock {tr / 1e6 if tr else float('nan'):.3f} us",
-                 f"band {rig.rec.pins['band'][-1]} (nearest {bands})"]
+                 f"band {rig.rec.pins['band'][-1]} (acceptable {bands})"]
     rig.stop()
     report("restart_mid_search", ok, "; ".join(notes) if notes else "search state never seen")
 
@@ -477,8 +478,8 @@ async def registers(dut):
 @cocotb.test()
 async def search_sweep_tt(dut):
     """The tt table scaled by 25 factors that walk the /8 target from band 14 to band 1 at vmid
-    (13 band steps, landing at many fractions of a step): each search must keep a nearest band
-    (within the 1.5 % count resolution) with its count in tolerance. Lock is not awaited here."""
+    (13 band steps, landing at many fractions of a step): each search must keep a band acceptable
+    by DR-2's budget (harness.nearest_bands) with its count in tolerance. Lock is not awaited here."""
     p0 = load_params("tt")
     target = 8 * p0["fref_hz"]
     s_lo, s_hi = target / vmid_f(p0, 14), target / vmid_f(p0, 1)
@@ -493,5 +494,59 @@ async def search_sweep_tt(dut):
         okb, bands = band_ok(rig, p, 8)
         this = t is not None and okb and rig.rec.pins["cal_fail"][-1] == 0
         ok = ok and this
-        figs.append(f"x{s:.3f}: {rig.rec.pins['band'][-1]}" + ("" if this else f" FAIL (nearest {bands})"))
+        figs.append(f"x{s:.3f}: {rig.rec.pins['band'][-1]}" + ("" if this else f" FAIL (acceptable {bands})"))
     report("search_sweep_tt", ok, f"25 targets (table x {s_lo:.3f} to x {s_hi:.3f}), band kept: " + ", ".join(figs))
+
+
+@cocotb.test()
+async def search_coarse_slip_tt(dut):
+    """Band 10 placed 3.0 to 4.1 % above the /8 target at vmid (band 9 about 1 % or less below it):
+    the third short window (24 reference cycles, 4.2 % a count) at band 10 may read 24 and pass (a
+    slip), which leaves both long counts above the target. Whatever the count's phase (four seeds a
+    point), the band kept must be acceptable by DR-2's budget (harness.nearest_bands)."""
+    p0 = load_params("tt")
+    target = 8 * p0["fref_hz"]
+    figs, ok = [], True
+    for pos in (0.030, 0.034, 0.038, 0.041):
+        s = target * (1 + pos) / vmid_f(p0, 10)
+        p = scaled(p0, s)
+        for seed in (1, 2, 3, 4):
+            rig = Rig(dut, p, seed=seed)
+            await rig.reset()
+            t = await rig.wait_for("pump_en", 1, 2_000_000)
+            rig.stop()
+            okb, bands = band_ok(rig, p, 8)
+            this = t is not None and okb and rig.rec.pins["cal_fail"][-1] == 0
+            ok = ok and this
+            figs.append(f"+{pos * 100:.1f} % seed {seed}: {rig.rec.pins['band'][-1]}"
+                        + ("" if this else f" FAIL (acceptable {bands})"))
+    report("search_coarse_slip_tt", ok, "band kept: " + ", ".join(figs))
+
+
+@cocotb.test()
+async def fb_stop_restart(dut):
+    """fb stops for 300 ns while locked, mid-window, then runs again: lol is set and stays set
+    (sticky), the windows cut short read 0 rather than a stale or partial count, and the loop,
+    still closed, locks again within the 1 us time-out with right counts."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    notes, ok = [], t is not None
+    if ok:
+        await Timer(130_000, unit="ps")
+        rig.plant.stop_fb()
+        await Timer(300_000, unit="ps")
+        c_stop = (await rig.read(A_COUNT)) & 0xFF
+        rig.plant.stop_fb(False)
+        t_go = rig.now_ps()
+        t2 = await rig.wait_for("lock", 1, 1_200_000)
+        st = await rig.read(A_STATUS)
+        c_run = (await rig.read(A_COUNT)) & 0xFF
+        relocked = t2 is not None and t2 - t_go <= 1_000_000
+        ok = (c_stop == 0 and relocked and bool(st & 2) and abs(c_run - 32) <= 1
+              and rig.rec.pins["cal_fail"][-1] == 0)
+        notes = [f"count while stopped {c_stop}",
+                 f"lock again {(t2 - t_go) / 1e3 if t2 else float('nan'):.0f} ns after fb restarted",
+                 f"lol still set {bool(st & 2)}", f"count after {c_run} (expected 32 +- 1)"]
+    rig.stop()
+    report("fb_stop_restart", ok, "; ".join(notes) if notes else "no cold lock")
