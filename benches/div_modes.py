@@ -9,10 +9,11 @@ ideal 4 GHz ck (15 ps edges) with 1.5 fF on fb, one ngspice process a run:
    period in which q0 first falls (from 100 ps before that ck edge to 125 ps after it: div samples
    sel at q0's fall, so this sweep crosses its sampling instant at every corner), and 5 and 10 ps
    after the ck edge of the second terminal count, the review's failing case (sel rising 17-27 ps
-   before a q0 edge; there the divider before this repair stopped, tt, 6->8). Bound: the fb periods read N_old once or twice, then N_new: the new ratio
-   holds from the second terminal count after the sel edge at the latest. Each run lasts
-   2 N_old + N_new + 1.6 ck periods from the first ck edge, so that the latest allowed change still
-   shows one whole period at N_new and its closing fb edge.
+   before a q0 edge; the divider before this repair stopped for good at both, tt, 6->8).
+   Bound: the fb periods read N_old once or twice, then N_new: the new ratio holds from the second
+   terminal count after the sel edge at the latest. Each run lasts 2 N_old + N_new + 1.6 ck
+   periods from the first ck edge, so that the latest allowed change still shows one whole period
+   at N_new and its closing fb edge.
 2. Illegal start states. For each ratio, div starts (by .ic on q0..q3 and their slave nodes, reset
    never applied) in every state of q0..q3 outside that ratio's cycle: 10 at 6, 9 at 7, 8 at 8.
    Bound: the first fb edge within N + 2 ck periods, at most one fb period other than N and only
@@ -21,11 +22,15 @@ ideal 4 GHz ck (15 ps edges) with 1.5 fF on fb, one ngspice process a run:
 In every run fb must also keep rising to the end: no gap longer than the longer ratio plus one.
 
 Prints one plain line per run (`... : ok` or `... : FAIL why`), then `stalls = N`, the number of
-runs that failed their bound, and `runs = N`. Exits non-zero if any simulation fails or reads no
-fb edge data (a run that cannot be judged is never a pass).
+runs that failed their bound, `runs = N` and the bench's wall time. Exits non-zero if any
+simulation fails or reads no fb edge data (a run that cannot be judged is never a pass).
+99 runs took 600 s at tt and 653 s at ss on one core of a shared machine: several dividers in one
+deck cost as much per divider as separate runs, so each case is its own process.
 
 The time step is capped at 5 ps, not 1 ps: this bench judges whole ck cycles (edge counts and
-ratios), not edge times, and at 10 ps or more ngspice stopped at a ck edge (time step too small).
+ratios), not edge times; at 7 ps and more ngspice stopped at a ck edge in some runs (time step too
+small at ckb). A run that stops so at 5 ps is run again at 1 ps, and its line says so; any other
+simulation failure, or a second one, ends the bench with an error.
 
 Run by hand: `python3 benches/div_modes.py --corner ss` (header from spice.header); `--only 6-8`
 or `--only ic8` runs a subset while designing.
@@ -51,8 +56,12 @@ EDGE = 15e-12          # s, ck rise and fall
 T_REL = 0.05e-9        # s, div_rst_n rises (20 ps) before the first ck edge
 SEL_RAMP = 20e-12      # s, sel edges
 C_FB = 1.5e-15         # F, fb net: 1 fF wire + about 0.5 fF PFD input (as benches/div_char.py)
-OPTIONS = "method=trap rshunt=1e9"   # rshunt: div's stack nodes at -40 C (benches/div_char.py)
+# rshunt: div's stack nodes at -40 C (benches/div_char.py). chgtol 1e-16 C (ngspice's default 1e-14):
+# at ff, -40 C, a run started from 1101 at ratio 7 stopped at the first ck edge with the default
+# (time step too small at ckb) and ran with it; on a passing run it moved fb edges by 0.3 ps.
+OPTIONS = "method=trap rshunt=1e9 chgtol=1e-16"
 MAX_STEP = 5e-12
+RETRY_STEP = 1e-12     # a run that ngspice stops (time step too small) is run again at this cap
 CODE = {6: (0, 0), 7: (1, 0), 8: (0, 1)}          # ratio -> (sel0, sel1)
 CHANGES = [(6, 7), (6, 8), (7, 6), (7, 8), (8, 6), (8, 7)]
 SWEEP_PS = [-100 + 25 * j for j in range(10)]      # sel edge against the ck edge where q0 falls
@@ -85,7 +94,7 @@ def _sel(name: str, node: str, v0: int, v1: int, t: float | None, vdd: float) ->
             f"{t + SEL_RAMP / 2:.6e} {v1 * vdd})")
 
 
-def _deck(hdr, cells, vdd, t_end, sel_lines, rst, ics=()):
+def _deck(hdr, cells, vdd, t_end, sel_lines, rst, ics=(), max_step=MAX_STEP):
     lines = [hdr, cells, "vdd vdd 0 {vdd}",
              f"vck ck 0 pulse(0 {vdd} {T0} {EDGE} {EDGE} {T / 2 - EDGE:.6e} {T:.6e})",
              rst, *sel_lines,
@@ -93,9 +102,23 @@ def _deck(hdr, cells, vdd, t_end, sel_lines, rst, ics=()):
              ".options " + OPTIONS]
     if ics:
         lines.append(".ic " + " ".join(f"v({n})={v:.4f}" for n, v in ics))
-    lines += [f".tran 1p {t_end:.6e} 0 {MAX_STEP:.0e}",
+    lines += [f".tran 1p {t_end:.6e} 0 {max_step:.0e}",
               ".control", "run", "wrdata fb.dat v(fb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _simulate(make_deck, wd: Path) -> str:
+    """Run the deck at MAX_STEP; if ngspice stops with a time step too small, once more at
+    RETRY_STEP (any other failure, or a second one, raises). Returns a note for the run's line."""
+    try:
+        spice.run(make_deck(MAX_STEP), wd, "d")
+        return ""
+    except spice.SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+    (wd / "fb.dat").unlink(missing_ok=True)
+    spice.run(make_deck(RETRY_STEP), wd, "d")
+    return f" (run again at a {RETRY_STEP * 1e12:.0f} ps step: time step too small at {MAX_STEP * 1e12:.0f} ps)"
 
 
 def _fb_edges(wd: Path, vdd: float) -> np.ndarray:
@@ -163,11 +186,12 @@ def change_cases():
 def run_change(hdr, cells, vdd, wd, n_old, n_new, tag, t_sel):
     t_end = _edge(2 * n_old + n_new + 1.6)
     (a0, a1), (b0, b1) = CODE[n_old], CODE[n_new]
-    deck = _deck(hdr, cells, vdd, t_end,
-                 [_sel("vs0", "s0", a0, b0, t_sel, vdd), _sel("vs1", "s1", a1, b1, t_sel, vdd)],
-                 f"vrst rstn 0 pwl(0 0 {T_REL:.6e} 0 {T_REL + 20e-12:.6e} {vdd})")
-    spice.run(deck, wd, "d")
-    return judge_change(_fb_edges(wd, vdd), t_end, n_old, n_new)
+    def deck(step):
+        return _deck(hdr, cells, vdd, t_end,
+                     [_sel("vs0", "s0", a0, b0, t_sel, vdd), _sel("vs1", "s1", a1, b1, t_sel, vdd)],
+                     f"vrst rstn 0 pwl(0 0 {T_REL:.6e} 0 {T_REL + 20e-12:.6e} {vdd})", max_step=step)
+    note = _simulate(deck, wd)
+    return (*judge_change(_fb_edges(wd, vdd), t_end, n_old, n_new), note)
 
 
 def start_ics(state: str, n: int, vdd: float):
@@ -195,11 +219,12 @@ def start_cases():
 def run_start(hdr, cells, vdd, wd, n, state):
     t_end = _edge(2 * n + 6)
     s0, s1 = CODE[n]
-    deck = _deck(hdr, cells, vdd, t_end,
-                 [_sel("vs0", "s0", s0, s0, None, vdd), _sel("vs1", "s1", s1, s1, None, vdd)],
-                 f"vrst rstn 0 {vdd}", start_ics(state, n, vdd))
-    spice.run(deck, wd, "d")
-    return judge_start(_fb_edges(wd, vdd), t_end, n)
+    def deck(step):
+        return _deck(hdr, cells, vdd, t_end,
+                     [_sel("vs0", "s0", s0, s0, None, vdd), _sel("vs1", "s1", s1, s1, None, vdd)],
+                     f"vrst rstn 0 {vdd}", start_ics(state, n, vdd), max_step=step)
+    note = _simulate(deck, wd)
+    return (*judge_start(_fb_edges(wd, vdd), t_end, n), note)
 
 
 def main() -> int:
@@ -219,19 +244,20 @@ def main() -> int:
     for n_old, n_new, tag, t_sel in change_cases():
         if a.only and a.only != f"{n_old}-{n_new}":
             continue
-        ok, why, per = run_change(hdr, cells, vdd, wd / f"m{n_old}{n_new}_{tag}", n_old, n_new, tag, t_sel)
+        ok, why, per, note = run_change(hdr, cells, vdd, wd / f"m{n_old}{n_new}_{tag}", n_old, n_new,
+                                        tag, t_sel)
         runs += 1
         fails += not ok
         print(f"change {n_old}->{n_new} sel edge {tag}: fb periods {' '.join(map(str, per))} : "
-              + ("ok" if ok else "FAIL " + why), flush=True)
+              + ("ok" if ok else "FAIL " + why) + note, flush=True)
     for n, state in start_cases():
         if a.only and a.only != f"ic{n}":
             continue
-        ok, why, per = run_start(hdr, cells, vdd, wd / f"s{n}_{state}", n, state)
+        ok, why, per, note = run_start(hdr, cells, vdd, wd / f"s{n}_{state}", n, state)
         runs += 1
         fails += not ok
         print(f"start ratio {n} from q0..q3 {state}: fb periods {' '.join(map(str, per))} : "
-              + ("ok" if ok else "FAIL " + why), flush=True)
+              + ("ok" if ok else "FAIL " + why) + note, flush=True)
     if runs == 0:
         raise SystemExit("no run selected")
     print(f"stalls = {fails}")

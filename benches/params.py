@@ -8,12 +8,12 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          benches/vco.py runs 1 and 2 (DC ictl(band, vctrl), transient f(ictl) of the ring into ls),
          on a grid whose last point is vdd itself
   pump   Iup and Idn against the output 0 to vdd at code 8: benches/pump.py's deck and table;
-         Icp (UP current) at vmid for every trim code 0..15: one DC run, alter of the icp pins,
-         the output at vdd/2 +- 5 mV, interpolated at vmid
+         Icp (UP current) at vmid for every trim code 0..15: one run, alter of the icp pins and an
+         operating point a code, the output held at vdd/2 (vmid checked within 0.1 mV of it)
   lf     R, C1, C2 as simulated: the values ngspice gives the lf instance at this corner (its
          res_scale, cap_scale), checked against the AC impedance of the same instance
-  pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window
-         (benches/pfd_char.py's sweep and edge search, to 2 ps steps)
+  pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window for
+         steady offsets, to +-1 ps (benches/pfd_char.py's sweep and edge search)
   div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
@@ -54,12 +54,22 @@ VCO_POINTS = 28          # vctrl grid: 0 to vdd in 28 steps (25 mV at tt, the os
 # replica loop). Read over 1.2-4 ns of 4 ns levels (the oscillator bench) it is 0.3-1.9 % low at tt;
 # over 4-6 ns of 6 ns levels within 0.11 % of 8 ns levels read over 5.5-8 ns (design run, tt).
 RING_STEP, RING_SETTLE = 6e-9, 4e-9
-CODE_SPAN, CODE_STEP = 0.005, 0.01  # V: the trim-code run reads the output at vdd/2 +- 5 mV (0.7 s a point)
-PFD_COARSE_PS = (-60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60)
-PFD_FINE_PS = 2          # fine steps around each near edge: edges to +-1 ps
-# PFD runs at a 2 ps largest step: the reset pulse reads 0.26 ps (0.9 %) longer than at 1 ps
-# (pfd_char.py's step), 1.9 ps longer at 5 ps; the near flags of the coarse sweep are the same (tt).
-PFD_TMAX = 2e-12
+# Trim codes: out held at vdd/2; vmid must lie within CODE_VMID_TOL of it (Iup's slope there, about
+# -50 uA/V at tt, makes that under 3e-5 of Icp). ngspice's default of 500 Newton iterations before
+# gmin stepping cost 18 s an operating point on the pump's stacks; 100 cost 4 s and moved Icp by
+# under 1 ppm against a DC sweep (design runs, tt). One op a code: a DC sweep over the code took
+# as long as an op a point.
+CODE_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=100
+"""
+CODE_VMID_TOL = 0.1e-3
+ICP_UNIT = 2.5e-6 * 10 / 3     # A: Icp a unit of 16 + code (docs/interfaces.md), for a sanity range
+# PFD: a coarse sweep (one cycle an offset) finds each near edge to 10 ps, a fine sweep of steady
+# offsets (two cycles each) in 2 ps steps over +-5 ps of it to +-1 ps. Largest step 1 ps
+# (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine sweep stopped
+# on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt).
+PFD_COARSE_PS = (-55, -45, -35, -25, -15, 0, 15, 25, 35, 45, 55)
+PFD_FINE_PS = 2
+PFD_TMAX = 1e-12
 DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequency
 # ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7, 9.7, 17.7; the delay is
 # the mean of the last two. At tt every edge, the first included, read 31.125 ps at a 1 ps step and
@@ -104,10 +114,8 @@ def measure_vco(hdr, cells, vdd, wd):
 # ---- pump: the table at code 8 (benches/pump.py), Icp at vmid for every code, vmid, lf ----
 
 def measure_pump_table(hdr, cells, vdd, wd):
-    """Iup, Idn against out 0 to vdd at code 8: benches/pump.py's deck in its parts."""
-    spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT, strict=False)
-    spice.run(pump.dc_deck(hdr, cells, vdd, only=("xhi",)), wd, "pump_xhi", timeout=TIMEOUT,
-              strict=False)
+    """Iup, Idn against out 0 to vdd at code 8: benches/pump.py's deck and table, run as it runs them."""
+    spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT)
     _, curves = pump.mismatch(wd, vdd)
     v = curves[:, 0]
     # at the rails a switch may pass a few nA the wrong way (Idn at 0 V, Iup at vdd): the table
@@ -122,23 +130,26 @@ def measure_pump_table(hdr, cells, vdd, wd):
     return curves
 
 
-def code_deck(hdr, cells, vdd, vmid_guess):
-    """Bias + cp with UP alone on, out on a source near vmid, the trim code swept 0..15 in one DC
-    run (its four bits from behavioural sources); lf alone on an AC current source."""
-    lo, hi = vmid_guess - CODE_SPAN, vmid_guess + CODE_SPAN
-    bits = "".join(f"bc{b} c{b} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {2 ** b}) - "
-                   f"2 * floor((v(code) + 0.5) / {2 ** (b + 1)}))\n" for b in range(4))
+def code_deck(hdr, cells, vdd, vout):
+    """Bias + cp with UP alone on and out on a source at vout; the trim code set by alter of the
+    icp pins, one operating point a code; lf alone on an AC current source."""
+    runs = []
+    for code in CODES:
+        runs += [f"alter vc{b} dc={vdd if (code >> b) & 1 else 0}" for b in range(4)]
+        runs += ["op", f"let code{code:02d}_icp = i(vo)", f"let code{code:02d}_vmid = v(vmid)",
+                 f"print code{code:02d}_icp code{code:02d}_vmid"]
     return hdr + cells + f"""
-* ---- trim codes: bias + cp, UP alone on (up = 1, dn = 0), out on a source near vmid ----
-* One DC run, the code the outer sweep: a new operating point from scratch costs about 7 s (gmin
-* stepping through the pump's stacks), a step of the sweep about 0.7 s.
-{pump.OPTIONS}vdd vdd 0 {vdd}
+* ---- trim codes: bias + cp, UP alone on (up = 1, dn = 0), out on a source at vdd/2 ----
+{CODE_OPTIONS}vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
-vsw sw 0 {vmid_guess:.4f}
+vsw sw 0 {vout}
 iiref vdd iref 10u
-vcode code 0 0
-{bits}xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias
 vnd ndac 0 {{0.6*vdd}}
 xc hi 0 0 hi ncp 0 hi vmid out vdd vss cp
 vo out sw 0
@@ -149,11 +160,10 @@ rlfdc lfo 0 1e12
 .control
 op
 print @r.xlf.r1[resistance] @c.xlf.c1[capacitance] @c.xlf.c2[capacitance]
-* from 100 kHz: below it the 1 GOhm rshunt of the pump's options on the filter's nodes shows (1e-3 at 10 kHz)
+* from 100 kHz: below it the 1 GOhm rshunt on the filter's nodes shows (1e-3 at 10 kHz)
 ac dec 10 1e5 1e10
 wrdata lf_ac.dat v(lfo)
-dc vsw {lo:.4f} {hi:.4f} {CODE_STEP} vcode 0 {len(CODES) - 1} 1
-wrdata codes.dat i(vo) v(vmid) v(code)
+{chr(10).join(runs)}
 .endc
 .end
 """
@@ -166,7 +176,8 @@ def lf_impedance(r, c1, c2, f):
 
 def measure_codes(hdr, cells, vdd, wd):
     """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
-    log = spice.run(code_deck(hdr, cells, vdd, round(vdd / 2, 4)), wd, "codes", timeout=TIMEOUT)
+    vout = round(vdd / 2, 5)
+    log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", timeout=TIMEOUT)
     vals = {}
     for key, name in (("r", "resistance"), ("c1", "capacitance"), ("c2", "capacitance")):
         elem = {"r": "r.xlf.r1", "c1": "c.xlf.c1", "c2": "c.xlf.c2"}[key]
@@ -181,21 +192,20 @@ def measure_codes(hdr, cells, vdd, wd):
     err = float(np.max(np.abs(z / zm - 1)))
     if err > 1e-3:
         raise RuntimeError(f"params: lf impedance differs from R, C1, C2 by {err * 100:.2f} %")
+    fig = spice.figures(log)
     icp, vmids = [], []
-    d = np.loadtxt(wd / "codes.dat", ndmin=2)
-    n = round(2 * CODE_SPAN / CODE_STEP) + 1
-    if d.shape[0] != n * len(CODES):
-        raise RuntimeError(f"params: the code run has {d.shape[0]} points, not {n * len(CODES)}")
     for code in CODES:
-        v, i, vm, c = (d[code * n:(code + 1) * n, k] for k in (0, 1, 3, 5))
-        if np.any(np.abs(c - code) > 1e-6):
-            raise RuntimeError(f"params: the code run's rows for code {code} read code {c}")
-        vmid = float(np.mean(vm))
-        if np.ptp(vm) > 1e-4:
-            raise RuntimeError(f"params: vmid moves {np.ptp(vm) * 1e3:.2f} mV with out at code {code}")
-        if not v[0] <= vmid <= v[-1]:
-            raise RuntimeError(f"params: vmid {vmid:.4f} V outside the code run's sweep")
-        icp.append(float(np.interp(vmid, v, i)))
+        if f"code{code:02d}_icp" not in fig or f"code{code:02d}_vmid" not in fig:
+            raise RuntimeError(f"params: code {code}: no operating point printed")
+        i, vmid = fig[f"code{code:02d}_icp"], fig[f"code{code:02d}_vmid"]
+        design = ICP_UNIT * (16 + code)
+        if not 0.25 * design < i < 4 * design:
+            raise RuntimeError(f"params: code {code}: Icp {i * 1e6:.2f} uA, not within 0.25-4 x "
+                               f"{design * 1e6:.1f} uA: a false operating point")
+        if abs(vmid - vout) > CODE_VMID_TOL:
+            raise RuntimeError(f"params: code {code}: vmid {vmid:.5f} V is more than "
+                               f"{CODE_VMID_TOL * 1e3:.1f} mV from the output's {vout} V")
+        icp.append(i)
         vmids.append(vmid)
     if np.ptp(vmids) > 1e-4:
         raise RuntimeError("params: vmid moves with the trim code")
@@ -203,6 +213,15 @@ def measure_codes(hdr, cells, vdd, wd):
 
 
 # ---- pfd: reset pulse and near window ----
+
+def steady_sweep(corner, temp, offs_ps, wd, hdr, cells):
+    """Rows of pfd_char.sweep for steady offsets: each offset held for two reference cycles and
+    read on the second. (At a window edge the first cycle after a change of offset can read
+    otherwise: at tt, -25 ps read near = 1 after an aligned cycle and 0 after -35 ps.)"""
+    offs = [x * 1e-12 for x in offs_ps for _ in (0, 1)]
+    rows, _, _ = pfd_char.sweep(corner, temp, offs, wd, wd.name, hdr=hdr, cells=cells, tmax=PFD_TMAX)
+    return rows[1::2]
+
 
 def measure_pfd(corner, temp, hdr, cells, wd):
     rows, _, _ = pfd_char.sweep(corner, temp, [x * 1e-12 for x in PFD_COARSE_PS], wd / "coarse",
@@ -212,22 +231,38 @@ def measure_pfd(corner, temp, hdr, cells, wd):
         raise RuntimeError("params: pfd: no coincident pulse at zero offset")
     if not z["near"]:
         raise RuntimeError("params: pfd: near = 0 at zero offset")
-    fine = []
+    centre = {}
     for side in (-1, +1):
         e = pfd_char.edge(rows, side)
         if not np.isfinite(e):
             raise RuntimeError(f"params: pfd: no near edge on the {'early' if side < 0 else 'late'} "
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
-        c0 = round(e * 1e12)
-        fine += [x * 1e-12 for x in range(c0 - 6, c0 + 7, PFD_FINE_PS)]
-    frows, _, _ = pfd_char.sweep(corner, temp, fine, wd / "fine", "fine", hdr=hdr, cells=cells,
-                                 tmax=PFD_TMAX)
-    frows = frows + [z]
-    hi, lo = pfd_char.edge(frows, +1), pfd_char.edge(frows, -1)
-    if not (np.isfinite(hi) and np.isfinite(lo)):
-        raise RuntimeError("params: pfd: the fine sweep lost a near edge")
+        centre[side] = round(e * 1e12)
+    # fine: steady offsets over +-5 ps of each coarse edge; a side whose fine points all read the
+    # same moves 10 ps that way and runs again (at most twice)
+    edges = {}
+    for attempt in range(3):
+        todo = [sd for sd in (-1, +1) if sd not in edges]
+        offs = [x for sd in todo for x in range(centre[sd] - 5, centre[sd] + 6, PFD_FINE_PS)]
+        frows = steady_sweep(corner, temp, offs, wd / f"fine{attempt}", hdr, cells)
+        for sd in todo:
+            side_rows = [r for r in frows if np.sign(r["off"]) == sd]
+            flags = {r["near"] for r in side_rows}
+            if flags == {True}:
+                centre[sd] += 10 * sd
+            elif flags == {False}:
+                centre[sd] -= 10 * sd
+            else:
+                edges[sd] = pfd_char.edge(side_rows, sd)
+        if len(edges) == 2:
+            break
+    else:
+        raise RuntimeError(f"params: pfd: the fine sweeps found no near edge on side(s) "
+                           f"{[sd for sd in (-1, 1) if sd not in edges]}")
+    if not all(np.isfinite(v) for v in edges.values()):
+        raise RuntimeError("params: pfd: the fine sweep gave no near edge")
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
-            "near_lo_s": float(f"{-lo:.4e}"), "near_hi_s": float(f"{hi:.4e}")}
+            "near_lo_s": float(f"{-edges[-1]:.4e}"), "near_hi_s": float(f"{edges[+1]:.4e}")}
 
 
 # ---- div: ck edge to fb edge ----
@@ -270,8 +305,10 @@ def git_state() -> str:
     return f"commit {rev}" + (" with uncommitted changes in spice/ or benches/" if dirty else "")
 
 
-def measure_all(corner: str, wd: Path) -> dict:
-    """Measure every parameter of the loop model at this corner (its own temperature) in wd."""
+def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
+    """Measure every parameter of the loop model at this corner (its own temperature) in wd.
+
+    run names what made the file (the command); the tree's commit is added to it."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     hdr = spice.header(corner)
@@ -297,10 +334,10 @@ def measure_all(corner: str, wd: Path) -> dict:
     pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
     div = timed("div", measure_div, hdr, cells, vdd, wd / "div")
     poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
-    cmd = f"python3 benches/params.py --corner {corner}"
+    run = run or f"benches/params.py measure_all('{corner}')"
     p = {
         "corner": corner, "process": spice.corners()[corner]["process"], "vdd": vdd, "temp": temp,
-        "run": f"{cmd} ({git_state()}), corner {corner} at {temp:g} C, from the transistor benches",
+        "run": f"{run} ({git_state()}), corner {corner} at {temp:g} C, from the transistor benches",
         "fref_hz": FREF,
         "vco": vco_tab,
         "pump": {"vout_v": [round(float(x), 6) + 0.0 for x in curves[:, 0]],   # + 0.0: no -0.0
@@ -355,10 +392,10 @@ def main() -> int:
     ap.add_argument("--out", default=None, help="also write the file here, with its 'generated' key")
     ap.add_argument("--workdir", default=None)
     a = ap.parse_args()
-    wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or f"/tmp/runs/params/{a.corner}")
-    p = measure_all(a.corner, wd / "params")
+    wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or HERE.parent / "build" / "params" / a.corner)
+    cmd = f"python3 benches/params.py --corner {a.corner}" + (f" --out {a.out}" if a.out else "")
+    p = measure_all(a.corner, wd / "params", run=cmd)
     if a.out:
-        cmd = f"python3 benches/params.py --corner {a.corner} --out {a.out}"
         out = {"generated": f"generated by benches/params.py at corner {a.corner} from the transistor "
                             f"benches ({cmd}, make cases); do not edit"}
         out.update(p)

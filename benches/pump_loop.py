@@ -15,7 +15,9 @@ which is the loop gain with the gates' loading on x kept (no assumption on the i
 Cases: both switch states, both pulses low (rest: both main sources steered into x) and both high
 (main sources into out), each at out = 0.2, 0.35 and 0.5 V held by a source; bias at the default
 code 8 (iref 10 uA). Phase margin = 180 deg + phase of T where |T| falls through 1 (the phase is
-unwrapped from 10 Hz up, where T is large and within 45 deg of positive real); the smallest over every crossing.
+unwrapped from 10 Hz up, where T must be large and within 45 deg of the positive real axis); the
+smallest over every crossing. Two ngspice runs (one a state), each an operating point and three AC
+sweeps (10 Hz to 20 GHz, 40 points a decade); about 2 min a corner-temperature on one core.
 
 Figure (stdout): `pm_deg = X`, one line for each of the six cases, and no other line of that form;
 the case, fc and the low-frequency gain go to stderr. A case with no crossing, a phase that cannot
@@ -213,10 +215,13 @@ def main() -> int:
     t0 = time.time()
 
     if a.step:
+        (work / "pump_loop_step.dat").unlink(missing_ok=True)
         spice.run(step_deck(header, cells, vdd), work, "pump_loop_step", timeout=TIMEOUT * 2)
         settle(work, a.plot, a.label)
     else:
         for state in STATES:
+            for old in work.glob(f"pump_loop_{state}_*.dat"):   # no result of an earlier run is read
+                old.unlink()
             spice.run(ac_deck(header, cells, vdd, state), work, f"pump_loop_{state}", timeout=TIMEOUT)
             for k, v in enumerate(OUTS):
                 fdat = work / f"pump_loop_{state}_{k}.dat"

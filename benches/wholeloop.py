@@ -80,9 +80,14 @@ BAND_LOG_STEP = 0.044   # ln f between neighbouring bands (the band plan's step)
 MAX_BAND_RUNS = 4
 MAX_BRACKET_RUNS = 5
 T_SETTLE = 4.0e-9       # s, start of the first plateau's window after the ring's kick (FC-1)
-PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.5e-9}      # s, after the 0.2 mV step between plateaus
-WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9}            # s, the window each plateau is read over
-SETTLED_PPM = 60.0      # the two halves of a window must agree within this (0.2 mV = 80 ppm)
+# s, after the step between plateaus: 0.2 mV (bracket), 20 mV (gain: the V-to-I's slow settling,
+# design notes); and the window each plateau is read over
+PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.5e-9, "gain": 4.0e-9}
+WINDOW = {"band": 2.0e-9, "bracket": 3.0e-9, "gain": 3.0e-9}
+# ppm: the two halves of a window must agree within this. Bracket and gain plateaus: 0.2 mV is
+# about 80 ppm. The band run's point only chooses the band (neighbours 4.4 % apart) and starts
+# the secant: 300 ppm there (at 3 ps, 1 ns halves carry about +-50 ppm of interpolation noise).
+SETTLED_PPM = {"band": 300.0, "bracket": 60.0, "gain": 60.0}
 T_REL_MIN = 4.5e-9      # s, the first reference edge comes no earlier (the ring has settled)
 RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check chose it with DT
 OPTIONS = ".options method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
@@ -204,16 +209,22 @@ class Oscillator:
         w = np.loadtxt(rd / "out.txt")
         tt, ck, fb = w[:, 0], w[:, 1], w[:, 2]
         edges = measure.crossings(tt, ck, self.vdd / 2)
+        falls = measure.crossings(tt, ck, self.vdd / 2, rising=False)
+
+        def freq(a, b):
+            # rising and falling edges fitted apart and averaged: half the interpolation noise
+            return 0.5 * (measure.frequency_fit(edges, a, b) + measure.frequency_fit(falls, a, b))
+
         fs = []
         for v, (a, b) in zip(levels, windows):
-            f = measure.frequency_fit(edges, a, b)
+            f = freq(a, b)
             h = 0.5 * (a + b)
-            d_ppm = (measure.frequency_fit(edges, h, b) / measure.frequency_fit(edges, a, h) - 1) * 1e6
+            d_ppm = (freq(h, b) / freq(a, h) - 1) * 1e6
             self.log.append((self.n, band, v, f, d_ppm))
-            if abs(d_ppm) > SETTLED_PPM:
+            if abs(d_ppm) > SETTLED_PPM[kind]:
                 raise RuntimeError(f"wholeloop: oscillator run {self.n} (band {band}, vctrl {v:.6f} V): "
                                    f"the window {a * 1e9:.1f}-{b * 1e9:.1f} ns is not settled, its halves "
-                                   f"differ by {d_ppm:.0f} ppm (limit {SETTLED_PPM:.0f})")
+                                   f"differ by {d_ppm:.0f} ppm (limit {SETTLED_PPM[kind]:.0f})")
             fs.append(f)
         self.ck_edges = edges
         return fs, measure.crossings(tt, fb, self.vdd / 2), windows
@@ -391,6 +402,15 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float = DT) -> dict:
             base = r["spe_ps"]
         else:
             out[f"spe_move_ps_c1_{tag}"] = r["spe_ps"] - base
+    with open(wd / "dr5.txt", "w") as fh:
+        for k, v in out.items():
+            fh.write(f"{k} = {v:.4f}\n")
+    # DR-5: spe_ps moves by under 1 ps, or loop_settled (drift <= 1 ps) fails on that run
+    bad = [k for k in out if k.startswith("spe_move") and abs(out[k]) >= 1.0
+           and out[k.replace("spe_move_ps", "spe_drift_ps")] <= 1.0]
+    if bad:
+        raise RuntimeError(f"wholeloop: DR-5: {', '.join(bad)}: spe_ps moved by 1 ps or more while "
+                           f"the drift stayed within loop_settled's 1 ps ({wd / 'dr5.txt'})")
     return out
 
 
@@ -403,12 +423,23 @@ VCO_SPAN = 0.1          # V: the model's oscillator line reaches this far each s
 PUMP_PARTS = ("lo", "hi")   # benches/pump.py's sweep over 0.15-0.55 V, the step's vctrl excursion
 
 
-def kvco_local(lp):
-    """Least-squares slope of f(vctrl) through the lock band's search points near vlock (Hz/V)."""
-    pts = np.array([p for p in lp["points"] if abs(p[0] - lp["vlock"]) <= K_SPAN])
-    if len(pts) < 3 or np.ptp(pts[:, 0]) < 5e-3:
-        raise RuntimeError(f"wholeloop: the search points near vlock span {np.ptp(pts[:, 0]) * 1e3:.2f} mV: "
-                           "too little for the oscillator gain")
+K_MIN_SPAN = 5e-3       # V: the points must span this much, or one more run adds two points
+K_EXTRA = 0.01          # V: that run's plateaus lie this far each side of vlock
+
+
+def kvco_local(lp, osc=None):
+    """Least-squares slope of f(vctrl) through the lock band's search points within K_SPAN of vlock
+    (Hz/V). When they span less than K_MIN_SPAN (vlock close to the band run's 0.35 V), one more
+    oscillator run adds plateaus at vlock -+ K_EXTRA (read after PLATEAU_SETTLE["gain"])."""
+    pts = [p for p in lp["points"] if abs(p[0] - lp["vlock"]) <= K_SPAN]
+    if np.ptp([p[0] for p in pts]) < K_MIN_SPAN:
+        if osc is None:
+            raise RuntimeError("wholeloop: the search points near vlock span too little for the gain")
+        lv = (lp["vlock"] - K_EXTRA, lp["vlock"] + K_EXTRA)
+        fs, _, _ = osc.run(lp["band"], lv, "gain")
+        pts += list(zip(lv, fs))
+        lp["points"] = sorted(lp["points"] + list(zip(lv, fs)))
+    pts = np.array(pts)
     return float(np.polyfit(pts[:, 0], pts[:, 1], 1)[0])
 
 
@@ -484,9 +515,9 @@ def v2i_pole(hdr, cells, vdd, band, vlock, wd):
     return vco.pole_hz(wd / "v2i" / "ac0.txt")
 
 
-def step_params(corner, hdr, cells, vdd, lp, wd):
+def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
     """The model's reduced parameter set (model/README.md), measured here at this corner."""
-    k = kvco_local(lp)
+    k = kvco_local(lp, osc)
     vl = lp["vlock"]
     vv = [vl - VCO_SPAN, vl, vl + VCO_SPAN]
     return {
@@ -509,9 +540,11 @@ def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
-    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt)
     t1 = time.time()
-    params = step_params(corner, hdr, cells, vdd, lp, wd)
+    params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
+    k_vco = params["vco"]["f_hz"][0][2] - params["vco"]["f_hz"][0][1]
+    k_vco /= params["vco"]["vctrl_v"][2] - params["vco"]["vctrl_v"][1]
     (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
     t2 = time.time()
     t_fb = first_ref_edge(lp["fb_edges"])
@@ -539,7 +572,7 @@ def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
                f"transistor error before the step {e_pre * 1e12:+.3f} ps, model static error "
                f"{m['e0'] * 1e12:+.3f} ps; first cycle {tr[0] * 1e12:+.2f} / {mo[0] * 1e12:+.2f} ps "
                f"(transistor / model); worst difference at cycle {int(np.argmax(np.abs(diff))) + 1}; "
-               f"Kvco {kvco_local(lp) / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
+               f"Kvco {k_vco / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
                f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
                f"{params['div']['delay_s'] * 1e12:.1f} ps; search {t1 - t_start:.0f} s, parameters "
                f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {dt:.2e} s, reltol {RELTOL:g}")
@@ -550,19 +583,22 @@ def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
 
 
 def main():
+    global RELTOL, TIMEOUT
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("bench", choices=["loop", "step"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--dt", type=float, default=DT, help="tmax of every transient (s)")
     ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol of every run")
+    ap.add_argument("--timeout", type=float, default=TIMEOUT,
+                    help="wall-clock fail-safe on one ngspice run (s); the 1 ps check runs need more")
     ap.add_argument("--c1-offset-mv", type=float, nargs="+", default=[0.0],
                     help="C1's start off the lock point; several values: one search, a locked run "
                          "for each, and the moves of spe_ps from the first (DR-5: 0 2 -2)")
     args = ap.parse_args()
     wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
-    global RELTOL
     RELTOL = args.reltol
+    TIMEOUT = args.timeout
     if args.bench == "loop" and len(args.c1_offset_mv) > 1:
         r = run_dr5(args.corner, wd, args.c1_offset_mv, args.dt)
     elif args.bench == "loop":

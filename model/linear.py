@@ -8,7 +8,8 @@ For mode N (6, 7, 8), as the logic leaves the loop:
   Z(s)   R in series with C1, C2 across:  Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2)))
   L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Tref/2) * exp(-s t_div) / (1 + s/(2 pi f_v2i))
 with exp(-s Tref/2) the PFD's sampling delay, t_div the divider's delay (ck edge to fb edge, a plain
-delay in the loop) and f_v2i the V-to-I pole (second review, case 1).
+delay in the loop) and f_v2i the V-to-I pole (second review, case 1); where the parameter file gives
+the ring's own response (ring.pole_hz wr, ring.zero_hz wz), L(s) also carries (1 - s/wz)/(1 + s/wr).
 fc is the unity-gain frequency of |L| (it falls monotonically), pm = 180 + angle L(j 2 pi fc).
 """
 from __future__ import annotations
@@ -24,29 +25,37 @@ from model.params import load
 MODES = (6, 7, 8)
 
 
-def open_loop(s, icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
-    """L(s) as above (s may be an array)."""
+def open_loop(s, icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.inf,
+              fz_ring=math.inf):
+    """L(s) as above (s may be an array), times the ring's (1 - s/wz)/(1 + s/wr) if given."""
     z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
     lag = 1.0 if math.isinf(f_v2i) else 1.0 / (1 + s / (2 * math.pi * f_v2i))
+    if not math.isinf(f_ring):
+        lag = lag * (1 - s / (2 * math.pi * fz_ring)) / (1 + s / (2 * math.pi * f_ring))
     return icp / (2 * math.pi) * z * 2 * math.pi * kvco / (n * s) * np.exp(-s * (tref / 2 + t_div)) * lag
 
 
-def phase_deg(f, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
-    """Angle of L(j 2 pi f) in degrees, unwrapped: -180 + zero - pole - delays - V-to-I pole."""
+def phase_deg(f, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.inf, fz_ring=math.inf):
+    """Angle of L(j 2 pi f) in degrees, unwrapped: -180 + zero - pole - delays - V-to-I pole
+    - the ring's pole and right-half-plane zero."""
     w = 2 * math.pi * f
     cs = c1 * c2 / (c1 + c2)
     a = -math.pi + math.atan(w * r * c1) - math.atan(w * r * cs) - w * (tref / 2 + t_div)
-    if not math.isinf(f_v2i):
-        a -= math.atan(f / f_v2i)
+    for fp in (f_v2i, f_ring, fz_ring):
+        if not math.isinf(fp):
+            a -= math.atan(f / fp)
     return math.degrees(a)
 
 
-def fc_pm(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf):
+def fc_pm(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.inf,
+          fz_ring=math.inf):
     """(fc in Hz, pm in degrees) of L."""
+    args = (icp, kvco, n, r, c1, c2, tref, t_div, f_v2i, f_ring, fz_ring)
+
     def lg(f):
-        return math.log(abs(open_loop(2j * math.pi * f, icp, kvco, n, r, c1, c2, tref, t_div, f_v2i)))
+        return math.log(abs(open_loop(2j * math.pi * f, *args)))
     fc = math.exp(brentq(lambda lf: lg(math.exp(lf)), math.log(1e3), math.log(1e10), xtol=1e-12))
-    return fc, 180.0 + phase_deg(fc, r, c1, c2, tref, t_div, f_v2i)
+    return fc, 180.0 + phase_deg(fc, r, c1, c2, tref, t_div, f_v2i, f_ring, fz_ring)
 
 
 def loop_figures(params) -> list[dict]:
@@ -64,7 +73,9 @@ def loop_figures(params) -> list[dict]:
         icp = 0.5 * float(p.iup_a(v, code) + p.idn_a(v, code))
         kv = p.kvco(band, v)
         fc, pm = fc_pm(icp, kv, n, p.r_ohm, p.c1_f, p.c2_f, 1 / p.fref_hz, p.div_delay_s,
-                       p.v2i_pole_hz)
+                       p.v2i_pole_hz,
+                       math.inf if p.ring_pole_hz is None else p.ring_pole_hz,
+                       math.inf if p.ring_zero_hz is None else p.ring_zero_hz)
         out.append(dict(mode=n, band=band, vctrl=v, kvco_hz_per_v=kv, icp_a=icp, code=code,
                         bw_hz=fc, pm_deg=pm))
     return out

@@ -3,14 +3,17 @@
 State between edges (SI units):
   v2  vctrl, the pump output, across C2
   v1  the voltage on C1, behind R
-  vl  the oscillator's control after the V-to-I pole:  dvl/dt = wv (v2 - vl),  wv = 2 pi f_v2i
-  th  the oscillator's phase in ck cycles:            dth/dt = f(band, clamp(vl, 0, vdd))
+  vl  the control after the V-to-I pole:              dvl/dt = wv (v2 - vl),  wv = 2 pi f_v2i
+  w   (if the file gives the ring's response) the ring's own lag:  dw/dt = wr (vl - w)
+  vo  the oscillator's effective control: vl, or with the ring's response
+      vo = w - (wr/wz)(vl - w), i.e. vo/vl = (1 - s/wz)/(1 + s/wr) (a right-half-plane zero wz)
+  th  the oscillator's phase in ck cycles:            dth/dt = f(band, clamp(vo, 0, vdd))
 
   C2 dv2/dt = i - (v2 - v1)/R,   C1 dv1/dt = (v2 - v1)/R,
 with i the pump current, constant between two events. The linear part dx/dt = A x + B i is solved
-exactly on its eigenvectors: the charge mode (lambda 0: v2 = v1 = vl), the filter's pole
-(lambda = -p, p = (C1 + C2)/(R C1 C2)) and the V-to-I pole (lambda = -wv); the phase is the integral
-of f(vl(t)) with vl(t) in closed form, by Gauss-Legendre quadrature, and a divider edge is the root
+exactly on its eigenvectors: the charge mode (lambda 0: all states equal), the filter's pole
+(lambda = -p, p = (C1 + C2)/(R C1 C2)), the V-to-I pole (lambda = -wv) and the ring's (-wr); the
+phase is the integral of f(vo(t)) with vo(t) in closed form, by Gauss-Legendre quadrature, and a divider edge is the root
 of th(t) = the count's end (safeguarded Newton). No fine time steps: an interval ends at the next
 event (reference edge, feedback edge, end of the PFD reset, end of the run) or after Tref/8, and
 while a pump current flows after the time in which it would move vctrl by 10 mV (the pump current is
@@ -58,20 +61,40 @@ class Loop:
         self.n_next = None
         self.pump_en, self.pre, self.bias_en, self.div_run = True, False, True, True
         self.tref = 1.0 / p.fref_hz
-        # ---- the filter and the V-to-I pole on their eigenvectors ----
+        # ---- the filter, the V-to-I pole and the ring's response on their eigenvectors ----
         r, c1, c2 = p.r_ohm, p.c1_f, p.c2_f
-        wv = 2 * math.pi * p.v2i_pole_hz
         pf = (c1 + c2) / (r * c1 * c2)
-        if abs(wv - pf) < 1e-3 * pf:          # equal poles: move the V-to-I pole by 0.1 % (not met yet)
+        wv = 2 * math.pi * p.v2i_pole_hz
+        if abs(wv - pf) < 1e-3 * pf:          # equal poles: move the V-to-I pole by 0.1 %
             wv = pf * 1.001
-        self.A = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
-                           [1 / (r * c1), -1 / (r * c1), 0.0],
-                           [wv, 0.0, -wv]])
-        self.B = np.array([1 / c2, 0.0, 0.0])
-        self.lam = np.array([0.0, -pf, -wv])
-        self.V = np.array([[1.0, c1, 0.0],
-                           [1.0, -c2, 0.0],
-                           [1.0, wv * c1 / (wv - pf), 1.0]])
+        a = wv * c1 / (wv - pf)
+        if p.ring_pole_hz is None:            # states v2, v1, vl; the oscillator follows vl
+            self.A = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                               [1 / (r * c1), -1 / (r * c1), 0.0],
+                               [wv, 0.0, -wv]])
+            self.lam = np.array([0.0, -pf, -wv])
+            self.V = np.array([[1.0, c1, 0.0],
+                               [1.0, -c2, 0.0],
+                               [1.0, a, 1.0]])
+            self.cout = np.array([0.0, 0.0, 1.0])
+        else:                                 # states v2, v1, vl, w: dw/dt = wr (vl - w) and the
+            wr = 2 * math.pi * p.ring_pole_hz  # oscillator follows w - (vl - w) wr/wz (RHP zero)
+            for w_ in (pf, wv):
+                if abs(wr - w_) < 1e-3 * w_:
+                    wr = w_ * 1.001
+            kz = 0.0 if p.ring_zero_hz is None else wr / (2 * math.pi * p.ring_zero_hz)
+            self.A = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0, 0.0],
+                               [1 / (r * c1), -1 / (r * c1), 0.0, 0.0],
+                               [wv, 0.0, -wv, 0.0],
+                               [0.0, 0.0, wr, -wr]])
+            self.lam = np.array([0.0, -pf, -wv, -wr])
+            self.V = np.array([[1.0, c1, 0.0, 0.0],
+                               [1.0, -c2, 0.0, 0.0],
+                               [1.0, a, 1.0, 0.0],
+                               [1.0, wr * a / (wr - pf), wr / (wr - wv), 1.0]])
+            self.cout = np.array([0.0, 0.0, -kz, 1.0 + kz])
+        self.B = np.zeros(len(self.lam))
+        self.B[0] = 1 / c2
         self.Vi = np.linalg.inv(self.V)
         self.VB = self.Vi @ self.B
         # ---- state ----
@@ -79,7 +102,7 @@ class Loop:
         if v0 is None:
             raise ValueError("Loop: no starting vctrl and no vmid_v in the parameter file")
         self.t = float(t0)
-        self.x = np.array([v0, v0, v0])
+        self.x = np.full(len(self.lam), v0)
         self.th = 0.0
         self.th_next = float(self.n)
         self.fbq: deque = deque()
@@ -141,13 +164,13 @@ class Loop:
         if s <= 0:
             return 0.0
         nodes = 0.5 * s * (GL_X + 1.0)
-        vl = self._states(nodes, z0, u)[:, 2]
+        vl = self._states(nodes, z0, u) @ self.cout
         return 0.5 * s * float(GL_W @ self._freq(vl, nodes))
 
     def _crossing(self, h, z0, u, target):
         """Time s in (0, h] at which the phase advance reaches target (it does by h)."""
         lo, hi = 0.0, h
-        f0 = float(self._freq(self._states(0.0, z0, u)[:, 2])[0])
+        f0 = float(self._freq(self._states(0.0, z0, u) @ self.cout)[0])
         s = min(max(target / f0, 0.0), h) if f0 > 0 else 0.5 * h
         for _ in range(60):
             g = self._dtheta(s, z0, u) - target
@@ -157,7 +180,7 @@ class Loop:
                 lo = s
             if abs(g) < 1e-12 or hi - lo < 1e-17:
                 break
-            fs = float(self._freq(self._states(s, z0, u)[:, 2], s)[0])
+            fs = float(self._freq(self._states(s, z0, u) @ self.cout, s)[0])
             sn = s - g / fs if fs > 0 else 0.5 * (lo + hi)
             s = sn if lo < sn < hi else 0.5 * (lo + hi)
         return s
@@ -324,7 +347,7 @@ class Loop:
         t1 = self.ref_time(self.ref_k) + e0 - self.p.div_delay_s
         if t1 < self.t:
             raise ValueError("Loop.align: that edge would be in the past; start the loop earlier")
-        f = float(self._freq(np.array([self.x[2]]))[0])
+        f = float(self._freq(np.array([self.x @ self.cout]))[0])
         self.th_next = self.th + f * (t1 - self.t)
         self.fbq.clear()
 

@@ -17,6 +17,13 @@ Added to the README's file (optional): v2i.settle_step and v2i.settle_tau_s, the
 `settle` falls (second review, case 2: about 0.5 %, settling in 0.6-0.8 us at tt): the oscillator's
 frequency is multiplied by 1 + settle_step (1 - exp(-t / settle_tau_s)) from the release on. Absent:
 no drift (0).
+Added (optional): ring.pole_hz and ring.zero_hz, the ring's own response from its control current to
+its frequency beyond the V-to-I pole, (1 - s/wz)/(1 + s/wr) with a right-half-plane zero. Read on a
+design run (bias, v2i, ring and ls on transistors at tt, band 8, vctrl 0.3194 V stepped by 10 mV,
+against an unstepped copy in the same deck): the ring's frequency first falls, by a quarter of its
+final change at 0.3 ns, and then rises with about 0.7 ns; fitted with the V-to-I pole held at the
+709 MHz of the tt parameter file: wr = 2 pi 233 MHz, wz = 2 pi 326 MHz (rms 3 % of the step).
+Absent: the oscillator follows the V-to-I pole alone.
 """
 from __future__ import annotations
 
@@ -75,6 +82,8 @@ class Params:
     v2i_pole_hz: float
     vmid_v: float | None
     trim_table: list | None
+    ring_pole_hz: float | None = None   # the ring's own lag from ictl to frequency (None: none)
+    ring_zero_hz: float | None = None   # its right-half-plane zero (None: none)
     settle_step: float = 0.0       # relative ictl change after settle's release (0: not modelled)
     settle_tau_s: float = 1.0      # its time constant
     corner: str = ""
@@ -158,6 +167,11 @@ def check(d: dict) -> Params:
     if delay < 0:
         raise ValueError(f"parameter file: div.delay_s = {delay} is negative")
     pole = _num(v2i, "pole_hz", "v2i.")
+    ring = d.get("ring", {})
+    ring_pole = _num(ring, "pole_hz", "ring.") if "pole_hz" in ring else None
+    ring_zero = _num(ring, "zero_hz", "ring.") if "zero_hz" in ring else None
+    if ring_zero is not None and ring_pole is None:
+        raise ValueError("parameter file: ring.zero_hz without ring.pole_hz")
     st_step = float(v2i.get("settle_step", 0.0))
     st_tau = _num(v2i, "settle_tau_s", "v2i.") if "settle_step" in v2i else 1.0
     if not np.isfinite(st_step) or abs(st_step) > 0.1:
@@ -228,7 +242,8 @@ def check(d: dict) -> Params:
     return Params(raw=d, vdd=vdd, fref_hz=fref, vco_v=vv, vco_f=ff, pump_v=pv, iup=iu, idn=idn,
                   icp_code=codes, r_ohm=r, c1_f=c1, c2_f=c2, reset_s=reset, near_lo_s=near_lo,
                   near_hi_s=near_hi, div_delay_s=delay, v2i_pole_hz=pole, vmid_v=vmid,
-                  trim_table=trim, settle_step=st_step, settle_tau_s=st_tau,
+                  trim_table=trim, ring_pole_hz=ring_pole, ring_zero_hz=ring_zero,
+                  settle_step=st_step, settle_tau_s=st_tau,
                   corner=str(d.get("corner", "")))
 
 

@@ -17,8 +17,6 @@ References are ideal edges at k / fref from t = 0.
 """
 from __future__ import annotations
 
-import math
-
 import numpy as np
 
 from model.loop import Loop
@@ -124,16 +122,3 @@ class Plant:
         if not stop:
             L.th_next = L.th + L.n
 
-
-def first_lock_time(errors_s, ref_t, window_s, hold=16):
-    """Time of the first reference edge of the first run of `hold` consecutive edges with
-    |phase error| <= window_s (None if there is none)."""
-    run = 0
-    for k, e in enumerate(errors_s):
-        if not math.isnan(e) and abs(e) <= window_s:
-            run += 1
-            if run == hold:
-                return ref_t[k - hold + 1]
-        else:
-            run = 0
-    return None

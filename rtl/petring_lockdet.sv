@@ -4,7 +4,8 @@
 //            that run of near, with near unbroken to its end, counted LOCKW +- 1.
 //   lost:    (judged by the sequencer only once locked) near absent for N_LOL consecutive samples,
 //            or a window off by 2 or more, or a count that never arrived (it reads 0).
-// near is registered by the PFD on each reference edge; here it is resynchronised to clk_cal.
+// near is registered by the PFD on each reference edge and reaches this block through a two-flop
+// synchroniser in clk_cal (petring_logic).
 `timescale 1ns/1ps
 module petring_lockdet #(
   parameter int CW     = 8,

@@ -8,7 +8,8 @@
 // any window in flight dropped (DR-3). CONTROL.start also pulses div_rst_n, which restarts a
 // stalled divider; a mode write does not (the divider takes the new ratio at its terminal count).
 // FAIL: the kept band's count is out of tolerance, or no lock within T_LOCK_TO of closing; the
-// loop is left open at vmid (pre = 1, pump off) with cal_fail = 1 and lock = 0.
+// loop is left open at vmid (pre = 1, pump off) with cal_fail = 1 and lock = 0; settle stays as it
+// was (1 if the pump never closed).
 // Every output is a flop, set from the next state, with its reset value.
 `timescale 1ns/1ps
 module petring_seq #(
@@ -125,7 +126,10 @@ module petring_seq #(
       timer     <= timer_n;
       divrst    <= divrst_n;
       bias_en   <= 1'b1;
-      settle    <= (st_n == ST_BIAS) || (st_n == ST_PRESET) || (st_n == ST_SEARCH) || (st_n == ST_TRIM);
+      // FAIL keeps settle as it was: 1 after a failed search (the pump never closed), 0 after
+      // a lock time-out
+      settle    <= (st_n == ST_FAIL) ? settle :
+                   (st_n == ST_BIAS) || (st_n == ST_PRESET) || (st_n == ST_SEARCH) || (st_n == ST_TRIM);
       pre       <= !((st_n == ST_LOCKDET) || (st_n == ST_LOCKED));
       pump_en   <= (st_n == ST_LOCKDET) || (st_n == ST_LOCKED);
       div_rst_n <= (st_n != ST_BIAS) && (divrst_n == 2'd0);

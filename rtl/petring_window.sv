@@ -8,8 +8,9 @@ module petring_window #(
   parameter int CW      = 8,
   parameter int LW      = 6,   // width of len
   parameter int ARM_TO  = 8,   // cycles to wait for the last window to drain before opening
-  parameter int READ_TO = 12   // cycles after closing; the normal read takes 3 fb + 3 clk_cal
-                               // edges (under 20 ns at the slowest fb, band 0 at /8)
+  parameter int READ_TO = 12   // cycles (48 ns) after closing; the normal read takes 3 fb and
+                               // 3 clk_cal edges, 24 ns at a 250 MHz fb (band 0 near 0 V at /8):
+                               // a count arrives from any fb above about 110 MHz
 ) (
   input  logic          clk,        // clk_cal
   input  logic          rst_n,

@@ -28,8 +28,8 @@
 *   closes before G (q0b/q0d, 1 and 2) opens; at q0's rise G is shut (at 2) when F (ca/cab, a NAND
 *   and an inverter: 2 and 3) starts to open, and F's new value still has F's gate and inverter to
 *   pass. At q0's fall F closes a gate or two after G opens: sel may pass F and G then, which moves
-*   G only at q0's fall, with H shut. F is open in reset, G is open while q0 is low (reset holds q0 low): the first
-*   q0 rise after div_rst_n rises loads sel as it stood at the release.
+*   G only at q0's fall, with H shut. F is open in reset and G is open while q0 is low (reset holds
+*   q0 low): the first q0 rise after div_rst_n rises loads sel as it stood at the release.
 * fb = q0 retimed by flop f on ck: one rising edge a period, delay from ck = one clock-to-q.
 * div_rst_n = 0 clears q0..q3 and fb (master and slave of each flop); after release the first ck
 * edge gives 1000 and the next raises fb. The mode latches have no reset: any state of theirs decodes

@@ -17,7 +17,10 @@ VDD = 0.7
 FREF = 500e6
 
 
-def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False):
+RING = {"pole_hz": 233e6, "zero_hz": 326e6}     # the ring's response as fitted at tt (design run)
+
+
+def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False, ring=None):
     """A synthetic parameter set: 16 bands 4.4 % apart, f rising with vctrl (exactly linear with
     linear_f), a pump whose UP and DN currents fall off near vdd and near 0, the plan's filter."""
     v = np.round(np.linspace(0.0, VDD, 29), 6)
@@ -33,7 +36,7 @@ def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False):
     else:
         iup = np.maximum(icp * (1 - np.exp(-(VDD - v) / 0.06)), 1e-6)
         idn = np.maximum(icp * (1 - np.exp(-v / 0.06)), 5e-6)
-    return {"corner": "synthetic", "vdd": VDD, "fref_hz": FREF, "run": "tests/test_model.py",
+    d = {"corner": "synthetic", "vdd": VDD, "fref_hz": FREF, "run": "tests/test_model.py",
             "vco": {"vctrl_v": v.tolist(), "f_hz": rows},
             "pump": {"vout_v": v.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
                      "icp_code_a": [icp / 24 * (16 + c) for c in range(16)]},
@@ -41,27 +44,39 @@ def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False):
             "pfd": {"reset_s": 30e-12, "near_lo_s": 25e-12, "near_hi_s": 25e-12},
             "div": {"delay_s": 50e-12}, "v2i": {"pole_hz": 500e6}, "vmid_v": VDD / 2,
             "trim": {"table": list(range(16))}}
+    if ring is not None:
+        d["ring"] = dict(ring)
+    return d
 
 
 # ---------------------------------------------------------------- (1) small-signal step response
 def sampled_loop_step(p, kvco, icp, n, step_s, cycles):
-    """The closed form of the linearised loop in the z-domain: the state [dv2, dv1, dvl, Phi]
-    (Phi = integral of dvl) sampled just before each divider crossing, the pump charge Icp * e_k an
-    impulse into C2 at each reference edge, the fb edge's deviation -Kvco Phi / (N fref).
-    Transition matrices by scipy's expm (independent of the model's eigenvector solution)."""
+    """The closed form of the linearised loop in the z-domain: the state [dv2, dv1, dvl, (dw,) Phi]
+    (Phi = integral of the oscillator's control deviation) sampled just before each divider
+    crossing, the pump charge Icp * e_k an impulse into C2 at each reference edge, the fb edge's
+    deviation -Kvco Phi / (N fref). Transition matrices by scipy's expm (independent of the model's
+    eigenvector solution)."""
     r, c1, c2 = p["lf"]["r_ohm"], p["lf"]["c1_f"], p["lf"]["c2_f"]
     wv = 2 * math.pi * p["v2i"]["pole_hz"]
     d = p["div"]["delay_s"]
     T = 1 / p["fref_hz"]
-    A = np.array([[-1 / (r * c2), 1 / (r * c2), 0, 0],
-                  [1 / (r * c1), -1 / (r * c1), 0, 0],
-                  [wv, 0, -wv, 0],
-                  [0, 0, 1, 0]])
+    if "ring" in p:
+        wr, wz = 2 * math.pi * p["ring"]["pole_hz"], 2 * math.pi * p["ring"]["zero_hz"]
+        A = np.array([[-1 / (r * c2), 1 / (r * c2), 0, 0, 0],
+                      [1 / (r * c1), -1 / (r * c1), 0, 0, 0],
+                      [wv, 0, -wv, 0, 0],
+                      [0, 0, wr, -wr, 0],
+                      [0, 0, -wr / wz, 1 + wr / wz, 0]])   # Phi' = w - (vl - w) wr/wz
+    else:
+        A = np.array([[-1 / (r * c2), 1 / (r * c2), 0, 0],
+                      [1 / (r * c1), -1 / (r * c1), 0, 0],
+                      [wv, 0, -wv, 0],
+                      [0, 0, 1, 0]])
     Ed, Erest = expm(A * d), expm(A * (T - d))
-    s = np.zeros(4)
+    s = np.zeros(len(A))
     out = []
     for k in range(1, cycles + 1):
-        tau = -kvco * s[3] / (n * p["fref_hz"])      # fb edge deviation
+        tau = -kvco * s[-1] / (n * p["fref_hz"])     # fb edge deviation
         e = tau - step_s                             # fb - ref, reference late by step_s
         out.append(e)
         s = Ed @ s
@@ -70,9 +85,10 @@ def sampled_loop_step(p, kvco, icp, n, step_s, cycles):
     return np.array(out)
 
 
-def test_small_step_against_closed_form_sampled_loop():
+@pytest.mark.parametrize("ring", [None, RING])
+def test_small_step_against_closed_form_sampled_loop(ring):
     kv, icp, n = 1.6e9, 200e-6, 8
-    p = param_set(kvco=kv, icp=icp, linear_f=True)
+    p = param_set(kvco=kv, icp=icp, linear_f=True, ring=ring)
     step_s = 1e-12
     got = step.step_response(p, 8, 0.35, n_div=n, step_s=step_s, cycles=40, full=True)
     model = got["errors"] - got["e0"]
@@ -121,22 +137,28 @@ def test_reduced_parameter_file_is_accepted_and_checked():
 
 
 # ---------------------------------------------------------------- (3) filter update
-def test_filter_update_against_fine_integration():
-    """Closed-form update of C2, C1, the V-to-I lag and the phase over a sequence of constant pump
-    currents, against solve_ivp (DOP853, rtol 1e-11) of the same equations."""
-    p = params.load(param_set())
+@pytest.mark.parametrize("ring", [None, RING])
+def test_filter_update_against_fine_integration(ring):
+    """Closed-form update of C2, C1, the V-to-I lag (the ring's lag) and the phase over a sequence
+    of constant pump currents, against solve_ivp (DOP853, rtol 1e-11) of the same equations."""
+    p = params.load(param_set(ring=ring))
     L = loop.Loop(p, band=8, n_div=8, v0=0.35)
     r, c1, c2, wv = p.r_ohm, p.c1_f, p.c2_f, 2 * math.pi * p.v2i_pole_hz
+    wr = 2 * math.pi * ring["pole_hz"] if ring else 0.0
+    kz = ring["pole_hz"] / ring["zero_hz"] if ring else 0.0
     seq = [(37e-12, 210e-6), (400e-12, 0.0), (30e-12, -3e-6), (1.2e-9, 0.0), (900e-12, -190e-6),
            (2e-9, 0.0), (250e-12, 150e-6)]
-    x = np.array([0.35, 0.33, 0.34])
+    x = np.array([0.35, 0.33, 0.34, 0.345][:len(L.x)])
     L.x = x.copy()
     th = 0.0
 
     def rhs(t, y, i):
-        v2, v1, vl, _ = y
-        return [(i - (v2 - v1) / r) / c2, (v2 - v1) / (r * c1), wv * (v2 - vl),
-                float(p.f_hz(8, vl))]
+        v2, v1, vl, w = y[0], y[1], y[2], (y[3] if ring else 0.0)
+        vo = w - kz * (vl - w) if ring else vl
+        dy = [(i - (v2 - v1) / r) / c2, (v2 - v1) / (r * c1), wv * (v2 - vl)]
+        if ring:
+            dy.append(wr * (vl - w))
+        return dy + [float(p.f_hz(8, vo))]
 
     y = np.concatenate([x, [0.0]])
     for h, i in seq:
@@ -144,10 +166,10 @@ def test_filter_update_against_fine_integration():
         th += L._dtheta(h, z0, u)
         L.x = L._states(h, z0, u)[0]
         sol = solve_ivp(rhs, (0, h), y, args=(i,), method="DOP853", rtol=1e-11,
-                        atol=[1e-13, 1e-13, 1e-13, 1e-9], max_step=h / 200)
+                        atol=[1e-13] * len(x) + [1e-9], max_step=h / 200)
         y = sol.y[:, -1]
-        assert np.max(np.abs(L.x - y[:3])) < 1e-9          # V
-        assert abs(th - y[3]) < 1e-5                         # ck cycles (2.5 fs at 4 GHz)
+        assert np.max(np.abs(L.x - y[:-1])) < 1e-9          # V
+        assert abs(th - y[-1]) < 1e-5                         # ck cycles (2.5 fs at 4 GHz)
 
 
 # ---------------------------------------------------------------- small-signal loop, plant

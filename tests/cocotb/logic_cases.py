@@ -142,8 +142,9 @@ async def _six(dut, corner):
                     f"band {rig.rec.pins['band'][-1]} err {err * 1e12:.1f} ps"
                     + ("" if this else " (FAIL)"))
     rig.stop()
-    report(f"mode_changes_{corner}", ok, "relock (limit 1.5 us): " + "; ".join(figs)
-           if figs else "no cold lock")
+    bad, _, _ = settle_check(rig)
+    report(f"mode_changes_{corner}", ok and not bad, ("relock (limit 1.5 us): " + "; ".join(figs)
+           if figs else "no cold lock") + (f"; settle rule broken: {bad[:2]}" if bad else ""))
 
 
 @cocotb.test()
@@ -268,9 +269,12 @@ async def unreachable_above_range(dut):
     rig.stop()
     tf = rig.rec.first("cal_fail", 1)
     rose = rig.rec.first("lock", 1)
-    report("unreachable_above_range", tf is not None and rose is None,
+    bad, _, _ = settle_check(rig)
+    report("unreachable_above_range", tf is not None and rose is None and not bad,
            f"table x 0.6: cal_fail {'at %.2f us' % ((tf - rig.release_ps) / 1e6) if tf else 'never'}, "
-           f"lock {'never rose' if rose is None else 'rose'}, band {rig.rec.pins['band'][-1]}")
+           f"lock {'never rose' if rose is None else 'rose'}, band {rig.rec.pins['band'][-1]}, "
+           f"settle {rig.rec.pins['settle'][-1]} after the failed search"
+           + (f"; settle rule broken: {bad[:2]}" if bad else ""))
 
 
 @cocotb.test()
@@ -288,13 +292,39 @@ async def unreachable_flat_tuning(dut):
     rig.stop()
     tf = rig.rec.first("cal_fail", 1)
     rose = rig.rec.first("lock", 1)
-    report("unreachable_flat_tuning", tf is not None and rose is None,
+    bad, _, _ = settle_check(rig)
+    report("unreachable_flat_tuning", tf is not None and rose is None and not bad,
            f"band {rig.rec.pins['band'][-1]} 2 % below target, tuning x 0.02: cal_fail "
            f"{'at %.2f us' % ((tf - rig.release_ps) / 1e6) if tf else 'never'}, lock "
-           f"{'never rose' if rose is None else 'rose'}")
+           f"{'never rose' if rose is None else 'rose'}" + (f"; settle rule broken: {bad[:2]}" if bad else ""))
 
 
 # ---------------------------------------------------------------- second review, case 2
+def settle_check(rig):
+    """The settle rule on a run's records: (problems, band moves, settle falls). settle = 1 whenever
+    the band moves, 1 while the pump is open (except after a lock time-out, cal_fail), 0 while it
+    is closed, and it falls only where the pump closes."""
+    r = rig.rec.pins
+    bad = []
+    n_band = n_close = 0
+    for i in range(1, len(rig.rec.t_ps)):
+        if r["bias_en"][i] == 0:
+            continue
+        if r["band"][i] != r["band"][i - 1]:
+            n_band += 1
+            if not (r["settle"][i] and r["settle"][i - 1]):
+                bad.append(f"band moved with settle 0 at {rig.rec.t_ps[i]} ps")
+        if r["pump_en"][i] and r["settle"][i]:
+            bad.append(f"settle 1 with the pump closed at {rig.rec.t_ps[i]} ps")
+        if not r["pump_en"][i] and not r["cal_fail"][i] and not r["settle"][i]:
+            bad.append(f"settle 0 with the pump open at {rig.rec.t_ps[i]} ps")
+        if r["settle"][i - 1] and not r["settle"][i]:
+            n_close += 1
+            if not (r["pump_en"][i] and not r["pump_en"][i - 1]):
+                bad.append(f"settle fell without the pump closing at {rig.rec.t_ps[i]} ps")
+    return bad, n_band, n_close
+
+
 @cocotb.test()
 async def settle_rule(dut):
     """settle = 1 from the start of every search until the pump closes, mode writes included: a
@@ -315,23 +345,7 @@ async def settle_rule(dut):
     await Timer(100_000, unit="ps")
     rig.stop()
     r = rig.rec.pins
-    bad = []
-    n_band = n_close = 0
-    for i in range(1, len(rig.rec.t_ps)):
-        if r["bias_en"][i] == 0:
-            continue
-        if r["band"][i] != r["band"][i - 1]:
-            n_band += 1
-            if not (r["settle"][i] and r["settle"][i - 1]):
-                bad.append(f"band moved with settle 0 at {rig.rec.t_ps[i]} ps")
-        if r["pump_en"][i] and r["settle"][i]:
-            bad.append(f"settle 1 with the pump closed at {rig.rec.t_ps[i]} ps")
-        if not r["pump_en"][i] and not r["cal_fail"][i] and not r["settle"][i]:
-            bad.append(f"settle 0 with the pump open at {rig.rec.t_ps[i]} ps")
-        if r["settle"][i - 1] and not r["settle"][i]:
-            n_close += 1
-            if not (r["pump_en"][i] and not r["pump_en"][i - 1]):
-                bad.append(f"settle fell without the pump closing at {rig.rec.t_ps[i]} ps")
+    bad, n_band, n_close = settle_check(rig)
     for tw in writes:
         i = rig.rec.index(tw + CLK_CAL_PS + TREF_PS)
         if i >= len(rig.rec.t_ps) or not r["settle"][i] or r["lock"][i]:
