@@ -13,7 +13,7 @@ returns the parameter file of the model's README ("Parameter file"), also writte
   lf     R, C1, C2 as simulated: the values ngspice gives the lf instance at this corner (its
          res_scale, cap_scale), checked against the AC impedance of the same instance
   pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window for
-         steady offsets, to +-1 ps (benches/pfd_char.py's sweep and edge search)
+         steady offsets, to +-0.63 ps (benches/pfd_char.py's sweep)
   div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
@@ -63,12 +63,14 @@ CODE_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=100
 """
 CODE_VMID_TOL = 0.1e-3
 ICP_UNIT = 2.5e-6 * 10 / 3     # A: Icp a unit of 16 + code (docs/interfaces.md), for a sanity range
-# PFD: a coarse sweep (one cycle an offset) finds each near edge to 10 ps, a fine sweep of steady
-# offsets (two cycles each) in 2 ps steps over +-5 ps of it to +-1 ps. Largest step 1 ps
+# PFD: a coarse sweep (one cycle an offset) brackets each near edge within 10 ps; three bisection
+# runs of steady offsets (two cycles each, both sides a run) narrow it to 1.25 ps, the edge its
+# middle (+-0.63 ps). A fine sweep of 2 ps steps over the bracket cost 25 cycles against 15. Largest step 1 ps
 # (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine sweep stopped
 # on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt).
 PFD_COARSE_PS = (-55, -45, -35, -25, -15, 0, 15, 25, 35, 45, 55)
-PFD_FINE_PS = 2
+PFD_BISECT = 3
+PFD_NUDGE_PS = (0.31, -0.29)
 PFD_TMAX = 1e-12
 DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequency
 # ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7, 9.7, 17.7; the delay is
@@ -223,6 +225,21 @@ def steady_sweep(corner, temp, offs_ps, wd, hdr, cells):
     return rows[1::2]
 
 
+def steady_probe(corner, temp, offs_ps, wd, hdr, cells):
+    """steady_sweep at offs_ps; when the run stops on "timestep too small" (a probe that lands on
+    the near register's sampling point, which ngspice cannot resolve), the probes move by
+    PFD_NUDGE_PS and run again, at most twice. Returns (offsets used, rows)."""
+    for k, nudge in enumerate((0.0,) + PFD_NUDGE_PS):
+        offs = [x + nudge for x in offs_ps]
+        try:
+            return offs, steady_sweep(corner, temp, offs, wd.with_name(f"{wd.name}_{k}"), hdr, cells)
+        except spice.SimError as e:
+            if "timestep too small" not in str(e).lower() or k == len(PFD_NUDGE_PS):
+                raise
+            print(f"params: pfd: probes {offs} ps: {e}; moving them {PFD_NUDGE_PS[k]:+} ps",
+                  file=sys.stderr)
+
+
 def measure_pfd(corner, temp, hdr, cells, wd):
     rows, _, _ = pfd_char.sweep(corner, temp, [x * 1e-12 for x in PFD_COARSE_PS], wd / "coarse",
                                 "coarse", hdr=hdr, cells=cells, tmax=PFD_TMAX)
@@ -231,38 +248,39 @@ def measure_pfd(corner, temp, hdr, cells, wd):
         raise RuntimeError("params: pfd: no coincident pulse at zero offset")
     if not z["near"]:
         raise RuntimeError("params: pfd: near = 0 at zero offset")
-    centre = {}
-    for side in (-1, +1):
-        e = pfd_char.edge(rows, side)
-        if not np.isfinite(e):
-            raise RuntimeError(f"params: pfd: no near edge on the {'early' if side < 0 else 'late'} "
+    # the coarse bracket of each edge: the last offset read near, the first read not near (in ps)
+    inside, outside = {}, {}
+    for sd in (-1, +1):
+        walk = sorted((r for r in rows if r["off"] * sd >= 0), key=lambda r: abs(r["off"]))
+        k = next((i for i, r in enumerate(walk) if not r["near"]), None)
+        if k is None:
+            raise RuntimeError(f"params: pfd: no near edge on the {'early' if sd < 0 else 'late'} "
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
-        centre[side] = round(e * 1e12)
-    # fine: steady offsets over +-5 ps of each coarse edge; a side whose fine points all read the
-    # same moves 10 ps that way and runs again (at most twice)
-    edges = {}
-    for attempt in range(3):
-        todo = [sd for sd in (-1, +1) if sd not in edges]
-        offs = [x for sd in todo for x in range(centre[sd] - 5, centre[sd] + 6, PFD_FINE_PS)]
-        frows = steady_sweep(corner, temp, offs, wd / f"fine{attempt}", hdr, cells)
-        for sd in todo:
-            side_rows = [r for r in frows if np.sign(r["off"]) == sd]
-            flags = {r["near"] for r in side_rows}
-            if flags == {True}:
-                centre[sd] += 10 * sd
-            elif flags == {False}:
-                centre[sd] -= 10 * sd
+        inside[sd], outside[sd] = walk[k - 1]["off"] * 1e12, walk[k]["off"] * 1e12
+    # bisection on steady offsets, both sides in each run
+    ends = {sd: (inside[sd], outside[sd]) for sd in (-1, +1)}
+    for step in range(PFD_BISECT):
+        mid = [0.5 * (inside[sd] + outside[sd]) for sd in (-1, +1)]
+        used, res = steady_probe(corner, temp, mid, wd / f"bisect{step}", hdr, cells)
+        probe = dict(zip((-1, +1), used))
+        for sd, r in zip((-1, +1), res):
+            if r["near"]:
+                inside[sd] = probe[sd]
             else:
-                edges[sd] = pfd_char.edge(side_rows, sd)
-        if len(edges) == 2:
-            break
-    else:
-        raise RuntimeError(f"params: pfd: the fine sweeps found no near edge on side(s) "
-                           f"{[sd for sd in (-1, 1) if sd not in edges]}")
-    if not all(np.isfinite(v) for v in edges.values()):
-        raise RuntimeError("params: pfd: the fine sweep gave no near edge")
+                outside[sd] = probe[sd]
+    # a bracket still touching a coarse end: that end read steady, so the edge is inside it
+    check = [(sd, e) for sd in (-1, +1) for e in ends[sd] if e in (inside[sd], outside[sd])]
+    if check:
+        used, res = steady_probe(corner, temp, [e for _, e in check], wd / "ends", hdr, cells)
+        if used != [e for _, e in check]:
+            raise RuntimeError("params: pfd: a coarse end could not be run as a steady offset")
+        for (sd, e), r in zip(check, res):
+            if r["near"] != (e == ends[sd][0]):
+                raise RuntimeError(f"params: pfd: steady offset {e:+.1f} ps reads near = "
+                                   f"{int(r['near'])}, against the coarse sweep: edge outside its bracket")
+    edge = {sd: 0.5 * (inside[sd] + outside[sd]) * 1e-12 for sd in (-1, +1)}
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
-            "near_lo_s": float(f"{-edges[-1]:.4e}"), "near_hi_s": float(f"{edges[+1]:.4e}")}
+            "near_lo_s": float(f"{-edge[-1]:.4e}"), "near_hi_s": float(f"{edge[+1]:.4e}")}
 
 
 # ---- div: ck edge to fb edge ----

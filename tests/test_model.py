@@ -181,6 +181,10 @@ def test_open_loop_by_hand_nominal():
     assert fc == pytest.approx(14.6e6, rel=0.01) and pm == pytest.approx(62.5, abs=0.3)
     fc, pm = linear.fc_pm(200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9, 50e-12, 354e6)
     assert 14e6 < fc < 15e6 and 59 < pm < 61
+    # the ring's pole and right-half-plane zero take their phase at fc and leave fc nearly alone
+    fc2, pm2 = linear.fc_pm(200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9, 50e-12, 354e6, 233e6, 326e6)
+    lag = math.degrees(math.atan(fc2 / 233e6) + math.atan(fc2 / 326e6))
+    assert fc2 == pytest.approx(fc, rel=0.01) and pm2 == pytest.approx(pm - lag, abs=0.2)
     # the magnitude is 1 at fc
     s = 2j * math.pi * fc
     assert abs(linear.open_loop(s, 200e-6, 1.6e9, 8, 2.4e3, 25e-12, 1e-12, 2e-9, 50e-12, 354e6)) \
@@ -311,3 +315,15 @@ def test_settle_release_drift_moves_the_lock_point():
     v_new = p.v_for_f(band, 8 * p.fref_hz / 1.005)
     assert L.vctrl == pytest.approx(v_new, abs=0.2e-3)
     assert abs(L.last_error()) < 2e-12
+
+
+def test_ring_response_fit_recovers_known_values():
+    """model/ringfit.py on a synthetic step (233 MHz pole, 326 MHz zero, V-to-I 709 MHz) read period
+    by period at 4 GHz: the fit returns both within 1 %."""
+    from model import ringfit
+    P = np.full(60, 0.25e-9)
+    t_mid = -0.5e-9 + P * np.arange(60) + 0.0371e-9
+    y = ringfit.period_means(t_mid, P, 233e6, 326e6, 709e6)
+    pole, zero, rms = ringfit.fit(t_mid, y, P, 709e6)
+    assert pole == pytest.approx(233e6, rel=0.01) and zero == pytest.approx(326e6, rel=0.01)
+    assert rms < 1e-4
