@@ -257,27 +257,39 @@ def measure_pfd(corner, temp, hdr, cells, wd):
             raise RuntimeError(f"params: pfd: no near edge on the {'early' if sd < 0 else 'late'} "
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
         inside[sd], outside[sd] = walk[k - 1]["off"] * 1e12, walk[k]["off"] * 1e12
-    # bisection on steady offsets, both sides in each run
-    ends = {sd: (inside[sd], outside[sd]) for sd in (-1, +1)}
-    for step in range(PFD_BISECT):
-        mid = [0.5 * (inside[sd] + outside[sd]) for sd in (-1, +1)]
-        used, res = steady_probe(corner, temp, mid, wd / f"bisect{step}", hdr, cells)
-        probe = dict(zip((-1, +1), used))
-        for sd, r in zip((-1, +1), res):
-            if r["near"]:
-                inside[sd] = probe[sd]
-            else:
-                outside[sd] = probe[sd]
-    # a bracket still touching a coarse end: that end read steady, so the edge is inside it
-    check = [(sd, e) for sd in (-1, +1) for e in ends[sd] if e in (inside[sd], outside[sd])]
-    if check:
-        used, res = steady_probe(corner, temp, [e for _, e in check], wd / "ends", hdr, cells)
+    # bisection on steady offsets, both sides in each run; every probe is a steady reading, the
+    # coarse ends are not: an end still bounding a bracket is run steady, and where it reads
+    # otherwise the bracket moves 10 ps past it and the bisection runs again (at most twice)
+    steady = set()
+    for rnd in range(3):
+        for step in range(PFD_BISECT):
+            mid = [0.5 * (inside[sd] + outside[sd]) for sd in (-1, +1)]
+            used, res = steady_probe(corner, temp, mid, wd / f"r{rnd}bisect{step}", hdr, cells)
+            for sd, x, r in zip((-1, +1), used, res):
+                steady.add(x)
+                if r["near"]:
+                    inside[sd] = x
+                else:
+                    outside[sd] = x
+        check = [(sd, e) for sd in (-1, +1) for e in (inside[sd], outside[sd]) if e not in steady]
+        if not check:
+            break
+        used, res = steady_probe(corner, temp, [e for _, e in check], wd / f"r{rnd}ends", hdr, cells)
         if used != [e for _, e in check]:
             raise RuntimeError("params: pfd: a coarse end could not be run as a steady offset")
+        moved = False
         for (sd, e), r in zip(check, res):
-            if r["near"] != (e == ends[sd][0]):
-                raise RuntimeError(f"params: pfd: steady offset {e:+.1f} ps reads near = "
-                                   f"{int(r['near'])}, against the coarse sweep: edge outside its bracket")
+            steady.add(e)
+            if e == inside[sd] and not r["near"]:
+                inside[sd], outside[sd] = e - 10 * sd, e
+                moved = True
+            elif e == outside[sd] and r["near"]:
+                inside[sd], outside[sd] = e, e + 10 * sd
+                moved = True
+        if not moved:
+            break
+        if rnd == 2:
+            raise RuntimeError("params: pfd: the near edge left its bracket three times")
     edge = {sd: 0.5 * (inside[sd] + outside[sd]) * 1e-12 for sd in (-1, +1)}
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
             "near_lo_s": float(f"{-edge[-1]:.4e}"), "near_hi_s": float(f"{edge[+1]:.4e}")}

@@ -26,8 +26,9 @@
 * seven eighths, so Idn = Iup as before. Above the input pair's common-mode range (out above
 * about 0.58-0.6 V) the out-side input device turns off; equal bleed resistors on o1 and o1d then
 * hold x where the x-side device still carries o1's bleed, so Idn stays at Iup(x) there (about
-* 134 uA at tt -40 C up to out = vdd) and every node is defined (without them the pair's nodes sat
-* between off devices and the pump table's sweep stalled above 0.6 V at -40 C).
+* 100 uA at ss -40 C up to out = vdd; where that is under Icp/8, at 125 C, the floor holds) and
+* every node is defined (without them the pair's nodes sat between off devices and the pump
+* table's sweep stalled above 0.6 V at -40 C).
 * Switch nodes ua2, db2: each source is steered to out while its pulse is high and to x (held at
 * out) while it is low, so the switch nodes never float (no charge sharing) and the off switches see
 * no drain-source voltage (no leakage). At rest both sources flow into x, and the amplifier balances
@@ -284,8 +285,8 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * a follower ran short at 125 C, see the design notes). x up -> o1 down -> ng up -> more DN replica.
 * Sources copy the UP density from ncp: 4 series devices, 4 fins wide per 10 uA.
 * FC-3 sizes: stage 1 at 5 uA (half the first cut) halves gm1 and so the crossover; stage 2 at
-* 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero 4x under the lowest crossover.
-* Simulated (benches/pump_loop.py): 8 deg at rest at tt before, 64-67 deg at ff -40 C after.
+* 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the lowest crossover.
+* Simulated (benches/pump_loop.py): 8 deg at rest at tt before; see the design notes for after.
 nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=2 m=1   $ tail source: 2 fins x 4 series, 5 uA: gm1 sets crossover (about gm1 (rz - 1/gm2) gm_dn / cx)
 nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
 nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
@@ -321,7 +322,7 @@ nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=4               $ as nfs1
 rb1 o1 vss {3meg*res_scale}                       $ bleed: 30-60 nA (1-2 % of a side's 2.5 uA); defines x when out is above the pair's range (FC-8)
 rb2 o1d vss {3meg*res_scale}                      $ the same bleed on the diode side: with o1 = o1d the two cancel, so no offset
 rz o1 oz {4k*res_scale}                           $ Miller zero resistor: 4k against 1/gm2 of about 0.9k (0.7-1.1k over temperature, computed): a left-half-plane zero; sets crossover with gm1, cx
-cc oz ng {12p*cap_scale}                          $ Miller capacitor: stage 1 integrates (gm1/cc); with rz - 1/gm2 the zero near 4 MHz at tt (computed), 3-4x under the high state's crossover (12-18 MHz at ff -40 C, simulated)
+cc oz ng {20p*cap_scale}                          $ Miller capacitor: stage 1 integrates (gm1/cc); with rz - 1/gm2 the zero near 2.5 MHz at tt (computed), under the lowest crossover (7 MHz, high state, ff 125 C, simulated); 12 pF left 51 deg there
 cx x vss {8p*cap_scale}                           $ replica node: the second integrator (DN gm into cx); 8 pF holds crossover to 35 MHz at rest at ff -40 C (simulated), under the ng pole by 4x
 cng ng vss {0.2p*cap_scale}                        $ holds the DN gate line against pulse kicks
 
