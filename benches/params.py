@@ -13,7 +13,7 @@ returns the parameter file of the model's README ("Parameter file"), also writte
   lf     R, C1, C2 as simulated: the values ngspice gives the lf instance at this corner (its
          res_scale, cap_scale), checked against the AC impedance of the same instance
   pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window for
-         steady offsets, to +-0.63 ps (benches/pfd_char.py's sweep)
+         steady offsets, to 2.5 ps steps (benches/pfd_char.py's sweep; see PFD_COARSE_PS)
   div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
@@ -63,14 +63,21 @@ CODE_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=100
 """
 CODE_VMID_TOL = 0.1e-3
 ICP_UNIT = 2.5e-6 * 10 / 3     # A: Icp a unit of 16 + code (docs/interfaces.md), for a sanity range
-# PFD: a coarse sweep (one cycle an offset) brackets each near edge within 10 ps; three bisection
-# runs of steady offsets (two cycles each, both sides a run) narrow it to 1.25 ps, the edge its
-# middle (+-0.63 ps). A fine sweep of 2 ps steps over the bracket cost 25 cycles against 15. Largest step 1 ps
-# (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine sweep stopped
-# on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt).
-PFD_COARSE_PS = (-55, -45, -35, -25, -15, 0, 15, 25, 35, 45, 55)
-PFD_BISECT = 3
-PFD_NUDGE_PS = (0.31, -0.29)
+# PFD: a coarse sweep (one cycle an offset) brackets each near edge within 10 ps; one run of steady
+# offsets (each held two cycles, read on the second: at a window edge the first cycle after a change
+# of offset can read otherwise) at 2.5 ps steps inside both brackets gives each edge to +-1.25 ps
+# where the coarse ends read as steady offsets would; an edge within about 2 ps of a coarse offset
+# can read up to 2 ps nearer (tt: early edge -23.75 ps against -25.6 ps from steady bisection).
+# The PFD costs about 3 s a simulated ns here: the bench's PFD part is 23 reference cycles.
+# A bisection to +-0.63 ps took 27 cycles and more (334 s at tt with one bracket moved). Largest
+# step 1 ps (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine sweep
+# stopped on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt).
+PFD_COARSE_PS = (-45, -35, -25, -15, 0, 15, 25, 35, 45)
+PFD_FINE_N = 3
+# The steady runs stopped on "timestep too small" (node vrst#branch) with probes at 17.5, 22.5, 40 and
+# 42.5 ps (ff, tt, ss), each time at a ref or fb edge, and ran when the probes moved by 0.31 ps: the
+# probes sit 0.11 ps off the 2.5 ps grid, then move as listed (cause not found; design runs)
+PFD_NUDGE_PS = (0.11, 0.37, -0.23)
 PFD_TMAX = 1e-12
 DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequency
 # ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7, 9.7, 17.7; the delay is
@@ -226,18 +233,17 @@ def steady_sweep(corner, temp, offs_ps, wd, hdr, cells):
 
 
 def steady_probe(corner, temp, offs_ps, wd, hdr, cells):
-    """steady_sweep at offs_ps; when the run stops on "timestep too small" (a probe that lands on
-    the near register's sampling point, which ngspice cannot resolve), the probes move by
-    PFD_NUDGE_PS and run again, at most twice. Returns (offsets used, rows)."""
-    for k, nudge in enumerate((0.0,) + PFD_NUDGE_PS):
+    """steady_sweep at offs_ps moved by PFD_NUDGE_PS[0]; when the run stops on "timestep too
+    small", by the next entry, and so on. Returns (offsets used, rows)."""
+    for k, nudge in enumerate(PFD_NUDGE_PS):
         offs = [x + nudge for x in offs_ps]
         try:
             return offs, steady_sweep(corner, temp, offs, wd.with_name(f"{wd.name}_{k}"), hdr, cells)
         except spice.SimError as e:
-            if "timestep too small" not in str(e).lower() or k == len(PFD_NUDGE_PS):
+            if "timestep too small" not in str(e).lower() or k == len(PFD_NUDGE_PS) - 1:
                 raise
-            print(f"params: pfd: probes {offs} ps: {e}; moving them {PFD_NUDGE_PS[k]:+} ps",
-                  file=sys.stderr)
+            print(f"params: pfd: probes {offs} ps: {e}; moving them to {PFD_NUDGE_PS[k + 1]:+} ps "
+                  "off the grid", file=sys.stderr)
 
 
 def measure_pfd(corner, temp, hdr, cells, wd):
@@ -257,39 +263,21 @@ def measure_pfd(corner, temp, hdr, cells, wd):
             raise RuntimeError(f"params: pfd: no near edge on the {'early' if sd < 0 else 'late'} "
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
         inside[sd], outside[sd] = walk[k - 1]["off"] * 1e12, walk[k]["off"] * 1e12
-    # bisection on steady offsets, both sides in each run; every probe is a steady reading, the
-    # coarse ends are not: an end still bounding a bracket is run steady, and where it reads
-    # otherwise the bracket moves 10 ps past it and the bisection runs again (at most twice)
-    steady = set()
-    for rnd in range(3):
-        for step in range(PFD_BISECT):
-            mid = [0.5 * (inside[sd] + outside[sd]) for sd in (-1, +1)]
-            used, res = steady_probe(corner, temp, mid, wd / f"r{rnd}bisect{step}", hdr, cells)
-            for sd, x, r in zip((-1, +1), used, res):
-                steady.add(x)
-                if r["near"]:
-                    inside[sd] = x
-                else:
-                    outside[sd] = x
-        check = [(sd, e) for sd in (-1, +1) for e in (inside[sd], outside[sd]) if e not in steady]
-        if not check:
-            break
-        used, res = steady_probe(corner, temp, [e for _, e in check], wd / f"r{rnd}ends", hdr, cells)
-        if used != [e for _, e in check]:
-            raise RuntimeError("params: pfd: a coarse end could not be run as a steady offset")
-        moved = False
-        for (sd, e), r in zip(check, res):
-            steady.add(e)
-            if e == inside[sd] and not r["near"]:
-                inside[sd], outside[sd] = e - 10 * sd, e
-                moved = True
-            elif e == outside[sd] and r["near"]:
-                inside[sd], outside[sd] = e, e + 10 * sd
-                moved = True
-        if not moved:
-            break
-        if rnd == 2:
-            raise RuntimeError("params: pfd: the near edge left its bracket three times")
+    # fine: steady offsets inside each coarse bracket, PFD_FINE_N of them evenly spaced, both
+    # sides in one run; the edge is the middle between the last read near and the first read not
+    # near, going outward (the bracket's ends as the coarse sweep read them)
+    fine = {sd: [inside[sd] + (outside[sd] - inside[sd]) * (k + 1) / (PFD_FINE_N + 1)
+                 for k in range(PFD_FINE_N)] for sd in (-1, +1)}
+    used, res = steady_probe(corner, temp, fine[-1] + fine[+1], wd / "fine", hdr, cells)
+    for sd, lo_k in ((-1, 0), (+1, PFD_FINE_N)):
+        for x, r in zip(used[lo_k:lo_k + PFD_FINE_N], res[lo_k:lo_k + PFD_FINE_N]):
+            if r["near"]:
+                inside[sd] = x if abs(x) > abs(inside[sd]) else inside[sd]
+            else:
+                outside[sd] = x if abs(x) < abs(outside[sd]) else outside[sd]
+        if abs(inside[sd]) > abs(outside[sd]):
+            raise RuntimeError(f"params: pfd: steady offsets on the {'early' if sd < 0 else 'late'} "
+                               "side read near beyond one read not near")
     edge = {sd: 0.5 * (inside[sd] + outside[sd]) * 1e-12 for sd in (-1, +1)}
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
             "near_lo_s": float(f"{-edge[-1]:.4e}"), "near_hi_s": float(f"{edge[+1]:.4e}")}

@@ -8,8 +8,9 @@ source to the replica node x while its pulse is low, so a static DN-alone state 
 UP current into x and move the amplifier: the net with both on is the mismatch itself.)
 The sweep runs out from 0.35 V in four parts of one ngspice run: 0.35 -> 0.15 and 0.35 -> 0.55 V
 (the row's range with a margin), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop
-model needs, DR-6; FC-8: near vdd the UP source runs out of headroom and the DN floor of Icp/8
-remains). Every part must reach its end, or the bench fails: the table always spans 0 to vdd.
+model needs, DR-6; FC-8: near vdd the UP source runs out of headroom while the DN current stays
+at or above its floor, Icp/8). Every part must reach its end, or the bench fails: the table always
+spans 0 to vdd. stderr gives Iup and Idn at 0.6 V and at vdd.
 The operating point at 0.35 V must carry the designed pump current within 25 % (10/3 x 60 uA):
 a false operating point (ngspice's last fallback can settle on one) fails the bench.
 Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.

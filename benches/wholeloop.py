@@ -7,17 +7,17 @@ The lock point (both benches find it themselves; benches share no results):
   Oscillator runs of the top level with vctrl forced by a source, no reference, the pump off
   (pump_en = 0) and the PFD replaced by a stub that keeps its gate load on ref and fb: everything
   else is the transistor netlist of the locked run. Each run holds vctrl on a few plateaus and reads
-  the ck frequency on each by a least-squares line through its rising edges, on a settled window
-  only: the first plateau is read from T_SETTLE on (the ring settles over 2-5 ns after its kick,
-  FC-1), a later one from PLATEAU_SETTLE after its vctrl step. The window's two halves must agree
-  within SETTLED_PPM or the bench fails.
+  the ck frequency on each by least-squares lines through its rising and its falling edges, on a
+  settled window only: the first plateau from T_SETTLE on (the ring settles after its kick with a
+  time constant of about 2 ns at ss, FC-1), a later one from PLATEAU_SETTLE after its vctrl step.
+  The window's two halves must agree within SETTLED_PPM or the bench fails.
   1. Band: the corner's first guess (FIRST_BAND) at vctrl 0.35 V; the band nearest 4.0 GHz at
      0.35 V is taken (at most MAX_BAND_RUNS runs).
   2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate from the band run
      and K_EST, each later one a secant through the two points nearest 4.0 GHz that lie at least
      0.5 mV apart. Done when the two plateaus bracket 4.0 GHz (at most MAX_BRACKET_RUNS runs);
      vlock is linear inside that bracket. (A plateau after a vctrl step of 25 mV was still moving
-     after 2 ns, the V-to-I's pole: steps here are 0.2 mV only.)
+     after 2 ns: steps between bracket plateaus are 0.2 mV only.)
 The locked run (`loop`):
   The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
   until 1 ns before the first reference edge, which is placed START_ERR (10 ps) before the feedback
@@ -32,17 +32,23 @@ The step run (`step`):
   The same deck started in lock (the first STEP_PRE reference edges on the feedback edges), then
   every later reference edge delayed by 100 ps: the reference late, fb leads (phase error -100 ps
   at the step), 40 cycles from the step. The model (model/step.py) runs on a reduced parameter set
-  measured here at the corner: the lock band's f(vctrl) from the bracketing runs and a run around
-  the lock point, the pump table near the lock point (bias + cp DC run), R, C1, C2 as simulated, the
-  PFD reset width, the divider delay and the V-to-I pole. error_pct = max over the 40 cycles of
+  measured here at the corner: the lock band as a straight line through the lock point with the
+  gain of the search points within K_SPAN of it (one more oscillator run when they span under
+  K_MIN_SPAN), the pump table over 0.15-0.55 V (bias + cp DC run of benches/pump.py), R, C1, C2 as
+  ngspice sets them, the PFD's coincident reset pulse (benches/pfd_char.py, zero offset), the
+  divider delay (ck edge to fb edge in the bracketing run) and the V-to-I pole at the lock band
+  and vlock (benches/vco.py's AC deck). error_pct = max over the 40 cycles of
   |model - transistors| / 100 ps * 100, each side taken relative to its own error before the step.
 
-Time step: DT (tmax of every transient), chosen by the recorded check of the design notes
-("Whole loop and benches": SPE and the step trace at 1 ps against the chosen step, tt).
+Time step: DT (tmax of every transient) and RELTOL, chosen by the recorded check of the design
+notes ("Whole loop and benches": SPE and the step trace at 1 ps and reltol 1e-4 against 3 ps and
+reltol 1e-3, tt). Each ngspice run has a wall-clock fail-safe (TIMEOUT) that fails the bench.
 
-By hand: python3 benches/wholeloop.py loop --corner tt [--workdir D] [--dt 1e-12] [--c1-offset-mv 2]
-(--c1-offset-mv starts C1 that far off the lock point: the design review's DR-5 run at ss, in which
-spe_ps must move by under 1 ps or loop_settled must fail.)
+By hand: python3 benches/wholeloop.py loop|step --corner tt [--workdir D] [--dt 1e-12]
+[--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2]
+(--c1-offset-mv starts C1 that far off the lock point; with several values, one search and a
+locked run for each: the design review's DR-5 run at ss, `make dr5`, in which spe_ps must move by
+under 1 ps or loop_settled must fail on that run; the bench fails otherwise.)
 """
 from __future__ import annotations
 
@@ -73,17 +79,23 @@ START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
 STEP_PRE = 3            # reference edges in lock before the step
-K_EST = 1.7e9           # Hz/V, first guess of the oscillator gain (only until two points are known)
-FIRST_BAND = {"tt": 8, "ss": 11, "ff": 6}   # first guess; the search checks it (sign-off of 6058ee1)
+# First guesses, which the search checks: the band (sign-off run of 6058ee1) and the chord gain from
+# 0.35 V to the lock point (Hz/V, used only until two points are known; wholeloop runs at 3 ps)
+FIRST_BAND = {"tt": 8, "ss": 11, "ff": 6}
+K_EST = {"tt": 1.75e9, "ss": 1.1e9}
+K_EST_OTHER = 1.7e9
 BAND_V = (0.35,)        # V, the band run's plateau
 BAND_LOG_STEP = 0.044   # ln f between neighbouring bands (the band plan's step), for the next guess
 MAX_BAND_RUNS = 4
 MAX_BRACKET_RUNS = 5
-T_SETTLE = 4.0e-9       # s, start of the first plateau's window after the ring's kick (FC-1)
+# s, start of the first plateau's window after the ring's kick (FC-1): the ring settles with a time
+# constant of about 2 ns at ss 125 C (within 20 ppm from 8 ns on, design notes); the band run only
+# chooses the band and reads earlier
+T_SETTLE = {"band": 4.0e-9, "bracket": 8.0e-9, "gain": 8.0e-9}
 # s, after the step between plateaus: 0.2 mV (bracket), 20 mV (gain: the V-to-I's slow settling,
 # design notes); and the window each plateau is read over
-PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.5e-9, "gain": 4.0e-9}
-WINDOW = {"band": 2.0e-9, "bracket": 3.0e-9, "gain": 3.0e-9}
+PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.0e-9, "gain": 4.0e-9}
+WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9, "gain": 2.5e-9}
 # ppm: the two halves of a window must agree within this. Bracket and gain plateaus: 0.2 mV is
 # about 80 ppm. The band run's point only chooses the band (neighbours 4.4 % apart) and starts
 # the secant: 300 ppm there (at 3 ps, 1 ns halves carry about +-50 ppm of interpolation noise).
@@ -190,7 +202,7 @@ class Oscillator:
         settle, win = PLATEAU_SETTLE[kind], WINDOW[kind]
         pts, windows, t = [], [], 0.0
         for i, v in enumerate(levels):
-            t0 = T_SETTLE if i == 0 else t + settle
+            t0 = T_SETTLE[kind] if i == 0 else t + settle
             if i:
                 pts.append((t + 20e-12, v))          # a 20 ps step to the next level
             else:
@@ -247,7 +259,7 @@ def lock_point(osc, corner):
     band = min(seen, key=lambda b: abs(np.log(seen[b][0] / F_TARGET)))
     va, fa = BAND_V[0], seen[band][0]
     pts = [(va, fa)]
-    v = va + (F_TARGET - fa) / K_EST
+    v = va + (F_TARGET - fa) / K_EST.get(corner, K_EST_OTHER)
     for _ in range(MAX_BRACKET_RUNS):
         if not 0.0 < v < osc.vdd:
             raise RuntimeError(f"wholeloop: band {band} does not reach {F_TARGET / 1e9} GHz in 0 to vdd")
@@ -446,7 +458,7 @@ def kvco_local(lp, osc=None):
 def div_delay(ck_edges, fb_edges):
     """ck rising edge to the fb rising edge it makes, median over the bracketing run's fb edges."""
     d = []
-    for f in fb_edges[fb_edges > T_SETTLE]:
+    for f in fb_edges[fb_edges > T_REL_MIN]:
         before = ck_edges[ck_edges < f]
         if len(before):
             d.append(f - before[-1])

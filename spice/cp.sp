@@ -319,8 +319,8 @@ nfs1 fs1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=4   $ stage 2 source: 16 fins x 4 
 nfs2 fs2 ncp fs1 vdd pmos_slvt l=20n nfin=4 m=4              $ as nfs1
 nfs3 fs3 ncp fs2 vdd pmos_slvt l=20n nfin=4 m=4              $ as nfs1
 nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=4               $ as nfs1
-rb1 o1 vss {3meg*res_scale}                       $ bleed: 30-60 nA (1-2 % of a side's 2.5 uA); defines x when out is above the pair's range (FC-8)
-rb2 o1d vss {3meg*res_scale}                      $ the same bleed on the diode side: with o1 = o1d the two cancel, so no offset
+rb1 o1 vss {1meg*res_scale}                       $ bleed: 0.1-0.2 uA (4-8 % of a side's 2.5 uA; 3 MOhm stalled the sweep at ff -40 C); defines x when out is above the pair's range (FC-8)
+rb2 o1d vss {1meg*res_scale}                      $ the same bleed on the diode side: with o1 = o1d the two cancel, so no offset
 rz o1 oz {4k*res_scale}                           $ Miller zero resistor: 4k against 1/gm2 of about 0.9k (0.7-1.1k over temperature, computed): a left-half-plane zero; sets crossover with gm1, cx
 cc oz ng {20p*cap_scale}                          $ Miller capacitor: stage 1 integrates (gm1/cc); with rz - 1/gm2 the zero near 2.5 MHz at tt (computed), under the lowest crossover (7 MHz, high state, ff 125 C, simulated); 12 pF left 51 deg there
 cx x vss {8p*cap_scale}                           $ replica node: the second integrator (DN gm into cx); 8 pF holds crossover to 35 MHz at rest at ff -40 C (simulated), under the ng pole by 4x

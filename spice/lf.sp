@@ -1,9 +1,18 @@
-* lf: second-order passive loop filter (Keese's passive-filter design technique).
+* lf: second-order passive loop filter.
 * out -- C2 to vss, and out -- R -- C1 to vss. Ideal passives, spread by {res_scale}, {cap_scale}.
-* Values: fc 14 MHz at Icp 200 uA, Kvco about 1.4 GHz/V, N 8; fz = fc/5, fp = 5 fc (architecture, loop design).
+* Sized with the ring's own response in the loop: from vctrl to frequency the control path holds the
+* V-to-I pole (0.35-1.35 GHz) and the ring's pole and right-half-plane zero (benches/ringstep.py, at each
+* mode's band and lock point: pole 89-96 MHz / zero 214-234 MHz at ss, 199-222 / 312-332 at tt,
+* 280-347 / 374-465 at ff), which cost 10-20 degrees at 10-20 MHz beside the 1 ns sampling delay.
+* The 2.4 k / 25 p / 1 p first cut (zero fc/5, pole 5 fc) left 46-54 degrees. Icp Kvco / N spreads
+* 1.9 : 1 over modes and corners (ss /8 lowest, ff /6 highest), so R centres fc in 10-20 MHz and a wide
+* zero-to-pole spread (C1/C2 = 100) keeps the phase high over the whole range:
+* fc 10.2-19.5 MHz, pm 61-66 degrees (model.linear, every mode after trim, on the tt and ss parameter
+* files of benches/params.py; ff on its oscillator table with the tt pump, pfd and divider figures, the
+* ff pump run having failed: the ff row is an estimate until a whole ff file exists).
 .subckt lf out vss
-r1 out nz {2.4k*res_scale}             $ zero resistor: sets fc = Icp R Kvco / (2 pi N)
-c1 nz vss {25p*cap_scale}              $ integrating capacitor, b = C1/C2 = 25 puts fz at fc/5
-c2 out vss {1p*cap_scale}              $ ripple capacitor, pole at 5 fc
+r1 out nz {2.06k*res_scale}            $ zero resistor: fc ~ Icp R Kvco / (2 pi N); 2.06 k centres 10.2-19.5 MHz in 10-20
+c1 nz vss {40p*cap_scale}              $ integrating capacitor: zero 1/(2 pi R C1) = 1.9 MHz, far below the lowest fc
+c2 out vss {0.4p*cap_scale}            $ ripple capacitor: pole 1/(2 pi R C1 C2/(C1+C2)) = 195 MHz, above the ring's ss pole; |Z| at 500 MHz 740 ohm
 cw1 nz vss {wire_local}                $ local wire load
 .ends lf

@@ -21,9 +21,19 @@ them at a corner; `tests/cases/params_<corner>.json` are the same files written 
   "div":   {"delay_s": ...},                        # ck edge to fb edge
   "v2i":   {"pole_hz": ...},                        # lowest -3 dB of vctrl -> ictl
   "vmid_v": ...,                                    # preset level of vctrl (pre = 1)
-  "trim":  {"table": [16 codes, one a band]}        # the logic's reset trim table (Icp per band, DR-1)
+  "trim":  {"table": [16 codes, one a band]},       # the logic's reset trim table (Icp per band, DR-1)
+  "ring":  {"pole_hz": ..., "zero_hz": ...}         # optional: the ring's own response, below
 }
 ```
+
+`ring` (optional): the ring's own response from its control current to its frequency, beyond the
+V-to-I pole: the control path is 1/(1 + s/wv) (1 - s/wz)/(1 + s/wr), with wv = 2 pi v2i.pole_hz,
+wr = 2 pi ring.pole_hz (a pole) and wz = 2 pi ring.zero_hz (a right-half-plane zero: the ring's
+frequency first moves against a step of its control). Both are fitted (model/ringfit.py) to a few-mV
+step of vctrl on bias, v2i, ring and ls on transistors, read against an unstepped copy, with the V-to-I
+pole held at the file's v2i.pole_hz (benches/ringstep.py `measure_ring`). The small-signal loop
+(model/linear.py) and the edge-by-edge loop (model/loop.py) both carry it. Absent: the
+oscillator follows the V-to-I pole alone.
 
 ## Plant (what cocotb drives)
 
