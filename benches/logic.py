@@ -21,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -146,7 +147,7 @@ def relock_plot(trace_csv, png, title):
     ax[2].set_xlabel("time from the MODE write /6 -> /8 (us)")
     for a in ax:
         a.grid(alpha=0.3)
-    fig.suptitle(title, fontsize=8)
+    fig.suptitle(textwrap.fill(title, 110), fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
 

@@ -72,13 +72,17 @@ FREF = 500e6
 TREF = 1 / FREF
 NDIV = 8
 F_TARGET = NDIV * FREF
-DT = 3e-12              # s, tmax of every transient: the recorded time-step check (design notes)
+# s, tmax of every transient: the recorded time-step check (design notes: 1 ps against 3 ps at tt).
+# At ff 3 ps aborts ("timestep too small" 0.54 ns into the first oscillator run, at reltol 1e-3
+# and 1e-4 alike): 2 ps there.
+DT = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+DT_OTHER = 2e-12
 V_TOL = 0.2e-3          # V, lock-point bracket (DR-5)
 CYCLES = 40
 START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
-STEP_PRE = 3            # reference edges in lock before the step
+STEP_PRE = 2            # reference edges in lock before the step
 # First guesses, which the search checks: the band (sign-off run of 6058ee1) and the chord gain from
 # 0.35 V to the lock point (Hz/V, used only until two points are known; wholeloop runs at 3 ps)
 FIRST_BAND = {"tt": 8, "ss": 11, "ff": 6}
@@ -341,6 +345,8 @@ def write_trace(wd, w, ref_e, err, name="lock_trace.csv"):
 
 def find_lock(corner, wd, dt):
     hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
+    if dt is None:
+        dt = DT.get(corner, DT_OTHER)
     t0 = time.time()
     osc = Oscillator(hdr, cells, vdd, wd, dt)
     lp = lock_point(osc, corner)
@@ -388,21 +394,23 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True)
     return dict(spe_ps=abs(m3140) * 1e12, spe_drift_ps=abs(m2130 - m3140) * 1e12, power_mw=p * 1e3)
 
 
-def run_loop(corner: str, wd: Path, dt: float = DT, c1_offset: float = 0.0) -> dict:
+def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 0.0) -> dict:
     """The `loop` bench at one corner; raises unless the loop corrects its 10 ps start (FC-1)."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "loop_summary.txt").unlink(missing_ok=True)
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
     hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
     return locked(corner, hdr, cells, vdd, lp, wd, "locked", dt, c1_offset)
 
 
-def run_dr5(corner: str, wd: Path, offsets_mv, dt: float = DT) -> dict:
+def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
     """The design review's DR-5 run: one lock point, then the locked run with C1 started at each
     offset (mV); spe_ps of each and its move from the first (give 0 first)."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "loop_summary.txt").unlink(missing_ok=True)
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
     hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
     out, base = {}, None
     for mv in offsets_mv:
@@ -545,13 +553,14 @@ def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
     }
 
 
-def run_step(corner: str, wd: Path, dt: float = DT) -> dict:
+def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
     """The `step` bench at one corner: the transistor loop's answer to a 100 ps reference step
     against the model's on parameters measured here; error_pct and the parts of the comparison."""
     from model.step import step_response
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
     hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt)
     t1 = time.time()
     params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
@@ -600,7 +609,7 @@ def main():
     ap.add_argument("bench", choices=["loop", "step"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
-    ap.add_argument("--dt", type=float, default=DT, help="tmax of every transient (s)")
+    ap.add_argument("--dt", type=float, default=None, help="tmax of every transient (s); default DT")
     ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol of every run")
     ap.add_argument("--timeout", type=float, default=TIMEOUT,
                     help="wall-clock fail-safe on one ngspice run (s); the 1 ps check runs need more")
