@@ -13,13 +13,16 @@ tail has died, is refined with the fit: F is scaled (0.94 to 1.06) to the least 
 
 Run length: the ring and its bias settle within 2-3 ns of start, and the copies' common drift cancels,
 so the step comes at 3 ns; at ss (the slowest corner) the response is within 1.5 % of its end 8 ns
-after the step. 15 ns in all at 2 ps, about 1 minute on one core, against 40 ns at 1 ps (5 minutes) of
-the first design run. Checked (10 mV steps, V-to-I pole held at the corner's parameter file):
+after the step. 15 ns in all at 2 ps: 62-93 s a run on one core here (the machine shared, load about 9
+on 8 cores), against 40 ns at 1 ps (5 minutes) of the first design run. Checked (10 mV steps, V-to-I
+pole held at the corner's parameter file):
   tt band 8, 0.3194 V: 40 ns at 1 ps 232.1 / 326.3 MHz (pole / zero); 15 ns at 1 ps 227.0 / 331.5;
                        15 ns at 2 ps 227.0 / 331.6; 12 ns at 1 ps, step at 2 ns, 226.9 / 331.8
   ss band 8, 0.3300 V: 40 ns at 1 ps 95.0 / 221.3 MHz;          15 ns at 1 ps 93.1 / 227.4
 a move of under 0.2 degrees of phase at 10-20 MHz. `--compare` fits a long run's response whole and
-cut to the length read here.
+cut to the length read here. The step is small enough: 5 mV at tt band 8, 0.3194 V gives 226.5 / 330.6
+MHz (10 mV: 227.0 / 331.6). Doubled wire loads (wire_ring = wire_pump = 2) at ss band 11, 0.3243 V:
+89.1 / 213.6 MHz against 89.4 / 214.5.
 
 Raises RuntimeError (the CLI exits 1) when a run fails, a copy does not oscillate, the final change is
 not positive or the fit's rms exceeds MAX_RMS of the step.
@@ -43,9 +46,9 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 from model import ringfit  # noqa: E402
 
-DV = 0.005             # V, the step of vctrl: small against the 0.2-0.5 V range, 10-15 MHz of response
+DV = 0.005             # V, the step of vctrl: 6-14 MHz of response, linear (10 mV fits alike)
 T_STEP = 3e-9          # s, the step: after the ring and its bias have settled from start
-T_RESP = 12e-9         # s, read after the step: ss's response is within 1 % of its end by 8 ns
+T_RESP = 12e-9         # s, read after the step: ss's response is within 1.5 % of its end by 8 ns
 T_RAMP = 10e-12        # s, the step's ramp: far shorter than 1/wv (0.2-0.5 ns)
 FINAL_WINDOW = 2e-9    # s, the end of the run over which the final change is read
 DT = 2e-12             # s, time step: 125 points a 4 GHz period; the fit moved < 0.1 % against 1 ps (tt)
@@ -108,10 +111,15 @@ def fit_response(tm, df, period, v2i_pole_hz, t_end_rel, final_window=FINAL_WIND
         return ringfit.fit(tm[use], df[use] / (k * f0), period[use], v2i_pole_hz)
     ks = np.linspace(0.95, 1.05, 11)
     rms = [fit_at(k)[2] for k in ks]
-    k0 = ks[int(np.argmin(rms))]
+    i0 = int(np.argmin(rms))
+    k0 = ks[i0]
     ks = np.linspace(k0 - 0.01, k0 + 0.01, 11)
     rms = [fit_at(k)[2] for k in ks]
-    k = float(ks[int(np.argmin(rms))])
+    j = int(np.argmin(rms))
+    if (i0, j) in ((0, 0), (len(ks) - 1, len(ks) - 1)):
+        raise RuntimeError(f"ringstep: the final change is not settled within 6 % of its reading "
+                           f"{f0 / 1e6:.3f} MHz: run longer (t_resp)")
+    k = float(ks[j])
     pole, zero, r = fit_at(k)
     return {"pole_hz": float(pole), "zero_hz": float(zero), "rms": float(r), "final_hz": k * f0,
             "final_scale": k}

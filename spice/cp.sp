@@ -285,8 +285,9 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * a follower ran short at 125 C, see the design notes). x up -> o1 down -> ng up -> more DN replica.
 * Sources copy the UP density from ncp: 4 series devices, 4 fins wide per 10 uA.
 * FC-3 sizes: stage 1 at 5 uA (half the first cut) halves gm1 and so the crossover; stage 2 at
-* 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the lowest crossover.
-* Simulated (benches/pump_loop.py): 8 deg at rest at tt before; see the design notes for after.
+* 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the crossovers.
+* Simulated (benches/pump_loop.py): 8 deg at rest at tt before; 62-130 deg after over every
+* corner, temperature, state and out (the design notes).
 nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=2 m=1   $ tail source: 2 fins x 4 series, 5 uA: gm1 sets crossover (about gm1 (rz - 1/gm2) gm_dn / cx)
 nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
 nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
@@ -322,7 +323,7 @@ nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=4               $ as nfs1
 rb1 o1 vss {1meg*res_scale}                       $ bleed: 0.1-0.2 uA (4-8 % of a side's 2.5 uA; 3 MOhm stalled the sweep at ff -40 C); defines x when out is above the pair's range (FC-8)
 rb2 o1d vss {1meg*res_scale}                      $ the same bleed on the diode side: with o1 = o1d the two cancel, so no offset
 rz o1 oz {4k*res_scale}                           $ Miller zero resistor: 4k against 1/gm2 of about 0.9k (0.7-1.1k over temperature, computed): a left-half-plane zero; sets crossover with gm1, cx
-cc oz ng {20p*cap_scale}                          $ Miller capacitor: stage 1 integrates (gm1/cc); with rz - 1/gm2 the zero near 2.5 MHz at tt (computed), under the lowest crossover (7 MHz, high state, ff 125 C, simulated); 12 pF left 51 deg there
+cc oz ng {20p*cap_scale}                          $ Miller capacitor: stage 1 integrates (gm1/cc); with rz - 1/gm2 the zero near 2.5 MHz at tt (computed), under the crossover of the least-margin case (7.3 MHz: high state, out 0.35 V, ff 125 C, simulated); 12 pF left 51 deg there
 cx x vss {8p*cap_scale}                           $ replica node: the second integrator (DN gm into cx); 8 pF holds crossover to 35 MHz at rest at ff -40 C (simulated), under the ng pole by 4x
 cng ng vss {0.2p*cap_scale}                        $ holds the DN gate line against pulse kicks
 

@@ -7,12 +7,14 @@
 * The 2.4 k / 25 p / 1 p first cut (zero fc/5, pole 5 fc) left 46-54 degrees. Icp Kvco / N spreads
 * 1.9 : 1 over modes and corners (ss /8 lowest, ff /6 highest), so R centres fc in 10-20 MHz and a wide
 * zero-to-pole spread (C1/C2 = 100) keeps the phase high over the whole range:
-* fc 10.2-19.5 MHz, pm 61-66 degrees (model.linear, every mode after trim, on the tt and ss parameter
-* files of benches/params.py; ff on its oscillator table with the tt pump, pfd and divider figures, the
-* ff pump run having failed: the ff row is an estimate until a whole ff file exists).
+* fc 10.2-19.6 MHz, pm 61-66 degrees (model.linear, every mode after trim, on the tt and ss parameter
+* files of benches/params.py; ff on the oscillator table of its ff run and the pump table of
+* benches/pump.py at ff, with the tt pfd and divider figures: the ff row is an estimate until a whole ff
+* file exists). The fc margin is about 2 % at each end (ss /8 10.2 MHz, ff /6 19.6 MHz): the spread is
+* the loop gain's, not the filter's. Against 1 pF, the smaller C2 raises the 500 MHz ripple 2.2-2.4 x (+7 dB).
 .subckt lf out vss
-r1 out nz {2.06k*res_scale}            $ zero resistor: fc ~ Icp R Kvco / (2 pi N); 2.06 k centres 10.2-19.5 MHz in 10-20
-c1 nz vss {40p*cap_scale}              $ integrating capacitor: zero 1/(2 pi R C1) = 1.9 MHz, far below the lowest fc
-c2 out vss {0.4p*cap_scale}            $ ripple capacitor: pole 1/(2 pi R C1 C2/(C1+C2)) = 195 MHz, above the ring's ss pole; |Z| at 500 MHz 740 ohm
+r1 out nz {2.05k*res_scale}            $ zero resistor; fc ~ Icp R Kvco/(2 pi N): 2.05 k centres 10.2-19.6 MHz
+c1 nz vss {40p*cap_scale}              $ integrating capacitor: zero 1/(2 pi R C1) 1.9 MHz, a fifth of the lowest fc
+c2 out vss {0.4p*cap_scale}            $ ripple capacitor, C1/C2 = 100: pole 196 MHz; |Z(500 MHz)| 740 ohm (1 pF: 315)
 cw1 nz vss {wire_local}                $ local wire load
 .ends lf
