@@ -292,13 +292,16 @@ def main() -> int:
         # design run (not a signoff bench): cells bias, cp, lf
         cells = spice.cells(["bias", "cp", "lf"])
         log = spice.run(tran_deck(header, cells, vdd), work, "pump_tran", timeout=TIMEOUT * 2)
-        f = spice.figures(log)
+        # ngspice prints `name = value from= ... to= ...` for these: read the value only
+        f = {m.group(1).lower(): float(m.group(2)) for m in
+             re.finditer(r"^\s*(icp_a|q_a)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", log, re.M)}
         if "icp_a" not in f or "q_a" not in f:
             raise RuntimeError("pump transient: a measurement is missing from the log")
         d = np.loadtxt(work / "pump_tran.dat", ndmin=2)
         t, ng = d[:, 0], d[:, 3]
         ends = [np.interp(k * 2e-9 + 0.9e-9, t, ng) for k in range(int(t[-1] / 2e-9))]
         qc = f["q_a"] / 5                                  # net charge per cycle, last 5 cycles
+        f["icp_a"] = abs(f["icp_a"])                     # the UP current's size, whatever the sign convention
         print(f"icp_ua = {f['icp_a'] * 1e6:.2f}")
         print(f"net_charge_fc = {qc * 1e15:.4f}")
         print(f"spo_ps = {qc / f['icp_a'] * 1e12:.4f}")

@@ -24,8 +24,9 @@ the case, fc and the low-frequency gain go to stderr. A case with no crossing, a
 be unwrapped from a positive real start, or a failed simulation fails the bench (exit non-zero).
 
 --step (design run, not judged): cp with both pulses low and out stepped by 20 mV in 50 ps from
-0.35 V; writes pump_loop_step.dat (t, out, x, ng) and prints to stderr how long ng takes to settle
-within 2 % of its move and its peak overshoot. --plot FILE makes a PNG of that trace.
+0.35 V; writes pump_loop_step.dat (t, out, x, ng) and prints to stderr ng's largest excursion, when
+ng stays within 0.1 mV of its end and when x stays within 1 and 0.1 mV of out. --plot FILE makes a
+PNG of that trace.
 
 By hand: python3 benches/pump_loop.py --corner ss --temp 125 [--dir D] [--step [--plot F]].
 Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
@@ -162,16 +163,19 @@ wrdata pump_loop_step.dat v(out) v(xc.x) v(xc.ng)
 def settle(work: Path, plot: str | None, label: str) -> None:
     d = np.loadtxt(work / "pump_loop_step.dat", ndmin=2)
     t, out, x, ng = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
-    n0 = np.interp(1.9e-9, t, ng)
     n1 = ng[-1]
-    move = n1 - n0
-    after = t > 2.05e-9
-    outside = np.nonzero(after & (np.abs(ng - n1) > 0.02 * abs(move)))[0]
-    ts = (t[outside[-1]] - 2.0e-9) if len(outside) else 0.0
-    peak = np.max((ng[after] - n1) * np.sign(move)) / abs(move) * 100 if move else float("nan")
+    after = t > 2.0e-9
+
+    def settled(err, tol):
+        """ns from the step until |err| stays within tol."""
+        out_ = np.nonzero(after & (np.abs(err) > tol))[0]
+        return (t[out_[-1]] - 2.0e-9) * 1e9 if len(out_) else 0.0
+
     tail = t > t[-1] - 5e-9
-    print(f"step: ng moves {move * 1e3:.2f} mV; within 2 % of it {ts * 1e9:.2f} ns after the step; "
-          f"overshoot {peak:.1f} %; x - out at the end {(x[-1] - out[-1]) * 1e3:.3f} mV; "
+    print(f"step: ng from {np.interp(1.9e-9, t, ng) * 1e3:.2f} to {n1 * 1e3:.2f} mV, largest excursion "
+          f"{np.max(np.abs(ng[after] - n1)) * 1e3:.2f} mV; ng within 0.1 mV of its end "
+          f"{settled(ng - n1, 1e-4):.1f} ns after the step; |x - out| under 1 mV after "
+          f"{settled(x - out, 1e-3):.1f} ns, under 0.1 mV after {settled(x - out, 1e-4):.1f} ns; "
           f"ng wander over the last 5 ns {np.ptp(ng[tail]) * 1e3:.3f} mV", file=sys.stderr)
     if plot:
         import matplotlib

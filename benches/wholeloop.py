@@ -356,8 +356,10 @@ def find_lock(corner, wd, dt):
     return hdr, cells, vdd, lp, osc
 
 
-def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True) -> dict:
-    """One locked run from the lock point lp with the 10 ps start; its figures, or a raise."""
+def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True, judge=True) -> dict:
+    """One locked run from the lock point lp with the 10 ps start; its figures, or a raise. With
+    judge=False (DR-5's runs with C1 started off) the start and halving checks are written to the
+    summary instead of raising; the ck count still raises."""
     t_fb = first_ref_edge(lp["fb_edges"])
     t_a = t_fb - START_ERR
     rises = t_a + TREF * np.arange(CYCLES + 1)
@@ -383,12 +385,18 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True)
     with open(wd / "loop_summary.txt", "a") as fh:
         fh.write(summary + "\n")
     print(f"wholeloop: {summary}", file=sys.stderr)
+    misses = []
     if abs(e0 - START_ERR) > START_TOL:
-        raise RuntimeError(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
-                           f"{START_ERR * 1e12:+.0f} +- {START_TOL * 1e12:.0f} ps")
+        misses.append(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
+                      f"{START_ERR * 1e12:+.0f} +- {START_TOL * 1e12:.0f} ps")
     if not abs(m911) < 0.5 * abs(e0):
-        raise RuntimeError(f"wholeloop: the error did not halve by cycles 9-11 "
-                           f"({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there)")
+        misses.append(f"wholeloop: the error did not halve by cycles 9-11 "
+                      f"({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there)")
+    if misses and judge:
+        raise RuntimeError("; ".join(misses))
+    if misses:
+        with open(wd / "loop_summary.txt", "a") as fh:
+            fh.write("  not judged here (DR-5 run): " + "; ".join(misses) + "\n")
     if any(c != NDIV for c in counts):
         raise RuntimeError(f"wholeloop: a feedback period does not hold {NDIV} ck periods: {counts}")
     return dict(spe_ps=abs(m3140) * 1e12, spe_drift_ps=abs(m2130 - m3140) * 1e12, power_mw=p * 1e3)
@@ -415,7 +423,8 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
     out, base = {}, None
     for mv in offsets_mv:
         tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
-        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", dt, mv * 1e-3, trace=base is None)
+        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", dt, mv * 1e-3, trace=base is None,
+                   judge=mv == 0)
         out[f"spe_ps_c1_{tag}"] = r["spe_ps"]
         out[f"spe_drift_ps_c1_{tag}"] = r["spe_drift_ps"]
         if base is None:
