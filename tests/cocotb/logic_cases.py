@@ -564,3 +564,27 @@ async def fb_stop_restart(dut):
                  f"lol still set {bool(st & 2)}", f"count after {c_run} (expected 32 +- 1)"]
     rig.stop()
     report("fb_stop_restart", ok, "; ".join(notes) if notes else "no cold lock")
+
+
+@cocotb.test()
+async def dr2_just_above_tt(dut):
+    """DR-2's failing case made sharp: the tt table scaled so that band 9 sits 0.6 to 1.2 % above
+    the /8 target at vmid and band 8 about 3 % below it, with no short-window trial band (8, 12,
+    10) within a short count of the target, so no slip. Band 9's long count reads 68 or 69, band 8's
+    65 or 66: a search that keeps the nearest count keeps band 9 every time; one that keeps "the
+    highest band not above" keeps band 8 whenever band 9 reads 69."""
+    p0 = load_params("tt")
+    target = 8 * p0["fref_hz"]
+    figs, ok = [], True
+    for pos in (0.006, 0.009, 0.012):
+        p = scaled(p0, target * (1 + pos) / vmid_f(p0, 9))
+        for seed in (1, 2, 3):
+            rig = Rig(dut, p, seed=seed)
+            await rig.reset()
+            t = await rig.wait_for("pump_en", 1, 2_000_000)
+            rig.stop()
+            kept = rig.rec.pins["band"][-1]
+            this = t is not None and kept == 9 and rig.rec.pins["cal_fail"][-1] == 0
+            ok = ok and this
+            figs.append(f"+{pos * 100:.1f} % seed {seed}: {kept}" + ("" if this else " FAIL"))
+    report("dr2_just_above_tt", ok, "band 9 just above the target, band kept: " + ", ".join(figs))

@@ -26,3 +26,19 @@ each with its run.
 |---|---|---|
 | 1. phase margin computed without the V-to-I pole | The case held for the plan: no budget set the pole. Now a project row, `v2i_pole` (signoff/petring.toml): the `vco` bench measures the lowest −3 dB frequency from vctrl to ictl into the ring (band 8, vctrl 0.2/0.35/0.5 V) at every corner and at −40 and 125 °C, at least 200 MHz. The lowest seen is 354 MHz at ss 125 °C (benches/vco.py by hand, ss 125 °C), about 2.3° at 14 MHz, not the case's 10°. The model must still take the measured pole into pm_deg | fixed at the circuit and row; not built yet: model (pending `review2_case1_pm_with_pole`) |
 | 2. the DAC's slow filter active during a relock search | The case held for the plan: nothing tied `settle` to the search. Rule for the logic: `settle` = 1 from the start of every search until the pump closes, mode writes included. At transistor level (benches/v2i_char.py, tt 25 °C, band 7 → 8 into the ring's input devices) the feared kick did not appear: with the filter active ictl is within 0.5 % after 0.078 µs and the gate line moves 0.24 mV (the series drain switches keep the step off it). Releasing `settle` itself moves ictl by about 0.5 %, decaying in 0.6–0.8 µs (gate leakage through the filter resistor): the logic should release it as the pump closes, as the rule says, and the model must carry that drift | part built: measurement; not built yet: logic, model (pending `review2_case2_settle_rule`) |
+
+## Review of the first-cut loop (FC-1 to FC-11)
+
+| finding | what covers it | state |
+|---|---|---|
+| FC-1 the locked run started in lock and never showed a correction | `loop` (benches/pll.py loop → benches/wholeloop.py): the lock point read on a settled window of the transistor oscillator, vctrl bracketed to ≤ 0.2 mV; the locked run started there with 10 ps of error, feedback late; the bench fails unless the error is below half by cycles 9–11 and every feedback period holds 8 ck periods. Run: `loop` at tt, ss and ff (README, results) | built |
+| FC-2 the measurement tests could not tell which cycles a window covers | tests/test_measure.py: a phase step (0 ps for cycles 1–20, +100 ps after) asserting the window means, and feedback at twice the reference rate, which must raise | built |
+| FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
+| FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 72 mode-change runs (the sel edge swept across the ck period of q0's fall, plus the review's failing point at the terminal count, for each of the six changes) and 27 illegal starts, at tt, ss and ff | built |
+| FC-5 the ring's frequency follows the supply by design | the ring's swing reference and the `supply` bench come with the layout-and-jitter issue | not built yet: ring repair, `supply` bench |
+| FC-6 the level shifter was designed for more swing than the ring gives | the level shifter re-centred and the `duty` bench driven from the ring come with the flow-and-duty issue | not built yet: `duty` bench |
+| FC-7 the `near` window had 4 ps to spare at ss | the window over corners and seeds comes with the flow-and-duty issue; the logic's 40 ps case runs now on the widest measured window (ss parameter file) | part built: the logic case; not built yet: the window repair |
+| FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
+| FC-9 the V-to-I's drain equaliser was railed at the lock points | the equaliser's range and the copy error over 0.1–0.6 V come with the layout-and-jitter issue | not built yet: v2i repair |
+| FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
+| FC-11 the ring's range rests on its capacitors spreading against the device corner | the oscillator rows with the passive spread crossed against the process come with the margin report of the layout-and-jitter issue | not built yet: margin report |
