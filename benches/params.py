@@ -18,6 +18,9 @@ returns the parameter file of the model's README ("Parameter file"), also writte
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
   vmid   the bias block's vmid, in the same DC run as the trim codes
+  ring   the ring's own response beyond the V-to-I pole, a pole and a right-half-plane zero
+         (benches/ringstep.py: a 5 mV vctrl step at each mode's band and lock point, fitted by
+         model/ringfit.py); the lowest pole and the lowest zero of the three modes
   trim   the logic's reset trim table, code = band (DR-1: Icp as 16 + code units follows the band
          DAC's N_base + band at the lock point; the logic holds the same table)
 
@@ -44,6 +47,7 @@ sys.path.insert(0, str(HERE))
 import div_char  # noqa: E402
 import pfd_char  # noqa: E402
 import pump  # noqa: E402
+import ringstep  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -310,6 +314,27 @@ def measure_div(hdr, cells, vdd, wd):
     return float(dly.mean())
 
 
+# ---- ring: its own response beyond the V-to-I pole ----
+
+def measure_ring_response(hdr, cells, vdd, p, wd):
+    """The ring's pole and right-half-plane zero (benches/ringstep.py) at each mode's band and lock
+    point on the table just measured; the file keeps the lowest pole and the lowest zero of the
+    three (at most 0.8 degrees of phase margin below each mode's own, design runs tt, ss, ff)."""
+    from model.loop import lock_vctrl, search_band
+    from model.params import load
+    P = load(p)
+    out = []
+    for n in (6, 7, 8):
+        band = search_band(P, n)
+        v = lock_vctrl(P, band, n)
+        if v is None:
+            raise RuntimeError(f"params: ring: mode /{n}: band {band} does not reach {n * FREF / 1e9} GHz")
+        r = ringstep.measure_ring(hdr, cells, vdd, band, v, Path(wd) / f"ring{n}",
+                                  v2i_pole_hz=p["v2i"]["pole_hz"])
+        out.append(dict(r, mode=n, band=band, vctrl=v))
+    return out
+
+
 # ---- the whole file ----
 
 def git_state() -> str:
@@ -369,6 +394,9 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "vmid_v": round(vmid, 6),
         "trim": {"table": list(CODES)},
     }
+    ring = timed("ring", measure_ring_response, hdr, cells, vdd, p, wd / "ring")
+    p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),
+                 "zero_hz": float(f"{min(r['zero_hz'] for r in ring):.4e}")}
     (wd / "params.json").write_text(json.dumps(p, indent=1) + "\n")
     with open(wd / "params_times.txt", "w") as fh:
         for k, v in times.items():
@@ -377,6 +405,10 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         fh.write(f"lf impedance check: largest error {lf_err:.2e}\n")
         fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
         fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps\n")
+        for r in ring:
+            fh.write(f"ring at /{r['mode']} (band {r['band']}, {r['vctrl']:.4f} V): pole "
+                     f"{r['pole_hz'] / 1e6:.1f} MHz, zero {r['zero_hz'] / 1e6:.1f} MHz, "
+                     f"fit rms {r['rms']:.3f}\n")
     print(f"params: {corner} total {sum(times.values()):.1f} s", file=sys.stderr, flush=True)
     return p
 
