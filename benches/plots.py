@@ -28,7 +28,7 @@ def lock(run: Path, out: Path, label: str):
     a.plot((vc[:, 0] - t0) / tref + 1, vc[:, 1] * 1e3, lw=0.6)
     a.set_ylabel("vctrl (mV)")
     a.set_title("petring locked run from 10 ps of phase error (feedback late), divide by 8, "
-                f"4.0 GHz\nrun: {label}", fontsize=9)
+                f"4.0 GHz\nrun: {label}", fontsize=8)
     b.plot(tr["cycle"], tr["phase_error_s"] * 1e12, "o-", ms=3, lw=0.8)
     b.axhline(0, color="k", lw=0.5)
     b.axhline(tr["phase_error_s"][0] * 0.5e12, color="r", lw=0.6, ls="--",

@@ -37,7 +37,8 @@ The step run (`step`):
   K_MIN_SPAN), the pump table over 0.15-0.55 V (bias + cp DC run of benches/pump.py), R, C1, C2 as
   ngspice sets them, the PFD's coincident reset pulse (benches/pfd_char.py, zero offset), the
   divider delay (ck edge to fb edge in the bracketing run) and the V-to-I pole at the lock band
-  and vlock (benches/vco.py's AC deck). error_pct = max over the 40 cycles of
+  and vlock (benches/vco.py's AC deck), and the ring's own pole and right-half-plane zero there
+  (benches/ringstep.py, as the model bench measures them). error_pct = max over the 40 cycles of
   |model - transistors| / 100 ps * 100, each side taken relative to its own error before the step.
 
 Time step: DT (tmax of every transient) and RELTOL, chosen by the recorded check of the design
@@ -548,6 +549,7 @@ def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
     """The model's reduced parameter set (model/README.md), measured here at this corner."""
     k = kvco_local(lp, osc)
     vl = lp["vlock"]
+    pole = v2i_pole(hdr, cells, vdd, lp["band"], vl, wd)
     vv = [vl - VCO_SPAN, vl, vl + VCO_SPAN]
     return {
         "corner": corner, "vdd": vdd, "fref_hz": FREF,
@@ -558,8 +560,17 @@ def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
         "lf": lf_values(hdr, cells, wd),
         "pfd": {"reset_s": pfd_reset(corner, hdr, cells, wd)},
         "div": {"delay_s": div_delay(lp["ck_edges"], lp["fb_edges"])},
-        "v2i": {"pole_hz": v2i_pole(hdr, cells, vdd, lp["band"], vl, wd)},
+        "v2i": {"pole_hz": pole},
+        "ring": ring_response(hdr, cells, vdd, lp["band"], vl, pole, wd),
     }
+
+
+def ring_response(hdr, cells, vdd, band, vlock, v2i_pole_hz, wd):
+    """The ring's pole and right-half-plane zero at the lock band and vlock (benches/ringstep.py),
+    as the model bench measures them for each mode."""
+    import ringstep
+    r = ringstep.measure_ring(hdr, cells, vdd, band, vlock, wd / "ring", v2i_pole_hz=v2i_pole_hz)
+    return {"pole_hz": float(r["pole_hz"]), "zero_hz": float(r["zero_hz"])}
 
 
 def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:

@@ -25,6 +25,52 @@ them; run folders were local and are not kept. The block files carry the reasons
   0.30 mA). Cause: the round-1 DAC base (300 µA) sat below the ring's floor (about 0.6 mA). Fix: the
   round-2 plan keeps ictl at 0.74 mA or more at every corner.
 
+- **The whole-loop benches took 38–42 min a corner.** Cause: 1 ps steps (about 20 s per ns of the
+  top level under load) and a lock-point search of 5 ns runs read from 2 ns. Fix: tmax 3 ps and
+  reltol 1e-3 (ff: 2 ps), chosen against 1 ps and reltol 1e-4 at tt: spe 0.575 against 0.083 ps,
+  drift 0.071 against 0.170 ps, step trace within 1.67 ps (1.7 % of the step, cycle 7), error_pct
+  12.17 against 10.81 (benches/wholeloop.py at tt, 1 and 3 ps, the first-cut filter); plateau runs
+  with a secant search. Design runs on a loaded machine: loop tt 13.5 min, ss 19.5, ff 24.0; step
+  tt 16.3, ss 21.1, ff 25.9 (ss and ff over the 20 min aim; the sign-off run's times are in the README).
+- **3 ps aborted at ff** ("timestep too small" at 0.54 ns into the first oscillator run, at reltol
+  1e-3 and 1e-4). Fix: 2 ps at ff.
+- **The lock point at ss was read while the ring was still settling** (FC-1; a 4–7 ns window,
+  halves 158 ppm apart). Cause: the ring settles after its kick with a time constant of about 2 ns
+  at ss 125 °C (20 ns run: within 20 ppm from 8 ns on). Fix: bracket windows from 8 ns; the bench
+  fails when a window's halves differ by more than 60 ppm. At tt the search agrees with a 30 ns
+  run within 6 ppm.
+- **A 25 mV plateau step was still settling after 2 ns**: steps between bracket plateaus are 0.2 mV.
+- **Interpolation noise at 3 ps (about ±50 ppm on 1 ns halves) tripped the settling check.** Fix:
+  the rising and falling ck edges fitted separately and averaged; the band run's limit is 300 ppm,
+  since it only picks the band.
+- **FC-2: a feedback at twice the reference rate read 0 ps.** Fix: pairing raises on a second fb
+  edge within half a reference period (tests/test_measure.py).
+- **The step comparison's model lacked the ring's response** (first step runs: error_pct 10.81 at tt,
+  13.60 at ss, 5.47 at ff, on the first-cut filter; the model's own check at tt gave 10.6 % without
+  and 7.1 % with it). Fix: the step bench measures the ring's pole and zero at its lock band
+  (benches/ringstep.py) and gives them to the model.
+- **The oscillator bench reads the ring's frequency 0.3–1.9 % low** (open in the `vco` bench).
+  Cause: after each ictl step of the ring run the frequency settles with a 0.7–1.3 ns time constant
+  (the replica loop), and 4 ns levels read over 1.2–4 ns catch the tail; the lowest levels settle
+  slowest. A run of 8 ns levels read over 5.5–8 ns gave +0.32 % (top level) to +1.9 % (level 1)
+  against the bench's reading (tt, design runs). Fix in the parameter bench (benches/params.py):
+  6 ns levels read over 4–6 ns, within 0.11 % of the 8 ns reading. At tt 25 °C the `vco` bench's
+  fmin reads 2.243 GHz against 2.279 GHz: the row's margin is large, the bench still to be changed.
+- **A DC sweep over the trim code cost an operating point a point** (119–171 s for 16 codes): every
+  point of bias + cp used up ngspice's 500 Newton iterations and fell back on gmin stepping. Fix:
+  one operating point a code with itl1 = itl2 = 100: 30–72 s, Icp within 1 ppm of the sweep (tt).
+- **The `near` edge depended on the previous cycle**: at tt −25 ps read near = 1 after an aligned
+  cycle and 0 after −35 ps, and a fine sweep of single cycles lost the edge. Fix: steady offsets,
+  each held two cycles and read on the second, at 2.5 ps steps inside the coarse bracket. An edge
+  within about 2 ps of a coarse point can still read up to 2 ps nearer (tt early edge −23.7 ps;
+  a steady bisection gave −25.6 ps). This history of about 2 ps matters for FC-7's ±5 ps.
+- **PFD runs stopped on "timestep too small" (node vrst#branch)** with steady probes at 17.5, 22.5,
+  40 and 42.5 ps (ff, tt, ss), each at a reference or feedback edge; probes 0.31 ps off the 0.5 ps
+  grid ran. Cause not found. Fix: probes 0.11 ps off the grid, moved twice more before the bench
+  fails. A 2 ps largest step read the reset pulse 0.9 % long and also failed once: the step stays 1 ps.
+- **Pump currents below zero at the rails** (Idn at 0 V −3.7 nA, Iup at vdd −31 nA, tt): written as
+  0 in the parameter file; a current beyond −0.5 µA fails the bench.
+
 ## pfd
 
 - **`near` never rose.** Cause: flip-flop A's clock (46 ps after ref) came before the internal up
@@ -55,7 +101,7 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **The seeded run took 41–70 s a seed.** Cause: every operating point went through gmin stepping
   (about 4,000 Newton iterations), three times a seed. Fix: the unseeded operating point is given to
   each seed as .nodeset and one sweep covers 0.2–0.5 V: about 8 s a seed.
-- **At −40 °C the sweep above about 0.6 V does not converge** (open; "trouble with node iref1").
+- **At −40 °C the sweep above about 0.6 V did not converge** (first cut; "trouble with node iref1"; fixed, see the −40 °C item below).
   Near vdd the UP source collapses and the amplifier loop rails. The row's range converges at every
   point; the part above 0.55 V runs as its own ngspice process with its own time limit, and where it
   stalls the table for the model stops there (pump_table.txt in the run folder; signoff/pending).
@@ -79,8 +125,30 @@ them; run folders were local and are not kept. The block files carry the reasons
   transient: −0.29, 4.85 and 9.91 fC a cycle for 0, 25 and 50 ps of UP lead (206 µA a unit of
   error, linear). Because a static one-sided state now pushes the other source's current into x,
   the pump bench measures Iup with UP alone on and the net Iup − Idn with both on.
-- **The amplifier loop's stability has not been simulated on its own** (open): the locked run of
-  the whole loop is the only transient it has seen.
+- **The amplifier loop's stability had not been simulated on its own** (first cut): the locked run
+  of the whole loop was the only transient it had seen. The review of the first cut found 8°.
+- **The amplifier loop had 8° of phase margin** (FC-3; benches/pump_loop.py on the first cut, tt:
+  8.1° at 124.6 MHz at rest, out 0.35 V). Cause: rz (5 kΩ) above 1/gm2 let the cx integrator set
+  crossover among the poles of ng (two 11,520-fin DN gate loads on a 20 µA stage). Fix: stage 1 at
+  5 µA, stage 2 at 40 µA, rz 4 kΩ, cx 8 pF, cc 20 pF: 62.4–106° over every corner, −40/125 °C,
+  both switch states and out 0.2–0.5 V (signoff sim pump_loop at each corner, and tt 25 °C by --at).
+  A 20 mV step of out (benches/pump_loop.py --step, tt 25 °C): x follows with no overshoot, within
+  0.1 mV after 30.2 ns; ng moves at most 4.56 mV and settles within 0.1 mV after 27.3 ns.
+- **cc 12 pF left 51° at ff 125 °C with both pulses high** (crossover 8.3 MHz, on the zero's
+  shoulder; the loop gain falls when hot while the zero stays put). Fix: cc 20 pF, zero near
+  2.5 MHz: 62.4°.
+- **The DN current followed Iup to zero near vdd** (FC-8). Fix: 1/8 of each DN sink on a fixed
+  gate (floor Icp/8, main and replica alike).
+- **The −40 °C sweep stalled above about 0.6 V.** Cause: out left the input pair's common-mode
+  range; the out-side device turned off and stage 1's nodes sat between off devices (fA at −40 °C).
+  Fix: equal 1 MΩ bleeds on o1 and o1d hold x where the x-side device carries o1's bleed: every node
+  is defined, Idn stays at Iup(x) (120–148 µA at vdd at −40 °C; the floor's 24–26 µA at 125 °C), and
+  the table reaches vdd at every corner and temperature. 3 MΩ stalled at ff −40 °C, 10 MΩ at ss
+  −40 °C. Cost: pump_mismatch at ss −40 °C 0.85 % (at out 0.5 V, near the pair's top), was ≤ 0.39 %;
+  the seeded worst at tt went from 0.91 to 1.15 % (cause not checked).
+- **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
+  the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
+  lines, was 174).
 
 ## bias
 
@@ -131,6 +199,24 @@ them; run folders were local and are not kept. The block files carry the reasons
   5.8 GHz). Fix: a smaller diode-connected PMOS beside each triode load straightens the load line;
   the swing is 0.18–0.25 V peak to peak, about 70 % of the replica's target (open).
 
+## lf
+
+- **Loop filter lost its phase margin to the ring's own response.** Cause: from vctrl to frequency the
+  ring adds a pole and a right-half-plane zero (benches/ringstep.py at each mode's band and lock point:
+  ss 89–96 / 214–234 MHz, tt 199–222 / 312–332 MHz, ff 280–347 / 374–465 MHz), 10–20° at
+  10–20 MHz; the first-cut filter (2.4 kΩ, 25 pF, 1 pF; C1/C2 = 25, at most 68° of lead) left
+  47.2–54.5° (model.linear, every mode after trim, on the tt and ss parameter files and an ff estimate).
+  Fix: R 2.05 kΩ, C1 40 pF, C2 0.4 pF (C1/C2 = 100): fc 10.19–19.57 MHz, pm 61.2–65.7° on the same
+  files. Cost: the 500 MHz ripple rises 2.2–2.4× for the same pump charge (|Z| 315 → 741 Ω at tt).
+- **fc spreads 1.9 : 1 over modes and corners** (open). Cause: Icp·Kvco/N runs from ss ÷8 (Kvco
+  1.13 GHz/V) to ff ÷6 (2.98 GHz/V); no filter widens that, so the bandwidth row holds with about
+  2 % at each end. Not fixed: it needs less Kvco spread over corners (v2i's R0, the ring's f(ictl)
+  slope at ff) or a trim that follows the measured gain.
+- **The ring's step run was too long for a bench (40 ns at 1 ps, 5 minutes).** Fix: the step at 3 ns
+  against an unstepped copy (their common start-up drift cancels), 15 ns at 2 ps, the final change
+  refined with the fit: 62–93 s; pole and zero move 2–3 % against the 40 ns run (tt 227.0 / 331.6
+  against 232.1 / 326.3 MHz; ss 93.1 / 227.4 against 95.0 / 221.3), under 0.2° at fc.
+
 ## ls and div
 
 - **ls duty 43 % with plain diode loads.** Cause: gain under 1 and a common mode under the
@@ -142,6 +228,26 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **The pass-limit search took 5 min a frequency.** Fix: one ls + div runs ratios 6, 7 and 8 in turn
   in one 47-cycle run, which also checks each ratio change.
 
+- **FC-4: a mode change could stop the divider for good.** Cause: sel was decoded (m78, m67) before
+  two mode flops clocked by q0; one sel edge moved both decoded bits, and an edge near q0's rise
+  could leave both at 0, a mode with no cycle. Reproduced with benches/div_modes.py on the divider
+  of commit 53885ba (tt, 6→8): fb stopped for good with sel 5 and 10 ps after the terminal count's
+  ck edge. Fix: sel0 and sel1 registered (sampled at q0's fall, taken at q0's rise), decoded after
+  the register into a legal ratio for every register state; the counter made self-correcting,
+  d2 = q1·(q0 + q2). div_modes: stalls = 0 of 99 runs at tt, ss and ff (signoff sim div_modes, each corner).
+- **div_char's ratio run read 6 6 7 7 7 8 with the new register** (div_char --at 4, tt). Cause: its
+  last sel edge (cycle 23.5) came after q0's fall, where div now samples sel. Fix: that edge at
+  cycle 21.5, two cycles after the terminal count: 6 6 7 7 8 8.
+- **div_modes: ngspice stopped at a ck edge** (time step too small at ckb) with a 7 ps or larger
+  step cap, and at 5 ps at ff −40 °C (ratio 7 started from 1101). Fix: 5 ps cap with
+  chgtol = 1e-16, and a run that still stops is run again at 1 ps (one run at tt needed it).
+- **div_modes takes about 10 min a corner** (open, about 5 min was the aim): several dividers in one deck cost
+  as much per divider as separate runs (2 instances 15.1 s against 7.3 s), so the time is 99 runs
+  of 20–30 ck cycles at about 0.25 s a cycle.
+- **7↔8 flips both sel bits** (open, not simulated): skew between the two bits in silicon could give
+  one transitional period of ÷6 or ÷8 (a legal ratio, not a stall); the bench moves both bits at
+  the same instant.
+
 ## buf
 
 - **The chain seemed to add −0.9 % duty at ss.** Cause: the bench's own driver had a 16 ps rise
@@ -149,3 +255,50 @@ them; run folders were local and are not kept. The block files carry the reasons
   instance reports what the chain adds to real edges (−0.07 to +0.09 %).
 - **Operating point failed at ff −40 °C** with a driver copied on every instance (cause not found);
   the deck with one driver converges at every corner. Watch for it in larger decks at ff −40 °C.
+
+## logic
+- **`ref` and `near` cannot be port names.** `ref` is a SystemVerilog keyword; `verilator -Wall`
+  flags `near` (SYMRSVDWORD). Fix: pins `ref_clk` and `pfd_near`.
+- **The first search took 0.65 µs against 0.6** (mode_changes_tt, Icarus, synthetic development
+  table: preset + search 0.714–0.718 µs). Cause: a 4-cycle band wait and an arming cycle a window.
+  Fix: a 1-cycle wait (12 ns from the band pins to the first counted fb edge; the band step with
+  settle = 1 is not measured at transistor level here) and windows that open at once when drained:
+  preset + search 0.650–0.658 µs.
+- **A short-count slip kept a band that was not the nearest.** With decision 5 at the neighbour
+  that successive approximation leaves, band 10 at +3.1 % (band 9 at −1.2 %) read 24 on the third
+  short window, passed, and was kept (search_coarse_slip_tt, Icarus, synthetic tt, 4 seeds). A
+  fixed-step jump assumed 4.4 % steps; the measured tt table has 7.9 % (band 0) to 3.1 % (band 15)
+  steps, so it over-jumps at ÷6 (by hand, not run). Fix: keep the nearest of b4, b5 and the band
+  beyond b5, its count extrapolated as 2·c5 − c4.
+- **The first acceptance rule of the search cases asked more than a count gives.** "Within 1.5 % of
+  the nearest band's error" failed search_sweep_tt at table × 0.812 on the measured tt table (band 14
+  at +2.5 % kept, band 13 at −0.75 %): two counts, each good to under one count (1.47 %). The cases
+  now judge DR-2's own budget (half the bracketing step + 1.5 %); no limit of the specification or
+  the architecture moved.
+- **That budget let the planted DR-2 fault through on the final tables** (patched copy: failures = 0;
+  at ss the 3.5 % step near 4 GHz is barely above the 3.25 % budget). Fix: the case
+  dr2_just_above_tt (band 9 0.6–1.2 % above the ÷8 target, no short-window slip possible) keeps
+  band 9 in 9 of 9 searches on the clean tree and catches the patch in both simulators (failures = 2).
+- **FAIL released settle after a failed search** (settle_rule on the patched copy). Fix: FAIL keeps
+  settle (1 after a failed search, 0 after a lock time-out).
+- **The settle_rule case waited for lock before lock had fallen** after a mode write (lock falls
+  one clk_cal edge later). Fix: the case waits 3 clk_cal cycles after a write.
+
+## model
+- **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
+  edge. Fix: runs started in lock begin half a period before the first reference edge, and
+  `Loop.align` refuses an edge in the past (synthetic set, by hand).
+- **The forced-fb hook gave no fb edges.** Cause: the next forced edge was worked out from the
+  present time with `<=`, so an edge due at that instant was skipped again and again. Fix: an index
+  of the next forced edge (tests/test_model.py::test_plant_near_and_hooks failed, then passed).
+- **The tt parameter file was refused** (Iup at vdd −0.03 µA). Cause: the check asked for currents
+  ≥ 0, but a source with no headroom carries a small reverse current. Fix: currents are taken signed
+  as measured; the file is refused only for values that are not finite or a table that is nowhere
+  positive (benches/params.py --corner tt).
+- **The model's phase margin was optimistic.** Cause: the control path held only the AC
+  vctrl→ictl pole. At transistor level the ring's frequency answers a 10 mV vctrl step by first
+  falling (a quarter of the final change at 0.3 ns) and then rising with 0.7 ns (tt) or 1.7 ns (ss)
+  of lag (design check deck, bias + v2i + ring + ls, 40 ns at 1 ps). Fix in the model: ring.pole_hz
+  and ring.zero_hz, fitted by model/ringfit.py (tt 232/326 MHz, ss 95/221 MHz, ff 467/408 MHz).
+  Against the transistor step run at tt the worst difference falls from 10.6 to 7.1 ps; on the
+  plan's filter (2.4 kΩ, 25 pF, 1 pF) the phase margin falls to 52.0–54.0° at tt and 46.9–51.6° at ss.

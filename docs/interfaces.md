@@ -36,7 +36,8 @@ device sizes.
 - `cp`: Icp = (10/3) × I_ncp, 200 µA at the default code. `up` = 1 (`upb` = 0) sources Icp into `out`,
   `dn` = 1 (`dnb` = 0) sinks it. `pre` = 1 ties `out` to `vmid` and opens both switches; `pump_en` = 0
   opens both switches.
-- `lf`: R = 2.4 kΩ in series with C1 = 25 pF, in parallel with C2 = 1 pF, from `out` to `vss`.
+- `lf`: R = 2.05 kΩ in series with C1 = 40 pF, in parallel with C2 = 0.4 pF, from `out` to `vss`
+  (re-tuned for the ring's own response: docs/design-notes.md, lf).
 - `v2i`: ictl = I_step × (N_base + band) + vctrl / R0, linear in vctrl from 0.1 to 0.6 V at 0.665 V.
   As built: I_step ≈ 65 µA, N_base ≈ 11.4 (a 740 µA base, so ictl never falls under the ring's
   0.72 mA floor), R0 = 1.6 kΩ × res_scale (spice/v2i.sp, its header).
@@ -48,7 +49,10 @@ device sizes.
 - `ls`: `inp`, `inn` from the ring to a full-swing CMOS `ck` (rising edge of `ck` follows `inp`
   rising).
 - `div`: `fb` = `ck` ÷ 6 (sel1 sel0 = 00), ÷ 7 (01), ÷ 8 (10); 11 is not a mode (the logic refuses it)
-  and divides by 8. A new ratio is taken only at the terminal count. `div_rst_n` = 0 holds `fb` low.
+  and divides by 8. sel0 and sel1 are registered inside the divider (sampled at q0's fall, taken at
+  the terminal count) and decoded after the register (FC-4); a change that arrives before the
+  mid-period sample is taken at the next terminal count, otherwise at the one after. The counter
+  corrects itself from any state. `div_rst_n` = 0 holds `fb` low.
   One rising `fb` edge per divided period.
 - `buf`: `ck` to `clk_out`, a tapered inverter chain into the serializer's 20 fF.
 
@@ -56,3 +60,13 @@ device sizes.
 
 Reference 500 MHz. Output 3.0, 3.5, 4.0 GHz (÷6, ÷7, ÷8). The ring's highest frequency (band 15,
 vctrl = vdd) sets the speed the level shifter and divider must pass with 10 % headroom.
+
+## The logic (rtl/petring_logic.sv)
+
+The architecture's `ref` and `near` are the logic's `ref_clk` and `pfd_near` (`ref` is a
+SystemVerilog keyword; Verilator -Wall flags `near`). The logic makes `clk_cal` = ref/2 and drives
+`band[3:0]`, `icp[3:0]`, `sel[1:0]`, `pre`, `pump_en`, `bias_en`, `settle`, `div_rst_n` from flops with
+reset values; `lock`, `lol`, `cal_fail`, `busy` are its status pins. Its register port is synchronous
+to `clk_cal` (reg_we, reg_re, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0]); the register map is
+in the header of rtl/petring_regs.sv. The fb edge counter runs on `fb`; the crossings into `clk_cal`
+are the window handshake (two-flop synchronisers both ways) and near's two-flop synchroniser.
