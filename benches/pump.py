@@ -36,7 +36,6 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -274,13 +273,7 @@ def main() -> int:
     ap.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR or a new temp folder)")
     a = ap.parse_args()
 
-    if a.dir:
-        work = Path(a.dir)
-    elif "SIGNOFF_DIR" in os.environ:
-        work = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        work = Path(tempfile.mkdtemp(prefix="pump-"))
-    work.mkdir(parents=True, exist_ok=True)
+    work = spice.run_folder(a.dir, "pump")
     print(f"pump: run folder {work}", file=sys.stderr)
 
     header = spice.header(a.corner, a.temp)

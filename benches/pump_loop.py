@@ -37,7 +37,6 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -205,13 +204,7 @@ def main() -> int:
     ap.add_argument("--label", default="", help="with --plot: the run that made it")
     a = ap.parse_args()
 
-    if a.dir:
-        work = Path(a.dir)
-    elif "SIGNOFF_DIR" in os.environ:
-        work = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        work = Path(tempfile.mkdtemp(prefix="pump_loop-"))
-    work.mkdir(parents=True, exist_ok=True)
+    work = spice.run_folder(a.dir, "pump_loop")
     print(f"pump_loop: run folder {work}", file=sys.stderr)
     header = spice.header(a.corner, a.temp)
     cells = spice.cells(["bias", "cp"])

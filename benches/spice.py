@@ -67,6 +67,19 @@ def replace_subckts(text: str, stubs: dict[str, str]) -> str:
     return "\n".join(out) + "\n"
 
 
+def run_folder(given: str | None, prefix: str) -> Path:
+    """A bench's run folder: the one given, else $SIGNOFF_DIR, else a new temporary folder."""
+    import tempfile
+    if given:
+        work = Path(given)
+    elif "SIGNOFF_DIR" in os.environ:
+        work = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        work = Path(tempfile.mkdtemp(prefix=f"{prefix}-"))
+    work.mkdir(parents=True, exist_ok=True)
+    return work
+
+
 def vdd(corner: str = "tt") -> float:
     if "SIGNOFF_VDD" in os.environ:
         return float(os.environ["SIGNOFF_VDD"])
