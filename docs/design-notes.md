@@ -43,6 +43,13 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **Interpolation noise at 3 ps (about ±50 ppm on 1 ns halves) tripped the settling check.** Fix:
   the rising and falling ck edges fitted separately and averaged; the band run's limit is 300 ppm,
   since it only picks the band.
+- **DR-5's run: C1 started 2 mV low is not caught** (open, attempt 1 of 3; `make dr5` at ss on the
+  re-tuned filter, 2.05 kΩ / 40 pF / 0.4 pF): spe_ps 2.660 ps from the lock point, 6.661 ps with C1
+  2 mV high (drift 1.125 ps: loop_settled catches it), 1.505 ps with C1 2 mV low (a move of −1.155 ps
+  with drift 0.846 ps: not caught). Cause: the larger C1 slows the loop's slow root, so 40 cycles
+  still carry part of the start. On the first-cut filter the same run moved spe_ps by +2.59 ps
+  (caught) and −2.27 ps (drift 0.36 ps, not caught). Next: a longer locked run, or the start of C1
+  taken from the settled mean of vctrl.
 - **FC-2: a feedback at twice the reference rate read 0 ps.** Fix: pairing raises on a second fb
   edge within half a reference period (tests/test_measure.py).
 - **The step comparison's model lacked the ring's response** (first step runs: error_pct 10.81 at tt,
@@ -146,6 +153,12 @@ them; run folders were local and are not kept. The block files carry the reasons
   the table reaches vdd at every corner and temperature. 3 MΩ stalled at ff −40 °C, 10 MΩ at ss
   −40 °C. Cost: pump_mismatch at ss −40 °C 0.85 % (at out 0.5 V, near the pair's top), was ≤ 0.39 %;
   the seeded worst at tt went from 0.91 to 1.15 % (cause not checked).
+- **The seeded pump mismatch went over 2 % at ss after the FC-3 and FC-8 repair** (open, attempt 1
+  of 3): seed 30 reads 2.020 % at ss 125 °C (worst of seeds 1–30; tt 1.149 %, ff 1.057 %), where the
+  first cut read 1.357 % (`pump_seeds` in the sign-off run of commit 49d9ee0 in a clean clone). Cause,
+  by reading, not yet simulated apart: the repair halved the amplifier's first stage (5 µA) and its
+  mirror (m 25), which raises the amplifier's offset by about √2, and the bleeds move x near the top
+  of the input pair's range. Next: the mirror back at m = 50 at the lower current, or a larger input pair.
 - **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
   the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
   lines, was 174).

@@ -1,7 +1,8 @@
 # petring — the project's review table
 
-Each finding of the design review of the plan (petring design review, DR-1 to DR-10) and each case of
-the second review (issue 4) is owed a run or a test. This table names it, or says which part it waits
+Each finding of the design review of the plan (petring design review, DR-1 to DR-10), each case of
+the second review (issue 4) and each finding of the review of the first-cut loop (FC-1 to FC-11) is
+owed a run or a test. This table names it, or says which part it waits
 for. "Built" means the part exists in this repository; the figures are in the README's table of results,
 each with its run.
 
@@ -9,23 +10,23 @@ each with its run.
 
 | finding | what covers it | state |
 |---|---|---|
-| DR-1 trim law counted N twice | `bias` trims the pump as 16 + code units, the same linear law as the band DAC's (16 + band at the lock point), so Icp follows I_ictl(band) and not N. The run owed, `model` bw_mhz and pm_deg for each mode at ss and ff, needs the loop model | not built yet: model |
-| DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 % (comment at the top of spice/v2i.sp); `vco` overlap_pct for every pair at every corner and at −40 and 125 °C. The cocotb sweep of the target across one band step on the ss band table and the `model` cold start at ss need the logic and the model | part built: band plan and `vco`; not built yet: logic, model |
-| DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic's whole search from mid-scale on every mode write; cocotb cases 6→8 and 8→6, `model` relock_us for the six changes | not built yet: logic, model |
-| DR-4 lock flag without phase; stopped fb read as locked | `pfd` has the `near` output (edges within ±τw, registered on each ref edge), measured by benches/pfd_char.py. The cocotb cases "steady 40 ps offset: lock stays low" and "fb stops while locked: lol within 1 µs" need the logic | part built: `near`; not built yet: logic |
-| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl by bracketed secant search on the transistor oscillator to ≤ 0.2 mV, `.ic` on C1 and C2, the reference edge placed on the feedback edge) and prints spe_drift_ps for the `loop_settled` row, met at every corner (README, the sign-off run of commit 6058ee1 in a clean clone). The run with C1 started 2 mV off (`benches/loop.py --c1-offset-mv 2`) has not been run | built: `loop`; not run yet: the 2 mV case (pending `dr5_c1_offset_run`) |
-| DR-6 model tables stopped at 0.2–0.5 V | `vco` writes f(band, vctrl) from 0 to vdd (vco_table.csv in its run folder); `pump` sweeps the output from 0 to vdd. The model's clamp to the measured curves and the closing run started 1 ns off need the model | part built: benches; not built yet: model |
+| DR-1 trim law counted N twice | `bias` trims the pump as 16 + code units, the same linear law as the band DAC's (16 + band at the lock point); the logic's reset trim table is code = band, so Icp follows I_ictl(band) and not N. Run: `model` bw_mhz and pm_deg for each mode at tt, ss and ff (README, results), on Icp measured at every trim code. Planted fault `tests/faults/trim_against_band.patch` (legs weighted against the band law) fails `loop_bandwidth` | built |
+| DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 %; `vco` overlap_pct for every pair. The logic keeps the nearest band (never the highest not above). cocotb cases (`logic`, Icarus and Verilator): `dr2_target_sweep_ss` (11 targets across one band step of the ss table), `dr2_just_above_tt`, `search_sweep_tt`, `search_coarse_slip_tt`; `model` cold start at ss. Planted fault `tests/faults/search_highest_not_above.patch` fails `logic_failures` | built |
+| DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic re-runs the whole search from mid-scale on every mode write; cocotb cases `dr3_six_eight_ss` and `mode_changes_tt/ss/ff`; `model` relock_us for all six changes at every corner | built |
+| DR-4 lock flag without phase; stopped fb read as locked | `pfd`'s `near`; the logic's lock needs `near` for 16 consecutive samples and a right count; the count window has a time-out, a missing count reads 0. cocotb cases `dr4_offset_40ps` (on the widest measured window, ±39 ps at ss), `dr4_fb_stops` (lol within 1 µs), `fb_stop_restart`; the cold-start cases check the model's true phase error when lock rises | built |
+| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2, on commit 49d9ee0's circuits): spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps with drift 0.846 ps: not caught) | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`) |
+| DR-6 model tables stopped at 0.2–0.5 V | the `model` bench measures f(band, vctrl) and the pump table from 0 to vdd at its corner (benches/params.py); the model clamps to the measured curves (model/params.py). The `model` cold start runs on them; a transistor closing run started 1 ns off has not been run | part built: tables, model; not run: the 1 ns transistor closing run |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
-| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot need the model | part built: filter; not built yet: model |
+| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot come with the model's noise part | part built: filter; not built yet: noise model |
 | DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks; the review's 2,000–4,000 fins of gate gave σ ≈ 1.1 % and a worst seed of 2.42 %, so the stacks are 24 × 480 fins (11,520 fins of gate) at the same W/L; `pump_seeds` over seeds 1–30 at every corner (the sign-off run of commit 6058ee1 in a clean clone) | built |
-| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone) | built |
+| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone); the divider repaired for FC-4 keeps it (`vco` at every corner, README). Not built: a model cold start with a divider that drops edges above its measured limit | built; not built yet: the model's edge-dropping divider |
 
 ## Second review (issue 4)
 
 | case | what covers it | state |
 |---|---|---|
-| 1. phase margin computed without the V-to-I pole | The case held for the plan: no budget set the pole. Now a project row, `v2i_pole` (signoff/petring.toml): the `vco` bench measures the lowest −3 dB frequency from vctrl to ictl into the ring (band 8, vctrl 0.2/0.35/0.5 V) at every corner and at −40 and 125 °C, at least 200 MHz. The lowest seen is 354 MHz at ss 125 °C (benches/vco.py by hand, ss 125 °C), about 2.3° at 14 MHz, not the case's 10°. The model must still take the measured pole into pm_deg | fixed at the circuit and row; not built yet: model (pending `review2_case1_pm_with_pole`) |
-| 2. the DAC's slow filter active during a relock search | The case held for the plan: nothing tied `settle` to the search. Rule for the logic: `settle` = 1 from the start of every search until the pump closes, mode writes included. At transistor level (benches/v2i_char.py, tt 25 °C, band 7 → 8 into the ring's input devices) the feared kick did not appear: with the filter active ictl is within 0.5 % after 0.078 µs and the gate line moves 0.24 mV (the series drain switches keep the step off it). Releasing `settle` itself moves ictl by about 0.5 %, decaying in 0.6–0.8 µs (gate leakage through the filter resistor): the logic should release it as the pump closes, as the rule says, and the model must carry that drift | part built: measurement; not built yet: logic, model (pending `review2_case2_settle_rule`) |
+| 1. phase margin computed without the V-to-I pole | The project's row `v2i_pole` (≥ 200 MHz, `vco` at every corner and at −40 and 125 °C) and the model: model/linear.py takes the V-to-I pole the `model` bench measures into pm_deg, and with it the ring's own pole and right-half-plane zero (benches/ringstep.py), which the model's first cut missed and which cost 6–12° (docs/design-notes.md, model and lf); the loop filter was re-tuned for them. Run: `model` pm_deg for each mode at every corner (README) | built |
+| 2. the DAC's slow filter active during a relock search | The logic holds `settle` = 1 from the start of every search until the pump closes, mode writes included, and a failed search keeps it. cocotb case `settle_rule` (19 band moves and 3 mode writes, one mid-search) in Icarus and Verilator, and the same check in every mode-change case. At transistor level (benches/v2i_char.py, tt 25 °C) a band step with the filter active settled to 0.5 % in 0.078 µs; releasing `settle` moves ictl about 0.5 % for 0.6–0.8 µs: the model accepts that drift (v2i.settle_step, settle_tau_s) but no bench measures it yet, so the model runs without it | built; not measured: the release drift |
 
 ## Review of the first-cut loop (FC-1 to FC-11)
 
