@@ -46,7 +46,11 @@ import spice  # noqa: E402
 
 STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
-TIMEOUT = 240         # wall-clock guard on one ngspice run, s: a time-out fails the bench
+# Wall-clock guard on one ngspice run, s: only a fail-safe against a hung run (a time-out fails the
+# bench); ngspice's own iteration limits end a run that cannot converge. The copy with the planted
+# pump fault (no error amplifier) needed up to 240 s a run at tt and ss 125 C, and more at -40 C, on
+# a loaded machine (the fault check of the sign-off run of commit 49d9ee0), so the guard is wide.
+TIMEOUT = 1200
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
 MID = 0.35            # the sweep starts here and runs outward

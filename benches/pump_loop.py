@@ -48,7 +48,7 @@ from pump import OPTIONS, header_vdd  # noqa: E402
 
 OUTS = (0.2, 0.35, 0.5)           # the row's out range (DR-6): ends and middle
 STATES = ("rest", "high")         # both pulses low; both pulses high
-TIMEOUT = 300                     # wall-clock guard on one ngspice run, s: a time-out fails the bench
+TIMEOUT = 900                     # wall-clock fail-safe on one ngspice run, s (a time-out fails the bench); 3 min a bench seen under load
 XGATES = ("na1a", "na1b")         # the x-side input devices of the amplifier, whose gates are broken
 
 
