@@ -159,6 +159,11 @@ them; run folders were local and are not kept. The block files carry the reasons
   by reading, not yet simulated apart: the repair halved the amplifier's first stage (5 µA) and its
   mirror (m 25), which raises the amplifier's offset by about √2, and the bleeds move x near the top
   of the input pair's range. Next: the mirror back at m = 50 at the lower current, or a larger input pair.
+- **The planted pump fault's copy timed out** (the fault check of the sign-off run of commit
+  49d9ee0): with the error amplifier removed the DC sweep needs up to 240 s a run at 125 °C and more
+  at −40 °C on a loaded machine, past the pump bench's 240 s guard, so four of six runs gave no value
+  (an error is no catch). Fix: the guard is a fail-safe only (1,200 s); ngspice's own iteration
+  limits end a run that cannot converge.
 - **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
   the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
   lines, was 174).
