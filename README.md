@@ -142,8 +142,8 @@ Measured on 8 cores, each named run:
   at a 2 ps step (3 ps aborts there) and are the longest; `loop` at ff is over the 25-minute budget
   a corner (pending `bench_time_ff_loop`).
 - The longest benches come first in `signoff/petring.toml` so that a run starts them first.
-- The last clean-clone run, `.ci/run` on commit 3b22786's circuits and benches (commit abceccc,
-  the same figures to the last digit): pytest 12 s; the sign-off's benches 2,286 s (38.1 min),
+- The last clean-clone run, `.ci/run` on commit abceccc (the commits after it change only docs and
+  a comment; its figures equal those above to the last digit): pytest 12 s; the sign-off's benches 2,286 s (38.1 min),
   the first 8 minutes beside two other runs that were then stopped; spec OPEN, 17 of 23 items
   passed, every failure on `signoff/pending`. Its fault check and verdict: see the closing note of
   this stop (the run was still in its fault check when this was written).
