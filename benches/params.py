@@ -7,7 +7,8 @@ returns the parameter file of the model's README ("Parameter file"), also writte
   vco    f(band, vctrl), the ck frequency (the ring's), every band, vctrl 0 to vdd (DR-6):
          benches/vco.py runs 1 and 2 (DC ictl(band, vctrl), transient f(ictl) of the ring into ls),
          on a grid whose last point is vdd itself
-  pump   Iup and Idn against the output 0 to vdd at code 8: benches/pump.py's deck and table;
+  pump   Iup and Idn against the output 0 to vdd at code 8: benches/pump.py's pairs and 5 mV
+         grid, swept along one path 0.35 V -> vdd -> 0 (see PUMP_START);
          Icp (UP current) at vmid for every trim code 0..15: one run, alter of the icp pins and an
          operating point a code, the output held at vdd/2 (vmid checked within 0.1 mV of it)
   lf     R, C1, C2 as simulated: the values ngspice gives the lf instance at this corner (its
@@ -26,6 +27,34 @@ returns the parameter file of the model's README ("Parameter file"), also writte
 
 Any failed simulation, a table that does not reach vdd, or a figure that cannot be read raises:
 the command exits non-zero. Each part's run time goes to stderr and to wd/params_times.txt.
+
+Run time. The parameter part took 814 s at tt in the sign-off run of commit 49d9ee0 (a machine
+under a load of about 9 on 8 cores). On one machine under a load of about 6 on 8 cores (each
+run's CPU time within 1 % of its wall time), that commit's tree took 595 s at tt and this one
+310 s at tt, 288 s at ss and 337 s at ff (design runs: the model bench through signoff sim); by
+part at tt (old / new, s):
+  vco         115 / 100  unchanged (the difference is the machine's load): its grid sets Kvco (the
+                         slope of one 25 mV segment), and every cut tried moved fc by over 1 % at
+                         some corner (design runs on the sign-off run's tables): 14 or 12 ictl
+                         levels instead of 18, up to 1.9 %; a 1.5 ps step, 1.9 % (ss); 2 ps, 0.6 %
+                         (tt); levels read over 4-5 ns instead of 4-6 ns, 1.4 % (ss); reltol 1e-3,
+                         f itself by up to 0.8 % (tt)
+  pump_table   90 /  23  one sweep path, one operating point (PUMP_START, PUMP_OPTIONS)
+  codes, lf    39 /  36  the loop filter in a deck of its own (the code run's operating points
+                         were 18, now 16); tried without gain: the code pins moved as a Gray
+                         sequence in one DC sweep (ngspice still stepped gmin at every change),
+                         a .nodeset from code 8, noopiter, gminfactor=100
+  pfd         134 /  87  the first edge at 0.5 ns (was 2 ns), the fine offsets by bisection
+                         (PFD_HALVINGS, PFD_T0)
+  div          23 /  10  10 cycles, two fb edges (DIV_CYCLES)
+  v2i_pole      1 /   1  unchanged
+  ring        193 /  53  12 ns at 5 ps (was 15 ns at 2 ps; benches/ringstep.py's header)
+The figures kept, against the sign-off run of commit 49d9ee0 (its parameter files and the model
+bench's figures), the same design runs at tt, ss and ff: reset pulse, near window, divider delay,
+lf, vmid, V-to-I pole and the whole vco table equal; the pump table within 0.032 uA at every point,
+Icp at every code within 0.002 uA; the ring's lowest pole -0.3 %, -1.7 %, -0.2 % (tt, ss, ff),
+lowest zero -0.4 %, +0.9 %, +0.2 %; fc within 0.04 %, phase margin within 0.10 degrees, cold lock
+and all six relocks equal at every corner.
 
     python3 benches/params.py --corner tt --out tests/cases/params_tt.json   (make cases)
 """
@@ -57,6 +86,9 @@ VCO_POINTS = 28          # vctrl grid: 0 to vdd in 28 steps (25 mV at tt, the os
 # The ring's frequency settles after each step of ictl with a time constant of 0.7-1.3 ns (its
 # replica loop). Read over 1.2-4 ns of 4 ns levels (the oscillator bench) it is 0.3-1.9 % low at tt;
 # over 4-6 ns of 6 ns levels within 0.11 % of 8 ns levels read over 5.5-8 ns (design run, tt).
+# At ss it settles more slowly: the sign-off run of commit 49d9ee0's levels read again over 4-5 ns
+# instead of 4-6 ns moved f by up to 0.25 % at ss (0.07 % at tt, 0.03 % at ff), so ss's 6 ns
+# levels are likely further from settled than tt's 0.11 % (not measured with longer levels).
 RING_STEP, RING_SETTLE = 6e-9, 4e-9
 # Trim codes: out held at vdd/2; vmid must lie within CODE_VMID_TOL of it (Iup's slope there, about
 # -50 uA/V at tt, makes that under 3e-5 of Icp). ngspice's default of 500 Newton iterations before
@@ -67,29 +99,57 @@ CODE_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=100
 """
 CODE_VMID_TOL = 0.1e-3
 ICP_UNIT = 2.5e-6 * 10 / 3     # A: Icp a unit of 16 + code (docs/interfaces.md), for a sanity range
-# PFD: a coarse sweep (one cycle an offset) brackets each near edge within 10 ps; one run of steady
-# offsets (each held two cycles, read on the second: at a window edge the first cycle after a change
-# of offset can read otherwise) at 2.5 ps steps inside both brackets gives each edge to +-1.25 ps
-# where the coarse ends read as steady offsets would; an edge within about 2 ps of a coarse offset
-# can read up to 2 ps nearer (tt: early edge -23.75 ps against -25.6 ps from steady bisection).
-# The PFD costs about 3 s a simulated ns here: the bench's PFD part is 23 reference cycles.
-# A bisection to +-0.63 ps took 27 cycles and more (334 s at tt with one bracket moved). Largest
-# step 1 ps (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine sweep
-# stopped on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt).
+# PFD: a coarse sweep (one cycle an offset) brackets each near edge within 10 ps; steady offsets
+# (each held two cycles, read on the second: at a window edge the first cycle after a change of
+# offset can read otherwise) then halve each bracket twice, both sides in one run a halving: the
+# edge to +-1.25 ps, on the same 2.5 ps grid inside the coarse bracket as the three steady offsets
+# a side that one run read before. The bisection reads two of the three and takes near as
+# one-sided in the offset, which the three-offset run checked (it read so in the sign-off run of
+# commit 49d9ee0 at tt, ss and ff). An edge within about 2 ps of a coarse offset can read up to
+# 2 ps nearer (tt: early edge -23.75 ps against -25.6 ps from steady bisection to +-0.63 ps, which
+# took 27 cycles and more: 334 s at tt).
+# The PFD costs 1.6-2.3 s a simulated ns under a load of about 6 on 8 cores (3 s on the loaded
+# machine of the sign-off run of commit 49d9ee0). The part is a run of 10 coarse cycles and two runs
+# of 5 cycles (an aligned one, then two steady offsets), each after a 0.5 ns lead: each run's first
+# ref edge comes at PFD_T0 with rst_n released at PFD_RSTN (pfd_char.py's bench: 2 ns and 1 ns).
+# The aligned cycle stays before the first probe: without it the first probe read otherwise at ss
+# (-37.4 ps read near = 0 on both cycles straight after the reset and 1 after an aligned cycle,
+# which moved the early edge from -38.6 to -36.2 ps; design run), and the sign-off run's fine run
+# repeated with the short lead and its aligned cycle read as it did, all 12 cycles (ss, design run).
+# Largest step 1 ps (pfd_char.py's): at 2 ps the reset pulse read 0.26 ps (0.9 %) longer and a fine
+# sweep stopped on "timestep too small"; at 5 ps it read 1.9 ps longer (design runs, tt); at 20 ps
+# with reltol 1e-4 the coarse run stopped on "timestep too small" at its first edge (design run, tt).
 PFD_COARSE_PS = (-45, -35, -25, -15, 0, 15, 25, 35, 45)
-PFD_FINE_N = 3
+PFD_HALVINGS = 2
+PFD_T0, PFD_RSTN = 0.5e-9, 0.25e-9
 # The steady runs stopped on "timestep too small" (node vrst#branch) with probes at 17.5, 22.5, 40 and
 # 42.5 ps (ff, tt, ss), each time at a ref or fb edge, and ran when the probes moved by 0.31 ps: the
 # probes sit 0.11 ps off the 2.5 ps grid, then move as listed (cause not found; design runs)
 PFD_NUDGE_PS = (0.11, 0.37, -0.23)
 PFD_TMAX = 1e-12
 DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequency
-# ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7, 9.7, 17.7; the delay is
-# the mean of the last two. At tt every edge, the first included, read 31.125 ps at a 1 ps step and
-# 31.101 ps at 0.5 ps; benches/div_char.py's 40-cycle run at 0.5 ps read 31.1 ps (design runs).
-DIV_CYCLES = 18
+# ls + div at 4 GHz, /8, from the reset release: fb edges near cycles 1.7 and 9.7; the delay is the
+# mean of both. At tt every edge, the first included, read 31.125 ps at a 1 ps step and 31.101 ps
+# at 0.5 ps; benches/div_char.py's 40-cycle run at 0.5 ps read 31.1 ps (design runs). The sign-off
+# run of commit 49d9ee0 ran 18 cycles (edges at 1.7, 9.7, 17.7) and read the same delay at all three
+# edges to 0.001 ps at tt, ss and ff (31.125, 42.128, 23.635 ps): 10 cycles, two edges, are read.
+DIV_CYCLES = 10
 DIV_TMAX = 1e-12
 IREV_MAX = 0.5e-6        # A: a pump current the wrong way at a rail, up to this, is written as 0
+# Pump table: benches/pump.py's pairs and 5 mV grid, 0 to vdd, but one DC sweep along the path
+# 0.35 V -> vdd -> 0 instead of four sweeps out from 0.35 V: ngspice finds a fresh operating point
+# (dynamic gmin stepping, thousands of Newton iterations on the pump's stacks) at the start of
+# every sweep, and the four cost more than the 140 points. itl1=100 as for the trim codes (the
+# operating point goes to gmin stepping after 100 iterations instead of 500); itl2 stays 500 for
+# the sweep's points. Design runs against the sign-off run of commit 49d9ee0 (its four sweeps):
+# tt 27.5 s against 141 s there (a loaded machine), every point within 0.032 uA of it; ff at
+# -40 C (where a single sweep 0 -> vdd once failed near vdd) 31.0 s, within 0.010 uA.
+PUMP_START = 0.35
+PUMP_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=500
+"""
+# The stretch 0.35 V..vdd is passed twice (up, then down): the two readings of Iup agreed within
+# 19 nA at tt and 5 nA at ff (design runs); more than this means two operating points
+PUMP_TWICE_TOL = 0.5e-6
 TIMEOUT = 600            # s, wall-clock guard on one ngspice run: a time-out fails the bench
 
 
@@ -126,26 +186,69 @@ def measure_vco(hdr, cells, vdd, wd):
 
 # ---- pump: the table at code 8 (benches/pump.py), Icp at vmid for every code, vmid, lf ----
 
-def measure_pump_table(hdr, cells, vdd, wd):
-    """Iup, Idn against out 0 to vdd at code 8: benches/pump.py's deck and table, run as it runs them."""
-    spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT)
-    _, curves = pump.mismatch(wd, vdd)
-    v = curves[:, 0]
+def pump_table_deck(hdr, cells, vdd, lo=0.0, hi=None):
+    """benches/pump.py's two bias + cp pairs (pump.pair()), their output swept along one path:
+    PUMP_START -> hi (default vdd) -> lo in steps of pump.STEP, a control x swept 0, 1, 2 ...
+    moving the output source through the path (a B source: exact at each whole x).
+    Returns (deck, points up, points down)."""
+    hi = vdd if hi is None else hi
+    n_up, n_dn = round((hi - PUMP_START) / pump.STEP), round((hi - lo) / pump.STEP)
+    if (n_up < 1 or n_dn <= n_up or abs(n_up * pump.STEP - (hi - PUMP_START)) > 1e-9
+            or abs(n_dn * pump.STEP - (hi - lo)) > 1e-9):
+        raise RuntimeError(f"params: the pump path {PUMP_START} -> {hi} -> {lo} V is not on the "
+                           f"{pump.STEP * 1e3:g} mV grid")
+    path = (f"v(x) < {n_up} ? {PUMP_START} + v(x) * {pump.STEP} : "
+            f"{hi} - (v(x) - {n_up}) * {pump.STEP}")
+    return hdr + cells + f"""
+* ---- pump table: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second;
+* the output swept {PUMP_START} V -> {hi} V -> {lo} V in one DC sweep (one operating point) ----
+{PUMP_OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vx x 0 0
+bsw sw 0 v = {path}
+{pump.pair()}.control
+dc vx 0 {n_up + n_dn} 1
+wrdata pump_path.dat v(sw) i(vo1) i(vo2)
+.endc
+.end
+""", n_up, n_dn
+
+
+def measure_pump_table(hdr, cells, vdd, wd, lo=0.0, hi=None):
+    """Iup, Idn against out, lo to hi (default 0 to vdd) at code 8: benches/pump.py's pairs on one
+    sweep path. Returns the table (out, Iup, Idn), out ascending; also in wd/pump_curves.dat."""
+    hi = vdd if hi is None else hi
+    deck, n_up, n_dn = pump_table_deck(hdr, cells, vdd, lo, hi)
+    spice.run(deck, wd, "pump", timeout=TIMEOUT)
+    d = np.loadtxt(wd / "pump_path.dat", ndmin=2)
+    if len(d) != n_up + n_dn + 1 or abs(d[-1, 0] - (n_up + n_dn)) > 1e-9:
+        raise RuntimeError(f"params: the pump sweep stopped after {len(d)} of {n_up + n_dn + 1} points")
+    v, i1, i2 = d[:, 1], d[:, 3], d[:, 5]
+    up, down = slice(0, n_up + 1), slice(n_up, None)
+    # the stretch PUMP_START..hi is passed twice: two readings that differ are two operating points
+    v2, i2nd = v[down][:n_up + 1][::-1], i1[down][:n_up + 1][::-1]
+    twice = np.abs(np.interp(v2, v[up], i1[up]) - i2nd)
+    if twice.max() > PUMP_TWICE_TOL:
+        raise RuntimeError(f"params: the pump's Iup differs by {twice.max() * 1e6:.2f} uA between the two "
+                           f"passes at {v2[int(np.argmax(twice))]:.3f} V: two operating points")
+    v, iup, net = v[down][::-1], i1[down][::-1], i2[down][::-1]
+    curves = np.column_stack([v, iup, iup - net])          # out, Iup, Idn = Iup - (Iup - Idn)
+    np.savetxt(wd / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
     # at the rails a switch may pass a few nA the wrong way (Idn at 0 V, Iup at vdd): the table
     # gives each switch's current, and the model takes none below 0, so these are written as 0
     rev = curves[:, 1:].min()
     if rev < -IREV_MAX:
         raise RuntimeError(f"params: a pump current reads {rev * 1e6:.2f} uA the wrong way")
     curves[:, 1:] = np.maximum(curves[:, 1:], 0.0)
-    if v[0] > 1e-6 or v[-1] < vdd - 1e-6:
-        raise RuntimeError(f"params: the pump table covers {v[0]:.3f}..{v[-1]:.3f} V, not 0..{vdd} "
-                           f"({(wd / 'pump_table.txt').read_text().strip()})")
+    if abs(v[0] - lo) > 1e-6 or abs(v[-1] - hi) > 1e-6:
+        raise RuntimeError(f"params: the pump table covers {v[0]:.3f}..{v[-1]:.3f} V, not {lo}..{hi}")
     return curves
 
 
 def code_deck(hdr, cells, vdd, vout):
     """Bias + cp with UP alone on and out on a source at vout; the trim code set by alter of the
-    icp pins, one operating point a code; lf alone on an AC current source."""
+    icp pins, one operating point a code."""
     runs = []
     for code in CODES:
         runs += [f"alter vc{b} dc={vdd if (code >> b) & 1 else 0}" for b in range(4)]
@@ -166,8 +269,19 @@ xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias
 vnd ndac 0 {{0.6*vdd}}
 xc hi 0 0 hi ncp 0 hi vmid out vdd vss cp
 vo out sw 0
-* ---- the loop filter alone, from an AC current source: its element values as simulated ----
-ilf 0 lfo dc 0 ac 1
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def lf_deck(hdr, cells):
+    """The loop filter alone, from an AC current source: its element values as simulated. (In a
+    deck of its own: the operating points of the op and the AC analysis cost no transistors.)"""
+    return hdr + cells + f"""
+* ---- the loop filter alone, from an AC current source (the code run's options: rshunt) ----
+{CODE_OPTIONS}ilf 0 lfo dc 0 ac 1
 xlf lfo 0 lf
 rlfdc lfo 0 1e12
 .control
@@ -176,7 +290,6 @@ print @r.xlf.r1[resistance] @c.xlf.c1[capacitance] @c.xlf.c2[capacitance]
 * from 100 kHz: below it the 1 GOhm rshunt on the filter's nodes shows (1e-3 at 10 kHz)
 ac dec 10 1e5 1e10
 wrdata lf_ac.dat v(lfo)
-{chr(10).join(runs)}
 .endc
 .end
 """
@@ -190,11 +303,12 @@ def lf_impedance(r, c1, c2, f):
 def measure_codes(hdr, cells, vdd, wd):
     """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
     vout = round(vdd / 2, 5)
+    lf_log = spice.run(lf_deck(hdr, cells), wd, "lf", timeout=TIMEOUT)
     log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", timeout=TIMEOUT)
     vals = {}
     for key, name in (("r", "resistance"), ("c1", "capacitance"), ("c2", "capacitance")):
         elem = {"r": "r.xlf.r1", "c1": "c.xlf.c1", "c2": "c.xlf.c2"}[key]
-        m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(elem), name), log, re.I)
+        m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(elem), name), lf_log, re.I)
         if not m:
             raise RuntimeError(f"params: lf {elem} not printed by ngspice")
         vals[key] = float(m.group(1))
@@ -232,7 +346,8 @@ def steady_sweep(corner, temp, offs_ps, wd, hdr, cells):
     read on the second. (At a window edge the first cycle after a change of offset can read
     otherwise: at tt, -25 ps read near = 1 after an aligned cycle and 0 after -35 ps.)"""
     offs = [x * 1e-12 for x in offs_ps for _ in (0, 1)]
-    rows, _, _ = pfd_char.sweep(corner, temp, offs, wd, wd.name, hdr=hdr, cells=cells, tmax=PFD_TMAX)
+    rows, _, _ = pfd_char.sweep(corner, temp, offs, wd, wd.name, hdr=hdr, cells=cells, tmax=PFD_TMAX,
+                                t0=PFD_T0, rstn_at=PFD_RSTN)
     return rows[1::2]
 
 
@@ -252,7 +367,8 @@ def steady_probe(corner, temp, offs_ps, wd, hdr, cells):
 
 def measure_pfd(corner, temp, hdr, cells, wd):
     rows, _, _ = pfd_char.sweep(corner, temp, [x * 1e-12 for x in PFD_COARSE_PS], wd / "coarse",
-                                "coarse", hdr=hdr, cells=cells, tmax=PFD_TMAX)
+                                "coarse", hdr=hdr, cells=cells, tmax=PFD_TMAX, t0=PFD_T0,
+                                rstn_at=PFD_RSTN)
     z = [r for r in rows if abs(r["off"]) < 1e-15][0]
     if not (np.isfinite(z["up"]) and np.isfinite(z["dn"])):
         raise RuntimeError("params: pfd: no coincident pulse at zero offset")
@@ -267,21 +383,19 @@ def measure_pfd(corner, temp, hdr, cells, wd):
             raise RuntimeError(f"params: pfd: no near edge on the {'early' if sd < 0 else 'late'} "
                                f"side within {PFD_COARSE_PS[0]}..{PFD_COARSE_PS[-1]} ps")
         inside[sd], outside[sd] = walk[k - 1]["off"] * 1e12, walk[k]["off"] * 1e12
-    # fine: steady offsets inside each coarse bracket, PFD_FINE_N of them evenly spaced, both
-    # sides in one run; the edge is the middle between the last read near and the first read not
-    # near, going outward (the bracket's ends as the coarse sweep read them)
-    fine = {sd: [inside[sd] + (outside[sd] - inside[sd]) * (k + 1) / (PFD_FINE_N + 1)
-                 for k in range(PFD_FINE_N)] for sd in (-1, +1)}
-    used, res = steady_probe(corner, temp, fine[-1] + fine[+1], wd / "fine", hdr, cells)
-    for sd, lo_k in ((-1, 0), (+1, PFD_FINE_N)):
-        for x, r in zip(used[lo_k:lo_k + PFD_FINE_N], res[lo_k:lo_k + PFD_FINE_N]):
+    # fine: each bracket halved PFD_HALVINGS times by a steady offset at its middle, both sides in
+    # one run a halving. The brackets' ends on the grid (g_*) choose the probes; the ends as run
+    # (with the nudge off the grid) give the edge, the middle between the last offset read near
+    # and the first read not near, going outward
+    g_in, g_out = dict(inside), dict(outside)
+    for h in range(PFD_HALVINGS):
+        mid = {sd: 0.5 * (g_in[sd] + g_out[sd]) for sd in (-1, +1)}
+        used, res = steady_probe(corner, temp, [mid[-1], mid[+1]], wd / f"fine{h}", hdr, cells)
+        for sd, x, r in zip((-1, +1), used, res):
             if r["near"]:
-                inside[sd] = x if abs(x) > abs(inside[sd]) else inside[sd]
+                g_in[sd], inside[sd] = mid[sd], x
             else:
-                outside[sd] = x if abs(x) < abs(outside[sd]) else outside[sd]
-        if abs(inside[sd]) > abs(outside[sd]):
-            raise RuntimeError(f"params: pfd: steady offsets on the {'early' if sd < 0 else 'late'} "
-                               "side read near beyond one read not near")
+                g_out[sd], outside[sd] = mid[sd], x
     edge = {sd: 0.5 * (inside[sd] + outside[sd]) * 1e-12 for sd in (-1, +1)}
     return {"reset_s": float(f"{0.5 * (z['up'] + z['dn']):.4e}"),
             "near_lo_s": float(f"{-edge[-1]:.4e}"), "near_hi_s": float(f"{edge[+1]:.4e}")}
@@ -306,9 +420,9 @@ def measure_div(hdr, cells, vdd, wd):
     t, ck, fb = d[:, 0], d[:, 1], d[:, 3]
     r = div_char._rising(t, ck, vdd / 2)
     e = div_char._rising(t, fb, vdd / 2)
-    if len(e) != 3:
-        raise RuntimeError(f"params: div: {len(e)} fb edges in {DIV_CYCLES} ck cycles at /8, not 3")
-    dly = np.array([x - r[r < x].max() for x in e[1:]])
+    if len(e) != 2:
+        raise RuntimeError(f"params: div: {len(e)} fb edges in {DIV_CYCLES} ck cycles at /8, not 2")
+    dly = np.array([x - r[r < x].max() for x in e])
     if np.ptp(dly) > 1e-12:
         raise RuntimeError(f"params: div: the delays {dly * 1e12} ps differ by more than 1 ps")
     return float(dly.mean())

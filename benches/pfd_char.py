@@ -115,20 +115,24 @@ def pulse(t, v, level, lo, hi):
     return r, f
 
 
-def sweep(corner, temp, offsets, workdir, name, hdr=None, cells=None, tmax=1e-12):
-    """One transient: an aligned cycle, then one cycle per offset. Returns rows per offset."""
+def sweep(corner, temp, offsets, workdir, name, hdr=None, cells=None, tmax=1e-12, t0=T0,
+          rstn_at=1e-9, aligned=True):
+    """One transient: an aligned cycle (unless aligned is False), then one cycle per offset, the
+    first ref edge at t0 and rst_n released at rstn_at. Returns rows per offset."""
     vdd = spice.vdd(corner)
-    n = len(offsets) + 1
-    ref_rises = [T0 + k * T for k in range(n)]
-    fb_rises = [T0 + k * T + (offsets[k - 1] if k else 0.0) for k in range(n)]
-    t_end = T0 + n * T
+    a = 1 if aligned else 0
+    offs = [0.0] * a + list(offsets)
+    n = len(offs)
+    ref_rises = [t0 + k * T for k in range(n)]
+    fb_rises = [t0 + k * T + offs[k] for k in range(n)]
+    t_end = t0 + n * T
     log = spice.run(deck(corner, temp, ref_rises, pwl_clock(fb_rises, vdd, t_end), t_end,
-                         hdr=hdr, cells=cells, tmax=tmax), workdir, name)
+                         rstn_at=rstn_at, hdr=hdr, cells=cells, tmax=tmax), workdir, name)
     t, w = load(Path(workdir) / "wave.txt")
     h = vdd / 2
     rows = []
     for i, off in enumerate(offsets):
-        k = i + 1
+        k = i + a
         tr = ref_rises[k]
         lo, hi = tr - 0.45 * T, tr + 0.45 * T
         ur, uf = pulse(t, w["up"], h, lo, hi)

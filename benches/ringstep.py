@@ -13,9 +13,9 @@ tail has died, is refined with the fit: F is scaled (0.94 to 1.06) to the least 
 
 Run length: the ring and its bias settle within 2-3 ns of start, and the copies' common drift cancels,
 so the step comes at 3 ns; at ss (the slowest corner) the response is within 1.5 % of its end 8 ns
-after the step. 15 ns in all at 2 ps: 62-93 s a run on one core here (the machine shared, load about 9
-on 8 cores), against 40 ns at 1 ps (5 minutes) of the first design run. Checked (10 mV steps, V-to-I
-pole held at the corner's parameter file):
+after the step, and it is read for 9 ns. 12 ns in all at 5 ps: 50 points a period at 4 GHz, the
+highest lock frequency, on a time grid both copies share. First design runs (10 mV steps, V-to-I
+pole held at the corner's parameter file), against 40 ns at 1 ps (5 minutes):
   tt band 8, 0.3194 V: 40 ns at 1 ps 232.1 / 326.3 MHz (pole / zero); 15 ns at 1 ps 227.0 / 331.5;
                        15 ns at 2 ps 227.0 / 331.6; 12 ns at 1 ps, step at 2 ns, 226.9 / 331.8
   ss band 8, 0.3300 V: 40 ns at 1 ps 95.0 / 221.3 MHz;          15 ns at 1 ps 93.1 / 227.4
@@ -23,6 +23,22 @@ a move of under 0.2 degrees of phase at 10-20 MHz. `--compare` fits a long run's
 cut to the length read here. The step is small enough: 5 mV at tt band 8, 0.3194 V gives 226.5 / 330.6
 MHz (10 mV: 227.0 / 331.6). Doubled wire loads (wire_ring = wire_pump = 2) at ss band 11, 0.3243 V:
 89.1 / 213.6 MHz against 89.4 / 214.5.
+The run was cut from 15 ns at 2 ps (step at 3 ns, 12 ns read; 77-99 s a run on the loaded machine of
+the sign-off run of commit 49d9ee0) to 12 ns at 5 ps (step at 3 ns, 9 ns read). Checks (5 mV steps,
+each mode's band and lock point):
+  the sign-off run's nine responses (tt, ss, ff; modes /6, /7, /8) refitted cut to 9 ns after the
+  step: poles move by -1.6 % to +0.4 % (ss /6: 96.0 -> 94.5 MHz), zeros by -0.4 % to +0.9 %; cut to
+  8 ns, ss /6 moves by -2.4 %, so 9 ns are read
+  tt band 8, 0.3079 V, 15 ns at 4 ps against 2 ps: 222.2 / 331.9 MHz against 223.4 / 332.6
+  11 ns (step at 2 ns) at 5 ps against 4 ps, tt and ss, six modes: poles -0.5 % to +1.0 %, zeros
+  -0.6 % to +0.1 % (ss /8: 88.2 / 215.6 MHz against 87.8 / 215.6 and 89.0 / 213.6 of the sign-off
+  run); at 6 ps ss /7 moved by -1.3 % and the fit's rms rose to 0.045 of the step at ss /8 (0.031
+  at 5 ps), so 5 ps are kept
+  the step at 2 ns (11 ns in all) fitted ff /7 (band 4, 0.3476 V) at 310.5 / 410.7 MHz at 2 ps and
+  313.8 / 413.2 at 5 ps, against 335.4 / 374.4 in the sign-off run; at 3 ns and 5 ps 338.6 / 374.0:
+  the step stays at 3 ns (its pole and zero nearly cancel there, so the fit trades one for the other)
+A stop at a whole number of 4 ps steps (15 ns) aborted on "timestep too small" at the last point
+(design run, tt): the run stops half a step past the end of the read.
 
 Raises RuntimeError (the CLI exits 1) when a run fails, a copy does not oscillate, the final change is
 not positive or the fit's rms exceeds MAX_RMS of the step.
@@ -47,11 +63,13 @@ import vco  # noqa: E402
 from model import ringfit  # noqa: E402
 
 DV = 0.005             # V, the step of vctrl: 6-14 MHz of response, linear (10 mV fits alike)
-T_STEP = 3e-9          # s, the step: after the ring and its bias have settled from start
-T_RESP = 12e-9         # s, read after the step: ss's response is within 1.5 % of its end by 8 ns
+T_STEP = 3e-9          # s, the step: after the ring and its bias have settled from start (at
+#                        ff a step at 2 ns fitted otherwise: header)
+T_RESP = 9e-9          # s, read after the step: ss's response is within 1.5 % of its end by 8 ns
 T_RAMP = 10e-12        # s, the step's ramp: far shorter than 1/wv (0.2-0.5 ns)
 FINAL_WINDOW = 2e-9    # s, the end of the run over which the final change is read
-DT = 2e-12             # s, time step: 125 points a 4 GHz period; the fit moved < 0.1 % against 1 ps (tt)
+DT = 5e-12             # s, time step: 50 points a 4 GHz period (the highest lock frequency), on
+#                        the grid both copies share (tt: 2 ps moved the fit < 0.1 % against 1 ps)
 MAX_RMS = 0.08         # of the step: a fit worse than this is not a pole and a zero
 
 
@@ -81,7 +99,7 @@ def deck(hdr, cells, vdd, band, vctrl, dv=DV, t_step=T_STEP, t_end=T_STEP + T_RE
              *copy(2, f"vc2 vctrl2 0 {vctrl:.6f}"),
              ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
              ".control",
-             f"tran {dt:.3e} {t_end:.4e} 0 {dt:.3e}",
+             f"tran {dt:.3e} {t_end + 0.5 * dt:.4e} 0 {dt:.3e}",
              "wrdata ring.txt v(outp1)-v(outn1) v(outp2)-v(outn2)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
