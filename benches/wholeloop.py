@@ -11,13 +11,19 @@ The lock point (both benches find it themselves; benches share no results):
   settled window only: the first plateau from T_SETTLE on (the ring settles after its kick with a
   time constant of about 2 ns at ss, FC-1), a later one from PLATEAU_SETTLE after its vctrl step.
   The window's two halves must agree within SETTLED_PPM or the bench fails.
-  1. Band: the corner's first guess (FIRST_BAND) at vctrl 0.35 V; the band nearest 4.0 GHz at
-     0.35 V is taken (at most MAX_BAND_RUNS runs).
-  2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate from the band run
-     and K_EST, each later one a secant through the two points nearest 4.0 GHz that lie at least
-     0.5 mV apart. Done when the two plateaus bracket 4.0 GHz (at most MAX_BRACKET_RUNS runs);
-     vlock is linear inside that bracket. (A plateau after a vctrl step of 25 mV was still moving
-     after 2 ns: steps between bracket plateaus are 0.2 mV only.)
+  1. Band: the corner's first guess (LOCK_GUESS) at vctrl 0.35 V; the band nearest 4.0 GHz at
+     0.35 V is taken (at most MAX_BAND_RUNS runs). The `loop` bench skips this run and starts at
+     step 2 in the guessed band; when the first bracketing run's frequency lies more than half a
+     band step from 4.0 GHz the guess was wrong and the search starts again here. (The `step`
+     bench always makes the band run: its 0.35 V point gives the model's gain.)
+  2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate is the guessed
+     vlock (LOCK_GUESS) in the guessed band, else from the band run and K_EST; each later one a
+     secant through the two points nearest 4.0 GHz that lie at least 0.5 mV apart (K_EST from
+     the nearest point while there is no such pair). Done when the two plateaus bracket 4.0 GHz
+     (at most MAX_BRACKET_RUNS runs); vlock is linear inside that bracket. (A plateau after a
+     vctrl step of 25 mV was still moving after 2 ns: steps between bracket plateaus are 0.2 mV
+     only.) The guesses only choose where the search looks first; the search checks each one,
+     and finds the lock point without them, in more runs.
 The locked run (`loop`):
   The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
   until 1 ns before the first reference edge, which is placed START_ERR (10 ps) before the feedback
@@ -34,10 +40,11 @@ The step run (`step`):
   at the step), 40 cycles from the step. The model (model/step.py) runs on a reduced parameter set
   measured here at the corner: the lock band as a straight line through the lock point with the
   gain of the search points within K_SPAN of it (one more oscillator run when they span under
-  K_MIN_SPAN), the pump table over 0.15-0.55 V (bias + cp DC run of benches/pump.py), R, C1, C2 as
-  ngspice sets them, the PFD's coincident reset pulse (benches/pfd_char.py, zero offset), the
-  divider delay (ck edge to fb edge in the bracketing run) and the V-to-I pole at the lock band
-  and vlock (benches/vco.py's AC deck), and the ring's own pole and right-half-plane zero there
+  K_MIN_SPAN), the pump table over 0.15-0.55 V (benches/pump.py's bias + cp pairs on the model
+  bench's sweep path, benches/params.py), R, C1, C2 as ngspice sets them, the PFD's coincident
+  reset pulse (benches/pfd_char.py, zero offset, with the model bench's lead), the divider delay
+  (ck edge to fb edge in the bracketing run) and the V-to-I pole at the lock band and vlock
+  (benches/vco.py's AC deck), and the ring's own pole and right-half-plane zero there
   (benches/ringstep.py, as the model bench measures them). error_pct = max over the 40 cycles of
   |model - transistors| / 100 ps * 100, each side taken relative to its own error before the step.
 
@@ -84,10 +91,11 @@ START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
 STEP_PRE = 2            # reference edges in lock before the step
-# First guesses, which the search checks: the band (sign-off run of 6058ee1) and the chord gain from
-# 0.35 V to the lock point (Hz/V, used only until two points are known; wholeloop runs at 3 ps)
-FIRST_BAND = {"tt": 8, "ss": 11, "ff": 6}
-K_EST = {"tt": 1.75e9, "ss": 1.1e9}
+# First guesses, which the search checks: the band and vlock (V) of the lock point that the loop
+# bench found in the sign-off run of commit 49d9ee0, and the chord gain from 0.35 V to the lock
+# point (Hz/V, used only until two points 0.5 mV apart are known; wholeloop runs at 3 ps)
+LOCK_GUESS = {"tt": (8, 0.316760), "ss": (11, 0.317137), "ff": (6, 0.371114)}
+K_EST = {"tt": 1.75e9, "ss": 1.1e9, "ff": 2.8e9}
 K_EST_OTHER = 1.7e9
 BAND_V = (0.35,)        # V, the band run's plateau
 BAND_LOG_STEP = 0.044   # ln f between neighbouring bands (the band plan's step), for the next guess
@@ -107,7 +115,9 @@ WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9, "gain": 2.5e-9}
 SETTLED_PPM = {"band": 300.0, "bracket": 60.0, "gain": 60.0}
 T_REL_MIN = 4.5e-9      # s, the first reference edge comes no earlier (the ring has settled)
 RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check chose it with DT
-OPTIONS = ".options method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
+# klu: ngspice's KLU solver, 14 % faster on this deck than the default sparse solver, same answer
+# (design notes, "Whole loop and benches": 15 ns of the tt locked run, fb edges within 0.012 ps)
+OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
 TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
 
 
@@ -247,29 +257,40 @@ class Oscillator:
         return fs, measure.crossings(tt, fb, self.vdd / 2), windows
 
 
-def lock_point(osc, corner):
-    """Band nearest 4.0 GHz at 0.35 V, then vctrl bracketed within V_TOL. Returns a dict."""
-    band = FIRST_BAND.get(corner, 8)
-    seen = {}
-    for _ in range(MAX_BAND_RUNS):
-        fs, _, _ = osc.run(band, BAND_V, "band")
-        seen[band] = fs
-        step = int(np.round(np.log(F_TARGET / fs[0]) / BAND_LOG_STEP))
-        nxt = int(np.clip(band + step, 0, 15))
-        if nxt == band or nxt in seen:
-            break
-        band = nxt
+def lock_point(osc, corner, band_run=True):
+    """Band nearest 4.0 GHz at 0.35 V, then vctrl bracketed within V_TOL. Returns a dict.
+    band_run=False starts with a bracketing run at the corner's guessed lock point (LOCK_GUESS)."""
+    guess = LOCK_GUESS.get(corner)
+    seen, pts = {}, []
+    k_est = K_EST.get(corner, K_EST_OTHER)
+    if band_run or guess is None:
+        band = guess[0] if guess else 8
+        for _ in range(MAX_BAND_RUNS):
+            fs, _, _ = osc.run(band, BAND_V, "band")
+            seen[band] = fs
+            step = int(np.round(np.log(F_TARGET / fs[0]) / BAND_LOG_STEP))
+            nxt = int(np.clip(band + step, 0, 15))
+            if nxt == band or nxt in seen:
+                break
+            band = nxt
+        else:
+            raise RuntimeError(f"wholeloop: no band settled in {MAX_BAND_RUNS} band runs")
+        band = min(seen, key=lambda b: abs(np.log(seen[b][0] / F_TARGET)))
+        va, fa = BAND_V[0], seen[band][0]
+        pts = [(va, fa)]
+        v = guess[1] if guess and guess[0] == band else va + (F_TARGET - fa) / k_est
     else:
-        raise RuntimeError(f"wholeloop: no band settled in {MAX_BAND_RUNS} band runs")
-    band = min(seen, key=lambda b: abs(np.log(seen[b][0] / F_TARGET)))
-    va, fa = BAND_V[0], seen[band][0]
-    pts = [(va, fa)]
-    v = va + (F_TARGET - fa) / K_EST.get(corner, K_EST_OTHER)
-    for _ in range(MAX_BRACKET_RUNS):
+        band, v = guess
+    for i in range(MAX_BRACKET_RUNS):
         if not 0.0 < v < osc.vdd:
             raise RuntimeError(f"wholeloop: band {band} does not reach {F_TARGET / 1e9} GHz in 0 to vdd")
         lv = (v - V_TOL / 2, v + V_TOL / 2)
         fs, fb_edges, windows = osc.run(band, lv, "bracket")
+        if i == 0 and not seen and abs(np.log(fs[0] / F_TARGET)) > BAND_LOG_STEP / 2:
+            # the guessed band is not the nearest: search from the band run
+            print(f"wholeloop: {corner}: the guessed lock point reads {fs[0] / 1e9:.4f} GHz: "
+                  "band runs", file=sys.stderr)
+            return lock_point(osc, corner, band_run=True)
         pts += list(zip(lv, fs))
         if fs[0] < F_TARGET <= fs[1]:
             vlock = lv[0] + (F_TARGET - fs[0]) * (lv[1] - lv[0]) / (fs[1] - fs[0])
@@ -279,9 +300,10 @@ def lock_point(osc, corner):
         near = sorted(pts, key=lambda p: abs(p[1] - F_TARGET))
         p0 = near[0]
         p1 = next((p for p in near[1:] if abs(p[0] - p0[0]) >= 0.5e-3), None)
-        if p1 is None or p1[1] == p0[1]:
-            raise RuntimeError("wholeloop: no second point for a secant step")
-        k = (p1[1] - p0[1]) / (p1[0] - p0[0])
+        if p1 is None:
+            k = k_est
+        else:
+            k = (p1[1] - p0[1]) / (p1[0] - p0[0])
         if k <= 0:
             raise RuntimeError(f"wholeloop: band {band}: frequency does not rise with vctrl")
         v = p0[0] + (F_TARGET - p0[1]) / k
@@ -344,13 +366,13 @@ def write_trace(wd, w, ref_e, err, name="lock_trace.csv"):
                header="t_s vctrl_v")
 
 
-def find_lock(corner, wd, dt):
+def find_lock(corner, wd, dt, band_run=True):
     hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
     if dt is None:
         dt = DT.get(corner, DT_OTHER)
     t0 = time.time()
     osc = Oscillator(hdr, cells, vdd, wd, dt)
-    lp = lock_point(osc, corner)
+    lp = lock_point(osc, corner, band_run)
     write_lock_point(wd, lp, osc, time.time() - t0)
     print(f"wholeloop: {corner}: band {lp['band']} vlock {lp['vlock']:.6f} V, {osc.n} oscillator "
           f"runs, {time.time() - t0:.0f} s", file=sys.stderr)
@@ -409,7 +431,7 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "loop_summary.txt").unlink(missing_ok=True)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
     return locked(corner, hdr, cells, vdd, lp, wd, "locked", dt, c1_offset)
 
 
@@ -420,7 +442,7 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "loop_summary.txt").unlink(missing_ok=True)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt)
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
     out, base = {}, None
     for mv in offsets_mv:
         tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
@@ -450,7 +472,7 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
 
 K_SPAN = 0.06          # V: the lock-point runs' points within this of vlock give the local gain
 VCO_SPAN = 0.1          # V: the model's oscillator line reaches this far each side of vlock
-PUMP_PARTS = ("lo", "hi")   # benches/pump.py's sweep over 0.15-0.55 V, the step's vctrl excursion
+PUMP_RANGE = (0.15, 0.55)   # V, the pump table's span: the step's vctrl excursion with a margin
 
 
 K_MIN_SPAN = 5e-3       # V: the points must span this much, or one more run adds two points
@@ -506,25 +528,23 @@ def lf_values(hdr, cells, wd):
 
 
 def pump_table(hdr, cells, vdd, wd):
-    """Iup, Idn at code 8 against the output over 0.15-0.55 V (benches/pump.py's deck and reader)."""
-    import pump
-    spice.run(pump.dc_deck(hdr, cells, vdd, only=PUMP_PARTS), wd / "pump", "pump", timeout=TIMEOUT)
-    parts = [pump._part(wd / "pump", "lo", pump.MID, pump.CORE[0]),
-             pump._part(wd / "pump", "hi", pump.MID, pump.CORE[1])]
-    if any(x is None for x in parts):
-        raise RuntimeError(f"wholeloop: the pump sweep over {pump.CORE[0]}-{pump.CORE[1]} V did not complete")
-    raw = np.vstack([parts[0][::-1], parts[1][1:]])          # ascending, the middle point once
-    if np.any(np.diff(raw[:, 0]) <= 0):
+    """Iup, Idn at code 8 against the output over 0.15-0.55 V (the model bench's sweep of
+    benches/pump.py's pairs, benches/params.py measure_pump_table)."""
+    import params
+    c = params.measure_pump_table(hdr, cells, vdd, wd / "pump", lo=PUMP_RANGE[0], hi=PUMP_RANGE[1])
+    v, iup, idn = c[:, 0], c[:, 1], c[:, 2]
+    if np.any(np.diff(v) <= 0):
         raise RuntimeError("wholeloop: the pump sweep's points are not ascending")
-    # columns as benches/pump.py writes them: out, Iup (UP alone on), out, Iup - Idn (both on)
-    return {"vout_v": [float(x) for x in raw[:, 0]], "iup_a": [float(x) for x in raw[:, 1]],
-            "idn_a": [float(x) for x in raw[:, 1] - raw[:, 3]]}
+    return {"vout_v": [float(x) for x in v], "iup_a": [float(x) for x in iup],
+            "idn_a": [float(x) for x in idn]}
 
 
 def pfd_reset(corner, hdr, cells, wd):
     """The coincident UP/DN pulse at zero offset (benches/pfd_char.py's sweep, one cycle)."""
+    import params
     import pfd_char
-    rows, _, _ = pfd_char.sweep(corner, None, [0.0], wd / "pfd", "pfd", hdr=hdr, cells=cells)
+    rows, _, _ = pfd_char.sweep(corner, None, [0.0], wd / "pfd", "pfd", hdr=hdr, cells=cells,
+                                t0=params.PFD_T0, rstn_at=params.PFD_RSTN)
     r = rows[0]
     if not (np.isfinite(r["up"]) and np.isfinite(r["dn"])):
         raise RuntimeError("wholeloop: pfd: no coincident pulse at zero offset")
@@ -569,7 +589,12 @@ def ring_response(hdr, cells, vdd, band, vlock, v2i_pole_hz, wd):
     """The ring's pole and right-half-plane zero at the lock band and vlock (benches/ringstep.py),
     as the model bench measures them for each mode."""
     import ringstep
-    r = ringstep.measure_ring(hdr, cells, vdd, band, vlock, wd / "ring", v2i_pole_hz=v2i_pole_hz)
+    # 12 ns read after the step, not the model bench's 9: at ss band 11 with the V-to-I pole of the
+    # lock point (650 MHz) the response read over 9 ns had not settled within 6 % (design runs of
+    # benches/ringstep.py at 5 ps: 9 ns refused; 12 ns 76.07 / 202.90 MHz against 76.18 / 203.28 MHz
+    # of the sign-off run of commit 49d9ee0, which read 12 ns at 2 ps)
+    r = ringstep.measure_ring(hdr, cells, vdd, band, vlock, wd / "ring", v2i_pole_hz=v2i_pole_hz,
+                              t_resp=12e-9)
     return {"pole_hz": float(r["pole_hz"]), "zero_hz": float(r["zero_hz"])}
 
 
