@@ -9,8 +9,20 @@ UP current into x and move the amplifier: the net with both on is the mismatch i
 The sweep runs out from 0.35 V in four parts of one ngspice run: 0.35 -> 0.15 and 0.35 -> 0.55 V
 (the row's range with a margin), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop
 model needs, DR-6; FC-8: near vdd the UP source runs out of headroom while the DN current stays
-at or above its floor, Icp/8). Every part must reach its end, or the bench fails: the table always
-spans 0 to vdd. stderr gives Iup and Idn at 0.6 V and at vdd.
+at or above its floor, Icp/8). stderr gives Iup and Idn at 0.6 V and at vdd.
+
+The row's range (0.15-0.55 V) must converge, or the bench fails. A part beyond it that stops
+(ngspice cannot converge at a point, after its own gmin, source and transient fallbacks) leaves the
+table short of 0 or vdd: the bench says where it stopped, in its own words (ngspice's lines stay in
+pump.log), and prints table_short_mv, by how much the table falls short, which the project's row
+pump_table_reach (FC-8: the table reaches vdd at every corner and temperature) holds at 0. On the
+real design no part stops. On the copy with the planted pump fault (tests/faults/
+no_error_amp.patch) at -40 C the part 0.55 V -> vdd stopped after 0.640 V (tt), 0.620 V (ss) and
+0.685 V (ff) with every node NaN ("trouble with node iref1"); a fresh operating point at 0.64 V
+ended the same way, and a 1 mV sweep from 0.60 V stopped after 0.635 V. There stage 1 of the
+amplifier carries next to no current (x at 0.65-0.68 V and out above 0.6 V turn its input devices
+off at -40 C). A quasi-static ramp of vsw (--ramp-check, below) does reach vdd there, agreeing with
+the DC points within 0.004 uA, but took 6-17 min a point on the copy: a design run, not the bench's.
 The operating point at 0.35 V must carry the designed pump current within 25 % (10/3 x 60 uA):
 a false operating point (ngspice's last fallback can settle on one) fails the bench.
 Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.
@@ -23,6 +35,10 @@ The curves are kept in the run folder (pump_curves.dat: out, Iup, Idn) for the l
 delvtrand drawn from numpy.random.default_rng(seed), normal, sigma = vth_sigma / sqrt(nfin * m);
 both copies share the subcircuits, so they carry the same draw. Seeded runs sweep 0.2 to 0.5 V in
 0.05 V steps only, from the unseeded operating point given as .nodeset. One figure line per seed.
+
+--ramp-check (design run, not a signoff bench): after the DC run, every part is also run as a
+quasi-static transient (vsw ramped at RAMP_RATE, read at every point of the DC grid); stderr gives
+the largest |ramp - DC| of each part, stdout ramp_dc_max_ua; the run fails over RAMP_TOL.
 
 --tran (design run, not a signoff bench): bias + cp + lf, 30 ps coincident up/dn pulses at 500 MHz,
 out starting at 0.35 V; prints icp_ua, net_charge_fc (per cycle, last 5 cycles), spo_ps.
@@ -48,13 +64,25 @@ STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
 # Wall-clock guard on one ngspice run, s: only a fail-safe against a hung run (a time-out fails the
 # bench); ngspice's own iteration limits end a run that cannot converge. The copy with the planted
-# pump fault (no error amplifier) needed up to 240 s a run at tt and ss 125 C, and more at -40 C, on
-# a loaded machine (the fault check of the sign-off run of commit 49d9ee0), so the guard is wide.
-TIMEOUT = 1200
+# pump fault (no error amplifier) needed up to 240 s a run at tt and ss 125 C on a loaded machine
+# (the fault check of the sign-off run of commit 49d9ee0); at -40 C its DC run took 317-395 s, and
+# a ramp of the part above 0.55 V (--ramp-check's deck) 359, 561 and 1001 s at ss, tt and ff
+# (signoff sim, load 4-6 on 8 cores), so the guard is wide.
+TIMEOUT = 1800
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
 MID = 0.35            # the sweep starts here and runs outward
 CORE = (LO - 0.05, HI + 0.05)   # the row's range with a margin: must converge
+# --ramp-check runs each sweep part as a quasi-static ramp of vsw (ramp_deck). The rate: a
+# ramp lags the DC curve where the amplifier loop follows it slowly. On the real design at tt
+# -40 C the net current lagged by at most 4.67, 0.561 and 0.057 uA at 15,000, 1,500 and 150 V/s
+# over 0.55 V -> vdd (out 0.56-0.6 V, the top of the input pair's range; Iup within 0.01 uA), and
+# by 0.72 uA at 100 V/s over 0.15 -> 0 V (at 0.08 V, where the DN sink leaves saturation). At
+# 10 V/s (--ramp-check, every part, with the pump of the first-stage mirror of 100 fins x 8
+# series) the largest |ramp - DC| was 0.074, 0.058, 0.092 and 0.077 uA at tt -40, ss -40, ff -40
+# and tt 125 C; ss and ff 125 C were not run both ways.
+RAMP_RATE = 10.0      # V/s: 0.5 ms a 5 mV grid step, 15-20 ms a part
+RAMP_TOL = 0.2e-6     # A: largest |ramp - DC| allowed at the points both have (0.1 % of Icp)
 
 
 OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
@@ -78,17 +106,20 @@ vo2 out2 sw 0
 """
 
 
+def sweep_parts(vdd: float) -> list[tuple[str, float, float, float]]:
+    """The sweep's four parts in the order they run: name, start, end, step (V)."""
+    return [("lo", MID, CORE[0], -STEP), ("hi", MID, CORE[1], STEP),
+            ("xlo", CORE[0], 0.0, -STEP), ("xhi", CORE[1], vdd, STEP)]
+
+
 def dc_deck(header: str, cells: str, vdd: float, only: tuple[str, ...] = ("lo", "hi", "xlo", "xhi")) -> str:
     """The bench deck: the parts of the sweep named in `only` (lo, hi: the row's range; xlo, xhi:
     the rest of 0 to vdd), each part starting where the one before it ended."""
     vecs = "i(vo1) i(vo2)"
     # sweeps out from the middle of the range, the row's range first (a single sweep 0 -> vdd
     # failed to converge near vdd at -40 C)
-    mid = MID
-    parts = [("lo", mid, CORE[0], -STEP), ("hi", mid, CORE[1], STEP),
-             ("xlo", CORE[0], 0.0, -STEP), ("xhi", CORE[1], vdd, STEP)]
     sweep = "".join(f"dc vsw {a:.4f} {b:.4f} {st:g}\nwrdata pump_raw_{n}.dat {vecs}\n"
-                    for n, a, b, st in parts if n in only)
+                    for n, a, b, st in sweep_parts(vdd) if n in only)
     return header + cells + f"""
 * ---- pump bench: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second ----
 {OPTIONS}vdd vdd 0 {vdd}
@@ -120,27 +151,113 @@ def mismatch_pct(iup: np.ndarray, idn: np.ndarray) -> float:
     return float(np.max(np.abs(iup - idn) / mean) * 100)
 
 
-def mismatch(workdir: Path, vdd: float) -> tuple[float, np.ndarray]:
-    """Mismatch over 0.2-0.5 V and the table (out, Iup, Idn), 0 to vdd, from the four parts.
+def ramp_deck(header: str, cells: str, vdd: float, start: float, end: float) -> str:
+    """One sweep part as a quasi-static transient: vsw ramps from start to end at RAMP_RATE, with
+    a corner of its PWL at every point of the DC grid, so that the run steps onto each of them.
+    The largest step is one grid step (dt); ngspice's own error control cuts it where the
+    currents bend (at tt -40 C on the real design: 449 time points over 0.55 V -> vdd, 87 s,
+    against 563-704 points and 114 s with a tenth of dt)."""
+    n = round(abs(end - start) / STEP)
+    if n < 1 or abs(n * STEP - abs(end - start)) > 1e-9:
+        raise RuntimeError(f"ramp {start:.3f} -> {end:.3f} V: not on the {STEP * 1e3:g} mV grid")
+    dt = STEP / RAMP_RATE
+    sgn = 1.0 if end > start else -1.0
+    pts = [f"{k * dt:.6e} {start + sgn * k * STEP:.4f}" for k in range(n + 1)]
+    pwl = "\n".join("+ " + " ".join(pts[k:k + 6]) for k in range(0, len(pts), 6))
+    return header + cells + f"""
+* ---- pump bench, ramp: the pairs of the DC deck, vsw ramped {start:.3f} -> {end:.3f} V at {RAMP_RATE:g} V/s ----
+{OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vsw sw 0 pwl(
+{pwl} )
+{pair()}.control
+tran {dt:.6e} {n * dt:.6e}
+wrdata pump_ramp.dat v(sw) i(vo1) i(vo2)
+.endc
+.end
+"""
 
-    Every part must be complete (reach its end point); one that is not fails the bench.
+
+def ramp(workdir: Path, header: str, cells: str, vdd: float, name: str, start: float,
+         end: float) -> np.ndarray:
+    """One sweep part by ramp_deck, in the DC files' columns (out, i(vo1), out, i(vo2)), one row
+    per point of the DC grid from start to end; the run must reach the end."""
+    d = workdir / f"ramp_{name}"
+    spice.run(ramp_deck(header, cells, vdd, start, end), d, "pump_ramp", timeout=TIMEOUT)
+    r = np.loadtxt(d / "pump_ramp.dat", ndmin=2)
+    n = round(abs(end - start) / STEP)
+    dt = STEP / RAMP_RATE
+    sgn = 1.0 if end > start else -1.0
+    rows = []
+    for k in range(n + 1):
+        j = int(np.argmin(np.abs(r[:, 0] - k * dt)))
+        v = start + sgn * k * STEP
+        if abs(r[j, 0] - k * dt) > 1e-3 * dt or abs(r[j, 1] - v) > 1e-6:
+            raise RuntimeError(f"ramp {name}: no time point at out = {v:.3f} V (the run stopped "
+                               f"at {r[-1, 1]:.3f} V or skipped a PWL corner)")
+        rows.append((v, r[j, 3], v, r[j, 5]))
+    return np.array(rows)
+
+
+def ramp_vs_dc(rp: np.ndarray, dc: dict[float, np.ndarray]) -> tuple[float, int]:
+    """Largest |ramp - DC| of i(vo1) and i(vo2) over the grid points both have, and their count."""
+    worst, count = 0.0, 0
+    for row in rp:
+        ref = dc.get(round(row[0], 4))
+        if ref is not None:
+            worst = max(worst, abs(row[1] - ref[1]), abs(row[3] - ref[3]))
+            count += 1
+    return worst, count
+
+
+def table(workdir: Path, vdd: float, log: str) -> tuple[np.ndarray, float, list[str]]:
+    """The table (out, Iup, Idn) from the four parts of the DC run (its log given), and how far
+    short of its end the table stops, in mV (0 when it spans 0 to vdd).
+
+    The row's parts (lo, hi: 0.15-0.55 V) must complete, or the bench fails. A part outside them
+    (xlo, xhi) that stops is not run another way here: the table keeps the points it reached, the
+    stop is printed in the bench's own words (ngspice's lines stay in pump.log) and
+    table_short_mv, a figure judged by the project's row pump_table_reach (FC-8), says by how
+    much the table falls short of 0 or vdd. Returns the table, that figure and a line per stop.
     """
-    parts = []
-    for name, a, b in (("lo", MID, CORE[0]), ("hi", MID, CORE[1]), ("xlo", CORE[0], 0.0),
-                       ("xhi", CORE[1], vdd)):
+    got, notes, short = {}, [], 0.0
+    bad = [l.strip() for l in log.splitlines() if spice._ERR.search(l) and "warning" not in l.lower()]
+    for name, a, b, _ in sweep_parts(vdd):
         d = _part(workdir, name, a, b)
         if d is None:
-            raise RuntimeError(f"the sweep part {name}, {a:.2f} -> {b:.3f} V, did not complete")
-        parts.append(d)
-    (workdir / "pump_table.txt").write_text("table complete, 0 to vdd\n")
-    raw = np.vstack(parts)
+            f = workdir / f"pump_raw_{name}.dat"
+            d = np.loadtxt(f, ndmin=2) if f.exists() and f.stat().st_size else np.zeros((0, 4))
+            if name in ("lo", "hi"):
+                raise RuntimeError(f"the sweep part {name}, {a:.2f} -> {b:.3f} V, the row's range, "
+                                   "did not complete (see pump.log)")
+            last = d[-1, 0] if len(d) else a
+            short = max(short, abs(b - last) * 1e3)
+            m = re.search(r"vsw = ([-+0-9.eE]+): trouble with node \"?([^\"\s]+)", log)
+            why = (f"no solution at vsw {float(m.group(1)):.3f} V, trouble with node {m.group(2)}"
+                   if m else f"{len(bad)} error lines")
+            notes.append(f"the sweep part {name}, {a:.2f} -> {b:.3f} V, stopped after {last:.3f} V "
+                         f"({why}; see pump.log): the table stops {abs(b - last) * 1e3:.0f} mV short")
+        got[name] = d
+    if bad and not notes:
+        raise RuntimeError("ngspice reported errors while every sweep part completed (see pump.log)")
+    raw = np.vstack([got[n] for n, *_ in sweep_parts(vdd)])
     raw = raw[np.argsort(raw[:, 0], kind="stable")]
-    raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # the middle point once
-    v, iup, idn = raw[:, 0], raw[:, 1], raw[:, 1] - raw[:, 3]
+    raw = raw[np.concatenate([[True], np.diff(raw[:, 0]) > 1e-9])]   # each point once
+    if np.any(np.diff(raw[:, 0]) > STEP + 1e-6):
+        raise RuntimeError("the pump table has a gap on the sweep's grid")
+    (workdir / "pump_table.txt").write_text(
+        ("table complete, 0 to vdd\n" if not notes else "".join(n + "\n" for n in notes)))
+    return np.column_stack([raw[:, 0], raw[:, 1], raw[:, 1] - raw[:, 3]]), short, notes
+
+
+def mismatch(curves: np.ndarray) -> float:
+    """mismatch_pct over 0.2-0.5 V from the table (out, Iup, Idn)."""
+    v, iup, idn = curves[:, 0], curves[:, 1], curves[:, 2]
     sel = (v >= LO - 1e-9) & (v <= HI + 1e-9)
     if sel.sum() < 7 or v[sel].min() > LO + 1e-6 or v[sel].max() < HI - 1e-6:
         raise RuntimeError("no sweep points in 0.2-0.5 V")
-    return mismatch_pct(iup[sel], idn[sel]), np.column_stack([v, iup, idn])
+    return mismatch_pct(iup[sel], idn[sel])
 
 
 def header_vdd(header: str) -> float:
@@ -274,6 +391,8 @@ def main() -> int:
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--seeds", default=None, help="A-B: fixed-seed mismatch run")
     ap.add_argument("--tran", action="store_true", help="design run: loop transient into lf at out = 0.35 V")
+    ap.add_argument("--ramp-check", action="store_true",
+                    help="design run: also run every sweep part as a ramp and compare it with the DC run")
     ap.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR or a new temp folder)")
     a = ap.parse_args()
 
@@ -304,18 +423,43 @@ def main() -> int:
         print(f"spo_ps = {qc / f['icp_a'] * 1e12:.4f}")
         print("ng before each pulse (mV): " + " ".join(f"{e * 1e3:.2f}" for e in ends), file=sys.stderr)
     elif a.seeds is None:
-        spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT)
-        mm, curves = mismatch(work, vdd)
+        # no file of an earlier run in the same folder may stand in for this run's
+        for f in [*work.glob("pump_raw_*.dat"), *work.glob("ramp_*/pump_ramp.dat"),
+                  work / "pump_table.txt", work / "pump_curves.dat"]:
+            f.unlink(missing_ok=True)
+        # strict=False: a sweep part that stops is judged by table() (the row's range: the bench
+        # fails; beyond it: table_short_mv); a time-out or a crash still raises here
+        log = spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT, strict=False)
+        curves, short_mv, notes = table(work, vdd, log)
+        for n in notes:
+            print(f"pump: {n}", file=sys.stderr)
+        mm = mismatch(curves)
         icp = float(np.interp(0.35, curves[:, 0], curves[:, 1]))
         if not 0.75 * ICP_DESIGN < icp < 1.25 * ICP_DESIGN:
             raise RuntimeError(f"Iup at 0.35 V is {icp * 1e6:.1f} uA, not near the designed "
                                f"{ICP_DESIGN * 1e6:.0f} uA: a false operating point")
         np.savetxt(work / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
-        print(f"pump: at out = vdd ({vdd:.3f} V) Iup {curves[-1, 1] * 1e6:.2f} uA, Idn "
+        print(f"pump: at out = {curves[-1, 0]:.3f} V (vdd {vdd:.3f} V) Iup {curves[-1, 1] * 1e6:.2f} uA, Idn "
               f"{curves[-1, 2] * 1e6:.2f} uA; at 0.6 V Iup "
               f"{np.interp(0.6, curves[:, 0], curves[:, 1]) * 1e6:.2f} uA, Idn "
               f"{np.interp(0.6, curves[:, 0], curves[:, 2]) * 1e6:.2f} uA", file=sys.stderr)
         print(f"mismatch_pct = {mm:.4f}")
+        print(f"table_short_mv = {short_mv:.1f}")
+        if a.ramp_check:
+            # design run: each part both ways, compared at every point of the DC grid
+            dc = {round(row[0], 4): np.array([row[0], row[1], row[0], row[1] - row[2]])
+                  for row in curves}
+            worst = 0.0
+            for name, pa, pb, _ in sweep_parts(vdd):
+                t1 = time.time()
+                w, n = ramp_vs_dc(ramp(work, header, cells, vdd, name, pa, pb), dc)
+                worst = max(worst, w)
+                print(f"pump: ramp {name} {pa:.2f} -> {pb:.3f} V: |ramp - DC| at most {w * 1e6:.4f} uA "
+                      f"over {n} points ({time.time() - t1:.0f} s)", file=sys.stderr)
+            print(f"ramp_dc_max_ua = {worst * 1e6:.4f}")
+            if worst > RAMP_TOL:
+                raise RuntimeError(f"a ramp differs from the DC run by {worst * 1e6:.3f} uA, more "
+                                   f"than {RAMP_TOL * 1e6:g} uA")
     else:
         m = re.fullmatch(r"(\d+)-(\d+)", a.seeds)
         seeds = range(int(m.group(1)), int(m.group(2)) + 1) if m else [int(s) for s in a.seeds.split(",")]

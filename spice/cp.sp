@@ -288,6 +288,9 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the crossovers.
 * Simulated (benches/pump_loop.py): 8 deg at rest at tt before; 62-130 deg after over every
 * corner, temperature, state and out (the design notes).
+* Offset (DR-9): near out = 0.5 V at ss 125 C the UP source is close to its headroom and each mV
+* of x - out moves Iup - Idn by about 0.45 % (seeds 1-30 applied one device group at a time,
+* design runs): the first mirror (100 fins x 8 series) gave 1.0 mV rms of offset, the pair 0.76.
 nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=2 m=1   $ tail source: 2 fins x 4 series, 5 uA: gm1 sets crossover (about gm1 (rz - 1/gm2) gm_dn / cx)
 nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
 nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
@@ -296,22 +299,30 @@ na1a s1 x tl vdd pmos_lvt l=20n nfin=4 m=200     $ input (x): 800 fins x 2 serie
 na1b o1 x s1 vdd pmos_lvt l=20n nfin=4 m=200                 $ as na1a
 na2a s2 out tl vdd pmos_lvt l=20n nfin=4 m=200   $ input (out): as na1a
 na2b o1d out s2 vdd pmos_lvt l=20n nfin=4 m=200              $ as na2a
-nml1 ml1 o1d vss vss nmos_slvt l=20n nfin=4 m=25   $ mirror load diode (out side): 100 fins x 8 series at 2.5 uA, the first cut's density (o1d the same, about 0.11 V at ss 125 C); slvt keeps o1d low under the pair's drains
-nml2 ml2 o1d ml1 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml3 ml3 o1d ml2 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml4 ml4 o1d ml3 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml5 ml5 o1d ml4 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml6 ml6 o1d ml5 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml7 ml7 o1d ml6 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nml8 o1d o1d ml7 vss nmos_slvt l=20n nfin=4 m=25             $ as nml1
-nmo1 mo1 o1d vss vss nmos_slvt l=20n nfin=4 m=25   $ mirror load output (x side, o1): identical to the diode
-nmo2 mo2 o1d mo1 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo3 mo3 o1d mo2 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo4 mo4 o1d mo3 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo5 mo5 o1d mo4 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo6 mo6 o1d mo5 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo7 mo7 o1d mo6 vss nmos_slvt l=20n nfin=4 m=25             $ as nmo1
-nmo8 o1 o1d mo7 vss nmos_slvt l=20n nfin=4 m=25              $ as nmo1
+nml1 ml1 o1d vss vss nmos_slvt l=20n nfin=2 m=75   $ mirror load diode (out side): 150 fins x 12 series, 1,800 fins of gate against 800 for 100 x 8: offset 0.54 mV rms (seeds 1-30, ss), was 1.0; W/L 12.5 as before at 2.5 uA, so o1d (about 0.11 V at ss 125 C) and stage 2's 16x ratio stay; slvt keeps o1d low under the pair's drains
+nml2 ml2 o1d ml1 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml3 ml3 o1d ml2 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml4 ml4 o1d ml3 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml5 ml5 o1d ml4 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml6 ml6 o1d ml5 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml7 ml7 o1d ml6 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml8 ml8 o1d ml7 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml9 ml9 o1d ml8 vss nmos_slvt l=20n nfin=2 m=75              $ as nml1
+nml10 ml10 o1d ml9 vss nmos_slvt l=20n nfin=2 m=75            $ as nml1
+nml11 ml11 o1d ml10 vss nmos_slvt l=20n nfin=2 m=75           $ as nml1
+nml12 o1d o1d ml11 vss nmos_slvt l=20n nfin=2 m=75            $ as nml1
+nmo1 mo1 o1d vss vss nmos_slvt l=20n nfin=2 m=75   $ mirror load output (x side, o1): identical to the diode
+nmo2 mo2 o1d mo1 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo3 mo3 o1d mo2 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo4 mo4 o1d mo3 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo5 mo5 o1d mo4 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo6 mo6 o1d mo5 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo7 mo7 o1d mo6 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo8 mo8 o1d mo7 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo9 mo9 o1d mo8 vss nmos_slvt l=20n nfin=2 m=75              $ as nmo1
+nmo10 mo10 o1d mo9 vss nmos_slvt l=20n nfin=2 m=75            $ as nmo1
+nmo11 mo11 o1d mo10 vss nmos_slvt l=20n nfin=2 m=75           $ as nmo1
+nmo12 o1 o1d mo11 vss nmos_slvt l=20n nfin=2 m=75             $ as nmo1
 ncs1 cs1 o1 vss vss nmos_slvt l=20n nfin=4 m=200  $ stage 2 common source: 800 fins x 4 series, 16x the mirror's width over length: 40 uA at o1 = o1d
 ncs2 cs2 o1 cs1 vss nmos_slvt l=20n nfin=4 m=200             $ as ncs1
 ncs3 cs3 o1 cs2 vss nmos_slvt l=20n nfin=4 m=200             $ as ncs1
@@ -453,6 +464,10 @@ cw_ml4 ml4 vss {wire_local*wire_pump}
 cw_ml5 ml5 vss {wire_local*wire_pump}
 cw_ml6 ml6 vss {wire_local*wire_pump}
 cw_ml7 ml7 vss {wire_local*wire_pump}
+cw_ml8 ml8 vss {wire_local*wire_pump}
+cw_ml9 ml9 vss {wire_local*wire_pump}
+cw_ml10 ml10 vss {wire_local*wire_pump}
+cw_ml11 ml11 vss {wire_local*wire_pump}
 cw_mo1 mo1 vss {wire_local*wire_pump}
 cw_mo2 mo2 vss {wire_local*wire_pump}
 cw_mo3 mo3 vss {wire_local*wire_pump}
@@ -460,6 +475,10 @@ cw_mo4 mo4 vss {wire_local*wire_pump}
 cw_mo5 mo5 vss {wire_local*wire_pump}
 cw_mo6 mo6 vss {wire_local*wire_pump}
 cw_mo7 mo7 vss {wire_local*wire_pump}
+cw_mo8 mo8 vss {wire_local*wire_pump}
+cw_mo9 mo9 vss {wire_local*wire_pump}
+cw_mo10 mo10 vss {wire_local*wire_pump}
+cw_mo11 mo11 vss {wire_local*wire_pump}
 cw_fs1 fs1 vss {wire_local*wire_pump}
 cw_fs2 fs2 vss {wire_local*wire_pump}
 cw_fs3 fs3 vss {wire_local*wire_pump}

@@ -34,6 +34,17 @@ them; run folders were local and are not kept. The block files carry the reasons
   tt 16.3, ss 21.1, ff 25.9 (ss and ff over the 20 min aim; the sign-off run's times are in the README).
 - **3 ps aborted at ff** ("timestep too small" at 0.54 ns into the first oscillator run, at reltol
   1e-3 and 1e-4). Fix: 2 ps at ff.
+- **CI took 69 min and 4.6 core-hours** (`.ci/run` on commit 49d9ee0; the whole-loop benches
+  16–27 min a corner under a load of about 9, the model bench 12.5–14 min a corner and again in the
+  fault check). Whole-loop part of the fix (design runs, `signoff sim`, load about 6 on 8 cores):
+  KLU as ngspice's solver (15 ns of the tt locked deck: 99 s against 115 s, fb edges within
+  0.012 ps, vctrl within 5 µV of the default solver); the loop bench's search starts with a
+  bracketing run at the lock point of the last sign-off run (a first guess that the search checks:
+  one oscillator run when it holds, 88 s at tt against two runs and 150 s). `loop` took 11.3 min
+  at tt (spe 0.014 ps, drift 0.149 ps; the lock point 20 µV from the old one) and 12.3 min at ff
+  (locked run 652 s against 1,223 s). ff stays at 2 ps: at 3 ps the oscillator deck still stops at
+  0.54 ns with KLU, and the locked deck at 3 ps moves fb by 1.7 ps and vctrl by 0.7 mV against 2 ps
+  over its first 15 ns.
 - **The lock point at ss was read while the ring was still settling** (FC-1; a 4–7 ns window,
   halves 158 ppm apart). Cause: the ring settles after its kick with a time constant of about 2 ns
   at ss 125 °C (20 ns run: within 20 ppm from 8 ns on). Fix: bracket windows from 8 ns; the bench
@@ -50,6 +61,18 @@ them; run folders were local and are not kept. The block files carry the reasons
   still carry part of the start. On the first-cut filter the same run moved spe_ps by +2.59 ps
   (caught) and −2.27 ps (drift 0.36 ps, not caught). Next: a longer locked run, or the start of C1
   taken from the settled mean of vctrl.
+  Analysis since (no attempt counted): spe_ps is |mean|, and the −2 mV run's signed mean went from
+  −2.660 to +1.505 ps, a move of +4.17 ps, as large as the +2 mV run's −4.00 ps. With one slow root of
+  time constant τ, a move m of the 31–40 mean comes with a drift of m (e^(10 Tref/τ) − 1), so
+  loop_settled flags every move over 1 ps only if τ ≤ 10 Tref / ln 2 = 28.9 ns; the transistor runs
+  give drift/move 0.20–0.28 (τ ≈ 80–110 ns), and the model (benches/dr5_model.py on
+  tests/cases/params_ss.json, ÷8) moves the mean by −6.1 / +6.1 ps (C1 +2 / −2 mV) with drifts
+  1.02 / 1.13 ps. A root
+  near 29 ns needs the filter zero near 5.5 MHz, against fc 10.2 MHz at ss ÷8: an estimated 43°
+  of phase margin (atan(10.2/5.5) = 62° less the 19° that the C2, V-to-I and ring poles and the
+  sampling delay take at ss ÷8 today: atan(10.2/1.35) = 82.5° against 63.4°), under the 55° row. Within 40 cycles the criterion holds only for start errors large enough
+  (a move above about 3.6 ps) or small enough (under 1 ps, about 0.5 mV of C1 at ss); the bench's own
+  lock point is bracketed to 0.2 mV.
 - **FC-2: a feedback at twice the reference rate read 0 ps.** Fix: pairing raises on a second fb
   edge within half a reference period (tests/test_measure.py).
 - **The step comparison's model lacked the ring's response** (first step runs: error_pct 10.81 at tt,
@@ -153,17 +176,43 @@ them; run folders were local and are not kept. The block files carry the reasons
   the table reaches vdd at every corner and temperature. 3 MΩ stalled at ff −40 °C, 10 MΩ at ss
   −40 °C. Cost: pump_mismatch at ss −40 °C 0.85 % (at out 0.5 V, near the pair's top), was ≤ 0.39 %;
   the seeded worst at tt went from 0.91 to 1.15 % (cause not checked).
-- **The seeded pump mismatch went over 2 % at ss after the FC-3 and FC-8 repair** (open, attempt 1
-  of 3): seed 30 reads 2.020 % at ss 125 °C (worst of seeds 1–30; tt 1.149 %, ff 1.057 %), where the
-  first cut read 1.357 % (`pump_seeds` in the sign-off run of commit 49d9ee0 in a clean clone). Cause,
-  by reading, not yet simulated apart: the repair halved the amplifier's first stage (5 µA) and its
-  mirror (m 25), which raises the amplifier's offset by about √2, and the bleeds move x near the top
-  of the input pair's range. Next: the mirror back at m = 50 at the lower current, or a larger input pair.
+- **The seeded pump mismatch went over 2 % at ss after the FC-3 and FC-8 repair** (attempt 2 of 3,
+  fixed): seed 30 read 2.020 % at ss 125 °C (tt 1.149 %, ff 1.057 %). Cause, simulated (seed 30's
+  draw applied to one device group at a time, ss, out 0.5 V): the amplifier's mirror −1.0 % (2.2 mV of
+  offset), the DN sinks −0.6 %, the input pair −0.23 %, on a fixed −0.40 % (−0.86 mV, the tail source
+  short of headroom and stage 1's low gain); near 0.5 V at ss 125 °C the UP source is near its
+  headroom and each mV of x − out costs about 0.45 %. Over seeds 1–30 the 100 × 8 mirror gave 1.00 mV
+  rms of offset, the pair 0.76 mV (amplifier 1.33 mV against DR-9's 1 mV). Fix: the mirror at
+  150 fins × 12 series (1,800 fins of gate a side, was 800) at the same W/L, so o1d and stage 2's
+  ratio stay: mirror 0.54 mV rms, amplifier 1.04 mV; `pump_seeds` 1.424 / 1.015 / 0.998 % at
+  ss / tt / ff (worst of seeds 1–30, `signoff sim` design runs; rms at ss 0.935 → 0.841 %; the
+  mirror's and stage 2's draws are new ones). pump_mismatch at most 0.84 % (ss −40 °C); pump_loop_pm
+  at least 61.5° (ff 125 °C, was 62.4°); the table reaches vdd at every corner and temperature; Iup
+  at 0.35 V unchanged. Tried and left: mirror 200 × 16 (1.42 %, but pump_loop's operating point
+  failed at ss −40 °C); pair at m = 400 alone (1.85 %); pair 400 with mirror 200 × 12 (1.31 %, but
+  the pump sweep stalled at 0.685 V at tt −40 °C and the bench's ramp fallback took 1,280 s). Still
+  open: the fixed part (the tail source's headroom at ss, stage 1's gain), now the largest single
+  part of the error at 0.5 V.
 - **The planted pump fault's copy timed out** (the fault check of the sign-off run of commit
   49d9ee0): with the error amplifier removed the DC sweep needs up to 240 s a run at 125 °C and more
   at −40 °C on a loaded machine, past the pump bench's 240 s guard, so four of six runs gave no value
   (an error is no catch). Fix: the guard is a fail-safe only (1,200 s); ngspice's own iteration
   limits end a run that cannot converge.
+- **The pump bench gave no value on the planted fault's copy at −40 °C** (fault check of the
+  clean-clone run of abceccc: an error, not a catch, so SIGNOFF FAIL). With the amplifier's second
+  stage made a diode stack (`tests/faults/no_error_amp.patch`) the sweep part 0.55 V → vdd stopped
+  with every node NaN ("trouble with node iref1") after 0.640 V at tt, 0.620 V at ss and 0.685 V at
+  ff; ngspice's gmin, source and transient fallbacks failed, a fresh operating point at 0.64 V failed,
+  and a 1 mV sweep stopped after 0.635 V. Since FC-8 a stopped part failed the bench. Cause, from a
+  ramp's node voltages, not proven further: x sits at 0.65–0.68 V, so above out ≈ 0.6 V both
+  stage-1 input devices are off at −40 °C and stage 1 carries next to no current. A quasi-static
+  ramp (10 V/s, `benches/pump.py --ramp-check`'s deck) reaches vdd there and agrees with the DC
+  points within 0.0002–0.0038 µA, but took 6–17 min a point (ff −40 °C: 1,001 s), too long for
+  the fault check. Fix: a part beyond the row's range that stops no longer fails the bench; the
+  bench prints `table_short_mv`, by how much the table falls short of 0 V or vdd, judged by the
+  project's row `pump_table_reach` (max 0 mV, FC-8), and the row's own range must still converge.
+  On the real design no part stops (`--ramp-check` agrees with the DC run within 0.092 µA at tt,
+  ss, ff −40 °C and tt 125 °C; worst near 0.08 V, 0.72 µA at 100 V/s, hence 10 V/s).
 - **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
   the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
   lines, was 174).
@@ -252,16 +301,25 @@ them; run folders were local and are not kept. The block files carry the reasons
   of commit 53885ba (tt, 6→8): fb stopped for good with sel 5 and 10 ps after the terminal count's
   ck edge. Fix: sel0 and sel1 registered (sampled at q0's fall, taken at q0's rise), decoded after
   the register into a legal ratio for every register state; the counter made self-correcting,
-  d2 = q1·(q0 + q2). div_modes: stalls = 0 of 99 runs at tt, ss and ff (signoff sim div_modes, each corner).
+  d2 = q1·(q0 + q2). div_modes: stalls = 0 of 99 runs at tt, ss and ff (signoff sim div_modes, each corner);
+  now 0 of 75 cases, in 33 runs (below).
 - **div_char's ratio run read 6 6 7 7 7 8 with the new register** (div_char --at 4, tt). Cause: its
   last sel edge (cycle 23.5) came after q0's fall, where div now samples sel. Fix: that edge at
   cycle 21.5, two cycles after the terminal count: 6 6 7 7 8 8.
 - **div_modes: ngspice stopped at a ck edge** (time step too small at ckb) with a 7 ps or larger
   step cap, and at 5 ps at ff −40 °C (ratio 7 started from 1101). Fix: 5 ps cap with
   chgtol = 1e-16, and a run that still stops is run again at 1 ps (one run at tt needed it).
-- **div_modes takes about 10 min a corner** (open, about 5 min was the aim): several dividers in one deck cost
-  as much per divider as separate runs (2 instances 15.1 s against 7.3 s), so the time is 99 runs
-  of 20–30 ck cycles at about 0.25 s a cycle.
+- **div_modes took 10–11 min a corner** (CI; 99 runs, 618 s at tt by hand). Cause: transistor time
+  simulated, not start-up: on its 6→8 tc+5 run (tt) loading took 0.01 s, the operating point 0.5 s
+  and the transient 5.0 s (4.6 s device evaluation, half the points at the 5 ps cap); three dividers
+  in one deck took 21.4 s against 5.9 s for one. Fix: the 48 mode-change cases in six chained runs
+  on a running divider (a case is judged only where its chain's fb edges came at the planned ck
+  edges, otherwise it runs on its own as before), start runs that end after their first whole
+  period at N (a full 2N+6 run if not), and 8 sel positions a change instead of 12. div_modes
+  (signoff sim, each corner, load 6–8): 33 runs, 60.8 k time points at tt against 148.5 k; 196 and
+  278 s (tt), 176 and 179 s (ss), 199 and 203 s (ff); stalls = 0 of 75; every case's verdict and
+  sampling outcome as in the 99-run form. The pre-repair divider (commit 53885ba's div, a scratch
+  copy) reads stalls = 22 at tt with it, 6→8 at tc+5 and tc+10 stopping fb for good.
 - **7↔8 flips both sel bits** (open, not simulated): skew between the two bits in silicon could give
   one transitional period of ÷6 or ÷8 (a legal ratio, not a stall); the bench moves both bits at
   the same instant.
@@ -320,3 +378,29 @@ them; run folders were local and are not kept. The block files carry the reasons
   and ring.zero_hz, fitted by model/ringfit.py (tt 232/326 MHz, ss 95/221 MHz, ff 467/408 MHz).
   Against the transistor step run at tt the worst difference falls from 10.6 to 7.1 ps; on the
   plan's filter (2.4 kΩ, 25 pF, 1 pF) the phase margin falls to 52.0–54.0° at tt and 46.9–51.6° at ss.
+- **The model bench's parameter part took 814 s a corner** (sign-off run of 49d9ee0, load about 9;
+  595 s at load 6), run six times a CI (three corners and the trim fault's three). Fix, each part
+  checked against the old tables (benches/params.py's header): the pump table on one sweep path
+  from one operating point (within 0.032 µA of the four-sweep table), the loop filter in its own
+  deck, the PFD's fine edges by two bisection runs after a 0.5 ns lead, the divider's delay from 10
+  cycles, the ring step run 12 ns at 5 ps. `signoff sim model` at load 6: parameters 310 / 288 /
+  337 s (tt / ss / ff), whole bench 5.4 / 5.0 / 5.9 min; bw_mhz within 0.04 %, pm_deg within 0.10°,
+  cold_lock_us and relock_us identical; the trim fault's copy at tt still reads bw 24.15 MHz.
+  Tried and not taken: fewer ictl levels, other time steps or shorter reading windows for the
+  ring's f(ictl) (fc moved 0.6–1.9 %), reltol 1e-3 there (f moved 0.8 %), 6 ps for the ring step
+  (ss ÷7 −1.3 %).
+- **The PFD's steady probes read otherwise without an aligned cycle** (ss). Cause: in the bisection
+  runs the first probe came straight after rst_n was released; at ss −37.4 ps read near = 0 there
+  but 1 after an aligned cycle, so the early edge moved from −38.6 to −36.2 ps (one 2.5 ps grid
+  step; `benches/params.py --corner ss`, design run). Fix: every PFD run of the parameter bench
+  keeps an aligned cycle before its first probe; the reset width and both near edges then read as
+  in the sign-off run of 49d9ee0 at tt, ss and ff.
+- **A ring step at 2 ns gave another pole and zero at ff.** Cause: at ff ÷7 (band 4, 0.3476 V,
+  −40 °C) the pole and zero nearly cancel, so the fit trades one for the other: 310.5 / 410.7 MHz
+  against 335.4 / 374.4 MHz in the sign-off run (benches/ringstep.py by hand). Fix: the step stays at
+  3 ns (12 ns run at 5 ps: 338.6 / 374.0 MHz).
+- **A ring-step run that stops on a whole number of 4 ps steps aborted** ("timestep too small" at
+  the last point, tt). Fix: the transient stops half a step after the end of the read.
+- **An E-source table bent the pump table's sweep path.** Cause: ngspice smooths a `table` near its
+  corners: the path 0.35 V → vdd → 0 V peaked at 0.6825 V, and the two passes differed by 0.39 µA.
+  Fix: a B source with an exact piecewise-linear expression; the passes agree within 19 nA (tt).

@@ -35,11 +35,11 @@ each with its run.
 | FC-1 the locked run started in lock and never showed a correction | `loop` (benches/pll.py loop → benches/wholeloop.py): the lock point read on a settled window of the transistor oscillator, vctrl bracketed to ≤ 0.2 mV; the locked run started there with 10 ps of error, feedback late; the bench fails unless the error is below half by cycles 9–11 and every feedback period holds 8 ck periods. Run: `loop` at tt, ss and ff (README, results) | built |
 | FC-2 the measurement tests could not tell which cycles a window covers | tests/test_measure.py: a phase step (0 ps for cycles 1–20, +100 ps after) asserting the window means, and feedback at twice the reference rate, which must raise | built |
 | FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
-| FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 72 mode-change runs (the sel edge swept across the ck period of q0's fall, plus the review's failing point at the terminal count, for each of the six changes) and 27 illegal starts, at tt, ss and ff | built |
+| FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 48 mode-change cases (6 sel positions across the ck period of q0's fall plus the review's two at the terminal count, for each of the six changes) in six chained runs, and 27 illegal starts, at tt, ss and ff | built |
 | FC-5 the ring's frequency follows the supply by design | the ring's swing reference and the `supply` bench come with the layout-and-jitter issue | not built yet: ring repair, `supply` bench |
 | FC-6 the level shifter was designed for more swing than the ring gives | the level shifter re-centred and the `duty` bench driven from the ring come with the flow-and-duty issue | not built yet: `duty` bench |
 | FC-7 the `near` window had 4 ps to spare at ss | the window over corners and seeds comes with the flow-and-duty issue; the logic's 40 ps case runs now on the widest measured window (ss parameter file) | part built: the logic case; not built yet: the window repair |
-| FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
+| FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | the equaliser's range and the copy error over 0.1–0.6 V come with the layout-and-jitter issue | not built yet: v2i repair |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
 | FC-11 the ring's range rests on its capacitors spreading against the device corner | the oscillator rows with the passive spread crossed against the process come with the margin report of the layout-and-jitter issue | not built yet: margin report |
