@@ -31,62 +31,78 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-49d9ee0 in a clean clone, 2026-12-21. That run failed: pump_mismatch_seeds at ss was not yet on
-`signoff/pending`, and the planted pump fault's copy timed out at four of six corner-temperatures
-(a 240 s guard on one ngspice run; the two that ran read 150 %, a catch). The commits after it add
-the pending rows, widen that guard to a fail-safe and put the longest benches first; they change no
-circuit and no limit. The last clean-clone run is named under "Run time". Each cell is the worst value at
-that corner; the oscillator and pump rows are judged at −40 and 125 °C at each corner, the others
-at the corner's own temperature. "schematic": transistor netlists, pre-layout, with the
-specification's wire loads; "model": the loop model on parameters the same bench measured on
-transistors at that corner.
+928c45d in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on
+`signoff/pending`; the three planted faults caught). The commits after it change only the
+documents, `signoff/pending` and the two plots. The table is generated from that run's
+`build/signoff/petring/spec/values.csv` by `benches/results_table.py`: each cell is the worst value
+at that corner (the oscillator and pump rows over their −40 and 125 °C runs, the others at the
+corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold value is outside its limit;
+"—" is a corner the row does not run at. The oscillator, pump and divider rows and the locked-loop
+rows (static_phase_error, loop_settled, power) are transistor netlists, pre-layout, with the
+specification's wire loads; loop_bandwidth, phase_margin, cold_lock and relock are the loop model
+(with the RTL in Icarus for the last two) on parameters the same bench measured on transistors at
+that corner; model_agreement sets the model against the transistors; logic_failures is the RTL.
+pump_table_reach, pump_loop_pm, v2i_pole and div_stalls are the project's own rows (FC-8, FC-3,
+the second review, FC-4).
 
-| row | limit | tt | ss | ff | judged on |
-|---|---|---|---|---|---|
-| vco_fmin | ≤ 2.9 GHz | 2.382 | 2.455 | 2.499 | schematic |
-| vco_fmax | ≥ 4.1 GHz | 5.386 | 4.625 | 5.929 | schematic |
-| band_overlap | ≥ 2 % | 6.243 | 4.383 | 8.534 | schematic |
-| divider_headroom | ≥ 10 % | 239.6 | 262.8 | 224.5 | schematic |
-| v2i_pole (project row, second review) | ≥ 200 MHz | 543.0 | 354.1 | 811.8 | schematic |
-| pump_mismatch | ≤ 2 % | 0.171 | 0.846 | 0.112 | schematic |
-| pump_mismatch_seeds | ≤ 2 % | 1.149 | **2.020** (pending) | 1.057 | schematic |
-| pump_loop_pm (project row, FC-3) | ≥ 45° | 74.5 | 84.0 | 62.4 | schematic |
-| div_stalls (project row, FC-4) | 0 | 0 of 99 | 0 of 99 | 0 of 99 | schematic |
-| loop_bandwidth (÷6, ÷7, ÷8) | 10–20 MHz | 15.61, 14.84, 13.98 | 12.64, 10.77, 10.19 | 19.44, 18.13, 16.13 | model |
-| phase_margin (÷6, ÷7, ÷8) | ≥ 55° | 63.9, 64.5, 65.1 | 60.3, 62.8, 63.4 | 62.6, 63.2, 63.9 | model |
-| cold_lock | ≤ 3 µs | 1.659 | 1.843 | 1.659 | model with the RTL |
-| relock (worst of six) | ≤ 1.5 µs | 1.034 | 1.126 | 0.942 | model with the RTL |
-| static_phase_error | ≤ 10 ps | 0.034 | 2.660 | 0.306 | schematic |
-| loop_settled | ≤ 1 ps | 0.156 | 0.204 | 0.243 | schematic |
-| power | ≤ 20 mW | 4.398 | — | — | schematic |
-| model_agreement | ≤ 20 % | 5.17 | 4.14 | 2.30 | both |
-| logic_failures | 0 | 0 (Icarus and Verilator, every case) | | | RTL |
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| vco_fmin | ≤ 2.9 GHz | 2.381 | 2.455 | 2.499 |
+| vco_fmax | ≥ 4.1 GHz | 5.386 | 4.625 | 5.929 |
+| band_overlap | ≥ 2 % | 6.243 | 4.383 | 8.534 |
+| divider_headroom | ≥ 10 % | 239.6 | 262.8 | 224.5 |
+| pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
+| pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
+| reference_spur | ≤ -35 dBc | not measured | not measured | not measured |
+| loop_bandwidth | 10–20 MHz | 15.61, 14.84, 13.98 | 12.64, 10.76, 10.19 | 19.44, 18.13, 16.13 |
+| phase_margin | ≥ 55 deg | 63.92 | 60.25 | 62.57 |
+| cold_lock | ≤ 3 us | 1.659 | 1.843 | 1.659 |
+| relock | ≤ 1.5 us | 1.034 | 1.126 | 0.9419 |
+| random_jitter | ≤ 4 ps | not measured | — | — |
+| static_phase_error | ≤ 10 ps | 0.0144 | 2.696 | 0.3057 |
+| loop_settled | ≤ 1 ps | 0.149 | 0.2128 | 0.2411 |
+| power | ≤ 20 mW | 4.398 | — | — |
+| model_agreement | ≤ 20 % | 5.067 | 4.075 | 2.412 |
+| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
+| duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
+| logic_failures | ≤ 0 | 0 | — | — |
+| logic_setup_slack | ≥ 0 ps | not measured | — | — |
+| logic_hold_slack | ≥ 0 ps | not measured | — | — |
+| logic_violations | ≤ 0 | not measured | — | — |
+| pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
+| pump_loop_pm | ≥ 45 deg | 71.97 | 82.01 | 61.5 |
+| v2i_pole | ≥ 200 MHz | 543 | 354.1 | 811.8 |
+| div_stalls | ≤ 0 | 0 | 0 | 0 |
 
 Not yet measured (pending, with reasons in `signoff/pending`): reference_spur and random_jitter
 (the spur bench and the model's noise part come with the layout-and-jitter issue), the three flow
 rows (the logic's OpenROAD flow), and the stretch rows (supply jitter, duty cycle).
 
 Other figures, each from the run named:
+- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 63.9, 64.5, 65.1°; ss 60.3, 62.7,
+  63.4°; ff 62.6, 63.2, 63.9°.
 - Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 0.846 / 1.030 / 0.934,
   6→7 1.034 / 1.034 / 0.938, 7→8 1.030 / 1.034 / 0.942, 8→7 0.938 / 1.126 / 0.938, 7→6
   0.846 / 0.846 / 0.842, 6→8 0.938 / 1.034 / 0.938. Bands kept at ÷6/÷7/÷8: 2/5/8 tt, 4/7/11 ss,
   2/4/6 ff; trim code = band.
 - FC-8 (`model`, same run, in its log): the model closed from vctrl at vdd relocks in every mode
-  (tt 0.328–0.364 µs).
-- Locked run (`loop`, same run): the 10 ps start falls to +0.28 (tt), −0.31 (ss), −0.44 ps (ff)
-  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3168 V (tt),
-  band 11 at 0.3171 V (ss), band 6 at 0.3711 V (ff). `docs/lock.png`: the same tt run by hand on
-  the same circuits (spe 0.034 ps).
-- DR-5 (`make dr5` at ss, same circuits): C1 started 2 mV high moves spe_ps from 2.660 to 6.661 ps
-  and loop_settled catches it (drift 1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps,
-  not caught (pending `dr5_c1_low_not_caught`).
-- Planted faults (the same run's fault check): `search_highest_not_above.patch` made
-  logic_failures read 2; `trim_against_band.patch` moved bw_mhz to 24.15 (tt ÷6) and 8.47 MHz
-  (ss ÷8), out of 10–20 MHz (its ff run was stopped before it ended); `no_error_amp.patch` read
-  150.8 % (tt 125 °C) and 150.4 % (ss 125 °C), its other four runs timed out (see above).
+  (tt 0.328–0.364 µs, ss 0.402–0.460 µs, ff 0.236–0.278 µs).
+- Locked run (`loop`, same run): the 10 ps start falls to +0.34 (tt), −0.40 (ss), −0.44 ps (ff)
+  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3167 V (tt),
+  band 11 at 0.3172 V (ss), band 6 at 0.3711 V (ff). `docs/lock.png` is drawn from that tt run.
+- Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
+  worst of seeds 1–30 1.42 % (ss); amplifier loop margin at least 61.5° (ff 125 °C).
+- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed): C1
+  started 2 mV high moves spe_ps from 2.660 to 6.661 ps and loop_settled catches it (drift
+  1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not caught (pending
+  `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
+- Planted faults (the same run's fault check, 715 s): `search_highest_not_above.patch` made
+  logic_failures read 2; `trim_against_band.patch` moved bw_mhz to 8.47–30.83 MHz, four of nine
+  values out of 10–20 MHz (worst 30.83 MHz at ff); `no_error_amp.patch` read 148.9–150.8 % at all
+  six corner-temperatures (its table also stops 45–55 mV short of vdd at −40 °C).
 - Model speed: a 3 µs cold start of the model alone runs in 1.0–2.2 s (model/step.py acquire, on
-  a loaded machine); the RTL with the model in Icarus takes 8 s for a cold start and six mode
-  changes (`model` at tt, same run).
+  a loaded machine, measured at the previous stop); the RTL with the model in Icarus takes about
+  8 s for a cold start and six mode changes.
 
 ## What is built, and what is not yet
 
@@ -97,7 +113,8 @@ level wires them with the specification's wire loads. This issue added the calib
 closed around the loop model (`model/`), the model's parameter bench (`benches/params.py`), the
 whole-loop benches started from a phase error and with a reference step (`benches/wholeloop.py`),
 the repairs of the first-cut review (FC-1 to FC-4, FC-8, FC-10) and the loop filter re-tuned for the
-ring's own response (2.05 kΩ, 40 pF, 0.4 pF). Not built yet: the spur, supply and duty benches, the
+ring's own response (2.05 kΩ, 40 pF, 0.4 pF); the pump amplifier's mirror was enlarged after the
+seeded mismatch went over 2 % at ss, and the benches were shortened to fit CI's budget. Not built yet: the spur, supply and duty benches, the
 model's noise part, the logic's OpenROAD flow, the datasheet and the mode-switch timing view, and
 the repairs FC-5, FC-6, FC-7, FC-9, FC-11. Every row and deliverable not met or not built stands in
 `signoff/pending` with its reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and
@@ -128,25 +145,21 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores, each named run:
-- The sign-off run of commit 49d9ee0 by `.ci/run` in a clean clone: pytest 15 s; the sign-off's
-  benches 2,500 s (41.7 min) of wall time, with `make dr5` running beside it on one more core; its
-  fault check (three planted faults, each rerunning its row at every corner) about 20 min more,
-  partly beside another run, so not a clean figure. The whole run therefore took about 62 min, over
-  the 45-minute aim, and not inside the 4 core-hours either: the benches' own wall times add up to
-  about 5.4 core-hours on a loaded machine (pending `ci_time`).
-- Each bench a corner (same run, one core each, under a load of about 9): `step` 20.3 (tt), 21.2
-  (ss), 25.1 (ff) min; `loop` 16.5, 18.4, 26.6 min; `model` 12.5–14 min; `div_modes` 9.7–11.2 min;
-  `vco` about 4 min a temperature; `pump_loop` about 3 min a temperature; `logic` 3.8 min (both
-  simulators); `pump` 1–4 min a temperature; `pump_seeds` under 1 min. The ff whole-loop benches run
-  at a 2 ps step (3 ps aborts there) and are the longest; `loop` at ff is over the 25-minute budget
-  a corner (pending `bench_time_ff_loop`).
-- The longest benches come first in `signoff/petring.toml` so that a run starts them first.
-- The last clean-clone run, `.ci/run` on commit abceccc (the commits after it change only docs and
-  a comment; its figures equal those above to the last digit): pytest 12 s; the sign-off's benches 2,286 s (38.1 min),
-  the first 8 minutes beside two other runs that were then stopped; spec OPEN, 17 of 23 items
-  passed, every failure on `signoff/pending`. Its fault check and verdict: see the closing note of
-  this stop (the run was still in its fault check when this was written).
+Measured on 8 cores: `.ci/run` on commit 928c45d in a clean clone with an empty HOME, under `time`:
+40.8 min of wall time (real 40m49s) and 208.5 min of user CPU (3.5 core-hours; sys 0.9 min).
+Within it: pytest 8 s; the sign-off's benches 1,699 s (28.3 min); the fault check (three planted
+faults, each rerunning its row at every corner) 715 s (11.9 min). On a 2-core machine the same
+CPU would take about 1 h 45 min.
+
+Each bench a corner in that run (one core each, the machine loaded with up to 8 benches): `step`
+12.7 (tt), 12.3 (ss), 17.7 (ff) min; `loop` 11.6, 10.9, 16.0 min; `model` 7.3, 6.7, 7.8 min;
+`div_modes` 4.1, 3.9, 3.4 min; `vco` 3.2–3.7 min a temperature; `pump_loop` 1.5–2.4 min a
+temperature; `pump` 1.7–2.5 min a temperature; `pump_seeds` 31–40 s; `logic` 3.0 min (both
+simulators). The ff whole-loop benches run at a 2 ps step (3 ps stops there) and are the longest.
+What made the run shorter than the 69 min and 4.6 core-hours of commit 49d9ee0's: ngspice's KLU
+solver and a lock-point search that starts at the last lock point (whole-loop benches), the
+parameter bench in half the time, and the divider's mode changes chained on a running divider
+(`docs/design-notes.md`, "Whole loop and benches", "model", "ls and div").
 
 ## Layout
 

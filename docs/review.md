@@ -14,7 +14,7 @@ each with its run.
 | DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 %; `vco` overlap_pct for every pair. The logic keeps the nearest band (never the highest not above). cocotb cases (`logic`, Icarus and Verilator): `dr2_target_sweep_ss` (11 targets across one band step of the ss table), `dr2_just_above_tt`, `search_sweep_tt`, `search_coarse_slip_tt`; `model` cold start at ss. Planted fault `tests/faults/search_highest_not_above.patch` fails `logic_failures` | built |
 | DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic re-runs the whole search from mid-scale on every mode write; cocotb cases `dr3_six_eight_ss` and `mode_changes_tt/ss/ff`; `model` relock_us for all six changes at every corner | built |
 | DR-4 lock flag without phase; stopped fb read as locked | `pfd`'s `near`; the logic's lock needs `near` for 16 consecutive samples and a right count; the count window has a time-out, a missing count reads 0. cocotb cases `dr4_offset_40ps` (on the widest measured window, ±39 ps at ss), `dr4_fb_stops` (lol within 1 µs), `fb_stop_restart`; the cold-start cases check the model's true phase error when lock rises | built |
-| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2, on commit 49d9ee0's circuits): spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps with drift 0.846 ps: not caught) | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`) |
+| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2, on commit 49d9ee0's circuits): spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps of spe_ps, +4.17 ps of the signed mean, with drift 0.846 ps: not caught); not rerun since the pump's mirror changed (spe_ps at ss 2.660 → 2.696 ps in the sign-off run of commit 928c45d). Analysis (docs/design-notes.md, "Whole loop and benches"; benches/dr5_model.py): drift/move over 40 cycles is e^(10 Tref/τ) − 1, so loop_settled flags every move over 1 ps only with the slow root under 28.9 ns, against about 80–110 ns at ss | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`) |
 | DR-6 model tables stopped at 0.2–0.5 V | the `model` bench measures f(band, vctrl) and the pump table from 0 to vdd at its corner (benches/params.py); the model clamps to the measured curves (model/params.py). The `model` cold start runs on them; a transistor closing run started 1 ns off has not been run | part built: tables, model; not run: the 1 ns transistor closing run |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
 | DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot come with the model's noise part | part built: filter; not built yet: noise model |
