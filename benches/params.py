@@ -144,7 +144,7 @@ IREV_MAX = 0.5e-6        # A: a pump current the wrong way at a rail, up to this
 # the sweep's points. Design runs against the sign-off run of commit 49d9ee0 (its four sweeps):
 # tt 27.5 s against 141 s there (a loaded machine), every point within 0.032 uA of it; ff at
 # -40 C (where a single sweep 0 -> vdd once failed near vdd) 31.0 s, within 0.010 uA.
-PUMP_START = 0.35
+PUMP_START = pump.MID      # V, where benches/pump.py's sweep starts too
 PUMP_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=500
 """
 # The stretch 0.35 V..vdd is passed twice (up, then down): the two readings of Iup agreed within
@@ -300,25 +300,32 @@ def lf_impedance(r, c1, c2, f):
     return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
 
 
-def measure_codes(hdr, cells, vdd, wd):
-    """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
-    vout = round(vdd / 2, 5)
+def measure_lf(hdr, cells, wd):
+    """The loop filter's R, C1, C2 as ngspice sets them at this corner (its res_scale and
+    cap_scale), checked against the instance's own AC impedance (which catches any element the
+    names miss). Returns ({"r_ohm", "c1_f", "c2_f"}, the largest relative impedance error)."""
     lf_log = spice.run(lf_deck(hdr, cells), wd, "lf", timeout=TIMEOUT)
-    log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", timeout=TIMEOUT)
     vals = {}
-    for key, name in (("r", "resistance"), ("c1", "capacitance"), ("c2", "capacitance")):
-        elem = {"r": "r.xlf.r1", "c1": "c.xlf.c1", "c2": "c.xlf.c2"}[key]
+    for key, elem, name in (("r_ohm", "r.xlf.r1", "resistance"), ("c1_f", "c.xlf.c1", "capacitance"),
+                            ("c2_f", "c.xlf.c2", "capacitance")):
         m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(elem), name), lf_log, re.I)
         if not m:
             raise RuntimeError(f"params: lf {elem} not printed by ngspice")
         vals[key] = float(m.group(1))
-    # the values against the instance's own impedance (catches any element the names miss)
-    d = np.loadtxt(wd / "lf_ac.dat", ndmin=2)
+    d = np.loadtxt(Path(wd) / "lf_ac.dat", ndmin=2)
     f, z = d[:, 0], d[:, 1] + 1j * d[:, 2]
-    zm = lf_impedance(vals["r"], vals["c1"], vals["c2"], f)
+    zm = lf_impedance(vals["r_ohm"], vals["c1_f"], vals["c2_f"], f)
     err = float(np.max(np.abs(z / zm - 1)))
     if err > 1e-3:
         raise RuntimeError(f"params: lf impedance differs from R, C1, C2 by {err * 100:.2f} %")
+    return vals, err
+
+
+def measure_codes(hdr, cells, vdd, wd):
+    """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
+    vout = round(vdd / 2, 5)
+    lf, err = measure_lf(hdr, cells, wd)
+    log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", timeout=TIMEOUT)
     fig = spice.figures(log)
     icp, vmids = [], []
     for code in CODES:
@@ -336,7 +343,7 @@ def measure_codes(hdr, cells, vdd, wd):
         vmids.append(vmid)
     if np.ptp(vmids) > 1e-4:
         raise RuntimeError("params: vmid moves with the trim code")
-    return {"r_ohm": vals["r"], "c1_f": vals["c1"], "c2_f": vals["c2"]}, icp, float(np.mean(vmids)), err
+    return lf, icp, float(np.mean(vmids)), err
 
 
 # ---- pfd: reset pulse and near window ----

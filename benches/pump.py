@@ -112,14 +112,14 @@ def sweep_parts(vdd: float) -> list[tuple[str, float, float, float]]:
             ("xlo", CORE[0], 0.0, -STEP), ("xhi", CORE[1], vdd, STEP)]
 
 
-def dc_deck(header: str, cells: str, vdd: float, only: tuple[str, ...] = ("lo", "hi", "xlo", "xhi")) -> str:
-    """The bench deck: the parts of the sweep named in `only` (lo, hi: the row's range; xlo, xhi:
-    the rest of 0 to vdd), each part starting where the one before it ended."""
+def dc_deck(header: str, cells: str, vdd: float) -> str:
+    """The bench deck: the four parts of the sweep (lo, hi: the row's range; xlo, xhi: the rest of
+    0 to vdd), each part starting where the one before it ended."""
     vecs = "i(vo1) i(vo2)"
     # sweeps out from the middle of the range, the row's range first (a single sweep 0 -> vdd
     # failed to converge near vdd at -40 C)
     sweep = "".join(f"dc vsw {a:.4f} {b:.4f} {st:g}\nwrdata pump_raw_{n}.dat {vecs}\n"
-                    for n, a, b, st in sweep_parts(vdd) if n in only)
+                    for n, a, b, st in sweep_parts(vdd))
     return header + cells + f"""
 * ---- pump bench: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second ----
 {OPTIONS}vdd vdd 0 {vdd}

@@ -63,7 +63,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -507,24 +506,11 @@ def div_delay(ck_edges, fb_edges):
     return float(np.median(d))
 
 
-LF_ELEMS = {"r_ohm": ("r.xlf.r1", "resistance"), "c1_f": ("c.xlf.c1", "capacitance"),
-            "c2_f": ("c.xlf.c2", "capacitance")}
-
-
 def lf_values(hdr, cells, wd):
-    """R, C1, C2 of the lf instance as ngspice sets them at this corner (res_scale, cap_scale)."""
-    d = "\n".join(["petring lf values", hdr, cells, "ilf 0 lfo dc 0", "xlf lfo 0 lf",
-                    "rlfdc lfo 0 1e12", ".control", "op",
-                    "print " + " ".join(f"@{e}[{q}]" for e, q in LF_ELEMS.values()),
-                    ".endc", ".end"]) + "\n"
-    log = spice.run(d, wd / "lf", "lf", timeout=TIMEOUT)
-    out = {}
-    for key, (e, q) in LF_ELEMS.items():
-        m = re.search(r"@%s\[%s\]\s*=\s*([-+0-9.eE]+)" % (re.escape(e), q), log, re.I)
-        if not m:
-            raise RuntimeError(f"wholeloop: lf {e} not printed by ngspice")
-        out[key] = float(m.group(1))
-    return out
+    """R, C1, C2 of the lf instance as ngspice sets them at this corner (res_scale, cap_scale),
+    checked against its AC impedance: benches/params.py's measurement."""
+    import params
+    return params.measure_lf(hdr, cells, wd / "lf")[0]
 
 
 def pump_table(hdr, cells, vdd, wd):
