@@ -31,9 +31,10 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-928c45d in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on
+a6d4dc1 in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on
 `signoff/pending`; the three planted faults caught). The commits after it change only the
-documents, `signoff/pending` and the two plots. The table is generated from that run's
+documents. The run before it, on commit 928c45d (before the review's refactoring of the loop
+filter's measurement), gave the same table to the last digit and drew the two plots. The table is generated from that run's
 `build/signoff/petring/spec/values.csv` by `benches/results_table.py`: each cell is the worst value
 at that corner (the oscillator and pump rows over their −40 and 125 °C runs, the others at the
 corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold value is outside its limit;
@@ -89,14 +90,15 @@ Other figures, each from the run named:
   (tt 0.328–0.364 µs, ss 0.402–0.460 µs, ff 0.236–0.278 µs).
 - Locked run (`loop`, same run): the 10 ps start falls to +0.34 (tt), −0.40 (ss), −0.44 ps (ff)
   by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3167 V (tt),
-  band 11 at 0.3172 V (ss), band 6 at 0.3711 V (ff). `docs/lock.png` is drawn from that tt run.
+  band 11 at 0.3172 V (ss), band 6 at 0.3711 V (ff). `docs/lock.png` is drawn from the tt run of
+  commit 928c45d (the same lock point and errors).
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
   worst of seeds 1–30 1.42 % (ss); amplifier loop margin at least 61.5° (ff 125 °C).
 - DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed): C1
   started 2 mV high moves spe_ps from 2.660 to 6.661 ps and loop_settled catches it (drift
   1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not caught (pending
   `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
-- Planted faults (the same run's fault check, 715 s): `search_highest_not_above.patch` made
+- Planted faults (the same run's fault check, 704 s): `search_highest_not_above.patch` made
   logic_failures read 2; `trim_against_band.patch` moved bw_mhz to 8.47–30.83 MHz, four of nine
   values out of 10–20 MHz (worst 30.83 MHz at ff); `no_error_amp.patch` read 148.9–150.8 % at all
   six corner-temperatures (its table also stops 45–55 mV short of vdd at −40 °C).
@@ -145,17 +147,19 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 928c45d in a clean clone with an empty HOME, under `time`:
-40.8 min of wall time (real 40m49s) and 208.5 min of user CPU (3.5 core-hours; sys 0.9 min).
-Within it: pytest 8 s; the sign-off's benches 1,699 s (28.3 min); the fault check (three planted
-faults, each rerunning its row at every corner) 715 s (11.9 min). On a 2-core machine the same
-CPU would take about 1 h 45 min.
+Measured on 8 cores: `.ci/run` on commit a6d4dc1 in a clean clone with an empty HOME, under `time`:
+34.9 min of wall time (real 34m56s) and 180.9 min of user CPU (3.0 core-hours; sys 0.8 min).
+Within it: pytest 9 s; the sign-off's benches 1,359 s (22.7 min); the fault check (three planted
+faults, each rerunning its row at every corner) 704 s (11.7 min). On a 2-core machine the same
+CPU would take about 1.5 h. The run before it (commit 928c45d, the machine busier at its start)
+took 40.8 min and 3.5 core-hours.
 
-Each bench a corner in that run (one core each, the machine loaded with up to 8 benches): `step`
-12.7 (tt), 12.3 (ss), 17.7 (ff) min; `loop` 11.6, 10.9, 16.0 min; `model` 7.3, 6.7, 7.8 min;
-`div_modes` 4.1, 3.9, 3.4 min; `vco` 3.2–3.7 min a temperature; `pump_loop` 1.5–2.4 min a
-temperature; `pump` 1.7–2.5 min a temperature; `pump_seeds` 31–40 s; `logic` 3.0 min (both
-simulators). The ff whole-loop benches run at a 2 ps step (3 ps stops there) and are the longest.
+Each bench a corner in the run of a6d4dc1 (one core each, the machine loaded with up to 8
+benches): `step` 10.9 (tt), 10.5 (ss), 13.4 (ff) min; `loop` 9.1, 9.5, 13.1 min; `model` 6.5,
+5.7, 6.4 min; `div_modes` 3.0, 2.7, 3.0 min; `vco` 2.9–3.2 min a temperature; `pump_loop`
+1.4–2.4 min a temperature; `pump` 1.4–2.2 min a temperature; `pump_seeds` under 1 min; `logic`
+2.4 min (both simulators). The ff whole-loop benches run at a 2 ps step (3 ps stops there) and are
+the longest.
 What made the run shorter than the 69 min and 4.6 core-hours of commit 49d9ee0's: ngspice's KLU
 solver and a lock-point search that starts at the last lock point (whole-loop benches), the
 parameter bench in half the time, and the divider's mode changes chained on a running divider

@@ -48,6 +48,8 @@ them; run folders were local and are not kept. The block files carry the reasons
   With the parameter bench and div_modes shortened too (below) and the pump fault's copy no longer
   failing: `.ci/run` on commit 928c45d in a clean clone took 40.8 min and 3.5 core-hours of CPU
   (benches 28.3 min, fault check 11.9 min; `step` at ff the longest bench, 17.7 min).
+  Again on commit a6d4dc1 (a quieter machine): 34.9 min and 3.0 core-hours (benches 22.7 min,
+  fault check 11.7 min; `step` at ff 13.4 min).
 - **The lock point at ss was read while the ring was still settling** (FC-1; a 4–7 ns window,
   halves 158 ppm apart). Cause: the ring settles after its kick with a time constant of about 2 ns
   at ss 125 °C (20 ns run: within 20 ppm from 8 ns on). Fix: bracket windows from 8 ns; the bench
