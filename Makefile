@@ -5,7 +5,8 @@
 #   make sim BENCH=vco CORNER=ss   one bench at one corner through signoff
 #   make tuning                    docs/tuning.png from the oscillator bench at typical
 #   make beh                       the behavioural loop around the real loop filter
-#   make wire-report               docs/wire-report.md: margins at tt with pump and ring wires doubled
+#   make wire-report               docs/wire-report.md: every row at every corner with the pump's and
+#                                  ring's wires doubled, and FC-11's crossed passive spread (recorded, not in CI)
 #   make dr5                       the design review's DR-5 run: loop at ss with C1 started +-2 mV off
 #   make cases                     tests/cases/params_*.json: the model's parameters at tt, ss, ff
 # Every Python run, the benches that signoff starts included, uses build/venv (FC-10).
@@ -17,7 +18,11 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/petring.sim.$(1)/spec/$(1)/tt
 
-WIRE_BENCHES := vco pump
+# every bench with corners (the logic's has none and no wire reaches it)
+WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_modes
+# the drawn-wire run the report compares against: a `signoff run` of the same commit (its folder),
+# or, when missing, the same benches run here
+WIRE_NOMINAL ?= build/wire1
 
 .PHONY: lock test pytest signoff sim tuning beh setup wire-report dr5 cases
 
@@ -53,9 +58,13 @@ beh:
 	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp
 
 wire-report: setup
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --out build/wire1
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt --at wire_pump=2 --at wire_ring=2 --out build/wire2
-	$(PY) benches/wire_report.py build/wire1 build/wire2 "commit $$(git rev-parse --short HEAD)" > docs/wire-report.md
+	test -f $(WIRE_NOMINAL)/spec/values.csv || signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --out $(WIRE_NOMINAL)
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_pump=2 --at wire_ring=2 --out build/wire2
+	signoff sim $(CONFIG) vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/fc11_ss
+	signoff sim $(CONFIG) vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/fc11_ff
+	$(PY) benches/wire_report.py $(WIRE_NOMINAL) build/wire2 \
+	  "Made by make wire-report at commit $$(git rev-parse --short HEAD)." \
+	  "ss with R and C -20 %=build/fc11_ss" "ff with R and C +20 %=build/fc11_ff" > docs/wire-report.md
 
 # DR-5 (design review): one lock point at ss, then the locked run with C1 started 0, +2 and -2 mV off;
 # prints spe_ps of each and its move (recorded in docs/review.md)

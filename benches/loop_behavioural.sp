@@ -1,5 +1,5 @@
 petring behavioural loop: ideal PFD, pump, oscillator and divider around the real loop filter
-* Runs the real loop filter of spice/lf.sp (R 2.05 kOhm, C1 40 pF, C2 0.4 pF since the filter was
+* Runs the real loop filter of spice/lf.sp (R 2.1 kOhm, C1 40 pF, C2 0.4 pF since the filter was
 * re-tuned for the ring's own response; the plan had 2.4 kOhm, 25 pF, 1 pF) with Icp 200 uA,
 * Kvco 1.4 GHz/V, N 8, fref 500 MHz. The oscillator starts 200 MHz (5 %) below
 * 4.0 GHz at vctrl = 0.35 V, so the loop must pull in and settle. Run: make beh (from build/beh).

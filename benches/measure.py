@@ -134,17 +134,24 @@ def spur_dbc(ripple_amplitude_v, kvco_hz_per_v, fref_hz):
     return 20 * np.log10(beta / 2)
 
 
-def tone_amplitude(t, v, f, t0, t1):
-    """Amplitude of the component of v at frequency f over [t0, t1] (whole periods), by projection."""
+def tone_amplitude(t, v, f, t0, t1, per_period=64):
+    """Amplitude of the component of v at frequency f over [t0, t1] (whole periods), by projection.
+
+    v is first interpolated on a uniform grid over exactly the whole periods (per_period points a
+    period) and its mean taken out: projected on the simulator's own time points, the window's ends
+    fall between samples and a large mean leaks into the tone (a 10 mV sine on 0.7 V read 10.21 mV).
+    """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
-    n = int(np.floor((t1 - t0) * f))
+    n = int(np.floor((t1 - t0) * f * (1 + 1e-9)))
     if n < 1:
         raise ValueError("window shorter than one period")
-    t1 = t0 + n / f
-    m = (t >= t0) & (t <= t1)
-    tt, vv = t[m], v[m]
+    if t0 < t[0] or t0 + n / f > t[-1] * (1 + 1e-12):
+        raise ValueError("window outside the waveform")
+    tt = t0 + np.arange(n * per_period) / (per_period * f)
+    vv = np.interp(tt, t, v)
+    vv = vv - vv.mean()
     w = 2 * np.pi * f
-    c = np.trapezoid(vv * np.cos(w * tt), tt) * 2 / (t1 - t0)
-    s = np.trapezoid(vv * np.sin(w * tt), tt) * 2 / (t1 - t0)
+    c = 2 * np.mean(vv * np.cos(w * tt))
+    s = 2 * np.mean(vv * np.sin(w * tt))
     return float(np.hypot(c, s))

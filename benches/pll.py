@@ -3,8 +3,10 @@
     python3 benches/pll.py model   block parameters measured at the corner (benches/params.py), the
                                    small-signal loop after trim for each mode (model/linear.py), and
                                    the RTL closed around the model in Icarus through cocotb
-                                   (benches/logic.py): bw_mhz, pm_deg (each mode), cold_lock_us,
-                                   relock_us (each of the six mode changes)
+                                   (benches/logic.py), and the random-jitter sources at /8's lock
+                                   point through the loop (benches/noise.py, model/noise.py):
+                                   bw_mhz, pm_deg (each mode), cold_lock_us, relock_us (each of the
+                                   six mode changes), rj_ps
     python3 benches/pll.py loop    the whole transistor deck at divide-by-8, started at the lock point
                                    with 10 ps of phase error (benches/wholeloop.py): spe_ps,
                                    spe_drift_ps, power_mw
@@ -65,13 +67,22 @@ def bench_model(corner, wd):
     t2 = time.time()
     cl = logic.closed_loop(wd / "params.json", wd / "closed_loop")
     t3 = time.time()
+    # random jitter: the ring's ISF and the blocks' .noise at /8's lock point (benches/noise.py),
+    # through the loop (model/noise.py)
+    import noise
+    from model import noise as model_noise
+    rj = model_noise.jitter(p, noise.measure(corner, wd / "noise", p))
+    for line in model_noise.report(rj):
+        info(line)
+    t4 = time.time()
     info(f"run time: parameters {t1 - t0:.0f} s, small-signal and FC-8 runs {t2 - t1:.0f} s, "
-         f"RTL with the model in Icarus {t3 - t2:.0f} s")
+         f"RTL with the model in Icarus {t3 - t2:.0f} s, noise sources {t4 - t3:.0f} s")
     for f in figs:
         print(f"bw_mhz = {f['bw_hz'] / 1e6:.4f}")
     for f in figs:
         print(f"pm_deg = {f['pm_deg']:.3f}")
     print(f"cold_lock_us = {cl['cold_lock_s'] * 1e6:.4f}")
+    print(f"rj_ps = {rj['total_ps']:.4f}")
     for change, t in cl["relock_s"].items():
         info(f"relock {change}: {t * 1e6:.4f} us")
     for t in cl["relock_s"].values():

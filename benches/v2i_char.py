@@ -8,6 +8,11 @@ diode) when --load ring, or into a voltage source (0.40 V by default, --vload).
 
 dc   : .dc of vctrl from 0 to vdd for bands 0..15; writes /work/scratch/v2i_ictl_<corner>_<temp>.txt
        (columns vctrl, then ictl of band 0..15, amperes) and prints slope, linearity and overhead.
+copy : copy_error_pct (bias + v2i + ring, as the vco bench): v2i_copy_pct, the worst |copy error|
+       over vctrl 0.1-0.6 V, bands 0/8/15.
+supply: supply_sens: ictl's move in %/% of vdd over vdd +-5 % at fixed vctrl 0.1..0.6 V and band
+       0/8/15, the worst: supply_v2i_pct_per_pct with an ideal 10 uA sink on ndac (the V-to-I
+       alone), supply_pct_per_pct with the bias block.
 rout : ictl at the output held at 0.30, 0.40, 0.45 V (voltage-source load), bands 0 and 15.
 ac   : small-signal vctrl -> ictl (band 8, vctrl 0.2 / 0.35 / 0.5 V): -3 dB frequency, phase at 14 MHz.
 tran : band step 7 -> 8 at t0, (a) settle = 0 throughout, (b) settle = 1 until t0 + 0.2 us,
@@ -25,7 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-RUNS = Path("/tmp/runs/v2i2")
+RUNS = Path("/tmp/runs/v2i")
 SCRATCH = Path("/work/scratch")
 R0_NOM = 1.6e3                              # spice/v2i.sp: R0 = 1.6 kOhm x res_scale
 
@@ -70,12 +75,12 @@ def deck_top(corner, temp, load, vload, extra_cells=()):
 def run_dc(corner, temp, load, vload, wd):
     vdd = spice.vdd(corner)
     d = deck_top(corner, temp, load, vload)
-    d += ".control\nsave i(vmeas) i(vsup) v(xv.vr) v(xv.b) v(ictlx) v(xv.g) v(xv.gc)\n"
+    d += ".control\nsave i(vmeas) i(vsup) v(xv.vr) v(xv.b) v(ictlx) v(xv.g) v(xv.gc) v(xv.a)\n"
     for band in range(16):
         for k, b in enumerate(bits(band)):
             d += f"alter vb{k} dc={b * vdd}\n"
         d += f"dc vctl 0 {vdd:.4f} 0.005\n"
-        d += f"wrdata band{band}.txt i(vmeas) i(vsup) v(xv.vr) v(xv.b) v(ictlx) v(xv.g) v(xv.gc)\n"
+        d += f"wrdata band{band}.txt i(vmeas) i(vsup) v(xv.vr) v(xv.b) v(ictlx) v(xv.g) v(xv.gc) v(xv.a)\n"
     d += ".endc\n.end\n"
     spice.run(d, wd, "dc")
     data = [np.loadtxt(wd / f"band{b}.txt") for b in range(16)]
@@ -83,7 +88,7 @@ def run_dc(corner, temp, load, vload, wd):
     ictl = np.column_stack([a[:, 1] for a in data])
     isup = np.column_stack([-a[:, 3] for a in data])
     vr = np.column_stack([a[:, 5] for a in data])
-    vb = np.column_stack([a[:, 7] for a in data])
+    vb = np.column_stack([a[:, 7] - a[:, 15] for a in data])      # V(b) - V(a): the equaliser's error
     return v, ictl, isup, vr, vb
 
 
@@ -112,7 +117,7 @@ def report_dc(corner, temp, load, v, ictl, isup, vr, vb):
     out["istep_max_ua"] = max(steps) * 1e6
     out["ibase_ua"] = (i(0.35, 0) - 0.35 / r0) * 1e6
     out["vr_err_mv_max_0p1_0p6"] = 1e3 * float(np.max(np.abs(vr[m, 8] - v[m])))
-    out["vb_minus_vr_mv_at_0p6"] = 1e3 * float(np.interp(0.6, v, vb[:, 8] - vr[:, 8]))
+    out["vb_minus_va_mv_max_0p1_0p6"] = 1e3 * float(np.max(np.abs(vb[m, :])))
     # overhead: supply current that does not leave as ictl (R0 branch, amplifiers, reference diode)
     over = (isup - ictl) * vdd
     out["overhead_uw_max"] = float(np.max(over[v <= 0.6 + 1e-9])) * 1e6
@@ -231,13 +236,126 @@ def run_tran(corner, temp, wd, load, vload):
     return out
 
 
+# ---- copy error and supply sensitivity: bias + v2i + ring, as the vco bench wires them ----
+
+COPY_BANDS = (0, 8, 15)
+COPY_LO, COPY_HI, COPY_STEP = 0.1, 0.6, 0.01
+
+
+def ring_deck(hdr, cells, vdd, bias=True):
+    """bias (ideal 10 uA iref), v2i and the ring's input, as benches/vco.py's dc deck wires them.
+
+    With bias=False the bias block is left out and an ideal 10 uA sink stands on ndac.
+    The ring sits behind the ammeter vmeas: i(vmeas) = ictl. The supply is `vsup` (alterable).
+    """
+    lines = ["petring v2i bench: output copy and supply sensitivity", hdr, cells, f"vsup vdd 0 {vdd}"]
+    if bias:
+        lines += ["iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
+                  "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
+                  "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
+                  "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2"]
+    else:
+        lines += ["ib ndac 0 10u"]
+    lines += ["vsettle settle 0 0", "vctl vctrl 0 0",
+              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
+              "xv vctrl b0 b1 b2 b3 ndac settle ictl vdd 0 v2i",
+              "vmeas ictl ictl_r 0",
+              "xring ictl_r outp outn vdd 0 ring",
+              ".options reltol=1e-5 abstol=1e-10 rshunt=1e9"]
+    return lines
+
+
+def copy_sweep(hdr, cells, vdd, wd, bands=COPY_BANDS):
+    """One ngspice run: vctrl 0.1 to 0.6 V in 10 mV steps at each band; per band an array with
+    columns vctrl, I(R0), I(out), ictl, V(vr), V(ictl), all currents positive (A)."""
+    lines = ring_deck(hdr, cells, vdd) + [
+        ".control",
+        "save i(vmeas) @n.xv.nmpc2[ids] @r.xv.r0[i] v(xv.vr) v(ictl)",
+        "print @n.xv.nmpc2[m]"]
+    for b in bands:
+        for k, bit in enumerate(bits(b)):
+            lines.append(f"alter vb{k} dc={vdd if bit else 0}")
+        lines.append(f"dc vctl {COPY_LO} {COPY_HI + 1e-6} {COPY_STEP}")
+        lines.append(f"wrdata copy_b{b}.txt @r.xv.r0[i] @n.xv.nmpc2[ids] i(vmeas) v(xv.vr) v(ictl)")
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", wd, "copy")
+    m = spice.figures(log).get("@n.xv.nmpc2[m]")
+    if m is None:                    # the figure regex does not take '@' names: read it by hand
+        for line in log.splitlines():
+            if line.strip().startswith("@n.xv.nmpc2[m]"):
+                m = float(line.split("=")[1])
+    if m is None:
+        raise spice.SimError(f"{wd}: the output device's multiplier was not printed")
+    out = {}
+    for b in bands:
+        a = np.loadtxt(wd / f"copy_b{b}.txt")
+        out[b] = np.column_stack([a[:, 0], np.abs(a[:, 1]), m * np.abs(a[:, 3]), np.abs(a[:, 5]),
+                                  a[:, 7], a[:, 9]])
+    return out
+
+
+def copy_error_pct(hdr, cells, vdd, wd) -> float:
+    """Worst |copy error| of the V-to-I in % over vctrl 0.1 to 0.6 V, bands 0, 8 and 15.
+
+    Copy error = (I_out - I_R0) / I_R0, where I_R0 is the current in R0 (the one MP1 forces) and
+    I_out the V-to-I's output current into ictl: the current of its output device MPc2, that is
+    ictl with the DAC's share taken out. The ring's input is the load (cells must hold bias, v2i
+    and ring, as the vco bench's do). One ngspice run in wd, 1 to 5 s.
+    """
+    sw = copy_sweep(hdr, cells, vdd, Path(wd))
+    return max(float(np.max(np.abs(a[:, 2] / a[:, 1] - 1))) * 100 for a in sw.values())
+
+
+def supply_sens(hdr, cells, vdd, wd, bias=True, bands=COPY_BANDS, points=(0.1, 0.2, 0.3, 0.4, 0.5, 0.6),
+                rel=0.05):
+    """ictl's supply sensitivity in %/% of vdd at fixed vctrl (a source from vss) and band, one run.
+
+    The band pins, bias_en and the pump code pin follow vdd (VCVS); for each band and vctrl point a
+    .dc of vdd from (1 - rel) to (1 + rel) x nominal in 5 steps; S = (ictl(+) - ictl(-)) / ictl(0) / (2 rel).
+    Returns ({band: S at each point}, {band: (S_out, S_dac)}), where S_out is the part of ictl's move
+    carried by the V-to-I's output device (MPc2) and S_dac the rest (the DAC's). bias=False puts an
+    ideal 10 uA sink on ndac in place of the bias block: the V-to-I's own dependence alone.
+    """
+    lines = ring_deck(hdr, cells, vdd, bias=bias)
+    subst = {f"vb{k} b{k} 0 0": f"eb{k} b{k} 0 vdd 0 0" for k in range(4)}
+    subst.update({f"ven bias_en 0 {vdd}": "een bias_en 0 vdd 0 1", f"vi3 icp3 0 {vdd}": "ei3 icp3 0 vdd 0 1"})
+    lines = [subst.get(l, l) for l in lines]
+    lines += [".control", "save i(vmeas) @n.xv.nmpc2[ids]", "print @n.xv.nmpc2[m]"]
+    for b in bands:
+        for k, bit in enumerate(bits(b)):
+            lines.append(f"alter eb{k} gain={bit}")
+        for j, v in enumerate(points):
+            lines.append(f"alter vctl dc={v}")
+            lines.append(f"dc vsup {vdd * (1 - rel):.6f} {vdd * (1 + rel) + 1e-7:.6f} {vdd * rel / 2:.6f}")
+            lines.append(f"wrdata sup_b{b}_{j}.txt i(vmeas) @n.xv.nmpc2[ids]")
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", wd, "supply")
+    m = [float(l.split("=")[1]) for l in log.splitlines() if l.strip().startswith("@n.xv.nmpc2[m]")]
+    if not m:
+        raise spice.SimError(f"{wd}: the output device's multiplier was not printed")
+    out, split = {}, {}
+    for b in bands:
+        s_all, s_out, s_dac = [], [], []
+        for j in range(len(points)):
+            a = np.loadtxt(wd / f"sup_b{b}_{j}.txt")
+            if a.shape[0] != 5:
+                raise spice.SimError(f"{wd}: vdd sweep of band {b} point {j} has {a.shape[0]} rows, not 5")
+            i, c = np.abs(a[:, 1]), m[0] * np.abs(a[:, 3])
+            s_all.append((i[-1] - i[0]) / i[2] / (2 * rel))
+            s_out.append((c[-1] - c[0]) / i[2] / (2 * rel))
+            s_dac.append(((i[-1] - c[-1]) - (i[0] - c[0])) / i[2] / (2 * rel))
+        out[b] = np.array(s_all)
+        split[b] = (np.array(s_out), np.array(s_dac))
+    return out, split
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--load", choices=["ring", "v"], default=None)
     ap.add_argument("--vload", type=float, default=0.40)
-    ap.add_argument("--what", default="dc,rout,ac,tran")
+    ap.add_argument("--what", default="dc,rout,ac,tran,copy,supply")
     a = ap.parse_args()
     temp = a.temp if a.temp is not None else spice.corners()[a.corner]["temp"]
     load = a.load or ("ring" if (spice.ROOT / "spice" / "ring.sp").exists() else "v")
@@ -260,6 +378,14 @@ def main():
         figs.update(run_ac(a.corner, temp, load, a.vload, wd / "ac"))
     if "tran" in what:
         figs.update(run_tran(a.corner, temp, wd / "tran", "diode" if load == "ring" else "v", a.vload))
+    if "copy" in what or "supply" in what:
+        hdr, cells, vdd = spice.header(a.corner, temp), spice.cells(["bias", "v2i", "ring"]), spice.vdd(a.corner)
+        if "copy" in what:
+            figs["v2i_copy_pct"] = copy_error_pct(hdr, cells, vdd, wd / "copy")
+        if "supply" in what:
+            for key, bias in (("supply_v2i_pct_per_pct", False), ("supply_pct_per_pct", True)):
+                sens, _ = supply_sens(hdr, cells, vdd, wd / f"supply_{int(bias)}", bias=bias)
+                figs[key] = max(float(np.max(np.abs(x))) for x in sens.values())
     for k, val in figs.items():
         print(f"{k} = {val:.6g}")
 

@@ -6,17 +6,25 @@ The frequency against control voltage of every band is measured in two transisto
     The ring's input is an NMOS diode, so its DC operating point carries the same current as when
     it oscillates.
  2. Transient: the ring with the level shifter as its load, fed by an ideal current source stepped
-    through levels that span every ictl of run 1; the ring's frequency f(ictl) from both zero
-    crossings of outp - outn over the last part of each step.
+    through levels that span every ictl of run 1 (6 ns each, the first held twice); the ring's
+    frequency f(ictl) from both zero crossings of outp - outn over the last 3 ns of each step.
 f(band, vctrl) = f(ictl(band, vctrl)), interpolated on the monotonic f(ictl). Rows are judged over
 vctrl 0.2 to 0.5 V; the table goes 0 to vdd (DR-6) and is written to vco_table.csv in the run folder.
  3. Divider headroom (DR-10): the highest frequency at which ls and div divide right in every mode,
     against the ring's highest frequency (band 15, vctrl = vdd).
  4. The V-to-I pole (second review, case 1): AC from vctrl to ictl into the ring, band 8, at vctrl
     0.2, 0.35 and 0.5 V; the lowest -3 dB frequency. The loop model takes it into the phase margin.
+ 5. The V-to-I's copy (FC-9): benches/v2i_char.copy_error_pct, the worst |copy error| over vctrl
+    0.1 to 0.6 V at bands 0, 8 and 15 (the output device's current against the current in R0).
+ 6. Supply sensitivity (FC-5): bias, v2i and ring with the level shifter as load, every block on one
+    vdd, vctrl held at 0.35 V from vss (the loop filter is to vss), the reference current ideal; one
+    transient a supply at vdd x 1, 0.95 and 1.05, f from both zero crossings of outp - outn over
+    SUP_READ after SUP_SETTLE. supply_sens_pct = |(f(vdd(1+d))/f(vdd) - 1)/d|, the worse of d = -0.05
+    and +0.05, in % of f per % of vdd; one line at band 8 and one at the band nearest 4.0 GHz at
+    0.35 V in the table of runs 1 and 2 (band 8 again when it is the nearest).
 
-Prints fmin_ghz, fmax_ghz, overlap_pct (one line per adjacent pair), div_headroom_pct and
-v2i_pole_mhz, and only those.
+Prints fmin_ghz, fmax_ghz, overlap_pct (one line per adjacent pair), div_headroom_pct,
+v2i_pole_mhz, v2i_copy_pct and supply_sens_pct (two lines), and only those.
 Run by hand: python3 benches/vco.py --corner ss --temp 125
 """
 from __future__ import annotations
@@ -35,8 +43,28 @@ import spice  # noqa: E402
 BANDS = range(16)
 VSTEP = 0.025          # V, DC sweep step of the control voltage
 ROW_LO, ROW_HI = 0.2, 0.5
-RING_STEP = 4.0e-9     # s, length of each ictl level of the ring run
-RING_SETTLE = 1.2e-9   # s, the start of each level that the frequency is not read over
+RING_STEP = 6.0e-9     # s, length of each ictl level of the ring run
+RING_SETTLE = 3.0e-9   # s, the start of each level that the frequency is not read over (the ring's
+                       # swing settles over 3-6 ns after a step; 4 ns levels read over 1.2-4 ns read 0.3-2 % low)
+SUP_VCTRL = 0.35       # V, control voltage of the supply runs
+SUP_D = 0.05           # relative supply move, both signs
+SUP_SETTLE = 3.0e-9    # s, start of each supply run not read (the ring starts from its DC point)
+SUP_READ = 3.0e-9      # s, read window after it (12 periods at 4 GHz)
+
+
+# The ring as the oscillator runs see it: its input, the level shifter and the wires it drives, a
+# kick, the transient's options; then the control block is opened for the run's own lines
+RING_LOAD = [
+    "xring ictl outp outn vdd 0 ring",
+    "xls outp outn ck vdd 0 ls",
+    "cck ck 0 3f",                   # the divider's and buffer's inputs and their wire
+    "cwp outp 0 {wire_block*wire_ring}", "cwn outn 0 {wire_block*wire_ring}",
+    "cwi ictl 0 {wire_block*wire_ring}",
+    # a 20 uA, 20 ps kick so the ring leaves its symmetric DC point at once
+    "ikick 0 outp pulse(0 20u 10p 5p 5p 20p 1)",
+    ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+    ".control",
+]
 
 
 def band_bits(b):
@@ -44,7 +72,7 @@ def band_bits(b):
 
 
 def dc_deck(hdr, cells, vdd, vstep=VSTEP):
-    """ictl(vctrl) for every band in one ngspice run, vctrl from 0 in steps of vstep."""
+    """ictl(vctrl) for every band in one ngspice run, vctrl from vdd down to 0 in steps of vstep."""
     lines = ["petring vco bench: ictl against vctrl, every band", hdr, cells,
              f"vsup vdd 0 {vdd}",
              "iiref vdd iref 10u",
@@ -65,7 +93,12 @@ def dc_deck(hdr, cells, vdd, vstep=VSTEP):
     for b in BANDS:
         for i, bit in enumerate(band_bits(b)):
             lines.append(f"alter vb{i} dc={vdd if bit else 0}")
-        lines.append(f"dc vctl 0 {vdd:.4f} {vstep}")
+        # from vdd down to 0: each sweep starts where its operating point is easy and walks down.
+        # Upward from vctrl = 0, band 0's first point failed at tt and ff -40 C ("trouble with node
+        # iref", ring with the larger replica and the V-to-I after FC-9); downward it converges at
+        # every corner and temperature and reads the same currents within 1e-6 (design notes)
+        top = np.floor(vdd / vstep + 1e-6) * vstep   # the upward sweep's grid: 0, vstep, ... <= vdd
+        lines.append(f"dc vctl {top:.6f} 0 -{vstep}")
         lines.append(f"wrdata ictl_b{b}.txt i(vmeas)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -115,15 +148,7 @@ def ring_deck(hdr, cells, vdd, levels, t_step):
         "petring vco bench: ring frequency against ictl", hdr, cells,
         f"vsup vdd 0 {vdd}",
         f"ictl vdd ictl pwl({' '.join(pwl)})",
-        "xring ictl outp outn vdd 0 ring",
-        "xls outp outn ck vdd 0 ls",
-        "cck ck 0 3f",                   # the divider's and buffer's inputs and their wire
-        "cwp outp 0 {wire_block*wire_ring}", "cwn outn 0 {wire_block*wire_ring}",
-        "cwi ictl 0 {wire_block*wire_ring}",
-        # a 20 uA, 20 ps kick so the ring leaves its symmetric DC point at once
-        "ikick 0 outp pulse(0 20u 10p 5p 5p 20p 1)",
-        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
-        ".control",
+        *RING_LOAD,
         f"tran 1p {t_end:.4e} 0 1p",
         "wrdata ring.txt v(outp)-v(outn) i(vsup)",
         ".endc", ".end"]) + "\n"
@@ -141,6 +166,7 @@ def tuning(hdr, cells, vdd, wd, vstep=VSTEP, t_step=RING_STEP, settle=RING_SETTL
     ictl = []
     for b in BANDS:
         d = np.loadtxt(wd / "dc" / f"ictl_b{b}.txt")
+        d = d[np.argsort(d[:, 0])]               # the sweep runs downward
         vctrl = d[:, 0]
         ictl.append(np.abs(d[:, 1]))
     ictl = np.array(ictl)
@@ -148,11 +174,13 @@ def tuning(hdr, cells, vdd, wd, vstep=VSTEP, t_step=RING_STEP, settle=RING_SETTL
     # 2. f(ictl) of the ring, over the whole span of run 1
     lo, hi = ictl.min(), ictl.max()
     levels = np.linspace(max(lo, 1e-6) * 0.97, hi * 1.03, 18)
-    spice.run(ring_deck(hdr, cells, vdd, levels, t_step), wd / "ring", "ring")
+    # the first level twice: the ring starts from its DC point in the first, which is not read
+    spice.run(ring_deck(hdr, cells, vdd, np.concatenate([levels[:1], levels]), t_step),
+              wd / "ring", "ring")
     r = np.loadtxt(wd / "ring" / "ring.txt")
     t, vd = r[:, 0], r[:, 1]
     fr = []
-    for k in range(len(levels)):
+    for k in range(1, len(levels) + 1):
         fr.append(measure.frequency(t, vd, 0.0, k * t_step + settle, (k + 1) * t_step - 10e-12,
                                     both=True))
     fr = np.array(fr)
@@ -166,6 +194,37 @@ def v2i_poles(hdr, cells, vdd, wd, points=(0.2, 0.35, 0.5)):
     """The -3 dB frequency from vctrl to ictl (band 8) at each control voltage, in Hz (run in wd)."""
     spice.run(ac_deck(hdr, cells, vdd, points), wd, "ac")
     return [pole_hz(wd / f"ac{k}.txt") for k in range(len(points))]
+
+
+def supply_deck(hdr, cells, vdd, band, vctrl=SUP_VCTRL, t_end=SUP_SETTLE + SUP_READ):
+    """bias + v2i + ring + ls on one supply vdd, vctrl from vss, band pins set: the ring's waveform."""
+    bits = band_bits(band)
+    return "\n".join([
+        "petring vco bench: oscillator against the supply", hdr, cells,
+        f"vsup vdd 0 {vdd:.6f}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd:.6f}",
+        "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd:.6f}", "vsettle settle 0 0",
+        "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
+        "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",
+        f"vctl vctrl 0 {vctrl}",
+        *[f"vb{i} b{i} 0 {vdd if bit else 0:.6f}" for i, bit in enumerate(bits)],
+        "xv2i vctrl b0 b1 b2 b3 ndac settle ictl vdd 0 v2i",
+        *RING_LOAD,
+        f"tran 1p {t_end:.4e} 0 1p",
+        "wrdata sup.txt v(outp)-v(outn)",
+        ".endc", ".end"]) + "\n"
+
+
+def supply_sens(hdr, cells, vdd, wd, band):
+    """(sensitivity in %/% of vdd, f at vdd) of the oscillator at band and SUP_VCTRL (runs in wd,
+    one after the other: one ngspice thread, one core for the bench)."""
+    f = {}
+    for s in (1.0, 1 - SUP_D, 1 + SUP_D):
+        run = wd / f"b{band}_vdd{s:.2f}"
+        spice.run(supply_deck(hdr, cells, vdd * s, band), run, "sup")
+        d = np.loadtxt(run / "sup.txt")
+        f[s] = measure.frequency(d[:, 0], d[:, 1], 0.0, SUP_SETTLE, SUP_SETTLE + SUP_READ, both=True)
+    sens = max(abs((f[s] / f[1.0] - 1) / (s - 1)) for s in (1 - SUP_D, 1 + SUP_D))
+    return sens, f
 
 
 def main():
@@ -209,10 +268,25 @@ def main():
     # 4. the V-to-I pole
     poles = v2i_poles(hdr, cells, vdd, wd / "ac")
     out.append(f"v2i_pole_mhz = {min(poles) / 1e6:.1f}")
+
+    # 5. the V-to-I's copy error (FC-9)
+    import v2i_char
+    out.append(f"v2i_copy_pct = {v2i_char.copy_error_pct(hdr, cells, vdd, wd / 'copy'):.4f}")
+
+    # 6. supply sensitivity at band 8 and at the band nearest 4.0 GHz, vctrl 0.35 V
+    b4 = int(np.argmin([abs(fat(b, SUP_VCTRL) - 4.0e9) for b in BANDS]))
+    sup = {b: supply_sens(hdr, cells, vdd, wd / "supply", b) for b in sorted({8, b4})}
+    for b in (8, b4):
+        out.append(f"supply_sens_pct = {sup[b][0]:.4f}")
     with open(wd / "vco_summary.txt", "w") as fh:
         fh.write(f"ring top {f_top / 1e9:.4f} GHz, ls+div pass {f_pass / 1e9:.4f} GHz\n")
         fh.write("v2i pole at vctrl 0.2/0.35/0.5 V: " +
                  " ".join(f"{p / 1e6:.1f}" for p in poles) + " MHz\n")
+        for b in sorted(sup):
+            sens, fs = sup[b]
+            fh.write(f"supply, band {b}, vctrl {SUP_VCTRL} V: f " + " ".join(
+                f"{fs[s] / 1e9:.5f} GHz at vdd x{s:.2f}" for s in sorted(fs)) +
+                f", sensitivity {sens:.4f} %/% of vdd\n")
         for b in BANDS:
             kv = (fat(b, ROW_HI) - fat(b, ROW_LO)) / (ROW_HI - ROW_LO)
             fh.write(f"band {b}: f(0.2) {fat(b, ROW_LO)/1e9:.4f} f(0.35) {fat(b, 0.35)/1e9:.4f} "

@@ -91,9 +91,10 @@ START_TOL = 3e-12       # s, the measured start must lie within this of START_ER
 STEP = 100e-12          # s, the step bench's reference delay
 STEP_PRE = 2            # reference edges in lock before the step
 # First guesses, which the search checks: the band and vlock (V) of the lock point that the loop
-# bench found in the sign-off run of commit 49d9ee0, and the chord gain from 0.35 V to the lock
+# bench found in design runs of the circuits after the V-to-I's FC-9 repair and the ring's noise
+# repair (signoff sim loop at tt, ss, ff, 21 Dec), and the chord gain from 0.35 V to the lock
 # point (Hz/V, used only until two points 0.5 mV apart are known; wholeloop runs at 3 ps)
-LOCK_GUESS = {"tt": (8, 0.316760), "ss": (11, 0.317137), "ff": (6, 0.371114)}
+LOCK_GUESS = {"tt": (8, 0.312040), "ss": (11, 0.242928), "ff": (6, 0.381041)}
 K_EST = {"tt": 1.75e9, "ss": 1.1e9, "ff": 2.8e9}
 K_EST_OTHER = 1.7e9
 BAND_V = (0.35,)        # V, the band run's plateau
@@ -105,12 +106,13 @@ MAX_BRACKET_RUNS = 5
 # chooses the band and reads earlier
 T_SETTLE = {"band": 4.0e-9, "bracket": 8.0e-9, "gain": 8.0e-9}
 # s, after the step between plateaus: 0.2 mV (bracket), 20 mV (gain: the V-to-I's slow settling,
-# design notes); and the window each plateau is read over
+# design notes); and the window each plateau is read over (the band run's 2.0 ns held too few falling
+# edges in a 1 ns half at 3.91 GHz, ff: 2.5 ns)
 PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.0e-9, "gain": 4.0e-9}
-WINDOW = {"band": 2.0e-9, "bracket": 2.5e-9, "gain": 2.5e-9}
+WINDOW = {"band": 2.5e-9, "bracket": 2.5e-9, "gain": 2.5e-9}
 # ppm: the two halves of a window must agree within this. Bracket and gain plateaus: 0.2 mV is
 # about 80 ppm. The band run's point only chooses the band (neighbours 4.4 % apart) and starts
-# the secant: 300 ppm there (at 3 ps, 1 ns halves carry about +-50 ppm of interpolation noise).
+# the secant: 300 ppm there (at 3 ps, 1 ns halves carried about +-50 ppm of interpolation noise).
 SETTLED_PPM = {"band": 300.0, "bracket": 60.0, "gain": 60.0}
 T_REL_MIN = 4.5e-9      # s, the first reference edge comes no earlier (the ring has settled)
 RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check chose it with DT
@@ -118,6 +120,10 @@ RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check c
 # (design notes, "Whole loop and benches": 15 ns of the tt locked run, fb edges within 0.012 ps)
 OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
 TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
+# A run that stops on ngspice's "Timestep too small" runs once more at DT_RETRY times the step (a
+# finer step, never a coarser one); a second stop fails the bench. Met at ff -40 C after the V-to-I's
+# FC-9 repair: an oscillator run stopped at 6.5 ns on clk_out at 2 ps (design notes).
+DT_RETRY = 0.75
 
 
 def controls(vdd, band, *, rst_n, pump_en, ref, vctrl=None):
@@ -160,6 +166,21 @@ def clock_pwl(name, node, rises, vdd, t_end, edge=20e-12):
                 (r + TREF / 2 - edge / 2, vdd), (r + TREF / 2 + edge / 2, 0.0)]
     pts.append((t_end, 0.0))
     return pwl(name, node, 0, pts)
+
+
+def run_deck(make, dt, wd, name):
+    """spice.run of make(dt) in wd; once more at DT_RETRY x dt if ngspice stopped on its time step.
+    Returns the step the waveforms were made at."""
+    try:
+        spice.run(make(dt), wd, name, timeout=TIMEOUT)
+        return dt
+    except spice.SimError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        print(f"wholeloop: {wd.name}: stopped on the time step at {dt * 1e12:.2f} ps; again at "
+              f"{dt * DT_RETRY * 1e12:.2f} ps", file=sys.stderr)
+        spice.run(make(dt * DT_RETRY), wd, name, timeout=TIMEOUT)
+        return dt * DT_RETRY
 
 
 def deck(hdr, cells, lines, ics, t_end, saves, dt):
@@ -227,10 +248,9 @@ class Oscillator:
         t_end = t + 20e-12
         lines = controls(self.vdd, band, rst_n="vrst rst_n 0 0", pump_en=0, ref="vref ref 0 0",
                          vctrl=pwl("vforce", "vctrl", 0, pts))
-        d = deck(self.hdr, self.cells, lines, ring_kick(self.vdd), t_end,
-                 ["v(xtop.ck)", "v(fb)"], self.dt)
         rd = self.wd / f"osc{self.n:02d}"
-        spice.run(d, rd, "osc", timeout=TIMEOUT)
+        run_deck(lambda dt: deck(self.hdr, self.cells, lines, ring_kick(self.vdd), t_end,
+                                 ["v(xtop.ck)", "v(fb)"], dt), self.dt, rd, "osc")
         self.sim_s += t_end
         w = np.loadtxt(rd / "out.txt")
         tt, ck, fb = w[:, 0], w[:, 1], w[:, 2]
@@ -339,8 +359,8 @@ def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offse
     lines = controls(vdd, band, rst_n=rst, pump_en=1, ref=ref)
     ics = ring_kick(vdd)
     ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
-    d = deck(hdr, cells, lines, ics, t_end, ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], dt)
-    spice.run(d, wd / name, name, timeout=TIMEOUT)
+    run_deck(lambda s: deck(hdr, cells, lines, ics, t_end,
+                            ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], s), dt, wd / name, name)
     w = np.loadtxt(wd / name / "out.txt")
     return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5])
 

@@ -6,7 +6,13 @@
 * the swing is vdd - vref, whatever the corner, so R_load = swing / I and f rises with ictl.
 * Swing reference: an ideal divider, vref = 0.57 vdd, swing = 0.43 vdd (0.30 V at tt). Its supply
 * sensitivity is 0.43 V/V: the swing follows vdd in proportion, which moves f by about -1 % per %
-* of vdd at fixed ictl (10 mV of ripple is about -1.4 % of f).
+* of vdd at fixed ictl (10 mV of ripple is about -1.4 % of f). FC-5 (open): the vco bench prints it.
+* Noise: the replica loop passes its reference's, replica's and amplifier's noise to vbp inside its
+* bandwidth, and vbp sets every load; at the first cut's sizes (divider unfiltered, replica a quarter
+* of a low side, amplifier at ictl/80) that was 9.2 ps of the 9.3 ps of random jitter at tt (benches/
+* noise.py), nearly all thermal. Now the divider is filtered (40 pF split in its own ratio), the replica
+* is twice a low side and the amplifier 16 times larger with its capacitor: 3.16 ps in all at tt
+* (design run on the copy netlist, /tmp/runs/lead/rn/v6). The cost: about 2.5 mA more from vdd.
 * Load: a triode PMOS (gate vbp) beside a smaller diode-connected PMOS. Triode alone is far from
 * linear on 0.7 V (it nears saturation across the swing), so the oscillation stayed at half the
 * replica's swing and f at fixed ictl spread -17 % / +22 % over corners; the diode straightens the I-V,
@@ -72,22 +78,24 @@ ccn3 outn vss {100f*cap_scale}                           $ ideal capacitor: spre
 ncp3 vss outp vss vss nmos_lvt l=100n nfin=4 m=23        $ gate capacitor, 92 fins (about 21 fF): with the devices' own, the part that follows the kit's gate-oxide corner
 ccp3 outp vss {100f*cap_scale}                           $ ideal capacitor: spreads opposite to the kit's gate capacitance, so C stays level over corners
 * ---- replica half-stage, a quarter of a stage: the low side with its input at vdd ----
-ntr srep ictl vss vss nmos_slvt l=40n nfin=4 m=15        $ replica tail, (40 + 20) / 4: pair and cross-pair current of a low side
-nar rep vdd srep vss nmos_lvt l=40n nfin=4 m=16          $ replica pair device, a quarter of 64, gate at the high level
-nlr rep vbp vdd vdd pmos_slvt l=40n nfin=4 m=7           $ replica triode load, a quarter of 28
-ndr rep rep vdd vdd pmos_slvt l=40n nfin=4 m=3           $ replica diode load, a quarter of 12
+ntr srep ictl vss vss nmos_slvt l=40n nfin=4 m=120       $ replica tail, 480 fins = 1.5 ictl, twice a low side (2 x (160 + 80)): the replica's noise reaches vbp inside the replica loop: random jitter at tt 4.85 ps at a quarter low side (60 fins), 3.48 at a low side, 3.20 at twice
+nar rep vdd srep vss nmos_lvt l=40n nfin=4 m=128         $ replica pair device, twice 64, gate at the high level
+nlr rep vbp vdd vdd pmos_slvt l=40n nfin=4 m=56          $ replica triode load, twice 28
+ndr rep rep vdd vdd pmos_slvt l=40n nfin=4 m=24          $ replica diode load, twice 12
 * ---- swing reference ----
 rr1 vdd vref {43k*res_scale}                             $ divider top: swing = 0.43 vdd; 7 uA
 rr2 vref vss {57k*res_scale}                             $ divider bottom
+cr1 vdd vref {22.8p*cap_scale}                            $ the divider's noise filter, 40 pF split 57 : 43 so that vref stays 0.57 vdd at every frequency;
+cr2 vref vss {17.2p*cap_scale}                            $ pole 0.16 MHz with 24.5 kOhm: 10 pF took random jitter at tt from 9.3 to 6.7 ps, 40 pF the divider off the top of the list
 * ---- amplifier: PMOS input (common mode near 0.4 V), NMOS mirror load, output vbp ----
-nob pb ictl vss vss nmos_slvt l=40n nfin=4 m=1           $ bias, ictl/80: about 19 uA at 1.5 mA
-nopd pb pb vdd vdd pmos_lvt l=40n nfin=4 m=2             $ bias diode
-nopt ota pb vdd vdd pmos_lvt l=40n nfin=4 m=2            $ amplifier tail, 1:1 with the diode
-nop1 xo rep ota vdd pmos_slvt l=40n nfin=4 m=4           $ input on rep (diode side: vbp rises with rep, negative feedback)
-nop2 vbp vref ota vdd pmos_slvt l=40n nfin=4 m=4         $ input on vref
-non1 xo xo vss vss nmos_lvt l=40n nfin=4 m=2             $ mirror diode
-non2 vbp xo vss vss nmos_lvt l=40n nfin=4 m=2            $ mirror output: vbp can go down to about 50 mV
-cbp vbp vss {200f*cap_scale}                             $ dominant pole of the replica loop; filters the amplifier's noise
+nob pb ictl vss vss nmos_slvt l=40n nfin=4 m=16          $ bias, 64 fins = ictl/5: about 290 uA at 1.45 mA; the amplifier's noise at vbp falls as its current rises (16 times: random jitter at tt 6.71 -> 4.85 ps)
+nopd pb pb vdd vdd pmos_lvt l=40n nfin=4 m=32            $ bias diode
+nopt ota pb vdd vdd pmos_lvt l=40n nfin=4 m=32           $ amplifier tail, 1:1 with the diode
+nop1 xo rep ota vdd pmos_slvt l=40n nfin=4 m=64          $ input on rep (diode side: vbp rises with rep, negative feedback); 16 times the first cut, as the whole amplifier
+nop2 vbp vref ota vdd pmos_slvt l=40n nfin=4 m=64        $ input on vref
+non1 xo xo vss vss nmos_lvt l=40n nfin=4 m=32            $ mirror diode
+non2 vbp xo vss vss nmos_lvt l=40n nfin=4 m=32           $ mirror output: vbp can go down to about 50 mV
+cbp vbp vss {3.2p*cap_scale}                              $ dominant pole of the replica loop, 16 x 200 fF with the amplifier's gm: the loop's bandwidth and the ring's response to ictl as in the first cut
 * ---- start-up ----
 rsu n1 vss {1meg*res_scale}                              $ 0.6 uA leak, 0.1 mV offset: the DC point is not symmetric, so the oscillation grows from it
 * ---- local wire loads ----

@@ -6,14 +6,32 @@
 * at 0.2 V stays under 2.6 GHz and band 15 at 0.5 V over 4.5 GHz at every corner; 0.3 V / R0 - I_step
 * (122 uA at tt, 96 uA at ss) sets the overlap. benches/v2i_char.py, ring load: f at band 0 / 0.2 V 2.12-2.50 GHz,
 * band 15 / 0.5 V 4.60 (ss 125) to 6.13 GHz (ff -40), worst overlap 4.28 % (ss 125); see the design notes.
-* Topology: rail-to-rail amplifier A1 forces vctrl on vr across R0 through PMOS MP1; MP2 copies it with
-* its drain held at vr by A2 driving cascode MPc2 (when ictl + 0.05 V < vr; below, A2 rails and MPc2 is
-* a switch). DAC: PMOS cells mirror the ndac diode through the Rf-Cf filtered gate line ng.
+* Topology: rail-to-rail amplifier A1 forces vctrl on vr across R0 through PMOS MP1 and its series
+* device MPc1; MP2 (matched, same gate g) copies MP1's current into ictl through MPc2. The copy is exact
+* when MP2's drain b sits at MP1's drain a: the two-stage equaliser A2 drives MPc2's gate to hold b on a.
+* Both drains are kept at or above a floor vfl = 0.75 vdd by A3 on MPc1's gate, so b stays above the ring's
+* input with room for MPc2 at every vctrl: for vctrl above the floor MPc1 is a switch (gate at vss,
+* 8 mV at 0.31 mA, ss 125 C) and a follows vr; below it MPc1 is a cascode and MP1 runs at the floor.
+* (The first cut held b on vr itself, which failed below vctrl = V(ictl) + 0.05 V: FC-9.)
+* DAC: PMOS cells mirror the reference nmpd through the Rf-Cf filtered gate line ng. Every cell and the
+* reference sit under a cascode, so their Vsd is fixed (0.12-0.15 V) whatever vdd and V(ictl) do: the
+* reference's cascode gate comes from the rvt diode nmpx (vcp), the cells' from A5 (vcc), which holds the
+* base's source db on the reference's xd; the bit switches are the bits' cascodes (gate at vcc when on).
+* Measured (benches/v2i_char.py copy_error_pct and supply_sens: bias block, this block and the ring's input,
+* vctrl 0.1-0.6 V, bands 0/8/15, tt 25, ss 125, ff -40 and each at -40/125 C, ring.sp of 21 Dec 09:00):
+* copy error <= 0.06 % (the first cut: 3.8-5.9 %); ictl against vdd +-5 % at fixed vctrl and band, with an
+* ideal 10 uA on ndac, <= 0.016 %/% for vctrl <= 0.5 V and 0.073 %/% at 0.6 V, ss 125, where vdd - 5 % leaves
+* MP1 32 mV and vr falls 13 mV short (first cut: 0.06-0.39 %/%); with the bias block <= 0.069 %/% to 0.5 V.
 .subckt v2i vctrl b0 b1 b2 b3 ndac settle ictl vdd vss
 
-* ---- bias: ndac diode (bias sinks 10 uA) feeds the amplifier tails and, through the filter, the DAC ----
-nmpd ndac ndac vdd vdd pmos_lvt l=100n nfin=1 m=8         $ DAC reference diode, 8 fins at 1.25 uA/fin (low overdrive: cells stay saturated at ss): same unit and l as the DAC cells
-nmpbn nbn ndac vdd vdd pmos_lvt l=100n nfin=1 m=8         $ 10 uA (l as the diode) into the NMOS tail diode
+* ---- bias: the DAC reference under its cascode (bias sinks 10 uA from ndac) feeds the amplifier tails and, through the filter, the DAC ----
+nmpd xd ndac vdd vdd pmos_lvt l=100n nfin=1 m=8           $ DAC reference, 8 fins at 1.25 uA/fin: same unit and l as the DAC cells; gate on ndac (wide-swing cascode mirror)
+nmpdc ndac vcp xd vdd pmos_lvt l=20n nfin=1 m=2          $ reference cascode, 5 uA/fin like the cells' cascodes (4 uA/fin): holds xd, the reference's Vsd, at the cells' 0.12-0.15 V
+nmpx vcp vcp vdd vdd pmos_rvt l=20n nfin=1 m=1           $ cascode bias diode: rvt at 10 uA in one fin, Vsg 0.12-0.15 V above the lvt cascodes' (xd 0.116 V below vdd at ff -40, 0.151 at ss 125)
+nmnx vcp nbn vss vss nmos_lvt l=40n nfin=4 m=1            $ 10 uA into the bias diode (as nmnbn)
+cvcp vcp vdd {200f*cap_scale}                             $ holds the reference cascode's gate to vdd against supply steps
+rlk_vcp vcp vss {1meg*res_scale}                          $ DC path for vcp while nmnx is off (bias_en = 0, the solver's source stepping): without it and rlk_vcc the vco bench's operating point failed at tt -40 C
+nmpbn nbn ng vdd vdd pmos_lvt l=100n nfin=1 m=8           $ 10 uA (l as the diode) into the NMOS tail diode; gate on the filtered line ng, not ndac: the bias block's noise on ndac reached A5's tail and sink (nmmd, nmmr: 0.7 ps of random jitter at tt)
 nmnbn nbn nbn vss vss nmos_lvt l=40n nfin=4 m=1           $ NMOS tail bias diode, 10 uA
 
 * ---- A1: rail-to-rail symmetrical OTA (NMOS and PMOS pairs, currents folded to both rails), g = +(vr - vctrl) ----
@@ -33,55 +51,90 @@ nm1ou g u1 vdd vdd pmos_slvt l=40n nfin=4 m=2          $ output pull-up 1:1: g s
 nm1od g dn1 vss vss nmos_slvt l=40n nfin=4 m=2         $ output pull-down 1:1: g swings to vss
 cc1 g vdd {100f*cap_scale}                                $ dominant pole of the V-to-I loop
 
-* ---- V-to-I: MP1 forces vctrl across R0; MP2 copies it, its drain held at vr by A2 through MPc2 ----
-nmp1 vr g vdd vdd pmos_lvt l=40n nfin=4 m=28              $ MP1, 112 fins: 385 uA at 65 mV Vsd (ss, vctrl 0.6 V) in triode
+* ---- V-to-I: MP1 forces vctrl across R0 through MPc1; MP2 copies it, its drain b held on MP1's drain a by A2 ----
+nmp1 a g vdd vdd pmos_lvt l=40n nfin=4 m=56              $ MP1, 224 fins: 313 uA at 54 mV Vsd in triode (ss 125, vctrl 0.6 V) with g at 0.28 V, where A1 keeps its gain; at 112 fins vr fell 34 mV short at vdd - 5 %
+nmpc1 vr gc1 a vdd pmos_lvt l=20n nfin=4 m=128           $ MPc1, 512 fins: with gc1 at vss (vctrl above the floor) a switch of 8 mV at 0.31 mA, ss 125; below the floor a cascode holding a at vfl
 r0 vr vss {1.6k*res_scale}                                $ R0: ictl slope 1/R0; Kvco about 1.7 GHz/V at tt through the ring's 2.72 GHz/mA
-nmp2 b g vdd vdd pmos_lvt l=40n nfin=4 m=28               $ MP2, matched to MP1: 1:1 copy when V(b) = V(vr)
-nmpc2 ictl gc b vdd pmos_lvt l=20n nfin=4 m=12            $ MPc2, cascode / drain equaliser, 48 fins: passes 0.6 mA (ff, vctrl at vdd) with 0.1 V
+nmp2 b g vdd vdd pmos_lvt l=40n nfin=4 m=56               $ MP2, matched to MP1: 1:1 copy when V(b) = V(a)
+rlk_a a vss {1meg*res_scale}                              $ a standing 0.5 uA in MP1 so a is defined at vctrl = 0 (MP1 and MPc1 carry nothing there): without it the vco bench's operating point failed at ff -40 C
+rlk_b b vss {1meg*res_scale}                              $ matches rlk_a: b = a puts the same current in both, so the copy into ictl is unchanged
+nmpc2 ictl gc b vdd pmos_slvt l=20n nfin=4 m=24           $ MPc2, 96 fins slvt: low Vsg puts gc at 0.27-0.48 V, mid-range for A2's output; holds the copy to ictl held at 0.45 V (ss 125)
+rfla vdd vfl {100k*res_scale}                             $ floor vfl = 0.75 vdd (0.50 V at ss): 0.15 V over the ring's input (<= 0.36 V), below the top of vr;
+rflb vfl vss {300k*res_scale}                             $ ... a ratio of ideal resistors, 1.75 uA
 
-* ---- A2: drain equaliser, the same OTA, gc = +(vr - b) ----
-nmt2n t2n nbn vss vss nmos_lvt l=40n nfin=4 m=2           $ NMOS pair tail, 20 uA
-nm2na u2 vr t2n vss nmos_lvt l=40n nfin=2 m=2           $ NMOS pair, lvt, 4 fins: Vgs about 0.33 V keeps it out of triode with vctrl at vdd
-nm2nb w2p b t2n vss nmos_lvt l=40n nfin=2 m=2           $ NMOS pair, lvt, 4 fins: Vgs about 0.33 V keeps it out of triode with vctrl at vdd
-nmt2p t2p ndac vdd vdd pmos_lvt l=100n nfin=1 m=16         $ PMOS pair tail, 20 uA (l as the diode)
-nm2pa dn2 vr t2p vdd pmos_lvt l=40n nfin=2 m=2           $ PMOS pair, lvt, 4 fins: Vsg about 0.33 V keeps it out of triode with vctrl at 0
-nm2pb w2n b t2p vdd pmos_lvt l=40n nfin=2 m=2           $ PMOS pair, lvt, 4 fins: Vsg about 0.33 V keeps it out of triode with vctrl at 0
-nm2u u2 u2 vdd vdd pmos_slvt l=40n nfin=4 m=2             $ pull-up diode: carries I(na) + I(pb)
-nm2wn w2n w2n vss vss nmos_slvt l=40n nfin=4 m=2          $ folds I(pb) ...
-nm2wn2 u2 w2n vss vss nmos_slvt l=40n nfin=4 m=2          $ ... into the pull-up diode
-nm2d dn2 dn2 vss vss nmos_slvt l=40n nfin=4 m=2           $ pull-down diode: carries I(pa) + I(nb)
-nm2wp w2p w2p vdd vdd pmos_slvt l=40n nfin=4 m=2          $ folds I(nb) ...
-nm2wp2 dn2 w2p vdd vdd pmos_slvt l=40n nfin=4 m=2         $ ... into the pull-down diode
-nm2ou gc u2 vdd vdd pmos_slvt l=40n nfin=4 m=2          $ output pull-up 1:1: gc swings to vdd
-nm2od gc dn2 vss vss nmos_slvt l=40n nfin=4 m=2         $ output pull-down 1:1: gc swings to vss
-cc2 gc vdd {50f*cap_scale}                                $ dominant pole of the equaliser loop
+* ---- A2: drain equaliser, two-stage Miller (NMOS pair on a PMOS mirror, PMOS common source), gc = +(a - b) ----
+* One stage had a gain of about 10 near its rails: b sat 5-10 mV off a, 0.5-2.5 % of copy error in mid-range
+* and 5-14 % at vctrl 0.6 V, where MP1 and MP2 run in triode on 54 mV and 1 mV is 1.4 % of current.
+nmt2 t2 nbn vss vss nmos_lvt l=40n nfin=4 m=2             $ tail, 20 uA
+nm2x dx b t2 vss nmos_rvt l=100n nfin=2 m=16              $ pair, rvt: the larger Vgs keeps the tail low, so the pair stays saturated with a and b up to 0.62 V; 32 fins for offset (seeded sigma of the copy from A2 at 0.35 V, tt: 0.51 % at 8 fins, 0.27 % at 32)
+nm2y o1 a t2 vss nmos_rvt l=100n nfin=2 m=16              $ as nm2x; l=100n for output resistance
+nm2lx dx dx vdd vdd pmos_slvt l=100n nfin=1 m=32          $ mirror load, slvt, 32 fins at 0.3 uA/fin: low Vsg leaves the pair 0.1-0.2 V of Vds, and a matched load for the offset
+nm2ly o1 dx vdd vdd pmos_slvt l=100n nfin=1 m=32          $ as nm2lx
+nm2s gc o1 vdd vdd pmos_slvt l=100n nfin=1 m=62           $ second stage, 62 fins for the sink's 20 uA (1.94 x the load's density, so its larger Vsd and the sink's smaller Vds leave o1 on dx): copy at ss 125 / 0.6 V +0.06 %; 64 fins -0.18 %, 68 fins -0.64 %
+nm2k gc nbn vss vss nmos_lvt l=40n nfin=4 m=2             $ second stage sink, 20 uA
+rz2 o1 z2 {5k*res_scale}                                  $ Miller zero nulling
+cc2 z2 gc {20f*cap_scale}                                 $ Miller: at 100 fF the slow equaliser added 3.5 dB of gain peaking near 100 MHz to vctrl -> ictl (ss 125, 0.5 V); 20 fF: <= 1.4 dB
+
+* ---- A3: floor, the same OTA as A1, gc1 = +(vfl - a): holds a at vfl while vr is below it, else rails gc1 to vss ----
+nmt3n t3n nbn vss vss nmos_lvt l=40n nfin=4 m=2           $ as A1
+nm3na u3 vfl t3n vss nmos_lvt l=40n nfin=2 m=2           $ as A1
+nm3nb w3p a t3n vss nmos_lvt l=40n nfin=2 m=2           $ as A1
+nmt3p t3p ndac vdd vdd pmos_lvt l=100n nfin=1 m=16         $ as A1
+nm3pa dn3 vfl t3p vdd pmos_lvt l=40n nfin=2 m=2           $ as A1
+nm3pb w3n a t3p vdd pmos_lvt l=40n nfin=2 m=2           $ as A1
+nm3u u3 u3 vdd vdd pmos_slvt l=40n nfin=4 m=2             $ as A1
+nm3wn w3n w3n vss vss nmos_slvt l=40n nfin=4 m=2          $ as A1
+nm3wn2 u3 w3n vss vss nmos_slvt l=40n nfin=4 m=2          $ as A1
+nm3d dn3 dn3 vss vss nmos_slvt l=40n nfin=4 m=2           $ as A1
+nm3wp w3p w3p vdd vdd pmos_slvt l=40n nfin=4 m=2          $ as A1
+nm3wp2 dn3 w3p vdd vdd pmos_slvt l=40n nfin=4 m=2         $ as A1
+nm3ou gc1 u3 vdd vdd pmos_slvt l=40n nfin=4 m=2          $ as A1: gc1 swings to vdd
+nm3od gc1 dn3 vss vss nmos_slvt l=40n nfin=4 m=2         $ as A1: gc1 swings to vss (MPc1 a switch)
+cc3 gc1 vdd {50f*cap_scale}                               $ dominant pole of the floor loop
+
+* ---- A5: DAC cascode regulator, the same two-stage amplifier as A2, vcc = +(xd - db): the cells' Vsd equals the reference's ----
+nmt5 t5 nbn vss vss nmos_lvt l=40n nfin=4 m=2             $ as A2
+nm5x dx5 db t5 vss nmos_rvt l=100n nfin=2 m=4             $ as A2
+nm5y o5 xdf t5 vss nmos_rvt l=100n nfin=2 m=4             $ as A2; its input is xd through the filter rxf-cxf
+nm5lx dx5 dx5 vdd vdd pmos_slvt l=100n nfin=1 m=8         $ as A2
+nm5ly o5 dx5 vdd vdd pmos_slvt l=100n nfin=1 m=8          $ as A2
+nm5s vcc o5 vdd vdd pmos_slvt l=100n nfin=1 m=17          $ as A2
+nm5k vcc nbn vss vss nmos_lvt l=40n nfin=4 m=2            $ as A2
+rz5 o5 z5 {5k*res_scale}                                  $ as A2
+cc5 z5 vcc {8p*cap_scale}                                 $ Miller, sized for cvcc: the loop's unity gain well below the output pole gm2 / cvcc; 8 pF (was 400 fF) puts A5's unity gain below the loop's bandwidth (12-14 MHz at tt), so its thermal noise (1.8 ps of random jitter at tt at 400 fF) falls there
+cvcc vcc vdd {8p*cap_scale}                               $ holds the cascode gate line to vdd: a bit turning on dumps its gate charge here; with 20 fF of Miller alone a band step (7 -> 8, tt) spiked ictl 17.7 % for under 1 ns, 0.36 % at 500 fF, 0.24 % at 8 pF with cc5 (v2i bench, tt)
+rlk_vcc vcc vss {1meg*res_scale}                          $ as rlk_vcp, for A5's output; 0.3-0.7 uA beside its 20 uA (a 1 Meg on gc moved the copy 0.4 % at ss 125: none there)
+rxf xd xdf {200k*res_scale}                               $ A5's reference input filtered: the DAC reference's, its cascode's and their bias's noise on xd went to db, the cells' Vsd, unfiltered (nmpd, nmpdc, nmpx, nmnx: 1.0-1.45 ps of random jitter each at tt); 200k with cxf: 0.16 MHz at tt; the gate leak of nm5y drops 0.2 mV here (1 Meg: 1.1 mV, ictl +0.25 %)
+cxf xdf vdd {5p*cap_scale}                                $ to vdd, as xd follows vdd
+nmxsp xd settleb xdf vdd pmos_lvt l=20n nfin=4 m=1        $ settle switch across rxf (PMOS: xd sits 0.12-0.15 V below vdd), as the gate line's
 
 * ---- DAC gate line: ndac -- Rf -- ng, Cf to vdd; settle = 1 shorts Rf ----
-rf ndac ng {300k*res_scale}                               $ with Cf: pole 0.27 MHz at tt, 0.41 MHz at ff (RC x 0.64)
-cf ng vdd {2p*cap_scale}                                  $ held to vdd: keeps the cells' Vsg against supply steps
+rf ndac ng {300k*res_scale}                               $ with Cf: pole 0.09 MHz at tt, 0.14 MHz at ff (RC x 0.64)
+cf ng vdd {6p*cap_scale}                                  $ held to vdd: keeps the cells' Vsg against supply steps; 6 pF (was 2): above the pole Rf's noise on ng falls as 1/(R Cf^2) (1.4 ps of random jitter at tt at 2 pF, 0.5 at 6)
 nmsn ndac settle ng vss nmos_lvt l=20n nfin=4 m=2         $ settle switch, NMOS half
 nmsp ndac settleb ng vdd pmos_lvt l=20n nfin=4 m=2        $ settle switch, PMOS half
 nmisp settleb settle vdd vdd pmos_lvt l=20n nfin=2        $ inverter for the switch
 nmisn settleb settle vss vss nmos_lvt l=20n nfin=2           $ as nmisp
 
-* ---- DAC cells: unit 52 fins (65 uA), base 592 fins (740 uA), 1.25 uA a fin; l=100n for output resistance; bits switched by series PMOS ----
-nmbase ictl ng vdd vdd pmos_lvt l=100n nfin=1 m=592       $ base: 592 fins, 740 uA = 11.4 steps: keeps ictl >= 0.72 mA at vctrl = 0 (ring stops near 0.6 mA), 0.73 at ss -40 C
+* ---- DAC cells: unit 52 fins (65 uA), base 592 fins (740 uA), 1.25 uA a fin, l=100n; each under a cascode at 4 uA/fin (the bits' switches) ----
+nmbase db ng vdd vdd pmos_lvt l=100n nfin=1 m=592       $ base: 592 fins, 740 uA = 11.4 steps: keeps ictl >= 0.72 mA at vctrl = 0 (ring stops near 0.6 mA), 0.73 at ss -40 C
 nmc0 d0 ng vdd vdd pmos_lvt l=100n nfin=1 m=52            $ bit 0: 1 unit, 52 fins: 65 uA ideal, 63 uA in the ring at tt and 60-62 at ss (output resistance)
 nmc1 d1 ng vdd vdd pmos_lvt l=100n nfin=1 m=104           $ bit 1: 2 units
 nmc2 d2 ng vdd vdd pmos_lvt l=100n nfin=1 m=208           $ bit 2: 4 units
 nmc3 d3 ng vdd vdd pmos_lvt l=100n nfin=1 m=416           $ bit 3: 8 units
-nms0 ictl bb0 d0 vdd pmos_lvt l=20n nfin=4 m=4            $ switch, 16 fins a unit, scaled with weight: equal drop on every bit, small beside the base's Vsd
+nmcb ictl vcc db vdd pmos_lvt l=20n nfin=4 m=46           $ base cascode, 184 fins, 4.0 uA/fin as the bits' (4.06): the bits' sources track db, which A5 holds on xd
+nms0 ictl bb0 d0 vdd pmos_lvt l=20n nfin=4 m=4            $ bit switch and cascode, 16 fins a unit, scaled with weight: gate at vcc when on, at vdd when off
 nms1 ictl bb1 d1 vdd pmos_lvt l=20n nfin=4 m=8               $ as nms0
 nms2 ictl bb2 d2 vdd pmos_lvt l=20n nfin=4 m=16              $ as nms0
 nms3 ictl bb3 d3 vdd pmos_lvt l=20n nfin=4 m=32              $ as nms0
-nmi0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=2                $ bit inverters, minimum size
-nmi0n bb0 b0 vss vss nmos_lvt l=20n nfin=2                   $ as nmi0p
+nmi0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=2                $ bit inverters, minimum size; low rail vcc (cascode gate), high rail vdd (off)
+nmi0n bb0 b0 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
 nmi1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi1n bb1 b1 vss vss nmos_lvt l=20n nfin=2                   $ as nmi0p
+nmi1n bb1 b1 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
 nmi2p bb2 b2 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi2n bb2 b2 vss vss nmos_lvt l=20n nfin=2                   $ as nmi0p
+nmi2n bb2 b2 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
 nmi3p bb3 b3 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi3n bb3 b3 vss vss nmos_lvt l=20n nfin=2                   $ as nmi0p
+nmi3n bb3 b3 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
 
 * ---- local wire loads ----
 cw_nbn nbn vss {wire_local}
@@ -105,10 +158,26 @@ cw_u1 u1 vss {wire_local}
 cw_w1p w1p vss {wire_local}
 cw_w1n w1n vss {wire_local}
 cw_dn1 dn1 vss {wire_local}
-cw_t2n t2n vss {wire_local}
-cw_t2p t2p vss {wire_local}
-cw_u2 u2 vss {wire_local}
-cw_w2p w2p vss {wire_local}
-cw_w2n w2n vss {wire_local}
-cw_dn2 dn2 vss {wire_local}
+cw_a a vss {wire_local}
+cw_gc1 gc1 vss {wire_local}
+cw_vfl vfl vss {wire_local}
+cw_t2 t2 vss {wire_local}
+cw_dx dx vss {wire_local}
+cw_o1 o1 vss {wire_local}
+cw_t3n t3n vss {wire_local}
+cw_t3p t3p vss {wire_local}
+cw_u3 u3 vss {wire_local}
+cw_w3p w3p vss {wire_local}
+cw_w3n w3n vss {wire_local}
+cw_dn3 dn3 vss {wire_local}
+cw_xd xd vss {wire_local}
+cw_vcp vcp vss {wire_local}
+cw_vcc vcc vss {wire_local}
+cw_db db vss {wire_local}
+cw_t5 t5 vss {wire_local}
+cw_dx5 dx5 vss {wire_local}
+cw_o5 o5 vss {wire_local}
+cw_z2 z2 vss {wire_local}
+cw_z5 z5 vss {wire_local}
+cw_xdf xdf vss {wire_local}
 .ends v2i

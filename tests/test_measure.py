@@ -77,6 +77,16 @@ def test_spur_of_known_ripple():
     assert measure.spur_dbc(a, 1.5e9, 500e6) == pytest.approx(20 * np.log10(1.5e-3), abs=0.01)
 
 
+def test_tone_amplitude_with_a_large_mean_on_uneven_steps():
+    # a simulator's uneven time points, a 20 ps grid whose window ends fall between samples, and
+    # 0.7 V of mean under a 0.2 mV ripple: the mean must not leak into the tone
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(5e-12, 20e-12, 4000))
+    v = 0.7 + 2e-4 * np.sin(2 * np.pi * 500e6 * t + 1.1)
+    a = measure.tone_amplitude(t, v, 500e6, 2.0037e-9, 18.0037e-9)
+    assert a == pytest.approx(2e-4, rel=2e-2)
+
+
 def clock_from_rises(t, rises, high=1e-9, edge=10e-12, vdd=0.7):
     """A clock whose rising edges cross vdd/2 at the given times, high for `high` after each."""
     v = np.zeros_like(t)

@@ -1,0 +1,123 @@
+"""The random-jitter model (model/noise.py) on cases with a closed form: the band integration, the
+loop's transfers at dc and far above fc, and whole sources of known spectra through a loop.
+
+No simulation runs here: the parameter file is tests/cases/params_tt.json (the model bench's
+measured parameters at tt) and the noise sources are written here."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import noise  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
+F = np.geomspace(1e5, 1e10, 51)          # the bench's .noise grid (10 points a decade)
+
+
+def test_white_through_first_order_high_pass():
+    s0, fc = 1e-12, 10e6
+    s = s0 * F ** 2 / (F ** 2 + fc ** 2)
+    f1, f2 = noise.BAND
+    exact = s0 * ((f2 - f1) - fc * (math.atan(f2 / fc) - math.atan(f1 / fc)))
+    assert noise.integrate(F, s) == pytest.approx(exact, rel=2e-3)
+
+
+def test_one_over_f_squared():
+    a = 3e-2
+    f1, f2 = noise.BAND
+    assert noise.integrate(F, a / F ** 2) == pytest.approx(a * (1 / f1 - 1 / f2), rel=1e-4)
+
+
+def test_rms_ps_of_a_white_phase():
+    # S_phi white at 1e-15 rad^2/Hz over 249 MHz at 4 GHz: sqrt(2.49e-7) / (2 pi 4e9)
+    s = np.full_like(F, 1e-15)
+    want = math.sqrt(1e-15 * 249e6) / (2 * math.pi * 4e9) * 1e12
+    assert noise.rms_ps(F, s, 4e9) == pytest.approx(want, rel=1e-6)
+
+
+def test_type_two_loop_transfers():
+    p, fig, L, Hv, Hr = noise.loop_at(PARAMS, 8)
+    fc = fig["bw_hz"]
+    lo = L(2j * math.pi * np.array([fc / 1e4]))
+    hi = L(2j * math.pi * np.array([fc * 1e2]))
+    # type II: |L| grows as 1/f^2 at dc, so the reference passes and the VCO is suppressed
+    assert noise.low_pass(lo)[0] == pytest.approx(1.0, abs=1e-6)
+    assert noise.high_pass(lo)[0] < 1e-6
+    assert noise.high_pass(lo)[0] == pytest.approx(1 / abs(lo[0]) ** 2, rel=1e-3)
+    # far above fc: the VCO's own noise passes, the reference's is cut by |L|^2
+    assert noise.high_pass(hi)[0] == pytest.approx(1.0, abs=2e-3)
+    assert noise.low_pass(hi)[0] == pytest.approx(abs(hi[0]) ** 2, rel=2e-2)
+    # fc is where |L| = 1
+    assert abs(L(2j * math.pi * np.array([fc]))[0]) == pytest.approx(1.0, rel=1e-6)
+
+
+def sources(**over):
+    """A source set with every source zero (tiny) but what is given."""
+    z = np.full_like(F, 1e-300)
+    src = {"mode": 8, "corner": "tt", "temp": 25.0, "f_hz": F.tolist(), "kict_hz_per_a": 2.7e12,
+           "ring_dphidt_white": z.tolist(), "ring_dphidt_slow": z.tolist(),
+           "ictl_psd": {"v2i_dac": z.tolist(), "bias_ref": z.tolist()},
+           "pump_on_psd": {"cp_lf": z.tolist(), "bias_ref": z.tolist()},
+           "pump_off_psd": {"cp_lf": z.tolist(), "bias_ref": z.tolist()},
+           "pump_reset_s": 30e-12, "fref_hz": 500e6,
+           "stage": {"sigma_s": 0.0}, "stages": {"pfd": 4, "div": 7, "buf": 5}}
+    src.update(over)
+    return src
+
+
+def test_white_ring_noise_far_above_fc_is_free_running():
+    """A white d(phi)/dt of S0 is phase noise S0/(2 pi f)^2: far above fc the loop leaves it, so
+    the band's integral from 50 fc tends to S0 / (4 pi^2) (1/f1 - 1/f2)."""
+    s0 = 1e6
+    r = noise.phase_psd(PARAMS, sources(ring_dphidt_white=np.full_like(F, s0).tolist()))
+    fc = r["fig"]["bw_hz"]
+    f1, f2 = 50 * fc, 250e6
+    got = noise.integrate(r["f"], r["psd"]["ring"], (f1, f2))
+    want = s0 / (4 * math.pi ** 2) * (1 / f1 - 1 / f2)
+    assert got == pytest.approx(want, rel=2e-2)
+
+
+def test_reference_edge_noise_in_band_passes_whole():
+    """A white edge-timing noise of sigma per PFD edge: below fc the ck phase is (2 pi f0)^2
+    2 sigma^2 / fref times the stages."""
+    sig = 1e-13
+    r = noise.phase_psd(PARAMS, sources(stage={"sigma_s": sig}))
+    k = np.argmin(abs(r["f"] - 1e5))
+    f0 = r["f0"]
+    want = (2 * math.pi * f0) ** 2 * 2 * (2 * 4 * sig ** 2) / 500e6
+    assert r["psd"]["pfd"][k] == pytest.approx(want, rel=1e-3)
+    # the buffer's passes directly at every offset
+    assert np.allclose(r["psd"]["buf"], (2 * math.pi * f0) ** 2 * 2 * 5 * sig ** 2 / f0)
+
+
+def test_jitter_total_is_the_rss_of_the_sources():
+    r = noise.jitter(PARAMS, sources(ring_dphidt_white=np.full_like(F, 1e6).tolist(),
+                                     stage={"sigma_s": 1e-13}))
+    assert r["total_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in r["ps"].values())))
+    assert sum(r["share"].values()) == pytest.approx(1.0)
+
+
+def test_cyclostationary_white_and_slow_parts():
+    """benches/noise.py's combination over the cycle: a white source seen through
+    g(x) = cos(2 pi x) gives its mean square, S/2, and no slow part; a slow (1/f) source through
+    g(x) = 1 + 0.5 cos(2 pi x) gives the dc term squared, 1 x S_fl(f), and no white part."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise as bench  # benches/noise.py
+    x = (np.arange(24) + 0.5) / 24
+    f = np.geomspace(1e5, 1e10, 51)
+    iw = len(f) - 1
+    g = np.cos(2 * np.pi * x)
+    P = [gj ** 2 * np.full_like(f, 4e-22) for gj in g]
+    w, sl = bench.cyclostationary(P, g, iw)
+    assert w[0] == pytest.approx(2e-22, rel=1e-9)
+    assert np.max(sl) < 1e-30
+    g = 1 + 0.5 * np.cos(2 * np.pi * x)
+    s_fl = 1e-18 * 1e6 / f
+    P = [gj ** 2 * (s_fl - s_fl[iw]) for gj in g]
+    w, sl = bench.cyclostationary(P, g, iw)
+    assert w[0] == pytest.approx(0.0, abs=1e-40)
+    assert sl[:10] == pytest.approx((s_fl - s_fl[iw])[:10], rel=1e-9)

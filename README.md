@@ -110,21 +110,26 @@ Other figures, each from the run named:
 
 All nine blocks are transistor circuits on the ASAP7 kit (the loop filter is ideal R and C, as the
 specification says), one flat subcircuit a file with the reason for each size beside it; the top
-level wires them with the specification's wire loads. This issue added the calibration logic
-(`rtl/`, lint-clean in Verilator and read by Yosys) with its cocotb bench in Icarus and Verilator
-closed around the loop model (`model/`), the model's parameter bench (`benches/params.py`), the
-whole-loop benches started from a phase error and with a reference step (`benches/wholeloop.py`),
-the repairs of the first-cut review (FC-1 to FC-4, FC-8, FC-10) and the loop filter re-tuned for the
-ring's own response (2.05 kΩ, 40 pF, 0.4 pF); the pump amplifier's mirror was enlarged after the
-seeded mismatch went over 2 % at ss, and the benches were shortened to fit CI's budget. Not built yet: the spur, supply and duty benches, the
-model's noise part, the logic's OpenROAD flow, the datasheet and the mode-switch timing view, and
-the repairs FC-5, FC-6, FC-7, FC-9, FC-11. Every row and deliverable not met or not built stands in
-`signoff/pending` with its reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and
-register map: rtl/petring_regs.sv); each design failure met, with cause and fix:
-`docs/design-notes.md`; the review findings and what covers each: `docs/review.md`; margins with
-the pump's and the ring's wire loads doubled: `docs/wire-report.md` (first-cut circuits, to be redone).
+level wires them with the specification's wire loads. Built so far: the blocks and the top level;
+the calibration logic (`rtl/`, lint-clean in Verilator and read by Yosys) with its cocotb bench in
+Icarus and Verilator closed around the loop model (`model/`); the model's parameter bench
+(`benches/params.py`); the whole-loop benches started from a phase error and with a reference step
+(`benches/wholeloop.py`); the repairs of the first-cut review FC-1 to FC-4, FC-8, FC-9 and FC-10.
+This issue added the random-jitter part of the model (`benches/noise.py`: the ring's impulse
+sensitivity from charge kicks and `.noise` of every block at its bias points; `model/noise.py`:
+through the loop, by source, `docs/phase-noise.png`), the reference-spur bench (`benches/spur.py`),
+the supply-ripple bench (`benches/supply.py`, stretch row), the V-to-I's drain equaliser over the
+whole control range (FC-9, project row `v2i_copy`) and its supply rejection, the ring's replica loop
+re-sized for noise (random jitter at tt 9.3 → about 3.1 ps), and the margin report with doubled wire
+loads and the crossed passive spread (`make wire-report`, `docs/wire-report.md`). Not built yet:
+the ring's supply repair (FC-5: two candidates simulated and not taken), the fix for FC-11's crossed
+spread, the duty bench, the logic's OpenROAD flow, the datasheet and the mode-switch timing view,
+and FC-6, FC-7. Every row and deliverable not met or not built stands in `signoff/pending` with its
+reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
+rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
+review findings and what covers each: `docs/review.md`.
 
-![tuning](docs/tuning.png) ![lock](docs/lock.png) ![relock](docs/relock.png)
+![tuning](docs/tuning.png) ![lock](docs/lock.png) ![relock](docs/relock.png) ![phase noise](docs/phase-noise.png)
 
 ## Set-up and the two commands
 
@@ -136,7 +141,10 @@ On a fresh machine with the tools below, from a clone of this repository:
 `make lock` prints spe_ps, spe_drift_ps and power_mw of the locked 4.0 GHz run at tt and draws
 `docs/lock.png`. `make sim BENCH=model CORNER=ss` runs one bench at one corner; `make tuning`
 redraws `docs/tuning.png`; `make cases` regenerates the model's parameter files in `tests/cases/`;
-`make dr5` runs the DR-5 case; `make beh` runs the behavioural loop around the real loop filter.
+`make dr5` runs the DR-5 case; `make beh` runs the behavioural loop around the real loop filter;
+`make wire-report` runs every bench with corners once more with the pump's and ring's wire loads
+doubled, and the oscillator bench with FC-11's crossed passive spread, and writes `docs/wire-report.md`
+(recorded, not in CI: about 2.5 core-hours).
 `bash .ci/run` is what CI runs: it makes the venv, installs into it and calls `make test`.
 
 Tools the project needs, not installed by it: ngspice (with OSDI), the ASAP7 kit under `$PDK_ROOT`,

@@ -106,6 +106,80 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **Pump currents below zero at the rails** (Idn at 0 V −3.7 nA, Iup at vdd −31 nA, tt): written as
   0 in the parameter file; a current beyond −0.5 µA fails the bench.
 
+- **The vco bench's DC sweep failed its first point at tt and ff −40 °C** ("trouble with node
+  iref", band 0 at vctrl = 0) once the ring's replica and amplifier had grown (random jitter, below)
+  and the V-to-I had its FC-9 repair; either change alone converged, and an `op` at the same point
+  converged too. Cause not found (a DC sweep's first point is solved afresh, with gmin and source
+  stepping, and both failed there). Fix: every band is swept from vdd down to 0 on the same grid
+  (0, 25 mV, … ≤ vdd), so each sweep starts where the operating point comes easily; the currents
+  read the same within 1e-6 where both directions converge (tt 125 °C, bands 0, 8, 15), and all
+  seven corner-temperatures converge (design runs, /tmp/runs/lead/op).
+- **A whole-loop oscillator run stopped on "timestep too small" on clk_out** (ff −40 °C, 6.5 ns,
+  2 ps step, after the V-to-I's FC-9 repair; `signoff sim loop --corner ff`). Cause not found; the
+  supply bench met the same at ff. Fix: a run that stops on ngspice's time step runs once more at
+  0.75 times the step (finer, never coarser), and a second stop fails the bench (`run_deck` in
+  benches/wholeloop.py).
+- **The step bench's band run held too few edges at ff** ("too few edges (3) in 5–6 ns", ff, band 6
+  at 0.35 V now 3.91 GHz after the V-to-I's repair). Cause: the band run's 2 ns window is read in two
+  1 ns halves, and a half at 3.9 GHz holds 3 or 4 falling edges. Fix: the band run's window 2.5 ns.
+- **measure.tone_amplitude leaked the mean into the tone.** A 10 mV sine on 0.7 V read 10.21 mV, a
+  0.2 mV ripple on 0.35 V read 3.2 mV on a 20 ps grid (spur and supply benches). Cause: the
+  projection ran on the simulator's own points, whose window ends fall between samples. Fix: the
+  waveform is interpolated on a uniform grid over whole periods and its mean taken out
+  (tests/test_measure.py: a 0.2 mV tone on 0.7 V over uneven steps read 0.745 mV before, 0.2 mV now).
+
+### Reference spur bench (benches/spur.py)
+- `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
+  12 ns and doubled the pump pulses (ripple 10.8 → 17 mV pp). Cause: `.ic` holds x through the
+  operating point, so the amplifier loop is open there and ng settles anywhere. Fix: `.ic` on C1 and
+  C2 only (design run, tt 125 °C).
+- tmax 10 ps at the default trtol read the ripple 37 % high (the pulses under-resolved); 1 ps costs
+  8 s a ns. Fix: tmax 20 ps with trtol = 1, within 2.4 % of 1 ps (tt 125 °C, code 8, 0.35 V).
+- At the settled offset the ripple is mostly the residual net charge (0.7 mV per fC), and 20 ps runs
+  scatter the charge by ±0.02 fC between offsets; a tight offset search did not converge in 5 runs.
+  Fix: the 500 MHz phasor is corrected to zero charge along the measured slope; five offsets then
+  gave 6.1–7.4 µV against 5.37 µV from a 1 ps run (tt 125 °C, ÷8).
+- Trapezoidal integration stopped on "timestep too small" (node iref) at ss −40 °C whatever the
+  step, trtol, reltol, abstol, rshunt, KLU or reset time. Fix: Gear, which reads 1.1 dB above the
+  1 ps reference (the safe side).
+- Coarse ring levels of 3 ns read 2.91 GHz for 3.5 GHz at ss 125 °C (the ring's right-half-plane
+  zero and its 90 MHz pole), so the fine levels missed ÷6's lock current. Fix: 6 ns coarse levels
+  read from 4 ns.
+- Reading cycles 2–4 after the operating point read 26 % high at ss −40 °C (the pump's amplifier
+  settles into pulsing over about 5 cycles). Fix: cycles 4–5 are read, with a settledness check.
+
+### Supply bench (benches/supply.py)
+- Form: the ring-to-buffer path with vctrl held, and the loop's answer from the model. A closed
+  loop on transistors would need 200–260 ns a corner (the loop's slowest root is 80–110 ns at ss;
+  the locked run costs about 7 s a simulated ns), 23–30 minutes, against about 6 minutes a corner.
+- A 20 mV vctrl step read 420 ppm between its window's halves at ss: the ring's control pole
+  (76 MHz) leaves 13 % after 4 ns. Fix: the lock point by the whole-loop bench's 0.2 mV bracket
+  search; Kvco from the ring-step bench's 5 mV step.
+- Read from 8 ns, the 50 MHz fundamental was 0.19 % (0.1 ps) off the one read from 18 ns (ss);
+  from 11 ns 0.04 %, 13 ns 0.01 %. Fix: read from 12 ns.
+- Ripple run stopped on "timestep too small" on clk_out at ff (2 ps). Fix: run again at 0.8 and
+  0.6 times the step.
+- The pump stubbed by a diode at ncp (vctrl is forced): 5.2 → 3.3 s a simulated ns at tt, lock
+  point moved 1 µV, jitter 180.65 → 180.61 ps (first-cut cells).
+- **The loop does not reject 50 MHz, it amplifies it**: |1/(1+L)| 1.20–1.28 (fc 10.5–17 MHz, L at
+  −150 to −180°), so supply_jitter rests on the open path, which needs about 0.016 %/% of vdd.
+- Check against FC-5's computation (first-cut cells, tt): the ring alone at fixed ictl −1.27 %/% of
+  vdd static, −1.69 %/% at 50 MHz, the V-to-I +0.18 %/%: about 154 ps pp predicted against the
+  bench's 140 ps at ck; the bench agrees with the block figures within 3 %.
+
+### Random-jitter bench (benches/noise.py, model/noise.py)
+- A held bias point's operating point failed at ff −40 °C. Cause: abstol 1e-14 and the level
+  shifter's cross-coupled stages. Fix: abstol 1e-12, the level shifter left out of the held points
+  (it only loads the held nodes), inner nodes started from the free run.
+- Method checks (tt, first-cut ring): kicks of 1, 2 and 4 % of q_max at n1's ISF peak shift in
+  proportion within 0.7–6 %; the empty slots drift at most 0.047 ps against shifts of about 1 ps; a
+  2 µA DC current into n1 moved the ring 2.256 MHz against 2.230 MHz predicted from the ISF's dc
+  term; a vref step gave df/dvref 19.4 GHz/V, which predicts 6.0e6 rad²/s²/Hz from the divider's
+  resistors against 7.0e6 from the held points.
+- PFD, divider and buffer are an estimate from one kit gate stage's edge jitter times the stages an
+  edge passes, not a simulation of those blocks' edges (0.07–0.11 ps each; a threefold error would
+  leave them inside their 0.8 ps line).
+
 ## pfd
 
 - **`near` never rose.** Cause: flip-flop A's clock (46 ps after ref) came before the internal up
@@ -257,6 +331,38 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **DR-2's margin is short at ss** (open): span − step is 4.8 % at ss 125 and −40 °C against the
   review's 5 %; the overlap row (≥ 2 %) holds at 4.3 %.
 
+- **FC-9: the equaliser railed below vctrl ≈ V(ictl) + 0.05 V** (copy error 3.8–5.9 % at 0.1 V).
+  Cause: MP2's drain b was held on vr, but b cannot go below the ring's input. Fix: MP1's drain a
+  and MP2's drain b are kept at or above 0.75·vdd (amplifier A3 on the series device MPc1), and A2
+  holds b on a. Copy error over 0.1–0.6 V, bands 0/8/15: at most 0.053 % at every corner and
+  −40/125 °C (`v2i_char.copy_error_pct`; the vco bench prints it as v2i_copy_pct).
+- **A one-stage equaliser had a gain of about 10 near its rails**: b sat 5–10 mV off a, a copy error
+  of 0.5–2.5 % mid-range and up to 14 % at 0.6 V, where MP1 runs in triode on 54 mV. Fix: a
+  two-stage Miller amplifier with an rvt pair (an lvt pair went into triode, 7.9 % at ss 125 °C);
+  its systematic offset set by the second stage's density (slvt MPc2; 62 fins: +0.06 % at ss 125 °C,
+  0.6 V, against −0.18 % at 64 and −0.64 % at 68). 100 fF of Miller gave 3.5 dB of peaking near
+  100 MHz (vctrl→ictl, ss 125 °C); 20 fF gives at most 1.0 dB. MPc1 at 96 fins dropped 28–37 mV at
+  the top of the range; at 512 fins, 8 mV.
+- **The DAC cells followed vdd (0.06–0.39 %/% of vdd)**: cell Vsd = vdd − V(ictl), no cascode.
+  Plain l=20n cascodes still gave 0.03–0.36 %/% (their drain-induced barrier lowering moved the
+  cells' Vsd 11 mV per 50 mV of vdd against the reference's). Fix: the reference and every cell
+  under a cascode whose gate a regulator (A5) sets so that the base's source sits on the reference's:
+  ictl's supply sensitivity at fixed vctrl ≤ 0.016 %/% up to 0.5 V for the V-to-I alone, ≤ 0.069 %/%
+  with the bias block (its ndac leg has a plain cascode), against 0.13–0.39 before (v2i_char.supply_sens).
+  The DAC step is now 64–65 µA at every corner (was 59.5–66). A band step (7 → 8, tt) then spiked
+  ictl 17.7 % for under 1 ns (the bit inverters' gate charge on A5's output): 500 fF and then 8 pF
+  from vcc to vdd hold it to 0.24 %.
+- **The vco bench's operating point failed at tt and ff −40 °C** on nodes with no DC path at zero
+  current (vcp, vcc, and a/b at vctrl = 0). Fix: 1 MΩ on vcp and vcc, matched 1 MΩ on a and b
+  (a 1 MΩ on gc moved the copy 0.4 %, so there is none).
+- **The FC-9 repair doubled the V-to-I's random jitter** (1.86 → 3.75 ps at tt, benches/noise.py).
+  Cause: A5's reference input xd had no filter, so the noise of the DAC reference and its cascode's
+  bias reached the cells' Vsd; A5's own noise inside its 50 MHz bandwidth; Rf's noise on the gate line
+  above its pole (it falls as 1/(R Cf²), so Cf counts more than Rf); the bias block's noise on ndac
+  through the tail bias diode's feed. Fix: xd reaches A5 through 200 kΩ / 5 pF (0.16 MHz) with a
+  settle switch across it, A5's Miller and output capacitors 8 pF, Cf 6 pF (pole 0.09 MHz at tt,
+  DR-8's ≤ 0.5 MHz), the tail-bias feed on the filtered line: 1.34 ps at tt (model bench, below).
+
 ## ring
 
 - **The ring sat at its DC point.** Cause: a symmetric circuit, and triode loads near saturation at
@@ -270,6 +376,37 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **Triode-only loads never reached the replica swing** (−17 %/+22 % spread, ss 125 °C flat at
   5.8 GHz). Fix: a smaller diode-connected PMOS beside each triode load straightens the load line;
   the swing is 0.18–0.25 V peak to peak, about 70 % of the replica's target (open).
+
+- **The ring's replica loop set the random jitter: 9.2 ps of the 9.3 ps at tt** (model bench, design
+  run on the first-cut ring; the row is 4 ps). Cause: the replica loop passes its reference's,
+  replica's and amplifier's noise to vbp inside its bandwidth, and vbp sets every load (df/dvref
+  19.4 GHz/V); nearly all of it thermal and flat from 1 to 300 MHz: the divider (43 k / 57 k, about
+  20 nV/√Hz), the replica at a quarter of a low side, the amplifier at ictl/80. Fix (design runs on a
+  copy netlist, benches/noise.py at tt, /tmp/runs/lead/rn): the divider bypassed by 40 pF split in its
+  own ratio (57 : 43, so vref stays 0.57 vdd at every frequency; 10 pF: 9.31 → 6.71 ps), the
+  amplifier and its capacitor 16 times larger (loop bandwidth kept: 6.71 → 4.85 ps), the replica twice
+  a low side (4.85 → 3.20 ps; one low side 3.48). About 2.5 mA more from vdd. Model bench at tt:
+  rj_ps 3.07 ps (ring 2.76, V-to-I and DAC 1.34, bias 0.12, pump and filter 0.16, PFD, divider and
+  buffer 0.07–0.08 each); ss 3.63 ps.
+- **FC-5, attempt 1 (candidate, not in the tree): a PMOS diode's drop for the swing.** vref = vdd −
+  Vsg of an lvt diode at ictl/80, every tail cascoded (an l=40n tail's output conductance alone moved
+  f +0.26 to +0.39 %/% once the swing was fixed; an uncascoded cross-pair tail −0.10 to −0.22 %/%),
+  a two-stage replica amplifier (a single stage could not follow vdd: 0.3–1.4 %/% at ss 125 °C), ideal
+  capacitors for the gate capacitors (their C-V gave −0.06 %/%). The ring alone moved ≤ 0.04 %/% at tt,
+  ≤ 0.10 at ss 125, ≤ 0.23 at ss −40 °C (first cut −0.7 to −2.3 %/%, ring_char --supply). Not taken:
+  the diode at 2.3 µA a fin is strongly CTAT, so f at 0.67 mA spread from 1.45 GHz (ss −40 °C) to
+  3.6 GHz (ff 125 °C), 2.5 : 1, which no band plan covers; and its operating point failed in the vco
+  deck at tt 25 °C. A variant flat to vdd at DC (+0.057 %/%) still moved 1.33 %/% with 50 MHz ripple
+  (the supply bench): bias lines held to vss do not follow vdd at 50 MHz.
+- **FC-5, attempt 2 (candidate, not in the tree): the drop at the diode's zero-temperature point.**
+  0.85 × Vsg of a 2-fin slvt diode at ictl/80 (4.4–16 µA a fin, around the kit's zero-TC density of
+  about 7 µA a fin), the 0.85 from a resistor ratio (res_scale cancels), a long cascode on the diode's
+  sink. Temperature is solved (tt within about ±5 % over −40…125 °C), the operating point passes all
+  11 conditions, but the corner spread of f(ictl) is 1.56–1.80 : 1 against the first cut's 1.26–1.46
+  (at a fixed drop the ring runs 1.2–1.45 times faster at ff; the diode's Vth makes the drop about 9 %
+  larger at ss), ff gives 3.45–3.54 GHz at 0.7 mA (band 0 could not reach 2.9 GHz), the tuning range
+  is 2.34 : 1 over 0.7–2.6 mA (first cut about 3.9 : 1), and at ss −40 °C above 1.6 mA the ring
+  still moves 0.14–0.61 %/% with an ideal sink (the 0.45 V drop starves the tails). Open.
 
 ## lf
 
@@ -288,6 +425,11 @@ them; run folders were local and are not kept. The block files carry the reasons
   against an unstepped copy (their common start-up drift cancels), 15 ns at 2 ps, the final change
   refined with the fit: 62–93 s; pole and zero move 2–3 % against the 40 ns run (tt 227.0 / 331.6
   against 232.1 / 326.3 MHz; ss 93.1 / 227.4 against 95.0 / 221.3), under 0.2° at fc.
+
+- **ss ÷8 fell to 9.99 MHz after the V-to-I's FC-9 repair** (model bench, ss). Cause: the DAC step
+  came out exact at ss (64 µA where it was 61.5), so ÷8 locks one band lower (band 10 at 0.373 V,
+  was band 11 at 0.324 V) at a lower trim code: Icp 170.8 against 186.2 µA. Fix: R 2.05 → 2.1 kΩ
+  (every fc up 2.4 %): ss ÷8 10.30 MHz, tt 14.4–15.7 MHz (model bench, ss and tt).
 
 ## ls and div
 

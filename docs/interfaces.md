@@ -36,7 +36,7 @@ device sizes.
 - `cp`: Icp = (10/3) × I_ncp, 200 µA at the default code. `up` = 1 (`upb` = 0) sources Icp into `out`,
   `dn` = 1 (`dnb` = 0) sinks it. `pre` = 1 ties `out` to `vmid` and opens both switches; `pump_en` = 0
   opens both switches.
-- `lf`: R = 2.05 kΩ in series with C1 = 40 pF, in parallel with C2 = 0.4 pF, from `out` to `vss`
+- `lf`: R = 2.1 kΩ in series with C1 = 40 pF, in parallel with C2 = 0.4 pF, from `out` to `vss`
   (re-tuned for the ring's own response: docs/design-notes.md, lf).
 - `v2i`: ictl = I_step × (N_base + band) + vctrl / R0, linear in vctrl from 0.1 to 0.6 V at 0.665 V.
   As built: I_step ≈ 65 µA, N_base ≈ 11.4 (a 740 µA base, so ictl never falls under the ring's

@@ -17,7 +17,7 @@ each with its run.
 | DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2, on commit 49d9ee0's circuits): spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps of spe_ps, +4.17 ps of the signed mean, with drift 0.846 ps: not caught); not rerun since the pump's mirror changed (spe_ps at ss 2.660 → 2.696 ps in the sign-off run of commit 928c45d). Analysis (docs/design-notes.md, "Whole loop and benches"; benches/dr5_model.py): drift/move over 40 cycles is e^(10 Tref/τ) − 1, so loop_settled flags every move over 1 ps only with the slow root under 28.9 ns, against about 80–110 ns at ss | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`) |
 | DR-6 model tables stopped at 0.2–0.5 V | the `model` bench measures f(band, vctrl) and the pump table from 0 to vdd at its corner (benches/params.py); the model clamps to the measured curves (model/params.py). The `model` cold start runs on them; a transistor closing run started 1 ns off has not been run | part built: tables, model; not run: the 1 ns transistor closing run |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
-| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz, ideal R and C), shorted while `settle` = 1. `model` rj_ps by source and the phase-noise-by-source plot come with the model's noise part | part built: filter; not built yet: noise model |
+| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz: 6 pF, 0.09 MHz at tt, ideal R and C), shorted while `settle` = 1, and since the FC-9 repair also the DAC regulator's reference input (200 kΩ / 5 pF, shorted while `settle` = 1). The `model` bench prints rj_ps with each source's share (benches/noise.py: the ring's ISF from charge kicks and `.noise` at its cycle's bias points; `.noise` of the V-to-I, DAC, bias, pump; model/noise.py through the loop); V-to-I and DAC 1.34 ps of 3.07 ps at tt (README, results); `docs/phase-noise.png` | built |
 | DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks; the review's 2,000–4,000 fins of gate gave σ ≈ 1.1 % and a worst seed of 2.42 %, so the stacks are 24 × 480 fins (11,520 fins of gate) at the same W/L; `pump_seeds` over seeds 1–30 at every corner (the sign-off run of commit 6058ee1 in a clean clone) | built |
 | DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone); the divider repaired for FC-4 keeps it (`vco` at every corner, README). Not built: a model cold start with a divider that drops edges above its measured limit | built; not built yet: the model's edge-dropping divider |
 
@@ -36,10 +36,10 @@ each with its run.
 | FC-2 the measurement tests could not tell which cycles a window covers | tests/test_measure.py: a phase step (0 ps for cycles 1–20, +100 ps after) asserting the window means, and feedback at twice the reference rate, which must raise | built |
 | FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
 | FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 48 mode-change cases (6 sel positions across the ck period of q0's fall plus the review's two at the terminal count, for each of the six changes) in six chained runs, and 27 illegal starts, at tt, ss and ff | built |
-| FC-5 the ring's frequency follows the supply by design | the ring's swing reference and the `supply` bench come with the layout-and-jitter issue | not built yet: ring repair, `supply` bench |
+| FC-5 the ring's frequency follows the supply by design | the `vco` bench prints the oscillator's frequency against vdd ± 5 % at band 8 and at the band nearest 4.0 GHz, every corner and −40/125 °C (supply_sens_pct: still 0.67–2.8 %/% of vdd, the first cut's ring); the `supply` bench (10 mV of 50 MHz on vdd, ring-to-buffer path on transistors with the loop's answer from the model) reads the stretch row. Two repairs of the swing reference were simulated as candidates and not taken (docs/design-notes.md, ring: a PMOS diode's drop spread f 2.5 : 1 over temperature; at the diode's zero-temperature point the corner spread is 1.56–1.80 : 1 and band 0 cannot reach 2.9 GHz at ff); the V-to-I's own supply dependence was repaired (≤ 0.016 %/% to 0.5 V). No project row until the ring repair exists | part built: the figure and the `supply` bench; open: the ring repair (pending `fc5_ring_supply`) |
 | FC-6 the level shifter was designed for more swing than the ring gives | the level shifter re-centred and the `duty` bench driven from the ring come with the flow-and-duty issue | not built yet: `duty` bench |
 | FC-7 the `near` window had 4 ps to spare at ss | the window over corners and seeds comes with the flow-and-duty issue; the logic's 40 ps case runs now on the widest measured window (ss parameter file) | part built: the logic case; not built yet: the window repair |
 | FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
-| FC-9 the V-to-I's drain equaliser was railed at the lock points | the equaliser's range and the copy error over 0.1–0.6 V come with the layout-and-jitter issue | not built yet: v2i repair |
+| FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
-| FC-11 the ring's range rests on its capacitors spreading against the device corner | the oscillator rows with the passive spread crossed against the process come with the margin report of the layout-and-jitter issue | not built yet: margin report |
+| FC-11 the ring's range rests on its capacitors spreading against the device corner | `make wire-report` runs the `vco` bench with the passive spread crossed (ss with R and C −20 %, ff with +20 %) at −40 and 125 °C, and `docs/wire-report.md` lists the rows there: ss crossed puts band 0 at 0.2 V at 3.1–3.6 GHz, over the 2.9 GHz row; ff crossed holds every row | part built: the run; open: the design fix (pending `fc11_passive_spread_crossed`) |
