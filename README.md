@@ -31,40 +31,39 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-a6d4dc1 in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on
-`signoff/pending`; the three planted faults caught). The commits after it change only the
-documents. The run before it, on commit 928c45d (before the review's refactoring of the loop
-filter's measurement), gave the same table to the last digit and drew the two plots. The table is generated from that run's
-`build/signoff/petring/spec/values.csv` by `benches/results_table.py`: each cell is the worst value
-at that corner (the oscillator and pump rows over their −40 and 125 °C runs, the others at the
-corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold value is outside its limit;
-"—" is a corner the row does not run at. The oscillator, pump and divider rows and the locked-loop
-rows (static_phase_error, loop_settled, power) are transistor netlists, pre-layout, with the
-specification's wire loads; loop_bandwidth, phase_margin, cold_lock and relock are the loop model
-(with the RTL in Icarus for the last two) on parameters the same bench measured on transistors at
+2aed4f6 in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on `signoff/pending`).
+The commits after it change only the documents and the list of what is not met. The table is
+generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
+each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
+125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold
+value is outside its limit; "—" is a corner the row does not run at. The oscillator, pump, spur,
+supply and divider rows and the locked-loop rows (static_phase_error, loop_settled, power) are
+transistor netlists, pre-layout, with the specification's wire loads; loop_bandwidth,
+phase_margin, cold_lock, relock and random_jitter are the loop model (with the RTL in Icarus for
+cold_lock and relock) on parameters and noise sources the same bench measured on transistors at
 that corner; model_agreement sets the model against the transistors; logic_failures is the RTL.
-pump_table_reach, pump_loop_pm, v2i_pole and div_stalls are the project's own rows (FC-8, FC-3,
-the second review, FC-4).
+pump_table_reach, pump_loop_pm, v2i_pole, v2i_copy and div_stalls are the project's own rows (FC-8,
+FC-3, the second review, FC-9, FC-4).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vco_fmin | ≤ 2.9 GHz | 2.381 | 2.455 | 2.499 |
-| vco_fmax | ≥ 4.1 GHz | 5.386 | 4.625 | 5.929 |
-| band_overlap | ≥ 2 % | 6.243 | 4.383 | 8.534 |
-| divider_headroom | ≥ 10 % | 239.6 | 262.8 | 224.5 |
+| vco_fmin | ≤ 2.9 GHz | 2.395 | 2.508 | 2.437 |
+| vco_fmax | ≥ 4.1 GHz | 5.404 | 4.799 | 5.83 |
+| band_overlap | ≥ 2 % | 6.016 | 4.185 | 9.005 |
+| divider_headroom | ≥ 10 % | 239.8 | 249.3 | 234.8 |
 | pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
 | pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
-| reference_spur | ≤ -35 dBc | not measured | not measured | not measured |
-| loop_bandwidth | 10–20 MHz | 15.61, 14.84, 13.98 | 12.64, 10.76, 10.19 | 19.44, 18.13, 16.13 |
-| phase_margin | ≥ 55 deg | 63.92 | 60.25 | 62.57 |
-| cold_lock | ≤ 3 us | 1.659 | 1.843 | 1.659 |
-| relock | ≤ 1.5 us | 1.034 | 1.126 | 0.9419 |
-| random_jitter | ≤ 4 ps | not measured | — | — |
-| static_phase_error | ≤ 10 ps | 0.0144 | 2.696 | 0.3057 |
-| loop_settled | ≤ 1 ps | 0.149 | 0.2128 | 0.2411 |
-| power | ≤ 20 mW | 4.398 | — | — |
-| model_agreement | ≤ 20 % | 5.067 | 4.075 | 2.412 |
-| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
+| reference_spur | ≤ -35 dBc | -90.33 | -91.26 | -86.85 |
+| loop_bandwidth | 10–20 MHz | 15.72, 15.09, 14.43 | 13.59, 12.16, 10.3 | 19.19, 18.25, 16.77 |
+| phase_margin | ≥ 55 deg | 65.62 | 61.61 | 64.81 |
+| cold_lock | ≤ 3 us | 1.751 | 1.751 | 1.751 |
+| relock | ≤ 1.5 us | 1.034 | 0.9419 | 0.9419 |
+| random_jitter | ≤ 4 ps | 3.074 | — | — |
+| static_phase_error | ≤ 10 ps | 0.0206 | 2.189 | 0.3547 |
+| loop_settled | ≤ 1 ps | 0.1359 | 0.1701 | 0.2391 |
+| power | ≤ 20 mW | 6.157 | — | — |
+| model_agreement | ≤ 20 % | 5.106 | 3.315 | 2.239 |
+| supply_jitter (stretch) | ≤ 1.5 ps | **191.4** | **152.4** | **320.1** |
 | duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
 | logic_failures | ≤ 0 | 0 | — | — |
 | logic_setup_slack | ≥ 0 ps | not measured | — | — |
@@ -72,39 +71,47 @@ the second review, FC-4).
 | logic_violations | ≤ 0 | not measured | — | — |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_loop_pm | ≥ 45 deg | 71.97 | 82.01 | 61.5 |
-| v2i_pole | ≥ 200 MHz | 543 | 354.1 | 811.8 |
+| v2i_pole | ≥ 200 MHz | 681.7 | 430 | 1018 |
+| v2i_copy | ≤ 1 % | 0.0395 | 0.0502 | 0.0353 |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 
-Not yet measured (pending, with reasons in `signoff/pending`): reference_spur and random_jitter
-(the spur bench and the model's noise part come with the layout-and-jitter issue), the three flow
-rows (the logic's OpenROAD flow), and the stretch rows (supply jitter, duty cycle).
+Not yet measured or not met (with reasons in `signoff/pending`): the three flow rows (the logic's
+OpenROAD flow), the duty-cycle stretch row, and the supply stretch row, which is measured and missed
+by about a hundred times (the ring's swing still follows vdd, FC-5).
 
 Other figures, each from the run named:
-- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 63.9, 64.5, 65.1°; ss 60.3, 62.7,
-  63.4°; ff 62.6, 63.2, 63.9°.
-- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 0.846 / 1.030 / 0.934,
-  6→7 1.034 / 1.034 / 0.938, 7→8 1.030 / 1.034 / 0.942, 8→7 0.938 / 1.126 / 0.938, 7→6
-  0.846 / 0.846 / 0.842, 6→8 0.938 / 1.034 / 0.938. Bands kept at ÷6/÷7/÷8: 2/5/8 tt, 4/7/11 ss,
-  2/4/6 ff; trim code = band.
+- Random jitter by source (`model`, same run; ps rms 1–250 MHz at ÷8's lock point, tt / ss / ff):
+  ring 2.76 / 3.34 / 3.46, V-to-I and band DAC 1.34 / 1.40 / 1.45, bias and reference mirror 0.12 /
+  0.12 / 0.16, pump and filter 0.16 / 0.16 / 0.18, PFD 0.08 / 0.11 / 0.05, divider 0.08 / 0.11 /
+  0.04, buffer 0.07 / 0.11 / 0.03; total 3.07 / 3.63 / 3.76 ps (the row is at tt). Against the
+  architecture's budget lines the ring is over its 2.0 ps and the RSS over 3.1 ps (docs/design-notes.md).
+  `docs/phase-noise.png`: phase noise by source at tt, from this run.
+- Reference spur by mode (`spur`, same run): worst −86.9 dBc (ff 125 °C, ÷8); −90.3 dBc at tt.
+- Supply ripple (`supply`, same run, stretch): 191 / 152 / 320 ps pp (tt / ss / ff) for 10 mV of
+  50 MHz; the ring-to-buffer path on transistors, the loop's answer from the model.
+- Oscillator against vdd ± 5 % (`vco`, same run, FC-5, printed with no row yet): 0.67–2.80 % of f
+  per % of vdd at band 8 and at the band nearest 4.0 GHz, over every corner and −40/125 °C.
+- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 65.6, 66.0, 66.4°; ss 61.6, 63.4,
+  65.4°; ff 64.8, 65.2, 65.6°. Bands kept at ÷6/÷7/÷8: 2/5/8 tt, 4/7/10 ss, 2/4/6 ff; trim code = band.
+- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 0.938 / 0.846 / 0.934,
+  6→7 0.938 / 0.850 / 0.942, 7→8 0.850 / 0.942 / 0.846, 8→7 0.934 / 0.942 / 0.938, 7→6
+  0.934 / 0.846 / 0.938, 6→8 1.034 / 0.942 / 0.850.
 - FC-8 (`model`, same run, in its log): the model closed from vctrl at vdd relocks in every mode
-  (tt 0.328–0.364 µs, ss 0.402–0.460 µs, ff 0.236–0.278 µs).
-- Locked run (`loop`, same run): the 10 ps start falls to +0.34 (tt), −0.40 (ss), −0.44 ps (ff)
-  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3167 V (tt),
-  band 11 at 0.3172 V (ss), band 6 at 0.3711 V (ff). `docs/lock.png` is drawn from the tt run of
-  commit 928c45d (the same lock point and errors).
+  (tt 0.336–0.358 µs, ss 0.404–0.470 µs, ff 0.232–0.276 µs).
+- Locked run (`loop`, same run): the 10 ps start falls to +0.35 (tt), −0.34 (ss), −0.40 ps (ff)
+  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3120 V (tt),
+  band 11 at 0.2429 V (ss), band 6 at 0.3810 V (ff). `docs/lock.png` and `docs/relock.png` are
+  drawn from commit 928c45d's circuits and `docs/tuning.png` from an earlier commit's (each names its
+  run; all three are from before this issue's V-to-I, ring and filter changes, and are to be redrawn).
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
   worst of seeds 1–30 1.42 % (ss); amplifier loop margin at least 61.5° (ff 125 °C).
-- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed): C1
-  started 2 mV high moves spe_ps from 2.660 to 6.661 ps and loop_settled catches it (drift
-  1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not caught (pending
-  `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
-- Planted faults (the same run's fault check, 704 s): `search_highest_not_above.patch` made
-  logic_failures read 2; `trim_against_band.patch` moved bw_mhz to 8.47–30.83 MHz, four of nine
-  values out of 10–20 MHz (worst 30.83 MHz at ff); `no_error_amp.patch` read 148.9–150.8 % at all
-  six corner-temperatures (its table also stops 45–55 mV short of vdd at −40 °C).
-- Model speed: a 3 µs cold start of the model alone runs in 1.0–2.2 s (model/step.py acquire, on
-  a loaded machine, measured at the previous stop); the RTL with the model in Icarus takes about
-  8 s for a cold start and six mode changes.
+- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed and with
+  the filter's R at 2.05 kΩ): C1 started 2 mV high moves spe_ps from 2.660 to 6.661 ps and
+  loop_settled catches it (drift 1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not
+  caught (pending `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
+- Planted faults (the same run's fault check, 817 s): 3 of 3 caught (`no_error_amp.patch` on
+  pump_mismatch, `search_highest_not_above.patch` on logic_failures, `trim_against_band.patch` on
+  loop_bandwidth).
 
 ## What is built, and what is not yet
 
@@ -120,8 +127,9 @@ sensitivity from charge kicks and `.noise` of every block at its bias points; `m
 through the loop, by source, `docs/phase-noise.png`), the reference-spur bench (`benches/spur.py`),
 the supply-ripple bench (`benches/supply.py`, stretch row), the V-to-I's drain equaliser over the
 whole control range (FC-9, project row `v2i_copy`) and its supply rejection, the ring's replica loop
-re-sized for noise (random jitter at tt 9.3 → about 3.1 ps), and the margin report with doubled wire
-loads and the crossed passive spread (`make wire-report`, `docs/wire-report.md`). Not built yet:
+re-sized for noise (random jitter at tt 9.3 → about 3.1 ps), and the margin report's runs with
+doubled wire loads and the crossed passive spread (`make wire-report`; its run on the current
+circuits has not finished, so `docs/wire-report.md` still holds the first cut's rows). Not built yet:
 the ring's supply repair (FC-5: two candidates simulated and not taken), the fix for FC-11's crossed
 spread, the duty bench, the logic's OpenROAD flow, the datasheet and the mode-switch timing view,
 and FC-6, FC-7. Every row and deliverable not met or not built stands in `signoff/pending` with its
@@ -155,23 +163,17 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit a6d4dc1 in a clean clone with an empty HOME, under `time`:
-34.9 min of wall time (real 34m56s) and 180.9 min of user CPU (3.0 core-hours; sys 0.8 min).
-Within it: pytest 9 s; the sign-off's benches 1,359 s (22.7 min); the fault check (three planted
-faults, each rerunning its row at every corner) 704 s (11.7 min). On a 2-core machine the same
-CPU would take about 1.5 h. The run before it (commit 928c45d, the machine busier at its start)
-took 40.8 min and 3.5 core-hours.
-
-Each bench a corner in the run of a6d4dc1 (one core each, the machine loaded with up to 8
-benches): `step` 10.9 (tt), 10.5 (ss), 13.4 (ff) min; `loop` 9.1, 9.5, 13.1 min; `model` 6.5,
-5.7, 6.4 min; `div_modes` 3.0, 2.7, 3.0 min; `vco` 2.9–3.2 min a temperature; `pump_loop`
-1.4–2.4 min a temperature; `pump` 1.4–2.2 min a temperature; `pump_seeds` under 1 min; `logic`
-2.4 min (both simulators). The ff whole-loop benches run at a 2 ps step (3 ps stops there) and are
-the longest.
-What made the run shorter than the 69 min and 4.6 core-hours of commit 49d9ee0's: ngspice's KLU
-solver and a lock-point search that starts at the last lock point (whole-loop benches), the
-parameter bench in half the time, and the divider's mode changes chained on a running divider
-(`docs/design-notes.md`, "Whole loop and benches", "model", "ls and div").
+Measured on 8 cores: `.ci/run` on commit 2aed4f6 in a clean clone with an empty HOME, under `time`:
+53.4 min of wall time (real 53m26s) and 289.3 min of user CPU (4.8 core-hours; sys 1.3 min), over
+the budget of 45 minutes and 4 core-hours (pending `ci_time`). Within it: pytest 15 s; the
+sign-off's benches 2,342 s (39.0 min); the fault check 817 s (13.6 min). For its first 25 minutes
+the machine also ran the wire report's doubled benches at nice 15 (then stopped), so the wall time
+is somewhat long; the CPU figure counts only the CI run's own processes. What grew against the
+previous run (a6d4dc1: 34.9 min, 3.0 core-hours): the model bench's noise part (183–216 s a corner,
+run six times with the trim fault), its parameter part (512–586 s against about 300 s: the vco
+table's 6 ns ring levels), the new `spur` (6 runs of about 3 min) and `supply` (3 runs of 2–3 min)
+benches, and the whole-loop benches at 13–18 min a corner (from the run folders' times). On a
+2-core machine the same CPU would take about 2.5 hours.
 
 ## Layout
 
