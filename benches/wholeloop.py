@@ -359,10 +359,11 @@ def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offse
     lines = controls(vdd, band, rst_n=rst, pump_en=1, ref=ref)
     ics = ring_kick(vdd)
     ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
-    run_deck(lambda s: deck(hdr, cells, lines, ics, t_end,
-                            ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], s), dt, wd / name, name)
+    used = run_deck(lambda s: deck(hdr, cells, lines, ics, t_end,
+                                   ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], s),
+                    dt, wd / name, name)
     w = np.loadtxt(wd / name / "out.txt")
-    return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5])
+    return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5], dt=used)
 
 
 def edge_errors(w, vdd, t_first):
@@ -423,7 +424,7 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True,
                f"start {e0 * 1e12:+.3f} ps, cycles 9-11 {m911 * 1e12:+.3f} ps, 21-30 "
                f"{m2130 * 1e12:+.3f} ps, 31-40 {m3140 * 1e12:+.3f} ps; ck periods a fb period "
                f"{min(counts)}-{max(counts)} over {len(counts)}; locked run {t_run:.0f} s, "
-               f"time step {dt:.2e} s, reltol {RELTOL:g}")
+               f"time step {w['dt']:.2e} s, reltol {RELTOL:g}")
     with open(wd / "loop_summary.txt", "a") as fh:
         fh.write(summary + "\n")
     print(f"wholeloop: {summary}", file=sys.stderr)
@@ -647,7 +648,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
                f"Kvco {k_vco / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
                f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
                f"{params['div']['delay_s'] * 1e12:.1f} ps; search {t1 - t_start:.0f} s, parameters "
-               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {dt:.2e} s, reltol {RELTOL:g}")
+               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {w['dt']:.2e} s, reltol {RELTOL:g}")
     (wd / "step_summary.txt").write_text(summary + "\n")
     print(f"wholeloop: {corner}: {summary}", file=sys.stderr)
     return dict(error_pct=err_pct, first_cycle_ps=float(tr[0] * 1e12),

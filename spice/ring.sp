@@ -1,7 +1,7 @@
 * ring: three-stage differential ring oscillator; NMOS pairs with triode PMOS loads, replica bias.
 * ictl is sourced into the NMOS diode held here (by v2i's PMOS) and mirrored 1:2 down to each
 * stage's pair tail (ictl/2), 1:4 down to each stage's cross-coupled NMOS pair (ictl/4), and to the
-* replica (a quarter of a stage). A replica half-stage and a PMOS-input amplifier set the load gate
+* replica (twice a stage's low side, for its noise). A replica half-stage and a PMOS-input amplifier set the load gate
 * vbp so that the replica's low level, carrying the current of a stage's low side, sits at vref:
 * the swing is vdd - vref, whatever the corner, so R_load = swing / I and f rises with ictl.
 * Swing reference: an ideal divider, vref = 0.57 vdd, swing = 0.43 vdd (0.30 V at tt). Its supply
@@ -11,8 +11,8 @@
 * bandwidth, and vbp sets every load; at the first cut's sizes (divider unfiltered, replica a quarter
 * of a low side, amplifier at ictl/80) that was 9.2 ps of the 9.3 ps of random jitter at tt (benches/
 * noise.py), nearly all thermal. Now the divider is filtered (40 pF split in its own ratio), the replica
-* is twice a low side and the amplifier 16 times larger with its capacitor: 3.16 ps in all at tt
-* (design run on the copy netlist, /tmp/runs/lead/rn/v6). The cost: about 2.5 mA more from vdd.
+* is twice a low side and the amplifier 16 times larger with its capacitor: 3.07 ps in all at tt, the
+* ring 2.76 ps of it (model bench, sign-off run of 2aed4f6). The cost: about 2.5 mA more from vdd.
 * Load: a triode PMOS (gate vbp) beside a smaller diode-connected PMOS. Triode alone is far from
 * linear on 0.7 V (it nears saturation across the swing), so the oscillation stayed at half the
 * replica's swing and f at fixed ictl spread -17 % / +22 % over corners; the diode straightens the I-V,
@@ -77,7 +77,7 @@ ncn3 vss outn vss vss nmos_lvt l=100n nfin=4 m=23        $ gate capacitor, 92 fi
 ccn3 outn vss {100f*cap_scale}                           $ ideal capacitor: spreads opposite to the kit's gate capacitance, so C stays level over corners
 ncp3 vss outp vss vss nmos_lvt l=100n nfin=4 m=23        $ gate capacitor, 92 fins (about 21 fF): with the devices' own, the part that follows the kit's gate-oxide corner
 ccp3 outp vss {100f*cap_scale}                           $ ideal capacitor: spreads opposite to the kit's gate capacitance, so C stays level over corners
-* ---- replica half-stage, a quarter of a stage: the low side with its input at vdd ----
+* ---- replica half-stage, twice a stage's low side: the low side with its input at vdd ----
 ntr srep ictl vss vss nmos_slvt l=40n nfin=4 m=120       $ replica tail, 480 fins = 1.5 ictl, twice a low side (2 x (160 + 80)): the replica's noise reaches vbp inside the replica loop: random jitter at tt 4.85 ps at a quarter low side (60 fins), 3.48 at a low side, 3.20 at twice
 nar rep vdd srep vss nmos_lvt l=40n nfin=4 m=128         $ replica pair device, twice 64, gate at the high level
 nlr rep vbp vdd vdd pmos_slvt l=40n nfin=4 m=56          $ replica triode load, twice 28
