@@ -45,7 +45,9 @@ C_FB = 1.5e-15        # F, fb net: 1 fF wire + about 0.5 fF PFD input
 # At -40 C the nodes between two off devices in div's stacks (keepers, AOI22, NAND, NOR) are held
 # by leakage alone and the operating point fails (at every process, -40 C); 1 GOhm to ground on each
 # node (under 1 nA) lets it converge. The oscillator bench needs the same option.
-OPTIONS = "rshunt=1e9"
+# klu: ngspice's KLU solver on these transient decks, as benches/vco.py's ring decks (the vco
+# bench's div_headroom_pct and the model bench's divider delay read the same with it, tt and ss)
+OPTIONS = "klu rshunt=1e9"
 CHAR_FROM, CHAR_CYCLES = 16, 24   # 4 GHz figures over cycles 16-40 (ratio 8: three fb periods)
 
 

@@ -56,6 +56,11 @@ loop.
 Run time (design runs on the first ring, one core, a machine under a load of about 7 on 8 cores):
 150-160 s at tt and ff, of which the kick runs 105-112 s, the 24 held bias points 14-17 s, the
 pump 24-27 s.
+At 100 steps a cycle instead of 200 (STEPS_PER_CYCLE) the noise part of the model bench took
+104 s at tt and 96 s at ss against 176 s and 147 s (design runs of the model bench, two at once
+on a machine under a load of about 5 on 8 cores, 21 Dec); the pump's two operating points are
+now its largest part after the kicks (12 s each at tt, dynamic gmin stepping; source stepping
+took 2 s there but failed at ff on the trim code deck, so it is not used).
 
     python3 benches/noise.py --corner tt --workdir /tmp/runs/noise/tt [--params FILE] [--plot PNG]
     python3 benches/noise.py --corner tt --params RUN/params.json --sources RUN/noise/noise_sources.json \
@@ -93,7 +98,15 @@ C_NODE_EST = 160e-15           # F: a nominal node capacitance (the first ring: 
 LIN_SCALES = (0.5, 1.0, 2.0)   # the linearity check's kick sizes (times KICK_FRAC), on n1 at its
                                # ISF's peak
 KICK_WIDTH = 2e-12             # s: each kick a triangle this wide
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100          # 2.5 ps at 4 GHz; each kick's PWL corners are still breakpoints,
+                               # so its charge goes in whole. Against 200 (design runs of the model
+                               # bench on one frozen netlist, 21 Dec; ff: the noise part alone on
+                               # that run's parameter file): rj_ps 3.1205 / 3.1188 at tt, 3.5142 /
+                               # 3.5086 at ss, 3.6942 / 3.6929 at ff; drift check and linearity
+                               # within 0.002 ps and 0.005; the ring's own f 0.03-0.05 % lower;
+                               # the noise part 104 / 176 s at tt. At 150: rj_ps 3.1188 at tt. A
+                               # kick spacing of 2.5 cycles (a read window of one cycle) moved
+                               # each node's ISF mean by 0.03-0.05 and is not used
 WARMUP = 6e-9                  # s: start-up of the ring and its bias before the first read
 REF_CYCLES = 8                 # cycles read for the period before the first kick
 DRIFT_MAX = 0.1e-12            # s: the most an empty slot may read (design runs: 0.005-0.024 ps,
@@ -303,7 +316,9 @@ def free_deck(hdr, cells, vdd, ictl, flat, t_end, tstep):
     return "\n".join([
         "petring noise bench: free-running ring", ring_top(hdr, cells, vdd, ictl, flat, [
             "ikick0 0 outp pulse(0 20u 10p 5p 5p 20p 1)"]),
-        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+        # klu: ngspice's KLU solver, as benches/vco.py's ring decks (transients only; rj_ps read
+        # the same at ss and 0.0001 ps lower at tt with it, design runs of the model bench)
+        ".options klu method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
         ".control", f"tran {tstep:.4e} {t_end:.4e} 0 {tstep:.4e}",
         f"wrdata free.txt v(outp)-v(outn) {vecs}", ".endc", ".end"]) + "\n"
 
@@ -405,7 +420,9 @@ def kick_deck(hdr, cells, vdd, ictl, flat, plan, t_end, tstep):
     return "\n".join([
         "petring noise bench: charge kicks on the ring's nodes",
         ring_top(hdr, cells, vdd, ictl, flat, ["ikick0 0 outp pulse(0 20u 10p 5p 5p 20p 1)", *srcs]),
-        ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+        # klu: ngspice's KLU solver, as benches/vco.py's ring decks (transients only; rj_ps read
+        # the same at ss and 0.0001 ps lower at tt with it, design runs of the model bench)
+        ".options klu method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
         ".control", f"tran {tstep:.4e} {t_end:.4e} 0 {tstep:.4e}",
         "wrdata kick.txt v(outp)-v(outn)", ".endc", ".end"]) + "\n"
 

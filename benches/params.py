@@ -22,8 +22,8 @@ returns the parameter file of the model's README ("Parameter file"), also writte
   ring   the ring's own response beyond the V-to-I pole, a pole and a right-half-plane zero
          (benches/ringstep.py: a 5 mV vctrl step at each mode's band and lock point, fitted by
          model/ringfit.py); the lowest pole and the lowest zero of the three modes
-  trim   the logic's reset trim table, code = band (DR-1: Icp as 16 + code units follows the band
-         DAC's N_base + band at the lock point; the logic holds the same table)
+  trim   the logic's reset trim table, read from rtl/petring_regs.sv (DR-1: Icp as 16 + code units
+         follows ictl at the lock point, N_base + band steps of the band DAC plus vctrl/R0)
 
 Any failed simulation, a table that does not reach vdd, or a figure that cannot be read raises:
 the command exits non-zero. Each part's run time goes to stderr and to wd/params_times.txt.
@@ -513,7 +513,7 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "div": {"delay_s": float(f"{div:.4e}")},
         "v2i": {"pole_hz": float(f"{min(poles):.4e}")},
         "vmid_v": round(vmid, 6),
-        "trim": {"table": list(CODES)},
+        "trim": {"table": __import__("spur").trim_table()},   # the logic's reset table (rtl)
     }
     ring = timed("ring", measure_ring_response, hdr, cells, vdd, p, wd / "ring")
     p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),

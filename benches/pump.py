@@ -6,10 +6,18 @@ swept together by a DC source. Iup is the current the first copy pushes into its
 second gives the net Iup - Idn with both switches on, and Idn = Iup - net. (The pump steers each
 source to the replica node x while its pulse is low, so a static DN-alone state would push the
 UP current into x and move the amplifier: the net with both on is the mismatch itself.)
-The sweep runs out from 0.35 V in four parts of one ngspice run: 0.35 -> 0.15 and 0.35 -> 0.55 V
-(the row's range with a margin), then 0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop
-model needs, DR-6; FC-8: near vdd the UP source runs out of headroom while the DN current stays
-at or above its floor, Icp/8). stderr gives Iup and Idn at 0.6 V and at vdd.
+The table has four parts: 0.35 -> 0.15 and 0.35 -> 0.55 V (the row's range with a margin), then
+0.15 -> 0 and 0.55 -> vdd (the rest of the table the loop model needs, DR-6; FC-8: near vdd the UP
+source runs out of headroom while the DN current stays at or above its floor, Icp/8). They are
+swept in two DC sweeps of one ngspice run, out from 0.35 V: down to 0 (the row's part, then the
+rest) and up to vdd, so that ngspice finds two fresh operating points instead of four (each a
+dynamic gmin stepping of thousands of Newton iterations on the pump's stacks, which cost more than
+the points). stderr gives Iup and Idn at 0.6 V and at vdd.
+Run time (design runs, 21 Dec, one core, a machine under a load of 4-6 on 8 cores): 55 and 64 s at
+tt and ss -40 C against 138 and 122 s for the four sweeps (one a part), every point of the table
+within 0.0052 uA of theirs and mismatch_pct the same (0.1675 and 0.8365 %); on the copy with the
+planted pump fault 74 s at ss 125 C (mismatch_pct 150.43 %, the table complete, as the sign-off run
+of commit 2aed4f6 read it).
 
 The row's range (0.15-0.55 V) must converge, or the bench fails. A part beyond it that stops
 (ngspice cannot converge at a point, after its own gmin, source and transient fallbacks) leaves the
@@ -112,24 +120,59 @@ def sweep_parts(vdd: float) -> list[tuple[str, float, float, float]]:
             ("xlo", CORE[0], 0.0, -STEP), ("xhi", CORE[1], vdd, STEP)]
 
 
+# SWEEPS: the two sweeps out from MID (one fresh operating point each), their parts in order.
+# One sweep along the path 0.35 V -> vdd -> 0 (one operating point, as benches/params.py sweeps
+# the model's table) took 46 and 48 s at tt and ss -40 C and read the same table, but on the copy
+# with the planted pump fault it stopped on its way back down at 0.245 V at ss 125 C, where a sweep
+# out from 0.35 V does not, and the run took 333 s (ngspice's whole fallback chain at the failing
+# point, then a second sweep); at tt and ff -40 C 295 and 318 s (design runs, 21 Dec). Two sweeps
+# out from MID start each part of the row's range where the four did.
+SWEEPS = (("down", 0.0, ("lo", "xlo")), ("up", None, ("hi", "xhi")))
+
+
 def dc_deck(header: str, cells: str, vdd: float) -> str:
-    """The bench deck: the four parts of the sweep (lo, hi: the row's range; xlo, xhi: the rest of
-    0 to vdd), each part starting where the one before it ended."""
-    vecs = "i(vo1) i(vo2)"
-    # sweeps out from the middle of the range, the row's range first (a single sweep 0 -> vdd
-    # failed to converge near vdd at -40 C)
-    sweep = "".join(f"dc vsw {a:.4f} {b:.4f} {st:g}\nwrdata pump_raw_{n}.dat {vecs}\n"
-                    for n, a, b, st in sweep_parts(vdd))
+    """The bench deck: the output swept out from MID down to 0 V (lo, then xlo) and from MID up to
+    vdd (hi, then xhi), each sweep from a fresh operating point, each point from the one before."""
+    vecs = "v(sw) i(vo1) i(vo2)"
+    sweep = "".join(f"dc vsw {MID:.4f} {vdd if end is None else end:.4f} "
+                    f"{STEP if end is None else -STEP:g}\nwrdata pump_{name}.dat {vecs}\n"
+                    for name, end, _ in SWEEPS)
     return header + cells + f"""
-* ---- pump bench: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second ----
+* ---- pump bench: pairs of bias + cp, UP alone on in the first of each, UP and DN in the second;
+* the output swept out from {MID} V, down to 0 V and up to vdd ----
 {OPTIONS}vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
-vsw sw 0 0
+vsw sw 0 {MID}
 {pair()}.control
 {sweep}.endc
 .end
 """
+
+
+def _rows(f: Path) -> np.ndarray:
+    """A wrdata file of (sweep, out, sweep, i(vo1), sweep, i(vo2)) as rows of (out, i1, i2); no
+    rows when the file is missing or empty (a sweep that stopped at its first point)."""
+    if not f.exists() or not f.stat().st_size:
+        return np.zeros((0, 3))
+    d = np.loadtxt(f, ndmin=2)
+    return d[:, [1, 3, 5]]
+
+
+def write_parts(workdir: Path, vdd: float) -> None:
+    """The four parts of the table from the two sweeps' files, each as pump_raw_NAME.dat of (out,
+    i(vo1), out, i(vo2)) from the part's start to as far as its sweep reached (table() judges a
+    part that stops short)."""
+    eps = 1e-6
+    parts = {n: (a, b) for n, a, b, _ in sweep_parts(vdd)}
+    for name, _, names in SWEEPS:
+        rows = _rows(workdir / f"pump_{name}.dat")
+        for part in names:
+            a, b = parts[part]
+            lo_v, hi_v = min(a, b), max(a, b)
+            sel = rows[(rows[:, 0] >= lo_v - eps) & (rows[:, 0] <= hi_v + eps)]
+            (workdir / f"pump_raw_{part}.dat").write_text(
+                "".join(f"{r[0]:.6e} {r[1]:.9e} {r[0]:.6e} {r[2]:.9e}\n" for r in sel))
 
 
 def _part(workdir: Path, name: str, start: float, end: float):
@@ -425,11 +468,13 @@ def main() -> int:
     elif a.seeds is None:
         # no file of an earlier run in the same folder may stand in for this run's
         for f in [*work.glob("pump_raw_*.dat"), *work.glob("ramp_*/pump_ramp.dat"),
+                  *(work / f"pump_{n}.dat" for n, _, _ in SWEEPS),
                   work / "pump_table.txt", work / "pump_curves.dat"]:
             f.unlink(missing_ok=True)
         # strict=False: a sweep part that stops is judged by table() (the row's range: the bench
         # fails; beyond it: table_short_mv); a time-out or a crash still raises here
         log = spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT, strict=False)
+        write_parts(work, vdd)
         curves, short_mv, notes = table(work, vdd, log)
         for n in notes:
             print(f"pump: {n}", file=sys.stderr)

@@ -16,8 +16,9 @@ Cases: both switch states, both pulses low (rest: both main sources steered into
 (main sources into out), each at out = 0.2, 0.35 and 0.5 V held by a source; bias at the default
 code 8 (iref 10 uA). Phase margin = 180 deg + phase of T where |T| falls through 1 (the phase is
 unwrapped from 10 Hz up, where T must be large and within 45 deg of the positive real axis); the
-smallest over every crossing. Two ngspice runs (one a state), each an operating point and three AC
-sweeps (10 Hz to 20 GHz, 40 points a decade); about 2 min a corner-temperature on one core.
+smallest over every crossing. Four ngspice runs a state: a DC sweep of out over the three points
+(one fresh operating point), then an AC run (10 Hz to 20 GHz, 40 points a decade) at each,
+started from the sweep's point there by .nodeset (DC_STEP below).
 
 Figure (stdout): `pm_deg = X`, one line for each of the six cases, and no other line of that form;
 the case, fc and the low-frequency gain go to stderr. A case with no crossing, a phase that cannot
@@ -50,6 +51,14 @@ OUTS = (0.2, 0.35, 0.5)           # the row's out range (DR-6): ends and middle
 STATES = ("rest", "high")         # both pulses low; both pulses high
 TIMEOUT = 900                     # wall-clock fail-safe on one ngspice run, s (a time-out fails the bench); 3 min a bench seen under load
 XGATES = ("na1a", "na1b")         # the x-side input devices of the amplifier, whose gates are broken
+# Operating points: an AC run finds its own from scratch, dynamic gmin stepping of about 6,800
+# Newton iterations (25 s at tt -40 C), three a state. Instead one DC sweep of out over OUTS in
+# DC_STEP steps (one operating point, then each point from the one before) gives every node at each
+# out, and each AC run starts from its point by .nodeset and converges without gmin stepping to the
+# same point: every AC file equal within 5e-16 of its largest value to the sign-off run of commit
+# 2aed4f6 at tt and ff -40 C, both states, every out (design runs, 21 Dec); 65 s a corner-temperature
+# there against about 160 s with an operating point of its own for each AC run
+DC_STEP = 0.05
 
 
 def broken_cp(cells: str) -> str:
@@ -84,29 +93,74 @@ xc{tag} {p} {n} {p} {n} ncp{tag} 0 hi vmid{tag} out vdd vss x{tag} xg{tag} cp_lb
 """
 
 
-def ac_deck(header: str, cells: str, vdd: float, state: str) -> str:
+def _circuit(state: str) -> str:
+    """The two injection copies of the pair for one state."""
     inject = ""
     for tag in ("v", "i"):
         inject += pair(tag, state)
-    inject += """vinj xgv xv dc 0 ac 1
+    return inject + """vinj xgv xv dc 0 ac 1
 vd xi ji dc 0
 vl ji xgi dc 0
 iinj 0 ji dc 0 ac 1
 """
-    loops = "".join(f"""alter vout dc={v}
-ac dec 40 10 20g
-wrdata pump_loop_{state}_{k}.dat v(xv) v(xgv) i(vd) i(vl)
-""" for k, v in enumerate(OUTS))
+
+
+def dc_deck(header: str, cells: str, vdd: float, state: str) -> str:
+    """The operating points of every out in OUTS: one operating point at the first, then a DC sweep
+    of out over the rest (each point starting from the one before), every node written."""
     return header + cells + broken_cp(cells) + f"""
-* ---- pump amplifier loop, broken at the x-side input gates, state {state} ----
+* ---- pump amplifier loop, broken at the x-side input gates, state {state}: operating points ----
 {OPTIONS}vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
 vout out 0 {OUTS[0]}
-{inject}.control
-{loops}.endc
+{_circuit(state)}.control
+dc vout {OUTS[0]:.4f} {OUTS[-1]:.4f} {DC_STEP:g}
+set filetype=ascii
+write pump_loop_dc.raw
+.endc
 .end
 """
+
+
+def ac_deck(header: str, cells: str, vdd: float, state: str, k: int, nodeset: str) -> str:
+    """The AC run at out = OUTS[k], its operating point started from the DC sweep's point there
+    (.nodeset on every circuit node)."""
+    return header + cells + broken_cp(cells) + f"""
+* ---- pump amplifier loop, broken at the x-side input gates, state {state}, out {OUTS[k]} V ----
+{OPTIONS}vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vout out 0 {OUTS[k]}
+{_circuit(state)}{nodeset}.control
+ac dec 40 10 20g
+wrdata pump_loop_{state}_{k}.dat v(xv) v(xgv) i(vd) i(vl)
+.endc
+.end
+"""
+
+
+def nodesets(raw: Path) -> list[str]:
+    """.nodeset lines (every circuit node, no device-internal node) at each out of OUTS, from the
+    DC sweep's raw file."""
+    from noise import read_raw
+    vec = read_raw(raw)
+    sweep = next((vec[n] for n in vec if n.lower() in ("v(v-sweep)", "v-sweep")), None)
+    if sweep is None:
+        raise RuntimeError(f"{raw}: no sweep vector")
+    out = []
+    for v in OUTS:
+        j = int(np.argmin(np.abs(sweep - v)))
+        if abs(sweep[j] - v) > 1e-6:
+            raise RuntimeError(f"{raw}: the DC sweep has no point at out = {v} V")
+        sets = [f"{n}={vec[n][j]:.9g}" for n in vec
+                if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
+                and n.lower() != "v(v-sweep)"]
+        if len(sets) < 50:
+            raise RuntimeError(f"{raw}: only {len(sets)} nodes read at out = {v} V")
+        out.append("".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n"
+                           for i in range(0, len(sets), 8)))
+    return out
 
 
 def loop_gain(d: np.ndarray):
@@ -219,7 +273,13 @@ def main() -> int:
         for state in STATES:
             for old in work.glob(f"pump_loop_{state}_*.dat"):   # no result of an earlier run is read
                 old.unlink()
-            spice.run(ac_deck(header, cells, vdd, state), work, f"pump_loop_{state}", timeout=TIMEOUT)
+            (work / f"dc_{state}" / "pump_loop_dc.raw").unlink(missing_ok=True)
+            spice.run(dc_deck(header, cells, vdd, state), work / f"dc_{state}", "pump_loop_dc",
+                      timeout=TIMEOUT)
+            sets = nodesets(work / f"dc_{state}" / "pump_loop_dc.raw")
+            for k, v in enumerate(OUTS):
+                spice.run(ac_deck(header, cells, vdd, state, k, sets[k]), work,
+                          f"pump_loop_{state}_{k}", timeout=TIMEOUT)
             for k, v in enumerate(OUTS):
                 fdat = work / f"pump_loop_{state}_{k}.dat"
                 if not fdat.exists():

@@ -42,7 +42,7 @@ gives this bench. So:
     of frequency over 5 mV (ringstep's deck: bias, v2i, ring and ls with the top level's wires on
     ictl, outp and outn). Icp: (Iup + Idn)/2 of benches/pump.py's two bias + cp pairs at an
     operating point with the output held at vlock, at the trim code the logic sets for the lock
-    band (code = band, DR-1).
+    band (the logic's reset trim table, rtl/petring_regs.sv, DR-1).
     Each harmonic h of clk_out's time error in the closed loop:
         Y_h = X_ck,h / (1 + L_h) - D_div,h L_h / (1 + L_h) + D_buf,h,   L_h = L(j 2 pi h 50 MHz)
     (a time error of ck is corrected by the loop as any oscillator error; a late fb edge moves ck
@@ -75,6 +75,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import spur  # noqa: E402
 import wholeloop  # noqa: E402
 
 RIPPLE_V = 10e-3          # V, amplitude of the ripple (20 mV peak to peak)
@@ -337,7 +338,7 @@ def main():
     # 4. (before the long run: quick) the loop's parts measured here
     import params
     t1 = time.time()
-    code = band                                   # the logic's trim table: code = band (DR-1)
+    code = spur.trim_table()[band]                # the logic's reset trim table (DR-1)
     icp, iup, idn = measure_icp(hdr, cells, vdd, vlock, code, wd / "icp")
     lf = params.measure_lf(hdr, cells, wd / "lf")[0]
     f_v2i = wholeloop.v2i_pole(hdr, cells, vdd, band, vlock, wd)

@@ -62,7 +62,11 @@ RING_LOAD = [
     "cwi ictl 0 {wire_block*wire_ring}",
     # a 20 uA, 20 ps kick so the ring leaves its symmetric DC point at once
     "ikick 0 outp pulse(0 20u 10p 5p 5p 20p 1)",
-    ".options method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
+    # klu: ngspice's KLU solver in place of the default sparse one, the same answer (design runs
+    # of this bench against the sparse solver, 21 Dec, one netlist: every printed figure equal at
+    # tt and ss -40 C, the ring's f(ictl) within 0.3 ppm) in 4-5 % less time (371 against 390 s at
+    # tt -40 C, 333 against 348 s at ss -40 C); transient decks only (KLU breaks .noise)
+    ".options klu method=trap reltol=1e-4 abstol=1e-10 rshunt=1e9",
     ".control",
 ]
 

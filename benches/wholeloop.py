@@ -19,10 +19,11 @@ The lock point (both benches find it themselves; benches share no results):
   2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate is the guessed
      vlock (LOCK_GUESS) in the guessed band, else from the band run and K_EST; each later one a
      secant through the two points nearest 4.0 GHz that lie at least 0.5 mV apart (K_EST from
-     the nearest point while there is no such pair). Done when the two plateaus bracket 4.0 GHz
-     (at most MAX_BRACKET_RUNS runs); vlock is linear inside that bracket. (A plateau after a
-     vctrl step of 25 mV was still moving after 2 ns: steps between bracket plateaus are 0.2 mV
-     only.) The guesses only choose where the search looks first; the search checks each one,
+     the nearest point while there is no such pair). No run is made twice: an estimate within
+     0.1 mV of an earlier run's centre moves past it (untried()). Done when the two plateaus
+     bracket 4.0 GHz (at most MAX_BRACKET_RUNS runs); vlock is linear inside that bracket. (A
+     plateau after a vctrl step of 25 mV was still moving after 2 ns: steps between bracket
+     plateaus are 0.2 mV only.) The guesses only choose where the search looks first; the search checks each one,
      and finds the lock point without them, in more runs.
 The locked run (`loop`):
   The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
@@ -90,11 +91,10 @@ START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
 STEP_PRE = 2            # reference edges in lock before the step
-# First guesses, which the search checks: the band and vlock (V) of the lock point that the loop
-# bench found in design runs of the circuits after the V-to-I's FC-9 repair and the ring's noise
-# repair (signoff sim loop at tt, ss, ff, 21 Dec), and the chord gain from 0.35 V to the lock
+# First guesses, which the search checks: the band and vlock (V) of the model's /8 lock point on
+# the band plan of 85 uA steps (signoff sim model at tt, ss, ff, 21 Dec), and the chord gain from 0.35 V to the lock
 # point (Hz/V, used only until two points 0.5 mV apart are known; wholeloop runs at 3 ps)
-LOCK_GUESS = {"tt": (8, 0.312040), "ss": (11, 0.242928), "ff": (6, 0.381041)}
+LOCK_GUESS = {"tt": (9, 0.3083), "ss": (11, 0.3000), "ff": (8, 0.3207)}   # the model's /8 lock points (band plan of 85 uA steps)
 K_EST = {"tt": 1.75e9, "ss": 1.1e9, "ff": 2.8e9}
 K_EST_OTHER = 1.7e9
 BAND_V = (0.35,)        # V, the band run's plateau
@@ -300,11 +300,14 @@ def lock_point(osc, corner, band_run=True):
         v = guess[1] if guess and guess[0] == band else va + (F_TARGET - fa) / k_est
     else:
         band, v = guess
+    runs = []                  # (centre, (f low, f high)) of each bracketing run made
     for i in range(MAX_BRACKET_RUNS):
+        v = untried(v, runs)
         if not 0.0 < v < osc.vdd:
             raise RuntimeError(f"wholeloop: band {band} does not reach {F_TARGET / 1e9} GHz in 0 to vdd")
         lv = (v - V_TOL / 2, v + V_TOL / 2)
         fs, fb_edges, windows = osc.run(band, lv, "bracket")
+        runs.append((v, tuple(fs)))
         if i == 0 and not seen and abs(np.log(fs[0] / F_TARGET)) > BAND_LOG_STEP / 2:
             # the guessed band is not the nearest: search from the band run
             print(f"wholeloop: {corner}: the guessed lock point reads {fs[0] / 1e9:.4f} GHz: "
@@ -328,6 +331,39 @@ def lock_point(osc, corner, band_run=True):
         v = p0[0] + (F_TARGET - p0[1]) / k
     raise RuntimeError(f"wholeloop: no {V_TOL * 1e3:.1f} mV bracket of the lock point after "
                        f"{MAX_BRACKET_RUNS} bracketing runs")
+
+
+def untried(v, runs):
+    """The next bracketing run's centre: v, unless it lies within V_TOL / 2 of a run already made,
+    whose plateaus failed to bracket 4.0 GHz and which v would repeat (the same deck when equal to
+    its 1 uV) or nearly. The secant of lock_point() comes back to such a run when the point
+    nearest 4.0 GHz is an earlier one and the new run's points are neither nearer nor a new pair:
+    its estimate does not change, and each run repeats the last (the supply bench's design run at
+    a 1 ps step, tt). Then the centre moves one V_TOL from that run, to the side its two readings
+    put 4.0 GHz (their mean below: up), so that the new run shares the nearer plateau's vctrl and
+    reads the next 0.2 mV; past any run made there, on in the same direction. Where two runs
+    V_TOL apart point at each other, the crossing lies between their plateaus, and the centre goes
+    between the two. A centre that can move nowhere new raises (never a repeated run)."""
+    def near(x):
+        return next((r for r in runs if abs(x - r[0]) < V_TOL / 2 - 1e-9), None)
+    r = near(v)
+    if r is None:
+        return v
+    side = 1.0 if np.mean(r[1]) < F_TARGET else -1.0
+    for _ in range(len(runs) + 1):
+        nxt = r[0] + side * V_TOL
+        r2 = near(nxt)
+        if r2 is None:
+            return nxt
+        side2 = 1.0 if np.mean(r2[1]) < F_TARGET else -1.0
+        if side2 != side:                     # the two runs point at each other
+            mid = 0.5 * (r[0] + r2[0])
+            if near(mid) is None:
+                return mid
+            break
+        r = r2
+    raise RuntimeError(f"wholeloop: the bracket search has no vctrl left near {v:.6f} V that it has "
+                       f"not run (runs at {', '.join(f'{c:.6f}' for c, _ in runs)} V)")
 
 
 def write_lock_point(wd, lp, osc, t_search):

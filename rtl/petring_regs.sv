@@ -10,8 +10,9 @@
 //   0x4 ICP      read [3:0] icp on the pins, [11:8] override value; write [3:0] override   reset 8
 //   0x5 COUNT    read [7:0] last fb count, [15:8] count kept by the last search            reset 0
 //   0x8-0xB TRIM four 4-bit entries each, band 4k+j at bits [4j+3:4j] of register 0x8+k;
-//                reset entry b = b: the pump as 16 + b units follows ictl at the lock point,
-//                16 + b units of the band DAC (DR-1)
+//                reset entry b = round(1.308 b - 3.70) clamped to 0..15: the pump as 16 + code units
+//                follows ictl at the lock point, 5.9 + b steps of 85 uA of the band DAC plus vctrl/R0
+//                (DR-1; the band plan of spice/v2i.sp, fitted on the model's lock currents)
 // Unlisted addresses read 0 and ignore writes. Read data is registered: valid the cycle after re.
 `timescale 1ns/1ps
 module petring_regs #(
@@ -46,7 +47,7 @@ module petring_regs #(
   output logic          lol,
   output logic          bad_mode
 );
-  localparam logic [63:0] TRIM_RESET = 64'hFEDC_BA98_7654_3210;  // entry b = b
+  localparam logic [63:0] TRIM_RESET = 64'hFFDC_B987_5432_0000;  // entry b = round(1.308 b - 3.70), 0..15
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

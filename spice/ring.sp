@@ -25,8 +25,9 @@
 * gate capacitance moves about -20 % at ss and +40 % at ff (gate-oxide corner, measured per fin), the
 * ideal capacitors +20 % at ss and -20 % at ff: each node carries about 60 fF of device capacitance
 * (92-fin gate capacitor included) and 100 fF ideal, so the totals nearly cancel over the corners.
-* Range: designed for ictl 0.7 to 2.6 mA. Below about 0.6 mA the stage gain falls short and the ring
-* stops (it restarts by itself when ictl rises again).
+* Range: designed for ictl 0.7 to 2.6 mA. The first ring stopped below about 0.6 mA (stage gain short;
+* it restarted by itself as ictl rose); this one kept running down to 0.3 mA at tt, ss and ff (design runs
+* of the vco bench's ring deck for the band plan of 85 uA steps, whose band 0 at vctrl = 0 is 0.50 mA).
 * Wiring: stages 1 -> 2 -> 3 straight, 3 -> 1 crossed (ip1 = outn, in1 = outp): one inversion round
 * the loop. Stage k: pair device a (gate ip, drain n), b (gate in, drain p); p follows ip.
 .subckt ring ictl outp outn vdd vss

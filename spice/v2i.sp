@@ -1,11 +1,24 @@
 * v2i: voltage-to-current converter and 4-bit band current DAC; the sum leaves as ictl.
-* Plan: ictl = I_step x (N_base + band) + vctrl / R0, with I_step = 65 uA (52 fins off the 10 uA ndac
-* diode of 8 fins, all l=100n), N_base = 11.4 (740 uA, 592 fins), R0 = 1.6 kOhm x res_scale (625 uS at
-* tt, 521 uS at ss, 781 uS at ff). Fitted to the final ring's f(ictl) curves (ring bench, tt 25/-40/125,
-* ss 125/-40, ff -40/125): the base alone keeps ictl above the ring's 0.72 mA floor at vctrl = 0; band 0
-* at 0.2 V stays under 2.6 GHz and band 15 at 0.5 V over 4.5 GHz at every corner; 0.3 V / R0 - I_step
-* (122 uA at tt, 96 uA at ss) sets the overlap. benches/v2i_char.py, ring load: f at band 0 / 0.2 V 2.12-2.50 GHz,
-* band 15 / 0.5 V 4.60 (ss 125) to 6.13 GHz (ff -40), worst overlap 4.28 % (ss 125); see the design notes.
+* Plan: ictl = I_step x (N_base + band) + vctrl / R0, with I_step = 85 uA (68 fins off the 10 uA ndac
+* diode of 8 fins, all l=100n), N_base = 5.9 (500 uA, 400 fins), R0 = 1.6 kOhm x res_scale (625 uS at
+* tt, 521 uS at ss, 781 uS at ff). Fitted (FC-11) to the ring's f(ictl) at every corner and with the
+* passive spread crossed against the process (ss devices with the ideal R and C at -20 %, ff devices at
+* +20 %), -40 and 125 C: band 0 at 0.2 V is highest at ss crossed -40 C (the lightest node, the
+* largest 1/R0) and band 15 at 0.5 V lowest at ff crossed 125 C (the heaviest node, the smallest 1/R0);
+* 0.3 V / R0 - I_step (71 uA at R0 x 1.2) sets the overlap, worst at ss 125 C. The plan before it
+* (I_step 65 uA, N_base 11.4 at 740 uA) met every locked corner but put band 0 at 0.2 V at 3.57 GHz at
+* ss crossed -40 C. vco bench (signoff sim, -40/125 C, this netlist), band 0 at 0.2 V / band 15 at
+* 0.5 V / worst overlap: tt, ss, ff 1.39-1.81 / 4.88 (ss 125) to 6.29 GHz / 3.15 % (ss 125); ss
+* crossed 2.57 (-40) and 2.28 / 6.76-7.64 GHz / 5.62 %; ff crossed 0.95-1.28 / 4.34 (125) and 4.58
+* GHz / 3.99 %. 416 fins of base (520 uA) met those rows too but put ss /8's lock at the top of band
+* 10 (0.405 V), where the pump is weaker: the model's fc 9.73 MHz; at 500 uA it locks in band 11 at
+* 0.300 V (11.2 MHz).
+* Floor: band 0 at vctrl = 0 gives 0.50-0.52 mA at every corner; the ring kept running with ictl
+* stepped down from 2.2 mA to 0.3 mA at tt, ss and ff and to 0.45 mA (the lowest step run) with the
+* spread crossed, -40 and 125 C, and started from its DC point at 0.3 mA (125 C: tt, ss, ff, ff
+* crossed): the ring's stop lies below 0.3 mA, so band 0 does not stop it (design runs, ring and ls).
+* Trim (DR-1): with this plan the logic's table that gives each lock current the Icp that the plan
+* before gave it is code = round(1.308 band - 3.70), clamped to 0..15; see the design notes.
 * Topology: rail-to-rail amplifier A1 forces vctrl on vr across R0 through PMOS MP1 and its series
 * device MPc1; MP2 (matched, same gate g) copies MP1's current into ictl through MPc2. The copy is exact
 * when MP2's drain b sits at MP1's drain a: the two-stage equaliser A2 drives MPc2's gate to hold b on a.
@@ -22,6 +35,8 @@
 * copy error <= 0.06 % (the first cut: 3.8-5.9 %); ictl against vdd +-5 % at fixed vctrl and band, with an
 * ideal 10 uA on ndac, <= 0.016 %/% for vctrl <= 0.5 V and 0.073 %/% at 0.6 V, ss 125, where vdd - 5 % leaves
 * MP1 32 mV and vr falls 13 mV short (first cut: 0.06-0.39 %/%); with the bias block <= 0.069 %/% to 0.5 V.
+* (Those runs had the DAC cells before the FC-11 plan and were not rerun; the vco bench's v2i_copy_pct on this
+* netlist: <= 0.055 % at tt, ss, ff and <= 0.17 % with the spread crossed, -40/125 C.)
 .subckt v2i vctrl b0 b1 b2 b3 ndac settle ictl vdd vss
 
 * ---- bias: the DAC reference under its cascode (bias sinks 10 uA from ndac) feeds the amplifier tails and, through the filter, the DAC ----
@@ -116,17 +131,17 @@ nmsp ndac settleb ng vdd pmos_lvt l=20n nfin=4 m=2        $ settle switch, PMOS 
 nmisp settleb settle vdd vdd pmos_lvt l=20n nfin=2        $ inverter for the switch
 nmisn settleb settle vss vss nmos_lvt l=20n nfin=2           $ as nmisp
 
-* ---- DAC cells: unit 52 fins (65 uA), base 592 fins (740 uA), 1.25 uA a fin, l=100n; each under a cascode at 4 uA/fin (the bits' switches) ----
-nmbase db ng vdd vdd pmos_lvt l=100n nfin=1 m=592       $ base: 592 fins, 740 uA = 11.4 steps: keeps ictl >= 0.72 mA at vctrl = 0 (ring stops near 0.6 mA), 0.73 at ss -40 C
-nmc0 d0 ng vdd vdd pmos_lvt l=100n nfin=1 m=52            $ bit 0: 1 unit, 52 fins: 65 uA ideal, 63 uA in the ring at tt and 60-62 at ss (output resistance)
-nmc1 d1 ng vdd vdd pmos_lvt l=100n nfin=1 m=104           $ bit 1: 2 units
-nmc2 d2 ng vdd vdd pmos_lvt l=100n nfin=1 m=208           $ bit 2: 4 units
-nmc3 d3 ng vdd vdd pmos_lvt l=100n nfin=1 m=416           $ bit 3: 8 units
-nmcb ictl vcc db vdd pmos_lvt l=20n nfin=4 m=46           $ base cascode, 184 fins, 4.0 uA/fin as the bits' (4.06): the bits' sources track db, which A5 holds on xd
-nms0 ictl bb0 d0 vdd pmos_lvt l=20n nfin=4 m=4            $ bit switch and cascode, 16 fins a unit, scaled with weight: gate at vcc when on, at vdd when off
-nms1 ictl bb1 d1 vdd pmos_lvt l=20n nfin=4 m=8               $ as nms0
-nms2 ictl bb2 d2 vdd pmos_lvt l=20n nfin=4 m=16              $ as nms0
-nms3 ictl bb3 d3 vdd pmos_lvt l=20n nfin=4 m=32              $ as nms0
+* ---- DAC cells: unit 68 fins (85 uA), base 400 fins (500 uA), 1.25 uA a fin, l=100n; each under a cascode at 3.9-4.05 uA/fin (the bits' switches) ----
+nmbase db ng vdd vdd pmos_lvt l=100n nfin=1 m=400       $ base: 400 fins, 500 uA = 5.9 steps: band 0 at 0.2 V under 2.9 GHz with the ideal C and R at -20 % on ss devices (FC-11; at 592 fins, 740 uA, 3.57 GHz there); 416 fins put ss /8's lock at the top of band 10 (0.405 V, fc 9.73 MHz)
+nmc0 d0 ng vdd vdd pmos_lvt l=100n nfin=1 m=68            $ bit 0: 1 unit, 68 fins, 85 uA: with the base, band 15 at 0.5 V over 4.1 GHz with the ideal C and R at +20 % on ff devices; 0.3 V / R0 - I_step (at R0 x 1.2) sets the overlap
+nmc1 d1 ng vdd vdd pmos_lvt l=100n nfin=1 m=136           $ bit 1: 2 units
+nmc2 d2 ng vdd vdd pmos_lvt l=100n nfin=1 m=272           $ bit 2: 4 units
+nmc3 d3 ng vdd vdd pmos_lvt l=100n nfin=1 m=544           $ bit 3: 8 units
+nmcb ictl vcc db vdd pmos_lvt l=20n nfin=2 m=64           $ base cascode, 128 fins, 3.9 uA/fin beside the bits' 4.05: the bits' sources track db, which A5 holds on xd; at 128-132 fins in other splits the vco bench's DC operating point failed at one corner or another (design notes)
+nms0 ictl bb0 d0 vdd pmos_lvt l=20n nfin=3 m=7            $ bit switch and cascode, 21 fins a unit, scaled with weight: gate at vcc when on, at vdd when off
+nms1 ictl bb1 d1 vdd pmos_lvt l=20n nfin=3 m=14              $ as nms0
+nms2 ictl bb2 d2 vdd pmos_lvt l=20n nfin=3 m=28              $ as nms0
+nms3 ictl bb3 d3 vdd pmos_lvt l=20n nfin=3 m=56              $ as nms0
 nmi0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=2                $ bit inverters, minimum size; low rail vcc (cascode gate), high rail vdd (off)
 nmi0n bb0 b0 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
 nmi1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p

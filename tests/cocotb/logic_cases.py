@@ -19,6 +19,10 @@ from harness import (A_BAND, A_CONTROL, A_COUNT, A_ICP, A_MODE, A_STATUS, A_TRIM
                      CTRL_ICP_OVR, CTRL_START, RATIO, SEQ_SEARCH, ST_BADMODE, ST_BUSY, ST_LOCK,
                      TREF_PS, Rig, load_params, nearest_bands, pin_int, report, scaled, vmid_f)
 
+# The logic's reset trim table as the band plan wants it (DR-1: code = round(1.308 b - 3.70), 0..15;
+# spice/v2i.sp's 85 uA steps on a 500 uA base): the registers must reset to it
+TRIM_RESET = [0, 0, 0, 0, 2, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]
+
 SIM = os.environ.get("PETRING_SIM", "")
 COLD_LOCK_PS = 3_000_000
 RELOCK_PS = 1_500_000
@@ -439,7 +443,7 @@ async def registers(dut):
     await expect(A_BAND, 0x0808, what="BAND reset")
     await expect(A_ICP, 0x0808, what="ICP reset")
     for k, a in enumerate(A_TRIM):
-        want = sum(((4 * k + j) & 0xF) << (4 * j) for j in range(4))
+        want = sum(TRIM_RESET[4 * k + j] << (4 * j) for j in range(4))
         await expect(a, want, what=f"TRIM{k} reset")
     for a in (0x6, 0x7, 0xC, 0xD, 0xE, 0xF):
         await expect(a, 0, what=f"unmapped {a:#x}")
@@ -450,7 +454,7 @@ async def registers(dut):
         b = rig.rec.pins["band"][-1]
         await expect(A_STATUS, ST_LOCK | (6 << 8), what="STATUS locked")
         await expect(A_BAND, b, mask=0x000F, what="BAND read-back")
-        await expect(A_ICP, b, mask=0x000F, what="ICP read-back (trim[b] = b)")
+        await expect(A_ICP, TRIM_RESET[b], mask=0x000F, what="ICP read-back (the reset trim table)")
         cnt = await rig.read(A_COUNT)
         if abs((cnt >> 8) - 68) > 3 or abs((cnt & 0xFF) - 32) > 1:
             bad.append(f"COUNT {cnt:#06x}: kept count or lock-window count out of range")

@@ -1,0 +1,73 @@
+"""The whole-loop benches' lock-point search (benches/wholeloop.py lock_point) on synthetic
+oscillators f(vctrl): a stand-in for the oscillator runs, no simulation."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import wholeloop  # noqa: E402
+
+F = wholeloop.F_TARGET
+BAND, GUESS = wholeloop.LOCK_GUESS["tt"]
+
+
+class FakeOsc:
+    """wholeloop.Oscillator's interface over a function f(band, vctrl): run() returns the reading of
+    each plateau and logs every run's levels."""
+
+    def __init__(self, f, vdd=0.7):
+        self.f, self.vdd, self.runs = f, vdd, []
+        self.ck_edges = np.arange(40) * 0.25e-9
+
+    def run(self, band, levels, kind):
+        self.runs.append((band, tuple(round(v, 6) for v in levels), kind))   # the deck's 1 uV
+        fs = [self.f(band, v) for v in levels]
+        return fs, np.array([2e-9, 4e-9, 6e-9]), [(0.0, 1.0)] * len(levels)
+
+
+def dip(band, v):
+    """Band GUESS's reading near the lock point as a 1 ps run can give it: rising into 0.31214 V,
+    where it reads 30 kHz below 4.0 GHz, then falling to 0.3124 V, where it jumps up and rises again
+    (1.75 GHz/V; 66 MHz above 4.0 GHz at the band run's 0.35 V). On it the search before the
+    repair (benches/wholeloop.py of commit 89194d3) made the same bracketing run from oscillator
+    run 3 on (0.312057 and 0.312257 V, each time): its nearest point (0.31214 V, 30 kHz off) and
+    the secant with the band run's point never changed, and it failed after five bracketing
+    runs. With the repair its third bracketing run (0.312257 and 0.312457 V) brackets 4.0 GHz."""
+    assert band == BAND
+    if v >= 0.3124:
+        return F + 1.75e9 * (v - 0.3124)
+    return F - 30e3 - 1e9 * abs(v - 0.31214)
+
+
+def test_search_never_repeats_a_run_and_ends_within_v_tol():
+    osc = FakeOsc(dip)
+    lp = wholeloop.lock_point(osc, "tt", band_run=True)
+    levels = [r[1] for r in osc.runs]
+    assert len(levels) == len(set(levels)), osc.runs          # no run made twice
+    (lo, hi), (f_lo, f_hi) = lp["bracket"]
+    assert hi - lo <= wholeloop.V_TOL + 1e-12
+    assert f_lo < F <= f_hi
+    assert lo <= lp["vlock"] <= hi
+    assert abs(lp["vlock"] - 0.3124) < wholeloop.V_TOL        # the crossing of the synthetic band
+
+
+def test_linear_band_locks_in_one_bracketing_run_at_its_crossing():
+    v0 = GUESS + 0.05e-3
+    osc = FakeOsc(lambda b, v: F + 1.75e9 * (v - v0))
+    lp = wholeloop.lock_point(osc, "tt", band_run=False)
+    assert len(osc.runs) == 1
+    assert lp["vlock"] == pytest.approx(v0, abs=1e-9)
+
+
+def test_runs_pointing_at_each_other_send_the_next_between_them():
+    # a run at c read below 4.0 GHz and one at c + V_TOL above (their means): the next centre goes
+    # between them, and a centre with nowhere new to go raises instead of repeating a run
+    c = 0.3
+    runs = [(c, (F - 2e3, F - 1e3)), (c + wholeloop.V_TOL, (F + 1e3, F + 2e3))]
+    assert wholeloop.untried(c + 0.01e-3, runs) == pytest.approx(c + wholeloop.V_TOL / 2)
+    assert wholeloop.untried(c + 0.5e-3, runs) == c + 0.5e-3                 # far from both: kept
+    runs.append((c + wholeloop.V_TOL / 2, (F + 1e3, F - 1e3)))
+    with pytest.raises(RuntimeError, match="not run"):
+        wholeloop.untried(c + 0.01e-3, runs)

@@ -127,6 +127,43 @@ them; run folders were local and are not kept. The block files carry the reasons
   projection ran on the simulator's own points, whose window ends fall between samples. Fix: the
   waveform is interpolated on a uniform grid over whole periods and its mean taken out
   (tests/test_measure.py: a 0.2 mV tone on 0.7 V over uneven steps read 0.745 mV before, 0.2 mV now).
+- **The bracket search repeated its run (wholeloop_bracket_repeat).** Cause: the secant of
+  wholeloop.lock_point takes the point nearest 4.0 GHz and a partner 0.5 mV away; when the nearest
+  is an earlier run's point and a new run adds no nearer point and no new pair, the estimate does
+  not change, and each run repeats the last (supply bench design run at 1 ps, tt: runs 3–5
+  identical, search failed). Fix: `untried()` moves an estimate within 0.1 mV of an earlier
+  bracketing run one V_TOL past it, to the side that run's readings point, between two runs that
+  point at each other, and raises rather than repeat. Run: tests/test_wholeloop.py (a synthetic
+  band on which the old search repeated oscillator runs 3–6 and failed; now it brackets in three
+  bracketing runs); the 9 recorded searches of the sign-off run of 2aed4f6 replay unchanged.
+- **The pump table on one path failed on the fault copy** (CI time). A single DC sweep 0.35 V →
+  vdd → 0 read the real design's table as the four sweeps did in 46–48 s against 122–138 s (tt,
+  ss −40 °C), but on the planted pump-fault copy it stopped on the way back down at 0.245 V at
+  ss 125 °C, and each stop costs ngspice's whole fallback chain (333 s against 95 s). Cause: a point
+  reached from above after the excursion to vdd that a sweep out from 0.35 V never meets. Fix: two
+  sweeps out from 0.35 V (down to 0, up to vdd): 55 and 64 s, the same table within 0.0052 µA, the
+  fault copy at ss 125 °C in 74 s with the sign-off run's figures (benches/pump.py by hand).
+- **A short A/B test overstated KLU** (CI time). 24 ns of the vco ring deck ran 21.1 s with KLU
+  against 27.7 s without (two runs at once on a loaded machine); the whole vco bench ran 4–5 %
+  faster (371/390 s tt −40 °C, 333/348 s ss −40 °C), the model bench about 1 %. Cause: the short
+  pair's times were set by the machine's load, not the solver. Fix: a change is judged by whole
+  benches run side by side on one frozen netlist (a SIGNOFF_NETLIST copy).
+- **The sign-off's order is the locked rows' order.** signoff starts benches in the order of the
+  specification's rows (vco, pump, pump_seeds, spur, model, loop, step, …), not of the
+  configuration's `[[bench]]` entries, and runs each planted fault two jobs at a time: loop and step
+  started 11–22 min into the run of 2aed4f6 and step ff ended the spec phase; the trim fault's
+  model bench ran twice in series. The benches that start first and the model bench are the ones
+  to keep short.
+- **Operating points by source stepping (CI time, model bench).** The pump's operating points
+  (the trim-code deck, the pump's noise deck) spend 10–13 s each in ngspice's dynamic gmin
+  stepping at tt. With `gminsteps=0` (source stepping) the trim-code deck took 13 s instead of
+  47 s at tt and 7 s instead of 29 s at ss (Icp within 1.3e-4, vmid within 1 nV), the pump's
+  noise operating point 1.9 s instead of 13.5 s. Cause of the failure: source stepping does not
+  converge on every deck: it failed for 4 of the 16 codes at ff (295 s before it gave up) and on
+  the pump-table deck at tt. Not used; the decks keep gmin stepping (design runs on a frozen
+  netlist, 21 Dec). Kept instead: the kick transients of benches/noise.py at 100 steps a cycle
+  (was 200): rj_ps 3.1188 → 3.1205 ps at tt, 3.5086 → 3.5142 at ss, 3.6929 → 3.6942 at ff, every
+  other share equal, the drift and linearity checks unchanged; the noise part 176 → 104 s at tt.
 
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
@@ -362,6 +399,34 @@ them; run folders were local and are not kept. The block files carry the reasons
   through the tail bias diode's feed. Fix: xd reaches A5 through 200 kΩ / 5 pF (0.16 MHz) with a
   settle switch across it, A5's Miller and output capacitors 8 pF, Cf 6 pF (pole 0.09 MHz at tt,
   DR-8's ≤ 0.5 MHz), the tail-bias feed on the filtered line: 1.34 ps at tt (model bench, below).
+- **FC-11: the band plan rested on the ring's capacitors spreading against the device corner.**
+  Cause: a ring node is about 60 fF of device and 100 fF of ideal capacitance; with the passive
+  spread crossed (ss devices, res_scale = cap_scale = 0.8) the node is about 24 % lighter and 1/R0
+  25 % larger. Run: `signoff sim vco --corner ss --at res_scale=0.8 --at cap_scale=0.8` on 89194d3:
+  band 0 at 0.2 V 3.57 GHz (−40 °C) and 3.15 GHz (125 °C) against 2.9 GHz. Fix: the base lowered and
+  the step raised, so that band 15 still makes 4.1 GHz at ff with the spread crossed the other way:
+  I_step 65 → 85 µA, base 740 → 500 µA. The two ends are now set at ss crossed −40 °C (band 0 at
+  0.2 V 2.57 GHz) and ff crossed 125 °C (band 15 at 0.5 V 4.35 GHz); the worst overlap falls from
+  4.19 to 3.15 % (ss 125 °C). Band 0 at vctrl = 0 is 0.50–0.52 mA: the ring kept running down to
+  0.3 mA at tt, ss and ff and to 0.45 mA (the lowest level run) with the spread crossed, and started
+  from its DC point at 0.3 mA at 125 °C (design runs of the vco bench's ring deck): the "0.6 mA
+  floor" was the first ring's, and the band search always sees fb edges.
+- **A 520 µA base put ss ÷8's lock at the top of its band** (model bench: band 10 at 0.405 V,
+  loop bandwidth 9.73 MHz against 10). Cause: with the larger step the lock point ranges over about
+  vmid ± 0.08 V, and the pump's current falls as its output rises (161 against 172 µA). Fix: base
+  500 µA, ss ÷8 locks in band 11 at 0.300 V, 11.2 MHz. Open: over one band ss ÷8 would read about
+  9.7–11.6 MHz; the cure lies in the pump or the trim table, not the band plan.
+- **The identity trim table no longer followed the lock current (DR-1).** Cause: Icp = 2.5 µA ×
+  (16 + band) matched N_base + vctrl/(R0 I_step) ≈ 14.8 of the first plan; with the new plan the same
+  lock current sits about two bands higher, and ff ÷6 read 21.2 MHz (limit 20) with code = band
+  (model on the new parameter files). Fix: the logic's reset table code = round(1.308 b − 3.70),
+  clamped to 0..15 (rtl/petring_regs.sv), which gives each lock current the pump current the old
+  plan gave it; the parameter files take the table from the logic.
+- **The vco bench's DC operating point failed as the base cascode was resized** ("trouble with node
+  iref"; gmin and source stepping failed): 130 fins (nfin=2 m=65) at ss crossed −40 °C band 1,
+  132 (nfin=4 m=33) at tt −40 °C band 9, 128 (nfin=4 m=32) at ff crossed −40 °C. Cause not found.
+  Taken: nfin=2 m=64, which converges at all eleven corner-temperatures run (tt, ss, ff and the two
+  crossed spreads at −40/125 °C, and tt 25 °C); not a cure (pending `v2i_op_supply_stress`).
 
 ## ring
 
@@ -407,6 +472,29 @@ them; run folders were local and are not kept. The block files carry the reasons
   larger at ss), ff gives 3.45–3.54 GHz at 0.7 mA (band 0 could not reach 2.9 GHz), the tuning range
   is 2.34 : 1 over 0.7–2.6 mA (first cut about 3.9 : 1), and at ss −40 °C above 1.6 mA the ring
   still moves 0.14–0.61 %/% with an ideal sink (the 0.45 V drop starves the tails). Open.
+- **FC-5, attempt 3 (candidate, not in the tree): the drop as I·R from the bias current** (the
+  architecture's fix). vref = vdd − 10 µA × 30.1 kΩ·res_scale (0.301 V at tt, today's swing), 40 pF
+  across R, the replica loop as today; design runs on copies (benches/ring_char.py, ten levels
+  0.6–2.6 mA of 6 ns, every corner at −40/125 °C and the crossed passive spread). Cause of the
+  failure: with a supply-independent reference current the swing follows R (±20 %), so the ring
+  becomes an RC oscillator whose R and C move together over the locked corners (R·C from 0.64 to
+  1.44); the oscillation's share of the drop also falls with the drop (54 % of 0.24 V at ff −40 °C,
+  79 % of 0.36 V at ss 125 °C). Result: f at fixed ictl spreads 2.23–3.15 : 1 over the locked cases
+  (today 1.16–1.26) and 2.61–3.83 : 1 with the spread crossed; at ff −40 °C the ring gives 3.29 GHz
+  at its 0.6 mA floor (crossed ss −40 °C: 3.31), so no 16-band plan meets fmin ≤ 2.9 GHz (a search
+  over I_step and base with R0 = 1.6 kΩ: best plan 17.7 % short; with the floor taken to 0.3 mA,
+  still 0.4 % short locked and 1.8 % crossed, for want of 2 % overlap near 4.1 GHz at ss). The
+  supply dependence falls but not to the row: f rises 0.14–1.44 %/% of vdd (the tails' output
+  conductance; worst ss 125 °C, 2.6 mA) against today's 0.80–3.72 %/% on the same bench; with every
+  tail cascoded ≤ 0.09 %/% at ff −40 °C, 0.13–0.49 at tt and up to 1.81 at ss 125 °C, where the
+  0.36 V drop leaves the pair and replica sources at 0.19–0.23 V, too little for a cascoded tail.
+  The 10 µA as a cascoded copy adds 0.01–0.06 %/% and takes rj_ps at tt from 3.074 to 3.087 ps
+  (benches/noise.py on the copy netlist). Not taken. After three attempts the analysis is: a drop
+  made by the passives alone moves f with R and C, a drop made by a device alone (attempts 1 and 2)
+  moves it with the device corner or the temperature, and the sixteen bands over the ring's
+  0.6–2.6 mA cannot absorb either; the row `ring_supply_sens` stays unmet with the first cut's
+  figure. Not simulated: the ring on a regulated supply, and a drop set by a resistor ratio from a
+  supply-independent voltage (which would cancel res_scale but needs a reference this IP has no pin for).
 
 ## lf
 

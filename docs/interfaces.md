@@ -39,8 +39,9 @@ device sizes.
 - `lf`: R = 2.1 kΩ in series with C1 = 40 pF, in parallel with C2 = 0.4 pF, from `out` to `vss`
   (re-tuned for the ring's own response: docs/design-notes.md, lf).
 - `v2i`: ictl = I_step × (N_base + band) + vctrl / R0, linear in vctrl from 0.1 to 0.6 V at 0.665 V.
-  As built: I_step ≈ 65 µA, N_base ≈ 11.4 (a 740 µA base, so ictl never falls under the ring's
-  0.72 mA floor), R0 = 1.6 kΩ × res_scale (spice/v2i.sp, its header).
+  As built: I_step ≈ 85 µA, N_base ≈ 5.9 (a 500 µA base: band 0 at 0.2 V under 2.9 GHz with the
+  passive spread crossed, FC-11; the ring runs down to 0.3 mA), R0 = 1.6 kΩ × res_scale (spice/v2i.sp,
+  its header). The logic's reset trim table is code = round(1.308 b − 3.70), 0..15 (DR-1).
   The DAC's gate line is low-passed (pole ≤ 0.5 MHz); `settle` = 1 shorts its resistor.
   Band code b = 8·b3 + 4·b2 + 2·b1 + b0.
 - `ring`: frequency rises with ictl, ≈ 2.7 GHz/mA, 4.0 GHz near 1.45 mA at tt (2.2 at ss 125 °C, 3.4 at

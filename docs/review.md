@@ -10,7 +10,7 @@ each with its run.
 
 | finding | what covers it | state |
 |---|---|---|
-| DR-1 trim law counted N twice | `bias` trims the pump as 16 + code units, the same linear law as the band DAC's (16 + band at the lock point); the logic's reset trim table is code = band, so Icp follows I_ictl(band) and not N. Run: `model` bw_mhz and pm_deg for each mode at tt, ss and ff (README, results), on Icp measured at every trim code. Planted fault `tests/faults/trim_against_band.patch` (legs weighted against the band law) fails `loop_bandwidth` | built |
+| DR-1 trim law counted N twice | `bias` trims the pump as 16 + code units, the same linear law as the band DAC's (16 + band at the lock point); the logic's reset trim table (code = band for the first band plan; round(1.308 b − 3.70), 0..15, for the plan of 85 µA steps that FC-11 asked for) gives each lock current the same pump current, so Icp follows I_ictl(band) and not N. Run: `model` bw_mhz and pm_deg for each mode at tt, ss and ff (README, results), on Icp measured at every trim code. Planted fault `tests/faults/trim_against_band.patch` (legs weighted against the band law) fails `loop_bandwidth` | built |
 | DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 %; `vco` overlap_pct for every pair. The logic keeps the nearest band (never the highest not above). cocotb cases (`logic`, Icarus and Verilator): `dr2_target_sweep_ss` (11 targets across one band step of the ss table), `dr2_just_above_tt`, `search_sweep_tt`, `search_coarse_slip_tt`; `model` cold start at ss. Planted fault `tests/faults/search_highest_not_above.patch` fails `logic_failures` | built |
 | DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic re-runs the whole search from mid-scale on every mode write; cocotb cases `dr3_six_eight_ss` and `mode_changes_tt/ss/ff`; `model` relock_us for all six changes at every corner | built |
 | DR-4 lock flag without phase; stopped fb read as locked | `pfd`'s `near`; the logic's lock needs `near` for 16 consecutive samples and a right count; the count window has a time-out, a missing count reads 0. cocotb cases `dr4_offset_40ps` (on the widest measured window, ±39 ps at ss), `dr4_fb_stops` (lol within 1 µs), `fb_stop_restart`; the cold-start cases check the model's true phase error when lock rises | built |
@@ -36,10 +36,10 @@ each with its run.
 | FC-2 the measurement tests could not tell which cycles a window covers | tests/test_measure.py: a phase step (0 ps for cycles 1–20, +100 ps after) asserting the window means, and feedback at twice the reference rate, which must raise | built |
 | FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
 | FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 48 mode-change cases (6 sel positions across the ck period of q0's fall plus the review's two at the terminal count, for each of the six changes) in six chained runs, and 27 illegal starts, at tt, ss and ff | built |
-| FC-5 the ring's frequency follows the supply by design | the `vco` bench prints the oscillator's frequency against vdd ± 5 % at band 8 and at the band nearest 4.0 GHz, every corner and −40/125 °C (supply_sens_pct: still 0.67–2.8 %/% of vdd, the first cut's ring); the `supply` bench (10 mV of 50 MHz on vdd, ring-to-buffer path on transistors with the loop's answer from the model) reads the stretch row. Two repairs of the swing reference were simulated as candidates and not taken (docs/design-notes.md, ring: a PMOS diode's drop spread f 2.5 : 1 over temperature; at the diode's zero-temperature point the corner spread is 1.56–1.80 : 1 and band 0 cannot reach 2.9 GHz at ff); the V-to-I's own supply dependence was repaired (≤ 0.016 %/% to 0.5 V). No project row until the ring repair exists | part built: the figure and the `supply` bench; open: the ring repair (pending `fc5_ring_supply`) |
+| FC-5 the ring's frequency follows the supply by design | the project's row `ring_supply_sens` (≤ 0.1 % of f per % of vdd): the `vco` bench runs the oscillator at vdd × 0.95, 1 and 1.05 at band 8 and at the band nearest 4.0 GHz, vctrl 0.35 V, every corner and −40/125 °C (supply_sens_pct); the `supply` bench (10 mV of 50 MHz on vdd, ring-to-buffer path on transistors with the loop's answer from the model) reads the stretch row. Three repairs of the swing reference were simulated and not taken (docs/design-notes.md, ring): a PMOS diode's drop (f spread 2.5 : 1 over temperature), the diode at its zero-temperature point (1.56–1.80 : 1 over process; band 0 cannot reach 2.9 GHz at ff), and the architecture's I·R from the 10 µA reference (f spread 2.2–3.2 : 1 over the locked corners, the ring at 3.29 GHz at its 0.6 mA floor at ff −40 °C: no 16-band plan meets vco_fmin; best 0.09 %/% at ff −40 °C with cascoded tails). The V-to-I's own supply dependence was repaired (≤ 0.016 %/% to 0.5 V) | run built; the row is unmet after three recorded attempts and stays on `signoff/pending` with the first cut's figure (`petring:spec:ring_supply_sens`) |
 | FC-6 the level shifter was designed for more swing than the ring gives | the level shifter re-centred and the `duty` bench driven from the ring come with the flow-and-duty issue | not built yet: `duty` bench |
 | FC-7 the `near` window had 4 ps to spare at ss | the window over corners and seeds comes with the flow-and-duty issue; the logic's 40 ps case runs now on the widest measured window (ss parameter file) | part built: the logic case; not built yet: the window repair |
 | FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
-| FC-11 the ring's range rests on its capacitors spreading against the device corner | `make wire-report` runs the `vco` bench with the passive spread crossed (ss with R and C −20 %, ff with +20 %) at −40 and 125 °C, for `docs/wire-report.md`; a design run on the tree before the ring's noise re-sizing (`signoff sim vco` at ss with R and C −20 %) put band 0 at 0.2 V at 3.14–3.59 GHz, over the 2.9 GHz row; ff with +20 % held every row | part built: the run; open: the design fix and the report's run on the current circuits (pending `fc11_passive_spread_crossed`, `wire_report_loop_rows`) |
+| FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.57 GHz at ss crossed −40 °C, after it 2.57 GHz (design runs; the report names its own run) | built |
