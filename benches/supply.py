@@ -96,9 +96,12 @@ SETTLED_ABS = 0.03e-12
 MAX_DELAY = 0.2e-9        # s, a clk_out or fb edge pairs with the last ck edge at most this before it
 TIMEOUT = wholeloop.TIMEOUT
 # The ripple run's time step against wholeloop.DT: at ff (2 ps) the first ripple run stopped on
-# "timestep too small" at 10.7 ns (node clk_out; the oscillator runs of the same deck ran). Such a
-# stop is run again at the next, smaller step
-DT_RETRY = (1.0, 0.8, 0.6)
+# "timestep too small" at 10.7 ns (node clk_out; the oscillator runs of the same deck ran), and on the
+# band plan of 85 uA steps the tt run stopped at 22.5 ns at 3 ps (sign-off run of 372eafc, where both
+# ran again at 0.8 times the step, and the sign-off voided the two runs for the first run's ngspice
+# error). The ripple run starts at 0.8 times the step; a stop is run again at the next, smaller step
+# (and the sign-off then voids the run)
+DT_RETRY = (0.8, 0.6)
 # The pump is out of the ring path's deck: vctrl is held by a source, so only its diode at ncp is
 # kept, as the bias block's load (as benches/vco.py and benches/ringstep.py stand it in). Its 258
 # transistors were about two fifths of the deck's (the PFD is wholeloop's stub already): without
