@@ -39,7 +39,7 @@ loads of the top level, but without the V-to-I's gate load on vctrl (a few fins 
    is 0.9 dB of spur.
 2. Locked pump (transistors: bias + pfd + cp + lf, with the top level's wire loads on the nets
    between them): the pump at the code the logic's reset trim table gives the band (read from
-   rtl/petring_regs.sv, TRIM_RESET: entry b = b), C1 and C2 started at vlock by .ic, ideal
+   rtl/petring_regs.sv, TRIM_RESET: the code for band b), C1 and C2 started at vlock by .ic, ideal
    500 MHz reference and feedback edges (EDGE, a stated linear ramp, as the whole-loop bench's
    reference source), the PFD released from reset RSTN_LEAD before the first reference edge.
    The settled offset (fb - ref at which the pump's net charge per cycle into the filter is zero):

@@ -31,8 +31,9 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-2aed4f6 in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on `signoff/pending`).
-The commits after it change only the documents and the list of what is not met. The table is
+372eafc in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on `signoff/pending`).
+The commits after it change the supply bench's first time step (a11cc92, below), the documents, the
+plots and the list of what is not met. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
 125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold
@@ -42,28 +43,28 @@ transistor netlists, pre-layout, with the specification's wire loads; loop_bandw
 phase_margin, cold_lock, relock and random_jitter are the loop model (with the RTL in Icarus for
 cold_lock and relock) on parameters and noise sources the same bench measured on transistors at
 that corner; model_agreement sets the model against the transistors; logic_failures is the RTL.
-pump_table_reach, pump_loop_pm, v2i_pole, v2i_copy and div_stalls are the project's own rows (FC-8,
-FC-3, the second review, FC-9, FC-4).
+pump_table_reach, pump_loop_pm, v2i_pole, v2i_copy, ring_supply_sens and div_stalls are the
+project's own rows (FC-8, FC-3, the second review, FC-9, FC-5, FC-4).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vco_fmin | ≤ 2.9 GHz | 2.395 | 2.508 | 2.437 |
-| vco_fmax | ≥ 4.1 GHz | 5.404 | 4.799 | 5.83 |
-| band_overlap | ≥ 2 % | 6.016 | 4.185 | 9.005 |
-| divider_headroom | ≥ 10 % | 239.8 | 249.3 | 234.8 |
+| vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
+| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
+| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.736 |
+| divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
 | pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
 | pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
-| reference_spur | ≤ -35 dBc | -90.33 | -91.26 | -86.85 |
-| loop_bandwidth | 10–20 MHz | 15.72, 15.09, 14.43 | 13.59, 12.16, 10.3 | 19.19, 18.25, 16.77 |
-| phase_margin | ≥ 55 deg | 65.62 | 61.61 | 64.81 |
-| cold_lock | ≤ 3 us | 1.751 | 1.751 | 1.751 |
-| relock | ≤ 1.5 us | 1.034 | 0.9419 | 0.9419 |
-| random_jitter | ≤ 4 ps | 3.074 | — | — |
-| static_phase_error | ≤ 10 ps | 0.0206 | 2.189 | 0.3547 |
-| loop_settled | ≤ 1 ps | 0.1359 | 0.1701 | 0.2391 |
+| reference_spur | ≤ -35 dBc | -92.53 | -91.82 | -89.54 |
+| loop_bandwidth | 10–20 MHz | 17.05, 15.24, 14.36 | 13.82, 11.65, 11.22 | 19.11, 17.91, 17.52 |
+| phase_margin | ≥ 55 deg | 64.48 | 60.97 | 64.83 |
+| cold_lock | ≤ 3 us | 1.843 | 1.843 | 1.743 |
+| relock | ≤ 1.5 us | 1.034 | 1.034 | 0.9419 |
+| random_jitter | ≤ 4 ps | 3.103 | — | — |
+| static_phase_error | ≤ 10 ps | 0.0198 | 2.346 | 0.0793 |
+| loop_settled | ≤ 1 ps | 0.117 | 0.1504 | 0.2276 |
 | power | ≤ 20 mW | 6.157 | — | — |
-| model_agreement | ≤ 20 % | 5.106 | 3.315 | 2.239 |
-| supply_jitter (stretch) | ≤ 1.5 ps | **191.4** | **152.4** | **320.1** |
+| model_agreement | ≤ 20 % | 5.093 | 2.957 | 3.289 |
+| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
 | duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
 | logic_failures | ≤ 0 | 0 | — | — |
 | logic_setup_slack | ≥ 0 ps | not measured | — | — |
@@ -71,45 +72,59 @@ FC-3, the second review, FC-9, FC-4).
 | logic_violations | ≤ 0 | not measured | — | — |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_loop_pm | ≥ 45 deg | 71.97 | 82.01 | 61.5 |
-| v2i_pole | ≥ 200 MHz | 681.7 | 430 | 1018 |
-| v2i_copy | ≤ 1 % | 0.0395 | 0.0502 | 0.0353 |
+| v2i_pole | ≥ 200 MHz | 682.7 | 432.5 | 1019 |
+| v2i_copy | ≤ 1 % | 0.0398 | 0.0548 | 0.0354 |
+| ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.671** |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 
 Not yet measured or not met (with reasons in `signoff/pending`): the three flow rows (the logic's
-OpenROAD flow), the duty-cycle stretch row, and the supply stretch row, which is measured and missed
-by about a hundred times (the ring's swing still follows vdd, FC-5).
+OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: out of reach after
+three recorded repairs, the first cut's figure stands), and the supply stretch row. The supply bench
+printed 191.4 / 152.1 / 322.8 ps pp (tt / ss / ff) in this run, but at tt and ff its ripple run
+stopped once on ngspice's time step and ran again at 0.8 times the step, and the sign-off voids a run
+that met an ngspice error: the row reads "not measured". Since a11cc92 the ripple run starts at 0.8
+times the step (the ss run at 2.4 ps alone: see below).
 
 Other figures, each from the run named:
 - Random jitter by source (`model`, same run; ps rms 1–250 MHz at ÷8's lock point, tt / ss / ff):
-  ring 2.76 / 3.34 / 3.46, V-to-I and band DAC 1.34 / 1.40 / 1.45, bias and reference mirror 0.12 /
-  0.12 / 0.16, pump and filter 0.16 / 0.16 / 0.18, PFD 0.08 / 0.11 / 0.05, divider 0.08 / 0.11 /
-  0.04, buffer 0.07 / 0.11 / 0.03; total 3.07 / 3.63 / 3.76 ps (the row is at tt). Against the
+  ring 2.77 / 3.25 / 3.40, V-to-I and band DAC 1.38 / 1.39 / 1.48, bias and reference mirror 0.12 /
+  0.11 / 0.15, pump and filter 0.16 / 0.16 / 0.18, PFD 0.08 / 0.12 / 0.05, divider 0.08 / 0.11 /
+  0.04, buffer 0.07 / 0.11 / 0.03; total 3.10 / 3.55 / 3.71 ps (the row is at tt). Against the
   architecture's budget lines the ring is over its 2.0 ps and the RSS over 3.1 ps (docs/design-notes.md).
   `docs/phase-noise.png`: phase noise by source at tt, from this run.
-- Reference spur by mode (`spur`, same run): worst −86.9 dBc (ff 125 °C, ÷8); −90.3 dBc at tt.
-- Supply ripple (`supply`, same run, stretch): 191 / 152 / 320 ps pp (tt / ss / ff) for 10 mV of
-  50 MHz; the ring-to-buffer path on transistors, the loop's answer from the model.
-- Oscillator against vdd ± 5 % (`vco`, same run, FC-5, printed with no row yet): 0.67–2.80 % of f
-  per % of vdd at band 8 and at the band nearest 4.0 GHz, over every corner and −40/125 °C.
-- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 65.6, 66.0, 66.4°; ss 61.6, 63.4,
-  65.4°; ff 64.8, 65.2, 65.6°. Bands kept at ÷6/÷7/÷8: 2/5/8 tt, 4/7/10 ss, 2/4/6 ff; trim code = band.
-- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 0.938 / 0.846 / 0.934,
-  6→7 0.938 / 0.850 / 0.942, 7→8 0.850 / 0.942 / 0.846, 8→7 0.934 / 0.942 / 0.938, 7→6
-  0.934 / 0.846 / 0.938, 6→8 1.034 / 0.942 / 0.850.
+- Reference spur (`spur`, same run): worst −89.5 dBc (ff −40 °C, ÷6); −92.5 dBc at tt.
+- Oscillator against vdd ± 5 % (`vco`, same run, row `ring_supply_sens`, FC-5): 0.65–2.67 % of f per %
+  of vdd at band 8 and at the band nearest 4.0 GHz, over every corner and −40/125 °C.
+- Band plan (FC-11): 85 µA steps on a 500 µA base. With the passive spread crossed (`signoff sim vco`
+  on a11cc92, the same circuits): ss with R and C −20 % band 0 at 0.2 V 2.571 GHz (−40 °C) and
+  2.284 GHz (125 °C), fmax ≥ 6.76 GHz, overlap ≥ 5.62 %; ff with +20 % fmax 4.345 GHz (125 °C),
+  overlap ≥ 3.99 %; every oscillator row met (before the fix ss −40 °C read 3.573 GHz).
+- Margin report (`docs/wire-report.md`, generated by `benches/wire_report.py` from this run and a
+  run with the pump's and ring's wires doubled on a11cc92): every row that gave a figure at ×2 is met
+  where it was met as drawn; the largest moves are model_agreement (+3.2 to +5.0 points, worst 10.1 %
+  at tt) and static_phase_error (tt 0.02 → 0.82 ps). Two doubled runs gave no value and are open on
+  `signoff/pending`: the model bench at ff (the V-to-I's `.noise` deck found no operating point) and
+  the loop bench at ss (its start check: the loop settles to −5.0 ps, more than half the 9.3 ps start).
+- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 64.5, 65.8, 66.3°; ss 61.0, 63.6,
+  64.1°; ff 64.8, 65.3, 65.4°. Bands (trim codes) at ÷6/÷7/÷8: tt 5 (3), 7 (5), 9 (8); ss 6 (4),
+  8 (7), 11 (11); ff 4 (2), 6 (4), 8 (7). The logic's reset trim table is round(1.308 b − 3.70), 0..15.
+- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 1.030 / 0.850 / 0.938,
+  6→7 1.034 / 0.938 / 0.942, 7→8 1.034 / 1.034 / 0.938, 8→7 1.030 / 0.934 / 0.938, 7→6
+  1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942.
 - FC-8 (`model`, same run, in its log): the model closed from vctrl at vdd relocks in every mode
-  (tt 0.336–0.358 µs, ss 0.404–0.470 µs, ff 0.232–0.276 µs).
-- Locked run (`loop`, same run): the 10 ps start falls to +0.35 (tt), −0.34 (ss), −0.40 ps (ff)
-  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 8 at 0.3120 V (tt),
-  band 11 at 0.2429 V (ss), band 6 at 0.3810 V (ff). `docs/lock.png` and `docs/relock.png` are
-  drawn from commit 928c45d's circuits and `docs/tuning.png` from an earlier commit's (each names its
-  run; all three are from before this issue's V-to-I, ring and filter changes, and are to be redrawn).
+  (tt 0.336–0.388 µs, ss 0.418–0.486 µs, ff 0.246–0.258 µs).
+- Locked run (`loop`, same run): the 10 ps start falls to +0.47 (tt), −0.40 (ss), −0.15 ps (ff)
+  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 9 at 0.3099 V (tt),
+  band 11 at 0.2923 V (ss), band 8 at 0.3208 V (ff). `docs/lock.png`, `docs/relock.png` (the model
+  bench's tt parameters with the RTL in Icarus), `docs/tuning.png` (tt 125 °C) and
+  `docs/phase-noise.png` are drawn from this run's folders.
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
   worst of seeds 1–30 1.42 % (ss); amplifier loop margin at least 61.5° (ff 125 °C).
 - DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed and with
   the filter's R at 2.05 kΩ): C1 started 2 mV high moves spe_ps from 2.660 to 6.661 ps and
   loop_settled catches it (drift 1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not
   caught (pending `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
-- Planted faults (the same run's fault check, 817 s): 3 of 3 caught (`no_error_amp.patch` on
+- Planted faults (the same run's fault check, 936 s): 3 of 3 caught (`no_error_amp.patch` on
   pump_mismatch, `search_highest_not_above.patch` on logic_failures, `trim_against_band.patch` on
   loop_bandwidth).
 
@@ -121,17 +136,18 @@ level wires them with the specification's wire loads. Built so far: the blocks a
 the calibration logic (`rtl/`, lint-clean in Verilator and read by Yosys) with its cocotb bench in
 Icarus and Verilator closed around the loop model (`model/`); the model's parameter bench
 (`benches/params.py`); the whole-loop benches started from a phase error and with a reference step
-(`benches/wholeloop.py`); the repairs of the first-cut review FC-1 to FC-4, FC-8, FC-9 and FC-10.
-This issue added the random-jitter part of the model (`benches/noise.py`: the ring's impulse
+(`benches/wholeloop.py`); the repairs of the first-cut review FC-1 to FC-4 and FC-8 to FC-11.
+The one-layout issue added the random-jitter part of the model (`benches/noise.py`: the ring's impulse
 sensitivity from charge kicks and `.noise` of every block at its bias points; `model/noise.py`:
 through the loop, by source, `docs/phase-noise.png`), the reference-spur bench (`benches/spur.py`),
 the supply-ripple bench (`benches/supply.py`, stretch row), the V-to-I's drain equaliser over the
 whole control range (FC-9, project row `v2i_copy`) and its supply rejection, the ring's replica loop
-re-sized for noise (random jitter at tt 9.3 → about 3.1 ps), and the margin report's runs with
-doubled wire loads and the crossed passive spread (`make wire-report`; its run on the current
-circuits has not finished, so `docs/wire-report.md` still holds the first cut's rows). Not built yet:
-the ring's supply repair (FC-5: two candidates simulated and not taken), the fix for FC-11's crossed
-spread, the duty bench, the logic's OpenROAD flow, the datasheet and the mode-switch timing view,
+re-sized for noise (random jitter at tt 9.3 → about 3.1 ps), the band plan moved for the crossed
+passive spread (FC-11: 85 µA steps on a 500 µA base, the logic's trim table re-fitted), the ring's
+supply row (`ring_supply_sens`, FC-5: unmet after three recorded repairs of the swing reference), and
+the margin report (`make wire-report`, `docs/wire-report.md`: every row at every corner with the
+pump's and ring's wire loads doubled, and the oscillator rows with the passive spread crossed). Not
+built yet: the duty bench, the logic's OpenROAD flow, the datasheet and the mode-switch timing view,
 and FC-6, FC-7. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
@@ -163,17 +179,16 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 2aed4f6 in a clean clone with an empty HOME, under `time`:
-53.4 min of wall time (real 53m26s) and 289.3 min of user CPU (4.8 core-hours; sys 1.3 min), over
-the budget of 45 minutes and 4 core-hours (pending `ci_time`). Within it: pytest 15 s; the
-sign-off's benches 2,342 s (39.0 min); the fault check 817 s (13.6 min). For its first 25 minutes
-the machine also ran the wire report's doubled benches at nice 15 (then stopped), so the wall time
-is somewhat long; the CPU figure counts only the CI run's own processes. What grew against the
-previous run (a6d4dc1: 34.9 min, 3.0 core-hours): the model bench's noise part (183–216 s a corner,
-run six times with the trim fault), its parameter part (512–586 s against about 300 s: the vco
-table's 6 ns ring levels), the new `spur` (6 runs of about 3 min) and `supply` (3 runs of 2–3 min)
-benches, and the whole-loop benches at 13–18 min a corner (from the run folders' times). On a
-2-core machine the same CPU would take about 2.5 hours.
+Measured on 8 cores: `.ci/run` on commit 372eafc in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 48.2 min of wall time (real 48m14s) and 260.6 min of user CPU (4.34
+core-hours; sys 1.3 min), over the budget of 45 minutes and 4 core-hours (pending `ci_time`).
+Within it: pytest 13 s; the sign-off's benches 1,916 s (31.9 min); the fault check 936 s (15.6 min),
+set by the trim fault's model bench, which the sign-off runs two corners at a time (tt and ss, then
+ff). The sign-off starts the benches in the order of the specification's rows, so the whole-loop
+benches (13–17 min a corner, ff at a 2 ps step) start 6–14 min in and end the bench phase. Against
+2aed4f6 (53.4 min, 4.8 core-hours) the pump bench runs two sweeps, pump_loop takes its operating
+points from one DC sweep, the ring, kick and divider transients use KLU and the kicks run at 100
+steps a cycle. On a 2-core machine the same CPU would take about 2.2 hours.
 
 ## Layout
 

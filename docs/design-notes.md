@@ -154,6 +154,22 @@ them; run folders were local and are not kept. The block files carry the reasons
   started 11–22 min into the run of 2aed4f6 and step ff ended the spec phase; the trim fault's
   model bench ran twice in series. The benches that start first and the model bench are the ones
   to keep short.
+- **The sign-off voided two supply runs that had retried** (sign-off run of 372eafc: supply_jitter
+  "not measured"). Cause: on the band plan of 85 µA steps the ripple run stopped on "timestep too
+  small" at tt (22.5 ns, node clk_out, 3 ps) and ff (6.6 ns, 2 ps); the bench ran it again at 0.8
+  times the step and printed 191.4 and 322.8 ps pp, but it had printed the first run's ngspice error,
+  and the sign-off voids a run that met one. Fix: the ripple run starts at 0.8 times the whole-loop
+  step (the retry stays, and a run that needs it is voided, as it should be); `signoff sim supply`
+  at ss on a11cc92 at 2.4 ps: 152.17 ps pp (152.13 at 3 ps in the sign-off run), no error.
+- **The margin report's doubled run lost two runs** (`signoff sim` of every bench with corners at
+  wire_pump = wire_ring = 2, a11cc92). The model bench at ff stopped in its noise part: the V-to-I's
+  `.noise` deck found no operating point ("Transient op failed, timestep too small"); cause not
+  found yet. The loop bench at ss stopped on its FC-1 start check: the error did not halve by cycles
+  9–11 (+9.28 → −4.80 ps) because the loop settles to a static error of −5.0 ps with the doubled
+  wires (−2.35 ps as drawn; the row's limit is 10 ps), and the check judges against zero. Both open
+  (signoff/pending). The sign-off also leaves a whole row out of values.csv when one of its runs
+  failed, so `benches/wire_report.py` reads the runs that printed from their own logs (marked †) and
+  lists every point without a value; it exits 1 while any is left.
 - **Operating points by source stepping (CI time, model bench).** The pump's operating points
   (the trim-code deck, the pump's noise deck) spend 10–13 s each in ngspice's dynamic gmin
   stepping at tt. With `gminsteps=0` (source stepping) the trim-code deck took 13 s instead of
@@ -426,7 +442,10 @@ them; run folders were local and are not kept. The block files carry the reasons
   iref"; gmin and source stepping failed): 130 fins (nfin=2 m=65) at ss crossed −40 °C band 1,
   132 (nfin=4 m=33) at tt −40 °C band 9, 128 (nfin=4 m=32) at ff crossed −40 °C. Cause not found.
   Taken: nfin=2 m=64, which converges at all eleven corner-temperatures run (tt, ss, ff and the two
-  crossed spreads at −40/125 °C, and tt 25 °C); not a cure (pending `v2i_op_supply_stress`).
+  crossed spreads at −40/125 °C, and tt 25 °C); not a cure. The stress runs of the vco bench's DC
+  deck and the V-to-I's AC deck (vdd × 0.95, 1 and 1.05, wire loads × 1 and × 2, tt at −40/25/125 °C,
+  ss and ff at −40/125 °C: 42 runs, design runs on a11cc92's v2i.sp, /tmp/runs/lead/stress) all
+  converge now; the first FC-9 V-to-I had failed two of them.
 
 ## ring
 

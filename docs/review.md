@@ -42,4 +42,4 @@ each with its run.
 | FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
-| FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.57 GHz at ss crossed −40 °C, after it 2.57 GHz (design runs; the report names its own run) | built |
+| FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.573 GHz at ss crossed −40 °C, after it 2.571 GHz (`signoff sim vco` on a11cc92, named in `docs/wire-report.md`; every oscillator row met crossed both ways) | built |
