@@ -189,6 +189,13 @@ benches (13–17 min a corner, ff at a 2 ps step) start 6–14 min in and end th
 2aed4f6 (53.4 min, 4.8 core-hours) the pump bench runs two sweeps, pump_loop takes its operating
 points from one DC sweep, the ring, kick and divider transients use KLU and the kicks run at 100
 steps a cycle. On a 2-core machine the same CPU would take about 2.2 hours.
+The last run, `.ci/run` on commit 9774f33 (the same circuits; the supply bench's first step and the
+lock-point guesses changed, then documents) in a clean clone: SIGNOFF OPEN, exit 0, 46.6 min of wall
+time (real 46m34s) and 226.1 min of user CPU (3.77 core-hours): the CPU within budget, the wall time
+1.6 min over it (pending `ci_time`); bench phase 1,745 s, fault check 1,011 s (the trim fault's
+model bench, two corners at a time, 1,009 s). In it the supply stretch row was measured at every
+corner: 191.4 / 152.2 / 322.8 ps pp (tt / ss / ff), static_phase_error 0.035 / 2.528 / 0.087 ps,
+random_jitter 3.103 ps; the results table above stays the run of 372eafc.
 
 ## Layout
 
