@@ -513,7 +513,7 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "div": {"delay_s": float(f"{div:.4e}")},
         "v2i": {"pole_hz": float(f"{min(poles):.4e}")},
         "vmid_v": round(vmid, 6),
-        "trim": {"table": __import__("spur").trim_table()},   # the logic's reset table (rtl)
+        "trim": {"table": spice.trim_table()},
     }
     ring = timed("ring", measure_ring_response, hdr, cells, vdd, p, wd / "ring")
     p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),

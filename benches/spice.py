@@ -139,3 +139,13 @@ def read_wrdata(path: Path | str):
     """Columns of an ngspice `wrdata` file as a numpy array (x y x y ... pairs kept as written)."""
     import numpy as np
     return np.loadtxt(path)
+
+
+def trim_table(path=ROOT / "rtl" / "petring_regs.sv"):
+    """The logic's reset trim table (TRIM_RESET in the RTL): 16 four-bit entries, entry b the pump
+    code for band b (DR-1). Read by the model's parameter bench, the spur and the supply benches."""
+    m = re.search(r"TRIM_RESET\s*=\s*64'h([0-9a-fA-F_]+)", Path(path).read_text())
+    if not m:
+        raise RuntimeError(f"spice: no TRIM_RESET in {path}")
+    word = int(m.group(1).replace("_", ""), 16)
+    return [(word >> (4 * b)) & 0xF for b in range(16)]

@@ -162,17 +162,6 @@ def integral(t, y, a, b):
     return float(np.trapezoid(yy, tt))
 
 
-# ---- the trim table ----
-
-def trim_table(path=spice.ROOT / "rtl" / "petring_regs.sv"):
-    """The logic's reset trim table (TRIM_RESET): 16 four-bit entries, entry b the code for band b."""
-    m = re.search(r"TRIM_RESET\s*=\s*64'h([0-9a-fA-F_]+)", Path(path).read_text())
-    if not m:
-        raise RuntimeError(f"spur: no TRIM_RESET in {path}")
-    word = int(m.group(1).replace("_", ""), 16)
-    return [(word >> (4 * b)) & 0xF for b in range(16)]
-
-
 # ---- 1. the oscillator gain ----
 
 class RingCurve:
@@ -388,7 +377,7 @@ def main() -> int:
     hdr = spice.header(a.corner, a.temp)
     cells = spice.cells(CELLS)
     vdd = pump.header_vdd(hdr)
-    trim = trim_table()
+    trim = spice.trim_table()
     t_all = time.time()
 
     vctrl, ictl, vmid, fring, levels, fr, t_osc = oscillator(hdr, cells, vdd, wd / "osc")

@@ -75,7 +75,6 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
-import spur  # noqa: E402
 import wholeloop  # noqa: E402
 
 RIPPLE_V = 10e-3          # V, amplitude of the ripple (20 mV peak to peak)
@@ -341,7 +340,7 @@ def main():
     # 4. (before the long run: quick) the loop's parts measured here
     import params
     t1 = time.time()
-    code = spur.trim_table()[band]                # the logic's reset trim table (DR-1)
+    code = spice.trim_table()[band]               # the logic's reset trim table (DR-1)
     icp, iup, idn = measure_icp(hdr, cells, vdd, vlock, code, wd / "icp")
     lf = params.measure_lf(hdr, cells, wd / "lf")[0]
     f_v2i = wholeloop.v2i_pole(hdr, cells, vdd, band, vlock, wd)

@@ -9,6 +9,7 @@ from scipy.special import jv
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import spice  # noqa: E402
 import spur  # noqa: E402
 
 FREF = 500e6
@@ -114,13 +115,13 @@ def test_integral_of_a_piecewise_linear_current():
 
 
 def test_trim_table_is_read_from_the_logic(tmp_path):
-    assert spur.trim_table() == [0, 0, 0, 0, 2, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]   # rtl/petring_regs.sv: round(1.308 b - 3.70)
+    assert spice.trim_table() == [0, 0, 0, 0, 2, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]   # rtl/petring_regs.sv: round(1.308 b - 3.70)
     f = tmp_path / "regs.sv"
     f.write_text("localparam logic [63:0] TRIM_RESET = 64'h0123_4567_89AB_CDEF;\n")
-    assert spur.trim_table(f) == list(range(15, -1, -1))
+    assert spice.trim_table(f) == list(range(15, -1, -1))
     f.write_text("localparam logic [63:0] TRIM = 64'h0;\n")
     with pytest.raises(RuntimeError):
-        spur.trim_table(f)
+        spice.trim_table(f)
 
 
 def test_lock_point_on_a_known_table():
