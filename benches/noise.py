@@ -9,7 +9,10 @@ loop.
 1. Lock point: bias + v2i + ring at the band and vctrl, one operating point: ictl (read through a
    0 V source at the ring's input); a DC sweep of vctrl by +-5 mV gives dictl/dvctrl, and
    K_I = df/dictl = Kvco / (dictl/dvctrl), with Kvco the slope of the parameter file's table (the
-   loop's own), refers the ictl noise to frequency.
+   loop's own), refers the ictl noise to frequency. Every operating point of this deck starts by
+   .nodeset on every circuit node from a DC sweep of the same circuit that walks vctrl down to the
+   lock point from near vdd (v2i_sweep_deck; solved afresh, a point near the lock failed at ff with
+   the wires doubled: see the design notes).
 2. V-to-I, band DAC with its filter (DR-8), bias and reference mirror: `.noise` of the same deck,
    output the current through that 0 V source (a noiseless current-controlled voltage source of
    1 ohm turns it into a node voltage); each device's spectrum is booked to its block (xv2i: V-to-I
@@ -184,10 +187,16 @@ def nfreq():
     return f"dec {n} {a:g} {b:g}"
 
 
-def v2i_deck(hdr, cells, vdd, band, vctrl):
+V2I_STEP = 0.005               # V: the +-5 mV of dictl/dvctrl, and the step of the sweep that
+                               # reaches the lock point from near vdd (v2i_sweep_deck)
+V2I_OP_MATCH = 1e-5            # the V-to-I deck's op against the sweep's point, relative: the
+                               # deck's reltol (design runs: 3e-9 to 6e-7)
+
+
+def v2i_circuit(hdr, cells, vdd, band, vctrl):
     bits = band_bits(band)
-    return "\n".join([
-        "petring noise bench: ictl noise of bias + v2i into the ring", hdr, cells,
+    return [
+        hdr, cells,
         f"vsup vdd 0 {vdd}", "vvss vss 0 0",
         "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
         "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}", "vsettle settle 0 0",
@@ -199,13 +208,59 @@ def v2i_deck(hdr, cells, vdd, band, vctrl):
         "vmeas ictl ictl_r 0",
         "xring ictl_r outp outn vdd vss ring",
         "hout nout 0 vmeas 1",                              # 1 V per A, noiseless
-        ".options reltol=1e-5 abstol=1e-12 rshunt=1e9",
+        ".options reltol=1e-5 abstol=1e-12 rshunt=1e9"]
+
+
+def v2i_sweep_deck(hdr, cells, vdd, band, vctrl):
+    """The V-to-I deck's circuit with vctrl swept down in V2I_STEP steps from the top of the grid
+    vctrl + k V2I_STEP (<= vdd) to vctrl - V2I_STEP; every node at every point to v2i_sweep.raw.
+    Why: whether a fresh solve of this circuit converges near the lock turned on millivolts of
+    vctrl and on the analysis (ff, the lock of the wires doubled: an op at vctrl - 5 mV converged,
+    the DC sweep's first point there failed, "trouble with node iref", with the wires at x1 as well;
+    see the design notes); from near vdd it converged at every corner tried, as benches/vco.py's DC
+    sweeps do, and each point after it starts from the one before."""
+    lo = vctrl - V2I_STEP
+    top = lo + math.floor((vdd - lo) / V2I_STEP + 1e-9) * V2I_STEP
+    return "\n".join([
+        "petring noise bench: bias + v2i + ring, vctrl swept to the lock point from near vdd",
+        *v2i_circuit(hdr, cells, vdd, band, vctrl),
+        ".control", f"dc vctl {top:.6f} {lo:.6f} -{V2I_STEP}",
+        "set filetype=ascii", "write v2i_sweep.raw", ".endc", ".end"]) + "\n"
+
+
+def sweep_nodeset(raw: Path, v: float) -> tuple[str, float]:
+    """.nodeset lines on every circuit node (no device-internal node) at the sweep's point v, and
+    the current through vmeas there."""
+    vec = read_raw(raw)
+    sweep = vec.get("v(v-sweep)")
+    if sweep is None:
+        raise RuntimeError(f"noise: {raw}: no sweep vector")
+    j = int(np.argmin(np.abs(sweep - v)))
+    if abs(sweep[j] - v) > 1e-6:
+        raise RuntimeError(f"noise: {raw}: the DC sweep has no point at vctrl = {v:.6f} V")
+    sets = [f"{n}={vec[n][j]:.9g}" for n in vec
+            if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
+            and n != "v(v-sweep)"]
+    if len(sets) < 50:
+        raise RuntimeError(f"noise: {raw}: only {len(sets)} nodes read at vctrl = {v:.6f} V")
+    lines = "".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n" for i in range(0, len(sets), 8))
+    return lines, float(vec["i(vmeas)"][j])
+
+
+def v2i_deck(hdr, cells, vdd, band, vctrl, nodeset=""):
+    """The ictl noise deck: op (ictl), .noise, and a DC sweep over vctrl +- V2I_STEP (dictl/dvctrl);
+    nodeset: .nodeset lines from v2i_sweep_deck's point at vctrl, where every one of the deck's
+    operating points (the op's, the .noise run's, the DC sweep's first) starts."""
+    return "\n".join([
+        "petring noise bench: ictl noise of bias + v2i into the ring",
+        *v2i_circuit(hdr, cells, vdd, band, vctrl), nodeset.rstrip(),
         ".control",
         "op", "let ictl_a = i(vmeas)", "print ictl_a",
         f"noise v(nout) vctl {nfreq()} 1",
         "setplot noise1", "set filetype=ascii", "write v2i_noise.raw", "setplot const",
-        f"dc vctl {vctrl - 0.005:.6f} {vctrl + 0.005:.6f} 0.005",
-        "let gi_a_per_v = (abs(i(vmeas)[2]) - abs(i(vmeas)[0])) / 0.01", "print gi_a_per_v",
+        f"dc vctl {vctrl - V2I_STEP:.6f} {vctrl + V2I_STEP:.6f} {V2I_STEP}",
+        f"let gi_a_per_v = (abs(i(vmeas)[2]) - abs(i(vmeas)[0])) / {2 * V2I_STEP}",
+        "print gi_a_per_v",
         ".endc", ".end"]) + "\n"
 
 
@@ -261,9 +316,15 @@ def block_of(dev: str) -> str:
 def ictl_noise(hdr, cells, vdd, band, vctrl, wd: Path):
     """Step 2: (ictl A, dictl/dvctrl A/V, f Hz, {'v2i_dac': PSD A^2/Hz, 'bias_ref': PSD, 'ring':
     PSD (left out)}) at the lock point."""
-    log = spice.run(v2i_deck(hdr, cells, vdd, band, vctrl), wd, "v2i")
+    spice.run(v2i_sweep_deck(hdr, cells, vdd, band, vctrl), wd, "v2i_sweep")
+    nodeset, i_sweep = sweep_nodeset(wd / "v2i_sweep.raw", vctrl)
+    log = spice.run(v2i_deck(hdr, cells, vdd, band, vctrl, nodeset), wd, "v2i")
     figs = spice.figures(log)
     ictl, gi = abs(figs["ictl_a"]), figs["gi_a_per_v"]
+    # the op must be the sweep's point, not another solution reached from its .nodeset
+    if abs(ictl - abs(i_sweep)) > V2I_OP_MATCH * ictl:
+        raise RuntimeError(f"noise: the V-to-I deck's op (ictl {ictl * 1e3:.6f} mA) is not the "
+                           f"sweep's point ({abs(i_sweep) * 1e3:.6f} mA)")
     f, psd = device_psd(wd / "v2i_noise.raw")
     by = {"v2i_dac": np.zeros_like(f), "bias_ref": np.zeros_like(f), "ring": np.zeros_like(f)}
     for dev, y in psd.items():

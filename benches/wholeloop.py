@@ -29,9 +29,10 @@ The locked run (`loop`):
   The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
   until 1 ns before the first reference edge, which is placed START_ERR (10 ps) before the feedback
   edge that the bracketing run gave at that time: feedback late by 10 ps (FC-1). 40 reference
-  cycles. The bench fails unless the phase error has fallen below half its measured start by
-  cycles 9-11 (their mean) and every feedback period holds N ck periods; the measured start must
-  lie within START_TOL of 10 ps.
+  cycles. The bench fails unless the phase error's distance from its settled value (the mean of
+  cycles 31-40) has fallen below half its distance at the start by cycles 9-11 (their mean), the
+  first cycle moves the error towards the settled value (CL-7), and every feedback period holds N
+  ck periods; the measured start must lie within START_TOL of 10 ps.
   Prints spe_ps (|mean fb - ref| over cycles 31-40), spe_drift_ps (|mean 21-30 - mean 31-40|, DR-5)
   and power_mw (supply power over cycles 31-40, the 20 fF clock load included). Writes
   lock_trace.csv (cycle, time, phase error, vctrl) and vctrl_trace.txt for benches/plots.py lock.
@@ -468,9 +469,16 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True,
     if abs(e0 - START_ERR) > START_TOL:
         misses.append(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
                       f"{START_ERR * 1e12:+.0f} +- {START_TOL * 1e12:.0f} ps")
-    if not abs(m911) < 0.5 * abs(e0):
-        misses.append(f"wholeloop: the error did not halve by cycles 9-11 "
-                      f"({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there)")
+    # the start is judged against where the loop settles (m31-40), not against zero: a loop whose
+    # static error lies beyond half the start is still a loop that corrects it (CL-7)
+    if not abs(m911 - m3140) < 0.5 * abs(e0 - m3140):
+        misses.append(f"wholeloop: the error's distance from its settled value did not halve by "
+                      f"cycles 9-11 ({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there, "
+                      f"{m3140 * 1e12:+.2f} ps over cycles 31-40)")
+    if not (err[1] - e0) * (m3140 - e0) > 0:
+        misses.append(f"wholeloop: the first correction has the wrong sign ({e0 * 1e12:+.2f} ps at "
+                      f"the start, {err[1] * 1e12:+.2f} ps a cycle later, settling to "
+                      f"{m3140 * 1e12:+.2f} ps)")
     if misses and judge:
         raise RuntimeError("; ".join(misses))
     if misses:

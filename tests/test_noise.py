@@ -1,8 +1,10 @@
 """The random-jitter model (model/noise.py) on cases with a closed form: the band integration, the
-loop's transfers at dc and far above fc, and whole sources of known spectra through a loop.
+loop's transfers at dc and far above fc, and whole sources of known spectra through a loop; and
+benches/noise.py's parts that need no simulation (the cycle's combination, the V-to-I sweep's grid
+and the .nodeset it hands on).
 
 No simulation runs here: the parameter file is tests/cases/params_tt.json (the model bench's
-measured parameters at tt) and the noise sources are written here."""
+measured parameters at tt) and the noise sources and the sweep's raw file are written here."""
 import math
 import sys
 from pathlib import Path
@@ -121,3 +123,49 @@ def test_cyclostationary_white_and_slow_parts():
     w, sl = bench.cyclostationary(P, g, iw)
     assert w[0] == pytest.approx(0.0, abs=1e-40)
     assert sl[:10] == pytest.approx((s_fl - s_fl[iw])[:10], rel=1e-9)
+
+
+def test_v2i_sweep_walks_down_to_the_lock_point_from_near_vdd():
+    """benches/noise.py's V-to-I sweep: it starts within one step below vdd, on the grid through
+    the lock point, and ends one step below it (the deck's DC sweep of dictl/dvctrl starts there)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise as bench  # benches/noise.py
+    h = bench.V2I_STEP
+    for vdd in (0.63175, 0.665, 0.7, 0.735, 0.77175):
+        for vctrl in (0.0, 0.123456, 0.300035, vdd - 0.0001, vdd):
+            deck = bench.v2i_sweep_deck("* header", "* cells", vdd, 8, vctrl)
+            w = next(l for l in deck.splitlines() if l.startswith("dc vctl")).split()
+            top, lo, step = float(w[2]), float(w[3]), float(w[4])
+            assert step == pytest.approx(-h)
+            assert lo == pytest.approx(vctrl - h, abs=1e-6)
+            assert vdd - h - 1e-6 < top <= vdd + 1e-6
+            k = (top - vctrl) / h
+            assert k == pytest.approx(round(k), abs=1e-3)
+
+
+def test_sweep_nodeset_sets_every_circuit_node_at_the_lock_point(tmp_path):
+    """.nodeset from the sweep's raw file: every circuit node at the point of the lock vctrl, no
+    device-internal node; a sweep without that point fails."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise as bench  # benches/noise.py
+    names = (["v(v-sweep)", "v(iref)", "v(xv2i.a)", "v(n.xbias.nmcr#di)", "v(npcp#t)", "i(vmeas)"]
+             + [f"v(x{k})" for k in range(60)])
+    sweep = [0.33, 0.325, 0.32]
+    rows = []
+    for j, v in enumerate(sweep):
+        vals = [v, 0.36 + j, 0.5 + j, 9.0, 9.0, 1.4e-3 + 1e-6 * j] + [0.1 * j] * 60
+        rows.append(f" {j}\t" + "\n\t".join(f"{x:.9e}" for x in vals))
+    raw = tmp_path / "v2i_sweep.raw"
+    raw.write_text("\n".join([
+        "Title: test", "Plotname: DC transfer characteristic", "Flags: real",
+        f"No. Variables: {len(names)}", f"No. Points: {len(sweep)}", "Variables:",
+        *[f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)], "Values:", *rows]) + "\n")
+    lines, i_lock = bench.sweep_nodeset(raw, 0.325)
+    sets = " ".join(l for l in lines.splitlines() if l.startswith(".nodeset")).split()
+    sets = [s for s in sets if s != ".nodeset"]
+    assert "v(iref)=1.36" in sets and "v(xv2i.a)=1.5" in sets and "v(x59)=0.1" in sets
+    assert not any("#" in s or s.startswith("v(n.") or "sweep" in s for s in sets)
+    assert len(sets) == 62
+    assert i_lock == pytest.approx(1.401e-3)
+    with pytest.raises(RuntimeError, match="no point"):
+        bench.sweep_nodeset(raw, 0.3225)

@@ -166,10 +166,20 @@ them; run folders were local and are not kept. The block files carry the reasons
   `.noise` deck found no operating point ("Transient op failed, timestep too small"); cause not
   found yet. The loop bench at ss stopped on its FC-1 start check: the error did not halve by cycles
   9–11 (+9.28 → −4.80 ps) because the loop settles to a static error of −5.0 ps with the doubled
-  wires (−2.35 ps as drawn; the row's limit is 10 ps), and the check judges against zero. Both open
-  (signoff/pending). The sign-off also leaves a whole row out of values.csv when one of its runs
+  wires (−2.35 ps as drawn; the row's limit is 10 ps), and the check judges against zero. Both
+  repaired below (the start check, CL-7) and in the random-jitter bench's notes (the V-to-I's
+  `.noise` deck). The sign-off also leaves a whole row out of values.csv when one of its runs
   failed, so `benches/wire_report.py` reads the runs that printed from their own logs (marked †) and
   lists every point without a value; it exits 1 while any is left.
+- **The locked run's start check refused a loop that settles beyond half its start** (CL-7;
+  the doubled-wire loop run at ss above). Cause: the check asked |mean of cycles 9–11| < half the
+  start, against zero, so any settled error beyond about ±4 ps failed it however well the loop
+  corrected. Fix: the check judges the error's distance from its settled value, |m9–11 − m31–40|
+  < 0.5 |e0 − m31–40|, and asks that the first cycle move the error towards that value.
+  `signoff sim loop --corner ss --at wire_pump=2 --at wire_ring=2` with it: start +9.291 ps,
+  cycles 9–11 −4.786, 21–30 −5.153, 31–40 −4.993 ps; spe_ps 4.993, spe_drift_ps 0.160, power
+  5.996 mW, band 11 at 0.300690 V, 339 s locked run (design run on the commit after ee56156).
+  Still open (CL-7): a run length by which spe_ps is the settled error.
 - **Operating points by source stepping (CI time, model bench).** The pump's operating points
   (the trim-code deck, the pump's noise deck) spend 10–13 s each in ngspice's dynamic gmin
   stepping at tt. With `gminsteps=0` (source stepping) the trim-code deck took 13 s instead of
@@ -224,6 +234,19 @@ them; run folders were local and are not kept. The block files carry the reasons
 - A held bias point's operating point failed at ff −40 °C. Cause: abstol 1e-14 and the level
   shifter's cross-coupled stages. Fix: abstol 1e-12, the level shifter left out of the held points
   (it only loads the held nodes), inner nodes started from the free run.
+- **The V-to-I's `.noise` deck found no operating point at ff with the wires doubled** ("trouble
+  with node iref"; the margin report's doubled model run). The wires enter no DC solve: they moved
+  ÷8's lock by +3.7 mV, and the deck's ±5 mV DC sweep of dictl/dvctrl, whose first point is solved
+  afresh, failed there with the wires at ×1 as well, while an `op` at that same point converged.
+  Cause not found; every fresh solve of this deck needs gmin stepping. Fix: a DC sweep of the same
+  circuit walks vctrl from near vdd down to the lock point, as the vco bench's sweeps do, and the
+  deck's op, `.noise` and DC sweep start by `.nodeset` from its point there (the op must equal the
+  sweep's point within 1e-5). Against the old deck at tt, ss and ff: ictl within 4e-8, dictl/dvctrl
+  within 9e-5 (within 9e-6 of a reltol 1e-7 run), block spectra within 1.4e-6; 30 cases of corner,
+  wires ×1/×2, vdd ×0.95/1/1.05 and lock points ±2.5–20 mV off at ff ×2 converge (design runs on
+  the commit after ee56156). The whole model bench at ff ×2 then completes: bw_mhz 19.07, 17.88,
+  17.47; pm_deg 64.86, 65.29, 65.43; cold_lock 1.747 µs; rj_ps 3.713 (`signoff sim model --corner
+  ff --at wire_pump=2 --at wire_ring=2`, design run).
 - Method checks (tt, first-cut ring): kicks of 1, 2 and 4 % of q_max at n1's ISF peak shift in
   proportion within 0.7–6 %; the empty slots drift at most 0.047 ps against shifts of about 1 ps; a
   2 µA DC current into n1 moved the ring 2.256 MHz against 2.230 MHz predicted from the ISF's dc

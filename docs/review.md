@@ -1,8 +1,9 @@
 # petring — the project's review table
 
 Each finding of the design review of the plan (petring design review, DR-1 to DR-10), each case of
-the second review (issue 4) and each finding of the review of the first-cut loop (FC-1 to FC-11) is
-owed a run or a test. This table names it, or says which part it waits
+the second review (issue 4), each finding of the review of the first-cut loop (FC-1 to FC-11) and
+each finding of the review of the calibrated loop (CL-1 to CL-9 and its minor points) is owed a run
+or a test. This table names it, or says which part it waits
 for. "Built" means the part exists in this repository; the figures are in the README's table of results,
 each with its run.
 
@@ -32,7 +33,7 @@ each with its run.
 
 | finding | what covers it | state |
 |---|---|---|
-| FC-1 the locked run started in lock and never showed a correction | `loop` (benches/pll.py loop → benches/wholeloop.py): the lock point read on a settled window of the transistor oscillator, vctrl bracketed to ≤ 0.2 mV; the locked run started there with 10 ps of error, feedback late; the bench fails unless the error is below half by cycles 9–11 and every feedback period holds 8 ck periods. Run: `loop` at tt, ss and ff (README, results) | built |
+| FC-1 the locked run started in lock and never showed a correction | `loop` (benches/pll.py loop → benches/wholeloop.py): the lock point read on a settled window of the transistor oscillator, vctrl bracketed to ≤ 0.2 mV; the locked run started there with 10 ps of error, feedback late; the bench fails unless the error's distance from its settled value (the mean of cycles 31–40) has halved by cycles 9–11, the first cycle moves it towards that value (since CL-7; before, the halving was judged against zero), and every feedback period holds 8 ck periods. Run: `loop` at tt, ss and ff (README, results) | built |
 | FC-2 the measurement tests could not tell which cycles a window covers | tests/test_measure.py: a phase step (0 ps for cycles 1–20, +100 ps after) asserting the window means, and feedback at twice the reference rate, which must raise | built |
 | FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
 | FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 48 mode-change cases (6 sel positions across the ck period of q0's fall plus the review's two at the terminal count, for each of the six changes) in six chained runs, and 27 illegal starts, at tt, ss and ff | built |
@@ -43,3 +44,26 @@ each with its run.
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
 | FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.573 GHz at ss crossed −40 °C, after it 2.571 GHz (`signoff sim vco` on a11cc92, named in `docs/wire-report.md`; every oscillator row met crossed both ways) | built |
+
+## Review of the calibrated loop (CL-1 to CL-9)
+
+Held on the sign-off run of commit ee56156. The repairs belong to the review-repairs issue, which
+follows the one-layout issue; until then each finding below is open, and the rows whose wording the
+locked limits file changed with this review (loop_bandwidth and phase_margin at both ends of the kept
+band's lock range on the pump's measured charge slope; random_jitter as the worst of the three modes)
+are measured the old way and listed on `signoff/pending` (`cl1_cl3_bandwidth_over_lock_range`,
+`cl4_jitter_every_mode`).
+
+| finding | what covers it | state |
+|---|---|---|
+| CL-1 the pump's charge slope near lock exceeds the table's current | the parameter bench's charge-per-cycle slope within ±8 ps of the settled offset, used by model/linear.py and model/loop.py; `model` bw_mhz and pm_deg on it | not built yet (pending `cl1_cl3_bandwidth_over_lock_range`) |
+| CL-2 the search's tolerance is narrower than half a band step | a tolerance of the worst half step plus one count; cocotb cases at ÷6 mid-step on bands 0–4 | not built yet |
+| CL-3 bandwidth over the lock range inside a band spans more than 2 : 1 | `model` prints bw_mhz and pm_deg at both ends of the kept band's lock range in every mode; Icp that tracks I_ictl or stays flat | not built yet (pending `cl1_cl3_bandwidth_over_lock_range`) |
+| CL-4 random jitter measured in the quietest mode only | `model` rj_ps at each mode's lock point, the worst as the figure | not built yet (pending `cl4_jitter_every_mode`) |
+| CL-5 a CONTROL or BAND override write moves the band pins while locked | overrides taken at the preset step of a start only; a cocotb case writing each override while locked | not built yet |
+| CL-6 the static phase error is set by the pump's switching transient | full-swing, balanced switch drive; `loop` at ss with the wires doubled in the margin report | the doubled run is in `docs/wire-report.md`; the repair is not built yet |
+| CL-7 the locked run's start check judges against zero | benches/wholeloop.py judges the error's distance from its settled value and the sign of the first correction; `loop` at ss with the wires doubled (`docs/wire-report.md`). Not built yet: a run length chosen so that spe_ps is the settled error | check built; run length not yet |
+| CL-8 the ring's supply row is not shown out of reach | the fourth design (I·R drop with drain-matched tail mirrors, band plan re-fitted, level shifter re-centred), tried once the whole specification is built; the pending row says so | not tried yet (pending `petring:spec:ring_supply_sens`) |
+| CL-9 the band DAC's step glitch is 44 %, not 0.24 % | each bit's driver scaled with its switch; the band-step bench at a 2 ps step prints the dip; the notes corrected | not built yet |
+| Minor points: seeded pump run at −40/125 °C; the step metric's blindness to a 2 % gain error; the model bench's unchecked band, phase error and FC-8 run; `measure.py`'s missing reference edge; fb's 1.12 GHz top; the flow's SDC clocks; the ring's figure of merit | each in the review-repairs issue or the flow issue | not built yet |
+
