@@ -29,10 +29,16 @@ def lock(run: Path, out: Path, label: str):
     a.set_ylabel("vctrl (mV)")
     a.set_title("petring locked run from 10 ps of phase error (feedback late), divide by 8, "
                 f"4.0 GHz\nrun: {label}", fontsize=8)
-    b.plot(tr["cycle"], tr["phase_error_s"] * 1e12, "o-", ms=3, lw=0.8)
+    e = tr["phase_error_s"] * 1e12
+    b.plot(tr["cycle"], e, "o-", ms=3, lw=0.8)
     b.axhline(0, color="k", lw=0.5)
-    b.axhline(tr["phase_error_s"][0] * 0.5e12, color="r", lw=0.6, ls="--",
-              label="half the start (cycles 9-11 must be below)")
+    # the bench's start check (CL-7): cycles 9-11 within half the start's distance from the
+    # settled value (the mean of cycles 31-40)
+    settled = e[30:40].mean()
+    half = 0.5 * abs(e[0] - settled)
+    b.axhline(settled, color="r", lw=0.6, label="settled (mean of cycles 31-40)")
+    b.axhspan(settled - half, settled + half, color="r", alpha=0.08,
+              label="half the start's distance from it (cycles 9-11 must be inside)")
     b.axvspan(8.5, 11.5, color="0.93", label="cycles 9-11")
     b.axvspan(20.5, 30.5, color="0.88", label="cycles 21-30")
     b.axvspan(30.5, 40.5, color="0.8", label="cycles 31-40 (spe)")
@@ -56,7 +62,7 @@ def tuning(run: Path, out: Path, label: str):
         a.axhline(f, color="k", lw=0.5, ls=":")
     a.set_xlabel("vctrl (V)")
     a.set_ylabel("output frequency (GHz)")
-    where = run.name.replace("_temp_", " ").replace(".0", "") + " C"     # a vco run folder: tt_temp_125
+    where = run.name.replace("_temp_", " ").replace(".0", "") + " C"     # a vco run folder: tt_temp_125(.0)
     a.set_title(f"petring oscillator, 16 bands, {where} (shaded: rows judged over 0.2-0.5 V)", fontsize=10)
     a.legend(title="band", fontsize=7)
     fig.text(0.01, 0.005, f"run: {label}", fontsize=6)

@@ -52,7 +52,10 @@ The step run (`step`):
 
 Time step: DT (tmax of every transient) and RELTOL, chosen by the recorded check of the design
 notes ("Whole loop and benches": SPE and the step trace at 1 ps and reltol 1e-4 against 3 ps and
-reltol 1e-3, tt). Each ngspice run has a wall-clock fail-safe (TIMEOUT) that fails the bench.
+reltol 1e-3, tt). A run that stops on ngspice's time step is made again at 0.75 times the step;
+after an oscillator run needed that, every later run of the bench is made at the finer step and the
+lock-point search drops the points of the coarser one (MAX_STEP_CHANGES). Each ngspice run has a
+wall-clock fail-safe (TIMEOUT) that fails the bench.
 
 By hand: python3 benches/wholeloop.py loop|step --corner tt [--workdir D] [--dt 1e-12]
 [--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2]
@@ -125,6 +128,11 @@ TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out
 # finer step, never a coarser one); a second stop fails the bench. Met at ff -40 C after the V-to-I's
 # FC-9 repair: an oscillator run stopped at 6.5 ns on clk_out at 2 ps (design notes).
 DT_RETRY = 0.75
+# An oscillator run made at the finer step moves the frequency (ff with the wires doubled: +435 ppm
+# from 2 to 1.5 ps, about 0.6 mV of vctrl): from then on every oscillator run and the locked run are
+# made at that step, and the bracket search drops the points read at the coarser one and starts its
+# count again; after MAX_STEP_CHANGES such changes the bench fails.
+MAX_STEP_CHANGES = 2
 
 
 def controls(vdd, band, *, rst_n, pump_en, ref, vctrl=None):
@@ -132,7 +140,7 @@ def controls(vdd, band, *, rst_n, pump_en, ref, vctrl=None):
     v = lambda x: vdd if x else 0  # noqa: E731
     lines = [
         f"vsup vdd 0 {vdd}",
-        "iiref vdd iref 10u",                       # the 10 uA reference current, from the supply
+        spice.iref_source(),                        # the 10 uA reference current, from the supply
         f"vbias_en bias_en 0 {vdd}",
         "vsettle settle 0 0",                       # DAC filter active, as when locked
         "vpre pre 0 0",
@@ -227,6 +235,7 @@ class Oscillator:
 
     def __init__(self, hdr, cells, vdd, wd, dt):
         self.hdr, self.vdd, self.wd, self.dt = hdr, vdd, Path(wd), dt
+        self.step_changes = 0  # runs after which the step was made finer (run_deck's retry)
         self.cells = spice.replace_subckts(cells, STUBS)
         self.n = 0
         self.sim_s = 0.0
@@ -250,8 +259,14 @@ class Oscillator:
         lines = controls(self.vdd, band, rst_n="vrst rst_n 0 0", pump_en=0, ref="vref ref 0 0",
                          vctrl=pwl("vforce", "vctrl", 0, pts))
         rd = self.wd / f"osc{self.n:02d}"
-        run_deck(lambda dt: deck(self.hdr, self.cells, lines, ring_kick(self.vdd), t_end,
-                                 ["v(xtop.ck)", "v(fb)"], dt), self.dt, rd, "osc")
+        used = run_deck(lambda dt: deck(self.hdr, self.cells, lines, ring_kick(self.vdd), t_end,
+                                        ["v(xtop.ck)", "v(fb)"], dt), self.dt, rd, "osc")
+        if used != self.dt:
+            self.step_changes += 1
+            if self.step_changes > MAX_STEP_CHANGES:
+                raise RuntimeError(f"wholeloop: oscillator run {self.n}: the step was made finer "
+                                   f"{self.step_changes} times (now {used * 1e12:.2f} ps)")
+            self.dt = used
         self.sim_s += t_end
         w = np.loadtxt(rd / "out.txt")
         tt, ck, fb = w[:, 0], w[:, 1], w[:, 2]
@@ -302,22 +317,30 @@ def lock_point(osc, corner, band_run=True):
     else:
         band, v = guess
     runs = []                  # (centre, (f low, f high)) of each bracketing run made
-    for i in range(MAX_BRACKET_RUNS):
+    dt_pts, first, i = osc.dt, True, 0      # the step the points in pts were read at
+    while i < MAX_BRACKET_RUNS:
+        i += 1
         v = untried(v, runs)
         if not 0.0 < v < osc.vdd:
             raise RuntimeError(f"wholeloop: band {band} does not reach {F_TARGET / 1e9} GHz in 0 to vdd")
         lv = (v - V_TOL / 2, v + V_TOL / 2)
         fs, fb_edges, windows = osc.run(band, lv, "bracket")
+        if osc.dt != dt_pts:
+            # this run was made at a finer step (MAX_STEP_CHANGES): the earlier points are dropped
+            print(f"wholeloop: {corner}: the search goes on at {osc.dt * 1e12:.2f} ps; the points "
+                  f"read at {dt_pts * 1e12:.2f} ps are dropped", file=sys.stderr)
+            dt_pts, pts, runs, i = osc.dt, [], [], 1
         runs.append((v, tuple(fs)))
-        if i == 0 and not seen and abs(np.log(fs[0] / F_TARGET)) > BAND_LOG_STEP / 2:
+        if first and not seen and abs(np.log(fs[0] / F_TARGET)) > BAND_LOG_STEP / 2:
             # the guessed band is not the nearest: search from the band run
             print(f"wholeloop: {corner}: the guessed lock point reads {fs[0] / 1e9:.4f} GHz: "
                   "band runs", file=sys.stderr)
             return lock_point(osc, corner, band_run=True)
+        first = False
         pts += list(zip(lv, fs))
         if fs[0] < F_TARGET <= fs[1]:
             vlock = lv[0] + (F_TARGET - fs[0]) * (lv[1] - lv[0]) / (fs[1] - fs[0])
-            return dict(band=band, vlock=float(vlock), bracket=(lv, fs), fb_edges=fb_edges,
+            return dict(band=band, vlock=float(vlock), dt=osc.dt, bracket=(lv, fs), fb_edges=fb_edges,
                         ck_edges=osc.ck_edges, windows=windows, points=sorted(pts), band_runs=seen)
         # secant through the two points nearest the target that lie at least 0.5 mV apart
         near = sorted(pts, key=lambda p: abs(p[1] - F_TARGET))
@@ -444,7 +467,8 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True,
     t_a = t_fb - START_ERR
     rises = t_a + TREF * np.arange(CYCLES + 1)
     t1 = time.time()
-    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, name, dt, c1_offset)
+    # at the step the lock point was found at (a finer one when an oscillator run needed it)
+    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, name, lp["dt"], c1_offset)
     ref_e, err, counts = edge_errors(w, vdd, t_a)
     if trace:
         write_trace(wd, w, ref_e, err)
@@ -553,6 +577,9 @@ def kvco_local(lp, osc=None):
             raise RuntimeError("wholeloop: the search points near vlock span too little for the gain")
         lv = (lp["vlock"] - K_EXTRA, lp["vlock"] + K_EXTRA)
         fs, _, _ = osc.run(lp["band"], lv, "gain")
+        if osc.dt != lp["dt"]:
+            raise RuntimeError(f"wholeloop: the gain run was made at {osc.dt * 1e12:.2f} ps, the "
+                               f"lock point's points at {lp['dt'] * 1e12:.2f} ps")
         pts += list(zip(lv, fs))
         lp["points"] = sorted(lp["points"] + list(zip(lv, fs)))
     pts = np.array(pts)
@@ -667,7 +694,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
     t_fb = first_ref_edge(lp["fb_edges"])
     k = np.arange(STEP_PRE + CYCLES)
     rises = t_fb + TREF * k + np.where(k >= STEP_PRE, STEP, 0.0)   # reference late from the step on
-    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "step", dt)
+    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "step", lp["dt"])
     ref_e, err, counts = edge_errors(w, vdd, t_fb)
     write_trace(wd, w, ref_e, err, "step_trace.csv")
     t3 = time.time()

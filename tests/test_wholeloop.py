@@ -17,8 +17,8 @@ class FakeOsc:
     """wholeloop.Oscillator's interface over a function f(band, vctrl): run() returns the reading of
     each plateau and logs every run's levels."""
 
-    def __init__(self, f, vdd=0.7):
-        self.f, self.vdd, self.runs = f, vdd, []
+    def __init__(self, f, vdd=0.7, dt=3e-12):
+        self.f, self.vdd, self.runs, self.dt = f, vdd, [], dt
         self.ck_edges = np.arange(40) * 0.25e-9
 
     def run(self, band, levels, kind):
@@ -71,3 +71,36 @@ def test_runs_pointing_at_each_other_send_the_next_between_them():
     runs.append((c + wholeloop.V_TOL / 2, (F + 1e3, F - 1e3)))
     with pytest.raises(RuntimeError, match="not run"):
         wholeloop.untried(c + 0.01e-3, runs)
+
+
+class FinerStepOsc(FakeOsc):
+    """The failure of the doubled-wire loop run at ff (design notes, Whole loop and benches): the
+    second oscillator run stops on ngspice's time step and is made again at 0.75 times the step,
+    which reads the band 435 ppm faster (2.79 GHz/V, so its crossing lies 0.62 mV lower); every
+    later run is made at the finer step."""
+
+    def __init__(self, v0):
+        super().__init__(self.reading, dt=2e-12)
+        self.v0 = v0
+
+    def reading(self, band, v):
+        shift = 435e-6 * F if self.dt < 2e-12 else 0.0
+        return F + shift + 2.79e9 * (v - self.v0)
+
+    def run(self, band, levels, kind):
+        if len(self.runs) == 1:
+            self.dt = 1.5e-12
+        return super().run(band, levels, kind)
+
+
+def test_search_drops_points_of_the_coarser_step_and_locks_at_the_finer():
+    v0 = GUESS + 3.5e-3
+    osc = FinerStepOsc(v0)
+    lp = wholeloop.lock_point(osc, "tt", band_run=False)
+    v_fine = v0 - 435e-6 * F / 2.79e9
+    assert lp["dt"] == 1.5e-12
+    (lo, hi), (f_lo, f_hi) = lp["bracket"]
+    assert f_lo < F <= f_hi and lo <= lp["vlock"] <= hi
+    assert abs(lp["vlock"] - v_fine) < 1e-6
+    assert all(p[1] == pytest.approx(osc.reading(BAND, p[0])) for p in lp["points"])
+

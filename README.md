@@ -31,9 +31,9 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-372eafc in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on `signoff/pending`).
-The commits after it change the supply bench's first time step (a11cc92, below), the documents, the
-plots and the list of what is not met. The table is
+a3be76b in a clean clone, 2026-12-21 (SIGNOFF OPEN: every row that failed is on `signoff/pending`),
+unless another run is named. The commits after it change the documents and the list of what is not
+met only. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
 125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold
@@ -48,28 +48,28 @@ project's own rows (FC-8, FC-3, the second review, FC-9, FC-5, FC-4).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
-| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
-| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.736 |
-| divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
-| pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
-| pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
-| reference_spur | ≤ -35 dBc | -92.53 | -91.82 | -89.54 |
+| model_agreement | ≤ 20 % | 5.164 | 2.858 | 3.093 |
+| static_phase_error | ≤ 10 ps | 0.0352 | 2.528 | 0.0873 |
+| loop_settled | ≤ 1 ps | 0.1366 | 0.1457 | 0.2319 |
+| power | ≤ 20 mW | 6.157 | — | — |
 | loop_bandwidth | 10–20 MHz | 17.05, 15.24, 14.36 | 13.82, 11.65, 11.22 | 19.11, 17.91, 17.52 |
 | phase_margin | ≥ 55 deg | 64.48 | 60.97 | 64.83 |
 | cold_lock | ≤ 3 us | 1.843 | 1.843 | 1.743 |
 | relock | ≤ 1.5 us | 1.034 | 1.034 | 0.9419 |
 | random_jitter | ≤ 4 ps | 3.103 | — | — |
-| static_phase_error | ≤ 10 ps | 0.0198 | 2.346 | 0.0793 |
-| loop_settled | ≤ 1 ps | 0.117 | 0.1504 | 0.2276 |
-| power | ≤ 20 mW | 6.157 | — | — |
-| model_agreement | ≤ 20 % | 5.093 | 2.957 | 3.289 |
-| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
-| duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
-| logic_failures | ≤ 0 | 0 | — | — |
 | logic_setup_slack | ≥ 0 ps | not measured | — | — |
 | logic_hold_slack | ≥ 0 ps | not measured | — | — |
 | logic_violations | ≤ 0 | not measured | — | — |
+| supply_jitter (stretch) | ≤ 1.5 ps | **191.4** | **152.2** | **322.8** |
+| duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
+| vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
+| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
+| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.736 |
+| divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
+| reference_spur | ≤ -35 dBc | -92.53 | -91.82 | -89.54 |
+| pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
+| pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
+| logic_failures | ≤ 0 | 0 | — | — |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_loop_pm | ≥ 45 deg | 71.97 | 82.01 | 61.5 |
 | v2i_pole | ≥ 200 MHz | 682.7 | 432.5 | 1019 |
@@ -78,12 +78,13 @@ project's own rows (FC-8, FC-3, the second review, FC-9, FC-5, FC-4).
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 
 Not yet measured or not met (with reasons in `signoff/pending`): the three flow rows (the logic's
-OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: out of reach after
-three recorded repairs, the first cut's figure stands), and the supply stretch row. The supply bench
-printed 191.4 / 152.1 / 322.8 ps pp (tt / ss / ff) in this run, but at tt and ff its ripple run
-stopped once on ngspice's time step and ran again at 0.8 times the step, and the sign-off voids a run
-that met an ngspice error: the row reads "not measured". Since a11cc92 the ripple run starts at 0.8
-times the step (the ss run at 2.4 ps alone: see below).
+OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
+repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
+and the supply stretch row (measured at every corner in this run, missed by two orders). The rows
+loop_bandwidth, phase_margin and random_jitter are measured as before the calibrated-loop review
+changed their words: at each mode's lock point on the pump table's current, and random jitter at
+÷8 only (pending `cl1_cl3_bandwidth_over_lock_range`, `cl4_jitter_every_mode`; the review-repairs
+issue).
 
 Other figures, each from the run named:
 - Random jitter by source (`model`, same run; ps rms 1–250 MHz at ÷8's lock point, tt / ss / ff):
@@ -113,9 +114,10 @@ Other figures, each from the run named:
   1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942.
 - FC-8 (`model`, same run, in its log): the model closed from vctrl at vdd relocks in every mode
   (tt 0.336–0.388 µs, ss 0.418–0.486 µs, ff 0.246–0.258 µs).
-- Locked run (`loop`, same run): the 10 ps start falls to +0.47 (tt), −0.40 (ss), −0.15 ps (ff)
-  by cycles 9–11; every feedback period holds 8 ck periods. Lock points: band 9 at 0.3099 V (tt),
-  band 11 at 0.2923 V (ss), band 8 at 0.3208 V (ff). `docs/lock.png`, `docs/relock.png` (the model
+- Locked run (`loop`, same run): the start of +9.16 / +9.30 / +9.43 ps (tt / ss / ff) reads
+  +0.33 / −0.71 / −0.15 ps over cycles 9–11 and −0.035 / −2.528 / −0.087 ps over cycles 31–40;
+  every feedback period holds 8 ck periods. Lock points: band 9 at 0.3100 V (tt), band 11 at
+  0.2924 V (ss), band 8 at 0.3208 V (ff). `docs/lock.png`, `docs/relock.png` (the model
   bench's tt parameters with the RTL in Icarus), `docs/tuning.png` (tt 125 °C) and
   `docs/phase-noise.png` are drawn from this run's folders.
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
@@ -124,7 +126,7 @@ Other figures, each from the run named:
   the filter's R at 2.05 kΩ): C1 started 2 mV high moves spe_ps from 2.660 to 6.661 ps and
   loop_settled catches it (drift 1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not
   caught (pending `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
-- Planted faults (the same run's fault check, 936 s): 3 of 3 caught (`no_error_amp.patch` on
+- Planted faults (the same run's fault check, 674 s): 3 of 3 caught (`no_error_amp.patch` on
   pump_mismatch, `search_highest_not_above.patch` on logic_failures, `trim_against_band.patch` on
   loop_bandwidth).
 
@@ -179,23 +181,15 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 372eafc in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 48.2 min of wall time (real 48m14s) and 260.6 min of user CPU (4.34
-core-hours; sys 1.3 min), over the budget of 45 minutes and 4 core-hours (pending `ci_time`).
-Within it: pytest 13 s; the sign-off's benches 1,916 s (31.9 min); the fault check 936 s (15.6 min),
-set by the trim fault's model bench, which the sign-off runs two corners at a time (tt and ss, then
-ff). The sign-off starts the benches in the order of the specification's rows, so the whole-loop
-benches (13–17 min a corner, ff at a 2 ps step) start 6–14 min in and end the bench phase. Against
-2aed4f6 (53.4 min, 4.8 core-hours) the pump bench runs two sweeps, pump_loop takes its operating
-points from one DC sweep, the ring, kick and divider transients use KLU and the kicks run at 100
-steps a cycle. On a 2-core machine the same CPU would take about 2.2 hours.
-The last run, `.ci/run` on commit 9774f33 (the same circuits; the supply bench's first step and the
-lock-point guesses changed, then documents) in a clean clone: SIGNOFF OPEN, exit 0, 46.6 min of wall
-time (real 46m34s) and 226.1 min of user CPU (3.77 core-hours): the CPU within budget, the wall time
-1.6 min over it (pending `ci_time`); bench phase 1,745 s, fault check 1,011 s (the trim fault's
-model bench, two corners at a time, 1,009 s). In it the supply stretch row was measured at every
-corner: 191.4 / 152.2 / 322.8 ps pp (tt / ss / ff), static_phase_error 0.035 / 2.528 / 0.087 ps,
-random_jitter 3.103 ps; the results table above stays the run of 372eafc.
+Measured on 8 cores: `.ci/run` on commit a3be76b in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 29.8 min of wall time (real 29m49s) and 166.6 min of user CPU (2.78
+core-hours; sys 0.9 min), within the budget of 45 minutes and 4 core-hours and near the
+specification's aim of 30 minutes. Within it: pytest 8 s; the sign-off's benches 1,086 s (18.1 min);
+the fault check 674 s (11.2 min). The locked limits now list the longest benches first (step, loop,
+model), so the sign-off starts them first and the bench phase ends with the short ones. Against
+372eafc (48.2 min, 4.34 core-hours, rows in the older order, the same benches but for the supply
+bench's first step) that is 18 min and 1.6 core-hours less. On a 2-core machine the same CPU would
+take about 1.4 hours.
 
 ## Layout
 
