@@ -63,7 +63,7 @@ def rout_deck(corner: str, temp: float | None) -> str:
     return spice.header(corner, temp) + spice.cells(["bias"]) + f"""
 vblk vddb 0 {{vdd}}
 vsup vdd 0 {{vdd}}
-{spice.iref_source()}
+iiref vdd iref 10u
 ven en 0 {{vdd}}
 vi0 i0 0 0
 vi1 i1 0 0
@@ -115,7 +115,7 @@ def seed_deck(corner: str, temp, seed: int, vth_sigma: float) -> str:
     return spice.header(corner, temp) + seeded_cells(seed, vth_sigma) + f"""
 vblk vddb 0 {{vdd}}
 vsup vdd 0 {{vdd}}
-{spice.iref_source()}
+iiref vdd iref 10u
 ven en 0 {{vdd}}
 vi0 i0 0 0
 vi1 i1 0 0
@@ -159,7 +159,7 @@ def deck(corner: str, temp: float | None, transient: bool = True) -> str:
 * block supply apart from the supply of the loads and iref, so its own power can be read
 vblk vddb 0 {{vdd}}
 vsup vdd 0 {{vdd}}
-{spice.iref_source()}
+iiref vdd iref 10u
 ven en 0 PULSE(0 {{vdd}} {T_EN} 20p 20p 1 2)
 vi0 i0 0 0
 vi1 i1 0 0

@@ -198,7 +198,7 @@ def v2i_circuit(hdr, cells, vdd, band, vctrl):
     return [
         hdr, cells,
         f"vsup vdd 0 {vdd}", "vvss vss 0 0",
-        spice.iref_source(), f"ven bias_en 0 {vdd}",
+        "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
         "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}", "vsettle settle 0 0",
         "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd vss bias",
         "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",   # the pump's diode stands in (as vco.py)
@@ -656,7 +656,7 @@ def pump_deck(hdr, cells, vdd, vout, state):
         f"petring noise bench: pump output current noise, switches {state}", hdr, cells,
         ".options abstol=1e-12 rshunt=1e9 itl1=500 itl2=500",
         f"vsup vdd 0 {vdd}", "vvss vss 0 0", f"vhi hi 0 {vdd}",
-        spice.iref_source(),
+        "iiref vdd iref 10u",
         "xb iref hi 0 0 0 hi ncp ndac vmid vdd vss bias",
         f"vnd ndac 0 {0.6 * vdd}",                          # the DAC's mirror load, as pump.py
         f"vup up 0 {lv(up)}", f"vupb upb 0 {lv(1 - up)}", f"vdn dn 0 {lv(dn)}", f"vdnb dnb 0 {lv(1 - dn)}",

@@ -260,7 +260,7 @@ def code_deck(hdr, cells, vdd, vout):
 vss vss 0 0
 vhi hi 0 {vdd}
 vsw sw 0 {vout}
-{spice.iref_source()}
+iiref vdd iref 10u
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0

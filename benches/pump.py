@@ -101,7 +101,8 @@ OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=500 itl2=500
 
 def pair() -> str:
     """Two bias + cp pairs: UP alone on in the first (out1), UP and DN on in the second (out2)."""
-    return spice.iref_source("1") + "\n" + spice.iref_source("2") + """
+    return """iiref1 vdd iref1 10u
+iiref2 vdd iref2 10u
 xb1 iref1 hi 0 0 0 hi ncp1 ndac1 vmid1 vdd vss bias
 xb2 iref2 hi 0 0 0 hi ncp2 ndac2 vmid2 vdd vss bias
 vnd1 ndac1 0 {0.6*vdd}
@@ -362,13 +363,13 @@ vss vss 0 0
 vhi hi 0 {vdd}
 vup up 0 pulse(0 {vdd} 1n 10p 10p 20p 2n)
 vupb upb 0 pulse({vdd} 0 1n 10p 10p 20p 2n)
-{spice.iref_source()}
+iiref vdd iref 10u
 xb iref hi 0 0 0 hi ncp ndac vmid vdd vss bias
 vnd ndac 0 {{0.6*vdd}}
 xc up upb up upb ncp 0 hi vmid outc vdd vss cp
 vm outc out 0
 xlf out vss lf
-{spice.iref_source('3')}
+iiref3 vdd iref3 10u
 xb3 iref3 hi 0 0 0 hi ncp3 ndac3 vmid3 vdd vss bias
 vnd3 ndac3 0 {{0.6*vdd}}
 xc3 hi 0 0 hi ncp3 0 hi vmid3 out3 vdd vss cp

@@ -86,7 +86,7 @@ def broken_cp(cells: str) -> str:
 def pair(tag: str, state: str) -> str:
     """One bias + cp_lb pair with its switch state; out on the common node `out`."""
     p, n = ("hi", "0") if state == "high" else ("0", "hi")   # up / upb (and dn / dnb)
-    return f"""{spice.iref_source(tag)}
+    return f"""iiref{tag} vdd iref{tag} 10u
 xb{tag} iref{tag} hi 0 0 0 hi ncp{tag} ndac{tag} vmid{tag} vdd vss bias
 vnd{tag} ndac{tag} 0 {{0.6*vdd}}
 xc{tag} {p} {n} {p} {n} ncp{tag} 0 hi vmid{tag} out vdd vss x{tag} xg{tag} cp_lb
@@ -200,7 +200,7 @@ def step_deck(header: str, cells: str, vdd: float, v0: float = 0.35, dv: float =
 vss vss 0 0
 vhi hi 0 {vdd}
 vout out 0 pwl(0 {v0} 2n {v0} 2.05n {v0 + dv})
-{spice.iref_source()}
+iiref vdd iref 10u
 xb iref hi 0 0 0 hi ncp ndac vmid vdd vss bias
 vnd ndac 0 {{0.6*vdd}}
 xc 0 hi 0 hi ncp 0 hi vmid out vdd vss cp

@@ -79,7 +79,7 @@ def deck(hdr, cells, vdd, band, vctrl, dv=DV, t_step=T_STEP, t_end=T_STEP + T_RE
 
     def copy(k, vsrc):
         return [
-            spice.iref_source(str(k)),
+            f"iiref{k} vdd iref{k} 10u",
             # default pump code 8 (icp3) as in the vco bench; the pump's PMOS diode loads ncp
             f"xbias{k} iref{k} ven vlo vlo vlo vhi ncp{k} ndac{k} vmid{k} vdd 0 bias",
             f"npcp{k} ncp{k} ncp{k} vdd vdd pmos_lvt l=40n nfin=8 m=2",

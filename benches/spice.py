@@ -43,21 +43,6 @@ def header(corner: str = "tt", temp: float | None = None, **params) -> str:
     return "\n".join(lines) + "\n"
 
 
-def iref_source(tag: str = "") -> str:
-    """The bench's 10 uA reference current into the bias block's node iref{tag}, from vdd.
-
-    The product takes iref from a PMOS mirror on vdd, which only sources current and cannot lift
-    the node above vdd; an ideal current source can, and in Newton's first iterates (before the
-    bias stack conducts) it drove iref to kilovolts through rshunt: "trouble with node iref", the
-    operating-point failures of the vco, noise and whole-loop decks (docs/design-notes.md, Whole
-    loop and benches). So the source gives 10 uA * tanh(headroom / 20 mV), never below 0: 10 uA
-    within 5e-9 from 0.2 V of headroom (iref's headroom: 0.24 V at ss -40 C, the least of the
-    corners, 0.30 V at tt -40 C, 0.37 V at ff -40 C; design runs), 0 at vdd and above. (Allowed to sink above vdd, as tanh alone does, it failed the pump-table deck's
-    first operating point.) Behavioural sources are noiseless, as the ideal source was."""
-    n = f"iref{tag}"
-    return f"biref{tag} vdd {n} i = 10u*max(0, tanh((v(vdd)-v({n}))/20m))"
-
-
 def cells(names=BLOCKS) -> str:
     """The block subcircuits, read from spice/ (under signoff: $SIGNOFF_NETLIST)."""
     if "SIGNOFF_NETLIST" in os.environ:

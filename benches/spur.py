@@ -280,7 +280,7 @@ def pump_deck(hdr, cells, vdd, code, vlock, offsets):
     lines = [
         "petring spur bench: bias, pfd, cp and lf locked on ideal edges", hdr, cells,
         f"vsup vdd 0 {vdd}",
-        spice.iref_source(),                       # the 10 uA reference current
+        "iiref vdd iref 10u",                      # the 10 uA reference current
         f"vbias_en bias_en 0 {vdd}",
         *(f"vicp{i} icp{i} 0 {vdd if b else 0}" for i, b in enumerate(bits)),
         "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",

@@ -250,7 +250,7 @@ def ring_deck(hdr, cells, vdd, bias=True):
     """
     lines = ["petring v2i bench: output copy and supply sensitivity", hdr, cells, f"vsup vdd 0 {vdd}"]
     if bias:
-        lines += [spice.iref_source(), f"ven bias_en 0 {vdd}",
+        lines += ["iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
                   "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
                   "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
                   "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2"]

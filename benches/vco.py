@@ -79,7 +79,7 @@ def dc_deck(hdr, cells, vdd, vstep=VSTEP):
     """ictl(vctrl) for every band in one ngspice run, vctrl from vdd down to 0 in steps of vstep."""
     lines = ["petring vco bench: ictl against vctrl, every band", hdr, cells,
              f"vsup vdd 0 {vdd}",
-             spice.iref_source(),
+             "iiref vdd iref 10u",
              f"ven bias_en 0 {vdd}",
              # default pump code 8 (icp3): the pump's mirror is not part of this bench
              "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
@@ -111,7 +111,7 @@ def dc_deck(hdr, cells, vdd, vstep=VSTEP):
 def ac_deck(hdr, cells, vdd, points):
     """Small-signal vctrl -> ictl into the ring's input, band 8, at each control voltage."""
     lines = ["petring vco bench: vctrl to ictl pole", hdr, cells,
-             f"vsup vdd 0 {vdd}", spice.iref_source(), f"ven bias_en 0 {vdd}",
+             f"vsup vdd 0 {vdd}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
              "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}", "vsettle settle 0 0",
              "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
              "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",
@@ -205,7 +205,7 @@ def supply_deck(hdr, cells, vdd, band, vctrl=SUP_VCTRL, t_end=SUP_SETTLE + SUP_R
     bits = band_bits(band)
     return "\n".join([
         "petring vco bench: oscillator against the supply", hdr, cells,
-        f"vsup vdd 0 {vdd:.6f}", spice.iref_source(), f"ven bias_en 0 {vdd:.6f}",
+        f"vsup vdd 0 {vdd:.6f}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd:.6f}",
         "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd:.6f}", "vsettle settle 0 0",
         "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
         "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",

@@ -140,7 +140,7 @@ def controls(vdd, band, *, rst_n, pump_en, ref, vctrl=None):
     v = lambda x: vdd if x else 0  # noqa: E731
     lines = [
         f"vsup vdd 0 {vdd}",
-        spice.iref_source(),                        # the 10 uA reference current, from the supply
+        "iiref vdd iref 10u",                       # the 10 uA reference current, from the supply
         f"vbias_en bias_en 0 {vdd}",
         "vsettle settle 0 0",                       # DAC filter active, as when locked
         "vpre pre 0 0",

@@ -180,27 +180,25 @@ them; run folders were local and are not kept. The block files carry the reasons
   cycles 9–11 −4.786, 21–30 −5.153, 31–40 −4.993 ps; spe_ps 4.993, spe_drift_ps 0.160, power
   5.996 mW, band 11 at 0.300690 V, 339 s locked run (design run on the commit after ee56156).
   Still open (CL-7): a run length by which spe_ps is the settled error.
-- **"Trouble with node iref": the cause, found on the doubled-wire loop run at ff.** The margin
-  report's doubled run on a3be76b lost the loop bench at ff: its third oscillator run's operating
-  point failed gmin, true-gmin and source stepping and the transient op ("trouble with node iref"),
-  the failure met before in the vco bench's DC sweeps, the V-to-I's `.noise` deck and the stress
-  runs, each with "cause not found". Cause: the benches fed the bias block's iref node from an
-  ideal 10 µA source; the node's only path to vss is rcas into the reference stack, and in
-  Newton's first iterates, with that stack not yet conducting, the ideal source drove iref to
-  kilovolts through rshunt. The product takes iref from a PMOS mirror on vdd, which cannot lift the
-  node above vdd. Fix: every bench's reference is `spice.iref_source()`, 10 µA · tanh(headroom /
-  20 mV) from vdd, never below 0: 10 µA within 5e-9 from 0.2 V of headroom (iref has 0.24 V at
-  ss −40 °C, the least of the corners; 0.30 V at tt −40 °C, 0.37 V at ff −40 °C), 0 at vdd. The
-  failing deck (osc03 of that run, op only) then converges (dynamic gmin stepping); the ff ×1
-  oscillator deck's operating point reads the same to every printed digit with the ideal source
-  and the tanh form (the final form equals it at any positive headroom)
-  (v(iref) 0.367777 V, i(vsup) −8.69454 mA). A first form that sank current above vdd (tanh
-  alone) failed the pump-table deck's first point at tt ("trouble with node iref1"), which the
-  ideal source and the final form pass (design runs, /tmp/runs/irefop). The earlier workarounds
-  (the vco bench's downward sweeps, the V-to-I deck's `.nodeset` from a sweep) stay: each was
-  shown to give the same figures.
-- **With the reference repaired the same doubled loop run at ff found no lock point in five
-  bracketing runs** (design run on the repair). Its second oscillator run stopped on ngspice's time
+- **The doubled-wire loop run at ff lost an oscillator run's operating point** (the margin
+  report's doubled run on a3be76b): its third oscillator run failed gmin, true-gmin and source
+  stepping and the transient op ("trouble with node iref"), the failure met before in the vco
+  bench's DC sweeps, the V-to-I's `.noise` deck and the stress runs. First guess, taken and then
+  reverted: the ideal 10 µA source into iref, which can lift the node far above vdd while the
+  bias stack is off. A bounded source (10 µA · tanh(headroom / 20 mV), never below 0, as a PMOS
+  mirror gives) made that deck converge and read the same operating point at ff ×1, but in the
+  clean-clone run of d667ad7 the failures moved: the vco bench's DC sweep at tt −40 °C (first
+  point, vctrl 0.7 V), the spur bench's oscillator sweep at tt −40 °C and the trim fault's copy of
+  the pump table at ff all stopped on "trouble with node iref" where the ideal source passes. The
+  source is not the cause; it is back to the ideal one. What the failing deck does show (design
+  runs, /tmp/runs/irefop): its operating point converges without the ring's `.ic` kick (outp at
+  vdd, outn 0.3 V below it, against a symmetric point of 0.657 V at ff −40 °C) and with milder
+  kicks (outp/outn at 0.687/0.627 V, or 0.735/0.585 V): the kick strains the operating point.
+  Not changed yet (a new kick moves every whole-loop run; pending `wholeloop_kick_op`). With the
+  ideal source and the step repair below, the same doubled run at ff found its lock point in three
+  oscillator runs (its third run at another vctrl converged).
+- **The doubled-wire loop run at ff then found no lock point in five bracketing runs** (design
+  run with the bounded source above). Its second oscillator run stopped on ngspice's time
   step at 2 ps and was made again at 1.5 ps, which reads the band 435 ppm faster (4.001307 GHz at
   0.324233 V against 3.999536 GHz at the same vctrl in a 2 ps run; 0.6 mV of vctrl at 2.79 GHz/V),
   and the later runs went back to 2 ps: the secant mixed the two steps' points and did not close.
