@@ -57,11 +57,14 @@ sim: setup
 beh:
 	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp
 
+# `signoff sim` exits non-zero when a row is missed (ring_supply_sens and the supply stretch row
+# are, as drawn too): the runs go on (the leading -), and the report script is the gate: it exits 1
+# when any point of any run has no value
 wire-report: setup
-	test -f $(WIRE_NOMINAL)/spec/values.csv || signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --out $(WIRE_NOMINAL)
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_pump=2 --at wire_ring=2 --out build/wire2
-	signoff sim $(CONFIG) vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/fc11_ss
-	signoff sim $(CONFIG) vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/fc11_ff
+	-test -f $(WIRE_NOMINAL)/spec/values.csv || signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --out $(WIRE_NOMINAL)
+	-signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_pump=2 --at wire_ring=2 --out build/wire2
+	-signoff sim $(CONFIG) vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/fc11_ss
+	-signoff sim $(CONFIG) vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/fc11_ff
 	$(PY) benches/wire_report.py $(WIRE_NOMINAL) build/wire2 \
 	  "Made by make wire-report at commit $$(git rev-parse --short HEAD)." \
 	  "ss with R and C -20 %=build/fc11_ss" "ff with R and C +20 %=build/fc11_ff" > docs/wire-report.md

@@ -88,6 +88,12 @@ def fill(vals, logs):
     return out, from_log
 
 
+def judged(vals, lim):
+    """The points of vals at which their row is judged (its `corners`, when it has them)."""
+    return {k: v for k, v in vals.items()
+            if k[0] not in lim or "corners" not in lim[k[0]] or k[1].split()[0] in lim[k[0]]["corners"]}
+
+
 def worst(row, values):
     return min(values) if "min" in row and "max" not in row else (
         max(values) if "max" in row and "min" not in row else
@@ -122,6 +128,9 @@ def main():
     lim = limits()
     a, a_log = fill(read(nominal), read_logs(nominal, lim))
     b, b_log = fill(read(doubled), read_logs(doubled, lim))
+    # `signoff sim` writes a row's figure at every corner it ran; the row is judged at its
+    # `corners` only (power and random_jitter at tt), as `signoff run` writes it
+    a, b = judged(a, lim), judged(b, lim)
     mark = lambda k, logged: " †" if k in logged else ""  # noqa: E731
     # a point that one run holds and the other does not: that run gave no value there (a bench that
     # failed or a run the sign-off voided); it is printed as such and the script exits 1

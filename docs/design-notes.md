@@ -208,6 +208,15 @@ them; run folders were local and are not kept. The block files carry the reasons
   starts its count again (at most two such changes, MAX_STEP_CHANGES); the gain run of the step
   bench fails if it changed the step. A pytest case (tests/test_wholeloop.py) plays the ff failure
   on a synthetic band.
+- **`make wire-report` stopped after the doubled run, and the report then listed four points
+  without a value** (the report's run on 1d509bc). Causes: `signoff sim` exits 1 when a row is
+  missed (ring_supply_sens and the supply stretch row are, as drawn too), which stopped make before
+  the crossed-spread runs; and `signoff sim` writes power and random_jitter at every corner it runs,
+  where `signoff run` writes them at tt only (their `corners`), so the doubled run held ss and ff
+  points that the drawn run lacks. Fixes: the runs in the target go on past a missed row (the
+  report script, which exits 1 on any point without a value, is the gate), and the report keeps a
+  row's points at its `corners` only (tests/test_wire_report.py). With both, every point of the
+  drawn, doubled and crossed runs of 1d509bc has a value (`docs/wire-report.md`).
 - **Operating points by source stepping (CI time, model bench).** The pump's operating points
   (the trim-code deck, the pump's noise deck) spend 10–13 s each in ngspice's dynamic gmin
   stepping at tt. With `gminsteps=0` (source stepping) the trim-code deck took 13 s instead of

@@ -43,7 +43,7 @@ each with its run.
 | FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
 | FC-10 CI failed on a fresh machine | `.ci/run` and `make setup` make build/venv and use it (numpy ≥ 2 pinned in requirements.txt); the README's two commands are `make setup lock` and `make test`, and `.ci/run` calls `make test`. Run: `.ci/run` in a clean clone with an empty HOME | built |
-| FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.573 GHz at ss crossed −40 °C, after it 2.571 GHz (`signoff sim vco` on a11cc92, named in `docs/wire-report.md`; every oscillator row met crossed both ways) | built |
+| FC-11 the ring's range rests on its capacitors spreading against the device corner | the band plan was moved (spice/v2i.sp: 85 µA steps on a 500 µA base, the logic's trim table re-fitted, DR-1) so that the ends are set with the passive spread crossed: `make wire-report` runs the `vco` bench at ss with R and C −20 % and at ff with +20 %, at −40 and 125 °C, into `docs/wire-report.md`; before the fix band 0 at 0.2 V read 3.573 GHz at ss crossed −40 °C, after it 2.571 GHz (`signoff sim vco` on a11cc92, and again on 1d509bc for `docs/wire-report.md`; every oscillator row met crossed both ways) | built |
 
 ## Review of the calibrated loop (CL-1 to CL-9)
 
@@ -61,7 +61,7 @@ are measured the old way and listed on `signoff/pending` (`cl1_cl3_bandwidth_ove
 | CL-3 bandwidth over the lock range inside a band spans more than 2 : 1 | `model` prints bw_mhz and pm_deg at both ends of the kept band's lock range in every mode; Icp that tracks I_ictl or stays flat | not built yet (pending `cl1_cl3_bandwidth_over_lock_range`) |
 | CL-4 random jitter measured in the quietest mode only | `model` rj_ps at each mode's lock point, the worst as the figure | not built yet (pending `cl4_jitter_every_mode`) |
 | CL-5 a CONTROL or BAND override write moves the band pins while locked | overrides taken at the preset step of a start only; a cocotb case writing each override while locked | not built yet |
-| CL-6 the static phase error is set by the pump's switching transient | full-swing, balanced switch drive; `loop` at ss with the wires doubled in the margin report | the doubled run is in `docs/wire-report.md`; the repair is not built yet |
+| CL-6 the static phase error is set by the pump's switching transient | full-swing, balanced switch drive; `loop` at ss with the wires doubled in the margin report | the doubled run is in `docs/wire-report.md` (1d509bc: ss 2.53 → 4.99 ps); the repair is not built yet |
 | CL-7 the locked run's start check judges against zero | benches/wholeloop.py judges the error's distance from its settled value and the sign of the first correction; `loop` at ss with the wires doubled (`docs/wire-report.md`). Not built yet: a run length chosen so that spe_ps is the settled error | check built; run length not yet |
 | CL-8 the ring's supply row is not shown out of reach | the fourth design (I·R drop with drain-matched tail mirrors, band plan re-fitted, level shifter re-centred), tried once the whole specification is built; the pending row says so | not tried yet (pending `petring:spec:ring_supply_sens`) |
 | CL-9 the band DAC's step glitch is 44 %, not 0.24 % | each bit's driver scaled with its switch; the band-step bench at a 2 ps step prints the dip; the notes corrected | not built yet |
