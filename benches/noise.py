@@ -228,23 +228,27 @@ def v2i_sweep_deck(hdr, cells, vdd, band, vctrl):
         "set filetype=ascii", "write v2i_sweep.raw", ".endc", ".end"]) + "\n"
 
 
-def sweep_nodeset(raw: Path, v: float) -> tuple[str, float]:
-    """.nodeset lines on every circuit node (no device-internal node) at the sweep's point v, and
-    the current through vmeas there."""
+def sweep_nodesets(raw: Path, points) -> list[tuple[str, dict[str, float]]]:
+    """For each sweep value in points: .nodeset lines on every circuit node (no device-internal
+    node) at the DC sweep's point there, and every vector's value at that point (benches/pump_loop.py
+    starts its AC runs from them too)."""
     vec = read_raw(raw)
-    sweep = vec.get("v(v-sweep)")
+    sweep = next((vec[n] for n in vec if n.lower() in ("v(v-sweep)", "v-sweep")), None)
     if sweep is None:
-        raise RuntimeError(f"noise: {raw}: no sweep vector")
-    j = int(np.argmin(np.abs(sweep - v)))
-    if abs(sweep[j] - v) > 1e-6:
-        raise RuntimeError(f"noise: {raw}: the DC sweep has no point at vctrl = {v:.6f} V")
-    sets = [f"{n}={vec[n][j]:.9g}" for n in vec
-            if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
-            and n != "v(v-sweep)"]
-    if len(sets) < 50:
-        raise RuntimeError(f"noise: {raw}: only {len(sets)} nodes read at vctrl = {v:.6f} V")
-    lines = "".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n" for i in range(0, len(sets), 8))
-    return lines, float(vec["i(vmeas)"][j])
+        raise RuntimeError(f"{raw}: no sweep vector")
+    out = []
+    for v in points:
+        j = int(np.argmin(np.abs(sweep - v)))
+        if abs(sweep[j] - v) > 1e-6:
+            raise RuntimeError(f"{raw}: the DC sweep has no point at {v:.6f} V")
+        sets = [f"{n}={vec[n][j]:.9g}" for n in vec
+                if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
+                and n.lower() != "v(v-sweep)"]
+        if len(sets) < 50:
+            raise RuntimeError(f"{raw}: only {len(sets)} nodes read at {v:.6f} V")
+        out.append(("".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n"
+                            for i in range(0, len(sets), 8)), {n: float(vec[n][j]) for n in vec}))
+    return out
 
 
 def v2i_deck(hdr, cells, vdd, band, vctrl, nodeset=""):
@@ -317,7 +321,8 @@ def ictl_noise(hdr, cells, vdd, band, vctrl, wd: Path):
     """Step 2: (ictl A, dictl/dvctrl A/V, f Hz, {'v2i_dac': PSD A^2/Hz, 'bias_ref': PSD, 'ring':
     PSD (left out)}) at the lock point."""
     spice.run(v2i_sweep_deck(hdr, cells, vdd, band, vctrl), wd, "v2i_sweep")
-    nodeset, i_sweep = sweep_nodeset(wd / "v2i_sweep.raw", vctrl)
+    [(nodeset, at)] = sweep_nodesets(wd / "v2i_sweep.raw", [vctrl])
+    i_sweep = at["i(vmeas)"]
     log = spice.run(v2i_deck(hdr, cells, vdd, band, vctrl, nodeset), wd, "v2i")
     figs = spice.figures(log)
     ictl, gi = abs(figs["ictl_a"]), figs["gi_a_per_v"]

@@ -62,7 +62,7 @@ def tuning(run: Path, out: Path, label: str):
         a.axhline(f, color="k", lw=0.5, ls=":")
     a.set_xlabel("vctrl (V)")
     a.set_ylabel("output frequency (GHz)")
-    where = run.name.replace("_temp_", " ").replace(".0", "") + " C"     # a vco run folder: tt_temp_125(.0)
+    where = run.name.replace("_temp_", " ").replace(".0", "") + " C"     # a vco run folder: tt_temp_125
     a.set_title(f"petring oscillator, 16 bands, {where} (shaded: rows judged over 0.2-0.5 V)", fontsize=10)
     a.legend(title="band", fontsize=7)
     fig.text(0.01, 0.005, f"run: {label}", fontsize=6)

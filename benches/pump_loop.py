@@ -143,24 +143,8 @@ wrdata pump_loop_{state}_{k}.dat v(xv) v(xgv) i(vd) i(vl)
 def nodesets(raw: Path) -> list[str]:
     """.nodeset lines (every circuit node, no device-internal node) at each out of OUTS, from the
     DC sweep's raw file."""
-    from noise import read_raw
-    vec = read_raw(raw)
-    sweep = next((vec[n] for n in vec if n.lower() in ("v(v-sweep)", "v-sweep")), None)
-    if sweep is None:
-        raise RuntimeError(f"{raw}: no sweep vector")
-    out = []
-    for v in OUTS:
-        j = int(np.argmin(np.abs(sweep - v)))
-        if abs(sweep[j] - v) > 1e-6:
-            raise RuntimeError(f"{raw}: the DC sweep has no point at out = {v} V")
-        sets = [f"{n}={vec[n][j]:.9g}" for n in vec
-                if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
-                and n.lower() != "v(v-sweep)"]
-        if len(sets) < 50:
-            raise RuntimeError(f"{raw}: only {len(sets)} nodes read at out = {v} V")
-        out.append("".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n"
-                           for i in range(0, len(sets), 8)))
-    return out
+    from noise import sweep_nodesets
+    return [lines for lines, _ in sweep_nodesets(raw, OUTS)]
 
 
 def loop_gain(d: np.ndarray):

@@ -296,13 +296,13 @@ def lock_point(osc, corner, band_run=True):
     """Band nearest 4.0 GHz at 0.35 V, then vctrl bracketed within V_TOL. Returns a dict.
     band_run=False starts with a bracketing run at the corner's guessed lock point (LOCK_GUESS)."""
     guess = LOCK_GUESS.get(corner)
-    seen, pts = {}, []
+    seen, seen_dt, pts = {}, {}, []
     k_est = K_EST.get(corner, K_EST_OTHER)
     if band_run or guess is None:
         band = guess[0] if guess else 8
         for _ in range(MAX_BAND_RUNS):
             fs, _, _ = osc.run(band, BAND_V, "band")
-            seen[band] = fs
+            seen[band], seen_dt[band] = fs, osc.dt
             step = int(np.round(np.log(F_TARGET / fs[0]) / BAND_LOG_STEP))
             nxt = int(np.clip(band + step, 0, 15))
             if nxt == band or nxt in seen:
@@ -312,7 +312,8 @@ def lock_point(osc, corner, band_run=True):
             raise RuntimeError(f"wholeloop: no band settled in {MAX_BAND_RUNS} band runs")
         band = min(seen, key=lambda b: abs(np.log(seen[b][0] / F_TARGET)))
         va, fa = BAND_V[0], seen[band][0]
-        pts = [(va, fa)]
+        # a secant point only when read at the step the search goes on at (MAX_STEP_CHANGES)
+        pts = [(va, fa)] if seen_dt[band] == osc.dt else []
         v = guess[1] if guess and guess[0] == band else va + (F_TARGET - fa) / k_est
     else:
         band, v = guess
@@ -459,7 +460,26 @@ def find_lock(corner, wd, dt, band_run=True):
     return hdr, cells, vdd, lp, osc
 
 
-def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True, judge=True) -> dict:
+def start_misses(err) -> list[str]:
+    """The locked run's start check on its per-cycle phase error (s, cycle 1 first): the error's
+    distance from where the loop settles (the mean of cycles 31-40) halves by cycles 9-11, and the
+    first cycle moves the error towards that value. Judged against the settled value, not against
+    zero: a loop whose static error lies beyond half the start still corrects it (CL-7)."""
+    e0, m911 = err[0], measure.window_mean(err, 9, 11)
+    m3140 = measure.window_mean(err, 31, 40)
+    misses = []
+    if not abs(m911 - m3140) < 0.5 * abs(e0 - m3140):
+        misses.append(f"wholeloop: the error's distance from its settled value did not halve by "
+                      f"cycles 9-11 ({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there, "
+                      f"{m3140 * 1e12:+.2f} ps over cycles 31-40)")
+    if not (err[1] - e0) * (m3140 - e0) > 0:
+        misses.append(f"wholeloop: the first correction has the wrong sign ({e0 * 1e12:+.2f} ps at "
+                      f"the start, {err[1] * 1e12:+.2f} ps a cycle later, settling to "
+                      f"{m3140 * 1e12:+.2f} ps)")
+    return misses
+
+
+def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, judge=True) -> dict:
     """One locked run from the lock point lp with the 10 ps start; its figures, or a raise. With
     judge=False (DR-5's runs with C1 started off) the start and halving checks are written to the
     summary instead of raising; the ck count still raises."""
@@ -493,16 +513,7 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, dt, c1_offset=0.0, trace=True,
     if abs(e0 - START_ERR) > START_TOL:
         misses.append(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
                       f"{START_ERR * 1e12:+.0f} +- {START_TOL * 1e12:.0f} ps")
-    # the start is judged against where the loop settles (m31-40), not against zero: a loop whose
-    # static error lies beyond half the start is still a loop that corrects it (CL-7)
-    if not abs(m911 - m3140) < 0.5 * abs(e0 - m3140):
-        misses.append(f"wholeloop: the error's distance from its settled value did not halve by "
-                      f"cycles 9-11 ({e0 * 1e12:+.2f} ps at the start, {m911 * 1e12:+.2f} ps there, "
-                      f"{m3140 * 1e12:+.2f} ps over cycles 31-40)")
-    if not (err[1] - e0) * (m3140 - e0) > 0:
-        misses.append(f"wholeloop: the first correction has the wrong sign ({e0 * 1e12:+.2f} ps at "
-                      f"the start, {err[1] * 1e12:+.2f} ps a cycle later, settling to "
-                      f"{m3140 * 1e12:+.2f} ps)")
+    misses += start_misses(err)
     if misses and judge:
         raise RuntimeError("; ".join(misses))
     if misses:
@@ -520,7 +531,7 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     (wd / "loop_summary.txt").unlink(missing_ok=True)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
     hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
-    return locked(corner, hdr, cells, vdd, lp, wd, "locked", dt, c1_offset)
+    return locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
 
 
 def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
@@ -534,7 +545,7 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
     out, base = {}, None
     for mv in offsets_mv:
         tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
-        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", dt, mv * 1e-3, trace=base is None,
+        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", mv * 1e-3, trace=base is None,
                    judge=mv == 0)
         out[f"spe_ps_c1_{tag}"] = r["spe_ps"]
         out[f"spe_drift_ps_c1_{tag}"] = r["spe_drift_ps"]

@@ -66,8 +66,6 @@ def read_logs(out: Path, lim):
         for log in sorted((out / "spec" / bench).glob("*/command.log")):
             where = re.sub(r"_(wire_pump|wire_ring|res_scale|cap_scale)_[^_]+", "", log.parent.name)
             where = where.replace("_temp_", " temp=")
-            if "corners" in row and where.split()[0] not in row["corners"]:
-                continue                  # printed there, but the row is judged at its corners only
             for line in log.read_text(errors="replace").splitlines():
                 m = re.fullmatch(rf"\s*{re.escape(fig)}\s*=\s*(\S+)\s*", line)
                 if m:

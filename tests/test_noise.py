@@ -160,7 +160,8 @@ def test_sweep_nodeset_sets_every_circuit_node_at_the_lock_point(tmp_path):
         "Title: test", "Plotname: DC transfer characteristic", "Flags: real",
         f"No. Variables: {len(names)}", f"No. Points: {len(sweep)}", "Variables:",
         *[f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)], "Values:", *rows]) + "\n")
-    lines, i_lock = bench.sweep_nodeset(raw, 0.325)
+    [(lines, at)] = bench.sweep_nodesets(raw, [0.325])
+    i_lock = at["i(vmeas)"]
     sets = " ".join(l for l in lines.splitlines() if l.startswith(".nodeset")).split()
     sets = [s for s in sets if s != ".nodeset"]
     assert "v(iref)=1.36" in sets and "v(xv2i.a)=1.5" in sets and "v(x59)=0.1" in sets
@@ -168,4 +169,4 @@ def test_sweep_nodeset_sets_every_circuit_node_at_the_lock_point(tmp_path):
     assert len(sets) == 62
     assert i_lock == pytest.approx(1.401e-3)
     with pytest.raises(RuntimeError, match="no point"):
-        bench.sweep_nodeset(raw, 0.3225)
+        bench.sweep_nodesets(raw, [0.3225])

@@ -104,3 +104,21 @@ def test_search_drops_points_of_the_coarser_step_and_locks_at_the_finer():
     assert abs(lp["vlock"] - v_fine) < 1e-6
     assert all(p[1] == pytest.approx(osc.reading(BAND, p[0])) for p in lp["points"])
 
+
+def trace(e0, settled, tau=3.0, first=None, n=40):
+    """A first-order settling from e0 to settled (s), time constant tau cycles; first replaces
+    cycle 2's error."""
+    e = settled + (e0 - settled) * np.exp(-np.arange(n) / tau)
+    if first is not None:
+        e[1] = first
+    return e
+
+
+def test_start_check_judges_against_the_settled_error():
+    # CL-7's case: ss with the wires doubled, +9.29 ps settling to -4.99 ps, passes
+    assert wholeloop.start_misses(trace(9.29e-12, -4.99e-12)) == []
+    # a loop that does not move from its start fails
+    assert any("did not halve" in m for m in wholeloop.start_misses(trace(9.3e-12, -5e-12, tau=1e3)))
+    # a first correction away from the settled value fails
+    assert any("wrong sign" in m for m in wholeloop.start_misses(trace(9.3e-12, 0.0, first=12e-12)))
+
