@@ -65,9 +65,13 @@ wire-report: setup
 	-signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_pump=2 --at wire_ring=2 --out build/wire2
 	-signoff sim $(CONFIG) vco --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/fc11_ss
 	-signoff sim $(CONFIG) vco --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/fc11_ff
-	$(PY) benches/wire_report.py $(WIRE_NOMINAL) build/wire2 \
+	$(PY) benches/wire_report.py \
+	  "the sign-off run (signoff run, or signoff sim of the same benches at tt, ss, ff)=$(WIRE_NOMINAL)" \
+	  "\`signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_pump=2 --at wire_ring=2\`=build/wire2" \
 	  "Made by make wire-report at commit $$(git rev-parse --short HEAD)." \
-	  "ss with R and C -20 %=build/fc11_ss" "ff with R and C +20 %=build/fc11_ff" > docs/wire-report.md
+	  "ss with R and C -20 %: \`signoff sim $(CONFIG) vco --corner ss --at res_scale=0.8 --at cap_scale=0.8\`=build/fc11_ss" \
+	  "ff with R and C +20 %: \`signoff sim $(CONFIG) vco --corner ff --at res_scale=1.2 --at cap_scale=1.2\`=build/fc11_ff" \
+	  > docs/wire-report.md
 
 # DR-5 (design review): one lock point at ss, then the locked run with C1 started 0, +2 and -2 mV off;
 # prints spe_ps of each and its move (recorded in docs/review.md)

@@ -26,7 +26,7 @@ worst code step error against the seed's own mean step.
 Figures are printed as `name = value` lines, each prefixed with corner and temperature.
 A failed simulation or a missing figure exits non-zero.
 
-Usage: bias_char.py [--corners tt ss ff] [--temps nominal -40 125] [--runs /tmp/runs/bias]
+Usage: bias_char.py [--corners tt ss ff] [--temps nominal -40 125] [--runs build/runs/bias]
 """
 from __future__ import annotations
 
@@ -318,7 +318,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--temps", nargs="+", default=["nominal", "-40", "125"])
-    ap.add_argument("--runs", default="/tmp/runs/bias/char")
+    ap.add_argument("--runs", default=str(spice.RUNS / "bias" / "char"))
     ap.add_argument("--seeds", type=int, default=0, help="mismatch run over seeds 1..N instead")
     args = ap.parse_args()
     runs = Path(args.runs)

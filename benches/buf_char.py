@@ -275,7 +275,7 @@ def main():
     ap.add_argument("--sweep", action="store_true",
                     help="tt 25 C, ss 125 C, ff -40 C, then each corner at -40 and 125 C")
     a = ap.parse_args()
-    base = Path(os.environ.get("SIGNOFF_DIR", "/tmp/runs/buf"))
+    base = Path(os.environ.get("SIGNOFF_DIR", str(spice.RUNS / "buf")))
     if a.sweep:
         runs = [("tt", None), ("ss", None), ("ff", None), ("tt", -40), ("tt", 125),
                 ("ss", -40), ("ff", 125)]

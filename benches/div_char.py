@@ -186,7 +186,7 @@ def main() -> int:
     ap.add_argument("--char", action="store_true", help="also the 4 GHz figures")
     ap.add_argument("--char-only", action="store_true", help="only the 4 GHz figures")
     ap.add_argument("--at", type=float, default=None, help="one pass/fail run at this GHz only")
-    ap.add_argument("--workdir", default="/tmp/runs/lsdiv/bench")
+    ap.add_argument("--workdir", default=str(spice.RUNS / "lsdiv" / "bench"))
     a = ap.parse_args()
     hdr = spice.header(a.corner, a.temp)
     cells = spice.cells(["ls", "div"])

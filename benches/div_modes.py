@@ -480,7 +480,7 @@ def main() -> int:
     cells = spice.cells(["div"])
     vdd = _vdd(hdr)
     wd = Path(os.environ["SIGNOFF_DIR"] if "SIGNOFF_DIR" in os.environ else
-              (a.workdir or f"/tmp/runs/div_modes/{a.corner}"))
+              (a.workdir or f"{spice.RUNS}/div_modes/{a.corner}"))
     t = time.time()
     fails, runs, sims = 0, 0, 0
     want = [c for c in change_cases() if not a.only or a.only == f"{c.n_old}-{c.n_new}"]

@@ -10,7 +10,7 @@ With --supply the same run is made at vdd x 0.95, 1 and 1.05 (every other parame
 kept) and the ring's supply sensitivity is printed per level: |f(vdd(1+d))/f(vdd) - 1| / |d|, the
 worse of d = +0.05 and -0.05, in % of f per % of vdd (the FC-5 target: 0.05 at most).
 Writes ring_f_vs_i.txt (ictl_A freq_Hz v_ictl_V supply_current_A) into the run folder
-(default /tmp/runs/ring/char_<corner>_<temp>) and prints figures as `name = value`.
+(default build/runs/ring/char_<corner>_<temp>) and prints figures as `name = value`.
 
 usage: ring_char.py [--corner tt] [--temp T] [--supply] [--at name=value ...] [--workdir DIR]
 """
@@ -110,7 +110,7 @@ def main():
     params = {k: float(v) for k, v in (s.split("=") for s in a.at)}
     cur = (np.array([float(x) * 1e-3 for x in a.levels.split(",")]) if a.levels
            else np.linspace(I_LO, I_HI, N_STEPS))
-    wd = Path(a.workdir or f"/tmp/runs/ring/char_{corner}_{tname}")
+    wd = Path(a.workdir or f"{spice.RUNS}/ring/char_{corner}_{tname}")
     cells = Path(a.ring).read_text() if a.ring else None
     scales = [1.0, 1 - SUPPLY_D, 1 + SUPPLY_D] if a.supply else [1.0]
     with ThreadPoolExecutor(max_workers=2) as ex:

@@ -204,7 +204,7 @@ def main() -> int:
                   f"rms {v['rms']:.4f} final {v['final_hz'] / 1e6:.3f} MHz (x{v['final_scale']:.3f})")
         return 0
     wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir
-              or f"/tmp/runs/ringstep/{a.corner}_b{a.band}_{a.vctrl:.4f}")
+              or f"{spice.RUNS}/ringstep/{a.corner}_b{a.band}_{a.vctrl:.4f}")
     hdr = spice.header(a.corner)
     t0 = time.time()
     try:

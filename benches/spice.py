@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "runs"      # run folders of the benches run by hand (in the clone)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIMITS = ROOT / "signoff" / "petring.limits.toml"
 BLOCKS = ["pfd", "cp", "lf", "bias", "v2i", "ring", "ls", "div", "buf"]

@@ -319,7 +319,7 @@ def main():
     a = ap.parse_args()
     TIMEOUT = a.timeout
     corner = a.corner
-    wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or f"/tmp/runs/supply/{corner}")
+    wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or f"{spice.RUNS}/supply/{corner}")
     wd.mkdir(parents=True, exist_ok=True)
     dt = a.dt if a.dt is not None else wholeloop.DT.get(corner, wholeloop.DT_OTHER)
     hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)

@@ -239,7 +239,7 @@ def main():
     args = ap.parse_args()
     under_signoff = "SIGNOFF_DIR" in os.environ
     wd = Path(os.environ["SIGNOFF_DIR"] if under_signoff else
-              (args.workdir or f"/tmp/runs/vco/{args.corner}_{args.temp}"))
+              (args.workdir or f"{spice.RUNS}/vco/{args.corner}_{args.temp}"))
     hdr = spice.header(args.corner, args.temp)
     cells = spice.cells()
     vdd = spice.vdd(args.corner)

@@ -113,7 +113,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   stepping, and both failed there). Fix: every band is swept from vdd down to 0 on the same grid
   (0, 25 mV, … ≤ vdd), so each sweep starts where the operating point comes easily; the currents
   read the same within 1e-6 where both directions converge (tt 125 °C, bands 0, 8, 15), and all
-  seven corner-temperatures converge (design runs, /tmp/runs/lead/op).
+  seven corner-temperatures converge (design runs: the vco bench's DC deck by hand at each corner and temperature).
 - **A whole-loop oscillator run stopped on "timestep too small" on clk_out** (ff −40 °C, 6.5 ns,
   2 ps step, after the V-to-I's FC-9 repair; `signoff sim loop --corner ff`). Cause not found; the
   supply bench met the same at ff. Fix: a run that stops on ngspice's time step runs once more at
@@ -191,7 +191,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   point, vctrl 0.7 V), the spur bench's oscillator sweep at tt −40 °C and the trim fault's copy of
   the pump table at ff all stopped on "trouble with node iref" where the ideal source passes. The
   source is not the cause; it is back to the ideal one. What the failing deck does show (design
-  runs, /tmp/runs/irefop): its operating point converges without the ring's `.ic` kick (outp at
+  runs: the failing whole-loop deck of a3be76b's ff run with the wires doubled, re-run by hand): its operating point converges without the ring's `.ic` kick (outp at
   vdd, outn 0.3 V below it, against a symmetric point of 0.657 V at ff −40 °C) and with milder
   kicks (outp/outn at 0.687/0.627 V, or 0.735/0.585 V): the kick strains the operating point.
   Not changed yet (a new kick moves every whole-loop run; pending `wholeloop_kick_op`). With the
@@ -504,7 +504,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   Taken: nfin=2 m=64, which converges at all eleven corner-temperatures run (tt, ss, ff and the two
   crossed spreads at −40/125 °C, and tt 25 °C); not a cure. The stress runs of the vco bench's DC
   deck and the V-to-I's AC deck (vdd × 0.95, 1 and 1.05, wire loads × 1 and × 2, tt at −40/25/125 °C,
-  ss and ff at −40/125 °C: 42 runs, design runs on a11cc92's v2i.sp, /tmp/runs/lead/stress) all
+  ss and ff at −40/125 °C: 42 runs, design runs on a11cc92's v2i.sp, the decks run by hand) all
   converge now; the first FC-9 V-to-I had failed two of them.
 
 ## ring
@@ -526,7 +526,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   replica's and amplifier's noise to vbp inside its bandwidth, and vbp sets every load (df/dvref
   19.4 GHz/V); nearly all of it thermal and flat from 1 to 300 MHz: the divider (43 k / 57 k, about
   20 nV/√Hz), the replica at a quarter of a low side, the amplifier at ictl/80. Fix (design runs on a
-  copy netlist, benches/noise.py at tt, /tmp/runs/lead/rn): the divider bypassed by 40 pF split in its
+  copy netlist, benches/noise.py at tt): the divider bypassed by 40 pF split in its
   own ratio (57 : 43, so vref stays 0.57 vdd at every frequency; 10 pF: 9.31 → 6.71 ps), the
   amplifier and its capacitor 16 times larger (loop bandwidth kept: 6.71 → 4.85 ps), the replica twice
   a low side (4.85 → 3.20 ps; one low side 3.48). About 2.5 mA more from vdd. Model bench at tt:
