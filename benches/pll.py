@@ -59,11 +59,18 @@ def bench_model(corner, wd):
         info(f"mode /{f['mode']}: band {f['band']}, trim code {f['code']}, lock vctrl "
              f"{f['vctrl']:.4f} V, Kvco {f['kvco_hz_per_v'] / 1e9:.3f} GHz/V, Icp {f['icp_a'] * 1e6:.1f} uA, "
              f"fc {f['bw_hz'] / 1e6:.2f} MHz, phase margin {f['pm_deg']:.1f} deg")
-    # FC-8: the model closed from vctrl at vdd in each mode must still pull back and lock
+    # FC-8: the model closed from vctrl at vdd in each mode must still pull back and lock; a mode
+    # that does not fails the bench (exit 1 with the reason), before the later parts run
+    fc8_miss = []
     for n in (6, 7, 8):
         r = model_step.relock_from_vdd(p, n)
         t = f"{r['t_lock_s'] * 1e6:.3f} us" if r["locked"] else "no lock within 3 us"
         info(f"FC-8, mode /{n} closed from vctrl at vdd: {t} (vctrl lowest {r['v_min']:.3f} V)")
+        if not r["locked"]:
+            fc8_miss.append(f"/{n} (vctrl lowest {r['v_min']:.3f} V)")
+    if fc8_miss:
+        sys.exit(f"model: FC-8 failed at {corner}: closed from vctrl at vdd, no lock within 3 us in "
+                 f"mode {', '.join(fc8_miss)}")
     t2 = time.time()
     cl = logic.closed_loop(wd / "params.json", wd / "closed_loop")
     t3 = time.time()

@@ -1,11 +1,12 @@
-// petring_fbcount: the fb edge counter, in fb's own domain (fb is at most 0.8 GHz: band 15 at /6).
+// petring_fbcount: the fb edge counter, in fb's own domain (fb reaches 1.12 GHz: ff -40 C, band 15
+// at the top of vctrl, 6.74 GHz / 6, in the vco bench's table of the sign-off run of commit 1d509bc).
 // win comes from clk_cal; it is synchronised here by two fb flops. The counter counts the fb edges
 // that see the synchronised window open; when the window is seen closed, the count is copied to
 // hold and win_fb falls on that same edge, so hold is stable before clk_cal can see win_fb low.
 // Nothing here moves while fb is stopped: clk_cal's side times the handshake out (petring_window).
 `timescale 1ns/1ps
 module petring_fbcount #(
-  parameter int CW = 8           // 255 edges: a 68-reference-cycle window at 0.8 GHz is 109
+  parameter int CW = 8           // 255 edges: a 68-reference-cycle window at 1.12 GHz is 153
 ) (
   input  logic          fb,      // divided clock, rising edges counted
   input  logic          rst_n,   // synchronised to fb (held in reset until fb runs)

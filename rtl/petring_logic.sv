@@ -3,7 +3,8 @@
 // architecture calls ref. clk_cal = ref / 2 is made here and clocks everything but the fb counter,
 // which runs on fb itself; the two meet only through petring_window's synchronised handshake and
 // near's two-flop synchroniser. Every pin is a flop with a reset value (nothing reaches the analog
-// pins from an unknown state); band, icp and sel leave registers in clk_cal. The PFD's near is
+// pins from an unknown state); band, icp and sel leave registers in clk_cal. The band and icp
+// overrides act through a start only, taken at the sequencer's preset step (CL-5). The PFD's near is
 // the pin pfd_near (Verilator -Wall flags near as a common C++ word).
 `timescale 1ns/1ps
 module petring_logic #(
@@ -12,7 +13,8 @@ module petring_logic #(
   parameter int T_LOCK_TO = 250,  // clk_cal cycles, 1 us
   parameter int COARSE    = 24,   // reference cycles a search window, decisions 1-3
   parameter int FINE      = 68,   // reference cycles a search window, decisions 4-5 (1.47 % a count)
-  parameter int TOL       = 3,    // counts of FINE allowed on the kept band (4.4 %)
+  parameter int TOL       = 7,    // counts of FINE allowed on the kept band (10.3 %): the worst
+                                  // half band step (17.5 % / 2) plus one count (CL-2, search)
   parameter int LOCKW     = 32,   // reference cycles a lock-detect window
   parameter int N_NEAR    = 16,   // clk_cal samples of near before lock
   parameter int N_LOL     = 16    // clk_cal samples without near before loss of lock
@@ -60,7 +62,9 @@ module petring_logic #(
   logic [1:0]    r_mode;
   logic [3:0]    r_band_val, r_icp_val;
   logic [63:0]   r_trim;
-  logic          q_trim_load, q_lol_set;
+  logic          q_trim_load, q_lol_set, q_take;
+  logic          t_band_ovr, t_icp_ovr;   // the overrides as taken at the preset step (CL-5)
+  logic [3:0]    t_band_val, t_icp_val;
   logic [3:0]    q_state;
   logic [3:0]    icp_cal;         // icp taken from the trim table at TRIM
 
@@ -106,24 +110,37 @@ module petring_logic #(
 
   petring_seq #(.T_BIAS(T_BIAS), .T_PRE(T_PRE), .T_LOCK_TO(T_LOCK_TO)) u_seq (
     .clk(clk_cal), .rst_n(rst_cal_n), .restart(r_mode_wr), .start(r_start),
-    .band_ovr(r_band_ovr), .search_done(s_done), .search_ok(s_ok),
+    .band_ovr(t_band_ovr), .search_done(s_done), .search_ok(s_ok),
     .lock_ok(d_lock_ok), .lost(d_lost),
-    .search_start(s_start), .search_abort(s_abort), .win_abort(w_abort),
+    .search_start(s_start), .search_abort(s_abort), .take_ovr(q_take), .win_abort(w_abort),
     .trim_load(q_trim_load), .det_en(d_en), .lol_set(q_lol_set), .state_code(q_state),
     .bias_en(bias_en), .settle(settle), .pre(pre), .pump_en(pump_en), .div_rst_n(div_rst_n),
     .lock(lock), .cal_fail(cal_fail), .busy(busy));
 
   // ---- pins from registers ----
+  // The overrides reach the pins only as taken at the preset step (CL-5): a CONTROL, BAND or ICP
+  // write moves nothing until the next start, when the pump is open and settle is 1. sel follows
+  // MODE, whose valid write is itself a restart (the pump opens on the edge sel moves).
   always_ff @(posedge clk_cal or negedge rst_cal_n) begin
     if (!rst_cal_n) begin
-      icp_cal <= 4'd8;         // trim[8] at reset
-      band    <= 4'd8;
-      icp     <= 4'd8;
-      sel     <= 2'd2;         // /8, MODE's reset value
+      t_band_ovr <= 1'b0;
+      t_icp_ovr  <= 1'b0;
+      t_band_val <= 4'd8;
+      t_icp_val  <= 4'd8;
+      icp_cal    <= 4'd8;      // trim[8] at reset
+      band       <= 4'd8;
+      icp        <= 4'd8;
+      sel        <= 2'd2;      // /8, MODE's reset value
     end else begin
+      if (q_take) begin
+        t_band_ovr <= r_band_ovr;
+        t_icp_ovr  <= r_icp_ovr;
+        t_band_val <= r_band_val;
+        t_icp_val  <= r_icp_val;
+      end
       if (q_trim_load) icp_cal <= r_trim[{band, 2'b00} +: 4];
-      band <= r_band_ovr ? r_band_val : s_band;
-      icp  <= r_icp_ovr  ? r_icp_val  : (q_trim_load ? r_trim[{band, 2'b00} +: 4] : icp_cal);
+      band <= t_band_ovr ? t_band_val : s_band;
+      icp  <= t_icp_ovr  ? t_icp_val  : (q_trim_load ? r_trim[{band, 2'b00} +: 4] : icp_cal);
       sel  <= r_mode;
     end
   end

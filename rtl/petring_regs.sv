@@ -1,6 +1,9 @@
 // petring_regs: the register port (synchronous to clk_cal) and the pump trim table.
 //   0x0 CONTROL  [0] start (write 1: re-run the whole calibration; reads 0)
 //                [1] band_ovr  [2] icp_ovr (1: the pins take BAND / ICP below)          reset 0
+//                The overrides and their values are taken at the sequencer's preset step, which
+//                every start passes (CONTROL.start, a valid MODE write, the cold start): a write
+//                alone moves no pin (CL-5). band_ovr skips the search.
 //   0x1 MODE     [1:0] divide ratio: 0 = /6, 1 = /7, 2 = /8. A write of 3 is refused: the
 //                ratio stays and STATUS.bad_mode is set. A valid write re-runs the search. reset 2
 //   0x2 STATUS   [0] lock [1] lol [2] cal_fail [3] busy [4] bad_mode [11:8] sequencer state
@@ -8,6 +11,7 @@
 //                7 failed); lol and bad_mode are sticky, cleared by writing 1 to them      reset 0
 //   0x3 BAND     read [3:0] band on the pins, [11:8] override value; write [3:0] override  reset 8
 //   0x4 ICP      read [3:0] icp on the pins, [11:8] override value; write [3:0] override   reset 8
+//                (the override values as written; the pins take them at the next start)
 //   0x5 COUNT    read [7:0] last fb count, [15:8] count kept by the last search            reset 0
 //   0x8-0xB TRIM four 4-bit entries each, band 4k+j at bits [4j+3:4j] of register 0x8+k;
 //                reset entry b = round(1.308 b - 3.70) clamped to 0..15: the pump as 16 + code units

@@ -15,13 +15,18 @@
 //     band to the bottom one) is assumed. Ties keep a measured band, then the lower one.
 // A count is of fb edges in a window of W reference cycles, so the expected count is W at every
 // ratio (fb = f_ck / N = f_ref at lock). The kept count is `final_count`; ok says it is within TOL.
+// TOL (CL-2): the nearest band's count lies at most half the band step (in counts) from FINE, and
+// the count adds one; the band plan as built has steps up to 17.5 % (band 0 to 1, tt -40 C, the
+// vco bench's table in the sign-off run of commit 1d509bc), so half a step is 8.75 % = 5.95 counts
+// of 68, plus one count: 6.95, TOL = 7 (10.3 %). A kept band that still cannot reach is left to the
+// lock time-out (cal_fail from the sequencer).
 `timescale 1ns/1ps
 module petring_search #(
   parameter int CW     = 8,
   parameter int LW     = 6,
   parameter int COARSE = 24,  // reference cycles, decisions 1-3 (48 ns)
   parameter int FINE   = 68,  // reference cycles, decisions 4-5 (136 ns, one count = 1.47 %)
-  parameter int TOL    = 3,   // counts of FINE: beyond this the kept band cannot be trusted to lock
+  parameter int TOL    = 7,   // counts of FINE: the worst half band step plus one count (CL-2)
   parameter int T_BAND = 1    // clk_cal cycles of wait after a band change; with the pin register
                               // and the window's start, 8 ns from the band pin to win, 12 ns to the
                               // first fb edge counted (the DAC filter is shorted by settle)

@@ -7,6 +7,10 @@
 // A valid mode write or CONTROL.start drops lock at once and restarts at PRESET, from band 8, with
 // any window in flight dropped (DR-3). CONTROL.start also pulses div_rst_n, which restarts a
 // stalled divider; a mode write does not (the divider takes the new ratio at its terminal count).
+// The band and icp overrides act through a start only (CL-5): take_ovr pulses as the sequencer
+// enters PRESET (from the bias wait, on CONTROL.start, on a valid mode write), and petring_logic
+// takes CONTROL.band_ovr / icp_ovr and the BAND / ICP values then; band_ovr here is the value
+// taken, so no register write moves an analog pin while the loop is closed.
 // FAIL: the kept band's count is out of tolerance, or no lock within T_LOCK_TO of closing; the
 // loop is left open at vmid (pre = 1, pump off) with cal_fail = 1 and lock = 0; settle stays as it
 // was (1 if the pump never closed).
@@ -28,13 +32,14 @@ module petring_seq #(
   input  logic       rst_n,
   input  logic       restart,      // valid mode write
   input  logic       start,        // CONTROL.start
-  input  logic       band_ovr,
+  input  logic       band_ovr,     // CONTROL.band_ovr as taken at the preset step
   input  logic       search_done,
   input  logic       search_ok,
   input  logic       lock_ok,
   input  logic       lost,
   output logic       search_start,
   output logic       search_abort,
+  output logic       take_ovr,     // pulse: entering PRESET, the overrides are taken now
   output logic       win_abort,
   output logic       trim_load,    // pulse: icp <= trim[band]
   output logic       det_en,       // lock detector on
@@ -67,6 +72,7 @@ module petring_seq #(
     divrst_n     = (divrst != 2'd0) ? divrst - 1'b1 : 2'd0;
     search_start = 1'b0;
     search_abort = 1'b0;
+    take_ovr     = 1'b0;
     win_abort    = 1'b0;
     trim_load    = 1'b0;
     lol_set      = 1'b0;
@@ -74,13 +80,14 @@ module petring_seq #(
       st_n         = ST_PRESET;
       timer_n      = '0;
       search_abort = 1'b1;
+      take_ovr     = 1'b1;
       win_abort    = 1'b1;
       if (start) divrst_n = 2'(T_DIVRST);
     end else begin
       case (st)
         ST_RESET: begin st_n = ST_BIAS; timer_n = '0; end
         ST_BIAS: if (timer == 8'(T_BIAS - 1)) begin
-          st_n = ST_PRESET; timer_n = '0; search_abort = 1'b1;
+          st_n = ST_PRESET; timer_n = '0; search_abort = 1'b1; take_ovr = 1'b1;
         end
         ST_PRESET: if (timer == 8'(T_PRE - 1)) begin
           timer_n = '0;

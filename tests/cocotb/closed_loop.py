@@ -3,6 +3,16 @@
 changes 8->6, 6->7, 7->8, 8->7, 7->6, 6->8, each timed from the clk_cal edge that takes the MODE
 write to the rise of lock. Writes $PETRING_OUT/closed_loop.json and, for the last change (/6 -> /8),
 $PETRING_OUT/relock_6_8.csv (t from the write, band, vctrl, lock), and fails on any missing lock.
+Each lock (cold and the six) is judged too, after both files are written:
+  band     the model's search band for the table and mode (model.loop.search_band: the band
+           nearest the target at vmid), or a band whose error at vmid is within one count of the
+           search's long window (1/68, the resolution the architecture gives the last decisions,
+           DR-2) of the search band's: two such bands cannot be told apart by the counts;
+  error    the true phase error (the plant's fb - ref) over the 16 reference edges before lock
+           within the PFD's near window (lock rises only after near has held), and its mean over
+           the ten reference cycles that end 200 ns after lock within the specification's static
+           phase error, 10 ps (the model has no random source: what is left is the pump's
+           UP/DN mismatch of the table and the PFD's reset).
 """
 from __future__ import annotations
 
@@ -14,10 +24,30 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import A_MODE, RATIO, TREF_PS, Rig, nearest_bands
+from harness import A_MODE, RATIO, TREF_PS, Rig, nearest_bands, vmid_f
+from model.loop import search_band
+from model.params import load
 
 CLK_CAL_PS = 2 * TREF_PS
 SIX = ((2, 0), (0, 1), (1, 2), (2, 1), (1, 0), (0, 2))
+FINE = 68                 # reference cycles of the search's long window (rtl/petring_search.sv)
+STATIC_S = 10e-12         # the specification's static phase error
+HOLD_PS = 200_000         # locked time before the static error is read
+
+
+def band_check(p, n_div, kept):
+    """(ok, model's search band, kept band's error at vmid, search band's error at vmid)."""
+    target = n_div * p["fref_hz"]
+    sb = search_band(load(p), n_div)
+    e_k = vmid_f(p, kept) / target - 1
+    e_s = vmid_f(p, sb) / target - 1
+    return kept == sb or abs(e_k) <= abs(e_s) + 1.0 / FINE, sb, e_k, e_s
+
+
+def static_error(rig):
+    """Mean true phase error (s) over the last ten reference cycles recorded."""
+    errs = [e for e in rig.rec.err_s[-10:] if not math.isnan(e)]
+    return sum(errs) / len(errs) if len(errs) == 10 else math.nan
 
 
 @cocotb.test()
@@ -26,17 +56,35 @@ async def closed_loop(dut):
         p = json.load(fh)
     out = Path(os.environ["PETRING_OUT"])
     rig = Rig(dut, p)
+    window = max(p["pfd"]["near_lo_s"], p["pfd"]["near_hi_s"])
+    bad = []
+
+    def judge(key, n_div, kept, err, static):
+        ok, sb, e_k, e_s = band_check(p, n_div, kept)
+        res["model_band"][key] = sb
+        res["static_error_s"][key] = static
+        if not ok:
+            bad.append(f"{key}: band {kept} ({e_k * 100:+.2f} % at vmid), the model's search band "
+                       f"{sb} ({e_s * 100:+.2f} %): more than one count (1/{FINE}) apart")
+        if not err <= window:
+            bad.append(f"{key}: |phase error| {err * 1e12:.1f} ps over the 16 edges before lock, "
+                       f"beyond the near window {window * 1e12:.1f} ps")
+        if not abs(static) <= STATIC_S:
+            bad.append(f"{key}: static phase error {static * 1e12:.2f} ps (mean of the ten cycles "
+                       f"{HOLD_PS / 1e3:.0f} ns after lock), limit 10 ps")
+
     await rig.reset()
     t = await rig.wait_for("lock", 1, 4_000_000)
     assert t is not None, "no lock within 4 us of reset release (cold start)"
     res = {"params": os.environ["PETRING_PARAMS"], "run": p.get("run", ""),
            "cold_lock_s": (t - rig.release_ps) * 1e-12, "cold_band": rig.rec.pins["band"][-1],
            "cold_error_s": rig.error_at(t), "relock_s": {}, "preset_search_s": {}, "close_to_lock_s": {},
-           "band": {}, "acceptable": {}, "error_s": {}}
+           "band": {}, "acceptable": {}, "error_s": {}, "model_band": {}, "static_error_s": {}}
+    await Timer(HOLD_PS, unit="ps")
+    judge("cold /8", 8, res["cold_band"], res["cold_error_s"], static_error(rig))
     trace = None
     for old, new in SIX:
         key = f"{RATIO[old]}->{RATIO[new]}"
-        await Timer(200_000, unit="ps")
         i0 = len(rig.rec.t_ps)
         t_w = await rig.write(A_MODE, new)
         await Timer(3 * CLK_CAL_PS, unit="ps")
@@ -49,6 +97,8 @@ async def closed_loop(dut):
         res["band"][key] = rig.rec.pins["band"][-1]
         res["acceptable"][key] = nearest_bands(p, RATIO[new])[0]
         res["error_s"][key] = rig.error_at(t)
+        await Timer(HOLD_PS, unit="ps")
+        judge(key, RATIO[new], res["band"][key], res["error_s"][key], static_error(rig))
         if key == "6->8":
             await Timer(300_000, unit="ps")
             r = rig.rec
@@ -62,5 +112,7 @@ async def closed_loop(dut):
         for row in trace:
             fh.write(f"{row[0]:.4e},{row[1]},{row[2]:.6f},{row[3]}\n")
     res["trace"] = str(out / "relock_6_8.csv")
+    res["misses"] = bad
     with open(out / "closed_loop.json", "w") as fh:
         json.dump(res, fh, indent=1, default=lambda x: None if isinstance(x, float) and math.isnan(x) else x)
+    assert not bad, "; ".join(bad)

@@ -224,7 +224,8 @@ def cases_dir():
 
 
 def load_params(corner):
-    """tests/cases/params_<corner>.json, as written by `make cases` (a missing file fails the case)."""
+    """tests/cases/params_<corner>.json, as written by `make cases` or benches/logic.py vco-table (a
+    missing file fails the case)."""
     path = cases_dir() / f"params_{corner}.json"
     if not path.exists():
         raise AssertionError(f"{path} missing: `make cases` writes it from the transistor benches")

@@ -2,10 +2,13 @@
 Verilator (run by tests/cocotb/run.py; benches/logic.py counts the failures).
 
 Every case asserts a figure and reports it (harness.report). The band tables are
-tests/cases/params_<corner>.json, written by `make cases` from the transistor benches; a case whose
-file is missing fails. Limits: cold lock within 3 us of reset release, relock within 1.5 us of the
-mode write, loss of lock within 1 us of fb stopping (petring specification, "Binding rows";
-architecture, "Budgets"; design review DR-2, DR-3, DR-4).
+tests/cases/params_<corner>.json, written by `make cases` from the transistor benches, and
+params_ss_crossed, params_ff_crossed and params_tt_cold.json, such a file with the oscillator table
+of another vco bench run (the passive spread crossed against the process, FC-11; tt at -40 C, the
+largest band step), written by benches/logic.py vco-table; a case whose file is missing fails.
+Limits: cold lock within 3 us of reset release, relock within 1.5 us of the mode write, loss of lock
+within 1 us of fb stopping (petring specification, "Binding rows"; architecture, "Budgets"; design
+review DR-2, DR-3, DR-4, CL-2, CL-5).
 """
 from __future__ import annotations
 
@@ -425,7 +428,8 @@ async def restart_mid_search(dut):
 # ---------------------------------------------------------------- registers
 @cocotb.test()
 async def registers(dut):
-    """Reset values, read-back, the trim table, band and icp override reaching the pins."""
+    """Reset values, read-back, the trim table, band and icp override reaching the pins (through a
+    start: CL-5)."""
     p = load_params("tt")
     rig = Rig(dut, p)
     await rig.reset()
@@ -477,16 +481,19 @@ async def registers(dut):
             bad.append("no lock on the override band")
         if rig.rec.pins["icp"][-1] != (b + 2) & 0xF:
             bad.append(f"icp {rig.rec.pins['icp'][-1]} after trim, want {(b + 2) & 0xF}")
+        # the icp override reaches the pin through a start (CL-5: taken at the preset step)
         await rig.write(A_ICP, 3)
-        await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR)
-        await Timer(3 * CLK_CAL_PS, unit="ps")
+        await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR | CTRL_START)
+        await Timer(4 * CLK_CAL_PS, unit="ps")
         if pin_int(dut.icp, "icp") != 3:
-            bad.append("icp override did not reach the pin")
+            bad.append("icp override did not reach the pin at the start")
         await expect(A_ICP, 0x0303, what="ICP override read-back")
-        await rig.write(A_CONTROL, 0)
+        await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_START)
         await Timer(3 * CLK_CAL_PS, unit="ps")
+        await rig.wait_for("pump_en", 1, RELOCK_PS)
+        await Timer(CLK_CAL_PS, unit="ps")
         if pin_int(dut.icp, "icp") != (b + 2) & 0xF:
-            bad.append("icp did not return to the trim value")
+            bad.append("icp did not return to the trim value at the next start")
     rig.stop()
     report("registers", not bad, "reset values, read-back, trim table and overrides: "
            + ("all as the map says" if not bad else "; ".join(bad[:4])))
@@ -592,3 +599,206 @@ async def dr2_just_above_tt(dut):
             ok = ok and this
             figs.append(f"+{pos * 100:.1f} % seed {seed}: {kept}" + ("" if this else " FAIL"))
     report("dr2_just_above_tt", ok, "band 9 just above the target, band kept: " + ", ".join(figs))
+
+
+# ---------------------------------------------------------------- CL-2: /6 mid-step on bands 0-4
+def mid_step_table(p0, n_div, b, shift=0.0):
+    """p0 scaled so that the n_div target sits at the geometric middle of bands b and b + 1 at vmid
+    (the design review's CL-2 case: the tt table x 1.372 puts /6 mid-step between bands 1 and 2),
+    moved by a further factor 1 + shift. Returns (table, scale, step between the two bands)."""
+    target = n_div * p0["fref_hz"]
+    f0, f1 = vmid_f(p0, b), vmid_f(p0, b + 1)
+    s = target / (f0 * f1) ** 0.5 * (1 + shift)
+    return scaled(p0, s), s, f1 / f0 - 1
+
+
+# Three placements a step: mid-step and 0.3 % either side of it. The plant's seed alone does not
+# move the count's phase (the ring starts with bias_en, in step with the reference): the small
+# shifts do, and they keep both bands within half a step plus a count of the target.
+MID_SHIFTS = (-0.003, 0.0, 0.003)
+
+
+async def _six_mid(dut, corner):
+    """Cold starts at /6 (MODE written in the bias wait) on `corner`'s table scaled so that /6 sits
+    mid-step between bands b and b + 1, b = 0..4: each must keep b or b + 1 (the two nearest, both
+    within half a step) and lock within the cold-start limit, never cal_fail (CL-2)."""
+    p0 = load_params(corner)
+    figs, ok = [], True
+    for b in range(5):
+        for k, shift in enumerate(MID_SHIFTS):
+            p, s, step = mid_step_table(p0, 6, b, shift)
+            seed = k + 1
+            rig = Rig(dut, p, seed=seed)
+            await rig.reset()
+            await Timer(100_000, unit="ps")               # out of reset, inside the bias wait
+            await rig.write(A_MODE, 0)
+            t = await rig.wait_for("lock", 1, COLD_LOCK_PS + 500_000)
+            t = None if t is None else t - rig.release_ps
+            err = rig.error_at(t + rig.release_ps) if t is not None else math.nan
+            tf = rig.rec.first("cal_fail", 1)
+            rig.stop()
+            kept = rig.rec.pins["band"][-1]
+            this = (t is not None and t <= COLD_LOCK_PS and tf is None and kept in (b, b + 1)
+                    and err <= window_s(p) and pin_int(dut.sel, "sel") == 0)
+            ok = ok and this
+            figs.append(f"bands {b}-{b + 1} (x{s:.4f}, step {step * 100:.1f} %): kept {kept}, "
+                        + (f"lock {t / 1e6:.3f} us, err {err * 1e12:.1f} ps" if t is not None else
+                           "no lock" + (f", cal_fail at {(tf - rig.release_ps) / 1e6:.3f} us" if tf else ""))
+                        + ("" if this else " FAIL"))
+    report(f"cl2_six_mid_step_{corner}", ok, "/6 mid-step, cold start (limit 3 us): " + "; ".join(figs))
+
+
+@cocotb.test()
+async def cl2_six_mid_step_tt(dut):
+    await _six_mid(dut, "tt")
+
+
+@cocotb.test()
+async def cl2_six_mid_step_tt_cold(dut):
+    """tt at -40 C: the band plan's largest step, 17.5 % from band 0 to 1, the one TOL is sized on."""
+    await _six_mid(dut, "tt_cold")
+
+
+@cocotb.test()
+async def cl2_six_mid_step_ss_crossed(dut):
+    await _six_mid(dut, "ss_crossed")
+
+
+@cocotb.test()
+async def cl2_six_mid_step_ff_crossed(dut):
+    await _six_mid(dut, "ff_crossed")
+
+
+async def _modes_as_built(dut, corner):
+    """Another vco run's table as measured, unscaled (the crossed spread of FC-11; tt at -40 C, where
+    /6 lands on a 10.4 % step): a cold start at /8, then /6 and /7 and back to /8; each must keep
+    an acceptable band (harness.nearest_bands) and lock within its limit (CL-2)."""
+    p = load_params(corner)
+    rig = Rig(dut, p)
+    t, err = await cold_lock(rig)
+    okb, bands = band_ok(rig, p, 8)
+    ok = t is not None and t <= COLD_LOCK_PS and okb
+    figs = [f"cold /8 {t / 1e6 if t else float('nan'):.3f} us band {rig.rec.pins['band'][-1]} "
+            f"(acceptable {bands})" + ("" if ok else " (FAIL)")]
+    for new in (0, 1, 2):
+        if t is None:
+            break
+        tr, err, fell = await relock(rig, new)
+        okb, bands = band_ok(rig, p, RATIO[new])
+        this = (tr is not None and tr <= RELOCK_PS and fell and okb and err <= window_s(p)
+                and rig.rec.pins["cal_fail"][-1] == 0)
+        ok = ok and this
+        figs.append(f"to /{RATIO[new]} {tr / 1e6 if tr else float('nan'):.3f} us band "
+                    f"{rig.rec.pins['band'][-1]} (acceptable {bands})" + ("" if this else " (FAIL)"))
+    rig.stop()
+    report(f"modes_as_built_{corner}", ok, "; ".join(figs))
+
+
+@cocotb.test()
+async def modes_as_built_tt_cold(dut):
+    await _modes_as_built(dut, "tt_cold")
+
+
+@cocotb.test()
+async def modes_as_built_ss_crossed(dut):
+    await _modes_as_built(dut, "ss_crossed")
+
+
+@cocotb.test()
+async def modes_as_built_ff_crossed(dut):
+    await _modes_as_built(dut, "ff_crossed")
+
+
+# ---------------------------------------------------------------- CL-5: overrides through a start only
+ANALOG = ("band", "icp", "sel", "pre", "pump_en", "bias_en", "settle", "div_rst_n")
+
+
+def moves(rig, i0, i1):
+    """The analog pins that changed between records i0 and i1 (exclusive), with the first time."""
+    r = rig.rec.pins
+    out = []
+    for n in ANALOG:
+        for i in range(max(i0, 1), min(i1, len(rig.rec.t_ps))):
+            if r[n][i] != r[n][i - 1]:
+                out.append(f"{n} {r[n][i - 1]}->{r[n][i]} at {rig.rec.t_ps[i]} ps")
+                break
+    return out
+
+
+@cocotb.test()
+async def cl5_overrides_locked(dut):
+    """Locked at tt /8: BAND, ICP and CONTROL (band_ovr, icp_ovr, both, none) written one by one,
+    200 ns apart: no analog pin moves and lock holds. Then CONTROL = band_ovr | icp_ovr | start: the
+    pins take the override values in the preset step (pump open, settle 1), no search runs. Closed
+    on the override band, BAND, ICP and CONTROL = 0 written: nothing moves; a start then searches
+    again and the pins take the searched band and its trim code (design review CL-5)."""
+    p = load_params("tt")
+    rig = Rig(dut, p)
+    t, _ = await cold_lock(rig)
+    notes, ok = [], t is not None
+    if ok:
+        await Timer(200_000, unit="ps")
+        b0 = pin_int(dut.band, "band")
+        i0 = pin_int(dut.icp, "icp")
+        b1 = b0 - 1 if b0 > 0 else b0 + 1
+        i1 = TRIM_RESET[b1] if TRIM_RESET[b1] != i0 else (i0 + 1) & 0xF
+        k0 = len(rig.rec.t_ps)
+        for addr, val in ((A_BAND, b1), (A_ICP, i1), (A_CONTROL, CTRL_BAND_OVR),
+                          (A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR), (A_CONTROL, CTRL_ICP_OVR),
+                          (A_CONTROL, 0), (A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR)):
+            await rig.write(addr, val)
+            await Timer(200_000, unit="ps")
+        k1 = len(rig.rec.t_ps)
+        mv = moves(rig, k0, k1)
+        held = all(v == 1 for v in rig.rec.pins["lock"][k0:k1])
+        ok = not mv and held
+        notes.append(f"locked on band {b0} icp {i0}; BAND {b1}, ICP {i1}, CONTROL band_ovr / both / "
+                     f"icp_ovr / none / both written: " + (f"moved: {mv[:3]}" if mv else "no analog pin moved")
+                     + f", lock {'held' if held else 'FELL'}")
+        # the start takes them
+        t_s = await rig.write(A_CONTROL, CTRL_BAND_OVR | CTRL_ICP_OVR | CTRL_START)
+        await Timer(3 * CLK_CAL_PS, unit="ps")           # past the edge where the pump opens
+        t_close = await rig.wait_for("pump_en", 1, 1_000_000)
+        r = rig.rec.pins
+        k2 = rig.rec.index(t_s)
+        kc = rig.rec.index(t_close) if t_close else len(rig.rec.t_ps)
+        taken = t_close is not None and r["band"][kc] == b1 and r["icp"][kc] == i1
+        # the band and icp moves happened with the pump open and settle 1
+        unsafe = [rig.rec.t_ps[i] for i in range(k2 + 1, kc + 1)
+                  if (r["band"][i] != r["band"][i - 1] or r["icp"][i] != r["icp"][i - 1])
+                  and (r["pump_en"][i] or r["pump_en"][i - 1] or not r["settle"][i])]
+        seq = r["band"][k2:kc + 1]
+        no_search = all(v in (b0, b1) for v in seq) and \
+            sum(1 for i in range(1, len(seq)) if seq[i] != seq[i - 1]) == 1
+        tl = await rig.wait_for("lock", 1, RELOCK_PS)
+        this = taken and not unsafe and no_search and tl is not None
+        ok = ok and this
+        notes.append(f"start: band {r['band'][kc]} icp {r['icp'][kc]} at the close "
+                     f"(want {b1}, {i1})" + (f", moved with the pump closed at {unsafe[:2]}" if unsafe else "")
+                     + ("" if no_search else ", a search ran")
+                     + (f", lock {(tl - t_s) / 1e6:.3f} us after the start" if tl else ", no lock"))
+        # closed on the override band: value and CONTROL writes move nothing
+        await Timer(200_000, unit="ps")
+        k3 = len(rig.rec.t_ps)
+        closed = rig.rec.pins["pump_en"][-1] == 1
+        for addr, val in ((A_BAND, b0), (A_ICP, i0), (A_CONTROL, 0)):
+            await rig.write(addr, val)
+            await Timer(200_000, unit="ps")
+        k4 = len(rig.rec.t_ps)
+        mv = moves(rig, k3, k4)
+        this = closed and not mv
+        ok = ok and this
+        notes.append(f"closed on band {b1}: BAND {b0}, ICP {i0}, CONTROL 0 written: "
+                     + (f"moved: {mv[:3]}" if mv else "no analog pin moved")
+                     + ("" if closed else " (pump was not closed)"))
+        # a start searches again: the searched band and its trim code
+        await rig.write(A_CONTROL, CTRL_START)
+        await Timer(3 * CLK_CAL_PS, unit="ps")
+        tl = await rig.wait_for("lock", 1, RELOCK_PS)
+        bk, ik = pin_int(dut.band, "band"), pin_int(dut.icp, "icp")
+        this = tl is not None and bk == b0 and ik == TRIM_RESET[b0]
+        ok = ok and this
+        notes.append(f"start without overrides: band {bk} icp {ik} (want {b0}, {TRIM_RESET[b0]}), "
+                     + ("locked" if tl else "no lock"))
+    rig.stop()
+    report("cl5_overrides_locked", ok, "; ".join(notes) if notes else "no cold lock")

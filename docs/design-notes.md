@@ -673,6 +673,38 @@ them; run folders were local and are not kept. The block files carry the reasons
   settle (1 after a failed search, 0 after a lock time-out).
 - **The settle_rule case waited for lock before lock had fallen** after a mode write (lock falls
   one clk_cal edge later). Fix: the case waits 3 clk_cal cycles after a write.
+- **The search's tolerance refused bands that lock (CL-2).** TOL was 3 counts of 68 (4.4 %), sized
+  for the plan's 4.4 % steps; the band plan as built has steps of 3.0 to 17.5 % at vmid (the vco
+  bench's tables of the sign-off run of 1d509bc: 17.5 % is band 0 to 1 at tt -40 C, 16.7 % with
+  the passive spread crossed at ff -40 C), and a target mid-step sits about half a step from both
+  bands. Failing case (cocotb, Icarus, the RTL of 2aaa18d): cl2_six_mid_step_tt ended in cal_fail
+  at 1.447-1.455 us in 7 of 15 cold starts at /6 (tt table x 1.3707 among them: kept band 1,
+  cal_fail 1.447 us), tt_cold in 7 of 15, ss_crossed in 2 of 15, ff_crossed in 15 of 15. Fix: TOL
+  = 7 counts (10.3 %), half the worst step (8.75 % = 5.95 counts) plus one count; a kept band that
+  still cannot reach is left to the lock time-out (unreachable_flat_tuning: cal_fail at 2.47 us).
+  The same cases then lock in 60 of 60 in each simulator, and the tables as measured relock in
+  every mode (modes_as_built_*), in the logic bench run on the tree of this change (`python3
+  benches/logic.py`: failures = 0, 291 s, Icarus 160 s and Verilator 131 s). The planted DR-2
+  fault on a copy of that tree: failures = 8 (search_sweep_tt, dr2_just_above_tt,
+  modes_as_built_tt_cold and modes_as_built_ss_crossed, in both simulators).
+- **A CONTROL, BAND or ICP write moved the analog pins while locked (CL-5).** band and icp followed
+  the registers at once. Failing case (cl5_overrides_locked, Icarus, the RTL of 2aaa18d): locked on
+  band 9 at tt, BAND = 8 then CONTROL = band_ovr moved band 9 -> 8 and icp 8 -> 7 with the pump
+  closed and lock fell; on band 8, BAND = 9 moved it back. Fix: the sequencer pulses take_ovr as it
+  enters PRESET (cold start, CONTROL.start, valid mode write) and the overrides and their values
+  are taken then; no register write moves band, icp, settle, pre, pump_en, bias_en or div_rst_n
+  by itself. The registers case now gives the icp override a start.
+- **The /6 cold-start cases searched at /8.** MODE written at the reset release was lost: clk_cal's
+  registers are still held by their reset synchroniser then. Fix: the case writes MODE 100 ns into
+  the 0.8 us bias wait.
+- **The plant's seed does not move the count's phase.** Three seeds of one mid-step table gave the
+  same count and band every time (the ring starts with bias_en, in step with the reference). Fix:
+  each step is placed three times, mid-step and 0.3 % either side.
+- **The closed loop keeps band 4 at tt /6 where the model's search band is 5** (closed_loop, the tt
+  case table: -4.87 % against +3.62 % at vmid, 1.25 % apart, under one count of 1.47 %; counts
+  64.7 and 70.5 of 68 read 65 and 71, a tie that keeps the lower band). The closed-loop case
+  accepts the search band or a band within one count of its error, the resolution the
+  architecture gives the last decisions (DR-2); a band further off fails the model bench.
 
 ## model
 - **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
