@@ -704,7 +704,13 @@ them; run folders were local and are not kept. The block files carry the reasons
   case table: -4.87 % against +3.62 % at vmid, 1.25 % apart, under one count of 1.47 %; counts
   64.7 and 70.5 of 68 read 65 and 71, a tie that keeps the lower band). The closed-loop case
   accepts the search band or a band within one count of its error, the resolution the
-  architecture gives the last decisions (DR-2); a band further off fails the model bench.
+  architecture gives the last decisions (DR-2); a band further off fails the model bench. The
+  model bench at tt, ss and ff (`signoff sim signoff/petring.toml model -j 1 --corner C`, commit
+  07667be): the search band in all 21 locks but tt's two /6 (band 4, within a count); true phase
+  error over the 16 edges before lock at most 15.6 ps (ss cold start, near window 39 ps); static
+  error (mean of the ten cycles 200 ns after lock) at most 1.88 ps (ss cold start), against the
+  specification's 10 ps; FC-8 locks in every mode from vctrl at vdd (0.246-0.486 us). The RTL part
+  of the bench took 7-8 s a corner.
 
 ## model
 - **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
