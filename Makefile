@@ -24,7 +24,7 @@ WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_mo
 # or, when missing, the same benches run here
 WIRE_NOMINAL ?= build/wire1
 
-.PHONY: lock test pytest signoff sim tuning beh setup wire-report dr5 cases
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases
 
 setup: $(VENV)/.done
 
@@ -81,3 +81,17 @@ dr5: setup
 # The model's parameter files for the logic's bench, measured on the transistor benches (generated)
 cases: setup
 	for c in tt ss ff; do $(PY) benches/params.py --corner $$c --out tests/cases/params_$$c.json || exit 1; done
+	$(MAKE) case-tables
+
+# The logic's case tables with another oscillator table (CL-2): tt at -40 C, and FC-11's crossed
+# passive spread at ss 125 C and ff -40 C; each the base file above with the vco bench's table
+case-tables: setup
+	signoff sim $(CONFIG) vco -j 1 --corner tt --at temp=-40 --out build/cases/vco_tt_cold
+	signoff sim $(CONFIG) vco -j 1 --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125 --out build/cases/vco_ss_crossed
+	signoff sim $(CONFIG) vco -j 1 --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40 --out build/cases/vco_ff_crossed
+	$(PY) benches/logic.py vco-table build/cases/vco_tt_cold tests/cases/params_tt.json tests/cases/params_tt_cold.json tt_cold \
+	  "signoff sim signoff/petring.toml vco -j 1 --corner tt --at temp=-40"
+	$(PY) benches/logic.py vco-table build/cases/vco_ss_crossed tests/cases/params_ss.json tests/cases/params_ss_crossed.json ss_crossed \
+	  "signoff sim signoff/petring.toml vco -j 1 --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125"
+	$(PY) benches/logic.py vco-table build/cases/vco_ff_crossed tests/cases/params_ff.json tests/cases/params_ff_crossed.json ff_crossed \
+	  "signoff sim signoff/petring.toml vco -j 1 --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40"

@@ -200,13 +200,13 @@ def main():
         return 0
     if len(sys.argv) > 1 and sys.argv[1] == "relock-plot":
         params, png, title = sys.argv[2], sys.argv[3], sys.argv[4]
-        wd = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/runs/logic/relock")
+        wd = Path(os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / "logic" / "relock"))
         res = closed_loop(params, wd)
         print(f"cold lock {res['cold_lock_s'] * 1e6:.3f} us; relock (us): "
               + ", ".join(f"{k} {v * 1e6:.3f}" for k, v in res["relock_s"].items()))
         relock_plot(res["trace"], png, title)
         return 0
-    wd = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/runs/logic/bench")
+    wd = Path(os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / "logic" / "bench"))
     logic_bench(wd)
     return 0
 
