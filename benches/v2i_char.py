@@ -4,10 +4,14 @@ Runs plain ngspice decks (benches/spice.py) on spice/v2i.sp, with the bias block
 reference as an ideal sink on ndac. The output ictl goes into spice/ring.sp (the ring's NMOS
 diode) when --load ring, or into a voltage source (0.40 V by default, --vload).
 
-  python3 benches/v2i_char.py --corner tt [--temp 25] [--load ring|v] [--what dc,rout,ac,tran]
+  python3 benches/v2i_char.py --corner tt [--temp 25] [--load ring|v] [--what dc,rout,ac,tran,step]
+                              [--workdir DIR] [--ring-curve FILE]
 
-dc   : .dc of vctrl from 0 to vdd for bands 0..15; writes /work/scratch/v2i_ictl_<corner>_<temp>.txt
-       (columns vctrl, then ictl of band 0..15, amperes) and prints slope, linearity and overhead.
+Runs go into DIR (default build/v2i/<corner>_<temp>_<load> in this clone), one folder an analysis.
+dc   : .dc of vctrl from 0 to vdd for bands 0..15; writes v2i_ictl_<corner>_<temp>.txt into DIR
+       (columns vctrl, then ictl of band 0..15, amperes) and prints slope, linearity and overhead;
+       with --ring-curve (columns ictl in A, f in Hz: the vco bench's ring_f_vs_ictl.txt or the ring
+       bench's ring_f_vs_i.txt at the same corner and temperature) also the band plan's frequencies.
 copy : copy_error_pct (bias + v2i + ring, as the vco bench): v2i_copy_pct, the worst |copy error|
        over vctrl 0.1-0.6 V, bands 0/8/15.
 supply: supply_sens: ictl's move in %/% of vdd over vdd +-5 % at fixed vctrl 0.1..0.6 V and band
@@ -17,6 +21,17 @@ rout : ictl at the output held at 0.30, 0.40, 0.45 V (voltage-source load), band
 ac   : small-signal vctrl -> ictl (band 8, vctrl 0.2 / 0.35 / 0.5 V): -3 dB frequency, phase at 14 MHz.
 tran : band step 7 -> 8 at t0, (a) settle = 0 throughout, (b) settle = 1 until t0 + 0.2 us,
        (c) settle = 1 throughout: settling of ictl to 0.5 % and the kick on the DAC gate line ng.
+step : the band DAC's switching glitch (CL-9): band steps 7 -> 8, 8 -> 7, 0 -> 8, 8 -> 0, 0 -> 15 and
+       15 -> 0 at vctrl 0.35 V, settle = 1 (as the logic holds it while the band moves), the ring's
+       input diode as load, band pins with 20 ps edges, a 2 ps time step over 3 ns; for each step the
+       dip below the lower of the two settled ictl (.op at each band) in % of it, the rise above the
+       higher in % of it, both for ictl (the block's output pin) and for the current of the ring's
+       input diode (ring_dip, ring_rise: what the ring's tails mirror, after the pin's charge into
+       the node's capacitance); the time ictl spends more than 1 % outside the two settled values;
+       the largest |ictl - settled| from t0 + 0.3 ns to the end in % (tail: the DAC's settling, not
+       the edges); the step's delay (last crossing of the mid-value against the pins' mid-edge); the
+       charge (fC, over t0 - 0.1 ns to t0 + 0.3 ns) against an ideal step at the pins' mid-edge
+       (charge, delay included) and at that crossing (glitch, delay taken out).
 Figures print as `name = value`. Any failed run raises (exit non-zero).
 """
 from __future__ import annotations
@@ -30,9 +45,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-RUNS = Path("/tmp/runs/v2i")
-SCRATCH = Path("/work/scratch")
 R0_NOM = 1.6e3                              # spice/v2i.sp: R0 = 1.6 kOhm x res_scale
+DIODE_M = 80                                # the ring's input diode in the diode load: 80 x 4 fins
 
 
 def bits(band: int) -> list[int]:
@@ -61,7 +75,7 @@ def deck_top(corner, temp, load, vload, extra_cells=()):
         # tails, replica tail and bias (784 fins), as spice/ring.sp draws them; used for the transient,
         # where the oscillating ring would need a 1 ps step over microseconds
         d += "vmeas ictlx ictl 0\n"
-        d += "nld ictl ictl 0 0 nmos_slvt l=40n nfin=4 m=80\n"
+        d += f"nld ictl ictl 0 0 nmos_slvt l=40n nfin=4 m={DIODE_M}\n"
         d += "nlt 0 ictl 0 0 nmos_slvt l=40n nfin=4 m=196\n"
         d += "xv vctrl b0 b1 b2 b3 ndac settle ictlx vdd 0 v2i\n"
         d += "cwr ictl 0 {wire_block}\n"
@@ -126,12 +140,8 @@ def report_dc(corner, temp, load, v, ictl, isup, vr, vb):
     return out
 
 
-def report_freq(corner, temp, v, ictl):
-    """Band plan through the ring's measured f(ictl) (ring bench file), if the ring file is there."""
-    fn = SCRATCH / f"ring_f_vs_i_{corner}_{temp:g}.txt"
-    if not fn.exists():
-        print(f"* no ring curve {fn.name}: band frequencies not computed")
-        return {}
+def report_freq(v, ictl, fn: Path):
+    """Band plan through the ring's measured f(ictl): fn's first two columns, ictl (A) and f (Hz)."""
     r = np.loadtxt(fn)
     fr = lambda i: float(np.interp(i, r[:, 0], r[:, 1]))
     i = lambda vv, b: float(np.interp(vv, v, ictl[:, b]))
@@ -233,6 +243,90 @@ def run_tran(corner, temp, wd, load, vload):
         out[f"ictl_step_{name}_ua"] = 1e6 * float(ifin - np.interp(t0 * 0.99, t, i))
         out[f"ictl_peak_err_{name}_pct"] = 100 * float(np.max(np.abs(i[post] - ifin)) / abs(ifin))
         np.savetxt(wd / f"tran_{name}.txt", a[:, [0, 1, 3]])
+    return out
+
+
+# ---- band-step glitch (CL-9): the bit switches' edges at a 2 ps step ----
+
+STEPS = ((7, 8), (8, 7), (0, 8), (8, 0), (0, 15), (15, 0))
+STEP_T0, STEP_TR, STEP_DT, STEP_SPAN = 1.0e-9, 20e-12, 2e-12, 3.0e-9
+STEP_VCTRL = 0.35
+Q_FROM, Q_TO = -0.1e-9, 0.3e-9        # charge window about t0: the switches' edges are over in 0.1 ns;
+                                      # the DAC's slower settling after it is the tail figure
+
+
+def settled_ictl(corner, temp, band, wd):
+    """ictl at the DC operating point of band, vctrl STEP_VCTRL, settle = 1, the diode load (A)."""
+    vdd = spice.vdd(corner)
+    d = deck_top(corner, temp, "diode", 0.4).replace("vctl vctrl 0 0.35", f"vctl vctrl 0 {STEP_VCTRL}")
+    for k, b in enumerate(bits(band)):
+        d = d.replace(f"vb{k} b{k} 0 0\n", f"vb{k} b{k} 0 {b * vdd}\n")
+    d += ".control\nop\nprint i(vmeas)\n.endc\n.end\n"
+    log = spice.run(d, wd, f"op_b{band}")
+    for line in log.splitlines():
+        if line.strip().startswith("i(vmeas)"):
+            return abs(float(line.split("=")[1]))
+    raise spice.SimError(f"{wd}: ictl of band {band} was not printed")
+
+
+def run_step(corner, temp, wd, steps=STEPS):
+    """For each band step: dip and rise in % of the settled ictl they pass, glitch charge in fC."""
+    out = {}
+    vdd = spice.vdd(corner)
+    t0, tr = STEP_T0, STEP_TR
+    cache = {}
+    for b0, b1 in steps:
+        for b in (b0, b1):
+            if b not in cache:
+                cache[b] = settled_ictl(corner, temp, b, wd / "op")
+        ia, ib = cache[b0], cache[b1]
+        d = deck_top(corner, temp, "diode", 0.4).replace("vctl vctrl 0 0.35", f"vctl vctrl 0 {STEP_VCTRL}")
+        for k, (x, y) in enumerate(zip(bits(b0), bits(b1))):
+            d = d.replace(f"vb{k} b{k} 0 0\n",
+                          f"vb{k} b{k} 0 pwl(0 {x * vdd} {t0} {x * vdd} {t0 + tr} {y * vdd})\n")
+        d += (f".control\nsave i(vmeas) @nld[ids]\noption method=trap\n"
+              f"tran {STEP_DT} {t0 + STEP_SPAN} 0 {STEP_DT}\n"
+              f"linearize i(vmeas) @nld[ids]\nwrdata st.txt i(vmeas) @nld[ids]\n.endc\n.end\n")
+        name = f"{b0}to{b1}"
+        spice.run(d, wd / name, "step")
+        a = np.loadtxt(wd / name / "st.txt")
+        t, i = a[:, 0], np.abs(a[:, 1])
+        idio = DIODE_M * np.abs(a[:, 3])          # ids is one instance's: times m
+        post = t >= t0
+        ideal = np.where(t < t0 + tr / 2, ia, ib)
+        w = (t >= t0 + Q_FROM) & (t <= t0 + Q_TO)
+        q = float(np.trapezoid(i[w] - ideal[w], t[w]))
+        lo, hi = min(ia, ib), max(ia, ib)
+        imin, imax = float(np.min(i[post])), float(np.max(i[post]))
+        tag = f"step_{b0}to{b1}"
+        out[f"{tag}_ictl_before_ua"] = ia * 1e6
+        out[f"{tag}_ictl_after_ua"] = ib * 1e6
+        out[f"{tag}_dip_pct"] = 100 * max(0.0, lo - imin) / lo
+        out[f"{tag}_rise_pct"] = 100 * max(0.0, imax - hi) / hi
+        out[f"{tag}_ring_dip_pct"] = 100 * max(0.0, lo - float(np.min(idio[post]))) / lo
+        out[f"{tag}_ring_rise_pct"] = 100 * max(0.0, float(np.max(idio[post])) - hi) / hi
+        out[f"{tag}_min_ua"] = imin * 1e6
+        out[f"{tag}_max_ua"] = imax * 1e6
+        out[f"{tag}_charge_fc"] = q * 1e15
+        # the step's delay: the last crossing of the mid-value after t0, against the pins' mid-edge;
+        # the glitch's own charge is taken against an ideal step at that crossing
+        mid = 0.5 * (ia + ib)
+        above = i > mid
+        cross = np.nonzero(post[1:] & (above[1:] != above[:-1]))[0]
+        if len(cross) == 0:
+            raise spice.SimError(f"{wd / name}: ictl never crossed its mid-value")
+        k = cross[-1]
+        tc = float(t[k] + (mid - i[k]) * (t[k + 1] - t[k]) / (i[k + 1] - i[k]))
+        ideal_d = np.where(t < tc, ia, ib)
+        out[f"{tag}_delay_ps"] = (tc - (t0 + tr / 2)) * 1e12
+        out[f"{tag}_glitch_fc"] = float(np.trapezoid(i[w] - ideal_d[w], t[w])) * 1e15
+        # the time ictl spends outside the band between the two settled values widened by 1 %
+        outside = post & ((i < lo - 0.01 * ib) | (i > hi + 0.01 * ib))
+        out[f"{tag}_outside_ps"] = float(np.sum(np.diff(t)[outside[1:]])) * 1e12
+        late = t >= t0 + Q_TO
+        out[f"{tag}_tail_pct"] = 100 * float(np.max(np.abs(i[late] - ib))) / ib
+        np.savetxt(wd / f"{tag}.txt", np.column_stack([t, i, idio]), fmt="%.6e",
+                   header=f"t_s ictl_A ring_diode_A; band {b0} -> {b1}, corner {corner}, {temp:g} C")
     return out
 
 
@@ -355,29 +449,40 @@ def main():
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--load", choices=["ring", "v"], default=None)
     ap.add_argument("--vload", type=float, default=0.40)
-    ap.add_argument("--what", default="dc,rout,ac,tran,copy,supply")
+    ap.add_argument("--what", default="dc,rout,ac,tran,step,copy,supply")
+    ap.add_argument("--workdir", default=None, help="run folder (default build/v2i/<corner>_<temp>_<load>)")
+    ap.add_argument("--ring-curve", default=None, help="ring f(ictl) file for the band plan's frequencies")
     a = ap.parse_args()
     temp = a.temp if a.temp is not None else spice.corners()[a.corner]["temp"]
     load = a.load or ("ring" if (spice.ROOT / "spice" / "ring.sp").exists() else "v")
     tag = f"{a.corner}_{temp:g}"
-    wd = RUNS / f"{tag}_{load}"
+    wd = Path(a.workdir) if a.workdir else spice.ROOT / "build" / "v2i" / f"{tag}_{load}"
+    wd.mkdir(parents=True, exist_ok=True)
     print(f"* v2i_char corner={a.corner} temp={temp:g} load={load}")
     figs = {}
     what = a.what.split(",")
+    unknown = set(what) - {"dc", "rout", "ac", "tran", "step", "copy", "supply"}
+    if unknown:
+        ap.error(f"unknown analyses: {', '.join(sorted(unknown))}")
     if "dc" in what:
         v, ictl, isup, vr, vb = run_dc(a.corner, temp, load, a.vload, wd / "dc")
         hdr = "vctrl " + " ".join(f"ictl_b{b}" for b in range(16))
-        np.savetxt(SCRATCH / f"v2i_ictl_{tag}.txt", np.column_stack([v, ictl]), fmt="%.6e",
+        np.savetxt(wd / f"v2i_ictl_{tag}.txt", np.column_stack([v, ictl]), fmt="%.6e",
                    header=f"v2i ictl (A) against vctrl (V), bands 0..15; benches/v2i_char.py, "
                           f"corner {a.corner}, {temp:g} C, load {load}\n{hdr}")
         figs.update(report_dc(a.corner, temp, load, v, ictl, isup, vr, vb))
-        figs.update(report_freq(a.corner, temp, v, ictl))
+        if a.ring_curve:
+            figs.update(report_freq(v, ictl, Path(a.ring_curve)))
+        else:
+            print("* no --ring-curve: the band plan's frequencies not computed")
     if "rout" in what:
         figs.update(run_rout(a.corner, temp, wd / "rout"))
     if "ac" in what:
         figs.update(run_ac(a.corner, temp, load, a.vload, wd / "ac"))
     if "tran" in what:
         figs.update(run_tran(a.corner, temp, wd / "tran", "diode" if load == "ring" else "v", a.vload))
+    if "step" in what:
+        figs.update(run_step(a.corner, temp, wd / "step"))
     if "copy" in what or "supply" in what:
         hdr, cells, vdd = spice.header(a.corner, temp), spice.cells(["bias", "v2i", "ring"]), spice.vdd(a.corner)
         if "copy" in what:

@@ -117,7 +117,7 @@ nm5s vcc o5 vdd vdd pmos_slvt l=100n nfin=1 m=17          $ as A2
 nm5k vcc nbn vss vss nmos_lvt l=40n nfin=4 m=2            $ as A2
 rz5 o5 z5 {5k*res_scale}                                  $ as A2
 cc5 z5 vcc {8p*cap_scale}                                 $ Miller, sized for cvcc: the loop's unity gain well below the output pole gm2 / cvcc; 8 pF (was 400 fF) puts A5's unity gain below the loop's bandwidth (12-14 MHz at tt), so its thermal noise (1.8 ps of random jitter at tt at 400 fF) falls there
-cvcc vcc vdd {8p*cap_scale}                               $ holds the cascode gate line to vdd: a bit turning on dumps its gate charge here; with 20 fF of Miller alone a band step (7 -> 8, tt) spiked ictl 17.7 % for under 1 ns, 0.36 % at 500 fF, 0.24 % at 8 pF with cc5 (v2i bench, tt)
+cvcc vcc vdd {8p*cap_scale}                               $ holds the cascode gate line to vdd: a bit turning on dumps its gate charge here (with 20 fF of Miller alone a band step 7 -> 8 at tt moved ictl 17.7 % at the old bench's 0.1 ns step; the bit drivers' own glitch is below)
 rlk_vcc vcc vss {1meg*res_scale}                          $ as rlk_vcp, for A5's output; 0.3-0.7 uA beside its 20 uA (a 1 Meg on gc moved the copy 0.4 % at ss 125: none there)
 rxf xd xdf {200k*res_scale}                               $ A5's reference input filtered: the DAC reference's, its cascode's and their bias's noise on xd went to db, the cells' Vsd, unfiltered (nmpd, nmpdc, nmpx, nmnx: 1.0-1.45 ps of random jitter each at tt); 200k with cxf: 0.16 MHz at tt; the gate leak of nm5y drops 0.2 mV here (1 Meg: 1.1 mV, ictl +0.25 %)
 cxf xdf vdd {5p*cap_scale}                                $ to vdd, as xd follows vdd
@@ -142,14 +142,42 @@ nms0 ictl bb0 d0 vdd pmos_lvt l=20n nfin=3 m=7            $ bit switch and casco
 nms1 ictl bb1 d1 vdd pmos_lvt l=20n nfin=3 m=14              $ as nms0
 nms2 ictl bb2 d2 vdd pmos_lvt l=20n nfin=3 m=28              $ as nms0
 nms3 ictl bb3 d3 vdd pmos_lvt l=20n nfin=3 m=56              $ as nms0
-nmi0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=2                $ bit inverters, minimum size; low rail vcc (cascode gate), high rail vdd (off)
-nmi0n bb0 b0 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi1n bb1 b1 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi2p bb2 b2 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi2n bb2 b2 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi3p bb3 b3 vdd vdd pmos_lvt l=20n nfin=2                   $ as nmi0p
-nmi3n bb3 b3 vcc vss nmos_lvt l=20n nfin=2                   $ as nmi0p
+* Bit drivers (CL-9): three static inverters a bit, b -> s1 -> s2 -> bb, the last between vdd (off) and
+* vcc (on). Each bit's chain is one unit chain (1, 1, 1 PMOS and 1, 1, 4 NMOS fins a stage) times its
+* multiple (bits 0-3: 2, 3, 4, 8): the switch gate grows with weight (21, 42, 84, 168 fins) and so does
+* its driver, so every bit's edge comes at the same time; bits 0 and 1 get 2 and 3 units, not 1 and 2,
+* because the fixed wire of each net slowed them (switch gates at mid-swing, tt: bit 0 6 ps behind
+* bit 3 at 1:2:4:8, within 1.5 ps at 2:3:4:8). Alignment: matched delays, with the on-edge a little
+* ahead: the last stage's NMOS (to vcc, Vgs only vdd - vcc, 0.43-0.52 V) at 4x its PMOS, since a
+* switch turns on late in its gate's fall and off early in its rise. At 2x, 8 -> 7 dipped 23 % in the
+* ring's input diode; at 8x (stages 1-2 skewed alike) 7 -> 8 rose 41 %; at 4x the current the ring
+* mirrors stays within -16 % / +12 % for a few ps in every band step run, and 7 <-> 8 moves 3.5 fC or
+* less against 28-32 fC with the one 2-fin inverter (band-step bench, tt, ss and ff at -40/125 C).
+* Static CMOS: no current at rest but leakage (+0.33 uA at ff 125 C, +6 nA at tt).
+nmd0ap s10 b0 vdd vdd pmos_lvt l=20n nfin=1 m=2           $ bit 0, stage 1: 2 units (see above); b0 sees 4 fins
+nmd0an s10 b0 vss vss nmos_lvt l=20n nfin=1 m=2           $ as nmd0ap
+nmd0bp s20 s10 vdd vdd pmos_lvt l=20n nfin=1 m=2          $ bit 0, stage 2: fast rise on s2 turns the switch on
+nmd0bn s20 s10 vss vss nmos_lvt l=20n nfin=1 m=2          $ as nmd0bp
+nmd0cp bb0 s20 vdd vdd pmos_lvt l=20n nfin=1 m=2          $ bit 0, last stage: pulls the switch gate to vdd (off)
+nmd0cn bb0 s20 vcc vss nmos_lvt l=20n nfin=1 m=8          $ ... and to vcc (on), 4x the PMOS: the on-edge ahead of the off-edge
+nmd1ap s11 b1 vdd vdd pmos_lvt l=20n nfin=1 m=3           $ bit 1: 3 units
+nmd1an s11 b1 vss vss nmos_lvt l=20n nfin=1 m=3           $ as nmd1ap
+nmd1bp s21 s11 vdd vdd pmos_lvt l=20n nfin=1 m=3          $ as nmd1ap
+nmd1bn s21 s11 vss vss nmos_lvt l=20n nfin=1 m=3          $ as nmd1ap
+nmd1cp bb1 s21 vdd vdd pmos_lvt l=20n nfin=1 m=3          $ as nmd1ap
+nmd1cn bb1 s21 vcc vss nmos_lvt l=20n nfin=1 m=12         $ as nmd1ap, 4x the PMOS
+nmd2ap s12 b2 vdd vdd pmos_lvt l=20n nfin=1 m=4           $ bit 2: 4 units
+nmd2an s12 b2 vss vss nmos_lvt l=20n nfin=1 m=4           $ as nmd2ap
+nmd2bp s22 s12 vdd vdd pmos_lvt l=20n nfin=1 m=4          $ as nmd2ap
+nmd2bn s22 s12 vss vss nmos_lvt l=20n nfin=1 m=4          $ as nmd2ap
+nmd2cp bb2 s22 vdd vdd pmos_lvt l=20n nfin=1 m=4          $ as nmd2ap
+nmd2cn bb2 s22 vcc vss nmos_lvt l=20n nfin=1 m=16         $ as nmd2ap, 4x the PMOS
+nmd3ap s13 b3 vdd vdd pmos_lvt l=20n nfin=1 m=8           $ bit 3: 8 units; b3 sees 16 fins
+nmd3an s13 b3 vss vss nmos_lvt l=20n nfin=1 m=8           $ as nmd3ap
+nmd3bp s23 s13 vdd vdd pmos_lvt l=20n nfin=1 m=8          $ as nmd3ap
+nmd3bn s23 s13 vss vss nmos_lvt l=20n nfin=1 m=8          $ as nmd3ap
+nmd3cp bb3 s23 vdd vdd pmos_lvt l=20n nfin=1 m=8          $ as nmd3ap: 40 fins drive the 168-fin switch gate (was one 2-fin inverter: 44.6 % dip for 66 ps, -30.6 fC, tt)
+nmd3cn bb3 s23 vcc vss nmos_lvt l=20n nfin=1 m=32         $ as nmd3ap, 4x the PMOS
 
 * ---- local wire loads ----
 cw_nbn nbn vss {wire_local}
@@ -167,6 +195,14 @@ cw_bb0 bb0 vss {wire_local}
 cw_bb1 bb1 vss {wire_local}
 cw_bb2 bb2 vss {wire_local}
 cw_bb3 bb3 vss {wire_local}
+cw_s10 s10 vss {wire_local}
+cw_s20 s20 vss {wire_local}
+cw_s11 s11 vss {wire_local}
+cw_s21 s21 vss {wire_local}
+cw_s12 s12 vss {wire_local}
+cw_s22 s22 vss {wire_local}
+cw_s13 s13 vss {wire_local}
+cw_s23 s23 vss {wire_local}
 cw_t1n t1n vss {wire_local}
 cw_t1p t1p vss {wire_local}
 cw_u1 u1 vss {wire_local}
