@@ -148,7 +148,7 @@ nms3 ictl bb3 d3 vdd pmos_lvt l=20n nfin=3 m=56              $ as nms0
 * its driver, so every bit's edge comes at the same time; bits 0 and 1 get 2 and 3 units, not 1 and 2,
 * because the fixed wire of each net slowed them (switch gates at mid-swing, tt: bit 0 6 ps behind
 * bit 3 at 1:2:4:8, within 1.5 ps at 2:3:4:8). Alignment: matched delays, with the on-edge a little
-* ahead: the last stage's NMOS (to vcc, Vgs only vdd - vcc, 0.43-0.52 V) at 4x its PMOS, since a
+* ahead: the last stage's NMOS (to vcc, Vgs only vdd - vcc, 0.43-0.51 V) at 4x its PMOS, since a
 * switch turns on late in its gate's fall and off early in its rise. At 2x, 8 -> 7 dipped 23 % in the
 * ring's input diode; at 8x (stages 1-2 skewed alike) 7 -> 8 rose 41 %; at 4x the current the ring
 * mirrors stays within -16 % / +12 % for a few ps in every band step run, and 7 <-> 8 moves 3.5 fC or

@@ -464,7 +464,8 @@ them; run folders were local and are not kept. The block files carry the reasons
   with the bias block (its ndac leg has a plain cascode), against 0.13–0.39 before (v2i_char.supply_sens).
   The DAC step is now 64–65 µA at every corner (was 59.5–66). A band step (7 → 8, tt) then spiked
   ictl 17.7 % for under 1 ns (the bit inverters' gate charge on A5's output): 500 fF and then 8 pF
-  from vcc to vdd hold it to 0.24 %.
+  from vcc to vdd hold it to 0.24 %. That figure was wrong: the bench ran at a 0.1 ns step (at most
+  0.5 ns) and could not see the switches' own glitch, 44.6 % at a 2 ps step (CL-9, below).
 - **The vco bench's operating point failed at tt and ff −40 °C** on nodes with no DC path at zero
   current (vcp, vcc, and a/b at vctrl = 0). Fix: 1 MΩ on vcp and vcc, matched 1 MΩ on a and b
   (a 1 MΩ on gc moved the copy 0.4 %, so there is none).
@@ -506,6 +507,73 @@ them; run folders were local and are not kept. The block files carry the reasons
   deck and the V-to-I's AC deck (vdd × 0.95, 1 and 1.05, wire loads × 1 and × 2, tt at −40/25/125 °C,
   ss and ff at −40/125 °C: 42 runs, design runs on a11cc92's v2i.sp, /tmp/runs/lead/stress) all
   converge now; the first FC-9 V-to-I had failed two of them.
+- **CL-9: the band step's glitch was 44.6 %, not 0.24 %.** Cause: each bit switch's gate (21 to 168
+  fins) was driven by one 2-fin inverter, whose pull-down to vcc has only vdd − vcc (0.43–0.51 V) of
+  gate drive: on 7 → 8 bit 3's switch came on late, bits 0–2's already off, so ictl crossed its
+  mid-value 64–96 ps after the pins' edge and sat more than 1 % low for 58–80 ps; the design bench's
+  tran (0.1 ns print step, 0.5 ns largest step) smoothed the hole away. Fix (df3c691): a static three-stage chain a bit
+  (b → s1 → s2 → bb, the last stage between vdd and vcc), the unit chain (1, 1, 1 PMOS and 1, 1, 4
+  NMOS fins) times 2, 3, 4, 8 for bits 0–3. Matched delays, not make-before-break (the cells have no
+  second path to steer to): the chain scales with the switch, and bits 0 and 1 get an extra unit
+  because the fixed wire of their nets held bit 0 6 ps behind bit 3 at 1:2:4:8 (within 1.5 ps at
+  2:3:4:8). The on-edge is set a little ahead (last NMOS 4× its PMOS), since a switch turns on late
+  in its gate's fall and off early in its rise; design runs at tt on a 1 ps step, not kept: at 2×,
+  8 → 7 dipped 23 % in the ring's input diode, at 8× (stages 1–2 skewed alike) 7 → 8 rose 41 %.
+  Run: `python3 benches/v2i_char.py --corner C --temp T --what step` (vctrl 0.35 V, settle = 1, the
+  ring's input diode as load, band pins with 20 ps edges, 2 ps step); before: df3c691's bench on
+  2aaa18d's spice/v2i.sp; after: df3c691. Dip and rise in % of the settled ictl they pass (at the
+  pin and in the ring's input diode, whose current the ring's tails mirror), charge against an ideal
+  step at the pins' mid-edge over −0.1 to +0.3 ns (in brackets: against a step at ictl's last
+  mid-crossing, the delay taken out), delay of that crossing, time more than 1 % outside:
+
+| corner | step | ictl at the pin: dip / rise, % | ring's input diode: dip / rise, % | charge (delay out), fC | delay, ps | > 1 % out, ps |
+|---|---|---|---|---|---|---|
+| tt 25 °C | 7 → 8 | 44.6 / 0.0 → 12.8 / 20.3 | 43.3 / 0.0 → 4.2 / 10.1 | −30.3 (−23.9) → −0.2 (1.1) | 76 → 16 | 66 → 14 |
+| tt 25 °C | 8 → 7 | 19.8 / 0.6 → 22.5 / 13.9 | 17.5 / 0.5 → 7.9 / 3.8 | −4.9 (−5.4) → 1.5 (−0.7) | 4 → 25 | 34 → 18 |
+| tt 25 °C | 0 → 15 | 7.8 / 0.3 → 31.8 / 16.9 | 4.5 / 0.3 → 11.8 / 0.3 | −54.8 (−1.6) → −19.9 (2.9) | 40 → 16 | 6 → 14 |
+| ss −40 °C | 7 → 8 | 46.4 / 0.0 → 9.0 / 19.0 | 45.7 / 0.0 → 4.7 / 9.7 | −32.2 (−25.5) → −0.6 (1.0) | 79 → 17 | 68 → 18 |
+| ss −40 °C | 8 → 7 | 18.6 / 0.7 → 21.8 / 11.1 | 17.7 / 0.6 → 8.5 / 3.7 | −4.7 (−5.2) → 1.6 (−0.7) | 5 → 26 | 36 → 18 |
+| ss −40 °C | 0 → 15 | 7.8 / 0.0 → 34.7 / 12.2 | 5.3 / 0.0 → 14.0 / 0.0 | −60.9 (−5.2) → −25.4 (−2.5) | 44 → 18 | 8 → 12 |
+| ss 125 °C | 7 → 8 | 39.5 / 0.0 → 4.2 / 18.9 | 38.0 / 0.0 → 1.5 / 11.2 | −31.4 (−23.2) → −0.2 (1.3) | 96 → 18 | 80 → 20 |
+| ss 125 °C | 8 → 7 | 4.4 / 0.4 → 7.3 / 11.8 | 2.8 / 0.3 → 0.3 / 5.0 | 1.2 (0.7) → 3.5 (0.8) | 6 → 32 | 14 → 18 |
+| ss 125 °C | 0 → 15 | 5.9 / 0.0 → 20.0 / 5.0 | 3.2 / 0.0 → 7.9 / 0.0 | −73.3 (−15.3) → −38.0 (−12.8) | 44 → 20 | 6 → 10 |
+| ff −40 °C | 7 → 8 | 44.5 / 0.2 → 22.8 / 25.7 | 43.7 / 0.2 → 9.2 / 8.9 | −28.4 (−23.0) → −0.4 (0.8) | 64 → 13 | 58 → 12 |
+| ff −40 °C | 8 → 7 | 32.6 / 0.7 → 30.5 / 17.2 | 27.5 / 0.6 → 9.4 / 3.3 | −7.2 (−7.6) → 0.8 (−1.1) | 3 → 21 | 30 → 14 |
+| ff −40 °C | 0 → 15 | 8.8 / 1.4 → 41.0 / 22.7 | 5.4 / 1.4 → 15.5 / 1.5 | −43.8 (4.5) → −10.0 (7.8) | 37 → 13 | 2924 → 2976 |
+| ff 125 °C | 7 → 8 | 40.6 / 0.0 → 15.4 / 20.1 | 38.7 / 0.0 → 5.9 / 9.5 | −29.5 (−22.7) → −0.1 (1.3) | 79 → 15 | 70 → 18 |
+| ff 125 °C | 8 → 7 | 18.7 / 0.5 → 19.3 / 12.8 | 15.6 / 0.3 → 6.4 / 3.5 | −4.9 (−5.2) → 1.5 (−0.7) | 3 → 25 | 36 → 14 |
+| ff 125 °C | 0 → 15 | 6.2 / 0.6 → 23.4 / 18.2 | 3.0 / 0.6 → 7.3 / 1.4 | −51.5 (−3.5) → −15.8 (4.4) | 38 → 15 | 6 → 14 |
+
+  7 ↔ 8 now moves 3.5 fC or less (was −28 to −32 fC, about 20 ps of ring phase by the review's
+  reckoning), for 12–20 ps. What is left is a spike of a few ps: the faster gate edges couple through
+  the switches' gate-drain capacitance, so the one-way steps dip deeper at the pin than before
+  (0 → 15: 7.8 → 31.8 % at tt, 41.0 % at ff −40 °C; in the ring's diode 7.3–15.5 %), with 2.5–7.8 fC
+  once the delay is taken out (−12.8 fC at ss 125 °C, −15.3 before, where the DAC's settling tail of
+  2.4 % falls in the window). 0 → 8, 8 → 0 and 15 → 0 (same runs): at most 23.6 % dip and 18.8 % rise
+  at the pin (0 → 8, ff −40 °C), at most 8.4 % dip and 4.4 % rise in the diode. At ff −40 °C a 0 ↔ 15
+  step leaves ictl 1.2–1.4 % off its DC value after 3 ns, before and after the change alike: the
+  DAC's own settling (the tran analysis's subject), not the edges. Tried in design runs (tt, 1 ps
+  step, not kept): an ideal 0.2–0.3 fF a unit from each chain's s2 to ictl cancels the feedthrough
+  (0 → 15 in the diode 0.8–3.6 %) but leaves 7 ↔ 8 at 5–25 % in the diode at every last-stage ratio
+  tried (2×, 4×, 6×, 8×); the last stage at l = 40n (2 ps bench) changed little (0 → 15 at the pin
+  27.5 % against 31.8 %).
+  Power: static CMOS, no current at rest but leakage: the supply current at the operating point,
+  bands 0 and 15, rose 6 nA at tt, 1 nA at ss −40 °C and 0.29–0.33 µA at ff 125 °C (design .op runs
+  of the diode-load deck, not kept). The band pins now load the logic with 4, 6, 8 and 16 fins
+  (were 4 each); the flops' own skew between the pins was not simulated.
+  The oscillator rows hold: `signoff sim signoff/petring.toml vco --corner C -j 1` on the uncommitted
+  tree of branch i13-v2i with df3c691's devices (comments since), against the same bench at tt on
+  2aaa18d and the README's table for ss and ff (clean-clone run of f71e337, the same netlists):
+  v2i_pole 683.0 / 432.7 / 1019.3 MHz at tt / ss / ff (was 682.7 / 432.5 / 1019), v2i_copy 0.0398 /
+  0.0548 / 0.0354 % (unchanged), vco_fmin 1.6458 / 1.7179 / 1.8148 GHz, vco_fmax 5.5297 / 4.8844 /
+  5.9711 GHz and band_overlap 4.902 / 3.152 / 7.734 % (was 1.646 / 1.718 / 1.815, 5.53 / 4.884 /
+  5.971, 4.902 / 3.152 / 7.736), divider_headroom 232.52 / 243.85 / 227.57 %; ring_supply_sens still
+  missed as before, 1.8747 / 1.1458 / 2.6692 %/% (was 1.875 / 1.146 / 2.671).
+- **The v2i bench wrote into fixed folders outside the clone** (a run folder under /tmp and a scratch
+  folder a fresh clone lacks). Fix (df3c691): run folders default to build/v2i/<corner>_<temp>_<load>
+  in the clone, --workdir overrides; the ring curve for the band plan's frequencies is given with
+  --ring-curve (the vco bench's ring_f_vs_ictl.txt or the ring bench's file), else not computed and
+  said so.
 
 ## ring
 
