@@ -510,15 +510,16 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **CL-9: the band step's glitch was 44.6 %, not 0.24 %.** Cause: each bit switch's gate (21 to 168
   fins) was driven by one 2-fin inverter, whose pull-down to vcc has only vdd − vcc (0.43–0.51 V) of
   gate drive: on 7 → 8 bit 3's switch came on late, bits 0–2's already off, so ictl crossed its
-  mid-value 64–96 ps after the pins' edge and sat more than 1 % low for 58–80 ps; the design bench's
-  tran (0.1 ns print step, 0.5 ns largest step) smoothed the hole away. Fix (df3c691): a static three-stage chain a bit
-  (b → s1 → s2 → bb, the last stage between vdd and vcc), the unit chain (1, 1, 1 PMOS and 1, 1, 4
-  NMOS fins) times 2, 3, 4, 8 for bits 0–3. Matched delays, not make-before-break (the cells have no
+  mid-value 64–96 ps after the pins' edge and sat more than 1 % low for 58–80 ps; the design
+  bench's tran (0.1 ns print step, 0.5 ns largest step) smoothed the hole away. Fix (df3c691): a
+  static three-stage chain a bit (b → s1 → s2 → bb, the last stage between vdd and vcc), the unit
+  chain (1, 1, 1 PMOS and 1, 1, 4 NMOS fins) times 2, 3, 4, 8 for bits 0–3. Matched delays, not make-before-break (the cells have no
   second path to steer to): the chain scales with the switch, and bits 0 and 1 get an extra unit
   because the fixed wire of their nets held bit 0 6 ps behind bit 3 at 1:2:4:8 (within 1.5 ps at
   2:3:4:8). The on-edge is set a little ahead (last NMOS 4× its PMOS), since a switch turns on late
-  in its gate's fall and off early in its rise; design runs at tt on a 1 ps step, not kept: at 2×,
-  8 → 7 dipped 23 % in the ring's input diode, at 8× (stages 1–2 skewed alike) 7 → 8 rose 41 %.
+  in its gate's fall and off early in its rise; design runs at tt on a 1 ps step with 1:2:4:8
+  chains, not kept: at 2×, 8 → 7 dipped 23 % in the ring's input diode, at 8× (stages 1–2 skewed
+  alike) 7 → 8 rose 41 %.
   Run: `python3 benches/v2i_char.py --corner C --temp T --what step` (vctrl 0.35 V, settle = 1, the
   ring's input diode as load, band pins with 20 ps edges, 2 ps step); before: df3c691's bench on
   2aaa18d's spice/v2i.sp; after: df3c691. Dip and rise in % of the settled ictl they pass (at the
@@ -526,23 +527,23 @@ them; run folders were local and are not kept. The block files carry the reasons
   step at the pins' mid-edge over −0.1 to +0.3 ns (in brackets: against a step at ictl's last
   mid-crossing, the delay taken out), delay of that crossing, time more than 1 % outside:
 
-| corner | step | ictl at the pin: dip / rise, % | ring's input diode: dip / rise, % | charge (delay out), fC | delay, ps | > 1 % out, ps |
-|---|---|---|---|---|---|---|
-| tt 25 °C | 7 → 8 | 44.6 / 0.0 → 12.8 / 20.3 | 43.3 / 0.0 → 4.2 / 10.1 | −30.3 (−23.9) → −0.2 (1.1) | 76 → 16 | 66 → 14 |
-| tt 25 °C | 8 → 7 | 19.8 / 0.6 → 22.5 / 13.9 | 17.5 / 0.5 → 7.9 / 3.8 | −4.9 (−5.4) → 1.5 (−0.7) | 4 → 25 | 34 → 18 |
-| tt 25 °C | 0 → 15 | 7.8 / 0.3 → 31.8 / 16.9 | 4.5 / 0.3 → 11.8 / 0.3 | −54.8 (−1.6) → −19.9 (2.9) | 40 → 16 | 6 → 14 |
-| ss −40 °C | 7 → 8 | 46.4 / 0.0 → 9.0 / 19.0 | 45.7 / 0.0 → 4.7 / 9.7 | −32.2 (−25.5) → −0.6 (1.0) | 79 → 17 | 68 → 18 |
-| ss −40 °C | 8 → 7 | 18.6 / 0.7 → 21.8 / 11.1 | 17.7 / 0.6 → 8.5 / 3.7 | −4.7 (−5.2) → 1.6 (−0.7) | 5 → 26 | 36 → 18 |
-| ss −40 °C | 0 → 15 | 7.8 / 0.0 → 34.7 / 12.2 | 5.3 / 0.0 → 14.0 / 0.0 | −60.9 (−5.2) → −25.4 (−2.5) | 44 → 18 | 8 → 12 |
-| ss 125 °C | 7 → 8 | 39.5 / 0.0 → 4.2 / 18.9 | 38.0 / 0.0 → 1.5 / 11.2 | −31.4 (−23.2) → −0.2 (1.3) | 96 → 18 | 80 → 20 |
-| ss 125 °C | 8 → 7 | 4.4 / 0.4 → 7.3 / 11.8 | 2.8 / 0.3 → 0.3 / 5.0 | 1.2 (0.7) → 3.5 (0.8) | 6 → 32 | 14 → 18 |
-| ss 125 °C | 0 → 15 | 5.9 / 0.0 → 20.0 / 5.0 | 3.2 / 0.0 → 7.9 / 0.0 | −73.3 (−15.3) → −38.0 (−12.8) | 44 → 20 | 6 → 10 |
-| ff −40 °C | 7 → 8 | 44.5 / 0.2 → 22.8 / 25.7 | 43.7 / 0.2 → 9.2 / 8.9 | −28.4 (−23.0) → −0.4 (0.8) | 64 → 13 | 58 → 12 |
-| ff −40 °C | 8 → 7 | 32.6 / 0.7 → 30.5 / 17.2 | 27.5 / 0.6 → 9.4 / 3.3 | −7.2 (−7.6) → 0.8 (−1.1) | 3 → 21 | 30 → 14 |
-| ff −40 °C | 0 → 15 | 8.8 / 1.4 → 41.0 / 22.7 | 5.4 / 1.4 → 15.5 / 1.5 | −43.8 (4.5) → −10.0 (7.8) | 37 → 13 | 2924 → 2976 |
-| ff 125 °C | 7 → 8 | 40.6 / 0.0 → 15.4 / 20.1 | 38.7 / 0.0 → 5.9 / 9.5 | −29.5 (−22.7) → −0.1 (1.3) | 79 → 15 | 70 → 18 |
-| ff 125 °C | 8 → 7 | 18.7 / 0.5 → 19.3 / 12.8 | 15.6 / 0.3 → 6.4 / 3.5 | −4.9 (−5.2) → 1.5 (−0.7) | 3 → 25 | 36 → 14 |
-| ff 125 °C | 0 → 15 | 6.2 / 0.6 → 23.4 / 18.2 | 3.0 / 0.6 → 7.3 / 1.4 | −51.5 (−3.5) → −15.8 (4.4) | 38 → 15 | 6 → 14 |
+  | corner | step | ictl at the pin: dip / rise, % | ring's input diode: dip / rise, % | charge, fC (delay out) | delay, ps | > 1 % out, ps |
+  |---|---|---|---|---|---|---|
+  | tt 25 °C | 7 → 8 | 44.6 / 0.0 → 12.8 / 20.3 | 43.3 / 0.0 → 4.2 / 10.1 | −30.3 (−23.9) → −0.2 (1.1) | 76 → 16 | 66 → 14 |
+  | tt 25 °C | 8 → 7 | 19.8 / 0.6 → 22.5 / 13.9 | 17.5 / 0.5 → 7.9 / 3.8 | −4.9 (−5.4) → 1.5 (−0.7) | 4 → 25 | 34 → 18 |
+  | tt 25 °C | 0 → 15 | 7.8 / 0.3 → 31.8 / 16.9 | 4.5 / 0.3 → 11.8 / 0.3 | −54.8 (−1.6) → −19.9 (2.9) | 40 → 16 | 6 → 14 |
+  | ss −40 °C | 7 → 8 | 46.4 / 0.0 → 9.0 / 19.0 | 45.7 / 0.0 → 4.7 / 9.7 | −32.2 (−25.5) → −0.6 (1.0) | 79 → 17 | 68 → 18 |
+  | ss −40 °C | 8 → 7 | 18.6 / 0.7 → 21.8 / 11.1 | 17.7 / 0.6 → 8.5 / 3.7 | −4.7 (−5.2) → 1.6 (−0.7) | 5 → 26 | 36 → 18 |
+  | ss −40 °C | 0 → 15 | 7.8 / 0.0 → 34.7 / 12.2 | 5.3 / 0.0 → 14.0 / 0.0 | −60.9 (−5.2) → −25.4 (−2.5) | 44 → 18 | 8 → 12 |
+  | ss 125 °C | 7 → 8 | 39.5 / 0.0 → 4.2 / 18.9 | 38.0 / 0.0 → 1.5 / 11.2 | −31.4 (−23.2) → −0.2 (1.3) | 96 → 18 | 80 → 20 |
+  | ss 125 °C | 8 → 7 | 4.4 / 0.4 → 7.3 / 11.8 | 2.8 / 0.3 → 0.3 / 5.0 | 1.2 (0.7) → 3.5 (0.8) | 6 → 32 | 14 → 18 |
+  | ss 125 °C | 0 → 15 | 5.9 / 0.0 → 20.0 / 5.0 | 3.2 / 0.0 → 7.9 / 0.0 | −73.3 (−15.3) → −38.0 (−12.8) | 44 → 20 | 6 → 10 |
+  | ff −40 °C | 7 → 8 | 44.5 / 0.2 → 22.8 / 25.7 | 43.7 / 0.2 → 9.2 / 8.9 | −28.4 (−23.0) → −0.4 (0.8) | 64 → 13 | 58 → 12 |
+  | ff −40 °C | 8 → 7 | 32.6 / 0.7 → 30.5 / 17.2 | 27.5 / 0.6 → 9.4 / 3.3 | −7.2 (−7.6) → 0.8 (−1.1) | 3 → 21 | 30 → 14 |
+  | ff −40 °C | 0 → 15 | 8.8 / 1.4 → 41.0 / 22.7 | 5.4 / 1.4 → 15.5 / 1.5 | −43.8 (4.5) → −10.0 (7.8) | 37 → 13 | 2924 → 2976 |
+  | ff 125 °C | 7 → 8 | 40.6 / 0.0 → 15.4 / 20.1 | 38.7 / 0.0 → 5.9 / 9.5 | −29.5 (−22.7) → −0.1 (1.3) | 79 → 15 | 70 → 18 |
+  | ff 125 °C | 8 → 7 | 18.7 / 0.5 → 19.3 / 12.8 | 15.6 / 0.3 → 6.4 / 3.5 | −4.9 (−5.2) → 1.5 (−0.7) | 3 → 25 | 36 → 14 |
+  | ff 125 °C | 0 → 15 | 6.2 / 0.6 → 23.4 / 18.2 | 3.0 / 0.6 → 7.3 / 1.4 | −51.5 (−3.5) → −15.8 (4.4) | 38 → 15 | 6 → 14 |
 
   7 ↔ 8 now moves 3.5 fC or less (was −28 to −32 fC, about 20 ps of ring phase by the review's
   reckoning), for 12–20 ps. What is left is a spike of a few ps: the faster gate edges couple through
