@@ -224,7 +224,9 @@ def run_tran(corner, temp, wd, load, vload):
         elif rel != "hold":
             d = d.replace("vset settle 0 {vdd}", f"vset settle 0 pwl(0 {vdd} {rel} {vdd} {rel + tr} 0)")
         tstop = 6e-6 if name == "a" else 3e-6
-        d += (f".control\nsave i(vmeas) v(xv.ng) v(ndac)\noption method=trap\n"
+        # gear: with the bit drivers' 10-20 ps edges, trap at this 0.5 ns largest step left ictl a false
+        # 1.1 % low for 50 ns after the step (tt; trap at a 20 ps largest step and gear: 0.06 % or less)
+        d += (f".control\nsave i(vmeas) v(xv.ng) v(ndac)\noption method=gear\n"
               f"tran 0.1n {tstop} 0 0.5n\n"
               "linearize i(vmeas) v(xv.ng)\n"
               "wrdata tr.txt i(vmeas) v(xv.ng)\n.endc\n.end\n")

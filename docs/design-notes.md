@@ -570,6 +570,15 @@ them; run folders were local and are not kept. The block files carry the reasons
   5.9711 GHz and band_overlap 4.902 / 3.152 / 7.734 % (was 1.646 / 1.718 / 1.815, 5.53 / 4.884 /
   5.971, 4.902 / 3.152 / 7.736), divider_headroom 232.52 / 243.85 / 227.57 %; ring_supply_sens still
   missed as before, 1.8747 / 1.1458 / 2.6692 %/% (was 1.875 / 1.146 / 2.671).
+- **The v2i bench's tran analysis misread the new bit drivers.** Its trap integration at a 0.5 ns
+  largest step left ictl a false 1.1 % low for some 50 ns after 7 → 8 (tt, settling to 0.5 % in
+  0.0425 µs against 0.0001 before); trap at a 20 ps largest step and gear at the same step read
+  0.06 % or less (design runs of its deck). Fix (in the v2i bench): gear in that analysis. Run
+  `python3 benches/v2i_char.py --corner tt --what tran` with it: peak error after the step 0.07 / 0.48
+  / 0.03 % for settle low / released at 0.2 µs / held high, within 0.5 % at once (on 2aaa18d's
+  netlist, same bench: 0.51 / 0.49 / 0.46 %). The band-step analysis stays trap at a fixed 2 ps:
+  gear there reads the same within 1.5 points (7 → 8, tt: 14.2 / 21.1 % at the pin and −0.3 fC,
+  against 12.8 / 20.3 % and −0.2 fC).
 - **The v2i bench wrote into fixed folders outside the clone** (a run folder under /tmp and a scratch
   folder a fresh clone lacks). Fix (df3c691): run folders default to build/v2i/<corner>_<temp>_<load>
   in the clone, --workdir overrides; the ring curve for the band plan's frequencies is given with
