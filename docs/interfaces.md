@@ -67,7 +67,9 @@ vctrl = vdd) sets the speed the level shifter and divider must pass with 10 % he
 The architecture's `ref` and `near` are the logic's `ref_clk` and `pfd_near` (`ref` is a
 SystemVerilog keyword; Verilator -Wall flags `near`). The logic makes `clk_cal` = ref/2 and drives
 `band[3:0]`, `icp[3:0]`, `sel[1:0]`, `pre`, `pump_en`, `bias_en`, `settle`, `div_rst_n` from flops with
-reset values; `lock`, `lol`, `cal_fail`, `busy` are its status pins. Its register port is synchronous
+reset values; `lock`, `lol`, `cal_fail`, `busy` are its status pins. The band pins load those flops
+with the V-to-I's bit drivers, 4, 6, 8 and 16 fins of gate for band[0] to band[3] (CL-9: each bit's
+driver scaled with its switch). Its register port is synchronous
 to `clk_cal` (reg_we, reg_re, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0]); the register map is
 in the header of rtl/petring_regs.sv. The fb edge counter runs on `fb`; the crossings into `clk_cal`
 are the window handshake (two-flop synchronisers both ways) and near's two-flop synchroniser.
