@@ -24,6 +24,13 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          model/ringfit.py); the lowest pole and the lowest zero of the three modes
   trim   the logic's reset trim table, read from rtl/petring_regs.sv (DR-1: Icp as 16 + code units
          follows ictl at the lock point, N_base + band steps of the band DAC plus vctrl/R0)
+  slope  the pump's charge slope near lock (benches/charge_slope.py: bias, pfd, cp and lf on
+         ideal edges, the slope of the net charge a cycle against the offset within +-8 ps of the
+         settled offset), at the trim code of the band each mode keeps and at three control
+         voltages: the lock point and both ends of that band's lock range (model/loop.py
+         lock_range, which states its assumption: the ring's whole table scaled by one factor).
+         pump.slope: a list of {code, vout_v, slope_a, offset_s, icp_dc_a}, icp_dc_a the table's
+         (Iup + Idn)/2 at that code and voltage; one plain line a point in the log with slope/Icp
 
 Any failed simulation, a table that does not reach vdd, or a figure that cannot be read raises:
 the command exits non-zero. Each part's run time goes to stderr and to wd/params_times.txt.
@@ -73,6 +80,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import charge_slope  # noqa: E402
 import div_char  # noqa: E402
 import pfd_char  # noqa: E402
 import pump  # noqa: E402
@@ -456,6 +464,45 @@ def measure_ring_response(hdr, cells, vdd, p, wd):
     return out
 
 
+# ---- slope: the pump's charge slope near lock ----
+
+def slope_points(p) -> list[tuple[int, float, str]]:
+    """(code, vout, what) for each mode's kept band: the lock point and both ends of its lock range
+    on the table just measured; a (code, vout) that two modes share is measured once."""
+    from model.linear import MODES
+    from model.loop import lock_range, search_band
+    from model.params import load
+    P = load(p)
+    pts: dict = {}
+    for n in MODES:
+        band = search_band(P, n)
+        code = P.trim_code(band)
+        for r in lock_range(P, band, n):
+            key = (code, round(r["vctrl"], 4))
+            pts.setdefault(key, []).append(f"/{n} band {band} {r['end']}")
+    return [(c, v, ", ".join(w)) for (c, v), w in sorted(pts.items())]
+
+
+def measure_slope(hdr, cells, vdd, p, wd):
+    """pump.slope: the charge slope at every point of slope_points(p); each run starts from the
+    settled offset the previous point read (the first from 0)."""
+    from model.params import load
+    P = load(p)
+    out, guess = [], 0.0
+    for code, v, what in slope_points(p):
+        r = charge_slope.measure(hdr, cells, vdd, code, v, Path(wd) / f"c{code:02d}_{v * 1e3:.1f}mV",
+                                 guess=guess)
+        guess = r["offset_s"]
+        icp_dc = float(P.icp_dc_a(v, code))
+        out.append({"code": code, "vout_v": v, "slope_a": float(f"{r['slope_a']:.6e}"),
+                    "offset_s": float(f"{r['offset_s']:.4e}"), "icp_dc_a": float(f"{icp_dc:.6e}")})
+        print(f"params: charge slope, code {code} at {v:.4f} V ({what}): slope "
+              f"{r['slope_a'] * 1e6:.1f} uA, table Icp {icp_dc * 1e6:.1f} uA, slope/Icp "
+              f"{r['slope_a'] / icp_dc:.3f}, settled offset {r['offset_s'] * 1e12:+.2f} ps, fit rms "
+              f"{r['rms_c'] * 1e15:.4f} fC, {len(r['runs'])} run(s)", flush=True)
+    return out
+
+
 # ---- the whole file ----
 
 def git_state() -> str:
@@ -515,6 +562,7 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "vmid_v": round(vmid, 6),
         "trim": {"table": spice.trim_table()},
     }
+    p["pump"]["slope"] = timed("slope", measure_slope, hdr, cells, vdd, p, wd / "slope")
     ring = timed("ring", measure_ring_response, hdr, cells, vdd, p, wd / "ring")
     p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),
                  "zero_hz": float(f"{min(r['zero_hz'] for r in ring):.4e}")}

@@ -5,7 +5,8 @@
                                    the RTL closed around the model in Icarus through cocotb
                                    (benches/logic.py), and the random-jitter sources at /8's lock
                                    point through the loop (benches/noise.py, model/noise.py):
-                                   bw_mhz, pm_deg (each mode), cold_lock_us, relock_us (each of the
+                                   bw_mhz, pm_deg (each mode at its lock point and
+                                   both ends of its band's lock range), cold_lock_us, relock_us (each of the
                                    six mode changes), rj_ps
     python3 benches/pll.py loop    the whole transistor deck at divide-by-8, started at the lock point
                                    with 10 ps of phase error (benches/wholeloop.py): spe_ps,
@@ -54,11 +55,15 @@ def bench_model(corner, wd):
     t0 = time.time()
     p = params.measure_all(corner, wd)                       # writes wd/params.json
     t1 = time.time()
-    figs = linear.loop_figures(p)
+    # every mode at its lock point and at both ends of the kept band's lock range (CL-3), Icp the
+    # pump's measured charge slope there (CL-1); every point's fc and pm are judged
+    figs = linear.range_figures(p)
     for f in figs:
-        info(f"mode /{f['mode']}: band {f['band']}, trim code {f['code']}, lock vctrl "
-             f"{f['vctrl']:.4f} V, Kvco {f['kvco_hz_per_v'] / 1e9:.3f} GHz/V, Icp {f['icp_a'] * 1e6:.1f} uA, "
-             f"fc {f['bw_hz'] / 1e6:.2f} MHz, phase margin {f['pm_deg']:.1f} deg")
+        info(f"mode /{f['mode']} {'at its lock point' if f['end'] == 'lock' else f['end'] + ' end'}: "
+             f"band {f['band']}, trim code {f['code']}, vctrl {f['vctrl']:.4f} V, ring scale "
+             f"{f['k']:.4f}, Kvco {f['kvco_hz_per_v'] / 1e9:.3f} GHz/V, charge slope "
+             f"{f['icp_a'] * 1e6:.1f} uA (table {f['icp_dc_a'] * 1e6:.1f} uA), fc "
+             f"{f['bw_hz'] / 1e6:.2f} MHz, phase margin {f['pm_deg']:.1f} deg")
     # FC-8: the model closed from vctrl at vdd in each mode must still pull back and lock
     for n in (6, 7, 8):
         r = model_step.relock_from_vdd(p, n)

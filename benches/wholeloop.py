@@ -655,17 +655,30 @@ def v2i_pole(hdr, cells, vdd, band, vlock, wd):
 
 
 def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
-    """The model's reduced parameter set (model/README.md), measured here at this corner."""
+    """The model's reduced parameter set (model/README.md), measured here at this corner; with the
+    pump's charge slope at code 8 (the whole-loop deck's) and vlock as the model bench measures it
+    (benches/charge_slope.py), the model's gain near lock (calibrated-loop review CL-1)."""
+    import charge_slope
+    from model.params import DEFAULT_CODE
     k = kvco_local(lp, osc)
     vl = lp["vlock"]
     pole = v2i_pole(hdr, cells, vdd, lp["band"], vl, wd)
     vv = [vl - VCO_SPAN, vl, vl + VCO_SPAN]
+    pump = pump_table(hdr, cells, vdd, wd)
+    cs = charge_slope.measure(hdr, cells, vdd, DEFAULT_CODE, vl, wd / "slope")
+    icp_dc = 0.5 * float(np.interp(vl, pump["vout_v"], pump["iup_a"]) +
+                         np.interp(vl, pump["vout_v"], pump["idn_a"]))
+    pump["slope"] = [{"code": DEFAULT_CODE, "vout_v": float(vl), "slope_a": cs["slope_a"],
+                      "offset_s": cs["offset_s"], "icp_dc_a": icp_dc}]
+    print(f"wholeloop: charge slope at code {DEFAULT_CODE}, {vl:.4f} V: {cs['slope_a'] * 1e6:.1f} uA, "
+          f"table Icp {icp_dc * 1e6:.1f} uA, settled offset {cs['offset_s'] * 1e12:+.2f} ps",
+          file=sys.stderr)
     return {
         "corner": corner, "vdd": vdd, "fref_hz": FREF,
         "run": f"benches/wholeloop.py step, {corner}: the lock band as a line through the lock point "
                f"with the gain of the search points within {K_SPAN * 1e3:.0f} mV",
         "vco": {"band": lp["band"], "vctrl_v": vv, "f_hz": [[F_TARGET + k * (v - vl) for v in vv]]},
-        "pump": pump_table(hdr, cells, vdd, wd),
+        "pump": pump,
         "lf": lf_values(hdr, cells, wd),
         "pfd": {"reset_s": pfd_reset(corner, hdr, cells, wd)},
         "div": {"delay_s": div_delay(lp["ck_edges"], lp["fb_edges"])},

@@ -4,13 +4,21 @@ For mode N (6, 7, 8), as the logic leaves the loop:
   band   the search's choice: f(band, vmid) nearest N fref (DR-2)
   vlock  f(band, vlock) = N fref on that band's table
   Kvco   the slope of the table at vlock (Hz/V)
-  Icp    (Iup + Idn)/2 at vlock, scaled to the trim code table[band] (DR-1)
+  Icp    the pump's measured charge slope at the trim code table[band] (DR-1) and vlock: the slope
+         of the net charge a reference cycle against the phase offset at the settled offset
+         (pump.slope, benches/charge_slope.py), not the table's DC current (calibrated-loop
+         review, CL-1); linear in v between the code's measured points
   Z(s)   R in series with C1, C2 across:  Z = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2)))
   L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Tref/2) * exp(-s t_div) / (1 + s/(2 pi f_v2i))
 with exp(-s Tref/2) the PFD's sampling delay, t_div the divider's delay (ck edge to fb edge, a plain
 delay in the loop) and f_v2i the V-to-I pole (second review, case 1); where the parameter file gives
 the ring's own response (ring.pole_hz wr, ring.zero_hz wz), L(s) also carries (1 - s/wz)/(1 + s/wr).
 fc is the unity-gain frequency of |L| (it falls monotonically), pm = 180 + angle L(j 2 pi fc).
+
+range_figures gives the same at both ends of the kept band's lock range as well (model/loop.py
+lock_range: the ring's whole table scaled by k, the band kept while N fref lies between the
+midpoints of its neighbours' counts at vmid): at each end vlock where the table's f(band, v) is
+that midpoint, Kvco = k times the table's slope there, Icp the slope at that vlock.
 """
 from __future__ import annotations
 
@@ -19,7 +27,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from model.loop import lock_vctrl, search_band
+from model.loop import lock_range, lock_vctrl, search_band
 from model.params import load
 
 MODES = (6, 7, 8)
@@ -58,10 +66,24 @@ def fc_pm(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.
     return fc, 180.0 + phase_deg(fc, r, c1, c2, tref, t_div, f_v2i, f_ring, fz_ring)
 
 
+def point_figures(p, n, band, code, v, kv) -> dict:
+    """fc and pm of mode n at vctrl v on `band` with gain kv (Hz/V): Icp the charge slope there."""
+    icp = p.slope_a(code, v)
+    fc, pm = fc_pm(icp, kv, n, p.r_ohm, p.c1_f, p.c2_f, 1 / p.fref_hz, p.div_delay_s,
+                   p.v2i_pole_hz,
+                   math.inf if p.ring_pole_hz is None else p.ring_pole_hz,
+                   math.inf if p.ring_zero_hz is None else p.ring_zero_hz)
+    return dict(mode=n, band=band, vctrl=v, kvco_hz_per_v=kv, icp_a=icp,
+                icp_dc_a=float(p.icp_dc_a(v, code)), code=code, bw_hz=fc, pm_deg=pm)
+
+
 def loop_figures(params) -> list[dict]:
-    """For each mode: {mode, band, vctrl, kvco_hz_per_v, icp_a, code, bw_hz, pm_deg}.
-    Raises ValueError when the chosen band cannot reach N fref inside its table."""
+    """For each mode at its lock point: {mode, band, vctrl, kvco_hz_per_v, icp_a (the charge
+    slope), icp_dc_a (the table's), code, bw_hz, pm_deg}.
+    Raises ValueError when the chosen band cannot reach N fref inside its table, or when the file
+    has no charge slope at the band's code."""
     p = load(params)
+    p.require_slope("the small-signal loop")
     out = []
     for n in MODES:
         band = search_band(p, n)
@@ -69,15 +91,22 @@ def loop_figures(params) -> list[dict]:
         if v is None:
             raise ValueError(f"mode /{n}: band {band} does not reach {n * p.fref_hz / 1e9:.3f} GHz "
                              f"in its table")
+        out.append(point_figures(p, n, band, p.trim_code(band), v, p.kvco(band, v)))
+    return out
+
+
+def range_figures(params) -> list[dict]:
+    """For each mode, loop_figures' dict at the low end of the kept band's lock range, at the lock
+    point and at the high end (key `end`: low, lock, high; `k` the ring's scale there)."""
+    p = load(params)
+    p.require_slope("the small-signal loop")
+    out = []
+    for n in MODES:
+        band = search_band(p, n)
         code = p.trim_code(band)
-        icp = 0.5 * float(p.iup_a(v, code) + p.idn_a(v, code))
-        kv = p.kvco(band, v)
-        fc, pm = fc_pm(icp, kv, n, p.r_ohm, p.c1_f, p.c2_f, 1 / p.fref_hz, p.div_delay_s,
-                       p.v2i_pole_hz,
-                       math.inf if p.ring_pole_hz is None else p.ring_pole_hz,
-                       math.inf if p.ring_zero_hz is None else p.ring_zero_hz)
-        out.append(dict(mode=n, band=band, vctrl=v, kvco_hz_per_v=kv, icp_a=icp, code=code,
-                        bw_hz=fc, pm_deg=pm))
+        for pt in lock_range(p, band, n):
+            out.append(dict(point_figures(p, n, band, code, pt["vctrl"], pt["kvco_hz_per_v"]),
+                            end=pt["end"], k=pt["k"]))
     return out
 
 
@@ -87,10 +116,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("params")
     a = ap.parse_args(argv)
-    for r in loop_figures(a.params):
-        print(f"/{r['mode']}: band {r['band']:2d} code {r['code']:2d} vctrl {r['vctrl']:.4f} V "
-              f"Kvco {r['kvco_hz_per_v'] / 1e9:.3f} GHz/V Icp {r['icp_a'] * 1e6:.1f} uA "
-              f"fc {r['bw_hz'] / 1e6:.2f} MHz pm {r['pm_deg']:.1f} deg")
+    for r in range_figures(a.params):
+        print(f"/{r['mode']} {r['end']:4s}: band {r['band']:2d} code {r['code']:2d} vctrl {r['vctrl']:.4f} V "
+              f"k {r['k']:.4f} Kvco {r['kvco_hz_per_v'] / 1e9:.3f} GHz/V slope {r['icp_a'] * 1e6:.1f} uA "
+              f"(table {r['icp_dc_a'] * 1e6:.1f} uA) fc {r['bw_hz'] / 1e6:.2f} MHz pm {r['pm_deg']:.1f} deg")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,16 @@ Events:
     edge; `near` for it is  -near_lo <= e <= near_hi  (registered at the reference edge; a feedback
     edge later than near_hi reads not near);
   pump: i = UP Iup(v2) - DN Idn(v2) from the tables (scaled to the trim code); pump_en = 0 opens both
-    switches (i = 0); pre = 1 holds v2 = v1 = vmid;
+    switches (i = 0); pre = 1 holds v2 = v1 = vmid. Near lock the pump gives more charge per
+    picosecond of offset than its DC current (calibrated-loop review, CL-1): the net charge a cycle
+    rises with the measured charge slope S(code, v2) (pump.slope), r = S / ((Iup + Idn)/2) times
+    the table. The model puts the excess where the short pulses are: the first SLOPE_SPAN of a
+    pulse's single-sided part (UP alone from the reference edge to the feedback edge, or DN alone)
+    carries r times the table's current, the rest of it and the reset (both on) the table's. The
+    net charge of a pair is then continuous in its offset e, with slope r Icp for |e| <= SLOPE_SPAN
+    (the +-8 ps that the slope was fitted over) and the table's Icp beyond, where it was not
+    measured and where wider pulses take the switch gates to the rails; acquisition from the
+    rails, hundreds of ps a cycle, runs on the table plus that fixed (r - 1) Icp SLOPE_SPAN a pair;
   divider: an edge leaves fb div.delay_s after the oscillator's phase crosses the end of the count of
     N ck cycles; a new N is taken at the terminal count; div_rst_n = 0 holds fb low and clears the
     count (a count of N starts at the release);
@@ -49,6 +58,7 @@ GL_X, GL_W = np.polynomial.legendre.leggauss(6)
 DV_MAX = 10e-3          # V: a pump current is re-read at least every 10 mV of vctrl
 SUBSTEPS = 8            # intervals a reference period at least
 T_EPS = 1e-18           # s: events closer than this are one instant
+SLOPE_SPAN = 8e-12      # s: a single-sided pulse carries the charge slope's gain this long (above)
 
 
 class Loop:
@@ -57,6 +67,7 @@ class Loop:
     def __init__(self, params, band: int, n_div: int = 8, code: int = DEFAULT_CODE, v0=None,
                  t0: float = 0.0):
         self.p = p = load(params)
+        p.require_slope("the edge-by-edge loop")
         self.band, self.code, self.n = int(band), int(code), int(n_div)
         self.n_next = None
         self.pump_en, self.pre, self.bias_en, self.div_run = True, False, True, True
@@ -117,6 +128,7 @@ class Loop:
         self.up = self.dn = False
         self.reset_until = None
         self.t_dn = None
+        self.t_single = None              # start of the pulse's single-sided part (UP or DN alone)
         self.pair_k = None                # index of the reference edge waiting for its fb
         # ---- records ----
         self.ref_t: list = []             # reference edge times
@@ -195,7 +207,15 @@ class Loop:
             i += float(self.p.iup_a(v, self.code))
         if self.dn:
             i -= float(self.p.idn_a(v, self.code))
+        if self._single_end() > self.t + T_EPS:      # the first SLOPE_SPAN of a single-sided part
+            i *= self.p.slope_ratio(self.code, v)
         return i
+
+    def _single_end(self) -> float:
+        """End of the charge slope's span in the present single-sided part (-inf: none)."""
+        if self.up != self.dn and self.reset_until is None and self.t_single is not None:
+            return self.t_single + SLOPE_SPAN
+        return -math.inf
 
     # ---------------------------------------------------------------- events
     def _next_fb(self) -> float:
@@ -230,6 +250,8 @@ class Loop:
             self.near_rec[idx] = False        # edge lost: no pair for it
             return
         self.up = True
+        if not self.dn:
+            self.t_single = t
         if self.dn:                           # fb came first: the pair closes now
             e = self.t_dn - t
             self._close(idx, e, t)
@@ -241,6 +263,8 @@ class Loop:
         if self.reset_until is not None or self.dn:
             return                            # edge lost
         self.dn, self.t_dn = True, t
+        if not self.up:
+            self.t_single = t
         if self.up and self.pair_k is not None:
             idx = self.pair_k
             self._close(idx, t - self.ref_t[idx], t)
@@ -287,8 +311,10 @@ class Loop:
             h = self.tref / SUBSTEPS
             if i != 0.0:
                 h = min(h, DV_MAX * self.p.c2_f / abs(i))
+            ts = self._single_end()
             te = min(self.t + h, t_end, self.ref_time(self.ref_k), self._next_fb(),
-                     self.reset_until if self.reset_until is not None else math.inf)
+                     self.reset_until if self.reset_until is not None else math.inf,
+                     ts if ts > self.t + T_EPS else math.inf)
             z0, u = self._modal(i)
             # the divider: does the phase reach the end of the count inside the interval?
             counting = self.div_run and self.bias_en
@@ -390,3 +416,38 @@ def search_band(p: Params, n_div: int) -> int:
     vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
     target = n_div * p.fref_hz
     return int(np.argmin([abs(p.f_hz(b, vm) - target) for b in range(p.n_bands)]))
+
+
+def lock_range(p: Params, band: int, n_div: int) -> list[dict]:
+    """The lock points of mode n_div on `band` over the range of ring speeds in which the search
+    keeps that band: [low end, lock point, high end], each {end, vctrl, k, kvco_hz_per_v}.
+
+    Assumption: the whole ring table scales by one factor k (process, temperature, the band DAC's
+    spread move every band alike). The search keeps band b while N fref lies between the midpoints
+    k (f(b-1, vmid) + f(b, vmid))/2 and k (f(b, vmid) + f(b+1, vmid))/2 (DR-2: the band whose count
+    at vmid is nearest the target); at those ends the lock point on b is where the table's
+    f(b, v) equals the midpoint, k = N fref / f(b, v) there, and Kvco there is k times the table's
+    slope. A band with no neighbour on a side (0, or the last) keeps the target down (up) to the
+    table's end on that side: that end is vctrl at the table's first (last) point.
+    Raises ValueError when the band does not reach a midpoint or N fref inside its table."""
+    vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
+    target = n_div * p.fref_hz
+    v_lock = lock_vctrl(p, band, n_div)
+    if v_lock is None:
+        raise ValueError(f"mode /{n_div}: band {band} does not reach {target / 1e9:.3f} GHz in its table")
+    ends = []
+    for end, nb in (("low", band - 1), ("high", band + 1)):
+        if 0 <= nb < p.n_bands:
+            mid = 0.5 * (float(p.f_hz(band, vm)) + float(p.f_hz(nb, vm)))
+            v = p.v_for_f(band, mid)
+            if v is None:
+                raise ValueError(f"mode /{n_div}: band {band} does not reach the {end} end of its "
+                                 f"lock range, {mid / 1e9:.4f} GHz, in its table")
+        else:
+            v = float(p.vco_v[0] if end == "low" else p.vco_v[-1])
+        ends.append((end, v))
+    out = []
+    for end, v in (ends[0], ("lock", v_lock), ends[1]):
+        k = target / float(p.f_hz(band, v))
+        out.append(dict(end=end, vctrl=float(v), k=k, kvco_hz_per_v=k * p.kvco(band, v)))
+    return out

@@ -17,6 +17,13 @@ Added to the README's file (optional): v2i.settle_step and v2i.settle_tau_s, the
 `settle` falls (second review, case 2: about 0.5 %, settling in 0.6-0.8 us at tt): the oscillator's
 frequency is multiplied by 1 + settle_step (1 - exp(-t / settle_tau_s)) from the release on. Absent:
 no drift (0).
+Added: pump.slope, the pump's charge slope near lock (benches/charge_slope.py, calibrated-loop
+review CL-1): a list of {code, vout_v, slope_a, offset_s, icp_dc_a}, the slope of the net charge a
+reference cycle against the phase offset (A) at the settled offset offset_s, at trim code `code`
+with the filter at vout_v, and the table's (Iup + Idn)/2 there. slope_a(code, v) interpolates a
+code's points in v (held at the end values outside them). Optional in the file, but the
+small-signal loop (model/linear.py) and the edge-by-edge loop (model/loop.py) refuse a file
+without it: the DC table is not the loop's gain.
 Added (optional): ring.pole_hz and ring.zero_hz, the ring's own response from its control current to
 its frequency beyond the V-to-I pole, (1 - s/wz)/(1 + s/wr) with a right-half-plane zero. Read on a
 design run (bias, v2i, ring and ls on transistors at tt, band 8, vctrl 0.3194 V stepped by 10 mV,
@@ -82,6 +89,7 @@ class Params:
     v2i_pole_hz: float
     vmid_v: float | None
     trim_table: list | None
+    slope: dict | None = None      # code -> (vout_v, slope_a) arrays, vout ascending (None: none)
     ring_pole_hz: float | None = None   # the ring's own lag from ictl to frequency (None: none)
     ring_zero_hz: float | None = None   # its right-half-plane zero (None: none)
     settle_step: float = 0.0       # relative ictl change after settle's release (0: not modelled)
@@ -127,6 +135,35 @@ class Params:
     def idn_a(self, v, code: int = DEFAULT_CODE):
         v = np.clip(v, 0.0, self.vdd)
         return np.interp(v, self.pump_v, self.idn) * self.code_scale(code)
+
+    def icp_dc_a(self, v, code: int = DEFAULT_CODE):
+        """The table's DC pump current at v and code: (Iup + Idn)/2."""
+        return 0.5 * (self.iup_a(v, code) + self.idn_a(v, code))
+
+    def require_slope(self, what: str):
+        if not self.slope:
+            raise ValueError(f"{what} needs pump.slope, the pump's measured charge slope near lock "
+                             "(benches/charge_slope.py): the parameter file has none")
+
+    def slope_a(self, code: int, v) -> float:
+        """The measured charge slope at trim code `code` and filter voltage v (A): linear in v
+        between the code's measured points, their end values outside them."""
+        self.require_slope("the charge slope")
+        if int(code) not in self.slope:
+            raise ValueError(f"parameter file: pump.slope has no point at trim code {code} "
+                             f"(codes {sorted(self.slope)})")
+        vv, ss = self.slope[int(code)]
+        return float(np.interp(v, vv, ss))
+
+    def slope_ratio(self, code: int, v) -> float:
+        """slope / (Iup + Idn)/2 of the table at (code, v): the pump's gain near lock over its DC
+        current. A code without measured points takes the ratio of the nearest measured code at v
+        (an assumption: the excess comes from the switch gates' drive, which the PFD gives alike at
+        every code; the calibrated-loop review read 1.15 at code 2 and 1.16 at code 4, ff)."""
+        self.require_slope("the charge slope")
+        near = min(self.slope, key=lambda c: (abs(c - int(code)), c))
+        vv, ss = self.slope[near]
+        return float(np.interp(v, vv, ss) / self.icp_dc_a(v, near))
 
     def covers(self, v: float) -> bool:
         """v lies inside both the oscillator's and the pump's measured range."""
@@ -229,6 +266,29 @@ def check(d: dict) -> Params:
         if codes.shape != (N_CODES,) or not np.all(np.isfinite(codes)) or np.any(codes <= 0):
             raise ValueError(f"parameter file: pump.icp_code_a must be {N_CODES} positive currents")
 
+    slope = None
+    if "slope" in d["pump"]:
+        pts = d["pump"]["slope"]
+        if not isinstance(pts, list) or not pts:
+            raise ValueError("parameter file: pump.slope must be a non-empty list of points")
+        by_code: dict = {}
+        for j, q in enumerate(pts):
+            if not isinstance(q, dict):
+                raise ValueError(f"parameter file: pump.slope[{j}] is not a point")
+            c = q.get("code")
+            if not isinstance(c, int) or not 0 <= c < N_CODES:
+                raise ValueError(f"parameter file: pump.slope[{j}].code = {c!r}, not a code 0..15")
+            vo = _num(q, "vout_v", f"pump.slope[{j}].")
+            sl = _num(q, "slope_a", f"pump.slope[{j}].")
+            _num(q, "offset_s", f"pump.slope[{j}].", positive=False)
+            by_code.setdefault(c, []).append((vo, sl))
+        slope = {}
+        for c, lst in by_code.items():
+            lst.sort()
+            vv_s = np.array([x[0] for x in lst])
+            if len(vv_s) > 1 and np.any(np.diff(vv_s) <= 0):
+                raise ValueError(f"parameter file: pump.slope holds code {c} twice at one vout")
+            slope[c] = (vv_s, np.array([x[1] for x in lst]))
     vmid = _num(d, "vmid_v", "") if "vmid_v" in d else None
     if vmid is not None and not 0 < vmid < vdd:
         raise ValueError(f"parameter file: vmid_v = {vmid} outside 0..vdd")
@@ -242,7 +302,7 @@ def check(d: dict) -> Params:
     return Params(raw=d, vdd=vdd, fref_hz=fref, vco_v=vv, vco_f=ff, pump_v=pv, iup=iu, idn=idn,
                   icp_code=codes, r_ohm=r, c1_f=c1, c2_f=c2, reset_s=reset, near_lo_s=near_lo,
                   near_hi_s=near_hi, div_delay_s=delay, v2i_pole_hz=pole, vmid_v=vmid,
-                  trim_table=trim, ring_pole_hz=ring_pole, ring_zero_hz=ring_zero,
+                  trim_table=trim, slope=slope, ring_pole_hz=ring_pole, ring_zero_hz=ring_zero,
                   settle_step=st_step, settle_tau_s=st_tau,
                   corner=str(d.get("corner", "")))
 

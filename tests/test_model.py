@@ -1,6 +1,7 @@
 """The loop model (model/) on parameter sets written here: its small-signal step response against the
 closed-form sampled loop, its refusal of a band table that is not monotonic, its filter update
-against a fine numerical integration, and the plant's divider controls."""
+against a fine numerical integration, the plant's divider controls, the lock range's ends, and the
+pump's charge slope in the small-signal and edge-by-edge loops (and the refusal of a file without it)."""
 import math
 import sys
 from pathlib import Path
@@ -20,9 +21,23 @@ FREF = 500e6
 RING = {"pole_hz": 233e6, "zero_hz": 326e6}     # the ring's response as fitted at tt (design run)
 
 
-def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False, ring=None):
+SLOPE_V = (0.2, 0.35, 0.5)      # V: where the synthetic files give the charge slope
+
+
+def with_slope(d, ratio=1.0, codes=range(16), vs=SLOPE_V):
+    """d with pump.slope: ratio times the table's (Iup + Idn)/2 at each code and voltage (ratio 1:
+    the edge-by-edge loop runs on the table alone)."""
+    p = params.load(d)
+    d["pump"]["slope"] = [{"code": c, "vout_v": v, "slope_a": ratio * float(p.icp_dc_a(v, c)),
+                           "offset_s": 0.0, "icp_dc_a": float(p.icp_dc_a(v, c))}
+                          for c in codes for v in vs]
+    return d
+
+
+def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False, ring=None, slope_ratio=1.0):
     """A synthetic parameter set: 16 bands 4.4 % apart, f rising with vctrl (exactly linear with
-    linear_f), a pump whose UP and DN currents fall off near vdd and near 0, the plan's filter."""
+    linear_f), a pump whose UP and DN currents fall off near vdd and near 0, the plan's filter; the
+    charge slope slope_ratio times the table's current at every code (None: no pump.slope)."""
     v = np.round(np.linspace(0.0, VDD, 29), 6)
     rows = []
     for b in range(16):
@@ -46,7 +61,7 @@ def param_set(kvco=1.6e9, icp=200e-6, mismatch=0.0, linear_f=False, ring=None):
             "trim": {"table": list(range(16))}}
     if ring is not None:
         d["ring"] = dict(ring)
-    return d
+    return d if slope_ratio is None else with_slope(d, slope_ratio)
 
 
 # ---------------------------------------------------------------- (1) small-signal step response
@@ -85,14 +100,16 @@ def sampled_loop_step(p, kvco, icp, n, step_s, cycles):
     return np.array(out)
 
 
-@pytest.mark.parametrize("ring", [None, RING])
-def test_small_step_against_closed_form_sampled_loop(ring):
+@pytest.mark.parametrize("ring, ratio", [(None, 1.0), (RING, 1.0), (None, 1.2), (RING, 1.2)])
+def test_small_step_against_closed_form_sampled_loop(ring, ratio):
+    """The edge-by-edge loop's small-signal gain is the charge slope: with the slope at 1.2 times
+    the table's current the model follows the closed form at Icp = 1.2 times the table."""
     kv, icp, n = 1.6e9, 200e-6, 8
-    p = param_set(kvco=kv, icp=icp, linear_f=True, ring=ring)
+    p = param_set(kvco=kv, icp=icp, linear_f=True, ring=ring, slope_ratio=ratio)
     step_s = 1e-12
     got = step.step_response(p, 8, 0.35, n_div=n, step_s=step_s, cycles=40, full=True)
     model = got["errors"] - got["e0"]
-    ref = sampled_loop_step(p, kv, icp, n, step_s, 40)
+    ref = sampled_loop_step(p, kv, ratio * icp, n, step_s, 40)
     # tolerance: 0.1 % of the step on every cycle (the model's pulses have their width, the closed
     # form's are impulses at the reference edge; by hand the two differed by 1.7e-5 of a 1 ps step,
     # 1.7e-3 of a 100 ps one)
@@ -127,7 +144,8 @@ def test_reduced_parameter_file_is_accepted_and_checked():
     red = {"fref_hz": FREF, "vdd": VDD, "lf": full["lf"], "pfd": {"reset_s": 30e-12},
            "div": {"delay_s": 50e-12}, "v2i": {"pole_hz": 500e6},
            "vco": {"vctrl_v": v, "f_hz": [[3.5e9 + 1.6e9 * (x - 0.35) + 500e6 * 0 for x in v]]},
-           "pump": {"vout_v": v, "iup_a": [200e-6] * 6, "idn_a": [200e-6] * 6}}
+           "pump": {"vout_v": v, "iup_a": [200e-6] * 6, "idn_a": [200e-6] * 6,
+                    "slope": [{"code": 8, "vout_v": 0.35, "slope_a": 240e-6, "offset_s": 0.0}]}}
     red["vco"]["f_hz"][0] = [4.0e9 + 1.6e9 * (x - 0.35) for x in v]
     e = step.step_response(red, 8, 0.35, n_div=8, step_s=100e-12, cycles=40)
     assert e.shape == (40,) and e[0] == pytest.approx(-100e-12, abs=1e-12)
@@ -327,3 +345,101 @@ def test_ring_response_fit_recovers_known_values():
     pole, zero, rms = ringfit.fit(t_mid, y, P, 709e6)
     assert pole == pytest.approx(233e6, rel=0.01) and zero == pytest.approx(326e6, rel=0.01)
     assert rms < 1e-4
+
+
+# ---------------------------------------------------------------- lock range, charge slope
+def test_lock_range_ends_on_a_synthetic_table():
+    """The ends of band 11's lock range at /8 on the linear table: f(11, v) at the midpoints of the
+    neighbours' counts at vmid, k = N fref / f there, Kvco k times the slope; and the search on the
+    table scaled by k just inside (outside) an end keeps band 11 (leaves it)."""
+    kv = 1.6e9
+    d = param_set(kvco=kv, linear_f=True)
+    p = params.load(d)
+    n, target = 8, 8 * FREF
+    band = loop.search_band(p, n)
+    assert band == 11
+    fm = [3.5e9 * 1.044 ** (b - 8) for b in (10, 11, 12)]           # f at vmid = 0.35 V
+    lo, lock, hi = loop.lock_range(p, band, n)
+    assert [x["end"] for x in (lo, lock, hi)] == ["low", "lock", "high"]
+    for x, mid in ((lo, 0.5 * (fm[0] + fm[1])), (hi, 0.5 * (fm[1] + fm[2]))):
+        assert x["vctrl"] == pytest.approx(0.35 + (mid - fm[1]) / kv, abs=1e-9)
+        assert x["k"] == pytest.approx(target / mid, rel=1e-9)
+        assert x["kvco_hz_per_v"] == pytest.approx(target / mid * kv, rel=1e-6)
+    assert lock["k"] == pytest.approx(1.0) and lock["vctrl"] == pytest.approx(loop.lock_vctrl(p, band, n))
+    for x, inside, outside in ((lo, 1 - 1e-6, 1 + 1e-6), (hi, 1 + 1e-6, 1 - 1e-6)):
+        for scale, kept in ((inside, True), (outside, False)):
+            ds = param_set(kvco=kv, linear_f=True)
+            ds["vco"]["f_hz"] = (np.array(ds["vco"]["f_hz"]) * x["k"] * scale).tolist()
+            ps = params.load(ds)
+            assert (loop.search_band(ps, n) == band) is kept
+            if kept:
+                assert loop.lock_vctrl(ps, band, n) == pytest.approx(x["vctrl"], abs=1e-5)
+
+
+def test_lock_range_of_an_outer_band_ends_at_the_table():
+    """Band 0 has no lower neighbour: its low end is the table's first point."""
+    p = params.load(param_set(kvco=1.6e9, linear_f=True))
+    n = 5                                     # 2.5 GHz: band 0 (2.47 GHz at vmid) is the nearest
+    assert loop.search_band(p, n) == 0
+    lo, _, hi = loop.lock_range(p, 0, n)
+    assert lo["vctrl"] == pytest.approx(0.0) and hi["vctrl"] > 0.35
+
+
+def test_linear_uses_the_charge_slope():
+    """Icp of the small-signal loop is the charge slope at (code, v), linear in v between the
+    code's points, not the table's current; fc and pm follow it."""
+    d = param_set(kvco=1.6e9, linear_f=True)
+    p0 = params.load(d)
+    d["pump"]["slope"] = [{"code": c, "vout_v": v, "slope_a": s, "offset_s": 1e-12}
+                          for c in range(16) for v, s in ((0.2, 220e-6), (0.5, 250e-6))]
+    p = params.load(d)
+    figs = linear.loop_figures(p)
+    for f in figs:
+        want = 220e-6 + 30e-6 * (f["vctrl"] - 0.2) / 0.3
+        assert f["icp_a"] == pytest.approx(want, rel=1e-9)
+        assert f["icp_dc_a"] == pytest.approx(float(p0.icp_dc_a(f["vctrl"], f["code"])), rel=1e-9)
+        fc, pm = linear.fc_pm(want, f["kvco_hz_per_v"], f["mode"], p.r_ohm, p.c1_f, p.c2_f,
+                              1 / FREF, p.div_delay_s, p.v2i_pole_hz)
+        assert f["bw_hz"] == pytest.approx(fc, rel=1e-9) and f["pm_deg"] == pytest.approx(pm, abs=1e-9)
+    rf = linear.range_figures(p)
+    assert len(rf) == 9 and [f["end"] for f in rf[:3]] == ["low", "lock", "high"]
+    at_lock = [f for f in rf if f["end"] == "lock"]
+    assert [f["bw_hz"] for f in at_lock] == pytest.approx([f["bw_hz"] for f in figs], rel=1e-9)
+
+
+@pytest.mark.parametrize("e", [4e-12, 40e-12])
+def test_loop_charge_near_lock_follows_the_slope(e):
+    """A pair held at offset e carries r Icp e within SLOPE_SPAN of lock and the table's Icp beyond
+    it: charge a cycle Icp (e + (r - 1) min(e, SLOPE_SPAN)) (equal UP and DN currents, so the
+    reset adds none)."""
+    r, icp = 1.2, 200e-6
+    p = params.load(param_set(icp=icp, linear_f=True, slope_ratio=r))
+    L = loop.Loop(p, band=8, n_div=8, code=8, v0=0.35, t0=0.0)
+    L.set_hold(e)
+    L.run_until(4.5e-9)
+    q0 = p.c1_f * L.x[1] + p.c2_f * L.x[0]
+    L.run_until(6.5e-9)
+    q1 = p.c1_f * L.x[1] + p.c2_f * L.x[0]
+    want = icp * (e + (r - 1) * min(e, loop.SLOPE_SPAN))
+    assert q1 - q0 == pytest.approx(want, rel=1e-6)
+
+
+def test_file_without_the_charge_slope_is_refused():
+    """The small-signal loop, the edge-by-edge loop and the plant refuse a file with no
+    pump.slope, and linear refuses a kept band's code that has no point."""
+    d = param_set(slope_ratio=None)
+    with pytest.raises(ValueError, match="pump.slope"):
+        linear.loop_figures(d)
+    with pytest.raises(ValueError, match="pump.slope"):
+        linear.range_figures(d)
+    with pytest.raises(ValueError, match="pump.slope"):
+        loop.Loop(d, band=8)
+    with pytest.raises(ValueError, match="pump.slope"):
+        plant.Plant(d)
+    d = with_slope(param_set(slope_ratio=None), 1.1, codes=[0])
+    with pytest.raises(ValueError, match="no point at trim code"):
+        linear.loop_figures(d)
+    d = param_set()
+    d["pump"]["slope"][0].pop("slope_a")
+    with pytest.raises(ValueError, match=r"pump.slope\[0\].slope_a missing"):
+        params.load(d)

@@ -15,7 +15,9 @@ them at a corner; `tests/cases/params_<corner>.json` are the same files written 
   "vco":   {"vctrl_v": [0.0, ..., vdd],            # grid, ascending
             "f_hz": [[...16 rows, one a band, ck frequency at each vctrl...]]},
   "pump":  {"vout_v": [...], "iup_a": [...], "idn_a": [...],   # default code 8, 0 to vdd
-            "icp_code_a": [16 values]},             # UP current at vmid for trim codes 0..15
+            "icp_code_a": [16 values],              # UP current at vmid for trim codes 0..15
+            "slope": [{"code": ..., "vout_v": ..., "slope_a": ..., "offset_s": ..., "icp_dc_a": ...}]},
+                                                    # the charge slope near lock, below
   "lf":    {"r_ohm": ..., "c1_f": ..., "c2_f": ...},             # as simulated at the corner
   "pfd":   {"reset_s": ..., "near_lo_s": ..., "near_hi_s": ...}, # near = 1 when -near_lo <= fb - ref <= near_hi
   "div":   {"delay_s": ...},                        # ck edge to fb edge
@@ -34,6 +36,15 @@ step of vctrl on bias, v2i, ring and ls on transistors, read against an unsteppe
 pole held at the file's v2i.pole_hz (benches/ringstep.py `measure_ring`). The small-signal loop
 (model/linear.py) and the edge-by-edge loop (model/loop.py) both carry it. Absent: the
 oscillator follows the V-to-I pole alone.
+
+`pump.slope`: the pump's small-signal gain, the slope of the net charge a reference cycle against
+the phase offset (A) within +-8 ps of the settled offset `offset_s`, at trim code `code` with the
+filter at `vout_v` (benches/charge_slope.py; benches/params.py measures it at the code of the band
+each mode keeps, at the lock point and at both ends of that band's lock range); `icp_dc_a` is the
+table's (Iup + Idn)/2 there, for reading. Near lock the switch gates' short pulses give more charge
+per picosecond than the DC current, so the small-signal loop (model/linear.py) takes this slope as
+its Icp, and the edge-by-edge loop (model/loop.py) scales the table's current by slope / ((Iup +
+Idn)/2) over the first 8 ps of a pulse's single-sided part. Both refuse a file without it.
 
 ## Plant (what cocotb drives)
 
