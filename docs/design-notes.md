@@ -718,3 +718,47 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **An E-source table bent the pump table's sweep path.** Cause: ngspice smooths a `table` near its
   corners: the path 0.35 V → vdd → 0 V peaked at 0.6825 V, and the two passes differed by 0.39 µA.
   Fix: a B source with an exact piecewise-linear expression; the passes agree within 19 nA (tt).
+- **The small-signal loop ran on the pump table's DC current** (calibrated-loop review, CL-1).
+  Cause: the switch gates' pulses near lock do not reach the rails, so the net charge a reference
+  cycle rises faster with the offset than the DC current says. Fix: benches/charge_slope.py reads
+  the slope of the net charge a cycle against the offset within ±8 ps of the settled offset (bias,
+  pfd, cp and lf on transistors, ideal edges behind 1 kΩ); the parameter bench measures it at each
+  mode's trim code at the lock point and both ends of the kept band's lock range (`pump.slope`);
+  model/linear.py takes it as Icp and model/loop.py scales the table by slope/Icp over the first
+  8 ps of a pulse's single-sided part. Slope over the table's (Iup + Idn)/2 (`signoff sim
+  signoff/petring.toml model`, tt on commit 4cd9c47, ss and ff on the uncommitted tree of branch
+  i13-slope before it, whose parameter files equal value for value those that `make cases`'
+  command wrote on 4cd9c47): tt codes 3 / 5 / 8: 1.27–1.28 / 1.27–1.28 /
+  1.25–1.31; ss codes 4 / 7 / 11: 1.31–1.35 / 1.31–1.34 / 1.31–1.34; ff codes 2 / 4 / 7:
+  1.17–1.20 / 1.18–1.20 / 1.18–1.20.
+- **The charge slope read 3.5 % low at a 20 ps time step.** Cause: the switch gates' edges are
+  resolved only with time points of about 1 ps. At ff code 2, 0.3954 V (benches/charge_slope.py
+  by hand, no windows): 168.5 µA at a 20 ps largest step, 169.0 at 5 ps, 171.9 at 2 ps, 174.0 at
+  1 ps, 174.6 at 0.5 ps; tt code 8, 0.3083 V: 246.7 at 20 ps, 258.3 at 0.5 ps. Fix: the 20 ps step
+  is kept, with a time point every 1 ps from 20 ps before to 120 ps after each reference edge:
+  175.1 µA (ff) and 258.7 µA (tt), at 66 s and 62 s a point against 174 s and 242 s at 0.5–1 ps
+  everywhere (design runs, load about 7 on 8 cores).
+- **Loop bandwidth over the kept band's lock range (CL-1, CL-3) misses at tt and ff, phase margin
+  at ss.** Model bench (`signoff sim signoff/petring.toml model --corner X`, runs above), fc (MHz) /
+  pm (deg) at the low end, the lock point and the high end:
+
+  | corner | ÷6 | ÷7 | ÷8 |
+  |---|---|---|---|
+  | tt | band 5: 21.70/60.6, 21.49/60.8, 18.94/63.0 | band 7: 19.58/62.5, 19.42/62.6, 17.04/64.5 | band 9: 18.86/63.1, 18.57/63.3, 16.50/64.9 |
+  | ss | band 6: 18.47/54.5, 18.11/55.0, 14.63/59.9 | band 8: 17.21/56.3, 15.52/58.7, 13.74/61.1 | band 11: 15.51/58.7, 14.82/59.6, 12.36/62.8 |
+  | ff | band 4: 24.69/62.0, 22.24/63.4, 21.98/63.5 | band 6: 22.67/63.2, 21.01/64.0, 19.94/64.5 | band 8: 21.11/63.9, 20.90/64.0, 18.66/65.0 |
+
+  Cause: the trim table was fitted on the DC current (the slope is 17–35 % above it), and Icp and
+  Kvco fall along a band. Repair computed with the model on these three parameter files (not
+  committed: the logic's table is another part's): the table by band 0, 0, 0, 0, 0, 1, 1, 5, 5, 8,
+  9, 11, 12, 13, 15, 15 (bands 4–8 lowered) puts every point at tt and ss, and ÷7 and ÷8 at ff,
+  inside 10–20 MHz and 55° (ss ÷6 low end 16.39 MHz / 57.5°, ff ÷7 low end 19.38 MHz); the slope
+  at a code not measured is taken at the nearest measured code's slope/Icp. ff ÷6 (band 4) reads
+  22.02 MHz at its low end even at code 0: no table reaches it. It needs a pump gain equal to its
+  DC current (the full-swing switch drive the pump part builds: at slope/Icp 1.0 code 0 would give
+  about 18.4 MHz) or a pump current that follows the ring's control current (CL-3).
+- **The model bench's run time rose from 5–6 min to 15–16 min a corner** (983 / 906 / 951 s at
+  tt / ss / ff in the runs above, load about 7.7 on 8 cores; the charge slope 597 / 571 / 564 s of
+  it, nine runs of 12 reference cycles a corner; 260 s at tt with 20 ps steps and no fine windows).
+  It runs six times in CI (three corners and the trim fault's three). Not yet tried: narrower fine
+  windows, one lead cycle, a point shared by two modes' ranges.
