@@ -762,3 +762,9 @@ them; run folders were local and are not kept. The block files carry the reasons
   it, nine runs of 12 reference cycles a corner; 260 s at tt with 20 ps steps and no fine windows).
   It runs six times in CI (three corners and the trim fault's three). Not yet tried: narrower fine
   windows, one lead cycle, a point shared by two modes' ranges.
+- **The step bench's model ran behind the transistors near lock** (CL-1: 3–5 ps below 40 ps of
+  error). Cause: the table's current. Fix: the step bench's file carries the charge slope at code 8
+  and its lock point (benches/wholeloop.py step_params). `signoff sim signoff/petring.toml step` on
+  commit ffc2c1c: error_pct 2.973 % at tt (slope 258.5 µA against the table's 198.1 µA; 536 s) and
+  1.644 % at ff (240.1 against 199.6 µA; 729 s), against 5.164 and 3.093 % in the README's results
+  of f71e337; ss not run.
