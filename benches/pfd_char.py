@@ -3,8 +3,10 @@
 
 Ideal 500 MHz ref and fb (10 ps edges, 50 % duty); fb is offset from ref by a stepped amount,
 one offset a reference cycle after one aligned cycle (the PFD keeps no state past its reset, and
-the near register, clocked about 130 ps after ref, shows the pair of the same cycle). Each output carries 1.5 fF of
-pump switch gate plus the top-level wire {wire_block}; near carries 2 fF plus the wire.
+the near register, clocked about 130 ps after ref, shows the pair of the same cycle). Each output
+carries the gate it drives in the pump, a 96-fin device of the pump's steering pair (PMOS on up and
+upb, NMOS on dn and dnb) with drain and source on a source at 0.35 V (the lock point's switch
+node), plus the top-level wire {wire_block} x {wire_pump}; near carries 2 fF plus the wire.
 
 Prints, per corner and temperature:
   (a) up/dn width and net (up - dn) against offset (table, and a linearity fit through zero),
@@ -12,8 +14,10 @@ Prints, per corner and temperature:
   (c) near window edges (near_lo_ps, near_hi_ps: offsets at which near flips) and centre,
   (d) up/dn skew at zero offset (skew_ps), up/upb and dn/dnb crossing offsets, ref/fb asymmetry,
   (e) power at 500 MHz with edges aligned (power_uw),
+  (f) the switch-gate levels on the near-lock (zero-offset) pulse: highest and lowest of up, upb,
+      dn, dnb (gate_*_v) and gate_short_mv, the farthest any of them stops from a rail,
   and near with fb missing (stuck low, stuck high) and with fb at another frequency.
-Usage: pfd_char.py [--corner tt|ss|ff|all] [--temp T] [--out DIR]
+Usage: pfd_char.py [--corner tt|ss|ff|all] [--temp T] [--wire-pump F] [--out DIR]
 """
 from __future__ import annotations
 
@@ -29,9 +33,11 @@ import spice  # noqa: E402
 T = 2e-9          # reference period
 EDGE = 10e-12     # ideal edge, 0 to 100 %
 T0 = 2e-9         # first ref edge (rst_n released at 1 ns)
-CLOAD = 1.5e-15   # pump switch gate per output
+SW_FINS = (4, 24)  # nfin, m of each pump steering device (cp: nus, nusd, nds, ndsd)
+SW_NODE = 0.35    # V on the load devices' drain and source: the switch node near the lock point
 NEAR_LOAD = 2e-15 # logic input on near
 DEFAULT_CORNERS = {"tt": 25, "ss": 125, "ff": -40}
+HDR_PARAMS = {}   # header parameters set from the command line (--wire-pump)
 
 
 def pwl_clock(rises, vdd, t_end):
@@ -52,7 +58,7 @@ def deck(corner, temp, ref_rises, fb_pwl, t_end, rstn_at=1e-9, extra="", rstn_pw
     largest time step."""
     vdd = spice.vdd(corner)
     if hdr is None:
-        hdr = spice.header(corner, temp=temp)
+        hdr = spice.header(corner, temp=temp, **HDR_PARAMS)
     if cells is None:
         cells = spice.cells(["pfd"])
     if rstn_pwl is None:
@@ -65,15 +71,16 @@ vref ref 0 pwl({pwl_clock(ref_rises, vdd, t_end)})
 vfb fb 0 pwl({fb_pwl})
 vrst rst_n 0 pwl({rstn_pwl})
 xp ref fb rst_n up upb dn dnb near vdd 0 pfd
-cup up 0 {CLOAD}
-cupb upb 0 {CLOAD}
-cdn dn 0 {CLOAD}
-cdnb dnb 0 {CLOAD}
+vsw lsw 0 {SW_NODE}
+nlup lsw up lsw vdd pmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
+nlupb lsw upb lsw vdd pmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
+nldn lsw dn lsw 0 nmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
+nldnb lsw dnb lsw 0 nmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
 cnear near 0 {NEAR_LOAD}
-cwup up 0 {{wire_block}}
-cwupb upb 0 {{wire_block}}
-cwdn dn 0 {{wire_block}}
-cwdnb dnb 0 {{wire_block}}
+cwup up 0 {{wire_block*wire_pump}}
+cwupb upb 0 {{wire_block*wire_pump}}
+cwdn dn 0 {{wire_block*wire_pump}}
+cwdnb dnb 0 {{wire_block*wire_pump}}
 cwnear near 0 {{wire_block}}
 cwref ref 0 {{wire_block}}
 cwfb fb 0 {{wire_block}}
@@ -140,10 +147,12 @@ def sweep(corner, temp, offsets, workdir, name, hdr=None, cells=None, tmax=1e-12
         ubf = first_in(crossings(t, w["upb"], h, False), lo, hi)
         dbf = first_in(crossings(t, w["dnb"], h, False), lo, hi)
         near = float(np.interp(tr + 0.9 * T, t, w["near"])) > h
+        win = (t >= lo) & (t <= hi)
+        ext = {k: (float(w[k][win].min()), float(w[k][win].max())) for k in ("up", "upb", "dn", "dnb")}
         rows.append(dict(off=off, ur=ur, uf=uf, dr=dr, df=df, ubf=ubf, dbf=dbf, near=near,
                          up=(uf - ur) if ur is not None and uf is not None else np.nan,
                          dn=(df - dr) if dr is not None and df is not None else np.nan,
-                         tref=tr))
+                         tref=tr, ext=ext))
     return rows, (t, w), log
 
 
@@ -262,6 +271,15 @@ def characterise(corner, temp, out):
     figs["delay_ref_up_ps"] = (z["ur"] - z["tref"] - EDGE / 2) * 1e12
     # ref/fb input asymmetry: the offset at which net = 0, from the +-10 ps points
     figs["asym_ps"] = -cs / gs * 1e12
+    # (f) switch-gate levels on the zero-offset pulse, against the rails
+    vdd = spice.vdd(corner)
+    short = 0.0
+    for k in ("up", "upb", "dn", "dnb"):
+        lo_v, hi_v = z["ext"][k]
+        figs[f"gate_{k}_min_v"] = lo_v
+        figs[f"gate_{k}_max_v"] = hi_v
+        short = max(short, lo_v, vdd - hi_v)
+    figs["gate_short_mv"] = short * 1e3
     # (c) near window: fine sweep around both edges, 2 ps steps (edge to +-1 ps)
     e_hi, e_lo = edge(rows, +1), edge(rows, -1)
     fine = []
@@ -299,7 +317,10 @@ def main():
     ap.add_argument("--corner", default="all")
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--out", default="/tmp/runs/pfd/char")
+    ap.add_argument("--wire-pump", type=float, default=None, help="the pump's wire factor (1 drawn, 2 doubled)")
     a = ap.parse_args()
+    if a.wire_pump is not None:
+        HDR_PARAMS["wire_pump"] = a.wire_pump
     cs = DEFAULT_CORNERS if a.corner == "all" else {a.corner: DEFAULT_CORNERS[a.corner]}
     for c, tdef in cs.items():
         temp = tdef if a.temp is None else a.temp

@@ -407,17 +407,26 @@ def nominal_nodeset(header: str, cells: str, vdd: float, work: Path) -> str:
     """The unseeded operating point at the sweep's first point, as .nodeset lines for the seeds.
 
     Without it every seed's operating point took about 4,000 Newton iterations (gmin stepping).
-    Only circuit nodes are set; the devices' internal nodes follow.
+    The point is reached as the table's sweep reaches it, by a DC sweep from MID down to LO (a
+    plain operating point at LO failed at ss -40 C: gmin and source stepping both failed, "trouble
+    with node iref1"); the sweep's last point is read. Only circuit nodes are set; the devices'
+    internal nodes follow.
     """
     d = work / "nominal"
-    spice.run(seed_deck(header, cells, vdd, analysis="op\nset filetype=ascii\nwrite op.raw\n"),
-              d, "nominal", timeout=TIMEOUT)
+    an = f"dc vsw {MID:.4f} {LO:.4f} {-SEED_STEP:g}\nset filetype=ascii\nwrite op.raw\n"
+    spice.run(seed_deck(header, cells, vdd, analysis=an), d, "nominal", timeout=TIMEOUT)
     lines = (d / "op.raw").read_text().splitlines()
     nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    if npts != round((MID - LO) / SEED_STEP) + 1:
+        raise RuntimeError(f"nominal operating point: the sweep {MID} -> {LO} V gave {npts} points")
     iv = lines.index("Variables:")
     names = [l.split()[1] for l in lines[iv + 1:iv + 1 + nv]]
     ival = lines.index("Values:")
-    vals = [float(l.split()[-1]) for l in lines[ival + 1:ival + 1 + nv]]
+    last = lines[ival + 1 + (npts - 1) * nv:ival + 1 + npts * nv]
+    vals = [float(l.split()[-1]) for l in last]
+    if abs(vals[names.index("v(sw)")] - LO) > 1e-6:
+        raise RuntimeError("nominal operating point: the sweep's last point is not at LO")
     sets = [f"{n}={v:.6g}" for n, v in zip(names, vals)
             if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")]
     if len(sets) < 50:

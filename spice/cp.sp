@@ -6,17 +6,23 @@
 * ncp. UP sources are copies of that stack 10/3 as wide: Icp = (10/3) I_ncp = 200 uA at code 8.
 * The replica (UP copy -> always-on switches -> x -> always-on switches -> DN copy) carries Icp all
 * the time; the amplifier moves the DN gate line ng until x = out, so Idn = Iup at every out.
-* Matching (DR-9): each UP and DN source is a stack of 24 series l=20n slvt devices, 480 fins wide
-* = 11,520 fins of gate. The first cut (12 x 240, 2,880 fins) gave sigma about 1.1 % over seeds 1-30
-* (worst 2.42 %); at the same W/L (same headroom and gm/Id) twice the length and twice the width
-* halve each stack's threshold spread under the mismatch rule (20 mV / sqrt(fins) per device).
+* Matching (DR-9): each UP source is a stack of 12 series l=20n slvt devices, 960 fins wide, and
+* each DN sink a stack of 24 series devices, 480 fins wide: 11,520 fins of gate each. The first cut
+* (12 x 240, 2,880 fins) gave sigma about 1.1 % over seeds 1-30 (worst 2.42 %); four times the gate
+* area halves each stack's threshold spread under the mismatch rule (20 mV / sqrt(fins) per device).
+* Headroom (CL-3): the UP stacks were 24 x 480 (W/L 20) until the review of the calibrated loop; at
+* ss 125 C they left saturation along the band (Iup 183 uA at out 0.25 V, 155 uA at 0.40 V, 137 uA
+* at 0.45 V). The same gate area as 12 x 960 (W/L 80), with the switches doubled to 96 fins and
+* the switches and enables in slvt, reads 201.3, 197.6 and 191.7 uA there (-1.8 % at 0.40 V, -4.8 %
+* at 0.45 V; design notes, cp). Shorter stacks (4 or 6 series) were flatter still, but the pump
+* bench's operating point failed at ss -40 C.
 * Amplifier: two stages. PMOS-input pair (lvt, weak inversion, 1600 fins of gate each) on an NMOS
 * slvt stacked mirror, then an NMOS common-source stack against a PMOS source, driving ng directly;
 * Miller rz-cc from ng to o1. Loop: x integrates on cx (second integrator); rz gives the zero.
 * Loop stability (FC-3): the loop x -> amplifier -> ng -> DN sinks -> x is two integrators (stage 1
 * on cc, x on cx) and a zero, 1/((rz - 1/gm2) cc). Its poles above crossover are ng (the two DN
 * gate loads, about 1.2 pF, against the stage 2 output, about gm2) and the distributed RC of the
-* 24-device stacks, both near 150-300 MHz at tt. Crossover is set well under them and the zero well
+* 24-device DN stacks, both near 150-300 MHz at tt. Crossover is set well under them and the zero well
 * under crossover, with room for the loop gain to halve: both pulses low (rest) the main DN sink
 * pulls on x too, both high only the replica does, so crossover moves by 2:1 between the states and
 * by about 2:1 more over corners and temperature. Run: benches/pump_loop.py (row pump_loop_pm).
@@ -39,78 +45,42 @@
 .subckt cp up upb dn dnb ncp pre pump_en vmid out vdd vss
 
 * ---- PMOS current sources: diode stack at ncp, UP main, UP replica ----
-npd1 pd1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=36           $ diode stack: 144 fins wide x 24 series = 3/10 of an UP source (same W/L 6 as before); bias sinks I_ncp here
-npd2 pd2 ncp pd1 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd3 pd3 ncp pd2 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd4 pd4 ncp pd3 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd5 pd5 ncp pd4 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd6 pd6 ncp pd5 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd7 pd7 ncp pd6 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd8 pd8 ncp pd7 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd9 pd9 ncp pd8 vdd pmos_slvt l=20n nfin=4 m=36           $ as npd1
-npd10 pd10 ncp pd9 vdd pmos_slvt l=20n nfin=4 m=36         $ as npd1
-npd11 pd11 ncp pd10 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd12 pd12 ncp pd11 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd13 pd13 ncp pd12 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd14 pd14 ncp pd13 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd15 pd15 ncp pd14 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd16 pd16 ncp pd15 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd17 pd17 ncp pd16 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd18 pd18 ncp pd17 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd19 pd19 ncp pd18 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd20 pd20 ncp pd19 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd21 pd21 ncp pd20 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd22 pd22 ncp pd21 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd23 pd23 ncp pd22 vdd pmos_slvt l=20n nfin=4 m=36        $ as npd1
-npd24 ncp ncp pd23 vdd pmos_slvt l=20n nfin=4 m=36         $ as npd1
-npu1 pu1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=120          $ UP source: 480 fins x 24 series = 11,520 fins of gate; W/L 20 as the 12 x 240 first cut (same headroom), sigma of the stack half of it
-npu2 pu2 ncp pu1 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu3 pu3 ncp pu2 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu4 pu4 ncp pu3 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu5 pu5 ncp pu4 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu6 pu6 ncp pu5 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu7 pu7 ncp pu6 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu8 pu8 ncp pu7 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu9 pu9 ncp pu8 vdd pmos_slvt l=20n nfin=4 m=120          $ as npu1
-npu10 pu10 ncp pu9 vdd pmos_slvt l=20n nfin=4 m=120        $ as npu1
-npu11 pu11 ncp pu10 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu12 pu12 ncp pu11 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu13 pu13 ncp pu12 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu14 pu14 ncp pu13 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu15 pu15 ncp pu14 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu16 pu16 ncp pu15 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu17 pu17 ncp pu16 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu18 pu18 ncp pu17 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu19 pu19 ncp pu18 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu20 pu20 ncp pu19 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu21 pu21 ncp pu20 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu22 pu22 ncp pu21 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu23 pu23 ncp pu22 vdd pmos_slvt l=20n nfin=4 m=120       $ as npu1
-npu24 ua ncp pu23 vdd pmos_slvt l=20n nfin=4 m=120         $ as npu1
-npr1 pr1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=120          $ UP replica source: identical to the UP source
-npr2 pr2 ncp pr1 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr3 pr3 ncp pr2 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr4 pr4 ncp pr3 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr5 pr5 ncp pr4 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr6 pr6 ncp pr5 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr7 pr7 ncp pr6 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr8 pr8 ncp pr7 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr9 pr9 ncp pr8 vdd pmos_slvt l=20n nfin=4 m=120          $ as npr1
-npr10 pr10 ncp pr9 vdd pmos_slvt l=20n nfin=4 m=120        $ as npr1
-npr11 pr11 ncp pr10 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr12 pr12 ncp pr11 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr13 pr13 ncp pr12 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr14 pr14 ncp pr13 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr15 pr15 ncp pr14 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr16 pr16 ncp pr15 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr17 pr17 ncp pr16 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr18 pr18 ncp pr17 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr19 pr19 ncp pr18 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr20 pr20 ncp pr19 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr21 pr21 ncp pr20 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr22 pr22 ncp pr21 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr23 pr23 ncp pr22 vdd pmos_slvt l=20n nfin=4 m=120       $ as npr1
-npr24 ra ncp pr23 vdd pmos_slvt l=20n nfin=4 m=120         $ as npr1
+npd1 pd1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=72           $ diode stack: 288 fins wide x 12 series = 3/10 of an UP source (W/L 24), the UP stack's length; bias sinks I_ncp here
+npd2 pd2 ncp pd1 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd3 pd3 ncp pd2 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd4 pd4 ncp pd3 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd5 pd5 ncp pd4 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd6 pd6 ncp pd5 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd7 pd7 ncp pd6 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd8 pd8 ncp pd7 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd9 pd9 ncp pd8 vdd pmos_slvt l=20n nfin=4 m=72           $ as npd1
+npd10 pd10 ncp pd9 vdd pmos_slvt l=20n nfin=4 m=72         $ as npd1
+npd11 pd11 ncp pd10 vdd pmos_slvt l=20n nfin=4 m=72        $ as npd1
+npd12 ncp ncp pd11 vdd pmos_slvt l=20n nfin=4 m=72        $ as npd1
+npu1 pu1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=240          $ UP source: 960 fins x 12 series = 11,520 fins of gate (as the 24 x 480 before: the same threshold spread); W/L 80 for headroom (CL-3): flat within 1.8 % to out 0.40 V at ss 125 C
+npu2 pu2 ncp pu1 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu3 pu3 ncp pu2 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu4 pu4 ncp pu3 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu5 pu5 ncp pu4 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu6 pu6 ncp pu5 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu7 pu7 ncp pu6 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu8 pu8 ncp pu7 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu9 pu9 ncp pu8 vdd pmos_slvt l=20n nfin=4 m=240          $ as npu1
+npu10 pu10 ncp pu9 vdd pmos_slvt l=20n nfin=4 m=240        $ as npu1
+npu11 pu11 ncp pu10 vdd pmos_slvt l=20n nfin=4 m=240       $ as npu1
+npu12 ua ncp pu11 vdd pmos_slvt l=20n nfin=4 m=240       $ as npu1
+npr1 pr1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=240          $ UP replica source: identical to the UP source
+npr2 pr2 ncp pr1 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr3 pr3 ncp pr2 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr4 pr4 ncp pr3 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr5 pr5 ncp pr4 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr6 pr6 ncp pr5 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr7 pr7 ncp pr6 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr8 pr8 ncp pr7 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr9 pr9 ncp pr8 vdd pmos_slvt l=20n nfin=4 m=240          $ as npr1
+npr10 pr10 ncp pr9 vdd pmos_slvt l=20n nfin=4 m=240        $ as npr1
+npr11 pr11 ncp pr10 vdd pmos_slvt l=20n nfin=4 m=240       $ as npr1
+npr12 ra ncp pr11 vdd pmos_slvt l=20n nfin=4 m=240       $ as npr1
 * ---- NMOS current sinks: DN main, DN replica; gate line ng from the amplifier; 1/8 of each on nf ----
 ndn1 dn1 ng vss vss nmos_slvt l=20n nfin=4 m=105           $ DN sink, amplifier part: 420 fins x 24 series; with its floor part (ndf) 480 fins = 11,520 fins of gate a sink, W/L as the first cut
 ndn2 dn2 ng dn1 vss nmos_slvt l=20n nfin=4 m=105           $ as ndn1
@@ -210,10 +180,10 @@ ndq21 dq21 nf dq20 vss nmos_slvt l=20n nfin=4 m=15         $ as ndq1
 ndq22 dq22 nf dq21 vss nmos_slvt l=20n nfin=4 m=15         $ as ndq1
 ndq23 dq23 nf dq22 vss nmos_slvt l=20n nfin=4 m=15         $ as ndq1
 ndq24 rb nf dq23 vss nmos_slvt l=20n nfin=4 m=15           $ as ndq1
-nfp1 fp1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=1            $ floor reference: 4 fins x 4 series from ncp, the UP density: 10 uA
-nfp2 fp2 ncp fp1 vdd pmos_slvt l=20n nfin=4 m=1            $ as nfp1
-nfp3 fp3 ncp fp2 vdd pmos_slvt l=20n nfin=4 m=1            $ as nfp1
-nfp4 nf ncp fp3 vdd pmos_slvt l=20n nfin=4 m=1             $ as nfp1
+nfp1 fp1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=4            $ floor reference: 16 fins x 4 series from ncp, the UP density (W/L 4 a 10 uA): 10 uA
+nfp2 fp2 ncp fp1 vdd pmos_slvt l=20n nfin=4 m=4            $ as nfp1
+nfp3 fp3 ncp fp2 vdd pmos_slvt l=20n nfin=4 m=4            $ as nfp1
+nfp4 nf ncp fp3 vdd pmos_slvt l=20n nfin=4 m=4             $ as nfp1
 nfd1 fd1 nf vss vss nmos_slvt l=20n nfin=4 m=6             $ floor diode: 24 fins x 24 series at the DN density, so ndf and ndq carry 60/24 x 10 uA = Icp/8
 nfd2 fd2 nf fd1 vss nmos_slvt l=20n nfin=4 m=6             $ as nfd1
 nfd3 fd3 nf fd2 vss nmos_slvt l=20n nfin=4 m=6             $ as nfd1
@@ -240,14 +210,14 @@ nfd23 fd23 nf fd22 vss nmos_slvt l=20n nfin=4 m=6          $ as nfd1
 nfd24 nf nf fd23 vss nmos_slvt l=20n nfin=4 m=6            $ as nfd1
 
 * ---- enable and switch devices: main path and its always-on replica ----
-nue ua2 enb ua vdd pmos_lvt l=20n nfin=4 m=24     $ UP enable, static gate: 96 fins keeps its drop near 15 mV
-nus out upb ua2 vdd pmos_lvt l=20n nfin=4 m=12    $ UP switch: 48 fins, about 30 mV drop at 200 uA; lvt: leak low when off
-nde db2 en db vss nmos_lvt l=20n nfin=4 m=24      $ DN enable, static gate, as nue
-nds out dn db2 vss nmos_lvt l=20n nfin=4 m=12     $ DN switch, as nus
-nrue ra2 vss ra vdd pmos_lvt l=20n nfin=4 m=24    $ replica of nue, always on
-nrus x vss ra2 vdd pmos_lvt l=20n nfin=4 m=12     $ replica of nus, always on
-nrde rb2 vdd rb vss nmos_lvt l=20n nfin=4 m=24    $ replica of nde, always on
-nrds x vdd rb2 vss nmos_lvt l=20n nfin=4 m=12     $ replica of nds, always on
+nue ua2 enb ua vdd pmos_slvt l=20n nfin=4 m=48     $ UP enable, static gate: 192 fins slvt (was 96 lvt), half the drop, for the UP source's headroom (CL-3)
+nus out upb ua2 vdd pmos_slvt l=20n nfin=4 m=24    $ UP switch: 96 fins slvt (was 48 lvt) for headroom (CL-3); off, its gate sits past its source and the steering holds its Vds to one switch drop, so slvt leaks little
+nde db2 en db vss nmos_slvt l=20n nfin=4 m=48      $ DN enable, static gate, as nue (192 fins slvt)
+nds out dn db2 vss nmos_slvt l=20n nfin=4 m=24     $ DN switch, as nus (96 fins slvt)
+nrue ra2 vss ra vdd pmos_slvt l=20n nfin=4 m=48    $ replica of nue, always on
+nrus x vss ra2 vdd pmos_slvt l=20n nfin=4 m=24     $ replica of nus, always on
+nrde rb2 vdd rb vss nmos_slvt l=20n nfin=4 m=48    $ replica of nde, always on
+nrds x vdd rb2 vss nmos_slvt l=20n nfin=4 m=24     $ replica of nds, always on
 
 * ---- discharge (steering) devices: each source is always on, steered to out or to x ----
 * While a pulse is low its source's current flows into x, which the amplifier holds at out, through
@@ -256,8 +226,8 @@ nrds x vdd rb2 vss nmos_lvt l=20n nfin=4 m=12     $ replica of nds, always on
 * the pulse begins. (A link between the two switch nodes, open whenever either pulse was high, left
 * the idle branch's node floating during a one-sided pulse: its source discharged it and out paid the
 * charge back, so UP and DN charge nearly cancelled; see the design notes.)
-nusd ua2 up x vdd pmos_lvt l=20n nfin=4 m=12       $ UP dump: the complement of nus (gate up, on while up = 0), same 48 fins, same drop
-ndsd db2 dnb x vss nmos_lvt l=20n nfin=4 m=12      $ DN dump: the complement of nds (gate dnb, on while dn = 0), same 48 fins
+nusd ua2 up x vdd pmos_slvt l=20n nfin=4 m=24       $ UP dump: the complement of nus (gate up, on while up = 0), same 96 fins, same drop
+ndsd db2 dnb x vss nmos_slvt l=20n nfin=4 m=24      $ DN dump: the complement of nds (gate dnb, on while dn = 0), same 96 fins
 ca ua2 vdd {2f*cap_scale}                          $ absorbs the upb edge coupled through nus
 cb db2 vss {2f*cap_scale}                          $ absorbs the dn edge coupled through nds
 
@@ -283,7 +253,7 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * source from ncp, driving ng directly. The second stage's gain keeps o1 within a few mV of o1d over
 * the whole out range, so stage 1 stays saturated and the offset small (the one-stage amplifier with
 * a follower ran short at 125 C, see the design notes). x up -> o1 down -> ng up -> more DN replica.
-* Sources copy the UP density from ncp: 4 series devices, 4 fins wide per 10 uA.
+* Sources copy the UP density from ncp: 4 series devices, 16 fins wide per 10 uA.
 * FC-3 sizes: stage 1 at 5 uA (half the first cut) halves gm1 and so the crossover; stage 2 at
 * 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the crossovers.
 * Simulated (benches/pump_loop.py): 8 deg at rest at tt before; 62-130 deg after over every
@@ -291,10 +261,10 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * Offset (DR-9): near out = 0.5 V at ss 125 C the UP source is close to its headroom and each mV
 * of x - out moves Iup - Idn by about 0.45 % (seeds 1-30 applied one device group at a time,
 * design runs): the first mirror (100 fins x 8 series) gave 1.0 mV rms of offset, the pair 0.76.
-nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=2 m=1   $ tail source: 2 fins x 4 series, 5 uA: gm1 sets crossover (about gm1 (rz - 1/gm2) gm_dn / cx)
-nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
-nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=2 m=1              $ as nat1
-nat4 tl ncp at3 vdd pmos_slvt l=20n nfin=2 m=1               $ as nat1
+nat1 at1 ncp vdd vdd pmos_slvt l=20n nfin=2 m=4   $ tail source: 8 fins x 4 series (the UP density), 5 uA: gm1 sets crossover (about gm1 (rz - 1/gm2) gm_dn / cx)
+nat2 at2 ncp at1 vdd pmos_slvt l=20n nfin=2 m=4              $ as nat1
+nat3 at3 ncp at2 vdd pmos_slvt l=20n nfin=2 m=4              $ as nat1
+nat4 tl ncp at3 vdd pmos_slvt l=20n nfin=2 m=4               $ as nat1
 na1a s1 x tl vdd pmos_lvt l=20n nfin=4 m=200     $ input (x): 800 fins x 2 series = 1600 fins of gate, weak inversion (offset sigma about 0.7 mV); lvt keeps the tail node high enough at low out
 na1b o1 x s1 vdd pmos_lvt l=20n nfin=4 m=200                 $ as na1a
 na2a s2 out tl vdd pmos_lvt l=20n nfin=4 m=200   $ input (out): as na1a
@@ -327,10 +297,10 @@ ncs1 cs1 o1 vss vss nmos_slvt l=20n nfin=4 m=200  $ stage 2 common source: 800 f
 ncs2 cs2 o1 cs1 vss nmos_slvt l=20n nfin=4 m=200             $ as ncs1
 ncs3 cs3 o1 cs2 vss nmos_slvt l=20n nfin=4 m=200             $ as ncs1
 ncs4 ng o1 cs3 vss nmos_slvt l=20n nfin=4 m=200              $ as ncs1
-nfs1 fs1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=4   $ stage 2 source: 16 fins x 4 series, 40 uA: gm2 (about 1.2 mS, computed) against about 1.2 pF of DN gates on ng puts that pole near 150 MHz at tt (computed)
-nfs2 fs2 ncp fs1 vdd pmos_slvt l=20n nfin=4 m=4              $ as nfs1
-nfs3 fs3 ncp fs2 vdd pmos_slvt l=20n nfin=4 m=4              $ as nfs1
-nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=4               $ as nfs1
+nfs1 fs1 ncp vdd vdd pmos_slvt l=20n nfin=4 m=16   $ stage 2 source: 64 fins x 4 series (the UP density), 40 uA: gm2 (about 1.2 mS, computed) against about 1.2 pF of DN gates on ng puts that pole near 150 MHz at tt (computed)
+nfs2 fs2 ncp fs1 vdd pmos_slvt l=20n nfin=4 m=16              $ as nfs1
+nfs3 fs3 ncp fs2 vdd pmos_slvt l=20n nfin=4 m=16              $ as nfs1
+nfs4 ng ncp fs3 vdd pmos_slvt l=20n nfin=4 m=16               $ as nfs1
 rb1 o1 vss {1meg*res_scale}                       $ bleed: 0.1-0.2 uA (4-8 % of a side's 2.5 uA; 3 MOhm stalled the sweep at ff -40 C); defines x when out is above the pair's range (FC-8)
 rb2 o1d vss {1meg*res_scale}                      $ the same bleed on the diode side: with o1 = o1d the two cancel, so no offset
 rz o1 oz {4k*res_scale}                           $ Miller zero resistor: 4k against 1/gm2 of about 0.9k (0.7-1.1k over temperature, computed): a left-half-plane zero; sets crossover with gm1, cx
@@ -350,18 +320,6 @@ cw_pd8 pd8 vss {wire_local*wire_pump}
 cw_pd9 pd9 vss {wire_local*wire_pump}
 cw_pd10 pd10 vss {wire_local*wire_pump}
 cw_pd11 pd11 vss {wire_local*wire_pump}
-cw_pd12 pd12 vss {wire_local*wire_pump}
-cw_pd13 pd13 vss {wire_local*wire_pump}
-cw_pd14 pd14 vss {wire_local*wire_pump}
-cw_pd15 pd15 vss {wire_local*wire_pump}
-cw_pd16 pd16 vss {wire_local*wire_pump}
-cw_pd17 pd17 vss {wire_local*wire_pump}
-cw_pd18 pd18 vss {wire_local*wire_pump}
-cw_pd19 pd19 vss {wire_local*wire_pump}
-cw_pd20 pd20 vss {wire_local*wire_pump}
-cw_pd21 pd21 vss {wire_local*wire_pump}
-cw_pd22 pd22 vss {wire_local*wire_pump}
-cw_pd23 pd23 vss {wire_local*wire_pump}
 cw_pu1 pu1 vss {wire_local*wire_pump}
 cw_pu2 pu2 vss {wire_local*wire_pump}
 cw_pu3 pu3 vss {wire_local*wire_pump}
@@ -373,18 +331,6 @@ cw_pu8 pu8 vss {wire_local*wire_pump}
 cw_pu9 pu9 vss {wire_local*wire_pump}
 cw_pu10 pu10 vss {wire_local*wire_pump}
 cw_pu11 pu11 vss {wire_local*wire_pump}
-cw_pu12 pu12 vss {wire_local*wire_pump}
-cw_pu13 pu13 vss {wire_local*wire_pump}
-cw_pu14 pu14 vss {wire_local*wire_pump}
-cw_pu15 pu15 vss {wire_local*wire_pump}
-cw_pu16 pu16 vss {wire_local*wire_pump}
-cw_pu17 pu17 vss {wire_local*wire_pump}
-cw_pu18 pu18 vss {wire_local*wire_pump}
-cw_pu19 pu19 vss {wire_local*wire_pump}
-cw_pu20 pu20 vss {wire_local*wire_pump}
-cw_pu21 pu21 vss {wire_local*wire_pump}
-cw_pu22 pu22 vss {wire_local*wire_pump}
-cw_pu23 pu23 vss {wire_local*wire_pump}
 cw_pr1 pr1 vss {wire_local*wire_pump}
 cw_pr2 pr2 vss {wire_local*wire_pump}
 cw_pr3 pr3 vss {wire_local*wire_pump}
@@ -396,18 +342,6 @@ cw_pr8 pr8 vss {wire_local*wire_pump}
 cw_pr9 pr9 vss {wire_local*wire_pump}
 cw_pr10 pr10 vss {wire_local*wire_pump}
 cw_pr11 pr11 vss {wire_local*wire_pump}
-cw_pr12 pr12 vss {wire_local*wire_pump}
-cw_pr13 pr13 vss {wire_local*wire_pump}
-cw_pr14 pr14 vss {wire_local*wire_pump}
-cw_pr15 pr15 vss {wire_local*wire_pump}
-cw_pr16 pr16 vss {wire_local*wire_pump}
-cw_pr17 pr17 vss {wire_local*wire_pump}
-cw_pr18 pr18 vss {wire_local*wire_pump}
-cw_pr19 pr19 vss {wire_local*wire_pump}
-cw_pr20 pr20 vss {wire_local*wire_pump}
-cw_pr21 pr21 vss {wire_local*wire_pump}
-cw_pr22 pr22 vss {wire_local*wire_pump}
-cw_pr23 pr23 vss {wire_local*wire_pump}
 cw_dn1 dn1 vss {wire_local*wire_pump}
 cw_dn2 dn2 vss {wire_local*wire_pump}
 cw_dn3 dn3 vss {wire_local*wire_pump}

@@ -7,16 +7,17 @@
 * loads, so up/dn skew and ref/fb asymmetry are zero by construction.
 * Reset: rst = (up AND dn) OR (not rst_n). Its loop (a1, NAND, NAND, n1, x)
 * sets the coincident UP/DN pulse, 20-60 ps at every corner (no dead zone).
-* Complements: up = inv(TG(x)), upb = inv(inv(x)); the always-on transmission gate matches one
-* inverter so that up and upb cross together.
+* Complements: up = inv(TG(x)), upb = inv(inv(x)), each then through the same two-stage output
+* driver; the always-on transmission gate matches one inverter so that up and upb cross together.
 * near (DR-4): flip-flop A, clocked by ref delayed by Tc, samples the internal up: still high
 * means fb came later than (Tc - reset loop - setup), i.e. later than +tau_w ("late"). Flip-flop B,
 * the same circuit clocked by fb delayed by the same Tc, samples the internal dn ("early").
 * A third flip-flop, clocked by ref delayed by a further ~55 ps, registers NOR(late, early) into
 * near, so near holds for a whole reference cycle. Missing fb leaves up high: late = 1, near = 0.
 * rst_n = 0 clears near asynchronously and holds up = dn = 0.
-* Levels: all ports full-swing CMOS. Outputs designed for 1.5 fF (the pump's switch gates) plus
-* the top-level wire; near drives the logic (a few fF).
+* Levels: all ports full-swing CMOS. up, upb, dn, dnb each drive one 96-fin gate of the pump's
+* steering pair plus the top-level wire (1 fF, 2 fF doubled): the tapered drivers bring a near-lock
+* pulse to both rails (benches/pfd_char.py, gate_short_mv). near drives the logic (a few fF).
 .subckt pfd ref fb rst_n up upb dn dnb near vdd vss
 
 * ---------------- ref half (UP) ----------------
@@ -29,13 +30,28 @@ nmn4u sxu  n1u  vss vss nmos_lvt l=20n nfin=3   $ enabled while n1 is high (arme
 * path to upb: x -> a1 -> a2
 nmpa1u ua  xu   vdd vdd pmos_lvt l=20n nfin=3   $ a1: internal up, drives a2, the reset NAND and flip-flop A input; 3 fins p so upb falls as up rises
 nmna1u ua  xu   vss vss nmos_lvt l=20n nfin=3   $ a1 pull-down: 3 fins so upb rises as up falls (measured, tt)
-nmpa2u upb ua   vdd vdd pmos_lvt l=20n nfin=3   $ a2: upb into 1.5 fF of pump switch gate plus wire
-nmna2u upb ua   vss vss nmos_lvt l=20n nfin=3   $ a2 pull-down: 3 fins so upb falls as up rises (measured, tt)
+nmpa2u ub1 ua   vdd vdd pmos_lvt l=20n nfin=3   $ a2: into the output driver (c, d below)
+nmna2u ub1 ua   vss vss nmos_lvt l=20n nfin=3   $ a2 pull-down: 3 fins, as b1's output load is the same c stage
 * path to up: x -> always-on transmission gate -> b1 (matches a1 so that up and upb cross together)
 nmtnu tu   vdd  xu  vss nmos_lvt l=20n nfin=1   $ TG n side, gate tied high: a one-stage delay without inversion
 nmtpu tu   vss  xu  vdd pmos_lvt l=20n nfin=1   $ TG p side, gate tied low
-nmpb1u up  tu   vdd vdd pmos_lvt l=20n nfin=3   $ b1: up into 1.5 fF plus wire, same drive as a2
-nmnb1u up  tu   vss vss nmos_lvt l=20n nfin=2   $ b1 pull-down
+nmpb1u u1  tu   vdd vdd pmos_lvt l=20n nfin=3   $ b1: into the output driver, same drive and load as a2
+nmnb1u u1  tu   vss vss nmos_lvt l=20n nfin=2   $ b1 pull-down
+* output drivers (CL-1, CL-6): up and upb drive the gates of the pump's steering pair (96 fins each)
+* plus the top-level wire, so a taper of two stages after a2 / b1 brings a 20-60 ps pulse to the
+* rails, the pair's crossing takes a few ps, and the charge of a pulse grows as its width. The last
+* stage is 20 fins each way in all four outputs, so rise and fall match and the wire load moves up
+* and dn alike. (A last stage skewed for make-before-break, 16 fins one way and 10 the other, on
+* the 48-fin switches, gave the same charge slope within 1.3 % at ss but up and dn pulses of
+* unequal width at half-rail; see the design notes.)
+nmpxbu ub2 ub1  vdd vdd pmos_lvt l=20n nfin=6   $ c: pre-driver, 6 fins against a2's 3 (fan-out about 3.3 into d)
+nmnxbu ub2 ub1  vss vss nmos_lvt l=20n nfin=6   $ c pull-down
+nmpybu upb ub2  vdd vdd pmos_lvt l=20n nfin=20  $ d: upb into 96 fins of UP switch gate plus wire, fan-out about 2.5-3
+nmnybu upb ub2  vss vss nmos_lvt l=20n nfin=20  $ d pull-down, as strong as the pull-up (equal rise and fall)
+nmpxu  u2  u1   vdd vdd pmos_lvt l=20n nfin=6   $ c on the up side: as mpxbu (same load on a2 and b1, so up and upb still cross together)
+nmnxu  u2  u1   vss vss nmos_lvt l=20n nfin=6   $ c pull-down
+nmpyu  up  u2   vdd vdd pmos_lvt l=20n nfin=20  $ d on the up side: as mpybu; up drives the UP dump's gate (96 fins)
+nmnyu  up  u2   vss vss nmos_lvt l=20n nfin=20  $ d pull-down
 
 * ---------------- fb half (DN): identical to the ref half ----------------
 nmp1d pd   fb   vdd vdd pmos_lvt l=20n nfin=2   $ as mp1u
@@ -46,12 +62,21 @@ nmn3d xd   fb   sxd vss nmos_lvt l=20n nfin=3   $ as mn3u
 nmn4d sxd  n1d  vss vss nmos_lvt l=20n nfin=3   $ as mn4u
 nmpa1d da  xd   vdd vdd pmos_lvt l=20n nfin=3   $ as mpa1u
 nmna1d da  xd   vss vss nmos_lvt l=20n nfin=3   $ as mna1u
-nmpa2d dnb da   vdd vdd pmos_lvt l=20n nfin=3   $ as mpa2u
-nmna2d dnb da   vss vss nmos_lvt l=20n nfin=3   $ as mna2u
+nmpa2d db1 da   vdd vdd pmos_lvt l=20n nfin=3   $ as mpa2u
+nmna2d db1 da   vss vss nmos_lvt l=20n nfin=3   $ as mna2u
 nmtnd td   vdd  xd  vss nmos_lvt l=20n nfin=1   $ as mtnu
 nmtpd td   vss  xd  vdd pmos_lvt l=20n nfin=1   $ as mtpu
-nmpb1d dn  td   vdd vdd pmos_lvt l=20n nfin=3   $ as mpb1u
-nmnb1d dn  td   vss vss nmos_lvt l=20n nfin=2   $ as mnb1u
+nmpb1d d1  td   vdd vdd pmos_lvt l=20n nfin=3   $ as mpb1u
+nmnb1d d1  td   vss vss nmos_lvt l=20n nfin=2   $ as mnb1u
+* output drivers: as the ref half's (dn, dnb drive the 96-fin gates of the NMOS steering pair)
+nmpxbd db2 db1  vdd vdd pmos_lvt l=20n nfin=6   $ c: as mpxbu
+nmnxbd db2 db1  vss vss nmos_lvt l=20n nfin=6   $ c pull-down
+nmpybd dnb db2  vdd vdd pmos_lvt l=20n nfin=20  $ d: as mpybu; dnb drives the DN dump's gate (96 fins)
+nmnybd dnb db2  vss vss nmos_lvt l=20n nfin=20  $ d pull-down
+nmpxd  d2  d1   vdd vdd pmos_lvt l=20n nfin=6   $ c on the dn side: as mpxbu
+nmnxd  d2  d1   vss vss nmos_lvt l=20n nfin=6   $ c pull-down
+nmpyd  dn  d2   vdd vdd pmos_lvt l=20n nfin=20  $ d: dn into 96 fins of DN switch gate plus wire
+nmnyd  dn  d2   vss vss nmos_lvt l=20n nfin=20  $ d pull-down
 
 * ---------------- reset: rst = (ua AND da) OR not rst_n ----------------
 nmprb1 rb  ua   vdd vdd pmos_lvt l=20n nfin=2   $ NAND(ua, da): equal devices on both inputs keep the halves symmetric
@@ -217,6 +242,14 @@ cw_xd xd vss {wire_local}
 cw_sxd sxd vss {wire_local}
 cw_da da vss {wire_local}
 cw_td td vss {wire_local}
+cw_ub1 ub1 vss {wire_local}
+cw_ub2 ub2 vss {wire_local}
+cw_u1 u1 vss {wire_local}
+cw_u2 u2 vss {wire_local}
+cw_db1 db1 vss {wire_local}
+cw_db2 db2 vss {wire_local}
+cw_d1 d1 vss {wire_local}
+cw_d2 d2 vss {wire_local}
 cw_rb rb vss {wire_local}
 cw_srb srb vss {wire_local}
 cw_rst rst vss {wire_local}
