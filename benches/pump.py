@@ -423,12 +423,15 @@ def nominal_nodeset(header: str, cells: str, vdd: float, work: Path) -> str:
     iv = lines.index("Variables:")
     names = [l.split()[1] for l in lines[iv + 1:iv + 1 + nv]]
     ival = lines.index("Values:")
-    last = lines[ival + 1 + (npts - 1) * nv:ival + 1 + npts * nv]
-    vals = [float(l.split()[-1]) for l in last]
+    toks = " ".join(lines[ival + 1:]).split()     # per point: its index, then nv values
+    if len(toks) != npts * (nv + 1):
+        raise RuntimeError("nominal operating point: the sweep's values could not be read")
+    vals = [float(v) for v in toks[(npts - 1) * (nv + 1) + 1:npts * (nv + 1)]]
     if abs(vals[names.index("v(sw)")] - LO) > 1e-6:
         raise RuntimeError("nominal operating point: the sweep's last point is not at LO")
     sets = [f"{n}={v:.6g}" for n, v in zip(names, vals)
-            if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")]
+            if n.startswith("v(") and "#" not in n and not n.startswith("v(n.")
+            and n != "v(v-sweep)"]
     if len(sets) < 50:
         raise RuntimeError(f"nominal operating point: only {len(sets)} nodes read")
     out = []

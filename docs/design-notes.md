@@ -306,6 +306,25 @@ them; run folders were local and are not kept. The block files carry the reasons
   l = 40n inverters, which slow more at ss than the reset loop they are compared with; a line of the
   same minimum-length gates as the reset loop should track better. At ss a steady 40 ps offset still
   reads `near` = 0, with 4 ps to spare.
+- **The switch-gate pulses near lock did not reach the rails** (CL-1, CL-6; the review of the
+  calibrated loop: at ss 125 °C code 8 the gates peaked at 0.598 V of 0.665 V, 0.506 V with the
+  pump's wires doubled). Cause: up, upb, dn and dnb came from 2–3-fin inverters sized for 1.5 fF,
+  while each drives a 48-fin steering gate of the pump plus the top-level wire; a 40 ps pulse left
+  the steering pairs near vdd/2 with both devices nearly off, so the charge of a pulse grew faster
+  than its width (PFD, pump and filter on transistors, ideal edges through 1 kΩ, out 0.29 V, ss
+  125 °C, code 8, a design run on the circuits of commit 2aaa18d: charge slope 240.8 µA
+  within ±8 ps against about 178 µA of DC current, zero-charge offset +0.87 ps). pfd_char.py loaded each
+  output with 1.5 fF, so it could not see this. Fix: a two-stage taper after a2 / b1 in all four
+  paths (6 fins, then 20 fins each way, equal rise and fall), and pfd_char.py loads each output with
+  the pump's own steering device (96 fins, drain and source at 0.35 V) and prints the gate levels
+  (gate_*_v, gate_short_mv). The same charge-slope deck on the new PFD and pump (commit ac399a5's
+  circuits): gates swing −0.012 to 0.684 V; slope 193.6 µA against the DC Icp of 200.8 µA at
+  0.29 V (0.964), zero-charge offset +0.527 ps, and with the pump's wires doubled 194.3 µA (0.968)
+  and +0.528 ps. Still open: the slope is 3-4 % under the DC current (cause not found; on a
+  4-series trial pump the DN enable at 96 fins in place of 192 moved it by 0.6 %). Tried and left: a last stage skewed for make-before-break (16 fins one way, 10
+  the other, on the 48-fin switches): the same slope within 1.3 % but up 39.9 ps and dn 45.9 ps wide
+  at half-rail at zero offset (ss 125 °C), a width difference the parameter bench would read as a
+  PFD offset.
 
 ## cp
 
@@ -408,6 +427,26 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
   the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
   lines, was 174).
+
+- **The pump current fell along the band at ss** (CL-3; the review of the calibrated loop: code 8,
+  183 µA at 0.253 V, 152 µA at 0.409 V). Cause: the UP stacks (24 series × 480 fins, W/L 20) left
+  saturation: at ss 125 °C out 0.45 V the stack had about 0.12 V across it, with about 0.1 V lost in
+  the 48-fin lvt switch and the 96-fin lvt enable. `benches/pump.py --corner ss` (design runs on
+  variants of the uncommitted tree, Iup at 0.25 / 0.40 / 0.45 V): 24 × 480 183.0 / 155.0 / 136.8 µA;
+  12 × 960 198.9 / 188.4 / 175.2; 6 × 1,920 206.3 / 201.0 / 193.9; 4 × 2,880 216.3 / 210.3 / 203.7,
+  with slvt switches and enables doubled 218.9 / 213.5 / 209.1. Every stack keeps 11,520 fins of
+  gate; the ncp copies (floor reference, amplifier tail, stage-2 source) widened by the W/L factor.
+  The 4- and 6-series stacks failed the pump bench's operating point at ss −40 °C (gmin and source
+  stepping failed, "trouble with node iref1", at out 0.35 V), where 12 series converges in 15 s.
+  Fix: 12 × 960 (W/L 80), the switches (main, dump, replica) 96 fins and in slvt, the enables 192
+  fins slvt: 201.3 / 197.6 / 191.7 µA (−1.8 % at 0.40 V, −4.8 % at 0.45 V against 0.25 V; the
+  stack at 0.45 V still short of saturation). The PFD's drivers grew with the switch gates (pfd).
+  slvt switches leak little: an off switch's gate sits 0.15 V or more past its source, and the
+  steering holds its Vds to one switch drop.
+- **The seeded pump bench's operating point failed at −40 °C** (first run of the row
+  pump_mismatch_seeds_temps, ss −40 °C, on the 4-series pump above: the plain operating point at
+  out 0.2 V, gmin and source stepping failed). Fix: the unseeded point for the seeds' .nodeset is
+  reached by a DC sweep from 0.35 V down to 0.2 V, as the table's sweep reaches it.
 
 ## bias
 
