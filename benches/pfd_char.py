@@ -5,8 +5,10 @@ Ideal 500 MHz ref and fb (10 ps edges, 50 % duty); fb is offset from ref by a st
 one offset a reference cycle after one aligned cycle (the PFD keeps no state past its reset, and
 the near register, clocked about 130 ps after ref, shows the pair of the same cycle). Each output
 carries the gate it drives in the pump, a 96-fin device of the pump's steering pair (PMOS on up and
-upb, NMOS on dn and dnb) with drain and source on a source at 0.35 V (the lock point's switch
-node), plus the top-level wire {wire_block} x {wire_pump}; near carries 2 fF plus the wire.
+upb, NMOS on dn and dnb) with drain and source on 0.35 V (the lock point's switch node) through
+1 kOhm (tied straight to the source, the transient failed at tt and ff: "timestep too small"; at
+ff -40 C the operating point also needs rshunt, 1 nA/V on every node, for the precharge node
+between two off devices), plus the top-level wire {wire_block} x {wire_pump}; near carries 2 fF plus the wire.
 
 Prints, per corner and temperature:
   (a) up/dn width and net (up - dn) against offset (table, and a linearity fit through zero),
@@ -71,7 +73,8 @@ vref ref 0 pwl({pwl_clock(ref_rises, vdd, t_end)})
 vfb fb 0 pwl({fb_pwl})
 vrst rst_n 0 pwl({rstn_pwl})
 xp ref fb rst_n up upb dn dnb near vdd 0 pfd
-vsw lsw 0 {SW_NODE}
+vsw lsws 0 {SW_NODE}
+rsw lsw lsws 1k
 nlup lsw up lsw vdd pmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
 nlupb lsw upb lsw vdd pmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
 nldn lsw dn lsw 0 nmos_lvt l=20n nfin={SW_FINS[0]} m={SW_FINS[1]}
@@ -86,6 +89,7 @@ cwref ref 0 {{wire_block}}
 cwfb fb 0 {{wire_block}}
 {extra}
 .option method=trap
+.options rshunt=1e9
 .tran 0.5p {t_end:.4e} 0 {tmax:g}
 .control
 run

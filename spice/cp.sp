@@ -257,7 +257,8 @@ npb_n preb pre vss vss nmos_lvt l=20n nfin=2                 $ as npb_p
 * FC-3 sizes: stage 1 at 5 uA (half the first cut) halves gm1 and so the crossover; stage 2 at
 * 40 uA (twice) doubles gm2 and so the ng pole; cc puts the zero under the crossovers.
 * Simulated (benches/pump_loop.py): 8 deg at rest at tt before; 62-130 deg after over every
-* corner, temperature, state and out (the design notes).
+* corner, temperature, state and out (the design notes); with the 12 x 960 UP stacks and 96-fin
+* switches 59.4-127 deg (least: ff 125 C, both pulses high, out 0.35 V).
 * Offset (DR-9): near out = 0.5 V at ss 125 C the UP source is close to its headroom and each mV
 * of x - out moves Iup - Idn by about 0.45 % (seeds 1-30 applied one device group at a time,
 * design runs): the first mirror (100 fins x 8 series) gave 1.0 mV rms of offset, the pair 0.76.

@@ -325,6 +325,20 @@ them; run folders were local and are not kept. The block files carry the reasons
   the other, on the 48-fin switches): the same slope within 1.3 % but up 39.9 ps and dn 45.9 ps wide
   at half-rail at zero offset (ss 125 °C), a width difference the parameter bench would read as a
   PFD offset.
+  Charge slope at the other corners (same deck, code 8): tt 25 °C at 0.31 V 197.6 µA (0.983 of the
+  201.1 µA of `benches/pump.py --corner tt`), zero-charge offset +0.570 ps, doubled wires 197.9 µA and +0.615 ps; ff −40 °C at 0.32 V 196.7 µA (0.974 of
+  the 202.0 µA DC current of `signoff sim pump --corner ff`), +0.679 ps, doubled 195.0 µA and
+  +0.767 ps. Whole loop (`signoff sim signoff/petring.toml loop --corner ss`, commit ac399a5's
+  circuits): spe_ps 2.954, spe_drift_ps 0.097; with `--at wire_pump=2 --at wire_ring=2` 3.057 and
+  0.132 (before: 2.53 and 4.99 ps, docs/wire-report.md). PFD power (pfd_char.py's power, edges
+  aligned): tt 7.82 → 13.60 µW, ss 7.05 → 12.43 µW (the old PFD on 48-fin loads, the new on 96).
+- **pfd_char.py's real loads stopped its transients** (the 48/96-fin steering devices as loads,
+  drain and source tied straight to a 0.35 V source: "timestep too small" on that source's branch
+  at tt, and at ff −40 °C no operating point, "trouble with node xp.pu", on the old PFD as on the
+  new). Fix: the load devices' drain and source reach the source through 1 kΩ, and the deck sets
+  rshunt (1 nA/V on every node, as the pump bench does) for the precharge node between two off
+  devices. Gate levels after it (near-lock pulse, drawn / doubled wires): tt −0.018 to 0.741 V
+  (the old PFD: highest 0.652 / 0.554 V), ff −0.023 to 0.780 V.
 
 ## cp
 
@@ -447,6 +461,15 @@ them; run folders were local and are not kept. The block files carry the reasons
   pump_mismatch_seeds_temps, ss −40 °C, on the 4-series pump above: the plain operating point at
   out 0.2 V, gmin and source stepping failed). Fix: the unseeded point for the seeds' .nodeset is
   reached by a DC sweep from 0.35 V down to 0.2 V, as the table's sweep reaches it.
+- The pump's rows after the CL-1/CL-3 change (`signoff sim` of each bench at each corner, commit
+  ac399a5's circuits, the benches of a95d207): pump_mismatch at most 0.0705 / 0.0869 / 0.08 % (tt /
+  ss / ff, over −40 and 125 °C; was 0.1675 / 0.8365 / 0.1124); pump_table_reach 0 mV everywhere;
+  pump_mismatch_seeds 1.045 / 0.880 / 1.371 % (was 1.015 / 1.424 / 0.998); the new row
+  pump_mismatch_seeds_temps worst 1.371 % (ff −40 °C; tt −40 1.262, ss −40 1.167 %), 16–29 s a
+  corner and temperature; pump_loop_pm at least 68.98 / 74.54 / 59.4° (was 71.97 / 82.01 / 61.5).
+  reference_spur at ss (`signoff sim spur --corner ss`): −90.04 dBc at −40 °C and −89.41 at 125 °C,
+  2.4 to 9.9 dB above before (−99.93 and −91.82), under the −35 dBc limit; cause not checked
+  (open): the 96-fin switches' gate charge is a candidate.
 
 ## bias
 
