@@ -306,6 +306,39 @@ them; run folders were local and are not kept. The block files carry the reasons
   l = 40n inverters, which slow more at ss than the reset loop they are compared with; a line of the
   same minimum-length gates as the reset loop should track better. At ss a steady 40 ps offset still
   reads `near` = 0, with 4 ps to spare.
+- **The switch-gate pulses near lock did not reach the rails** (CL-1, CL-6; the review of the
+  calibrated loop: at ss 125 °C code 8 the gates peaked at 0.598 V of 0.665 V, 0.506 V with the
+  pump's wires doubled). Cause: up, upb, dn and dnb came from 2–3-fin inverters sized for 1.5 fF,
+  while each drives a 48-fin steering gate of the pump plus the top-level wire; a 40 ps pulse left
+  the steering pairs near vdd/2 with both devices nearly off, so the charge of a pulse grew faster
+  than its width (PFD, pump and filter on transistors, ideal edges through 1 kΩ, out 0.29 V, ss
+  125 °C, code 8, a design run on the circuits of commit 2aaa18d: charge slope 240.8 µA
+  within ±8 ps against about 178 µA of DC current, zero-charge offset +0.87 ps). pfd_char.py loaded each
+  output with 1.5 fF, so it could not see this. Fix: a two-stage taper after a2 / b1 in all four
+  paths (6 fins, then 20 fins each way, equal rise and fall), and pfd_char.py loads each output with
+  the pump's own steering device (96 fins, drain and source at 0.35 V) and prints the gate levels
+  (gate_*_v, gate_short_mv). The same charge-slope deck on the new PFD and pump (commit ac399a5's
+  circuits): gates swing −0.012 to 0.684 V; slope 193.6 µA against the DC Icp of 200.8 µA at
+  0.29 V (0.964), zero-charge offset +0.527 ps, and with the pump's wires doubled 194.3 µA (0.968)
+  and +0.528 ps. Still open: the slope is 3-4 % under the DC current (cause not found; on a
+  4-series trial pump the DN enable at 96 fins in place of 192 moved it by 0.6 %). Tried and left: a last stage skewed for make-before-break (16 fins one way, 10
+  the other, on the 48-fin switches): the same slope within 1.3 % but up 39.9 ps and dn 45.9 ps wide
+  at half-rail at zero offset (ss 125 °C), a width difference the parameter bench would read as a
+  PFD offset.
+  Charge slope at the other corners (same deck, code 8): tt 25 °C at 0.31 V 197.6 µA (0.983 of the
+  201.1 µA of `benches/pump.py --corner tt`), zero-charge offset +0.570 ps, doubled wires 197.9 µA and +0.615 ps; ff −40 °C at 0.32 V 196.7 µA (0.974 of
+  the 202.0 µA DC current of `signoff sim pump --corner ff`), +0.679 ps, doubled 195.0 µA and
+  +0.767 ps. Whole loop (`signoff sim signoff/petring.toml loop --corner ss`, commit ac399a5's
+  circuits): spe_ps 2.954, spe_drift_ps 0.097; with `--at wire_pump=2 --at wire_ring=2` 3.057 and
+  0.132 (before: 2.53 and 4.99 ps, docs/wire-report.md). PFD power (pfd_char.py's power, edges
+  aligned): tt 7.82 → 13.60 µW, ss 7.05 → 12.43 µW (the old PFD on 48-fin loads, the new on 96).
+- **pfd_char.py's real loads stopped its transients** (the 48/96-fin steering devices as loads,
+  drain and source tied straight to a 0.35 V source: "timestep too small" on that source's branch
+  at tt, and at ff −40 °C no operating point, "trouble with node xp.pu", on the old PFD as on the
+  new). Fix: the load devices' drain and source reach the source through 1 kΩ, and the deck sets
+  rshunt (1 nA/V on every node, as the pump bench does) for the precharge node between two off
+  devices. Gate levels after it (near-lock pulse, drawn / doubled wires): tt −0.018 to 0.741 V
+  (the old PFD: highest 0.652 / 0.554 V), ff −0.023 to 0.780 V.
 
 ## cp
 
@@ -408,6 +441,35 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **The pump transient is slower** (open): the 20 ns `pump.py --tran` deck at tt took 362 s with
   the first cut's cp and did not finish in 480 s with the floor's 76 extra devices (250 transistor
   lines, was 174).
+
+- **The pump current fell along the band at ss** (CL-3; the review of the calibrated loop: code 8,
+  183 µA at 0.253 V, 152 µA at 0.409 V). Cause: the UP stacks (24 series × 480 fins, W/L 20) left
+  saturation: at ss 125 °C out 0.45 V the stack had about 0.12 V across it, with about 0.1 V lost in
+  the 48-fin lvt switch and the 96-fin lvt enable. `benches/pump.py --corner ss` (design runs on
+  variants of the uncommitted tree, Iup at 0.25 / 0.40 / 0.45 V): 24 × 480 183.0 / 155.0 / 136.8 µA;
+  12 × 960 198.9 / 188.4 / 175.2; 6 × 1,920 206.3 / 201.0 / 193.9; 4 × 2,880 216.3 / 210.3 / 203.7,
+  with slvt switches and enables doubled 218.9 / 213.5 / 209.1. Every stack keeps 11,520 fins of
+  gate; the ncp copies (floor reference, amplifier tail, stage-2 source) widened by the W/L factor.
+  The 4- and 6-series stacks failed the pump bench's operating point at ss −40 °C (gmin and source
+  stepping failed, "trouble with node iref1", at out 0.35 V), where 12 series converges in 15 s.
+  Fix: 12 × 960 (W/L 80), the switches (main, dump, replica) 96 fins and in slvt, the enables 192
+  fins slvt: 201.3 / 197.6 / 191.7 µA (−1.8 % at 0.40 V, −4.8 % at 0.45 V against 0.25 V; the
+  stack at 0.45 V still short of saturation). The PFD's drivers grew with the switch gates (pfd).
+  slvt switches leak little: an off switch's gate sits 0.15 V or more past its source, and the
+  steering holds its Vds to one switch drop.
+- **The seeded pump bench's operating point failed at −40 °C** (first run of the row
+  pump_mismatch_seeds_temps, ss −40 °C, on the 4-series pump above: the plain operating point at
+  out 0.2 V, gmin and source stepping failed). Fix: the unseeded point for the seeds' .nodeset is
+  reached by a DC sweep from 0.35 V down to 0.2 V, as the table's sweep reaches it.
+- The pump's rows after the CL-1/CL-3 change (`signoff sim` of each bench at each corner, commit
+  ac399a5's circuits, the benches of a95d207): pump_mismatch at most 0.0705 / 0.0869 / 0.08 % (tt /
+  ss / ff, over −40 and 125 °C; was 0.1675 / 0.8365 / 0.1124); pump_table_reach 0 mV everywhere;
+  pump_mismatch_seeds 1.045 / 0.880 / 1.371 % (was 1.015 / 1.424 / 0.998); the new row
+  pump_mismatch_seeds_temps worst 1.371 % (ff −40 °C; tt −40 1.262, ss −40 1.167 %), 16–29 s a
+  corner and temperature; pump_loop_pm at least 68.98 / 74.54 / 59.4° (was 71.97 / 82.01 / 61.5).
+  reference_spur at ss (`signoff sim spur --corner ss`): −90.04 dBc at −40 °C and −89.41 at 125 °C,
+  2.4 to 9.9 dB above before (−99.93 and −91.82), under the −35 dBc limit; cause not checked
+  (open): the 96-fin switches' gate charge is a candidate.
 
 ## bias
 
