@@ -62,20 +62,42 @@ def ck_per_fb(ck_edges, fb_edges, n=None):
     return counts
 
 
-def pair_edges(ref_edges, fb_edges):
+def pair_edges(ref_edges, fb_edges, span=None):
     """For each reference edge, the nearest feedback edge; returns (ref, fb - ref) arrays.
 
     A reference edge whose nearest feedback edge lies more than half a reference period away has
-    no partner (a slipped or missing edge): it is reported as NaN so that a mean over it fails.
-    More than one feedback edge within half a reference period of a reference edge (feedback at
-    a multiple of the reference rate, a divider that skips counts) raises ValueError: the nearest
-    of them would read a small error where the loop is wrong (FC-2).
+    no partner (a slipped or missing feedback edge): it is reported as NaN so that a mean over it
+    fails. These raise ValueError, since each would misnumber or misread the cycles:
+    - more than one feedback edge within half a reference period of a reference edge (feedback at
+      a multiple of the reference rate, a divider that skips counts): the nearest of them would read
+      a small error where the loop is wrong (FC-2);
+    - a missing reference edge: two reference edges more than 1.5 periods apart (or less than half
+      a period), or a feedback edge inside `span` (default: from half a period before the first
+      reference edge to half a period after the last) with no reference edge within half a period.
+      Without it the feedback edge of the missing cycle would go unpaired and every later cycle
+      would take the number of the one before.
+    The period is the median of the reference edges' spacing.
     """
     ref_edges = np.asarray(ref_edges, float)
     fb_edges = np.asarray(fb_edges, float)
     if len(ref_edges) < 2 or len(fb_edges) == 0:
         raise ValueError("too few edges to pair")
     tref = np.median(np.diff(ref_edges))
+    gaps = np.diff(ref_edges)
+    bad = np.nonzero((gaps > 1.5 * tref) | (gaps < 0.5 * tref))[0]
+    if len(bad):
+        k = int(bad[0])
+        raise ValueError(f"reference edges {k + 1} and {k + 2} lie {gaps[k] / tref:.2f} periods apart: "
+                         f"a missing or extra reference edge")
+    lo, hi = (ref_edges[0] - tref / 2, ref_edges[-1] + tref / 2) if span is None else span
+    inside = fb_edges[(fb_edges >= lo) & (fb_edges <= hi)]
+    if len(inside):
+        jr = np.clip(np.searchsorted(ref_edges, inside), 1, len(ref_edges) - 1)
+        d = np.minimum(np.abs(inside - ref_edges[jr - 1]), np.abs(inside - ref_edges[jr]))
+        lone = np.nonzero(d > tref / 2)[0]
+        if len(lone):
+            raise ValueError(f"feedback edge at {inside[lone[0]]:.6e} s has no reference edge within "
+                             f"half a period: a missing reference edge (or a slip)")
     n_near = np.searchsorted(fb_edges, ref_edges + tref / 2) - np.searchsorted(fb_edges, ref_edges - tref / 2)
     if (n_near > 1).any():
         k = int(np.argmax(n_near > 1))

@@ -1,10 +1,13 @@
 """Random-jitter sources at one corner: the ring's impulse sensitivity and the blocks' device noise.
 
 Everything here is measured on the transistor blocks at the corner (spice.header(), spice.cells();
-under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST), at the lock point of mode /8 (the mode the
-locked run uses): the band the search ends on and vctrl where that band gives 8 fref, both from
-the parameter file the model bench has just measured. model/noise.py takes the sources through the
-loop.
+under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST), at the lock point of each mode (/6, /7, /8):
+the band the search ends on, vctrl where that band gives N fref and the band's trim code, all from
+the parameter file the model bench has just measured. The ring's white frequency noise scales with
+its control current, so each mode reads its own figure; steps 1-5 run at each mode's lock point,
+step 6 (which does not depend on the mode) once. model/noise.py takes each mode's sources through
+that mode's loop, and the worst mode is judged. The kit's model cards carry no noise parameters:
+every device's noise, flicker included, is the BSIM-CMG model's default.
 
 1. Lock point: bias + v2i + ring at the band and vctrl, one operating point: ictl (read through a
    0 V source at the ring's input); a DC sweep of vctrl by +-5 mV gives dictl/dvctrl, and
@@ -56,20 +59,16 @@ loop.
    edge jitter of one kit gate stage (stage_jitter(): the buffer's first inverter in its place)
    times the number of gate stages an edge passes (STAGES).
 
-Run time (design runs on the first ring, one core, a machine under a load of about 7 on 8 cores):
-150-160 s at tt and ff, of which the kick runs 105-112 s, the 24 held bias points 14-17 s, the
-pump 24-27 s.
-At 100 steps a cycle instead of 200 (STEPS_PER_CYCLE) the noise part of the model bench took
-104 s at tt and 96 s at ss against 176 s and 147 s (design runs of the model bench, two at once
-on a machine under a load of about 5 on 8 cores, 21 Dec); the pump's two operating points are
-now its largest part after the kicks (12 s each at tt, dynamic gmin stepping; source stepping
-took 2 s there but failed at ff on the trim code deck, so it is not used).
+Run times: docs/design-notes.md (random-jitter bench).
 
-    python3 benches/noise.py --corner tt --workdir /tmp/runs/noise/tt [--params FILE] [--plot PNG]
-    python3 benches/noise.py --corner tt --params RUN/params.json --sources RUN/noise/noise_sources.json \
-        --plot docs/phase-noise.png --run "..."      (the figure from a model bench's run, no simulation)
+    python3 benches/noise.py --corner tt [--workdir D] [--params FILE] [--modes 6 7 8] [--plot PNG]
+    python3 benches/noise.py --corner tt --params RUN/params.json \
+        --sources RUN/noise/mode6/noise_sources.json RUN/noise/mode7/noise_sources.json \
+        RUN/noise/mode8/noise_sources.json --plot docs/phase-noise.png --run "..."
+        (the figure of the worst mode from a model bench's run, no simulation)
 
-writes noise_sources.json in the work folder (the model's input) and prints information lines.
+writes mode<N>/noise_sources.json in the work folder (default build/runs/noise-<corner> in the
+clone; the model's input) and prints information lines.
 """
 from __future__ import annotations
 
@@ -89,7 +88,7 @@ sys.path.insert(0, str(HERE.parent))
 import measure as edges  # noqa: E402
 import spice  # noqa: E402
 
-MODE = 8                       # the locked run's mode
+MODES = (6, 7, 8)              # every mode: each has its own lock point (band, vctrl, trim code)
 RING_NODES = ["n1", "p1", "n2", "p2", "outn", "outp"]
 KICKS_PER_NODE = 20
 KICK_SPACING = 3               # cycles from one kick to the next
@@ -170,16 +169,17 @@ def band_bits(b):
     return [(b >> i) & 1 for i in range(4)]
 
 
-def lock_point(params: dict):
-    """(band, vctrl, f_target) of mode /8 as the logic leaves the loop (model.loop)."""
+def lock_point(params: dict, mode: int):
+    """(band, vctrl, f_target, trim code) of a mode as the logic leaves the loop (model.loop)."""
     from model.loop import lock_vctrl, search_band
-    from model.params import load
+    from model.params import DEFAULT_CODE, load
     P = load(params)
-    band = search_band(P, MODE)
-    v = lock_vctrl(P, band, MODE)
+    band = search_band(P, mode)
+    v = lock_vctrl(P, band, mode)
     if v is None:
-        raise RuntimeError(f"noise: band {band} does not reach {MODE} fref")
-    return band, v, MODE * P.fref_hz
+        raise RuntimeError(f"noise: band {band} does not reach {mode} fref")
+    code = P.trim_code(band) if P.trim_table is not None else DEFAULT_CODE
+    return band, v, mode * P.fref_hz, code
 
 
 def nfreq():
@@ -193,13 +193,14 @@ V2I_OP_MATCH = 1e-5            # the V-to-I deck's op against the sweep's point,
                                # deck's reltol (design runs: 3e-9 to 6e-7)
 
 
-def v2i_circuit(hdr, cells, vdd, band, vctrl):
+def v2i_circuit(hdr, cells, vdd, band, vctrl, code=8):
     bits = band_bits(band)
     return [
         hdr, cells,
         f"vsup vdd 0 {vdd}", "vvss vss 0 0",
         "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
-        "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}", "vsettle settle 0 0",
+        *[f"vi{i} icp{i} 0 {vdd if x else 0}" for i, x in enumerate(band_bits(code))],   # trim code
+        "vsettle settle 0 0",
         "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd vss bias",
         "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",   # the pump's diode stands in (as vco.py)
         f"vctl vctrl 0 dc {vctrl:.6f} ac 1",
@@ -211,7 +212,7 @@ def v2i_circuit(hdr, cells, vdd, band, vctrl):
         ".options reltol=1e-5 abstol=1e-12 rshunt=1e9"]
 
 
-def v2i_sweep_deck(hdr, cells, vdd, band, vctrl):
+def v2i_sweep_deck(hdr, cells, vdd, band, vctrl, code=8):
     """The V-to-I deck's circuit with vctrl swept down in V2I_STEP steps from the top of the grid
     vctrl + k V2I_STEP (<= vdd) to vctrl - V2I_STEP; every node at every point to v2i_sweep.raw.
     Why: whether a fresh solve of this circuit converges near the lock turned on millivolts of
@@ -223,7 +224,7 @@ def v2i_sweep_deck(hdr, cells, vdd, band, vctrl):
     top = lo + math.floor((vdd - lo) / V2I_STEP + 1e-9) * V2I_STEP
     return "\n".join([
         "petring noise bench: bias + v2i + ring, vctrl swept to the lock point from near vdd",
-        *v2i_circuit(hdr, cells, vdd, band, vctrl),
+        *v2i_circuit(hdr, cells, vdd, band, vctrl, code),
         ".control", f"dc vctl {top:.6f} {lo:.6f} -{V2I_STEP}",
         "set filetype=ascii", "write v2i_sweep.raw", ".endc", ".end"]) + "\n"
 
@@ -251,13 +252,13 @@ def sweep_nodesets(raw: Path, points) -> list[tuple[str, dict[str, float]]]:
     return out
 
 
-def v2i_deck(hdr, cells, vdd, band, vctrl, nodeset=""):
+def v2i_deck(hdr, cells, vdd, band, vctrl, nodeset="", code=8):
     """The ictl noise deck: op (ictl), .noise, and a DC sweep over vctrl +- V2I_STEP (dictl/dvctrl);
     nodeset: .nodeset lines from v2i_sweep_deck's point at vctrl, where every one of the deck's
     operating points (the op's, the .noise run's, the DC sweep's first) starts."""
     return "\n".join([
         "petring noise bench: ictl noise of bias + v2i into the ring",
-        *v2i_circuit(hdr, cells, vdd, band, vctrl), nodeset.rstrip(),
+        *v2i_circuit(hdr, cells, vdd, band, vctrl, code), nodeset.rstrip(),
         ".control",
         "op", "let ictl_a = i(vmeas)", "print ictl_a",
         f"noise v(nout) vctl {nfreq()} 1",
@@ -317,13 +318,13 @@ def block_of(dev: str) -> str:
     return parts[1] if len(parts) > 2 else ""
 
 
-def ictl_noise(hdr, cells, vdd, band, vctrl, wd: Path):
+def ictl_noise(hdr, cells, vdd, band, vctrl, wd: Path, code=8):
     """Step 2: (ictl A, dictl/dvctrl A/V, f Hz, {'v2i_dac': PSD A^2/Hz, 'bias_ref': PSD, 'ring':
-    PSD (left out)}) at the lock point."""
-    spice.run(v2i_sweep_deck(hdr, cells, vdd, band, vctrl), wd, "v2i_sweep")
+    PSD (left out)}) at the lock point (band, vctrl, the band's trim code on the bias block)."""
+    spice.run(v2i_sweep_deck(hdr, cells, vdd, band, vctrl, code), wd, "v2i_sweep")
     [(nodeset, at)] = sweep_nodesets(wd / "v2i_sweep.raw", [vctrl])
     i_sweep = at["i(vmeas)"]
-    log = spice.run(v2i_deck(hdr, cells, vdd, band, vctrl, nodeset), wd, "v2i")
+    log = spice.run(v2i_deck(hdr, cells, vdd, band, vctrl, nodeset, code), wd, "v2i")
     figs = spice.figures(log)
     ictl, gi = abs(figs["ictl_a"]), figs["gi_a_per_v"]
     # the op must be the sweep's point, not another solution reached from its .nodeset
@@ -402,9 +403,10 @@ def phase_fit(rise, fall, T, t_ref):
     return float(np.mean(res)), len(r)
 
 
-def free_run(hdr, cells, vdd, ictl, flat, wd: Path, tstep):
-    """The pre-run: (T, t_rise0 a rising crossing late in the run, swing, waveform arrays)."""
-    t_end = WARMUP + (REF_CYCLES + 2) * 0.3e-9
+def free_run(hdr, cells, vdd, ictl, flat, wd: Path, tstep, f_target=4e9):
+    """The pre-run: (T, t_rise0 a rising crossing late in the run, swing, waveform arrays). It
+    reads REF_CYCLES + 2 cycles of 0.3 ns or of 1.2 / f_target, the longer (3 GHz at /6)."""
+    t_end = WARMUP + (REF_CYCLES + 2) * max(0.3e-9, 1.2 / f_target)
     spice.run(free_deck(hdr, cells, vdd, ictl, flat, t_end, tstep), wd, "free")
     d = np.loadtxt(wd / "free.txt")
     t, vd = d[:, 0], d[:, 1]
@@ -493,14 +495,14 @@ def kick_deck(hdr, cells, vdd, ictl, flat, plan, t_end, tstep):
         "wrdata kick.txt v(outp)-v(outn)", ".endc", ".end"]) + "\n"
 
 
-def isf(hdr, cells, vdd, ictl, wd: Path):
+def isf(hdr, cells, vdd, ictl, wd: Path, f_target=4e9):
     """Step 3: the kicks and their phase shifts. Returns a dict with the period, swing, q_max, the
     kicks (node, x, q, shift) and the linearity and drift checks."""
     flat, _ = flat_ring(cells)
     t_pre = time.time()
-    T0 = 1 / 4e9
+    T0 = 1 / f_target
     T_plan, _, swing, tf, vdf, _ = free_run(hdr, cells, vdd, ictl, flat, wd / "free",
-                                            T0 / STEPS_PER_CYCLE)
+                                            T0 / STEPS_PER_CYCLE, f_target)
     tstep = T_plan / STEPS_PER_CYCLE
     q_max = C_NODE_EST * swing
     q = KICK_FRAC * q_max
@@ -652,9 +654,9 @@ def ring_noise(hdr, cells, vdd, ictl, kicks, free, wd: Path):
 
 # ---------------------------------------------------------------- 5: pump
 
-def pump_deck(hdr, cells, vdd, vout, state):
-    """bias + cp, code 8, output held at vout; state 'on': UP and DN both on (the reset overlap),
-    'off': both off. `.noise` of the output current (1 V per A through a noiseless CCVS)."""
+def pump_deck(hdr, cells, vdd, vout, state, code=8):
+    """bias + cp at a trim code, output held at vout; state 'on': UP and DN both on (the reset
+    overlap), 'off': both off. `.noise` of the output current (1 V per A through a noiseless CCVS)."""
     up, dn = (1, 1) if state == "on" else (0, 0)
     lv = lambda b: vdd if b else 0          # noqa: E731
     return "\n".join([
@@ -662,7 +664,8 @@ def pump_deck(hdr, cells, vdd, vout, state):
         ".options abstol=1e-12 rshunt=1e9 itl1=500 itl2=500",
         f"vsup vdd 0 {vdd}", "vvss vss 0 0", f"vhi hi 0 {vdd}",
         "iiref vdd iref 10u",
-        "xb iref hi 0 0 0 hi ncp ndac vmid vdd vss bias",
+        *[f"vc{i} c{i} 0 {lv(x)}" for i, x in enumerate(band_bits(code))],
+        "xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias",
         f"vnd ndac 0 {0.6 * vdd}",                          # the DAC's mirror load, as pump.py
         f"vup up 0 {lv(up)}", f"vupb upb 0 {lv(1 - up)}", f"vdn dn 0 {lv(dn)}", f"vdnb dnb 0 {lv(1 - dn)}",
         "xc up upb dn dnb ncp 0 hi vmid out vdd vss cp",
@@ -674,11 +677,11 @@ def pump_deck(hdr, cells, vdd, vout, state):
         f"write pump_{state}.raw", ".endc", ".end"]) + "\n"
 
 
-def pump_noise(hdr, cells, vdd, vlock, wd: Path):
+def pump_noise(hdr, cells, vdd, vlock, wd: Path, code=8):
     """Step 5: {state: (f, {'cp_lf': PSD, 'bias_ref': PSD})} for both switch states."""
     out = {}
     for state in ("on", "off"):
-        spice.run(pump_deck(hdr, cells, vdd, vlock, state), wd / state, "pump")
+        spice.run(pump_deck(hdr, cells, vdd, vlock, state, code), wd / state, "pump")
         f, psd = device_psd(wd / state / f"pump_{state}.raw")
         by = {"cp_lf": np.zeros_like(f), "bias_ref": np.zeros_like(f)}
         for dev, y in psd.items():
@@ -751,43 +754,56 @@ def stage_jitter(hdr, cells, vdd, wd: Path):
 
 # ---------------------------------------------------------------- the whole bench
 
-def measure(corner: str, wd: Path, params: dict) -> dict:
-    """Every source at the corner, at mode /8's lock point on `params` (the model's parameter file
-    of the same corner); written to wd/noise_sources.json and returned."""
+def measure(corner: str, wd: Path, params: dict, modes=MODES) -> dict:
+    """Every source at the corner, at each mode's lock point on `params` (the model's parameter
+    file of the same corner): {mode: sources}, each written to wd/mode<N>/noise_sources.json. The
+    gate stage's jitter (step 6) does not depend on the mode and is run once; steps 1-5 run at
+    each mode's band, vctrl and trim code."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
+    t = time.time()
+    st = stage_jitter(hdr, cells, vdd, wd / "stage")
+    t_stage = time.time() - t
+    out = {}
+    for n in modes:
+        out[n] = measure_mode(corner, wd / f"mode{n}", params, n, hdr, cells, vdd, st)
+        out[n]["run_s"]["stages (shared)"] = t_stage
+        (wd / f"mode{n}" / "noise_sources.json").write_text(
+            json.dumps(out[n], indent=1, default=float) + "\n")
+    return out
+
+
+def measure_mode(corner, wd: Path, params: dict, mode: int, hdr, cells, vdd, st) -> dict:
+    """Steps 1-5 at one mode's lock point; st the gate stage's jitter (stage_jitter())."""
     from model.params import load
     P = load(params)
-    band, vctrl, f_target = lock_point(params)
+    band, vctrl, f_target, code = lock_point(params, mode)
     times = {}
     t = time.time()
-    ictl, gi, f, ict = ictl_noise(hdr, cells, vdd, band, vctrl, wd / "v2i")
+    ictl, gi, f, ict = ictl_noise(hdr, cells, vdd, band, vctrl, wd / "v2i", code)
     times["v2i"] = time.time() - t
     t = time.time()
     flat, _ = flat_ring(cells)
-    r_isf = isf(hdr, cells, vdd, ictl, wd / "isf")
+    r_isf = isf(hdr, cells, vdd, ictl, wd / "isf", f_target)
     times["isf"] = time.time() - t
     t = time.time()
     T, t_r0, swing, tt, vd, nodes = free_run(hdr, cells, vdd, ictl, flat, wd / "isf" / "free",
-                                              r_isf["tstep"])
+                                              r_isf["tstep"], f_target)
     f2, white, slow, per_dev, W, xs = ring_noise(hdr, cells, vdd, ictl, r_isf["kicks"],
                                                  (T, t_r0, tt, nodes), wd / "snap")
     times["ring_noise"] = time.time() - t
     t = time.time()
-    pn = pump_noise(hdr, cells, vdd, vctrl, wd / "pump")
+    pn = pump_noise(hdr, cells, vdd, vctrl, wd / "pump", code)
     times["pump"] = time.time() - t
-    t = time.time()
-    st = stage_jitter(hdr, cells, vdd, wd / "stage")
-    times["stages"] = time.time() - t
     for g in (f2, pn["on"][0], pn["off"][0]):
         if len(g) != len(f) or np.max(abs(g / f - 1)) > 1e-9:
             raise RuntimeError("noise: the .noise runs do not share one frequency grid")
     kv = P.kvco(band, vctrl)
     import hashlib
-    out = {
-        "corner": corner, "temp": float(params.get("temp", 25.0)), "mode": MODE, "band": band,
-        "cells_md5": hashlib.md5(cells.encode()).hexdigest()[:12],
+    return {
+        "corner": corner, "temp": float(params.get("temp", 25.0)), "mode": mode, "band": band,
+        "code": code, "cells_md5": hashlib.md5(cells.encode()).hexdigest()[:12],
         "vctrl_v": vctrl, "f_target_hz": f_target, "f_ring_hz": r_isf["f"], "ictl_a": ictl,
         "dictl_dvctrl_a_per_v": gi, "kvco_hz_per_v": kv, "kict_hz_per_a": kv / gi,
         "isf": {"swing_v": r_isf["swing"], "q_max_c": r_isf["q_max"], "q_kick_c": r_isf["q"],
@@ -805,8 +821,11 @@ def measure(corner: str, wd: Path, params: dict) -> dict:
         "stage": st, "stages": STAGES,
         "run_s": times,
     }
-    (wd / "noise_sources.json").write_text(json.dumps(out, indent=1, default=float) + "\n")
-    return out
+
+
+def default_folder(corner: str) -> str | None:
+    """The run folder when none is given: $SIGNOFF_DIR, else build/runs/noise-<corner> in the clone."""
+    return None if "SIGNOFF_DIR" in os.environ else str(HERE.parent / "build" / "runs" / f"noise-{corner}")
 
 
 def main():
@@ -814,10 +833,14 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--params", default=None, help="parameter file (default: tests/cases/params_<corner>.json)")
-    ap.add_argument("--plot", default=None, help="write the phase-noise-by-source figure here")
-    ap.add_argument("--sources", default=None,
-                    help="no simulation: take the sources from this noise_sources.json (a model "
-                         "bench's run folder holds it under noise/, its parameter file beside)")
+    ap.add_argument("--modes", type=int, nargs="+", default=list(MODES), choices=MODES,
+                    help="the modes whose lock points are run (default: every mode)")
+    ap.add_argument("--plot", default=None, help="write the phase-noise-by-source figure of the "
+                                                 "worst mode here")
+    ap.add_argument("--sources", default=None, nargs="+",
+                    help="no simulation: take the sources from these noise_sources.json files, one "
+                         "a mode (a model bench's run folder holds them under noise/mode<N>/, its "
+                         "parameter file beside)")
     ap.add_argument("--run", default=None, help="the run the figure's title names (with --sources)")
     a = ap.parse_args()
     pf = a.params or str(HERE.parent / "tests" / "cases" / f"params_{a.corner}.json")
@@ -825,15 +848,24 @@ def main():
     from model import noise as mnoise
     t0 = time.time()
     if a.sources:
-        src = json.loads(Path(a.sources).read_text())
+        srcs = {}
+        for x in a.sources:
+            src = json.loads(Path(x).read_text())
+            srcs[int(src["mode"])] = src
     else:
-        src = measure(a.corner, spice.run_folder(a.workdir, f"noise-{a.corner}"), params)
-    res = mnoise.jitter(params, src)
-    for line in mnoise.report(res):
+        wd = spice.run_folder(a.workdir or default_folder(a.corner), f"noise-{a.corner}")
+        srcs = measure(a.corner, wd, params, tuple(a.modes))
+    res, worst = mnoise.jitter_by_mode(params, srcs)
+    for n in res:
+        for line in mnoise.report(res[n]):
+            info(line)
+    for line in mnoise.summary(res, worst):
         info(line)
     if not a.sources:
-        info(f"noise bench run time {time.time() - t0:.0f} s "
-             f"({', '.join(f'{k} {v:.0f} s' for k, v in src['run_s'].items())})")
+        info(f"noise bench run time {time.time() - t0:.0f} s")
+        for n, src in srcs.items():
+            info(f"noise run time, mode /{n}: "
+                 f"{', '.join(f'{k} {v:.0f} s' for k, v in src['run_s'].items())}")
     if a.plot:
         if a.run:
             run = a.run
@@ -841,9 +873,10 @@ def main():
             import params as bench_params
             run = (f"python3 benches/noise.py --corner {a.corner} --params {pf} "
                    f"({bench_params.git_state()}, {time.strftime('%Y-%m-%d', time.gmtime())})")
-        mnoise.plot(res, a.plot, f"Phase noise by source, {src['corner']}, mode /8, "
-                                 f"rj {res['total_ps']:.2f} ps; run: {run}")
-    print(f"rj_ps = {res['total_ps']:.4f}")
+        r = res[worst]
+        mnoise.plot(r, a.plot, f"Phase noise by source, {r['corner']}, mode /{worst} (the worst "
+                               f"mode), rj {r['total_ps']:.2f} ps; run: {run}")
+    print(f"rj_ps = {res[worst]['total_ps']:.4f}")
 
 
 if __name__ == "__main__":

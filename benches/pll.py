@@ -3,19 +3,22 @@
     python3 benches/pll.py model   block parameters measured at the corner (benches/params.py), the
                                    small-signal loop after trim for each mode (model/linear.py), and
                                    the RTL closed around the model in Icarus through cocotb
-                                   (benches/logic.py), and the random-jitter sources at /8's lock
-                                   point through the loop (benches/noise.py, model/noise.py):
-                                   bw_mhz, pm_deg (each mode), cold_lock_us, relock_us (each of the
-                                   six mode changes), rj_ps
+                                   (benches/logic.py), and the random-jitter sources at each
+                                   mode's lock point through that mode's loop (benches/noise.py,
+                                   model/noise.py): bw_mhz, pm_deg (each mode), cold_lock_us,
+                                   relock_us (each of the six mode changes), rj_ps (the worst mode;
+                                   each mode's figure and each source's share as plain lines)
     python3 benches/pll.py loop    the whole transistor deck at divide-by-8, started at the lock point
                                    with 10 ps of phase error (benches/wholeloop.py): spe_ps,
-                                   spe_drift_ps, power_mw
+                                   spe_drift_ps, power_mw, and small_step_error_pct (that start
+                                   against the model on the parameters measured in the same bench)
     python3 benches/pll.py step    the whole transistor deck started in lock, the reference stepped by
                                    100 ps, against the model run on what this bench measured: error_pct
 
 Each bench measures what it needs itself at its corner, through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (benches share no results and write no cache), works in $SIGNOFF_DIR, and exits
-non-zero when a simulation fails. By hand: python3 benches/pll.py model --corner ss [--workdir D].
+non-zero when a simulation fails. By hand: python3 benches/pll.py model --corner ss [--workdir D]
+(default run folder: build/runs/<bench>/<corner> in the clone).
 """
 from __future__ import annotations
 
@@ -36,7 +39,8 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
     args = ap.parse_args()
-    wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
+    wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+              or HERE.parent / "build" / "runs" / args.bench / args.corner)
     wd.mkdir(parents=True, exist_ok=True)
     {"model": bench_model, "loop": bench_loop, "step": bench_step}[args.bench](args.corner, wd)
 
@@ -67,22 +71,28 @@ def bench_model(corner, wd):
     t2 = time.time()
     cl = logic.closed_loop(wd / "params.json", wd / "closed_loop")
     t3 = time.time()
-    # random jitter: the ring's ISF and the blocks' .noise at /8's lock point (benches/noise.py),
-    # through the loop (model/noise.py)
+    # random jitter: the ring's ISF and the blocks' .noise at each mode's lock point
+    # (benches/noise.py), through that mode's loop (model/noise.py); the worst mode is judged
     import noise
     from model import noise as model_noise
-    rj = model_noise.jitter(p, noise.measure(corner, wd / "noise", p))
-    for line in model_noise.report(rj):
+    srcs = noise.measure(corner, wd / "noise", p)
+    rj, worst = model_noise.jitter_by_mode(p, srcs)
+    for n in rj:
+        for line in model_noise.report(rj[n]):
+            info(line)
+    for line in model_noise.summary(rj, worst):
         info(line)
     t4 = time.time()
     info(f"run time: parameters {t1 - t0:.0f} s, small-signal and FC-8 runs {t2 - t1:.0f} s, "
-         f"RTL with the model in Icarus {t3 - t2:.0f} s, noise sources {t4 - t3:.0f} s")
+         f"RTL with the model in Icarus {t3 - t2:.0f} s, noise sources {t4 - t3:.0f} s ("
+         + "; ".join(f"mode /{n}: " + ", ".join(f"{k} {v:.0f} s" for k, v in s_["run_s"].items())
+                     for n, s_ in srcs.items()) + ")")
     for f in figs:
         print(f"bw_mhz = {f['bw_hz'] / 1e6:.4f}")
     for f in figs:
         print(f"pm_deg = {f['pm_deg']:.3f}")
     print(f"cold_lock_us = {cl['cold_lock_s'] * 1e6:.4f}")
-    print(f"rj_ps = {rj['total_ps']:.4f}")
+    print(f"rj_ps = {rj[worst]['total_ps']:.4f}")
     for change, t in cl["relock_s"].items():
         info(f"relock {change}: {t * 1e6:.4f} us")
     for t in cl["relock_s"].values():
@@ -92,8 +102,11 @@ def bench_model(corner, wd):
 def bench_loop(corner, wd):
     import wholeloop
     r = wholeloop.run_loop(corner, wd)
-    for k in ("spe_ps", "spe_drift_ps", "power_mw"):
-        print(f"{k} = {r[k]:.4f}")
+    info(f"loop: spe_ps over the locked run's last 10 cycles; spe_drift_ps over cycles 21-30 against "
+         f"31-40, then (a longer run) over the two last 10-cycle windows")
+    for k in ("spe_ps", "spe_drift_ps", "power_mw", "small_step_error_pct"):
+        for x in (r[k] if isinstance(r[k], list) else [r[k]]):
+            print(f"{k} = {x:.4f}")
 
 
 def bench_step(corner, wd):

@@ -28,14 +28,23 @@ The lock point (both benches find it themselves; benches share no results):
 The locked run (`loop`):
   The same deck with the PFD and the pump, C1 and C2 started at vlock by .ic, the PFD held in reset
   until 1 ns before the first reference edge, which is placed START_ERR (10 ps) before the feedback
-  edge that the bracketing run gave at that time: feedback late by 10 ps (FC-1). 40 reference
-  cycles. The bench fails unless the phase error's distance from its settled value (the mean of
-  cycles 31-40) has fallen below half its distance at the start by cycles 9-11 (their mean), the
-  first cycle moves the error towards the settled value (CL-7), and every feedback period holds N
-  ck periods; the measured start must lie within START_TOL of 10 ps.
-  Prints spe_ps (|mean fb - ref| over cycles 31-40), spe_drift_ps (|mean 21-30 - mean 31-40|, DR-5)
-  and power_mw (supply power over cycles 31-40, the 20 fF clock load included). Writes
-  lock_trace.csv (cycle, time, phase error, vctrl) and vctrl_trace.txt for benches/plots.py lock.
+  edge that the bracketing run gave at that time: feedback late by 10 ps (FC-1). LOOP_CYCLES
+  reference cycles (by corner), a length chosen on a longer recorded run (design notes, "Whole loop and
+  benches") so that the last 10 cycles' mean is the settled error. Every reference edge given to
+  the deck must be read and paired (a missing one fails, measure.pair_edges). The bench fails
+  unless the phase error's distance from its settled value (the mean of cycles 31-40) has fallen
+  below half its distance at the start by cycles 9-11 (their mean), the first cycle moves the
+  error towards the settled value (CL-7), and every feedback period holds N ck periods; the
+  measured start must lie within START_TOL of 10 ps.
+  Prints spe_ps (|mean fb - ref| over the last 10 cycles), spe_drift_ps (|mean 21-30 - mean
+  31-40|, the specification's windows (DR-5), and the move between the two last 10-cycle windows),
+  power_mw (supply power over the last 10 cycles, the 20 fF clock load included) and
+  small_step_error_pct: the model (model/step.py) on the parameters step_params() measures here,
+  as the step bench does, started the same distance from its settled error as the transistor run
+  (that run's start less its last 10 cycles' mean), the worst difference of the two over the
+  first 40 cycles, each from its own mean over cycles 31-40, in % of that start (small_step()).
+  Writes lock_trace.csv (cycle, time, phase error, vctrl), vctrl_trace.txt for benches/plots.py
+  lock, step_params.json and small_step_compare.csv.
 The step run (`step`):
   The same deck started in lock (the first STEP_PRE reference edges on the feedback edges), then
   every later reference edge delayed by 100 ps: the reference late, fb leads (phase error -100 ps
@@ -58,7 +67,9 @@ lock-point search drops the points of the coarser one (MAX_STEP_CHANGES). Each n
 wall-clock fail-safe (TIMEOUT) that fails the bench.
 
 By hand: python3 benches/wholeloop.py loop|step --corner tt [--workdir D] [--dt 1e-12]
-[--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2]
+[--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2] [--cycles N]
+(default run folder: build/runs/<bench>/<corner> in the clone; --cycles sets the locked run's
+length for a design run of it)
 (--c1-offset-mv starts C1 that far off the lock point; with several values, one search and a
 locked run for each: the design review's DR-5 run at ss, `make dr5`, in which spe_ps must move by
 under 1 ps or loop_settled must fail on that run; the bench fails otherwise.)
@@ -91,6 +102,11 @@ DT = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 DT_OTHER = 2e-12
 V_TOL = 0.2e-3          # V, lock-point bracket (DR-5)
 CYCLES = 40
+# Reference cycles of the locked run, chosen on recorded runs of 160 cycles at tt and ss and 100 at
+# ff (design notes, "Whole loop and benches": the locked run's length): at this length the mean of
+# the two last 10-cycle windows moves by under 0.1 ps, and the bench stays under 25 min a corner
+LOOP_CYCLES = {"tt": 100, "ss": 100, "ff": 80}
+LOOP_CYCLES_OTHER = 100
 START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
@@ -427,13 +443,19 @@ def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offse
     return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5], dt=used)
 
 
-def edge_errors(w, vdd, t_first):
-    """Per-reference-cycle fb - ref from the first reference edge on, and the ck count check."""
+def edge_errors(w, vdd, rises):
+    """Per-reference-cycle fb - ref from the first reference edge on, and the ck count check.
+    rises are the reference edges the deck was given: every one must be read (a missing edge
+    raises in measure.pair_edges, whose span is the deck's reference edges +- half a period)."""
+    t_first = rises[0]
     ref_e = measure.crossings(w["t"], w["ref"], vdd / 2)
     fb_e = measure.crossings(w["t"], w["fb"], vdd / 2)
     ck_e = measure.crossings(w["t"], w["ck"], vdd / 2)
     ref_e = ref_e[ref_e >= t_first - 50e-12]
-    ref_e, err = measure.pair_edges(ref_e, fb_e)
+    if len(ref_e) != len(rises) or np.max(np.abs(ref_e - rises)) > 1e-12:
+        raise RuntimeError(f"wholeloop: {len(ref_e)} reference edges read where the deck has "
+                           f"{len(rises)}, or one more than 1 ps off its place")
+    ref_e, err = measure.pair_edges(ref_e, fb_e, span=(rises[0] - TREF / 2, rises[-1] + TREF / 2))
     counts = measure.ck_per_fb(ck_e, fb_e[fb_e >= t_first - TREF / 2])
     return ref_e, err, counts
 
@@ -479,31 +501,37 @@ def start_misses(err) -> list[str]:
     return misses
 
 
-def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, judge=True) -> dict:
+def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, judge=True,
+           cycles=None) -> dict:
     """One locked run from the lock point lp with the 10 ps start; its figures, or a raise. With
     judge=False (DR-5's runs with C1 started off) the start and halving checks are written to the
     summary instead of raising; the ck count still raises."""
     t_fb = first_ref_edge(lp["fb_edges"])
     t_a = t_fb - START_ERR
-    rises = t_a + TREF * np.arange(CYCLES + 1)
+    cycles = loop_cycles(corner) if cycles is None else cycles
+    (a1, b1), (a2, b2) = spe_windows(cycles)
+    rises = t_a + TREF * np.arange(cycles + 1)
     t1 = time.time()
     # at the step the lock point was found at (a finer one when an oscillator run needed it)
     w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, name, lp["dt"], c1_offset)
-    ref_e, err, counts = edge_errors(w, vdd, t_a)
+    ref_e, err, counts = edge_errors(w, vdd, rises)
     if trace:
         write_trace(wd, w, ref_e, err)
     t_run = time.time() - t1
     e0 = err[0]
     m911 = measure.window_mean(err, 9, 11)
-    m2130 = measure.window_mean(err, 21, 30)
     m3140 = measure.window_mean(err, 31, 40)
-    i0, i1 = np.searchsorted(w["t"], [ref_e[30], ref_e[30] + 10 * TREF])
+    m_prev = measure.window_mean(err, a1, b1)
+    m_last = measure.window_mean(err, a2, b2)
+    i0, i1 = np.searchsorted(w["t"], [ref_e[a2 - 1], ref_e[a2 - 1] + 10 * TREF])
     tt, ii = w["t"][i0:i1], w["isup"][i0:i1]
     # vsup's current is negative when it delivers power; the ideal iref source is fed from vdd too
     p = -np.trapezoid(ii, tt) / (tt[-1] - tt[0]) * vdd
+    means = ", ".join(f"{k + 1}-{k + 10} {measure.window_mean(err, k + 1, k + 10) * 1e12:+.3f}"
+                      for k in range(0, cycles - 9, 10))
     summary = (f"{corner}: band {lp['band']}, vlock {lp['vlock']:.6f} V, C1 offset {c1_offset * 1e3:+.2f} mV: "
-               f"start {e0 * 1e12:+.3f} ps, cycles 9-11 {m911 * 1e12:+.3f} ps, 21-30 "
-               f"{m2130 * 1e12:+.3f} ps, 31-40 {m3140 * 1e12:+.3f} ps; ck periods a fb period "
+               f"start {e0 * 1e12:+.3f} ps, cycles 9-11 {m911 * 1e12:+.3f} ps; 10-cycle means (ps) "
+               f"{means}; spe over {a2}-{b2}, drift against {a1}-{b1}; ck periods a fb period "
                f"{min(counts)}-{max(counts)} over {len(counts)}; locked run {t_run:.0f} s, "
                f"time step {w['dt']:.2e} s, reltol {RELTOL:g}")
     with open(wd / "loop_summary.txt", "a") as fh:
@@ -521,48 +549,96 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, jud
             fh.write("  not judged here (DR-5 run): " + "; ".join(misses) + "\n")
     if any(c != NDIV for c in counts):
         raise RuntimeError(f"wholeloop: a feedback period does not hold {NDIV} ck periods: {counts}")
-    return dict(spe_ps=abs(m3140) * 1e12, spe_drift_ps=abs(m2130 - m3140) * 1e12, power_mw=p * 1e3)
+    # spe_drift_ps: the specification's windows (cycles 21-30 against 31-40), and the two last
+    # windows, over which spe_ps is read, when the run is longer; each is judged
+    drift = [abs(measure.window_mean(err, 21, 30) - m3140) * 1e12]
+    if cycles > 40:
+        drift.append(abs(m_prev - m_last) * 1e12)
+    return dict(spe_ps=abs(m_last) * 1e12, spe_drift_ps=drift, power_mw=p * 1e3, err=err,
+                cycles=cycles)
+
+
+def loop_cycles(corner):
+    """The locked run's length at a corner (LOOP_CYCLES; --cycles overrides it in a design run)."""
+    return CYCLES_GIVEN or LOOP_CYCLES.get(corner, LOOP_CYCLES_OTHER)
+
+
+CYCLES_GIVEN = None
+
+
+def spe_windows(cycles):
+    """The locked run's two last 10-cycle windows (1-based, inclusive): spe_ps is the mean over the
+    last, and one spe_drift_ps its move from the one before (the other: cycles 21-30 against 31-40,
+    the specification's row)."""
+    if cycles < 40:
+        raise ValueError(f"wholeloop: a locked run of {cycles} cycles (40 at least: the start check "
+                         f"reads cycles 31-40)")
+    return (cycles - 19, cycles - 10), (cycles - 9, cycles)
 
 
 def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 0.0) -> dict:
-    """The `loop` bench at one corner; raises unless the loop corrects its 10 ps start (FC-1)."""
+    """The `loop` bench at one corner; raises unless the loop corrects its 10 ps start (FC-1).
+    Returns spe_ps, spe_drift_ps, power_mw and small_step_error_pct (small_step())."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "loop_summary.txt").unlink(missing_ok=True)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
-    return locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
+    t0 = time.time()
+    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=False)
+    t1 = time.time()
+    r = locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
+    t2 = time.time()
+    params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
+    (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    t3 = time.time()
+    c = small_step(params, 0, lp["vlock"], r["err"], r["cycles"])   # 0: the reduced set's one band
+    with open(wd / "small_step_compare.csv", "w") as fh:
+        fh.write("cycle,transistor_s,model_s,difference_s (each from its own mean over cycles "
+                 f"{SMALL_WINDOW[0]}-{SMALL_WINDOW[1]})\n")
+        for i, (a, b) in enumerate(zip(c["transistor"], c["model"]), start=1):
+            fh.write(f"{i},{a:.6e},{b:.6e},{b - a:.6e}\n")
+    line = (f"{corner}: small step: the model started {c['start_s'] * 1e12:.3f} ps from its static "
+            f"error (the transistor run's start against its mean over cycles "
+            f"{c['settled_cycles'][0]}-{c['settled_cycles'][1]}); worst difference {c['pct']:.2f} % of that start at cycle "
+            f"{c['worst_cycle']}; lock point {t1 - t0:.0f} s, locked run {t2 - t1:.0f} s, measured "
+            f"parameters {t3 - t2:.0f} s, model {time.time() - t3:.0f} s, bench {time.time() - t0:.0f} s")
+    with open(wd / "loop_summary.txt", "a") as fh:
+        fh.write(line + "\n")
+    print(f"wholeloop: {line}", file=sys.stderr)
+    return dict(spe_ps=r["spe_ps"], spe_drift_ps=r["spe_drift_ps"], power_mw=r["power_mw"],
+                small_step_error_pct=c["pct"])
 
 
-def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
-    """The design review's DR-5 run: one lock point, then the locked run with C1 started at each
-    offset (mV); spe_ps of each and its move from the first (give 0 first)."""
-    wd = Path(wd)
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / "loop_summary.txt").unlink(missing_ok=True)
-    dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
-    out, base = {}, None
-    for mv in offsets_mv:
-        tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
-        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", mv * 1e-3, trace=base is None,
-                   judge=mv == 0)
-        out[f"spe_ps_c1_{tag}"] = r["spe_ps"]
-        out[f"spe_drift_ps_c1_{tag}"] = r["spe_drift_ps"]
-        if base is None:
-            base = r["spe_ps"]
-        else:
-            out[f"spe_move_ps_c1_{tag}"] = r["spe_ps"] - base
-    with open(wd / "dr5.txt", "w") as fh:
-        for k, v in out.items():
-            fh.write(f"{k} = {v:.4f}\n")
-    # DR-5: spe_ps moves by under 1 ps, or loop_settled (drift <= 1 ps) fails on that run
-    bad = [k for k in out if k.startswith("spe_move") and abs(out[k]) >= 1.0
-           and out[k.replace("spe_move_ps", "spe_drift_ps")] <= 1.0]
-    if bad:
-        raise RuntimeError(f"wholeloop: DR-5: {', '.join(bad)}: spe_ps moved by 1 ps or more while "
-                           f"the drift stayed within loop_settled's 1 ps ({wd / 'dr5.txt'})")
-    return out
+SMALL_CYCLES = 40             # cycles of the small-step comparison: the locked run's first 40
+SMALL_WINDOW = (31, 40)       # each trace is taken from its own mean over these cycles
+
+
+def small_step(params, band, vlock, err, last=None) -> dict:
+    """The locked run's 10 ps start against the model (model/step.py) on the parameters measured in
+    the same bench (step_params()). The model starts in lock at its static error, and every
+    reference edge from cycle 1 on comes early by the transistor run's start measured from where
+    that run settles (its first error less the mean of its last 10 cycles), so that both loops
+    start the same distance from their settled error. Over the first SMALL_CYCLES cycles each trace
+    is taken from its own mean over SMALL_WINDOW; the figure is the worst |model - transistors| in
+    % of that start. err: the locked run's per-cycle error (s), cycle 1 first; last: its last
+    cycle (default len(err))."""
+    from model.step import step_response
+    err = np.asarray(err, float)
+    if len(err) < SMALL_CYCLES or np.isnan(err[:SMALL_CYCLES]).any():
+        raise RuntimeError(f"wholeloop: the locked run has no {SMALL_CYCLES} paired cycles")
+    n = len(err) if last is None else last
+    start = float(err[0] - measure.window_mean(err, n - 9, n))
+    if abs(start) < 0.5 * START_ERR:
+        raise RuntimeError(f"wholeloop: small step: the transistor run starts {start * 1e12:+.2f} ps "
+                           f"from its mean over cycles {n - 9}-{n}: no step to compare")
+    m = step_response(params, band, vlock, n_div=NDIV, step_s=-start, cycles=SMALL_CYCLES, full=True)
+    mo = np.asarray(m["errors"], float)
+    mo = mo - measure.window_mean(mo, *SMALL_WINDOW)
+    tr = err[:SMALL_CYCLES] - measure.window_mean(err, *SMALL_WINDOW)
+    diff = mo - tr
+    k = int(np.argmax(np.abs(diff)))
+    return dict(pct=float(abs(diff[k]) / abs(start) * 100), worst_cycle=k + 1, start_s=start,
+                settled_cycles=(n - 9, n), transistor=tr, model=mo)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -706,7 +782,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
     k = np.arange(STEP_PRE + CYCLES)
     rises = t_fb + TREF * k + np.where(k >= STEP_PRE, STEP, 0.0)   # reference late from the step on
     w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "step", lp["dt"])
-    ref_e, err, counts = edge_errors(w, vdd, t_fb)
+    ref_e, err, counts = edge_errors(w, vdd, rises)
     write_trace(wd, w, ref_e, err, "step_trace.csv")
     t3 = time.time()
     if any(c != NDIV for c in counts):
@@ -738,7 +814,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
 
 
 def main():
-    global RELTOL, TIMEOUT
+    global RELTOL, TIMEOUT, CYCLES_GIVEN
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("bench", choices=["loop", "step"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -750,8 +826,13 @@ def main():
     ap.add_argument("--c1-offset-mv", type=float, nargs="+", default=[0.0],
                     help="C1's start off the lock point; several values: one search, a locked run "
                          "for each, and the moves of spe_ps from the first (DR-5: 0 2 -2)")
+    ap.add_argument("--cycles", type=int, default=None,
+                    help="reference cycles of the locked run (default LOOP_CYCLES of the corner; "
+                         "a design run of the run's length)")
     args = ap.parse_args()
-    wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/runs/{args.bench}/{args.corner}")
+    wd = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+              or HERE.parent / "build" / "runs" / args.bench / args.corner)
+    CYCLES_GIVEN = args.cycles
     RELTOL = args.reltol
     TIMEOUT = args.timeout
     if args.bench == "loop" and len(args.c1_offset_mv) > 1:
@@ -761,7 +842,8 @@ def main():
     else:
         r = run_step(args.corner, wd, args.dt)
     for k, v in r.items():
-        print(f"{k} = {v:.4f}")
+        for x in (v if isinstance(v, list) else [v]):
+            print(f"{k} = {x:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Random jitter: the measured noise sources (benches/noise.py) through the loop's transfer functions.
 
-The loop is the small-signal loop of model/linear.py at mode /8 after trim (the mode the locked run
-uses): band, lock vctrl, Kvco, Icp as linear.loop_figures gives them, and
+Each mode's sources are measured at that mode's lock point and go through that mode's loop; the
+judged figure is the worst mode's total (jitter_by_mode). The loop is the small-signal loop of
+model/linear.py at the mode after trim: band, lock vctrl, Kvco, Icp as linear.loop_figures gives
+them, and
     L(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(N s) exp(-s (Tref/2 + t_div)) Hv(s) Hr(s)
 with Hv(s) = 1/(1 + s/wv) the V-to-I pole and Hr(s) = (1 - s/wz)/(1 + s/wr) the ring's own response.
 Every phase below is the ck phase (rad, at f0 = N fref), one-sided PSD in rad^2/Hz; f the offset.
@@ -25,6 +27,8 @@ Reference-side sources, low-passed by L/(1 + L):
 Direct:
   buf         S_phi = (2 pi f0)^2 2 sigma^2 / f0
 Jitter over 1-250 MHz:  sigma_t = sqrt( integral S_phi df ) / (2 pi f0);  the total is the RSS.
+The kit's model cards carry no flicker-noise parameters: the devices' slow noise (in the ring's slow
+part, the V-to-I, the bias and the pump) is the BSIM-CMG model's default flicker noise.
 """
 from __future__ import annotations
 
@@ -148,6 +152,31 @@ def jitter(params, src):
     return r
 
 
+def jitter_by_mode(params, srcs: dict):
+    """jitter() of each mode's sources ({mode: sources}); returns ({mode: result}, the worst mode)."""
+    if not srcs:
+        raise ValueError("noise: no mode's sources")
+    res = {}
+    for n in sorted(srcs):
+        if int(srcs[n].get("mode", -1)) != n:
+            raise ValueError(f"noise: the sources filed under mode /{n} are of mode /{srcs[n].get('mode')}")
+        res[n] = jitter(params, srcs[n])
+    return res, max(res, key=lambda n: res[n]["total_ps"])
+
+
+def summary(res, worst) -> list[str]:
+    """One line a mode (total and the largest sources' shares), and the judged mode."""
+    out = []
+    for n, r in res.items():
+        top = sorted(SOURCES, key=lambda k: -r["share"][k])[:3]
+        out.append(f"random jitter of mode /{n}: {r['total_ps']:.4f} ps rms (band {r['fig']['band']}, "
+                   f"vctrl {r['fig']['vctrl']:.4f} V, fc {r['fig']['bw_hz'] / 1e6:.2f} MHz); "
+                   + ", ".join(f"{LABELS[k]} {100 * r['share'][k]:.1f} %" for k in top))
+    out.append(f"random jitter judged at mode /{worst}, the worst of modes "
+               f"{', '.join(f'/{n}' for n in res)}: {res[worst]['total_ps']:.4f} ps")
+    return out
+
+
 def report(res) -> list[str]:
     """Information lines: the loop, each source, the budget lines."""
     fig, src = res["fig"], res["src"]
@@ -155,14 +184,15 @@ def report(res) -> list[str]:
            f"fc {fig['bw_hz'] / 1e6:.2f} MHz), ring at {src['f_ring_hz'] / 1e9:.4f} GHz on ictl "
            f"{src['ictl_a'] * 1e3:.4f} mA, df/dictl {src['kict_hz_per_a'] / 1e12:.3f} GHz/mA, "
            f"integrated {BAND[0] / 1e6:g}-{BAND[1] / 1e6:g} MHz; cells md5 {src.get('cells_md5', '?')}"]
+    m = f"mode /{fig['mode']}"
     for k in SOURCES:
-        out.append(f"random jitter by source, {LABELS[k]}: {res['ps'][k]:.3f} ps rms, "
+        out.append(f"random jitter by source, {m}, {LABELS[k]}: {res['ps'][k]:.3f} ps rms, "
                    f"{100 * res['share'][k]:.1f} % of the total's variance")
     for name, keys, lim in BUDGET:
         v = math.sqrt(sum(res["ps"][k] ** 2 for k in keys))
-        out.append(f"jitter budget line {name}: {v:.3f} ps against {lim} ps "
+        out.append(f"jitter budget line, {m}, {name}: {v:.3f} ps against {lim} ps "
                    f"({'within' if v <= lim else 'over'})")
-    out.append(f"jitter budget RSS: {res['total_ps']:.3f} ps against {BUDGET_RSS} ps "
+    out.append(f"jitter budget RSS, {m}: {res['total_ps']:.3f} ps against {BUDGET_RSS} ps "
                f"({'within' if res['total_ps'] <= BUDGET_RSS else 'over'})")
     lin = src["isf"]["linearity"]
     if lin:
@@ -201,7 +231,7 @@ def plot(res, path, title):
                     label=f"{LABELS[k]}: {res['ps'][k]:.2f} ps")
     ax.semilogx(f[m], 10 * np.log10(tot[m] / 2), "k", lw=2, label=f"total: {res['total_ps']:.2f} ps")
     ax.axvspan(*BAND, color="0.92", zorder=0)
-    ax.set_xlabel("offset from 4 GHz (Hz)")
+    ax.set_xlabel(f"offset from {res['f0'] / 1e9:g} GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_ylim(max(-200, 10 * np.log10(tot[m].min() / 2) - 60), 10 * np.log10(tot[m].max() / 2) + 10)
     ax.grid(True, which="both", lw=0.3)

@@ -157,3 +157,31 @@ def test_fitted_frequency_of_known_edges():
     assert measure.frequency_fit(e, 2e-9, 9e-9) == pytest.approx(4.0003e9, rel=10e-6)
     with pytest.raises(ValueError):
         measure.frequency_fit(e, 2e-9, 2.5e-9)
+
+
+def test_missing_reference_edge_raises():
+    # one reference edge swallowed (cycle 15): without the check its feedback edge went unpaired
+    # and every later cycle took the number of the one before
+    ref = clock_from_rises(T80, np.delete(REF_RISES, 14))
+    fb = clock_from_rises(T80, REF_RISES + 2e-12)
+    with pytest.raises(ValueError, match="missing"):
+        measure.phase_error(T80, ref, fb, 0.35)
+
+
+def test_missing_first_reference_edge_raises_within_the_span():
+    # the first reference edge missing: the edges alone cannot tell; the run's planned span can
+    ref_e = REF_RISES[1:]
+    fb_e = REF_RISES + 2e-12
+    _, err = measure.pair_edges(ref_e, fb_e)          # without a span: 39 cycles, misnumbered
+    assert len(err) == 39
+    with pytest.raises(ValueError, match="no reference edge"):
+        measure.pair_edges(ref_e, fb_e, span=(REF_RISES[0] - 1e-9, REF_RISES[-1] + 1e-9))
+    # the same span with every reference edge present pairs all 40
+    _, err = measure.pair_edges(REF_RISES, fb_e, span=(REF_RISES[0] - 1e-9, REF_RISES[-1] + 1e-9))
+    assert err == pytest.approx(np.full(40, 2e-12), abs=1e-18)
+
+
+def test_extra_reference_edge_raises():
+    ref_e = np.sort(np.concatenate([REF_RISES, [REF_RISES[7] + 0.4e-9]]))
+    with pytest.raises(ValueError, match="apart"):
+        measure.pair_edges(ref_e, REF_RISES + 2e-12)

@@ -170,3 +170,31 @@ def test_sweep_nodeset_sets_every_circuit_node_at_the_lock_point(tmp_path):
     assert i_lock == pytest.approx(1.401e-3)
     with pytest.raises(RuntimeError, match="no point"):
         bench.sweep_nodesets(raw, [0.3225])
+
+
+def test_every_mode_through_its_own_loop_and_the_worst_judged():
+    """jitter_by_mode: each mode's sources go through that mode's loop (f0 = N fref), and the
+    judged mode is the one with the largest total; a source set filed under another mode fails."""
+    srcs = {n: sources(mode=n, ring_dphidt_white=np.full_like(F, s0).tolist())
+            for n, s0 in ((6, 1.4e6), (7, 1.2e6), (8, 1e6))}
+    res, worst = noise.jitter_by_mode(PARAMS, srcs)
+    assert sorted(res) == [6, 7, 8]
+    assert worst == 6
+    assert all(res[n]["f0"] == pytest.approx(n * 500e6) for n in res)
+    assert all(res[n]["fig"]["mode"] == n for n in res)
+    lines = noise.summary(res, worst)
+    assert lines[-1].startswith("random jitter judged at mode /6")
+    assert not any(" = " in l for l in lines)
+    srcs[7]["mode"] = 8
+    with pytest.raises(ValueError, match="filed under mode /7"):
+        noise.jitter_by_mode(PARAMS, srcs)
+
+
+def test_pump_deck_sets_the_trim_code_on_the_bias_block():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise as bench  # benches/noise.py
+    d = bench.pump_deck("* header", "* cells", 0.7, 0.3, "on", code=5)
+    assert "vc0 c0 0 0.7" in d and "vc1 c1 0 0" in d and "vc2 c2 0 0.7" in d and "vc3 c3 0 0" in d
+    assert "xb iref hi c0 c1 c2 c3 ncp ndac vmid vdd vss bias" in d
+    v = "\n".join(bench.v2i_circuit("* h", "* c", 0.7, 9, 0.3, code=3)[2:])
+    assert "vi0 icp0 0 0.7" in v and "vi1 icp1 0 0.7" in v and "vi2 icp2 0 0" in v and "vi3 icp3 0 0" in v

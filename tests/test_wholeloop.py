@@ -122,3 +122,73 @@ def test_start_check_judges_against_the_settled_error():
     # a first correction away from the settled value fails
     assert any("wrong sign" in m for m in wholeloop.start_misses(trace(9.3e-12, 0.0, first=12e-12)))
 
+
+
+def test_spe_windows_are_the_two_last_ten_cycle_windows():
+    assert wholeloop.spe_windows(40) == ((21, 30), (31, 40))
+    assert wholeloop.spe_windows(100) == ((81, 90), (91, 100))
+    with pytest.raises(ValueError):
+        wholeloop.spe_windows(30)
+
+
+PARAMS = Path(__file__).resolve().parent / "cases" / "params_tt.json"
+
+
+def model_trace(start, n=40):
+    """The model's own answer to a start of `start` (s) from lock on tests/cases/params_tt.json
+    (band 9, /8), as wholeloop.small_step runs it: reference edges early by start, fb late."""
+    import json
+    from model.step import step_response
+    p = json.loads(PARAMS.read_text())
+    m = step_response(p, 9, 0.31, n_div=8, step_s=-start, cycles=n, full=True)
+    return p, np.asarray(m["errors"]), m["e0"]
+
+
+def test_small_step_reads_zero_on_the_model_itself():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    # a long run of the model from a 10 ps start, moved by a static error as a transistor run may
+    # be: its start from its last 10 cycles' mean is the model's own start, and no difference
+    p, e, e0 = model_trace(10e-12, n=400)
+    r = wholeloop.small_step(p, 9, 0.31, e + 2e-12)
+    assert r["start_s"] == pytest.approx(e[0] - e[-10:].mean(), abs=1e-16)
+    assert r["start_s"] == pytest.approx(10e-12, abs=0.05e-12)
+    assert r["pct"] < 0.5
+    # the same trace with its deviation from its static error 0.8 times as large after cycle 1 (a
+    # weaker correction): about a fifth of the largest deviation after the start
+    tr = e - e0
+    tr[1:] *= 0.8
+    r = wholeloop.small_step(p, 9, 0.31, tr + e0)
+    d = tr[:40] - tr[30:40].mean() - ((e - e0)[:40] - (e - e0)[30:40].mean())
+    assert r["pct"] == pytest.approx(np.max(np.abs(d)) / 10e-12 * 100, rel=0.05)
+    assert r["pct"] > 5
+
+
+def test_small_step_refuses_a_run_without_a_start_or_with_a_gap():
+    p, e, _ = model_trace(10e-12)
+    with pytest.raises(RuntimeError, match="no step"):
+        wholeloop.small_step(p, 9, 0.31, np.full(40, 1e-12))
+    e = e.copy()
+    e[12] = np.nan
+    with pytest.raises(RuntimeError, match="paired"):
+        wholeloop.small_step(p, 9, 0.31, e)
+
+
+def test_locked_run_reads_every_reference_edge_it_was_given():
+    # a deck whose reference lost its first edge: the feedback edge there has no partner
+    t = np.arange(0, 30e-9, 1e-12)
+    rises = 2e-9 + 2e-9 * np.arange(12)
+    vdd = 0.7
+
+    def clock(rs):
+        v = np.zeros_like(t)
+        for r in rs:
+            v += vdd * (np.clip((t - r + 10e-12) / 20e-12, 0, 1) - np.clip((t - r - 1e-9 + 10e-12) / 20e-12, 0, 1))
+        return v
+    ck = np.where((t * 4e9) % 1 < 0.5, vdd, 0.0)     # 4 GHz, 8 ck periods a feedback period
+    w = dict(t=t, ref=clock(rises), fb=clock(rises + 5e-12), ck=ck)
+    ref_e, err, counts = wholeloop.edge_errors(w, vdd, rises)
+    assert err == pytest.approx(np.full(12, 5e-12), abs=1e-15)
+    assert set(counts) == {8}
+    w["ref"] = clock(rises[1:])
+    with pytest.raises(RuntimeError, match="reference edges read"):
+        wholeloop.edge_errors(w, vdd, rises)

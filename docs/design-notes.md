@@ -227,6 +227,52 @@ them; run folders were local and are not kept. The block files carry the reasons
   netlist, 21 Dec). Kept instead: the kick transients of benches/noise.py at 100 steps a cycle
   (was 200): rj_ps 3.1188 → 3.1205 ps at tt, 3.5086 → 3.5142 at ss, 3.6929 → 3.6942 at ff, every
   other share equal, the drift and linearity checks unchanged; the noise part 176 → 104 s at tt.
+- **The locked run ended before its error had settled** (CL-7). Cause: 40 cycles against a slow
+  root of 23–65 cycles. Recorded runs of the locked run made longer (`python3 benches/wholeloop.py
+  loop --corner C --cycles N --timeout 4000`, uncommitted tree of branch i13-benches on 2aaa18d;
+  tt and ss at 160 cycles, ff at 100), 10-cycle means of fb − ref:
+  tt: −0.172, −0.035 (31–40), +0.080, +0.164, +0.222, +0.271, +0.309, +0.339 (91–100), … +0.413 ps
+  (151–160); a fit e = a + b e^(−k/τ) from cycle 20 on gives τ 37.9 cycles, a +0.433 ps, residual
+  0.005 ps rms. ss: −2.674, −2.528 (31–40), −2.331, −2.199, −2.106, −2.016, −1.942, −1.882
+  (91–100), … −1.692 ps (151–160); τ 53.4 cycles, a −1.590 ps, residual 0.018 ps. ff: −0.319,
+  −0.087 (31–40), +0.059, +0.160, +0.228, +0.267 (71–80), +0.291, +0.306 ps (91–100); τ 23.5
+  cycles, a +0.343 ps, residual 0.007 ps. The printed spe_ps of 40 cycles (0.035 / 2.528 / 0.087 ps)
+  lay 0.47 / 0.94 / 0.43 ps from the fitted settled error. Measure: the last 10 cycles' mean within
+  0.1 ps of the fitted settled error, and the mean's move between the two last 10-cycle windows
+  under 0.1 ps, within the bench's 25 min a corner (the locked run costs 5.1 s a simulated ns at
+  3 ps, tt and ss, and 6.9 s at 2 ps, ff: 1637 / 1614 / 1377 s for these runs). Fix: 100 cycles at
+  tt (0.095 ps from the fit, move 0.030 ps), 80 at ff (0.076 ps, move 0.038 ps), 100 at ss (move
+  0.061 ps, but 0.29 ps from the fit: 0.1 ps needs about 160 cycles, some 27 min of locked run
+  alone, over the budget; spe_ps at ss reads about 0.3 ps high of the settled error, against the
+  row's 10 ps). spe_ps is the mean of the last 10 cycles; spe_drift_ps is printed twice and each
+  judged: over cycles 21–30 against 31–40 (the specification's row) and over the two last windows.
+  The start check (start_misses) is kept as built, against the mean of cycles 31–40.
+  `signoff sim signoff/petring.toml loop --corner tt --out build/loop_tt` at 100 cycles (the same
+  uncommitted tree, its code as committed with this note): spe_ps 0.3387 ps, spe_drift_ps 0.1366
+  (21–30 against 31–40) and 0.0296 ps (81–90 against 91–100), power_mw 6.1565 (the same to 5
+  digits over cycles 31–40, 61–70 and 91–100), small_step_error_pct 15.139 (missed); the bench
+  took 19.6 min (lock point 45 s, locked run 1012 s, measured parameters 120 s).
+- **A missing reference edge shifted the cycle numbers silently** (the review's minor point on
+  `measure.py`). Cause: pair_edges paired each reference edge with its nearest feedback edge, so
+  the feedback edge of a lost reference edge went unpaired and every later cycle took the number
+  of the one before. Fix: pair_edges raises on two reference edges more than 1.5 periods apart (or
+  under half a period) and on a feedback edge inside the run's span with no reference edge within
+  half a period; the whole-loop benches give the span of the deck's own reference edges and fail
+  unless every one is read (tests/test_measure.py, tests/test_wholeloop.py).
+- **The step bench cannot see the loop's gain near lock** (CL-1): its error stays above 40 ps for
+  most of its run. Row `small_step_error` (the project's, signoff/petring.toml): the `loop` bench
+  measures the model's parameters itself as the step bench does (wholeloop.step_params, one more
+  oscillator run for the gain) and runs the model from the locked run's start less its last 10
+  cycles' mean; the worst difference over the first 40 cycles, each trace from its own mean over
+  cycles 31–40, in % of that start. Computed on the clean-clone sign-off run of f71e337 (the step
+  bench's parameters against the loop bench's 40-cycle trace, the start taken against cycles
+  31–40): 15.77 / 16.01 / 11.40 % at tt / ss / ff (the review's 15.7 / 18.2 / 11.2 % on ee56156).
+  ff at 100 cycles (the recorded run above): 10.19 %, worst at cycle 5; the measured parameters
+  took 160 s. The figure is over the row's 10 % while the pump's gain exceeds its table (CL-1,
+  CL-6): the repairs of the pump's switch drive and the model's charge slope are other parts.
+- **Run folders outside the clone.** benches/pll.py and benches/wholeloop.py defaulted to
+  /tmp/runs and benches/noise.py to a temporary folder; each now defaults to build/runs/ in the
+  clone (under signoff, $SIGNOFF_DIR).
 
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
@@ -292,6 +338,27 @@ them; run folders were local and are not kept. The block files carry the reasons
 - PFD, divider and buffer are an estimate from one kit gate stage's edge jitter times the stages an
   edge passes, not a simulation of those blocks' edges (0.07–0.11 ps each; a threefold error would
   leave them inside their 0.8 ps line).
+- **The random-jitter row was measured in the quietest mode only** (CL-4). Cause: the bench ran at
+  ÷8's lock point, while the ring's white frequency noise scales with its control current, so σ²
+  goes as 1/(f0 fc) and ÷6 (3 GHz, band 5, ictl 1.10 mA at tt) is the noisiest mode. Fix: steps 1–5
+  of benches/noise.py (the V-to-I and DAC at the band, vctrl and the band's trim code, the ring's
+  ISF and held points at that ictl, the pump at that vctrl and code) run at each mode's lock point,
+  the gate-stage estimate once; model/noise.py takes each mode through its own loop and the model
+  bench prints each mode's figure and shares as plain lines and the worst as rj_ps.
+  `signoff sim signoff/petring.toml model --corner tt --out build/model_tt` (uncommitted tree of
+  branch i13-benches on 2aaa18d): rj_ps 3.5705 ps at ÷6 (ring 3.233 ps, 82.0 % of the variance;
+  V-to-I and DAC 1.487 ps, 17.3 %; pump and filter 0.221 ps; bias 0.113 ps; PFD, divider, buffer
+  0.09 / 0.085 / 0.076 ps), 3.3311 ps at ÷7, 3.1032 ps at ÷8 (the same as the ÷8-only bench, whose
+  pump deck was at code 8, ÷8's trim code at tt). The review's runs read 3.57 / 3.33 / 3.10 ps.
+  The ring's budget line (2.0 ps) is over in every mode and the architecture's 3.1 ps RSS in every
+  mode; the row (4 ps) is met at tt. Run time: the noise part 194 s
+  (kick runs 42–47 s a mode; ÷8 alone took 65 s in the clean-clone sign-off run of f71e337),
+  the model bench 7.9 min at tt (parameters 269 s).
+- **The estimate rests on the model's default noise.** The kit's model cards carry no noise
+  parameters (no flicker coefficients): `.noise` gives the BSIM-CMG model's default thermal and
+  flicker noise, so the slow parts (the ring's slow term, the V-to-I, bias and pump at low offsets)
+  are the model defaults' and not the kit's. Not measurable on this machine; the datasheet must
+  say so beside the random-jitter figure.
 
 ## pfd
 
