@@ -609,6 +609,37 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
                 small_step_error_pct=c["pct"])
 
 
+def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
+    """The design review's DR-5 run: one lock point, then the locked run with C1 started at each
+    offset (mV); spe_ps of each and its move from the first (give 0 first)."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "loop_summary.txt").unlink(missing_ok=True)
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
+    hdr, cells, vdd, lp, _ = find_lock(corner, wd, dt, band_run=False)
+    out, base = {}, None
+    for mv in offsets_mv:
+        tag = f"{mv:+g}mV".replace("+", "p").replace("-", "m").replace(".", "_")
+        r = locked(corner, hdr, cells, vdd, lp, wd, f"locked_{tag}", mv * 1e-3, trace=base is None,
+                   judge=mv == 0)
+        out[f"spe_ps_c1_{tag}"] = r["spe_ps"]
+        out[f"spe_drift_ps_c1_{tag}"] = max(r["spe_drift_ps"])    # the worse of the judged drifts
+        if base is None:
+            base = r["spe_ps"]
+        else:
+            out[f"spe_move_ps_c1_{tag}"] = r["spe_ps"] - base
+    with open(wd / "dr5.txt", "w") as fh:
+        for k, v in out.items():
+            fh.write(f"{k} = {v:.4f}\n")
+    # DR-5: spe_ps moves by under 1 ps, or loop_settled (drift <= 1 ps) fails on that run
+    bad = [k for k in out if k.startswith("spe_move") and abs(out[k]) >= 1.0
+           and out[k.replace("spe_move_ps", "spe_drift_ps")] <= 1.0]
+    if bad:
+        raise RuntimeError(f"wholeloop: DR-5: {', '.join(bad)}: spe_ps moved by 1 ps or more while "
+                           f"the drift stayed within loop_settled's 1 ps ({wd / 'dr5.txt'})")
+    return out
+
+
 SMALL_CYCLES = 40             # cycles of the small-step comparison: the locked run's first 40
 SMALL_WINDOW = (31, 40)       # each trace is taken from its own mean over these cycles
 
