@@ -12,10 +12,10 @@ The lock point (both benches find it themselves; benches share no results):
   time constant of about 2 ns at ss, FC-1), a later one from PLATEAU_SETTLE after its vctrl step.
   The window's two halves must agree within SETTLED_PPM or the bench fails.
   1. Band: the corner's first guess (LOCK_GUESS) at vctrl 0.35 V; the band nearest 4.0 GHz at
-     0.35 V is taken (at most MAX_BAND_RUNS runs). The `loop` bench skips this run and starts at
-     step 2 in the guessed band; when the first bracketing run's frequency lies more than half a
-     band step from 4.0 GHz the guess was wrong and the search starts again here. (The `step`
-     bench always makes the band run: its 0.35 V point gives the model's gain.)
+     0.35 V is taken (at most MAX_BAND_RUNS runs). The `loop` and `step` benches always make the
+     band run: its 0.35 V point gives the model's gain (kvco_local). The DR-5 run skips it and
+     starts at step 2 in the guessed band; when the first bracketing run's frequency lies more than
+     half a band step from 4.0 GHz the guess was wrong and the search starts again here.
   2. Bracket: plateaus at the estimate -0.1 mV and +0.1 mV; the first estimate is the guessed
      vlock (LOCK_GUESS) in the guessed band, else from the band run and K_EST; each later one a
      secant through the two points nearest 4.0 GHz that lie at least 0.5 mV apart (K_EST from
@@ -584,7 +584,9 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     (wd / "loop_summary.txt").unlink(missing_ok=True)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
     t0 = time.time()
-    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=False)
+    # the band run's 0.35 V point gives the model's gain, as in the step bench (a gain run at vlock
+    # +-10 mV was not settled 4 ns after its step at ss: design notes)
+    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
     t1 = time.time()
     r = locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
     t2 = time.time()

@@ -270,6 +270,15 @@ them; run folders were local and are not kept. The block files carry the reasons
   ff at 100 cycles (the recorded run above): 10.19 %, worst at cycle 5; the measured parameters
   took 160 s. The figure is over the row's 10 % while the pump's gain exceeds its table (CL-1,
   CL-6): the repairs of the pump's switch drive and the model's charge slope are other parts.
+- **The loop bench's gain run was not settled at ss** (`signoff sim ... loop --corner ss` on
+  ee83af2: "oscillator run 2 (band 11, vctrl 0.302385 V): the window 14.5-17.0 ns is not settled,
+  its halves differ by 377 ppm", after a locked run of 936 s whose 10-cycle means matched the
+  recorded 160-cycle run to the last digit). Cause: the loop bench skipped the band run, so its
+  only points near vlock were the bracket's 0.2 mV pair, and kvco_local added a gain run at
+  vlock ± 10 mV whose 20 mV step the ring and V-to-I had not settled from in 4 ns at ss. Fix: the
+  loop bench makes the band run as the step bench does, and its 0.35 V point (58 mV from ss's
+  vlock, inside K_SPAN) gives the gain, so both benches measure the model's parameters alike.
+  The ff figure above (10.19 %) was made with the gain run.
 - **Run folders outside the clone.** benches/pll.py and benches/wholeloop.py defaulted to
   /tmp/runs and benches/noise.py to a temporary folder; each now defaults to build/runs/ in the
   clone (under signoff, $SIGNOFF_DIR).
@@ -353,7 +362,13 @@ them; run folders were local and are not kept. The block files carry the reasons
   The ring's budget line (2.0 ps) is over in every mode and the architecture's 3.1 ps RSS in every
   mode; the row (4 ps) is met at tt. Run time: the noise part 194 s
   (kick runs 42–47 s a mode; ÷8 alone took 65 s in the clean-clone sign-off run of f71e337),
-  the model bench 7.9 min at tt (parameters 269 s).
+  the model bench 7.9 min at tt (parameters 269 s). At ss (`signoff sim ... model --corner ss`,
+  the same tree): 3.7506 / 3.7276 / 3.5451 ps at ÷6 / ÷7 / ÷8 (ring 83.6 / 82.4 / 84.0 % of the
+  variance), noise part 216 s, the bench 7.8 min; ÷8 read 3.5453 ps in the clean-clone sign-off run of
+  f71e337 (its pump deck at code 8), 3.5451 ps here at ÷8's trim code 11. At ff (the same
+  command at ff, commit ee83af2): 4.0414 / 3.9636 / 3.7144 ps, the bench 8.5 min (noise part
+  215 s). The row binds at tt only; ÷6 at ff reads over its 4 ps, which `signoff sim` prints as a
+  miss at that corner.
 - **The estimate rests on the model's default noise.** The kit's model cards carry no noise
   parameters (no flicker coefficients): `.noise` gives the BSIM-CMG model's default thermal and
   flicker noise, so the slow parts (the ring's slow term, the V-to-I, bias and pump at low offsets)
