@@ -247,11 +247,15 @@ them; run folders were local and are not kept. The block files carry the reasons
   row's 10 ps). spe_ps is the mean of the last 10 cycles; spe_drift_ps is printed twice and each
   judged: over cycles 21–30 against 31–40 (the specification's row) and over the two last windows.
   The start check (start_misses) is kept as built, against the mean of cycles 31–40.
-  `signoff sim signoff/petring.toml loop --corner tt --out build/loop_tt` at 100 cycles (the same
-  uncommitted tree, its code as committed with this note): spe_ps 0.3387 ps, spe_drift_ps 0.1366
-  (21–30 against 31–40) and 0.0296 ps (81–90 against 91–100), power_mw 6.1565 (the same to 5
-  digits over cycles 31–40, 61–70 and 91–100), small_step_error_pct 15.139 (missed); the bench
-  took 19.6 min (lock point 45 s, locked run 1012 s, measured parameters 120 s).
+  `signoff sim signoff/petring.toml loop --corner C --out build/...` at 100 cycles on 8f7b9f0's
+  code (the gain from the band run, below): tt spe_ps 0.3387 ps, spe_drift_ps 0.1366 (21–30
+  against 31–40) and 0.0296 ps (81–90 against 91–100), power_mw 6.1565 (the same to 5 digits over
+  cycles 31–40, 61–70 and 91–100), small_step_error_pct 14.935 (missed); the bench 16.7 min (lock
+  point 64 s, locked run 892 s, measured parameters 47 s). ss: spe_ps 1.8816, spe_drift_ps 0.1457
+  and 0.0605, power_mw 5.981, small_step_error_pct 14.889 (missed); 16.4 min (locked run 874 s).
+  ff at 80 cycles was not run as a bench; its recorded 100-cycle run took 26.9 min, so 80 cycles
+  are estimated at about 22 min. An earlier tt run on e017409 (with the gain run) read the same
+  locked figures and small_step_error_pct 15.139 in 19.6 min.
 - **A missing reference edge shifted the cycle numbers silently** (the review's minor point on
   `measure.py`). Cause: pair_edges paired each reference edge with its nearest feedback edge, so
   the feedback edge of a lost reference edge went unpaired and every later cycle took the number
