@@ -227,6 +227,65 @@ them; run folders were local and are not kept. The block files carry the reasons
   netlist, 21 Dec). Kept instead: the kick transients of benches/noise.py at 100 steps a cycle
   (was 200): rj_ps 3.1188 → 3.1205 ps at tt, 3.5086 → 3.5142 at ss, 3.6929 → 3.6942 at ff, every
   other share equal, the drift and linearity checks unchanged; the noise part 176 → 104 s at tt.
+- **The locked run ended before its error had settled** (CL-7). Cause: 40 cycles against a slow
+  root of 23–65 cycles. Recorded runs of the locked run made longer (`python3 benches/wholeloop.py
+  loop --corner C --cycles N --timeout 4000`, uncommitted tree of branch i13-benches on 2aaa18d;
+  tt and ss at 160 cycles, ff at 100), 10-cycle means of fb − ref:
+  tt: −0.172, −0.035 (31–40), +0.080, +0.164, +0.222, +0.271, +0.309, +0.339 (91–100), … +0.413 ps
+  (151–160); a fit e = a + b e^(−k/τ) from cycle 20 on gives τ 37.9 cycles, a +0.433 ps, residual
+  0.005 ps rms. ss: −2.674, −2.528 (31–40), −2.331, −2.199, −2.106, −2.016, −1.942, −1.882
+  (91–100), … −1.692 ps (151–160); τ 53.4 cycles, a −1.590 ps, residual 0.018 ps. ff: −0.319,
+  −0.087 (31–40), +0.059, +0.160, +0.228, +0.267 (71–80), +0.291, +0.306 ps (91–100); τ 23.5
+  cycles, a +0.343 ps, residual 0.007 ps. The printed spe_ps of 40 cycles (0.035 / 2.528 / 0.087 ps)
+  lay 0.47 / 0.94 / 0.43 ps from the fitted settled error. Measure: the last 10 cycles' mean within
+  0.1 ps of the fitted settled error, and the mean's move between the two last 10-cycle windows
+  under 0.1 ps, within the bench's 25 min a corner (the locked run costs 5.1 s a simulated ns at
+  3 ps, tt and ss, and 6.9 s at 2 ps, ff: 1637 / 1614 / 1377 s for these runs). Fix: 100 cycles at
+  tt (0.095 ps from the fit, move 0.030 ps), 80 at ff (0.076 ps, move 0.038 ps), 100 at ss (move
+  0.061 ps, but 0.29 ps from the fit: 0.1 ps needs about 160 cycles, some 27 min of locked run
+  alone, over the budget; spe_ps at ss reads about 0.3 ps high of the settled error, against the
+  row's 10 ps). spe_ps is the mean of the last 10 cycles; spe_drift_ps is printed twice and each
+  judged: over cycles 21–30 against 31–40 (the specification's row) and over the two last windows.
+  The start check (start_misses) is kept as built, against the mean of cycles 31–40.
+  `signoff sim signoff/petring.toml loop --corner C --out build/...` at 100 cycles on 8f7b9f0's
+  code (the gain from the band run, below): tt spe_ps 0.3387 ps, spe_drift_ps 0.1366 (21–30
+  against 31–40) and 0.0296 ps (81–90 against 91–100), power_mw 6.1565 (the same to 5 digits over
+  cycles 31–40, 61–70 and 91–100), small_step_error_pct 14.935 (missed); the bench 16.7 min (lock
+  point 64 s, locked run 892 s, measured parameters 47 s). ss: spe_ps 1.8816, spe_drift_ps 0.1457
+  and 0.0605, power_mw 5.981, small_step_error_pct 14.889 (missed); 16.4 min (locked run 874 s).
+  ff at 80 cycles was not run as a bench; its recorded 100-cycle run took 26.9 min, so 80 cycles
+  are estimated at about 22 min. An earlier tt run on e017409 (with the gain run) read the same
+  locked figures and small_step_error_pct 15.139 in 19.6 min.
+- **A missing reference edge shifted the cycle numbers silently** (the review's minor point on
+  `measure.py`). Cause: pair_edges paired each reference edge with its nearest feedback edge, so
+  the feedback edge of a lost reference edge went unpaired and every later cycle took the number
+  of the one before. Fix: pair_edges raises on two reference edges more than 1.5 periods apart (or
+  under half a period) and on a feedback edge inside the run's span with no reference edge within
+  half a period; the whole-loop benches give the span of the deck's own reference edges and fail
+  unless every one is read (tests/test_measure.py, tests/test_wholeloop.py).
+- **The step bench cannot see the loop's gain near lock** (CL-1): its error stays above 40 ps for
+  most of its run. Row `small_step_error` (the project's, signoff/petring.toml): the `loop` bench
+  measures the model's parameters itself as the step bench does (wholeloop.step_params, one more
+  oscillator run for the gain) and runs the model from the locked run's start less its last 10
+  cycles' mean; the worst difference over the first 40 cycles, each trace from its own mean over
+  cycles 31–40, in % of that start. Computed on the clean-clone sign-off run of f71e337 (the step
+  bench's parameters against the loop bench's 40-cycle trace, the start taken against cycles
+  31–40): 15.77 / 16.01 / 11.40 % at tt / ss / ff (the review's 15.7 / 18.2 / 11.2 % on ee56156).
+  ff at 100 cycles (the recorded run above): 10.19 %, worst at cycle 5; the measured parameters
+  took 160 s. The figure is over the row's 10 % while the pump's gain exceeds its table (CL-1,
+  CL-6): the repairs of the pump's switch drive and the model's charge slope are other parts.
+- **The loop bench's gain run was not settled at ss** (`signoff sim ... loop --corner ss` on
+  ee83af2: "oscillator run 2 (band 11, vctrl 0.302385 V): the window 14.5-17.0 ns is not settled,
+  its halves differ by 377 ppm", after a locked run of 936 s whose 10-cycle means matched the
+  recorded 160-cycle run to the last digit). Cause: the loop bench skipped the band run, so its
+  only points near vlock were the bracket's 0.2 mV pair, and kvco_local added a gain run at
+  vlock ± 10 mV whose 20 mV step the ring and V-to-I had not settled from in 4 ns at ss. Fix: the
+  loop bench makes the band run as the step bench does, and its 0.35 V point (58 mV from ss's
+  vlock, inside K_SPAN) gives the gain, so both benches measure the model's parameters alike.
+  The ff figure above (10.19 %) was made with the gain run.
+- **Run folders outside the clone.** benches/pll.py and benches/wholeloop.py defaulted to
+  /tmp/runs and benches/noise.py to a temporary folder; each now defaults to build/runs/ in the
+  clone (under signoff, $SIGNOFF_DIR).
 
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
@@ -292,6 +351,33 @@ them; run folders were local and are not kept. The block files carry the reasons
 - PFD, divider and buffer are an estimate from one kit gate stage's edge jitter times the stages an
   edge passes, not a simulation of those blocks' edges (0.07–0.11 ps each; a threefold error would
   leave them inside their 0.8 ps line).
+- **The random-jitter row was measured in the quietest mode only** (CL-4). Cause: the bench ran at
+  ÷8's lock point, while the ring's white frequency noise scales with its control current, so σ²
+  goes as 1/(f0 fc) and ÷6 (3 GHz, band 5, ictl 1.10 mA at tt) is the noisiest mode. Fix: steps 1–5
+  of benches/noise.py (the V-to-I and DAC at the band, vctrl and the band's trim code, the ring's
+  ISF and held points at that ictl, the pump at that vctrl and code) run at each mode's lock point,
+  the gate-stage estimate once; model/noise.py takes each mode through its own loop and the model
+  bench prints each mode's figure and shares as plain lines and the worst as rj_ps.
+  `signoff sim signoff/petring.toml model --corner tt --out build/model_tt` (uncommitted tree of
+  branch i13-benches on 2aaa18d): rj_ps 3.5705 ps at ÷6 (ring 3.233 ps, 82.0 % of the variance;
+  V-to-I and DAC 1.487 ps, 17.3 %; pump and filter 0.221 ps; bias 0.113 ps; PFD, divider, buffer
+  0.09 / 0.085 / 0.076 ps), 3.3311 ps at ÷7, 3.1032 ps at ÷8 (the same as the ÷8-only bench, whose
+  pump deck was at code 8, ÷8's trim code at tt). The review's runs read 3.57 / 3.33 / 3.10 ps.
+  The ring's budget line (2.0 ps) is over in every mode and the architecture's 3.1 ps RSS in every
+  mode; the row (4 ps) is met at tt. Run time: the noise part 194 s
+  (kick runs 42–47 s a mode; ÷8 alone took 65 s in the clean-clone sign-off run of f71e337),
+  the model bench 7.9 min at tt (parameters 269 s). At ss (`signoff sim ... model --corner ss`,
+  the same tree): 3.7506 / 3.7276 / 3.5451 ps at ÷6 / ÷7 / ÷8 (ring 83.6 / 82.4 / 84.0 % of the
+  variance), noise part 216 s, the bench 7.8 min; ÷8 read 3.5453 ps in the clean-clone sign-off run of
+  f71e337 (its pump deck at code 8), 3.5451 ps here at ÷8's trim code 11. At ff (the same
+  command at ff, commit ee83af2): 4.0414 / 3.9636 / 3.7144 ps, the bench 8.5 min (noise part
+  215 s). The row binds at tt only; ÷6 at ff reads over its 4 ps, which `signoff sim` prints as a
+  miss at that corner.
+- **The estimate rests on the model's default noise.** The kit's model cards carry no noise
+  parameters (no flicker coefficients): `.noise` gives the BSIM-CMG model's default thermal and
+  flicker noise, so the slow parts (the ring's slow term, the V-to-I, bias and pump at low offsets)
+  are the model defaults' and not the kit's. Not measurable on this machine; the datasheet must
+  say so beside the random-jitter figure.
 
 ## pfd
 
