@@ -19,8 +19,10 @@ period from WIN_LEAD before the reference edge.
 
 Offsets (fb - ref): LEAD_CYCLES cycles at the first guess of the settled offset (the pump's
 amplifier settles into the pulsing state after the operating point), then the guess + ORDER, each
-held two cycles and read on the second (as benches/params.py's PFD part: at a window edge the first
-cycle after a change of offset can read otherwise). The order has zero covariance with time, and
+held two cycles and read on the second (the first cycle after a change of offset reads the pump's
+amplifier still moving: read on the first cycle, the slope came 3 % lower, tt code 8, design run).
+ORDER is -8, +8, +8, -8 ps (ABBA): the chord over +-8 ps, read twice each way. The order has zero
+covariance with time, and
 the fit q = q0 + slope (x - guess) + drift k (k the cycle's index) takes a drift of the pump's
 amplifier out of the slope. The settled offset is where the fitted line crosses zero; when it lies
 more than RECENTRE from the guess, the run is made once more around it (the fit then spans it
@@ -29,13 +31,16 @@ off after the second run raises.
 
 Time step and method: Gear (second order), reltol 1e-4, trtol 1, as benches/spur.py, whose like
 deck runs at every corner (its trapezoidal runs stopped on "timestep too small" at ss -40 C);
-largest step TMAX = 20 ps, but a time point at least every FINE_STEP = 1 ps over FINE_WIN of each
+largest step TMAX = 20 ps, but a time point at least every FINE_STEP = 2 ps over FINE_WIN of each
 reference edge (-20 ps to +120 ps: the pulses, the switch gates' edges and the output's recovery
 lie within 0 to 100 ps of the edge at offsets up to 10 ps; outside it the current stays within
 0.1 uA; an offset whose fb edge starts before the window, or so late that its pulse would leave
 it, below -10 ps or above +20 ps, is refused). The slope read without those windows fell with the step: at ff code 2, 0.3954 V,
 174.6 uA at 0.5 ps everywhere, 174.0 at 1 ps, 171.9 at 2 ps, 169.0 at 5 ps, 168.5 at 20 ps; with
-the windows 175.1 uA at a quarter of the 1 ps run's time (design runs, listed in the design notes).
+the windows 175.1 uA at a quarter of the 1 ps run's time (design runs, listed in the design notes). One lead cycle, the ABBA order and a 2 ps fine step
+read the same slope within 0.1 % as two lead cycles, the five offsets -8..+8 ps and a 1 ps fine
+step (tt code 8 at 0.3083 V: 195.83 against 195.83 uA, settled offset +0.560 ps both) at about
+half the run time (32 s against 61 s) (design runs on the switch drive of CL-6).
 
 By hand: python3 benches/charge_slope.py --corner ss --code 7 --vout 0.36 [--workdir D]
 """
@@ -61,12 +66,12 @@ T_FIRST = 1.0e-9           # s, the first reference edge
 RSTN_LEAD = 0.5e-9         # s, the PFD leaves reset this long before the first reference edge
 WIN_LEAD = 0.5e-9          # s, a cycle's charge window starts this long before its reference edge
 T_TAIL = 0.25e-9           # s, the run goes on this long after the last window
-LEAD_CYCLES = 2            # cycles at the guess before the fit's offsets
-ORDER = (-4e-12, 8e-12, 0.0, -8e-12, 4e-12)   # s, the fit's offsets from the guess, in run order
+LEAD_CYCLES = 1            # cycles at the guess before the fit's offsets
+ORDER = (-8e-12, 8e-12, 8e-12, -8e-12)   # s, the fit's offsets from the guess, in run order (ABBA)
 RECENTRE = 2e-12           # s: a settled offset further than this from the guess: one more run
 SLOPE_RANGE = (40e-6, 600e-6)   # A: a slope outside it is not a pump current
 TMAX = 20e-12              # s, largest time step (benches/spur.py) ...
-FINE_STEP = 1e-12          # s, ... and a time point at least every FINE_STEP over FINE_WIN of
+FINE_STEP = 2e-12          # s, ... and a time point at least every FINE_STEP over FINE_WIN of
 FINE_WIN = (-20e-12, 120e-12)   # each reference edge (s), where the pulses flow (see the header)
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e9 trtol=1"
 TIMEOUT = 900              # s, wall-clock fail-safe on one ngspice run (a time-out fails)
