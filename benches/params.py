@@ -143,7 +143,11 @@ DIV_F_GHZ = 4.0          # the divider's delay is read at the /8 output frequenc
 # edges to 0.001 ps at tt, ss and ff (31.125, 42.128, 23.635 ps): 10 cycles, two edges, are read.
 DIV_CYCLES = 10
 DIV_TMAX = 1e-12
-IREV_MAX = 0.5e-6        # A: a pump current the wrong way at a rail, up to this, is written as 0
+# A: a pump current the wrong way at a rail, up to this, is written as 0. With the pump's slvt
+# switches (CL-3's headroom) the off DN switch leaks once out rises above the amplifier's range
+# (x no longer follows out there): "Iup" with UP alone on read -1.08 uA at out = vdd at ss 125 C
+# (model bench at ss on the merge of the review repairs); a false operating point reads tens of uA
+IREV_MAX = 2e-6
 # Pump table: benches/pump.py's pairs and 5 mV grid, 0 to vdd, but one DC sweep along the path
 # 0.35 V -> vdd -> 0 instead of four sweeps out from 0.35 V: ngspice finds a fresh operating point
 # (dynamic gmin stepping, thousands of Newton iterations on the pump's stacks) at the start of

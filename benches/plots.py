@@ -18,7 +18,8 @@ import numpy as np  # noqa: E402
 
 def lock(run: Path, out: Path, label: str):
     """The `loop` bench's locked run (benches/wholeloop.py): vctrl and the phase error of each
-    reference cycle from the 10 ps start, with the windows the bench judges shaded."""
+    reference cycle from the 10 ps start, with the windows the bench judges shaded (the run's
+    length is the bench's LOOP_CYCLES at that corner)."""
     tr = np.genfromtxt(run / "lock_trace.csv", delimiter=",", names=True)
     vc = np.loadtxt(run / "vctrl_trace.txt")
     summary = (run / "loop_summary.txt").read_text().strip() if (run / "loop_summary.txt").exists() else ""
@@ -33,19 +34,20 @@ def lock(run: Path, out: Path, label: str):
     b.plot(tr["cycle"], e, "o-", ms=3, lw=0.8)
     b.axhline(0, color="k", lw=0.5)
     # the bench's start check (CL-7): cycles 9-11 within half the start's distance from the
-    # settled value (the mean of cycles 31-40)
+    # settled value (the mean of cycles 31-40); spe_ps is the mean of the run's last 10 cycles
+    n = len(e)
     settled = e[30:40].mean()
     half = 0.5 * abs(e[0] - settled)
-    b.axhline(settled, color="r", lw=0.6, label="settled (mean of cycles 31-40)")
+    b.axhline(settled, color="r", lw=0.6, label="mean of cycles 31-40 (the start check's settled value)")
     b.axhspan(settled - half, settled + half, color="r", alpha=0.08,
               label="half the start's distance from it (cycles 9-11 must be inside)")
     b.axvspan(8.5, 11.5, color="0.93", label="cycles 9-11")
-    b.axvspan(20.5, 30.5, color="0.88", label="cycles 21-30")
-    b.axvspan(30.5, 40.5, color="0.8", label="cycles 31-40 (spe)")
+    b.axvspan(20.5, 40.5, color="0.88", label="cycles 21-30 and 31-40 (drift)")
+    b.axvspan(n - 9.5, n + 0.5, color="0.75", label=f"cycles {n - 9}-{n} (spe)")
     b.set_ylabel("fb - ref (ps)")
     b.set_xlabel("reference cycle")
     b.legend(fontsize=7)
-    a.set_xlim(0, 41)
+    a.set_xlim(0, n + 1)
     if summary:
         fig.text(0.01, 0.005, summary.splitlines()[-1][:200], fontsize=4.5)
     fig.tight_layout(rect=(0, 0.02, 1, 1))

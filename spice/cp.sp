@@ -211,7 +211,7 @@ nfd24 nf nf fd23 vss nmos_slvt l=20n nfin=4 m=6            $ as nfd1
 
 * ---- enable and switch devices: main path and its always-on replica ----
 nue ua2 enb ua vdd pmos_slvt l=20n nfin=4 m=48     $ UP enable, static gate: 192 fins slvt (was 96 lvt), half the drop, for the UP source's headroom (CL-3)
-nus out upb ua2 vdd pmos_slvt l=20n nfin=4 m=24    $ UP switch: 96 fins slvt (was 48 lvt) for headroom (CL-3); off, its gate sits past its source and the steering holds its Vds to one switch drop, so slvt leaks little
+nus out upb ua2 vdd pmos_slvt l=20n nfin=4 m=24    $ UP switch: 96 fins slvt (was 48 lvt) for headroom (CL-3); off, its gate sits past its source and the steering holds its Vds to one switch drop, so slvt leaks little while x follows out (to about 0.58 V); above that the off switch leaks about 1 uA at 125 C
 nde db2 en db vss nmos_slvt l=20n nfin=4 m=48      $ DN enable, static gate, as nue (192 fins slvt)
 nds out dn db2 vss nmos_slvt l=20n nfin=4 m=24     $ DN switch, as nus (96 fins slvt)
 nrue ra2 vss ra vdd pmos_slvt l=20n nfin=4 m=48    $ replica of nue, always on
