@@ -14,7 +14,7 @@
 //                (the override values as written; the pins take them at the next start)
 //   0x5 COUNT    read [7:0] last fb count, [15:8] count kept by the last search            reset 0
 //   0x8-0xB TRIM four 4-bit entries each, band 4k+j at bits [4j+3:4j] of register 0x8+k;
-//                reset entry b = round(1.308 b - 3.70) clamped to 0..15: the pump as 16 + code units
+//                reset entry b = round(1.308 b - 3.70) clamped to 0..15, band 4 at 1 (CL-3): the pump as 16 + code units
 //                follows ictl at the lock point, 5.9 + b steps of 85 uA of the band DAC plus vctrl/R0
 //                (DR-1; the band plan of spice/v2i.sp, fitted on the model's lock currents)
 // Unlisted addresses read 0 and ignore writes. Read data is registered: valid the cycle after re.
@@ -51,7 +51,9 @@ module petring_regs #(
   output logic          lol,
   output logic          bad_mode
 );
-  localparam logic [63:0] TRIM_RESET = 64'hFFDC_B987_5432_0000;  // entry b = round(1.308 b - 3.70), 0..15
+  // entry b = round(1.308 b - 3.70), 0..15 (DR-1), but band 4 at 1: on the pump's measured charge
+  // slope ff /6 keeps band 4 and its lock range's low end read 19.95 MHz at code 2 (CL-3)
+  localparam logic [63:0] TRIM_RESET = 64'hFFDC_B987_5431_0000;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

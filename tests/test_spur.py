@@ -115,7 +115,7 @@ def test_integral_of_a_piecewise_linear_current():
 
 
 def test_trim_table_is_read_from_the_logic(tmp_path):
-    assert spice.trim_table() == [0, 0, 0, 0, 2, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]   # rtl/petring_regs.sv: round(1.308 b - 3.70)
+    assert spice.trim_table() == [0, 0, 0, 0, 1, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]   # rtl/petring_regs.sv: round(1.308 b - 3.70), band 4 at 1
     f = tmp_path / "regs.sv"
     f.write_text("localparam logic [63:0] TRIM_RESET = 64'h0123_4567_89AB_CDEF;\n")
     assert spice.trim_table(f) == list(range(15, -1, -1))

@@ -23,8 +23,8 @@ from harness import (A_BAND, A_CONTROL, A_COUNT, A_ICP, A_MODE, A_STATUS, A_TRIM
                      TREF_PS, Rig, load_params, nearest_bands, pin_int, report, scaled, vmid_f)
 
 # The logic's reset trim table as the band plan wants it (DR-1: code = round(1.308 b - 3.70), 0..15;
-# spice/v2i.sp's 85 uA steps on a 500 uA base): the registers must reset to it
-TRIM_RESET = [0, 0, 0, 0, 2, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]
+# spice/v2i.sp's 85 uA steps on a 500 uA base; band 4 at 1, CL-3): the registers must reset to it
+TRIM_RESET = [0, 0, 0, 0, 1, 3, 4, 5, 7, 8, 9, 11, 12, 13, 15, 15]
 
 SIM = os.environ.get("PETRING_SIM", "")
 COLD_LOCK_PS = 3_000_000

@@ -41,7 +41,7 @@ device sizes.
 - `v2i`: ictl = I_step × (N_base + band) + vctrl / R0, linear in vctrl from 0.1 to 0.6 V at 0.665 V.
   As built: I_step ≈ 85 µA, N_base ≈ 5.9 (a 500 µA base: band 0 at 0.2 V under 2.9 GHz with the
   passive spread crossed, FC-11; the ring runs down to 0.3 mA), R0 = 1.6 kΩ × res_scale (spice/v2i.sp,
-  its header). The logic's reset trim table is code = round(1.308 b − 3.70), 0..15 (DR-1).
+  its header). The logic's reset trim table is code = round(1.308 b − 3.70), 0..15 (DR-1), with band 4 at 1 (CL-3: ff ÷6's lock-range low end at code 2 read 19.95 MHz on the measured charge slope).
   The DAC's gate line is low-passed (pole ≤ 0.5 MHz); `settle` = 1 shorts its resistor.
   Band code b = 8·b3 + 4·b2 + 2·b1 + b0.
 - `ring`: frequency rises with ictl, ≈ 2.7 GHz/mA, 4.0 GHz near 1.45 mA at tt (2.2 at ss 125 °C, 3.4 at
