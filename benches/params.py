@@ -146,7 +146,7 @@ DIV_TMAX = 1e-12
 # A: a pump current the wrong way at a rail, up to this, is written as 0. With the pump's slvt
 # switches (CL-3's headroom) the off DN switch leaks once out rises above the amplifier's range
 # (x no longer follows out there): "Iup" with UP alone on read -1.08 uA at out = vdd at ss 125 C
-# (model bench at ss on the merge of the review repairs); a false operating point reads tens of uA
+# (model bench at ss on f0ff26b); a false operating point reads tens of uA
 IREV_MAX = 2e-6
 # Pump table: benches/pump.py's pairs and 5 mV grid, 0 to vdd, but one DC sweep along the path
 # 0.35 V -> vdd -> 0 instead of four sweeps out from 0.35 V: ngspice finds a fresh operating point

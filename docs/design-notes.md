@@ -1032,3 +1032,33 @@ them; run folders were local and are not kept. The block files carry the reasons
   commit ffc2c1c: error_pct 2.973 % at tt (slope 258.5 µA against the table's 198.1 µA; 536 s) and
   1.644 % at ff (240.1 against 199.6 µA; 729 s), against 5.164 and 3.093 % in the README's results
   of f71e337; ss not run.
+- **On the repaired pump (full-swing switch drive, flat UP stacks) the charge slope is 0.91–0.97 of
+  the table's current and every point is inside 10–20 MHz and 55°.** `signoff sim
+  signoff/petring.toml model --corner X` on the merged review repairs (commit f0ff26b at tt and ff, 1fe77dd at ss;
+  trim table as before), fc (MHz) / pm (deg) at the low end, the lock point and the high end:
+
+  | corner | ÷6 | ÷7 | ÷8 |
+  |---|---|---|---|
+  | tt | band 5, code 3: 16.73/64.7, 16.62/64.8, 14.77/66.1 | band 7, code 5: 15.00/65.9, 14.92/66.0, 13.48/66.8 | band 9, code 8: 14.36/66.3, 14.20/66.4, 13.40/66.9 |
+  | ss | band 6, code 4: 14.02/60.7, 14.19/60.5, 13.00/62.0 | band 8, code 7: 13.43/61.5, 13.45/61.5, 12.65/62.5 | band 11, code 11: 12.51/62.6, 12.63/62.5, 11.98/63.3 |
+  | ff | band 4, code 2: 19.95/64.5, 18.28/65.2, 17.95/65.3 | band 6, code 4: 18.40/65.1, 17.22/65.5, 16.34/65.8 | band 8, code 7: 17.19/65.5, 17.02/65.6, 15.34/66.0 |
+
+  slope/Icp: tt 0.961–0.973, ss 0.912–0.972 (the lowest at each code's low end, 0.25 V), ff
+  0.947–0.961. ff ÷6's low end at 19.95 MHz left 0.05 MHz: the trim table's band 4 was lowered
+  from code 2 to 1 (about −5.6 % of Icp; band 4 is kept by no mode at tt or ss), the rest of the
+  DR-1 law kept. The figures with it are the sign-off run's (README).
+- **The charge slope's cost halved.** One lead cycle instead of two, the offsets −8, +8, +8, −8 ps
+  (ABBA, the chord over ±8 ps read twice each way) instead of five, and a 2 ps fine step instead
+  of 1 ps read the same slope: tt code 8 at 0.3083 V 195.83 µA and +0.560 ps settled offset both
+  ways, 32 s against 61 s (design runs by hand through charge_slope.measure on the repaired pump).
+  Read on the first cycle after each change of offset instead of the second, the slope came 3 %
+  lower (249.7 against 257.3 µA on the old pump): the pump's amplifier is still moving then, so
+  the two-cycle hold stays. A 50 or 100 ps largest step outside the windows saved under 10 %.
+  The model bench's parameters took 535 / 574 s at tt / ff with it (design runs above, machine
+  loaded with eight runs).
+- **The parameter bench refused the repaired pump at ss: "a pump current reads −1.08 uA the wrong
+  way".** Cause: with the slvt switches, once out rises above the error amplifier's range (about
+  0.58 V) x no longer follows out, and the off DN switch leaks from out (1.08 µA at out = vdd, ss
+  125 °C); the table's "Iup" with UP alone on is Iup minus that leak. It is physical and pulls a
+  railed vctrl down (FC-8). Fix: the bench's bound for a wrong-way current at a rail, written as 0
+  in the table, is 2 µA (was 0.5 µA); a false operating point reads tens of µA.

@@ -27,7 +27,7 @@ each with its run.
 | case | what covers it | state |
 |---|---|---|
 | 1. phase margin computed without the V-to-I pole | The project's row `v2i_pole` (≥ 200 MHz, `vco` at every corner and at −40 and 125 °C) and the model: model/linear.py takes the V-to-I pole the `model` bench measures into pm_deg, and with it the ring's own pole and right-half-plane zero (benches/ringstep.py), which the model's first cut missed and which cost 6–12° (docs/design-notes.md, model and lf); the loop filter was re-tuned for them. Run: `model` pm_deg for each mode at every corner (README) | built |
-| 2. the DAC's slow filter active during a relock search | The logic holds `settle` = 1 from the start of every search until the pump closes, mode writes included, and a failed search keeps it. cocotb case `settle_rule` (19 band moves and 3 mode writes, one mid-search) in Icarus and Verilator, and the same check in every mode-change case. At transistor level (benches/v2i_char.py, tt 25 °C) a band step with the filter active settled to 0.5 % in 0.078 µs; releasing `settle` moves ictl about 0.5 % for 0.6–0.8 µs: the model accepts that drift (v2i.settle_step, settle_tau_s) but no bench measures it yet, so the model runs without it | built; not measured: the release drift |
+| 2. the DAC's slow filter active during a relock search | The logic holds `settle` = 1 from the start of every search until the pump closes, mode writes included, and a failed search keeps it. cocotb case `settle_rule` (19 band moves and 3 mode writes, one mid-search) in Icarus and Verilator, and the same check in every mode-change case. At transistor level (benches/v2i_char.py, tt 25 °C) a band step with the filter active settles within 0.5 % at once (peak error 0.07 / 0.48 / 0.03 % for its three cases, `--what tran` at tt after CL-9's drivers; 0.078 µs before them); releasing `settle` moves ictl about 0.5 % for 0.6–0.8 µs: the model accepts that drift (v2i.settle_step, settle_tau_s) but no bench measures it yet, so the model runs without it | built; not measured: the release drift |
 
 ## Review of the first-cut loop (FC-1 to FC-11)
 
@@ -47,23 +47,28 @@ each with its run.
 
 ## Review of the calibrated loop (CL-1 to CL-9)
 
-Held on the sign-off run of commit ee56156. The repairs belong to the review-repairs issue, which
-follows the one-layout issue; until then each finding below is open, and the rows whose wording the
-locked limits file changed with this review (loop_bandwidth and phase_margin at both ends of the kept
-band's lock range on the pump's measured charge slope; random_jitter as the worst of the three modes)
-are measured the old way and listed on `signoff/pending` (`cl1_cl3_bandwidth_over_lock_range`,
-`cl4_jitter_every_mode`).
+Held on the sign-off run of commit ee56156; repaired in the review-repairs issue. The rows whose
+wording the locked limits changed with this review (loop_bandwidth and phase_margin at both ends of
+the kept band's lock range on the pump's measured charge slope; random_jitter as the worst of the
+three modes) are now measured as they read. Figures: the design runs named in `docs/design-notes.md`
+and the README's table of results (the sign-off run).
 
 | finding | what covers it | state |
 |---|---|---|
-| CL-1 the pump's charge slope near lock exceeds the table's current | the parameter bench's charge-per-cycle slope within ±8 ps of the settled offset, used by model/linear.py and model/loop.py; `model` bw_mhz and pm_deg on it | not built yet (pending `cl1_cl3_bandwidth_over_lock_range`) |
-| CL-2 the search's tolerance is narrower than half a band step | a tolerance of the worst half step plus one count; cocotb cases at ÷6 mid-step on bands 0–4 | not built yet |
-| CL-3 bandwidth over the lock range inside a band spans more than 2 : 1 | `model` prints bw_mhz and pm_deg at both ends of the kept band's lock range in every mode; Icp that tracks I_ictl or stays flat | not built yet (pending `cl1_cl3_bandwidth_over_lock_range`) |
-| CL-4 random jitter measured in the quietest mode only | `model` rj_ps at each mode's lock point, the worst as the figure | not built yet (pending `cl4_jitter_every_mode`) |
-| CL-5 a CONTROL or BAND override write moves the band pins while locked | overrides taken at the preset step of a start only; a cocotb case writing each override while locked | not built yet |
-| CL-6 the static phase error is set by the pump's switching transient | full-swing, balanced switch drive; `loop` at ss with the wires doubled in the margin report | the doubled run is in `docs/wire-report.md` (1d509bc: ss 2.53 → 4.99 ps); the repair is not built yet |
-| CL-7 the locked run's start check judges against zero | benches/wholeloop.py judges the error's distance from its settled value and the sign of the first correction; `loop` at ss with the wires doubled (`docs/wire-report.md`). Not built yet: a run length chosen so that spe_ps is the settled error | check built; run length not yet |
+| CL-1 the pump's charge slope near lock exceeds the table's current | spice/pfd.sp: each output through a tapered two-stage driver (6 then 20 fins) sized for the pump's 96-fin switch gates, the same each way; benches/pfd_char.py loads each output with the real switch and prints the gate levels (ss 125 °C: the gates reach −0.010 to 0.702 V, were 0.601 V at the peak). benches/charge_slope.py (PFD, pump, bias and filter on transistors, ideal edges behind 1 kΩ) gives the slope of net charge a cycle within ±8 ps of the settled offset; benches/params.py measures it for each mode's kept band's code at its lock point and both lock-range ends (pump.slope), model/linear.py and model/loop.py use it, the step bench's file carries it. slope/Icp 0.91–0.97 at tt, ss and ff (was 1.17–1.35) | built |
+| CL-2 the search's tolerance is narrower than half a band step | TOL 7 counts of 68 (the worst step as built, 17.5 % at tt −40 °C band 0 → 1: half of it 5.95 counts, plus one); cocotb `cl2_six_mid_step_{tt,tt_cold,ss_crossed,ff_crossed}` (÷6 mid-step on bands 0–4, three placements each) and `modes_as_built_*`, Icarus and Verilator; before the fix 7/15, 7/15, 2/15 and 15/15 of the mid-step starts ended in cal_fail; the unreachable cases still end in cal_fail | built |
+| CL-3 bandwidth over the lock range inside a band spans more than 2 : 1 | spice/cp.sp: UP stacks 12 × 960 fins (same gate area) and slvt switches: ss UP current 201.3 / 197.6 / 191.7 µA at 0.25 / 0.40 / 0.45 V (was 183.0 / 155.0 / 136.8), flat within 1.8 % to 0.40 V, −4.8 % at 0.45 V; `model` prints bw_mhz and pm_deg for each mode at its lock point and both ends of the kept band's lock range (model.loop.lock_range: the vctrl at which the search would switch to a neighbour, the ring's table scaled by one factor), all judged; the trim table's band 4 lowered to code 1 (ff ÷6's low end read 19.95 MHz at code 2). The pump bias that follows the ring's control current is not built: not needed for the rows | built |
+| CL-4 random jitter measured in the quietest mode only | benches/noise.py runs the mode-dependent sources at each mode's lock point, model/noise.py shapes each by its mode's loop; `model` prints each mode's figure and shares and judges the worst | built |
+| CL-5 a CONTROL or BAND override write moves the band pins while locked | the overrides are copied at the sequencer's preset step only (take_ovr); cocotb `cl5_overrides_locked` writes BAND, ICP, CONTROL band_ovr and icp_ovr and CONTROL while locked: no analog pin moves and lock holds until a start, which takes them (Icarus and Verilator; before the fix band 9 → 8 and lock fell) | built |
+| CL-6 the static phase error is set by the pump's switching transient | the full-swing, balanced drive of CL-1; the zero-charge offset moves by 0.09 ps or less when the pump's wires double (was +0.74 → −1.87 ps); `loop` at ss: spe_ps 2.954 ps drawn, 3.057 ps with `--at wire_pump=2 --at wire_ring=2` (was 2.53 → 4.99; `signoff sim` design runs on ac399a5). `docs/wire-report.md` is from 1d509bc and is not re-made in this issue | built |
+| CL-7 the locked run's start check judges against zero | benches/wholeloop.py judges the error's distance from its settled value and the sign of the first correction (`start_misses`); the run lasts LOOP_CYCLES (tt 100, ss 100, ff 80), chosen on longer recorded runs (160 / 160 / 100 cycles, fitted settled error), spe_ps over the last 10 cycles, spe_drift_ps over cycles 21–30 against 31–40 and over the two last windows; the lock plot marks them. The specification's overview speaks of about 40 cycles; its loop section asks that the run last until the error has settled, which the longer run serves | built |
 | CL-8 the ring's supply row is not shown out of reach | the fourth design (I·R drop with drain-matched tail mirrors, band plan re-fitted, level shifter re-centred), tried once the whole specification is built; the pending row says so | not tried yet (pending `petring:spec:ring_supply_sens`) |
-| CL-9 the band DAC's step glitch is 44 %, not 0.24 % | each bit's driver scaled with its switch; the band-step bench at a 2 ps step prints the dip; the notes corrected | not built yet |
-| Minor points: seeded pump run at −40/125 °C; the step metric's blindness to a 2 % gain error; the model bench's unchecked band, phase error and FC-8 run; `measure.py`'s missing reference edge; fb's 1.12 GHz top; the flow's SDC clocks; the ring's figure of merit | each in the review-repairs issue or the flow issue | not built yet |
+| CL-9 the band DAC's step glitch is 44 %, not 0.24 % | spice/v2i.sp: each bit's switch gate driven by a three-stage static chain scaled with the bit (2 : 3 : 4 : 8 units, the last pull-down 4× its pull-up: matched delays, the on-edge ahead); `python3 benches/v2i_char.py --what step` at a 2 ps step prints the dip and rise at the pin and in the ring's input diode, the charge and the delay for 7 ↔ 8, 0 ↔ 8 and 0 ↔ 15 at tt, ss and ff at −40/125 °C: 7 → 8 at tt 44.6 % / −30.3 fC before, 12.8 % dip and 20.3 % rise for 14 ps / −0.2 fC after; 7 ↔ 8 within 3.5 fC everywhere; the notes corrected. Open: a step that only turns bits on (0 → 15) now spikes up to 41 % at the pin for a few ps (7.8 fC at most) through the switches' gate-drain capacitance; harmless while the band moves with the pump open | built |
+| Minor: the seeded pump run never made at −40/125 °C | the project's row `pump_mismatch_seeds_temps` (pump_seeds at −40 and 125 °C at every corner, max 2 %): worst 1.371 % at ff −40 °C (design runs on ac399a5) | built |
+| Minor: the step metric cannot vouch for a 2 % gain error | the project's row `small_step_error` (the `loop` bench's 10 ps start against the model on the parameters the same bench measured, each trace from its own mean over cycles 31–40, ≤ 10 % of the start) | built |
+| Minor: the model bench's band, phase error and FC-8 run were recorded, not judged | the closed-loop case judges the band kept (the model's search band, or one within a count of it) and the phase error before lock (within the near window) and 200 ns after (≤ 10 ps); FC-8: a mode that does not lock from vctrl at vdd fails the `model` bench | built |
+| Minor: `measure.py` lets a missing reference edge shift the cycle numbers | measure.pair_edges raises on a reference gap over 1.5 periods and on a feedback edge without its reference edge; the whole-loop benches require every edge given to the deck; tests/test_measure.py | built |
+| Minor: fb reaches 1.12 GHz at ff band 15 at vdd | the counter's comment corrected (a long window counts 153 edges, under 255); the architecture's "≤ 0.75 GHz" is the shared document's; the flow's SDC constrains fb as its own clock | comment built; SDC with the flow issue |
+| Minor: the flow's SDC needs clk_cal as a generated clock and fb as its own asynchronous clock | the flow issue | not built yet |
+| Minor: the ring's figure of merit, about −141 dBc/Hz | room for the jitter goal; no row asks for it | noted |
 
