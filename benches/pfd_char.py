@@ -320,7 +320,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--corner", default="all")
     ap.add_argument("--temp", type=float, default=None)
-    ap.add_argument("--out", default="/tmp/runs/pfd/char")
+    ap.add_argument("--out", default=str(spice.RUNS / "pfd" / "char"))
     ap.add_argument("--wire-pump", type=float, default=None, help="the pump's wire factor (1 drawn, 2 doubled)")
     a = ap.parse_args()
     if a.wire_pump is not None:

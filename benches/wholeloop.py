@@ -482,6 +482,14 @@ def find_lock(corner, wd, dt, band_run=True):
     return hdr, cells, vdd, lp, osc
 
 
+def log_summary(wd, line, echo=True):
+    """One line of the run's summary: appended to wd/loop_summary.txt and echoed to stderr."""
+    with open(Path(wd) / "loop_summary.txt", "a") as fh:
+        fh.write(line + "\n")
+    if echo:
+        print(f"wholeloop: {line}", file=sys.stderr)
+
+
 def start_misses(err) -> list[str]:
     """The locked run's start check on its per-cycle phase error (s, cycle 1 first): the error's
     distance from where the loop settles (the mean of cycles 31-40) halves by cycles 9-11, and the
@@ -534,9 +542,7 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, jud
                f"{means}; spe over {a2}-{b2}, drift against {a1}-{b1}; ck periods a fb period "
                f"{min(counts)}-{max(counts)} over {len(counts)}; locked run {t_run:.0f} s, "
                f"time step {w['dt']:.2e} s, reltol {RELTOL:g}")
-    with open(wd / "loop_summary.txt", "a") as fh:
-        fh.write(summary + "\n")
-    print(f"wholeloop: {summary}", file=sys.stderr)
+    log_summary(wd, summary)
     misses = []
     if abs(e0 - START_ERR) > START_TOL:
         misses.append(f"wholeloop: the run started {e0 * 1e12:+.2f} ps off, not "
@@ -545,8 +551,7 @@ def locked(corner, hdr, cells, vdd, lp, wd, name, c1_offset=0.0, trace=True, jud
     if misses and judge:
         raise RuntimeError("; ".join(misses))
     if misses:
-        with open(wd / "loop_summary.txt", "a") as fh:
-            fh.write("  not judged here (DR-5 run): " + "; ".join(misses) + "\n")
+        log_summary(wd, "  not judged here (DR-5 run): " + "; ".join(misses), echo=False)
     if any(c != NDIV for c in counts):
         raise RuntimeError(f"wholeloop: a feedback period does not hold {NDIV} ck periods: {counts}")
     # spe_drift_ps: the specification's windows (cycles 21-30 against 31-40), and the two last
@@ -604,9 +609,7 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
             f"{c['settled_cycles'][0]}-{c['settled_cycles'][1]}); worst difference {c['pct']:.2f} % of that start at cycle "
             f"{c['worst_cycle']}; lock point {t1 - t0:.0f} s, locked run {t2 - t1:.0f} s, measured "
             f"parameters {t3 - t2:.0f} s, model {time.time() - t3:.0f} s, bench {time.time() - t0:.0f} s")
-    with open(wd / "loop_summary.txt", "a") as fh:
-        fh.write(line + "\n")
-    print(f"wholeloop: {line}", file=sys.stderr)
+    log_summary(wd, line)
     return dict(spe_ps=r["spe_ps"], spe_drift_ps=r["spe_drift_ps"], power_mw=r["power_mw"],
                 small_step_error_pct=c["pct"])
 
