@@ -139,6 +139,9 @@ def deck(hdr, cells, vdd, code, vout, offsets, tmax=TMAX, fine=True):
         "cw_ndac ndac 0 {wire_block}",
         *(f"cw_{x} {x} 0 {{wire_block*wire_pump}}"
           for x in ("up", "upb", "dn", "dnb", "ncp", "vmid", "vctrl", "pre", "pump_en")),
+        # the same values as a .nodeset too: with the .ic alone the initial operating point failed
+        # ("trouble with node iref") at ff -40 C, code 7 at 0.3206 V (spur bench, design run)
+        f".nodeset v(vctrl)={vout:.6f} v(xlf.nz)={vout:.6f}",
         f".ic v(vctrl)={vout:.6f} v(xlf.nz)={vout:.6f}",
         OPTIONS,
         ".control",

@@ -302,6 +302,9 @@ def pump_deck(hdr, cells, vdd, code, vlock, offsets):
         "cw_ndac ndac 0 {wire_block}",
         *(f"cw_{x} {x} 0 {{wire_block*wire_pump}}"
           for x in ("up", "upb", "dn", "dnb", "ncp", "vmid", "vctrl", "pre", "pump_en")),
+        # the same values as a .nodeset too: with the .ic alone the initial operating point failed
+        # ("trouble with node iref") at ff -40 C, code 7 at 0.3206 V (spur bench, design run)
+        f".nodeset v(vctrl)={vlock:.6f} v(xlf.nz)={vlock:.6f}",
         f".ic v(vctrl)={vlock:.6f} v(xlf.nz)={vlock:.6f}",
         OPTIONS,
         ".control",
