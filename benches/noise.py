@@ -765,9 +765,12 @@ def measure(corner: str, wd: Path, params: dict, modes=MODES) -> dict:
     t = time.time()
     st = stage_jitter(hdr, cells, vdd, wd / "stage")
     t_stage = time.time() - t
+    # the modes run at once, up to spice.WORKERS (each in its own folder)
+    res = spice.parallel(lambda n: measure_mode(corner, wd / f"mode{n}", params, n, hdr, cells,
+                                                vdd, st), modes)
     out = {}
-    for n in modes:
-        out[n] = measure_mode(corner, wd / f"mode{n}", params, n, hdr, cells, vdd, st)
+    for n, r in zip(modes, res):
+        out[n] = r
         out[n]["run_s"]["stages (shared)"] = t_stage
         (wd / f"mode{n}" / "noise_sources.json").write_text(
             json.dumps(out[n], indent=1, default=float) + "\n")

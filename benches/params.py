@@ -232,7 +232,17 @@ def measure_pump_table(hdr, cells, vdd, wd, lo=0.0, hi=None):
     sweep path. Returns the table (out, Iup, Idn), out ascending; also in wd/pump_curves.dat."""
     hi = vdd if hi is None else hi
     deck, n_up, n_dn = pump_table_deck(hdr, cells, vdd, lo, hi)
-    spice.run(deck, wd, "pump", timeout=TIMEOUT)
+    try:
+        spice.run(deck, wd, "pump", timeout=TIMEOUT)
+    except spice.SimError as e:
+        if lo != 0.0 or hi != vdd:
+            raise
+        # the one path can lose its operating point where two sweeps out from 0.35 V do not (the
+        # trim fault's copy at ff -40 C: "trouble with node iref1" at 0.71 V on the way up): the
+        # pump bench's own two sweeps then, which must reach both rails
+        print(f"params: the pump's one-path sweep failed ({str(e)[-160:]}); the pump bench's two "
+              "sweeps out from 0.35 V instead", file=sys.stderr, flush=True)
+        return pump_table_two_sweeps(hdr, cells, vdd, Path(wd) / "two_sweeps")
     d = np.loadtxt(wd / "pump_path.dat", ndmin=2)
     if len(d) != n_up + n_dn + 1 or abs(d[-1, 0] - (n_up + n_dn)) > 1e-9:
         raise RuntimeError(f"params: the pump sweep stopped after {len(d)} of {n_up + n_dn + 1} points")
@@ -246,7 +256,15 @@ def measure_pump_table(hdr, cells, vdd, wd, lo=0.0, hi=None):
                            f"passes at {v2[int(np.argmax(twice))]:.3f} V: two operating points")
     v, iup, net = v[down][::-1], i1[down][::-1], i2[down][::-1]
     curves = np.column_stack([v, iup, iup - net])          # out, Iup, Idn = Iup - (Iup - Idn)
-    np.savetxt(wd / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
+    return finish_pump_table(curves, wd, lo, hi)
+
+
+def finish_pump_table(curves, wd, lo=0.0, hi=None):
+    """The table (out ascending, Iup, Idn) written to wd/pump_curves.dat, checked and returned with
+    a wrong-way current at a rail (up to IREV_MAX) written as 0."""
+    v = curves[:, 0]
+    hi = v[-1] if hi is None else hi
+    np.savetxt(Path(wd) / "pump_curves.dat", curves, header="out_V Iup_A Idn_A", fmt="%.6e")
     # at the rails a switch may pass a few nA the wrong way (Idn at 0 V, Iup at vdd): the table
     # gives each switch's current, and the model takes none below 0, so these are written as 0
     rev = curves[:, 1:].min()
@@ -256,6 +274,19 @@ def measure_pump_table(hdr, cells, vdd, wd, lo=0.0, hi=None):
     if abs(v[0] - lo) > 1e-6 or abs(v[-1] - hi) > 1e-6:
         raise RuntimeError(f"params: the pump table covers {v[0]:.3f}..{v[-1]:.3f} V, not {lo}..{hi}")
     return curves
+
+
+def pump_table_two_sweeps(hdr, cells, vdd, wd):
+    """The table (out, Iup, Idn), 0 to vdd, from benches/pump.py's deck (two sweeps out from
+    0.35 V, a fresh operating point each); a table that stops short of a rail raises."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    log = spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT, strict=False)
+    pump.write_parts(wd, vdd)
+    curves, short, notes = pump.table(wd, vdd, log)
+    if short > 0:
+        raise RuntimeError("params: the pump table stops short: " + "; ".join(notes))
+    return finish_pump_table(curves, wd, 0.0, vdd)
 
 
 def code_deck(hdr, cells, vdd, vout):
@@ -456,19 +487,24 @@ def measure_ring_response(hdr, cells, vdd, p, wd):
     from model.loop import lock_vctrl, search_band
     from model.params import load
     P = load(p)
-    out = []
-    for n in (6, 7, 8):
+
+    def one(n):
         band = search_band(P, n)
         v = lock_vctrl(P, band, n)
         if v is None:
             raise RuntimeError(f"params: ring: mode /{n}: band {band} does not reach {n * FREF / 1e9} GHz")
         r = ringstep.measure_ring(hdr, cells, vdd, band, v, Path(wd) / f"ring{n}",
                                   v2i_pole_hz=p["v2i"]["pole_hz"])
-        out.append(dict(r, mode=n, band=band, vctrl=v))
+        return dict(r, mode=n, band=band, vctrl=v)
+    out = spice.parallel(one, (6, 7, 8))
     return out
 
 
 # ---- slope: the pump's charge slope near lock ----
+
+# s: the first guess of every point's settled offset (on the repaired pump they read -0.02 to
+# +0.92 ps at tt, ss and ff, model bench design runs): within charge_slope.RECENTRE of it, one run
+SLOPE_GUESS = 0.5e-12
 
 def slope_points(p) -> list[tuple[int, float, str]]:
     """(code, vout, what) for each mode's kept band: the lock point and both ends of its lock range
@@ -488,15 +524,19 @@ def slope_points(p) -> list[tuple[int, float, str]]:
 
 
 def measure_slope(hdr, cells, vdd, p, wd):
-    """pump.slope: the charge slope at every point of slope_points(p); each run starts from the
-    settled offset the previous point read (the first from 0)."""
+    """pump.slope: the charge slope at every point of slope_points(p), up to spice.WORKERS runs at
+    once, each from the guess SLOPE_GUESS (one run a point where the settled offset lies within
+    charge_slope.RECENTRE of it, else two)."""
     from model.params import load
     P = load(p)
-    out, guess = [], 0.0
-    for code, v, what in slope_points(p):
-        r = charge_slope.measure(hdr, cells, vdd, code, v, Path(wd) / f"c{code:02d}_{v * 1e3:.1f}mV",
-                                 guess=guess)
-        guess = r["offset_s"]
+    pts = slope_points(p)
+
+    def one(pt):
+        code, v, _ = pt
+        return charge_slope.measure(hdr, cells, vdd, code, v, Path(wd) / f"c{code:02d}_{v * 1e3:.1f}mV",
+                                    guess=SLOPE_GUESS)
+    out = []
+    for (code, v, what), r in zip(pts, spice.parallel(one, pts)):
         icp_dc = float(P.icp_dc_a(v, code))
         out.append({"code": code, "vout_v": v, "slope_a": float(f"{r['slope_a']:.6e}"),
                     "offset_s": float(f"{r['offset_s']:.4e}"), "icp_dc_a": float(f"{icp_dc:.6e}")})

@@ -15,6 +15,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "runs"      # run folders of the benches run by hand (in the clone)
+# A bench whose parts are independent runs (the model bench's charge-slope points, the ring's
+# response and the noise sources of each mode) starts up to WORKERS ngspice runs at once, each one
+# thread in its own folder: its wall time falls, its CPU time does not (the sign-off's fault check
+# runs the model bench two corners at a time)
+WORKERS = 3
+
+
+def parallel(fn, items, workers=WORKERS):
+    """[fn(x) for x in items], up to `workers` at once (threads: each call waits on its ngspice
+    process); the results in the order of items, the first exception raised."""
+    from concurrent.futures import ThreadPoolExecutor
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(items)))) as ex:
+        return list(ex.map(fn, items))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIMITS = ROOT / "signoff" / "petring.limits.toml"
 BLOCKS = ["pfd", "cp", "lf", "bias", "v2i", "ring", "ls", "div", "buf"]

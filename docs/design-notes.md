@@ -1062,3 +1062,18 @@ them; run folders were local and are not kept. The block files carry the reasons
   125 °C); the table's "Iup" with UP alone on is Iup minus that leak. It is physical and pulls a
   railed vctrl down (FC-8). Fix: the bench's bound for a wrong-way current at a rail, written as 0
   in the table, is 2 µA (was 0.5 µA); a false operating point reads tens of µA.
+- **The clean-clone sign-off run of b9e0c13 failed in three places and took 50.9 min and 4.68
+  core-hours.** (1) The spur bench's initial operating point failed at ff −40 °C ("trouble with
+  node iref", the filter started by `.ic` alone): the same values as a `.nodeset` converge (spur
+  and charge-slope decks). (2) The trim fault's model bench at ff lost the pump table's one-path
+  sweep at 0.71 V ("trouble with node iref1"), so loop_bandwidth had no value there and the fault
+  read as not caught: the parameter bench now falls back to the pump bench's two sweeps out from
+  0.35 V when the one path fails (on that fault's copy at ff: the table complete, 238 s). (3) The
+  supply bench's ff run stopped on its own 0.1 % frequency check (stretch row, pending). Run time:
+  the fault check ran the model bench two corners at a time (1,202 s), and the model bench had
+  grown to 13–15 min a corner with the charge slope and the noise of three modes; its slope
+  points, the ring's response of each mode and the noise sources of each mode now run up to three
+  ngspice runs at once (spice.parallel): the model bench at tt 8.3 min of wall time, 15.8 min of
+  CPU (design run, `signoff sim ... model --corner tt`, idle machine otherwise; the figures the
+  same within 0.1 %: fc 16.72 against 16.73 MHz at ÷6's low end, the slope's first guess now
+  0.5 ps for every point instead of the previous point's settled offset).
