@@ -14,6 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import re  # noqa: E402
 
 
 def lock(run: Path, out: Path, label: str):
@@ -35,7 +36,8 @@ def lock(run: Path, out: Path, label: str):
     b.axhline(0, color="k", lw=0.5)
     # the bench's start check (CL-7): cycles 9-11 within half the start's distance from the
     # settled value (the mean of cycles 31-40); spe_ps is the mean of the run's last 10 cycles
-    n = len(e)
+    m = re.search(r"spe over (\d+)-(\d+)", summary)     # the bench's own window
+    a_spe, n = (int(m.group(1)), int(m.group(2))) if m else (len(e) - 9, len(e))
     settled = e[30:40].mean()
     half = 0.5 * abs(e[0] - settled)
     b.axhline(settled, color="r", lw=0.6, label="mean of cycles 31-40 (the start check's settled value)")
@@ -43,13 +45,14 @@ def lock(run: Path, out: Path, label: str):
               label="half the start's distance from it (cycles 9-11 must be inside)")
     b.axvspan(8.5, 11.5, color="0.93", label="cycles 9-11")
     b.axvspan(20.5, 40.5, color="0.88", label="cycles 21-30 and 31-40 (drift)")
-    b.axvspan(n - 9.5, n + 0.5, color="0.75", label=f"cycles {n - 9}-{n} (spe)")
+    b.axvspan(a_spe - 0.5, n + 0.5, color="0.75", label=f"cycles {a_spe}-{n} (spe)")
     b.set_ylabel("fb - ref (ps)")
     b.set_xlabel("reference cycle")
     b.legend(fontsize=7)
     a.set_xlim(0, n + 1)
     if summary:
-        fig.text(0.01, 0.005, summary.splitlines()[-1][:200], fontsize=4.5)
+        main_line = [x for x in summary.splitlines() if "spe over" in x] or summary.splitlines()
+        fig.text(0.01, 0.005, main_line[-1][:200], fontsize=4.5)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(out, dpi=110)
 

@@ -31,108 +31,114 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-f71e337 in a clean clone, 2026-12-22 (SIGNOFF OPEN: every row that failed is on `signoff/pending`),
-unless another run is named; the clean-clone runs of a3be76b and 1d509bc gave the same table. The
-commits after f71e337 change the documents and the plots only. The table is
+8375da1 in a clean clone, 2026-12-22 (SIGNOFF FAIL: every specification row that failed is on `signoff/pending`, but the fault check failed: the trim fault's copy lost the charge-slope deck's operating point at ff, so loop_bandwidth had no value there and the fault read as not caught; pending `fault_trim_slope_op`),
+unless another run is named. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
-125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8; a bold
+125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8, each at
+the low end of its kept band's lock range, its lock point and the high end; a bold
 value is outside its limit; "—" is a corner the row does not run at. The oscillator, pump, spur,
 supply and divider rows and the locked-loop rows (static_phase_error, loop_settled, power) are
 transistor netlists, pre-layout, with the specification's wire loads; loop_bandwidth,
 phase_margin, cold_lock, relock and random_jitter are the loop model (with the RTL in Icarus for
 cold_lock and relock) on parameters and noise sources the same bench measured on transistors at
-that corner; model_agreement sets the model against the transistors; logic_failures is the RTL.
-pump_table_reach, pump_loop_pm, v2i_pole, v2i_copy, ring_supply_sens and div_stalls are the
-project's own rows (FC-8, FC-3, the second review, FC-9, FC-5, FC-4).
+that corner, the pump's gain being its measured charge slope; model_agreement and small_step_error
+set the model against the transistors; logic_failures is the RTL.
+pump_table_reach, pump_loop_pm, pump_mismatch_seeds_temps, small_step_error, v2i_pole, v2i_copy,
+ring_supply_sens and div_stalls are the project's own rows (FC-8, FC-3, the calibrated-loop review,
+the second review, FC-9, FC-5, FC-4).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| model_agreement | ≤ 20 % | 5.164 | 2.858 | 3.093 |
-| static_phase_error | ≤ 10 ps | 0.0352 | 2.528 | 0.0873 |
-| loop_settled | ≤ 1 ps | 0.1366 | 0.1457 | 0.2319 |
-| power | ≤ 20 mW | 6.157 | — | — |
-| loop_bandwidth | 10–20 MHz | 17.05, 15.24, 14.36 | 13.82, 11.65, 11.22 | 19.11, 17.91, 17.52 |
-| phase_margin | ≥ 55 deg | 64.48 | 60.97 | 64.83 |
+| model_agreement | ≤ 20 % | 2.473 | 7.784 | 2.312 |
+| static_phase_error | ≤ 10 ps | 0.2506 | 2.064 | 1.037 |
+| loop_settled | ≤ 1 ps | 0.139 | 0.1067 | 0.0421 |
+| power | ≤ 20 mW | 6.168 | — | — |
+| loop_bandwidth | 10–20 MHz | 16.72, 16.62, 14.78, 15, 14.92, 13.48, 14.35, 14.21, 13.4 | 14.02, 14.17, 13, 13.42, 13.46, 12.66, 12.52, 12.63, 11.98 | 18.82, 17.27, 16.95, 18.37, 17.23, 16.34, 17.15, 17.02, 15.35 |
+| phase_margin | ≥ 55 deg | 64.73 | 60.52 | 64.98 |
 | cold_lock | ≤ 3 us | 1.843 | 1.843 | 1.743 |
 | relock | ≤ 1.5 us | 1.034 | 1.034 | 0.9419 |
-| random_jitter | ≤ 4 ps | 3.103 | — | — |
+| random_jitter | ≤ 4 ps | 3.595 | — | — |
 | logic_setup_slack | ≥ 0 ps | not measured | — | — |
 | logic_hold_slack | ≥ 0 ps | not measured | — | — |
 | logic_violations | ≤ 0 | not measured | — | — |
-| supply_jitter (stretch) | ≤ 1.5 ps | **191.4** | **152.2** | **322.8** |
+| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
 | duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
 | vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
 | vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
-| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.736 |
+| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.734 |
 | divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
-| reference_spur | ≤ -35 dBc | -92.53 | -91.82 | -89.54 |
-| pump_mismatch | ≤ 2 % | 0.1675 | 0.8365 | 0.1124 |
-| pump_mismatch_seeds | ≤ 2 % | 1.015 | 1.424 | 0.9977 |
+| reference_spur | ≤ -35 dBc | -87.32 | -89.41 | -84.9 |
+| pump_mismatch | ≤ 2 % | 0.0705 | 0.0869 | 0.08 |
+| pump_mismatch_seeds | ≤ 2 % | 1.045 | 0.8795 | 1.371 |
 | logic_failures | ≤ 0 | 0 | — | — |
+| small_step_error | ≤ 10 % | 5.113 | 2.776 | 5.927 |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
-| pump_loop_pm | ≥ 45 deg | 71.97 | 82.01 | 61.5 |
-| v2i_pole | ≥ 200 MHz | 682.7 | 432.5 | 1019 |
+| pump_mismatch_seeds_temps | ≤ 2 % | 1.262 | 1.167 | 1.371 |
+| pump_loop_pm | ≥ 45 deg | 68.98 | 74.54 | 59.4 |
+| v2i_pole | ≥ 200 MHz | 683 | 432.7 | 1019 |
 | v2i_copy | ≤ 1 % | 0.0398 | 0.0548 | 0.0354 |
-| ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.671** |
+| ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.669** |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 
 Not yet measured or not met (with reasons in `signoff/pending`): the three flow rows (the logic's
 OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
 repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
-and the supply stretch row (measured at every corner in this run, missed by two orders). The rows
-loop_bandwidth, phase_margin and random_jitter are measured as before the calibrated-loop review
-changed their words: at each mode's lock point on the pump table's current, and random jitter at
-÷8 only (pending `cl1_cl3_bandwidth_over_lock_range`, `cl4_jitter_every_mode`; the review-repairs
-issue).
+and the supply stretch row (192.1 / 158.2 ps pp at tt / ss against 1.5 ps; the ff run stopped on its own 0.1 % frequency check, so the sign-off left the row unmeasured). Open on the list too: the locked run's slow tail on the
+repaired pump (CL-7; spe_ps at tt and ss is 1.3–1.6 ps from the fitted settled error) and the run
+time of CI (46.9 min and 4.54 core-hours, over the 45 minutes and 4 core-hours asked).
 
 Other figures, each from the run named:
-- Random jitter by source (`model`, same run; ps rms 1–250 MHz at ÷8's lock point, tt / ss / ff):
-  ring 2.77 / 3.25 / 3.40, V-to-I and band DAC 1.38 / 1.39 / 1.48, bias and reference mirror 0.12 /
-  0.11 / 0.15, pump and filter 0.16 / 0.16 / 0.18, PFD 0.08 / 0.12 / 0.05, divider 0.08 / 0.11 /
-  0.04, buffer 0.07 / 0.11 / 0.03; total 3.10 / 3.55 / 3.71 ps (the row is at tt). Against the
-  architecture's budget lines the ring is over its 2.0 ps and the RSS over 3.1 ps (docs/design-notes.md).
-  `docs/phase-noise.png`: phase noise by source at tt, from this run.
-- Reference spur (`spur`, same run): worst −89.5 dBc (ff −40 °C, ÷6); −92.5 dBc at tt.
+- Random jitter by mode (`model`, same run; ps rms 1–250 MHz at each mode's lock point, ÷6 / ÷7 /
+  ÷8): tt 3.595 / 3.350 / 3.089, ss 3.696 / 3.477 / 3.347, ff 4.212 / 4.024 / 3.744 (the row is at
+  tt and takes the worst mode, ÷6). By source at tt ÷6: ring 3.26 ps (82 % of the variance), V-to-I
+  and band DAC 1.48 (17 %), pump and filter 0.23, bias and reference mirror 0.12, PFD 0.09,
+  divider 0.08, buffer 0.08. The kit's model cards carry no flicker-noise parameters: every
+  device's flicker noise in this estimate is the simulator model's default. Against the
+  architecture's budget lines the ring is over its 2.0 ps and the RSS over 3.1 ps in every mode but
+  ÷8 at tt (docs/design-notes.md).
+- Loop figures at each mode's lock point and both ends of its kept band's lock range (`model`, same
+  run): the pump's measured charge slope is 0.91–0.97 of its table current at every corner (1.17–1.35
+  before the switch drive was repaired); phase margin worst 64.73° (tt), 60.52° (ss), 64.98° (ff).
+  Bands (trim codes) at ÷6/÷7/÷8: tt 5 (3), 7 (5), 9 (8); ss 6 (4), 8 (7), 11 (11); ff 4 (1), 6 (4),
+  8 (7). The logic's reset trim table is round(1.308 b − 3.70), 0..15, with band 4 at 1.
+- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 1.030 / 0.850 / 0.938,
+  6→7 1.034 / 0.938 / 0.942, 7→8 1.034 / 1.034 / 0.938, 8→7 1.030 / 0.842 / 0.938, 7→6
+  1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942. FC-8 (judged): the model closed from vctrl at
+  vdd locks in every mode (tt 0.338–0.382 µs, ss 0.410–0.448 µs, ff 0.248–0.260 µs).
+- Locked run (`loop`, same run; 100 / 100 / 80 cycles at tt / ss / ff): the start of +9.15 / +9.29 /
+  +9.83 ps reads +0.61 / −0.22 / +1.66 ps over cycles 9–11; 10-cycle means over the last windows
+  +0.17, +0.25 (tt), −2.14, −2.06 (ss), +1.03, +1.04 ps (ff); every feedback period holds 8 ck
+  periods. Lock points: band 9 at 0.3100 V (tt), band 11 at 0.2924 V (ss), band 8 at 0.3200 V (ff).
+  At tt and ss the error still moves about 0.1 ps a window at the end (pending
+  `cl7_locked_run_slow_tail`). small_step_error: the model on the same bench's parameters against
+  that run, worst 5.11 / 2.78 / 5.93 % of the start.
+- Static error with doubled wires (CL-6; `signoff sim signoff/petring.toml loop --corner ss`, with
+  and without `--at wire_pump=2 --at wire_ring=2`, on ac399a5's circuits): 2.954 → 3.057 ps (before
+  the switch drive was repaired, 2.53 → 4.99 ps).
+- Reference spur (`spur`, same run): worst −84.9 dBc (ff −40 °C); −87.3 dBc at tt.
+- Supply ripple (`supply`, same run, stretch): 192.1 / 158.2 ps pp at tt / ss; the ff run stopped on
+  its own 0.1 % frequency check (pending `stretch_supply_jitter`).
 - Oscillator against vdd ± 5 % (`vco`, same run, row `ring_supply_sens`, FC-5): 0.65–2.67 % of f per %
   of vdd at band 8 and at the band nearest 4.0 GHz, over every corner and −40/125 °C.
 - Band plan (FC-11): 85 µA steps on a 500 µA base. With the passive spread crossed (`signoff sim vco`
   on 1d509bc, the run of the margin report): ss with R and C −20 % band 0 at 0.2 V 2.571 GHz (−40 °C)
   and 2.284 GHz (125 °C), fmax ≥ 6.76 GHz, overlap ≥ 5.62 %; ff with +20 % fmax 4.345 GHz (125 °C),
-  overlap ≥ 3.99 %, headroom ≥ 356 %; every oscillator row met (before the fix ss −40 °C read
-  3.573 GHz).
-- Margin report (`docs/wire-report.md`, generated by `benches/wire_report.py` from this run and from
-  `signoff sim` of every bench with corners with the pump's and ring's wires doubled on the same
-  commit, 1d509bc, whose sign-off run gave the table above too; every point of both runs gave a
-  value; not run again on f71e337, whose bench changes are rearrangements that left the table
-  unchanged): every row met as drawn is met doubled. The
-  largest moves: model_agreement +3.4 to +5.1 points (worst 10.1 % at tt, limit 20), static_phase_error
-  at ss 2.53 → 4.99 ps (limit 10; CL-6) and at tt 0.04 → 0.82 ps, reference_spur up to 8.8 dB (ss
-  −40 °C; worst doubled −89.0 dBc), loop_bandwidth at ss 11.22 → 11.14 MHz (÷8); random_jitter
-  3.10 → 3.10 ps, power 6.16 → 6.17 mW.
-- Phase margin by mode (`model`, same run; ÷6, ÷7, ÷8): tt 64.5, 65.8, 66.3°; ss 61.0, 63.6,
-  64.1°; ff 64.8, 65.3, 65.4°. Bands (trim codes) at ÷6/÷7/÷8: tt 5 (3), 7 (5), 9 (8); ss 6 (4),
-  8 (7), 11 (11); ff 4 (2), 6 (4), 8 (7). The logic's reset trim table is round(1.308 b − 3.70), 0..15.
-- Relock for each change (`model`, same run; µs, tt / ss / ff): 8→6 1.030 / 0.850 / 0.938,
-  6→7 1.034 / 0.938 / 0.942, 7→8 1.034 / 1.034 / 0.938, 8→7 1.030 / 0.934 / 0.938, 7→6
-  1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942.
-- FC-8 (`model`, same run, in its log): the model closed from vctrl at vdd relocks in every mode
-  (tt 0.336–0.388 µs, ss 0.418–0.486 µs, ff 0.246–0.258 µs).
-- Locked run (`loop`, same run): the start of +9.16 / +9.30 / +9.43 ps (tt / ss / ff) reads
-  +0.33 / −0.71 / −0.15 ps over cycles 9–11 and −0.035 / −2.528 / −0.087 ps over cycles 31–40;
-  every feedback period holds 8 ck periods. Lock points: band 9 at 0.3100 V (tt), band 11 at
-  0.2924 V (ss), band 8 at 0.3208 V (ff). `docs/lock.png`, `docs/relock.png` (the model
-  bench's tt parameters with the RTL in Icarus), `docs/tuning.png` (tt 125 °C) and
-  `docs/phase-noise.png` are drawn from this run's folders.
-- Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.84 % (ss −40 °C); seeded
-  worst of seeds 1–30 1.42 % (ss); amplifier loop margin at least 61.5° (ff 125 °C).
-- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, before the pump's mirror changed and with
-  the filter's R at 2.05 kΩ): C1 started 2 mV high moves spe_ps from 2.660 to 6.661 ps and
-  loop_settled catches it (drift 1.125 ps); 2 mV low moves it to 1.505 ps with drift 0.846 ps, not
-  caught (pending `dr5_c1_low_not_caught`, with the analysis of why in `docs/design-notes.md`).
-- Planted faults (the same run's fault check, 728 s): 3 of 3 caught (`no_error_amp.patch` on
-  pump_mismatch, `search_highest_not_above.patch` on logic_failures, `trim_against_band.patch` on
-  loop_bandwidth).
+  overlap ≥ 3.99 %, headroom ≥ 356 %; every oscillator row met.
+- Band DAC step (CL-9; `python3 benches/v2i_char.py --what step`, 2 ps step): 7 → 8 at tt a 12.8 %
+  dip and 20.3 % rise for 14 ps, −0.2 fC (44.6 % and −30.3 fC before the bit drivers were scaled).
+- Margin report (`docs/wire-report.md`): made on 1d509bc, before this issue's repairs, and not made
+  again on them; its figures are those circuits'.
+- Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.087 % (ss); seeded worst of
+  seeds 1–30 1.37 % (ff, also at −40 °C); amplifier loop margin at least 59.4° (ff 125 °C).
+- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, with the filter's R at 2.05 kΩ and the
+  40-cycle run): C1 started 2 mV high moved spe_ps from 2.660 to 6.661 ps and loop_settled caught it
+  (drift 1.125 ps); 2 mV low moved it to 1.505 ps with drift 0.846 ps, not caught (pending
+  `dr5_c1_low_not_caught`; not re-run on the repaired pump).
+- Plots: `docs/lock.png` (the `loop` bench at tt) and `docs/relock.png` (the `model` bench's tt
+  parameters with the RTL in Icarus) are drawn from this run's folders; `docs/tuning.png` and
+  `docs/phase-noise.png` are from the run of f71e337 (unchanged oscillator; the phase-noise plot
+  shows ÷8, not yet the worst mode).
 
 ## What is built, and what is not yet
 
@@ -155,10 +161,17 @@ the margin report (`make wire-report`, `docs/wire-report.md`: every row at every
 pump's and ring's wire loads doubled, and the oscillator rows with the passive spread crossed; every
 point of every run gave a value once the locked run's start check judged the error against its
 settled value (CL-7), the V-to-I's `.noise` deck started from a sweep's operating point, and the
-whole-loop benches kept a finer time step once a run needed it). Not built yet: the duty bench, the
-logic's OpenROAD flow, the datasheet and the mode-switch timing view, FC-6, FC-7, and the repairs of
-the calibrated-loop review (CL-1 to CL-9, `docs/review.md`; the rows loop_bandwidth, phase_margin and
-random_jitter are measured as before the review changed their words). Every row and deliverable not met or not built stands in `signoff/pending` with its
+whole-loop benches kept a finer time step once a run needed it). The review-repairs issue built
+the calibrated-loop review's repairs (CL-1 to CL-7, CL-9 and the minor points, `docs/review.md`):
+the PFD's outputs drive the pump's switch gates to the rails through tapered drivers, the pump's
+UP stacks are shorter and wider (its current flat within 1.8 % to 0.40 V at ss), the pump's small-
+signal gain is measured as the slope of charge a cycle against offset near lock
+(`benches/charge_slope.py`) and the model's loop figures use it at both ends of each kept band's
+lock range, random jitter is judged in the worst mode, the search's tolerance covers the band plan's
+widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
+switches, the locked run lasts 100 / 100 / 80 cycles, and the project's rows small_step_error and
+pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, the datasheet
+and the mode-switch timing view, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.
@@ -189,16 +202,15 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit f71e337 in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 32.3 min of wall time (real 32m20s) and 178.4 min of user CPU (2.97
-core-hours; sys 1.0 min), within the budget of 45 minutes and 4 core-hours. Within it: pytest 8 s;
-the sign-off's benches 1,184 s (19.7 min); the fault check 728 s (12.1 min). The longest bench at one
-corner is `step` at ff, about 13 min (its run folder's times), under the 25 minutes a corner. The
-runs of a3be76b and 1d509bc took 29.8 and 30.4 min (2.78 and 2.72 core-hours). The locked limits
-now list the longest benches first (step, loop, model), so the sign-off starts them first and the
-bench phase ends with the short ones; against 372eafc (48.2 min, 4.34 core-hours, rows in the
-older order) that is 16 min and 1.4 core-hours less. On a 2-core machine the same CPU would take
-about 1.5 hours.
+Measured on 8 cores: `.ci/run` on commit 8375da1 in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 46.9 min of wall time and 272.4 min of user CPU (4.54
+core-hours), over the budget of 45 minutes and 4 core-hours (pending `ci_time`). Within it: the
+sign-off's benches 1,669 s (27.8 min); the fault check 1,113 s. The longest benches at one
+corner are `loop` at ff (1,632 s, 27.2 min, over the 25 minutes a corner) and at tt and ss (1,320
+and 1,338 s); the `model` bench took about 7–8 min a corner with its independent parts three at a
+time. The review repairs added the charge slope (nine points a corner), the noise of three modes,
+the locked run of 100 / 100 / 80 cycles and the small-step comparison; the run of f71e337 before them
+took 32.3 min and 2.97 core-hours. On a 2-core machine the same CPU would take over two hours.
 
 ## Layout
 
@@ -207,7 +219,7 @@ about 1.5 hours.
 | `spice/` | one block a file (`pfd cp lf bias v2i ring ls div buf`), the top level `petring.sp` |
 | `rtl/` | the calibration logic, one module a function; top `petring_logic.sv` |
 | `model/` | the loop model: parameter file and checks, edge-by-edge loop, plant for cocotb, small-signal loop, step and acquisition runs, the ring's response fit |
-| `benches/` | the sign-off benches (`pll.py` with `params.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `logic.py`), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below) |
+| `benches/` | the sign-off benches (`pll.py` with `params.py`, `charge_slope.py`, `noise.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `logic.py`), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below) |
 | `signoff/` | the configuration `petring.toml`, the locked limits copy, `pending` |
 | `tests/` | pytest (`test_*.py`), the cocotb bench (`cocotb/`), the model's parameter files (`cases/`, generated by `make cases`), the planted faults (`faults/`) |
 | `docs/` | how the blocks meet, design notes, the review table, plots |
