@@ -56,6 +56,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
+from measure import integral  # noqa: E402
 
 FREF = 500e6
 TREF = 1 / FREF
@@ -149,14 +150,6 @@ def deck(hdr, cells, vdd, code, vout, offsets, tmax=TMAX, fine=True):
         "wrdata w.txt v(vctrl) i(vm)",
         ".endc", ".end"])
     return text + "\n", refs
-
-
-def integral(t, y, a, b):
-    """Integral of the piecewise-linear y(t) from a to b (trapezoids, the ends interpolated)."""
-    m = (t > a) & (t < b)
-    tt = np.concatenate([[a], t[m], [b]])
-    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
-    return float(np.trapezoid(yy, tt))
 
 
 def charges(hdr, cells, vdd, code, vout, offsets, wd, tmax=TMAX, fine=True):

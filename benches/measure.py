@@ -177,3 +177,13 @@ def tone_amplitude(t, v, f, t0, t1, per_period=64):
     c = 2 * np.mean(vv * np.cos(w * tt))
     s = 2 * np.mean(vv * np.sin(w * tt))
     return float(np.hypot(c, s))
+
+
+def integral(t, y, a, b):
+    """Integral of the piecewise-linear y(t) from a to b (trapezoids, the ends interpolated)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    m = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[m], [b]])
+    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
+    return float(np.trapezoid(yy, tt))

@@ -152,14 +152,7 @@ def dft_phasor(t, v, f, t0, n, points=DFT_POINTS):
     return complex(2 * np.mean(vv * np.exp(-2j * np.pi * f * tt)))
 
 
-def integral(t, y, a, b):
-    """Integral of the piecewise-linear y(t) from a to b (trapezoids, the ends interpolated)."""
-    t = np.asarray(t, float)
-    y = np.asarray(y, float)
-    m = (t > a) & (t < b)
-    tt = np.concatenate([[a], t[m], [b]])
-    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
-    return float(np.trapezoid(yy, tt))
+integral = measure.integral     # the charge of a window (benches/measure.py)
 
 
 # ---- 1. the oscillator gain ----
