@@ -97,8 +97,9 @@ def breakpoints(refs, t_end):
     return " ".join(f"{t:.6e} 0" for t in ts)
 
 
-def deck(hdr, cells, vdd, code, vout, offsets, tmax=TMAX, fine=True):
-    """The bench deck: one reference cycle an entry of offsets (fb - ref, s). Returns (deck, refs)."""
+def deck(hdr, cells, vdd, code, vout, offsets, tmax=TMAX, fine=True, nodeset=True):
+    """The bench deck: one reference cycle an entry of offsets (fb - ref, s). Returns (deck, refs).
+    nodeset=False leaves the filter's .nodeset out (the .ic alone): see charges()."""
     bad = [o for o in offsets if not FINE_WIN[0] + EDGE / 2 <= o <= FINE_WIN[1] - 100e-12]
     if fine and bad:
         raise RuntimeError(f"charge_slope: offsets {[round(o * 1e12, 2) for o in bad]} ps leave the "
@@ -142,7 +143,7 @@ def deck(hdr, cells, vdd, code, vout, offsets, tmax=TMAX, fine=True):
           for x in ("up", "upb", "dn", "dnb", "ncp", "vmid", "vctrl", "pre", "pump_en")),
         # the same values as a .nodeset too: with the .ic alone the initial operating point failed
         # ("trouble with node iref") at ff -40 C, code 7 at 0.3206 V (spur bench, design run)
-        f".nodeset v(vctrl)={vout:.6f} v(xlf.nz)={vout:.6f}",
+        f".nodeset v(vctrl)={vout:.6f} v(xlf.nz)={vout:.6f}" if nodeset else "* (no .nodeset)",
         f".ic v(vctrl)={vout:.6f} v(xlf.nz)={vout:.6f}",
         OPTIONS,
         ".control",
@@ -158,7 +159,19 @@ def charges(hdr, cells, vdd, code, vout, offsets, wd, tmax=TMAX, fine=True):
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "slope.sp").write_text(text)
-    spice.run(text, wd, "slope", timeout=TIMEOUT)
+    try:
+        spice.run(text, wd, "slope", timeout=TIMEOUT)
+    except spice.SimError as e:
+        # The initial operating point fails on one start or the other: with the .ic alone at ff
+        # -40 C code 7 0.3206 V (spur bench, design run), with the .nodeset too on the trim
+        # fault's copy at ff code 7 0.3211 V ("trouble with node iref"; there the .ic alone
+        # converges): a failed operating point runs once more without the .nodeset, as slope_ic.sp
+        if "operating point" not in str(e) and "initial timepoint" not in str(e):
+            raise
+        print(f"charge_slope: code {code} at {vout:.4f} V: the operating point failed with the "
+              f".nodeset; run again with the .ic alone ({wd.name}/slope_ic.sp)", file=sys.stderr)
+        text, refs = deck(hdr, cells, vdd, code, vout, offsets, tmax, fine, nodeset=False)
+        spice.run(text, wd, "slope_ic", timeout=TIMEOUT)
     d = np.loadtxt(wd / "w.txt")
     t, v, i = d[:, 0], d[:, 1], d[:, 3]
     if t[-1] < refs[-1] + TREF - WIN_LEAD - 1e-12:

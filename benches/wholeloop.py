@@ -104,8 +104,13 @@ V_TOL = 0.2e-3          # V, lock-point bracket (DR-5)
 CYCLES = 40
 # Reference cycles of the locked run, chosen on recorded runs of 160 cycles at tt and ss and 100 at
 # ff (design notes, "Whole loop and benches": the locked run's length): at this length the mean of
-# the two last 10-cycle windows moves by under 0.1 ps, and the bench stays under 25 min a corner
-LOOP_CYCLES = {"tt": 100, "ss": 100, "ff": 80}
+# the two last 10-cycle windows moves by under 0.1 ps, and the bench stays under 25 min a corner.
+# ff 60: its 80-cycle run (clean-clone sign-off run of 8375da1) read +1.020 ps over cycles 51-60
+# and +1.037 over 71-80, and took 27.2 min at 80. The tail left at tt and ss is the loop's own
+# pole-zero doublet (R C1 = 84 ns, 42 cycles): the model on the bench's measured parameters, run
+# from the same 10 ps start, puts the mean of cycles 91-100 0.15 / 0.28 ps short of its settled
+# error at tt / ss (design notes, "Whole loop and benches")
+LOOP_CYCLES = {"tt": 100, "ss": 100, "ff": 60}
 LOOP_CYCLES_OTHER = 100
 START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
