@@ -158,7 +158,6 @@ def charges(hdr, cells, vdd, code, vout, offsets, wd, tmax=TMAX, fine=True):
     text, refs = deck(hdr, cells, vdd, code, vout, offsets, tmax, fine)
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / "slope.sp").write_text(text)
     try:
         spice.run(text, wd, "slope", timeout=TIMEOUT)
     except spice.SimError as e:

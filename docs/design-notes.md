@@ -256,6 +256,26 @@ them; run folders were local and are not kept. The block files carry the reasons
   ff at 80 cycles was not run as a bench; its recorded 100-cycle run took 26.9 min, so 80 cycles
   are estimated at about 22 min. An earlier tt run on e017409 (with the gain run) read the same
   locked figures and small_step_error_pct 15.139 in 19.6 min.
+- **The slow tail left at tt and ss is the loop's own pole-zero doublet** (pending row
+  cl7_locked_run_slow_tail). Read on the clean-clone sign-off run of 8375da1 (lock_trace.csv of the
+  loop bench at tt, ss, ff): vctrl's 10-cycle means fall with tau 35-37 cycles at tt and 32-35 at
+  ss (fits from cycles 30 and 40), against R C1 = 2.1 k x 40 pF = 84 ns, 42 cycles; the phase
+  error follows C1's charge rate (C1 dV/dt / slope). The model (model/step.py) on each run's own
+  step_params.json, started 10 ps off, shows the same tail within about 0.15 ps a window; run 400
+  cycles it puts the mean of cycles 91-100 0.15 / 0.28 ps short of its settled error at tt / ss
+  (0.04 ps at ff), 0.47 / 0.59 / 0.26 ps at cycles 51-60. The earlier fits from cycle 20 (tau
+  125-135 cycles) were skewed by the undershoot. Not fixed: the 10 ps start with C1 at vlock is
+  the bench's definition; ss stays above the 0.1 ps the run length was chosen for. The ff run is
+  cut to 60 cycles for CI's time (its 8375da1 trace: +1.020 ps over 51-60, +1.037 over 71-80);
+  not yet run at 60 cycles.
+- **The charge-slope deck's operating point failed on the trim fault's copy** (clean-clone
+  sign-off run of 8375da1: ff, code 7, 0.3211 V, "trouble with node iref", with the filter's
+  .nodeset and .ic). Cause: gmin stepping does not converge from the .nodeset there, while the
+  .ic alone converges (hand runs of the deck's variants: the .ic alone passed; gminsteps/srcsteps
+  100, noopiter and gmin 1e-15 with the .nodeset all failed). At ff -40 C on the design the
+  opposite held (spur bench). Fix: a failed operating point runs once more without the .nodeset
+  (charge_slope.charges); on the fault's copy: 194.6 uA, settled offset +0.69 ps, 40 s (design
+  run). The fault through signoff is not run yet.
 - **A missing reference edge shifted the cycle numbers silently** (the review's minor point on
   `measure.py`). Cause: pair_edges paired each reference edge with its nearest feedback edge, so
   the feedback edge of a lost reference edge went unpaired and every later cycle took the number
