@@ -277,7 +277,8 @@ def table(workdir: Path, vdd: float, log: str) -> tuple[np.ndarray, float, list[
             last = d[-1, 0] if len(d) else a
             short = max(short, abs(b - last) * 1e3)
             m = re.search(r"vsw = ([-+0-9.eE]+): trouble with node \"?([^\"\s]+)", log)
-            why = (f"no solution at vsw {float(m.group(1)):.3f} V, trouble with node {m.group(2)}"
+            # not ngspice's words: signoff voids a run whose output holds its error lines
+            why = (f"no solution at vsw {float(m.group(1)):.3f} V, at node {m.group(2)}"
                    if m else f"{len(bad)} error lines")
             notes.append(f"the sweep part {name}, {a:.2f} -> {b:.3f} V, stopped after {last:.3f} V "
                          f"({why}; see pump.log): the table stops {abs(b - last) * 1e3:.0f} mV short")

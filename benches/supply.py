@@ -284,8 +284,9 @@ def ripple_run(osc, band, vlock, t_end, wd):
         except spice.SimError as e:
             if "timestep too small" not in str(e).lower() or k == len(DT_RETRY) - 1:
                 raise
-            print(f"supply: the ripple run at a {dt * 1e12:.2f} ps step: {e}; again at "
-                  f"{osc.dt * DT_RETRY[k + 1] * 1e12:.2f} ps", file=sys.stderr)
+            # ngspice's lines stay in the run's log (signoff voids a run whose output holds them)
+            print(f"supply: the ripple run at a {dt * 1e12:.2f} ps step stopped on its time step; "
+                  f"again at {osc.dt * DT_RETRY[k + 1] * 1e12:.2f} ps", file=sys.stderr)
 
 
 def _ripple_run(osc, band, vlock, t_end, rd, dt):

@@ -3,7 +3,9 @@
 benches/pll.py calls run_loop(corner, wd) and run_step(corner, wd). Every run is one ngspice process
 of the whole top level (every block from spice.cells(), the header from spice.header()), one thread.
 
-The lock point (both benches find it themselves; benches share no results):
+The lock point and the model's parameters, made once a corner for the two benches of one sign-off
+run (shared_lock(): the first bench to reach them makes them in its own folder, the other waits
+on a lock file and reads them; a bench run alone makes its own):
   Oscillator runs of the top level with vctrl forced by a source, no reference, the pump off
   (pump_en = 0) and the PFD replaced by a stub that keeps its gate load on ref and fb: everything
   else is the transistor netlist of the locked run. Each run holds vctrl on a few plateaus and reads
@@ -77,8 +79,11 @@ under 1 ps or loop_settled must fail on that run; the bench fails otherwise.)
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
 import json
 import os
+import pickle
 import sys
 import time
 from pathlib import Path
@@ -487,6 +492,43 @@ def find_lock(corner, wd, dt, band_run=True):
     return hdr, cells, vdd, lp, osc
 
 
+def shared_lock(corner, wd, dt):
+    """find_lock() (with the band run) and step_params() at this corner, made once for the step
+    and loop benches of one sign-off run: both make the same oscillator runs and parameter decks on
+    the same header, cells and step, so the second bench reads what the first made. They meet in
+    the run's spec folder (SIGNOFF_DIR's grandparent, which signoff empties at each run), under a
+    name keyed by the header, cells and time step; a lock file makes the other bench wait while
+    the first one works. A bench run outside signoff makes its own. The search runs, its
+    lock_point.txt and the parameter decks stay in the folder of the bench that made them; the
+    other bench writes where it read them in its own lock_point.txt.
+    Returns hdr, cells, vdd, lp, osc, params."""
+    hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
+    if "SIGNOFF_DIR" not in os.environ:
+        hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
+        return hdr, cells, vdd, lp, osc, step_params(corner, hdr, cells, vdd, lp, wd, osc)
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
+    key = hashlib.sha256(f"{corner}\n{dt!r}\n{hdr}\n{cells}".encode()).hexdigest()[:16]
+    sd = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "wholeloop_shared" / key
+    sd.mkdir(parents=True, exist_ok=True)
+    with open(sd / "lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)          # released when the file closes, a failure too
+        made = sd / "lock_and_params.pkl"
+        if made.exists():
+            lp, osc, params, src = pickle.loads(made.read_bytes())
+            (wd / "lock_point.txt").write_text(
+                f"lock point and parameters read from {src} (made there once for this run's "
+                "step and loop benches, wholeloop.shared_lock):\n" + (Path(src) / "lock_point.txt").read_text())
+            print(f"wholeloop: {corner}: lock point band {lp['band']} vlock {lp['vlock']:.6f} V and the "
+                  f"model's parameters read from {src}", file=sys.stderr)
+            return hdr, cells, vdd, lp, osc, params
+        hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
+        params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
+        tmp = sd / "lock_and_params.tmp"
+        tmp.write_bytes(pickle.dumps((lp, osc, params, str(Path(wd).resolve()))))
+        tmp.replace(made)
+        return hdr, cells, vdd, lp, osc, params
+
+
 def log_summary(wd, line, echo=True):
     """One line of the run's summary: appended to wd/loop_summary.txt and echoed to stderr."""
     with open(Path(wd) / "loop_summary.txt", "a") as fh:
@@ -596,13 +638,11 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     t0 = time.time()
     # the band run's 0.35 V point gives the model's gain, as in the step bench (a gain run at vlock
     # +-10 mV was not settled 4 ns after its step at ss: design notes)
-    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
+    hdr, cells, vdd, lp, osc, params = shared_lock(corner, wd, dt)
+    (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
     t1 = time.time()
     r = locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
-    t2 = time.time()
-    params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
-    (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    t3 = time.time()
+    t2 = t3 = time.time()
     c = small_step(params, 0, lp["vlock"], r["err"], r["cycles"])   # 0: the reduced set's one band
     with open(wd / "small_step_compare.csv", "w") as fh:
         fh.write("cycle,transistor_s,model_s,difference_s (each from its own mean over cycles "
@@ -612,8 +652,8 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     line = (f"{corner}: small step: the model started {c['start_s'] * 1e12:.3f} ps from its static "
             f"error (the transistor run's start against its mean over cycles "
             f"{c['settled_cycles'][0]}-{c['settled_cycles'][1]}); worst difference {c['pct']:.2f} % of that start at cycle "
-            f"{c['worst_cycle']}; lock point {t1 - t0:.0f} s, locked run {t2 - t1:.0f} s, measured "
-            f"parameters {t3 - t2:.0f} s, model {time.time() - t3:.0f} s, bench {time.time() - t0:.0f} s")
+            f"{c['worst_cycle']}; lock point and measured parameters {t1 - t0:.0f} s, locked run "
+            f"{t2 - t1:.0f} s, model {time.time() - t3:.0f} s, bench {time.time() - t0:.0f} s")
     log_summary(wd, line)
     return dict(spe_ps=r["spe_ps"], spe_drift_ps=r["spe_drift_ps"], power_mw=r["power_mw"],
                 small_step_error_pct=c["pct"])
@@ -825,9 +865,8 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
     wd.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt)
+    hdr, cells, vdd, lp, osc, params = shared_lock(corner, wd, dt)
     t1 = time.time()
-    params = step_params(corner, hdr, cells, vdd, lp, wd, osc)
     k_vco = params["vco"]["f_hz"][0][2] - params["vco"]["f_hz"][0][1]
     k_vco /= params["vco"]["vctrl_v"][2] - params["vco"]["vctrl_v"][1]
     (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -859,8 +898,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
                f"(transistor / model); worst difference at cycle {int(np.argmax(np.abs(diff))) + 1}; "
                f"Kvco {k_vco / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
                f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
-               f"{params['div']['delay_s'] * 1e12:.1f} ps; search {t1 - t_start:.0f} s, parameters "
-               f"{t2 - t1:.0f} s, step run {t3 - t2:.0f} s, time step {w['dt']:.2e} s, reltol {RELTOL:g}")
+               f"{params['div']['delay_s'] * 1e12:.1f} ps; search and parameters {t1 - t_start:.0f} s, step run {t3 - t2:.0f} s, time step {w['dt']:.2e} s, reltol {RELTOL:g}")
     (wd / "step_summary.txt").write_text(summary + "\n")
     print(f"wholeloop: {corner}: {summary}", file=sys.stderr)
     return dict(error_pct=err_pct, first_cycle_ps=float(tr[0] * 1e12),

@@ -192,3 +192,53 @@ def test_locked_run_reads_every_reference_edge_it_was_given():
     w["ref"] = clock(rises[1:])
     with pytest.raises(RuntimeError, match="reference edges read"):
         wholeloop.edge_errors(w, vdd, rises)
+
+
+def test_shared_lock_made_once_for_step_and_loop(tmp_path, monkeypatch):
+    """shared_lock(): the step and loop benches of one sign-off run at one corner get one lock point
+    and one parameter set; the second reads what the first made (stand-ins for find_lock and
+    step_params, no simulation), and another corner's header makes its own."""
+    calls = []
+
+    def fake_find_lock(corner, wd, dt, band_run=True):
+        calls.append(("lock", corner, Path(wd).name))
+        (Path(wd) / "lock_point.txt").write_text("band 9 vctrl 0.310000 V\n")
+        return "hdr", "cells", 0.7, {"band": 9, "vlock": 0.31}, None
+
+    def fake_step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
+        calls.append(("params", corner, Path(wd).name))
+        return {"corner": corner, "vco": {"band": lp["band"]}}
+
+    monkeypatch.setattr(wholeloop, "find_lock", fake_find_lock)
+    monkeypatch.setattr(wholeloop, "step_params", fake_step_params)
+    monkeypatch.setattr(wholeloop.spice, "header", lambda c: f"* {c}\n")
+    monkeypatch.setattr(wholeloop.spice, "cells", lambda: "cells")
+    monkeypatch.setattr(wholeloop.spice, "vdd", lambda c: 0.7)
+    got = {}
+    for bench, corner in [("step", "tt"), ("loop", "tt"), ("loop", "ss")]:
+        wd = tmp_path / "spec" / bench / corner
+        wd.mkdir(parents=True)
+        monkeypatch.setenv("SIGNOFF_DIR", str(wd))
+        got[bench, corner] = wholeloop.shared_lock(corner, wd, None)
+    assert calls == [("lock", "tt", "tt"), ("params", "tt", "tt"),
+                     ("lock", "ss", "ss"), ("params", "ss", "ss")]
+    assert got["loop", "tt"][3] == got["step", "tt"][3]
+    assert got["loop", "tt"][5] == got["step", "tt"][5] == {"corner": "tt", "vco": {"band": 9}}
+    note = (tmp_path / "spec" / "loop" / "tt" / "lock_point.txt").read_text()
+    assert "read from" in note and str(tmp_path / "spec" / "step" / "tt") in note
+
+
+def test_shared_lock_outside_signoff_makes_its_own(tmp_path, monkeypatch):
+    """A bench run without SIGNOFF_DIR (a design run) finds its own lock point every time."""
+    calls = []
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(wholeloop, "find_lock",
+                        lambda c, wd, dt, band_run=True: calls.append(c) or
+                        ("hdr", "cells", 0.7, {"band": 9, "vlock": 0.31}, None))
+    monkeypatch.setattr(wholeloop, "step_params", lambda *a, **k: {})
+    monkeypatch.setattr(wholeloop.spice, "header", lambda c: f"* {c}\n")
+    monkeypatch.setattr(wholeloop.spice, "cells", lambda: "cells")
+    monkeypatch.setattr(wholeloop.spice, "vdd", lambda c: 0.7)
+    for _ in range(2):
+        wholeloop.shared_lock("tt", tmp_path, None)
+    assert calls == ["tt", "tt"]
