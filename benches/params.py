@@ -582,16 +582,25 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         print(f"params: {corner} {name}: {times[name]:.1f} s", file=sys.stderr, flush=True)
         return out
 
-    vco_tab = timed("vco", measure_vco, hdr, cells, vdd, wd / "vco")
-    curves = timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump")
-    lf, icp, vmid, lf_err = timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes")
+    def blocks():
+        """The pump, PFD, divider and V-to-I parts, one after the other (each its own folder)."""
+        curves = timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump")
+        codes = timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes")
+        pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
+        div = timed("div", measure_div, hdr, cells, vdd, wd / "div")
+        poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
+        return curves, codes, pfd, div, poles
+
+    # the oscillator's tuning runs beside the other parts, which need none of it: two ngspice
+    # runs at once, each one thread (the bench's wall time, not its CPU time, falls)
+    t_wall = time.time()
+    vco_tab, (curves, (lf, icp, vmid, lf_err), pfd, div, poles) = spice.parallel(
+        lambda f: f(), [lambda: timed("vco", measure_vco, hdr, cells, vdd, wd / "vco"), blocks])
+    times_wall = {"tuning beside the block parts": time.time() - t_wall}
     icp8 = float(np.interp(vmid, curves[:, 0], curves[:, 1]))
     if abs(icp[8] / icp8 - 1) > 0.01:
         raise RuntimeError(f"params: Icp at code 8 reads {icp[8] * 1e6:.2f} uA in the code run and "
                            f"{icp8 * 1e6:.2f} uA in the pump table: one operating point is false")
-    pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
-    div = timed("div", measure_div, hdr, cells, vdd, wd / "div")
-    poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
     run = run or f"benches/params.py measure_all('{corner}')"
     p = {
         "corner": corner, "process": spice.corners()[corner]["process"], "vdd": vdd, "temp": temp,
@@ -617,7 +626,9 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
     with open(wd / "params_times.txt", "w") as fh:
         for k, v in times.items():
             fh.write(f"{k} {v:.1f} s\n")
-        fh.write(f"total {sum(times.values()):.1f} s\n")
+        fh.write(f"sum of the parts {sum(times.values()):.1f} s\n")
+        for k, v in times_wall.items():
+            fh.write(f"wall: {k} {v:.1f} s\n")
         fh.write(f"lf impedance check: largest error {lf_err:.2e}\n")
         fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
         fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps\n")
@@ -625,7 +636,8 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
             fh.write(f"ring at /{r['mode']} (band {r['band']}, {r['vctrl']:.4f} V): pole "
                      f"{r['pole_hz'] / 1e6:.1f} MHz, zero {r['zero_hz'] / 1e6:.1f} MHz, "
                      f"fit rms {r['rms']:.3f}\n")
-    print(f"params: {corner} total {sum(times.values()):.1f} s", file=sys.stderr, flush=True)
+    print(f"params: {corner} sum of the parts {sum(times.values()):.1f} s, the tuning and the block "
+          f"parts side by side {times_wall['tuning beside the block parts']:.1f} s", file=sys.stderr, flush=True)
     return p
 
 
