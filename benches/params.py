@@ -582,21 +582,26 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         print(f"params: {corner} {name}: {times[name]:.1f} s", file=sys.stderr, flush=True)
         return out
 
-    def blocks():
-        """The pump, PFD, divider and V-to-I parts, one after the other (each its own folder)."""
-        curves = timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump")
-        codes = timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes")
-        pfd = timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd")
-        div = timed("div", measure_div, hdr, cells, vdd, wd / "div")
-        poles = timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac")
-        return curves, codes, pfd, div, poles
+    def pump_parts():
+        """The pump table, then Icp of every code (each its own folder)."""
+        return (timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump"),
+                timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes"))
 
-    # the oscillator's tuning runs beside the other parts, which need none of it: two ngspice
-    # runs at once, each one thread (the bench's wall time, not its CPU time, falls)
+    def other_parts():
+        """The PFD, divider and V-to-I parts, one after the other (each its own folder)."""
+        return (timed("pfd", measure_pfd, corner, temp, hdr, cells, wd / "pfd"),
+                timed("div", measure_div, hdr, cells, vdd, wd / "div"),
+                timed("v2i_pole", vco.v2i_poles, hdr, cells, vdd, wd / "ac"))
+
+    # the oscillator's tuning, the pump's parts and the rest need nothing of each other: three
+    # groups at once, each ngspice run one thread (the bench's wall time falls, not its CPU time;
+    # the pump table's fallback on the trim fault's copy at ff, about 200 s, no longer waits on
+    # the PFD's runs)
     t_wall = time.time()
-    vco_tab, (curves, (lf, icp, vmid, lf_err), pfd, div, poles) = spice.parallel(
-        lambda f: f(), [lambda: timed("vco", measure_vco, hdr, cells, vdd, wd / "vco"), blocks])
-    times_wall = {"tuning beside the block parts": time.time() - t_wall}
+    vco_tab, (curves, (lf, icp, vmid, lf_err)), (pfd, div, poles) = spice.parallel(
+        lambda f: f(), [lambda: timed("vco", measure_vco, hdr, cells, vdd, wd / "vco"),
+                        pump_parts, other_parts])
+    times_wall = {"tuning, pump and other parts side by side": time.time() - t_wall}
     icp8 = float(np.interp(vmid, curves[:, 0], curves[:, 1]))
     if abs(icp[8] / icp8 - 1) > 0.01:
         raise RuntimeError(f"params: Icp at code 8 reads {icp[8] * 1e6:.2f} uA in the code run and "
@@ -636,8 +641,9 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
             fh.write(f"ring at /{r['mode']} (band {r['band']}, {r['vctrl']:.4f} V): pole "
                      f"{r['pole_hz'] / 1e6:.1f} MHz, zero {r['zero_hz'] / 1e6:.1f} MHz, "
                      f"fit rms {r['rms']:.3f}\n")
-    print(f"params: {corner} sum of the parts {sum(times.values()):.1f} s, the tuning and the block "
-          f"parts side by side {times_wall['tuning beside the block parts']:.1f} s", file=sys.stderr, flush=True)
+    print(f"params: {corner} sum of the parts {sum(times.values()):.1f} s, the tuning, pump and other "
+          f"parts side by side {times_wall['tuning, pump and other parts side by side']:.1f} s",
+          file=sys.stderr, flush=True)
     return p
 
 

@@ -497,7 +497,7 @@ def shared_lock(corner, wd, dt):
     and loop benches of one sign-off run: both make the same oscillator runs and parameter decks on
     the same header, cells and step, so the second bench reads what the first made. They meet in
     the run's spec folder (SIGNOFF_DIR's grandparent, which signoff empties at each run), under a
-    name keyed by the header, cells and time step; a lock file makes the other bench wait while
+    name keyed by the header, cells (their comment lines left out) and time step; a lock file makes the other bench wait while
     the first one works. A bench run outside signoff makes its own. The search runs, its
     lock_point.txt and the parameter decks stay in the folder of the bench that made them; the
     other bench writes where it read them in its own lock_point.txt.
@@ -507,7 +507,10 @@ def shared_lock(corner, wd, dt):
         hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
         return hdr, cells, vdd, lp, osc, step_params(corner, hdr, cells, vdd, lp, wd, osc)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
-    key = hashlib.sha256(f"{corner}\n{dt!r}\n{hdr}\n{cells}".encode()).hexdigest()[:16]
+    # comment lines left out of the key: signoff titles each bench's netlist with its name
+    # ("* The cells of bench step"), the circuit the same
+    text = "\n".join(l for l in f"{hdr}\n{cells}".splitlines() if not l.lstrip().startswith("*"))
+    key = hashlib.sha256(f"{corner}\n{dt!r}\n{text}".encode()).hexdigest()[:16]
     sd = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "wholeloop_shared" / key
     sd.mkdir(parents=True, exist_ok=True)
     with open(sd / "lock", "w") as lk:

@@ -212,13 +212,15 @@ def test_shared_lock_made_once_for_step_and_loop(tmp_path, monkeypatch):
     monkeypatch.setattr(wholeloop, "find_lock", fake_find_lock)
     monkeypatch.setattr(wholeloop, "step_params", fake_step_params)
     monkeypatch.setattr(wholeloop.spice, "header", lambda c: f"* {c}\n")
-    monkeypatch.setattr(wholeloop.spice, "cells", lambda: "cells")
     monkeypatch.setattr(wholeloop.spice, "vdd", lambda c: 0.7)
     got = {}
     for bench, corner in [("step", "tt"), ("loop", "tt"), ("loop", "ss")]:
         wd = tmp_path / "spec" / bench / corner
         wd.mkdir(parents=True)
         monkeypatch.setenv("SIGNOFF_DIR", str(wd))
+        # signoff titles each bench's netlist with the bench's name (clean-clone run of f74f664)
+        monkeypatch.setattr(wholeloop.spice, "cells",
+                            lambda b=bench: f"* The cells of bench {b}\n.subckt pfd a\n.ends pfd\n")
         got[bench, corner] = wholeloop.shared_lock(corner, wd, None)
     assert calls == [("lock", "tt", "tt"), ("params", "tt", "tt"),
                      ("lock", "ss", "ss"), ("params", "ss", "ss")]

@@ -292,14 +292,23 @@ them; run folders were local and are not kept. The block files carry the reasons
   (search 169 s, parameters 118 s in 8375da1's run). Now made once a corner for the two benches
   of one sign-off run (wholeloop.shared_lock: the first makes them in its folder and the other
   waits on a lock file and reads them; the figures are those either would have made). The loop
-  bench now measures the parameters before its locked run.
+  bench now measures the parameters before its locked run. In the clean-clone run of f74f664 the
+  two benches still made their own: the key took the netlist's first line, which signoff writes
+  with the bench's name ("* The cells of bench step"); the key now leaves comment lines out (the
+  two benches' files of that run give one key), and tests/test_wholeloop.py gives the stand-in
+  benches netlists titled so.
 - **The model bench's parameter parts ran one after another** (ci_time: the trim fault's three
   model runs on two cores set the fault phase's length). The oscillator's tuning (about 105 s)
   needs none of the pump, PFD, divider and V-to-I parts, so it now runs beside them (two ngspice
   runs at once). `signoff sim ... model --corner tt` on cc727ef's tree with the change: the parts
   129.6 s side by side against 358.4 s summed with the slope and ring, the bench 5.6 min (13.4 min
   of CPU), and every figure as in 8375da1's clean-clone run (bw 13.405-16.719 MHz, PM 64.731 deg,
-  cold lock 1.8434 us, rj 3.5955 ps).
+  cold lock 1.8434 us, rj 3.5955 ps). In the clean-clone run of f74f664 the trim fault's ff model
+  run (the pump table's fallback, about 200 s, then the PFD) set the fault phase's end; the pump's
+  two parts and the PFD, divider and V-to-I parts now make two groups beside the tuning (three
+  ngspice runs at once): `signoff sim ... model --corner ff` on the trim fault's copy of that tree
+  7.4 min (the groups 230.7 s side by side), against 10.8 min one after another; /6 reads 33.59 MHz
+  there, the fault caught, and the note on the one-path sweep is in the bench's own words.
 - **The no-error-amp fault's pump bench takes 185 s an item against about 35** (ci_time; design
   run on the fault's copy at tt -40 C, ngspice's lines timed): the sweep part xhi stops at 0.645 V
   (the table 60 mV short), and the failing point costs ngspice's whole fallback chain: dynamic
