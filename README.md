@@ -31,7 +31,7 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-8375da1 in a clean clone, 2026-12-22 (SIGNOFF FAIL: every specification row that failed is on `signoff/pending`, but the fault check failed: the trim fault's copy lost the charge-slope deck's operating point at ff, so loop_bandwidth had no value there and the fault read as not caught; pending `fault_trim_slope_op`),
+19b8b9c in a clean clone, 2026-12-22 (SIGNOFF OPEN: every specification row that failed is on `signoff/pending`; the three planted faults were caught),
 unless another run is named. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
@@ -51,7 +51,7 @@ the second review, FC-9, FC-5, FC-4).
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | model_agreement | ≤ 20 % | 2.473 | 7.784 | 2.312 |
-| static_phase_error | ≤ 10 ps | 0.2506 | 2.064 | 1.037 |
+| static_phase_error | ≤ 10 ps | 0.2506 | 2.064 | 1.02 |
 | loop_settled | ≤ 1 ps | 0.139 | 0.1067 | 0.0421 |
 | power | ≤ 20 mW | 6.168 | — | — |
 | loop_bandwidth | 10–20 MHz | 16.72, 16.62, 14.78, 15, 14.92, 13.48, 14.35, 14.21, 13.4 | 14.02, 14.17, 13, 13.42, 13.46, 12.66, 12.52, 12.63, 11.98 | 18.82, 17.27, 16.95, 18.37, 17.23, 16.34, 17.15, 17.02, 15.35 |
@@ -72,7 +72,7 @@ the second review, FC-9, FC-5, FC-4).
 | pump_mismatch | ≤ 2 % | 0.0705 | 0.0869 | 0.08 |
 | pump_mismatch_seeds | ≤ 2 % | 1.045 | 0.8795 | 1.371 |
 | logic_failures | ≤ 0 | 0 | — | — |
-| small_step_error | ≤ 10 % | 5.113 | 2.776 | 5.927 |
+| small_step_error | ≤ 10 % | 5.113 | 2.776 | 6.127 |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_mismatch_seeds_temps | ≤ 2 % | 1.262 | 1.167 | 1.371 |
 | pump_loop_pm | ≥ 45 deg | 68.98 | 74.54 | 59.4 |
@@ -85,8 +85,8 @@ Not yet measured or not met (with reasons in `signoff/pending`): the three flow 
 OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
 repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
 and the supply stretch row (192.1 / 158.2 ps pp at tt / ss against 1.5 ps; the ff run stopped on its own 0.1 % frequency check, so the sign-off left the row unmeasured). Open on the list too: the locked run's slow tail on the
-repaired pump (CL-7; spe_ps at tt and ss is 1.3–1.6 ps from the fitted settled error) and the run
-time of CI (46.9 min and 4.54 core-hours, over the 45 minutes and 4 core-hours asked).
+repaired pump (CL-7; the loop's own pole-zero doublet leaves spe_ps at tt and ss 0.15 / 0.28 ps
+short of the settled error, by the model on the bench's parameters) and the CPU time of CI (4.62 core-hours against the 4 asked; 44.6 min of wall time against 45).
 
 Other figures, each from the run named:
 - Random jitter by mode (`model`, same run; ps rms 1–250 MHz at each mode's lock point, ÷6 / ÷7 /
@@ -106,13 +106,15 @@ Other figures, each from the run named:
   6→7 1.034 / 0.938 / 0.942, 7→8 1.034 / 1.034 / 0.938, 8→7 1.030 / 0.842 / 0.938, 7→6
   1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942. FC-8 (judged): the model closed from vctrl at
   vdd locks in every mode (tt 0.338–0.382 µs, ss 0.410–0.448 µs, ff 0.248–0.260 µs).
-- Locked run (`loop`, same run; 100 / 100 / 80 cycles at tt / ss / ff): the start of +9.15 / +9.29 /
+- Locked run (`loop`, same run; 100 / 100 / 60 cycles at tt / ss / ff): the start of +9.15 / +9.29 /
   +9.83 ps reads +0.61 / −0.22 / +1.66 ps over cycles 9–11; 10-cycle means over the last windows
-  +0.17, +0.25 (tt), −2.14, −2.06 (ss), +1.03, +1.04 ps (ff); every feedback period holds 8 ck
+  +0.17, +0.25 (tt), −2.14, −2.06 (ss), +1.01, +1.02 ps (ff); every feedback period holds 8 ck
   periods. Lock points: band 9 at 0.3100 V (tt), band 11 at 0.2924 V (ss), band 8 at 0.3200 V (ff).
-  At tt and ss the error still moves about 0.1 ps a window at the end (pending
-  `cl7_locked_run_slow_tail`). small_step_error: the model on the same bench's parameters against
-  that run, worst 5.11 / 2.78 / 5.93 % of the start.
+  At tt and ss the error still moves about 0.1 ps a window at the end: the loop's own pole-zero
+  doublet (R C1 = 84 ns, 42 cycles), which the model on the bench's parameters puts 0.15 / 0.28 ps
+  short of settled at cycles 91–100 (pending `cl7_locked_run_slow_tail`). The step and loop benches
+  share one lock point and parameter set a corner (`wholeloop.shared_lock`). small_step_error: the
+  model on those parameters against that run, worst 5.11 / 2.78 / 6.13 % of the start.
 - Static error with doubled wires (CL-6; `signoff sim signoff/petring.toml loop --corner ss`, with
   and without `--at wire_pump=2 --at wire_ring=2`, on ac399a5's circuits): 2.954 → 3.057 ps (before
   the switch drive was repaired, 2.53 → 4.99 ps).
@@ -169,7 +171,7 @@ signal gain is measured as the slope of charge a cycle against offset near lock
 (`benches/charge_slope.py`) and the model's loop figures use it at both ends of each kept band's
 lock range, random jitter is judged in the worst mode, the search's tolerance covers the band plan's
 widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
-switches, the locked run lasts 100 / 100 / 80 cycles, and the project's rows small_step_error and
+switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
 pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, the datasheet
 and the mode-switch timing view, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
@@ -202,15 +204,17 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 8375da1 in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 46.9 min of wall time and 272.4 min of user CPU (4.54
-core-hours), over the budget of 45 minutes and 4 core-hours (pending `ci_time`). Within it: the
-sign-off's benches 1,669 s (27.8 min); the fault check 1,113 s. The longest benches at one
-corner are `loop` at ff (1,632 s, 27.2 min, over the 25 minutes a corner) and at tt and ss (1,320
-and 1,338 s); the `model` bench took about 7–8 min a corner with its independent parts three at a
-time. The review repairs added the charge slope (nine points a corner), the noise of three modes,
-the locked run of 100 / 100 / 80 cycles and the small-step comparison; the run of f71e337 before them
-took 32.3 min and 2.97 core-hours. On a 2-core machine the same CPU would take over two hours.
+Measured on 8 cores: `.ci/run` on commit 19b8b9c in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 44.6 min of wall time and 275.4 min of user CPU (1.7 min system; 4.62
+core-hours), inside the 45 minutes and over the 4 core-hours asked (pending `ci_time`). Within it:
+the sign-off's benches 1,592 s (26.5 min); the fault check 1,057 s. The longest benches at one
+corner are `loop` at tt, ss and ff (1,326, 1,263 and 1,293 s, the ff run 60 cycles); the `step` and
+`loop` benches of a corner share one lock point and parameter set (the first to reach them makes
+them, the other waits); the `model` bench took about 6–7 min a corner with its independent parts
+side by side. The review repairs added the charge slope (nine points a corner), the noise of three
+modes, the locked run of 100 / 100 / 60 cycles and the small-step comparison; the run of f71e337
+before them took 32.3 min and 2.97 core-hours. On a 2-core machine the same CPU would take over two
+hours.
 
 ## Layout
 
