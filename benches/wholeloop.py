@@ -496,16 +496,17 @@ def shared_lock(corner, wd, dt):
     """find_lock() (with the band run) and step_params() at this corner, made once for the step
     and loop benches of one sign-off run: both make the same oscillator runs and parameter decks on
     the same header, cells and step, so the second bench reads what the first made. They meet in
-    the run's spec folder (SIGNOFF_DIR's grandparent, which signoff empties at each run), under a
-    name keyed by the header, cells (their comment lines left out) and time step; a lock file makes the other bench wait while
-    the first one works. A bench run outside signoff makes its own. The search runs, its
+    the run's spec folder (SIGNOFF_DIR's grandparent, which signoff empties at each run, `signoff
+    sim --out` too), under a name keyed by the header, cells (their comment lines left out) and
+    time step; a lock file makes the other bench wait while the first one works. A bench run
+    outside signoff makes its own. The search runs, its
     lock_point.txt and the parameter decks stay in the folder of the bench that made them; the
     other bench writes where it read them in its own lock_point.txt.
     Returns hdr, cells, vdd, lp, osc, params."""
-    hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
     if "SIGNOFF_DIR" not in os.environ:
         hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
         return hdr, cells, vdd, lp, osc, step_params(corner, hdr, cells, vdd, lp, wd, osc)
+    hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
     dt = DT.get(corner, DT_OTHER) if dt is None else dt
     # comment lines left out of the key: signoff titles each bench's netlist with its name
     # ("* The cells of bench step"), the circuit the same
@@ -645,7 +646,7 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
     (wd / "step_params.json").write_text(json.dumps(params, indent=1) + "\n")
     t1 = time.time()
     r = locked(corner, hdr, cells, vdd, lp, wd, "locked", c1_offset)
-    t2 = t3 = time.time()
+    t2 = time.time()
     c = small_step(params, 0, lp["vlock"], r["err"], r["cycles"])   # 0: the reduced set's one band
     with open(wd / "small_step_compare.csv", "w") as fh:
         fh.write("cycle,transistor_s,model_s,difference_s (each from its own mean over cycles "
@@ -656,7 +657,7 @@ def run_loop(corner: str, wd: Path, dt: float | None = None, c1_offset: float = 
             f"error (the transistor run's start against its mean over cycles "
             f"{c['settled_cycles'][0]}-{c['settled_cycles'][1]}); worst difference {c['pct']:.2f} % of that start at cycle "
             f"{c['worst_cycle']}; lock point and measured parameters {t1 - t0:.0f} s, locked run "
-            f"{t2 - t1:.0f} s, model {time.time() - t3:.0f} s, bench {time.time() - t0:.0f} s")
+            f"{t2 - t1:.0f} s, model {time.time() - t2:.0f} s, bench {time.time() - t0:.0f} s")
     log_summary(wd, line)
     return dict(spe_ps=r["spe_ps"], spe_drift_ps=r["spe_drift_ps"], power_mw=r["power_mw"],
                 small_step_error_pct=c["pct"])
@@ -901,7 +902,8 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
                f"(transistor / model); worst difference at cycle {int(np.argmax(np.abs(diff))) + 1}; "
                f"Kvco {k_vco / 1e9:.4f} GHz/V, v2i pole {params['v2i']['pole_hz'] / 1e6:.0f} MHz, "
                f"reset {params['pfd']['reset_s'] * 1e12:.1f} ps, div delay "
-               f"{params['div']['delay_s'] * 1e12:.1f} ps; search and parameters {t1 - t_start:.0f} s, step run {t3 - t2:.0f} s, time step {w['dt']:.2e} s, reltol {RELTOL:g}")
+               f"{params['div']['delay_s'] * 1e12:.1f} ps; search and parameters {t1 - t_start:.0f} s, step "
+               f"run {t3 - t2:.0f} s, time step {w['dt']:.2e} s, reltol {RELTOL:g}")
     (wd / "step_summary.txt").write_text(summary + "\n")
     print(f"wholeloop: {corner}: {summary}", file=sys.stderr)
     return dict(error_pct=err_pct, first_cycle_ps=float(tr[0] * 1e12),

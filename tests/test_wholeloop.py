@@ -197,7 +197,7 @@ def test_locked_run_reads_every_reference_edge_it_was_given():
 def test_shared_lock_made_once_for_step_and_loop(tmp_path, monkeypatch):
     """shared_lock(): the step and loop benches of one sign-off run at one corner get one lock point
     and one parameter set; the second reads what the first made (stand-ins for find_lock and
-    step_params, no simulation), and another corner's header makes its own."""
+    step_params, no simulation), and another corner makes its own."""
     calls = []
 
     def fake_find_lock(corner, wd, dt, band_run=True):
@@ -211,7 +211,7 @@ def test_shared_lock_made_once_for_step_and_loop(tmp_path, monkeypatch):
 
     monkeypatch.setattr(wholeloop, "find_lock", fake_find_lock)
     monkeypatch.setattr(wholeloop, "step_params", fake_step_params)
-    monkeypatch.setattr(wholeloop.spice, "header", lambda c: f"* {c}\n")
+    monkeypatch.setattr(wholeloop.spice, "header", lambda c: f"* {c}\n.temp {25 if c == 'tt' else 125}\n")
     monkeypatch.setattr(wholeloop.spice, "vdd", lambda c: 0.7)
     got = {}
     for bench, corner in [("step", "tt"), ("loop", "tt"), ("loop", "ss")]:
