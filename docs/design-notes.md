@@ -275,7 +275,8 @@ them; run folders were local and are not kept. The block files carry the reasons
   100, noopiter and gmin 1e-15 with the .nodeset all failed). At ff -40 C on the design the
   opposite held (spur bench). Fix: a failed operating point runs once more without the .nodeset
   (charge_slope.charges); on the fault's copy: 194.6 uA, settled offset +0.69 ps, 40 s (design
-  run). The fault through signoff is not run yet.
+  run). Through signoff the fault was next voided by a printed line (the entry below); with that
+  repaired it was caught in the clean-clone runs of f74f664 and 19b8b9c.
 - **The trim fault's model run at ff was voided by a line the bench printed** (the clean-clone
   run of 4aeae5c, stop 15: "no item of spec:loop_bandwidth went from pass to fail", the model
   bench at ff "printed: params: the pump's one-path sweep failed (... Error: incomplete or empty
@@ -296,7 +297,10 @@ them; run folders were local and are not kept. The block files carry the reasons
   two benches still made their own: the key took the netlist's first line, which signoff writes
   with the bench's name ("* The cells of bench step"); the key now leaves comment lines out (the
   two benches' files of that run give one key), and tests/test_wholeloop.py gives the stand-in
-  benches netlists titled so.
+  benches netlists titled so. In the clean-clone run of 19b8b9c one bench of each corner read
+  the other's (the step bench at tt and ss, the loop bench at ff made them), yet the run's user
+  CPU was only 3.4 min under f74f664's (275.4 against 278.8 min): the saving is smaller than the
+  search and parameters' own time or is lost in the load's spread; not split further.
 - **The model bench's parameter parts ran one after another** (ci_time: the trim fault's three
   model runs on two cores set the fault phase's length). The oscillator's tuning (about 105 s)
   needs none of the pump, PFD, divider and V-to-I parts, so it now runs beside them (two ngspice
