@@ -31,7 +31,7 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-19b8b9c in a clean clone, 2026-12-22 (SIGNOFF OPEN: every specification row that failed is on `signoff/pending`; the three planted faults were caught),
+19b8b9c in a clean clone, 2026-12-22 (SIGNOFF OPEN: every specification row that failed is on `signoff/pending`; the three planted faults were caught; the run of e11e7dd gave the same table),
 unless another run is named. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
@@ -86,7 +86,7 @@ OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5:
 repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
 and the supply stretch row (192.1 / 158.2 ps pp at tt / ss against 1.5 ps; the ff run stopped on its own 0.1 % frequency check, so the sign-off left the row unmeasured). Open on the list too: the locked run's slow tail on the
 repaired pump (CL-7; the loop's own pole-zero doublet leaves spe_ps at tt and ss 0.15 / 0.28 ps
-short of the settled error, by the model on the bench's parameters) and the CPU time of CI (4.62 core-hours against the 4 asked; 44.6 min of wall time against 45).
+short of the settled error, by the model on the bench's parameters) and the CPU time of CI (4.61 core-hours against the 4 asked; 43.8 min of wall time against 45).
 
 Other figures, each from the run named:
 - Random jitter by mode (`model`, same run; ps rms 1–250 MHz at each mode's lock point, ÷6 / ÷7 /
@@ -204,10 +204,11 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 19b8b9c in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 44.6 min of wall time and 275.4 min of user CPU (1.7 min system; 4.62
+Measured on 8 cores: `.ci/run` on commit e11e7dd in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 43.8 min of wall time and 274.8 min of user CPU (1.7 min system; 4.61
 core-hours), inside the 45 minutes and over the 4 core-hours asked (pending `ci_time`). Within it:
-the sign-off's benches 1,592 s (26.5 min); the fault check 1,057 s. The longest benches at one
+the sign-off's benches 1,638 s (27.3 min); the fault check 952 s. The bench figures below are from
+the run of 19b8b9c (44.6 min, 4.62 core-hours; benches 1,592 s, faults 1,057 s). The longest benches at one
 corner are `loop` at tt, ss and ff (1,326, 1,263 and 1,293 s, the ff run 60 cycles); the `step` and
 `loop` benches of a corner share one lock point and parameter set (the first to reach them makes
 them, the other waits); the `model` bench took about 6–7 min a corner with its independent parts
