@@ -9,6 +9,10 @@
 #                                  ring's wires doubled, and FC-11's crossed passive spread (recorded, not in CI)
 #   make dr5                       the design review's DR-5 run: loop at ss with C1 started +-2 mV off
 #   make cases                     tests/cases/params_*.json: the model's parameters at tt, ss, ff
+#   make datasheet RUN=build/signoff/petring RUNNAME="clean-clone sign-off run of <commit>"
+#                                  docs/datasheet.md's figures from that sign-off run's folder
+#   make mode-switch               docs/mode-switch.png and the sheet's mode-switch table: the RTL
+#                                  closed around the model through the six mode changes (MS_PARAMS)
 # Every Python run, the benches that signoff starts included, uses build/venv (FC-10).
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -24,7 +28,10 @@ WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_mo
 # or, when missing, the same benches run here
 WIRE_NOMINAL ?= build/wire1
 
-.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases
+# the mode-switch view's parameter files (or a sign-off run's spec/model/<corner>/params.json)
+MS_PARAMS ?= tests/cases/params_tt.json tests/cases/params_ss.json tests/cases/params_ff.json
+
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases datasheet mode-switch
 
 setup: $(VENV)/.done
 
@@ -95,3 +102,15 @@ case-tables: setup
 	  "signoff sim signoff/petring.toml vco -j 1 --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at temp=125"
 	$(PY) benches/logic.py vco-table build/cases/vco_ff_crossed tests/cases/params_ff.json tests/cases/params_ff_crossed.json ff_crossed \
 	  "signoff sim signoff/petring.toml vco -j 1 --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at temp=-40"
+
+# The datasheet's generated figures (docs/datasheet.md between its markers) from a sign-off run's
+# folder; RUNNAME names that run in the sheet
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(RUNNAME)" || { echo 'make datasheet RUN=<signoff run folder> RUNNAME="<which run>"'; exit 1; }
+	$(PY) benches/datasheet.py $(RUN) "$(RUNNAME)"
+
+# The mode-switch timing view (docs/mode-switch.png and its table in docs/datasheet.md): the RTL in
+# Icarus closed around the model on each of MS_PARAMS (about 8 s of CPU a corner)
+mode-switch: setup
+	$(PY) benches/mode_switch.py --params $(MS_PARAMS) \
+	  --run "make mode-switch (benches/mode_switch.py, RTL in Icarus with the model), commit $$(git rev-parse --short HEAD)"

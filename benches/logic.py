@@ -115,10 +115,10 @@ def logic_bench(workdir):
     return failures
 
 
-def closed_loop(params_json, workdir):
+def closed_loop(params_json, workdir, ck=False):
     """The RTL in Icarus closed around the model on params_json: {"cold_lock_s", "relock_s" (the six
-    changes, "6->7" ...), "trace" (CSV t, band, vctrl, lock of the /6 -> /8 write), ...}. Raises on
-    any failure (no lock included)."""
+    changes, "6->7" ...), "traces" (a CSV a change: t, band, vctrl, lock, and with ck the clk_out
+    period columns), "trace" (the /6 -> /8 one), ...}. Raises on any failure (no lock included)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     res_file = workdir / "closed_loop.json"
@@ -126,7 +126,8 @@ def closed_loop(params_json, workdir):
         res_file.unlink()
     results, _, note = run_sim("icarus", workdir / "cocotb", module="closed_loop",
                                env={"PETRING_PARAMS": str(Path(params_json).resolve()),
-                                    "PETRING_OUT": str(workdir)}, timeout=600)
+                                    "PETRING_OUT": str(workdir), "PETRING_CK": "1" if ck else "0"},
+                               timeout=600)
     if results.get("closed_loop") != "pass" or not res_file.exists():
         raise RuntimeError(f"closed loop on {params_json} failed: {note or results} "
                            f"(log {workdir / 'cocotb' / 'icarus.log'})")

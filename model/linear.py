@@ -14,6 +14,7 @@ with exp(-s Tref/2) the PFD's sampling delay, t_div the divider's delay (ck edge
 delay in the loop) and f_v2i the V-to-I pole (second review, case 1); where the parameter file gives
 the ring's own response (ring.pole_hz wr, ring.zero_hz wz), L(s) also carries (1 - s/wz)/(1 + s/wr).
 fc is the unity-gain frequency of |L| (it falls monotonically), pm = 180 + angle L(j 2 pi fc).
+The jitter transfer is the closed loop |L/(1 + L)|: its -3 dB frequency and its peaking.
 
 range_figures gives the same at both ends of the kept band's lock range as well (model/loop.py
 lock_range: the ring's whole table scaled by k, the band kept while N fref lies between the
@@ -25,7 +26,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from model.loop import lock_range, lock_vctrl, search_band
 from model.params import load
@@ -107,6 +108,48 @@ def range_figures(params) -> list[dict]:
         for pt in lock_range(p, band, n):
             out.append(dict(point_figures(p, n, band, code, pt["vctrl"], pt["kvco_hz_per_v"]),
                             end=pt["end"], k=pt["k"]))
+    return out
+
+
+def jitter_transfer(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.inf,
+                    fz_ring=math.inf):
+    """The closed loop's jitter transfer |H| = |L / (1 + L)| (output phase over N times the
+    reference's; the delays' magnitude is 1, so where the divider's delay sits does not move it):
+    (f_3db in Hz, the first frequency above the peak where |H| falls to 1/sqrt 2; peaking in dB,
+    20 log10 of the largest |H|; the peak's frequency in Hz)."""
+    args = (icp, kvco, n, r, c1, c2, tref, t_div, f_v2i, f_ring, fz_ring)
+
+    def h(lf):
+        lo = open_loop(2j * math.pi * np.exp(lf), *args)
+        return np.abs(lo / (1 + lo))
+    lf = np.linspace(math.log(1e4), math.log(1e10), 6001)
+    hs = h(lf)
+    i = int(np.argmax(hs))
+    if i == 0 or i == len(lf) - 1:
+        raise ValueError("jitter transfer: the peak lies at an end of 10 kHz to 10 GHz")
+    pk = minimize_scalar(lambda x: -float(h(x)), bounds=(lf[i - 1], lf[i + 1]), method="bounded",
+                         options={"xatol": 1e-9})
+    peak, f_peak = max(float(-pk.fun), float(hs[i])), math.exp(float(pk.x))
+    below = np.nonzero(hs[i:] < 2 ** -0.5)[0]
+    if not len(below):
+        raise ValueError("jitter transfer: |H| stays above -3 dB up to 10 GHz")
+    j = i + int(below[0])
+    f3 = math.exp(brentq(lambda x: float(h(x)) - 2 ** -0.5, lf[j - 1], lf[j], xtol=1e-12))
+    return f3, 20 * math.log10(peak), f_peak
+
+
+def transfer_figures(params) -> list[dict]:
+    """range_figures' points (each mode at both ends of its kept band's lock range and at its lock
+    point), each with the closed loop's jitter transfer there: jt_3db_hz, jt_peak_db, jt_peak_hz."""
+    p = load(params)
+    out = []
+    for f in range_figures(params):
+        f3, pk, fp = jitter_transfer(
+            f["icp_a"], f["kvco_hz_per_v"], f["mode"], p.r_ohm, p.c1_f, p.c2_f, 1 / p.fref_hz,
+            p.div_delay_s, p.v2i_pole_hz,
+            math.inf if p.ring_pole_hz is None else p.ring_pole_hz,
+            math.inf if p.ring_zero_hz is None else p.ring_zero_hz)
+        out.append(dict(f, jt_3db_hz=f3, jt_peak_db=pk, jt_peak_hz=fp))
     return out
 
 

@@ -138,6 +138,7 @@ class Loop:
         self.fb_t: list = []              # fb edges that left the divider (or the hook)
         self.n_at_ref: list = []
         self.vmin = self.vmax = v0        # range of vctrl seen at the ends of the intervals
+        self.ck_t = None                  # ck's rising edges (s) once record_ck() is called
 
     # ---------------------------------------------------------------- reference
     def ref_time(self, k: int) -> float:
@@ -337,10 +338,25 @@ class Loop:
                     if self.th + dth >= self.th_next:     # a second count inside (not expected)
                         continue
                 break
+            if self.ck_t is not None:
+                self._ck_edges(te - self.t, z0, u, dth)
             self.x = self._states(te - self.t, z0, u)[0]
             self.vmin, self.vmax = min(self.vmin, self.x[0]), max(self.vmax, self.x[0])
             self.th += dth
             self.t = te
+
+    def record_ck(self):
+        """Record every ck rising edge from now on in self.ck_t (s): the oscillator's phase crossing
+        a whole cycle (its phase at t = 0 is the Plant's seeded one). Read only: the edges are
+        solved on the interval's closed form after the interval is decided, so the run is the same
+        with or without the record."""
+        self.ck_t = []
+
+    def _ck_edges(self, h, z0, u, dth):
+        m = math.floor(self.th) + 1
+        while m <= self.th + dth:
+            self.ck_t.append(self.t + self._crossing(h, z0, u, m - self.th))
+            m += 1
 
     # ---------------------------------------------------------------- controls
     def set_ratio(self, n: int):

@@ -1,8 +1,13 @@
 """The RTL closed around the model on one parameter file, for the `model` bench
 (benches/logic.py closed_loop(), called by benches/pll.py): a cold start at /8, then the six mode
 changes 8->6, 6->7, 7->8, 8->7, 7->6, 6->8, each timed from the clk_cal edge that takes the MODE
-write to the rise of lock. Writes $PETRING_OUT/closed_loop.json and, for the last change (/6 -> /8),
-$PETRING_OUT/relock_6_8.csv (t from the write, band, vctrl, lock), and fails on any missing lock.
+write to the rise of lock. Writes $PETRING_OUT/closed_loop.json and, for each change, a trace
+$PETRING_OUT/relock_<old>_<new>.csv (relock_6_8.csv for the last), one line a reference period from
+200 ns before the write to the next write (the last to 500 ns after its lock): t from the write,
+band, vctrl, lock, and, with PETRING_CK=1 (benches/mode_switch.py), clk_out's period as the model's
+ck edges give it (the mean, shortest and longest period of the ck cycles that end in that reference
+period, ps; model.loop.Loop.record_ck, which leaves the run as it is; about 3 s more a corner, so
+the `model` bench leaves those columns empty); and fails on any missing lock.
 Each lock (cold and the six) is judged too, after both files are written:
   band     the model's search band for the table and mode (model.loop.search_band: the band
            nearest the target at vmid), or a band whose error at vmid is within one count of the
@@ -24,7 +29,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import A_MODE, RATIO, TREF_PS, Rig, nearest_bands, vmid_f
+from harness import A_MODE, RATIO, READ_BEFORE_PS, TREF_PS, Rig, nearest_bands, vmid_f
 from model.loop import search_band
 from model.params import load
 
@@ -50,12 +55,41 @@ def static_error(rig):
     return sum(errs) / len(errs) if len(errs) == 10 else math.nan
 
 
+def ck_by_period(rig):
+    """clk_out's period from the model's ck edges, by reference period: {k: (mean, shortest,
+    longest) in ps} over the ck cycles that end inside period k (plant time k Tref to (k+1) Tref;
+    record k of the rig is read 100 ps before its start)."""
+    edges = rig.plant.loop.ck_t or []
+    out = {}
+    for a, b in zip(edges, edges[1:]):
+        k = int(b * 1e12 // TREF_PS)
+        out.setdefault(k, []).append((b - a) * 1e12)
+    return {k: (sum(v) / len(v), min(v), max(v)) for k, v in out.items()}
+
+
+def write_trace(path, key, rig, ck, t_w, i_a, i_b):
+    r = rig.rec
+    with open(path, "w") as fh:
+        fh.write(f"# t_s (from the /{key.replace('->', ' -> /')} write), band, vctrl_v, lock, clk_out's "
+                 "period over the reference period (mean, shortest, longest, ps; empty: no ck edge); "
+                 f"RTL with the model on {os.environ['PETRING_PARAMS']}\n")
+        fh.write("t_s,band,vctrl_v,lock,ck_mean_ps,ck_min_ps,ck_max_ps\n")
+        for i in range(i_a, i_b):
+            k = (r.t_ps[i] + READ_BEFORE_PS - rig.t0) // TREF_PS
+            c = ck.get(k)
+            cs = ",".join(f"{x:.3f}" for x in c) if c else ",,"
+            fh.write(f"{(r.t_ps[i] - t_w) * 1e-12:.4e},{r.pins['band'][i]},{r.vctrl[i]:.6f},"
+                     f"{r.pins['lock'][i]},{cs}\n")
+
+
 @cocotb.test()
 async def closed_loop(dut):
     with open(os.environ["PETRING_PARAMS"]) as fh:
         p = json.load(fh)
     out = Path(os.environ["PETRING_OUT"])
     rig = Rig(dut, p)
+    if os.environ.get("PETRING_CK") == "1":
+        rig.plant.loop.record_ck()
     window = max(p["pfd"]["near_lo_s"], p["pfd"]["near_hi_s"])
     bad = []
 
@@ -82,7 +116,7 @@ async def closed_loop(dut):
            "band": {}, "acceptable": {}, "error_s": {}, "model_band": {}, "static_error_s": {}}
     await Timer(HOLD_PS, unit="ps")
     judge("cold /8", 8, res["cold_band"], res["cold_error_s"], static_error(rig))
-    trace = None
+    spans = []
     for old, new in SIX:
         key = f"{RATIO[old]}->{RATIO[new]}"
         i0 = len(rig.rec.t_ps)
@@ -101,17 +135,15 @@ async def closed_loop(dut):
         judge(key, RATIO[new], res["band"][key], res["error_s"][key], static_error(rig))
         if key == "6->8":
             await Timer(300_000, unit="ps")
-            r = rig.rec
-            trace = [((r.t_ps[i] - t_w) * 1e-12, r.pins["band"][i], r.vctrl[i], r.pins["lock"][i])
-                     for i in range(max(0, i0 - 100), len(r.t_ps))]
+        spans.append((key, t_w, max(0, i0 - 100), len(rig.rec.t_ps)))
     rig.stop()
-    with open(out / "relock_6_8.csv", "w") as fh:
-        fh.write("# t_s (from the /6 -> /8 write), band, vctrl_v, lock; "
-                 f"RTL with the model on {os.environ['PETRING_PARAMS']}\n")
-        fh.write("t_s,band,vctrl_v,lock\n")
-        for row in trace:
-            fh.write(f"{row[0]:.4e},{row[1]},{row[2]:.6f},{row[3]}\n")
-    res["trace"] = str(out / "relock_6_8.csv")
+    ck = ck_by_period(rig)
+    res["traces"] = {}
+    for key, t_w, i_a, i_b in spans:
+        name = out / f"relock_{key.replace('->', '_')}.csv"
+        write_trace(name, key, rig, ck, t_w, i_a, i_b)
+        res["traces"][key] = str(name)
+    res["trace"] = res["traces"]["6->8"]
     res["misses"] = bad
     with open(out / "closed_loop.json", "w") as fh:
         json.dump(res, fh, indent=1, default=lambda x: None if isinstance(x, float) and math.isnan(x) else x)
