@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import textwrap
 import time
@@ -127,8 +128,8 @@ def plot(data: dict, png: Path, label: str):
                  "shaded from the shortest to the longest cycle of each 2 ns, the line their mean;\n"
                  "lock is low from the write (t = 0) to the dashed line, where it rises; black: the old "
                  "mode's period (dotted) and the new one's (solid)", fontsize=8)
-    fig.text(0.01, 0.005, textwrap.fill(f"run: {label}", 190), fontsize=5.5)
-    fig.tight_layout(rect=(0, 0.03, 1, 0.96))
+    fig.text(0.01, 0.005, textwrap.fill(f"run: {label}", 200), fontsize=5.5)
+    fig.tight_layout(rect=(0, 0.045, 1, 0.96))
     fig.savefig(png, dpi=90)
 
 
@@ -197,7 +198,11 @@ def main(argv=None) -> int:
         f"{c}: {Path(p).as_posix() if not Path(p).is_absolute() else Path(p).name} "
         f"({json.loads(Path(p).read_text()).get('run', 'no run named')})"
         for c, p in zip(data, a.params))
-    plot(data, Path(a.png), label)
+    short = f"{a.run}; parameters: " + "; ".join(
+        f"{c} {Path(p).name}" + (f" ({m.group(0)})" if (m := re.search(
+            r"commit \w+", json.loads(Path(p).read_text()).get("run", ""))) else "")
+        for c, p in zip(data, a.params))
+    plot(data, Path(a.png), short)
     sheet = Path(a.sheet)
     if not sheet.exists():
         fail(f"{sheet} missing")
