@@ -134,7 +134,7 @@ def plot(data: dict, png: Path, label: str):
 
 
 def table(data: dict, label: str, cpu: str) -> str:
-    rows = ["| change | corner | lock falls (ns) | lock rises (µs) | bands visited | shortest / longest "
+    rows = ["| change | corner | lock falls (ns) | lock rises (µs) | bands on the pins | shortest / longest "
             "period while lock is low (ps) | the same as GHz | period in the 200 ns after lock (ps) |",
             "|---|---|---|---|---|---|---|---|"]
     worst_lo = min((d["figs"][k]["p_min"], c, k) for c, d in data.items() for k in CHANGES)
