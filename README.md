@@ -138,7 +138,8 @@ Other figures, each from the run named:
   (drift 1.125 ps); 2 mV low moved it to 1.505 ps with drift 0.846 ps, not caught (pending
   `dr5_c1_low_not_caught`; not re-run on the repaired pump).
 - Plots: `docs/lock.png` (the `loop` bench at tt) and `docs/relock.png` (the `model` bench's tt
-  parameters with the RTL in Icarus) are drawn from this run's folders; `docs/tuning.png` and
+  parameters with the RTL in Icarus) are drawn from the clean-clone run of 8375da1, as their titles
+  say (not re-drawn on this run); `docs/tuning.png` and
   `docs/phase-noise.png` are from the run of f71e337 (unchanged oscillator; the phase-noise plot
   shows ÷8, not yet the worst mode).
 
@@ -172,13 +173,20 @@ signal gain is measured as the slope of charge a cycle against offset near lock
 lock range, random jitter is judged in the worst mode, the search's tolerance covers the band plan's
 widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
-pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, the datasheet
-and the mode-switch timing view, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, FC-6, FC-7 and CL-8's fourth ring
+design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.
 
-![tuning](docs/tuning.png) ![lock](docs/lock.png) ![relock](docs/relock.png) ![phase noise](docs/phase-noise.png)
+The datasheet, `docs/datasheet.md`: pins, modes, register map, operating conditions, how the
+serializer uses the clock and lock flag, and every figure of a sign-off run marked model or schematic
+(`make datasheet RUN=... RUNNAME=...`, benches/datasheet.py).
+The mode-switch timing view, `docs/mode-switch.png` (`make mode-switch`, benches/mode_switch.py):
+clk_out's period and the lock flag through the six mode changes, the RTL with the model, with its
+table in the datasheet.
+
+![tuning](docs/tuning.png) ![lock](docs/lock.png) ![relock](docs/relock.png) ![phase noise](docs/phase-noise.png) ![mode switch](docs/mode-switch.png)
 
 ## Set-up and the two commands
 

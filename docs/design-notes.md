@@ -1141,3 +1141,29 @@ them; run folders were local and are not kept. The block files carry the reasons
   CPU (design run, `signoff sim ... model --corner tt`, idle machine otherwise; the figures the
   same within 0.1 %: fc 16.72 against 16.73 MHz at ÷6's low end, the slope's first guess now
   0.5 ps for every point instead of the previous point's settled offset).
+
+## datasheet and mode-switch view
+
+- **clk_out's period needed every oscillator cycle, which the closed loop did not keep.** The rig
+  records once a reference period (2 ns, eight cycles at 4 GHz), and a band step or the preset moves
+  the period inside one. Fix: `Loop.record_ck` solves each ck edge on the interval's closed form
+  after the interval is decided, so the run is unchanged (tests/test_datasheet.py: the same fb
+  edges and vctrl with and without it; the six relock times and the ÷6 → ÷8 trace at tt on the
+  e11e7dd run's parameters the same as that run's). It costs about 3 s a corner (closed loop at tt
+  8.4 s with it, 5.3 s without, by hand), and the `model` bench runs it three times in CI, whose CPU
+  is over its budget (pending `ci_time`): the record is on only with PETRING_CK=1
+  (benches/mode_switch.py); the `model` bench's traces leave the period columns empty.
+- **The ck-record tests' made-up loop was refused:** a band table flat in vctrl breaks the
+  parameter file's check that every band rises with vctrl. Fix: the tests run on
+  tests/cases/params_tt.json with the pump open (a steady ring) and closed from vmid.
+- **The view's run line overlapped the axis labels** (the parameter files' whole `run` strings).
+  Fix: the plot names each file and the commit that made it; the sheet's table keeps the whole text.
+- **Found, not fixed here: the loop figures' band at tt ÷6 is not the band the logic keeps.** The
+  loop rows take the model's search band (nearest at vmid: band 5), the RTL with the model keeps
+  band 4 (within one long-window count, DR-2) at trim code 1, where no charge slope was measured;
+  an estimate with code 3's ratio gives fc 14.70 MHz and 66.1° (pending `loop_kept_band_tt6`).
+- **What the view shows** (`make mode-switch` on 519316e's code, tests/cases/params_{tt,ss,ff}.json,
+  24 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
+  write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
+  and the serializer must be stopped before the write; while `lock` is low clk_out runs from
+  191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs.
