@@ -1162,8 +1162,8 @@ them; run folders were local and are not kept. The block files carry the reasons
   loop rows take the model's search band (nearest at vmid: band 5), the RTL with the model keeps
   band 4 (within one long-window count, DR-2) at trim code 1, where no charge slope was measured;
   an estimate with code 3's ratio gives fc 14.70 MHz and 66.1° (pending `loop_kept_band_tt6`).
-- **What the view shows** (`make mode-switch` on 519316e's code, tests/cases/params_{tt,ss,ff}.json,
-  24 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
+- **What the view shows** (`make mode-switch` on ae27c71's code, tests/cases/params_{tt,ss,ff}.json,
+  25 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
   and the serializer must be stopped before the write; while `lock` is low clk_out runs from
   191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs.

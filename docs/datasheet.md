@@ -1,0 +1,350 @@
+# petring — datasheet
+
+The datasheet of petring: what it is, its pins, modes, registers and operating conditions, how the
+serializer uses its clock and lock flag, and every figure of one sign-off run marked "model" or
+"schematic". The figures sections are generated (each says by what); the rest is written by hand.
+
+## What it is
+
+petring is a clock-multiplying charge-pump ring PLL for the transmit serializer of a short-reach
+serial link: a 500 MHz reference multiplied by 6, 7 or 8 gives 3.0, 3.5 or 4.0 GHz at `clk_out`,
+into the serializer's 20 fF clock load. It is a pre-layout design on the ASAP7 predictive 7 nm
+FinFET kit, delivered as:
+
+- the analog macro: hand-written SPICE, one block a file (`spice/`), the top level
+  `spice/petring.sp` (subcircuit `petring`): PFD, charge pump with a replica error amplifier,
+  second-order passive filter (ideal R and C), bias, V-to-I with a 4-bit band DAC, three-stage
+  differential ring, level shifter, static ÷6/7/8 divider, output buffer;
+- the calibration logic: synthesisable SystemVerilog (`rtl/`, top `petring_logic`), clocked at
+  250 MHz from the halved reference: start-up sequencer, band search by fb counts, pump-current trim
+  by band, lock and loss-of-lock detection, register port;
+- the loop model (`model/`), which takes its parameters from transistor benches at each corner and
+  carries the cold start, mode changes, loop figures and random jitter.
+
+Nothing is drawn: every transistor figure below is from a netlist with the specification's wire
+loads (0.15 fF on each net inside a block, 1 fF on each net between blocks), not from extraction.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply `vdd` | 0.70 V ± 5 % (0.665 to 0.735 V) |
+| temperature | −40 to 125 °C |
+| corners judged | tt 0.70 V 25 °C; ss 0.665 V 125 °C, R and C +20 %; ff 0.735 V −40 °C, R and C −20 %; the oscillator, pump, spur and V-to-I rows also at −40 and 125 °C at every corner |
+| reference `ref` | 500 MHz, full-swing CMOS square wave; every figure here is on an ideal (noiseless) reference: the reference's own jitter reaches `clk_out` through the jitter transfer below |
+| bias `iref` | 10 µA pushed into `iref` from `vdd` (an ideal source in every bench) |
+| output load | `clk_out` into 20 fF (the serializer's clock pin) |
+| control pins | static CMOS levels, 0 or `vdd` |
+| passives | ideal resistors and capacitors with a 20 % spread over corners; the filter is R = 2.1 kΩ in series with C1 = 40 pF, C2 = 0.4 pF across |
+| mismatch | threshold offset 20 mV/√(fins) sigma per device, in the seeded runs (seeds 1 to 30) |
+
+## Pins
+
+The analog macro (`spice/petring.sp`, ports in the order of the subcircuit):
+
+| pin | dir | what |
+|---|---|---|
+| `ref` | in | 500 MHz reference, to the PFD (and to the logic's `ref_clk`) |
+| `iref` | in | 10 µA bias current, into an NMOS diode |
+| `rst_n` | in | the PFD's reset, active low (holds UP and DN low) |
+| `bias_en` | in | bias on (the pump's and the DAC's currents) |
+| `settle` | in | 1 shorts the band DAC's gate-line filter resistor (fast band steps during a search) |
+| `pre` | in | 1 ties the filter to vmid (≈ vdd/2) and opens the pump's switches |
+| `pump_en` | in | 0 opens both pump switches |
+| `b0`..`b3` | in | band code (b = 8·b3 + 4·b2 + 2·b1 + b0): 85 µA steps on a 500 µA base into the ring |
+| `icp0`..`icp3` | in | pump trim code: Icp = (10/3) × 2.5 µA × (16 + code), 200 µA at code 8 |
+| `sel0`, `sel1` | in | divide ratio: 00 ÷6, 01 ÷7, 10 ÷8 (11 divides by 8; the logic never drives it); taken at the divider's terminal count |
+| `div_rst_n` | in | 0 holds `fb` low and clears the divider |
+| `clk_out` | out | the output clock: the ring through the level shifter and a tapered inverter chain, into 20 fF |
+| `fb` | out | the divided clock, one rising edge a divided period (to the logic's `fb`) |
+| `near` | out | 1 when the last ref/fb edge pair lay within about ±25 ps, registered on each `ref` edge (to the logic's `pfd_near`) |
+| `vctrl` | out | the filter node (observation only) |
+| `vdd`, `vss` | supply | |
+
+The logic (`rtl/petring_logic.sv`; every output is a flop with a reset value, so nothing reaches
+the analog pins from an unknown state):
+
+| pin | dir | what |
+|---|---|---|
+| `ref_clk` | in | the reference (`ref`; `ref` is a SystemVerilog keyword) |
+| `rst_n` | in | asynchronous reset, active low; synchronised inside |
+| `fb`, `pfd_near` | in | from the macro's `fb` and `near` (each crosses into `clk_cal` through synchronisers) |
+| `reg_we`, `reg_re`, `reg_addr[3:0]`, `reg_wdata[15:0]` | in | register port, synchronous to `clk_cal` |
+| `reg_rdata[15:0]` | out | read data, valid the cycle after `reg_re` |
+| `clk_cal` | out | ref/2 = 250 MHz, the logic's clock and the register port's |
+| `band[3:0]`, `icp[3:0]`, `sel[1:0]`, `pre`, `pump_en`, `bias_en`, `settle`, `div_rst_n` | out | to the macro's pins of the same names (`band` to `b0`..`b3`, `icp` to `icp0`..`icp3`, `sel` to `sel0`, `sel1`) |
+| `lock` | out | the loop is locked: `near` has held for 16 samples of `clk_cal` (64 ns) and a 32-cycle fb count was right |
+| `lol` | out | sticky: lock was lost once locked (also STATUS.lol) |
+| `cal_fail` | out | the search's kept band was out of tolerance, or no lock within 1 µs of closing; the loop is left open at vmid |
+| `busy` | out | 1 unless locked or failed |
+
+## Modes
+
+| MODE | ratio | clk_out | period |
+|---|---|---|---|
+| 0 | ÷6 | 3.0 GHz | 333.3 ps |
+| 1 | ÷7 | 3.5 GHz | 285.7 ps |
+| 2 (reset) | ÷8 | 4.0 GHz | 250.0 ps |
+| 3 | refused: the ratio stays, STATUS.bad_mode is set | | |
+
+The band each mode keeps at each corner is in "Lock times by change" below.
+
+A valid MODE write re-runs the calibration from its preset step: `lock` falls, vctrl is preset to
+vmid with the pump open, the band search starts again from band 8 (three short and two long fb-count
+windows), the pump trim of the kept band is loaded, the pump closes and `lock` rises once `near` has
+held. The divider takes the new ratio at its terminal count. The bias stays on, so `clk_out` never
+stops during a change; its period moves with each band the search tries (below).
+
+## Register map
+
+Synchronous to `clk_cal`; unlisted addresses read 0 and ignore writes (`rtl/petring_regs.sv`).
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0x0 | CONTROL | [0] start (write 1: re-run the whole calibration, with a 2-cycle `div_rst_n` pulse; reads 0); [1] band_ovr, [2] icp_ovr (1: the pins take BAND / ICP's override values) | 0 |
+| 0x1 | MODE | [1:0] ratio: 0 ÷6, 1 ÷7, 2 ÷8; a write of 3 is refused (STATUS.bad_mode); a valid write re-runs the search | 2 |
+| 0x2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] busy, [4] bad_mode, [11:8] sequencer state (0 reset, 1 bias wait, 2 preset, 3 search, 4 trim, 5 lock detect, 6 locked, 7 failed); lol and bad_mode are sticky, cleared by writing 1 to them | 0 |
+| 0x3 | BAND | read [3:0] band on the pins, [11:8] override value; write [3:0] override value | 8 |
+| 0x4 | ICP | read [3:0] icp on the pins, [11:8] override value; write [3:0] override value | 8 |
+| 0x5 | COUNT | read [7:0] last fb count, [15:8] the count kept by the last search | 0 |
+| 0x8–0xB | TRIM | the pump trim code of each band, four 4-bit entries a register (band 4k+j at bits [4j+3:4j] of 0x8+k); reset entry b = round(1.308 b − 3.70) clamped to 0..15, band 4 at 1 | table |
+
+The overrides and their values act through a start only: they are taken at the sequencer's preset
+step, which every start passes (CONTROL.start, a valid MODE write, the cold start); a write alone
+moves no pin.
+
+## Start-up
+
+After `rst_n` rises: 0.8 µs of bias wait (`bias_en` = 1, `settle` = 1, divider held), 64 ns of
+preset, the band search, the trim, the pump closed, and `lock` rising once `near` has held with the
+count right (cold-start times in "Lock times by change"; the specification allows 3 µs). `cal_fail`
+instead of `lock` means the search's band was out of tolerance or the loop did not lock within 1 µs
+of closing; CONTROL.start runs the calibration again.
+
+## The clock and the lock flag, as the serializer sees them
+
+The timing view `docs/mode-switch.png` and the table below it come from the RTL in Icarus closed
+around the loop model (tests/cocotb/closed_loop.py, the rig of the `model` bench) through a cold
+start at ÷8 and the six changes ÷8 → ÷6 → ÷7 → ÷8 → ÷7 → ÷6 → ÷8, with `clk_out`'s period taken
+from the model's oscillator edges (every cycle). Marked **model**: the band DAC steps at once in the
+model, and the model has no random source.
+
+What the serializer must do:
+
+1. **Stop the serializer before writing MODE** (or CONTROL.start): hold it in reset, or gate its
+   clock. `lock` falls one `clk_cal` cycle after the edge that takes the write, at the same edge at
+   which `pre` presets the filter to vmid (the first band step follows a cycle later), so the
+   oscillator moves as `lock` falls: its fall gives no warning, and in the serializer's clock domain
+   it arrives only after the serializer's own synchroniser.
+2. **Wait for `lock` = 1** (the pin, or STATUS.lock), synchronised into the serializer's domain by
+   two flops, then release the serializer. Allow the specification's 1.5 µs from the write (the
+   longest in the runs below is about 1.03 µs); treat `cal_fail` = 1, or no lock within 3 µs, as a
+   failed change and write CONTROL.start.
+3. **If the serializer's clock keeps running through a change**, its data is not valid until `lock`
+   rises, and its clock tree and any logic on `clk_out` must work over the whole span of periods in
+   the table: the shortest and longest `clk_out` cycle while `lock` is low. These are the model's
+   edges; at transistor level a band step also bends the ring's current for about 14 ps (the V-to-I
+   bench's band step, 7 → 8 at tt: a 12.8 % dip and 20.3 % rise, `python3 benches/v2i_char.py
+   --what step`, design notes), which shortens or lengthens the cycle in flight further than the
+   model shows: keep a margin beyond the table's bounds.
+4. **In lock**, `lock` falls by itself when `near` has been missing for 16 `clk_cal` samples (64 ns)
+   or an fb count is off by two (loss of lock; `lol` is set and sticky): treat it as in 1, stop the
+   serializer and wait for `lock` again; the sequencer returns to lock detection without a new
+   search, and raises `cal_fail` if lock does not return within 1 µs.
+
+While locked the period read on the model is within a few hundredths of a picosecond of the
+mode's (the model has no noise: the random jitter, 3.6 ps rms at tt in the worst mode in the run
+of e11e7dd, is in the figures below; the stretch rows for supply ripple and duty cycle are not
+measured there).
+
+![mode switch](mode-switch.png)
+
+<!-- BEGIN generated by benches/mode_switch.py: do not edit by hand -->
+
+Generated by `benches/mode_switch.py` (`make mode-switch`): make mode-switch (benches/mode_switch.py, RTL in Icarus with the model), commit ae27c71; parameters: tt: tests/cases/params_tt.json (python3 benches/params.py --corner tt --out tests/cases/params_tt.json (commit 8a4f616), corner tt at 25 C, from the transistor benches); ss: tests/cases/params_ss.json (python3 benches/params.py --corner ss --out tests/cases/params_ss.json (commit 8a4f616), corner ss at 125 C, from the transistor benches); ff: tests/cases/params_ff.json (python3 benches/params.py --corner ff --out tests/cases/params_ff.json (commit 8a4f616), corner ff at -40 C, from the transistor benches). CPU: 25 s of CPU (24 s wall, one core) for 3 corners. Over every change and corner run: the shortest clk_out period while lock is low is 191.1 ps (5.23 GHz; ff, ÷7 → ÷8), the longest 379.8 ps (2.63 GHz; ss, ÷8 → ÷6); lock rises at the latest 1.034 µs after the write (tt, ÷7 → ÷8). Times are from the clk_cal edge that takes the write; "lock falls" is the first reference period read with lock low (the bench reads the pins each 2 ns, and the model takes them one reference period after the logic sets them).
+
+| change | corner | lock falls (ns) | lock rises (µs) | bands on the pins | shortest / longest period while lock is low (ps) | the same as GHz | period in the 200 ns after lock (ps) |
+|---|---|---|---|---|---|---|---|
+| ÷8 → ÷6 | tt | 5.9 | 1.030 | 4 5 6 8 9 | 245.6 / 355.1 | 4.072 / 2.816 | 333.29 to 333.37 (nominal 333.33) |
+| ÷8 → ÷6 | ss | 5.9 | 0.850 | 4 6 7 8 11 | 248.0 / 379.8 | 4.033 / 2.633 | 333.32 to 333.34 (nominal 333.33) |
+| ÷8 → ÷6 | ff | 5.9 | 0.938 | 4 5 6 8 | 242.3 / 349.6 | 4.128 / 2.860 | 333.32 to 333.34 (nominal 333.33) |
+| ÷6 → ÷7 | tt | 5.9 | 1.034 | 4 6 7 8 | 260.4 / 350.4 | 3.840 / 2.854 | 285.68 to 285.75 (nominal 285.71) |
+| ÷6 → ÷7 | ss | 5.9 | 0.938 | 6 8 9 10 12 | 236.8 / 334.2 | 4.223 / 2.992 | 285.67 to 285.73 (nominal 285.71) |
+| ÷6 → ÷7 | ff | 5.9 | 0.942 | 4 6 7 8 | 242.3 / 342.4 | 4.128 / 2.920 | 285.71 to 285.72 (nominal 285.71) |
+| ÷7 → ÷8 | tt | 5.9 | 1.034 | 7 8 9 10 12 | 210.6 / 287.5 | 4.749 / 3.478 | 249.98 to 250.02 (nominal 250.00) |
+| ÷7 → ÷8 | ss | 5.9 | 1.034 | 8 10 11 12 | 234.4 / 289.2 | 4.267 / 3.458 | 249.99 to 250.04 (nominal 250.00) |
+| ÷7 → ÷8 | ff | 5.9 | 0.938 | 6 8 9 10 12 | 191.1 / 286.4 | 5.232 / 3.492 | 249.99 to 250.01 (nominal 250.00) |
+| ÷8 → ÷7 | tt | 5.9 | 1.030 | 4 6 7 8 9 | 245.5 / 350.4 | 4.073 / 2.854 | 285.66 to 285.77 (nominal 285.71) |
+| ÷8 → ÷7 | ss | 5.9 | 0.842 | 8 9 10 11 12 | 236.8 / 291.4 | 4.223 / 3.432 | 285.65 to 285.74 (nominal 285.71) |
+| ÷8 → ÷7 | ff | 5.9 | 0.938 | 4 6 7 8 | 242.3 / 342.4 | 4.128 / 2.920 | 285.71 to 285.72 (nominal 285.71) |
+| ÷7 → ÷6 | tt | 5.9 | 1.030 | 4 5 6 7 8 | 260.4 / 355.3 | 3.840 / 2.815 | 333.30 to 333.37 (nominal 333.33) |
+| ÷7 → ÷6 | ss | 5.9 | 0.850 | 4 6 7 8 | 285.2 / 379.8 | 3.506 / 2.633 | 333.31 to 333.38 (nominal 333.33) |
+| ÷7 → ÷6 | ff | 5.9 | 0.842 | 4 5 6 8 | 242.3 / 348.0 | 4.128 / 2.873 | 333.33 to 333.34 (nominal 333.33) |
+| ÷6 → ÷8 | tt | 5.9 | 0.934 | 4 8 9 10 12 | 210.6 / 350.2 | 4.749 / 2.855 | 249.94 to 250.06 (nominal 250.00) |
+| ÷6 → ÷8 | ss | 5.9 | 1.034 | 6 8 10 11 12 | 233.0 / 334.2 | 4.292 / 2.992 | 249.99 to 250.05 (nominal 250.00) |
+| ÷6 → ÷8 | ff | 5.9 | 0.942 | 4 6 7 8 | 238.1 / 342.4 | 4.200 / 2.920 | 250.00 to 250.01 (nominal 250.00) |
+
+<!-- END generated by benches/mode_switch.py -->
+
+## Plots
+
+Each plot names the run that made it in its title or footnote.
+
+- `docs/mode-switch.png`: the timing view above (`make mode-switch`; model with the RTL).
+- `docs/relock.png`: band, vctrl and lock through the ÷6 → ÷8 change at tt (model with the RTL;
+  the `model` bench's tt parameters of the clean-clone sign-off run of 8375da1).
+- `docs/lock.png`: the locked run at ÷8, tt, from 10 ps of phase error (schematic: the whole loop
+  on transistors; clean-clone sign-off run of 8375da1).
+- `docs/tuning.png`: the oscillator's 16 bands against vctrl at tt 125 °C (schematic; sign-off
+  run of f71e337, the same oscillator).
+- `docs/phase-noise.png`: phase noise by source at tt, ÷8 (model on transistor noise sources;
+  sign-off run of f71e337; ÷8 is not the worst mode: the random jitter row takes ÷6).
+
+![relock](relock.png) ![lock](lock.png) ![tuning](tuning.png) ![phase noise](phase-noise.png)
+
+## Figures
+
+<!-- BEGIN generated by benches/datasheet.py: do not edit by hand -->
+
+Generated by `benches/datasheet.py` (`make datasheet RUN=... RUNNAME=...`) from the clean-clone sign-off run of e11e7dd: its `spec/values.csv`, `report.json` (verdict OPEN) and the `model` bench's folders. Every figure in this part is from that run, at the corner named; nothing here judges a row (signoff does).
+
+### Figures by row
+
+Each cell is the worst value at that corner (over the corner's −40 and 125 °C runs where the temperature column names them, else at the corner's own temperature: tt 25 °C, ss 125 °C, ff −40 °C); a row with a lower and an upper limit gives the range of its points; bold is outside the limit; "—" is a corner the row does not run at. Everything on transistors is pre-layout, on the kit's predictive models, with the specification's wire loads. The mark follows the bench that makes the figure (the bench before the dot of the row's figure), except that the two rows that set the model against the transistors (model_agreement, small_step_error) are **model vs schematic**:
+
+- **model**: bench `model`, the loop model (model/) on block parameters that the same bench measured on transistors at that corner; cold_lock and relock with the RTL in Icarus
+- **schematic**: bench `step`, the whole loop on transistors (every block), pre-layout
+- **schematic**: bench `loop`, the whole loop on transistors (every block), pre-layout
+- **schematic**: bench `vco`, bias, V-to-I, ring, level shifter and divider on transistors
+- **schematic**: bench `pump`, bias and pump on transistors
+- **schematic**: bench `pump_seeds`, bias and pump on transistors, threshold mismatch seeds 1-30
+- **schematic**: bench `pump_loop`, bias and pump on transistors, the amplifier's loop broken
+- **schematic**: bench `spur`, bias, PFD, pump, filter on transistors, the corner's oscillator gain
+- **schematic + model**: bench `supply`, the ring-to-buffer path on transistors, the loop's answer from the model
+- **schematic**: bench `div_modes`, the divider on transistors
+- **schematic**: bench `duty`, the buffer's output over the seeded mismatch run (not built yet)
+- **RTL**: bench `logic`, the logic's cocotb cases in Icarus and Verilator, closed around the model
+- **flow**: bench `flow`, the logic through the stock ASAP7 OpenROAD flow (not built yet)
+
+| row | limit | tt | ss | ff | temperature | mark | status |
+|---|---|---|---|---|---|---|---|
+| model_agreement | ≤ 20 % | 2.473 | 7.784 | 2.312 | the corner's own | model vs schematic | met |
+| static_phase_error | ≤ 10 ps | 0.2506 | 2.064 | 1.02 | the corner's own | schematic | met |
+| loop_settled | ≤ 1 ps | 0.139 | 0.1067 | 0.0421 | the corner's own | schematic | met |
+| power | ≤ 20 mW | 6.168 | — | — | the corner's own | schematic | met |
+| loop_bandwidth | 10 to 20 MHz | 13.4 to 16.72 | 11.98 to 14.17 | 15.35 to 18.82 | the corner's own | model | met |
+| phase_margin | ≥ 55 deg | 64.73 | 60.52 | 64.98 | the corner's own | model | met |
+| cold_lock | ≤ 3 us | 1.843 | 1.843 | 1.743 | the corner's own | model | met |
+| relock | ≤ 1.5 us | 1.034 | 1.034 | 0.9419 | the corner's own | model | met |
+| random_jitter | ≤ 4 ps | 3.595 | — | — | the corner's own | model | met |
+| logic_setup_slack | ≥ 0 ps | not measured | — | — | — | flow | not measured (pending) |
+| logic_hold_slack | ≥ 0 ps | not measured | — | — | — | flow | not measured (pending) |
+| logic_violations | ≤ 0 | not measured | — | — | — | flow | not measured (pending) |
+| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured | — | schematic + model | not measured (pending) |
+| duty_cycle (stretch) | 48 to 52 % | not measured | not measured | not measured | — | schematic | not measured (pending) |
+| vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 | -40 °C and 125 °C at each corner | schematic | met |
+| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 | -40 °C and 125 °C at each corner | schematic | met |
+| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.734 | -40 °C and 125 °C at each corner | schematic | met |
+| divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 | -40 °C and 125 °C at each corner | schematic | met |
+| reference_spur | ≤ -35 dBc | -87.32 | -89.41 | -84.9 | -40 °C and 125 °C at each corner | schematic | met |
+| pump_mismatch | ≤ 2 % | 0.0705 | 0.0869 | 0.08 | -40 °C and 125 °C at each corner | schematic | met |
+| pump_mismatch_seeds | ≤ 2 % | 1.045 | 0.8795 | 1.371 | the corner's own | schematic | met |
+| logic_failures | ≤ 0 | 0 | — | — | the corner's own | RTL | met |
+| small_step_error | ≤ 10 % | 5.113 | 2.776 | 6.127 | the corner's own | model vs schematic | met |
+| pump_table_reach | ≤ 0 mV | 0 | 0 | 0 | -40 °C and 125 °C at each corner | schematic | met |
+| pump_mismatch_seeds_temps | ≤ 2 % | 1.262 | 1.167 | 1.371 | -40 °C and 125 °C at each corner | schematic | met |
+| pump_loop_pm | ≥ 45 deg | 68.98 | 74.54 | 59.4 | -40 °C and 125 °C at each corner | schematic | met |
+| v2i_pole | ≥ 200 MHz | 683 | 432.7 | 1019 | -40 °C and 125 °C at each corner | schematic | met |
+| v2i_copy | ≤ 1 % | 0.0398 | 0.0548 | 0.0354 | -40 °C and 125 °C at each corner | schematic | met |
+| ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.669** | -40 °C and 125 °C at each corner | schematic | **unmet** (pending) |
+| div_stalls | ≤ 0 | 0 | 0 | 0 | the corner's own | schematic | met |
+
+What each row measures (the configuration's own words) and the bench that makes it:
+
+| row | bench | measured as |
+|---|---|---|
+| model_agreement | `step.error_pct` | largest model-minus-transistor difference in the response to a 100 ps reference phase step over 40 reference cycles, as a share of the step |
+| static_phase_error | `loop.spe_ps` | /mean reference-to-feedback edge offset/ over the last ten reference cycles of the 4.0 GHz locked run, before trim |
+| loop_settled | `loop.spe_drift_ps` | /change of the mean phase error/ between cycles 21-30 and 31-40 of the locked run |
+| power | `loop.power_mw` | supply power of the locked loop at 4.0 GHz, buffer and its 20 fF load included |
+| loop_bandwidth | `model.bw_mhz` | open-loop unity-gain frequency after trim, every mode, at both ends of the kept band's lock range, on the pump's measured charge slope (printed for each) |
+| phase_margin | `model.pm_deg` | phase margin after trim, every mode, at both ends of the kept band's lock range, with the sampling delay (printed for each) |
+| cold_lock | `model.cold_lock_us` | reset release to a true lock flag, band search and trim included |
+| relock | `model.relock_us` | mode write to a true lock flag, band search included (printed for each of the six mode changes) |
+| random_jitter | `model.rj_ps` | integrated random jitter 1 to 250 MHz, the worst of the three modes, from ISF sensitivities and .noise device noise |
+| logic_setup_slack | `flow.setup_slack_ps` | worst setup slack after the stock ASAP7 OpenROAD flow, slow library corner |
+| logic_hold_slack | `flow.hold_slack_ps` | worst hold slack after the flow, fast library corner |
+| logic_violations | `flow.violations` | routing DRC, antenna, slew, capacitance and fanout violations reported by the flow |
+| supply_jitter | `supply.jitter_pp_ps` | peak-to-peak jitter at the buffer output for 10 mV of 50 MHz supply ripple |
+| duty_cycle | `duty.duty_pct` | duty cycle at the buffer output, over the fixed-seed mismatch run (printed for every seed) |
+| vco_fmin | `vco.fmin_ghz` | lowest output frequency: band 0 at 0.2 V control |
+| vco_fmax | `vco.fmax_ghz` | highest output frequency: band 15 at 0.5 V control |
+| band_overlap | `vco.overlap_pct` | overlap of each pair of adjacent bands over 0.2 to 0.5 V control (printed for every pair) |
+| divider_headroom | `vco.div_headroom_pct` | highest frequency that the level shifter and divider pass correctly in every mode, above the ring's highest (band 15, control at vdd) |
+| reference_spur | `spur.spur_dbc` | reference spur at 500 MHz offset, from the control-voltage ripple and the corner's oscillator gain |
+| pump_mismatch | `pump.mismatch_pct` | largest /Iup - Idn/ / mean over pump output 0.2 to 0.5 V, untrimmed default pump current |
+| pump_mismatch_seeds | `pump_seeds.mismatch_pct` | the same over the fixed-seed mismatch run: seeds 1 to 30, threshold offset 20 mV / sqrt(fins) sigma per device |
+| logic_failures | `logic.failures` | failed cocotb cases over Icarus and Verilator |
+| small_step_error | `loop.small_step_error_pct` | worst /model - transistors/ over the locked run's first 40 cycles after its 10 ps start, each trace from its own mean over cycles 31-40, in % of the transistor run's start so taken |
+| pump_table_reach | `pump.table_short_mv` | how far short of 0 V or vdd the pump bench's table stops (a sweep part beyond 0.15-0.55 V that does not converge) |
+| pump_mismatch_seeds_temps | `pump_seeds.mismatch_pct` | the seeded pump mismatch (seeds 1 to 30, out 0.2 to 0.5 V) at -40 and 125 C at every corner |
+| pump_loop_pm | `pump_loop.pm_deg` | phase margin of the pump's error-amplifier loop, both switch states, out 0.2 to 0.5 V (printed for each) |
+| v2i_pole | `vco.v2i_pole_mhz` | lowest -3 dB frequency from vctrl to ictl into the ring, band 8, vctrl 0.2, 0.35 and 0.5 V |
+| v2i_copy | `vco.v2i_copy_pct` | worst /copy error/ of the V-to-I (output current against the current in R0) over vctrl 0.1 to 0.6 V, bands 0, 8 and 15 |
+| ring_supply_sens | `vco.supply_sens_pct` | oscillator frequency against vdd +-5 % at fixed vctrl 0.35 V, in % of f per % of vdd (the worse sign), band 8 and the band nearest 4.0 GHz |
+| div_stalls | `div_modes.stalls` | runs in which fb stalls or keeps a wrong ratio: six mode changes with the sel edge swept across a ck period, and illegal start states |
+
+Rows not met or not measured in this run, with the pending list's reason:
+
+- logic_setup_slack: not built yet: the logic through the stock ASAP7 OpenROAD flow comes with the flow issue
+- logic_hold_slack: not built yet: the logic through the stock ASAP7 OpenROAD flow comes with the flow issue
+- logic_violations: not built yet: the logic through the stock ASAP7 OpenROAD flow comes with the flow issue
+- ring_supply_sens: unmet, best figure 0.65-2.67 %/% of vdd against 0.1 (vco bench, clean-clone sign-off run of 1d509bc); three recorded attempts changed the swing reference only (docs/design-notes.md, ring: a PMOS diode's drop, the diode at its zero-temperature point, I.R from the 10 uA reference); the calibrated-loop review (CL-8) found the load's nonlinearity multiplies a reference error by about 1.6 and the tails' output resistance adds 0.22-0.26 %/%: a fourth design exists and is untried (the I.R drop with drain-matched tail mirrors, band plan re-fitted, level shifter re-centred), to be tried once the whole specification is built
+- stretch row supply_jitter, not measured: 1 of 3 runs gave no value: at ff, the command of bench supply exited with 1: supply: supply: ck runs at 4.00450 GHz with the ripple at vlock, more than 0.1 % from 4.0 GHz; see build/signoff/petring/spec/supply/ff/command.log
+- stretch row duty_cycle, not measured: there is no [[bench]] named duty yet
+
+### Loop and jitter transfer by mode (model)
+
+The small-signal loop after trim (model/linear.py) on each corner's parameters as the `model` bench measured them in this run: each mode on the band the search keeps at that corner, at the low end of that band's lock range, its lock point and the high end (the ring's whole table scaled so the band is kept), the pump's gain its measured charge slope there. fc is the open loop's unity-gain frequency (the loop_bandwidth row; recomputed here and checked equal to the run's values); the jitter transfer is the closed loop |L/(1+L)| from the reference's phase to clk_out's (over N): its −3 dB frequency and its peaking above 0 dB.
+
+| corner | mode | band (trim code) | fc low / lock / high (MHz) | phase margin, least (deg) | jitter transfer −3 dB low / lock / high (MHz) | peaking, most (dB) |
+|---|---|---|---|---|---|---|
+| tt | ÷6 (3.0 GHz) | 5 (3) | 16.72 / 16.62 / 14.78 | 64.7 | 28.8 / 28.6 / 24.1 | 0.89 |
+| tt | ÷7 (3.5 GHz) | 7 (5) | 15.00 / 14.92 / 13.48 | 65.9 | 24.6 / 24.5 / 21.3 | 0.95 |
+| tt | ÷8 (4.0 GHz) | 9 (8) | 14.35 / 14.21 / 13.40 | 66.3 | 23.2 / 22.9 / 21.1 | 0.95 |
+| ss | ÷6 (3.0 GHz) | 6 (4) | 14.02 / 14.17 / 13.00 | 60.5 | 27.0 / 27.4 / 24.1 | 0.77 |
+| ss | ÷7 (3.5 GHz) | 8 (7) | 13.42 / 13.46 / 12.66 | 61.5 | 25.3 / 25.4 / 23.2 | 0.78 |
+| ss | ÷8 (4.0 GHz) | 11 (11) | 12.52 / 12.63 / 11.98 | 62.5 | 22.8 / 23.1 / 21.4 | 0.81 |
+| ff | ÷6 (3.0 GHz) | 4 (1) | 18.81 / 17.27 / 16.95 | 65.0 | 30.8 / 27.5 / 26.8 | 1.15 |
+| ff | ÷7 (3.5 GHz) | 6 (4) | 18.37 / 17.23 / 16.34 | 65.1 | 29.8 / 27.4 / 25.6 | 1.18 |
+| ff | ÷8 (4.0 GHz) | 8 (7) | 17.15 / 17.02 / 15.35 | 65.5 | 27.2 / 26.9 / 23.6 | 1.23 |
+
+### Lock times by change (model with the RTL)
+
+The RTL in Icarus closed around the model on each corner's parameters (tests/cocotb/closed_loop.py): µs from the clk_cal edge that takes the MODE write (or from reset's release) to the rise of lock, and the band kept in brackets.
+
+| corner | cold start (µs, band) | 8→6 | 6→7 | 7→8 | 8→7 | 7→6 | 6→8 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.843 (9) | 1.030 (4) | 1.034 (7) | 1.034 (9) | 1.030 (7) | 1.030 (4) | 0.934 (9) |
+| ss | 1.843 (11) | 0.850 (6) | 0.938 (8) | 1.034 (11) | 0.842 (8) | 0.850 (6) | 1.034 (11) |
+| ff | 1.743 (8) | 0.938 (4) | 0.942 (6) | 0.938 (8) | 0.938 (6) | 0.842 (4) | 0.942 (8) |
+
+### Random jitter by mode (model)
+
+ps rms from 1 to 250 MHz at each mode's lock point: the ring's impulse sensitivity and every block's `.noise` at its bias point on transistors, through that mode's loop (benches/noise.py, model/noise.py); the row random_jitter takes the worst mode at tt. The kit's model cards carry no flicker-noise parameters: each device's flicker noise is the simulator model's default.
+
+| corner | ÷6 | ÷7 | ÷8 |
+|---|---|---|---|
+| tt | 3.595 | 3.350 | 3.089 |
+| ss | 3.696 | 3.477 | 3.347 |
+| ff | 4.212 | 4.024 | 3.744 |
+
+<!-- END generated by benches/datasheet.py -->
+
+Not in the tables: the loop figures above are computed on the band the model's search chooses
+(`model.loop.search_band`: the band nearest the target at vmid) and the ends of its lock range. At
+tt ÷6 the RTL with the model keeps band 4 instead of band 5 (within one count of the search's long
+window, DR-2), at trim code 1, where the run measured no charge slope; estimated with code 3's
+measured slope-to-table ratio (0.965) on the run of e11e7dd's tt parameters, band 4 at its lock
+point gives fc 14.70 MHz, phase margin 66.1° and a jitter transfer of 24.0 MHz with 0.89 dB of
+peaking (model, estimate; open on `signoff/pending` as `loop_kept_band_tt6`).
