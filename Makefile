@@ -9,6 +9,8 @@
 #                                  ring's wires doubled, and FC-11's crossed passive spread (recorded, not in CI)
 #   make dr5                       the design review's DR-5 run: loop at ss with C1 started +-2 mV off
 #   make cases                     tests/cases/params_*.json: the model's parameters at tt, ss, ff
+#   make flow                      the logic through the stock ASAP7 OpenROAD flow: the flow bench run
+#                                  through signoff (signoff sim ... flow), one core, into build/flow
 # Every Python run, the benches that signoff starts included, uses build/venv (FC-10).
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -24,7 +26,7 @@ WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_mo
 # or, when missing, the same benches run here
 WIRE_NOMINAL ?= build/wire1
 
-.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases flow
 
 setup: $(VENV)/.done
 
@@ -53,6 +55,10 @@ signoff: setup
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# benches/flow.py runs flow/run.sh (ORFS into the run folder, then flow/sta.tcl at each library corner)
+flow: setup
+	signoff sim $(CONFIG) flow --out build/flow
 
 beh:
 	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp
