@@ -123,8 +123,11 @@ def read_run(run):
                  f"hold at the slow corner alone: {worst_slack(slow, 'min', slow_p):.2f} ps")
     notes.append(f"hold: worst slack {hold:.2f} ps at the fast corner alone (sta_fast.rpt)")
     if loose:
+        m = re.search(r"There are (\d+) unconstrained endpoints", "\n".join(loose))
+        count = f"{m.group(1)} endpoints" if m else f"{len(loose)} report lines"
         notes.append(f"setup: FAIL: check_setup finds unconstrained endpoints at the slow corner "
-                     f"({len(loose)} report lines); setup_slack_ps is not printed")
+                     f"({count}; the slack of what is timed would read {setup:.2f} ps); "
+                     f"setup_slack_ps is not printed")
         notes.extend(f"  unconstrained: {ln}" for ln in loose[:20])
         figures["setup_slack_ps"] = None
     else:
@@ -132,8 +135,8 @@ def read_run(run):
         figures["setup_slack_ps"] = setup
     loose_fast = unconstrained(fast, fast_p)
     if loose_fast:
-        notes.append(f"hold: note: {len(loose_fast)} report lines of unconstrained endpoints at "
-                     f"the fast corner")
+        notes.append(f"hold: note: check_setup finds unconstrained endpoints at the fast corner "
+                     f"too ({len(loose_fast)} report lines)")
     figures["hold_slack_ps"] = hold
 
     finish_p = reps / "6_finish.rpt"

@@ -51,7 +51,7 @@ def test_unconstrained_endpoints_withhold_setup(tmp_path):
     figures, notes = flow.read_run(make_run(tmp_path, slow=sta_text("slow", 900, 60, loose)))
     assert figures["setup_slack_ps"] is None
     assert figures["hold_slack_ps"] == 27.89
-    assert any("unconstrained endpoints" in n and "FAIL" in n for n in notes)
+    assert any("FAIL" in n and "161 endpoints" in n for n in notes)
 
 
 def test_missing_section_fails(tmp_path):

@@ -1002,6 +1002,28 @@ them; run folders were local and are not kept. The block files carry the reasons
   specification's 10 ps; FC-8 locks in every mode from vctrl at vdd (0.246-0.486 us). The RTL part
   of the bench took 7-8 s a corner.
 
+### The OpenROAD flow (flow/, benches/flow.py)
+- **CTS stopped with signal 11 on clk_cal** (first flow run, commit bfb274e's RTL, `flow/run.sh` at
+  2 cores: `clock_tree_synthesis` crashed in `checkFanoutPreamble`). Cause: the generated clock sat on
+  the output of the inverter that synthesis puts after petring_clkgen's flop (the kit's flop has
+  only QN); CTS's `repair_clock_inverters` clones that inverter to the sinks and deletes it, so the
+  clock lost its pin (read on 3_place.odb: after `repair_clock_inverters`, `_1582_/Y` is gone).
+  Moved to the flop's QN pin the clock crashed CTS too (the closing help's trap). Fix:
+  `flow/post_synth.tcl` marks the gate that drives the clk_cal net dont_touch right after
+  synthesis; the SDC finds the same gate by the net it drives. The flow then ran to the end.
+- **The flow's own slack mixes corners.** Its finish report times slow and fast in one session and
+  gives the worst of either, each path under its corner (the clk_cal group's worst setup path was at
+  fast). Fix: `flow/sta.tcl` times the finished design (6_final odb, sdc and spef) once with the
+  slow Liberty alone and once with the fast alone; the bench reads setup at slow and hold at fast
+  there, with `check_setup -unconstrained_endpoints` at slow. First run (`signoff sim
+  signoff/petring.toml flow --out build/flow1`, one core, the tree of f10ad96): setup 281.61 ps
+  (slow), hold 27.89 ps (fast; the flow's two-corner figure 27.96), 0 violations, 439 s.
+- **The SDC fault keeps a positive slack.** With create_clock on the missing port clk_ref, the
+  flow still routes cleanly and the paths it still times read 281.39 ps at slow, so a slack row alone
+  would pass the slip. The bench therefore withholds setup_slack_ps when `check_setup` finds
+  unconstrained endpoints: on the patched copy of f10ad96 (`signoff sim signoff/petring.toml flow`,
+  one core, 464 s for the flow) it found 161 and logic_setup_slack was not measured, so it fails.
+
 ## model
 - **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
   edge. Fix: runs started in lock begin half a period before the first reference edge, and
