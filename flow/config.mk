@@ -26,7 +26,7 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.55
 
-# Hold repaired with some margin beyond zero (the fast corner's clock tree differs from the slow)
+# Hold repaired to 20 ps beyond zero, setup to zero (the rows ask for no negative slack)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
