@@ -20,7 +20,7 @@ export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 
-# A few hundred cells: a small square core, loosely placed so that routing is easy
+# About 1,600 cells after synthesis (255 flops): a small square core, loosely placed for easy routing
 export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
