@@ -13,6 +13,8 @@
 #                                  docs/datasheet.md's figures from that sign-off run's folder
 #   make mode-switch               docs/mode-switch.png and the sheet's mode-switch table: the RTL
 #                                  closed around the model through the six mode changes (MS_PARAMS)
+#   make flow                      the logic through the stock ASAP7 OpenROAD flow: the flow bench run
+#                                  through signoff (signoff sim ... flow), one core, into build/flow
 # Every Python run, the benches that signoff starts included, uses build/venv (FC-10).
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -31,7 +33,7 @@ WIRE_NOMINAL ?= build/wire1
 # the mode-switch view's parameter files (or a sign-off run's spec/model/<corner>/params.json)
 MS_PARAMS ?= tests/cases/params_tt.json tests/cases/params_ss.json tests/cases/params_ff.json
 
-.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases datasheet mode-switch
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases datasheet mode-switch flow
 
 setup: $(VENV)/.done
 
@@ -60,6 +62,10 @@ signoff: setup
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# benches/flow.py runs flow/run.sh (ORFS into the run folder, then flow/sta.tcl at each library corner)
+flow: setup
+	signoff sim $(CONFIG) flow --out build/flow
 
 beh:
 	mkdir -p build/beh && cd build/beh && ngspice -b ../../benches/loop_behavioural.sp

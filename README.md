@@ -81,8 +81,10 @@ the second review, FC-9, FC-5, FC-4).
 | ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.669** |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 
-Not yet measured or not met (with reasons in `signoff/pending`): the three flow rows (the logic's
-OpenROAD flow), the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
+The three flow rows are not in the table's sign-off run yet; the flow bench alone (`signoff sim
+signoff/petring.toml flow --out build/flow1`, one core, the tree of f10ad96) read setup 281.61 ps
+(slow library corner), hold 27.89 ps (fast) and 0 violations. Not yet measured or not met (with
+reasons in `signoff/pending`): the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
 repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
 and the supply stretch row (192.1 / 158.2 ps pp at tt / ss against 1.5 ps; the ff run stopped on its own 0.1 % frequency check, so the sign-off left the row unmeasured). Open on the list too: the locked run's slow tail on the
 repaired pump (CL-7; the loop's own pole-zero doublet leaves spe_ps at tt and ss 0.15 / 0.28 ps
@@ -173,8 +175,8 @@ signal gain is measured as the slope of charge a cycle against offset near lock
 lock range, random jitter is judged in the worst mode, the search's tolerance covers the band plan's
 widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
-pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, FC-6, FC-7 and CL-8's fourth ring
-design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+pump_mismatch_seeds_temps. The flow issue added the logic's stock ASAP7 OpenROAD flow (`flow/`, bench
+`flow`, `make flow`) and its planted SDC fault, the datasheet and the mode-switch timing view. Not built yet: the duty bench, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.
@@ -202,9 +204,13 @@ redraws `docs/tuning.png`; `make cases` regenerates the model's parameter files 
 `make wire-report` runs every bench with corners once more with the pump's and ring's wire loads
 doubled, and the oscillator bench with FC-11's crossed passive spread, and writes `docs/wire-report.md`
 (recorded, not in CI: about 2.5 core-hours).
+`make flow` takes the logic through the stock ASAP7 OpenROAD flow on one core and prints the three
+flow rows (`signoff sim signoff/petring.toml flow --out build/flow1` on the tree of f10ad96: 439 s
+for `flow/run.sh`, 7.3 min in all).
 `bash .ci/run` is what CI runs: it makes the venv, installs into it and calls `make test`.
 
 Tools the project needs, not installed by it: ngspice (with OSDI), the ASAP7 kit under `$PDK_ROOT`,
+OpenROAD's flow scripts (ORFS) under `$FLOW_HOME` with `openroad`,
 Icarus Verilog, Verilator, Yosys (with read_slang), GNU make, Python 3.11 with venv, and `signoff`,
 the project's sign-off tool. The last line `signoff run` prints is its verdict: only **SIGNOFF
 PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of what is not
@@ -231,8 +237,9 @@ hours.
 |---|---|
 | `spice/` | one block a file (`pfd cp lf bias v2i ring ls div buf`), the top level `petring.sp` |
 | `rtl/` | the calibration logic, one module a function; top `petring_logic.sv` |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, `petring.sdc`, `run.sh` (the flow into a run folder), `sta.tcl` (the finished design at each library corner), `post_synth.tcl` |
 | `model/` | the loop model: parameter file and checks, edge-by-edge loop, plant for cocotb, small-signal loop, step and acquisition runs, the ring's response fit |
-| `benches/` | the sign-off benches (`pll.py` with `params.py`, `charge_slope.py`, `noise.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `logic.py`), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below) |
+| `benches/` | the sign-off benches (`pll.py` with `params.py`, `charge_slope.py`, `noise.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `logic.py`, `flow.py`), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below) |
 | `signoff/` | the configuration `petring.toml`, the locked limits copy, `pending` |
 | `tests/` | pytest (`test_*.py`), the cocotb bench (`cocotb/`), the model's parameter files (`cases/`, generated by `make cases`), the planted faults (`faults/`) |
 | `docs/` | how the blocks meet, design notes, the review table, plots |
