@@ -202,17 +202,19 @@ def loop_tables(run: Path, vals: dict) -> list[str]:
         judged = vals.get(("loop_bandwidth", c), [])
         for f in figs:
             if not any(abs(f["bw_hz"] / 1e6 - v) <= 6e-5 for v in judged):
-                fail(f"{c} /{f['mode']} {f['end']}: fc {f['bw_hz'] / 1e6:.4f} MHz from the run's "
-                     f"params.json is not among the run's loop_bandwidth values {judged}")
+                fail(f"{c} /{f['mode']} band {f['band']} {f['end']}: fc {f['bw_hz'] / 1e6:.4f} MHz "
+                     f"from the run's params.json is not among the run's loop_bandwidth values {judged}")
         for n in linear.MODES:
-            m = [f for f in figs if f["mode"] == n]
-            if [f["end"] for f in m] != ["low", "lock", "high"]:
-                fail(f"{c} /{n}: the lock range's points are not low, lock, high")
-            out.append(f"| {c} | ÷{n} ({n * 0.5:.1f} GHz) | {m[0]['band']} ({m[0]['code']}) | "
-                       + " / ".join(f"{f['bw_hz'] / 1e6:.2f}" for f in m)
-                       + f" | {min(f['pm_deg'] for f in m):.1f} | "
-                       + " / ".join(f"{f['jt_3db_hz'] / 1e6:.1f}" for f in m)
-                       + f" | {max(f['jt_peak_db'] for f in m):.2f} |")
+            for b in dict.fromkeys(f["band"] for f in figs if f["mode"] == n):   # search band first
+                m = [f for f in figs if f["mode"] == n and f["band"] == b]
+                if [f["end"] for f in m] != ["low", "lock", "high"]:
+                    fail(f"{c} /{n} band {b}: the lock range's points are not low, lock, high")
+                out.append(f"| {c} | ÷{n} ({n * 0.5:.1f} GHz) | {b} ({m[0]['code']})"
+                           + ("" if m[0]["search"] else ", kept within a count") + " | "
+                           + " / ".join(f"{f['bw_hz'] / 1e6:.2f}" for f in m)
+                           + f" | {min(f['pm_deg'] for f in m):.1f} | "
+                           + " / ".join(f"{f['jt_3db_hz'] / 1e6:.1f}" for f in m)
+                           + f" | {max(f['jt_peak_db'] for f in m):.2f} |")
     return out
 
 
@@ -273,12 +275,14 @@ def generate(run: Path, run_name: str) -> str:
     lines += ["", "### Loop and jitter transfer by mode (model)", "",
               "The small-signal loop after trim (model/linear.py) on each corner's parameters as the "
               "`model` bench measured them in this run: each mode on the band the search keeps at "
-              "that corner, at the low end of that band's lock range, its lock point and the high "
-              "end (the ring's whole table scaled so the band is kept), the pump's gain its measured "
-              "charge slope there. fc is the open loop's unity-gain frequency (the loop_bandwidth "
-              "row; recomputed here and checked equal to the run's values); the jitter transfer is "
-              "the closed loop |L/(1+L)| from the reference's phase to clk_out's (over N): its −3 dB "
-              "frequency and its peaking above 0 dB.", ""]
+              "that corner, and on any band within one count of the search's long window of it "
+              "(\"kept within a count\": the counts cannot tell them apart, DR-2), at the low end "
+              "of that band's lock range, its lock point and the high end (the ring's whole table "
+              "scaled so the band is kept), the pump's gain its measured charge slope there. fc is "
+              "the open loop's unity-gain frequency (the loop_bandwidth row; recomputed here and "
+              "checked equal to the run's values); the jitter transfer is the closed loop |L/(1+L)| "
+              "from the reference's phase to clk_out's (over N): its −3 dB frequency and its "
+              "peaking above 0 dB.", ""]
     lines += loop_tables(run, vals)
     lines += ["", "### Lock times by change (model with the RTL)", "",
               "The RTL in Icarus closed around the model on each corner's parameters "

@@ -26,9 +26,10 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          follows ictl at the lock point, N_base + band steps of the band DAC plus vctrl/R0)
   slope  the pump's charge slope near lock (benches/charge_slope.py: bias, pfd, cp and lf on
          ideal edges, the slope of the net charge a cycle against the offset within +-8 ps of the
-         settled offset), at the trim code of the band each mode keeps and at three control
-         voltages: the lock point and both ends of that band's lock range (model/loop.py
-         lock_range, which states its assumption: the ring's whole table scaled by one factor).
+         settled offset), at the trim code of each band a mode may keep (model/loop.py
+         kept_bands) and at three control voltages: the lock point and both ends of that band's
+         lock range (model/loop.py lock_range, which states its assumption: the ring's whole table
+         scaled by one factor).
          pump.slope: a list of {code, vout_v, slope_a, offset_s, icp_dc_a}, icp_dc_a the table's
          (Iup + Idn)/2 at that code and voltage; one plain line a point in the log with slope/Icp
 
@@ -510,19 +511,20 @@ def measure_ring_response(hdr, cells, vdd, p, wd):
 SLOPE_GUESS = 0.5e-12
 
 def slope_points(p) -> list[tuple[int, float, str]]:
-    """(code, vout, what) for each mode's kept band: the lock point and both ends of its lock range
-    on the table just measured; a (code, vout) that two modes share is measured once."""
+    """(code, vout, what) for each band a mode may keep (model/loop.py kept_bands: the search band
+    and any band within one long-window count of it): the lock point and both ends of its lock
+    range on the table just measured; a (code, vout) that two modes share is measured once."""
     from model.linear import MODES
-    from model.loop import lock_range, search_band
+    from model.loop import kept_bands, lock_range
     from model.params import load
     P = load(p)
     pts: dict = {}
     for n in MODES:
-        band = search_band(P, n)
-        code = P.trim_code(band)
-        for r in lock_range(P, band, n):
-            key = (code, round(r["vctrl"], 4))
-            pts.setdefault(key, []).append(f"/{n} band {band} {r['end']}")
+        for band in kept_bands(P, n):
+            code = P.trim_code(band)
+            for r in lock_range(P, band, n):
+                key = (code, round(r["vctrl"], 4))
+                pts.setdefault(key, []).append(f"/{n} band {band} {r['end']}")
     return [(c, v, ", ".join(w)) for (c, v), w in sorted(pts.items())]
 
 

@@ -6,7 +6,8 @@
                                    (benches/logic.py), and the random-jitter sources at each
                                    mode's lock point through that mode's loop (benches/noise.py,
                                    model/noise.py): bw_mhz, pm_deg (each mode at its lock point and
-                                   both ends of its band's lock range), cold_lock_us, relock_us
+                                   both ends of its band's lock range, on every band the search
+                                   may keep: model/loop.py kept_bands), cold_lock_us, relock_us
                                    (each of the six mode changes), rj_ps (the worst mode; each
                                    mode's figure and each source's share as plain lines)
     python3 benches/pll.py loop    the whole transistor deck at divide-by-8, started at the lock point
@@ -60,11 +61,17 @@ def bench_model(corner, wd):
     p = params.measure_all(corner, wd)                       # writes wd/params.json
     t1 = time.time()
     # every mode at its lock point and at both ends of the kept band's lock range (CL-3), Icp the
-    # pump's measured charge slope there (CL-1); every point's fc and pm are judged
+    # pump's measured charge slope there (CL-1), on every band the search may keep (the search
+    # band's points first, then any band within one long-window count of it, DR-2); every point's
+    # fc and pm are judged
     figs = linear.range_figures(p)
+    search = {f["mode"]: f["band"] for f in figs if f["search"]}
     for f in figs:
         info(f"mode /{f['mode']} {'at its lock point' if f['end'] == 'lock' else f['end'] + ' end'}: "
-             f"band {f['band']}, trim code {f['code']}, vctrl {f['vctrl']:.4f} V, ring scale "
+             f"band {f['band']} ("
+             + ("the search band" if f["search"] else
+                f"within one long-window count of the search band {search[f['mode']]}")
+             + f"), trim code {f['code']}, vctrl {f['vctrl']:.4f} V, ring scale "
              f"{f['k']:.4f}, Kvco {f['kvco_hz_per_v'] / 1e9:.3f} GHz/V, charge slope "
              f"{f['icp_a'] * 1e6:.1f} uA (table {f['icp_dc_a'] * 1e6:.1f} uA), fc "
              f"{f['bw_hz'] / 1e6:.2f} MHz, phase margin {f['pm_deg']:.1f} deg")

@@ -19,7 +19,9 @@ The jitter transfer is the closed loop |L/(1 + L)|: its -3 dB frequency and its 
 range_figures gives the same at both ends of the kept band's lock range as well (model/loop.py
 lock_range: the ring's whole table scaled by k, the band kept while N fref lies between the
 midpoints of its neighbours' counts at vmid): at each end vlock where the table's f(band, v) is
-that midpoint, Kvco = k times the table's slope there, Icp the slope at that vlock.
+that midpoint, Kvco = k times the table's slope there, Icp the slope at that vlock. It does so for
+every band the search may keep (model/loop.py kept_bands: the search band and any band within one
+count of the long window of it, DR-2), each at its own trim code.
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from model.loop import lock_range, lock_vctrl, search_band
+from model.loop import kept_bands, lock_range, lock_vctrl, search_band
 from model.params import load
 
 MODES = (6, 7, 8)
@@ -98,17 +100,20 @@ def loop_figures(params) -> list[dict]:
 
 def range_figures(params) -> list[dict]:
     """For each mode, loop_figures' dict at the low end of the kept band's lock range, at the lock
-    point and at the high end (key `end`: low, lock, high; `k` the ring's scale there)."""
+    point and at the high end (key `end`: low, lock, high; `k` the ring's scale there), for every
+    band the search may keep (model/loop.py kept_bands; key `search`: True for the search band).
+    The search bands' points come first, mode by mode, then the other kept bands' points."""
     p = load(params)
     p.require_slope("the small-signal loop")
-    out = []
+    out, extra = [], []
     for n in MODES:
-        band = search_band(p, n)
-        code = p.trim_code(band)
-        for pt in lock_range(p, band, n):
-            out.append(dict(point_figures(p, n, band, code, pt["vctrl"], pt["kvco_hz_per_v"]),
-                            end=pt["end"], k=pt["k"]))
-    return out
+        for i, band in enumerate(kept_bands(p, n)):       # the search band first
+            code, sb = p.trim_code(band), i == 0
+            for pt in lock_range(p, band, n):
+                (out if sb else extra).append(dict(
+                    point_figures(p, n, band, code, pt["vctrl"], pt["kvco_hz_per_v"]),
+                    end=pt["end"], k=pt["k"], search=sb))
+    return out + extra
 
 
 def jitter_transfer(icp, kvco, n, r, c1, c2, tref, t_div=0.0, f_v2i=math.inf, f_ring=math.inf,
@@ -160,7 +165,7 @@ def main(argv=None):
     ap.add_argument("params")
     a = ap.parse_args(argv)
     for r in range_figures(a.params):
-        print(f"/{r['mode']} {r['end']:4s}: band {r['band']:2d} code {r['code']:2d} vctrl {r['vctrl']:.4f} V "
+        print(f"/{r['mode']} {r['end']:4s}{'' if r['search'] else ' (kept within a count)'}: band {r['band']:2d} code {r['code']:2d} vctrl {r['vctrl']:.4f} V "
               f"k {r['k']:.4f} Kvco {r['kvco_hz_per_v'] / 1e9:.3f} GHz/V slope {r['icp_a'] * 1e6:.1f} uA "
               f"(table {r['icp_dc_a'] * 1e6:.1f} uA) fc {r['bw_hz'] / 1e6:.2f} MHz pm {r['pm_deg']:.1f} deg")
 

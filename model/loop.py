@@ -434,6 +434,20 @@ def search_band(p: Params, n_div: int) -> int:
     return int(np.argmin([abs(p.f_hz(b, vm) - target) for b in range(p.n_bands)]))
 
 
+SEARCH_FINE = 68   # reference cycles of the search's long window (rtl/petring_search.sv FINE, DR-2)
+
+
+def kept_bands(p: Params, n_div: int) -> list[int]:
+    """Every band the search may keep for n_div: search_band, then (in band order) each band whose
+    error at vmid is within one count of the long window (1/SEARCH_FINE) of the search band's:
+    the counts cannot tell two such bands apart (DR-2)."""
+    vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
+    target = n_div * p.fref_hz
+    sb = search_band(p, n_div)
+    err = [abs(float(p.f_hz(b, vm)) / target - 1) for b in range(p.n_bands)]
+    return [sb] + [b for b in range(p.n_bands) if b != sb and err[b] <= err[sb] + 1.0 / SEARCH_FINE]
+
+
 def lock_range(p: Params, band: int, n_div: int) -> list[dict]:
     """The lock points of mode n_div on `band` over the range of ring speeds in which the search
     keeps that band: [low end, lock point, high end], each {end, vctrl, k, kvco_hz_per_v}.

@@ -385,6 +385,17 @@ def test_lock_range_of_an_outer_band_ends_at_the_table():
     assert lo["vctrl"] == pytest.approx(0.0) and hi["vctrl"] > 0.35
 
 
+@pytest.mark.parametrize("k, want", [(1.02, [8, 7]), (1.035, [7])])
+def test_kept_bands_within_one_long_window_count(k, want):
+    """kept_bands: the search band, then any band whose error at vmid is within 1/68 of the search
+    band's. Bands 4.4 % apart, /7 (3.5 GHz): with the table x 1.02, band 8 reads +2.0 % and band 7
+    -2.3 % (0.3 % apart: both); x 1.035, band 7 -0.86 % and band 8 +3.5 % (2.6 % apart: band 7)."""
+    d = param_set(kvco=1.6e9, linear_f=True)
+    d["vco"]["f_hz"] = (np.array(d["vco"]["f_hz"]) * k).tolist()
+    p = params.load(d)
+    assert loop.kept_bands(p, 7) == want and want[0] == loop.search_band(p, 7)
+
+
 def test_linear_uses_the_charge_slope():
     """Icp of the small-signal loop is the charge slope at (code, v), linear in v between the
     code's points, not the table's current; fc and pm follow it."""
@@ -402,8 +413,12 @@ def test_linear_uses_the_charge_slope():
                               1 / FREF, p.div_delay_s, p.v2i_pole_hz)
         assert f["bw_hz"] == pytest.approx(fc, rel=1e-9) and f["pm_deg"] == pytest.approx(pm, abs=1e-9)
     rf = linear.range_figures(p)
-    assert len(rf) == 9 and [f["end"] for f in rf[:3]] == ["low", "lock", "high"]
-    at_lock = [f for f in rf if f["end"] == "lock"]
+    kept = [(n, b) for n in linear.MODES for b in loop.kept_bands(p, n)]
+    assert len(rf) == 3 * len(kept) and [f["end"] for f in rf[:3]] == ["low", "lock", "high"]
+    assert all(f["search"] for f in rf[:9]) and not any(f["search"] for f in rf[9:])
+    assert [(f["mode"], f["band"]) for f in rf[9::3]] == [
+        (n, b) for n, b in kept if b != loop.search_band(p, n)]
+    at_lock = [f for f in rf if f["end"] == "lock" and f["search"]]
     assert [f["bw_hz"] for f in at_lock] == pytest.approx([f["bw_hz"] for f in figs], rel=1e-9)
 
 

@@ -12,7 +12,8 @@ Each lock (cold and the six) is judged too, after both files are written:
   band     the model's search band for the table and mode (model.loop.search_band: the band
            nearest the target at vmid), or a band whose error at vmid is within one count of the
            search's long window (1/68, the resolution the architecture gives the last decisions,
-           DR-2) of the search band's: two such bands cannot be told apart by the counts;
+           DR-2) of the search band's: two such bands cannot be told apart by the counts
+           (model.loop.kept_bands, the bands the `model` bench judges the loop rows on);
   error    the true phase error (the plant's fb - ref) over the 16 reference edges before lock
            within the PFD's near window (lock rises only after near has held), and its mean over
            the ten reference cycles that end 200 ns after lock within the specification's static
@@ -30,23 +31,24 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import A_MODE, RATIO, READ_BEFORE_PS, TREF_PS, Rig, nearest_bands, vmid_f
-from model.loop import search_band
+from model.loop import SEARCH_FINE, kept_bands
 from model.params import load
 
 CLK_CAL_PS = 2 * TREF_PS
 SIX = ((2, 0), (0, 1), (1, 2), (2, 1), (1, 0), (0, 2))
-FINE = 68                 # reference cycles of the search's long window (rtl/petring_search.sv)
 STATIC_S = 10e-12         # the specification's static phase error
 HOLD_PS = 200_000         # locked time before the static error is read
 
 
 def band_check(p, n_div, kept):
-    """(ok, model's search band, kept band's error at vmid, search band's error at vmid)."""
+    """(ok, model's search band, kept band's error at vmid, search band's error at vmid); ok when
+    kept is one of model.loop.kept_bands (the rule the `model` bench judges the loop rows on)."""
     target = n_div * p["fref_hz"]
-    sb = search_band(load(p), n_div)
+    bands = kept_bands(load(p), n_div)
+    sb = bands[0]
     e_k = vmid_f(p, kept) / target - 1
     e_s = vmid_f(p, sb) / target - 1
-    return kept == sb or abs(e_k) <= abs(e_s) + 1.0 / FINE, sb, e_k, e_s
+    return kept in bands, sb, e_k, e_s
 
 
 def static_error(rig):
@@ -99,7 +101,7 @@ async def closed_loop(dut):
         res["static_error_s"][key] = static
         if not ok:
             bad.append(f"{key}: band {kept} ({e_k * 100:+.2f} % at vmid), the model's search band "
-                       f"{sb} ({e_s * 100:+.2f} %): more than one count (1/{FINE}) apart")
+                       f"{sb} ({e_s * 100:+.2f} %): more than one count (1/{SEARCH_FINE}) apart")
         if not err <= window:
             bad.append(f"{key}: |phase error| {err * 1e12:.1f} ps over the 16 edges before lock, "
                        f"beyond the near window {window * 1e12:.1f} ps")
