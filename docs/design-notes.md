@@ -1162,6 +1162,33 @@ them; run folders were local and are not kept. The block files carry the reasons
   loop rows take the model's search band (nearest at vmid: band 5), the RTL with the model keeps
   band 4 (within one long-window count, DR-2) at trim code 1, where no charge slope was measured;
   an estimate with code 3's ratio gives fc 14.70 MHz and 66.1° (pending `loop_kept_band_tt6`).
+- **Fixed: the loop rows are judged on every band the search may keep.** `model.loop.kept_bands`
+  gives the search band and each band whose error at vmid is within one long-window count (1/68,
+  DR-2) of the search band's; the closed-loop case judges the band kept with it, and the `model`
+  bench measures the charge slope at each such band's code at its lock point and both ends of its
+  lock range and judges bw_mhz and pm_deg there (the search bands' points first, in the old order,
+  then the others). At tt the rule keeps band 4 beside band 5 for ÷6 (−4.86 % and +3.64 % at vmid)
+  and band 6 beside band 7 for ÷7 (−4.03 % and +2.92 %). `signoff sim signoff/petring.toml model
+  --corner tt --out build/kept_tt2` (commit 4a07b5a), low end / tt's lock point / high end:
+  ÷6 band 4 (code 1) fc 16.38 / 14.66 / 14.76 MHz, phase margin 65.0 / 66.1 / 66.1° (charge slope
+  137.9 / 136.0 / 136.1 µA, 0.959–0.963 of the table); ÷7 band 6 (code 4) 15.79 / 13.98 / 14.07 MHz,
+  65.4 / 66.6 / 66.5°. The estimate above (14.70 MHz, 66.1°) was 0.04 MHz off. The search bands'
+  figures, cold lock, the six relocks (band 4 kept again for ÷6, band 7 for ÷7) and rj_ps read as
+  in e11e7dd's sign-off run. ss (`--out build/kept_ss`, same commit): the search bands only, the
+  same nine figures as that run. ff (`--out build/kept_ff`, same commit): band 7 beside band 8 for
+  ÷8 (−4.13 % and +3.19 %), code 5: 17.36 / 15.37 / 15.46 MHz, 65.5 / 66.0 / 65.9°; the search
+  bands' figures, cold lock and relocks as in e11e7dd's run (that `signoff sim` at ff also judged
+  random_jitter, a tt row, at ff: 4.2119 ps against 4, the e11e7dd run's ff figure). Cost: six
+  more charge-slope runs at tt (30–42 s each; the slope part 196 s of wall for 15 points, three at
+  once), none at ss, three at ff (37–49 s): about 5.5 min of CPU more a CI run (pending `ci_time`). For a band kept only within a
+  count, tt's own lock point lies beyond the high end of `lock_range` (band 4: 0.4249 V at ring
+  scale 1, the high end 0.4155 V at 1.0061), and the counts let a band be kept one count beyond
+  either midpoint, which `lock_range` does not take: those outer ends are not judged; with the
+  nearest measured point's slope (estimate, same run's parameters) ÷6 band 4 at scale 0.9987
+  (0.4269 V) reads 14.41 MHz, 66.3°, band 5 at 1.0135 (0.2721 V) 16.82 MHz, 64.7°; ÷7 band 6 at
+  0.9982 13.96 MHz, 66.6°, band 7 at 1.0130 15.09 MHz, 65.9°. Not done: the random jitter is still
+  taken at the search band's lock point only (pending `rj_kept_band`), and the ring's pole and zero
+  are measured at the search bands' lock points only, as for every lock-range end.
 - **What the view shows** (`make mode-switch` on ae27c71's code, tests/cases/params_{tt,ss,ff}.json,
   25 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
