@@ -5,8 +5,11 @@ under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST), at the lock point of each m
 the band the search ends on, vctrl where that band gives N fref and the band's trim code, all from
 the parameter file the model bench has just measured. The ring's white frequency noise scales with
 its control current, so each mode reads its own figure; steps 1-5 run at each mode's lock point,
-step 6 (which does not depend on the mode) once. model/noise.py takes each mode's sources through
-that mode's loop, and the worst mode is judged. The kit's model cards carry no noise parameters:
+step 6 (which does not depend on the mode) once. The search may keep another band within one count
+of its long window (model/loop.py kept_bands, DR-2): steps 1-5 run at that band's lock point too
+(vctrl where it gives N fref, its trim code), after the modes' search bands. model/noise.py takes
+each point's sources through that mode's loop at that point, and the worst point is judged. The
+kit's model cards carry no noise parameters:
 every device's noise, flicker included, is the BSIM-CMG model's default.
 
 1. Lock point: bias + v2i + ring at the band and vctrl, one operating point: ictl (read through a
@@ -61,14 +64,17 @@ every device's noise, flicker included, is the BSIM-CMG model's default.
 
 Run times: docs/design-notes.md (random-jitter bench).
 
-    python3 benches/noise.py --corner tt [--workdir D] [--params FILE] [--modes 6 7 8] [--plot PNG]
+    python3 benches/noise.py --corner tt [--workdir D] [--params FILE] [--modes 6 7 8] [--no-kept]
+        [--plot PNG]
     python3 benches/noise.py --corner tt --params RUN/params.json \
         --sources RUN/noise/mode6/noise_sources.json RUN/noise/mode7/noise_sources.json \
         RUN/noise/mode8/noise_sources.json --plot docs/phase-noise.png --run "..."
-        (the figure of the worst mode from a model bench's run, no simulation)
+        (the figure of the worst point among the files given, from a model bench's run, no
+        simulation; a kept band's file is RUN/noise/mode<N>_band<B>/noise_sources.json)
 
-writes mode<N>/noise_sources.json in the work folder (default build/runs/noise-<corner> in the
-clone; the model's input) and prints information lines.
+writes mode<N>/noise_sources.json (and mode<N>_band<B>/ for each other kept band) in the work
+folder (default build/runs/noise-<corner> in the clone; the model's input) and prints information
+lines.
 """
 from __future__ import annotations
 
@@ -169,12 +175,13 @@ def band_bits(b):
     return [(b >> i) & 1 for i in range(4)]
 
 
-def lock_point(params: dict, mode: int):
-    """(band, vctrl, f_target, trim code) of a mode as the logic leaves the loop (model.loop)."""
+def lock_point(params: dict, mode: int, band: int | None = None):
+    """(band, vctrl, f_target, trim code) of a mode as the logic leaves the loop (model.loop): on
+    the search band, or on `band`, another band the search may keep (model.loop.kept_bands)."""
     from model.loop import lock_vctrl, search_band
     from model.params import DEFAULT_CODE, load
     P = load(params)
-    band = search_band(P, mode)
+    band = search_band(P, mode) if band is None else band
     v = lock_vctrl(P, band, mode)
     if v is None:
         raise RuntimeError(f"noise: band {band} does not reach {mode} fref")
@@ -754,34 +761,64 @@ def stage_jitter(hdr, cells, vdd, wd: Path):
 
 # ---------------------------------------------------------------- the whole bench
 
-def measure(corner: str, wd: Path, params: dict, modes=MODES) -> dict:
+def kept_points(params: dict, modes=MODES) -> list[tuple[int, int]]:
+    """(mode, band) of every band the search may keep other than the mode's search band
+    (model.loop.kept_bands: within one long-window count of it, DR-2), mode by mode."""
+    from model.loop import kept_bands
+    from model.params import load
+    P = load(params)
+    return [(n, b) for n in modes for b in kept_bands(P, n)[1:]]
+
+
+def point_folder(key) -> str:
+    """mode<N> for a mode's search band, mode<N>_band<B> for another band it may keep."""
+    return f"mode{key}" if isinstance(key, int) else f"mode{key[0]}_band{key[1]}"
+
+
+def source_key(params: dict, src: dict):
+    """A source set's key: its mode for the mode's search band, (mode, band) for another band the
+    search may keep (model/noise.py jitter_by_mode)."""
+    from model.loop import search_band
+    from model.params import load
+    n = int(src["mode"])
+    b = src.get("band")
+    return n if b is None or int(b) == search_band(load(params), n) else (n, int(b))
+
+
+def measure(corner: str, wd: Path, params: dict, modes=MODES, kept=True) -> dict:
     """Every source at the corner, at each mode's lock point on `params` (the model's parameter
-    file of the same corner): {mode: sources}, each written to wd/mode<N>/noise_sources.json. The
-    gate stage's jitter (step 6) does not depend on the mode and is run once; steps 1-5 run at
-    each mode's band, vctrl and trim code."""
+    file of the same corner): {mode: sources}, each written to wd/mode<N>/noise_sources.json; with
+    kept, also at the lock point of every other band the search may keep (kept_points):
+    {(mode, band): sources}, in wd/mode<N>_band<B>/. The gate stage's jitter (step 6) does not
+    depend on the mode and is run once; steps 1-5 run at each point's band, vctrl and trim code."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     hdr, cells, vdd = spice.header(corner), spice.cells(), spice.vdd(corner)
     t = time.time()
     st = stage_jitter(hdr, cells, vdd, wd / "stage")
     t_stage = time.time() - t
-    # the modes run at once, up to spice.WORKERS (each in its own folder)
-    res = spice.parallel(lambda n: measure_mode(corner, wd / f"mode{n}", params, n, hdr, cells,
-                                                vdd, st), modes)
+    # the points run at once, up to spice.WORKERS (each in its own folder): the modes' search
+    # bands first, then the other kept bands as workers come free
+    keys = list(modes) + (kept_points(params, modes) if kept else [])
+    res = spice.parallel(lambda k: measure_mode(
+        corner, wd / point_folder(k), params, k if isinstance(k, int) else k[0], hdr, cells, vdd,
+        st, band=None if isinstance(k, int) else k[1]), keys)
     out = {}
-    for n, r in zip(modes, res):
-        out[n] = r
-        out[n]["run_s"]["stages (shared)"] = t_stage
-        (wd / f"mode{n}" / "noise_sources.json").write_text(
-            json.dumps(out[n], indent=1, default=float) + "\n")
+    for k, r in zip(keys, res):
+        out[k] = r
+        out[k]["run_s"]["stages (shared)"] = t_stage
+        (wd / point_folder(k) / "noise_sources.json").write_text(
+            json.dumps(out[k], indent=1, default=float) + "\n")
     return out
 
 
-def measure_mode(corner, wd: Path, params: dict, mode: int, hdr, cells, vdd, st) -> dict:
-    """Steps 1-5 at one mode's lock point; st the gate stage's jitter (stage_jitter())."""
+def measure_mode(corner, wd: Path, params: dict, mode: int, hdr, cells, vdd, st,
+                 band: int | None = None) -> dict:
+    """Steps 1-5 at one mode's lock point (on its search band, or on `band`); st the gate stage's
+    jitter (stage_jitter())."""
     from model.params import load
     P = load(params)
-    band, vctrl, f_target, code = lock_point(params, mode)
+    band, vctrl, f_target, code = lock_point(params, mode, band)
     times = {}
     t = time.time()
     ictl, gi, f, ict = ictl_noise(hdr, cells, vdd, band, vctrl, wd / "v2i", code)
@@ -838,8 +875,10 @@ def main():
     ap.add_argument("--params", default=None, help="parameter file (default: tests/cases/params_<corner>.json)")
     ap.add_argument("--modes", type=int, nargs="+", default=list(MODES), choices=MODES,
                     help="the modes whose lock points are run (default: every mode)")
+    ap.add_argument("--no-kept", action="store_true",
+                    help="only each mode's search band, not the other bands the search may keep")
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source figure of the "
-                                                 "worst mode here")
+                                                 "worst point here")
     ap.add_argument("--sources", default=None, nargs="+",
                     help="no simulation: take the sources from these noise_sources.json files, one "
                          "a mode (a model bench's run folder holds them under noise/mode<N>/, its "
@@ -854,10 +893,10 @@ def main():
         srcs = {}
         for x in a.sources:
             src = json.loads(Path(x).read_text())
-            srcs[int(src["mode"])] = src
+            srcs[source_key(params, src)] = src
     else:
         wd = spice.run_folder(a.workdir or default_folder(a.corner), f"noise-{a.corner}")
-        srcs = measure(a.corner, wd, params, tuple(a.modes))
+        srcs = measure(a.corner, wd, params, tuple(a.modes), kept=not a.no_kept)
     res, worst = mnoise.jitter_by_mode(params, srcs)
     for n in res:
         for line in mnoise.report(res[n]):
@@ -867,7 +906,7 @@ def main():
     if not a.sources:
         info(f"noise bench run time {time.time() - t0:.0f} s")
         for n, src in srcs.items():
-            info(f"noise run time, mode /{n}: "
+            info(f"noise run time, {mnoise.label(n)}: "
                  f"{', '.join(f'{k} {v:.0f} s' for k, v in src['run_s'].items())}")
     if a.plot:
         if a.run:
@@ -877,8 +916,8 @@ def main():
             run = (f"python3 benches/noise.py --corner {a.corner} --params {pf} "
                    f"({bench_params.git_state()}, {time.strftime('%Y-%m-%d', time.gmtime())})")
         r = res[worst]
-        mnoise.plot(r, a.plot, f"Phase noise by source, {r['corner']}, mode /{worst} (the worst "
-                               f"mode), rj {r['total_ps']:.2f} ps; run: {run}")
+        mnoise.plot(r, a.plot, f"Phase noise by source, {r['corner']}, {mnoise.label(worst)} (the "
+                               f"worst point), rj {r['total_ps']:.2f} ps; run: {run}")
     print(f"rj_ps = {res[worst]['total_ps']:.4f}")
 
 

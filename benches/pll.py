@@ -8,8 +8,10 @@
                                    model/noise.py): bw_mhz, pm_deg (each mode at its lock point and
                                    both ends of its band's lock range, on every band the search
                                    may keep: model/loop.py kept_bands), cold_lock_us, relock_us
-                                   (each of the six mode changes), rj_ps (the worst mode; each
-                                   mode's figure and each source's share as plain lines)
+                                   (each of the six mode changes), rj_ps (the worst of each
+                                   mode's search band and every other band the search may keep,
+                                   each at its lock point; each point's figure and each source's
+                                   share as plain lines, naming the band)
     python3 benches/pll.py loop    the whole transistor deck at divide-by-8, started at the lock point
                                    with 10 ps of phase error (benches/wholeloop.py): spe_ps,
                                    spe_drift_ps, power_mw, and small_step_error_pct (that start
@@ -91,7 +93,8 @@ def bench_model(corner, wd):
     cl = logic.closed_loop(wd / "params.json", wd / "closed_loop")
     t3 = time.time()
     # random jitter: the ring's ISF and the blocks' .noise at each mode's lock point
-    # (benches/noise.py), through that mode's loop (model/noise.py); the worst mode is judged
+    # (benches/noise.py), through that mode's loop (model/noise.py), then at the lock point of any
+    # other band the search may keep (DR-2); the worst point is judged
     import noise
     from model import noise as model_noise
     srcs = noise.measure(corner, wd / "noise", p)
@@ -104,7 +107,8 @@ def bench_model(corner, wd):
     t4 = time.time()
     info(f"run time: parameters {t1 - t0:.0f} s, small-signal and FC-8 runs {t2 - t1:.0f} s, "
          f"RTL with the model in Icarus {t3 - t2:.0f} s, noise sources {t4 - t3:.0f} s ("
-         + "; ".join(f"mode /{n}: " + ", ".join(f"{k} {v:.0f} s" for k, v in s_["run_s"].items())
+         + "; ".join(f"{model_noise.label(n)}: "
+                     + ", ".join(f"{k} {v:.0f} s" for k, v in s_["run_s"].items())
                      for n, s_ in srcs.items()) + ")")
     for f in figs:
         print(f"bw_mhz = {f['bw_hz'] / 1e6:.4f}")

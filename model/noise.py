@@ -1,9 +1,10 @@
 """Random jitter: the measured noise sources (benches/noise.py) through the loop's transfer functions.
 
-Each mode's sources are measured at that mode's lock point and go through that mode's loop; the
-judged figure is the worst mode's total (jitter_by_mode). The loop is the small-signal loop of
-model/linear.py at the mode after trim: band, lock vctrl, Kvco, Icp as linear.loop_figures gives
-them, and
+Each mode's sources are measured at that mode's lock point and go through that mode's loop; so are
+those of every other band the search may keep (model/loop.py kept_bands), at that band's lock point
+through the loop there; the judged figure is the worst point's total (jitter_by_mode). The loop is
+the small-signal loop of model/linear.py at the mode after trim: band, lock vctrl, Kvco, Icp as
+linear.loop_figures gives them (linear.point_figures at a kept band's lock point), and
     L(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(N s) exp(-s (Tref/2 + t_div)) Hv(s) Hr(s)
 with Hv(s) = 1/(1 + s/wv) the V-to-I pole and Hr(s) = (1 - s/wz)/(1 + s/wr) the ring's own response.
 Every phase below is the ck phase (rad, at f0 = N fref), one-sided PSD in rad^2/Hz; f the offset.
@@ -37,6 +38,7 @@ import math
 import numpy as np
 
 from model import linear
+from model.loop import lock_vctrl, search_band
 from model.params import load
 
 K_B = 1.380649e-23
@@ -65,10 +67,20 @@ def rms_ps(f, s_phi, f0, band=BAND):
     return math.sqrt(integrate(f, s_phi, band)) / (2 * math.pi * f0) * 1e12
 
 
-def loop_at(params, n=8):
-    """The loop's figures at mode n (model/linear.py) and the transfers as functions of s."""
+def loop_at(params, n=8, band=None):
+    """The loop's figures at mode n (model/linear.py) and the transfers as functions of s: at the
+    lock point of the search band, or of `band` (one the search may keep: its trim code, vctrl
+    where it gives N fref, the table's slope there and the charge slope at that code and vctrl)."""
     p = load(params)
-    fig = [x for x in linear.loop_figures(p) if x["mode"] == n][0]
+    if band is None or band == search_band(p, n):
+        fig = [x for x in linear.loop_figures(p) if x["mode"] == n][0]
+    else:
+        p.require_slope("the small-signal loop")
+        v = lock_vctrl(p, band, n)
+        if v is None:
+            raise ValueError(f"mode /{n}: band {band} does not reach {n * p.fref_hz / 1e9:.3f} GHz "
+                             f"in its table")
+        fig = linear.point_figures(p, n, band, p.trim_code(band), v, p.kvco(band, v))
     wv = 2 * math.pi * p.v2i_pole_hz
     wr = None if p.ring_pole_hz is None else 2 * math.pi * p.ring_pole_hz
     wz = None if p.ring_zero_hz is None else 2 * math.pi * p.ring_zero_hz
@@ -100,7 +112,7 @@ def low_pass(L):
 
 def phase_psd(params, src):
     """Each source's ck phase PSD (rad^2/Hz) on the sources' frequency grid; also the loop."""
-    p, fig, L, Hv, Hr = loop_at(params, src.get("mode", 8))
+    p, fig, L, Hv, Hr = loop_at(params, src.get("mode", 8), src.get("band"))
     n = fig["mode"]
     f = np.asarray(src["f_hz"], float)
     s = 2j * math.pi * f
@@ -152,39 +164,60 @@ def jitter(params, src):
     return r
 
 
+def label(key) -> str:
+    """A point's name in the log: 'mode /N' at the mode's search band, 'mode /N band B (kept within
+    a count)' at another band the search may keep."""
+    return f"mode /{key}" if isinstance(key, int) else f"mode /{key[0]} band {key[1]} (kept within a count)"
+
+
 def jitter_by_mode(params, srcs: dict):
-    """jitter() of each mode's sources ({mode: sources}); returns ({mode: result}, the worst mode)."""
+    """jitter() of each point's sources: {mode: sources} at each mode's search band, and
+    {(mode, band): sources} at any other band the search may keep; returns ({key: result}, the
+    worst key), the search bands first."""
     if not srcs:
         raise ValueError("noise: no mode's sources")
     res = {}
-    for n in sorted(srcs):
-        if int(srcs[n].get("mode", -1)) != n:
-            raise ValueError(f"noise: the sources filed under mode /{n} are of mode /{srcs[n].get('mode')}")
-        res[n] = jitter(params, srcs[n])
-    return res, max(res, key=lambda n: res[n]["total_ps"])
+    for k in sorted(srcs, key=lambda k: (not isinstance(k, int), k)):
+        src = srcs[k]
+        n, b = (k, None) if isinstance(k, int) else k
+        if int(src.get("mode", -1)) != n:
+            raise ValueError(f"noise: the sources filed under mode /{n} are of mode /{src.get('mode')}")
+        if b is not None and int(src.get("band", -1)) != b:
+            raise ValueError(f"noise: the sources filed under mode /{n} band {b} are of band "
+                             f"{src.get('band')}")
+        res[k] = jitter(params, src)
+        if b is not None and res[k]["fig"]["band"] == search_band(load(params), n):
+            raise ValueError(f"noise: band {b} filed as kept is mode /{n}'s search band")
+        res[k]["label"] = label(k)
+    return res, max(res, key=lambda k: res[k]["total_ps"])
 
 
 def summary(res, worst) -> list[str]:
-    """One line a mode (total and the largest sources' shares), and the judged mode."""
+    """One line a point (total and the largest sources' shares), and the judged point."""
     out = []
-    for n, r in res.items():
-        top = sorted(SOURCES, key=lambda k: -r["share"][k])[:3]
-        out.append(f"random jitter of mode /{n}: {r['total_ps']:.4f} ps rms (band {r['fig']['band']}, "
+    for k, r in res.items():
+        top = sorted(SOURCES, key=lambda s: -r["share"][s])[:3]
+        out.append(f"random jitter of {label(k)}: {r['total_ps']:.4f} ps rms (band {r['fig']['band']}, "
                    f"vctrl {r['fig']['vctrl']:.4f} V, fc {r['fig']['bw_hz'] / 1e6:.2f} MHz); "
-                   + ", ".join(f"{LABELS[k]} {100 * r['share'][k]:.1f} %" for k in top))
-    out.append(f"random jitter judged at mode /{worst}, the worst of modes "
-               f"{', '.join(f'/{n}' for n in res)}: {res[worst]['total_ps']:.4f} ps")
+                   + ", ".join(f"{LABELS[s]} {100 * r['share'][s]:.1f} %" for s in top))
+    modes = [k for k in res if isinstance(k, int)]
+    kept = [k for k in res if not isinstance(k, int)]
+    out.append(f"random jitter judged at {label(worst)}, the worst of modes "
+               f"{', '.join(f'/{n}' for n in modes)}"
+               + (f" and the kept bands {', '.join(f'/{n} band {b}' for n, b in kept)}" if kept else "")
+               + f": {res[worst]['total_ps']:.4f} ps")
     return out
 
 
 def report(res) -> list[str]:
     """Information lines: the loop, each source, the budget lines."""
     fig, src = res["fig"], res["src"]
-    out = [f"random jitter at mode /{fig['mode']} (band {fig['band']}, vctrl {fig['vctrl']:.4f} V, "
+    out = [f"random jitter at {res.get('label', 'mode /' + str(fig['mode']))} (band {fig['band']}, "
+           f"vctrl {fig['vctrl']:.4f} V, "
            f"fc {fig['bw_hz'] / 1e6:.2f} MHz), ring at {src['f_ring_hz'] / 1e9:.4f} GHz on ictl "
            f"{src['ictl_a'] * 1e3:.4f} mA, df/dictl {src['kict_hz_per_a'] / 1e12:.3f} GHz/mA, "
            f"integrated {BAND[0] / 1e6:g}-{BAND[1] / 1e6:g} MHz; cells md5 {src.get('cells_md5', '?')}"]
-    m = f"mode /{fig['mode']}"
+    m = res.get("label", f"mode /{fig['mode']}")
     for k in SOURCES:
         out.append(f"random jitter by source, {m}, {LABELS[k]}: {res['ps'][k]:.3f} ps rms, "
                    f"{100 * res['share'][k]:.1f} % of the total's variance")
