@@ -52,6 +52,8 @@ MARKS = {
 # figures that set the model against the transistors, whatever their bench
 COMPARE = {"step.error_pct", "loop.small_step_error_pct"}
 RJ_LINE = re.compile(r"^jitter budget RSS, mode /([678]): ([0-9.]+) ps against")
+RJ_KEPT_LINE = re.compile(r"^jitter budget RSS, mode /([678]) band ([0-9]+) \(kept within a count\): "
+                          r"([0-9.]+) ps against")
 
 
 def fail(msg):
@@ -236,16 +238,30 @@ def relock_table(run: Path) -> list[str]:
 
 
 def jitter_table(run: Path) -> list[str]:
+    from model.loop import kept_bands
+    from model.params import load
     out = ["| corner | ÷6 | ÷7 | ÷8 |", "|---|---|---|---|"]
     for c in CORNERS:
-        rj = {}
+        rj, kept = {}, {}
         for line in (model_dir(run, c) / "command.log").read_text().splitlines():
             m = RJ_LINE.match(line)
             if m:
                 rj[int(m.group(1))] = float(m.group(2))
+            m = RJ_KEPT_LINE.match(line)
+            if m:
+                kept[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
         if sorted(rj) != [6, 7, 8]:
             fail(f"{c}: the model bench's log gives random jitter for modes {sorted(rj)}, want 6, 7, 8")
+        P = load(json.loads((model_dir(run, c) / "params.json").read_text()))
+        want = [(n, b) for n in (6, 7, 8) for b in kept_bands(P, n)[1:]]
+        if sorted(kept) != want:
+            fail(f"{c}: the model bench's log gives random jitter at the kept bands {sorted(kept)}, "
+                 f"want {want} (model/loop.py kept_bands on the run's params.json)")
         out.append(f"| {c} | " + " | ".join(f"{rj[n]:.3f}" for n in (6, 7, 8)) + " |")
+        if kept:
+            cells = [", ".join(f"{kept[k]:.3f} (band {k[1]})" for k in want if k[0] == n) or "—"
+                     for n in (6, 7, 8)]
+            out.append(f"| {c}, kept within a count | " + " | ".join(cells) + " |")
     return out
 
 
@@ -292,7 +308,9 @@ def generate(run: Path, run_name: str) -> str:
     lines += ["", "### Random jitter by mode (model)", "",
               "ps rms from 1 to 250 MHz at each mode's lock point: the ring's impulse sensitivity and "
               "every block's `.noise` at its bias point on transistors, through that mode's loop "
-              "(benches/noise.py, model/noise.py); the row random_jitter takes the worst mode at tt. "
+              "(benches/noise.py, model/noise.py); \"kept within a count\" rows give the same at the "
+              "lock point of any other band the search may keep (DR-2), through the loop there. The "
+              "row random_jitter takes the worst of all these points at tt. "
               "The kit's model cards carry no flicker-noise parameters: each device's flicker noise "
               "is the simulator model's default.", ""]
     lines += jitter_table(run)
