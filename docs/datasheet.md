@@ -352,5 +352,7 @@ band 4 (code 1) fc 16.38 / 14.66 / 14.76 MHz, phase margin 65.0 / 66.1 / 66.1°,
 65.4 / 66.6 / 66.5°, 26.5 / 22.4 / 22.6 MHz, at most 0.92 dB (model). At ff (the same command with
 `--corner ff`) ÷8 may keep band 7 (code 5): 17.36 / 15.37 / 15.46 MHz, 65.5 / 66.0 / 65.9°,
 27.7 / 23.7 / 23.8 MHz, at most 1.23 dB; at ss only the search bands. The random jitter on those
-bands is not measured (open on `signoff/pending` as `rj_kept_band`). The jitter transfer here is
+bands, at their lock points (`signoff sim signoff/petring.toml model --corner tt`, a design run on
+commit 9d126e5): ÷6 band 4 3.761 ps, the worst point at tt (÷6 band 5 3.596 ps), ÷7 band 6 3.423 ps
+(model on transistor noise sources); ff's ÷8 band 7 was not run. The jitter transfer here is
 `model.linear.transfer_figures` on those runs' params.json, as the generator computes it.

@@ -437,6 +437,35 @@ them; run folders were local and are not kept. The block files carry the reasons
   command at ff, commit ee83af2): 4.0414 / 3.9636 / 3.7144 ps, the bench 8.5 min (noise part
   215 s). The row binds at tt only; ÷6 at ff reads over its 4 ps, which `signoff sim` prints as a
   miss at that corner.
+- **Fixed: the random jitter is measured at every band the search may keep.** It was taken at each
+  mode's search band only, while the search may keep a band within one long-window count of it
+  (`model.loop.kept_bands`, DR-2; the loop rows already judged those, 4a07b5a), and an estimate
+  (the search band's sources through the kept band's loop) put tt ÷6 band 4 at 3.79 ps against
+  4 ps. Fix: benches/noise.py runs steps 1–5 at each such band's lock point too (its trim code,
+  vctrl where it gives N fref at ring scale 1; folders `noise/mode<N>_band<B>`), in the same
+  parallel group after the modes' search bands, whose points and order are unchanged;
+  model/noise.py takes them through the loop at that lock point (`linear.point_figures`; the
+  ring's pole and zero stay the search bands' lowest, as for the loop rows), names the band in
+  every line ("mode /6 band 4 (kept within a count)") and judges the worst point as rj_ps.
+  `signoff sim signoff/petring.toml model --corner tt --out build/rjk_tt` (design run started on
+  commit 9d126e5; its params.json names 0d721f9, which changed only the datasheet generator and
+  tests during the run): ÷6 band 5 3.5955 ps, ÷7 band 7 3.3503, ÷8 band 9 3.0889 (every line as in
+  e11e7dd's sign-off run; every bw_mhz, pm_deg, cold lock and relock as in that run, and the
+  kept bands' as in 4a07b5a's run above to its figures' digits), ÷6 band 4 **3.7612 ps**, the
+  worst and judged (met, 0.24 ps inside 4 ps), ÷7 band 6 3.4230 ps. By source, ÷6 band 4 against
+  band 5: ring 3.421 / 3.264 ps (82.7 / 82.4 %), V-to-I and DAC 1.534 / 1.480, pump and filter
+  0.235 / 0.225, bias 0.121 / 0.117, PFD, divider, buffer 0.083 / 0.078 / 0.076 against 0.089 /
+  0.084 / 0.076. The ring runs on the same ictl (1.1022 / 1.1021 mA); the rise is the loop's lower
+  fc there (14.66 against 16.62 MHz), which passes more of the VCO-side noise. Band 5's sources
+  through band 4's loop read 3.7885 ps (the estimate; ring 3.421 ps, the same as band 4's own);
+  band 4's own V-to-I and DAC source is lower (1.534 against 1.599 ps, at trim code 1, one band
+  step less and vctrl 0.4249 V; which of the two blocks gives the difference was not read), hence
+  3.7612. ÷7 band 6: 3.4469 ps estimated, 3.4230 measured. Not run: ff's ÷8 band 7 (estimate 3.92 ps; the row binds
+  at tt only, and ff's ÷6 search band already reads over 4 ps there). Cost: the noise part took
+  144 s of wall (two rounds of three points; kick runs 56 and 50 s, each kept point 81 and 73 s of
+  runs), the model bench 8.0 min at tt: 2.6 min of CPU more at tt, and about 1.2 min at ff
+  (estimated from one point's runs, not run), in every CI run of the model bench (pending
+  `ci_time`).
 - **The estimate rests on the model's default noise.** The kit's model cards carry no noise
   parameters (no flicker coefficients): `.noise` gives the BSIM-CMG model's default thermal and
   flicker noise, so the slow parts (the ring's slow term, the V-to-I, bias and pump at low offsets)
@@ -1208,9 +1237,10 @@ them; run folders were local and are not kept. The block files carry the reasons
   either midpoint, which `lock_range` does not take: those outer ends are not judged; with the
   nearest measured point's slope (estimate, same run's parameters) ÷6 band 4 at scale 0.9987
   (0.4269 V) reads 14.41 MHz, 66.3°, band 5 at 1.0135 (0.2721 V) 16.82 MHz, 64.7°; ÷7 band 6 at
-  0.9982 13.96 MHz, 66.6°, band 7 at 1.0130 15.09 MHz, 65.9°. Not done: the random jitter is still
-  taken at the search band's lock point only (pending `rj_kept_band`), and the ring's pole and zero
-  are measured at the search bands' lock points only, as for every lock-range end.
+  0.9982 13.96 MHz, 66.6°, band 7 at 1.0130 15.09 MHz, 65.9°. Not done here: the random jitter was
+  still taken at the search band's lock point only (since measured at each kept band: Random-jitter
+  bench), and the ring's pole and zero are measured at the search bands' lock points only, as for
+  every lock-range end.
 - **What the view shows** (`make mode-switch` on ae27c71's code, tests/cases/params_{tt,ss,ff}.json,
   25 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls

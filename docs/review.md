@@ -58,7 +58,7 @@ and the README's table of results (the sign-off run).
 | CL-1 the pump's charge slope near lock exceeds the table's current | spice/pfd.sp: each output through a tapered two-stage driver (6 then 20 fins) sized for the pump's 96-fin switch gates, the same each way; benches/pfd_char.py loads each output with the real switch and prints the gate levels (ss 125 °C: the gates reach −0.010 to 0.702 V, were 0.601 V at the peak). benches/charge_slope.py (PFD, pump, bias and filter on transistors, ideal edges behind 1 kΩ) gives the slope of net charge a cycle within ±8 ps of the settled offset; benches/params.py measures it for each mode's kept band's code at its lock point and both lock-range ends (pump.slope), model/linear.py and model/loop.py use it, the step bench's file carries it. slope/Icp 0.91–0.97 at tt, ss and ff (was 1.17–1.35) | built |
 | CL-2 the search's tolerance is narrower than half a band step | TOL 7 counts of 68 (the worst step as built, 17.5 % at tt −40 °C band 0 → 1: half of it 5.95 counts, plus one); cocotb `cl2_six_mid_step_{tt,tt_cold,ss_crossed,ff_crossed}` (÷6 mid-step on bands 0–4, three placements each) and `modes_as_built_*`, Icarus and Verilator; before the fix 7/15, 7/15, 2/15 and 15/15 of the mid-step starts ended in cal_fail; the unreachable cases still end in cal_fail | built |
 | CL-3 bandwidth over the lock range inside a band spans more than 2 : 1 | spice/cp.sp: UP stacks 12 × 960 fins (same gate area) and slvt switches: ss UP current 201.3 / 197.6 / 191.7 µA at 0.25 / 0.40 / 0.45 V (was 183.0 / 155.0 / 136.8), flat within 1.8 % to 0.40 V, −4.8 % at 0.45 V; `model` prints bw_mhz and pm_deg for each mode at its lock point and both ends of the kept band's lock range (model.loop.lock_range: the vctrl at which the search would switch to a neighbour, the ring's table scaled by one factor), all judged; the trim table's band 4 lowered to code 1 (ff ÷6's low end read 19.95 MHz at code 2). The "kept band" is every band the search may keep (model.loop.kept_bands: the search band and any band within one long-window count of it, DR-2, the closed-loop case's rule): the charge slope is measured at each one's code and its points judged; tt ÷6 band 4 (code 1) fc 16.38 / 14.66 / 14.76 MHz, 65.0 / 66.1 / 66.1° and ÷7 band 6 (code 4) 15.79 / 13.98 / 14.07 MHz, 65.4 / 66.6 / 66.5° at the low end / lock point / high end (`signoff sim signoff/petring.toml model --corner tt`, commit 4a07b5a); ff ÷8 band 7 (code 5) 17.36 / 15.37 / 15.46 MHz, 65.5 / 66.0 / 65.9° (the same at ff); ss keeps the search bands only. The pump bias that follows the ring's control current is not built: not needed for the rows | built |
-| CL-4 random jitter measured in the quietest mode only | benches/noise.py runs the mode-dependent sources at each mode's lock point, model/noise.py shapes each by its mode's loop; `model` prints each mode's figure and shares and judges the worst | built |
+| CL-4 random jitter measured in the quietest mode only | benches/noise.py runs the mode-dependent sources at each mode's lock point, model/noise.py shapes each by its mode's loop; `model` prints each mode's figure and shares and judges the worst. Also at the lock point of every other band the search may keep (`model.loop.kept_bands`, DR-2), through the loop there, its lines naming the band: `signoff sim signoff/petring.toml model --corner tt --out build/rjk_tt` (design run, commit 9d126e5): ÷6 band 5 3.5955, ÷7 band 7 3.3503, ÷8 band 9 3.0889 ps (as in e11e7dd's sign-off run), ÷6 band 4 (kept within a count) 3.7612 ps, the worst and judged (ring 3.421, V-to-I and DAC 1.534 ps), ÷7 band 6 3.4230 ps; ff's ÷8 band 7 not run here (the row binds at tt) | built |
 | CL-5 a CONTROL or BAND override write moves the band pins while locked | the overrides are copied at the sequencer's preset step only (take_ovr); cocotb `cl5_overrides_locked` writes BAND, ICP, CONTROL band_ovr and icp_ovr and CONTROL while locked: no analog pin moves and lock holds until a start, which takes them (Icarus and Verilator; before the fix band 9 → 8 and lock fell) | built |
 | CL-6 the static phase error is set by the pump's switching transient | the full-swing, balanced drive of CL-1; the zero-charge offset moves by 0.09 ps or less when the pump's wires double (was +0.74 → −1.87 ps); `loop` at ss: spe_ps 2.954 ps drawn, 3.057 ps with `--at wire_pump=2 --at wire_ring=2` (was 2.53 → 4.99; `signoff sim` design runs on ac399a5). `docs/wire-report.md` is from 1d509bc and is not re-made in this issue | built |
 | CL-7 the locked run's start check judges against zero | benches/wholeloop.py judges the error's distance from its settled value and the sign of the first correction (`start_misses`); the run lasts LOOP_CYCLES (tt 100, ss 100, ff 60), chosen on longer recorded runs (160 / 160 / 100 cycles, fitted settled error; ff cut to 60 for CI's time: 1.0197 ps, 17.0 min, `signoff sim ... loop --corner ff` design run on cc727ef's tree), spe_ps over the last 10 cycles, spe_drift_ps over cycles 21–30 against 31–40 and over the two last windows; the lock plot marks them. The specification's overview speaks of about 40 cycles; its loop section asks that the run last until the error has settled, which the longer run serves. Open: a slow tail remains at tt and ss; it is the loop's own pole-zero doublet (R C1 = 84 ns, 42 cycles; vctrl falls with tau 35–37 cycles in the loop bench runs of 8375da1's clean-clone sign-off run; the earlier fits of 125–135 cycles were skewed by the undershoot), and the model on each run's measured parameters puts the mean of cycles 91–100 0.15 / 0.28 ps short of the settled error at tt / ss, over the 0.1 ps the run length was chosen for (pending `cl7_locked_run_slow_tail`) | check built; run length open |
