@@ -8,6 +8,7 @@
 #   make wire-report               docs/wire-report.md: every row at every corner with the pump's and
 #                                  ring's wires doubled, and FC-11's crossed passive spread (recorded, not in CI)
 #   make dr5                       the design review's DR-5 run: loop at ss with C1 started +-2 mV off
+#   make dr6                       the design review's DR-6 run: loop at ss with fb 1 ns late against the model
 #   make cases                     tests/cases/params_*.json: the model's parameters at tt, ss, ff
 # Every Python run, the benches that signoff starts included, uses build/venv (FC-10).
 VENV    := build/venv
@@ -24,7 +25,7 @@ WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_mo
 # or, when missing, the same benches run here
 WIRE_NOMINAL ?= build/wire1
 
-.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 dr6 cases
 
 setup: $(VENV)/.done
 
@@ -77,6 +78,13 @@ wire-report: setup
 # prints spe_ps of each and its move (recorded in docs/review.md)
 dr5: setup
 	$(PY) benches/wholeloop.py loop --corner ss --c1-offset-mv 0 2 -2 --workdir build/dr5
+
+# DR-6 (design review): the lock point at ss and the model's parameters measured there with tables
+# 0 to vdd, then the whole loop with fb 1 ns late for the model's settling time x 1.5 (about 240
+# cycles, 2-3 h on one core) against the model from the same start; per-cycle traces in
+# build/dr6/dr6.txt, figures in build/dr6/loop_summary.txt (recorded in docs/review.md)
+dr6: setup
+	$(PY) benches/wholeloop.py dr6 --corner ss --workdir build/dr6
 
 # The model's parameter files for the logic's bench, measured on the transistor benches (generated)
 cases: setup

@@ -68,7 +68,17 @@ after an oscillator run needed that, every later run of the bench is made at the
 lock-point search drops the points of the coarser one (MAX_STEP_CHANGES). Each ngspice run has a
 wall-clock fail-safe (TIMEOUT) that fails the bench.
 
-By hand: python3 benches/wholeloop.py loop|step --corner tt [--workdir D] [--dt 1e-12]
+The DR-6 run (`dr6`, `make dr6`; design review DR-6): the lock point as above, the model's
+  parameters as the step bench measures them but with the pump table 0 to vdd and the lock band's
+  row of the model bench's oscillator table (0 to vdd, scaled by one factor to 4.0 GHz at vlock),
+  since vctrl swings far from lock; the model's settling from fb 1 ns late (within 10 ps of its
+  static error) times 1.5 sets the run's length in cycles; then the whole loop from the lock point
+  with fb 1 ns late (the PFD released halfway between fb's edge before the first reference edge and
+  that edge) against the model started at the same first error. Prints the worst |model -
+  transistors| over the run, and the cycle from which each stays within 10 ps of its mean over the
+  last 10 cycles; no limit is judged (the design review asks for the comparison).
+
+By hand: python3 benches/wholeloop.py loop|step|dr6 --corner tt [--workdir D] [--dt 1e-12]
 [--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2] [--cycles N]
 (default run folder: build/runs/<bench>/<corner> in the clone; --cycles sets the locked run's
 length for a design run of it)
@@ -203,18 +213,20 @@ def clock_pwl(name, node, rises, vdd, t_end, edge=20e-12):
     return pwl(name, node, 0, pts)
 
 
-def run_deck(make, dt, wd, name):
+def run_deck(make, dt, wd, name, timeout=None):
     """spice.run of make(dt) in wd; once more at DT_RETRY x dt if ngspice stopped on its time step.
-    Returns the step the waveforms were made at."""
+    timeout: the wall-clock fail-safe of each run (default TIMEOUT). Returns the step the waveforms
+    were made at."""
+    timeout = TIMEOUT if timeout is None else timeout
     try:
-        spice.run(make(dt), wd, name, timeout=TIMEOUT)
+        spice.run(make(dt), wd, name, timeout=timeout)
         return dt
     except spice.SimError as e:
         if "Timestep too small" not in str(e):
             raise
         print(f"wholeloop: {wd.name}: stopped on the time step at {dt * 1e12:.2f} ps; again at "
               f"{dt * DT_RETRY * 1e12:.2f} ps", file=sys.stderr)
-        spice.run(make(dt * DT_RETRY), wd, name, timeout=TIMEOUT)
+        spice.run(make(dt * DT_RETRY), wd, name, timeout=timeout)
         return dt * DT_RETRY
 
 
@@ -436,19 +448,21 @@ def first_ref_edge(fb_edges):
     return float(fb_edges[-1] + np.ceil((T_REL_MIN - fb_edges[-1]) * FREF) * TREF)
 
 
-def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offset=0.0):
-    """The whole loop from the lock point: reference edges at `rises`; returns the waveforms."""
+def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offset=0.0,
+               t_release=None, timeout=None):
+    """The whole loop from the lock point: reference edges at `rises`; returns the waveforms.
+    t_release: the PFD's release from reset (default 1 ns before t_fb); timeout: run_deck's."""
     t_end = rises[-1] + 0.5 * TREF
     ref = clock_pwl("vref", "ref", rises, vdd, t_end)
     # the PFD leaves reset 1 ns before the first reference edge (fb's last edge is 2 ns before it)
-    t_r = t_fb - 1e-9
+    t_r = t_fb - 1e-9 if t_release is None else t_release
     rst = f"vrst rst_n 0 pwl(0 0 {t_r:.6e} 0 {t_r + 20e-12:.6e} {vdd})"
     lines = controls(vdd, band, rst_n=rst, pump_en=1, ref=ref)
     ics = ring_kick(vdd)
     ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
     used = run_deck(lambda s: deck(hdr, cells, lines, ics, t_end,
                                    ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], s),
-                    dt, wd / name, name)
+                    dt, wd / name, name, timeout)
     w = np.loadtxt(wd / name / "out.txt")
     return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5], dt=used)
 
@@ -694,6 +708,152 @@ def run_dr5(corner: str, wd: Path, offsets_mv, dt: float | None = None) -> dict:
     return out
 
 
+# DR-6 (design review): the whole loop from its lock point with the feedback DR6_START late, against
+# the model from the same start on the parameters measured in the same run, tables 0 to vdd
+DR6_START = 1e-9              # s, feedback late at the first reference edge
+DR6_SETTLE = 10e-12           # s, "settled": within this of the settled error from then on
+# the run's length in reference cycles: the model's own settling (within DR6_SETTLE of its static
+# error, from DR6_START, on this run's parameters) times DR6_MARGIN, rounded up to 10; over
+# DR6_MAX_CYCLES fails before the transistor run starts (a run of 300 cycles costs about 3 h)
+DR6_MARGIN = 1.5
+DR6_MAX_CYCLES = 300
+DR6_S_PER_NS = 60.0           # s a simulated ns: the closed run's fail-safe (3 x the 20 s expected)
+
+
+def settle_cycle(err, settled, tol=DR6_SETTLE):
+    """The first cycle (1-based) from which |err - settled| stays within tol to the end (None if
+    the last cycle is outside)."""
+    out = np.nonzero(np.abs(np.asarray(err, float) - settled) > tol)[0]
+    if not len(out):
+        return 1
+    return None if out[-1] == len(err) - 1 else int(out[-1]) + 2
+
+
+def dr6_model(params, vlock, first_err, cycles):
+    """The model (model/step.py) started in lock at its static error e0, every reference edge from
+    cycle 1 on early by first_err - e0, so that its first cycle reads the same error first_err as
+    the transistor run's (fb late by about DR6_START). Returns step_response's dict."""
+    from model.step import step_response
+    e0 = step_response(params, 0, vlock, n_div=NDIV, step_s=0.0, cycles=1, full=True)["e0"]
+    return step_response(params, 0, vlock, n_div=NDIV, step_s=e0 - first_err, cycles=cycles,
+                         full=True)
+
+
+def dr6_pair(w, vdd, rises):
+    """Per-reference-cycle fb - ref for DR-6's run: each reference edge with the one fb edge from a
+    quarter period before it to three quarters after it (the pairing of measure.pair_edges on fb
+    edges moved a quarter period earlier), so errors from -500 ps to +1500 ps read as the PFD pairs
+    them; every reference edge the deck was given must be read."""
+    ref_e = measure.crossings(w["t"], w["ref"], vdd / 2)
+    fb_e = measure.crossings(w["t"], w["fb"], vdd / 2)
+    ck_e = measure.crossings(w["t"], w["ck"], vdd / 2)
+    ref_e = ref_e[ref_e >= rises[0] - 50e-12]
+    if len(ref_e) != len(rises) or np.max(np.abs(ref_e - rises)) > 1e-12:
+        raise RuntimeError(f"wholeloop: dr6: {len(ref_e)} reference edges read where the deck has "
+                           f"{len(rises)}, or one more than 1 ps off its place")
+    q = TREF / 4
+    ref_e, err = measure.pair_edges(ref_e, fb_e - q, span=(rises[0] - TREF / 2, rises[-1] + TREF / 2))
+    counts = measure.ck_per_fb(ck_e, fb_e[fb_e >= rises[0]])
+    return ref_e, err + q, counts
+
+
+def run_dr6(corner: str, wd: Path, dt: float | None = None, start: float = DR6_START) -> dict:
+    """The design review's DR-6 run (make dr6): the lock point (with the band run), the model's
+    parameters measured here with tables 0 to vdd (step_params(full_span=True)), the model's
+    settling from `start` giving the run's length, then the whole transistor loop from the lock
+    point with fb `start` late against the model from the same first error. Writes dr6_params.json,
+    dr6_compare.csv (cycle, transistor, model, difference, vctrl of each) and dr6.txt."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "loop_summary.txt").unlink(missing_ok=True)
+    dt = DT.get(corner, DT_OTHER) if dt is None else dt
+    t0 = time.time()
+    hdr, cells, vdd, lp, osc = find_lock(corner, wd, dt, band_run=True)
+    params = step_params(corner, hdr, cells, vdd, lp, wd, osc, full_span=True)
+    (wd / "dr6_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    t1 = time.time()
+    # the run's length from the model's own settling, started `start` off
+    pre = dr6_model(params, lp["vlock"], start, DR6_MAX_CYCLES)
+    n_pred = settle_cycle(pre["errors"], pre["e0"])
+    if n_pred is None:
+        raise RuntimeError(f"wholeloop: dr6: the model does not settle within {DR6_SETTLE * 1e12:.0f} ps "
+                           f"in {DR6_MAX_CYCLES} cycles")
+    cycles = int(np.ceil(DR6_MARGIN * n_pred / 10.0)) * 10
+    if cycles > DR6_MAX_CYCLES:
+        raise RuntimeError(f"wholeloop: dr6: the model settles at cycle {n_pred}: {cycles} cycles with "
+                           f"the margin, over DR6_MAX_CYCLES = {DR6_MAX_CYCLES}")
+    log_summary(wd, f"{corner}: dr6: band {lp['band']}, vlock {lp['vlock']:.6f} V; parameters "
+                    f"{t1 - t0:.0f} s; the lock band's row scaled by {params['vco']['scale']:.5f} "
+                    f"(its gain at vlock {params['vco']['kvco_row_hz_per_v'] / 1e9:.4f} GHz/V, the "
+                    f"oscillator deck's {params['vco']['kvco_deck_hz_per_v'] / 1e9:.4f} GHz/V); the "
+                    f"model from {start * 1e12:.0f} ps settles within {DR6_SETTLE * 1e12:.0f} ps at cycle "
+                    f"{n_pred} (vctrl {pre['vrange'][0]:.4f}..{pre['vrange'][1]:.4f} V): {cycles} cycles "
+                    f"({cycles * TREF * 1e9:.0f} ns simulated)")
+    # the first reference edge `start` before a feedback edge of the bracketing run, no earlier
+    # than T_REL_MIN; the PFD leaves reset halfway between fb's edge before it and that edge
+    late = lp["fb_edges"][lp["fb_edges"] - start >= T_REL_MIN]
+    if not len(late):
+        raise RuntimeError("wholeloop: dr6: the bracketing run has no fb edge late enough")
+    t_fb = float(late[0])
+    t_a = t_fb - start
+    rises = t_a + TREF * np.arange(cycles + 1)
+    t_rel = t_fb - 0.5 * (TREF + start)
+    # what the comparison after the closed run reads, kept should it be made again by hand
+    (wd / "dr6_state.pkl").write_bytes(pickle.dumps(dict(lp=lp, params=params, rises=rises,
+                                                         cycles=cycles, vdd=vdd)))
+    t2 = time.time()
+    w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "dr6", lp["dt"],
+                   t_release=t_rel, timeout=max(TIMEOUT, DR6_S_PER_NS * rises[-1] * 1e9))
+    t3 = time.time()
+    ref_e, err, counts = dr6_pair(w, vdd, rises)
+    write_trace(wd, w, ref_e, err, "dr6_trace.csv")
+    if len(err) < cycles or np.isnan(err[:cycles]).any():
+        raise RuntimeError("wholeloop: dr6: a reference edge without its fb edge")
+    err = np.asarray(err[:cycles], float)
+    m = dr6_model(params, lp["vlock"], float(err[0]), cycles)
+    mo = np.asarray(m["errors"], float)
+    diff = mo - err
+    k = int(np.argmax(np.abs(diff)))
+    # settled: each trace's mean over its last 10 cycles (the model's static error beside it)
+    s_tr = measure.window_mean(err, cycles - 9, cycles)
+    s_mo = measure.window_mean(mo, cycles - 9, cycles)
+    n_tr, n_mo = settle_cycle(err, s_tr), settle_cycle(mo, s_mo)
+    n_mo0 = settle_cycle(mo, m["e0"])
+    v_tr = np.interp(ref_e[:cycles], w["t"], w["vctrl"])
+    with open(wd / "dr6_compare.csv", "w") as fh:
+        fh.write("cycle,transistor_s,model_s,difference_s,vctrl_transistor_v,vctrl_model_v\n")
+        for i in range(cycles):
+            fh.write(f"{i + 1},{err[i]:.6e},{mo[i]:.6e},{diff[i]:.6e},{v_tr[i]:.6f},{m['vctrl'][i]:.6f}\n")
+    fmt = lambda n: "not within the run" if n is None else f"cycle {n}"  # noqa: E731
+    out = {"dr6_start_ps": err[0] * 1e12, "dr6_worst_diff_ps": abs(diff[k]) * 1e12,
+           "dr6_worst_cycle": k + 1,
+           "dr6_settle_cycle_transistor": float("nan") if n_tr is None else n_tr,
+           "dr6_settle_cycle_model": float("nan") if n_mo is None else n_mo,
+           "dr6_settled_ps_transistor": s_tr * 1e12, "dr6_settled_ps_model": s_mo * 1e12,
+           "dr6_static_ps_model": m["e0"] * 1e12,
+           "dr6_peak_vctrl_transistor": float(np.max(w["vctrl"][w["t"] >= t_a])),
+           "dr6_peak_vctrl_model": float(m["vrange"][1])}
+    log_summary(wd, f"{corner}: dr6: start {err[0] * 1e12:+.2f} ps (fb late); worst |model - "
+                    f"transistors| {abs(diff[k]) * 1e12:.2f} ps at cycle {k + 1}; within "
+                    f"{DR6_SETTLE * 1e12:.0f} ps of its mean over cycles {cycles - 9}-{cycles} "
+                    f"({s_tr * 1e12:+.2f} / {s_mo * 1e12:+.2f} ps) from {fmt(n_tr)} (transistors) and "
+                    f"{fmt(n_mo)} (model; of its static error {m['e0'] * 1e12:+.2f} ps from {fmt(n_mo0)}); "
+                    f"vctrl peak {out['dr6_peak_vctrl_transistor']:.4f} / {out['dr6_peak_vctrl_model']:.4f} V; "
+                    f"ck periods a fb period {min(counts)}-{max(counts)} over {len(counts)}; closed run "
+                    f"{t3 - t2:.0f} s ({(t3 - t2) / (rises[-1] * 1e9):.1f} s a simulated ns), time step "
+                    f"{w['dt']:.2e} s, reltol {RELTOL:g}; bench {time.time() - t0:.0f} s")
+    with open(wd / "dr6.txt", "w") as fh:
+        fh.write("cycle transistor_ps model_ps difference_ps\n")
+        for i in range(cycles):
+            fh.write(f"{i + 1:4d} {err[i] * 1e12:+9.2f} {mo[i] * 1e12:+9.2f} {diff[i] * 1e12:+8.2f}\n")
+        for key, v in out.items():
+            fh.write(f"{key} = {v:.4f}\n")
+    if any(c != NDIV for c in counts):
+        raise RuntimeError(f"wholeloop: dr6: a feedback period does not hold {NDIV} ck periods: "
+                           f"{sorted(set(counts))}")
+    return out
+
+
 SMALL_CYCLES = 40             # cycles of the small-step comparison: the locked run's first 40
 SMALL_WINDOW = (31, 40)       # each trace is taken from its own mean over these cycles
 
@@ -777,11 +937,12 @@ def lf_values(hdr, cells, wd):
     return params.measure_lf(hdr, cells, wd / "lf")[0]
 
 
-def pump_table(hdr, cells, vdd, wd):
-    """Iup, Idn at code 8 against the output over 0.15-0.55 V (the model bench's sweep of
-    benches/pump.py's pairs, benches/params.py measure_pump_table)."""
+def pump_table(hdr, cells, vdd, wd, span=PUMP_RANGE):
+    """Iup, Idn at code 8 against the output over span (default 0.15-0.55 V; None: 0 to vdd) (the
+    model bench's sweep of benches/pump.py's pairs, benches/params.py measure_pump_table)."""
     import params
-    c = params.measure_pump_table(hdr, cells, vdd, wd / "pump", lo=PUMP_RANGE[0], hi=PUMP_RANGE[1])
+    lo, hi = (0.0, vdd) if span is None else span
+    c = params.measure_pump_table(hdr, cells, vdd, wd / "pump", lo=lo, hi=hi)
     v, iup, idn = c[:, 0], c[:, 1], c[:, 2]
     if np.any(np.diff(v) <= 0):
         raise RuntimeError("wholeloop: the pump sweep's points are not ascending")
@@ -815,17 +976,26 @@ def v2i_pole(hdr, cells, vdd, band, vlock, wd):
     return vco.pole_hz(wd / "v2i" / "ac0.txt")
 
 
-def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
+def step_params(corner, hdr, cells, vdd, lp, wd, osc=None, full_span=False):
     """The model's reduced parameter set (model/README.md), measured here at this corner; with the
     pump's charge slope at code 8 (the whole-loop deck's) and vlock as the model bench measures it
-    (benches/charge_slope.py), the model's gain near lock (calibrated-loop review CL-1)."""
+    (benches/charge_slope.py), the model's gain near lock (calibrated-loop review CL-1).
+    full_span=True (DR-6's run, whose vctrl swings far from lock): the pump table 0 to vdd and the
+    oscillator the lock band's row of the model bench's table (full_span_vco())."""
     import charge_slope
     from model.params import DEFAULT_CODE
     k = kvco_local(lp, osc)
     vl = lp["vlock"]
     pole = v2i_pole(hdr, cells, vdd, lp["band"], vl, wd)
     vv = [vl - VCO_SPAN, vl, vl + VCO_SPAN]
-    pump = pump_table(hdr, cells, vdd, wd)
+    vco_part = {"band": lp["band"], "vctrl_v": vv, "f_hz": [[F_TARGET + k * (v - vl) for v in vv]]}
+    run = (f"benches/wholeloop.py step, {corner}: the lock band as a line through the lock point "
+           f"with the gain of the search points within {K_SPAN * 1e3:.0f} mV")
+    if full_span:
+        vco_part = full_span_vco(hdr, cells, vdd, lp["band"], vl, k, wd)
+        run = (f"benches/wholeloop.py dr6, {corner}: the lock band's row of the model bench's table "
+               f"scaled by {vco_part['scale']:.5f} to {F_TARGET / 1e9:.1f} GHz at vlock, the pump 0 to vdd")
+    pump = pump_table(hdr, cells, vdd, wd, None if full_span else PUMP_RANGE)
     cs = charge_slope.measure(hdr, cells, vdd, DEFAULT_CODE, vl, wd / "slope")
     icp_dc = 0.5 * float(np.interp(vl, pump["vout_v"], pump["iup_a"]) +
                          np.interp(vl, pump["vout_v"], pump["idn_a"]))
@@ -836,9 +1006,8 @@ def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
           file=sys.stderr)
     return {
         "corner": corner, "vdd": vdd, "fref_hz": FREF,
-        "run": f"benches/wholeloop.py step, {corner}: the lock band as a line through the lock point "
-               f"with the gain of the search points within {K_SPAN * 1e3:.0f} mV",
-        "vco": {"band": lp["band"], "vctrl_v": vv, "f_hz": [[F_TARGET + k * (v - vl) for v in vv]]},
+        "run": run,
+        "vco": vco_part,
         "pump": pump,
         "lf": lf_values(hdr, cells, wd),
         "pfd": {"reset_s": pfd_reset(corner, hdr, cells, wd)},
@@ -846,6 +1015,22 @@ def step_params(corner, hdr, cells, vdd, lp, wd, osc=None):
         "v2i": {"pole_hz": pole},
         "ring": ring_response(hdr, cells, vdd, lp["band"], vl, pole, wd),
     }
+
+
+def full_span_vco(hdr, cells, vdd, band, vlock, k_local, wd):
+    """The lock band's f(vctrl) 0 to vdd for DR-6's run: its row of the model bench's table
+    (benches/params.py measure_vco: bias, v2i and ring DC, the ring's f(ictl) into ls) scaled by one
+    factor so that it gives 4.0 GHz at the whole-loop deck's vlock (the assumption of model/loop.py
+    lock_range: the ring's whole table moves by one factor). The oscillator deck's own gain near
+    vlock (k_local, kvco_local()) is kept beside it for reading, not fitted."""
+    import params
+    t = params.measure_vco(hdr, cells, vdd, Path(wd) / "vco")
+    v, f = np.array(t["vctrl_v"]), np.array(t["f_hz"][band])
+    scale = F_TARGET / float(np.interp(vlock, v, f))
+    j = int(np.clip(np.searchsorted(v, vlock, side="right") - 1, 0, len(v) - 2))
+    k_row = scale * (f[j + 1] - f[j]) / (v[j + 1] - v[j])
+    return {"band": band, "vctrl_v": [float(x) for x in v], "f_hz": [[float(x) for x in scale * f]],
+            "scale": scale, "kvco_row_hz_per_v": k_row, "kvco_deck_hz_per_v": k_local}
 
 
 def ring_response(hdr, cells, vdd, band, vlock, v2i_pole_hz, wd):
@@ -913,7 +1098,7 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
 def main():
     global RELTOL, TIMEOUT, CYCLES_GIVEN
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("bench", choices=["loop", "step"])
+    ap.add_argument("bench", choices=["loop", "step", "dr6"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--dt", type=float, default=None, help="tmax of every transient (s); default DT")
@@ -932,7 +1117,9 @@ def main():
     CYCLES_GIVEN = args.cycles
     RELTOL = args.reltol
     TIMEOUT = args.timeout
-    if args.bench == "loop" and len(args.c1_offset_mv) > 1:
+    if args.bench == "dr6":
+        r = run_dr6(args.corner, wd, args.dt)
+    elif args.bench == "loop" and len(args.c1_offset_mv) > 1:
         r = run_dr5(args.corner, wd, args.c1_offset_mv, args.dt)
     elif args.bench == "loop":
         r = run_loop(args.corner, wd, args.dt, args.c1_offset_mv[0] * 1e-3)
