@@ -15,7 +15,10 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          res_scale, cap_scale), checked against the AC impedance of the same instance
   pfd    the coincident reset pulse (mean of UP and DN at zero offset) and the near window for
          steady offsets, to 2.5 ps steps (benches/pfd_char.py's sweep; see PFD_COARSE_PS)
-  div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive)
+  div    ck edge to fb edge through ls + div at 4 GHz, divide by 8 (benches/div_char.py's drive);
+         max_hz, the highest frequency at which ls + div divide right in all three modes (the vco
+         bench's divider headroom run, benches/div_char.py max_pass_ghz): the model's divider drops
+         edges above it (DR-10)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
          (benches/vco.py's AC deck)
   vmid   the bias block's vmid, in the same DC run as the trim codes
@@ -481,6 +484,17 @@ def measure_div(hdr, cells, vdd, wd):
     return float(dly.mean())
 
 
+def measure_div_limit(hdr, cells, wd):
+    """The highest ck frequency (Hz) at which ls + div divide right in all three modes: the vco
+    bench's divider headroom run (benches/div_char.py max_pass_ghz, the last passing step of its
+    bisection, about 2.8 % under the first failing one). The model's divider drops edges above it
+    (DR-10); a divider that fails at the bisection's lowest frequency raises."""
+    f = div_char.max_pass_ghz(hdr, cells, wd)
+    if not f > 0:
+        raise RuntimeError(f"params: div: ls + div do not divide right at {div_char.F_LO} GHz")
+    return f * 1e9
+
+
 # ---- ring: its own response beyond the V-to-I pole ----
 
 def measure_ring_response(hdr, cells, vdd, p, wd):
@@ -583,9 +597,11 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         return out
 
     def pump_parts():
-        """The pump table, then Icp of every code (each its own folder)."""
+        """The pump table, then Icp of every code, then the divider's limit (each its own folder;
+        the limit here, the shortest group, so that the bench's wall time stays the tuning's)."""
         return (timed("pump_table", measure_pump_table, hdr, cells, vdd, wd / "pump"),
-                timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes"))
+                timed("pump_codes_lf_vmid", measure_codes, hdr, cells, vdd, wd / "codes"),
+                timed("div_limit", measure_div_limit, hdr, cells, wd / "div_limit"))
 
     def other_parts():
         """The PFD, divider and V-to-I parts, one after the other (each its own folder)."""
@@ -598,7 +614,7 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
     # the pump table's fallback on the trim fault's copy at ff, about 200 s, no longer waits on
     # the PFD's runs)
     t_wall = time.time()
-    vco_tab, (curves, (lf, icp, vmid, lf_err)), (pfd, div, poles) = spice.parallel(
+    vco_tab, (curves, (lf, icp, vmid, lf_err), div_max), (pfd, div, poles) = spice.parallel(
         lambda f: f(), [lambda: timed("vco", measure_vco, hdr, cells, vdd, wd / "vco"),
                         pump_parts, other_parts])
     times_wall = {"tuning, pump and other parts side by side": time.time() - t_wall}
@@ -618,7 +634,7 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
                  "icp_code_a": [float(f"{x:.6e}") for x in icp]},
         "lf": lf,
         "pfd": pfd,
-        "div": {"delay_s": float(f"{div:.4e}")},
+        "div": {"delay_s": float(f"{div:.4e}"), "max_hz": float(f"{div_max:.4e}")},
         "v2i": {"pole_hz": float(f"{min(poles):.4e}")},
         "vmid_v": round(vmid, 6),
         "trim": {"table": spice.trim_table()},
@@ -636,7 +652,8 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
             fh.write(f"wall: {k} {v:.1f} s\n")
         fh.write(f"lf impedance check: largest error {lf_err:.2e}\n")
         fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
-        fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps\n")
+        fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps; ls + div divide right "
+                 f"up to {div_max / 1e9:.3f} GHz\n")
         for r in ring:
             fh.write(f"ring at /{r['mode']} (band {r['band']}, {r['vctrl']:.4f} V): pole "
                      f"{r['pole_hz'] / 1e6:.1f} MHz, zero {r['zero_hz'] / 1e6:.1f} MHz, "
@@ -665,7 +682,8 @@ def summary(p: dict) -> str:
         f"lf R {p['lf']['r_ohm']:.1f} ohm, C1 {p['lf']['c1_f'] * 1e12:.2f} pF, C2 {p['lf']['c2_f'] * 1e12:.3f} pF",
         f"pfd reset {p['pfd']['reset_s'] * 1e12:.1f} ps, near -{p['pfd']['near_lo_s'] * 1e12:.1f}"
         f"..+{p['pfd']['near_hi_s'] * 1e12:.1f} ps",
-        f"div delay {p['div']['delay_s'] * 1e12:.1f} ps, v2i pole {p['v2i']['pole_hz'] / 1e6:.1f} MHz, "
+        f"div delay {p['div']['delay_s'] * 1e12:.1f} ps, limit {p['div']['max_hz'] / 1e9:.2f} GHz, "
+        f"v2i pole {p['v2i']['pole_hz'] / 1e6:.1f} MHz, "
         f"vmid {p['vmid_v']:.4f} V",
     ])
 

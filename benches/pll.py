@@ -59,6 +59,11 @@ def bench_model(corner, wd):
     t0 = time.time()
     p = params.measure_all(corner, wd)                       # writes wd/params.json
     t1 = time.time()
+    # DR-10: the model's divider drops edges above the measured limit; say where it lies
+    f_top = max(max(row) for row in p["vco"]["f_hz"])
+    info(f"divider limit {p['div']['max_hz'] / 1e9:.3f} GHz (ls + div divide right up to it; above it "
+         f"the model's divider drops edges), {(p['div']['max_hz'] / f_top - 1) * 100:.1f} % above "
+         f"the table's highest frequency {f_top / 1e9:.3f} GHz")
     # every mode at its lock point and at both ends of the kept band's lock range (CL-3), Icp the
     # pump's measured charge slope there (CL-1); every point's fc and pm are judged
     figs = linear.range_figures(p)

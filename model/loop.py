@@ -7,7 +7,8 @@ State between edges (SI units):
   w   (if the file gives the ring's response) the ring's own lag:  dw/dt = wr (vl - w)
   vo  the oscillator's effective control: vl, or with the ring's response
       vo = w - (wr/wz)(vl - w), i.e. vo/vl = (1 - s/wz)/(1 + s/wr) (a right-half-plane zero wz)
-  th  the oscillator's phase in ck cycles:            dth/dt = f(band, clamp(vo, 0, vdd))
+  th  the divider's count in ck edges taken:           dth/dt = fd(f(band, clamp(vo, 0, vdd)))
+      (fd(f) = f up to the divider's limit: then th is the oscillator's phase in ck cycles)
 
   C2 dv2/dt = i - (v2 - v1)/R,   C1 dv1/dt = (v2 - v1)/R,
 with i the pump current, constant between two events. The linear part dx/dt = A x + B i is solved
@@ -38,9 +39,13 @@ Events:
     (the +-8 ps that the slope was fitted over) and the table's Icp beyond, where it was not
     measured and where wider pulses take the switch gates to the rails; acquisition from the
     rails, hundreds of ps a cycle, runs on the table plus that fixed (r - 1) Icp SLOPE_SPAN a pair;
-  divider: an edge leaves fb div.delay_s after the oscillator's phase crosses the end of the count of
-    N ck cycles; a new N is taken at the terminal count; div_rst_n = 0 holds fb low and clears the
-    count (a count of N starts at the release);
+  divider: its count th (ck edges taken) runs at dth/dt = fd(f), f the oscillator's frequency; an
+    edge leaves fb div.delay_s after th crosses the end of the count of N; a new N is taken at the
+    terminal count; div_rst_n = 0 holds fb low and clears the count (a count of N starts at the
+    release). Up to the divider's limit fm (div.max_hz) it takes every edge, fd = f; above it
+    it swallows edges (DR-10), the more the faster the ring:
+        fd(f) = fm (1 - DROP_SLOPE (f / fm - 1)),  not below 0,
+    so counts read low and the fb period grows. No limit in the file: fd = f everywhere;
   settle: from its release f is multiplied by 1 + d (1 - exp(-t/tau)), the drift of ictl that the
     parameter file gives (v2i.settle_step d, settle_tau_s tau; none if absent).
 Deterministic: nothing is random (the seed of the Plant only places the initial phase).
@@ -59,6 +64,12 @@ DV_MAX = 10e-3          # V: a pump current is re-read at least every 10 mV of v
 SUBSTEPS = 8            # intervals a reference period at least
 T_EPS = 1e-18           # s: events closer than this are one instant
 SLOPE_SPAN = 8e-12      # s: a single-sided pulse carries the charge slope's gain this long (above)
+# The divider's count rate falls by DROP_SLOPE times the excess of f over its limit (above): read on
+# the ls + div bench at ss 125 C (benches/div_char.py, last pass 17.15 GHz): at 17.64 GHz each count
+# took one edge more (fb periods 7 7 8 8 9 for 6 6 7 7 8: fd 10.5 % under the limit, 3.7 times
+# the 2.8 % excess), at 18.14 GHz two or three more (fd 23 % under, 4.1 times 5.8 %), at 19.2 GHz
+# no fb edge at all (design run, docs/design-notes.md)
+DROP_SLOPE = 4.0
 
 
 class Loop:
@@ -171,18 +182,26 @@ class Loop:
             f = f * (1.0 + self.p.settle_step * -np.expm1(-age / self.p.settle_tau_s))
         return f
 
+    def _div_rate(self, f):
+        """The divider's count rate fd(f) (ck edges taken a second) at oscillator frequency f: f up
+        to the limit fm, fm (1 - DROP_SLOPE (f / fm - 1)) above it, not below 0 (DR-10)."""
+        fm = self.p.div_max_hz
+        if fm is None:
+            return f
+        return np.where(f <= fm, f, np.maximum(fm * (1.0 - DROP_SLOPE * (f / fm - 1.0)), 0.0))
+
     def _dtheta(self, s, z0, u):
-        """Phase advance (ck cycles) over [0, s] of the interval."""
+        """The divider's count advance (ck edges taken) over [0, s] of the interval."""
         if s <= 0:
             return 0.0
         nodes = 0.5 * s * (GL_X + 1.0)
         vl = self._states(nodes, z0, u) @ self.cout
-        return 0.5 * s * float(GL_W @ self._freq(vl, nodes))
+        return 0.5 * s * float(GL_W @ self._div_rate(self._freq(vl, nodes)))
 
     def _crossing(self, h, z0, u, target):
-        """Time s in (0, h] at which the phase advance reaches target (it does by h)."""
+        """Time s in (0, h] at which the count advance reaches target (it does by h)."""
         lo, hi = 0.0, h
-        f0 = float(self._freq(self._states(0.0, z0, u) @ self.cout)[0])
+        f0 = float(self._div_rate(self._freq(self._states(0.0, z0, u) @ self.cout))[0])
         s = min(max(target / f0, 0.0), h) if f0 > 0 else 0.5 * h
         for _ in range(60):
             g = self._dtheta(s, z0, u) - target
@@ -192,7 +211,7 @@ class Loop:
                 lo = s
             if abs(g) < 1e-12 or hi - lo < 1e-17:
                 break
-            fs = float(self._freq(self._states(s, z0, u) @ self.cout, s)[0])
+            fs = float(self._div_rate(self._freq(self._states(s, z0, u) @ self.cout, s))[0])
             sn = s - g / fs if fs > 0 else 0.5 * (lo + hi)
             s = sn if lo < sn < hi else 0.5 * (lo + hi)
         return s
@@ -373,7 +392,7 @@ class Loop:
         t1 = self.ref_time(self.ref_k) + e0 - self.p.div_delay_s
         if t1 < self.t:
             raise ValueError("Loop.align: that edge would be in the past; start the loop earlier")
-        f = float(self._freq(np.array([self.x @ self.cout]))[0])
+        f = float(self._div_rate(self._freq(np.array([self.x @ self.cout])))[0])
         self.th_next = self.th + f * (t1 - self.t)
         self.fbq.clear()
 

@@ -31,6 +31,9 @@ against an unstepped copy in the same deck): the ring's frequency first falls, b
 final change at 0.3 ns, and then rises with about 0.7 ns; fitted with the V-to-I pole held at the
 709 MHz of the tt parameter file: wr = 2 pi 233 MHz, wz = 2 pi 326 MHz (rms 3 % of the step).
 Absent: the oscillator follows the V-to-I pole alone.
+Added (optional): div.max_hz, the highest ck frequency at which ls + div divide right (the vco
+bench's divider headroom run, benches/div_char.py): above it the model's divider drops ck edges
+(model/loop.py, DR-10). Absent: the divider takes every edge.
 """
 from __future__ import annotations
 
@@ -86,6 +89,7 @@ class Params:
     near_lo_s: float | None
     near_hi_s: float | None
     div_delay_s: float
+    div_max_hz: float | None       # ls + div divide right up to this ck frequency (None: no limit)
     v2i_pole_hz: float
     vmid_v: float | None
     trim_table: list | None
@@ -203,6 +207,7 @@ def check(d: dict) -> Params:
     delay = _num(dv, "delay_s", "div.", positive=False)
     if delay < 0:
         raise ValueError(f"parameter file: div.delay_s = {delay} is negative")
+    div_max = _num(dv, "max_hz", "div.") if "max_hz" in dv else None
     pole = _num(v2i, "pole_hz", "v2i.")
     ring = d.get("ring", {})
     ring_pole = _num(ring, "pole_hz", "ring.") if "pole_hz" in ring else None
@@ -301,7 +306,8 @@ def check(d: dict) -> Params:
             raise ValueError("parameter file: trim.table uses codes other than 8 without pump.icp_code_a")
     return Params(raw=d, vdd=vdd, fref_hz=fref, vco_v=vv, vco_f=ff, pump_v=pv, iup=iu, idn=idn,
                   icp_code=codes, r_ohm=r, c1_f=c1, c2_f=c2, reset_s=reset, near_lo_s=near_lo,
-                  near_hi_s=near_hi, div_delay_s=delay, v2i_pole_hz=pole, vmid_v=vmid,
+                  near_hi_s=near_hi, div_delay_s=delay, div_max_hz=div_max, v2i_pole_hz=pole,
+                  vmid_v=vmid,
                   trim_table=trim, slope=slope, ring_pole_hz=ring_pole, ring_zero_hz=ring_zero,
                   settle_step=st_step, settle_tau_s=st_tau,
                   corner=str(d.get("corner", "")))

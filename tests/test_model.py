@@ -443,3 +443,58 @@ def test_file_without_the_charge_slope_is_refused():
     d["pump"]["slope"][0].pop("slope_a")
     with pytest.raises(ValueError, match=r"pump.slope\[0\].slope_a missing"):
         params.load(d)
+
+
+# ---------------------------------------------------------------- DR-10: the divider's limit
+def plant_periods(d, band, vctrl, t_end=120e-9):
+    """fb periods (s) of the plant at `band`, vctrl held (pump off, pre off), /8."""
+    pl = plant.Plant(d, vctrl0=vctrl)
+    pl.set_controls(bias_en=1, band=band, sel=2, div_rst_n=1)
+    return np.diff(pl.advance(t_end))
+
+
+def test_divider_below_its_limit_takes_every_edge():
+    """A limit above every frequency the run reaches changes nothing: the fb periods, a step
+    response and an acquisition from vdd equal those of a file without the limit."""
+    d0 = param_set()
+    d1 = param_set()
+    d1["div"]["max_hz"] = 17e9
+    assert np.array_equal(plant_periods(d0, 8, 0.3), plant_periods(d1, 8, 0.3))
+    b = 8
+    a0 = step.step_response(d0, b, 0.35, step_s=100e-12, cycles=30)
+    a1 = step.step_response(d1, b, 0.35, step_s=100e-12, cycles=30)
+    assert np.array_equal(a0, a1)
+    r0 = step.relock_from_vdd(d0, 8, t_max=1.5e-6)
+    r1 = step.relock_from_vdd(d1, 8, t_max=1.5e-6)
+    assert r0["t_lock_s"] == r1["t_lock_s"] and r0["band"] == r1["band"]
+
+
+def test_divider_above_its_limit_drops_edges():
+    """Above the limit fm the divider counts at fd = fm (1 - DROP_SLOPE (f/fm - 1)): the fb period
+    grows to N / fd (counts read low); far enough above, fd reaches 0 and fb stops."""
+    d = param_set()
+    p = params.load(d)
+    band, vctrl = 12, 0.4
+    f = float(p.f_hz(band, vctrl))
+    for excess in (0.02, 0.05, 0.1):
+        d["div"]["max_hz"] = f / (1 + excess)
+        fm = d["div"]["max_hz"]
+        fd = fm * (1 - loop.DROP_SLOPE * (f / fm - 1))
+        per = plant_periods(d, band, vctrl)
+        assert len(per) > 5 and np.allclose(per, 8 / fd, rtol=1e-9)
+        assert per[0] > 8 / f * (1 + excess)               # longer than without the limit
+    d["div"]["max_hz"] = f / 1.3                            # fd would be below 0: no count at all
+    assert len(plant_periods(d, band, vctrl)) == 0
+    d["div"]["max_hz"] = f * 1.001                          # just below the limit: every edge
+    assert np.allclose(plant_periods(d, band, vctrl), 8 / f, rtol=1e-9)
+
+
+def test_divider_limit_in_the_file_is_checked():
+    d = param_set()
+    d["div"]["max_hz"] = -1.0
+    with pytest.raises(ValueError, match="div.max_hz"):
+        params.load(d)
+    d["div"]["max_hz"] = 5e9
+    assert params.load(d).div_max_hz == 5e9
+    del d["div"]["max_hz"]
+    assert params.load(d).div_max_hz is None

@@ -200,6 +200,45 @@ async def dr2_target_sweep_ss(dut):
            f"{(fb1 / fb0 - 1) * 100:.2f} %: " + "; ".join(figs))
 
 
+# ---------------------------------------------------------------- DR-10: a divider that drops edges
+@cocotb.test()
+async def dr10_divider_limit_ss(dut):
+    """The ss table with the divider's limit (div.max_hz: above it the model's divider swallows ck
+    edges and counts read low, model/loop.py) placed inside the search's path: halfway (in ln f)
+    between the band nearest the /8 target at vmid and the next band up, then between the next two.
+    Each cold start must end as the logic is specified to (architecture, "Sequence"): locked on an
+    acceptable band with cal_fail low, or cal_fail set with lock never risen; a lock on another
+    band, or neither within the cold-lock limit plus 1.5 us (a lock-up), fails."""
+    p0 = load_params("ss")
+    target = 8 * p0["fref_hz"]
+    b = min(range(16), key=lambda k: abs(math.log(vmid_f(p0, k) / target)))
+    figs, ok = [], True
+    for i, up in enumerate((1, 2)):
+        if b + up > 15:
+            continue
+        p = {**p0, "div": dict(p0["div"])}
+        p["div"]["max_hz"] = math.sqrt(vmid_f(p0, b + up - 1) * vmid_f(p0, b + up))
+        rig = Rig(dut, p, seed=20 + i)
+        await rig.reset()
+        await Timer(COLD_LOCK_PS + 1_500_000, unit="ps")
+        rig.stop()
+        t_lock = rig.rec.first("lock", 1)
+        t_fail = rig.rec.first("cal_fail", 1)
+        okb, bands = band_ok(rig, p, 8)
+        kept = rig.rec.pins["band"][-1]
+        locked = t_lock is not None and t_fail is None and okb and rig.rec.pins["lock"][-1] == 1
+        failed = t_fail is not None and t_lock is None
+        ok = ok and (locked or failed)
+        what = (f"locked at {(t_lock - rig.release_ps) / 1e6:.2f} us" if locked else
+                f"cal_fail at {(t_fail - rig.release_ps) / 1e6:.2f} us, lock low" if failed else
+                "FAIL: " + (f"lock at {(t_lock - rig.release_ps) / 1e6:.2f} us" if t_lock else "no lock")
+                + (f", cal_fail at {(t_fail - rig.release_ps) / 1e6:.2f} us" if t_fail else ", no cal_fail"))
+        figs.append(f"limit {p['div']['max_hz'] / 1e9:.3f} GHz (between bands {b + up - 1} and {b + up} "
+                    f"at vmid): kept band {kept} (acceptable {bands}), vctrl {rig.rec.vctrl[-1]:.3f} V, "
+                    f"{what}")
+    report("dr10_divider_limit_ss", ok, f"/8 target nearest band {b} at vmid: " + "; ".join(figs))
+
+
 # ---------------------------------------------------------------- DR-3: /6 <-> /8 on the ss table
 @cocotb.test()
 async def dr3_six_eight_ss(dut):

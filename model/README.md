@@ -20,7 +20,8 @@ them at a corner; `tests/cases/params_<corner>.json` are the same files written 
                                                     # the charge slope near lock, below
   "lf":    {"r_ohm": ..., "c1_f": ..., "c2_f": ...},             # as simulated at the corner
   "pfd":   {"reset_s": ..., "near_lo_s": ..., "near_hi_s": ...}, # near = 1 when -near_lo <= fb - ref <= near_hi
-  "div":   {"delay_s": ...},                        # ck edge to fb edge
+  "div":   {"delay_s": ..., "max_hz": ...},         # ck edge to fb edge; ls + div divide right up
+                                                    # to max_hz (optional: above it the divider drops edges)
   "v2i":   {"pole_hz": ...},                        # lowest -3 dB of vctrl -> ictl
   "vmid_v": ...,                                    # preset level of vctrl (pre = 1)
   "trim":  {"table": [16 codes, one a band]},       # the logic's reset trim table (Icp per band, DR-1)
@@ -36,6 +37,12 @@ step of vctrl on bias, v2i, ring and ls on transistors, read against an unsteppe
 pole held at the file's v2i.pole_hz (benches/ringstep.py `measure_ring`). The small-signal loop
 (model/linear.py) and the edge-by-edge loop (model/loop.py) both carry it. Absent: the
 oscillator follows the V-to-I pole alone.
+
+`div.max_hz`: the highest ck frequency at which ls and div divide right in all three modes
+(benches/div_char.py, the `vco` bench's divider headroom run). Above it the model's divider swallows
+ck edges (DR-10): it counts at fd = fm (1 - 4 (f/fm - 1)), not below 0, instead of f (the slope 4
+read on the ls + div bench at ss, model/loop.py), so counts read low and the fb period grows.
+Absent: every edge is taken.
 
 `pump.slope`: the pump's small-signal gain, the slope of the net charge a reference cycle against
 the phase offset (A) within +-8 ps of the settled offset `offset_s`, at trim code `code` with the
