@@ -20,7 +20,7 @@ each with its run.
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
 | DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz: 6 pF, 0.09 MHz at tt, ideal R and C), shorted while `settle` = 1, and since the FC-9 repair also the DAC regulator's reference input (200 kΩ / 5 pF, shorted while `settle` = 1). The `model` bench prints rj_ps with each source's share (benches/noise.py: the ring's ISF from charge kicks and `.noise` at its cycle's bias points; `.noise` of the V-to-I, DAC, bias, pump; model/noise.py through the loop); V-to-I and DAC 1.34 ps of 3.07 ps at tt (README, results); `docs/phase-noise.png` | built |
 | DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks; the review's 2,000–4,000 fins of gate gave σ ≈ 1.1 % and a worst seed of 2.42 %, so the stacks are 24 × 480 fins (11,520 fins of gate) at the same W/L; `pump_seeds` over seeds 1–30 at every corner (the sign-off run of commit 6058ee1 in a clean clone) | built |
-| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone); the divider repaired for FC-4 keeps it (`vco` at every corner, README). Not built: a model cold start with a divider that drops edges above its measured limit | built; not built yet: the model's edge-dropping divider |
+| DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone); the divider repaired for FC-4 keeps it (`vco` at every corner, README). The model's divider drops edges above the limit it measures at its corner (benches/params.py div.max_hz, the same ls + div run; above it the count rate falls as fm (1 − 4 (f/fm − 1)), model/loop.py), and the cold start and relock from vdd run with it; the `model` bench at tt on afd536a gives the same figures as on bfb274e (limit 21.46 GHz, far above the table). Logic case `dr10_divider_limit_ss` (Icarus and Verilator): the ss file with the limit between bands 11 and 12 at vmid, in the search's path: the search climbs to band 15 and sets cal_fail at 1.30 µs with lock low; between bands 12 and 13: band 11, lock at 1.84 µs (docs/design-notes.md, model) | built |
 
 ## Second review (issue 4)
 
