@@ -842,10 +842,12 @@ def run_dr6(corner: str, wd: Path, dt: float | None = None, start: float = DR6_S
                     f"ck periods a fb period {min(counts)}-{max(counts)} over {len(counts)}; closed run "
                     f"{t3 - t2:.0f} s ({(t3 - t2) / (rises[-1] * 1e9):.1f} s a simulated ns), time step "
                     f"{w['dt']:.2e} s, reltol {RELTOL:g}; bench {time.time() - t0:.0f} s")
+    table = ["cycle transistor_ps model_ps difference_ps"] + [
+        f"{i + 1:4d} {err[i] * 1e12:+9.2f} {mo[i] * 1e12:+9.2f} {diff[i] * 1e12:+8.2f}"
+        for i in range(cycles)]
+    print("\n".join(table))
     with open(wd / "dr6.txt", "w") as fh:
-        fh.write("cycle transistor_ps model_ps difference_ps\n")
-        for i in range(cycles):
-            fh.write(f"{i + 1:4d} {err[i] * 1e12:+9.2f} {mo[i] * 1e12:+9.2f} {diff[i] * 1e12:+8.2f}\n")
+        fh.write("\n".join(table) + "\n")
         for key, v in out.items():
             fh.write(f"{key} = {v:.4f}\n")
     if any(c != NDIV for c in counts):

@@ -137,6 +137,9 @@ Other figures, each from the run named:
   40-cycle run): C1 started 2 mV high moved spe_ps from 2.660 to 6.661 ps and loop_settled caught it
   (drift 1.125 ps); 2 mV low moved it to 1.505 ps with drift 0.846 ps, not caught (pending
   `dr5_c1_low_not_caught`; not re-run on the repaired pump).
+- DR-6 (`make dr6` at ss, run on e54baf5): the whole loop started with fb 1 ns late against the
+  model on parameters measured in the same run: worst difference 68.3 ps at cycle 10 (6.9 % of the
+  start, the model pulling in faster), both within 10 ps of their settled error from cycle 139.
 - Plots: `docs/lock.png` (the `loop` bench at tt) and `docs/relock.png` (the `model` bench's tt
   parameters with the RTL in Icarus) are drawn from this run's folders; `docs/tuning.png` and
   `docs/phase-noise.png` are from the run of f71e337 (unchanged oscillator; the phase-noise plot

@@ -351,6 +351,26 @@ them; run folders were local and are not kept. The block files carry the reasons
   /tmp/runs and benches/noise.py to a temporary folder; each now defaults to build/runs/ in the
   clone (under signoff, $SIGNOFF_DIR).
 
+- **DR-6's closing run from 1 ns off** (`make dr6`: benches/wholeloop.py dr6 --corner ss, made
+  from an exported copy of commit e54baf5, one ngspice thread on one core). The lock point (band 11,
+  vlock 0.292400 V, two oscillator runs) and the model's parameters measured in the same run as the
+  step bench measures them, but with the pump table 0 to vdd and the oscillator the lock band's row
+  of the model bench's table scaled by 1.00227 to 4.0 GHz at vlock (its gain there 1.191 GHz/V, the
+  oscillator deck's own 1.204 GHz/V), since vctrl swings to 0.55 V; 224 s. The model from fb 1 ns
+  late settled within 10 ps of its static error at cycle 151, so the run was 230 cycles (× 1.5),
+  460 ns: 2392 s, 5.1 s a simulated ns (the whole bench 2617 s). Transistors against the model
+  started at the same first error (+993.16 ps): the model pulls in faster, its error crossing zero at
+  cycle 16 against 18, undershooting to −87.9 ps at cycle 28 against −100.5 ps at cycle 32; the worst
+  difference 68.33 ps (6.9 % of the start) at cycle 10; from cycle 100 on within 3.2 ps. Each trace
+  stays within 10 ps of its mean over cycles 221–230 (−3.63 / −2.45 ps) from cycle 139, both; inside
+  the ss near window (−36.2/+36.3 ps) for good from cycle 89 (transistors) and 81 (model), so the
+  model's cold lock reads about 16 ns early on this count. vctrl peaks at 0.549 V (transistors)
+  against 0.567 V (model). Why the model pulls in faster with the lower gain is not found (the pump's
+  charge over pulses of hundreds of ps, which the table and the charge slope give, is the first
+  suspect; not checked). Every fb period held 8 ck periods. The first attempt stopped after its
+  parameters: model/ was edited in the worktree while it ran and Python imported the new loop
+  against the old parameter class; long runs now start from an exported copy of their commit.
+
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
   12 ns and doubled the pump pulses (ripple 10.8 → 17 mV pp). Cause: `.ic` holds x through the
