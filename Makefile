@@ -80,8 +80,8 @@ dr5: setup
 	$(PY) benches/wholeloop.py loop --corner ss --c1-offset-mv 0 2 -2 --workdir build/dr5
 
 # DR-6 (design review): the lock point at ss and the model's parameters measured there with tables
-# 0 to vdd, then the whole loop with fb 1 ns late for the model's settling time x 1.5 (about 240
-# cycles, 2-3 h on one core) against the model from the same start; per-cycle traces in
+# 0 to vdd, then the whole loop with fb 1 ns late for the model's settling time x 1.5 (230 cycles
+# on e54baf5, 44 min on one core) against the model from the same start; per-cycle traces in
 # build/dr6/dr6.txt, figures in build/dr6/loop_summary.txt (recorded in docs/review.md)
 dr6: setup
 	$(PY) benches/wholeloop.py dr6 --corner ss --workdir build/dr6

@@ -714,10 +714,11 @@ DR6_START = 1e-9              # s, feedback late at the first reference edge
 DR6_SETTLE = 10e-12           # s, "settled": within this of the settled error from then on
 # the run's length in reference cycles: the model's own settling (within DR6_SETTLE of its static
 # error, from DR6_START, on this run's parameters) times DR6_MARGIN, rounded up to 10; over
-# DR6_MAX_CYCLES fails before the transistor run starts (a run of 300 cycles costs about 3 h)
+# DR6_MAX_CYCLES fails before the transistor run starts (the run of 230 cycles on e54baf5 took
+# 2392 s at ss, 5.1 s a simulated ns: 300 cycles about 51 min)
 DR6_MARGIN = 1.5
 DR6_MAX_CYCLES = 300
-DR6_S_PER_NS = 60.0           # s a simulated ns: the closed run's fail-safe (3 x the 20 s expected)
+DR6_S_PER_NS = 60.0           # s a simulated ns: the closed run's fail-safe (the run read 5.1 s)
 
 
 def settle_cycle(err, settled, tol=DR6_SETTLE):

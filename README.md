@@ -194,7 +194,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 `docs/lock.png`. `make sim BENCH=model CORNER=ss` runs one bench at one corner; `make tuning`
 redraws `docs/tuning.png`; `make cases` regenerates the model's parameter files in `tests/cases/`;
 `make dr5` runs the DR-5 case; `make dr6` the DR-6 run (the whole loop at ss with fb 1 ns late
-against the model, 2-3 h on one core); `make beh` runs the behavioural loop around the real loop filter;
+against the model, 44 min on one core); `make beh` runs the behavioural loop around the real loop filter;
 `make wire-report` runs every bench with corners once more with the pump's and ring's wire loads
 doubled, and the oscillator bench with FC-11's crossed passive spread, and writes `docs/wire-report.md`
 (recorded, not in CI: about 2.5 core-hours).
