@@ -8,6 +8,7 @@
 #   make wire-report               docs/wire-report.md: every row at every corner with the pump's and
 #                                  ring's wires doubled, and FC-11's crossed passive spread (recorded, not in CI)
 #   make dr5                       the design review's DR-5 run: loop at ss with C1 started +-2 mV off
+#   make dr6                       the design review's DR-6 run: loop at ss with fb 1 ns late against the model
 #   make cases                     tests/cases/params_*.json: the model's parameters at tt, ss, ff
 #   make datasheet RUN=build/signoff/petring RUNNAME="clean-clone sign-off run of <commit>"
 #                                  docs/datasheet.md's figures from that sign-off run's folder
@@ -33,7 +34,7 @@ WIRE_NOMINAL ?= build/wire1
 # the mode-switch view's parameter files (or a sign-off run's spec/model/<corner>/params.json)
 MS_PARAMS ?= tests/cases/params_tt.json tests/cases/params_ss.json tests/cases/params_ff.json
 
-.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 cases datasheet mode-switch flow
+.PHONY: case-tables lock test pytest signoff sim tuning beh setup wire-report dr5 dr6 cases datasheet mode-switch flow
 
 setup: $(VENV)/.done
 
@@ -90,6 +91,13 @@ wire-report: setup
 # prints spe_ps of each and its move (recorded in docs/review.md)
 dr5: setup
 	$(PY) benches/wholeloop.py loop --corner ss --c1-offset-mv 0 2 -2 --workdir build/dr5
+
+# DR-6 (design review): the lock point at ss and the model's parameters measured there with tables
+# 0 to vdd, then the whole loop with fb 1 ns late for the model's settling time x 1.5 (230 cycles
+# on e54baf5, 44 min on one core) against the model from the same start; per-cycle traces in
+# build/dr6/dr6.txt, figures in build/dr6/loop_summary.txt (recorded in docs/review.md)
+dr6: setup
+	$(PY) benches/wholeloop.py dr6 --corner ss --workdir build/dr6
 
 # The model's parameter files for the logic's bench, measured on the transistor benches (generated)
 cases: setup

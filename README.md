@@ -139,6 +139,9 @@ Other figures, each from the run named:
   40-cycle run): C1 started 2 mV high moved spe_ps from 2.660 to 6.661 ps and loop_settled caught it
   (drift 1.125 ps); 2 mV low moved it to 1.505 ps with drift 0.846 ps, not caught (pending
   `dr5_c1_low_not_caught`; not re-run on the repaired pump).
+- DR-6 (`make dr6` at ss, run on e54baf5): the whole loop started with fb 1 ns late against the
+  model on parameters measured in the same run: worst difference 68.3 ps at cycle 10 (6.9 % of the
+  start, the model pulling in faster), both within 10 ps of their settled error from cycle 139.
 - Plots: `docs/lock.png` (the `loop` bench at tt) and `docs/relock.png` (the `model` bench's tt
   parameters with the RTL in Icarus) are drawn from the clean-clone run of 8375da1, as their titles
   say (not re-drawn on this run); `docs/tuning.png` and
@@ -200,7 +203,8 @@ On a fresh machine with the tools below, from a clone of this repository:
 `make lock` prints spe_ps, spe_drift_ps and power_mw of the locked 4.0 GHz run at tt and draws
 `docs/lock.png`. `make sim BENCH=model CORNER=ss` runs one bench at one corner; `make tuning`
 redraws `docs/tuning.png`; `make cases` regenerates the model's parameter files in `tests/cases/`;
-`make dr5` runs the DR-5 case; `make beh` runs the behavioural loop around the real loop filter;
+`make dr5` runs the DR-5 case; `make dr6` the DR-6 run (the whole loop at ss with fb 1 ns late
+against the model, 44 min on one core); `make beh` runs the behavioural loop around the real loop filter;
 `make wire-report` runs every bench with corners once more with the pump's and ring's wire loads
 doubled, and the oscillator bench with FC-11's crossed passive spread, and writes `docs/wire-report.md`
 (recorded, not in CI: about 2.5 core-hours).

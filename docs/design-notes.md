@@ -351,6 +351,26 @@ them; run folders were local and are not kept. The block files carry the reasons
   /tmp/runs and benches/noise.py to a temporary folder; each now defaults to build/runs/ in the
   clone (under signoff, $SIGNOFF_DIR).
 
+- **DR-6's closing run from 1 ns off** (`make dr6`: benches/wholeloop.py dr6 --corner ss, made
+  from an exported copy of commit e54baf5, one ngspice thread on one core). The lock point (band 11,
+  vlock 0.292400 V, two oscillator runs) and the model's parameters measured in the same run as the
+  step bench measures them, but with the pump table 0 to vdd and the oscillator the lock band's row
+  of the model bench's table scaled by 1.00227 to 4.0 GHz at vlock (its gain there 1.191 GHz/V, the
+  oscillator deck's own 1.204 GHz/V), since vctrl swings to 0.55 V; 224 s. The model from fb 1 ns
+  late settled within 10 ps of its static error at cycle 151, so the run was 230 cycles (× 1.5),
+  460 ns: 2392 s, 5.1 s a simulated ns (the whole bench 2617 s). Transistors against the model
+  started at the same first error (+993.16 ps): the model pulls in faster, its error crossing zero at
+  cycle 16 against 18, undershooting to −87.9 ps at cycle 28 against −100.5 ps at cycle 32; the worst
+  difference 68.33 ps (6.9 % of the start) at cycle 10; from cycle 100 on within 3.2 ps. Each trace
+  stays within 10 ps of its mean over cycles 221–230 (−3.63 / −2.45 ps) from cycle 139, both; inside
+  the ss near window (−36.2/+36.3 ps) for good from cycle 89 (transistors) and 81 (model), so the
+  model's cold lock reads about 16 ns early on this count. vctrl peaks at 0.549 V (transistors)
+  against 0.567 V (model). Why the model pulls in faster with the lower gain is not found (the pump's
+  charge over pulses of hundreds of ps, which the table and the charge slope give, is the first
+  suspect; not checked). Every fb period held 8 ck periods. The first attempt stopped after its
+  parameters: model/ was edited in the worktree while it ran and Python imported the new loop
+  against the old parameter class; long runs now start from an exported copy of their commit.
+
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
   12 ns and doubled the pump pulses (ripple 10.8 → 17 mV pp). Cause: `.ic` holds x through the
@@ -1246,3 +1266,27 @@ them; run folders were local and are not kept. The block files carry the reasons
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
   and the serializer must be stopped before the write; while `lock` is low clk_out runs from
   191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs.
+- **DR-10: the model's divider took every ck edge at any frequency**, so the design review's
+  failing case (a divider slower than the ring: a band above its limit counts low, the search climbs
+  further, lock-up or cal_fail) could not appear in the model. Fix: benches/params.py measures
+  div.max_hz, the highest frequency at which ls and div divide right in all three modes (the vco
+  bench's divider headroom run, benches/div_char.py max_pass_ghz: the last passing step of its
+  bisection, 2.8 % resolution), and above it the model's divider counts at
+  fd = fm (1 − 4 (f/fm − 1)), not below 0 (model/loop.py). The slope 4 was read on the failing
+  steps of `python3 benches/div_char.py --corner ss` (design run on e54baf5, whose circuits are
+  bfb274e's; last pass 17.15 GHz, 49.6 s on one core): at 17.64 GHz the fb periods read 6.93 6.98 8.02 8.00 9.00
+  input periods for 6 6 7 7 8 (one edge more a count: fd 10.5 % under the limit, 3.7 times the
+  2.8 % excess), at 18.14 GHz 8.02 9.00 9.00 9.99 (fd 23 % under, 4.1 times 5.8 %), at 19.18 GHz no
+  fb edge at all; the slope is this one run's, not measured at the other corners. The limit lies far
+  above every band at the corners (tt: 21.46 GHz against the table's highest 5.90 GHz), so the
+  figures do not move: `signoff sim signoff/petring.toml model --corner tt` on afd536a gave
+  values.csv equal to the last digit to the same run on bfb274e (bw_mhz 13.405–16.719, pm_deg
+  64.731–66.873, cold_lock_us 1.8434, relock_us 0.9339–1.0339, rj_ps 3.5955; both runs on one
+  core, 17 min each). The measurement adds about 50 s of CPU a model-bench run (div_limit 137 s of
+  wall time in that run, its three parallel groups sharing one core). Logic case
+  `dr10_divider_limit_ss` (the ss case file with the limit placed between two bands at vmid, in
+  the search's path; Icarus and Verilator, tests/cocotb/run.py --testcase): limit 4.130 GHz
+  (bands 11–12): the search climbs to band 15, its final count outside tolerance, cal_fail at
+  1.30 µs and lock low; limit 4.311 GHz (bands 12–13): band 11 kept, lock at 1.84 µs. The case
+  files of tests/cases carry no div.max_hz yet (the model then takes every edge): `make cases`
+  writes it.
