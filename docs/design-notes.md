@@ -1212,6 +1212,30 @@ them; run folders were local and are not kept. The block files carry the reasons
   CPU (design run, `signoff sim ... model --corner tt`, idle machine otherwise; the figures the
   same within 0.1 %: fc 16.72 against 16.73 MHz at ÷6's low end, the slope's first guess now
   0.5 ps for every point instead of the previous point's settled offset).
+- **DR-10: the model's divider took every ck edge at any frequency**, so the design review's
+  failing case (a divider slower than the ring: a band above its limit counts low, the search climbs
+  further, lock-up or cal_fail) could not appear in the model. Fix: benches/params.py measures
+  div.max_hz, the highest frequency at which ls and div divide right in all three modes (the vco
+  bench's divider headroom run, benches/div_char.py max_pass_ghz: the last passing step of its
+  bisection, 2.8 % resolution), and above it the model's divider counts at
+  fd = fm (1 − 4 (f/fm − 1)), not below 0 (model/loop.py). The slope 4 was read on the failing
+  steps of `python3 benches/div_char.py --corner ss` (design run on e54baf5, whose circuits are
+  bfb274e's; last pass 17.15 GHz, 49.6 s on one core): at 17.64 GHz the fb periods read 6.93 6.98 8.02 8.00 9.00
+  input periods for 6 6 7 7 8 (one edge more a count: fd 10.5 % under the limit, 3.7 times the
+  2.8 % excess), at 18.14 GHz 8.02 9.00 9.00 9.99 (fd 23 % under, 4.1 times 5.8 %), at 19.18 GHz no
+  fb edge at all; the slope is this one run's, not measured at the other corners. The limit lies far
+  above every band at the corners (tt: 21.46 GHz against the table's highest 5.90 GHz), so the
+  figures do not move: `signoff sim signoff/petring.toml model --corner tt` on afd536a gave
+  values.csv equal to the last digit to the same run on bfb274e (bw_mhz 13.405–16.719, pm_deg
+  64.731–66.873, cold_lock_us 1.8434, relock_us 0.9339–1.0339, rj_ps 3.5955; both runs on one
+  core, 17 min each). The measurement adds about 50 s of CPU a model-bench run (div_limit 137 s of
+  wall time in that run, its three parallel groups sharing one core). Logic case
+  `dr10_divider_limit_ss` (the ss case file with the limit placed between two bands at vmid, in
+  the search's path; Icarus and Verilator, tests/cocotb/run.py --testcase): limit 4.130 GHz
+  (bands 11–12): the search climbs to band 15, its final count outside tolerance, cal_fail at
+  1.30 µs and lock low; limit 4.311 GHz (bands 12–13): band 11 kept, lock at 1.84 µs. The case
+  files of tests/cases carry no div.max_hz yet (the model then takes every edge): `make cases`
+  writes it.
 
 ## datasheet and mode-switch view
 
@@ -1265,28 +1289,4 @@ them; run folders were local and are not kept. The block files carry the reasons
   25 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
   and the serializer must be stopped before the write; while `lock` is low clk_out runs from
-  191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs.
-- **DR-10: the model's divider took every ck edge at any frequency**, so the design review's
-  failing case (a divider slower than the ring: a band above its limit counts low, the search climbs
-  further, lock-up or cal_fail) could not appear in the model. Fix: benches/params.py measures
-  div.max_hz, the highest frequency at which ls and div divide right in all three modes (the vco
-  bench's divider headroom run, benches/div_char.py max_pass_ghz: the last passing step of its
-  bisection, 2.8 % resolution), and above it the model's divider counts at
-  fd = fm (1 − 4 (f/fm − 1)), not below 0 (model/loop.py). The slope 4 was read on the failing
-  steps of `python3 benches/div_char.py --corner ss` (design run on e54baf5, whose circuits are
-  bfb274e's; last pass 17.15 GHz, 49.6 s on one core): at 17.64 GHz the fb periods read 6.93 6.98 8.02 8.00 9.00
-  input periods for 6 6 7 7 8 (one edge more a count: fd 10.5 % under the limit, 3.7 times the
-  2.8 % excess), at 18.14 GHz 8.02 9.00 9.00 9.99 (fd 23 % under, 4.1 times 5.8 %), at 19.18 GHz no
-  fb edge at all; the slope is this one run's, not measured at the other corners. The limit lies far
-  above every band at the corners (tt: 21.46 GHz against the table's highest 5.90 GHz), so the
-  figures do not move: `signoff sim signoff/petring.toml model --corner tt` on afd536a gave
-  values.csv equal to the last digit to the same run on bfb274e (bw_mhz 13.405–16.719, pm_deg
-  64.731–66.873, cold_lock_us 1.8434, relock_us 0.9339–1.0339, rj_ps 3.5955; both runs on one
-  core, 17 min each). The measurement adds about 50 s of CPU a model-bench run (div_limit 137 s of
-  wall time in that run, its three parallel groups sharing one core). Logic case
-  `dr10_divider_limit_ss` (the ss case file with the limit placed between two bands at vmid, in
-  the search's path; Icarus and Verilator, tests/cocotb/run.py --testcase): limit 4.130 GHz
-  (bands 11–12): the search climbs to band 15, its final count outside tolerance, cal_fail at
-  1.30 µs and lock low; limit 4.311 GHz (bands 12–13): band 11 kept, lock at 1.84 µs. The case
-  files of tests/cases carry no div.max_hz yet (the model then takes every edge): `make cases`
-  writes it.
+  191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs..
