@@ -20,7 +20,11 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          bench's divider headroom run, benches/div_char.py max_pass_ghz): the model's divider drops
          edges above it (DR-10)
   v2i    the lowest -3 dB frequency from vctrl to ictl, band 8, vctrl 0.2, 0.35, 0.5 V
-         (benches/vco.py's AC deck)
+         (benches/vco.py's AC deck); settle_step and settle_tau_s, the drift after `settle` falls
+         (benches/v2i_char.py settle_drift: bias + v2i into the ring's input diode at mode /8's
+         search band and lock point, one 15 us transient; d and tau of d (1 - exp(-t/tau)) fitted
+         to ictl, d taken to f through the ring's f(ictl) of the vco part), run in the ring
+         part's pool
   vmid   the bias block's vmid, in the same DC run as the trim codes
   ring   the ring's own response beyond the V-to-I pole, a pole and a right-half-plane zero
          (benches/ringstep.py: a 5 mV vctrl step at each mode's band and lock point, fitted by
@@ -90,6 +94,7 @@ import pfd_char  # noqa: E402
 import pump  # noqa: E402
 import ringstep  # noqa: E402
 import spice  # noqa: E402
+import v2i_char  # noqa: E402
 import vco  # noqa: E402
 
 FREF = 500e6
@@ -498,10 +503,11 @@ def measure_div_limit(hdr, cells, wd):
 
 # ---- ring: its own response beyond the V-to-I pole ----
 
-def measure_ring_response(hdr, cells, vdd, p, wd):
+def ring_runs(hdr, cells, vdd, p, wd):
     """The ring's pole and right-half-plane zero (benches/ringstep.py) at each mode's band and lock
-    point on the table just measured; the file keeps the lowest pole and the lowest zero of the
-    three (at most 0.8 degrees of phase margin below each mode's own, design runs tt, ss, ff)."""
+    point on the table just measured: one callable a mode, each returning its fit with mode, band
+    and vctrl. The file keeps the lowest pole and the lowest zero of the three (at most 0.8
+    degrees of phase margin below each mode's own, design runs tt, ss, ff)."""
     from model.loop import lock_vctrl, search_band
     from model.params import load
     P = load(p)
@@ -514,8 +520,36 @@ def measure_ring_response(hdr, cells, vdd, p, wd):
         r = ringstep.measure_ring(hdr, cells, vdd, band, v, Path(wd) / f"ring{n}",
                                   v2i_pole_hz=p["v2i"]["pole_hz"])
         return dict(r, mode=n, band=band, vctrl=v)
-    out = spice.parallel(one, (6, 7, 8))
-    return out
+    return [lambda n=n: one(n) for n in (6, 7, 8)]
+
+
+# ---- v2i: the drift of ictl after `settle` falls ----
+
+DRIFT_MODE = 8           # the drift is read at this mode's search band and lock point
+
+
+def measure_settle_drift(hdr, cells, vdd, p, wd, ring_curve):
+    """v2i.settle_step and settle_tau_s: the drift of ictl after `settle` falls (benches/v2i_char.py
+    settle_drift: bias + v2i into the ring's input diode, one 15 us transient) at mode /8's search
+    band and lock point on the table just measured, d and tau fitted to d (1 - exp(-t/tau)).
+    The model multiplies f by it, so d is taken to the ring's frequency through the ring's f(ictl)
+    of the vco part (ring_curve: ictl in A, f in Hz): d_f = f(ictl1 (1 + d)) / f(ictl1) - 1, with
+    ictl1 the current at settle = 1 (the ring's local slope; the tau is ictl's)."""
+    from model.loop import lock_vctrl, search_band
+    from model.params import load
+    P = load(p)
+    band = search_band(P, DRIFT_MODE)
+    v = lock_vctrl(P, band, DRIFT_MODE)
+    if v is None:
+        raise RuntimeError(f"params: settle drift: band {band} does not reach {DRIFT_MODE * FREF / 1e9} GHz")
+    r = v2i_char.settle_drift(hdr, cells, vdd, band, v, wd)
+    rc = np.loadtxt(ring_curve)
+    lv, fr = rc[:, 0], rc[:, 1]
+    i1 = r["ictl_a"]
+    if not lv[0] <= i1 <= lv[-1]:
+        raise RuntimeError(f"params: settle drift: ictl {i1 * 1e3:.4f} mA outside the ring run's levels")
+    r["f_step"] = float(np.interp(i1 * (1 + r["step"]), lv, fr) / np.interp(i1, lv, fr) - 1)
+    return dict(r, band=band, vctrl=v, mode=DRIFT_MODE)
 
 
 # ---- slope: the pump's charge slope near lock ----
@@ -642,9 +676,20 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "trim": {"table": spice.trim_table()},
     }
     p["pump"]["slope"] = timed("slope", measure_slope, hdr, cells, vdd, p, wd / "slope")
-    ring = timed("ring", measure_ring_response, hdr, cells, vdd, p, wd / "ring")
+    # the ring's three runs (about 25-37 s each) and the settle drift (one run of about 6 s) share one
+    # pool of spice.WORKERS: the drift starts as the first ring run ends, which ends within 1-5 s
+    # of the others (run folders of e11e7dd's clean-clone sign-off run at tt, ss, ff)
+    t_rd = time.time()
+    jobs = [lambda f=f, n=n: timed(f"ring /{n}", f)
+            for n, f in zip((6, 7, 8), ring_runs(hdr, cells, vdd, p, wd / "ring"))]
+    jobs.append(lambda: timed("settle_drift", measure_settle_drift, hdr, cells, vdd, p, wd / "drift",
+                              wd / "vco" / "ring_f_vs_ictl.txt"))
+    *ring, drift = spice.parallel(lambda f: f(), jobs)
+    times_wall["ring and settle drift side by side"] = time.time() - t_rd
     p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),
                  "zero_hz": float(f"{min(r['zero_hz'] for r in ring):.4e}")}
+    p["v2i"]["settle_step"] = float(f"{drift['f_step']:.4e}")
+    p["v2i"]["settle_tau_s"] = float(f"{drift['tau_s']:.4e}")
     (wd / "params.json").write_text(json.dumps(p, indent=1) + "\n")
     with open(wd / "params_times.txt", "w") as fh:
         for k, v in times.items():
@@ -656,6 +701,13 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         fh.write(f"v2i pole at 0.2/0.35/0.5 V: {' '.join(f'{x / 1e6:.1f}' for x in poles)} MHz\n")
         fh.write(f"div at {DIV_F_GHZ} GHz, /8: ck to fb {div * 1e12:.3f} ps; ls + div divide right "
                  f"up to {div_max / 1e9:.3f} GHz\n")
+        fh.write(f"settle drift at /{drift['mode']} (band {drift['band']}, {drift['vctrl']:.4f} V, ictl "
+                 f"{drift['ictl_a'] * 1e3:.4f} mA at settle = 1): ictl d {drift['step'] * 100:+.4f} %, "
+                 f"tau {drift['tau_s'] * 1e6:.3f} us (fit from {v2i_char.DRIFT_DELAY * 1e9:g} ns after "
+                 f"the release to {v2i_char.DRIFT_T_END * 1e6:g} us: rms {drift['rms'] * 100:.4f} %, "
+                 f"largest {drift['max_err'] * 100:.4f} % of ictl); the operating point at settle = 0 "
+                 f"{drift['step_op'] * 100:+.4f} %, the run's last 0.5 us {drift['end'] * 100:+.4f} %; "
+                 f"through the ring's f(ictl) f d {drift['f_step'] * 100:+.4f} %\n")
         for r in ring:
             fh.write(f"ring at /{r['mode']} (band {r['band']}, {r['vctrl']:.4f} V): pole "
                      f"{r['pole_hz'] / 1e6:.1f} MHz, zero {r['zero_hz'] / 1e6:.1f} MHz, "

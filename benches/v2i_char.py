@@ -332,6 +332,84 @@ def run_step(corner, temp, wd, steps=STEPS):
     return out
 
 
+# ---- settle release: the drift of ictl after `settle` falls (the model's v2i.settle_step, settle_tau_s) ----
+
+DRIFT_T_REL = 20e-9        # s: settle falls here (a 20 ps edge), after the operating point at settle = 1
+DRIFT_T_END = 15e-6        # s: the run; the slowest filter (Rf Cf, 2.6 us at ss) is read over 5.7 time constants
+DRIFT_TMAX = 5e-9          # s: largest step (gear); 2 ns read the same to 1e-4 % of ictl (ss, design run)
+DRIFT_DELAY = 5e-9         # s: the fit starts here after the release, past the switches' own kick
+
+
+def drift_deck(hdr, cells, vdd, band, vctrl, t_rel=DRIFT_T_REL, t_end=DRIFT_T_END, tmax=DRIFT_TMAX):
+    """bias (ideal 10 uA iref) + v2i into the ring's input diode (as deck_top's diode load), band and
+    vctrl held; `settle` = 1 from the operating point, falling at t_rel. The operating point with
+    settle = 0 (the source's DC value) is printed first: ictl once the drift is over."""
+    b = bits(band)
+    return "\n".join([
+        "petring v2i bench: ictl after settle falls", hdr, cells,
+        ".options abstol=1e-10 rshunt=1e9",
+        f"vsup vdd 0 {vdd}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
+        "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
+        "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
+        "npcp ncp ncp vdd vdd pmos_lvt l=40n nfin=8 m=2",
+        f"vctl vctrl 0 {vctrl:.6f}",
+        *[f"vb{k} b{k} 0 {b[k] * vdd}" for k in range(4)],
+        # DC value 0 for the operating point (settle released long ago); the transient from 1
+        f"vset settle 0 dc 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 20e-12:.4e} 0)",
+        "xv vctrl b0 b1 b2 b3 ndac settle ictlx vdd 0 v2i",
+        "vmeas ictlx ictl 0",
+        f"nld ictl ictl 0 0 nmos_slvt l=40n nfin=4 m={DIODE_M}",
+        "nlt 0 ictl 0 0 nmos_slvt l=40n nfin=4 m=196",
+        "cwr ictl 0 {wire_block}", "cwv vctrl 0 {wire_block}",
+        ".control", "op", "let ictl_settle0 = abs(i(vmeas))", "print ictl_settle0",
+        "save i(vmeas)", "option method=gear",
+        f"tran 1n {t_end:.4e} 0 {tmax:.4e}",
+        "linearize i(vmeas)", "wrdata drift.txt i(vmeas)", ".endc", ".end"]) + "\n"
+
+
+def settle_drift(hdr, cells, vdd, band, vctrl, wd, t_end=DRIFT_T_END):
+    """The drift of ictl after `settle` falls, at band and vctrl: one ngspice run (drift_deck) in wd.
+
+    ictl / ictl(settle = 1) - 1 from DRIFT_DELAY after the release to the run's end is fitted by
+    least squares to d (1 - exp(-t / tau)), the model's form. Returns {"step", "tau_s", "ictl_a" (at
+    settle = 1), "step_op" (the operating point with settle = 0 against ictl at settle = 1: the
+    drift's end), "rms", "max_err" (of the fit, shares of ictl), "end" (the run's last 0.5 us
+    against settle = 1)}. Raises when the run fails, the drift's end lies beyond the run (tau over a
+    fifth of it) or the fitted d and the operating point's differ by more than 5 %."""
+    from scipy.optimize import curve_fit
+    wd = Path(wd)
+    log = spice.run(drift_deck(hdr, cells, vdd, band, vctrl, t_end=t_end), wd, "drift")
+    i_op = None
+    for line in log.splitlines():
+        if line.strip().startswith("ictl_settle0"):
+            i_op = float(line.split("=")[1])
+    if i_op is None:
+        raise spice.SimError(f"{wd}: ictl at settle = 0 was not printed")
+    a = np.loadtxt(wd / "drift.txt")
+    t, i = a[:, 0] - DRIFT_T_REL, np.abs(a[:, 1])
+    if t[-1] < t_end - DRIFT_T_REL - 1e-9:
+        raise spice.SimError(f"{wd}: the run stopped at {a[-1, 0] * 1e6:.3f} us")
+    i1 = float(np.mean(i[(t > -DRIFT_T_REL / 2) & (t < 0)]))
+    y = i / i1 - 1
+    w = t >= DRIFT_DELAY
+    model = lambda x, d, tau: d * -np.expm1(-x / tau)
+    d_end = float(np.mean(y[t > t[-1] - 0.5e-6]))
+    (d, tau), _ = curve_fit(model, t[w], y[w], p0=[d_end, t[-1] / 6])
+    r = y[w] - model(t[w], d, tau)
+    out = {"step": float(d), "tau_s": float(tau), "ictl_a": i1, "step_op": i_op / i1 - 1,
+           "rms": float(np.sqrt(np.mean(r ** 2))), "max_err": float(np.max(np.abs(r))), "end": d_end}
+    np.savetxt(wd / "drift_fit.txt", np.column_stack([t[w], y[w], model(t[w], d, tau)]), fmt="%.6e",
+               header=f"t_from_release_s drift fit; band {band}, vctrl {vctrl:.4f} V: d {d:.5e}, "
+                      f"tau {tau:.4e} s")
+    if not 0 < tau < (t[-1]) / 5:
+        raise RuntimeError(f"v2i: settle drift: tau {tau * 1e6:.3f} us is not within a fifth of the "
+                           f"{t[-1] * 1e6:.1f} us run")
+    if abs(d / out["step_op"] - 1) > 0.05:
+        raise RuntimeError(f"v2i: settle drift: the fit's d {d * 100:+.4f} % and the settle = 0 "
+                           f"operating point's {out['step_op'] * 100:+.4f} % differ by over 5 %")
+    return out
+
+
 # ---- copy error and supply sensitivity: bias + v2i + ring, as the vco bench wires them ----
 
 COPY_BANDS = (0, 8, 15)

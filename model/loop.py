@@ -46,8 +46,11 @@ Events:
     it swallows edges (DR-10), the more the faster the ring:
         fd(f) = fm (1 - DROP_SLOPE (f / fm - 1)),  not below 0,
     so counts read low and the fb period grows. No limit in the file: fd = f everywhere;
-  settle: from its release f is multiplied by 1 + d (1 - exp(-t/tau)), the drift of ictl that the
-    parameter file gives (v2i.settle_step d, settle_tau_s tau; none if absent).
+  settle: the file's f(band, vctrl) is the oscillator's with `settle` = 0 long past (the vco
+    bench's DC point: the DAC's filter in, its drift over). With the file's drift of ictl after the
+    release (v2i.settle_step d, settle_tau_s tau; none if absent), f while settle = 1 is the table's
+    / (1 + d), and from the release (t = 0) the table's (1 + d (1 - exp(-t/tau))) / (1 + d). A new
+    Loop starts with settle = 0 long past (the table's f); set_settle(True) holds it at 1.
 Deterministic: nothing is random (the seed of the Plant only places the initial phase).
 """
 from __future__ import annotations
@@ -131,7 +134,8 @@ class Loop:
         self.hold = None                  # offset of a forced fb (test hook), s
         self.hold_k = 0                   # its next reference edge
         self.fb_stopped = False
-        self.t_release = None             # last release of `settle` (None: settle = 1 or no drift)
+        self.settle = False               # `settle` (False: 0, released at t_release or long before)
+        self.t_release = None             # last release of `settle` (None: none since the start)
         # ---- reference ----
         self.ref_k = max(0, math.ceil(self.t * self.p.fref_hz - 1e-9))
         self.step_k, self.step_s = None, 0.0
@@ -173,14 +177,18 @@ class Loop:
         return z @ self.V.T
 
     def _freq(self, vl, s=0.0):
-        """f(band, vl) at times s after the interval's start; after a release of `settle` the
-        ictl drift of the parameter file, if it gives one: f (1 + d (1 - exp(-(t - t_rel)/tau)))."""
+        """f(band, vl) at times s after the interval's start, with the parameter file's ictl drift
+        after a release of `settle` if it gives one (the table is settle = 0, the drift over):
+        f / (1 + d) while settle = 1, f (1 + d (1 - exp(-(t - t_rel)/tau))) / (1 + d) after t_rel."""
         if not self.bias_en:
             return np.zeros_like(vl)
         f = self.p.f_hz(self.band, vl)
-        if self.t_release is not None and self.p.settle_step:
+        d = self.p.settle_step
+        if d and self.settle:
+            f = f / (1.0 + d)
+        elif d and self.t_release is not None:
             age = self.t - self.t_release + np.asarray(s)
-            f = f * (1.0 + self.p.settle_step * -np.expm1(-age / self.p.settle_tau_s))
+            f = f * (1.0 + d * -np.expm1(-age / self.p.settle_tau_s)) / (1.0 + d)
         return f
 
     def _div_rate(self, f):
@@ -389,9 +397,9 @@ class Loop:
     def set_settle(self, settle: bool):
         """settle = 1 shorts the band DAC's filter resistor; its release starts the ictl drift."""
         if settle:
-            self.t_release = None
-        elif self.t_release is None:
-            self.t_release = self.t
+            self.settle, self.t_release = True, None
+        elif self.settle:
+            self.settle, self.t_release = False, self.t
 
     def set_div_run(self, run: bool):
         if run and not self.div_run:

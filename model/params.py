@@ -13,10 +13,12 @@ pfd.reset_s, div.delay_s, v2i.pole_hz, a vco table (one band or more, a few poin
 (a few points) are required; pfd.near_*, pump.icp_code_a, vmid_v and trim are optional. The checks
 below apply to whatever is given.
 
-Added to the README's file (optional): v2i.settle_step and v2i.settle_tau_s, the drift of ictl after
-`settle` falls (second review, case 2: about 0.5 %, settling in 0.6-0.8 us at tt): the oscillator's
-frequency is multiplied by 1 + settle_step (1 - exp(-t / settle_tau_s)) from the release on. Absent:
-no drift (0).
+Added to the README's file (optional): v2i.settle_step and v2i.settle_tau_s, the drift after `settle`
+falls (second review, case 2), as a share of the oscillator's frequency: f(t) / f(settle = 1) =
+1 + settle_step (1 - exp(-t / settle_tau_s)) from the release on. The vco table is f at settle = 0
+with the drift over, so the model reads it / (1 + settle_step) while settle = 1 (model/loop.py).
+benches/params.py measures it at mode /8's lock point (ictl's drift, taken to f through the ring's
+f(ictl)). Absent: no drift (0).
 Added: pump.slope, the pump's charge slope near lock (benches/charge_slope.py, calibrated-loop
 review CL-1): a list of {code, vout_v, slope_a, offset_s, icp_dc_a}, the slope of the net charge a
 reference cycle against the phase offset (A) at the settled offset offset_s, at trim code `code`
@@ -96,7 +98,7 @@ class Params:
     slope: dict | None = None      # code -> (vout_v, slope_a) arrays, vout ascending (None: none)
     ring_pole_hz: float | None = None   # the ring's own lag from ictl to frequency (None: none)
     ring_zero_hz: float | None = None   # its right-half-plane zero (None: none)
-    settle_step: float = 0.0       # relative ictl change after settle's release (0: not modelled)
+    settle_step: float = 0.0       # relative change of f after settle's release (0: not modelled)
     settle_tau_s: float = 1.0      # its time constant
     corner: str = ""
     notes: list = field(default_factory=list)

@@ -10,7 +10,8 @@ The analog chip as the logic sees it, on the edge-by-edge loop of model/loop.py:
   bias_en        0: no bias, so no pump current and no oscillation (the ring's current is off);
                  the bias block's own start-up time is not modelled (the logic waits for it);
   settle         its release starts the drift of ictl that the parameter file gives (v2i.settle_step,
-                 settle_tau_s; second review case 2); a file without them has no drift.
+                 settle_tau_s; second review case 2): f is the table's / (1 + d) while settle = 1 and
+                 moves to the table's (settle = 0) after the release; a file without them has no drift.
 State before the first set_controls: bias off, pre off, pump off (vctrl rests at vctrl0), divider
 held, band 8, icp 8, /8, settle 1.
 References are ideal edges at k / fref from t = 0.
@@ -42,6 +43,7 @@ class Plant:
         self.loop.pump_en = False
         self.loop.set_div_run(False)
         self.settle = True
+        self.loop.set_settle(True)
         self._t = 0.0
         self._nfb = 0
 

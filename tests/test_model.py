@@ -319,7 +319,29 @@ def test_plant_near_and_hooks():
 
 
 def test_settle_release_drift_moves_the_lock_point():
-    """With v2i.settle_step = +0.5 % (tau 0.2 us) the loop ends where f(band, v) (1.005) = N fref."""
+    """With v2i.settle_step = +0.5 % (tau 0.2 us) a loop locked with settle = 1, where the table's
+    f(band, v) / 1.005 = N fref, ends after the release where the table's f(band, v) = N fref (the
+    table is settle = 0 with the drift over)."""
+    d = param_set()
+    d["v2i"].update(settle_step=0.005, settle_tau_s=0.2e-6)
+    p = params.load(d)
+    band = loop.search_band(p, 8)
+    v1 = p.v_for_f(band, 8 * p.fref_hz * 1.005)
+    T = 1 / p.fref_hz
+    L = loop.Loop(p, band, 8, code=band, v0=v1, t0=-T / 2)
+    L.set_settle(True)
+    L.align(0.0)
+    L.run_until(0.3e-6)
+    assert L.vctrl == pytest.approx(v1, abs=0.2e-3)
+    L.set_settle(False)
+    L.run_until(2.8e-6)
+    assert L.vctrl == pytest.approx(loop.lock_vctrl(p, band, 8), abs=0.2e-3)
+    assert abs(L.last_error()) < 2e-12
+
+
+def test_new_loop_reads_the_table_without_drift():
+    """A new Loop is settle = 0 long past: with a drift in the file it locks where the table's f
+    gives N fref, as without one."""
     d = param_set()
     d["v2i"].update(settle_step=0.005, settle_tau_s=0.2e-6)
     p = params.load(d)
@@ -328,11 +350,8 @@ def test_settle_release_drift_moves_the_lock_point():
     T = 1 / p.fref_hz
     L = loop.Loop(p, band, 8, code=band, v0=v0, t0=-T / 2)
     L.align(0.0)
-    L.set_settle(False)
-    L.run_until(2.5e-6)
-    v_new = p.v_for_f(band, 8 * p.fref_hz / 1.005)
-    assert L.vctrl == pytest.approx(v_new, abs=0.2e-3)
-    assert abs(L.last_error()) < 2e-12
+    L.run_until(0.5e-6)
+    assert L.vctrl == pytest.approx(v0, abs=0.2e-3)
 
 
 def test_ring_response_fit_recovers_known_values():
