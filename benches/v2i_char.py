@@ -336,7 +336,8 @@ def run_step(corner, temp, wd, steps=STEPS):
 
 DRIFT_T_REL = 20e-9        # s: settle falls here (a 20 ps edge), after the operating point at settle = 1
 DRIFT_T_END = 15e-6        # s: the run; the slowest filter (Rf Cf, 2.6 us at ss) is read over 5.7 time constants
-DRIFT_TMAX = 5e-9          # s: largest step (gear); 2 ns read the same to 1e-4 % of ictl (ss, design run)
+DRIFT_TMAX = 5e-9          # s: print and largest step (gear); 2, 10 and 20 ns read the same d and tau to
+                           # five digits, each run 4.7-6.8 s on one core whatever the step (ss, design runs)
 DRIFT_DELAY = 5e-9         # s: the fit starts here after the release, past the switches' own kick
 
 
@@ -347,7 +348,10 @@ def drift_deck(hdr, cells, vdd, band, vctrl, t_rel=DRIFT_T_REL, t_end=DRIFT_T_EN
     b = bits(band)
     return "\n".join([
         "petring v2i bench: ictl after settle falls", hdr, cells,
-        ".options abstol=1e-10 rshunt=1e9",
+        # no rshunt: the drift is the DAC's gate leakage through Rf and rxf (nA), and 1 G from
+        # every node to ground pulls ng down against it (tt band 8 at 0.35 V, ideal 10 uA sink:
+        # d -0.586 % without it, -0.263 % with rshunt=1e9; design runs)
+        ".options abstol=1e-10",
         f"vsup vdd 0 {vdd}", "iiref vdd iref 10u", f"ven bias_en 0 {vdd}",
         "vi0 icp0 0 0", "vi1 icp1 0 0", "vi2 icp2 0 0", f"vi3 icp3 0 {vdd}",
         "xbias iref bias_en icp0 icp1 icp2 icp3 ncp ndac vmid vdd 0 bias",
@@ -363,7 +367,7 @@ def drift_deck(hdr, cells, vdd, band, vctrl, t_rel=DRIFT_T_REL, t_end=DRIFT_T_EN
         "cwr ictl 0 {wire_block}", "cwv vctrl 0 {wire_block}",
         ".control", "op", "let ictl_settle0 = abs(i(vmeas))", "print ictl_settle0",
         "save i(vmeas)", "option method=gear",
-        f"tran 1n {t_end:.4e} 0 {tmax:.4e}",
+        f"tran {tmax:.4e} {t_end:.4e} 0 {tmax:.4e}",
         "linearize i(vmeas)", "wrdata drift.txt i(vmeas)", ".endc", ".end"]) + "\n"
 
 
