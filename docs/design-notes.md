@@ -845,6 +845,32 @@ them; run folders were local and are not kept. The block files carry the reasons
   in the clone, --workdir overrides; the ring curve for the band plan's frequencies is given with
   --ring-curve (the vco bench's ring_f_vs_ictl.txt or the ring bench's file), else not computed and
   said so.
+- **The drift of ictl after `settle` falls was seen but not measured for the model** (second
+  review, case 2: "about 0.5 % over 0.6–0.8 µs"; that was the tran analysis's case (b), whose peak
+  error is ictl's move from the release to the run's end 2.8 µs later: 0.477 % at tt now, `python3
+  benches/v2i_char.py --corner tt --what tran`; neither the drift's end nor its time constant).
+  Cause, as the runs read it: a leakage of about 1 nA into the DAC's gate line (and A5's filtered
+  input) flows through Rf (rxf) once the settle switches open, so ng rises above ndac (0.40 mV at
+  tt, case (b)) and ictl falls, with about Rf Cf (1.8 µs at tt, 2.6 µs at ss). Bench: benches/v2i_char.py settle_drift: bias and v2i into the ring's input
+  diode at a band and vctrl, settle = 1 from the operating point and falling at 20 ns, 15 µs at 5 ns
+  (gear), and an operating point at settle = 0; ictl / ictl(settle = 1) − 1 fitted by least squares
+  to d (1 − e^(−t/τ)) from 5 ns after the release. The model bench runs it at ÷8's search band and
+  lock point (benches/params.py measure_settle_drift, in the ring part's pool) and takes d to f
+  through the ring's f(ictl) of its vco part. Design runs of 29a6fe4's deck at e11e7dd's ÷8 lock points (each
+  4.7–6.8 s on one core; 2, 10 and 20 ns steps read the same to five digits):
+
+  | corner | band, vctrl | d of ictl | τ | settle = 0 op | fit rms / largest, % of ictl | d of f |
+  |---|---|---|---|---|---|---|
+  | ss 125 °C | 11, 0.3000 V | −1.003 % | 2.638 µs | −0.995 % | 0.0059 / 0.0140 | −0.879 % |
+  | tt 25 °C | 9, 0.3083 V | −0.597 % | 1.815 µs | −0.595 % | 0.0025 / 0.0067 | −0.592 % |
+  | ff −40 °C | 8, 0.3208 V | −0.309 % | 1.205 µs | −0.309 % | 0.0009 / 0.0041 | −0.381 % |
+
+  (d of f through the ring curves of e11e7dd's clean-clone run at tt and ff; at ss the model bench's
+  own, below.) The deck runs without rshunt: with rshunt=1e9 the same runs fitted d −0.735 / −0.263 /
+  +0.075 % (ss / tt / ff), the 1 GΩ from every node to ground pulling ng down against the leakage.
+  The other benches that run the V-to-I with settle = 0 and rshunt=1e9 carry that pull: the vco
+  bench's table, which the model reads as settle = 0, reads ictl 0.27 / 0.34 / 0.39 % above the
+  circuit's there (pending `vco_table_rshunt_dac_gate`).
 
 ## ring
 
@@ -1236,6 +1262,27 @@ them; run folders were local and are not kept. The block files carry the reasons
   1.30 µs and lock low; limit 4.311 GHz (bands 12–13): band 11 kept, lock at 1.84 µs. The case
   files of tests/cases carry no div.max_hz yet (the model then takes every edge): `make cases`
   writes it.
+- **The model took the vco table as the state before `settle` falls**: it multiplied f by 1 + d (1 −
+  e^(−t/τ)) from the release and read the table as it is while settle = 1, but the vco bench's table
+  is its DC point at settle = 0, the drift over. Fix (model/loop.py): f is the table's / (1 + d)
+  while settle = 1 and the table's (1 + d (1 − e^(−t/τ))) / (1 + d) after the release; a new Loop
+  is settle = 0 long past (the table, as every locked-run bench needs), the Plant starts at settle
+  = 1. tests/test_model.py: the release test now starts locked at settle = 1 and ends on the
+  table's lock point; a new Loop with a drift in its file locks on the table's. With the drift
+  measured (v2i, above; v2i.settle_step −0.879 % of f, settle_tau_s 2.638 µs at ss), `taskset -c 5
+  signoff sim signoff/petring.toml model --corner ss --out build/drift_ss` on 29a6fe4 (17.2 min on
+  one core), against the same bench in e11e7dd's clean-clone run: cold_lock_us 1.8434 → 1.9354;
+  relock_us 8→6 0.8499 → 0.9379, 6→7 0.9379 → 0.8499, 7→8 1.0339 → 1.0339, 8→7 0.8419 → 0.8459,
+  7→6 0.8499 → 1.0259, 6→8 1.0339 → 1.1259 (worst 1.0339 → 1.1259 µs against 1.5); bw_mhz,
+  pm_deg and rj_ps unchanged (the drift does not enter them). The parameter files differ only in
+  the drift and div.max_hz, and the closed loop on 29a6fe4's file with the drift taken out gives
+  e11e7dd's figures to the last digit (benches/logic.py closed_loop by hand): every move is the
+  drift's. Lock comes in steps of the lock detector's windows, so the drift moves it by 0, 1 or 2
+  steps of 88 ns. The ss run's drift: 9.3 s of the ring part's 88.5 s on the shared core (the
+  rings 79–82 s); with three cores it starts as the first ring run ends, which in e11e7dd's run
+  ended within 1–3 s of the others at tt and ss and 7 s at ff. tests/cases' parameter files carry no
+  drift until `make cases` writes them again (not run here), so the logic's cocotb cases run
+  without it.
 
 ## datasheet and mode-switch view
 

@@ -18,7 +18,7 @@ each with its run.
 | DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2, on commit 49d9ee0's circuits): spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps of spe_ps, +4.17 ps of the signed mean, with drift 0.846 ps: not caught); not rerun since the pump's mirror changed (spe_ps at ss 2.660 → 2.696 ps in the sign-off run of commit 928c45d). Analysis (docs/design-notes.md, "Whole loop and benches"; benches/dr5_model.py): drift/move over 40 cycles is e^(10 Tref/τ) − 1, so loop_settled flags every move over 1 ps only with the slow root under 28.9 ns, against about 80–110 ns at ss | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`) |
 | DR-6 model tables stopped at 0.2–0.5 V | the `model` bench measures f(band, vctrl) and the pump table from 0 to vdd at its corner (benches/params.py); the model clamps to the measured curves (model/params.py). The `model` cold start runs on them. The transistor closing run at ss started 1 ns off (`make dr6`, benches/wholeloop.py dr6, run on e54baf5): 230 cycles (the model's 151 to within 10 ps × 1.5) against the model on parameters measured in the same run, tables 0 to vdd; worst difference 68.3 ps (6.9 % of the 993 ps start) at cycle 10, the model pulling in about two cycles faster (zero crossing at cycle 16 against 18, undershoot −87.9 against −100.5 ps); both within 10 ps of their settled error from cycle 139, inside the near window for good from cycle 81 (model) and 89 (transistors); vctrl peak 0.567 / 0.549 V (docs/design-notes.md, "Whole loop and benches") | built and run |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
-| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz: 6 pF, 0.09 MHz at tt, ideal R and C), shorted while `settle` = 1, and since the FC-9 repair also the DAC regulator's reference input (200 kΩ / 5 pF, shorted while `settle` = 1). The `model` bench prints rj_ps with each source's share (benches/noise.py: the ring's ISF from charge kicks and `.noise` at its cycle's bias points; `.noise` of the V-to-I, DAC, bias, pump; model/noise.py through the loop); V-to-I and DAC 1.34 ps of 3.07 ps at tt (README, results); `docs/phase-noise.png` | built |
+| DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz: 6 pF, 0.09 MHz at tt, ideal R and C), shorted while `settle` = 1, and since the FC-9 repair also the DAC regulator's reference input (200 kΩ / 5 pF, shorted while `settle` = 1). Opening the shorts lets a leakage of about 1 nA drop across the filter: ictl drifts by −0.31 to −1.00 % with about Rf Cf (case 2 below), which the `model` bench measures and the model carries. The `model` bench prints rj_ps with each source's share (benches/noise.py: the ring's ISF from charge kicks and `.noise` at its cycle's bias points; `.noise` of the V-to-I, DAC, bias, pump; model/noise.py through the loop); V-to-I and DAC 1.34 ps of 3.07 ps at tt (README, results); `docs/phase-noise.png` | built |
 | DR-9 hundreds of fins could not match the pump | `cp` current sources as series stacks; the review's 2,000–4,000 fins of gate gave σ ≈ 1.1 % and a worst seed of 2.42 %, so the stacks are 24 × 480 fins (11,520 fins of gate) at the same W/L; `pump_seeds` over seeds 1–30 at every corner (the sign-off run of commit 6058ee1 in a clean clone) | built |
 | DR-10 divider and level shifter slower than the ring | `vco` div_headroom_pct (ls + div pass limit over the ring's band 15 at vctrl = vdd) at every corner and at −40 and 125 °C: the divider passes 17–23 GHz against a ring top of 4.7–6.6 GHz (the sign-off run of commit 6058ee1 in a clean clone); the divider repaired for FC-4 keeps it (`vco` at every corner, README). The model's divider drops edges above the limit it measures at its corner (benches/params.py div.max_hz, the same ls + div run; above it the count rate falls as fm (1 − 4 (f/fm − 1)), model/loop.py), and the cold start and relock from vdd run with it; the `model` bench at tt on afd536a gives the same figures as on bfb274e (limit 21.46 GHz, far above the table). Logic case `dr10_divider_limit_ss` (Icarus and Verilator): the ss file with the limit between bands 11 and 12 at vmid, in the search's path: the search climbs to band 15 and sets cal_fail at 1.30 µs with lock low; between bands 12 and 13: band 11, lock at 1.84 µs (docs/design-notes.md, model) | built |
 
@@ -27,7 +27,7 @@ each with its run.
 | case | what covers it | state |
 |---|---|---|
 | 1. phase margin computed without the V-to-I pole | The project's row `v2i_pole` (≥ 200 MHz, `vco` at every corner and at −40 and 125 °C) and the model: model/linear.py takes the V-to-I pole the `model` bench measures into pm_deg, and with it the ring's own pole and right-half-plane zero (benches/ringstep.py), which the model's first cut missed and which cost 6–12° (docs/design-notes.md, model and lf); the loop filter was re-tuned for them. Run: `model` pm_deg for each mode at every corner (README) | built |
-| 2. the DAC's slow filter active during a relock search | The logic holds `settle` = 1 from the start of every search until the pump closes, mode writes included, and a failed search keeps it. cocotb case `settle_rule` (19 band moves and 3 mode writes, one mid-search) in Icarus and Verilator, and the same check in every mode-change case. At transistor level (benches/v2i_char.py, tt 25 °C) a band step with the filter active settles within 0.5 % at once (peak error 0.07 / 0.48 / 0.03 % for its three cases, `--what tran` at tt after CL-9's drivers; 0.078 µs before them); releasing `settle` moves ictl about 0.5 % for 0.6–0.8 µs: the model accepts that drift (v2i.settle_step, settle_tau_s) but no bench measures it yet, so the model runs without it | built; not measured: the release drift |
+| 2. the DAC's slow filter active during a relock search | The logic holds `settle` = 1 from the start of every search until the pump closes, mode writes included, and a failed search keeps it. cocotb case `settle_rule` (19 band moves and 3 mode writes, one mid-search) in Icarus and Verilator, and the same check in every mode-change case. At transistor level (benches/v2i_char.py, tt 25 °C) a band step with the filter active settles within 0.5 % at once (peak error 0.07 / 0.48 / 0.03 % for its three cases, `--what tran` at tt after CL-9's drivers; 0.078 µs before them); releasing `settle` moves ictl by −1.00 / −0.60 / −0.31 % at ss / tt / ff with τ 2.64 / 1.82 / 1.21 µs, about Rf Cf (benches/v2i_char.py settle_drift at ÷8's lock point; design runs, docs/design-notes.md, v2i): the `model` bench measures it at its corner (benches/params.py, v2i.settle_step as a share of f, settle_tau_s) and the model's cold start and relocks run with it (model/loop.py: the table is settle = 0, f / (1 + d) while settle = 1); at ss cold_lock_us 1.8434 → 1.9354, worst relock_us 1.0339 → 1.1259 (docs/design-notes.md, model) | built |
 
 ## Review of the first-cut loop (FC-1 to FC-11)
 

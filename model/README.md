@@ -22,7 +22,8 @@ them at a corner; `tests/cases/params_<corner>.json` are the same files written 
   "pfd":   {"reset_s": ..., "near_lo_s": ..., "near_hi_s": ...}, # near = 1 when -near_lo <= fb - ref <= near_hi
   "div":   {"delay_s": ..., "max_hz": ...},         # ck edge to fb edge; ls + div divide right up
                                                     # to max_hz (optional: above it the divider drops edges)
-  "v2i":   {"pole_hz": ...},                        # lowest -3 dB of vctrl -> ictl
+  "v2i":   {"pole_hz": ...,                         # lowest -3 dB of vctrl -> ictl
+            "settle_step": ..., "settle_tau_s": ...}, # optional: the drift after settle falls, below
   "vmid_v": ...,                                    # preset level of vctrl (pre = 1)
   "trim":  {"table": [16 codes, one a band]},       # the logic's reset trim table (Icp per band, DR-1)
   "ring":  {"pole_hz": ..., "zero_hz": ...}         # optional: the ring's own response, below
@@ -37,6 +38,13 @@ step of vctrl on bias, v2i, ring and ls on transistors, read against an unsteppe
 pole held at the file's v2i.pole_hz (benches/ringstep.py `measure_ring`). The small-signal loop
 (model/linear.py) and the edge-by-edge loop (model/loop.py) both carry it. Absent: the
 oscillator follows the V-to-I pole alone.
+
+`v2i.settle_step`, `v2i.settle_tau_s` (optional): the drift after `settle` falls, as a share d of
+the oscillator's frequency and its time constant: f(t) / f(settle = 1) = 1 + d (1 - exp(-t/tau)).
+The vco table is the oscillator at settle = 0 with the drift over, so the model reads it / (1 + d)
+while settle = 1 and moves to it after the release (model/loop.py). benches/params.py measures the
+drift of ictl at mode /8's lock point (benches/v2i_char.py settle_drift) and takes it to f through
+the ring's f(ictl). Absent: no drift.
 
 `div.max_hz`: the highest ck frequency at which ls and div divide right in all three modes
 (benches/div_char.py, the `vco` bench's divider headroom run). Above it the model's divider swallows
