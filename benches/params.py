@@ -549,6 +549,9 @@ def measure_settle_drift(hdr, cells, vdd, p, wd, ring_curve):
     if not lv[0] <= i1 <= lv[-1]:
         raise RuntimeError(f"params: settle drift: ictl {i1 * 1e3:.4f} mA outside the ring run's levels")
     r["f_step"] = float(np.interp(i1 * (1 + r["step"]), lv, fr) / np.interp(i1, lv, fr) - 1)
+    print(f"params: settle drift at /{DRIFT_MODE} (band {band}, {v:.4f} V): ictl {r['step'] * 100:+.4f} %, "
+          f"tau {r['tau_s'] * 1e6:.3f} us (fit rms {r['rms'] * 100:.4f} % of ictl; the settle = 0 "
+          f"operating point {r['step_op'] * 100:+.4f} %), f {r['f_step'] * 100:+.4f} %", flush=True)
     return dict(r, band=band, vctrl=v, mode=DRIFT_MODE)
 
 
