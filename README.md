@@ -135,10 +135,10 @@ Other figures, each from the run named:
   again on them; its figures are those circuits'.
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.087 % (ss); seeded worst of
   seeds 1–30 1.37 % (ff, also at −40 °C); amplifier loop margin at least 59.4° (ff 125 °C).
-- DR-5 (`make dr5` at ss, on commit 49d9ee0's circuits, with the filter's R at 2.05 kΩ and the
-  40-cycle run): C1 started 2 mV high moved spe_ps from 2.660 to 6.661 ps and loop_settled caught it
-  (drift 1.125 ps); 2 mV low moved it to 1.505 ps with drift 0.846 ps, not caught (pending
-  `dr5_c1_low_not_caught`; not re-run on the repaired pump).
+- DR-5 (`make dr5` at ss, on ecdd54a's tree: the repaired pump and the 100-cycle run): C1 started
+  2 mV high moved spe_ps from 2.064 to 3.805 ps and loop_settled caught it (drift 1.184 ps); 2 mV
+  low moved it to 0.824 ps with drift 0.913 ps, not caught (pending `dr5_c1_low_not_caught`,
+  attempt 2 of 3; the 40-cycle run on 49d9ee0's circuits read the same pattern).
 - DR-6 (`make dr6` at ss, run on e54baf5): the whole loop started with fb 1 ns late against the
   model on parameters measured in the same run: worst difference 68.3 ps at cycle 10 (6.9 % of the
   start, the model pulling in faster), both within 10 ps of their settled error from cycle 139.

@@ -59,7 +59,8 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **Interpolation noise at 3 ps (about ±50 ppm on 1 ns halves) tripped the settling check.** Fix:
   the rising and falling ck edges fitted separately and averaged; the band run's limit is 300 ppm,
   since it only picks the band.
-- **DR-5's run: C1 started 2 mV low is not caught** (open, attempt 1 of 3; `make dr5` at ss on the
+- **DR-5's run: C1 started 2 mV low is not caught** (open, attempt 2 of 3). Attempt 1 (`make dr5`
+  at ss on 49d9ee0's circuits, the 40-cycle run, before the review repairs CL-1, CL-6 and CL-7; the
   re-tuned filter, 2.05 kΩ / 40 pF / 0.4 pF): spe_ps 2.660 ps from the lock point, 6.661 ps with C1
   2 mV high (drift 1.125 ps: loop_settled catches it), 1.505 ps with C1 2 mV low (a move of −1.155 ps
   with drift 0.846 ps: not caught). Cause: the larger C1 slows the loop's slow root, so 40 cycles
@@ -78,6 +79,28 @@ them; run folders were local and are not kept. The block files carry the reasons
   sampling delay take at ss ÷8 today: atan(10.2/1.35) = 82.5° against 63.4°), under the 55° row. Within 40 cycles the criterion holds only for start errors large enough
   (a move above about 3.6 ps) or small enough (under 1 ps, about 0.5 mV of C1 at ss); the bench's own
   lock point is bracketed to 0.2 mV.
+  Attempt 2, the longer locked run (CL-7: 100 cycles at ss, spe_ps over cycles 91–100,
+  spe_drift_ps the worse of 21–30 against 31–40 and 81–90 against 91–100) on the repaired pump:
+  `make dr5`'s command (benches/wholeloop.py loop --corner ss --c1-offset-mv 0 2 -2 --workdir
+  build/dr5) on ecdd54a's tree, 64 min on one core (lock point band 11, vlock 0.292400 V, in one
+  oscillator run; locked runs 1061 / 1130 / 1077 s). From the lock point spe_ps 2.064 ps (drifts
+  0.107 / 0.077 ps); C1 2 mV high 3.805 ps, a move of +1.741 ps with drift 1.184 ps over 21–30 /
+  31–40 (0.418 over the last two): caught; C1 2 mV low 0.824 ps, a move of −1.241 ps (signed mean
+  −2.064 → −0.824 ps) with drift 0.913 ps (0.254 over the last two): not caught, and the run stops
+  on it. Cause: the later window shrinks the move, but the drift that can flag it is still the
+  specification's windows' (the last two windows' drift is e^(10 Tref/τ) − 1 of the move, under 1
+  for any τ over 28.9 ns). With one slow root, drift/move is (e^(10 Tref/τ) − 1) e^(60 Tref/τ) on the
+  100-cycle run, at least 1 only for τ ≤ 88 ns (44 cycles); the run reads 0.74 (−2 mV) and 0.68
+  (+2 mV), as one root of 100 and 103 ns would give. The model (benches/dr5_model.py, now with the
+  run's length, 100 cycles by default, on tests/cases/params_ss.json, ÷8 band 11; the parameter
+  file's, not this run's measured parameters) reads the same: moves of spe +1.616 / +1.118 ps (signed
+  mean −1.616 / +1.617 ps) with drifts 1.041 / 0.874 ps for C1 +2 / −2 mV; its spe from the lock
+  point is 0.249 ps against the run's 2.064 ps. Run to 40 cycles on today's file (`--cycles 40`)
+  it moves the 31–40 mean by −4.944 / +4.945 ps with drifts 1.041 / 0.874 ps (the −6.1 / +6.1 ps
+  above were on the file of 531a0e7). Next: a longer run at ss: the model's signed move is
+  0.924 ps at 130 cycles and 0.767 ps at 140; the run's 1.741 ps with a tail of about 50 cycles would
+  need about 28 cycles more (estimated, not run), about 30 % more of the ss locked run against the
+  ci_time row, which is over.
 - **FC-2: a feedback at twice the reference rate read 0 ps.** Fix: pairing raises on a second fb
   edge within half a reference period (tests/test_measure.py).
 - **The step comparison's model lacked the ring's response** (first step runs: error_pct 10.81 at tt,
