@@ -64,6 +64,8 @@ lowest zero -0.4 %, +0.9 %, +0.2 %; fc within 0.04 %, phase margin within 0.10 d
 and all six relocks equal at every corner.
 
     python3 benches/params.py --corner tt --out tests/cases/params_tt.json   (make cases)
+    python3 benches/params.py --corner tt --pfd-only tests/cases/params_tt.json \
+        --also tests/cases/params_tt_cold.json   (the PFD part alone, written into the files)
 """
 from __future__ import annotations
 
@@ -670,13 +672,55 @@ def summary(p: dict) -> str:
     ])
 
 
+def pfd_only(corner: str, path: Path, wd: Path, also=()) -> int:
+    """The PFD part (reset pulse, near window) measured again and written into an existing parameter
+    file of this corner; every other part of the file stays as its own run made it. The file's
+    'pfd_run' key names this run, and the old and new values go to stderr. Each file in also (made
+    by benches/logic.py vco-table from this one, which its 'generated' key names) gets the same
+    part, as a new vco-table run would copy it."""
+    for d in also:
+        g = json.loads(Path(d).read_text()).get("generated", "")
+        if "vco-table" not in g or f"the rest of {path.name}" not in g:
+            raise RuntimeError(f"params: {d} is not made from {path.name} by benches/logic.py vco-table")
+    p = json.loads(path.read_text())
+    if p.get("corner") != corner:
+        raise RuntimeError(f"params: {path} is a file of corner {p.get('corner')}, not {corner}")
+    hdr = spice.header(corner)
+    temp = header_temp(hdr)
+    if abs(temp - p["temp"]) > 1e-9:
+        raise RuntimeError(f"params: {path} was measured at {p['temp']:g} C, the header is at {temp:g} C")
+    t0 = time.time()
+    new = measure_pfd(corner, temp, hdr, spice.cells(), wd)
+    for k in ("reset_s", "near_lo_s", "near_hi_s"):
+        print(f"params: {corner} pfd {k}: {p['pfd'][k] * 1e12:.3f} -> {new[k] * 1e12:.3f} ps",
+              file=sys.stderr)
+    p["pfd"] = new
+    p["pfd_run"] = (f"the pfd part alone measured again by python3 benches/params.py --corner {corner} "
+                    f"--pfd-only {path} ({git_state()}), corner {corner} at {temp:g} C; the other "
+                    f"parts are those of the run above")
+    path.write_text(json.dumps(p, indent=1) + "\n")
+    for d in also:
+        q = json.loads(Path(d).read_text())
+        q["pfd"], q["pfd_run"] = new, p["pfd_run"] + f"; copied from {path.name}"
+        Path(d).write_text(json.dumps(q, indent=1) + "\n")
+    print(f"params: {corner} pfd part {time.time() - t0:.1f} s", file=sys.stderr)
+    return 0
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", default=None, help="also write the file here, with its 'generated' key")
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--pfd-only", default=None, metavar="FILE",
+                    help="re-measure the PFD part alone and write it into the parameter file FILE "
+                         "(a file made by --out at this corner), which says so in its 'pfd_run' key")
+    ap.add_argument("--also", nargs="*", default=[], metavar="FILE",
+                    help="with --pfd-only: files made from FILE by benches/logic.py vco-table, given the same part")
     a = ap.parse_args()
     wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or HERE.parent / "build" / "params" / a.corner)
+    if a.pfd_only:
+        return pfd_only(a.corner, Path(a.pfd_only), wd / "pfd_only", a.also)
     cmd = f"python3 benches/params.py --corner {a.corner}" + (f" --out {a.out}" if a.out else "")
     p = measure_all(a.corner, wd / "params", run=cmd)
     if a.out:

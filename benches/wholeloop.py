@@ -241,11 +241,11 @@ def ring_kick(vdd):
 # pump_en = 0, so that the bias block (and through it the band DAC) sees the pump's own diode at ncp.
 STUBS = {
     "pfd": """.subckt pfd ref fb rst_n up upb dn dnb near vdd vss
-* bench stub: the PFD held in reset, kept only as its gate load on ref and fb (7 fins each, as in pfd)
-nsfp fbl fb vdd vdd pmos_lvt l=20n nfin=3
-nsfn fbl fb vss vss nmos_lvt l=20n nfin=4
-nsrp refl ref vdd vdd pmos_lvt l=20n nfin=3
-nsrn refl ref vss vss nmos_lvt l=20n nfin=4
+* bench stub: the PFD held in reset, kept only as its gate load on ref and fb (13 fins each, as in pfd)
+nsfp fbl fb vdd vdd pmos_lvt l=20n nfin=6
+nsfn fbl fb vss vss nmos_lvt l=20n nfin=7
+nsrp refl ref vdd vdd pmos_lvt l=20n nfin=6
+nsrn refl ref vss vss nmos_lvt l=20n nfin=7
 rsu up vss 1k
 rsd dn vss 1k
 rsub upb vdd 1k

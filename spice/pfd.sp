@@ -9,12 +9,8 @@
 * sets the coincident UP/DN pulse, 20-60 ps at every corner (no dead zone).
 * Complements: up = inv(TG(x)), upb = inv(inv(x)), each then through the same two-stage output
 * driver; the always-on transmission gate matches one inverter so that up and upb cross together.
-* near (DR-4): flip-flop A, clocked by ref delayed by Tc, samples the internal up: still high
-* means fb came later than (Tc - reset loop - setup), i.e. later than +tau_w ("late"). Flip-flop B,
-* the same circuit clocked by fb delayed by the same Tc, samples the internal dn ("early").
-* A third flip-flop, clocked by ref delayed by a further ~55 ps, registers NOR(late, early) into
-* near, so near holds for a whole reference cycle. Missing fb leaves up high: late = 1, near = 0.
-* rst_n = 0 clears near asynchronously and holds up = dn = 0.
+* near (DR-4, FC-7): the subcircuit pfd_near below, on ref and fb beside the core (its own
+* description). rst_n = 0 clears near asynchronously and holds up = dn = 0.
 * Levels: all ports full-swing CMOS. up, upb, dn, dnb each drive one 96-fin gate of the pump's
 * steering pair plus the top-level wire (1 fF, 2 fF doubled): the tapered drivers bring a near-lock
 * pulse to both rails (benches/pfd_char.py, gate_short_mv). near drives the logic (a few fF).
@@ -87,147 +83,28 @@ nmprs1 rst rb   vdd vdd pmos_lvt l=20n nfin=3   $ NAND(rb, rst_n) drives four re
 nmprs2 rst rst_n vdd vdd pmos_lvt l=20n nfin=3  $ rst_n = 0 forces rst high: up = dn = 0 while held
 nmnrs1 rst rb   srs vss nmos_lvt l=20n nfin=3   $ NAND n stack
 nmnrs2 srs rst_n vss vss nmos_lvt l=20n nfin=3  $ NAND n stack
-nmpcl clr  rst_n vdd vdd pmos_lvt l=20n nfin=1  $ clr = not rst_n, clears the near register
-nmncl clr  rst_n vss vss nmos_lvt l=20n nfin=1  $ clr pull-down
 
-* ---------------- near: sampling clocks ----------------
-* ref and fb each drive one identical delay line (equal input loads, equal window on both sides).
-* Tc (input to flip-flop clock, about 66 ps at tt) is the reset loop plus tau_w plus setup.
-* l = 40n stages give about 7 ps each at tt against about 4 ps at l = 20n, so the line stays short;
-* two l = 20n stages trim the window.
-nmpcu1 cu1 ref  vdd vdd pmos_lvt l=20n nfin=1   $ input buffer: one fin of gate load on ref
-nmncu1 cu1 ref  vss vss nmos_lvt l=20n nfin=1   $ input buffer pull-down
-nmpcu2 cu2 cu1 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu2 cu2 cu1 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu3 cu3 cu2 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu3 cu3 cu2 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu4 cu4 cu3 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu4 cu4 cu3 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu5 cu5 cu4 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu5 cu5 cu4 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu6 cu6 cu5 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu6 cu6 cu5 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu7 cu7 cu6 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncu7 cu7 cu6 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcu8 cu8 cu7 vdd vdd pmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmncu8 cu8 cu7 vss vss nmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmpcu9 cu9 cu8 vdd vdd pmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmncu9 cu9 cu8 vss vss nmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmpcu10 cka cu9  vdd vdd pmos_lvt l=20n nfin=2   $ clock driver for flip-flop A (rising = ref rising)
-nmncu10 cka cu9  vss vss nmos_lvt l=20n nfin=2   $ clock driver pull-down
-
-nmpcd1 cd1 fb   vdd vdd pmos_lvt l=20n nfin=1   $ as mpcu1
-nmncd1 cd1 fb   vss vss nmos_lvt l=20n nfin=1   $ as mncu1
-nmpcd2 cd2 cd1 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd2 cd2 cd1 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd3 cd3 cd2 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd3 cd3 cd2 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd4 cd4 cd3 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd4 cd4 cd3 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd5 cd5 cd4 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd5 cd5 cd4 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd6 cd6 cd5 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd6 cd6 cd5 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd7 cd7 cd6 vdd vdd pmos_lvt l=40n nfin=1   $ delay stage (long channel)
-nmncd7 cd7 cd6 vss vss nmos_lvt l=40n nfin=1   $ delay stage
-nmpcd8 cd8 cd7 vdd vdd pmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmncd8 cd8 cd7 vss vss nmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmpcd9 cd9 cd8 vdd vdd pmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmncd9 cd9 cd8 vss vss nmos_lvt l=20n nfin=1   $ delay stage (minimum length: trims tau_w to about 25 ps, measured tt)
-nmpcd10 ckb cd9  vdd vdd pmos_lvt l=20n nfin=2   $ as mpcu10: clock of flip-flop B
-nmncd10 ckb cd9  vss vss nmos_lvt l=20n nfin=2   $ as mncu10
-
-* further delay from cka to the near register's clock ckf (flip-flop B must have settled first)
-nmpce1 ce1 cka  vdd vdd pmos_lvt l=40n nfin=1   $ extension stage (also loads cka like mpcf1 loads ckb)
-nmnce1 ce1 cka  vss vss nmos_lvt l=40n nfin=1   $ extension stage
-nmpce2 ce2 ce1  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce2 ce2 ce1  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce3 ce3 ce2  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce3 ce3 ce2  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce4 ce4 ce3  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce4 ce4 ce3  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce5 ce5 ce4  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce5 ce5 ce4  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce6 ckf ce5  vdd vdd pmos_lvt l=20n nfin=1   $ near register clock (rising, about 60 ps after cka)
-nmnce6 ckf ce5  vss vss nmos_lvt l=20n nfin=1   $ near register clock pull-down
-nmpcf1 cf1 ckb  vdd vdd pmos_lvt l=40n nfin=1   $ dummy: loads ckb exactly as mpce1 loads cka
-nmncf1 cf1 ckb  vss vss nmos_lvt l=40n nfin=1   $ dummy pull-down (its output only carries wire)
-
-* ---------------- flip-flop A: positive-edge master-slave, D = ua, Q = late ----------------
-nmpa_ck1 a_ckb cka vdd vdd pmos_lvt l=20n nfin=1  $ local inverted clock
-nmna_ck1 a_ckb cka vss vss nmos_lvt l=20n nfin=1  $ local inverted clock
-nmpa_ck2 a_ck a_ckb vdd vdd pmos_lvt l=20n nfin=1 $ local true clock (both phases from one edge, no overlap race)
-nmna_ck2 a_ck a_ckb vss vss nmos_lvt l=20n nfin=1 $ local true clock
-nmna_t1 a_m1 a_ckb ua vss nmos_lvt l=20n nfin=1   $ master input TG, open while clock low
-nmpa_t1 a_m1 a_ck  ua vdd pmos_lvt l=20n nfin=1   $ master input TG p side
-nmpa_i1 a_m2 a_m1 vdd vdd pmos_lvt l=20n nfin=1   $ master inverter
-nmna_i1 a_m2 a_m1 vss vss nmos_lvt l=20n nfin=1   $ master inverter
-nmpa_i2 a_m3 a_m2 vdd vdd pmos_lvt l=20n nfin=1   $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
-nmna_i2 a_m3 a_m2 vss vss nmos_lvt l=20n nfin=1   $ master feedback inverter
-nmna_t2 a_m1 a_ck  a_m3 vss nmos_lvt l=20n nfin=1  $ master feedback TG, closed while clock high
-nmpa_t2 a_m1 a_ckb a_m3 vdd pmos_lvt l=20n nfin=1  $ master feedback TG p side
-nmna_t3 a_s1 a_ck  a_m2 vss nmos_lvt l=20n nfin=1  $ slave input TG, open while clock high
-nmpa_t3 a_s1 a_ckb a_m2 vdd pmos_lvt l=20n nfin=1  $ slave input TG p side
-nmpa_i3 late a_s1 vdd vdd pmos_lvt l=20n nfin=1   $ slave inverter: late = D at the clock edge
-nmna_i3 late a_s1 vss vss nmos_lvt l=20n nfin=1   $ slave inverter
-nmpa_i4 a_s3 late vdd vdd pmos_lvt l=20n nfin=1   $ slave feedback inverter
-nmna_i4 a_s3 late vss vss nmos_lvt l=20n nfin=1   $ slave feedback inverter
-nmna_t4 a_s1 a_ckb a_s3 vss nmos_lvt l=20n nfin=1  $ slave feedback TG, closed while clock low
-nmpa_t4 a_s1 a_ck  a_s3 vdd pmos_lvt l=20n nfin=1  $ slave feedback TG p side
-
-* ---------------- flip-flop B: the same circuit, D = da, clock ckb, Q = early ----------------
-nmpb_ck1 b_ckb ckb vdd vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-nmnb_ck1 b_ckb ckb vss vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_ck2 b_ck b_ckb vdd vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
-nmnb_ck2 b_ck b_ckb vss vss nmos_lvt l=20n nfin=1 $ as flip-flop A
-nmnb_t1 b_m1 b_ckb da vss nmos_lvt l=20n nfin=1   $ as flip-flop A
-nmpb_t1 b_m1 b_ck  da vdd pmos_lvt l=20n nfin=1   $ as flip-flop A
-nmpb_i1 b_m2 b_m1 vdd vdd pmos_lvt l=20n nfin=1   $ as flip-flop A
-nmnb_i1 b_m2 b_m1 vss vss nmos_lvt l=20n nfin=1   $ as flip-flop A
-nmpb_i2 b_m3 b_m2 vdd vdd pmos_lvt l=20n nfin=1   $ as flip-flop A
-nmnb_i2 b_m3 b_m2 vss vss nmos_lvt l=20n nfin=1   $ as flip-flop A
-nmnb_t2 b_m1 b_ck  b_m3 vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_t2 b_m1 b_ckb b_m3 vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-nmnb_t3 b_s1 b_ck  b_m2 vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_t3 b_s1 b_ckb b_m2 vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_i3 early b_s1 vdd vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-nmnb_i3 early b_s1 vss vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_i4 b_s3 early vdd vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-nmnb_i4 b_s3 early vss vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmnb_t4 b_s1 b_ckb b_s3 vss nmos_lvt l=20n nfin=1  $ as flip-flop A
-nmpb_t4 b_s1 b_ck  b_s3 vdd pmos_lvt l=20n nfin=1  $ as flip-flop A
-
-* ---------------- inside = NOR(late, early) ----------------
-nmpno1 sno late vdd vdd pmos_lvt l=20n nfin=2   $ NOR p stack (2 fins: series pair)
-nmpno2 ins early sno vdd pmos_lvt l=20n nfin=2  $ NOR p stack
-nmnno1 ins late vss vss nmos_lvt l=20n nfin=1   $ NOR pull-down
-nmnno2 ins early vss vss nmos_lvt l=20n nfin=1  $ NOR pull-down
-
-* ---------------- near register: flip-flop F, D = ins, clock ckf, cleared by rst_n = 0 ----------------
-nmpf_ck1 f_ckb ckf vdd vdd pmos_lvt l=20n nfin=1  $ local inverted clock
-nmnf_ck1 f_ckb ckf vss vss nmos_lvt l=20n nfin=1  $ local inverted clock
-nmpf_ck2 f_ck f_ckb vdd vdd pmos_lvt l=20n nfin=1 $ local true clock
-nmnf_ck2 f_ck f_ckb vss vss nmos_lvt l=20n nfin=1 $ local true clock
-nmnf_t1 f_m1 f_ckb ins vss nmos_lvt l=20n nfin=1  $ master input TG, open while clock low
-nmpf_t1 f_m1 f_ck  ins vdd pmos_lvt l=20n nfin=1  $ master input TG p side
-nmpf_n1 f_m2 f_m1 vdd vdd pmos_lvt l=20n nfin=1   $ master NAND(m1, rst_n): rst_n = 0 forces m2 = 1
-nmpf_n2 f_m2 rst_n vdd vdd pmos_lvt l=20n nfin=1  $ master NAND p for rst_n
-nmnf_n1 f_m2 f_m1 f_sn vss nmos_lvt l=20n nfin=1  $ master NAND n stack
-nmnf_n2 f_sn rst_n vss vss nmos_lvt l=20n nfin=1  $ master NAND n stack
-nmpf_i2 f_m3 f_m2 vdd vdd pmos_lvt l=20n nfin=1   $ master feedback inverter
-nmnf_i2 f_m3 f_m2 vss vss nmos_lvt l=20n nfin=1   $ master feedback inverter
-nmnf_t2 f_m1 f_ck  f_m3 vss nmos_lvt l=20n nfin=1  $ master feedback TG, closed while clock high
-nmpf_t2 f_m1 f_ckb f_m3 vdd pmos_lvt l=20n nfin=1  $ master feedback TG p side
-nmnf_t3 f_s1 f_ck  f_m2 vss nmos_lvt l=20n nfin=1  $ slave input TG, open while clock high
-nmpf_t3 f_s1 f_ckb f_m2 vdd pmos_lvt l=20n nfin=1  $ slave input TG p side
-nmpf_r1 f_sr f_s1 vdd vdd pmos_lvt l=20n nfin=2   $ slave NOR(s1, clr) = near; p stack 2 fins to drive the logic's input
-nmpf_r2 near clr f_sr vdd pmos_lvt l=20n nfin=2   $ slave NOR p stack
-nmnf_r1 near f_s1 vss vss nmos_lvt l=20n nfin=1   $ slave NOR pull-down
-nmnf_r2 near clr vss vss nmos_lvt l=20n nfin=1    $ clr = 1 holds near = 0 at once
-nmpf_i4 f_s3 near vdd vdd pmos_lvt l=20n nfin=1   $ slave feedback inverter
-nmnf_i4 f_s3 near vss vss nmos_lvt l=20n nfin=1   $ slave feedback inverter
-nmnf_t4 f_s1 f_ckb f_s3 vss nmos_lvt l=20n nfin=1  $ slave feedback TG, closed while clock low
-nmpf_t4 f_s1 f_ck  f_s3 vdd pmos_lvt l=20n nfin=1  $ slave feedback TG p side
+* ---------------- near ----------------
+xnear ref fb rst_n near vdd vss pfd_near
+* The reset loop's load as before pfd_near: ua and da each drove a flip-flop's master latch, open
+* (clock low) through the reset. A copy of that latch, held open, stays on each, so the UP/DN
+* pulse, the pump drive and every loop figure that rests on them see the same nodes.
+nmnlu_t1 lu1 vdd ua vss nmos_lvt l=20n nfin=1   $ master input TG, held on (as its clock low)
+nmplu_t1 lu1 vss ua vdd pmos_lvt l=20n nfin=1   $ master input TG p side, held on
+nmplu_i1 lu2 lu1 vdd vdd pmos_lvt l=20n nfin=1  $ master inverter
+nmnlu_i1 lu2 lu1 vss vss nmos_lvt l=20n nfin=1  $ master inverter
+nmplu_i2 lu3 lu2 vdd vdd pmos_lvt l=20n nfin=1  $ master feedback inverter
+nmnlu_i2 lu3 lu2 vss vss nmos_lvt l=20n nfin=1  $ master feedback inverter
+nmnlu_t2 lu1 vss lu3 vss nmos_lvt l=20n nfin=1  $ master feedback TG, held off
+nmplu_t2 lu1 vdd lu3 vdd pmos_lvt l=20n nfin=1  $ master feedback TG p side, held off
+nmnld_t1 ld1 vdd da vss nmos_lvt l=20n nfin=1   $ as on ua
+nmpld_t1 ld1 vss da vdd pmos_lvt l=20n nfin=1   $ as on ua
+nmpld_i1 ld2 ld1 vdd vdd pmos_lvt l=20n nfin=1  $ as on ua
+nmnld_i1 ld2 ld1 vss vss nmos_lvt l=20n nfin=1  $ as on ua
+nmpld_i2 ld3 ld2 vdd vdd pmos_lvt l=20n nfin=1  $ as on ua
+nmnld_i2 ld3 ld2 vss vss nmos_lvt l=20n nfin=1  $ as on ua
+nmnld_t2 ld1 vss ld3 vss nmos_lvt l=20n nfin=1  $ as on ua
+nmpld_t2 ld1 vdd ld3 vdd pmos_lvt l=20n nfin=1  $ as on ua
 
 * ---------------- wire load on every internal net ----------------
 cw_pu pu vss {wire_local}
@@ -254,27 +131,216 @@ cw_rb rb vss {wire_local}
 cw_srb srb vss {wire_local}
 cw_rst rst vss {wire_local}
 cw_srs srs vss {wire_local}
-cw_clr clr vss {wire_local}
-cw_cu1 cu1 vss {wire_local}
-cw_cu2 cu2 vss {wire_local}
-cw_cu3 cu3 vss {wire_local}
-cw_cu4 cu4 vss {wire_local}
-cw_cu5 cu5 vss {wire_local}
-cw_cu6 cu6 vss {wire_local}
-cw_cu7 cu7 vss {wire_local}
-cw_cu8 cu8 vss {wire_local}
-cw_cu9 cu9 vss {wire_local}
+cw_lu1 lu1 vss {wire_local}
+cw_lu2 lu2 vss {wire_local}
+cw_lu3 lu3 vss {wire_local}
+cw_ld1 ld1 vss {wire_local}
+cw_ld2 ld2 vss {wire_local}
+cw_ld3 ld3 vss {wire_local}
+.ends pfd
+
+* pfd_near: the lock window (DR-4, FC-7). near = 1 for a reference cycle in which fb's rising edge
+* came within about +-25 ps of ref's, at every corner and temperature.
+* Each input feeds two branches: an RC branch (an ideal resistor into the gates of its receiver)
+* and a plain branch of gates. Flip-flop A, clocked by ref's RC branch, samples fb's plain branch:
+* 1 if fb came before ref + tau_w (not late). Flip-flop B, clocked by ref's plain branch, samples
+* fb's RC branch: 1 if fb came before ref - tau_w (early). near registers A AND NOT B on ref's RC
+* branch delayed a further ~60 ps, so it holds for a whole reference cycle. No edge on fb reads
+* not near: fb stuck low leaves A = 0, fb stuck high sets B = 1.
+* Why RC: a window made of gate delays alone (the previous near, which sampled up and dn) spreads
+* with them, about 2.2:1 from ff to ss. R moves +-20 % with the corner (res_scale) while gate
+* capacitance moves the other way (thicker oxide at ss: about -13 % at ss, +20 % at ff against tt,
+* AC at 1 GHz), so R times C stays within about 4 % (measured on an RC stage alone, design runs).
+* What is left that follows the gates (the driver's on-resistance, the receiver's delay on a slow
+* edge, the wire on the RC node, which spreads with R alone) is cancelled by six gate stages
+* in each plain branch (minimum-length, which follow temperature as the RC branch's gates do).
+* The flip-flops' timing differs between the sides (A takes its clock from
+* the RC branch, B its data), which the two resistors trim. Mismatch: every stage an edge crosses
+* has 4 fins or more a device
+* (design runs of benches/near.py and the ones before them: docs/design-notes.md, pfd).
+* Loads on ref and fb: one 4-fin inverter each.
+.subckt pfd_near ref fb rst_n near vdd vss
+* ---------------- inputs: one inverter each, equal on ref and fb ----------------
+nmpir rb0 ref vdd vdd pmos_lvt l=20n nfin=4   $ ref input: 4 fins into two 6-fin drivers (fan-out 3): a 1-fin input at fan-out 16 gave 1.2 ps sigma a window edge at ss -40 C
+nmnir rb0 ref vss vss nmos_lvt l=20n nfin=4   $ ref input pull-down
+nmpif fb0 fb  vdd vdd pmos_lvt l=20n nfin=4   $ fb input: as on ref
+nmnif fb0 fb  vss vss nmos_lvt l=20n nfin=4   $ fb input pull-down
+* ---------------- ref, RC branch: clock of A (and of the near register) ----------------
+nmpr1 ra1 rb0 vdd vdd pmos_lvt l=20n nfin=6   $ RC driver: its on-resistance small against R (what is left, the plain branch cancels)
+nmnr1 ra1 rb0 vss vss nmos_lvt l=20n nfin=6   $ RC driver pull-down
+rra   ra1 rar {34k*res_scale}                 $ R of A's side: sets the late edge, +25.0 ps at tt (benches/near.py)
+nmpr2 ra2 rar vdd vdd pmos_lvt l=20n nfin=12  $ receiver: its 24 fins of gate are the RC's C; 12 fins so its threshold mismatch (about 4 mV) moves the edge under 0.5 ps
+nmnr2 ra2 rar vss vss nmos_lvt l=20n nfin=12  $ receiver pull-down
+nmpr3 cka ra2 vdd vdd pmos_lvt l=20n nfin=4   $ clock driver of A: a sharp edge into the flip-flop
+nmnr3 cka ra2 vss vss nmos_lvt l=20n nfin=4   $ clock driver pull-down
+* ---------------- ref, plain branch: clock of B ----------------
+nmpp1 rpa rb0 vdd vdd pmos_lvt l=20n nfin=6   $ as the RC driver, no resistor
+nmnp1 rpa rb0 vss vss nmos_lvt l=20n nfin=6   $ as the RC driver
+nmpp2 rp2 rpa vdd vdd pmos_lvt l=20n nfin=12  $ as the receiver (the same load on the driver)
+nmnp2 rp2 rpa vss vss nmos_lvt l=20n nfin=12  $ as the receiver
+nmppe1 rp2x1 rp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage: six at l = 20n, 6 fins, about 17 ps at tt, cancel the RC branch's gate-following part (two at l = 40n did too, but slow more when hot: the window spread 22.3-27.2 ps over corners and temperatures against 22.9-26.7, design runs)
+nmnpe1 rp2x1 rp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
+nmppe2 rp2x2 rp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnpe2 rp2x2 rp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmppe3 rp2x3 rp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnpe3 rp2x3 rp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmppe4 rp2x4 rp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnpe4 rp2x4 rp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmppe5 rp2x5 rp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnpe5 rp2x5 rp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmppe6 rp2e rp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnpe6 rp2e rp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpp3 ckb rp2e vdd vdd pmos_lvt l=20n nfin=4  $ clock driver of B: as A's
+nmnp3 ckb rp2e vss vss nmos_lvt l=20n nfin=4  $ clock driver pull-down
+* ---------------- fb, RC branch: data of B ----------------
+nmpf1 fa1 fb0 vdd vdd pmos_lvt l=20n nfin=6   $ as on ref
+nmnf1 fa1 fb0 vss vss nmos_lvt l=20n nfin=6   $ as on ref
+rfa   fa1 far {37.5k*res_scale}               $ R of B's side: sets the early edge, -25.0 ps at tt; larger than A's as B takes its data, not its clock, from the RC branch
+nmpf2 fa2 far vdd vdd pmos_lvt l=20n nfin=12  $ as on ref
+nmnf2 fa2 far vss vss nmos_lvt l=20n nfin=12  $ as on ref
+nmpf3 fbr fa2 vdd vdd pmos_lvt l=20n nfin=4   $ data driver of B
+nmnf3 fbr fa2 vss vss nmos_lvt l=20n nfin=4   $ data driver pull-down
+* ---------------- fb, plain branch: data of A ----------------
+nmpq1 fpa fb0 vdd vdd pmos_lvt l=20n nfin=6   $ as on ref
+nmnq1 fpa fb0 vss vss nmos_lvt l=20n nfin=6   $ as on ref
+nmpq2 fp2 fpa vdd vdd pmos_lvt l=20n nfin=12  $ as on ref
+nmnq2 fp2 fpa vss vss nmos_lvt l=20n nfin=12  $ as on ref
+nmpqe1 fp2x1 fp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage, as on ref
+nmnqe1 fp2x1 fp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
+nmpqe2 fp2x2 fp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnqe2 fp2x2 fp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpqe3 fp2x3 fp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnqe3 fp2x3 fp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpqe4 fp2x4 fp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnqe4 fp2x4 fp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpqe5 fp2x5 fp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnqe5 fp2x5 fp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpqe6 fp2e fp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nmnqe6 fp2e fp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nmpq3 fbp fp2e vdd vdd pmos_lvt l=20n nfin=4  $ data driver of A
+nmnq3 fbp fp2e vss vss nmos_lvt l=20n nfin=4  $ data driver pull-down
+* ---------------- clear, and the near register's clock ----------------
+nmpcl clr  rst_n vdd vdd pmos_lvt l=20n nfin=1  $ clr = not rst_n, clears the near register
+nmncl clr  rst_n vss vss nmos_lvt l=20n nfin=1  $ clr pull-down
+* ckf: cka delayed about 60 ps at tt, after A and B have settled (B is clocked before A)
+nmpce1 ce1 cka  vdd vdd pmos_lvt l=40n nfin=1   $ extension stage (also loads cka as mpcf1 loads ckb)
+nmnce1 ce1 cka  vss vss nmos_lvt l=40n nfin=1   $ extension stage
+nmpce2 ce2 ce1  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
+nmnce2 ce2 ce1  vss vss nmos_lvt l=60n nfin=1   $ extension stage
+nmpce3 ce3 ce2  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
+nmnce3 ce3 ce2  vss vss nmos_lvt l=60n nfin=1   $ extension stage
+nmpce4 ce4 ce3  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
+nmnce4 ce4 ce3  vss vss nmos_lvt l=60n nfin=1   $ extension stage
+nmpce5 ce5 ce4  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
+nmnce5 ce5 ce4  vss vss nmos_lvt l=60n nfin=1   $ extension stage
+nmpce6 ckf ce5  vdd vdd pmos_lvt l=20n nfin=1   $ near register clock
+nmnce6 ckf ce5  vss vss nmos_lvt l=20n nfin=1   $ near register clock pull-down
+nmpcf1 cf1 ckb  vdd vdd pmos_lvt l=40n nfin=1   $ dummy: loads ckb exactly as mpce1 loads cka
+nmncf1 cf1 ckb  vss vss nmos_lvt l=40n nfin=1   $ dummy pull-down
+* ---------------- flip-flop A: positive-edge master-slave, clock cka, D = fbp, Q = a_q (fb not late) ----------------
+nmpa_ck1 a_ckb cka vdd vdd pmos_lvt l=20n nfin=4     $ local inverted clock; 4 fins, as the true clock and the master's input, for the sampling point's mismatch
+nmna_ck1 a_ckb cka vss vss nmos_lvt l=20n nfin=4     $ local inverted clock
+nmpa_ck2 a_ck a_ckb vdd vdd pmos_lvt l=20n nfin=4    $ local true clock (both phases from one edge)
+nmna_ck2 a_ck a_ckb vss vss nmos_lvt l=20n nfin=4    $ local true clock (both phases from one edge)
+nmna_t1 a_m1 a_ckb fbp vss nmos_lvt l=20n nfin=4     $ master input TG, open while clock low
+nmpa_t1 a_m1 a_ck  fbp vdd pmos_lvt l=20n nfin=4     $ master input TG, open while clock low
+nmpa_i1 a_m2 a_m1 vdd vdd pmos_lvt l=20n nfin=4      $ master inverter
+nmna_i1 a_m2 a_m1 vss vss nmos_lvt l=20n nfin=4      $ master inverter
+nmpa_i2 a_m3 a_m2 vdd vdd pmos_lvt l=20n nfin=1      $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
+nmna_i2 a_m3 a_m2 vss vss nmos_lvt l=20n nfin=1      $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
+nmna_t2 a_m1 a_ck  a_m3 vss nmos_lvt l=20n nfin=1    $ master feedback TG, closed while clock high
+nmpa_t2 a_m1 a_ckb a_m3 vdd pmos_lvt l=20n nfin=1    $ master feedback TG, closed while clock high
+nmna_t3 a_s1 a_ck  a_m2 vss nmos_lvt l=20n nfin=1    $ slave input TG, open while clock high
+nmpa_t3 a_s1 a_ckb a_m2 vdd pmos_lvt l=20n nfin=1    $ slave input TG, open while clock high
+nmpa_i3 a_q a_s1 vdd vdd pmos_lvt l=20n nfin=1       $ slave inverter: Q = D at the clock edge
+nmna_i3 a_q a_s1 vss vss nmos_lvt l=20n nfin=1       $ slave inverter: Q = D at the clock edge
+nmpa_i4 a_s3 a_q vdd vdd pmos_lvt l=20n nfin=1       $ slave feedback inverter
+nmna_i4 a_s3 a_q vss vss nmos_lvt l=20n nfin=1       $ slave feedback inverter
+nmna_t4 a_s1 a_ckb a_s3 vss nmos_lvt l=20n nfin=1    $ slave feedback TG, closed while clock low
+nmpa_t4 a_s1 a_ck  a_s3 vdd pmos_lvt l=20n nfin=1    $ slave feedback TG, closed while clock low
+
+* ---------------- flip-flop B: the same circuit, clock ckb, D = fbr, Q = b_q (fb early) ----------------
+nmpb_ck1 b_ckb ckb vdd vdd pmos_lvt l=20n nfin=4     $ as flip-flop A
+nmnb_ck1 b_ckb ckb vss vss nmos_lvt l=20n nfin=4     $ as flip-flop A
+nmpb_ck2 b_ck b_ckb vdd vdd pmos_lvt l=20n nfin=4    $ as flip-flop A
+nmnb_ck2 b_ck b_ckb vss vss nmos_lvt l=20n nfin=4    $ as flip-flop A
+nmnb_t1 b_m1 b_ckb fbr vss nmos_lvt l=20n nfin=4     $ as flip-flop A
+nmpb_t1 b_m1 b_ck  fbr vdd pmos_lvt l=20n nfin=4     $ as flip-flop A
+nmpb_i1 b_m2 b_m1 vdd vdd pmos_lvt l=20n nfin=4      $ as flip-flop A
+nmnb_i1 b_m2 b_m1 vss vss nmos_lvt l=20n nfin=4      $ as flip-flop A
+nmpb_i2 b_m3 b_m2 vdd vdd pmos_lvt l=20n nfin=1      $ as flip-flop A
+nmnb_i2 b_m3 b_m2 vss vss nmos_lvt l=20n nfin=1      $ as flip-flop A
+nmnb_t2 b_m1 b_ck  b_m3 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
+nmpb_t2 b_m1 b_ckb b_m3 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
+nmnb_t3 b_s1 b_ck  b_m2 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
+nmpb_t3 b_s1 b_ckb b_m2 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
+nmpb_i3 b_q b_s1 vdd vdd pmos_lvt l=20n nfin=1       $ as flip-flop A
+nmnb_i3 b_q b_s1 vss vss nmos_lvt l=20n nfin=1       $ as flip-flop A
+nmpb_i4 b_s3 b_q vdd vdd pmos_lvt l=20n nfin=1       $ as flip-flop A
+nmnb_i4 b_s3 b_q vss vss nmos_lvt l=20n nfin=1       $ as flip-flop A
+nmnb_t4 b_s1 b_ckb b_s3 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
+nmpb_t4 b_s1 b_ck  b_s3 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
+
+* ---------------- ins = a_q AND NOT b_q = NOR(a_s3, b_q), a_s3 = not a_q ----------------
+nmpno1 sno a_s3 vdd vdd pmos_lvt l=20n nfin=2        $ NOR p stack (2 fins: series pair)
+nmpno2 ins b_q sno vdd pmos_lvt l=20n nfin=2         $ NOR p stack (2 fins: series pair)
+nmnno1 ins a_s3 vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down
+nmnno2 ins b_q vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down
+* ---------------- near register: D = ins, clock ckf, cleared by rst_n = 0 ----------------
+nmpf_ck1 f_ckb ckf vdd vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmnf_ck1 f_ckb ckf vss vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmpf_ck2 f_ck f_ckb vdd vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmnf_ck2 f_ck f_ckb vss vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmnf_t1 f_m1 f_ckb ins vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmpf_t1 f_m1 f_ck  ins vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmpf_n1 f_m2 f_m1 vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmpf_n2 f_m2 rst_n vdd vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmnf_n1 f_m2 f_m1 f_sn vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmnf_n2 f_sn rst_n vss vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
+nmpf_i2 f_m3 f_m2 vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmnf_i2 f_m3 f_m2 vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmnf_t2 f_m1 f_ck  f_m3 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmpf_t2 f_m1 f_ckb f_m3 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmnf_t3 f_s1 f_ck  f_m2 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmpf_t3 f_s1 f_ckb f_m2 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmpf_r1 f_sr f_s1 vdd vdd pmos_lvt l=20n nfin=2      $ as the previous near register (unchanged)
+nmpf_r2 near clr f_sr vdd pmos_lvt l=20n nfin=2      $ as the previous near register (unchanged)
+nmnf_r1 near f_s1 vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmnf_r2 near clr vss vss nmos_lvt l=20n nfin=1       $ as the previous near register (unchanged)
+nmpf_i4 f_s3 near vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmnf_i4 f_s3 near vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
+nmnf_t4 f_s1 f_ckb f_s3 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+nmpf_t4 f_s1 f_ck  f_s3 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
+* ---------------- wire load on every internal net ----------------
+cw_rb0 rb0 vss {wire_local}
+cw_fb0 fb0 vss {wire_local}
+cw_ra1 ra1 vss {wire_local}
+cw_rar rar vss {wire_local}
+cw_ra2 ra2 vss {wire_local}
 cw_cka cka vss {wire_local}
-cw_cd1 cd1 vss {wire_local}
-cw_cd2 cd2 vss {wire_local}
-cw_cd3 cd3 vss {wire_local}
-cw_cd4 cd4 vss {wire_local}
-cw_cd5 cd5 vss {wire_local}
-cw_cd6 cd6 vss {wire_local}
-cw_cd7 cd7 vss {wire_local}
-cw_cd8 cd8 vss {wire_local}
-cw_cd9 cd9 vss {wire_local}
+cw_rpa rpa vss {wire_local}
+cw_rp2 rp2 vss {wire_local}
+cw_rp2x1 rp2x1 vss {wire_local}
+cw_rp2x2 rp2x2 vss {wire_local}
+cw_rp2x3 rp2x3 vss {wire_local}
+cw_rp2x4 rp2x4 vss {wire_local}
+cw_rp2x5 rp2x5 vss {wire_local}
+cw_rp2e rp2e vss {wire_local}
 cw_ckb ckb vss {wire_local}
+cw_fa1 fa1 vss {wire_local}
+cw_far far vss {wire_local}
+cw_fa2 fa2 vss {wire_local}
+cw_fbr fbr vss {wire_local}
+cw_fpa fpa vss {wire_local}
+cw_fp2 fp2 vss {wire_local}
+cw_fp2x1 fp2x1 vss {wire_local}
+cw_fp2x2 fp2x2 vss {wire_local}
+cw_fp2x3 fp2x3 vss {wire_local}
+cw_fp2x4 fp2x4 vss {wire_local}
+cw_fp2x5 fp2x5 vss {wire_local}
+cw_fp2e fp2e vss {wire_local}
+cw_fbp fbp vss {wire_local}
+cw_clr clr vss {wire_local}
 cw_ce1 ce1 vss {wire_local}
 cw_ce2 ce2 vss {wire_local}
 cw_ce3 ce3 vss {wire_local}
@@ -288,16 +354,16 @@ cw_a_m1 a_m1 vss {wire_local}
 cw_a_m2 a_m2 vss {wire_local}
 cw_a_m3 a_m3 vss {wire_local}
 cw_a_s1 a_s1 vss {wire_local}
+cw_a_q a_q vss {wire_local}
 cw_a_s3 a_s3 vss {wire_local}
-cw_late late vss {wire_local}
 cw_b_ckb b_ckb vss {wire_local}
 cw_b_ck b_ck vss {wire_local}
 cw_b_m1 b_m1 vss {wire_local}
 cw_b_m2 b_m2 vss {wire_local}
 cw_b_m3 b_m3 vss {wire_local}
 cw_b_s1 b_s1 vss {wire_local}
+cw_b_q b_q vss {wire_local}
 cw_b_s3 b_s3 vss {wire_local}
-cw_early early vss {wire_local}
 cw_sno sno vss {wire_local}
 cw_ins ins vss {wire_local}
 cw_f_ckb f_ckb vss {wire_local}
@@ -309,4 +375,4 @@ cw_f_m3 f_m3 vss {wire_local}
 cw_f_s1 f_s1 vss {wire_local}
 cw_f_sr f_sr vss {wire_local}
 cw_f_s3 f_s3 vss {wire_local}
-.ends pfd
+.ends pfd_near
