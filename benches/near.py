@@ -8,7 +8,8 @@ transistor drawn from numpy.random.default_rng(seed), normal, sigma = vth_sigma 
 
 A probe is one reference edge from rest: ideal ref and fb (10 ps edges, as benches/pfd_char.py),
 fb offset from ref by the probe's amount, rst_n released before both; near (2 fF plus the wire, as
-in pfd_char.py) is read 0.35 ns after ref, after its register has taken the decision. Every node
+in pfd_char.py) is read 0.35 ns after ref, after its register has taken the decision (the seeds
+read the register's input, ins, 0.2 ns after ref: SEED_NODE). Every node
 of pfd_near settles within half a 500 MHz period, so one edge from rest is one cycle of a steady
 offset (the unseeded edges agree with pfd_char.py's steady offsets at 500 MHz and with the model
 bench's, docs/design-notes.md, pfd).
@@ -45,6 +46,10 @@ T = 2e-9              # reference period
 EDGE = 10e-12         # ideal edges, 0 to 100 %
 T0, RSTN = 60e-12, 10e-12   # ref edge; rst_n released before the earliest fb edge (T0 - 45 ps)
 READ = 0.35e-9        # near read 0.35 ns after the ref edge (its register takes the decision 0.1-0.2 ns after it)
+# The seeds read the register's input ins 0.2 ns after ref (flip-flops A and B have decided by
+# then: cka comes 60-90 ps after ref and A's clock-to-output about 20 ps more): the register only
+# passes ins on, and the shorter run cuts the bench's time by about a third
+SEED_NODE, READ_INS = "ins", 0.2e-9
 GROUP = 2             # copies a deck: one ngspice run slows per copy as copies are added (60 copies: 2.7x)
 BRACKET_PS = (10.0, 45.0)
 RES_PS = 0.6          # bisection to a bracket of 0.6 ps or less: the edge to +-0.3 ps
@@ -85,10 +90,10 @@ def edge(t, vdd):
     return f"pwl(0 0 {t:.6e} 0 {t + EDGE:.6e} {vdd})"
 
 
-def run(hdr, subs, names, vdd, probes, wd, tag):
+def run(hdr, subs, names, vdd, probes, wd, tag, node="near"):
     """One transient of one reference edge: probes[i] = (copy index into names, fb offset in ps).
-    Returns near (bool) per probe."""
-    t_end = T0 + READ
+    Returns the level read on node (near, or the register's input ins) per probe, as a bool."""
+    t_end = T0 + (READ if node == "near" else READ_INS)
     lines = [f"* near bench: {tag}", hdr, subs, f"vdd vdd 0 {vdd}",
              f"vref ref 0 {edge(T0, vdd)}", f"vrst rst_n 0 {edge(RSTN, vdd)}",
              "cwref ref 0 {wire_block}"]
@@ -97,7 +102,8 @@ def run(hdr, subs, names, vdd, probes, wd, tag):
                   f"x{i} ref fb{i} rst_n near{i} vdd 0 {names[k]}",
                   f"cn{i} near{i} 0 {NEAR_LOAD}", f"cwn{i} near{i} 0 {{wire_block}}"]
     lines += [OPTIONS, f".tran {TMAX:g} {t_end:.4e} 0 {TMAX:g}", ".control", "run",
-              "wrdata near.txt " + " ".join(f"v(near{i})" for i in range(len(probes))),
+              "wrdata near.txt " + " ".join(f"v(near{i})" if node == "near" else f"v(x{i}.ins)"
+                                            for i in range(len(probes))),
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", wd, tag, timeout=TIMEOUT)
     d = spice.read_wrdata(Path(wd) / "near.txt")
@@ -106,12 +112,12 @@ def run(hdr, subs, names, vdd, probes, wd, tag):
         x = float(d[-1, 2 * i + 1])
         if 0.2 * vdd < x < 0.8 * vdd:
             raise RuntimeError(f"near: {tag}: copy {names[probes[i][0]]} at {probes[i][1]:+.2f} ps: "
-                               f"near at {x:.3f} V, not a level")
+                               f"{node} at {x:.3f} V, not a level")
         res.append(x > vdd / 2)
     return res
 
 
-def bisect(hdr, subs, names, vdd, idx, bracket, wd):
+def bisect(hdr, subs, names, vdd, idx, bracket, wd, node="near"):
     """Edges of the copies idx by bisection of each side's bracket (inner, outer) in ps; the first
     run also holds every copy aligned (near must read 1). Returns (inner, outer) per side, arrays
     over all copies (only idx filled): the last offsets read near and not near."""
@@ -131,7 +137,7 @@ def bisect(hdr, subs, names, vdd, idx, bracket, wd):
             used = sorted({i for i, _ in part})
             sub_text = "\n".join(subs[i] for i in used)
             r += run(hdr, sub_text, names, vdd, part, wd / f"h{h}_{j // GROUP}",
-                     f"{wd.name}_halving{h}_{j // GROUP}")
+                     f"{wd.name}_halving{h}_{j // GROUP}", node)
         for (i, off), x in zip(probes, r):
             if off == 0.0:
                 if not x:
@@ -170,7 +176,7 @@ def main() -> int:
     if n > 1:
         idx = list(range(1, n))
         br = {s: (max(1.0, e[s] - SEED_SPAN_PS), e[s] + SEED_SPAN_PS) for s in (+1, -1)}
-        si, so = bisect(hdr, subs, names, vdd, idx, br, work / "s")
+        si, so = bisect(hdr, subs, names, vdd, idx, br, work / "s", SEED_NODE)
         # a seed whose edge lies outside the narrow bracket: again from the wide one
         wide = [i for i in idx if any(min(abs(si[s][i] - b) for b in br[s]) < 1e-9 or
                                       min(abs(so[s][i] - b) for b in br[s]) < 1e-9
@@ -178,7 +184,8 @@ def main() -> int:
         if wide:
             print(f"near: seeds {[seeds[i] for i in wide]}: an edge beyond the narrow bracket, "
                   "bisected again from the wide one", file=sys.stderr)
-            wi, wo = bisect(hdr, subs, names, vdd, wide, {s: BRACKET_PS for s in (+1, -1)}, work / "w")
+            wi, wo = bisect(hdr, subs, names, vdd, wide, {s: BRACKET_PS for s in (+1, -1)}, work / "w",
+                            SEED_NODE)
             for s in (+1, -1):
                 si[s][wide], so[s][wide] = wi[s][wide], wo[s][wide]
         for s in (+1, -1):

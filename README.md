@@ -173,7 +173,10 @@ lock range, random jitter is judged in the worst mode, the search's tolerance co
 widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
 pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, the datasheet
-and the mode-switch timing view, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+and the mode-switch timing view, FC-6 and CL-8's fourth ring design. FC-7's repair is built: the PFD's
+`near` window from an RC delay against gates (spice/pfd.sp, pfd_near), gated by the `near` bench and
+the project's row `near_window` (both edges within 25 ± 5 ps, unseeded and seeds 1–30, every corner at
+−40, 25 and 125 °C; figures in `docs/review.md`, FC-7; not yet in a sign-off run). Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.

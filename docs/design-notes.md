@@ -452,10 +452,41 @@ them; run folders were local and are not kept. The block files carry the reasons
   ss. Fix: NAND feeding NAND keeps the polarity without them: 29.6 ps tt, 38.7 ss, 23.8 ff.
 - **up rose 7 ps before upb fell.** Cause: the inverter making upb was loaded by the reset NAND and
   flip-flop A. Fix: resized complement stages: the crossings agree within 0.4 ps.
-- **The `near` window spreads with corner** (open): ±16 ps ff, ±24 tt, ±36 ss. The delay line is
-  l = 40n inverters, which slow more at ss than the reset loop they are compared with; a line of the
-  same minimum-length gates as the reset loop should track better. At ss a steady 40 ps offset still
-  reads `near` = 0, with 4 ps to spare.
+- **The `near` window spread with corner** (FC-7): ±16 ps ff, ±24 tt, ±36 ss (ss −38.6/+36.3 ps
+  in the model bench). Cause: the window was a difference of gate delays (Tc minus the reset loop
+  and the flip-flop's timing), and any such difference spreads as the gates do, about 2.2 : 1 from
+  ff to ss, where 25 ± 5 ps allows 1.5 : 1 with mismatch included. Fix (spice/pfd.sp, pfd_near):
+  flip-flops sample fb's own edge, not up/dn, so the reset loop leaves the difference; the window is
+  an RC delay, an ideal resistor into the gate capacitance of a receiver, against a branch of gates.
+  R follows the corner (res_scale +20 % at ss) and gate capacitance goes the other way (thicker
+  oxide at ss; 16 fins of gate read −13 % at ss 125 °C and +20 % at ff −40 °C against tt, AC at
+  1 GHz), so an RC stage alone, R into 8 + 8 fins, read 20.94 / 21.84 / 20.24 ps at tt / ss / ff
+  (+4 / −3 %). What follows the gates in the RC branch (the driver's on-resistance, the receiver on
+  a slow edge, the node's fixed wire, which spreads with R alone) a branch of gate stages cancels.
+  The tries, each a design run of benches/near.py on a candidate netlist (unseeded at tt 25, −40,
+  125 °C, ss 125, −40 °C, ff −40, 125 °C; seeds 1–30 at ss −40 °C and ff 125 °C, the extremes):
+  1. RC into 4 + 4 fins of MOS capacitor plus a 2-fin receiver, R 56k / 70k, 1-fin inputs (one
+     input inverter each at fan-out 16), two l = 40n stages a plain branch: unseeded edges
+     22.3–27.8 ps; the seeds spread σ 3.5 / 2.6 ps (early / late edge) at ss −40 °C and 2.2 /
+     1.7 ps at ff 125 °C, worst |edge| − 25 ps 8.5 ps both. Cause: the 1-fin input inverter at
+     fan-out 16 (about 0.8 ps of delay mismatch an input at ss −40 °C, computed) and the 2-fin
+     receiver's threshold on the slow RC edge. Fix: try 2.
+  2. The receiver as the capacitor (8 + 8 fins, no separate MOS capacitor), 2-fin inputs, the
+     flip-flops' master 2 fins, R 39k / 51k: unseeded 22.3–27.2 ps; ss −40 °C σ 1.8 / 1.6 ps, worst
+     6.1 ps (seed 11, −31.1 ps). Cause: the input still at fan-out 8, the 2-fin delay stages and
+     1-fin clock stages of the flip-flops. Fix: try 3.
+  3. 4-fin inputs into 6-fin drivers, 12 + 12-fin receivers, 4-fin l = 40n stages, 2-fin clock
+     stages, R 27.5k / 32k: ss −40 °C σ 1.2 / 1.0 ps, worst 5.5 ps (seed 11, −30.5 ps); ff 125 °C
+     worst 4.25 ps. Fix: try 4.
+  4. The flip-flops' clock stages and master, and the clock and data drivers, at 4 fins, R
+     27.5k / 31k: met at both extremes (ss −40 °C worst 4.33 ps, σ 1.04 / 0.87; ff 125 °C 4.20 ps,
+     σ 0.73 / 0.60), unseeded 22.3–27.2 ps: the l = 40n stages slow more when hot than the RC
+     branch's gates, so the window shrank 1.1–1.6 ps from −40 to 125 °C.
+  5. Six l = 20n stages (6 fins) a plain branch in place of the two l = 40n, R 34k / 37.5k (the
+     design kept): unseeded 22.85–26.68 ps over the seven corner-temperatures (tt 25 °C ±25.04 ps).
+  Also found: the bench's flip-flop decision needs a 1 ps largest step (2 and 5 ps read the late
+  edge 0.55 and 1.6 ps early; 0.5 ps read as 1 ps), and trap integration stopped on "timestep too
+  small" at reference edges where gear ran. Sign-off figures: README and docs/review.md, FC-7.
 - **The switch-gate pulses near lock did not reach the rails** (CL-1, CL-6; the review of the
   calibrated loop: at ss 125 °C code 8 the gates peaked at 0.598 V of 0.665 V, 0.506 V with the
   pump's wires doubled). Cause: up, upb, dn and dnb came from 2–3-fin inverters sized for 1.5 fF,
