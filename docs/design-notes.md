@@ -486,7 +486,29 @@ them; run folders were local and are not kept. The block files carry the reasons
      design kept): unseeded 22.85–26.68 ps over the seven corner-temperatures (tt 25 °C ±25.04 ps).
   Also found: the bench's flip-flop decision needs a 1 ps largest step (2 and 5 ps read the late
   edge 0.55 and 1.6 ps early; 0.5 ps read as 1 ps), and trap integration stopped on "timestep too
-  small" at reference edges where gear ran. Sign-off figures: README and docs/review.md, FC-7.
+  small" at reference edges in the bench's first (multi-cycle) form, where gear ran. The
+  integration method moves an edge by up to one bisection step: at tt 25 °C the kept bench (gear)
+  reads −25.04 / +25.04 ps, the same with trap −25.59 / +25.04 ps (reltol 1e-4 changed neither),
+  and the whole pfd at 500 MHz with steady offsets (benches/pfd_char.py's sweep, trap, three
+  cycles an offset) read near at −25.71 and +24.37 ps and not near at −26.07 and +25.71 ps: the
+  early edge sits 0.1–1.6 ps beyond the bench's reading. Figures: `signoff sim signoff/petring.toml
+  near -j 2 --corner C --at temp=-40,25,125`, worst | |edge| − 25 ps | at −40 / 25 / 125 °C:
+  tt 3.23 / 2.14 / 2.55 ps (commit 54e22f8), ss 4.38 / 3.29 / 2.55, ff 1.95 / 2.50 / 3.65 (commit
+  217c1c6); seeds σ 0.5–0.7 ps (late edge) and 0.7–1.2 ps (early edge).
+- **The `near` bench costs 4–6 min of CPU a corner-temperature** against the 3 min asked for CI
+  (the nine runs of the row: 252–374 s each, two at a time on a machine under load; a design run
+  at ss 125 °C: 297 s of CPU). A probe is one ngspice run of 0.26–0.41 ns at a 1 ps step, about
+  1.15 s a copy of pfd_near; the seeds take 4 halvings × 30 runs of two copies. Tried: more copies
+  a run (six copies 12.9 s against 3 × 2.3 s: slower per copy), one copy a run (1.32 s),
+  the seeds reading the register's input at 0.2 ns instead of near at 0.35 ns (kept; about a
+  fifth less at tt). Not tried: a bisection started from a prediction of each seed's edge.
+- **The window rests on R following the device corner** (open, `signoff/pending`
+  fc7_near_crossed_r). The locked corners pair res_scale 1.2 with ss and 0.8 with ff, and R times
+  the gate capacitance stays flat only so; the window is the RC part less a gate part, so R alone
+  moves it about 1.6–2 times as much as it moves R. Unseeded design runs of benches/near.py with R
+  crossed: ss 125 °C at res_scale 0.8 about −7 / +9 ps (near at ±6 ps, not at +10 and −8 ps),
+  ff −40 °C at 1.2 −44.2 / +42.0 ps, ff 125 °C at 1.2 −43.1 / +41.5 ps. The specification's
+  corners pass; a margin run with the passives crossed, as FC-11's for the oscillator, would not.
 - **The switch-gate pulses near lock did not reach the rails** (CL-1, CL-6; the review of the
   calibrated loop: at ss 125 °C code 8 the gates peaked at 0.598 V of 0.665 V, 0.506 V with the
   pump's wires doubled). Cause: up, upb, dn and dnb came from 2–3-fin inverters sized for 1.5 fF,
