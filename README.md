@@ -176,7 +176,8 @@ pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD f
 and the mode-switch timing view, FC-6 and CL-8's fourth ring design. FC-7's repair is built: the PFD's
 `near` window from an RC delay against gates (spice/pfd.sp, pfd_near), gated by the `near` bench and
 the project's row `near_window` (both edges within 25 ± 5 ps, unseeded and seeds 1–30, every corner at
-−40, 25 and 125 °C; figures in `docs/review.md`, FC-7; not yet in a sign-off run). Every row and deliverable not met or not built stands in `signoff/pending` with its
+−40, 25 and 125 °C; figures in `docs/review.md`, FC-7, and `docs/near-window.png`; not yet in a
+sign-off run; open: the window's margin with R crossed, `signoff/pending`). Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.

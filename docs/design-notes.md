@@ -493,8 +493,10 @@ them; run folders were local and are not kept. The block files carry the reasons
   cycles an offset) read near at −25.71 and +24.37 ps and not near at −26.07 and +25.71 ps: the
   early edge sits 0.1–1.6 ps beyond the bench's reading. Figures: `signoff sim signoff/petring.toml
   near -j 2 --corner C --at temp=-40,25,125`, worst | |edge| − 25 ps | at −40 / 25 / 125 °C:
-  tt 3.23 / 2.14 / 2.55 ps (commit 54e22f8), ss 4.38 / 3.29 / 2.55, ff 1.95 / 2.50 / 3.65 (commit
-  217c1c6); seeds σ 0.5–0.7 ps (late edge) and 0.7–1.2 ps (early edge).
+  tt 3.23 / 2.14 / 2.55 ps (commit 54e22f8, and the same again on b1d87c4, whose seeds read the
+  register's input), ss 4.38 / 3.29 / 2.55, ff 1.95 / 2.50 / 3.65 (commit 217c1c6); seeds σ 0.5–0.7
+  ps (late edge) and 0.7–1.2 ps (early edge); `docs/near-window.png` (benches/near_plot.py on these
+  runs, tt from b1d87c4's).
 - **The `near` bench costs 4–6 min of CPU a corner-temperature** against the 3 min asked for CI
   (the nine runs of the row: 252–374 s each, two at a time on a machine under load; a design run
   at ss 125 °C: 297 s of CPU). A probe is one ngspice run of 0.26–0.41 ns at a 1 ps step, about
