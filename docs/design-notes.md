@@ -497,6 +497,11 @@ them; run folders were local and are not kept. The block files carry the reasons
   register's input), ss 4.38 / 3.29 / 2.55, ff 1.95 / 2.50 / 3.65 (commit 217c1c6); seeds σ 0.5–0.7
   ps (late edge) and 0.7–1.2 ps (early edge); `docs/near-window.png` (benches/near_plot.py on these
   runs, tt from b1d87c4's).
+  The whole pfd at tt 25 °C (`python3 benches/pfd_char.py --corner tt`, tree of 0b1f2ac): UP / DN
+  pulse 31.23 / 32.26 ps at zero offset, switch gates to the rails (gate_short_mv 0), near ±26 ps
+  (its 2 ps single-cycle sweep), near never with fb stuck low or high, none at 300 and 850 MHz and one
+  isolated cycle at 490 MHz, rst_n = 0 holds near at 0.4 mV; power 23.5 µW with edges aligned
+  against 13.60 µW before (the RC branches' receivers and drivers, the 4-fin flip-flops).
 - **The `near` bench costs 4–6 min of CPU a corner-temperature** against the 3 min asked for CI
   (the nine runs of the row: 252–374 s each, two at a time on a machine under load; a design run
   at ss 125 °C: 297 s of CPU). A probe is one ngspice run of 0.26–0.41 ns at a 1 ps step, about
