@@ -80,9 +80,12 @@ SETTLED_PCT = 0.1      # the duty over the window's two halves may differ by thi
 C_LOAD = 20e-15        # F, the serializer's clock load on clk_out
 C_FB = 0.5e-15         # F, the PFD's gate load on fb (beside its 1 fF wire)
 TIMEOUT = 1800         # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
-# itl1, itl2: more Newton iterations for the operating point (as benches/pump.py): at ff -40 C one
-# seeded copy's (seed 26 at 1.3558 mA) failed every fallback at the default and converged with these
-OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9 itl1=500 itl2=500"
+OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"
+# A run whose operating point fails is made once more with more Newton iterations for it (as
+# benches/pump.py): at ff -40 C one seeded copy (seed 26 at 1.3558 mA) failed every fallback at the
+# default and converged with these; on every run they doubled the time of a seed's run at ff
+# (7.0 against 3.8 s, seed 1), so only the retry has them
+OPTIONS_RETRY = " itl1=500 itl2=500"
 
 
 def blocks(text: str, names: list[str]) -> str:
@@ -213,7 +216,7 @@ class Copy:
         self.vctrl = nv
 
 
-def deck(hdr: str, copies: list[Copy], vdd: float) -> str:
+def deck(hdr: str, copies: list[Copy], vdd: float, retry: bool = False) -> str:
     """Every copy on one supply; writes clk_out and ck of each (and a full copy's ring current)."""
     lines = ["petring duty bench: the oscillator path to clk_out near 4.0 GHz", hdr]
     lines += [c.cells for c in copies]
@@ -226,7 +229,8 @@ def deck(hdr: str, copies: list[Copy], vdd: float) -> str:
         lines += path_lines(c, vdd)
         ics += [f"v(outp{c.tag})={vdd:.4f}", f"v(outn{c.tag})={vdd - 0.3:.4f}"]
         saves += [f"v(clk_out{c.tag})", f"v(ck{c.tag})"] + ([f"i(vm{c.tag})"] if c.full else [])
-    lines += [".ic " + " ".join(ics), OPTIONS.format(reltol=RELTOL), ".control", "set wr_singlescale",
+    lines += [".ic " + " ".join(ics), OPTIONS.format(reltol=RELTOL) + (OPTIONS_RETRY if retry else ""),
+              ".control", "set wr_singlescale",
               f"tran {DT:.3e} {T_END:.4e} 0 {DT:.3e}", f"wrdata duty.txt {' '.join(saves)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -244,7 +248,15 @@ def read(t, clk, ck, vdd):
 
 def run_copies(hdr, copies: list[Copy], vdd, wd, name) -> None:
     """One ngspice run of the copies; each copy's reading and runs updated."""
-    spice.run(deck(hdr, copies, vdd), wd, name, timeout=TIMEOUT)
+    try:
+        spice.run(deck(hdr, copies, vdd), wd, name, timeout=TIMEOUT)
+    except spice.SimError as e:
+        if "operating point" not in str(e).lower():
+            raise
+        # in the bench's own words: ngspice's lines stay in the run's log
+        print(f"duty: {name}: no operating point at the default iteration limits; again with "
+              f"itl1 and itl2 at 500", file=sys.stderr)
+        spice.run(deck(hdr, copies, vdd, retry=True), wd, name, timeout=TIMEOUT)
     w = np.loadtxt(wd / "duty.txt", ndmin=2)
     t = w[:, 0]
     col = 1
