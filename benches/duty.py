@@ -33,12 +33,13 @@ ring's start and the level shifter's coupling have settled) and every period has
 Step and window: DT 3 ps, reltol 1e-3, 1.5-3 ns read against 1 ps, 1e-4, 3-5 ns: the unseeded duty
 49.813 against 49.825 %, seeds 1-4 within 0.01 % (design runs, tt); 1.0-2.4 ns against 1.5-3 ns
 at 3 ps: the unseeded copy and seeds 1-3 within 0.015 % at tt, ss and ff (the halves at ss 125 C
-still 0.03 points apart), 17 % less CPU. The seeds' secant moved duty by 0.06 % at most for
-frequency moves of 5-7 % (the nine seeds that took a second run at tt), hence F_TOL_SEED.
-Run time (signoff sim duty, one process, one ngspice run at a time, 1.5-3 ns window, a machine
-under a load of 5-8 on 8 cores): 196 s at tt, 175 s at ss, 277 s at ff, where
-the ring's draw moves f by -13 to +12 % and 18 seeds took a second run; the shorter window is
-for ff.
+still 0.03 points apart), 17 % less CPU; 4 ps against 3 ps over 1.0-2.4 ns: within 0.03 % at tt,
+ss and ff (ck's frequency 0.05-0.1 % lower), 26 % less CPU at ff. The seeds' secant moved duty by
+0.06 % at most for frequency moves of 5-7 % (the nine seeds that took a second run at tt), hence
+F_TOL_SEED. Run time (one process, one ngspice run at a time, a machine under a load of 4-8 on 8
+cores): 3 ps and 1.5-3 ns, 196 / 175 / 277 s at tt / ss / ff, where the ring's draw moves f by -13
+to +12 % and 18 seeds took a second run; 3 ps and 1.0-2.4 ns, 153 / 133 / 245 s (ff by hand: 267 s
+of user CPU); the 4 ps step is for ff.
 
 Prints `duty_pct = X`: first the unseeded figure, then one line a seed in order; stderr (the log)
 gives each copy's ictl or band and vctrl, frequency, ck's duty (the level shifter's output, before
@@ -72,7 +73,7 @@ F_TOL = 0.005          # the unseeded copy's ck within 0.5 % of 4.0 GHz
 F_TOL_SEED = 0.05      # each seed's within 5 %
 MAX_RUNS = 4
 GROUP = 1              # copies a run
-DT = 3e-12             # s, the transients' largest step
+DT = 4e-12             # s, the transients' largest step
 RELTOL = 1e-3
 T_READ = 1.0e-9        # s, the read window starts here (after the ring's start)
 T_END = 2.4e-9         # s, and ends here: 5 clk_out periods at 4 GHz
