@@ -74,6 +74,9 @@ F_TOL_SEED = 0.05      # each seed's within 5 %
 MAX_RUNS = 4
 GROUP = 1              # copies a run
 DT = 4e-12             # s, the transients' largest step
+# A run that stops on the time step is made once more at DT_RETRY x DT (as the whole-loop benches
+# do): at 4 ps seed 7's first run at ff stopped at 2.05 ns (its ring's current node)
+DT_RETRY = 0.75
 RELTOL = 1e-3
 T_READ = 1.0e-9        # s, the read window starts here (after the ring's start)
 T_END = 2.4e-9         # s, and ends here: 5 clk_out periods at 4 GHz
@@ -217,7 +220,7 @@ class Copy:
         self.vctrl = nv
 
 
-def deck(hdr: str, copies: list[Copy], vdd: float, retry: bool = False) -> str:
+def deck(hdr: str, copies: list[Copy], vdd: float, retry: bool = False, dt: float | None = None) -> str:
     """Every copy on one supply; writes clk_out and ck of each (and a full copy's ring current)."""
     lines = ["petring duty bench: the oscillator path to clk_out near 4.0 GHz", hdr]
     lines += [c.cells for c in copies]
@@ -232,7 +235,7 @@ def deck(hdr: str, copies: list[Copy], vdd: float, retry: bool = False) -> str:
         saves += [f"v(clk_out{c.tag})", f"v(ck{c.tag})"] + ([f"i(vm{c.tag})"] if c.full else [])
     lines += [".ic " + " ".join(ics), OPTIONS.format(reltol=RELTOL) + (OPTIONS_RETRY if retry else ""),
               ".control", "set wr_singlescale",
-              f"tran {DT:.3e} {T_END:.4e} 0 {DT:.3e}", f"wrdata duty.txt {' '.join(saves)}",
+              f"tran {dt or DT:.3e} {T_END:.4e} 0 {dt or DT:.3e}", f"wrdata duty.txt {' '.join(saves)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -249,15 +252,24 @@ def read(t, clk, ck, vdd):
 
 def run_copies(hdr, copies: list[Copy], vdd, wd, name) -> None:
     """One ngspice run of the copies; each copy's reading and runs updated."""
-    try:
-        spice.run(deck(hdr, copies, vdd), wd, name, timeout=TIMEOUT)
-    except spice.SimError as e:
-        if "operating point" not in str(e).lower():
-            raise
-        # in the bench's own words: ngspice's lines stay in the run's log
-        print(f"duty: {name}: no operating point at the default iteration limits; again with "
-              f"itl1 and itl2 at 500", file=sys.stderr)
-        spice.run(deck(hdr, copies, vdd, retry=True), wd, name, timeout=TIMEOUT)
+    dt, more = DT, False
+    while True:
+        try:
+            spice.run(deck(hdr, copies, vdd, retry=more, dt=dt), wd, name, timeout=TIMEOUT)
+            break
+        except spice.SimError as e:
+            msg = str(e).lower()
+            # each retry in the bench's own words: ngspice's lines stay in the run's log
+            if "operating point" in msg and not more:
+                print(f"duty: {name}: no operating point at the default iteration limits; again "
+                      f"with itl1 and itl2 at 500", file=sys.stderr)
+                more = True
+            elif "timestep too small" in msg and dt == DT:
+                dt = DT * DT_RETRY
+                print(f"duty: {name}: stopped on the time step at {DT * 1e12:g} ps; again at "
+                      f"{dt * 1e12:g} ps", file=sys.stderr)
+            else:
+                raise
     w = np.loadtxt(wd / "duty.txt", ndmin=2)
     t = w[:, 0]
     col = 1
