@@ -34,12 +34,13 @@ Step and window: DT 3 ps, reltol 1e-3, 1.5-3 ns read against 1 ps, 1e-4, 3-5 ns:
 49.813 against 49.825 %, seeds 1-4 within 0.01 % (design runs, tt); 1.0-2.4 ns against 1.5-3 ns
 at 3 ps: the unseeded copy and seeds 1-3 within 0.015 % at tt, ss and ff (the halves at ss 125 C
 still 0.03 points apart), 17 % less CPU; 4 ps against 3 ps over 1.0-2.4 ns: within 0.03 % at tt,
-ss and ff (ck's frequency 0.05-0.1 % lower), 26 % less CPU at ff. The seeds' secant moved duty by
+ss and ff (ck's frequency 0.05-0.1 % lower), but six runs at ff stopped on the time step (see
+DT_RETRY): the step stays 3 ps. The seeds' secant moved duty by
 0.06 % at most for frequency moves of 5-7 % (the nine seeds that took a second run at tt), hence
 F_TOL_SEED. Run time (one process, one ngspice run at a time, a machine under a load of 4-8 on 8
 cores): 3 ps and 1.5-3 ns, 196 / 175 / 277 s at tt / ss / ff, where the ring's draw moves f by -13
 to +12 % and 18 seeds took a second run; 3 ps and 1.0-2.4 ns, 153 / 133 / 245 s (ff by hand: 267 s
-of user CPU); the 4 ps step is for ff.
+of user CPU, over the 4 minutes a corner the bench was given).
 
 Prints `duty_pct = X`: first the unseeded figure, then one line a seed in order; stderr (the log)
 gives each copy's ictl or band and vctrl, frequency, ck's duty (the level shifter's output, before
@@ -73,9 +74,10 @@ F_TOL = 0.005          # the unseeded copy's ck within 0.5 % of 4.0 GHz
 F_TOL_SEED = 0.05      # each seed's within 5 %
 MAX_RUNS = 4
 GROUP = 1              # copies a run
-DT = 4e-12             # s, the transients' largest step
+DT = 3e-12             # s, the transients' largest step
 # A run that stops on the time step is made once more at DT_RETRY x DT (as the whole-loop benches
-# do): at 4 ps seed 7's first run at ff stopped at 2.05 ns (its ring's current node)
+# do). None did at 3 ps; at 4 ps six of ff's runs did (seed 7's first at 2.05 ns, at its ring's
+# current node), and the bench took 251 s of CPU there against 267 s at 3 ps: not taken
 DT_RETRY = 0.75
 RELTOL = 1e-3
 T_READ = 1.0e-9        # s, the read window starts here (after the ring's start)
