@@ -9,10 +9,11 @@
 * Stage 2: a pseudo-differential inverter on each side, tied by cross-coupled inverters, so the two
 *          sides switch together.
 * Stage 3: a second inverter pair, again cross-coupled; side n gives ck, side p drives an equal dummy.
-* Loads the ring less than the NMOS pair did: the ring at a fixed current runs 0.07-0.25 % faster.
+* Load on the ring against the NMOS pair's: the ring at a fixed current runs 0.23-0.65 % faster at
+* tt and ss, 0.19-0.24 % slower at ff (open: docs/design-notes.md, ls and div).
 .subckt ls inp inn ck vdd vss
 * stage 1: inp rises -> ap rises -> dp falls; inn falls -> dn rises
-cca inp ap {12f*cap_scale}                   $ coupling, 12 fF: most of the ring's swing reaches ap against the inverter's gate; the ring sees about the gate through it
+cca inp ap {12f*cap_scale}                   $ coupling, 12 fF: most of the ring's swing reaches ap against the inverter's input (gate and the resistor's Miller current), which the ring sees through it
 ccb inn an {12f*cap_scale}                   $ matched to cca
 n1pn dp ap vss vss nmos_lvt l=20n nfin=8     $ self-biased inverter, 8 fins: the feedback leaves part of its threshold offset (7 mV sigma), the largest share of the seeded spread; 12 loaded the ring more than the first cut at ff
 n1pp dp ap vdd vdd pmos_lvt l=20n nfin=8     $ PMOS 8 fins, as strong as the NMOS: trip point near vdd/2

@@ -172,8 +172,9 @@ signal gain is measured as the slope of charge a cycle against offset near lock
 lock range, random jitter is judged in the worst mode, the search's tolerance covers the band plan's
 widest step, the overrides act through a start only, the band DAC's bit drivers scale with their
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
-pump_mismatch_seeds_temps. Not built yet: the duty bench, the logic's OpenROAD flow, the datasheet
-and the mode-switch timing view, FC-6, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+pump_mismatch_seeds_temps. The flow-and-duty issue built FC-6 (the level shifter's inputs AC-coupled
+into self-biased inverters) and the `duty` bench (benches/duty.py). Not built yet: the logic's
+OpenROAD flow, the datasheet and the mode-switch timing view, FC-7 and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.

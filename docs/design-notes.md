@@ -894,6 +894,67 @@ them; run folders were local and are not kept. The block files carry the reasons
   inverter's trip point. Fix: a small cross-coupled PMOS pair beside the diodes (gain ≈ 1.3).
 - **ls duty 48.5 %.** Cause: the second stage's trip point above the first stage's common mode.
   Fix: 2 N / 2 P fins: 49.7 % at 4 GHz tt (benches/div_char.py).
+- **FC-6: the level shifter was centred for 0.25 V from vdd; the ring gives less, and lower.** The
+  ring's swing over the rows' range (band 0 at 0.2 V to band 15 at 0.5 V; each side's mean
+  per-period maximum less minimum; design runs `python3 benches/vco.py --swing --corner C --temp T`
+  on this branch, the first-cut ls as the ring's load): tt 0.203–0.265 V at 25 °C, 0.198–0.258 at
+  −40, 0.186–0.242 at 125; ss 0.167–0.219 at 125, 0.180–0.194 at −40; ff 0.218–0.303 at −40,
+  0.214–0.257 at 125. The smallest is at the top of the range at ss 125 °C; each side's top sits
+  2–42 mV under vdd (most at ss 125 °C), which the bench's sine from vdd did not have. Driven by the
+  ring itself at 4 GHz (the ring at a fixed current, ls, buf and 21 fF; design runs of a scratch
+  deck, not kept as a bench): ck 48.67–50.05 % over tt, ss and ff at −40, 25 and 125 °C (ss −40 °C
+  the worst), clk_out 48.59–49.80 %. Worse, the seeded run: the first duty bench runs at tt with
+  seeds 1–4 read 39.5–62.1 % at clk_out, and ls alone seeded (sine at the ring's tt level)
+  39.7–60.3 % at ck. Cause: a DC-coupled input pair of 4 fins a side (10 mV σ each) and 2-fin
+  second-stage inverters whose trip points sit against stage 1's 0.12 V output: the offsets
+  refer to the input at several mV against a differential slope of swing × 2πf. Larger input devices
+  would load the ring. Fix: each side AC-coupled (12 fF) into a self-biased inverter (8 + 8 fins,
+  30 kΩ from its output to its input), then the first cut's stages 2 and 3: the inverter sits at its
+  own trip point, so the ring's common mode and most of the inverter's threshold drop out. Driven
+  by the ring: ck 50.14–50.44 %, clk_out 49.79–50.05 % at the same points; at ss 125 °C and
+  4.98 GHz (the smallest swing) ck 50.44 % against 49.31 %. Its load on the ring (the ring's
+  frequency at a fixed current against the first cut's): 0.23–0.65 % faster at tt and ss, but
+  0.19 % slower at ff −40 °C (3.9225 against 3.9301 GHz at 1.41 mA) and 0.24 % at ff 125 °C: over
+  the first cut's load at ff (open, signoff/pending). Probes at ff: 6 + 6 fins with 10 fF and
+  36 kΩ still 0.08–0.14 % slower; 4 + 4 fins with 8 fF and 200 kΩ 0.21 % faster at −40 °C, so
+  the feedback resistor's Miller current (its far end swings opposite) is the likely load; that
+  one took 1.6 ns to settle (below). Sizes tried (ls alone seeded, seeds 1–9 at tt, sine at the
+  ring's level): 2 + 2 fins with 5 fF and 200 kΩ gave ck 49.03–51.08 %; 8 + 8 fins (12 fF, 30 kΩ)
+  brought seeds 1 and 6 0.47 and 0.36 points nearer 50 %; 2-fin cross-coupling in stage 2 widened
+  the spread (seed 3: 51.26 against 50.65 %).
+  Larger (ls alone seeded, seeds 1–6 at ss 125 °C, sine at the ring's 4 GHz level: rms
+  deviation 0.64 points with 8-fin stage 1 and 2-fin stage 2): 12 fins, 16 fF, 24 kΩ and a 3-fin
+  stage 2 gave 0.50, but the ring at a fixed current ran 0.25 % slower than with the first cut at
+  ff −40 °C (3.920 against 3.930 GHz at 1.41 mA) and 0.34 % at ff 125 °C; the 3-fin stage 2 alone
+  did too (3.924 GHz, through stage 1's Miller capacitance). Kept: 8 and 2 fins (3.938 GHz).
+  200 kΩ × 8 fF (1.6 ns) was not settled in the bench's window (halves 48.56 / 49.37 % over
+  1.5–3 ns); 30 kΩ × 12 fF is 0.36 ns. Not simulated: the feedback resistor's thermal noise
+  (benches/noise.py leaves ls out of its `.noise`; by hand about 0.1 ps rms in 1–250 MHz at tt).
+- **The duty bench's seeded copies at the unseeded vctrl ran at 3.2–5.6 GHz** (seeds 1–4, tt).
+  Cause: the bias and V-to-I draws move ictl by tens of % at a fixed vctrl and band; the loop's band
+  search and vctrl take that out. A per-copy band search did not converge in four runs (band steps
+  near the bottom are far wider than the plan's log step). Fix: the seeded copies are the ring, ls,
+  div and buf, each ring fed by an ideal current tuned to its own 4.0 GHz (the ring's own draw moves
+  it by up to 7 % at tt, 13 % at ff), beside an unseeded reference copy fed the same way, which must
+  read the unseeded whole path's duty within 0.1 points (49.830 against 49.813 % at tt with the
+  seeds in one deck; the same to 0.001 % in the bench's one-copy runs).
+- **The duty bench took 474 s at tt** (all 31 copies in one deck, 3 ps, 1.5–3 ns read). Cause:
+  every copy's edges cut the time step for all of them. Fix: one run a copy: the seeds' 40 runs
+  (nine took a second) in 189 s, the bench 196 s (`signoff sim duty --corner tt`). At ff the ring's
+  draw moves f by −13 to +12 % and 18 seeds took a second run: 277 s, over the 4 minutes a corner
+  that CI gives the bench. Fix: the read window 1.0–2.4 ns in place of 1.5–3 ns (the unseeded copy
+  and seeds 1–3 within 0.015 % at tt, ss and ff, design runs of benches/duty.py): 153 s at tt and
+  133 s at ss (`signoff sim duty` on c5e6685, tt and ss side by side on a machine under a load of
+  about 5), 245 s at ff (267 s of user CPU by hand): ff stays over (open, the lead's CI budget). A
+  4 ps step (within 0.03 % of 3 ps at tt, ss and ff, seeds 1–3) stopped on the time step in six of
+  ff's runs, made again at 3 ps, and took 251 s of CPU there: not taken.
+- **The duty bench's run of seed 26 at ff found no operating point** (its second run, 1.3558 mA:
+  dynamic and true gmin stepping and source stepping all failed, the trouble at the ring's
+  current node). Cause: not found; the ring's gate-capacitor devices leave singular internal nodes
+  that send a copy's operating point into gmin stepping (seed 1's log at ff), and this point fell
+  out of it. The same deck converged with itl1 = itl2 = 500 and with the current 0.05 % higher. Fix: such a run is made
+  once more with itl1 = itl2 = 500; not on every run, where they doubled a seed's run at ff (7.0
+  against 3.8 s, seed 1).
 - **div's operating point failed at −40 °C at every process.** Cause: nodes between two off devices
   held only by leakage. Fix: `rshunt=1e9` (under 1 nA a node) in every deck that holds div.
 - **The pass-limit search took 5 min a frequency.** Fix: one ls + div runs ratios 6, 7 and 8 in turn
