@@ -45,9 +45,11 @@ MARKS = {
     "supply": ("schematic + model", "the ring-to-buffer path on transistors, the loop's answer "
                                     "from the model"),
     "div_modes": ("schematic", "the divider on transistors"),
-    "duty": ("schematic", "the buffer's output over the seeded mismatch run (not built yet)"),
+    "duty": ("schematic", "ring, level shifter, divider and buffer on transistors at the 4.0 GHz point, "
+                          "unseeded and seeds 1-30"),
+    "near": ("schematic", "the PFD's near window on transistors, unseeded and seeds 1-30"),
     "logic": ("RTL", "the logic's cocotb cases in Icarus and Verilator, closed around the model"),
-    "flow": ("flow", "the logic through the stock ASAP7 OpenROAD flow (not built yet)"),
+    "flow": ("flow", "the logic through the stock ASAP7 OpenROAD flow, routed, slow and fast corners"),
 }
 # figures that set the model against the transistors, whatever their bench
 COMPARE = {"step.error_pct", "loop.small_step_error_pct"}

@@ -49,7 +49,7 @@ READ = 0.35e-9        # near read 0.35 ns after the ref edge (its register takes
 # The seeds read the register's input ins 0.2 ns after ref (flip-flops A and B have decided by
 # then: cka comes 60-90 ps after ref and A's clock-to-output about 20 ps more): the register only
 # passes ins on, and the shorter run cuts the bench's time by about a third
-SEED_NODE, READ_INS = "ins", 0.2e-9
+SEED_NODE, READ_INS = "nr_ins", 0.2e-9
 GROUP = 2             # copies a deck: one ngspice run slows per copy as copies are added (60 copies: 2.7x)
 BRACKET_PS = (10.0, 45.0)
 RES_PS = 0.6          # bisection to a bracket of 0.6 ps or less: the edge to +-0.3 ps
@@ -62,12 +62,17 @@ TIMEOUT = 900
 OPTIONS = ".options method=gear rshunt=1e9"
 
 
+NEAR_PORTS = "ref fb rst_n near vdd vss"
+
+
 def subckt(cells: str, name: str) -> str:
-    """The text of one .subckt of the netlist (continuation lines joined)."""
-    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+    """pfd_near as a subcircuit of its own: the lines of the pfd between its markers `near: begin`
+    and `near: end` (spice/pfd.sp keeps one flat subcircuit; the section's nets and devices carry
+    nr_, and it reaches the rest of the pfd only through ref, fb, rst_n, near, vdd and vss)."""
+    m = re.search(r"^\*[- ]*near: begin.*?$(.*?)^\*[- ]*near: end[^\n]*", cells, re.M | re.S)
     if not m:
-        raise RuntimeError(f"near: no subcircuit {name} in the netlist")
-    return m.group(0)
+        raise RuntimeError("near: no section between `near: begin` and `near: end` in the pfd")
+    return f".subckt {name} {NEAR_PORTS}{m.group(1).rstrip()}\n.ends {name}"
 
 
 def copies(sub: str, seeds, sigma: float) -> tuple[str, list[str]]:

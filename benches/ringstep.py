@@ -71,6 +71,13 @@ FINAL_WINDOW = 2e-9    # s, the end of the run over which the final change is re
 DT = 5e-12             # s, time step: 50 points a 4 GHz period (the highest lock frequency), on
 #                        the grid both copies share (tt: 2 ps moved the fit < 0.1 % against 1 ps)
 MAX_RMS = 0.08         # of the step: a fit worse than this is not a pole and a zero
+T_RESP_LONG = 30e-9    # s, the read once more where the response still moves at T_RESP: with the
+#                        AC-coupled level shifter (FC-6) ff /8 (band 8, 0.3228 V) rose 4.5 % from
+#                        9 to 30 ns after the step (13.42 -> 14.02 MHz; docs/design-notes.md, ls and div)
+
+
+class NotSettled(RuntimeError):
+    """The final change still moves beyond the fit's +-6 % scaling at the end of the read."""
 
 
 def deck(hdr, cells, vdd, band, vctrl, dv=DV, t_step=T_STEP, t_end=T_STEP + T_RESP, dt=DT):
@@ -135,7 +142,7 @@ def fit_response(tm, df, period, v2i_pole_hz, t_end_rel, final_window=FINAL_WIND
     rms = [fit_at(k)[2] for k in ks]
     j = int(np.argmin(rms))
     if (i0, j) in ((0, 0), (len(ks) - 1, len(ks) - 1)):
-        raise RuntimeError(f"ringstep: the final change is not settled within 6 % of its reading "
+        raise NotSettled(f"ringstep: the final change is not settled within 6 % of its reading "
                            f"{f0 / 1e6:.3f} MHz: run longer (t_resp)")
     k = float(ks[j])
     pole, zero, r = fit_at(k)
@@ -160,8 +167,17 @@ def measure_ring(hdr, cells, vdd, band, vctrl, wd, v2i_pole_hz=None, dv=DV, t_re
     tm, df, period = response(t, a, b, t_step)
     np.savetxt(wd / "step" / "response.txt", np.column_stack([tm, df, period]),
                header="t_from_step_s df_hz period_s")
-    out = fit_response(tm, df, period, v2i_pole_hz, t_resp)
+    try:
+        out = fit_response(tm, df, period, v2i_pole_hz, t_resp)
+    except NotSettled:
+        if t_resp >= T_RESP_LONG:
+            raise
+        print(f"ringstep: band {band} at {vctrl:.4f} V: the response still moves {t_resp * 1e9:.0f} ns "
+              f"after the step; read once more over {T_RESP_LONG * 1e9:.0f} ns", file=sys.stderr)
+        return measure_ring(hdr, cells, vdd, band, vctrl, wd / "long", v2i_pole_hz, dv, T_RESP_LONG,
+                            t_step, dt)
     out["v2i_pole_hz"] = float(v2i_pole_hz)
+    out["t_resp_s"] = float(t_resp)
     if not out["rms"] <= MAX_RMS:
         raise RuntimeError(f"ringstep: fit rms {out['rms']:.3f} of the step exceeds {MAX_RMS}: "
                            f"pole {out['pole_hz'] / 1e6:.1f} MHz, zero {out['zero_hz'] / 1e6:.1f} MHz")

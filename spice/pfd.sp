@@ -9,7 +9,7 @@
 * sets the coincident UP/DN pulse, 20-60 ps at every corner (no dead zone).
 * Complements: up = inv(TG(x)), upb = inv(inv(x)), each then through the same two-stage output
 * driver; the always-on transmission gate matches one inverter so that up and upb cross together.
-* near (DR-4, FC-7): the subcircuit pfd_near below, on ref and fb beside the core (its own
+* near (DR-4, FC-7): the section pfd_near below, on ref and fb beside the core (its own
 * description). rst_n = 0 clears near asynchronously and holds up = dn = 0.
 * Levels: all ports full-swing CMOS. up, upb, dn, dnb each drive one 96-fin gate of the pump's
 * steering pair plus the top-level wire (1 fF, 2 fF doubled): the tapered drivers bring a near-lock
@@ -84,8 +84,244 @@ nmprs2 rst rst_n vdd vdd pmos_lvt l=20n nfin=3  $ rst_n = 0 forces rst high: up 
 nmnrs1 rst rb   srs vss nmos_lvt l=20n nfin=3   $ NAND n stack
 nmnrs2 srs rst_n vss vss nmos_lvt l=20n nfin=3  $ NAND n stack
 
-* ---------------- near ----------------
-xnear ref fb rst_n near vdd vss pfd_near
+* ---------------- near: begin (pfd_near: benches/near.py takes the lines from here to its end
+* marker as a subcircuit of ports ref fb rst_n near vdd vss; its nets and devices carry nr_) ----------------
+* pfd_near: the lock window (DR-4, FC-7). near = 1 for a reference cycle in which fb's rising edge
+* came within about +-25 ps of ref's, at every corner and temperature.
+* Each input feeds two branches: an RC branch (an ideal resistor into the gates of its receiver)
+* and a plain branch of gates. Flip-flop A, clocked by ref's RC branch, samples fb's plain branch:
+* 1 if fb came before ref + tau_w (not late). Flip-flop B, clocked by ref's plain branch, samples
+* fb's RC branch: 1 if fb came before ref - tau_w (early). near registers A AND NOT B on ref's RC
+* branch delayed a further ~60 ps, so it holds for a whole reference cycle. No edge on fb reads
+* not near: fb stuck low leaves A = 0, fb stuck high sets B = 1.
+* Why RC: a window made of gate delays alone (the previous near, which sampled up and dn) spreads
+* with them, about 2.2:1 from ff to ss. R moves +-20 % with the corner (res_scale) while gate
+* capacitance moves the other way (thicker oxide at ss: about -13 % at ss, +20 % at ff against tt,
+* AC at 1 GHz), so R times C stays within about 4 % (measured on an RC stage alone, design runs).
+* What is left that follows the gates (the driver's on-resistance, the receiver's delay on a slow
+* edge, the wire on the RC node, which spreads with R alone) is cancelled by six gate stages
+* in each plain branch (minimum-length, which follow temperature as the RC branch's gates do).
+* The flip-flops' timing differs between the sides (A takes its clock from
+* the RC branch, B its data), which the two resistors trim. Mismatch: every stage an edge crosses
+* has 4 fins or more a device
+* (design runs of benches/near.py and the ones before them: docs/design-notes.md, pfd).
+* Loads on ref and fb: one 4-fin inverter each.
+* ---------------- inputs: one inverter each, equal on ref and fb ----------------
+nnr_mpir nr_rb0 ref vdd vdd pmos_lvt l=20n nfin=4 $ ref input: 4 fins into two 6-fin drivers (fan-out 3): a 1-fin input at fan-out 16 gave 1.2 ps sigma a window edge at ss -40 C
+nnr_mnir nr_rb0 ref vss vss nmos_lvt l=20n nfin=4 $ ref input pull-down
+nnr_mpif nr_fb0 fb vdd vdd pmos_lvt l=20n nfin=4 $ fb input: as on ref
+nnr_mnif nr_fb0 fb vss vss nmos_lvt l=20n nfin=4 $ fb input pull-down
+* ---------------- ref, RC branch: clock of A (and of the near register) ----------------
+nnr_mpr1 nr_ra1 nr_rb0 vdd vdd pmos_lvt l=20n nfin=6 $ RC driver: its on-resistance small against R (what is left, the plain branch cancels)
+nnr_mnr1 nr_ra1 nr_rb0 vss vss nmos_lvt l=20n nfin=6 $ RC driver pull-down
+rnr_ra nr_ra1 nr_rar {34k*res_scale}          $ R of A's side: sets the late edge, +25.0 ps at tt (benches/near.py)
+nnr_mpr2 nr_ra2 nr_rar vdd vdd pmos_lvt l=20n nfin=12 $ receiver: its 24 fins of gate are the RC's C; 12 fins so its threshold mismatch (about 4 mV) moves the edge under 0.5 ps
+nnr_mnr2 nr_ra2 nr_rar vss vss nmos_lvt l=20n nfin=12 $ receiver pull-down
+nnr_mpr3 nr_cka nr_ra2 vdd vdd pmos_lvt l=20n nfin=4 $ clock driver of A: a sharp edge into the flip-flop
+nnr_mnr3 nr_cka nr_ra2 vss vss nmos_lvt l=20n nfin=4 $ clock driver pull-down
+* ---------------- ref, plain branch: clock of B ----------------
+nnr_mpp1 nr_rpa nr_rb0 vdd vdd pmos_lvt l=20n nfin=6 $ as the RC driver, no resistor
+nnr_mnp1 nr_rpa nr_rb0 vss vss nmos_lvt l=20n nfin=6 $ as the RC driver
+nnr_mpp2 nr_rp2 nr_rpa vdd vdd pmos_lvt l=20n nfin=12 $ as the receiver (the same load on the driver)
+nnr_mnp2 nr_rp2 nr_rpa vss vss nmos_lvt l=20n nfin=12 $ as the receiver
+nnr_mppe1 nr_rp2x1 nr_rp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage: six at l = 20n, 6 fins, about 17 ps at tt, cancel the RC branch's gate-following part (two at l = 40n did too, but slow more when hot: the window spread 22.3-27.2 ps over corners and temperatures against 22.9-26.7, design runs)
+nnr_mnpe1 nr_rp2x1 nr_rp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
+nnr_mppe2 nr_rp2x2 nr_rp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnpe2 nr_rp2x2 nr_rp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mppe3 nr_rp2x3 nr_rp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnpe3 nr_rp2x3 nr_rp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mppe4 nr_rp2x4 nr_rp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnpe4 nr_rp2x4 nr_rp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mppe5 nr_rp2x5 nr_rp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnpe5 nr_rp2x5 nr_rp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mppe6 nr_rp2e nr_rp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnpe6 nr_rp2e nr_rp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpp3 nr_ckb nr_rp2e vdd vdd pmos_lvt l=20n nfin=4 $ clock driver of B: as A's
+nnr_mnp3 nr_ckb nr_rp2e vss vss nmos_lvt l=20n nfin=4 $ clock driver pull-down
+* ---------------- fb, RC branch: data of B ----------------
+nnr_mpf1 nr_fa1 nr_fb0 vdd vdd pmos_lvt l=20n nfin=6 $ as on ref
+nnr_mnf1 nr_fa1 nr_fb0 vss vss nmos_lvt l=20n nfin=6 $ as on ref
+rnr_fa nr_fa1 nr_far {37.5k*res_scale}        $ R of B's side: sets the early edge, -25.0 ps at tt; larger than A's as B takes its data, not its clock, from the RC branch
+nnr_mpf2 nr_fa2 nr_far vdd vdd pmos_lvt l=20n nfin=12 $ as on ref
+nnr_mnf2 nr_fa2 nr_far vss vss nmos_lvt l=20n nfin=12 $ as on ref
+nnr_mpf3 nr_fbr nr_fa2 vdd vdd pmos_lvt l=20n nfin=4 $ data driver of B
+nnr_mnf3 nr_fbr nr_fa2 vss vss nmos_lvt l=20n nfin=4 $ data driver pull-down
+* ---------------- fb, plain branch: data of A ----------------
+nnr_mpq1 nr_fpa nr_fb0 vdd vdd pmos_lvt l=20n nfin=6 $ as on ref
+nnr_mnq1 nr_fpa nr_fb0 vss vss nmos_lvt l=20n nfin=6 $ as on ref
+nnr_mpq2 nr_fp2 nr_fpa vdd vdd pmos_lvt l=20n nfin=12 $ as on ref
+nnr_mnq2 nr_fp2 nr_fpa vss vss nmos_lvt l=20n nfin=12 $ as on ref
+nnr_mpqe1 nr_fp2x1 nr_fp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage, as on ref
+nnr_mnqe1 nr_fp2x1 nr_fp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
+nnr_mpqe2 nr_fp2x2 nr_fp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnqe2 nr_fp2x2 nr_fp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpqe3 nr_fp2x3 nr_fp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnqe3 nr_fp2x3 nr_fp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpqe4 nr_fp2x4 nr_fp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnqe4 nr_fp2x4 nr_fp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpqe5 nr_fp2x5 nr_fp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnqe5 nr_fp2x5 nr_fp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpqe6 nr_fp2e nr_fp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mnqe6 nr_fp2e nr_fp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
+nnr_mpq3 nr_fbp nr_fp2e vdd vdd pmos_lvt l=20n nfin=4 $ data driver of A
+nnr_mnq3 nr_fbp nr_fp2e vss vss nmos_lvt l=20n nfin=4 $ data driver pull-down
+* ---------------- clear, and the near register's clock ----------------
+nnr_mpcl nr_clr rst_n vdd vdd pmos_lvt l=20n nfin=1 $ clr = not rst_n, clears the near register
+nnr_mncl nr_clr rst_n vss vss nmos_lvt l=20n nfin=1 $ clr pull-down
+* ckf: cka delayed about 60 ps at tt, after A and B have settled (B is clocked before A)
+nnr_mpce1 nr_ce1 nr_cka vdd vdd pmos_lvt l=40n nfin=1 $ extension stage (also loads cka as mpcf1 loads ckb)
+nnr_mnce1 nr_ce1 nr_cka vss vss nmos_lvt l=40n nfin=1 $ extension stage
+nnr_mpce2 nr_ce2 nr_ce1 vdd vdd pmos_lvt l=60n nfin=1 $ extension stage
+nnr_mnce2 nr_ce2 nr_ce1 vss vss nmos_lvt l=60n nfin=1 $ extension stage
+nnr_mpce3 nr_ce3 nr_ce2 vdd vdd pmos_lvt l=60n nfin=1 $ extension stage
+nnr_mnce3 nr_ce3 nr_ce2 vss vss nmos_lvt l=60n nfin=1 $ extension stage
+nnr_mpce4 nr_ce4 nr_ce3 vdd vdd pmos_lvt l=60n nfin=1 $ extension stage
+nnr_mnce4 nr_ce4 nr_ce3 vss vss nmos_lvt l=60n nfin=1 $ extension stage
+nnr_mpce5 nr_ce5 nr_ce4 vdd vdd pmos_lvt l=60n nfin=1 $ extension stage
+nnr_mnce5 nr_ce5 nr_ce4 vss vss nmos_lvt l=60n nfin=1 $ extension stage
+nnr_mpce6 nr_ckf nr_ce5 vdd vdd pmos_lvt l=20n nfin=1 $ near register clock
+nnr_mnce6 nr_ckf nr_ce5 vss vss nmos_lvt l=20n nfin=1 $ near register clock pull-down
+nnr_mpcf1 nr_cf1 nr_ckb vdd vdd pmos_lvt l=40n nfin=1 $ dummy: loads ckb exactly as mpce1 loads cka
+nnr_mncf1 nr_cf1 nr_ckb vss vss nmos_lvt l=40n nfin=1 $ dummy pull-down
+* ---------------- flip-flop A: positive-edge master-slave, clock cka, D = fbp, Q = a_q (fb not late) ----------------
+nnr_mpa_ck1 nr_a_ckb nr_cka vdd vdd pmos_lvt l=20n nfin=4 $ local inverted clock; 4 fins, as the true clock and the master's input, for the sampling point's mismatch
+nnr_mna_ck1 nr_a_ckb nr_cka vss vss nmos_lvt l=20n nfin=4 $ local inverted clock
+nnr_mpa_ck2 nr_a_ck nr_a_ckb vdd vdd pmos_lvt l=20n nfin=4 $ local true clock (both phases from one edge)
+nnr_mna_ck2 nr_a_ck nr_a_ckb vss vss nmos_lvt l=20n nfin=4 $ local true clock (both phases from one edge)
+nnr_mna_t1 nr_a_m1 nr_a_ckb nr_fbp vss nmos_lvt l=20n nfin=4 $ master input TG, open while clock low
+nnr_mpa_t1 nr_a_m1 nr_a_ck nr_fbp vdd pmos_lvt l=20n nfin=4 $ master input TG, open while clock low
+nnr_mpa_i1 nr_a_m2 nr_a_m1 vdd vdd pmos_lvt l=20n nfin=4 $ master inverter
+nnr_mna_i1 nr_a_m2 nr_a_m1 vss vss nmos_lvt l=20n nfin=4 $ master inverter
+nnr_mpa_i2 nr_a_m3 nr_a_m2 vdd vdd pmos_lvt l=20n nfin=1 $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
+nnr_mna_i2 nr_a_m3 nr_a_m2 vss vss nmos_lvt l=20n nfin=1 $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
+nnr_mna_t2 nr_a_m1 nr_a_ck nr_a_m3 vss nmos_lvt l=20n nfin=1 $ master feedback TG, closed while clock high
+nnr_mpa_t2 nr_a_m1 nr_a_ckb nr_a_m3 vdd pmos_lvt l=20n nfin=1 $ master feedback TG, closed while clock high
+nnr_mna_t3 nr_a_s1 nr_a_ck nr_a_m2 vss nmos_lvt l=20n nfin=1 $ slave input TG, open while clock high
+nnr_mpa_t3 nr_a_s1 nr_a_ckb nr_a_m2 vdd pmos_lvt l=20n nfin=1 $ slave input TG, open while clock high
+nnr_mpa_i3 nr_a_q nr_a_s1 vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter: Q = D at the clock edge
+nnr_mna_i3 nr_a_q nr_a_s1 vss vss nmos_lvt l=20n nfin=1 $ slave inverter: Q = D at the clock edge
+nnr_mpa_i4 nr_a_s3 nr_a_q vdd vdd pmos_lvt l=20n nfin=1 $ slave feedback inverter
+nnr_mna_i4 nr_a_s3 nr_a_q vss vss nmos_lvt l=20n nfin=1 $ slave feedback inverter
+nnr_mna_t4 nr_a_s1 nr_a_ckb nr_a_s3 vss nmos_lvt l=20n nfin=1 $ slave feedback TG, closed while clock low
+nnr_mpa_t4 nr_a_s1 nr_a_ck nr_a_s3 vdd pmos_lvt l=20n nfin=1 $ slave feedback TG, closed while clock low
+
+* ---------------- flip-flop B: the same circuit, clock ckb, D = fbr, Q = b_q (fb early) ----------------
+nnr_mpb_ck1 nr_b_ckb nr_ckb vdd vdd pmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mnb_ck1 nr_b_ckb nr_ckb vss vss nmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mpb_ck2 nr_b_ck nr_b_ckb vdd vdd pmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mnb_ck2 nr_b_ck nr_b_ckb vss vss nmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mnb_t1 nr_b_m1 nr_b_ckb nr_fbr vss nmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mpb_t1 nr_b_m1 nr_b_ck nr_fbr vdd pmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mpb_i1 nr_b_m2 nr_b_m1 vdd vdd pmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mnb_i1 nr_b_m2 nr_b_m1 vss vss nmos_lvt l=20n nfin=4 $ as flip-flop A
+nnr_mpb_i2 nr_b_m3 nr_b_m2 vdd vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_i2 nr_b_m3 nr_b_m2 vss vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_t2 nr_b_m1 nr_b_ck nr_b_m3 vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mpb_t2 nr_b_m1 nr_b_ckb nr_b_m3 vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_t3 nr_b_s1 nr_b_ck nr_b_m2 vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mpb_t3 nr_b_s1 nr_b_ckb nr_b_m2 vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mpb_i3 nr_b_q nr_b_s1 vdd vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_i3 nr_b_q nr_b_s1 vss vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mpb_i4 nr_b_s3 nr_b_q vdd vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_i4 nr_b_s3 nr_b_q vss vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mnb_t4 nr_b_s1 nr_b_ckb nr_b_s3 vss nmos_lvt l=20n nfin=1 $ as flip-flop A
+nnr_mpb_t4 nr_b_s1 nr_b_ck nr_b_s3 vdd pmos_lvt l=20n nfin=1 $ as flip-flop A
+
+* ---------------- ins = a_q AND NOT b_q = NOR(a_s3, b_q), a_s3 = not a_q ----------------
+nnr_mpno1 nr_sno nr_a_s3 vdd vdd pmos_lvt l=20n nfin=2 $ NOR p stack (2 fins: series pair)
+nnr_mpno2 nr_ins nr_b_q nr_sno vdd pmos_lvt l=20n nfin=2 $ NOR p stack (2 fins: series pair)
+nnr_mnno1 nr_ins nr_a_s3 vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down
+nnr_mnno2 nr_ins nr_b_q vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down
+* ---------------- near register: D = ins, clock ckf, cleared by rst_n = 0 ----------------
+nnr_mpf_ck1 nr_f_ckb nr_ckf vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_ck1 nr_f_ckb nr_ckf vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_ck2 nr_f_ck nr_f_ckb vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_ck2 nr_f_ck nr_f_ckb vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_t1 nr_f_m1 nr_f_ckb nr_ins vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_t1 nr_f_m1 nr_f_ck nr_ins vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_n1 nr_f_m2 nr_f_m1 vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_n2 nr_f_m2 rst_n vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_n1 nr_f_m2 nr_f_m1 nr_f_sn vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_n2 nr_f_sn rst_n vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_i2 nr_f_m3 nr_f_m2 vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_i2 nr_f_m3 nr_f_m2 vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_t2 nr_f_m1 nr_f_ck nr_f_m3 vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_t2 nr_f_m1 nr_f_ckb nr_f_m3 vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_t3 nr_f_s1 nr_f_ck nr_f_m2 vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_t3 nr_f_s1 nr_f_ckb nr_f_m2 vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_r1 nr_f_sr nr_f_s1 vdd vdd pmos_lvt l=20n nfin=2 $ as the previous near register (unchanged)
+nnr_mpf_r2 near nr_clr nr_f_sr vdd pmos_lvt l=20n nfin=2 $ as the previous near register (unchanged)
+nnr_mnf_r1 near nr_f_s1 vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_r2 near nr_clr vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_i4 nr_f_s3 near vdd vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_i4 nr_f_s3 near vss vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mnf_t4 nr_f_s1 nr_f_ckb nr_f_s3 vss nmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+nnr_mpf_t4 nr_f_s1 nr_f_ck nr_f_s3 vdd pmos_lvt l=20n nfin=1 $ as the previous near register (unchanged)
+* ---------------- wire load on every internal net ----------------
+cw_nr_rb0 nr_rb0 vss {wire_local}
+cw_nr_fb0 nr_fb0 vss {wire_local}
+cw_nr_ra1 nr_ra1 vss {wire_local}
+cw_nr_rar nr_rar vss {wire_local}
+cw_nr_ra2 nr_ra2 vss {wire_local}
+cw_nr_cka nr_cka vss {wire_local}
+cw_nr_rpa nr_rpa vss {wire_local}
+cw_nr_rp2 nr_rp2 vss {wire_local}
+cw_nr_rp2x1 nr_rp2x1 vss {wire_local}
+cw_nr_rp2x2 nr_rp2x2 vss {wire_local}
+cw_nr_rp2x3 nr_rp2x3 vss {wire_local}
+cw_nr_rp2x4 nr_rp2x4 vss {wire_local}
+cw_nr_rp2x5 nr_rp2x5 vss {wire_local}
+cw_nr_rp2e nr_rp2e vss {wire_local}
+cw_nr_ckb nr_ckb vss {wire_local}
+cw_nr_fa1 nr_fa1 vss {wire_local}
+cw_nr_far nr_far vss {wire_local}
+cw_nr_fa2 nr_fa2 vss {wire_local}
+cw_nr_fbr nr_fbr vss {wire_local}
+cw_nr_fpa nr_fpa vss {wire_local}
+cw_nr_fp2 nr_fp2 vss {wire_local}
+cw_nr_fp2x1 nr_fp2x1 vss {wire_local}
+cw_nr_fp2x2 nr_fp2x2 vss {wire_local}
+cw_nr_fp2x3 nr_fp2x3 vss {wire_local}
+cw_nr_fp2x4 nr_fp2x4 vss {wire_local}
+cw_nr_fp2x5 nr_fp2x5 vss {wire_local}
+cw_nr_fp2e nr_fp2e vss {wire_local}
+cw_nr_fbp nr_fbp vss {wire_local}
+cw_nr_clr nr_clr vss {wire_local}
+cw_nr_ce1 nr_ce1 vss {wire_local}
+cw_nr_ce2 nr_ce2 vss {wire_local}
+cw_nr_ce3 nr_ce3 vss {wire_local}
+cw_nr_ce4 nr_ce4 vss {wire_local}
+cw_nr_ce5 nr_ce5 vss {wire_local}
+cw_nr_ckf nr_ckf vss {wire_local}
+cw_nr_cf1 nr_cf1 vss {wire_local}
+cw_nr_a_ckb nr_a_ckb vss {wire_local}
+cw_nr_a_ck nr_a_ck vss {wire_local}
+cw_nr_a_m1 nr_a_m1 vss {wire_local}
+cw_nr_a_m2 nr_a_m2 vss {wire_local}
+cw_nr_a_m3 nr_a_m3 vss {wire_local}
+cw_nr_a_s1 nr_a_s1 vss {wire_local}
+cw_nr_a_q nr_a_q vss {wire_local}
+cw_nr_a_s3 nr_a_s3 vss {wire_local}
+cw_nr_b_ckb nr_b_ckb vss {wire_local}
+cw_nr_b_ck nr_b_ck vss {wire_local}
+cw_nr_b_m1 nr_b_m1 vss {wire_local}
+cw_nr_b_m2 nr_b_m2 vss {wire_local}
+cw_nr_b_m3 nr_b_m3 vss {wire_local}
+cw_nr_b_s1 nr_b_s1 vss {wire_local}
+cw_nr_b_q nr_b_q vss {wire_local}
+cw_nr_b_s3 nr_b_s3 vss {wire_local}
+cw_nr_sno nr_sno vss {wire_local}
+cw_nr_ins nr_ins vss {wire_local}
+cw_nr_f_ckb nr_f_ckb vss {wire_local}
+cw_nr_f_ck nr_f_ck vss {wire_local}
+cw_nr_f_m1 nr_f_m1 vss {wire_local}
+cw_nr_f_m2 nr_f_m2 vss {wire_local}
+cw_nr_f_sn nr_f_sn vss {wire_local}
+cw_nr_f_m3 nr_f_m3 vss {wire_local}
+cw_nr_f_s1 nr_f_s1 vss {wire_local}
+cw_nr_f_sr nr_f_sr vss {wire_local}
+cw_nr_f_s3 nr_f_s3 vss {wire_local}
+* ---------------- near: end ----------------
 * The reset loop's load as before pfd_near: ua and da each drove a flip-flop's master latch, open
 * (clock low) through the reset. A copy of that latch, held open, stays on each, so the UP/DN
 * pulse, the pump drive and every loop figure that rests on them see the same nodes.
@@ -138,241 +374,3 @@ cw_ld1 ld1 vss {wire_local}
 cw_ld2 ld2 vss {wire_local}
 cw_ld3 ld3 vss {wire_local}
 .ends pfd
-
-* pfd_near: the lock window (DR-4, FC-7). near = 1 for a reference cycle in which fb's rising edge
-* came within about +-25 ps of ref's, at every corner and temperature.
-* Each input feeds two branches: an RC branch (an ideal resistor into the gates of its receiver)
-* and a plain branch of gates. Flip-flop A, clocked by ref's RC branch, samples fb's plain branch:
-* 1 if fb came before ref + tau_w (not late). Flip-flop B, clocked by ref's plain branch, samples
-* fb's RC branch: 1 if fb came before ref - tau_w (early). near registers A AND NOT B on ref's RC
-* branch delayed a further ~60 ps, so it holds for a whole reference cycle. No edge on fb reads
-* not near: fb stuck low leaves A = 0, fb stuck high sets B = 1.
-* Why RC: a window made of gate delays alone (the previous near, which sampled up and dn) spreads
-* with them, about 2.2:1 from ff to ss. R moves +-20 % with the corner (res_scale) while gate
-* capacitance moves the other way (thicker oxide at ss: about -13 % at ss, +20 % at ff against tt,
-* AC at 1 GHz), so R times C stays within about 4 % (measured on an RC stage alone, design runs).
-* What is left that follows the gates (the driver's on-resistance, the receiver's delay on a slow
-* edge, the wire on the RC node, which spreads with R alone) is cancelled by six gate stages
-* in each plain branch (minimum-length, which follow temperature as the RC branch's gates do).
-* The flip-flops' timing differs between the sides (A takes its clock from
-* the RC branch, B its data), which the two resistors trim. Mismatch: every stage an edge crosses
-* has 4 fins or more a device
-* (design runs of benches/near.py and the ones before them: docs/design-notes.md, pfd).
-* Loads on ref and fb: one 4-fin inverter each.
-.subckt pfd_near ref fb rst_n near vdd vss
-* ---------------- inputs: one inverter each, equal on ref and fb ----------------
-nmpir rb0 ref vdd vdd pmos_lvt l=20n nfin=4   $ ref input: 4 fins into two 6-fin drivers (fan-out 3): a 1-fin input at fan-out 16 gave 1.2 ps sigma a window edge at ss -40 C
-nmnir rb0 ref vss vss nmos_lvt l=20n nfin=4   $ ref input pull-down
-nmpif fb0 fb  vdd vdd pmos_lvt l=20n nfin=4   $ fb input: as on ref
-nmnif fb0 fb  vss vss nmos_lvt l=20n nfin=4   $ fb input pull-down
-* ---------------- ref, RC branch: clock of A (and of the near register) ----------------
-nmpr1 ra1 rb0 vdd vdd pmos_lvt l=20n nfin=6   $ RC driver: its on-resistance small against R (what is left, the plain branch cancels)
-nmnr1 ra1 rb0 vss vss nmos_lvt l=20n nfin=6   $ RC driver pull-down
-rra   ra1 rar {34k*res_scale}                 $ R of A's side: sets the late edge, +25.0 ps at tt (benches/near.py)
-nmpr2 ra2 rar vdd vdd pmos_lvt l=20n nfin=12  $ receiver: its 24 fins of gate are the RC's C; 12 fins so its threshold mismatch (about 4 mV) moves the edge under 0.5 ps
-nmnr2 ra2 rar vss vss nmos_lvt l=20n nfin=12  $ receiver pull-down
-nmpr3 cka ra2 vdd vdd pmos_lvt l=20n nfin=4   $ clock driver of A: a sharp edge into the flip-flop
-nmnr3 cka ra2 vss vss nmos_lvt l=20n nfin=4   $ clock driver pull-down
-* ---------------- ref, plain branch: clock of B ----------------
-nmpp1 rpa rb0 vdd vdd pmos_lvt l=20n nfin=6   $ as the RC driver, no resistor
-nmnp1 rpa rb0 vss vss nmos_lvt l=20n nfin=6   $ as the RC driver
-nmpp2 rp2 rpa vdd vdd pmos_lvt l=20n nfin=12  $ as the receiver (the same load on the driver)
-nmnp2 rp2 rpa vss vss nmos_lvt l=20n nfin=12  $ as the receiver
-nmppe1 rp2x1 rp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage: six at l = 20n, 6 fins, about 17 ps at tt, cancel the RC branch's gate-following part (two at l = 40n did too, but slow more when hot: the window spread 22.3-27.2 ps over corners and temperatures against 22.9-26.7, design runs)
-nmnpe1 rp2x1 rp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
-nmppe2 rp2x2 rp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnpe2 rp2x2 rp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmppe3 rp2x3 rp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnpe3 rp2x3 rp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmppe4 rp2x4 rp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnpe4 rp2x4 rp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmppe5 rp2x5 rp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnpe5 rp2x5 rp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmppe6 rp2e rp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnpe6 rp2e rp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpp3 ckb rp2e vdd vdd pmos_lvt l=20n nfin=4  $ clock driver of B: as A's
-nmnp3 ckb rp2e vss vss nmos_lvt l=20n nfin=4  $ clock driver pull-down
-* ---------------- fb, RC branch: data of B ----------------
-nmpf1 fa1 fb0 vdd vdd pmos_lvt l=20n nfin=6   $ as on ref
-nmnf1 fa1 fb0 vss vss nmos_lvt l=20n nfin=6   $ as on ref
-rfa   fa1 far {37.5k*res_scale}               $ R of B's side: sets the early edge, -25.0 ps at tt; larger than A's as B takes its data, not its clock, from the RC branch
-nmpf2 fa2 far vdd vdd pmos_lvt l=20n nfin=12  $ as on ref
-nmnf2 fa2 far vss vss nmos_lvt l=20n nfin=12  $ as on ref
-nmpf3 fbr fa2 vdd vdd pmos_lvt l=20n nfin=4   $ data driver of B
-nmnf3 fbr fa2 vss vss nmos_lvt l=20n nfin=4   $ data driver pull-down
-* ---------------- fb, plain branch: data of A ----------------
-nmpq1 fpa fb0 vdd vdd pmos_lvt l=20n nfin=6   $ as on ref
-nmnq1 fpa fb0 vss vss nmos_lvt l=20n nfin=6   $ as on ref
-nmpq2 fp2 fpa vdd vdd pmos_lvt l=20n nfin=12  $ as on ref
-nmnq2 fp2 fpa vss vss nmos_lvt l=20n nfin=12  $ as on ref
-nmpqe1 fp2x1 fp2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage, as on ref
-nmnqe1 fp2x1 fp2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage pull-down
-nmpqe2 fp2x2 fp2x1 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnqe2 fp2x2 fp2x1 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpqe3 fp2x3 fp2x2 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnqe3 fp2x3 fp2x2 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpqe4 fp2x4 fp2x3 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnqe4 fp2x4 fp2x3 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpqe5 fp2x5 fp2x4 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnqe5 fp2x5 fp2x4 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpqe6 fp2e fp2x5 vdd vdd pmos_lvt l=20n nfin=6 $ gate-delay stage
-nmnqe6 fp2e fp2x5 vss vss nmos_lvt l=20n nfin=6 $ gate-delay stage
-nmpq3 fbp fp2e vdd vdd pmos_lvt l=20n nfin=4  $ data driver of A
-nmnq3 fbp fp2e vss vss nmos_lvt l=20n nfin=4  $ data driver pull-down
-* ---------------- clear, and the near register's clock ----------------
-nmpcl clr  rst_n vdd vdd pmos_lvt l=20n nfin=1  $ clr = not rst_n, clears the near register
-nmncl clr  rst_n vss vss nmos_lvt l=20n nfin=1  $ clr pull-down
-* ckf: cka delayed about 60 ps at tt, after A and B have settled (B is clocked before A)
-nmpce1 ce1 cka  vdd vdd pmos_lvt l=40n nfin=1   $ extension stage (also loads cka as mpcf1 loads ckb)
-nmnce1 ce1 cka  vss vss nmos_lvt l=40n nfin=1   $ extension stage
-nmpce2 ce2 ce1  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce2 ce2 ce1  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce3 ce3 ce2  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce3 ce3 ce2  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce4 ce4 ce3  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce4 ce4 ce3  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce5 ce5 ce4  vdd vdd pmos_lvt l=60n nfin=1   $ extension stage
-nmnce5 ce5 ce4  vss vss nmos_lvt l=60n nfin=1   $ extension stage
-nmpce6 ckf ce5  vdd vdd pmos_lvt l=20n nfin=1   $ near register clock
-nmnce6 ckf ce5  vss vss nmos_lvt l=20n nfin=1   $ near register clock pull-down
-nmpcf1 cf1 ckb  vdd vdd pmos_lvt l=40n nfin=1   $ dummy: loads ckb exactly as mpce1 loads cka
-nmncf1 cf1 ckb  vss vss nmos_lvt l=40n nfin=1   $ dummy pull-down
-* ---------------- flip-flop A: positive-edge master-slave, clock cka, D = fbp, Q = a_q (fb not late) ----------------
-nmpa_ck1 a_ckb cka vdd vdd pmos_lvt l=20n nfin=4     $ local inverted clock; 4 fins, as the true clock and the master's input, for the sampling point's mismatch
-nmna_ck1 a_ckb cka vss vss nmos_lvt l=20n nfin=4     $ local inverted clock
-nmpa_ck2 a_ck a_ckb vdd vdd pmos_lvt l=20n nfin=4    $ local true clock (both phases from one edge)
-nmna_ck2 a_ck a_ckb vss vss nmos_lvt l=20n nfin=4    $ local true clock (both phases from one edge)
-nmna_t1 a_m1 a_ckb fbp vss nmos_lvt l=20n nfin=4     $ master input TG, open while clock low
-nmpa_t1 a_m1 a_ck  fbp vdd pmos_lvt l=20n nfin=4     $ master input TG, open while clock low
-nmpa_i1 a_m2 a_m1 vdd vdd pmos_lvt l=20n nfin=4      $ master inverter
-nmna_i1 a_m2 a_m1 vss vss nmos_lvt l=20n nfin=4      $ master inverter
-nmpa_i2 a_m3 a_m2 vdd vdd pmos_lvt l=20n nfin=1      $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
-nmna_i2 a_m3 a_m2 vss vss nmos_lvt l=20n nfin=1      $ master feedback inverter (minimum: overdriven by the input TG only when its TG is off)
-nmna_t2 a_m1 a_ck  a_m3 vss nmos_lvt l=20n nfin=1    $ master feedback TG, closed while clock high
-nmpa_t2 a_m1 a_ckb a_m3 vdd pmos_lvt l=20n nfin=1    $ master feedback TG, closed while clock high
-nmna_t3 a_s1 a_ck  a_m2 vss nmos_lvt l=20n nfin=1    $ slave input TG, open while clock high
-nmpa_t3 a_s1 a_ckb a_m2 vdd pmos_lvt l=20n nfin=1    $ slave input TG, open while clock high
-nmpa_i3 a_q a_s1 vdd vdd pmos_lvt l=20n nfin=1       $ slave inverter: Q = D at the clock edge
-nmna_i3 a_q a_s1 vss vss nmos_lvt l=20n nfin=1       $ slave inverter: Q = D at the clock edge
-nmpa_i4 a_s3 a_q vdd vdd pmos_lvt l=20n nfin=1       $ slave feedback inverter
-nmna_i4 a_s3 a_q vss vss nmos_lvt l=20n nfin=1       $ slave feedback inverter
-nmna_t4 a_s1 a_ckb a_s3 vss nmos_lvt l=20n nfin=1    $ slave feedback TG, closed while clock low
-nmpa_t4 a_s1 a_ck  a_s3 vdd pmos_lvt l=20n nfin=1    $ slave feedback TG, closed while clock low
-
-* ---------------- flip-flop B: the same circuit, clock ckb, D = fbr, Q = b_q (fb early) ----------------
-nmpb_ck1 b_ckb ckb vdd vdd pmos_lvt l=20n nfin=4     $ as flip-flop A
-nmnb_ck1 b_ckb ckb vss vss nmos_lvt l=20n nfin=4     $ as flip-flop A
-nmpb_ck2 b_ck b_ckb vdd vdd pmos_lvt l=20n nfin=4    $ as flip-flop A
-nmnb_ck2 b_ck b_ckb vss vss nmos_lvt l=20n nfin=4    $ as flip-flop A
-nmnb_t1 b_m1 b_ckb fbr vss nmos_lvt l=20n nfin=4     $ as flip-flop A
-nmpb_t1 b_m1 b_ck  fbr vdd pmos_lvt l=20n nfin=4     $ as flip-flop A
-nmpb_i1 b_m2 b_m1 vdd vdd pmos_lvt l=20n nfin=4      $ as flip-flop A
-nmnb_i1 b_m2 b_m1 vss vss nmos_lvt l=20n nfin=4      $ as flip-flop A
-nmpb_i2 b_m3 b_m2 vdd vdd pmos_lvt l=20n nfin=1      $ as flip-flop A
-nmnb_i2 b_m3 b_m2 vss vss nmos_lvt l=20n nfin=1      $ as flip-flop A
-nmnb_t2 b_m1 b_ck  b_m3 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
-nmpb_t2 b_m1 b_ckb b_m3 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
-nmnb_t3 b_s1 b_ck  b_m2 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
-nmpb_t3 b_s1 b_ckb b_m2 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
-nmpb_i3 b_q b_s1 vdd vdd pmos_lvt l=20n nfin=1       $ as flip-flop A
-nmnb_i3 b_q b_s1 vss vss nmos_lvt l=20n nfin=1       $ as flip-flop A
-nmpb_i4 b_s3 b_q vdd vdd pmos_lvt l=20n nfin=1       $ as flip-flop A
-nmnb_i4 b_s3 b_q vss vss nmos_lvt l=20n nfin=1       $ as flip-flop A
-nmnb_t4 b_s1 b_ckb b_s3 vss nmos_lvt l=20n nfin=1    $ as flip-flop A
-nmpb_t4 b_s1 b_ck  b_s3 vdd pmos_lvt l=20n nfin=1    $ as flip-flop A
-
-* ---------------- ins = a_q AND NOT b_q = NOR(a_s3, b_q), a_s3 = not a_q ----------------
-nmpno1 sno a_s3 vdd vdd pmos_lvt l=20n nfin=2        $ NOR p stack (2 fins: series pair)
-nmpno2 ins b_q sno vdd pmos_lvt l=20n nfin=2         $ NOR p stack (2 fins: series pair)
-nmnno1 ins a_s3 vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down
-nmnno2 ins b_q vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down
-* ---------------- near register: D = ins, clock ckf, cleared by rst_n = 0 ----------------
-nmpf_ck1 f_ckb ckf vdd vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmnf_ck1 f_ckb ckf vss vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmpf_ck2 f_ck f_ckb vdd vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmnf_ck2 f_ck f_ckb vss vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmnf_t1 f_m1 f_ckb ins vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmpf_t1 f_m1 f_ck  ins vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmpf_n1 f_m2 f_m1 vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmpf_n2 f_m2 rst_n vdd vdd pmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmnf_n1 f_m2 f_m1 f_sn vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmnf_n2 f_sn rst_n vss vss nmos_lvt l=20n nfin=1     $ as the previous near register (unchanged)
-nmpf_i2 f_m3 f_m2 vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmnf_i2 f_m3 f_m2 vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmnf_t2 f_m1 f_ck  f_m3 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmpf_t2 f_m1 f_ckb f_m3 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmnf_t3 f_s1 f_ck  f_m2 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmpf_t3 f_s1 f_ckb f_m2 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmpf_r1 f_sr f_s1 vdd vdd pmos_lvt l=20n nfin=2      $ as the previous near register (unchanged)
-nmpf_r2 near clr f_sr vdd pmos_lvt l=20n nfin=2      $ as the previous near register (unchanged)
-nmnf_r1 near f_s1 vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmnf_r2 near clr vss vss nmos_lvt l=20n nfin=1       $ as the previous near register (unchanged)
-nmpf_i4 f_s3 near vdd vdd pmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmnf_i4 f_s3 near vss vss nmos_lvt l=20n nfin=1      $ as the previous near register (unchanged)
-nmnf_t4 f_s1 f_ckb f_s3 vss nmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-nmpf_t4 f_s1 f_ck  f_s3 vdd pmos_lvt l=20n nfin=1    $ as the previous near register (unchanged)
-* ---------------- wire load on every internal net ----------------
-cw_rb0 rb0 vss {wire_local}
-cw_fb0 fb0 vss {wire_local}
-cw_ra1 ra1 vss {wire_local}
-cw_rar rar vss {wire_local}
-cw_ra2 ra2 vss {wire_local}
-cw_cka cka vss {wire_local}
-cw_rpa rpa vss {wire_local}
-cw_rp2 rp2 vss {wire_local}
-cw_rp2x1 rp2x1 vss {wire_local}
-cw_rp2x2 rp2x2 vss {wire_local}
-cw_rp2x3 rp2x3 vss {wire_local}
-cw_rp2x4 rp2x4 vss {wire_local}
-cw_rp2x5 rp2x5 vss {wire_local}
-cw_rp2e rp2e vss {wire_local}
-cw_ckb ckb vss {wire_local}
-cw_fa1 fa1 vss {wire_local}
-cw_far far vss {wire_local}
-cw_fa2 fa2 vss {wire_local}
-cw_fbr fbr vss {wire_local}
-cw_fpa fpa vss {wire_local}
-cw_fp2 fp2 vss {wire_local}
-cw_fp2x1 fp2x1 vss {wire_local}
-cw_fp2x2 fp2x2 vss {wire_local}
-cw_fp2x3 fp2x3 vss {wire_local}
-cw_fp2x4 fp2x4 vss {wire_local}
-cw_fp2x5 fp2x5 vss {wire_local}
-cw_fp2e fp2e vss {wire_local}
-cw_fbp fbp vss {wire_local}
-cw_clr clr vss {wire_local}
-cw_ce1 ce1 vss {wire_local}
-cw_ce2 ce2 vss {wire_local}
-cw_ce3 ce3 vss {wire_local}
-cw_ce4 ce4 vss {wire_local}
-cw_ce5 ce5 vss {wire_local}
-cw_ckf ckf vss {wire_local}
-cw_cf1 cf1 vss {wire_local}
-cw_a_ckb a_ckb vss {wire_local}
-cw_a_ck a_ck vss {wire_local}
-cw_a_m1 a_m1 vss {wire_local}
-cw_a_m2 a_m2 vss {wire_local}
-cw_a_m3 a_m3 vss {wire_local}
-cw_a_s1 a_s1 vss {wire_local}
-cw_a_q a_q vss {wire_local}
-cw_a_s3 a_s3 vss {wire_local}
-cw_b_ckb b_ckb vss {wire_local}
-cw_b_ck b_ck vss {wire_local}
-cw_b_m1 b_m1 vss {wire_local}
-cw_b_m2 b_m2 vss {wire_local}
-cw_b_m3 b_m3 vss {wire_local}
-cw_b_s1 b_s1 vss {wire_local}
-cw_b_q b_q vss {wire_local}
-cw_b_s3 b_s3 vss {wire_local}
-cw_sno sno vss {wire_local}
-cw_ins ins vss {wire_local}
-cw_f_ckb f_ckb vss {wire_local}
-cw_f_ck f_ck vss {wire_local}
-cw_f_m1 f_m1 vss {wire_local}
-cw_f_m2 f_m2 vss {wire_local}
-cw_f_sn f_sn vss {wire_local}
-cw_f_m3 f_m3 vss {wire_local}
-cw_f_s1 f_s1 vss {wire_local}
-cw_f_sr f_sr vss {wire_local}
-cw_f_s3 f_s3 vss {wire_local}
-.ends pfd_near

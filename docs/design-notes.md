@@ -1048,6 +1048,16 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## ls and div
 
+- **The ring's step response at ff did not settle in the model bench's read after FC-6** (`make cases`,
+  `benches/params.py --corner ff` on bc55ed2: "the final change is not settled within 6 %" at /8). Cause:
+  the AC-coupled level shifter gives the ring's frequency a slow part: at ff /8 (band 8, 0.3228 V) the
+  change read 13.42 MHz 9 ns after the step and 14.02 MHz 30 ns after it (`python3 benches/ringstep.py
+  --corner ff --band 8 --vctrl 0.3228`, with and without `--t-resp 30e-9`, v2i pole 1.854 GHz). Fix:
+  where the response still moves at the end of the 9 ns read, ringstep reads it once more over 30 ns
+  (T_RESP_LONG), which fits pole 476 MHz and zero 553 MHz with rms 0.044 of the step; the file keeps the
+  lowest pole and zero of the three modes. The slow part itself is open with the level shifter's
+  load on the ring (pending `fc6_ls_ring_load`).
+
 - **ls duty 43 % with plain diode loads.** Cause: gain under 1 and a common mode under the
   inverter's trip point. Fix: a small cross-coupled PMOS pair beside the diodes (gain ≈ 1.3).
 - **ls duty 48.5 %.** Cause: the second stage's trip point above the first stage's common mode.
