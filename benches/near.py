@@ -66,13 +66,19 @@ NEAR_PORTS = "ref fb rst_n near vdd vss"
 
 
 def subckt(cells: str, name: str) -> str:
-    """pfd_near as a subcircuit of its own: the lines of the pfd between its markers `near: begin`
-    and `near: end` (spice/pfd.sp keeps one flat subcircuit; the section's nets and devices carry
-    nr_, and it reaches the rest of the pfd only through ref, fb, rst_n, near, vdd and vss)."""
-    m = re.search(r"^\*[- ]*near: begin.*?$(.*?)^\*[- ]*near: end[^\n]*", cells, re.M | re.S)
+    """pfd_near as a subcircuit of its own: the element lines of the pfd whose names carry nr_
+    (spice/pfd.sp keeps one flat subcircuit; its near section, between the comments `near: begin`
+    and `near: end`, names every device and inner net with nr_ and reaches the rest of the pfd
+    only through ref, fb, rst_n, near, vdd and vss). The netlist signoff supplies has no comments,
+    so the section is found by the names, in the order drawn (the seeds' draws follow it)."""
+    m = re.search(r"^\.subckt\s+pfd\b.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
     if not m:
-        raise RuntimeError("near: no section between `near: begin` and `near: end` in the pfd")
-    return f".subckt {name} {NEAR_PORTS}{m.group(1).rstrip()}\n.ends {name}"
+        raise RuntimeError("near: no subcircuit pfd in the netlist")
+    body = [ln for ln in m.group(0).splitlines()[1:-1]
+            if re.match(r"^[a-z]nr_|^cw_nr_", ln, re.I)]
+    if len(body) < 100:
+        raise RuntimeError(f"near: only {len(body)} lines of the near section (nr_) in the pfd")
+    return f".subckt {name} {NEAR_PORTS}\n" + "\n".join(body) + f"\n.ends {name}"
 
 
 def copies(sub: str, seeds, sigma: float) -> tuple[str, list[str]]:
