@@ -113,7 +113,7 @@ def run(hdr, subs, names, vdd, probes, wd, tag, node="near"):
                   f"x{i} ref fb{i} rst_n near{i} vdd 0 {names[k]}",
                   f"cn{i} near{i} 0 {NEAR_LOAD}", f"cwn{i} near{i} 0 {{wire_block}}"]
     lines += [OPTIONS, f".tran {TMAX:g} {t_end:.4e} 0 {TMAX:g}", ".control", "run",
-              "wrdata near.txt " + " ".join(f"v(near{i})" if node == "near" else f"v(x{i}.ins)"
+              "wrdata near.txt " + " ".join(f"v(near{i})" if node == "near" else f"v(x{i}.{node})"
                                             for i in range(len(probes))),
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", wd, tag, timeout=TIMEOUT)

@@ -21,6 +21,8 @@ from cocotb.triggers import Timer
 from harness import (A_BAND, A_CONTROL, A_COUNT, A_ICP, A_MODE, A_STATUS, A_TRIM, CTRL_BAND_OVR,
                      CTRL_ICP_OVR, CTRL_START, RATIO, SEQ_SEARCH, ST_BADMODE, ST_BUSY, ST_LOCK,
                      TREF_PS, Rig, load_params, nearest_bands, pin_int, report, scaled, vmid_f)
+from model.loop import kept_bands
+from model.params import load
 
 # The logic's reset trim table as the band plan wants it (DR-1: code = round(1.308 b - 3.70), 0..15;
 # spice/v2i.sp's 85 uA steps on a 500 uA base; band 4 at 1, CL-3): the registers must reset to it
@@ -835,9 +837,12 @@ async def cl5_overrides_locked(dut):
         await Timer(3 * CLK_CAL_PS, unit="ps")
         tl = await rig.wait_for("lock", 1, RELOCK_PS)
         bk, ik = pin_int(dut.band, "band"), pin_int(dut.icp, "icp")
-        this = tl is not None and bk == b0 and ik == TRIM_RESET[b0]
+        # the searched band: the cold lock's, or another that the counts cannot tell from it
+        # (model.loop.kept_bands, the rule the closed-loop case and the loop rows take)
+        kept = kept_bands(load(p), 8)
+        this = tl is not None and b0 in kept and bk in kept and ik == TRIM_RESET[bk]
         ok = ok and this
-        notes.append(f"start without overrides: band {bk} icp {ik} (want {b0}, {TRIM_RESET[b0]}), "
-                     + ("locked" if tl else "no lock"))
+        notes.append(f"start without overrides: band {bk} icp {ik} (want a band of {kept} with its "
+                     f"trim code; the cold lock kept {b0}), " + ("locked" if tl else "no lock"))
     rig.stop()
     report("cl5_overrides_locked", ok, "; ".join(notes) if notes else "no cold lock")
