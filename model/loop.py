@@ -453,12 +453,18 @@ def lock_vctrl(p: Params, band: int, n_div: int) -> float | None:
     return p.v_for_f(band, n_div * p.fref_hz)
 
 
-def search_band(p: Params, n_div: int) -> int:
-    """The band the search ends on: f at vmid nearest n_div * fref (DR-2: nearest, never the
-    highest not above)."""
+def f_search(p: Params, band: int) -> float:
+    """f of band at vmid as the search counts it: settle = 1 through the search, so the table's
+    (settle = 0, the drift over) / (1 + settle_step) (model/params.py)."""
     vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
+    return float(p.f_hz(band, vm)) / (1.0 + p.settle_step)
+
+
+def search_band(p: Params, n_div: int) -> int:
+    """The band the search ends on: f at vmid (as the search counts it) nearest n_div * fref
+    (DR-2: nearest, never the highest not above)."""
     target = n_div * p.fref_hz
-    return int(np.argmin([abs(p.f_hz(b, vm) - target) for b in range(p.n_bands)]))
+    return int(np.argmin([abs(f_search(p, b) - target) for b in range(p.n_bands)]))
 
 
 SEARCH_FINE = 68   # reference cycles of the search's long window (rtl/petring_search.sv FINE, DR-2)
@@ -468,10 +474,9 @@ def kept_bands(p: Params, n_div: int) -> list[int]:
     """Every band the search may keep for n_div: search_band, then (in band order) each band whose
     error at vmid is within one count of the long window (1/SEARCH_FINE) of the search band's:
     the counts cannot tell two such bands apart (DR-2)."""
-    vm = p.vmid_v if p.vmid_v is not None else p.vdd / 2
     target = n_div * p.fref_hz
     sb = search_band(p, n_div)
-    err = [abs(float(p.f_hz(b, vm)) / target - 1) for b in range(p.n_bands)]
+    err = [abs(f_search(p, b) / target - 1) for b in range(p.n_bands)]
     return [sb] + [b for b in range(p.n_bands) if b != sb and err[b] <= err[sb] + 1.0 / SEARCH_FINE]
 
 
@@ -495,7 +500,10 @@ def lock_range(p: Params, band: int, n_div: int) -> list[dict]:
     ends = []
     for end, nb in (("low", band - 1), ("high", band + 1)):
         if 0 <= nb < p.n_bands:
-            mid = 0.5 * (float(p.f_hz(band, vm)) + float(p.f_hz(nb, vm)))
+            # the search counts at settle = 1 (f_search): it keeps band while N fref lies within
+            # k (f(b) + f(nb))/2 / (1 + settle_step); the loop then runs on the table (settle = 0),
+            # so the lock point at that end is where the table's f equals that midpoint
+            mid = 0.5 * (float(p.f_hz(band, vm)) + float(p.f_hz(nb, vm))) / (1.0 + p.settle_step)
             v = p.v_for_f(band, mid)
             if v is None:
                 raise ValueError(f"mode /{n_div}: band {band} does not reach the {end} end of its "

@@ -132,7 +132,7 @@ def test_jitter_table_takes_each_mode_and_every_kept_band(tmp_path):
     log through model/noise.py report) from a run's model folders: a row a corner, and a row for
     the bands kept within a count where the corner has any; a kept band missing from the log, as
     model/loop.py kept_bands gives them on the run's params.json, fails. Made-up figures; the
-    parameter files are the cases' (tt keeps band 4 for /6 and 6 for /7, ss none, ff 7 for /8)."""
+    parameter files are the cases' (their kept bands from model/loop.py kept_bands; ff keeps 7 for /8)."""
     def folder(c, kept):
         d = tmp_path / "spec" / "model" / c
         (d / "closed_loop").mkdir(parents=True)
@@ -143,15 +143,23 @@ def test_jitter_table_takes_each_mode_and_every_kept_band(tmp_path):
         lines += [f"jitter budget RSS, mode /{n} band {b} (kept within a count): {3.5 + b / 100:.3f} "
                   f"ps against 3.1 ps (over)" for n, b in kept]
         (d / "command.log").write_text("\n".join(lines) + "\n")
-    folder("tt", [(6, 4), (7, 6)])
-    folder("ss", [])
-    folder("ff", [(8, 7)])
+    from model.loop import kept_bands
+    from model.params import load
+    kept = {c: [(n, b) for n in (6, 7, 8)
+                for b in kept_bands(load(ROOT / "tests" / "cases" / f"params_{c}.json"), n)[1:]]
+            for c in ("tt", "ss", "ff")}
+    assert (8, 7) in kept["ff"]
+    for c in ("tt", "ss", "ff"):
+        folder(c, kept[c])
     t = datasheet.jitter_table(tmp_path)
-    assert t[2] == "| tt | 3.600 | 3.700 | 3.800 |"
-    assert t[3] == "| tt, kept within a count | 3.540 (band 4) | 3.560 (band 6) | — |"
-    assert t[4] == "| ss | 3.600 | 3.700 | 3.800 |"
-    assert t[5] == "| ff | 3.600 | 3.700 | 3.800 |"
-    assert t[6] == "| ff, kept within a count | — | — | 3.570 (band 7) |"
+    want = []
+    for c in ("tt", "ss", "ff"):
+        want.append(f"| {c} | 3.600 | 3.700 | 3.800 |")
+        if kept[c]:
+            cells = [next((f"{3.5 + b / 100:.3f} (band {b})" for m, b in kept[c] if m == n), "—")
+                     for n in (6, 7, 8)]
+            want.append(f"| {c}, kept within a count | " + " | ".join(cells) + " |")
+    assert t[2:2 + len(want)] == want
     folder_ff = tmp_path / "spec" / "model" / "ff" / "command.log"
     folder_ff.write_text("\n".join(l for l in folder_ff.read_text().splitlines() if "band 7" not in l))
     with pytest.raises(SystemExit, match="kept bands"):

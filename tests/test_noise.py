@@ -252,7 +252,11 @@ def test_kept_points_folders_and_keys():
     sys.path.insert(0, str(ROOT / "benches"))
     import noise as bench  # benches/noise.py
     p = json.loads(PARAMS.read_text())
-    assert bench.kept_points(p) == [(6, 4), (7, 6)]
+    from model.loop import kept_bands
+    from model.params import load
+    P = load(PARAMS)
+    assert bench.kept_points(p) == [(n, b) for n in (6, 7, 8) for b in kept_bands(P, n)[1:]]
+    assert (6, 4) in bench.kept_points(p)
     assert bench.point_folder(6) == "mode6" and bench.point_folder((6, 4)) == "mode6_band4"
     assert bench.source_key(p, {"mode": 6, "band": 5}) == 6
     assert bench.source_key(p, {"mode": 6, "band": 4}) == (6, 4)

@@ -234,10 +234,12 @@ def load_params(corner):
 
 
 def vmid_f(params, band):
-    """The band's frequency at vmid, from the table."""
+    """The band's frequency at vmid as the search counts it: the table (settle = 0) over
+    1 + v2i.settle_step, settle being 1 through the search (model.loop.f_search)."""
     import numpy as np
     v = params["vco"]["vctrl_v"]
-    return float(np.interp(params["vmid_v"], v, params["vco"]["f_hz"][band]))
+    d = float(params.get("v2i", {}).get("settle_step", 0.0))
+    return float(np.interp(params["vmid_v"], v, params["vco"]["f_hz"][band])) / (1.0 + d)
 
 
 COUNT_ERR = 0.015         # the search's last counts resolve 1.5 % (one count of 68)
