@@ -517,6 +517,15 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## pfd
 
+- **pfd_near as a second subcircuit in spice/pfd.sp broke the one-flat-subcircuit rule** (pytest
+  tests/test_blocks.py on 0591e3d's merge of FC-7: one .subckt a file; the wire caps named cw_ are
+  how the reason test tells them from devices). Fix: the near circuit is a marked section of the pfd,
+  its devices and inner nets carrying nr_ (wire caps cw_nr_), in the order drawn. The near bench took
+  the section by its comment markers first, which signoff's netlist does not carry (the bench failed
+  on it: `signoff sim ... near --corner tt --at temp=-40` on 0897ac3); it now takes the element lines
+  named nr_ (at least 100 of them), so the seeds' draws follow the same order as before; and the
+  seeds' read of the register's input named the old node (x0.ins), now SEED_NODE (nr_ins).
+
 - **`near` never rose.** Cause: flip-flop A's clock (46 ps after ref) came before the internal up
   ended at zero offset (57 ps): a negative window. Fix: a longer delay line, trimmed to put the
   window edges at ±24 ps at tt (benches/pfd_char.py).
@@ -1167,6 +1176,18 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## logic
 - **`ref` and `near` cannot be port names.** `ref` is a SystemVerilog keyword; `verilator -Wall`
+- **cl5_overrides_locked failed on the case files remade after FC-6 and the settle drift** (`signoff
+  sim signoff/petring.toml logic` on 0897ac3, Icarus and Verilator: the cold lock at tt /8 kept band 9,
+  the restart without overrides band 8, where the case wanted the cold lock's band). Cause: the search
+  counts with settle = 1, when the oscillator runs the table's f over 1 + settle_step (tt −0.60 %,
+  ss −0.89 %, ff −0.39 % in the new case files), but model.loop's search_band and kept_bands read the
+  table (settle = 0): with the drift in, bands 9 and 8 at tt /8 are within a count of each other.
+  Fix: model.loop.f_search (the table over 1 + settle_step) in search_band, kept_bands and
+  lock_range's ends, and the cases' vmid_f; the restart's band is judged against kept_bands, the
+  rule the closed-loop case and the loop rows take. Kept bands on the new case files: tt /6 5, 4;
+  /7 6, 7; /8 9, 8; ss /6 6, 5; /7 8; /8 11, 10; ff /6 4; /7 6; /8 8, 7. The noise and datasheet
+  tests take them from the case files instead of listing them.
+
   flags `near` (SYMRSVDWORD). Fix: pins `ref_clk` and `pfd_near`.
 - **The first search took 0.65 µs against 0.6** (mode_changes_tt, Icarus, synthetic development
   table: preset + search 0.714–0.718 µs). Cause: a 4-cycle band wait and an arming cycle a window.
