@@ -1511,4 +1511,4 @@ them; run folders were local and are not kept. The block files carry the reasons
   25 s of CPU for the three): `lock` falls one `clk_cal` cycle after the edge that takes the MODE
   write, at the edge at which `pre` presets the filter, so the oscillator moves as `lock` falls
   and the serializer must be stopped before the write; while `lock` is low clk_out runs from
-  191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs. Remade on 326877b's case files (FC-6's level shifter, the settle drift, the search at settle = 1): clk_out from 190.1 ps (ff, ÷7 → ÷8) to 375.4 ps (ss, ÷8 → ÷6 and ÷7 → ÷6), lock by 1.218 µs (ss ÷7 → ÷6; the drift's release moves the lock times in steps of a lock-detect window).
+  191.1 ps (ff, ÷7 → ÷8, band 12 at vmid) to 379.8 ps (ss, ÷8 → ÷6); lock rises by 1.034 µs. Remade on 326877b's case files (FC-6's level shifter, the settle drift, the search at settle = 1): clk_out from 190.1 ps (ff, ÷7 → ÷8) to 375.4 ps (ss, ÷8 → ÷6 and ÷7 → ÷6), lock by 1.218 µs (ss ÷7 → ÷6).
