@@ -680,21 +680,22 @@ def measure_all(corner: str, wd: Path, run: str | None = None) -> dict:
         "vmid_v": round(vmid, 6),
         "trim": {"table": spice.trim_table()},
     }
+    # the settle drift first (one run of about 6 s, at /8's search band on the table without it):
+    # the search counts at settle = 1 (model.loop.f_search), so the bands each mode may keep, and
+    # with them the charge slope's points and the ring's runs, follow from the table and the drift
+    drift = timed("settle_drift", measure_settle_drift, hdr, cells, vdd, p, wd / "drift",
+                  wd / "vco" / "ring_f_vs_ictl.txt")
+    p["v2i"]["settle_step"] = float(f"{drift['f_step']:.4e}")
+    p["v2i"]["settle_tau_s"] = float(f"{drift['tau_s']:.4e}")
     p["pump"]["slope"] = timed("slope", measure_slope, hdr, cells, vdd, p, wd / "slope")
-    # the ring's three runs (about 25-37 s each) and the settle drift (one run of about 6 s) share one
-    # pool of spice.WORKERS: the drift starts as the first ring run ends, which ends within 1-5 s
-    # of the others (run folders of e11e7dd's clean-clone sign-off run at tt, ss, ff)
+    # the ring's three runs (about 25-37 s each) side by side
     t_rd = time.time()
     jobs = [lambda f=f, n=n: timed(f"ring /{n}", f)
             for n, f in zip((6, 7, 8), ring_runs(hdr, cells, vdd, p, wd / "ring"))]
-    jobs.append(lambda: timed("settle_drift", measure_settle_drift, hdr, cells, vdd, p, wd / "drift",
-                              wd / "vco" / "ring_f_vs_ictl.txt"))
-    *ring, drift = spice.parallel(lambda f: f(), jobs)
-    times_wall["ring and settle drift side by side"] = time.time() - t_rd
+    ring = spice.parallel(lambda f: f(), jobs)
+    times_wall["ring runs side by side"] = time.time() - t_rd
     p["ring"] = {"pole_hz": float(f"{min(r['pole_hz'] for r in ring):.4e}"),
                  "zero_hz": float(f"{min(r['zero_hz'] for r in ring):.4e}")}
-    p["v2i"]["settle_step"] = float(f"{drift['f_step']:.4e}")
-    p["v2i"]["settle_tau_s"] = float(f"{drift['tau_s']:.4e}")
     (wd / "params.json").write_text(json.dumps(p, indent=1) + "\n")
     with open(wd / "params_times.txt", "w") as fh:
         for k, v in times.items():

@@ -131,13 +131,10 @@ START_ERR = 10e-12      # s, feedback late at the first reference edge (FC-1)
 START_TOL = 3e-12       # s, the measured start must lie within this of START_ERR
 STEP = 100e-12          # s, the step bench's reference delay
 STEP_PRE = 2            # reference edges in lock before the step
-# First guesses, which the search checks: the band and vlock (V) of the lock point, and the chord
-# gain from 0.35 V to the lock point (Hz/V, used only until two points 0.5 mV apart are known;
-# wholeloop runs at 3 ps). The lock points the loop bench found on the band plan of 85 uA steps
-# (sign-off run of 372eafc) moved with FC-6's AC-coupled level shifter, which loads the ring less at
-# tt and ss: ss is the duty bench's unseeded 4.0 GHz point on it (0.2737 V), tt and ff the old points
-# moved by that bench's reading of the new ring (tt about 6 mV lower, ff about 2 mV higher)
-LOCK_GUESS = {"tt": (9, 0.3040), "ss": (11, 0.2737), "ff": (8, 0.3228)}
+# First guesses, which the search checks: the band and vlock (V) of the lock point that the loop
+# bench found on the band plan of 85 uA steps (sign-off run of 372eafc, 21 Dec), and the chord gain from 0.35 V to the lock
+# point (Hz/V, used only until two points 0.5 mV apart are known; wholeloop runs at 3 ps)
+LOCK_GUESS = {"tt": (9, 0.309941), "ss": (11, 0.292307), "ff": (8, 0.320768)}
 K_EST = {"tt": 1.75e9, "ss": 1.1e9, "ff": 2.8e9}
 K_EST_OTHER = 1.7e9
 BAND_V = (0.35,)        # V, the band run's plateau

@@ -180,12 +180,12 @@ widest step, the overrides act through a start only, the band DAC's bit drivers 
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
 pump_mismatch_seeds_temps. The flow issue added the logic's stock ASAP7 OpenROAD flow (`flow/`, bench
 `flow`, `make flow`) and its planted SDC fault, the datasheet and the mode-switch timing view,
-FC-6's repair (the level shifter's inputs AC-coupled into self-biased inverters) with the `duty`
-bench (benches/duty.py), and FC-7's repair: the PFD's `near` window from an RC delay against gates
+the `duty` bench (benches/duty.py; FC-6's first repair, an AC-coupled level shifter, met the duty
+row but was reverted: `signoff/pending`), and FC-7's repair: the PFD's `near` window from an RC delay against gates
 (spice/pfd.sp, pfd_near), gated by the `near` bench and the project's row `near_window` (both edges
 within 25 ± 5 ps, unseeded and seeds 1–30; figures in `docs/review.md`, FC-7, and
 `docs/near-window.png`; open: the window's margin with R crossed, `signoff/pending`). Not built yet:
-CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+FC-6's level shifter and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.

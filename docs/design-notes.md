@@ -1057,6 +1057,20 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## ls and div
 
+- **FC-6 attempt 1 reverted: the AC-coupled level shifter broke the whole-loop benches.** The clean-clone
+  `.ci/run` of 326877b (stopped at 20 min) had `loop` and `step` at tt and ss fail in the lock-point search:
+  "oscillator run 2 (band 9, vctrl 0.304100 V): the window 11.5-14.0 ns is not" settled (tt; ss: run 5,
+  band 11, 0.285180 V, window 14.5-17.0 ns), and the `model` bench at tt and ss on a charge slope missing
+  at a kept band (next note, model). Cause: the slow part the level shifter gives the ring's frequency
+  (the ringstep note below: 4.5 % from 9 to 30 ns at ff /8) outlasts the oscillator deck's settled
+  window; the whole-loop runs would need longer oscillator runs on a CI already over its CPU budget,
+  and the slow part enters the loop's response. Fix for now: spice/ls.sp, benches/vco.py and
+  benches/div_char.py back to the first cut (bfb274e), the case files remade on it; the `duty` bench
+  stays and reads the first cut (its seeds 39.5-62.1 % at clk_out at tt in the design runs above).
+  FC-6 is open again (pending `fc6_level_shifter_swing`, attempt 1 of 3): a level shifter that takes
+  out the offsets without a slow node in the ring's load (e.g. a feedback resistor that settles in
+  well under a nanosecond, or offset-trimmed DC coupling) is the next try.
+
 - **The ring's step response at ff did not settle in the model bench's read after FC-6** (`make cases`,
   `benches/params.py --corner ff` on bc55ed2: "the final change is not settled within 6 %" at /8). Cause:
   the AC-coupled level shifter gives the ring's frequency a slow part: at ff /8 (band 8, 0.3228 V) the
@@ -1065,7 +1079,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   where the response still moves at the end of the 9 ns read, ringstep reads it once more over 30 ns
   (T_RESP_LONG), which fits pole 476 MHz and zero 553 MHz with rms 0.044 of the step; the file keeps the
   lowest pole and zero of the three modes. The slow part itself is open with the level shifter's
-  load on the ring (pending `fc6_ls_ring_load`).
+  load on the ring; that level shifter was reverted (above), the 30 ns read stays as a guard.
 
 - **ls duty 43 % with plain diode loads.** Cause: gain under 1 and a common mode under the
   inverter's trip point. Fix: a small cross-coupled PMOS pair beside the diodes (gain ≈ 1.3).
@@ -1085,7 +1099,7 @@ them; run folders were local and are not kept. The block files carry the reasons
   39.7–60.3 % at ck. Cause: a DC-coupled input pair of 4 fins a side (10 mV σ each) and 2-fin
   second-stage inverters whose trip points sit against stage 1's 0.12 V output: the offsets
   refer to the input at several mV against a differential slope of swing × 2πf. Larger input devices
-  would load the ring. Fix: each side AC-coupled (12 fF) into a self-biased inverter (8 + 8 fins,
+  would load the ring. FC-6, attempt 1 (built, then reverted: below): each side AC-coupled (12 fF) into a self-biased inverter (8 + 8 fins,
   30 kΩ from its output to its input), then the first cut's stages 2 and 3: the inverter sits at its
   own trip point, so the ring's common mode and most of the inverter's threshold drop out. Driven
   by the ring: ck 50.14–50.44 %, clk_out 49.79–50.05 % at the same points; at ss 125 °C and
@@ -1276,6 +1290,12 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## model
 - **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
+- **The model bench stopped at tt and ss on a charge slope missing at a kept band** (the clean-clone
+  `.ci/run` of 326877b: "parameter file: pump.slope has no point at trim code ..."). Cause: benches/params.py
+  chose the slope's points (model.loop.kept_bands) before it measured the settle drift, and kept_bands
+  counts at settle = 1 since 8a16355, so the loop figures asked for a band the slope had not covered. Fix:
+  the settle drift (one run of about 6 s) is measured first, then the slope, then the ring runs.
+
   edge. Fix: runs started in lock begin half a period before the first reference edge, and
   `Loop.align` refuses an edge in the past (synthetic set, by hand).
 - **The forced-fb hook gave no fb edges.** Cause: the next forced edge was worked out from the
