@@ -6,7 +6,7 @@ build/signoff/petring/spec/values.csv, and prints a Markdown table: for each row
 at tt, ss and ff, the worst value there (the value nearest its limit's wrong side; the corner's
 -40 and 125 C runs together where the row runs at both). Rows with both a lower and an upper limit
 (loop_bandwidth) print every value of the corner in the order the bench printed them (for the loop
-rows: divide by 6, 7, 8). A value outside its limit is bold. A row with no value at a corner reads
+rows: divide by 6, 7, 8); with more than MAX_LISTED (duty_cycle's seeds) their range and count. A value outside its limit is bold. A row with no value at a corner reads
 "not measured"; one that the row does not run at (its `corners`) reads "—". Nothing here judges a row: signoff does; this only lays its figures out.
 
     python3 benches/results_table.py [build/signoff/petring/spec/values.csv]
@@ -20,6 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
+MAX_LISTED = 12       # a two-sided row with more values (a seeded run) prints its range and count
 
 
 def rows() -> list[dict]:
@@ -49,6 +50,11 @@ def limit(r: dict) -> str:
 def cell(r: dict, vals: list[float]) -> str:
     if not vals:
         return "not measured"
+    if "min" in r and "max" in r and len(vals) > MAX_LISTED:
+        lo, hi = min(vals), max(vals)
+        n_out = sum(outside(r, v) for v in vals)
+        s = f"{fmt(lo)}–{fmt(hi)} ({len(vals)} values"
+        return (f"**{s}, {n_out} outside**)" if n_out else s + ")")
     if "min" in r and "max" in r:
         return ", ".join(f"**{fmt(v)}**" if outside(r, v) else fmt(v) for v in vals)
     w = max(vals) if "max" in r else min(vals)
