@@ -31,12 +31,16 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-19b8b9c in a clean clone, 2026-12-22 (SIGNOFF OPEN: every specification row that failed is on `signoff/pending`; the three planted faults were caught; the run of e11e7dd gave the same table),
+f31ef97 in a clean clone, 2026-12-23 (SIGNOFF FAIL on two items of the spec check, both on `signoff/pending` since:
+reference_spur's two stopped runs, and ring_supply_sens's out_of_reach, which signoff reads as files of
+records and which was taken out; every other row that failed was on the list; all four planted faults
+were caught),
 unless another run is named. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
 125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8, each at
-the low end of its kept band's lock range, its lock point and the high end; a bold
+the low end of its kept band's lock range, its lock point and the high end, then the same for each
+other band the search may keep (within a count, model.loop.kept_bands; tt: 18 values, printed as their range); a bold
 value is outside its limit; "—" is a corner the row does not run at. The oscillator, pump, spur,
 supply and divider rows and the locked-loop rows (static_phase_error, loop_settled, power) are
 transistor netlists, pre-layout, with the specification's wire loads; loop_bandwidth,
@@ -45,34 +49,34 @@ cold_lock and relock) on parameters and noise sources the same bench measured on
 that corner, the pump's gain being its measured charge slope; model_agreement and small_step_error
 set the model against the transistors; logic_failures is the RTL.
 pump_table_reach, pump_loop_pm, pump_mismatch_seeds_temps, small_step_error, v2i_pole, v2i_copy,
-ring_supply_sens and div_stalls are the project's own rows (FC-8, FC-3, the calibrated-loop review,
-the second review, FC-9, FC-5, FC-4).
+ring_supply_sens, div_stalls and near_window are the project's own rows (FC-8, FC-3, the calibrated-loop
+review, the second review, FC-9, FC-5, FC-4, FC-7); the three logic rows are the stock ORFS flow.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| model_agreement | ≤ 20 % | 2.473 | 7.784 | 2.312 |
-| static_phase_error | ≤ 10 ps | 0.2506 | 2.064 | 1.02 |
-| loop_settled | ≤ 1 ps | 0.139 | 0.1067 | 0.0421 |
-| power | ≤ 20 mW | 6.168 | — | — |
-| loop_bandwidth | 10–20 MHz | 16.72, 16.62, 14.78, 15, 14.92, 13.48, 14.35, 14.21, 13.4 | 14.02, 14.17, 13, 13.42, 13.46, 12.66, 12.52, 12.63, 11.98 | 18.82, 17.27, 16.95, 18.37, 17.23, 16.34, 17.15, 17.02, 15.35 |
-| phase_margin | ≥ 55 deg | 64.73 | 60.52 | 64.98 |
-| cold_lock | ≤ 3 us | 1.843 | 1.843 | 1.743 |
-| relock | ≤ 1.5 us | 1.034 | 1.034 | 0.9419 |
-| random_jitter | ≤ 4 ps | 3.595 | — | — |
-| logic_setup_slack | ≥ 0 ps | not measured | — | — |
-| logic_hold_slack | ≥ 0 ps | not measured | — | — |
-| logic_violations | ≤ 0 | not measured | — | — |
+| model_agreement | ≤ 20 % | 2.159 | 7.179 | 2.08 |
+| static_phase_error | ≤ 10 ps | 0.2989 | 2.789 | 0.5868 |
+| loop_settled | ≤ 1 ps | 0.1519 | 0.1144 | 0.0629 |
+| power | ≤ 20 mW | 6.178 | — | — |
+| loop_bandwidth | 10–20 MHz | 13.03–16.62 (18 values) | 14.17, 14.19, 12.68, 13.64, 13.44, 12.24, 12.74, 12.63, 11.38, 12.64, 10.81, 11.3 | 18.76, 17.29, 16.92, 18.28, 17.27, 16.3, 17.07, 17.05, 15.3, 17.28, 15.4, 15.41 |
+| phase_margin | ≥ 55 deg | 64.81 | 60.51 | 65 |
+| cold_lock | ≤ 3 us | 1.839 | 1.935 | 1.751 |
+| relock | ≤ 1.5 us | 1.034 | 1.126 | 0.9419 |
+| random_jitter | ≤ 4 ps | 3.762 | — | — |
+| logic_setup_slack | ≥ 0 ps | 281.6 | — | — |
+| logic_hold_slack | ≥ 0 ps | 27.89 | — | — |
+| logic_violations | ≤ 0 | 0 | — | — |
 | supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
 | duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
 | vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
 | vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
 | band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.734 |
 | divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
-| reference_spur | ≤ -35 dBc | -87.32 | -89.41 | -84.9 |
+| reference_spur | ≤ -35 dBc | not measured | not measured | not measured |
 | pump_mismatch | ≤ 2 % | 0.0705 | 0.0869 | 0.08 |
 | pump_mismatch_seeds | ≤ 2 % | 1.045 | 0.8795 | 1.371 |
 | logic_failures | ≤ 0 | 0 | — | — |
-| small_step_error | ≤ 10 % | 5.113 | 2.776 | 6.127 |
+| small_step_error | ≤ 10 % | 4.104 | 3.171 | 5.809 |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_mismatch_seeds_temps | ≤ 2 % | 1.262 | 1.167 | 1.371 |
 | pump_loop_pm | ≥ 45 deg | 68.98 | 74.54 | 59.4 |
@@ -80,17 +84,20 @@ the second review, FC-9, FC-5, FC-4).
 | v2i_copy | ≤ 1 % | 0.0398 | 0.0548 | 0.0354 |
 | ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.669** |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
+| near_window | ≤ 5 ps | 3.23 | 4.38 | 3.65 |
 
-The three flow rows are not in the table's sign-off run yet; the flow bench alone (`signoff sim
-signoff/petring.toml flow --out build/flow1`, one core, the tree of f10ad96) read setup 281.61 ps
-(slow library corner), hold 27.89 ps (fast) and 0 violations. Not yet measured or not met (with
-reasons in `signoff/pending`): the duty-cycle stretch row, the ring's supply sensitivity (FC-5: three recorded
-repairs of the swing reference failed; the calibrated-loop review's fourth design, CL-8, is untried)
-and the supply stretch row (192.1 / 158.2 ps pp at tt / ss against 1.5 ps; the ff run stopped on its own 0.1 % frequency check, so the sign-off left the row unmeasured). Open on the list too: the locked run's slow tail on the
-repaired pump (CL-7; the loop's own pole-zero doublet leaves spe_ps at tt and ss 0.15 / 0.28 ps
-short of the settled error, by the model on the bench's parameters) and the CPU time of CI (4.61 core-hours against the 4 asked; 43.8 min of wall time against 45).
+"not measured" is a row with a run that gave no value (reasons in `signoff/pending`): reference_spur
+at tt and ss −40 °C, where the spur bench stopped in its pump run after the PFD's near section
+joined the PFD (the other four runs read at worst −84.70 dBc, ff −40 °C); supply_jitter (stretch),
+whose ff run stopped on its own 0.1 % frequency check (tt 192.2, ss 158.3 ps pp against 1.5);
+duty_cycle (stretch), on the first-cut level shifter (FC-6's repair was reverted): clk_out
+30.5–64.1 % over seeds 1–30 at tt, and a seeded copy with no edge at ss and ff. Unmet: the ring's
+supply sensitivity (FC-5: three recorded repairs failed; CL-8's fourth design untried). Open on
+the list too: the locked run's slow tail (CL-7), the near window with R crossed, DR-5's −2 mV
+case, the whole-loop kick, the vco table's rshunt, and CI's CPU time.
 
-Other figures, each from the run named:
+Other figures, each from the run named; "same run" below is the clean-clone run of e11e7dd (these lines
+were not re-read on f31ef97's run: its figures are in the table above and in `docs/datasheet.md`):
 - Random jitter by mode (`model`, same run; ps rms 1–250 MHz at each mode's lock point, ÷6 / ÷7 /
   ÷8): tt 3.595 / 3.350 / 3.089, ss 3.696 / 3.477 / 3.347, ff 4.212 / 4.024 / 3.744 (the row is at
   tt and takes the worst mode, ÷6). By source at tt ÷6: ring 3.26 ps (82 % of the variance), V-to-I
@@ -228,10 +235,12 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit e11e7dd in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 43.8 min of wall time and 274.8 min of user CPU (1.7 min system; 4.61
-core-hours), inside the 45 minutes and over the 4 core-hours asked (pending `ci_time`). Within it:
-the sign-off's benches 1,638 s (27.3 min); the fault check 952 s. The bench figures below are from
+Measured on 8 cores: `.ci/run` on commit f31ef97 in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 50.9 min of wall time and 320.9 min of user CPU (3.0 min system; 5.40
+core-hours), over the 45 minutes and the 4 core-hours asked (pending `ci_time`). Within it: the
+sign-off's benches 1,859 s (31.0 min); the fault check, four faults, 1,164 s. The run of e11e7dd
+before this issue's benches (flow, near, duty, the kept bands' slope and noise points, the settle
+drift, the divider limit) took 43.8 min and 4.61 core-hours. The bench figures below are from
 the run of 19b8b9c (44.6 min, 4.62 core-hours; benches 1,592 s, faults 1,057 s). The longest benches at one
 corner are `loop` at tt, ss and ff (1,326, 1,263 and 1,293 s, the ff run 60 cycles); the `step` and
 `loop` benches of a corner share one lock point and parameter set (the first to reach them makes
