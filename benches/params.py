@@ -23,8 +23,8 @@ returns the parameter file of the model's README ("Parameter file"), also writte
          (benches/vco.py's AC deck); settle_step and settle_tau_s, the drift after `settle` falls
          (benches/v2i_char.py settle_drift: bias + v2i into the ring's input diode at mode /8's
          search band and lock point, one 15 us transient; d and tau of d (1 - exp(-t/tau)) fitted
-         to ictl, d taken to f through the ring's f(ictl) of the vco part), run in the ring
-         part's pool
+         to ictl, d taken to f through the ring's f(ictl) of the vco part), run before the charge
+         slope (the kept bands count at settle = 1)
   vmid   the bias block's vmid, in the same DC run as the trim codes
   ring   the ring's own response beyond the V-to-I pole, a pole and a right-half-plane zero
          (benches/ringstep.py: a 5 mV vctrl step at each mode's band and lock point, fitted by

@@ -376,7 +376,9 @@ class Loop:
         """Record every ck rising edge from now on in self.ck_t (s): the oscillator's phase crossing
         a whole cycle (its phase at t = 0 is the Plant's seeded one). Read only: the edges are
         solved on the interval's closed form after the interval is decided, so the run is the same
-        with or without the record."""
+        with or without the record. The edges are th's, the divider's count: above the divider's
+        limit (div.max_hz, DR-10) they are the edges it takes, not every ck edge (no case file
+        reaches the limit: tt's 21.5 GHz against a 5.9 GHz table top)."""
         self.ck_t = []
 
     def _ck_edges(self, h, z0, u, dth):
