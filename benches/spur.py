@@ -75,6 +75,14 @@ trapezoidal runs stopped on "timestep too small" (node iref, the bias block's re
 the first edge after the operating point, whatever the time step, trtol, reltol, abstol, rshunt,
 KLU or the moment of the PFD's release; Gear ran. Gear at 20 ps read A = 6.12 uV (settled offset
 1.94 ps) in the same check: 14 % (1.1 dB) above the 1 ps trapezoidal run, on the safe side.
+Once the PFD carried its near section (FC-7), Gear runs too stopped on "timestep too small" at
+the PFD core's node xpfd.sxu, on the first edges of the probe run (tt -40 C and ss -40 C, /6,
+clean-clone run of f31ef97; ss -40 C, /8, with the tran line's step at 0.1 ps). On those three
+saved decks a charge tolerance of 1e-16 C (chgtol, against ngspice's 1e-14) ran, at about three
+times the time points; abstol 1e-12 ran two of the three, a step of 0.1 ps or tmax 1 ps ran the
+first two; trapezoidal, reltol 1e-3, maxord 2, gmin 1e-15 and vntol 1e-7 did not (design runs;
+docs/design-notes.md, Whole loop and benches). So a mode whose run stops on its time step is run
+again, all its runs, with OPTIONS_RETRY (chgtol 1e-16) in its own folder, and says so on stderr.
 
 Run time (wall, one ngspice at a time, the machine under a load of 6.5-8.7 on 8 cores, design
 runs of 21 December 2026): 112-166 s at tt and ss, 124-126 s at ff 125 C, 206-211 s at ff -40 C,
@@ -135,6 +143,7 @@ TMAX = 20e-12              # s, largest time step, with trtol = 1 (see the heade
 DFT_POINTS = 4000          # uniform points a reference period for the DFT
 TIMEOUT = 900              # s, wall-clock fail-safe on one ngspice run (a time-out fails)
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e9 trtol=1"
+OPTIONS_RETRY = OPTIONS + " chgtol=1e-16"   # a mode whose run stopped on its time step is run again so (see the header)
 
 
 # ---- measurement ----
@@ -263,7 +272,7 @@ def lock_point(vctrl, ictl, vmid, fring, levels, n):
 
 # ---- 2. the locked pump ----
 
-def pump_deck(hdr, cells, vdd, code, vlock, offsets):
+def pump_deck(hdr, cells, vdd, code, vlock, offsets, options=OPTIONS):
     """bias + pfd + cp + lf, the filter at vlock, one reference cycle a given fb offset."""
     refs = [T_FIRST + k * TREF for k in range(len(offsets))]
     fbs = [r + o for r, o in zip(refs, offsets)]
@@ -299,7 +308,7 @@ def pump_deck(hdr, cells, vdd, code, vlock, offsets):
         # ("trouble with node iref") at ff -40 C, code 7 at 0.3206 V (spur bench, design run)
         f".nodeset v(vctrl)={vlock:.6f} v(xlf.nz)={vlock:.6f}",
         f".ic v(vctrl)={vlock:.6f} v(xlf.nz)={vlock:.6f}",
-        OPTIONS,
+        options,
         ".control",
         f"tran 0.5p {t_end:.6e} 0 {TMAX:g}",
         "wrdata w.txt v(vctrl) i(vm)",
@@ -307,9 +316,9 @@ def pump_deck(hdr, cells, vdd, code, vlock, offsets):
     return "\n".join(lines) + "\n", refs
 
 
-def pump_run(hdr, cells, vdd, code, vlock, offsets, wd):
+def pump_run(hdr, cells, vdd, code, vlock, offsets, wd, options=OPTIONS):
     """One run: (t, vctrl, i into the filter, reference edges, net charge of each cycle)."""
-    deck, refs = pump_deck(hdr, cells, vdd, code, vlock, offsets)
+    deck, refs = pump_deck(hdr, cells, vdd, code, vlock, offsets, options)
     spice.run(deck, wd, "pump", timeout=TIMEOUT)
     d = np.loadtxt(wd / "w.txt")
     t, v, i = d[:, 0], d[:, 1], d[:, 3]
@@ -319,10 +328,11 @@ def pump_run(hdr, cells, vdd, code, vlock, offsets, wd):
     return t, v, i, refs, np.array(q)
 
 
-def locked_ripple(hdr, cells, vdd, code, vlock, wd):
+def locked_ripple(hdr, cells, vdd, code, vlock, wd, options=OPTIONS):
     """The settled offset and the ripple there. Returns a dict (offset, slope, q_left, A, ...)."""
     # first run: two cycles at zero offset, then one at PROBE; cycles 2 and 3 are read
-    t, v, _, refs, q = pump_run(hdr, cells, vdd, code, vlock, [0.0, 0.0, PROBE], wd / "probe")
+    t, v, _, refs, q = pump_run(hdr, cells, vdd, code, vlock, [0.0, 0.0, PROBE], wd / "probe",
+                                   options)
     slope = (q[2] - q[1]) / PROBE
     if not SLOPE_RANGE[0] < slope < SLOPE_RANGE[1]:
         raise RuntimeError(f"spur: net charge against offset {slope * 1e6:.1f} uA (charges "
@@ -335,7 +345,7 @@ def locked_ripple(hdr, cells, vdd, code, vlock, wd):
     runs = []
     for k in range(MAX_LOCK_RUNS):
         t, v, i, refs, q = pump_run(hdr, cells, vdd, code, vlock, [off] * LOCK_CYCLES,
-                                    wd / f"lock{k}")
+                                    wd / f"lock{k}", options)
         q_left = float(np.mean(q[READ_FROM - 1:]))
         runs.append((off, q_left))
         if abs(q_left / slope) <= OFFSET_TOL:
@@ -388,7 +398,19 @@ def main() -> int:
     for m in modes:
         t0 = time.time()
         code = trim[m["band"]]
-        r = locked_ripple(hdr, cells, vdd, code, m["vlock"], wd / f"div{m['n']}")
+        retried = ""
+        try:
+            r = locked_ripple(hdr, cells, vdd, code, m["vlock"], wd / f"div{m['n']}")
+        except spice.SimError as e:
+            if "Timestep too small" not in str(e):
+                raise
+            retried = f"; its runs again with {OPTIONS_RETRY.split()[-1]} after a stop on the time step"
+            # not ngspice's words: signoff takes them in a command's output for a failed run
+            print(f"spur: /{m['n']}: a run stopped on its time step (its log under "
+                  f"{wd / ('div' + str(m['n']))}); every run of this mode again with "
+                  f"{OPTIONS_RETRY.split()[-1]}", file=sys.stderr)
+            r = locked_ripple(hdr, cells, vdd, code, m["vlock"], wd / f"div{m['n']}_retry",
+                              OPTIONS_RETRY)
         spur = float(measure.spur_dbc(r["amp"], m["kvco"], FREF))
         out.append(f"spur_dbc = {spur:.2f}")
         notes.append(
@@ -401,7 +423,7 @@ def main() -> int:
             f"{' '.join(f'{x * 1e3:.4f}' for x in r['amp_cycles'])} mV; "
             f"{r['dz_dq'] * 1e3 / 1e15:.4f} mV per fC of net charge a cycle), peak-to-peak "
             f"{r['pp'] * 1e3:.3f} mV, mean vctrl {r['vmean']:.4f} V; spur {spur:.2f} dBc; "
-            f"{time.time() - t0:.1f} s")
+            f"{time.time() - t0:.1f} s{retried}")
     notes.append(f"total: {time.time() - t_all:.1f} s")
     (wd / "spur_summary.txt").write_text("\n".join(notes + out) + "\n")
     for line in notes:

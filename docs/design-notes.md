@@ -413,6 +413,18 @@ them; run folders were local and are not kept. The block files carry the reasons
   read from 4 ns.
 - Reading cycles 2–4 after the operating point read 26 % high at ss −40 °C (the pump's amplifier
   settles into pulsing over about 5 cycles). Fix: cycles 4–5 are read, with a settledness check.
+- Once the PFD carried its near section (FC-7), the Gear runs stopped on "timestep too small" at
+  the PFD core's node xpfd.sxu (the ref input's stack node) on the first edges of the probe run,
+  at tt −40 °C and ss −40 °C (÷6, clean-clone run of f31ef97: two of the six runs of
+  reference_spur gave no value). Cause not found: the same deck without the near section's
+  devices ran; the operating point holds every latch of the section at a rail (no metastable
+  start). On the saved decks (design runs): chgtol 1e-16 ran all three (the two above and ss −40 °C
+  ÷8, which stopped with the tran line's step at 0.1 ps), at about three times the time points;
+  abstol 1e-12 ran two, a 0.1 ps step or tmax 1 ps the first two; trapezoidal, reltol 1e-3,
+  maxord 2, gmin 1e-15 and vntol 1e-7 did not. Fix: a mode whose run stops on its time step is run
+  again, every run of it, with chgtol 1e-16 in its own folder (div*_retry). `signoff sim spur` on the
+  branch's tree: every mode at tt −40 °C and ss −40 °C stopped and ran again: −87.69 dBc (tt,
+  worst of three) and −90.13 dBc (ss); the bench took 465 s and 425 s against about 150 s.
 
 ### Supply bench (benches/supply.py)
 - Form: the ring-to-buffer path with vctrl held, and the loop's answer from the model. A closed
