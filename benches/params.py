@@ -563,10 +563,16 @@ def measure_settle_drift(hdr, cells, vdd, p, wd, ring_curve):
 # +0.92 ps at tt, ss and ff, model bench design runs): within charge_slope.RECENTRE of it, one run
 SLOPE_GUESS = 0.5e-12
 
+# V: a point within this of a lower one at the same code is read from it (the slope moves about
+# 0.02 uA a mV of vout, 0.01 % of it, over the lock ranges: model bench design runs; the model reads
+# the slope linearly between a code's points and at its end value outside them)
+SLOPE_SHARE_V = 3e-3
+
 def slope_points(p) -> list[tuple[int, float, str]]:
     """(code, vout, what) for each band a mode may keep (model/loop.py kept_bands: the search band
     and any band within one long-window count of it): the lock point and both ends of its lock
-    range on the table just measured; a (code, vout) that two modes share is measured once."""
+    range on the table just measured; a (code, vout) that two modes share is measured once, and so
+    is one within SLOPE_SHARE_V above another point of its code."""
     from model.linear import MODES
     from model.loop import kept_bands, lock_range
     from model.params import load
@@ -578,7 +584,13 @@ def slope_points(p) -> list[tuple[int, float, str]]:
             for r in lock_range(P, band, n):
                 key = (code, round(r["vctrl"], 4))
                 pts.setdefault(key, []).append(f"/{n} band {band} {r['end']}")
-    return [(c, v, ", ".join(w)) for (c, v), w in sorted(pts.items())]
+    out: list[list] = []
+    for (c, v), w in sorted(pts.items()):
+        if out and out[-1][0] == c and v - out[-1][1] < SLOPE_SHARE_V:
+            out[-1][2] += [f"{x} at {v:.4f} V" for x in w]
+        else:
+            out.append([c, v, list(w)])
+    return [(c, v, ", ".join(w)) for c, v, w in out]
 
 
 def measure_slope(hdr, cells, vdd, p, wd):

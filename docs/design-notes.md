@@ -59,7 +59,7 @@ them; run folders were local and are not kept. The block files carry the reasons
 - **Interpolation noise at 3 ps (about ±50 ppm on 1 ns halves) tripped the settling check.** Fix:
   the rising and falling ck edges fitted separately and averaged; the band run's limit is 300 ppm,
   since it only picks the band.
-- **DR-5's run: C1 started 2 mV low is not caught** (open, attempt 2 of 3). Attempt 1 (`make dr5`
+- **DR-5's run: C1 started 2 mV low was not caught** (met at attempt 3, below). Attempt 1 (`make dr5`
   at ss on 49d9ee0's circuits, the 40-cycle run, before the review repairs CL-1, CL-6 and CL-7; the
   re-tuned filter, 2.05 kΩ / 40 pF / 0.4 pF): spe_ps 2.660 ps from the lock point, 6.661 ps with C1
   2 mV high (drift 1.125 ps: loop_settled catches it), 1.505 ps with C1 2 mV low (a move of −1.155 ps
@@ -101,6 +101,18 @@ them; run folders were local and are not kept. The block files carry the reasons
   0.924 ps at 130 cycles and 0.767 ps at 140; the run's 1.741 ps with a tail of about 50 cycles would
   need about 28 cycles more (estimated, not run), about 30 % more of the ss locked run against the
   ci_time row, which is over.
+  Attempt 3, a bar on the drift fitted to the loop's slow doublet: the project row
+  `loop_start_settled` holds spe_drift_ps (both its windows) to 0.5 ps, where the specification's
+  loop_settled holds 1 ps; a longer run was set aside for CI's time (above). Runs at ss on 1e391cd's
+  tree (the near section in the pfd), each on one core: `python3 benches/wholeloop.py loop --corner
+  ss --c1-offset-mv=0 --workdir build/dr5_0` read spe_ps 2.789 ps with drifts 0.114 / 0.071 ps
+  (lock point band 11, vlock 0.292400 V); with `--c1-offset-mv=-2` the plain loop bench stopped on
+  its start checks after its 100 cycles (the DR-5 run does not judge them), and its summary line
+  read the 10-cycle means +8.349 … +2.235 (21–30), +1.318 (31–40) … −1.298 (81–90), −1.546 ps
+  (91–100): spe_ps 1.546 ps, a move of −1.243 ps (the signed mean −4.33 ps and still falling by
+  0.25 ps a window), drift 0.917 ps and 0.248 ps: over 0.5, so the row fails on it. The unmoved
+  runs of the clean-clone sign-off runs read 0.03–0.15 ps (f31ef97), about 3x under the bar; +2 mV
+  was not run on this tree (ecdd54a's run: drift 1.184 ps).
 - **FC-2: a feedback at twice the reference rate read 0 ps.** Fix: pairing raises on a second fb
   edge within half a reference period (tests/test_measure.py).
 - **The step comparison's model lacked the ring's response** (first step runs: error_pct 10.81 at tt,
@@ -1301,6 +1313,12 @@ them; run folders were local and are not kept. The block files carry the reasons
   one core, 464 s for the flow) it found 161 and logic_setup_slack was not measured, so it fails.
 
 ## model
+- **The charge slope ran near-twin points** (CI's time, ci_time): a kept band's lock point often
+  lies within a millivolt of an end of its lock range (tt: 4 of 18 points within 3 mV of another at
+  their code, ff: 2 of 12; the model bench of 6d38bc3's clean-clone run, slope part 434 s at tt).
+  Fix: a point within 3 mV above another at its code is read from that one (params.SLOPE_SHARE_V;
+  the slope moves about 0.02 uA a mV there, and the model reads it linearly between points and at
+  the end value outside them): 14 points at tt, 12 at ss, 10 at ff on that run's parameter files.
 - **Start in lock read 1.9 ns of error.** Cause: the run began at a reference edge that had no fb
 - **The model bench stopped at tt and ss on a charge slope missing at a kept band** (the clean-clone
   `.ci/run` of 326877b: "parameter file: pump.slope has no point at trim code ..."). Cause: benches/params.py

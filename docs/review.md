@@ -15,7 +15,7 @@ each with its run.
 | DR-2 band search could end on a band that cannot reach | `v2i` band plan: span ≥ step + 5 %; `vco` overlap_pct for every pair. The logic keeps the nearest band (never the highest not above). cocotb cases (`logic`, Icarus and Verilator): `dr2_target_sweep_ss` (11 targets across one band step of the ss table), `dr2_just_above_tt`, `search_sweep_tt`, `search_coarse_slip_tt`; `model` cold start at ss. Planted fault `tests/faults/search_highest_not_above.patch` fails `logic_failures` | built |
 | DR-3 relock from the current band could not span ÷6 ↔ ÷8 | the logic re-runs the whole search from mid-scale on every mode write; cocotb cases `dr3_six_eight_ss` and `mode_changes_tt/ss/ff`; `model` relock_us for all six changes at every corner | built |
 | DR-4 lock flag without phase; stopped fb read as locked | `pfd`'s `near`; the logic's lock needs `near` for 16 consecutive samples and a right count; the count window has a time-out, a missing count reads 0. cocotb cases `dr4_offset_40ps` (on the widest measured window, ±39 ps at ss), `dr4_fb_stops` (lol within 1 µs), `fb_stop_restart`; the cold-start cases check the model's true phase error when lock rises | built |
-| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2), attempt 1, on commit 49d9ee0's circuits and the 40-cycle run: spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps of spe_ps, +4.17 ps of the signed mean, with drift 0.846 ps: not caught). Attempt 2, on ecdd54a's tree (the repaired pump, the 100-cycle run: spe_ps over cycles 91–100, spe_drift_ps the worse of 21–30 against 31–40 and 81–90 against 91–100): spe_ps 2.064 → 3.805 ps at +2 mV (drift 1.184 ps: caught) and 0.824 ps at −2 mV (a move of −1.241 ps with drift 0.913 ps: not caught). Analysis (docs/design-notes.md, "Whole loop and benches"; benches/dr5_model.py): with one slow root drift/move is e^(10 Tref/τ) − 1 over 40 cycles (flags every move over 1 ps only for τ ≤ 28.9 ns) and (e^(10 Tref/τ) − 1) e^(60 Tref/τ) over 100 (τ ≤ 88 ns), against about 100 ns that the run's ratios 0.74 / 0.68 give; the model on the ss parameter file agrees (−2 mV: move +1.118 ps, drift 0.874 ps) | built; the −2 mV case fails DR-5 (pending `dr5_c1_low_not_caught`, attempt 2 of 3) |
+| DR-5 the locked run measured its own start-up | `loop` starts from the lock point (vctrl bracketed to ≤ 0.2 mV on a settled window of the transistor oscillator, `.ic` on C1 and C2) with 10 ps of error (FC-1) and prints spe_drift_ps for `loop_settled`, met at every corner (README). The run with C1 started ±2 mV off at ss (`make dr5`, benches/wholeloop.py loop --c1-offset-mv 0 2 -2), attempt 1, on commit 49d9ee0's circuits and the 40-cycle run: spe_ps 2.660 → 6.661 ps at +2 mV (drift 1.125 ps: loop_settled fails, as it must) and 1.505 ps at −2 mV (a move of −1.155 ps of spe_ps, +4.17 ps of the signed mean, with drift 0.846 ps: not caught). Attempt 2, on ecdd54a's tree (the repaired pump, the 100-cycle run: spe_ps over cycles 91–100, spe_drift_ps the worse of 21–30 against 31–40 and 81–90 against 91–100): spe_ps 2.064 → 3.805 ps at +2 mV (drift 1.184 ps: caught) and 0.824 ps at −2 mV (a move of −1.241 ps with drift 0.913 ps: not caught). Analysis (docs/design-notes.md, "Whole loop and benches"; benches/dr5_model.py): with one slow root drift/move is e^(10 Tref/τ) − 1 over 40 cycles (flags every move over 1 ps only for τ ≤ 28.9 ns) and (e^(10 Tref/τ) − 1) e^(60 Tref/τ) over 100 (τ ≤ 88 ns), against about 100 ns that the run's ratios 0.74 / 0.68 give; the model on the ss parameter file agrees (−2 mV: move +1.118 ps, drift 0.874 ps). Attempt 3, on 1e391cd's tree (the near section in the pfd): a project row `loop_start_settled` holds the same drift to 0.5 ps (signoff/petring.toml, with its reason). Runs at ss, `benches/wholeloop.py loop --corner ss --c1-offset-mv=0` and `=-2` (the −2 mV run as the plain loop bench, which stopped on its start checks after its 100 cycles; its summary line read): unmoved spe_ps 2.789 ps, drift 0.114 / 0.071 ps; −2 mV: mean of cycles 91–100 −1.546 ps (spe_ps 1.546, a move of −1.243 ps; the signed mean −4.33 ps), drift 0.917 ps (21–30 against 31–40) and 0.248 ps (81–90 against 91–100): over 0.5, so `loop_start_settled` fails, as DR-5 asks; +2 mV not run on this tree (ecdd54a's: drift 1.184 ps) | met with the project row `loop_start_settled` (0.5 ps; the clean-clone run's unmoved figures in the README) |
 | DR-6 model tables stopped at 0.2–0.5 V | the `model` bench measures f(band, vctrl) and the pump table from 0 to vdd at its corner (benches/params.py); the model clamps to the measured curves (model/params.py). The `model` cold start runs on them. The transistor closing run at ss started 1 ns off (`make dr6`, benches/wholeloop.py dr6, run on e54baf5): 230 cycles (the model's 151 to within 10 ps × 1.5) against the model on parameters measured in the same run, tables 0 to vdd; worst difference 68.3 ps (6.9 % of the 993 ps start) at cycle 10, the model pulling in about two cycles faster (zero crossing at cycle 16 against 18, undershoot −87.9 against −100.5 ps); both within 10 ps of their settled error from cycle 139, inside the near window for good from cycle 81 (model) and 89 (transistors); vctrl peak 0.567 / 0.549 V (docs/design-notes.md, "Whole loop and benches") | built and run |
 | DR-7 source-follower V-to-I clipped at ss | `v2i` forces vctrl across R0 through a PMOS with the mirror's drain held to the R0 node; `vco` at ss writes ictl and frequency against vctrl for every band | built |
 | DR-8 reference-mirror noise reached the ring unfiltered | `v2i` low-passes the DAC gate line (pole ≤ 0.5 MHz: 6 pF, 0.09 MHz at tt, ideal R and C), shorted while `settle` = 1, and since the FC-9 repair also the DAC regulator's reference input (200 kΩ / 5 pF, shorted while `settle` = 1). Opening the shorts lets a leakage of about 1 nA drop across the filter: ictl drifts by −0.31 to −1.00 % with about Rf Cf (case 2 below), which the `model` bench measures and the model carries. The `model` bench prints rj_ps with each source's share (benches/noise.py: the ring's ISF from charge kicks and `.noise` at its cycle's bias points; `.noise` of the V-to-I, DAC, bias, pump; model/noise.py through the loop); V-to-I and DAC 1.34 ps of 3.07 ps at tt (README, results); `docs/phase-noise.png` | built |
