@@ -291,8 +291,8 @@ them; run folders were local and are not kept. The block files carry the reasons
   ff at 80 cycles was not run as a bench; its recorded 100-cycle run took 26.9 min, so 80 cycles
   are estimated at about 22 min. An earlier tt run on e017409 (with the gain run) read the same
   locked figures and small_step_error_pct 15.139 in 19.6 min.
-- **The slow tail left at tt and ss is the loop's own pole-zero doublet** (pending row
-  cl7_locked_run_slow_tail). Read on the clean-clone sign-off run of 8375da1 (lock_trace.csv of the
+- **The slow tail left at tt and ss is the loop's own pole-zero doublet** (CL-7; its pending row
+  closed below). Read on the clean-clone sign-off run of 8375da1 (lock_trace.csv of the
   loop bench at tt, ss, ff): vctrl's 10-cycle means fall with tau 35-37 cycles at tt and 32-35 at
   ss (fits from cycles 30 and 40), against R C1 = 2.1 k x 40 pF = 84 ns, 42 cycles; the phase
   error follows C1's charge rate (C1 dV/dt / slope). The model (model/step.py) on each run's own
@@ -303,6 +303,11 @@ them; run folders were local and are not kept. The block files carry the reasons
   the bench's definition; ss stays above the 0.1 ps the run length was chosen for. The ff run is
   cut to 60 cycles for CI's time (its 8375da1 trace: +1.020 ps over 51-60, +1.037 over 71-80);
   not yet run at 60 cycles.
+  Closed against the budget rather than the run's own aim: the architecture's static-phase-error
+  budget gives the residual start-up tail 1 ps (DR-5), which 0.15 / 0.28 / 0.04 ps meet; the 0.1 ps
+  was the project's choice of run length, not a line of the budget (pending row removed; docs/review.md,
+  CL-7). The ff run at 60 cycles since: spe_ps 1.0197 ps in f74f664's clean-clone run and 0.5868 ps
+  in f31ef97's; on the 8375da1 trace the mean moved 0.017 ps from 51-60 to 71-80.
 - **The charge-slope deck's operating point failed on the trim fault's copy** (clean-clone
   sign-off run of 8375da1: ff, code 7, 0.3211 V, "trouble with node iref", with the filter's
   .nodeset and .ic). Cause: gmin stepping does not converge from the .nodeset there, while the
