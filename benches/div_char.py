@@ -1,9 +1,11 @@
 """Level shifter and divider bench: highest passing frequency (DR-10) and 4 GHz figures.
 
-`max_pass_ghz(header_text, cells_text, workdir)` drives ls + div from ideal differential sinusoids
-of the ring's form (each side swinging down from vdd by `SWING`) and finds, by bisection on
-frequency, the highest input frequency at which fb is right in all three modes. The oscillator
-bench reuses it with its own corner header and netlist; nothing here names a corner.
+`max_pass_ghz(header_text, cells_text, workdir, swing, high)` drives ls + div from ideal
+differential sinusoids of the ring's form (each side swinging down from `high`, vdd unless given,
+by `swing`, SWING unless given) and finds, by bisection on frequency, the highest input frequency
+at which fb is right in all three modes. The oscillator bench reuses it with its own corner header
+and netlist, and with the smallest swing and its top level that its own ring run measured (FC-6);
+nothing here names a corner.
 
 "Right" means: one ls + div, released from reset, runs ratio 6, then 7, then 8 (sel changed
 early in a period), and its fb periods read exactly 6 6 7 7 8 8 input periods (each
@@ -27,7 +29,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-SWING = 0.25          # V, the smallest replica-held ring swing: the hardest input for ls
+# V, each side's swing when none is given (by hand, and the model bench's divider delay). The ring
+# gives 0.17-0.30 V over the rows' range (benches/vco.py --swing, design runs at tt, ss and ff, -40
+# and 125 C, with the first-cut level shifter as its load: 0.167 V at ss 125 C its least); the vco
+# bench drives at the least its own run measured (0.162 V at ss 125 C at the ring's top).
+SWING = 0.25
 # One ls + div runs the three ratios in turn (cycles after the reset release): 6 from the start,
 # 7 from cycle 9.5, 8 from cycle 21.5. div samples sel at q0's fall, mid-period, and takes it at the
 # next terminal count (q0's rise, near cycles 1, 7, 13, 20, 27, 35, 43); each sel edge comes about
@@ -59,12 +65,13 @@ def _vdd(header_text: str) -> float:
     raise ValueError("header has no .param vdd=")
 
 
-def _drive(f_ghz: float, vdd: float) -> str:
+def _drive(f_ghz: float, vdd: float, swing: float = SWING, high: float | None = None) -> str:
     # Started a quarter period in (inp at its top, inn at its bottom): at t = 0 the balanced
     # input left ls at its symmetric point and the operating point failed at ss and ff, -40 C.
-    a = SWING / 2
-    return (f"vinp inp 0 dc {vdd} sin({vdd - a} {a} {f_ghz}g 0 0 90)\n"
-            f"vinn inn 0 dc {vdd - SWING} sin({vdd - a} {a} {f_ghz}g 0 0 270)\n")
+    top = vdd if high is None else high
+    a = swing / 2
+    return (f"vinp inp 0 dc {top} sin({top - a} {a} {f_ghz}g 0 0 90)\n"
+            f"vinn inn 0 dc {top - swing} sin({top - a} {a} {f_ghz}g 0 0 270)\n")
 
 
 def _pwl(T: float, vdd: float, col: int) -> str:
@@ -75,10 +82,11 @@ def _pwl(T: float, vdd: float, col: int) -> str:
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
 
 
-def _pass_deck(header_text: str, cells_text: str, f_ghz: float, vdd: float) -> str:
+def _pass_deck(header_text: str, cells_text: str, f_ghz: float, vdd: float, swing: float = SWING,
+               high: float | None = None) -> str:
     T = 1e-9 / f_ghz
     return "\n".join([
-        header_text, cells_text, "vdd vdd 0 {vdd}", _drive(f_ghz, vdd),
+        header_text, cells_text, "vdd vdd 0 {vdd}", _drive(f_ghz, vdd, swing, high),
         f"vrst rstn 0 pwl(0 0 {T_REL} 0 {T_REL + 20e-12} {vdd})",
         f"vs0 s0 0 {_pwl(T, vdd, 1)}", f"vs1 s1 0 {_pwl(T, vdd, 2)}",
         "xls inp inn ck vdd 0 ls", f"cck ck 0 {C_CK}",
@@ -93,12 +101,13 @@ def _rising(t: np.ndarray, v: np.ndarray, th: float) -> np.ndarray:
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def passes(header_text: str, cells_text: str, f_ghz: float, workdir, name: str = "pass") -> dict:
+def passes(header_text: str, cells_text: str, f_ghz: float, workdir, name: str = "pass",
+           swing: float = SWING, high: float | None = None) -> dict:
     """One run at f_ghz: fb periods in input cycles, and whether they read EXPECT exactly."""
     vdd = _vdd(header_text)
     T = 1e-9 / f_ghz
     wd = Path(workdir)
-    spice.run(_pass_deck(header_text, cells_text, f_ghz, vdd), wd, name)
+    spice.run(_pass_deck(header_text, cells_text, f_ghz, vdd, swing, high), wd, name)
     d = np.loadtxt(wd / "fb.dat")
     e = _rising(d[:, 0], d[:, 1], vdd / 2)
     per = np.diff(e) / T
@@ -107,7 +116,8 @@ def passes(header_text: str, cells_text: str, f_ghz: float, workdir, name: str =
     return {"ok": ok, "f_ghz": f_ghz, "periods": [round(float(p), 2) for p in per]}
 
 
-def max_pass_ghz(header_text: str, cells_text: str, workdir, log=None) -> float:
+def max_pass_ghz(header_text: str, cells_text: str, workdir, log=None, swing: float = SWING,
+                 high: float | None = None) -> float:
     """Highest input frequency (GHz) at which ls + div divide right in all three modes.
 
     Geometric bisection between F_LO and F_HI on frequencies near the limit. F_LO is run only if
@@ -118,7 +128,7 @@ def max_pass_ghz(header_text: str, cells_text: str, workdir, log=None) -> float:
     lo, hi, seen = F_LO, F_HI, False
     for i in range(1, STEPS + 1):
         mid = math.sqrt(lo * hi)
-        r = passes(header_text, cells_text, mid, wd / f"s{i}")
+        r = passes(header_text, cells_text, mid, wd / f"s{i}", swing=swing, high=high)
         if log:
             log(r)
         if r["ok"]:
@@ -126,7 +136,7 @@ def max_pass_ghz(header_text: str, cells_text: str, workdir, log=None) -> float:
         else:
             hi = mid
     if not seen:
-        r = passes(header_text, cells_text, F_LO, wd / "s0")
+        r = passes(header_text, cells_text, F_LO, wd / "s0", swing=swing, high=high)
         if log:
             log(r)
         if not r["ok"]:

@@ -73,7 +73,8 @@ DT = 5e-12             # s, time step: 50 points a 4 GHz period (the highest loc
 MAX_RMS = 0.08         # of the step: a fit worse than this is not a pole and a zero
 T_RESP_LONG = 30e-9    # s, the read once more where the response still moves at T_RESP: with the
 #                        AC-coupled level shifter of FC-6's attempt 1 (reverted) ff /8 (band 8, 0.3228 V) rose 4.5 % from
-#                        9 to 30 ns after the step (13.42 -> 14.02 MHz; docs/design-notes.md, ls and div)
+#                        9 to 30 ns after the step (13.42 -> 14.02 MHz; docs/design-notes.md, ls and div);
+#                        with attempt 2's level shifter it moves by about +-5 % about its end there
 
 
 class NotSettled(RuntimeError):

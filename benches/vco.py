@@ -11,7 +11,10 @@ The frequency against control voltage of every band is measured in two transisto
 f(band, vctrl) = f(ictl(band, vctrl)), interpolated on the monotonic f(ictl). Rows are judged over
 vctrl 0.2 to 0.5 V; the table goes 0 to vdd (DR-6) and is written to vco_table.csv in the run folder.
  3. Divider headroom (DR-10): the highest frequency at which ls and div divide right in every mode,
-    against the ring's highest frequency (band 15, vctrl = vdd).
+    against the ring's highest frequency (band 15, vctrl = vdd). ls is driven by sinusoids of the
+    smallest swing that run 2 measured on the ring (each side's mean per-period maximum less its
+    minimum, ring_levels.txt) over its levels from band 0 at 0.2 V up to that top, from that level's
+    top (FC-6: the ring gives 0.16-0.30 V a side, its top 2-42 mV under vdd).
  4. The V-to-I pole (second review, case 1): AC from vctrl to ictl into the ring, band 8, at vctrl
     0.2, 0.35 and 0.5 V; the lowest -3 dB frequency. The loop model takes it into the phase margin.
  5. The V-to-I's copy (FC-9): benches/v2i_char.copy_error_pct, the worst |copy error| over vctrl
@@ -26,6 +29,7 @@ vctrl 0.2 to 0.5 V; the table goes 0 to vdd (DR-6) and is written to vco_table.c
 Prints fmin_ghz, fmax_ghz, overlap_pct (one line per adjacent pair), div_headroom_pct,
 v2i_pole_mhz, v2i_copy_pct and supply_sens_pct (two lines), and only those.
 Run by hand: python3 benches/vco.py --corner ss --temp 125
+(--swing: a design run of runs 1 and 2 only, printing the ring's swing and common mode at each level)
 """
 from __future__ import annotations
 
@@ -154,8 +158,30 @@ def ring_deck(hdr, cells, vdd, levels, t_step):
         f"ictl vdd ictl pwl({' '.join(pwl)})",
         *RING_LOAD,
         f"tran 1p {t_end:.4e} 0 1p",
-        "wrdata ring.txt v(outp)-v(outn) i(vsup)",
+        "wrdata ring.txt v(outp)-v(outn) i(vsup) v(outp) v(outn)",
         ".endc", ".end"]) + "\n"
+
+
+def ring_levels(r, n_levels, t_step=RING_STEP, settle=RING_SETTLE):
+    """Each side's levels of the ring run (its wrdata columns: t, outp - outn, t, i, t, outp, t,
+    outn), level by level over the window its frequency is read on: rows (high, low) in V, the
+    mean of each side's per-period maxima and minima, both sides averaged. The swing a side gives
+    the level shifter is high - low; its common mode (high + low) / 2."""
+    t, vp, vn = r[:, 0], r[:, 5], r[:, 7]
+    out = []
+    for k in range(1, n_levels + 1):
+        a, b = k * t_step + settle, (k + 1) * t_step - 10e-12
+        m = (t >= a) & (t <= b)
+        hi, lo = [], []
+        for v in (vp[m], vn[m]):
+            # the periods between the side's own upward crossings of its mean
+            c = np.nonzero((v[:-1] < v.mean()) & (v[1:] >= v.mean()))[0]
+            if len(c) < 2:
+                raise SystemExit(f"vco: ring level {k}: no whole period to read the swing on")
+            hi.append(np.mean([v[i:j].max() for i, j in zip(c[:-1], c[1:])]))
+            lo.append(np.mean([v[i:j].min() for i, j in zip(c[:-1], c[1:])]))
+        out.append((np.mean(hi), np.mean(lo)))
+    return np.array(out)
 
 
 def tuning(hdr, cells, vdd, wd, vstep=VSTEP, t_step=RING_STEP, settle=RING_SETTLE):
@@ -188,6 +214,9 @@ def tuning(hdr, cells, vdd, wd, vstep=VSTEP, t_step=RING_STEP, settle=RING_SETTL
         fr.append(measure.frequency(t, vd, 0.0, k * t_step + settle, (k + 1) * t_step - 10e-12,
                                     both=True))
     fr = np.array(fr)
+    np.savetxt(wd / "ring" / "ring_levels.txt",
+               np.column_stack([levels, fr, ring_levels(r, len(levels), t_step, settle)]),
+               header="ictl_A freq_Hz high_V low_V (each side's mean per-period maximum and minimum)")
     if np.any(np.diff(fr) <= 0):
         raise SystemExit(f"vco: ring frequency not monotonic in ictl: {fr}")
     f = np.interp(ictl, levels, fr)               # f[band, vctrl index]
@@ -231,11 +260,50 @@ def supply_sens(hdr, cells, vdd, wd, band):
     return sens, f
 
 
+def swing_range(wd, vctrl, ictl):
+    """The ring run's levels (ring_levels.txt rows) and a mask of those inside the rows' range:
+    band 0 at ROW_LO to band 15 at ROW_HI, one level beyond each end."""
+    lv = np.loadtxt(wd / "ring" / "ring_levels.txt", ndmin=2)
+    lo = float(np.interp(ROW_LO, vctrl, ictl[0]))
+    hi = float(np.interp(ROW_HI, vctrl, ictl[15]))
+    i0 = max(int(np.searchsorted(lv[:, 0], lo)) - 1, 0)
+    i1 = min(int(np.searchsorted(lv[:, 0], hi)), len(lv) - 1)
+    m = np.zeros(len(lv), bool)
+    m[i0:i1 + 1] = True
+    return lv, m
+
+
+def drive_swing(wd, vctrl, ictl):
+    """The smallest swing of the ring run's levels from band 0 at ROW_LO up to the ring's top (band
+    15 at vdd, one level beyond it): (ictl, its top level, swing), for the divider headroom's drive."""
+    lv = np.loadtxt(wd / "ring" / "ring_levels.txt", ndmin=2)
+    lo = float(np.interp(ROW_LO, vctrl, ictl[0]))
+    i0 = max(int(np.searchsorted(lv[:, 0], lo)) - 1, 0)
+    i1 = min(int(np.searchsorted(lv[:, 0], ictl[15, -1])), len(lv) - 1)
+    sel = lv[i0:i1 + 1]
+    j = int(np.argmin(sel[:, 2] - sel[:, 3]))
+    return float(sel[j, 0]), float(sel[j, 2]), float(sel[j, 2] - sel[j, 3])
+
+
+def print_swing(wd, vctrl, ictl, f):
+    """Design run (--swing): each level's swing and common mode, and the smallest and largest
+    swing over the rows' range (plain lines, no figures)."""
+    lv, m = swing_range(wd, vctrl, ictl)
+    for (i, fr, hi, lo), inside in zip(lv, m):
+        print(f"ictl {i * 1e3:.3f} mA: f {fr / 1e9:.3f} GHz, high {hi:.4f} V, low {lo:.4f} V, "
+              f"swing {hi - lo:.4f} V, common mode {(hi + lo) / 2:.4f} V{'' if inside else ' (outside)'}")
+    sw = lv[m, 2] - lv[m, 3]
+    print(f"rows' range (band 0 at {ROW_LO} V to band 15 at {ROW_HI} V, ring top {f[15, -1] / 1e9:.3f} "
+          f"GHz): swing {sw.min():.4f} to {sw.max():.4f} V")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--swing", action="store_true",
+                    help="design run: runs 1 and 2 only, the ring's swing over the rows' range")
     args = ap.parse_args()
     under_signoff = "SIGNOFF_DIR" in os.environ
     wd = Path(os.environ["SIGNOFF_DIR"] if under_signoff else
@@ -254,6 +322,9 @@ def main():
             fh.write(f"{v:.4f}," + ",".join(f"{f[b, j]:.6e}" for b in BANDS) + "," +
                      ",".join(f"{ictl[b, j]:.6e}" for b in BANDS) + "\n")
     np.savetxt(wd / "ring_f_vs_ictl.txt", np.column_stack([levels, fr]), header="ictl_A freq_Hz")
+    if args.swing:
+        print_swing(wd, vctrl, ictl, f)
+        return
 
     def fat(b, v):
         return float(np.interp(v, vctrl, f[b]))
@@ -263,10 +334,12 @@ def main():
         ov = (fat(b, ROW_HI) / fat(b + 1, ROW_LO) - 1) * 100
         out.append(f"overlap_pct = {ov:.3f}")
 
-    # 3. divider headroom against the ring's top: band 15, vctrl = vdd
+    # 3. divider headroom against the ring's top: band 15, vctrl = vdd; ls driven at the smallest
+    # swing the ring run measured from band 0 at ROW_LO up to that top, with that level's top (FC-6)
     f_top = float(f[15, -1])
     import div_char
-    f_pass = div_char.max_pass_ghz(hdr, cells, wd / "div") * 1e9
+    sw_i, sw_hi, sw = drive_swing(wd, vctrl, ictl)
+    f_pass = div_char.max_pass_ghz(hdr, cells, wd / "div", swing=sw, high=sw_hi) * 1e9
     out.append(f"div_headroom_pct = {(f_pass / f_top - 1) * 100:.2f}")
 
     # 4. the V-to-I pole
@@ -283,7 +356,8 @@ def main():
     for b in (8, b4):
         out.append(f"supply_sens_pct = {sup[b][0]:.4f}")
     with open(wd / "vco_summary.txt", "w") as fh:
-        fh.write(f"ring top {f_top / 1e9:.4f} GHz, ls+div pass {f_pass / 1e9:.4f} GHz\n")
+        fh.write(f"ring top {f_top / 1e9:.4f} GHz, ls+div pass {f_pass / 1e9:.4f} GHz, driven at "
+                 f"{sw:.4f} V swing from {sw_hi:.4f} V (the ring's smallest, at ictl {sw_i * 1e3:.3f} mA)\n")
         fh.write("v2i pole at vctrl 0.2/0.35/0.5 V: " +
                  " ".join(f"{p / 1e6:.1f}" for p in poles) + " MHz\n")
         for b in sorted(sup):

@@ -147,9 +147,12 @@ MAX_BRACKET_RUNS = 5
 T_SETTLE = {"band": 4.0e-9, "bracket": 8.0e-9, "gain": 8.0e-9}
 # s, after the step between plateaus: 0.2 mV (bracket), 20 mV (gain: the V-to-I's slow settling,
 # design notes); and the window each plateau is read over (the band run's 2.0 ns held too few falling
-# edges in a 1 ns half at 3.91 GHz, ff: 2.5 ns)
+# edges in a 1 ns half at 3.91 GHz, ff: 2.5 ns). Bracket windows 4 ns: at reltol 1e-3 the ring's
+# frequency carries about +-20 ppm of the integration's own noise a 1.25 ns half, and one bracket
+# window of 2.5 ns read -66 ppm against its 60 (tt, FC-6's attempt 2; the same deck at reltol 1e-4:
+# +7 ppm; design notes, ls and div)
 PLATEAU_SETTLE = {"band": 0.0, "bracket": 1.0e-9, "gain": 4.0e-9}
-WINDOW = {"band": 2.5e-9, "bracket": 2.5e-9, "gain": 2.5e-9}
+WINDOW = {"band": 2.5e-9, "bracket": 4.0e-9, "gain": 2.5e-9}
 # ppm: the two halves of a window must agree within this. Bracket and gain plateaus: 0.2 mV is
 # about 80 ppm. The band run's point only chooses the band (neighbours 4.4 % apart) and starts
 # the secant: 300 ppm there (at 3 ps, 1 ns halves carried about +-50 ppm of interpolation noise).

@@ -201,48 +201,46 @@ def test_pump_deck_sets_the_trim_code_on_the_bias_block():
 
 
 def test_a_kept_band_through_the_loop_at_its_own_lock_point_and_judged():
-    """jitter_by_mode with a band the search may keep (tt: band 4 for /6 beside the search band 5):
-    its sources go through the loop at band 4's lock point (vctrl, Kvco, the charge slope at its
-    trim code), its lines name the band, and the worst point is judged, a kept band included; a
-    kept band filed under the search band's number or under another band fails. The case's file
-    predates the charge slope at kept bands' codes: band 4's code 1 is given code 3's points here."""
-    import copy
+    """jitter_by_mode with a band the search may keep (on the tt case file /6 keeps a second band
+    beside its search band): its sources go through the loop at that band's lock point (vctrl,
+    Kvco, the charge slope at its trim code), its lines name the band, and the worst point is
+    judged, a kept band included; a kept band filed under the search band's number or under another
+    band fails."""
     import json
     from model.loop import kept_bands, lock_vctrl, search_band
     from model.params import load
     prm = json.loads(PARAMS.read_text())
-    assert load(prm).trim_code(4) == 1 and load(prm).trim_code(5) == 3
-    prm["pump"]["slope"] += [dict(copy.deepcopy(x), code=1) for x in prm["pump"]["slope"]
-                             if x["code"] == 3]
     P = load(prm)
-    assert kept_bands(P, 6) == [5, 4]
+    sb, kb = kept_bands(P, 6)              # the search band first, then the band kept within a count
+    assert sb == search_band(P, 6) and kb != sb
+    assert {x["code"] for x in prm["pump"]["slope"]} >= {P.trim_code(sb), P.trim_code(kb)}
     srcs = {n: sources(mode=n, band=search_band(P, n), ring_dphidt_white=np.full_like(F, 1e6).tolist())
             for n in (6, 7, 8)}
-    srcs[(6, 4)] = sources(mode=6, band=4, ring_dphidt_white=np.full_like(F, 2e6).tolist(),
-                           f_ring_hz=3e9, ictl_a=1e-3, ring_top_devices=[],
-                           isf={"linearity": [], "kicks": [], "q_max_c": 1e-15, "drift_s": []})
+    srcs[(6, kb)] = sources(mode=6, band=kb, ring_dphidt_white=np.full_like(F, 2e6).tolist(),
+                            f_ring_hz=3e9, ictl_a=1e-3, ring_top_devices=[],
+                            isf={"linearity": [], "kicks": [], "q_max_c": 1e-15, "drift_s": []})
     res, worst = noise.jitter_by_mode(prm, srcs)
-    assert list(res) == [6, 7, 8, (6, 4)] and worst == (6, 4)
-    fig = res[(6, 4)]["fig"]
-    assert fig["band"] == 4 and fig["code"] == P.trim_code(4)
-    assert fig["vctrl"] == pytest.approx(lock_vctrl(P, 4, 6))
-    assert res[6]["fig"]["band"] == 5 and res[6]["fig"]["vctrl"] != pytest.approx(fig["vctrl"])
+    assert list(res) == [6, 7, 8, (6, kb)] and worst == (6, kb)
+    fig = res[(6, kb)]["fig"]
+    assert fig["band"] == kb and fig["code"] == P.trim_code(kb)
+    assert fig["vctrl"] == pytest.approx(lock_vctrl(P, kb, 6))
+    assert res[6]["fig"]["band"] == sb and res[6]["fig"]["vctrl"] != pytest.approx(fig["vctrl"])
     # the search band's point is the same whether its sources name the band or not
     alone, _ = noise.jitter_by_mode(prm, {6: sources(ring_dphidt_white=np.full_like(F, 1e6).tolist(),
                                                         mode=6)})
     assert alone[6]["total_ps"] == pytest.approx(res[6]["total_ps"], rel=1e-12)
     lines = noise.summary(res, worst)
-    assert lines[-1].startswith("random jitter judged at mode /6 band 4 (kept within a count), "
-                                "the worst of modes /6, /7, /8 and the kept bands /6 band 4: ")
-    assert any(l.startswith("random jitter of mode /6 band 4 (kept within a count): ") for l in lines)
-    rep = noise.report(res[(6, 4)])
-    assert rep[0].startswith("random jitter at mode /6 band 4 (kept within a count) (band 4, ")
-    assert any(l.startswith("jitter budget RSS, mode /6 band 4 (kept within a count): ") for l in rep)
+    assert lines[-1].startswith(f"random jitter judged at mode /6 band {kb} (kept within a count), "
+                                f"the worst of modes /6, /7, /8 and the kept bands /6 band {kb}: ")
+    assert any(l.startswith(f"random jitter of mode /6 band {kb} (kept within a count): ") for l in lines)
+    rep = noise.report(res[(6, kb)])
+    assert rep[0].startswith(f"random jitter at mode /6 band {kb} (kept within a count) (band {kb}, ")
+    assert any(l.startswith(f"jitter budget RSS, mode /6 band {kb} (kept within a count): ") for l in rep)
     assert not any(" = " in l for l in lines + rep)
     with pytest.raises(ValueError, match="search band"):
-        noise.jitter_by_mode(prm, {(6, 5): sources(mode=6, band=5)})
-    with pytest.raises(ValueError, match="are of band 4"):
-        noise.jitter_by_mode(prm, {(7, 6): sources(mode=7, band=4)})
+        noise.jitter_by_mode(prm, {(6, sb): sources(mode=6, band=sb)})
+    with pytest.raises(ValueError, match=f"are of band {kb}"):
+        noise.jitter_by_mode(prm, {(7, 6): sources(mode=7, band=kb)})
 
 
 def test_kept_points_folders_and_keys():
@@ -256,8 +254,9 @@ def test_kept_points_folders_and_keys():
     from model.params import load
     P = load(PARAMS)
     assert bench.kept_points(p) == [(n, b) for n in (6, 7, 8) for b in kept_bands(P, n)[1:]]
-    assert (6, 4) in bench.kept_points(p)
-    assert bench.point_folder(6) == "mode6" and bench.point_folder((6, 4)) == "mode6_band4"
-    assert bench.source_key(p, {"mode": 6, "band": 5}) == 6
-    assert bench.source_key(p, {"mode": 6, "band": 4}) == (6, 4)
-    assert bench.lock_point(p, 6, 4)[0] == 4 and bench.lock_point(p, 6)[0] == 5
+    sb, kb = kept_bands(P, 6)              # on the tt case file /6 keeps a second band
+    assert (6, kb) in bench.kept_points(p)
+    assert bench.point_folder(6) == "mode6" and bench.point_folder((6, kb)) == f"mode6_band{kb}"
+    assert bench.source_key(p, {"mode": 6, "band": sb}) == 6
+    assert bench.source_key(p, {"mode": 6, "band": kb}) == (6, kb)
+    assert bench.lock_point(p, 6, kb)[0] == kb and bench.lock_point(p, 6)[0] == sb

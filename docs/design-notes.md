@@ -1086,6 +1086,29 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## ls and div
 
+- **FC-6 attempt 2: a buffer pair between the ring and the AC coupling.** The ring now sees one 6-fin
+  NMOS gate a side: a degenerated pair (2 k) with 5 k resistor loads and a current-source tail, whose
+  outputs are AC-coupled (8 fF) into the self-biased inverters of attempt 1 (8 + 8 fins, 30 kOhm),
+  then the cross-coupled stages (spice/ls.sp). Design runs on the tree of 12b2544 (`python3
+  benches/duty.py --corner C`, seeds 1-30): clk_out 49.08-51.18 % at tt, 48.58-51.24 % at ss,
+  48.48-51.54 % at ff (unseeded 49.82 / 49.70 / 49.84 %), inside 48-52 % at every seed. The ring's
+  step at ff /8 (`benches/ringstep.py --corner ff --band 8 --vctrl 0.3228`): the response moves by
+  about +-5 % about its end to 30 ns (pole 484.5, zero 544.3 MHz, rms 0.049; the first cut 471.3 /
+  551.9 MHz, rms 0.039 on 9 ns), not the 4.5 % rise of attempt 1. The oscillator bench at ss 125 C
+  (`signoff sim vco --corner ss --at temp=125`, divider driven at the ring's smallest swing again):
+  divider headroom 234.35 %, V-to-I pole 432.7 MHz.
+- **The lock-point search failed on integration noise, not on a slow part.** With attempt 2 the tt
+  search (`wholeloop.find_lock`, design run) stopped at oscillator run 2 (band 9, 0.310041 V): the
+  window 11.5-14.0 ns halves differed by -66 ppm against 60. The ring's own zero crossings read the
+  same -65 ppm; the same deck at reltol 1e-4 read +7 ppm (and the frequency 140 ppm lower), with the
+  feedback resistor at 15 k or 60 k -13 / -6 and -19 / +27 ppm, and the first cut's deck +24 ppm: at
+  reltol 1e-3 a 1.25 ns half carries about +-20 ppm of the integration's own noise, so 60 ppm was
+  met by the draw of each deck. Fix: bracket windows of 4 ns (benches/wholeloop.py WINDOW; reltol
+  and the 60 ppm stay): tt band 9 at 0.309015 V, ss band 11 at 0.291942 V, ff band 8 at 0.319969 V,
+  worst window -45.2 ppm (tt run 3), each search 3 oscillator runs (design runs on 12b2544's tree).
+  Attempt 1's tt failure in the clean-clone run of 326877b was at the same run and window; whether
+  noise or its slow part made it was not run.
+
 - **FC-6 attempt 1 reverted: the AC-coupled level shifter broke the whole-loop benches.** The clean-clone
   `.ci/run` of 326877b (stopped at 20 min) had `loop` and `step` at tt and ss fail in the lock-point search:
   "oscillator run 2 (band 9, vctrl 0.304100 V): the window 11.5-14.0 ns is not" settled (tt; ss: run 5,

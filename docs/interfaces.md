@@ -48,7 +48,9 @@ device sizes.
   ff −40 °C); it stops below about 0.6 mA, and its useful range is 0.7 to 2.6 mA.
   `outp`, `outn`: differential, swinging down from vdd by the replica-held swing.
 - `ls`: `inp`, `inn` from the ring to a full-swing CMOS `ck` (rising edge of `ck` follows `inp`
-  rising).
+  rising). The ring sees one 6-fin NMOS gate a side (a degenerated pair with resistor loads); the
+  pair's outputs are AC-coupled (8 fF into a self-biased inverter, FC-6), so the ring's common mode
+  and the pair's offset do not reach the duty; the ring's swing must pass (it gives 0.16-0.30 V a side).
 - `div`: `fb` = `ck` ÷ 6 (sel1 sel0 = 00), ÷ 7 (01), ÷ 8 (10); 11 is not a mode (the logic refuses it)
   and divides by 8. sel0 and sel1 are registered inside the divider (sampled at q0's fall, taken at
   the terminal count) and decoded after the register (FC-4); a change that arrives before the
