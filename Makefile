@@ -48,8 +48,10 @@ lock: setup
 	$(PY) benches/plots.py lock $(call SIMDIR,loop) docs/lock.png \
 	  "make lock (signoff sim loop, tt), commit $$(git rev-parse --short HEAD)"
 
+# signoff sim exits 1 on a missed row (ring_supply_sens is unmet at tt); the plot needs only the
+# run's table, and plots.py stops when the run left none
 tuning: setup
-	signoff sim $(CONFIG) vco --corner tt --at temp=25
+	signoff sim $(CONFIG) vco --corner tt --at temp=25 || echo "tuning: signoff sim exited non-zero (a row missed); the plot reads the run's table"
 	$(PY) benches/plots.py tuning build/signoff/petring.sim.vco/spec/vco/tt_temp_25.0 docs/tuning.png \
 	  "make tuning (signoff sim vco, tt 25 C), commit $$(git rev-parse --short HEAD)"
 

@@ -148,6 +148,17 @@ def temps(ws: set) -> str:
     return (" and ".join(f"{x} °C" for x in t) + " at each corner") if t else "the corner's own"
 
 
+def stretch_status(rep: dict, name: str) -> str:
+    """A measured stretch row's status from the spec check's note on it ("stretch row NAME, met on
+    ..." or "..., missed on ..."); a row with neither note fails the sheet."""
+    for n in rep["checks"]["spec"].get("notes", []):
+        if n.startswith(f"stretch row {name}, met "):
+            return "met (stretch)"
+        if n.startswith(f"stretch row {name}, missed "):
+            return "**unmet** (stretch)"
+    fail(f"the spec check has no met or missed note on stretch row {name}")
+
+
 def figure_table(run: Path, run_name: str) -> list[str]:
     vals, where = read_values(run)
     st, rep = statuses(run)
@@ -169,8 +180,11 @@ def figure_table(run: Path, run_name: str) -> list[str]:
             s = "not measured (pending)" if (pend or r.get("stretch")) else "**not measured**"
         elif status == "fail":
             s = "**unmet** (pending)" if pend else "**unmet**"
+        elif r.get("stretch"):
+            # a stretch row is no item of the spec check: its verdict is the check's note on it
+            s = stretch_status(rep, r["name"])
         else:
-            s = "**unmet** (stretch)" if r.get("stretch") else f"**{status or 'no status'}**"
+            s = f"**{status or 'no status'}**"
         name = r["name"] + (" (stretch)" if r.get("stretch") else "")
         ws = where.get(r["name"], set())
         out.append(f"| {name} | {limit(r)} | " + " | ".join(cells)

@@ -164,3 +164,15 @@ def test_jitter_table_takes_each_mode_and_every_kept_band(tmp_path):
     folder_ff.write_text("\n".join(l for l in folder_ff.read_text().splitlines() if "band 7" not in l))
     with pytest.raises(SystemExit, match="kept bands"):
         datasheet.jitter_table(tmp_path)
+
+
+def test_a_stretch_row_takes_its_status_from_the_checks_note():
+    """A stretch row is no item of the spec check: the sheet reads met or unmet from the check's
+    note on it, and a measured stretch row with no such note stops the sheet."""
+    rep = {"checks": {"spec": {"notes": [
+        "stretch row duty_cycle, met on the schematic: 51.5 % (at least 48, at most 52) at ff",
+        "stretch row supply_jitter, missed on the schematic: 324.0 ps (at most 1.5) at ff"]}}}
+    assert datasheet.stretch_status(rep, "duty_cycle") == "met (stretch)"
+    assert datasheet.stretch_status(rep, "supply_jitter") == "**unmet** (stretch)"
+    with pytest.raises(SystemExit, match="no met or missed note on stretch row duty"):
+        datasheet.stretch_status({"checks": {"spec": {"notes": []}}}, "duty")

@@ -31,10 +31,9 @@ the pump closes.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/run` on commit
-f31ef97 in a clean clone, 2026-12-23 (SIGNOFF FAIL on two items of the spec check, both on `signoff/pending` since:
-reference_spur's two stopped runs, and ring_supply_sens's out_of_reach, which signoff reads as files of
-records and which was taken out; every other row that failed was on the list; all four planted faults
-were caught),
+0f92d55 in a clean clone with an empty HOME, 2026-12-23 (SIGNOFF OPEN, exit 0: of the spec check's
+30 items only ring_supply_sens failed, which `signoff/pending` holds as unmet and out of reach after
+three recorded attempts; all four planted faults were caught),
 unless another run is named. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
@@ -54,50 +53,48 @@ review, the second review, FC-9, FC-5, FC-4, FC-7); the three logic rows are the
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| model_agreement | ≤ 20 % | 2.159 | 7.179 | 2.08 |
-| static_phase_error | ≤ 10 ps | 0.2989 | 2.789 | 0.5868 |
-| loop_settled | ≤ 1 ps | 0.1519 | 0.1144 | 0.0629 |
-| power | ≤ 20 mW | 6.178 | — | — |
-| loop_bandwidth | 10–20 MHz | 13.03–16.62 (18 values) | 14.17, 14.19, 12.68, 13.64, 13.44, 12.24, 12.74, 12.63, 11.38, 12.64, 10.81, 11.3 | 18.76, 17.29, 16.92, 18.28, 17.27, 16.3, 17.07, 17.05, 15.3, 17.28, 15.4, 15.41 |
-| phase_margin | ≥ 55 deg | 64.81 | 60.51 | 65 |
-| cold_lock | ≤ 3 us | 1.839 | 1.935 | 1.751 |
+| model_agreement | ≤ 20 % | 1.217 | 6.87 | 2.203 |
+| static_phase_error | ≤ 10 ps | 0.045 | 2.788 | 0.5485 |
+| loop_settled | ≤ 1 ps | 0.0783 | 0.1181 | 0.1011 |
+| power | ≤ 20 mW | 6.225 | — | — |
+| loop_bandwidth | 10–20 MHz | 13.02–16.63 (18 values) | 14.16, 14.19, 12.68, 13.64, 13.45, 12.24, 12.74, 12.62, 11.38, 12.64, 10.81, 11.3 | 18.81, 17.33, 16.92, 18.28, 17.2, 16.22, 17.07, 17.06, 15.3, 17.2, 15.41, 15.42 |
+| phase_margin | ≥ 55 deg | 65 | 60.51 | 64.97 |
+| cold_lock | ≤ 3 us | 1.839 | 1.935 | 1.659 |
 | relock | ≤ 1.5 us | 1.034 | 1.126 | 0.9419 |
-| random_jitter | ≤ 4 ps | 3.762 | — | — |
+| random_jitter | ≤ 4 ps | 3.756 | — | — |
 | logic_setup_slack | ≥ 0 ps | 281.6 | — | — |
 | logic_hold_slack | ≥ 0 ps | 27.89 | — | — |
 | logic_violations | ≤ 0 | 0 | — | — |
-| supply_jitter (stretch) | ≤ 1.5 ps | not measured | not measured | not measured |
-| duty_cycle (stretch) | 48–52 % | not measured | not measured | not measured |
+| supply_jitter (stretch) | ≤ 1.5 ps | **193.3** | **159.5** | **324** |
+| duty_cycle (stretch) | 48–52 % | 49.08–51.18 (30 values) | 48.58–51.24 (31 values) | 48.48–51.54 (31 values) |
 | vco_fmin | ≤ 2.9 GHz | 1.646 | 1.718 | 1.815 |
-| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.884 | 5.971 |
-| band_overlap | ≥ 2 % | 4.902 | 3.152 | 7.734 |
-| divider_headroom | ≥ 10 % | 232.5 | 243.8 | 227.6 |
-| reference_spur | ≤ -35 dBc | not measured | not measured | not measured |
+| vco_fmax | ≥ 4.1 GHz | 5.53 | 4.885 | 5.972 |
+| band_overlap | ≥ 2 % | 4.902 | 3.151 | 7.727 |
+| divider_headroom | ≥ 10 % | 271.9 | 230.9 | 246.1 |
+| reference_spur | ≤ -35 dBc | -87.64 | -89.64 | -84.53 |
 | pump_mismatch | ≤ 2 % | 0.0705 | 0.0869 | 0.08 |
 | pump_mismatch_seeds | ≤ 2 % | 1.045 | 0.8795 | 1.371 |
 | logic_failures | ≤ 0 | 0 | — | — |
-| small_step_error | ≤ 10 % | 4.104 | 3.171 | 5.809 |
+| small_step_error | ≤ 10 % | 5.303 | 2.539 | 6.798 |
+| loop_start_settled | ≤ 0.5 ps | 0.0783 | 0.1181 | 0.1011 |
 | pump_table_reach | ≤ 0 mV | 0 | 0 | 0 |
 | pump_mismatch_seeds_temps | ≤ 2 % | 1.262 | 1.167 | 1.371 |
 | pump_loop_pm | ≥ 45 deg | 68.98 | 74.54 | 59.4 |
 | v2i_pole | ≥ 200 MHz | 683 | 432.7 | 1019 |
 | v2i_copy | ≤ 1 % | 0.0398 | 0.0548 | 0.0354 |
-| ring_supply_sens | ≤ 0.1 % | **1.875** | **1.146** | **2.669** |
+| ring_supply_sens | ≤ 0.1 % | **1.869** | **1.143** | **2.67** |
 | div_stalls | ≤ 0 | 0 | 0 | 0 |
 | near_window | ≤ 5 ps | 3.23 | 4.38 | 3.65 |
 
-"not measured" is a row with a run that gave no value (reasons in `signoff/pending`): reference_spur
-at tt and ss −40 °C, where the spur bench stopped in its pump run after the PFD's near section
-joined the PFD (the other four runs read at worst −84.70 dBc, ff −40 °C); supply_jitter (stretch),
-whose ff run stopped on its own 0.1 % frequency check (tt 192.2, ss 158.3 ps pp against 1.5);
-duty_cycle (stretch), on the first-cut level shifter (FC-6's repair was reverted): clk_out
-30.5–64.1 % over seeds 1–30 at tt, and a seeded copy with no edge at ss and ff. Unmet: the ring's
-supply sensitivity (FC-5: three recorded repairs failed; CL-8's fourth design untried). Open on
-the list too: the locked run's slow tail (CL-7), the near window with R crossed, DR-5's −2 mV
-case, the whole-loop kick, the vco table's rshunt, and CI's CPU time.
+Every row gave a value at every corner in that run. Missed: supply_jitter (stretch: 193.3 / 159.5 /
+324.0 ps pp at tt / ss / ff against 1.5) and ring_supply_sens (FC-5: three recorded repairs failed;
+CL-8's fourth design untried), both on `signoff/pending`. duty_cycle (stretch) is met at every corner
+and seed on FC-6's second level shifter (48.48–51.54 %). Open on the list too: the near window with
+R crossed, the whole-loop kick, the vco table's rshunt, CI's time and the release run.
 
 Other figures, each from the run named; "same run" below is the clean-clone run of e11e7dd (these lines
-were not re-read on f31ef97's run: its figures are in the table above and in `docs/datasheet.md`):
+were not re-read on the runs of f31ef97 and 0f92d55: their figures are in the table above and in
+`docs/datasheet.md`), "this run" the run of 0f92d55 above:
 - Random jitter by mode (`model`, same run; ps rms 1–250 MHz at each mode's lock point, ÷6 / ÷7 /
   ÷8): tt 3.595 / 3.350 / 3.089, ss 3.696 / 3.477 / 3.347, ff 4.212 / 4.024 / 3.744 (the row is at
   tt and takes the worst mode, ÷6). By source at tt ÷6: ring 3.26 ps (82 % of the variance), V-to-I
@@ -115,21 +112,23 @@ were not re-read on f31ef97's run: its figures are in the table above and in `do
   6→7 1.034 / 0.938 / 0.942, 7→8 1.034 / 1.034 / 0.938, 8→7 1.030 / 0.842 / 0.938, 7→6
   1.030 / 0.850 / 0.842, 6→8 0.934 / 1.034 / 0.942. FC-8 (judged): the model closed from vctrl at
   vdd locks in every mode (tt 0.338–0.382 µs, ss 0.410–0.448 µs, ff 0.248–0.260 µs).
-- Locked run (`loop`, same run; 100 / 100 / 60 cycles at tt / ss / ff): the start of +9.15 / +9.29 /
-  +9.83 ps reads +0.61 / −0.22 / +1.66 ps over cycles 9–11; 10-cycle means over the last windows
-  +0.17, +0.25 (tt), −2.14, −2.06 (ss), +1.01, +1.02 ps (ff); every feedback period holds 8 ck
-  periods. Lock points: band 9 at 0.3100 V (tt), band 11 at 0.2924 V (ss), band 8 at 0.3200 V (ff).
-  At tt and ss the error still moves about 0.1 ps a window at the end: the loop's own pole-zero
-  doublet (R C1 = 84 ns, 42 cycles), which the model on the bench's parameters puts 0.15 / 0.28 ps
-  short of settled at cycles 91–100 (pending `cl7_locked_run_slow_tail`). The step and loop benches
-  share one lock point and parameter set a corner (`wholeloop.shared_lock`). small_step_error: the
-  model on those parameters against that run, worst 5.11 / 2.78 / 6.13 % of the start.
+- Locked run (`loop`, this run; 100 / 100 / 60 cycles at tt / ss / ff): the start of +9.16 / +8.92 /
+  +9.30 ps reads +0.40 / −0.66 / +0.56 ps over cycles 9–11; 10-cycle means over the last windows
+  −0.049, −0.045 (tt), −2.835, −2.788 (ss), +0.508, +0.548 ps (ff); every feedback period holds 8 ck
+  periods. Lock points: band 9 at 0.3090 V (tt), band 11 at 0.2919 V (ss), band 8 at 0.3200 V (ff).
+  At ss the error still moves about 0.05 ps a window at the end: the loop's own pole-zero doublet
+  (R C1 = 84 ns, 42 cycles), which the model puts 0.15 / 0.28 ps short of settled at cycles 91–100
+  at tt / ss, inside the architecture's 1 ps start-up tail line (CL-7, `docs/review.md`). The step
+  and loop benches share one lock point and parameter set a corner (`wholeloop.shared_lock`).
+  small_step_error: the model on those parameters against that run, worst 5.30 / 2.54 / 6.80 % of
+  the start.
 - Static error with doubled wires (CL-6; `signoff sim signoff/petring.toml loop --corner ss`, with
   and without `--at wire_pump=2 --at wire_ring=2`, on ac399a5's circuits): 2.954 → 3.057 ps (before
   the switch drive was repaired, 2.53 → 4.99 ps).
-- Reference spur (`spur`, same run): worst −84.9 dBc (ff −40 °C); −87.3 dBc at tt.
-- Supply ripple (`supply`, same run, stretch): 192.1 / 158.2 ps pp at tt / ss; the ff run stopped on
-  its own 0.1 % frequency check (pending `stretch_supply_jitter`).
+- Reference spur (`spur`, this run): worst −84.53 dBc (ff, over −40 and 125 °C); −87.64 dBc at tt.
+  A mode whose pump run stops on its time step runs again with chgtol 1e-16 (benches/spur.py).
+- Supply ripple (`supply`, this run, stretch): 193.3 / 159.5 / 324.0 ps pp at tt / ss / ff against
+  1.5 (pending `stretch_supply_jitter`).
 - Oscillator against vdd ± 5 % (`vco`, same run, row `ring_supply_sens`, FC-5): 0.65–2.67 % of f per %
   of vdd at band 8 and at the band nearest 4.0 GHz, over every corner and −40/125 °C.
 - Band plan (FC-11): 85 µA steps on a 500 µA base. With the passive spread crossed (`signoff sim vco`
@@ -142,18 +141,19 @@ were not re-read on f31ef97's run: its figures are in the table above and in `do
   again on them; its figures are those circuits'.
 - Pump (`pump`, `pump_seeds`, `pump_loop`, same run): mismatch worst 0.087 % (ss); seeded worst of
   seeds 1–30 1.37 % (ff, also at −40 °C); amplifier loop margin at least 59.4° (ff 125 °C).
-- DR-5 (`make dr5` at ss, on ecdd54a's tree: the repaired pump and the 100-cycle run): C1 started
-  2 mV high moved spe_ps from 2.064 to 3.805 ps and loop_settled caught it (drift 1.184 ps); 2 mV
-  low moved it to 0.824 ps with drift 0.913 ps, not caught (pending `dr5_c1_low_not_caught`,
-  attempt 2 of 3; the 40-cycle run on 49d9ee0's circuits read the same pattern).
+- DR-5 (`make dr5` at ss, on 1e391cd's tree: the 100-cycle run): C1 started 2 mV low moves spe_ps by
+  −1.243 ps and reads spe_drift_ps 0.917 ps (unmoved 0.114 ps), so the project's row
+  loop_start_settled (drift ≤ 0.5 ps) catches it; 2 mV high is caught by loop_settled too (drift
+  1.184 ps on ecdd54a's tree). In this run loop_start_settled reads 0.078 / 0.118 / 0.101 ps.
 - DR-6 (`make dr6` at ss, run on e54baf5): the whole loop started with fb 1 ns late against the
   model on parameters measured in the same run: worst difference 68.3 ps at cycle 10 (6.9 % of the
   start, the model pulling in faster), both within 10 ps of their settled error from cycle 139.
 - Plots: `docs/lock.png` (the `loop` bench at tt) and `docs/relock.png` (the `model` bench's tt
   parameters with the RTL in Icarus) are drawn from the clean-clone run of 8375da1, as their titles
-  say (not re-drawn on this run); `docs/tuning.png` and
-  `docs/phase-noise.png` are from the run of f71e337 (unchanged oscillator; the phase-noise plot
-  shows ÷8, not yet the worst mode).
+  say (not re-drawn on this run); `docs/phase-noise.png` is from the run of f71e337 (the first-cut
+  level shifter; it shows ÷8, not the worst mode); `docs/tuning.png` is `make tuning` on 0f92d55 (FC-6's second level shifter as the ring's load);
+  `docs/mode-switch.png` is the RTL with the model on the case files of f77b33c (FC-6's second
+  level shifter).
 
 ## What is built, and what is not yet
 
@@ -187,12 +187,13 @@ widest step, the overrides act through a start only, the band DAC's bit drivers 
 switches, the locked run lasts 100 / 100 / 60 cycles, and the project's rows small_step_error and
 pump_mismatch_seeds_temps. The flow issue added the logic's stock ASAP7 OpenROAD flow (`flow/`, bench
 `flow`, `make flow`) and its planted SDC fault, the datasheet and the mode-switch timing view,
-the `duty` bench (benches/duty.py; FC-6's first repair, an AC-coupled level shifter, met the duty
-row but was reverted: `signoff/pending`), and FC-7's repair: the PFD's `near` window from an RC delay against gates
+the `duty` bench (benches/duty.py) and FC-6's level shifter (the second attempt: a degenerated pair
+buffers the ring before the AC coupling; the first, AC-coupled at the ring, met the duty row but was
+reverted), and FC-7's repair: the PFD's `near` window from an RC delay against gates
 (spice/pfd.sp, pfd_near), gated by the `near` bench and the project's row `near_window` (both edges
 within 25 ± 5 ps, unseeded and seeds 1–30; figures in `docs/review.md`, FC-7, and
 `docs/near-window.png`; open: the window's margin with R crossed, `signoff/pending`). Not built yet:
-FC-6's level shifter and CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
+CL-8's fourth ring design. Every row and deliverable not met or not built stands in `signoff/pending` with its
 reason. How the blocks meet: `docs/interfaces.md` (the logic's pins and register map:
 rtl/petring_regs.sv); each design failure met, with cause and fix: `docs/design-notes.md`; the
 review findings and what covers each: `docs/review.md`.
@@ -235,20 +236,18 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit f31ef97 in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 50.9 min of wall time and 320.9 min of user CPU (3.0 min system; 5.40
+Measured on 8 cores: `.ci/run` on commit 0f92d55 in a clean clone with an empty HOME, under `time`,
+on an otherwise idle machine: 51.1 min of wall time and 324.4 min of user CPU (2.7 min system; 5.45
 core-hours), over the 45 minutes and the 4 core-hours asked (pending `ci_time`). Within it: the
-sign-off's benches 1,859 s (31.0 min); the fault check, four faults, 1,164 s. The run of e11e7dd
-before this issue's benches (flow, near, duty, the kept bands' slope and noise points, the settle
-drift, the divider limit) took 43.8 min and 4.61 core-hours. The bench figures below are from
-the run of 19b8b9c (44.6 min, 4.62 core-hours; benches 1,592 s, faults 1,057 s). The longest benches at one
-corner are `loop` at tt, ss and ff (1,326, 1,263 and 1,293 s, the ff run 60 cycles); the `step` and
-`loop` benches of a corner share one lock point and parameter set (the first to reach them makes
-them, the other waits); the `model` bench took about 6–7 min a corner with its independent parts
-side by side. The review repairs added the charge slope (nine points a corner), the noise of three
-modes, the locked run of 100 / 100 / 60 cycles and the small-step comparison; the run of f71e337
-before them took 32.3 min and 2.97 core-hours. On a 2-core machine the same CPU would take over two
-hours.
+sign-off's benches 1,977 s (33.0 min); the fault check, four faults, 1,056 s. The longest benches at
+one corner are the `loop` runs (locked run 1,123 / 1,145 / 964 s at tt / ss / ff, the ff run 60
+cycles, after 279–398 s for the lock point and parameters that the `step` bench of the corner shares:
+`wholeloop.shared_lock`). The run of f31ef97 took 50.9 min and 5.40 core-hours, that of e11e7dd,
+before the flow issue's benches (flow, near, duty, the kept bands' slope and noise points, the
+settle drift, the divider limit), 43.8 min and 4.61 core-hours, and that of f71e337, before the
+calibrated-loop review's repairs (the charge slope, three modes' noise, the 100 / 100 / 60-cycle
+locked run, the small-step comparison), 32.3 min and 2.97 core-hours. On a 2-core machine the same
+CPU would take over two and a half hours.
 
 ## Layout
 
