@@ -1539,6 +1539,16 @@ them; run folders were local and are not kept. The block files carry the reasons
 
 ## datasheet and mode-switch view
 
+- **The sheet called a met stretch row unmet.** With FC-6's second level shifter duty_cycle read
+  48.48-51.54 % in the clean-clone run of 0f92d55, inside 48-52 %, and `make datasheet` marked it
+  "**unmet** (stretch)". Cause: a stretch row is no item of the spec check, so benches/datasheet.py
+  took any measured stretch row for a miss. Fix: its status is read from the check's own note on it
+  ("stretch row NAME, met ..." or "missed ..."), and a measured stretch row with neither note stops
+  the sheet (tests/test_datasheet.py).
+- **`make tuning` stopped before the plot.** `signoff sim ... vco` exits 1 on a missed row, and
+  ring_supply_sens is unmet at tt, so make never reached benches/plots.py. Fix: the target goes on
+  to the plot after saying so; plots.py stops when the run left no table.
+
 - **clk_out's period needed every oscillator cycle, which the closed loop did not keep.** The rig
   records once a reference period (2 ns, eight cycles at 4 GHz), and a band step or the preset moves
   the period inside one. Fix: `Loop.record_ck` solves each ck edge on the interval's closed form
