@@ -145,6 +145,9 @@ were not re-read on the runs of f31ef97 and 0f92d55: their figures are in the ta
   −1.243 ps and reads spe_drift_ps 0.917 ps (unmoved 0.114 ps), so the project's row
   loop_start_settled (drift ≤ 0.5 ps) catches it; 2 mV high is caught by loop_settled too (drift
   1.184 ps on ecdd54a's tree). In this run loop_start_settled reads 0.078 / 0.118 / 0.101 ps.
+- Release run (`signoff run signoff/petring.toml --release` on 22f5e1f, a clean clone, 48.8 min):
+  SIGNOFF OPEN, not signed off: every item passed but ring_supply_sens, unmet and recorded as out
+  of reach; the lines of `signoff/pending` without a colon are open work it does not judge.
 - DR-6 (`make dr6` at ss, run on e54baf5): the whole loop started with fb 1 ns late against the
   model on parameters measured in the same run: worst difference 68.3 ps at cycle 10 (6.9 % of the
   start, the model pulling in faster), both within 10 ps of their settled error from cycle 139.
