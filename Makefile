@@ -51,7 +51,7 @@ lock: setup
 # signoff sim exits 1 on a missed row (ring_supply_sens is unmet at tt); the plot needs only the
 # run's table, and plots.py stops when the run left none
 tuning: setup
-	signoff sim $(CONFIG) vco --corner tt --at temp=25 || echo "tuning: signoff sim exited non-zero (a row missed); the plot reads the run's table"
+	signoff sim $(CONFIG) vco --corner tt --at temp=25 || echo "tuning: signoff sim exited non-zero (a missed row, or a failed run: see its log); the plot reads the run's table"
 	$(PY) benches/plots.py tuning build/signoff/petring.sim.vco/spec/vco/tt_temp_25.0 docs/tuning.png \
 	  "make tuning (signoff sim vco, tt 25 C), commit $$(git rev-parse --short HEAD)"
 

@@ -32,7 +32,9 @@ import spice  # noqa: E402
 # V, each side's swing when none is given (by hand, and the model bench's divider delay). The ring
 # gives 0.17-0.30 V over the rows' range (benches/vco.py --swing, design runs at tt, ss and ff, -40
 # and 125 C, with the first-cut level shifter as its load: 0.167 V at ss 125 C its least); the vco
-# bench drives at the least its own run measured (0.162 V at ss 125 C at the ring's top).
+# bench drives at the least its own run measured: with FC-6's second level shifter as the ring's
+# load 0.167 V from 0.625 V at ss 125 C to 0.217 V from 0.727 V at ff -40 C (clean-clone run of
+# cc6a70e, vco_summary.txt).
 SWING = 0.25
 # One ls + div runs the three ratios in turn (cycles after the reset release): 6 from the start,
 # 7 from cycle 9.5, 8 from cycle 21.5. div samples sel at q0's fall, mid-period, and takes it at the

@@ -14,7 +14,8 @@ vctrl 0.2 to 0.5 V; the table goes 0 to vdd (DR-6) and is written to vco_table.c
     against the ring's highest frequency (band 15, vctrl = vdd). ls is driven by sinusoids of the
     smallest swing that run 2 measured on the ring (each side's mean per-period maximum less its
     minimum, ring_levels.txt) over its levels from band 0 at 0.2 V up to that top, from that level's
-    top (FC-6: the ring gives 0.16-0.30 V a side, its top 2-42 mV under vdd).
+    top (FC-6: the ring gives 0.16-0.30 V a side, its top under vdd; the smallest read 0.167-0.217 V,
+    its top 8-40 mV under vdd, over the corners at -40 and 125 C in the clean-clone run of cc6a70e).
  4. The V-to-I pole (second review, case 1): AC from vctrl to ictl into the ring, band 8, at vctrl
     0.2, 0.35 and 0.5 V; the lowest -3 dB frequency. The loop model takes it into the phase margin.
  5. The V-to-I's copy (FC-9): benches/v2i_char.copy_error_pct, the worst |copy error| over vctrl

@@ -241,7 +241,8 @@ met yet, `signoff/pending`, which CI prints.
 
 Measured on 8 cores: `.ci/run` on commit 0f92d55 in a clean clone with an empty HOME, under `time`,
 on an otherwise idle machine: 51.1 min of wall time and 324.4 min of user CPU (2.7 min system; 5.45
-core-hours), over the 45 minutes and the 4 core-hours asked (pending `ci_time`). Within it: the
+core-hours), over the 45 minutes and the 4 core-hours asked (pending `ci_time`); on cc6a70e, the same
+circuits, 50.7 min and 5.31 core-hours (benches 1,866 s, faults 1,147 s). Within the run of 0f92d55: the
 sign-off's benches 1,977 s (33.0 min); the fault check, four faults, 1,056 s. The longest benches at
 one corner are the `loop` runs (locked run 1,123 / 1,145 / 964 s at tt / ss / ff, the ff run 60
 cycles, after 279–398 s for the lock point and parameters that the `step` bench of the corner shares:

@@ -38,7 +38,7 @@ each with its run.
 | FC-3 the pump's error-amplifier loop had 8° of phase margin | cp's compensation redesigned; the project's row `pump_loop_pm` (≥ 45°, both switch states, out 0.2/0.35/0.5 V) from the `pump_loop` bench at every corner and at −40 and 125 °C, and a step of out showing ng settle (docs/design-notes.md, cp) | built |
 | FC-4 the divider could stop for good on a mode change | div registers sel0 and sel1 (sampled at q0's fall, taken at the terminal count), decodes after the register, and its counter corrects itself (d2 = q1·(q0 + q2)). The project's row `div_stalls` from the `div_modes` bench: 48 mode-change cases (6 sel positions across the ck period of q0's fall plus the review's two at the terminal count, for each of the six changes) in six chained runs, and 27 illegal starts, at tt, ss and ff | built |
 | FC-5 the ring's frequency follows the supply by design | the project's row `ring_supply_sens` (≤ 0.1 % of f per % of vdd): the `vco` bench runs the oscillator at vdd × 0.95, 1 and 1.05 at band 8 and at the band nearest 4.0 GHz, vctrl 0.35 V, every corner and −40/125 °C (supply_sens_pct); the `supply` bench (10 mV of 50 MHz on vdd, ring-to-buffer path on transistors with the loop's answer from the model) reads the stretch row. Three repairs of the swing reference were simulated and not taken (docs/design-notes.md, ring): a PMOS diode's drop (f spread 2.5 : 1 over temperature), the diode at its zero-temperature point (1.56–1.80 : 1 over process; band 0 cannot reach 2.9 GHz at ff), and the architecture's I·R from the 10 µA reference (f spread 2.2–3.2 : 1 over the locked corners, the ring at 3.29 GHz at its 0.6 mA floor at ff −40 °C: no 16-band plan meets vco_fmin; best 0.09 %/% at ff −40 °C with cascoded tails). The V-to-I's own supply dependence was repaired (≤ 0.016 %/% to 0.5 V) | run built; the row is unmet after three recorded attempts and stays on `signoff/pending` with the first cut's figure (`petring:spec:ring_supply_sens`) |
-| FC-6 the level shifter was designed for more swing than the ring gives | attempt 2 (spice/ls.sp; docs/design-notes.md, ls and div): a degenerated NMOS pair with resistor loads buffers the ring (one 6-fin gate a side), its outputs AC-coupled (8 fF) into self-biased inverters, so the ring's common mode, the pair's offset and the inverters' thresholds drop out of the duty; the `duty` bench drives the level shifter with the ring itself (ring, ls, div and buf at the corner's 4.0 GHz point, unseeded and seeds 1-30): design runs on 12b2544's tree 49.08-51.18 / 48.58-51.24 / 48.48-51.54 % at tt / ss / ff against 48-52 (sign-off figures: README, duty_cycle); the `vco` bench drives ls + div for the divider headroom at the smallest swing its own ring run measured, from that level's top (ss 125 C: 234.35 %). Attempt 1 (the ring AC-coupled directly, 12 fF) met the duty row but was reverted after the whole-loop lock-point search failed at tt and ss in the clean-clone run of 326877b; with attempt 2 that search's bracket windows are 4 ns (the 2.5 ns window's halves carried the integration's noise: design notes) | met (attempt 2) |
+| FC-6 the level shifter was designed for more swing than the ring gives | attempt 2 (spice/ls.sp; docs/design-notes.md, ls and div): a degenerated NMOS pair with resistor loads buffers the ring (one 6-fin gate a side), its outputs AC-coupled (8 fF) into self-biased inverters, so the ring's common mode, the pair's offset and the inverters' thresholds drop out of the duty; the `duty` bench drives the level shifter with the ring itself (ring, ls, div and buf at the corner's 4.0 GHz point, unseeded and seeds 1-30): design runs on 12b2544's tree and the clean-clone run of 0f92d55 alike 49.08-51.18 / 48.58-51.24 / 48.48-51.54 % at tt / ss / ff against 48-52 (README, duty_cycle); the `vco` bench drives ls + div for the divider headroom at the smallest swing its own ring run measured, from that level's top (230.9-271.9 % over the corners at -40 and 125 C, clean-clone run of 0f92d55). Attempt 1 (the ring AC-coupled directly, 12 fF) met the duty row but was reverted after the whole-loop lock-point search failed at tt and ss in the clean-clone run of 326877b; with attempt 2 that search's bracket windows are 4 ns (the 2.5 ns window's halves carried the integration's noise: design notes) | met (attempt 2) |
 | FC-7 the `near` window had 4 ps to spare at ss | `pfd_near` (spice/pfd.sp): flip-flops sample fb's edge on ref's RC branch and fb's RC branch on ref's edge, not up/dn, so the reset loop leaves the window; the window is an ideal R into the receiver's gate capacitance (which moves against R over the locked corners) less a branch of gate stages; the core's reset loop keeps its former load (reset pulse 31.744 / 43.168 / 24.570 ps at tt / ss / ff against 31.730 / 43.155 / 24.556, `benches/params.py --pfd-only`). The `near` bench and the project's row `near_window` (worst \| \|edge\| − 25 ps \| over both edges, unseeded and seeds 1–30, ≤ 5 ps, every corner at −40 and 125 °C in sign-off; 25 °C in the design runs below). Run: `signoff sim signoff/petring.toml near -j 2 --corner C --at temp=-40,25,125`: tt 3.23 / 2.14 / 2.55 ps (commits 54e22f8 and b1d87c4), ss 4.38 / 3.29 / 2.55, ff 1.95 / 2.50 / 3.65 (commit 217c1c6): met; the case files' PFD part measured again (commit 8d53466: near ±26.2/26.3 ps tt, ±23.7/23.8 ss and ff to the model bench's ±1.25 ps); the logic's 40 ps case on the widest (tt) passes in Icarus and Verilator, and the whole logic bench (`python3 benches/logic.py`) reads failures = 0; `docs/near-window.png`. Open: the window rests on R following the device corner (R alone crossed: ss −7/+9 ps, ff −44/+42 ps; `signoff/pending` fc7_near_crossed_r), and the bench takes 4–6 min of CPU a corner-temperature, over the 3 min asked (docs/design-notes.md, pfd) | built; open: the margin with R crossed |
 | FC-8 the pump lost its DN current near vdd | cp has a floor for the DN current near vdd; the pump table reaches vdd at every corner and temperature (`pump`, the project's row `pump_table_reach`: how far short of 0 V or vdd the table stops, at most 0 mV); the model closes the loop from vctrl at vdd in each mode at every corner (`model`, printed in its log) | built |
 | FC-9 the V-to-I's drain equaliser was railed at the lock points | `v2i`: MP1's and MP2's drains both held at or above 0.75 vdd (A3 on a series device), A2 a two-stage amplifier holding MP2's drain on MP1's. The project's row `v2i_copy` (≤ 1 %): the worst copy error over vctrl 0.1–0.6 V at bands 0, 8, 15, printed by `vco` at every corner and at −40 and 125 °C (README, results) | built |
