@@ -25,6 +25,9 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/petring.sim.$(1)/spec/$(1)/tt
 
+# the main job's time on an idle machine (README, run time)
+LOCK_TIME := about 23 minutes on an idle machine (lock point and parameters 4, locked run 19; README, run time)
+
 # every bench with corners (the logic's has none and no wire reaches it)
 WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_modes
 # the drawn-wire run the report compares against: a `signoff run` of the same commit (its folder),
@@ -43,8 +46,14 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# the bench's progress lines (its lock-point search, then every 10 reference cycles of the locked
+# run) are followed from its log while signoff runs it; signoff prints the judged figures at the end
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
+	@echo "make lock: the lock point, then 100 reference cycles of the whole transistor loop at tt; $(LOCK_TIME)"
+	@mkdir -p build; rm -f $(call SIMDIR,loop)/command.log
+	@signoff sim $(CONFIG) loop --corner tt > build/lock.out 2>&1 & pid=$$!; \
+	  tail -F -n +1 --pid=$$pid $(call SIMDIR,loop)/command.log 2>/dev/null | grep --line-buffered "^wholeloop:"; \
+	  wait $$pid; status=$$?; cat build/lock.out; test $$status -eq 0
 	$(PY) benches/plots.py lock $(call SIMDIR,loop) docs/lock.png \
 	  "make lock (signoff sim loop, tt), commit $$(git rev-parse --short HEAD)"
 

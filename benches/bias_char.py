@@ -136,7 +136,7 @@ def seeds_run(corner: str, temp, n: int, runs: Path) -> None:
     rows = []
     for seed in range(1, n + 1):
         log = spice.run(seed_deck(corner, temp, seed, vth_sigma), runs / f"{tag}_seeds", f"seed{seed}",
-                        timeout=300)
+                        cpu_s=300)   # s of CPU: a fail-safe only
         f = spice.figures(log)
         miss = [k for k in ("incp_0", "incp_8", "incp_15", "indac") if k not in f]
         if miss:
@@ -244,8 +244,8 @@ def characterise(corner: str, temp, runs: Path) -> dict[str, float]:
     tag = tag_of(corner, temp)
     wd = runs / tag
     transient = temp is None      # the settling transient runs at the corner's own temperature
-    log = spice.run(deck(corner, temp, transient), wd, "bias_char", timeout=900)
-    spice.run(rout_deck(corner, temp), wd, "bias_rout", timeout=600)
+    log = spice.run(deck(corner, temp, transient), wd, "bias_char", cpu_s=900)
+    spice.run(rout_deck(corner, temp), wd, "bias_rout", cpu_s=600)
     f = spice.figures(log)
     v = spice.vdd(corner)
     need = ["power_uw", "vmid_v", "vmid_p", "vmid_m", "ndac_ua", "ndac_v", "off_ncp_na",

@@ -75,7 +75,7 @@ TMAX = 20e-12              # s, largest time step (benches/spur.py) ...
 FINE_STEP = 2e-12          # s, ... and a time point at least every FINE_STEP over FINE_WIN of
 FINE_WIN = (-20e-12, 120e-12)   # each reference edge (s), where the pulses flow (see the header)
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e9 trtol=1"
-TIMEOUT = 900              # s, wall-clock fail-safe on one ngspice run (a time-out fails)
+CPU_S = 300                # s of CPU a run, its fail-safe: 6x the longest here (49 s, ff)
 
 
 def clock(name, node, rises, vdd, t_end):
@@ -159,7 +159,7 @@ def charges(hdr, cells, vdd, code, vout, offsets, wd, tmax=TMAX, fine=True):
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     try:
-        spice.run(text, wd, "slope", timeout=TIMEOUT)
+        spice.run(text, wd, "slope", cpu_s=CPU_S)
     except spice.SimError as e:
         # The initial operating point fails on one start or the other: with the .ic alone at ff
         # -40 C code 7 0.3206 V (spur bench, design run), with the .nodeset too on the trim
@@ -170,7 +170,7 @@ def charges(hdr, cells, vdd, code, vout, offsets, wd, tmax=TMAX, fine=True):
         print(f"charge_slope: code {code} at {vout:.4f} V: the operating point failed with the "
               f".nodeset; run again with the .ic alone ({wd.name}/slope_ic.sp)", file=sys.stderr)
         text, refs = deck(hdr, cells, vdd, code, vout, offsets, tmax, fine, nodeset=False)
-        spice.run(text, wd, "slope_ic", timeout=TIMEOUT)
+        spice.run(text, wd, "slope_ic", cpu_s=CPU_S)
     d = np.loadtxt(wd / "w.txt")
     t, v, i = d[:, 0], d[:, 1], d[:, 3]
     if t[-1] < refs[-1] + TREF - WIN_LEAD - 1e-12:

@@ -85,7 +85,7 @@ T_END = 2.4e-9         # s, and ends here: 5 clk_out periods at 4 GHz
 SETTLED_PCT = 0.1      # the duty over the window's two halves may differ by this much (points of %)
 C_LOAD = 20e-15        # F, the serializer's clock load on clk_out
 C_FB = 0.5e-15         # F, the PFD's gate load on fb (beside its 1 fF wire)
-TIMEOUT = 1800         # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
+CPU_S = 300            # s of CPU a run, its fail-safe: a run takes under 10 s here (ff)
 OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"
 # A run whose operating point fails is made once more with more Newton iterations for it (as
 # benches/pump.py): at ff -40 C one seeded copy (seed 26 at 1.3558 mA) failed every fallback at the
@@ -257,7 +257,7 @@ def run_copies(hdr, copies: list[Copy], vdd, wd, name) -> None:
     dt, more = DT, False
     while True:
         try:
-            spice.run(deck(hdr, copies, vdd, retry=more, dt=dt), wd, name, timeout=TIMEOUT)
+            spice.run(deck(hdr, copies, vdd, retry=more, dt=dt), wd, name, cpu_s=CPU_S)
             break
         except spice.SimError as e:
             msg = str(e).lower()

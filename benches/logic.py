@@ -17,7 +17,7 @@
 closed_loop(params_json, workdir) is the `model` bench's part (benches/pll.py calls it): the RTL
 closed around the model in Icarus on that parameter file; cold lock and the six relocks.
 
-Each simulator runs as its own process (tests/cocotb/run.py) with a fail-safe time-out; a simulator
+Each simulator runs as its own process (tests/cocotb/run.py) under a CPU-time fail-safe; a simulator
 that cannot build or run, a case missing from its results, or a case that failed, counts as a
 failure. reset_no_x runs in Icarus only (Verilator has no X).
 """
@@ -37,7 +37,13 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 COCOTB = ROOT / "tests" / "cocotb"
 SIMS = ("icarus", "verilator")
-SIM_TIMEOUT_S = 900            # fail-safe only: a run that reaches it fails
+sys.path.insert(0, str(HERE))
+import spice  # noqa: E402
+
+# s of CPU a process, the fail-safe of each simulator's run (its compile and its simulation): the
+# whole bench takes 350 s of CPU here, most of it Verilator's run of every case
+CPU_S = 1800
+CLOSED_LOOP_CPU_S = 600        # the model bench's closed loop in Icarus: about 7 s
 
 
 def case_names(module="logic_cases"):
@@ -51,7 +57,7 @@ def case_names(module="logic_cases"):
     return out
 
 
-def run_sim(sim, out, module="logic_cases", env=None, timeout=SIM_TIMEOUT_S):
+def run_sim(sim, out, module="logic_cases", env=None, cpu_s=CPU_S):
     """Run the module's cases in one simulator. Returns (results {name: pass|fail|skip}, figures
     {name: text}, note) where note says why nothing ran, if so."""
     out = Path(out)
@@ -62,11 +68,7 @@ def run_sim(sim, out, module="logic_cases", env=None, timeout=SIM_TIMEOUT_S):
     out.mkdir(parents=True, exist_ok=True)
     note = ""
     with open(log, "w") as fh:
-        try:
-            rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
-                                cwd=ROOT).returncode
-        except subprocess.TimeoutExpired:
-            rc, note = -1, f"time-out after {timeout} s"
+        rc = spice.run_tool(cmd, cpu_s, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT).returncode
     results = {}
     xml = out / sim / "results.xml"
     if xml.exists():
@@ -78,8 +80,9 @@ def run_sim(sim, out, module="logic_cases", env=None, timeout=SIM_TIMEOUT_S):
                 results[name] = "skip"
             else:
                 results[name] = "pass"
-    elif not note:
-        note = f"no results (exit {rc}; log {log})"
+    else:
+        note = (f"no results (exit {rc}; log {log}; each process stops after {cpu_s:.0f} s of "
+                f"CPU)")
     figures = {}
     jl = out / sim / "cases.jsonl"
     if jl.exists():
@@ -127,7 +130,7 @@ def closed_loop(params_json, workdir, ck=False):
     results, _, note = run_sim("icarus", workdir / "cocotb", module="closed_loop",
                                env={"PETRING_PARAMS": str(Path(params_json).resolve()),
                                     "PETRING_OUT": str(workdir), "PETRING_CK": "1" if ck else "0"},
-                               timeout=600)
+                               cpu_s=CLOSED_LOOP_CPU_S)
     if results.get("closed_loop") != "pass" or not res_file.exists():
         raise RuntimeError(f"closed loop on {params_json} failed: {note or results} "
                            f"(log {workdir / 'cocotb' / 'icarus.log'})")

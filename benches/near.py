@@ -58,7 +58,7 @@ TARGET_PS = 25.0
 NEAR_LOAD = 2e-15
 # Largest time step: the flip-flops decide on edges 0.5 ps apart; 1 ps is pfd_char.py's step
 TMAX = 1e-12
-TIMEOUT = 900
+CPU_S = 120            # s of CPU a run, its fail-safe: a probe takes under 6 s here (ss)
 OPTIONS = ".options method=gear rshunt=1e9"
 
 
@@ -116,7 +116,7 @@ def run(hdr, subs, names, vdd, probes, wd, tag, node="near"):
               "wrdata near.txt " + " ".join(f"v(near{i})" if node == "near" else f"v(x{i}.{node})"
                                             for i in range(len(probes))),
               ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", wd, tag, timeout=TIMEOUT)
+    spice.run("\n".join(lines) + "\n", wd, tag, cpu_s=CPU_S)
     d = spice.read_wrdata(Path(wd) / "near.txt")
     res = []
     for i in range(len(probes)):

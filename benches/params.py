@@ -173,7 +173,7 @@ PUMP_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=500
 # The stretch 0.35 V..vdd is passed twice (up, then down): the two readings of Iup agreed within
 # 19 nA at tt and 5 nA at ff (design runs); more than this means two operating points
 PUMP_TWICE_TOL = 0.5e-6
-TIMEOUT = 600            # s, wall-clock guard on one ngspice run: a time-out fails the bench
+CPU_S = 900             # s of CPU a run, its fail-safe: 7x the longest, the tuning table's ring run (126 s, ff)
 
 
 def _header_value(hdr: str, pattern: str, what: str) -> float:
@@ -244,7 +244,7 @@ def measure_pump_table(hdr, cells, vdd, wd, lo=0.0, hi=None):
     hi = vdd if hi is None else hi
     deck, n_up, n_dn = pump_table_deck(hdr, cells, vdd, lo, hi)
     try:
-        spice.run(deck, wd, "pump", timeout=TIMEOUT)
+        spice.run(deck, wd, "pump", cpu_s=CPU_S)
     except spice.SimError:
         if lo != 0.0 or hi != vdd:
             raise
@@ -294,7 +294,7 @@ def pump_table_two_sweeps(hdr, cells, vdd, wd):
     0.35 V, a fresh operating point each); a table that stops short of a rail raises."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    log = spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", timeout=TIMEOUT, strict=False)
+    log = spice.run(pump.dc_deck(hdr, cells, vdd), wd, "pump", cpu_s=CPU_S, strict=False)
     pump.write_parts(wd, vdd)
     curves, short, notes = pump.table(wd, vdd, log)
     if short > 0:
@@ -360,7 +360,7 @@ def measure_lf(hdr, cells, wd):
     """The loop filter's R, C1, C2 as ngspice sets them at this corner (its res_scale and
     cap_scale), checked against the instance's own AC impedance (which catches any element the
     names miss). Returns ({"r_ohm", "c1_f", "c2_f"}, the largest relative impedance error)."""
-    lf_log = spice.run(lf_deck(hdr, cells), wd, "lf", timeout=TIMEOUT)
+    lf_log = spice.run(lf_deck(hdr, cells), wd, "lf", cpu_s=CPU_S)
     vals = {}
     for key, elem, name in (("r_ohm", "r.xlf.r1", "resistance"), ("c1_f", "c.xlf.c1", "capacitance"),
                             ("c2_f", "c.xlf.c2", "capacitance")):
@@ -381,7 +381,7 @@ def measure_codes(hdr, cells, vdd, wd):
     """Icp at vmid for codes 0..15, vmid, and the loop filter's R, C1, C2."""
     vout = round(vdd / 2, 5)
     lf, err = measure_lf(hdr, cells, wd)
-    log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", timeout=TIMEOUT)
+    log = spice.run(code_deck(hdr, cells, vdd, vout), wd, "codes", cpu_s=CPU_S)
     fig = spice.figures(log)
     icp, vmids = [], []
     for code in CODES:
@@ -479,7 +479,7 @@ def measure_div(hdr, cells, vdd, wd):
         ".options method=trap " + div_char.OPTIONS,
         f".tran 0.5p {div_char.T_REL + DIV_CYCLES * T:.6g} 0 {DIV_TMAX:g}",
         ".control", "run", "wrdata ck.dat v(ck) v(fb)", ".endc", ".end"]) + "\n"
-    spice.run(deck, wd, "div", timeout=TIMEOUT)
+    spice.run(deck, wd, "div", cpu_s=CPU_S)
     d = np.loadtxt(wd / "ck.dat")
     t, ck, fb = d[:, 0], d[:, 1], d[:, 3]
     r = div_char._rising(t, ck, vdd / 2)

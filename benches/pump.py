@@ -33,7 +33,7 @@ off at -40 C). A quasi-static ramp of vsw (--ramp-check, below) does reach vdd t
 the DC points within 0.004 uA, but took 6-17 min a point on the copy: a design run, not the bench's.
 The operating point at 0.35 V must carry the designed pump current within 25 % (10/3 x 60 uA):
 a false operating point (ngspice's last fallback can settle on one) fails the bench.
-Every ngspice run has a wall-clock guard (TIMEOUT): a time-out raises and the bench fails.
+Every ngspice run has a CPU-time fail-safe (CPU_S): a run stopped there raises and the bench fails.
 
 Figure (stdout, one line per run or per seed):
     mismatch_pct = max over out 0.2-0.5 V of |Iup - Idn| / ((Iup + Idn) / 2) * 100
@@ -70,13 +70,10 @@ import spice  # noqa: E402
 
 STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
-# Wall-clock guard on one ngspice run, s: only a fail-safe against a hung run (a time-out fails the
-# bench); ngspice's own iteration limits end a run that cannot converge. The copy with the planted
-# pump fault (no error amplifier) needed up to 240 s a run at tt and ss 125 C on a loaded machine
-# (the fault check of the sign-off run of commit 49d9ee0); at -40 C its DC run took 317-395 s, and
-# a ramp of the part above 0.55 V (--ramp-check's deck) 359, 561 and 1001 s at ss, tt and ff
-# (signoff sim, load 4-6 on 8 cores), so the guard is wide.
-TIMEOUT = 1800
+# s of CPU a run, its fail-safe only (ngspice's own iteration limits end a run that cannot
+# converge): a run takes under 45 s here, but the copy with the planted pump fault (no error
+# amplifier) took up to 395 s a DC run and 1,001 s a ramp on a loaded machine (design notes, cp)
+CPU_S = 3600
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)
 MID = 0.35            # the sweep starts here and runs outward
@@ -227,7 +224,7 @@ def ramp(workdir: Path, header: str, cells: str, vdd: float, name: str, start: f
     """One sweep part by ramp_deck, in the DC files' columns (out, i(vo1), out, i(vo2)), one row
     per point of the DC grid from start to end; the run must reach the end."""
     d = workdir / f"ramp_{name}"
-    spice.run(ramp_deck(header, cells, vdd, start, end), d, "pump_ramp", timeout=TIMEOUT)
+    spice.run(ramp_deck(header, cells, vdd, start, end), d, "pump_ramp", cpu_s=CPU_S)
     r = np.loadtxt(d / "pump_ramp.dat", ndmin=2)
     n = round(abs(end - start) / STEP)
     dt = STEP / RAMP_RATE
@@ -415,7 +412,7 @@ def nominal_nodeset(header: str, cells: str, vdd: float, work: Path) -> str:
     """
     d = work / "nominal"
     an = f"dc vsw {MID:.4f} {LO:.4f} {-SEED_STEP:g}\nset filetype=ascii\nwrite op.raw\n"
-    spice.run(seed_deck(header, cells, vdd, analysis=an), d, "nominal", timeout=TIMEOUT)
+    spice.run(seed_deck(header, cells, vdd, analysis=an), d, "nominal", cpu_s=CPU_S)
     lines = (d / "op.raw").read_text().splitlines()
     nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
     npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
@@ -463,7 +460,7 @@ def main() -> int:
     if a.tran:
         # design run (not a signoff bench): cells bias, cp, lf
         cells = spice.cells(["bias", "cp", "lf"])
-        log = spice.run(tran_deck(header, cells, vdd), work, "pump_tran", timeout=TIMEOUT * 2)
+        log = spice.run(tran_deck(header, cells, vdd), work, "pump_tran", cpu_s=CPU_S)
         # ngspice prints `name = value from= ... to= ...` for these: read the value only
         f = {m.group(1).lower(): float(m.group(2)) for m in
              re.finditer(r"^\s*(icp_a|q_a)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", log, re.M)}
@@ -486,7 +483,7 @@ def main() -> int:
             f.unlink(missing_ok=True)
         # strict=False: a sweep part that stops is judged by table() (the row's range: the bench
         # fails; beyond it: table_short_mv); a time-out or a crash still raises here
-        log = spice.run(dc_deck(header, cells, vdd), work, "pump", timeout=TIMEOUT, strict=False)
+        log = spice.run(dc_deck(header, cells, vdd), work, "pump", cpu_s=CPU_S, strict=False)
         write_parts(work, vdd)
         curves, short_mv, notes = table(work, vdd, log)
         for n in notes:
@@ -527,7 +524,7 @@ def main() -> int:
         for sd in seeds:
             sw = work / f"seed{sd:02d}"
             net, n = seeded(cells, sd, sigma)
-            spice.run(seed_deck(header, net, vdd, nodeset), sw, "pump", timeout=TIMEOUT)
+            spice.run(seed_deck(header, net, vdd, nodeset), sw, "pump", cpu_s=CPU_S)
             d = np.loadtxt(sw / "pump_raw_seed.dat", ndmin=2)
             if len(d) != round((HI - LO) / SEED_STEP) + 1 or abs(d[0, 0] - LO) > 1e-6 \
                     or abs(d[-1, 0] - HI) > 1e-6:

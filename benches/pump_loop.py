@@ -49,7 +49,7 @@ from pump import OPTIONS, header_vdd  # noqa: E402
 
 OUTS = (0.2, 0.35, 0.5)           # the row's out range (DR-6): ends and middle
 STATES = ("rest", "high")         # both pulses low; both pulses high
-TIMEOUT = 900                     # wall-clock fail-safe on one ngspice run, s (a time-out fails the bench); 3 min a bench seen under load
+CPU_S = 300                       # s of CPU a run, its fail-safe: a run takes under 15 s here
 XGATES = ("na1a", "na1b")         # the x-side input devices of the amplifier, whose gates are broken
 # Operating points: an AC run finds its own from scratch, dynamic gmin stepping of about 6,800
 # Newton iterations (25 s at tt -40 C), three a state. Instead one DC sweep of out over OUTS in
@@ -251,7 +251,7 @@ def main() -> int:
 
     if a.step:
         (work / "pump_loop_step.dat").unlink(missing_ok=True)
-        spice.run(step_deck(header, cells, vdd), work, "pump_loop_step", timeout=TIMEOUT * 2)
+        spice.run(step_deck(header, cells, vdd), work, "pump_loop_step", cpu_s=CPU_S)
         settle(work, a.plot, a.label)
     else:
         for state in STATES:
@@ -259,11 +259,11 @@ def main() -> int:
                 old.unlink()
             (work / f"dc_{state}" / "pump_loop_dc.raw").unlink(missing_ok=True)
             spice.run(dc_deck(header, cells, vdd, state), work / f"dc_{state}", "pump_loop_dc",
-                      timeout=TIMEOUT)
+                      cpu_s=CPU_S)
             sets = nodesets(work / f"dc_{state}" / "pump_loop_dc.raw")
             for k, v in enumerate(OUTS):
                 spice.run(ac_deck(header, cells, vdd, state, k, sets[k]), work,
-                          f"pump_loop_{state}_{k}", timeout=TIMEOUT)
+                          f"pump_loop_{state}_{k}", cpu_s=CPU_S)
             for k, v in enumerate(OUTS):
                 fdat = work / f"pump_loop_{state}_{k}.dat"
                 if not fdat.exists():

@@ -83,7 +83,7 @@ def char(corner, temp, wd: Path, cur, vscale=1.0, params=None, cells=None, extra
     hdr = spice.header(corner, temp, **(params or {}))
     vdd = spice.vdd(corner) * vscale
     text, ends = deck(hdr, cells if cells is not None else spice.cells(["ring"]), vdd, cur, extra)
-    spice.run(text, wd, "ring_char", timeout=1800)
+    spice.run(text, wd, "ring_char", cpu_s=1800)   # s of CPU: a fail-safe only
     return analyse(wd / "ring_wave.txt", cur, ends, extra), vdd
 
 

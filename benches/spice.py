@@ -103,36 +103,100 @@ def vdd(corner: str = "tt") -> float:
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
-set norefvalue
 set numdgt=10
 osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 """
 
+# A run's fail-safe is its own CPU time, never the wall clock, so that a loaded or slower host
+# reaches the same verdict, only later. Each bench gives its runs a limit of at least three times
+# the longest idle run's CPU, with the reason beside it; a run given none gets CPU_DEFAULT_S.
+CPU_DEFAULT_S = 3600     # 3x the longest run of any bench (the locked run, 1,145 s at ss)
+
 _ERR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
                   r"doAnalyses: TRAN:|simulation\(s\) aborted)", re.I)
 _FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# ngspice's progress in batch mode: the simulated time, carriage-return separated, on stdout
+_REF = re.compile(r"\s*Reference value\s*:\s*([-+0-9.eE]+)\s*")
 
 
-def run(deck: str, workdir: Path | str, name: str = "deck", timeout: float | None = None,
-        strict: bool = True) -> str:
+def cpu_guard(seconds: float):
+    """A preexec_fn: the kernel stops the process (SIGXCPU, then SIGKILL 5 s later) once its own
+    CPU time passes `seconds`. Load beside it slows the process but does not spend its CPU."""
+    import math
+    import resource
+    soft = max(1, math.ceil(seconds))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (soft, soft + 5))
+    return limit
+
+
+def wait_cpu(p: subprocess.Popen) -> float:
+    """Wait for p; set its returncode and return its own CPU time (user + system), in s."""
+    _, status, usage = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_tool(argv, cpu_s: float, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run of another tool under the same rule: each process it starts stops once its
+    own CPU time passes cpu_s (a compiler, a simulator); no wall-clock limit. kwargs: subprocess.run's."""
+    return subprocess.run(argv, preexec_fn=cpu_guard(cpu_s), **kwargs)
+
+
+def run(deck: str, workdir: Path | str, name: str = "deck", cpu_s: float | None = None,
+        strict: bool = True, progress=None) -> str:
     """Run one deck in workdir with one thread; return the log. Raises SimError on any failure.
 
+    cpu_s: the run's CPU limit in s (default CPU_DEFAULT_S); a run stopped there fails with the
+    simulated time it had reached. progress(t): called with ngspice's simulated time as it goes.
     ngspice can abort a transient and still exit 0, so the log is read for errors too. With
     strict=False an error in the log is returned to the caller, who must judge what the run wrote
-    (a time-out or a crash still raises).
+    (a stopped run or a crash still raises). The log's last line gives the run's CPU time.
     """
+    import threading
+    limit = CPU_DEFAULT_S if cpu_s is None else cpu_s
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT.format(pdk=PDK_ROOT))
     (wd / f"{name}.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True,
-                           timeout=timeout, env=env)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{wd / name}.sp: no result within {timeout} s") from e
-    log = p.stdout + p.stderr
+    p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdin=subprocess.DEVNULL,
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, env=env,
+                         preexec_fn=cpu_guard(limit))
+    out, err, reached = [], [], [0.0]
+
+    def read_out():
+        # split on carriage returns too: each progress mark is one piece
+        buf = ""
+        while chunk := p.stdout.read1(65536):
+            buf += chunk.decode(errors="replace")
+            *pieces, buf = re.split(r"(\r|\n)", buf)
+            for piece in pieces:
+                m = _REF.fullmatch(piece)
+                if m:
+                    reached[0] = float(m.group(1))
+                    if progress:
+                        progress(reached[0])
+                elif piece != "\r":
+                    out.append(piece)
+        out.append(buf)
+
+    def read_err():
+        err.append(p.stderr.read().decode(errors="replace"))
+    readers = [threading.Thread(target=read_out), threading.Thread(target=read_err)]
+    for t in readers:
+        t.start()
+    cpu = wait_cpu(p)
+    for t in readers:
+        t.join()
+    log = "".join(out) + "".join(err)
+    stopped = p.returncode != 0 and cpu >= limit - 0.5
+    log += f"\nspice.run: {cpu:.1f} s of CPU, limit {limit:.0f} s\n"
     (wd / f"{name}.log").write_text(log)
+    if stopped:
+        raise SimError(f"{wd / name}.sp: stopped at its CPU limit of {limit:.0f} s, at "
+                       f"{reached[0] * 1e9:.3f} ns of simulated time")
     bad = [l for l in log.splitlines() if _ERR.search(l) and "warning" not in l.lower()]
     crashed = p.returncode not in (0, 1)          # a signal or an abort, never a judged result
     if crashed or (strict and (p.returncode != 0 or bad)):

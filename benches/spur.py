@@ -141,7 +141,7 @@ MAX_LOCK_RUNS = 3
 SLOPE_RANGE = (40e-6, 600e-6)   # A: the charge slope dQ/d(offset) is the pump current
 TMAX = 20e-12              # s, largest time step, with trtol = 1 (see the header)
 DFT_POINTS = 4000          # uniform points a reference period for the DFT
-TIMEOUT = 900              # s, wall-clock fail-safe on one ngspice run (a time-out fails)
+CPU_S = 600                # s of CPU a run, its fail-safe: 10x the longest, a pump run of 55 s (tt -40 C)
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e9 trtol=1"
 OPTIONS_RETRY = OPTIONS + " chgtol=1e-16"   # a mode whose run stopped on its time step is run again so (see the header)
 
@@ -193,7 +193,7 @@ def ring_run(hdr, cells, vdd, levels, step, settle, wd, lead=False):
                       vco.ring_deck(hdr, cells, vdd, held, step), flags=re.M)
     if n != 1:
         raise RuntimeError("spur: benches/vco.py's ring deck has no `tran 1p T 0 1p` line to set")
-    spice.run(deck, wd, "ring", timeout=TIMEOUT)
+    spice.run(deck, wd, "ring", cpu_s=CPU_S)
     r = np.loadtxt(wd / "ring.txt")
     first = 1 if lead else 0
     f = np.array([measure.frequency(r[:, 0], r[:, 1], 0.0, k * step + settle,
@@ -210,7 +210,7 @@ def oscillator(hdr, cells, vdd, wd):
     times = {}
     t0 = time.time()
     deck = vco.dc_deck(hdr, cells, vdd, DC_STEP).replace(".endc", "wrdata vmid.txt v(vmid)\n.endc")
-    spice.run(deck, wd / "dc", "dc", timeout=TIMEOUT)
+    spice.run(deck, wd / "dc", "dc", cpu_s=CPU_S)
     ictl = []
     for b in vco.BANDS:
         d = np.loadtxt(wd / "dc" / f"ictl_b{b}.txt", ndmin=2)
@@ -319,7 +319,7 @@ def pump_deck(hdr, cells, vdd, code, vlock, offsets, options=OPTIONS):
 def pump_run(hdr, cells, vdd, code, vlock, offsets, wd, options=OPTIONS):
     """One run: (t, vctrl, i into the filter, reference edges, net charge of each cycle)."""
     deck, refs = pump_deck(hdr, cells, vdd, code, vlock, offsets, options)
-    spice.run(deck, wd, "pump", timeout=TIMEOUT)
+    spice.run(deck, wd, "pump", cpu_s=CPU_S)
     d = np.loadtxt(wd / "w.txt")
     t, v, i = d[:, 0], d[:, 1], d[:, 3]
     if t[-1] < refs[-1] + TREF - WIN_LEAD + T_TAIL - 1e-12:

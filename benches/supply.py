@@ -93,7 +93,7 @@ F_TOL = 1e-3              # the ripple run's mean ck frequency must be within 0.
 SETTLED_REL = 0.05
 SETTLED_ABS = 0.03e-12
 MAX_DELAY = 0.2e-9        # s, a clk_out or fb edge pairs with the last ck edge at most this before it
-TIMEOUT = wholeloop.TIMEOUT
+CPU_S = wholeloop.CPU_S      # s of CPU a run, the whole-loop decks' fail-safe (the ripple run takes about 100 s)
 # The ripple run's time step against wholeloop.DT: at ff (2 ps) the first ripple run stopped on
 # "timestep too small" at 10.7 ns (node clk_out; the oscillator runs of the same deck ran), and on the
 # band plan of 85 uA steps the tt run stopped at 22.5 ns at 3 ps (sign-off run of 372eafc, where both
@@ -259,7 +259,7 @@ print iup_a net_a
 
 
 def measure_icp(hdr, cells, vdd, vlock, code, wd):
-    log = spice.run(icp_deck(hdr, cells, vdd, vlock, code), wd, "icp", timeout=TIMEOUT)
+    log = spice.run(icp_deck(hdr, cells, vdd, vlock, code), wd, "icp", cpu_s=CPU_S)
     fig = spice.figures(log)
     if "iup_a" not in fig or "net_a" not in fig:
         raise RuntimeError("supply: the pump's operating point printed no current")
@@ -299,7 +299,7 @@ def _ripple_run(osc, band, vlock, t_end, rd, dt):
     lines = [f"vsup vdd 0 sin({vdd} {RIPPLE_V:g} {F_RIPPLE:g})" if ln == old else ln for ln in lines]
     saves = ["v(vdd)", "v(xtop.outp)", "v(xtop.outn)", "v(xtop.ck)", "v(fb)", "v(clk_out)"]
     d = wholeloop.deck(osc.hdr, osc.cells, lines, wholeloop.ring_kick(vdd), t_end, saves, dt)
-    spice.run(d, rd, "ripple", timeout=TIMEOUT)
+    spice.run(d, rd, "ripple", cpu_s=CPU_S)
     w = np.loadtxt(rd / "out.txt")
     if w[-1, 0] < t_end * (1 - 1e-6):
         raise RuntimeError(f"supply: the ripple run stopped at {w[-1, 0] * 1e9:.3f} ns of {t_end * 1e9:.3f}")
@@ -307,7 +307,7 @@ def _ripple_run(osc, band, vlock, t_end, rd, dt):
 
 
 def main():
-    global TIMEOUT
+    global CPU_S
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
@@ -316,9 +316,9 @@ def main():
     ap.add_argument("--no-ring-fit", action="store_true", help="design runs only: when "
                     "benches/ringstep.py's fit fails, leave the ring's pole and zero out of L (said "
                     "in the output)")
-    ap.add_argument("--timeout", type=float, default=TIMEOUT, help="wall-clock fail-safe a run (s)")
+    ap.add_argument("--cpu", type=float, default=CPU_S, help="CPU fail-safe of a run (s)")
     a = ap.parse_args()
-    TIMEOUT = a.timeout
+    CPU_S = a.cpu
     corner = a.corner
     wd = Path(os.environ.get("SIGNOFF_DIR") or a.workdir or f"{spice.RUNS}/supply/{corner}")
     wd.mkdir(parents=True, exist_ok=True)

@@ -66,7 +66,7 @@ notes ("Whole loop and benches": SPE and the step trace at 1 ps and reltol 1e-4 
 reltol 1e-3, tt). A run that stops on ngspice's time step is made again at 0.75 times the step;
 after an oscillator run needed that, every later run of the bench is made at the finer step and the
 lock-point search drops the points of the coarser one (MAX_STEP_CHANGES). Each ngspice run has a
-wall-clock fail-safe (TIMEOUT) that fails the bench.
+CPU-time fail-safe (CPU_S): a run stopped there fails the bench.
 
 The DR-6 run (`dr6`, `make dr6`; design review DR-6): the lock point as above, the model's
   parameters as the step bench measures them but with the pump table 0 to vdd and the lock band's
@@ -79,7 +79,7 @@ The DR-6 run (`dr6`, `make dr6`; design review DR-6): the lock point as above, t
   last 10 cycles; no limit is judged (the design review asks for the comparison).
 
 By hand: python3 benches/wholeloop.py loop|step|dr6 --corner tt [--workdir D] [--dt 1e-12]
-[--reltol 1e-4] [--timeout S] [--c1-offset-mv 0 2 -2] [--cycles N]
+[--reltol 1e-4] [--cpu S] [--c1-offset-mv 0 2 -2] [--cycles N]
 (default run folder: build/runs/<bench>/<corner> in the clone; --cycles sets the locked run's
 length for a design run of it)
 (--c1-offset-mv starts C1 that far off the lock point; with several values, one search and a
@@ -162,7 +162,9 @@ RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check c
 # klu: ngspice's KLU solver, 14 % faster on this deck than the default sparse solver, same answer
 # (design notes, "Whole loop and benches": 15 ns of the tt locked run, fb edges within 0.012 ps)
 OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
-TIMEOUT = 1500          # s, wall-clock fail-safe on one ngspice run: a time-out fails the bench
+# s of CPU, the fail-safe of one run: five times the longest idle run, the locked run at ss
+# (about 1,150 s), so three times on a host 1.7x slower
+CPU_S = 6000
 # A run that stops on ngspice's "Timestep too small" runs once more at DT_RETRY times the step (a
 # finer step, never a coarser one); a second stop fails the bench. Met at ff -40 C after the V-to-I's
 # FC-9 repair: an oscillator run stopped at 6.5 ns on clk_out at 2 ps (design notes).
@@ -216,20 +218,20 @@ def clock_pwl(name, node, rises, vdd, t_end, edge=20e-12):
     return pwl(name, node, 0, pts)
 
 
-def run_deck(make, dt, wd, name, timeout=None):
+def run_deck(make, dt, wd, name, cpu_s=None, progress=None):
     """spice.run of make(dt) in wd; once more at DT_RETRY x dt if ngspice stopped on its time step.
-    timeout: the wall-clock fail-safe of each run (default TIMEOUT). Returns the step the waveforms
-    were made at."""
-    timeout = TIMEOUT if timeout is None else timeout
+    cpu_s: the CPU fail-safe of each run (default CPU_S); progress: spice.run's. Returns the step
+    the waveforms were made at."""
+    cpu_s = CPU_S if cpu_s is None else cpu_s
     try:
-        spice.run(make(dt), wd, name, timeout=timeout)
+        spice.run(make(dt), wd, name, cpu_s=cpu_s, progress=progress)
         return dt
     except spice.SimError as e:
         if "Timestep too small" not in str(e):
             raise
         print(f"wholeloop: {wd.name}: stopped on the time step at {dt * 1e12:.2f} ps; again at "
               f"{dt * DT_RETRY * 1e12:.2f} ps", file=sys.stderr)
-        spice.run(make(dt * DT_RETRY), wd, name, timeout=timeout)
+        spice.run(make(dt * DT_RETRY), wd, name, cpu_s=cpu_s, progress=progress)
         return dt * DT_RETRY
 
 
@@ -329,6 +331,9 @@ class Oscillator:
                                    f"the window {a * 1e9:.1f}-{b * 1e9:.1f} ns is not settled, its halves "
                                    f"differ by {d_ppm:.0f} ppm (limit {SETTLED_PPM[kind]:.0f})")
             fs.append(f)
+        print(f"wholeloop: oscillator run {self.n} ({kind} run), band {band}: "
+              + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fs)),
+              file=sys.stderr, flush=True)
         self.ck_edges = edges
         return fs, measure.crossings(tt, fb, self.vdd / 2), windows
 
@@ -451,10 +456,28 @@ def first_ref_edge(fb_edges):
     return float(fb_edges[-1] + np.ceil((T_REL_MIN - fb_edges[-1]) * FREF) * TREF)
 
 
+PROGRESS_CYCLES = 10    # a closed run prints how far it has got every this many reference cycles
+
+
+class Progress:
+    """spice.run's progress callback for a closed run: a line on stderr each time the simulated
+    time passes another PROGRESS_CYCLES reference edges, with the wall time so far."""
+
+    def __init__(self, name, rises):
+        self.name, self.rises, self.next, self.t0 = name, np.asarray(rises), PROGRESS_CYCLES, time.time()
+
+    def __call__(self, t):
+        while self.next <= len(self.rises) - 1 and t >= self.rises[self.next]:
+            print(f"wholeloop: {self.name}: cycle {self.next} of {len(self.rises) - 1} simulated "
+                  f"({t * 1e9:.1f} ns), {time.time() - self.t0:.0f} s", file=sys.stderr, flush=True)
+            self.next += PROGRESS_CYCLES
+
+
 def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offset=0.0,
-               t_release=None, timeout=None):
+               t_release=None, cpu_s=None):
     """The whole loop from the lock point: reference edges at `rises`; returns the waveforms.
-    t_release: the PFD's release from reset (default 1 ns before t_fb); timeout: run_deck's."""
+    t_release: the PFD's release from reset (default 1 ns before t_fb); cpu_s: run_deck's. Prints
+    its progress every PROGRESS_CYCLES reference cycles."""
     t_end = rises[-1] + 0.5 * TREF
     ref = clock_pwl("vref", "ref", rises, vdd, t_end)
     # the PFD leaves reset 1 ns before the first reference edge (fb's last edge is 2 ns before it)
@@ -465,7 +488,7 @@ def closed_run(hdr, cells, vdd, band, vlock, t_fb, rises, wd, name, dt, c1_offse
     ics.update({"vctrl": vlock, "xtop.xlf.nz": vlock + c1_offset})
     used = run_deck(lambda s: deck(hdr, cells, lines, ics, t_end,
                                    ["v(ref)", "v(fb)", "v(xtop.ck)", "v(vctrl)", "i(vsup)"], s),
-                    dt, wd / name, name, timeout)
+                    dt, wd / name, name, cpu_s, Progress(name, rises))
     w = np.loadtxt(wd / name / "out.txt")
     return dict(t=w[:, 0], ref=w[:, 1], fb=w[:, 2], ck=w[:, 3], vctrl=w[:, 4], isup=w[:, 5], dt=used)
 
@@ -721,7 +744,7 @@ DR6_SETTLE = 10e-12           # s, "settled": within this of the settled error f
 # 2392 s at ss, 5.1 s a simulated ns: 300 cycles about 51 min)
 DR6_MARGIN = 1.5
 DR6_MAX_CYCLES = 300
-DR6_S_PER_NS = 60.0           # s a simulated ns: the closed run's fail-safe (the run read 5.1 s)
+DR6_CPU_S_PER_NS = 30.0       # s of CPU a simulated ns: the closed run's fail-safe (the run read 5.1 s)
 
 
 def settle_cycle(err, settled, tol=DR6_SETTLE):
@@ -807,7 +830,7 @@ def run_dr6(corner: str, wd: Path, dt: float | None = None, start: float = DR6_S
                                                          cycles=cycles, vdd=vdd)))
     t2 = time.time()
     w = closed_run(hdr, cells, vdd, lp["band"], lp["vlock"], t_fb, rises, wd, "dr6", lp["dt"],
-                   t_release=t_rel, timeout=max(TIMEOUT, DR6_S_PER_NS * rises[-1] * 1e9))
+                   t_release=t_rel, cpu_s=max(CPU_S, DR6_CPU_S_PER_NS * rises[-1] * 1e9))
     t3 = time.time()
     ref_e, err, counts = dr6_pair(w, vdd, rises)
     write_trace(wd, w, ref_e, err, "dr6_trace.csv")
@@ -978,7 +1001,7 @@ def v2i_pole(hdr, cells, vdd, band, vlock, wd):
         if old not in d:
             raise RuntimeError(f"wholeloop: benches/vco.py's AC deck has no line '{old}'")
         d = d.replace(old, f"vb{i} b{i} 0 {vdd if (band >> i) & 1 else 0}")
-    spice.run(d, wd / "v2i", "v2i", timeout=TIMEOUT)
+    spice.run(d, wd / "v2i", "v2i", cpu_s=CPU_S)
     return vco.pole_hz(wd / "v2i" / "ac0.txt")
 
 
@@ -1102,15 +1125,15 @@ def run_step(corner: str, wd: Path, dt: float | None = None) -> dict:
 
 
 def main():
-    global RELTOL, TIMEOUT, CYCLES_GIVEN
+    global RELTOL, CPU_S, CYCLES_GIVEN
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("bench", choices=["loop", "step", "dr6"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--dt", type=float, default=None, help="tmax of every transient (s); default DT")
     ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol of every run")
-    ap.add_argument("--timeout", type=float, default=TIMEOUT,
-                    help="wall-clock fail-safe on one ngspice run (s); the 1 ps check runs need more")
+    ap.add_argument("--cpu", type=float, default=CPU_S,
+                    help="CPU fail-safe of one ngspice run (s); the 1 ps check runs need more")
     ap.add_argument("--c1-offset-mv", type=float, nargs="+", default=[0.0],
                     help="C1's start off the lock point; several values: one search, a locked run "
                          "for each, and the moves of spe_ps from the first (DR-5: 0 2 -2)")
@@ -1122,7 +1145,7 @@ def main():
               or HERE.parent / "build" / "runs" / args.bench / args.corner)
     CYCLES_GIVEN = args.cycles
     RELTOL = args.reltol
-    TIMEOUT = args.timeout
+    CPU_S = args.cpu
     if args.bench == "dr6":
         r = run_dr6(args.corner, wd, args.dt)
     elif args.bench == "loop" and len(args.c1_offset_mv) > 1:

@@ -3,12 +3,17 @@
 A missing tool fails its test. The logic's behaviour is the cocotb bench (benches/logic.py)."""
 import re
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+# s of CPU a tool run may take (spice.run_tool); each takes a few seconds here
+CPU_S = 300
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 TOP = "petring_logic"
 FAULT = ROOT / "tests" / "faults" / "search_highest_not_above.patch"
@@ -27,8 +32,8 @@ def test_rtl_present():
 
 
 def test_verilator_lint_clean():
-    r = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", TOP, *RTL],
-                       capture_output=True, text=True, timeout=120)
+    r = spice.run_tool([tool("verilator"), "--lint-only", "-Wall", "--top-module", TOP, *RTL],
+                       CPU_S, capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"%(Warning|Error)", out), out
@@ -37,7 +42,7 @@ def test_verilator_lint_clean():
 def test_yosys_reads_and_synthesises(tmp_path):
     script = (f"read_slang {' '.join(RTL)} --top {TOP}; hierarchy -check -top {TOP}; "
               f"synth -top {TOP}; stat")
-    r = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=300,
+    r = spice.run_tool([tool("yosys"), "-p", script], CPU_S, capture_output=True, text=True,
                        cwd=tmp_path)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out[-3000:]
@@ -53,6 +58,6 @@ def test_logic_fault_applies_to_a_copy(tmp_path):
     head = FAULT.read_text().splitlines()[0]
     assert "deliberate test bug" in head.lower(), head
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    r = subprocess.run([tool("patch"), "-p1", "--dry-run", "-i", str(FAULT)], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=60)
+    r = spice.run_tool([tool("patch"), "-p1", "--dry-run", "-i", str(FAULT)], CPU_S, cwd=tmp_path,
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

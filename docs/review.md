@@ -2,8 +2,9 @@
 
 Each finding of the design review of the plan (petring design review, DR-1 to DR-10), each case of
 the second review (issue 4), each finding of the review of the first-cut loop (FC-1 to FC-11) and
-each finding of the review of the calibrated loop (CL-1 to CL-9 and its minor points) is owed a run
-or a test. This table names it, or says which part it waits
+each finding of the review of the calibrated loop (CL-1 to CL-9 and its minor points), of the review
+of the finished specification (FS-1 to FS-10) and of the plan's additions (PR-1 to PR-5) is owed a
+run or a test. This table names it, or says which part it waits
 for. "Built" means the part exists in this repository; the figures are in the README's table of results,
 each with its run.
 
@@ -72,3 +73,27 @@ and the README's table of results (the sign-off run).
 | Minor: the flow's SDC needs clk_cal as a generated clock and fb as its own asynchronous clock | the flow issue | not built yet |
 | Minor: the ring's figure of merit, about −141 dBc/Hz | room for the jitter goal; no row asks for it | noted |
 
+
+## Review of the finished specification (FS-1 to FS-10) and the plan's additions (PR-1 to PR-5)
+
+Held on bda65c2 (petring design review, "Review of the finished specification"). The CI issue takes
+FS-10; the lock-detection issue takes FS-1, FS-2, FS-5, FS-6, PR-4 and PR-5; the margins issue FS-3,
+FS-4, FS-7, FS-8 and the style finding; the supply-rejection work after it FS-9 and PR-1 to PR-3.
+
+| finding | what covers it | state |
+|---|---|---|
+| FS-1 a restart in one clk_cal cycle keeps the wrong band | the lock-detection issue | not built yet |
+| FS-2 the near window and the lock detector open a locked loop | the lock-detection issue (pending fc7_near_crossed_r holds the window's open part) | not built yet |
+| FS-3 the mode-switch view's shortest period is not the transistor ring's | the margins issue | not built yet |
+| FS-4 the random-jitter margin rests on default flicker coefficients | the margins issue | not built yet |
+| FS-5 the flow bench passes hold with clk_cal untimed, fb not at its fastest | the lock-detection issue | not built yet |
+| FS-6 the reset test never reads a register | the lock-detection issue | not built yet |
+| FS-7 the duty row is measured at one frequency | the margins issue | not built yet |
+| FS-8 hand-written figures in the datasheet are stale | the margins issue | not built yet |
+| FS-9 the level shifter's delay follows vdd | the supply-rejection work | not built yet |
+| FS-10 CI's verdict depends on the machine's load | every run's fail-safe is its own CPU time, never the wall clock: benches/spice.py `run` and `run_tool` set RLIMIT_CPU before ngspice or a tool starts, and each bench's `CPU_S` is at least five times its longest idle run (the whole-loop decks 6,000 s against the locked run's 1,145 s); signoff's `minutes` at least three times each bench's idle run at its slowest corner (signoff/petring.toml); `make lock` prints its progress; tests/test_guard.py (a deck past its CPU limit fails with the simulated time it reached; the same deck niced beside a busy loop on one core runs past its limit in wall time and passes with the same figures; no `timeout=` or `TIMEOUT` in benches, tests or model). Run: `.ci/run` on a clean clone idle and beside eight busy loops (README, run time) | built |
+| PR-1 no reference for a regulated rail survives the R spread | the supply-rejection work | not built yet |
+| PR-2 the 50 MHz budget does not close with a swing that is a share of the rail | the supply-rejection work | not built yet |
+| PR-3 20 dB at 50 MHz with 60 mV of dropout needs nanofarads | the supply-rejection work | not built yet |
+| PR-4 two good count windows cannot keep lock low 300 ppm off; the time-out never ends | the lock-detection issue | not built yet |
+| PR-5 aborting the detector's window in the restart's cycle is what the RTL does | the lock-detection issue | not built yet |
