@@ -26,7 +26,7 @@ CORNER  ?= tt
 SIMDIR   = build/signoff/petring.sim.$(1)/spec/$(1)/tt
 
 # the main job's time on an idle machine (README, run time)
-LOCK_TIME := about 23 minutes on an idle machine (lock point and parameters 4, locked run 19; README, run time)
+LOCK_TIME := about 18 minutes on an idle machine (lock point and parameters 3.6, locked run 14.6; README, run time)
 
 # every bench with corners (the logic's has none and no wire reaches it)
 WIRE_BENCHES := step loop model supply spur vco pump pump_seeds pump_loop div_modes
