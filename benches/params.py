@@ -173,7 +173,9 @@ PUMP_OPTIONS = """.options abstol=1e-10 rshunt=1e9 itl1=100 itl2=500
 # The stretch 0.35 V..vdd is passed twice (up, then down): the two readings of Iup agreed within
 # 19 nA at tt and 5 nA at ff (design runs); more than this means two operating points
 PUMP_TWICE_TOL = 0.5e-6
-CPU_S = 900             # s of CPU a run, its fail-safe: 7x the longest, the tuning table's ring run (126 s, ff)
+# s of CPU a run, its fail-safe: 9x the longest idle run, the pump table of the trim fault's copy
+# at ff (199 s; the tuning table's ring run 126 s)
+CPU_S = 1800
 
 
 def _header_value(hdr: str, pattern: str, what: str) -> float:

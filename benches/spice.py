@@ -108,9 +108,10 @@ osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 """
 
 # A run's fail-safe is its own CPU time, never the wall clock, so that a loaded or slower host
-# reaches the same verdict, only later. Each bench gives its runs a limit of at least three times
-# the longest idle run's CPU, with the reason beside it; a run given none gets CPU_DEFAULT_S.
-CPU_DEFAULT_S = 3600     # 3x the longest run of any bench (the locked run, 1,145 s at ss)
+# reaches the same verdict, only later. Each bench gives its runs a limit of at least five times
+# the longest idle run's CPU here, three times on a host 1.9x slower (the slowest met, README, run
+# time), with the reason beside it; a run given none gets CPU_DEFAULT_S.
+CPU_DEFAULT_S = 3600     # over 30x the longest run given no limit (the tuning table's ring run, 104 s)
 
 _ERR = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
                   r"doAnalyses: TRAN:|simulation\(s\) aborted)", re.I)

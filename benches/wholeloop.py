@@ -162,8 +162,8 @@ RELTOL = 1e-3           # ngspice reltol of every run: the same recorded check c
 # klu: ngspice's KLU solver, 14 % faster on this deck than the default sparse solver, same answer
 # (design notes, "Whole loop and benches": 15 ns of the tt locked run, fb edges within 0.012 ps)
 OPTIONS = ".options klu method=trap reltol={reltol:g} abstol=1e-10 rshunt=1e9"   # abstol: design notes
-# s of CPU, the fail-safe of one run: five times the longest idle run, the locked run at ss
-# (about 1,150 s), so three times on a host 1.7x slower
+# s of CPU, the fail-safe of one run: over five times the longest idle run, the locked run at ss
+# (944 s in the clean-clone run of 33e227f, 1,145 s in that of 0f92d55)
 CPU_S = 6000
 # A run that stops on ngspice's "Timestep too small" runs once more at DT_RETRY times the step (a
 # finer step, never a coarser one); a second stop fails the bench. Met at ff -40 C after the V-to-I's

@@ -34,7 +34,8 @@ Every figure below is from one run: `signoff run signoff/petring.toml` by `.ci/r
 0f92d55 in a clean clone with an empty HOME, 2026-12-23 (SIGNOFF OPEN, exit 0: of the spec check's
 30 items only ring_supply_sens failed, which `signoff/pending` holds as unmet and out of reach after
 three recorded attempts; all four planted faults were caught),
-unless another run is named. The table is
+unless another run is named. The clean-clone runs of 33e227f, idle and beside eight busy loops
+(see Run time), gave this table again to the last digit. The table is
 generated from that run's `build/signoff/petring/spec/values.csv` by `benches/results_table.py`:
 each cell is the worst value at that corner (the oscillator, pump and spur rows over their −40 and
 125 °C runs, the others at the corner's own temperature); loop_bandwidth lists ÷6, ÷7, ÷8, each at
@@ -217,8 +218,11 @@ On a fresh machine with the tools below, from a clone of this repository:
     make lock            # makes build/venv, then the main job: the locked loop at typical
     make test            # makes build/venv, runs pytest and the whole sign-off (what .ci/run calls)
 
-`make lock` prints spe_ps, spe_drift_ps and power_mw of the locked 4.0 GHz run at tt and draws
-`docs/lock.png`. `make sim BENCH=model CORNER=ss` runs one bench at one corner; `make tuning`
+`make lock` prints its progress as it goes (each oscillator run of the lock-point search, then every
+10 reference cycles of the locked run, with the time so far), then spe_ps, spe_drift_ps and power_mw
+of the locked 4.0 GHz run at tt, and draws `docs/lock.png`. It takes about 18 minutes on an idle
+machine (`make lock` on the circuits and benches of 03a1968: lock point and parameters 214 s,
+locked run 874 s, 18.2 min in all). `make sim BENCH=model CORNER=ss` runs one bench at one corner; `make tuning`
 redraws `docs/tuning.png`; `make cases` regenerates the model's parameter files in `tests/cases/`;
 `make dr5` runs the DR-5 case; `make dr6` the DR-6 run (the whole loop at ss with fb 1 ns late
 against the model, 44 min on one core); `make beh` runs the behavioural loop around the real loop filter;
@@ -239,19 +243,36 @@ met yet, `signoff/pending`, which CI prints.
 
 ## Run time
 
-Measured on 8 cores: `.ci/run` on commit 0f92d55 in a clean clone with an empty HOME, under `time`,
-on an otherwise idle machine: 51.1 min of wall time and 324.4 min of user CPU (2.7 min system; 5.45
-core-hours), over the 45 minutes and the 4 core-hours asked (pending `ci_time`); on cc6a70e, the same
-circuits, 50.7 min and 5.31 core-hours (benches 1,866 s, faults 1,147 s). Within the run of 0f92d55: the
-sign-off's benches 1,977 s (33.0 min); the fault check, four faults, 1,056 s. The longest benches at
-one corner are the `loop` runs (locked run 1,123 / 1,145 / 964 s at tt / ss / ff, the ff run 60
-cycles, after 279–398 s for the lock point and parameters that the `step` bench of the corner shares:
-`wholeloop.shared_lock`). The run of f31ef97 took 50.9 min and 5.40 core-hours, that of e11e7dd,
-before the flow issue's benches (flow, near, duty, the kept bands' slope and noise points, the
-settle drift, the divider limit), 43.8 min and 4.61 core-hours, and that of f71e337, before the
-calibrated-loop review's repairs (the charge slope, three modes' noise, the 100 / 100 / 60-cycle
-locked run, the small-step comparison), 32.3 min and 2.97 core-hours. On a 2-core machine the same
-CPU would take over two and a half hours.
+`.ci/run` ends by printing its own time on the host it ran on: wall and CPU, each sign-off point's
+wall time and ngspice CPU (`benches/run_time.py` on the run's folder), and the host's yardstick, the
+duty bench's ngspice CPU at ff. No wall clock decides a result: every ngspice run and tool run
+stops only on its own CPU time (five times its idle run or more), and signoff's `minutes` for each
+bench is at least three times its idle point, so a loaded or slower host gives the same verdict,
+later.
+
+| run (`.ci/run`, clean clone, empty HOME, 8 cores) | wall | CPU | spec / faults | yardstick | verdict |
+|---|---|---|---|---|---|
+| 33e227f, idle | 54.6 min | 5.60 core-hours (user 332.2 min, sys 3.5) | 1,959 / 1,282 s | 199 s | SIGNOFF OPEN, exit 0 |
+| 33e227f beside eight busy loops (`while :; do :; done`, nice 0) | 108.5 min | 6.75 core-hours (user 401.6 min, sys 3.6) | 4,524 / 1,927 s | 252 s | SIGNOFF OPEN, exit 0; values.csv equal to the idle run's |
+| 0f92d55, idle, another host of this kind | 51.1 min | 5.45 core-hours | 1,977 / 1,056 s | not printed | SIGNOFF OPEN |
+| bda65c2 on the review's host, one niced simulation beside it | 95.6 min | 10.3 core-hours | — / 2,137 s | duty ff 373 s of wall | SIGNOFF FAIL (wall-clock guards, FS-10) |
+
+Both budgets, 45 minutes and 4 core-hours, are missed (pending `ci_time`). The review's host runs
+the duty bench 1.9 times slower than the host of 33e227f's runs (373 against 200 s at ff, 263 against
+134 s at tt), so an idle run there would take about 100 minutes; on a 2-core machine the same CPU
+would take about three hours. `make lock` alone takes 18.2 min on an idle machine. After these two
+runs the `minutes` of step, loop, model and flow were raised to twice their points beside the busy
+loops (step 42.6 min at ff came within 2.4 min of its 45) and the parameter runs' CPU limit to
+1,800 s; no other limit came near (the largest run stopped at 24 % of its CPU limit, beside the
+busy loops).
+
+Where the idle run of 33e227f spent its ngspice CPU, by bench (run_time.py): loop 3,410 s, model
+3,322 s and its copy in the trim fault 3,793 s, vco 1,421 s, step 1,368 s, near 1,267 s, spur 968 s,
+the pump fault's copy 714 s, supply 686 s, duty 441 s, div_modes 434 s, pump, pump_seeds and
+pump_loop 520 s together; the logic and the flow, with their faults' copies, 1,689 s of wall on one
+core each. The longest points: `loop` 21.3–22.4 min a corner (the locked run 820–944 s of CPU),
+`step` 12.6–17.2 min (ff waits on the loop bench's lock point), `model` 7.8–10.0 min (three ngspice
+runs at once; 8.1–13.2 min in the trim fault's copy).
 
 ## Layout
 
@@ -261,7 +282,7 @@ CPU would take over two and a half hours.
 | `rtl/` | the calibration logic, one module a function; top `petring_logic.sv` |
 | `flow/` | the logic's OpenROAD flow: `config.mk`, `petring.sdc`, `run.sh` (the flow into a run folder), `sta.tcl` (the finished design at each library corner), `post_synth.tcl` |
 | `model/` | the loop model: parameter file and checks, edge-by-edge loop, plant for cocotb, small-signal loop, step and acquisition runs, the ring's response fit |
-| `benches/` | the sign-off benches (`pll.py` with `params.py`, `charge_slope.py`, `noise.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `near.py`, `duty.py`, `logic.py`, `flow.py`), `datasheet.py` and `mode_switch.py` (the datasheet's tables and the mode-switch view), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below) |
+| `benches/` | the sign-off benches (`pll.py` with `params.py`, `charge_slope.py`, `noise.py`, `wholeloop.py`, `ringstep.py`; `vco.py`, `pump.py`, `pump_loop.py`, `div_modes.py`, `near.py`, `duty.py`, `logic.py`, `flow.py`), `datasheet.py` and `mode_switch.py` (the datasheet's tables and the mode-switch view), the block design benches (`*_char.py`), the behavioural loop, the measurement code and the plots, `dr5_model.py` (DR-5 in the model), `results_table.py` (the results table below), `run_time.py` (a sign-off run's time by bench, which `.ci/run` prints) |
 | `signoff/` | the configuration `petring.toml`, the locked limits copy, `pending` |
 | `tests/` | pytest (`test_*.py`), the cocotb bench (`cocotb/`), the model's parameter files (`cases/`, generated by `make cases`), the planted faults (`faults/`) |
 | `docs/` | the datasheet, how the blocks meet, design notes, the review table, plots |

@@ -411,6 +411,31 @@ them; run folders were local and are not kept. The block files carry the reasons
   parameters: model/ was edited in the worktree while it ran and Python imported the new loop
   against the old parameter class; long runs now start from an exported copy of their commit.
 
+- **CI's verdict followed the machine's load** (FS-10). `.ci/run` on a clean clone of bda65c2
+  beside other simulations (load 14-16 on 8 cores) ended SIGNOFF FAIL with spec 15 of 30 items,
+  and with one niced simulation beside it 24 of 30: every locked run stopped on the bench's own
+  guard ("no result within 1500 s", 964-1,145 s idle), and signoff stopped `model` (25 min) and
+  `flow` (20 min). Cause: wall-clock limits a little above the idle runs: benches/spice.py's
+  `timeout` and each bench's `TIMEOUT` at 1.3-2x, signoff's `minutes` at 1.8-2.5x for the longest
+  benches. Fix: every run's fail-safe is its own CPU time: spice.run and spice.run_tool set
+  RLIMIT_CPU before ngspice or a tool starts (SIGXCPU, then SIGKILL 5 s later), and a stopped run
+  fails with the simulated time it had reached (ngspice's progress marks, which `set norefvalue`
+  no longer hides; they are read from its output and kept out of the log). Each bench's `CPU_S` is
+  at least five times its longest idle run; signoff's `minutes` at least three times each bench's
+  longest idle point (the step bench's 17.2 min at ff in the idle run below includes its wait on
+  the loop bench's lock point). tests/test_guard.py: a deck past its limit fails with its reason;
+  the same short deck, niced and pinned to one core beside a busy loop, runs past its limit in
+  wall time and passes with the same figure; no `timeout=`, `TIMEOUT` or alarm is left in benches,
+  tests or model. Runs: `.ci/run` on a clean clone of 33e227f idle, 54.6 min, 5.60 core-hours,
+  SIGNOFF OPEN (29 of 30, ring_supply_sens as before; faults 4 of 4); the same beside eight busy
+  loops, 108.5 min, 6.75 core-hours, SIGNOFF OPEN with values.csv equal to the idle run's; there
+  the step bench at ff took 42.6 min against its 45, so step, loop, model and flow now have twice
+  their loaded points (90, 120, 60, 45 min). Seen on the way: CPU time itself grows when the cores
+  are shared (the tt locked run about 1,120 s of CPU beside three model and loop benches, 874 s
+  alone in `make lock`), so the limits keep wide margins. Hosts of this kind differ: the duty
+  bench read 134 / 111 / 200 s at tt / ss / ff in the idle run here and 263 / 206 / 373 s on the
+  review's host, 1.9x slower.
+
 ### Reference spur bench (benches/spur.py)
 - `.ic` on the pump's replica node x (as in benches/pump.py --tran) ran x from 0.35 to 0.6 V in
   12 ns and doubled the pump pulses (ripple 10.8 → 17 mV pp). Cause: `.ic` holds x through the
