@@ -72,7 +72,8 @@ STEP = 0.005          # output sweep step, V
 SEED_STEP = 0.05      # seeded runs: 0.2 to 0.5 V in 7 points, enough for the row
 # s of CPU a run, its fail-safe only (ngspice's own iteration limits end a run that cannot
 # converge): a run takes under 45 s here, but the copy with the planted pump fault (no error
-# amplifier) took up to 395 s a DC run and 1,001 s a ramp on a loaded machine (design notes, cp)
+# amplifier) took up to 395 s a DC run at -40 C in the fault check of 49d9ee0's sign-off run, and
+# a ramp above 0.55 V 1,001 s at ff (--ramp-check design runs), both at a load of 4-6 on 8 cores
 CPU_S = 3600
 LO, HI = 0.2, 0.5     # range the rows are judged over (DR-6)
 ICP_DESIGN = 200e-6   # 10/3 x 60 uA at the default code 8 (docs/interfaces.md)

@@ -7,6 +7,7 @@ Every run is one ngspice process with one thread, in its own folder.
 """
 from __future__ import annotations
 
+import codecs
 import os
 import re
 import subprocess
@@ -165,23 +166,29 @@ def run(deck: str, workdir: Path | str, name: str = "deck", cpu_s: float | None 
     p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdin=subprocess.DEVNULL,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, env=env,
                          preexec_fn=cpu_guard(limit))
-    out, err, reached = [], [], [0.0]
+    out, err, reached, failed = [], [], [0.0], []
 
     def read_out():
-        # split on carriage returns too: each progress mark is one piece
+        # split on carriage returns too: each progress mark is one piece. The pipe is read to its
+        # end whatever the callback does: a reader that stopped would block ngspice, which then
+        # spends no CPU and never meets its limit
+        decode = codecs.getincrementaldecoder("utf-8")(errors="replace").decode
         buf = ""
         while chunk := p.stdout.read1(65536):
-            buf += chunk.decode(errors="replace")
+            buf += decode(chunk)
             *pieces, buf = re.split(r"(\r|\n)", buf)
             for piece in pieces:
                 m = _REF.fullmatch(piece)
                 if m:
                     reached[0] = float(m.group(1))
-                    if progress:
-                        progress(reached[0])
+                    if progress and not failed:
+                        try:
+                            progress(reached[0])
+                        except Exception as e:      # raised once the run is over
+                            failed.append(e)
                 elif piece != "\r":
                     out.append(piece)
-        out.append(buf)
+        out.append(buf + decode(b"", final=True))
 
     def read_err():
         err.append(p.stderr.read().decode(errors="replace"))
@@ -198,6 +205,8 @@ def run(deck: str, workdir: Path | str, name: str = "deck", cpu_s: float | None 
     if stopped:
         raise SimError(f"{wd / name}.sp: stopped at its CPU limit of {limit:.0f} s, at "
                        f"{reached[0] * 1e9:.3f} ns of simulated time")
+    if failed:
+        raise failed[0]
     bad = [l for l in log.splitlines() if _ERR.search(l) and "warning" not in l.lower()]
     crashed = p.returncode not in (0, 1)          # a signal or an abort, never a judged result
     if crashed or (strict and (p.returncode != 0 or bad)):

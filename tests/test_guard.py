@@ -45,6 +45,20 @@ def test_run_past_its_limit_fails_with_the_reason(tmp_path):
     assert cpu_of((tmp_path / "long.log").read_text()) >= 2
 
 
+def test_progress_is_read_to_the_end(tmp_path):
+    """The simulated time reaches the callback as the run goes; a callback that raises does not stop
+    the pipe being read (ngspice would block there, spending no CPU), and its error comes after."""
+    seen = []
+    spice.run(DECK.format(step="1p", stop="100n"), tmp_path / "a", "deck", progress=seen.append)
+    assert seen and seen == sorted(seen) and seen[-1] <= 100e-9
+
+    def bad(t):
+        raise ValueError("progress failed")
+    with pytest.raises(ValueError, match="progress failed"):
+        spice.run(DECK.format(step="1p", stop="100n"), tmp_path / "b", "deck", progress=bad)
+    assert "vb_max" in (tmp_path / "b" / "deck.log").read_text()
+
+
 def test_tool_past_its_limit_is_stopped():
     t0 = time.time()
     r = spice.run_tool([sys.executable, "-c", "while True: pass"], 1)

@@ -270,7 +270,7 @@ Where the idle run of 33e227f spent its ngspice CPU, by bench (run_time.py): loo
 3,322 s and its copy in the trim fault 3,793 s, vco 1,421 s, step 1,368 s, near 1,267 s, spur 968 s,
 the pump fault's copy 714 s, supply 686 s, duty 441 s, div_modes 434 s, pump, pump_seeds and
 pump_loop 520 s together; the logic and the flow, with their faults' copies, 1,689 s of wall on one
-core each. The longest points: `loop` 21.3–22.4 min a corner (the locked run 820–944 s of CPU),
+core each. The longest points, each under the 25 minutes a corner asked: `loop` 21.3–22.4 min a corner (the locked run 820–944 s of CPU),
 `step` 12.6–17.2 min (ff waits on the loop bench's lock point), `model` 7.8–10.0 min (three ngspice
 runs at once; 8.1–13.2 min in the trim fault's copy).
 

@@ -3,8 +3,8 @@
 Each finding of the design review of the plan (petring design review, DR-1 to DR-10), each case of
 the second review (issue 4), each finding of the review of the first-cut loop (FC-1 to FC-11) and
 each finding of the review of the calibrated loop (CL-1 to CL-9 and its minor points), of the review
-of the finished specification (FS-1 to FS-10) and of the plan's additions (PR-1 to PR-5) is owed a
-run or a test. This table names it, or says which part it waits
+of the finished specification (FS-1 to FS-10), of the plan's additions (PR-1 to PR-5) and of the
+fractional mode's first plan (QR-1 to QR-5) is owed a run or a test. This table names it, or says which part it waits
 for. "Built" means the part exists in this repository; the figures are in the README's table of results,
 each with its run.
 
@@ -97,3 +97,18 @@ FS-4, FS-7, FS-8 and the style finding; the supply-rejection work after it FS-9 
 | PR-3 20 dB at 50 MHz with 60 mV of dropout needs nanofarads | the supply-rejection work | not built yet |
 | PR-4 two good count windows cannot keep lock low 300 ppm off; the time-out never ends | the lock-detection issue | not built yet |
 | PR-5 aborting the detector's window in the restart's cycle is what the RTL does | the lock-detection issue | not built yet |
+
+## The fractional mode's first plan (QR-1 to QR-5)
+
+Held on a first plan for the specification's later work (petring design review, "The fractional
+mode's first plan, reviewed"); the plan is to be redrawn on them before that work is filed. None
+is built: the fractional mode is not part of this specification's rows.
+
+| finding | what covers it | state |
+|---|---|---|
+| QR-1 a MASH 1-1 through this loop misses the 4 ps row several times over | the fractional mode's redrawn plan | waits for the plan |
+| QR-2 the bleed the plan needs gives a −19 to −26 dBc reference spur | the fractional mode's redrawn plan | waits for the plan |
+| QR-3 lock windows over whole modulator periods take milliseconds | the fractional mode's redrawn plan | waits for the plan |
+| QR-4 a down-spread on k alone wraps k just above an integer N | the fractional mode's redrawn plan | waits for the plan |
+| QR-5 the fb-domain modulator cannot be timed at ÷4's fb | the fractional mode's redrawn plan | waits for the plan |
+
