@@ -75,7 +75,7 @@ the analog pins from an unknown state):
 | `band[3:0]`, `icp[3:0]`, `sel[1:0]`, `pre`, `pump_en`, `bias_en`, `settle`, `div_rst_n` | out | to the macro's pins of the same names (`band` to `b0`..`b3`, `icp` to `icp0`..`icp3`, `sel` to `sel0`, `sel1`) |
 | `lock` | out | the loop is locked: `near` has held for 16 samples of `clk_cal` (64 ns) and a 32-cycle fb count was right |
 | `lol` | out | sticky: lock was lost once locked (also STATUS.lol) |
-| `cal_fail` | out | the search's kept band was out of tolerance, or no lock within 1 µs of closing; the loop is left open at vmid |
+| `cal_fail` | out | the search's kept band was out of tolerance, or no lock within 1 µs of closing or of a loss of lock; the loop is left open at vmid |
 | `busy` | out | 1 unless locked or failed |
 
 ## Modes
@@ -121,6 +121,15 @@ count right (cold-start times in "Lock times by change"; the specification allow
 instead of `lock` means the search's band was out of tolerance or the loop did not lock within 1 µs
 of closing; CONTROL.start runs the calibration again.
 
+The band and the pump trim are chosen at the temperature and supply of the calibration and held
+until the next start (the cold start, CONTROL.start or a valid MODE write). A later change of die
+temperature or supply moves the lock point within the kept band and can take it out of reach: at
+ss, a band kept at one end of the temperature range cannot lock at the other, so `lock` falls and
+`cal_fail` rises, with the loop open at vmid. Write CONTROL.start after a large change of die
+temperature or supply. No change of temperature or supply is given here that a calibration is sure
+to hold: the runs behind this datasheet calibrate at each corner's own temperature and supply and
+do not move the temperature afterwards; the supply moves only by the supply bench's 10 mV ripple.
+
 ## The clock and the lock flag, as the serializer sees them
 
 The timing view `docs/mode-switch.png` and the table below it come from the RTL in Icarus closed
@@ -150,7 +159,9 @@ What the serializer must do:
 4. **In lock**, `lock` falls by itself when `near` has been missing for 16 `clk_cal` samples (64 ns)
    or an fb count is off by two (loss of lock; `lol` is set and sticky): treat it as in 1, stop the
    serializer and wait for `lock` again; the sequencer returns to lock detection without a new
-   search, and raises `cal_fail` if lock does not return within 1 µs.
+   search, keeping the band and trim, and raises `cal_fail` if lock does not return within 1 µs.
+   After a change of die temperature or supply since the calibration, the kept band may no longer
+   reach lock (see "Start-up"): on `cal_fail`, write CONTROL.start.
 
 While locked the period read on the model is within a few hundredths of a picosecond of the
 mode's (the model has no noise: the random jitter, 3.76 ps rms at tt in the worst mode, the duty

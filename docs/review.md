@@ -97,6 +97,7 @@ FS-4, FS-7, FS-8 and the style finding; the supply-rejection work after it FS-9 
 | PR-3 20 dB at 50 MHz with 60 mV of dropout needs nanofarads | the supply-rejection work | not built yet |
 | PR-4 two good count windows cannot keep lock low 300 ppm off; the time-out never ends | the lock-detection issue | not built yet |
 | PR-5 aborting the detector's window in the restart's cycle is what the RTL does | the lock-detection issue | not built yet |
+| Later (issue 25): a calibration suits only its own temperature and supply; the datasheet did not say | datasheet, "Start-up" and the serializer's item 4: codes held until the next start; CONTROL.start after a large change or on `cal_fail` | built |
 
 ## The fractional mode's first plan (QR-1 to QR-5)
 
