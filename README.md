@@ -252,7 +252,8 @@ later.
 
 | run (`.ci/run`, clean clone, empty HOME, 8 cores) | wall | CPU | spec / faults | yardstick | verdict |
 |---|---|---|---|---|---|
-| d094d4f, idle (the change's last code; `CI=true`) | 57.1 min | 5.86 core-hours (user 348.1 min, sys 3.5) | 2,084 / 1,300 s | 190 s | SIGNOFF OPEN, exit 0; values.csv equal to 33e227f's |
+| 43b6f01, idle (a change to the documents only; `CI=true`) | 65.4 min | 6.76 core-hours (user 401.4 min, sys 3.9) | 2,402 / 1,483 s | 214 s | SIGNOFF OPEN, exit 0; loop at tt 27.4 min of wall |
+| d094d4f, idle (the CPU-limit change's last code; `CI=true`) | 57.1 min | 5.86 core-hours (user 348.1 min, sys 3.5) | 2,084 / 1,300 s | 190 s | SIGNOFF OPEN, exit 0; values.csv equal to 33e227f's |
 | 33e227f, idle | 54.6 min | 5.60 core-hours (user 332.2 min, sys 3.5) | 1,959 / 1,282 s | 199 s | SIGNOFF OPEN, exit 0 |
 | 33e227f beside eight busy loops (`while :; do :; done`, nice 0) | 108.5 min | 6.75 core-hours (user 401.6 min, sys 3.6) | 4,524 / 1,927 s | 252 s | SIGNOFF OPEN, exit 0; values.csv equal to the idle run's |
 | 0f92d55, idle, another host of this kind | 51.1 min | 5.45 core-hours | 1,977 / 1,056 s | not printed | SIGNOFF OPEN |
@@ -271,9 +272,11 @@ Where the idle run of 33e227f spent its ngspice CPU, by bench (run_time.py): loo
 3,322 s and its copy in the trim fault 3,793 s, vco 1,421 s, step 1,368 s, near 1,267 s, spur 968 s,
 the pump fault's copy 714 s, supply 686 s, duty 441 s, div_modes 434 s, pump, pump_seeds and
 pump_loop 520 s together; the logic and the flow, with their faults' copies, 1,689 s of wall on one
-core each. The longest points, each under the 25 minutes a corner asked: `loop` 21.3–22.4 min a corner (23.1 at tt in d094d4f's run) (the locked run 820–944 s of CPU),
+core each. The longest points, each under the 25 minutes a corner asked in that run: `loop` 21.3–22.4 min a corner (23.1 at tt in d094d4f's run) (the locked run 820–944 s of CPU),
 `step` 12.6–17.2 min (ff waits on the loop bench's lock point), `model` 7.8–10.0 min (three ngspice
-runs at once; 8.1–13.2 min in the trim fault's copy).
+runs at once; 8.1–13.2 min in the trim fault's copy). In 43b6f01's run, on a host whose yardstick
+read 214 s, `loop` took 25.5–27.4 min of wall a corner (22.1–23.9 min of ngspice CPU), past the
+25 minutes (pending `ci_time`).
 
 ## Layout
 

@@ -127,8 +127,8 @@ temperature or supply moves the lock point within the kept band and can take it 
 ss, a band kept at one end of the temperature range cannot lock at the other, so `lock` falls and
 `cal_fail` rises, with the loop open at vmid. Write CONTROL.start after a large change of die
 temperature or supply. No change of temperature or supply is given here that a calibration is sure
-to hold: the runs behind this datasheet calibrate at each corner's own temperature and supply and
-do not move the temperature afterwards; the supply moves only by the supply bench's 10 mV ripple.
+to hold: every run here that calibrates does so at its corner's own temperature and supply and then
+holds both, but for the supply bench's 10 mV of ripple.
 
 ## The clock and the lock flag, as the serializer sees them
 
@@ -159,9 +159,9 @@ What the serializer must do:
 4. **In lock**, `lock` falls by itself when `near` has been missing for 16 `clk_cal` samples (64 ns)
    or an fb count is off by two (loss of lock; `lol` is set and sticky): treat it as in 1, stop the
    serializer and wait for `lock` again; the sequencer returns to lock detection without a new
-   search, keeping the band and trim, and raises `cal_fail` if lock does not return within 1 µs.
-   After a change of die temperature or supply since the calibration, the kept band may no longer
-   reach lock (see "Start-up"): on `cal_fail`, write CONTROL.start.
+   search, with the band and trim of the last calibration (which a change of die temperature or
+   supply since then can leave out of reach: see "Start-up"), and raises `cal_fail` if lock does not
+   return within 1 µs; then write CONTROL.start.
 
 While locked the period read on the model is within a few hundredths of a picosecond of the
 mode's (the model has no noise: the random jitter, 3.76 ps rms at tt in the worst mode, the duty
